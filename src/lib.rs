@@ -1,0 +1,3 @@
+pub mod kit;
+pub mod ngspice;
+pub mod samples;
