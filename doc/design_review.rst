@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The semi-deviation as sqrt(2 x the one-sided mean) reads 1.40 sigma on 50 Gaussian samples (isobufsrc_1 gave late 2.70 ps and early 2.23 ps against a sigma of 1.73 ps). A reference with the same formula would not see it.
+     - High
+     - Each side is divided by its own sample count, so both sides equal sigma on symmetric data.
+     - Unit test on a large Gaussian sample, which requires early and late within 2% of sigma.
+   * - R2
+     - Id taken at the drain is junction leakage and GIDL at Vg = 0. On pfet_01v8_hvt at W = 0.42 um it gives SS = -467 mV/dec, and on nfet_01v8 the junction floor gives up to 4110 mV/dec, which hides a 100 mV/dec shift from the score.
+     - High
+     - Id is the channel current at the source terminal, with the body on its own node.
+     - Not built yet (``project:devices``, ``project:device_measure_check``). The batch-deck agreement on every device size and a planted SS shift in a score test will cover it.
+   * - R3
+     - A sigma fault that scales every value by 1000 makes every arc miss. The missed tables are dropped, nothing written is left to fail, and CI passes.
+     - High
+     - The miss list is committed, and CI fails when the fresh misses differ from it in either direction.
+     - Not built yet (``project:sigma_check``). Until then the sigma unit fault is caught by the hand check of R6.
+   * - R4
+     - About 320 comparisons a corner at 99% each leave about three false misses on a correct bench, frozen by the fixed seeds. The interval also ignored the noise of the reference run.
+     - High
+     - The F interval uses both sample counts. Each arc class is held at 99% family-wise, split among its m comparisons by the Sidak rule, and m is printed with the bound.
+     - Not built yet (``project:sigma_check``).
+   * - R5
+     - The kit's mismatch moves only vth0, so late over early is 1.05 to 1.16, while the bound for 25 samples a side spans about 0.64 to 1.38. An exchange of early and late passes the statistical check.
+     - High
+     - A one-point hand check recomputes nominal, early and late from ``samples.csv`` and requires the written values.
+     - pytest hand check with numpy at one grid point of every arc class, and the fault entry for early and late exchanged.
+   * - R6
+     - The kit header gives time_unit "1ns" at tt, ss and ff, so the fault "sigma in ns where the header says ps" changes nothing when planted literally.
+     - Medium
+     - The unit fault writes ps values under "1ns", a factor of 1000.
+     - pytest hand check, which converts by the header's time_unit, and the fault entry for the sigma unit.
+   * - R7
+     - alterparam persists across resets, and tt with mc_mm_switch=1 equals tt_mm, so a switch dropped from one of two places is masked by the other. A deck writer that refuses to render stops the build, which is no catch.
+     - High
+     - The switch is set only in the per-sample commands, and the value check lives in the validation step, outside the build path.
+     - Not built yet (``project:fault:mismatch_switch_dropped``, ``project:sigma_check``).
+   * - R8
+     - A closed latch has no defined DC state. With D low, 31 of 40 samples start with Q high, so the SLEEP_B to Q edge is missing and the stage stops.
+     - High
+     - Every latch transient writes the stored state with the stimulus first and checks Q before each measured edge. The leakage states are set the same way.
+     - Not built yet (``project:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``). A latch bench test over seeds 1 to 40 will cover it.
+   * - R9
+     - One criterion ("Q takes the new value") for both setup and hold puts hold near minus setup, about 100 ps optimistic at the kit's (0.01, 0.01) point.
+     - Medium
+     - Hold has its own criterion. It passes when Q keeps the stored value with no glitch above 10% of the swing.
+     - Not built yet (``project:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``). signoff arcs (works at hold, disturbed 30% short) will cover it.
+   * - R10
+     - A 20 ps time-step cap at 1.5 ns slew and 0.5 fF on clkbufkapwr_1 gives rise transition 2.4 ps (6.6%) high, beyond 5% or 2 ps.
+     - Medium
+     - The maximum step is one twentieth of the shorter of the input ramp and the nominal output transition, held between 0.5 ps and 20 ps.
+     - signoff arcs on clkbufkapwr_1. Note that signoff picks its own grid points, so that corner of the grid is not certain to be among them.
+   * - R11
+     - Refinement to half the bound grows isobufsrc_1 to 11 x 11 points. With three full corners and full candidates, CI needs about 465 core-minutes, four times the budget.
+     - High
+     - The target is 80% of the bound, with at most eight points an axis. CI runs tt in full, ss and ff nominal with LVF on two cells, and candidates at fixed points. ``make all`` builds the rest, which stands in ``signoff/pending``.
+     - CI wall time on 2 cores, measured and entered in the README.
+   * - R12
+     - Every fault copy reran a whole Monte Carlo, because one command wrote both the samples and the Liberty.
+     - Medium
+     - ``igrav liberty`` writes the Liberty from ``samples.csv``, so a writer fault reruns only that step.
+     - Time of the signoff faults check for the two writer faults.
+   * - R13
+     - A 30% sigma change (mismatch_factor 1.3) lies inside the unpaired F interval [0.69, 1.45] for 50 against 50 samples, so the report lists no arc as moved.
+     - Medium
+     - Candidates on the baseline's seeds use the Pitman-Morgan test on the paired samples.
+     - Not built yet (``project:report:options``, ``project:report:model_revision``). A report case with mismatch_factor 1.3 will cover it.
+   * - I1
+     - An arc that misses the sigma check loses its sigma tables but keeps its NLDM tables, and OpenSTA in POCV mode then takes its sigma as zero without a warning. The same happens at ss and ff, where CI writes LVF for two cells only. A pytest that reads only the tables present still passes.
+     - High
+     - The writer refuses to write a cell that lacks the full sigma set, and pytest requires the full set on every written delay arc. A cell whose arc misses the sigma check is left out of the library and listed by name.
+     - pytest on the written Liberty. Leaving out a cell on a miss is not built yet (``project:sigma_check:left_out``).
+   * - I2
+     - No cell baseline survives a kit update in place. The cell samples lie in ``build/``, so CI rebuilds the baseline from the new files and the revision case compares two installed sets. No arc is listed as moved, and the paired variance test has no old samples to run on.
+     - High
+     - The baseline samples of the report's fixed arcs and points are committed under ``baselines/`` with their seeds, slews and loads, and each new run is compared with them.
+     - Not built yet (``project:report:cell_baseline``).
+   * - I3
+     - A revision that halves the mismatch and keeps the means lowers the quadratic part of the score from about 0.5 to 0.125, while the log-determinant of the baseline stays. The score improves and no drift is reported. Losing the mismatch entirely scores better still.
+     - High
+     - A two-sided paired variance test is run per device metric, and drift is reported when either that test or the score fails.
+     - Not built yet (``project:device_variance_test``).
