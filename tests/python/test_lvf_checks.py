@@ -1,0 +1,195 @@
+"""The read-back and hand checks on a small hand-made library"""
+
+import csv
+import logging
+import math
+
+import pytest
+
+import lvf
+
+log = logging.getLogger(__name__)
+
+SLEWS = [1e-11, 5e-10]
+LOADS = [5e-16, 5e-15, 2e-14]
+OFFSETS = [-1.0, -0.2, 0.4, 1.6]
+
+# Offsets about their mean of 0.2: early is sqrt(0.8) units and late is exactly 1 unit
+EARLY_PER_UNIT = math.sqrt(0.8)
+
+
+def nominal(k, i, j):
+    return (10 + 5 * i + 2 * j + k) * 1e-12
+
+
+def unit(k, i, j):
+    return (1 + i + 2 * j + k) * 0.1e-12
+
+
+def write_samples(path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "seed", "quantity", "pin", "related_pin", "edge", "related_edge", "when", "slew", "load", "value"])
+        for k, (name, (quantity, edge)) in enumerate(lvf.TABLE_QUANTITY.items()):
+            for i, slew in enumerate(SLEWS):
+                for j, load in enumerate(LOADS):
+                    writer.writerow([0, "", quantity, "X", "A", edge, edge, "", slew, load, nominal(k, i, j)])
+                    for sample, offset in enumerate(OFFSETS, start=1):
+                        value = nominal(k, i, j) + offset * unit(k, i, j)
+                        writer.writerow([sample, sample, quantity, "X", "A", edge, edge, "", slew, load, value])
+
+
+def table_text(name, values, sigma_type=None, index_1=None):
+    index_1 = index_1 or ", ".join(f"{slew / 1e-9:.10f}" for slew in SLEWS)
+    index_2 = ", ".join(f"{load / 1e-12:.10f}" for load in LOADS)
+    rows = ", ".join('"' + ", ".join(row) + '"' for row in values)
+    kind = f'sigma_type : "{sigma_type}"; ' if sigma_type else ""
+    return f'{name} ("igrav_delay") {{ {kind}index_1 ("{index_1}"); index_2 ("{index_2}"); values ({rows}); }}\n'
+
+
+def library_text(change=None, timing_type="combinational", name="igrav_lpflow_tt"):
+    """A one-arc library. change(name, sigma_type, i, j, value) may alter any value in ns."""
+    change = change or (lambda table, kind, i, j, value: f"{value:.10f}")
+    groups = []
+    for k, table in enumerate(lvf.NOMINAL):
+        for kind, scale in ((None, None), ("early", EARLY_PER_UNIT), ("late", 1.0)):
+            values = []
+            for i in range(len(SLEWS)):
+                row = []
+                for j in range(len(LOADS)):
+                    value = nominal(k, i, j) if kind is None else scale * unit(k, i, j)
+                    row.append(change(table, kind, i, j, value / 1e-9))
+                values.append(row)
+            groups.append(table_text(table if kind is None else f"ocv_sigma_{table}", values, kind))
+    timing = "".join(groups)
+    return (
+        f'library ("{name}") {{ time_unit : "1ns"; capacitive_load_unit (1.0000000000, "pf");\n'
+        f'cell ("c") {{ pin ("X") {{ direction : "output"; timing () {{ related_pin : "A"; '
+        f'timing_sense : "positive_unate"; timing_type : "{timing_type}";\n{timing}}} }} }} }}\n'
+    )
+
+
+@pytest.fixture
+def case(tmp_path):
+    samples = tmp_path / "samples.csv"
+    write_samples(samples)
+
+    def check(text):
+        path = tmp_path / "case.lib"
+        path.write_text(text)
+        library = lvf.read_library(path)
+        return lvf.readback_problems(library), lvf.point_check(library, lambda corner, cell: samples)
+
+    return check
+
+
+def test_good_library_passes(case):
+    readback, (checked, problems) = case(library_text())
+    log.info("good library: %d values checked", len(checked))
+    assert readback == [] and problems == []
+    assert len(checked) == 12
+
+
+def test_missing_sigma_table_fails(case):
+    text = library_text()
+    start = text.index('ocv_sigma_cell_fall ("igrav_delay") { sigma_type : "late"')
+    end = text.index("\n", start)
+    readback, _ = case(text[:start] + text[end + 1:])
+    log.info("missing table: %s", readback)
+    assert any("ocv_sigma_cell_fall late is missing" in problem for problem in readback)
+
+
+def test_sigma_axes_must_match(case):
+    text = library_text()
+    marker = 'ocv_sigma_rise_transition ("igrav_delay") { sigma_type : "early"; index_1 ("0.0100000000'
+    assert marker in text
+    readback, _ = case(text.replace(marker, marker[:-1] + "1"))
+    assert any("other axes" in problem for problem in readback)
+
+
+@pytest.mark.parametrize("bad", ["-0.0000000001", "nan"])
+def test_bad_sigma_values_fail(case, bad):
+    def change(table, kind, i, j, value):
+        return bad if (table, kind, i, j) == ("cell_rise", "late", 1, 2) else f"{value:.10f}"
+
+    readback, _ = case(library_text(change))
+    assert readback, f"sigma {bad} passed"
+
+
+@pytest.mark.parametrize("table", ["cell_rise", "fall_transition"])
+def test_exchanged_early_and_late_fail(case, table):
+    def change(name, kind, i, j, value):
+        if name == table and kind in lvf.SIGMA_TYPES:
+            value = value / EARLY_PER_UNIT if kind == "early" else value * EARLY_PER_UNIT
+        return f"{value:.10f}"
+
+    _, (_, problems) = case(library_text(change))
+    log.info("exchanged %s: %s", table, problems)
+    assert any("early" in problem for problem in problems)
+    assert any("late" in problem for problem in problems)
+
+
+def test_picoseconds_under_ns_fail(case):
+    def change(name, kind, i, j, value):
+        return f"{value * 1000 if kind else value:.10f}"
+
+    _, (_, problems) = case(library_text(change))
+    assert len(problems) == 8
+
+
+@pytest.mark.parametrize("error, caught", [(0.4e-10, False), (1.2e-10, True), (-1.2e-10, True)])
+def test_last_place_limit(case, error, caught):
+    def change(name, kind, i, j, value):
+        if (name, kind, i, j) == ("cell_fall", None, 1, 1):
+            return f"{value + error:.12f}"
+        return f"{value:.10f}"
+
+    _, (_, problems) = case(library_text(change))
+    assert bool(problems) == caught
+
+
+def test_constraint_groups_have_no_rule(case):
+    with pytest.raises(lvf.CheckError, match="no read-back rule"):
+        case(library_text(timing_type="setup_falling"))
+
+
+def test_corner_comes_from_the_name(case):
+    with pytest.raises(lvf.CheckError, match="igrav_lpflow_<corner>"):
+        case(library_text(name="sky130_fd_sc_hd__tt_025C_1v80"))
+
+
+def test_garbled_library_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(library_text()[:-40])
+    with pytest.raises(lvf.CheckError):
+        lvf.read_library(path)
+    with pytest.raises(lvf.CheckError):
+        lvf.read_library(tmp_path / "absent.lib")
+
+
+def test_missing_samples_fail(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(library_text())
+    library = lvf.read_library(path)
+    with pytest.raises(lvf.CheckError, match="no such file"):
+        lvf.point_check(library, lambda corner, cell: tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("unit, seconds", [("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("100fs", 1e-13)])
+def test_time_units(unit, seconds):
+    assert lvf.time_scale(unit) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("unit", ["", "ns", "2ns", "1parsec", "1 n s"])
+def test_garbled_time_units_fail(unit):
+    with pytest.raises(lvf.CheckError):
+        lvf.time_scale(unit)
+
+
+def test_semi_deviations_by_hand():
+    early, late = lvf.semi_deviations([1.0, 2.0, 3.0, 10.0])
+    assert early == pytest.approx(math.sqrt(14 / 3)) and late == pytest.approx(6.0)
+    early, late = lvf.semi_deviations([-10.0, -3.0, -2.0, -1.0])
+    assert early == pytest.approx(6.0) and late == pytest.approx(math.sqrt(14 / 3))
+    with pytest.raises(lvf.CheckError):
+        lvf.semi_deviations([2.0, 2.0, 2.0])
