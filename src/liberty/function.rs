@@ -237,6 +237,8 @@ mod tests {
             assert_eq!(truth("A SLEEP'", &pairs), a && !sleep);
             assert_eq!(truth("A+SLEEP", &pairs), a || sleep);
             assert_eq!(truth("A^SLEEP", &pairs), a ^ sleep);
+            assert_eq!(truth("(A) | (SLEEP)", &pairs), a || sleep);
+            assert_eq!(truth("(!A)", &pairs), !a);
         }
     }
 
