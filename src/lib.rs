@@ -1,3 +1,7 @@
+pub mod cell;
+pub mod config;
 pub mod kit;
+pub mod liberty;
 pub mod ngspice;
 pub mod samples;
+pub mod stats;

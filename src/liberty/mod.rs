@@ -1,10 +1,12 @@
 // Liberty writer
 
 mod cell;
+mod files;
 pub mod function;
 mod library;
 
 pub use cell::cell_text;
+pub use files::{write_cell_file, write_header_file};
 pub use library::{header_text, DELAY_TEMPLATE, WAVEFORM_NAME};
 
 /// Decimal places of every written number. Under "1ns" the last place is 1e-7 ps.

@@ -1,0 +1,239 @@
+// Crossings and charge from simulated vectors
+
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Direction {
+    Rise,
+    Fall,
+}
+
+impl Direction {
+    pub fn name(self) -> &'static str {
+        match self {
+            Direction::Rise => "rise",
+            Direction::Fall => "fall",
+        }
+    }
+
+    pub fn opposite(self) -> Direction {
+        match self {
+            Direction::Rise => Direction::Fall,
+            Direction::Fall => Direction::Rise,
+        }
+    }
+}
+
+/// Measurement thresholds as fractions of the supply.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Thresholds {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub lower_rise: f64,
+    pub lower_fall: f64,
+    pub upper_rise: f64,
+    pub upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn from_header(header: &crate::kit::header::Header) -> Thresholds {
+        Thresholds {
+            input_rise: header.input_threshold_pct_rise / 100.0,
+            input_fall: header.input_threshold_pct_fall / 100.0,
+            output_rise: header.output_threshold_pct_rise / 100.0,
+            output_fall: header.output_threshold_pct_fall / 100.0,
+            lower_rise: header.slew_lower_threshold_pct_rise / 100.0,
+            lower_fall: header.slew_lower_threshold_pct_fall / 100.0,
+            upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
+            upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
+            slew_derate: header.slew_derate_from_library,
+        }
+    }
+}
+
+fn check_vectors(time: &[f64], values: &[f64]) -> Result<()> {
+    if time.len() != values.len() {
+        bail!("time has {} points but the signal {}", time.len(), values.len());
+    }
+    if time.len() < 2 {
+        bail!("a waveform needs at least two points, got {}", time.len());
+    }
+    if time.windows(2).any(|pair| pair[1] < pair[0]) || values.iter().any(|value| !value.is_finite()) {
+        bail!("waveform is not monotonic in time or holds a value that is not finite");
+    }
+    Ok(())
+}
+
+/// First time at or after `after` where the signal crosses `level` in `direction`, linearly interpolated.
+pub fn crossing(time: &[f64], values: &[f64], level: f64, direction: Direction, after: f64) -> Result<f64> {
+    check_vectors(time, values)?;
+    for index in 0..time.len() - 1 {
+        let (t0, t1) = (time[index], time[index + 1]);
+        if t1 < after {
+            continue;
+        }
+        let (v0, v1) = (values[index], values[index + 1]);
+        let crosses = match direction {
+            Direction::Rise => v0 < level && v1 >= level,
+            Direction::Fall => v0 > level && v1 <= level,
+        };
+        if !crosses {
+            continue;
+        }
+        let at = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+        if at >= after {
+            return Ok(at);
+        }
+    }
+    bail!(
+        "no {} crossing of {level:.4} V after {after:.4e} s within the window ending {:.4e} s",
+        direction.name(),
+        time[time.len() - 1]
+    )
+}
+
+/// Signal value at time `at`, linearly interpolated.
+pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Result<f64> {
+    check_vectors(time, values)?;
+    if at < time[0] || at > time[time.len() - 1] {
+        bail!("time {at:.4e} s lies outside the simulated window");
+    }
+    let index = time.partition_point(|&t| t <= at).clamp(1, time.len() - 1);
+    let (t0, t1) = (time[index - 1], time[index]);
+    if t1 == t0 {
+        return Ok(values[index]);
+    }
+    Ok(values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0))
+}
+
+/// Integral of the signal from `from` to `to` by the trapezoid rule.
+pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64> {
+    check_vectors(time, values)?;
+    if from < time[0] || to > time[time.len() - 1] || to <= from {
+        bail!("integration window {from:.4e} to {to:.4e} s lies outside the simulated window");
+    }
+    let mut points = vec![(from, value_at(time, values, from)?)];
+    for (index, &t) in time.iter().enumerate() {
+        if t > from && t < to {
+            points.push((t, values[index]));
+        }
+    }
+    points.push((to, value_at(time, values, to)?));
+    Ok(points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum())
+}
+
+/// Delay and transition of one output edge.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub delay: f64,
+    pub transition: f64,
+}
+
+/// Measures one output edge caused by the input edge that starts at `start`.
+pub fn edge(
+    time: &[f64],
+    input: &[f64],
+    output: &[f64],
+    input_direction: Direction,
+    output_direction: Direction,
+    supply: f64,
+    thresholds: &Thresholds,
+    start: f64,
+) -> Result<Edge> {
+    let input_level = match input_direction {
+        Direction::Rise => thresholds.input_rise,
+        Direction::Fall => thresholds.input_fall,
+    } * supply;
+    let (output_level, lower, upper) = match output_direction {
+        Direction::Rise => (thresholds.output_rise, thresholds.lower_rise, thresholds.upper_rise),
+        Direction::Fall => (thresholds.output_fall, thresholds.lower_fall, thresholds.upper_fall),
+    };
+    let input_time = crossing(time, input, input_level, input_direction, start)?;
+    let output_time = crossing(time, output, output_level * supply, output_direction, start)?;
+    let lower_time = crossing(time, output, lower * supply, output_direction, start)?;
+    let upper_time = crossing(time, output, upper * supply, output_direction, start)?;
+    let transition = match output_direction {
+        Direction::Rise => upper_time - lower_time,
+        Direction::Fall => lower_time - upper_time,
+    };
+    if transition <= 0.0 {
+        bail!("output {} edge has a non-positive transition", output_direction.name());
+    }
+    Ok(Edge { delay: output_time - input_time, transition: transition / thresholds.slew_derate })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const THRESHOLDS: Thresholds = Thresholds {
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        lower_rise: 0.2,
+        lower_fall: 0.2,
+        upper_rise: 0.8,
+        upper_fall: 0.8,
+        slew_derate: 1.0,
+    };
+
+    #[test]
+    fn crossing_interpolates_between_points() {
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let values = [0.0, 0.2, 1.0, 1.0];
+        let at = crossing(&time, &values, 0.6, Direction::Rise, 0.0).unwrap();
+        assert!((at - 1.5).abs() < 1e-12, "{at}");
+    }
+
+    #[test]
+    fn crossing_in_last_interval_and_after_start() {
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let values = [1.0, 0.0, 1.0, 0.0];
+        let first = crossing(&time, &values, 0.25, Direction::Fall, 0.0).unwrap();
+        assert!((first - 0.75).abs() < 1e-12);
+        let last = crossing(&time, &values, 0.25, Direction::Fall, 1.5).unwrap();
+        assert!((last - 2.75).abs() < 1e-12, "{last}");
+    }
+
+    #[test]
+    fn missing_crossing_fails() {
+        let error = crossing(&[0.0, 1.0], &[0.0, 0.4], 0.5, Direction::Rise, 0.0).unwrap_err();
+        assert!(error.to_string().contains("no rise crossing"));
+        assert!(crossing(&[0.0, 1.0], &[0.0, 1.0], 0.5, Direction::Fall, 0.0).is_err());
+    }
+
+    #[test]
+    fn garbled_vectors_fail() {
+        assert!(crossing(&[0.0, 1.0, 2.0], &[0.0, 1.0], 0.5, Direction::Rise, 0.0).is_err());
+        assert!(crossing(&[0.0], &[0.0], 0.5, Direction::Rise, 0.0).is_err());
+        assert!(crossing(&[0.0, 1.0], &[0.0, f64::NAN], 0.5, Direction::Rise, 0.0).is_err());
+        assert!(crossing(&[1.0, 0.0], &[0.0, 1.0], 0.5, Direction::Rise, 0.0).is_err());
+    }
+
+    #[test]
+    fn integral_of_a_ramp_matches_hand_value() {
+        let time = [0.0, 1.0, 2.0];
+        let values = [0.0, 2.0, 2.0];
+        let area = integral(&time, &values, 0.5, 2.0).unwrap();
+        assert!((area - (0.75 + 2.0)).abs() < 1e-12, "{area}");
+        assert!(integral(&time, &values, 0.5, 3.0).is_err());
+    }
+
+    #[test]
+    fn edge_of_ideal_ramps() {
+        // input ramps 0 to 1 V over 1 ns from 1 ns; output ramps 1 to 0 V over 2 ns from 1.5 ns
+        let time = [0.0, 1e-9, 1.5e-9, 2e-9, 3.5e-9, 5e-9];
+        let input = [0.0, 0.0, 0.5, 1.0, 1.0, 1.0];
+        let output = [1.0, 1.0, 1.0, 0.75, 0.0, 0.0];
+        let measured = edge(&time, &input, &output, Direction::Rise, Direction::Fall, 1.0, &THRESHOLDS, 0.5e-9).unwrap();
+        assert!((measured.delay - 1.0e-9).abs() < 1e-15, "{measured:?}");
+        assert!((measured.transition - 1.2e-9).abs() < 1e-15, "{measured:?}");
+        let swapped = edge(&time, &input, &output, Direction::Rise, Direction::Rise, 1.0, &THRESHOLDS, 0.5e-9);
+        assert!(swapped.is_err());
+    }
+}
