@@ -289,6 +289,26 @@ fn two_samples_a_side() {
 }
 
 #[test]
+fn identical_samples_give_zero_sigma() {
+    // every sample at its nominal value, as with no mismatch drawn
+    eprintln!("identical samples are written as zero sigma, not refused");
+    let mut rows = case_rows();
+    let nominal: std::collections::HashMap<_, f64> = rows
+        .iter()
+        .filter(|row| row.sample == 0 && row.slew.is_some())
+        .map(|row| ((row.quantity.clone(), row.related_pin.clone(), row.edge.clone(), row.slew.map(f64::to_bits), row.load.map(f64::to_bits)), row.value))
+        .collect();
+    for row in rows.iter_mut().filter(|row| row.sample > 0 && row.slew.is_some()) {
+        row.value = nominal[&(row.quantity.clone(), row.related_pin.clone(), row.edge.clone(), row.slew.map(f64::to_bits), row.load.map(f64::to_bits))];
+    }
+    let text = write(&kit().1, &rows).unwrap();
+    for kind in ["early", "late"] {
+        let values = table(&text, "A", "ocv_sigma_cell_rise", Some(kind));
+        assert!(values.iter().flatten().all(|value| value == "0.0000000000"), "{values:?}");
+    }
+}
+
+#[test]
 fn constraint_timings_are_refused() {
     let mut structure = kit().1.clone();
     let pin = structure.pins.iter_mut().find(|pin| pin.name == "A").unwrap();

@@ -74,6 +74,10 @@ fn smallest_inputs() {
     assert!(close(early, 0.5, 1e-12) && close(late, 1.5, 1e-12));
     assert_eq!(side_counts(&[1.0, 1.0, 1.0, 3.0]).unwrap(), (3, 1));
 
+    // Identical samples have no spread, even where their mean rounds off them
+    assert_eq!(semi_deviations(&[2.0, 2.0, 2.0]).unwrap(), (0.0, 0.0));
+    assert_eq!(semi_deviations(&[0.1, 0.1, 0.1]).unwrap(), (0.0, 0.0));
+
     // A value on the mean counts on neither side
     assert_eq!(side_counts(&[1.0, 2.0, 3.0]).unwrap(), (1, 1));
 }
@@ -82,7 +86,6 @@ fn smallest_inputs() {
 fn bad_inputs_fail() {
     assert!(semi_deviations(&[]).is_err());
     assert!(semi_deviations(&[2.0]).is_err());
-    assert!(semi_deviations(&[2.0, 2.0, 2.0]).is_err());
     assert!(semi_deviations(&[1.0, f64::NAN, 3.0]).is_err());
     assert!(semi_deviations(&[1.0, f64::INFINITY]).is_err());
     assert!(mean(&[]).is_err());

@@ -568,7 +568,8 @@ impl<'a> Measurements<'a> {
                 // Take sample 0 as nominal and the rest for sigma
                 let spread = &values[1..];
                 let (below, above) = stats::side_counts(spread)?;
-                if below < MIN_SIDE_SAMPLES || above < MIN_SIDE_SAMPLES {
+                let identical = spread.iter().all(|&x| x == spread[0]);
+                if !identical && (below < MIN_SIDE_SAMPLES || above < MIN_SIDE_SAMPLES) {
                     bail!(
                         "{place}: {} at slew {slew:e} s, load {load:e} F has {below} samples below and {above} above the mean, fewer than {MIN_SIDE_SAMPLES} on a side",
                         sigma_name(name)

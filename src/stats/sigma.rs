@@ -36,6 +36,12 @@ pub fn semi_deviations(values: &[f64]) -> Result<(f64, f64)> {
     }
     let centre = mean(values)?;
 
+    // Give identical samples a spread of zero. Samples that do not vary are a measured
+    // result, and the sigma check, not the writer, judges whether they should.
+    if values.iter().all(|&x| x == values[0]) {
+        return Ok((0.0, 0.0));
+    }
+
     // Sum each side about the common mean
     let (mut below_sum, mut below_count) = (0.0, 0usize);
     let (mut above_sum, mut above_count) = (0.0, 0usize);
