@@ -46,7 +46,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - alterparam persists across resets, and tt with mc_mm_switch=1 equals tt_mm, so a switch dropped from one of two places is masked by the other. A deck writer that refuses to render stops the build, which is no catch.
      - High
      - The switch is set only in the per-sample commands, and the value check lives in the validation step, outside the build path.
-     - Not built yet (``project:fault:mismatch_switch_dropped``, ``project:sigma_check``).
+     - ``deck::sample_commands`` is the only place that sets the switch (unit test). The writer gives identical samples a sigma of zero rather than stopping, so the dropped switch reaches the checks. The value check and the fault are not built yet (``project:fault:mismatch_switch_dropped``, ``project:sigma_check``).
    * - R8
      - A closed latch has no defined DC state. With D low, 31 of 40 samples start with Q high, so the SLEEP_B to Q edge is missing and the stage stops.
      - High
@@ -61,7 +61,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A 20 ps time-step cap at 1.5 ns slew and 0.5 fF on clkbufkapwr_1 gives rise transition 2.4 ps (6.6%) high, beyond 5% or 2 ps.
      - Medium
      - The maximum step is one twentieth of the shorter of the input ramp and the nominal output transition, held between 0.5 ps and 20 ps.
-     - signoff arcs on clkbufkapwr_1. Note that signoff picks its own grid points, so that corner of the grid is not certain to be among them.
+     - ``tests/bench_step.rs`` reruns clkbufkapwr_1 at 1.5 ns and 0.5 fF with a fixed 0.5 ps step. The rule's step there is 1.77 ps, and delay and transition agree within 0.04 ps. signoff arcs pick their own points.
    * - R11
      - Refinement to half the bound grows isobufsrc_1 to 11 x 11 points. With three full corners and full candidates, CI needs about 465 core-minutes, four times the budget.
      - High
@@ -81,7 +81,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - An arc that misses the sigma check loses its sigma tables but keeps its NLDM tables, and OpenSTA in POCV mode then takes its sigma as zero without a warning. The same happens at ss and ff, where CI writes LVF for two cells only. A pytest that reads only the tables present still passes.
      - High
      - The writer refuses to write a cell that lacks the full sigma set, and pytest requires the full set on every written delay arc. A cell whose arc misses the sigma check is left out of the library and listed by name.
-     - pytest on the written Liberty. Leaving out a cell on a miss is not built yet (``project:sigma_check:left_out``).
+     - pytest on the written Liberty (``test_liberty_readback.py``). The case was shown in OpenSTA 3.1.0 with ``set_pocv_mode normal``: clkbufkapwr_1 A to X at 0.1 ns and 7.5 fF read 141.1 ps with the written sigma tables and 125.5 ps, with no warning, with them removed. Leaving out a cell on a miss is not built yet (``project:sigma_check:left_out``).
    * - I2
      - No cell baseline survives a kit update in place. The cell samples lie in ``build/``, so CI rebuilds the baseline from the new files and the revision case compares two installed sets. No arc is listed as moved, and the paired variance test has no old samples to run on.
      - High
