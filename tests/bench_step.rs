@@ -25,7 +25,6 @@ fn step_rule_at_the_slow_small_corner() {
         session: &session,
         supply: facts.header.nom_voltage,
         thresholds: Thresholds::from_header(&facts.header),
-        inputs: facts.inputs(),
         transients: 0,
         transient_seconds: 0.0,
         step_divisor: config.bench.step_divisor,

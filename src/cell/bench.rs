@@ -171,7 +171,6 @@ pub struct Bench<'a> {
     pub session: &'a Session,
     pub supply: f64,
     pub thresholds: Thresholds,
-    pub inputs: Vec<String>,
     pub transients: usize,
     pub transient_seconds: f64,
     pub step_divisor: f64,
@@ -373,7 +372,6 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         session: &session,
         supply,
         thresholds: Thresholds::from_header(&facts.header),
-        inputs: inputs.clone(),
         transients: 0,
         transient_seconds: 0.0,
         step_divisor: config.bench.step_divisor,
@@ -419,8 +417,8 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
                 .position(|input| *input == timing.related_pin)
                 .ok_or_else(|| anyhow!("{cell}: related_pin {} is not an input", timing.related_pin))?;
             let mut found = Vec::new();
-            for code in 0..1usize << inputs.len() {
-                let bits: Vec<bool> = (0..inputs.len()).map(|bit| code >> (inputs.len() - 1 - bit) & 1 == 1).collect();
+            for vector in vectors_of(&inputs) {
+                let bits: Vec<bool> = vector.iter().map(|(_, high)| *high).collect();
                 if bits[position] {
                     continue;
                 }
@@ -606,7 +604,6 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
         session: &session,
         supply: setup.supply,
         thresholds: setup.thresholds,
-        inputs: setup.inputs.clone(),
         transients: 0,
         transient_seconds: 0.0,
         step_divisor: config.bench.step_divisor,
