@@ -67,4 +67,8 @@ fn session_against_hand_values() {
     assert_ne!(first, nominal);
     assert_eq!(back, nominal);
     std::fs::remove_file(deck).ok();
+
+    // both decks' circuits are removed at close
+    eprintln!("close removes the circuits of both decks");
+    session.close().unwrap();
 }

@@ -11,12 +11,17 @@ use super::deck;
 use crate::config::Config;
 
 /// One batch deck per sample: the session deck with the sample's commands in a control block.
+/// The control block starts with the session's own settings, so both methods run alike.
 pub fn batch_deck(setup: &Setup, deck_text: &str, seed: Option<u64>) -> Result<String> {
     let Some(end) = deck_text.rfind(".end") else {
         bail!("deck {} has no .end line", setup.deck.display());
     };
     let mut text = deck_text[..end].to_string();
     text.push_str(".control\n");
+    for line in crate::ngspice::SETTINGS {
+        text.push_str(line);
+        text.push('\n');
+    }
     for line in deck::sample_commands(&setup.switch, seed) {
         text.push_str(&line);
         text.push('\n');
@@ -63,4 +68,63 @@ pub fn compare(config: &Config, setup_path: &Path, count: u32, folder: &Path) ->
     bench::run_samples(&setup, 1, count, config, |sample| eprintln!("session sample {sample} done"))?;
     let session = started.elapsed().as_secs_f64();
     Ok((session, batch))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::bench::{Arc, Point};
+    use crate::cell::deck::Stimulus;
+    use crate::cell::measure::{Direction, Edge, Thresholds};
+    use std::path::PathBuf;
+
+    fn setup() -> Setup {
+        let thresholds = Thresholds {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            lower_rise: 0.2,
+            lower_fall: 0.2,
+            upper_rise: 0.8,
+            upper_fall: 0.8,
+            slew_derate: 1.0,
+        };
+        let stimulus = Stimulus { start: 20e-12, ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
+        let edge = Edge { delay: 30e-12, transition: 40e-12 };
+        Setup {
+            corner: "tt".to_string(),
+            cell: "cell".to_string(),
+            deck: PathBuf::from("deck.sp"),
+            switch: "mc_mm_switch".to_string(),
+            supply: 1.8,
+            thresholds,
+            inputs: vec!["A".to_string()],
+            arcs: vec![Arc { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise }],
+            slews: vec![30e-12],
+            loads: vec![1e-15],
+            points: vec![Point { arc: 0, slew: 30e-12, load: 1e-15, stimulus, nominal: [edge, edge] }],
+            seeds: vec![(1, 1)],
+        }
+    }
+
+    #[test]
+    fn batch_deck_sets_one_thread_before_any_analysis() {
+        let session_deck = "* bench\n.lib \"models\" tt\nCload x 0 1e-15\n.end\n";
+        let text = batch_deck(&setup(), session_deck, Some(7)).unwrap();
+        eprintln!("batch deck:\n{text}");
+        assert!(text.starts_with("* bench\n.lib \"models\" tt\nCload x 0 1e-15\n.control\n"));
+        let control: Vec<&str> = text.lines().skip_while(|line| *line != ".control").skip(1).collect();
+        assert_eq!(control[0], "set num_threads=1");
+        assert_eq!(control.iter().filter(|line| line.starts_with("set num_threads")).count(), 1);
+        assert!(control.contains(&"setseed 7"));
+        assert!(control.iter().any(|line| line.starts_with("tran ")));
+        assert_eq!(control.last(), Some(&".end"));
+    }
+
+    #[test]
+    fn batch_deck_refuses_a_deck_without_end() {
+        let error = batch_deck(&setup(), "* bench\nCload x 0 1e-15\n", None).unwrap_err();
+        assert!(error.to_string().contains("deck.sp"));
+    }
 }

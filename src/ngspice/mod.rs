@@ -3,10 +3,11 @@
 use std::collections::HashMap;
 use std::ffi::{c_char, c_int, c_void, CStr, CString};
 use std::path::Path;
-use std::sync::{Arc, Condvar, Mutex};
+use std::sync::{Condvar, Mutex, MutexGuard};
+use std::time::Duration;
 
 use anyhow::{anyhow, bail, Context, Result};
-use libloading::Library;
+use libloading::os::unix::{Library, RTLD_LAZY, RTLD_LOCAL};
 
 #[repr(C)]
 struct VecValues {
@@ -43,16 +44,6 @@ struct VecInfoAll {
     vecs: *const *const VecInfo,
 }
 
-#[repr(C)]
-struct VectorInfo {
-    v_name: *const c_char,
-    v_type: c_int,
-    v_flags: i16,
-    v_realdata: *const f64,
-    v_compdata: *const c_void,
-    v_length: c_int,
-}
-
 type SendChar = extern "C" fn(*const c_char, c_int, *mut c_void) -> c_int;
 type SendStat = extern "C" fn(*const c_char, c_int, *mut c_void) -> c_int;
 type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
@@ -70,12 +61,12 @@ type InitFn = unsafe extern "C" fn(
     *mut c_void,
 ) -> c_int;
 type CommandFn = unsafe extern "C" fn(*const c_char) -> c_int;
-type VecInfoFn = unsafe extern "C" fn(*const c_char) -> *const VectorInfo;
+type RunningFn = unsafe extern "C" fn() -> bool;
 
 /// Everything the callbacks write, guarded by one lock.
-#[derive(Default)]
 struct State {
     log: Vec<String>,
+    recent: Vec<String>,
     errors: Vec<String>,
     names: Vec<String>,
     columns: Vec<Vec<f64>>,
@@ -83,16 +74,30 @@ struct State {
     exited: Option<i32>,
 }
 
-#[derive(Default)]
+impl State {
+    const fn new() -> State {
+        State {
+            log: Vec::new(),
+            recent: Vec::new(),
+            errors: Vec::new(),
+            names: Vec::new(),
+            columns: Vec::new(),
+            busy: false,
+            exited: None,
+        }
+    }
+}
+
 struct Shared {
     state: Mutex<State>,
     done: Condvar,
 }
 
-impl Shared {
-    fn lock(&self) -> std::sync::MutexGuard<'_, State> {
-        self.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
-    }
+// ngspice holds one instance per process, so its callbacks write to one static
+static SHARED: Shared = Shared { state: Mutex::new(State::new()), done: Condvar::new() };
+
+fn lock() -> MutexGuard<'static, State> {
+    SHARED.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
 /// Lines that void a run. ngspice reports most failures only as text.
@@ -116,13 +121,9 @@ fn text(pointer: *const c_char) -> String {
     unsafe { CStr::from_ptr(pointer) }.to_string_lossy().into_owned()
 }
 
-fn shared<'a>(user: *mut c_void) -> &'a Shared {
-    unsafe { &*(user as *const Shared) }
-}
-
-extern "C" fn on_char(message: *const c_char, _id: c_int, user: *mut c_void) -> c_int {
+extern "C" fn on_char(message: *const c_char, _id: c_int, _user: *mut c_void) -> c_int {
     let line = text(message);
-    let mut state = shared(user).lock();
+    let mut state = lock();
     let body = line
         .strip_prefix("stderr ")
         .or_else(|| line.strip_prefix("stdout "))
@@ -130,6 +131,9 @@ extern "C" fn on_char(message: *const c_char, _id: c_int, user: *mut c_void) -> 
         .to_string();
     if is_error_line(&body) {
         state.errors.push(body.clone());
+    }
+    if state.recent.len() < 1000 {
+        state.recent.push(body.clone());
     }
     if state.log.len() < 20000 {
         state.log.push(body);
@@ -141,20 +145,19 @@ extern "C" fn on_status(_message: *const c_char, _id: c_int, _user: *mut c_void)
     0
 }
 
-extern "C" fn on_exit(status: c_int, _unload: bool, _quit: bool, _id: c_int, user: *mut c_void) -> c_int {
-    let shared = shared(user);
-    let mut state = shared.lock();
+extern "C" fn on_exit(status: c_int, _unload: bool, _quit: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    let mut state = lock();
     state.exited = Some(status);
     state.busy = false;
-    shared.done.notify_all();
+    SHARED.done.notify_all();
     0
 }
 
-extern "C" fn on_data(values: *const VecValuesAll, _count: c_int, _id: c_int, user: *mut c_void) -> c_int {
+extern "C" fn on_data(values: *const VecValuesAll, _count: c_int, _id: c_int, _user: *mut c_void) -> c_int {
     if values.is_null() {
         return 0;
     }
-    let mut state = shared(user).lock();
+    let mut state = lock();
     let all = unsafe { &*values };
     let count = all.veccount.max(0) as usize;
     if state.names.len() != count {
@@ -170,8 +173,8 @@ extern "C" fn on_data(values: *const VecValuesAll, _count: c_int, _id: c_int, us
     0
 }
 
-extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, user: *mut c_void) -> c_int {
-    let mut state = shared(user).lock();
+extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, _user: *mut c_void) -> c_int {
+    let mut state = lock();
     state.names.clear();
     state.columns.clear();
     if !info.is_null() {
@@ -185,12 +188,11 @@ extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, user: *mut c_voi
     0
 }
 
-extern "C" fn on_background(not_running: bool, _id: c_int, user: *mut c_void) -> c_int {
-    let shared = shared(user);
-    let mut state = shared.lock();
+extern "C" fn on_background(not_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    let mut state = lock();
     if not_running {
         state.busy = false;
-        shared.done.notify_all();
+        SHARED.done.notify_all();
     }
     0
 }
@@ -215,54 +217,160 @@ impl Vectors {
     }
 }
 
-/// One ngspice instance. ngspice keeps global state, so a process holds at most one.
-pub struct Session {
-    _library: Library,
+/// Entry points of the loaded library.
+#[derive(Clone, Copy)]
+struct Api {
     command: CommandFn,
-    vec_info: VecInfoFn,
-    shared: Arc<Shared>,
+    running: RunningFn,
 }
 
-static OPENED: Mutex<bool> = Mutex::new(false);
+/// Library and session bookkeeping of this process.
+struct Process {
+    api: Option<Api>,
+    live: bool,
+    fault: Option<String>,
+}
+
+static PROCESS: Mutex<Process> = Mutex::new(Process { api: None, live: false, fault: None });
+
+/// Commands every session sends before its deck; batch decks of the same bench repeat them.
+pub const SETTINGS: [&str; 1] = ["set num_threads=1"];
+
+/// Polls of ngSpice_running at close, 5 ms apart.
+const THREAD_POLLS: u32 = 2000;
+
+/// remcirc commands at close before the circuit list counts as stuck.
+const CIRCUIT_LIMIT: u32 = 1000;
+
+// Load and initialise libngspice once for the life of the process. The library is opened
+// with RTLD_NODELETE and its handle is never closed, because ngspice's background thread
+// still runs a few instructions after reporting its end, and an unload under it faults.
+fn load() -> Result<Api> {
+    let names = match std::env::var("NGSPICE_LIBRARY") {
+        Ok(name) => vec![name],
+        Err(_) => vec!["libngspice.so.0".to_string(), "libngspice.so".to_string()],
+    };
+    let mut failures = Vec::new();
+    for name in &names {
+        let library = match unsafe { Library::open(Some(name), RTLD_LAZY | RTLD_LOCAL | libc::RTLD_NODELETE) } {
+            Ok(library) => library,
+            Err(error) => {
+                failures.push(format!("{name}: {error}"));
+                continue;
+            }
+        };
+        let symbol = |symbol: &str| format!("{name} has no {symbol}");
+        let init: InitFn = *unsafe { library.get::<InitFn>(b"ngSpice_Init\0") }.with_context(|| symbol("ngSpice_Init"))?;
+        let command: CommandFn = *unsafe { library.get::<CommandFn>(b"ngSpice_Command\0") }.with_context(|| symbol("ngSpice_Command"))?;
+        let running: RunningFn = *unsafe { library.get::<RunningFn>(b"ngSpice_running\0") }.with_context(|| symbol("ngSpice_running"))?;
+        std::mem::forget(library);
+        let status = unsafe { init(on_char, on_status, on_exit, on_data, on_init_data, on_background, std::ptr::null_mut()) };
+        if status != 0 {
+            bail!("ngSpice_Init of {name} returned {status}");
+        }
+        return Ok(Api { command, running });
+    }
+    bail!("cannot load the ngspice shared library ({}); set NGSPICE_LIBRARY", failures.join("; "))
+}
+
+/// The one live ngspice handle of the process. Sessions may follow each other, never overlap.
+pub struct Session {
+    api: Api,
+    open: bool,
+}
 
 impl Session {
-    /// Opens libngspice by name through the system loader, or from NGSPICE_LIBRARY.
+    /// Opens a session, loading libngspice by name through the system loader or from NGSPICE_LIBRARY.
     pub fn open() -> Result<Session> {
-        let mut opened = OPENED.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-        if *opened {
-            bail!("one ngspice session per process: ngspice keeps global state");
+        let mut process = PROCESS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        if process.live {
+            bail!("an ngspice session is already open in this process, and ngspice keeps global state");
         }
-        let name = std::env::var("NGSPICE_LIBRARY").unwrap_or_else(|_| "libngspice.so.0".to_string());
-        let library = unsafe { Library::new(&name) }
-            .or_else(|first| {
-                if std::env::var("NGSPICE_LIBRARY").is_err() {
-                    unsafe { Library::new("libngspice.so") }
-                } else {
-                    Err(first)
-                }
-            })
-            .with_context(|| format!("cannot load the ngspice shared library {name} (set NGSPICE_LIBRARY)"))?;
-        let init: InitFn = *unsafe { library.get::<InitFn>(b"ngSpice_Init\0") }?;
-        let command: CommandFn = *unsafe { library.get::<CommandFn>(b"ngSpice_Command\0") }?;
-        let vec_info: VecInfoFn = *unsafe { library.get::<VecInfoFn>(b"ngGet_Vec_Info\0") }?;
-        let shared = Arc::new(Shared::default());
-        let user = Arc::as_ptr(&shared) as *mut c_void;
-        let status = unsafe { init(on_char, on_status, on_exit, on_data, on_init_data, on_background, user) };
-        if status != 0 {
-            bail!("ngSpice_Init returned {status}");
+        if let Some(fault) = &process.fault {
+            bail!("ngspice cannot be used again in this process: {fault}");
         }
-        *opened = true;
-        let session = Session { _library: library, command, vec_info, shared };
-        session.command("set num_threads=1")?;
+        if let Some(code) = lock().exited {
+            bail!("ngspice exited with status {code} earlier in this process");
+        }
+        let api = match process.api {
+            Some(api) => api,
+            None => {
+                let api = load()?;
+                process.api = Some(api);
+                api
+            }
+        };
+        process.live = true;
+        drop(process);
+
+        let session = Session { api, open: true };
+        for line in SETTINGS {
+            session.command(line)?;
+        }
         Ok(session)
+    }
+
+    /// Ends the session: waits for the background thread, then removes every plot and circuit.
+    pub fn close(mut self) -> Result<()> {
+        self.open = false;
+        self.shutdown()
+    }
+
+    fn shutdown(&self) -> Result<()> {
+        let result = self.clear();
+        let mut process = PROCESS.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        process.live = false;
+        if let Err(error) = &result {
+            process.fault = Some(format!("the last session did not close: {error:#}"));
+        }
+        result
+    }
+
+    fn clear(&self) -> Result<()> {
+        // wait for the background thread
+        let mut polls = 0;
+        while unsafe { (self.api.running)() } {
+            if polls == THREAD_POLLS {
+                bail!("the ngspice background thread still runs after {THREAD_POLLS} polls");
+            }
+            polls += 1;
+            std::thread::sleep(Duration::from_millis(5));
+        }
+        if let Some(code) = lock().exited {
+            bail!("ngspice exited with status {code}");
+        }
+
+        // Any command after a background run joins that thread inside ngspice, so this
+        // destroy also makes sure the thread has returned.
+        self.command("destroy all").context("destroying the plots at close")?;
+
+        // remove every circuit
+        for _ in 0..CIRCUIT_LIMIT {
+            let removed = self.command("remcirc");
+            if lock().recent.iter().any(|line| line.contains("no circuit loaded")) {
+                let mut state = lock();
+                state.log.clear();
+                state.recent.clear();
+                state.errors.clear();
+                state.names.clear();
+                state.columns.clear();
+                return Ok(());
+            }
+            removed.context("removing the circuits at close")?;
+        }
+        bail!("ngspice still holds circuits after {CIRCUIT_LIMIT} remcirc commands")
     }
 
     /// Sends one command and fails on any error line it prints.
     pub fn command(&self, line: &str) -> Result<()> {
-        self.shared.lock().errors.clear();
+        {
+            let mut state = lock();
+            state.errors.clear();
+            state.recent.clear();
+        }
         let text = CString::new(line)?;
-        let status = unsafe { (self.command)(text.as_ptr()) };
-        let state = self.shared.lock();
+        let status = unsafe { (self.api.command)(text.as_ptr()) };
+        let state = lock();
         if let Some(code) = state.exited {
             bail!("ngspice exited with status {code} after `{line}`");
         }
@@ -282,59 +390,111 @@ impl Session {
             .with_context(|| format!("loading {}", deck.display()))
     }
 
-    /// Runs an analysis in the background thread and waits for it to end.
+    /// Runs an analysis in the background thread, waits for it to end and destroys its plot.
     pub fn analyse(&self, analysis: &str) -> Result<Vectors> {
         {
-            let mut state = self.shared.lock();
+            let mut state = lock();
             state.errors.clear();
             state.names.clear();
             state.columns.clear();
             state.busy = true;
         }
         let text = CString::new(format!("bg_{analysis}"))?;
-        let status = unsafe { (self.command)(text.as_ptr()) };
+        let status = unsafe { (self.api.command)(text.as_ptr()) };
         if status != 0 {
-            self.shared.lock().busy = false;
+            lock().busy = false;
             bail!("ngspice refused `bg_{analysis}` (status {status})");
         }
-        let mut state = self.shared.lock();
-        while state.busy {
-            state = self.shared.done.wait(state).unwrap_or_else(|poisoned| poisoned.into_inner());
+
+        // wait for the end of the run and take its vectors
+        let (names, columns, errors) = {
+            let mut state = lock();
+            while state.busy {
+                state = SHARED.done.wait(state).unwrap_or_else(|poisoned| poisoned.into_inner());
+            }
+            if let Some(code) = state.exited {
+                bail!("ngspice exited with status {code} during `{analysis}`");
+            }
+            (
+                std::mem::take(&mut state.names),
+                std::mem::take(&mut state.columns),
+                std::mem::take(&mut state.errors),
+            )
+        };
+
+        // Destroy the plot at once, because ngspice keeps every plot of a session in memory.
+        let destroyed = self.command("destroy all");
+        if !errors.is_empty() {
+            bail!("ngspice: `{analysis}`: {}", errors.join(" | "));
         }
-        if let Some(code) = state.exited {
-            bail!("ngspice exited with status {code} during `{analysis}`");
-        }
-        if !state.errors.is_empty() {
-            bail!("ngspice: `{analysis}`: {}", state.errors.join(" | "));
-        }
-        let columns: HashMap<String, Vec<f64>> = state
-            .names
-            .iter()
-            .cloned()
-            .zip(state.columns.iter().cloned())
-            .collect();
+        destroyed.with_context(|| format!("destroying the plot of `{analysis}`"))?;
+
+        let columns: HashMap<String, Vec<f64>> = names.into_iter().zip(columns).collect();
         if columns.values().all(|column| column.is_empty()) {
             bail!("ngspice: `{analysis}` delivered no data");
         }
         Ok(Vectors { columns })
     }
 
-    /// Reads a vector of the current plot directly.
-    pub fn vector(&self, name: &str) -> Result<Vec<f64>> {
-        let text = CString::new(name)?;
-        let info = unsafe { (self.vec_info)(text.as_ptr()) };
-        if info.is_null() {
-            bail!("ngspice has no vector {name}");
-        }
-        let info = unsafe { &*info };
-        if info.v_realdata.is_null() || info.v_length <= 0 {
-            bail!("ngspice vector {name} holds no real data");
-        }
-        Ok(unsafe { std::slice::from_raw_parts(info.v_realdata, info.v_length as usize) }.to_vec())
-    }
-
     /// Output lines so far, for a run log.
     pub fn take_log(&self) -> Vec<String> {
-        std::mem::take(&mut self.shared.lock().log)
+        std::mem::take(&mut lock().log)
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        if self.open {
+            self.open = false;
+            if let Err(error) = self.shutdown() {
+                eprintln!("ngspice session close: {error:#}");
+            }
+        }
+    }
+}
+
+/// Peak resident memory of this process (VmHWM), in kB.
+pub fn peak_memory_kib() -> Result<u64> {
+    let path = "/proc/self/status";
+    let status = std::fs::read_to_string(path).with_context(|| format!("cannot read {path}"))?;
+    peak_memory_from(&status).with_context(|| format!("peak memory from {path}"))
+}
+
+fn peak_memory_from(status: &str) -> Result<u64> {
+    let line = status
+        .lines()
+        .find(|line| line.starts_with("VmHWM:"))
+        .ok_or_else(|| anyhow!("no VmHWM line"))?;
+    let fields: Vec<&str> = line["VmHWM:".len()..].split_whitespace().collect();
+    match fields.as_slice() {
+        [value, "kB"] => value
+            .parse::<u64>()
+            .with_context(|| format!("VmHWM value {value} is not a whole number of kB")),
+        _ => bail!("VmHWM line `{line}` is not a number followed by kB"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn peak_memory_reads_the_high_water_mark() {
+        let status = "Name:\tigrav\nVmPeak:\t  912340 kB\nVmHWM:\t   48212 kB\nVmRSS:\t   40100 kB\n";
+        assert_eq!(peak_memory_from(status).unwrap(), 48212);
+        let own = peak_memory_kib().unwrap();
+        eprintln!("peak memory of this test process {own} kB");
+        assert!(own > 0);
+    }
+
+    #[test]
+    fn peak_memory_refuses_a_missing_or_garbled_line() {
+        let missing = peak_memory_from("Name:\tigrav\nVmRSS:\t 40100 kB\n").unwrap_err();
+        assert!(format!("{missing:#}").contains("VmHWM"));
+        assert!(peak_memory_from("VmHWM:\t 48a12 kB\n").is_err());
+        assert!(peak_memory_from("VmHWM:\t -1 kB\n").is_err());
+        assert!(peak_memory_from("VmHWM:\t 48212 MB\n").is_err());
+        assert!(peak_memory_from("VmHWM:\t 48212\n").is_err());
+        assert!(peak_memory_from("VmHWM:\n").is_err());
     }
 }
