@@ -367,5 +367,26 @@ fn header_errors() {
 
     let mut uneven = header.clone();
     uneven.slew_upper_threshold_pct_fall = 70.0;
-    assert!(header_text(&uneven, "igrav_lpflow_tt").is_err());
+    assert!(header_text(&uneven, "igrav_lpflow_tt").unwrap_err().to_string().contains("one driver waveform"));
+
+    let mut garbled = header.clone();
+    garbled.slew_derate_from_library = 0.0;
+    assert!(header_text(&garbled, "igrav_lpflow_tt").unwrap_err().to_string().contains("slew_derate_from_library"));
+}
+
+#[test]
+fn driver_waveform_follows_the_derate_and_thresholds() {
+    // 10% to 60% at derate 0.5: a 1.5 ns slew is 0.75 ns over half the swing, so 1.5 ns in all
+    let mut header = kit().0.clone();
+    header.slew_derate_from_library = 0.5;
+    header.slew_lower_threshold_pct_rise = 10.0;
+    header.slew_upper_threshold_pct_rise = 60.0;
+    header.slew_lower_threshold_pct_fall = 40.0;
+    header.slew_upper_threshold_pct_fall = 90.0;
+    let text = header_text(&header, "igrav_lpflow_tt").unwrap();
+    let start = text.find("normalized_driver_waveform").unwrap();
+    let waveform = &text[start..start + text[start..].find('}').unwrap()];
+    println!("{waveform}");
+    assert!(waveform.contains("values (\"0.0000000000, 0.0075000000, 0.0150000000\""));
+    assert!(waveform.contains("\"0.0000000000, 0.7500000000, 1.5000000000\");"));
 }

@@ -204,18 +204,7 @@ impl<'a> Bench<'a> {
         let first = arc.output_on_rise;
         let second = first.opposite();
         for (at, leaving) in [(stimulus.rise_start(), first), (stimulus.fall_start(), second)] {
-            let rail = match leaving {
-                Direction::Rise => 0.0,
-                Direction::Fall => self.supply,
-            };
-            let level = measure::value_at(time, output, at)?;
-            if (level - rail).abs() > 0.1 * self.supply {
-                bail!(
-                    "output {} sits at {level:.3} V before its {} edge at {at:.3e} s, not at the {rail} V rail",
-                    arc.pin,
-                    leaving.name()
-                );
-            }
+            check_start(&arc.pin, measure::value_at(time, output, at)?, leaving, at, self.supply)?;
         }
         let rise = measure::edge(
             time,
@@ -246,17 +235,11 @@ impl<'a> Bench<'a> {
 
     /// Nominal edges at one point: a probe sets the window, a second run takes the step rule.
     pub fn nominal_point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(Stimulus, [Edge; 2])> {
-        let ramp = slew / 0.6;
+        let ramps = Stimulus::at_slew(&self.thresholds, slew, self.step(slew))?;
         let mut width = 100.0 * PICO + 2.0e4 * load;
         let mut probe = Err(anyhow!("no probe run"));
         for _attempt in 0..4 {
-            let stimulus = Stimulus {
-                start: 20.0 * PICO,
-                ramp,
-                width: ramp + width,
-                stop: 20.0 * PICO + 3.0 * ramp + 2.0 * width,
-                max_step: self.step(slew),
-            };
+            let stimulus = ramps.window(ramps.rise_ramp + width, width);
             probe = self.edges(arc, load, &stimulus);
             if probe.is_ok() {
                 break;
@@ -269,13 +252,7 @@ impl<'a> Bench<'a> {
         let slowest = probe.iter().map(|edge| edge.transition).fold(0.0, f64::max);
         let fastest = probe.iter().map(|edge| edge.transition).fold(f64::INFINITY, f64::min);
         let settle = delay + 4.0 * slowest + 20.0 * PICO;
-        let stimulus = Stimulus {
-            start: 20.0 * PICO,
-            ramp,
-            width: ramp.max(settle),
-            stop: 20.0 * PICO + 2.0 * ramp + ramp.max(settle) + settle,
-            max_step: self.step(slew.min(fastest)),
-        };
+        let stimulus = Stimulus { max_step: self.step(slew.min(fastest)), ..ramps }.window(ramps.rise_ramp.max(settle), settle);
         let edges = self.edges(arc, load, &stimulus)?;
         Ok((stimulus, edges))
     }
@@ -298,13 +275,15 @@ impl<'a> Bench<'a> {
     }
 
     /// Input charge over the rising and the falling ramp, divided by the swing.
+    /// The charge is taken over each ramp alone: up to the next edge, rise and
+    /// fall would hold the same charge and could not differ.
     pub fn capacitance(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(f64, f64)> {
         let (stimulus, _) = self.nominal_point(arc, slew, load)?;
         let vectors = self.transient(arc, load, &stimulus)?;
         let time = vectors.get("time")?;
         let current = vectors.get(&format!("{}#branch", deck::source_name(&arc.related_pin)))?;
-        let rise = -measure::integral(time, current, stimulus.rise_start(), stimulus.fall_start())?;
-        let fall = measure::integral(time, current, stimulus.fall_start(), stimulus.stop)?;
+        let rise = -measure::integral(time, current, stimulus.rise_start(), stimulus.rise_end())?;
+        let fall = measure::integral(time, current, stimulus.fall_start(), stimulus.fall_end())?;
         if rise <= 0.0 || fall <= 0.0 {
             bail!("pin {} drew no charge on one of its edges (rise {rise:e} C, fall {fall:e} C)", arc.related_pin);
         }
@@ -339,6 +318,127 @@ fn vectors_of(inputs: &[String]) -> Vec<Vec<(String, bool)>> {
                 .collect()
         })
         .collect()
+}
+
+/// Logic value of a DC level, or none between 10% and 90% of the supply.
+pub fn rail(level: f64, supply: f64) -> Option<bool> {
+    if level > 0.9 * supply {
+        Some(true)
+    } else if level < 0.1 * supply {
+        Some(false)
+    } else {
+        None
+    }
+}
+
+/// Fails unless the output lies within 10% of the supply of the rail its next edge leaves.
+pub fn check_start(pin: &str, level: f64, leaving: Direction, at: f64, supply: f64) -> Result<()> {
+    let rail = match leaving {
+        Direction::Rise => 0.0,
+        Direction::Fall => supply,
+    };
+    if !((level - rail).abs() <= 0.1 * supply) {
+        bail!("output {pin} sits at {level:.3} V before its {} edge at {at:.3e} s, not at the {rail} V rail", leaving.name());
+    }
+    Ok(())
+}
+
+/// The one side state that lets `related_pin` through to `pin`, read from the DC truth table.
+pub fn find_arc(
+    cell: &str,
+    inputs: &[String],
+    table: &HashMap<Vec<bool>, f64>,
+    supply: f64,
+    related_pin: &str,
+    pin: &str,
+) -> Result<Arc> {
+    let position = inputs
+        .iter()
+        .position(|input| input == related_pin)
+        .ok_or_else(|| anyhow!("{cell}: related_pin {related_pin} is not an input"))?;
+    let level_of = |bits: &Vec<bool>| {
+        table.get(bits).copied().ok_or_else(|| {
+            let vector: Vec<(String, bool)> = inputs.iter().cloned().zip(bits.iter().copied()).collect();
+            anyhow!("{cell}: the DC truth table has no level for {}", when_string(&vector))
+        })
+    };
+
+    let mut found = Vec::new();
+    for vector in vectors_of(inputs) {
+        let bits: Vec<bool> = vector.iter().map(|(_, high)| *high).collect();
+        if bits[position] {
+            continue;
+        }
+        let mut high = bits.clone();
+        high[position] = true;
+        let (Some(low_level), Some(high_level)) = (rail(level_of(&bits)?, supply), rail(level_of(&high)?, supply)) else {
+            continue;
+        };
+        if low_level == high_level {
+            continue;
+        }
+        let side: Vec<(String, f64)> = inputs
+            .iter()
+            .enumerate()
+            .filter(|(index, _)| *index != position)
+            .map(|(index, input)| (input.clone(), if bits[index] { supply } else { 0.0 }))
+            .collect();
+        let output_on_rise = if high_level { Direction::Rise } else { Direction::Fall };
+        found.push(Arc { related_pin: related_pin.to_string(), pin: pin.to_string(), side, output_on_rise });
+    }
+    match found.len() {
+        0 => bail!("{cell}: no side state lets {related_pin} through to {pin}"),
+        1 => Ok(found.remove(0)),
+        count => bail!("{cell}: {count} side states let {related_pin} through to {pin}; choosing the slowest is not built yet"),
+    }
+}
+
+/// Transition of the slower output edge.
+pub fn slower_transition(edges: &[Edge; 2]) -> f64 {
+    edges[0].transition.max(edges[1].transition)
+}
+
+/// Secant search for the load at which `transition_at` reaches `target`.
+/// Six steps from 10 fF and 100 fF, stopping within 0.1% of the target; an end
+/// more than 1% from the target fails.
+pub fn max_load_search(label: &str, target: f64, mut transition_at: impl FnMut(f64) -> Result<f64>) -> Result<f64> {
+    let mut measure = |load: f64| -> Result<f64> {
+        let transition = transition_at(load)?;
+        if !(transition.is_finite() && transition > 0.0) {
+            bail!("{label}: output transition {transition:e} s at load {load:e} F is not a positive number");
+        }
+        Ok(transition)
+    };
+    let (mut low, mut high) = (10.0 * FEMTO, 100.0 * FEMTO);
+    let (mut low_t, mut high_t) = (measure(low)?, measure(high)?);
+    for _iteration in 0..6 {
+        let slope = (high_t - low_t) / (high - low);
+        if !(slope > 0.0) {
+            bail!("{label}: output transition does not grow with load");
+        }
+        let next = (high + (target - high_t) / slope).clamp(0.5 * FEMTO, 5e-12);
+        let next_t = measure(next)?;
+        (low, low_t, high, high_t) = (high, high_t, next, next_t);
+        if (next_t - target).abs() < 1e-3 * target {
+            break;
+        }
+    }
+    if (high_t - target).abs() > 1e-2 * target {
+        bail!("{label}: maximum load search ended {:.1} ps from the target", (high_t - target) / PICO);
+    }
+    Ok(high)
+}
+
+/// Least of the arcs' maximum loads, each rounded as an index value.
+pub fn least_load(loads: &[f64]) -> Result<f64> {
+    if let Some(bad) = loads.iter().find(|load| !(load.is_finite() && **load > 0.0)) {
+        bail!("maximum load {bad:e} F is not a positive number");
+    }
+    loads
+        .iter()
+        .map(|load| grid::round_index(*load))
+        .reduce(f64::min)
+        .ok_or_else(|| anyhow!("no arc gave a maximum load"))
 }
 
 pub struct Nominal {
@@ -405,59 +505,14 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         table.insert(vector.iter().map(|(_, high)| *high).collect(), level);
     }
 
-    // find the side states that let each kit arc through
+    // find the side state that lets each kit arc through
     let mut arcs = Vec::new();
     for pin in facts.structure.pins.iter().filter(|pin| pin.direction == "output") {
         for timing in &pin.timings {
             if let Some(when) = &timing.when {
                 bail!("{cell}: arc {} to {} has when \"{when}\", which the bench does not drive yet", timing.related_pin, pin.name);
             }
-            let position = inputs
-                .iter()
-                .position(|input| *input == timing.related_pin)
-                .ok_or_else(|| anyhow!("{cell}: related_pin {} is not an input", timing.related_pin))?;
-            let mut found = Vec::new();
-            for vector in vectors_of(&inputs) {
-                let bits: Vec<bool> = vector.iter().map(|(_, high)| *high).collect();
-                if bits[position] {
-                    continue;
-                }
-                let mut high = bits.clone();
-                high[position] = true;
-                let rail = |level: f64| {
-                    if level > 0.9 * supply {
-                        Some(true)
-                    } else if level < 0.1 * supply {
-                        Some(false)
-                    } else {
-                        None
-                    }
-                };
-                let (low_level, high_level) = (rail(table[&bits]), rail(table[&high]));
-                if let (Some(low_level), Some(high_level)) = (low_level, high_level) {
-                    if low_level == high_level {
-                        continue;
-                    }
-                    let side: Vec<(String, f64)> = inputs
-                        .iter()
-                        .enumerate()
-                        .filter(|(index, _)| *index != position)
-                        .map(|(index, input)| (input.clone(), if bits[index] { supply } else { 0.0 }))
-                        .collect();
-                    let output_on_rise = if high_level { Direction::Rise } else { Direction::Fall };
-                    found.push(Arc { related_pin: timing.related_pin.clone(), pin: pin.name.clone(), side, output_on_rise });
-                }
-            }
-            match found.len() {
-                0 => bail!("{cell}: no side state lets {} through to {}", timing.related_pin, pin.name),
-                1 => arcs.push(found.remove(0)),
-                _ => bail!(
-                    "{cell}: {} side states let {} through to {}; choosing the slowest is not built yet",
-                    found.len(),
-                    timing.related_pin,
-                    pin.name
-                ),
-            }
+            arcs.push(find_arc(&cell, &inputs, &table, supply, &timing.related_pin, &pin.name)?);
         }
     }
     if arcs.is_empty() {
@@ -467,31 +522,16 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     // find the load where the slowest output edge reaches default_max_transition
     let target = facts.header.default_max_transition * facts.header.time_scale()?;
     let slowest_slew = config.grid.slew_last_ns * 1e-9;
-    let mut max_load = f64::INFINITY;
+    let mut arc_loads = Vec::new();
     for arc in &arcs {
-        let transition_at = |bench: &mut Bench, load: f64| -> Result<f64> {
+        let label = format!("{cell} {}", arc.name());
+        let load = max_load_search(&label, target, |load| {
             let (_, edges) = bench.nominal_point(arc, slowest_slew, load)?;
-            Ok(edges[0].transition.max(edges[1].transition))
-        };
-        let (mut low, mut high) = (10.0 * FEMTO, 100.0 * FEMTO);
-        let (mut low_t, mut high_t) = (transition_at(&mut bench, low)?, transition_at(&mut bench, high)?);
-        for _iteration in 0..6 {
-            let slope = (high_t - low_t) / (high - low);
-            if slope <= 0.0 {
-                bail!("{cell} {}: output transition does not grow with load", arc.name());
-            }
-            let next = (high + (target - high_t) / slope).clamp(0.5 * FEMTO, 5e-12);
-            let next_t = transition_at(&mut bench, next)?;
-            (low, low_t, high, high_t) = (high, high_t, next, next_t);
-            if (next_t - target).abs() < 1e-3 * target {
-                break;
-            }
-        }
-        if (high_t - target).abs() > 1e-2 * target {
-            bail!("{cell} {}: maximum load search ended {:.1} ps from the target", arc.name(), (high_t - target) / PICO);
-        }
-        max_load = max_load.min(grid::round_index(high));
+            Ok(slower_transition(&edges))
+        })?;
+        arc_loads.push(load);
     }
+    let max_load = least_load(&arc_loads)?;
     rows.push(row("max_load", &output, max_load));
 
     // grow the grid where interpolation misses
@@ -654,4 +694,208 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
         progress(sample);
     }
     Ok(rows)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SUPPLY: f64 = 1.8;
+    const TARGET: f64 = 1.5e-9;
+
+    fn names(pins: &[&str]) -> Vec<String> {
+        pins.iter().map(|pin| pin.to_string()).collect()
+    }
+
+    /// DC table of a logic function, with `high` as the level of a true output.
+    fn truth_table(inputs: &[String], high: f64, logic: impl Fn(&HashMap<String, bool>) -> bool) -> HashMap<Vec<bool>, f64> {
+        vectors_of(inputs)
+            .into_iter()
+            .map(|vector| {
+                let levels: HashMap<String, bool> = vector.iter().cloned().collect();
+                let bits = vector.iter().map(|(_, bit)| *bit).collect();
+                (bits, if logic(&levels) { high } else { 0.0 })
+            })
+            .collect()
+    }
+
+    fn and_not(levels: &HashMap<String, bool>) -> bool {
+        levels["A"] && !levels["SLEEP"]
+    }
+
+    fn edge(transition: f64) -> Edge {
+        Edge { delay: 1e-10, transition }
+    }
+
+    /// Runs the search and counts the transients it asked for.
+    fn search(transition: impl Fn(f64) -> f64) -> (Result<f64>, usize) {
+        let mut calls = 0;
+        let result = max_load_search("nokit A to X", TARGET, |load| {
+            calls += 1;
+            Ok(transition(load))
+        });
+        (result, calls)
+    }
+
+    #[test]
+    fn rail_just_past_each_limit() {
+        let epsilon = 1e-9;
+        println!("rail levels around {} V and {} V", 0.9 * SUPPLY, 0.1 * SUPPLY);
+        assert_eq!(rail(0.9 * SUPPLY + epsilon, SUPPLY), Some(true));
+        assert_eq!(rail(0.9 * SUPPLY - epsilon, SUPPLY), None);
+        assert_eq!(rail(0.1 * SUPPLY - epsilon, SUPPLY), Some(false));
+        assert_eq!(rail(0.1 * SUPPLY + epsilon, SUPPLY), None);
+        assert_eq!(rail(0.5 * SUPPLY, SUPPLY), None);
+        assert_eq!(rail(f64::NAN, SUPPLY), None);
+    }
+
+    #[test]
+    fn start_level_just_past_a_tenth_of_the_supply() {
+        let epsilon = 1e-9;
+        assert!(check_start("X", 0.1 * SUPPLY - epsilon, Direction::Rise, 1e-9, SUPPLY).is_ok());
+        let error = check_start("X", 0.1 * SUPPLY + epsilon, Direction::Rise, 1e-9, SUPPLY).unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("output X"));
+        assert!(check_start("X", 0.9 * SUPPLY + epsilon, Direction::Fall, 1e-9, SUPPLY).is_ok());
+        assert!(check_start("X", 0.9 * SUPPLY - epsilon, Direction::Fall, 1e-9, SUPPLY).is_err());
+        assert!(check_start("X", f64::NAN, Direction::Fall, 1e-9, SUPPLY).is_err());
+    }
+
+    #[test]
+    fn side_state_in_both_input_orders() {
+        for inputs in [names(&["A", "SLEEP"]), names(&["SLEEP", "A"])] {
+            println!("inputs {inputs:?}");
+            let table = truth_table(&inputs, SUPPLY, and_not);
+            let data = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap();
+            assert_eq!(data.side, vec![("SLEEP".to_string(), 0.0)]);
+            assert_eq!(data.output_on_rise, Direction::Rise);
+            let enable = find_arc("nokit", &inputs, &table, SUPPLY, "SLEEP", "X").unwrap();
+            assert_eq!(enable.side, vec![("A".to_string(), SUPPLY)]);
+            assert_eq!(enable.output_on_rise, Direction::Fall);
+        }
+    }
+
+    #[test]
+    fn side_state_needs_both_levels_on_a_rail() {
+        let inputs = names(&["A", "SLEEP"]);
+        let inside = truth_table(&inputs, 0.9 * SUPPLY + 1e-9, and_not);
+        assert!(find_arc("nokit", &inputs, &inside, SUPPLY, "A", "X").is_ok());
+        let outside = truth_table(&inputs, 0.9 * SUPPLY - 1e-9, and_not);
+        let error = find_arc("nokit", &inputs, &outside, SUPPLY, "A", "X").unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("no side state lets A through to X"));
+    }
+
+    #[test]
+    fn two_passing_side_states_are_refused() {
+        let inputs = names(&["A", "B"]);
+        let table = truth_table(&inputs, SUPPLY, |levels| levels["A"] != levels["B"]);
+        let error = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("2 side states let A through to X"));
+    }
+
+    #[test]
+    fn side_state_with_a_missing_or_unknown_input_fails() {
+        let inputs = names(&["A", "SLEEP"]);
+        let mut table = truth_table(&inputs, SUPPLY, and_not);
+        assert!(find_arc("nokit", &inputs, &table, SUPPLY, "B", "X").unwrap_err().to_string().contains("related_pin B"));
+        table.remove(&vec![true, false]);
+        let error = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("A&!SLEEP"));
+    }
+
+    #[test]
+    fn slower_edge_in_both_orders() {
+        assert_eq!(slower_transition(&[edge(3e-10), edge(5e-10)]), 5e-10);
+        assert_eq!(slower_transition(&[edge(5e-10), edge(3e-10)]), 5e-10);
+    }
+
+    #[test]
+    fn least_load_in_both_orders() {
+        assert_eq!(least_load(&[0.113064e-12, 0.142195e-12]).unwrap(), 0.113064e-12);
+        assert_eq!(least_load(&[0.142195e-12, 0.113064e-12]).unwrap(), 0.113064e-12);
+        assert_eq!(least_load(&[0.1130641234e-12]).unwrap(), 0.113064e-12);
+        assert!(least_load(&[]).is_err());
+        assert!(least_load(&[0.1e-12, f64::NAN]).is_err());
+        assert!(least_load(&[0.1e-12, 0.0]).is_err());
+    }
+
+    #[test]
+    fn max_load_search_converges() {
+        // quadratic in load, as a slowing output stage gives
+        let transition = |load: f64| 0.02e-9 + 0.012e-9 * (load / FEMTO) + 2e-14 * (load / FEMTO).powi(2);
+        let (result, calls) = search(transition);
+        let load = result.unwrap();
+        println!("max load {:.3} fF after {calls} transients", load / FEMTO);
+        assert!((transition(load) - TARGET).abs() < 1e-3 * TARGET);
+    }
+
+    #[test]
+    fn max_load_search_stops_within_a_thousandth() {
+        // linear to 100 fF, so the first secant step lands at 156.25 fF, where the
+        // transition is `excess` above the target; the steeper line beyond it is met exactly
+        let case = |excess: f64| {
+            let beyond = (TARGET * (1.0 + excess) - 1.0e-9) / (56.25 * FEMTO);
+            move |load: f64| {
+                if load <= 100.0 * FEMTO {
+                    0.2e-9 + (load - 10.0 * FEMTO) * 0.8e-9 / (90.0 * FEMTO)
+                } else {
+                    1.0e-9 + (load - 100.0 * FEMTO) * beyond
+                }
+            }
+        };
+        let (inside, calls) = search(case(0.0009));
+        println!("0.09% above: {:?} after {calls} transients", inside.as_ref().map(|load| load / FEMTO));
+        assert_eq!(calls, 3);
+        assert!((inside.unwrap() - 156.25 * FEMTO).abs() < 1e-6 * FEMTO);
+
+        let (outside, calls) = search(case(0.0011));
+        println!("0.11% above: {:?} after {calls} transients", outside.as_ref().map(|load| load / FEMTO));
+        assert_eq!(calls, 4);
+        assert!(outside.unwrap() < 156.2 * FEMTO);
+    }
+
+    #[test]
+    fn max_load_search_takes_six_steps_and_fails_past_a_hundredth() {
+        // T - a / (load + 100 fF) never reaches T; the secant steps end at 3.38 pF,
+        // where the gap is `gap` of the target
+        let case = |gap: f64| {
+            let scale = gap * TARGET * 3480.0 * FEMTO;
+            move |load: f64| TARGET - scale / (load + 100.0 * FEMTO)
+        };
+        let (inside, calls) = search(case(0.0095));
+        println!("0.95% short: {:?} after {calls} transients", inside.as_ref().map(|load| load / FEMTO));
+        assert_eq!(calls, 8);
+        assert!((inside.unwrap() - 3380.0 * FEMTO).abs() < 1e-3 * FEMTO);
+
+        let (outside, calls) = search(case(0.0105));
+        let error = outside.unwrap_err();
+        println!("1.05% short: {error} after {calls} transients");
+        assert_eq!(calls, 8);
+        assert!(error.to_string().contains("maximum load search ended -15.7"));
+    }
+
+    #[test]
+    fn max_load_search_refuses_a_transition_that_does_not_grow() {
+        for (name, transition) in [
+            ("falling", Box::new(|load: f64| 2e-9 - 0.01e-9 * (load / FEMTO)) as Box<dyn Fn(f64) -> f64>),
+            ("flat", Box::new(|_load: f64| 1e-9)),
+        ] {
+            let (result, calls) = search(transition);
+            let error = result.unwrap_err();
+            println!("{name}: {error}");
+            assert_eq!(calls, 2);
+            assert!(error.to_string().contains("does not grow with load"));
+        }
+    }
+
+    #[test]
+    fn max_load_search_fails_on_a_garbled_or_failed_transient() {
+        let (result, _) = search(|load: f64| if load > 50.0 * FEMTO { f64::NAN } else { 1e-10 });
+        assert!(result.unwrap_err().to_string().contains("not a positive number"));
+        let failed = max_load_search("nokit A to X", TARGET, |_load| Err(anyhow!("no clean edge")));
+        assert!(failed.unwrap_err().to_string().contains("no clean edge"));
+    }
 }

@@ -53,6 +53,40 @@ impl Thresholds {
             slew_derate: header.slew_derate_from_library,
         }
     }
+
+    /// Full swing of an input ramp whose library slew is `slew`.
+    /// The time between the slew thresholds is the slew times the derate, so the
+    /// full swing takes that time over the share of the swing between them.
+    pub fn ramp(&self, slew: f64, direction: Direction) -> Result<f64> {
+        let (lower, upper, names) = match direction {
+            Direction::Rise => (
+                self.lower_rise,
+                self.upper_rise,
+                ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"),
+            ),
+            Direction::Fall => (
+                self.lower_fall,
+                self.upper_fall,
+                ("slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"),
+            ),
+        };
+        if !(lower >= 0.0 && upper <= 1.0 && upper > lower) {
+            bail!(
+                "{} {}% and {} {}% do not span part of the swing",
+                names.0,
+                lower * 100.0,
+                names.1,
+                upper * 100.0
+            );
+        }
+        if !(self.slew_derate.is_finite() && self.slew_derate > 0.0) {
+            bail!("slew_derate_from_library {} is not a positive number", self.slew_derate);
+        }
+        if !(slew.is_finite() && slew > 0.0) {
+            bail!("input slew {slew:e} s is not a positive number");
+        }
+        Ok(slew * self.slew_derate / (upper - lower))
+    }
 }
 
 fn check_vectors(time: &[f64], values: &[f64]) -> Result<()> {
@@ -224,6 +258,19 @@ mod tests {
         assert!(integral(&time, &values, 0.5, 3.0).is_err());
     }
 
+    // Derate 0.5 and unequal thresholds per edge, so that no threshold stands in for another
+    const SKEWED: Thresholds = Thresholds {
+        input_rise: 0.4,
+        input_fall: 0.6,
+        output_rise: 0.45,
+        output_fall: 0.55,
+        lower_rise: 0.1,
+        lower_fall: 0.3,
+        upper_rise: 0.9,
+        upper_fall: 0.7,
+        slew_derate: 0.5,
+    };
+
     #[test]
     fn edge_of_ideal_ramps() {
         // input ramps 0 to 1 V over 1 ns from 1 ns; output ramps 1 to 0 V over 2 ns from 1.5 ns
@@ -235,5 +282,60 @@ mod tests {
         assert!((measured.transition - 1.2e-9).abs() < 1e-15, "{measured:?}");
         let swapped = edge(&time, &input, &output, Direction::Rise, Direction::Rise, 1.0, &THRESHOLDS, 0.5e-9);
         assert!(swapped.is_err());
+    }
+
+    #[test]
+    fn edge_takes_each_threshold_and_the_derate() {
+        // 2 V supply; input rises over 1 to 2 ns and falls over 5 to 6 ns,
+        // output falls over 1.5 to 3.5 ns and rises over 5.2 to 6.7 ns
+        let time = [0.0, 1e-9, 1.5e-9, 2e-9, 3.5e-9, 5e-9, 5.2e-9, 6e-9, 6.7e-9, 8e-9];
+        let input = [0.0, 0.0, 1.0, 2.0, 2.0, 2.0, 1.6, 0.0, 0.0, 0.0];
+        let output = [2.0, 2.0, 2.0, 1.5, 0.0, 0.0, 0.0, 1.6 / 1.5, 2.0, 2.0];
+
+        // input 40% at 1.4 ns, output 55% at 2.4 ns, 70% to 30% over 0.8 ns
+        let fall = edge(&time, &input, &output, Direction::Rise, Direction::Fall, 2.0, &SKEWED, 0.5e-9).unwrap();
+        println!("output fall: {fall:?}");
+        assert!((fall.delay - 1.0e-9).abs() < 1e-15, "{fall:?}");
+        assert!((fall.transition - 1.6e-9).abs() < 1e-15, "{fall:?}");
+
+        // input 60% at 5.4 ns, output 45% at 5.875 ns, 10% to 90% over 1.2 ns
+        let rise = edge(&time, &input, &output, Direction::Fall, Direction::Rise, 2.0, &SKEWED, 4.5e-9).unwrap();
+        println!("output rise: {rise:?}");
+        assert!((rise.delay - 0.475e-9).abs() < 1e-15, "{rise:?}");
+        assert!((rise.transition - 2.4e-9).abs() < 1e-15, "{rise:?}");
+    }
+
+    #[test]
+    fn ramp_of_each_edge_matches_hand_values() {
+        // 1.2 ns slew at derate 0.5: 0.6 ns between thresholds spanning 50% rising, 40% falling
+        let skewed = Thresholds { lower_rise: 0.1, upper_rise: 0.6, lower_fall: 0.3, upper_fall: 0.7, ..SKEWED };
+        let rise = skewed.ramp(1.2e-9, Direction::Rise).unwrap();
+        let fall = skewed.ramp(1.2e-9, Direction::Fall).unwrap();
+        println!("rise ramp {rise:e} s, fall ramp {fall:e} s");
+        assert!((rise - 1.2e-9).abs() < 1e-21, "{rise}");
+        assert!((fall - 1.5e-9).abs() < 1e-21, "{fall}");
+
+        // kit header: 20% to 80% at derate 1
+        let ramp = THRESHOLDS.ramp(1.5e-9, Direction::Fall).unwrap();
+        assert!((ramp - 2.5e-9).abs() < 1e-21, "{ramp}");
+    }
+
+    #[test]
+    fn ramp_refuses_bad_thresholds_and_slews() {
+        let error = |thresholds: Thresholds, slew: f64, direction: Direction| {
+            thresholds.ramp(slew, direction).unwrap_err().to_string()
+        };
+        let flat = Thresholds { upper_fall: 0.3, ..SKEWED };
+        assert!(error(flat, 1e-9, Direction::Fall).contains("slew_upper_threshold_pct_fall"));
+        assert!(flat.ramp(1e-9, Direction::Rise).is_ok());
+        let above = Thresholds { upper_rise: 1.01, ..SKEWED };
+        assert!(error(above, 1e-9, Direction::Rise).contains("slew_upper_threshold_pct_rise"));
+        let below = Thresholds { lower_rise: -0.01, ..SKEWED };
+        assert!(error(below, 1e-9, Direction::Rise).contains("slew_lower_threshold_pct_rise"));
+        for derate in [0.0, -0.5, f64::NAN] {
+            assert!(error(Thresholds { slew_derate: derate, ..SKEWED }, 1e-9, Direction::Rise).contains("slew_derate_from_library"));
+        }
+        assert!(error(SKEWED, 0.0, Direction::Rise).contains("slew"));
+        assert!(SKEWED.ramp(f64::INFINITY, Direction::Fall).is_err());
     }
 }

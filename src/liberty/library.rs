@@ -2,9 +2,10 @@
 
 use std::fmt::Write;
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 
 use super::{number, numbers};
+use crate::cell::measure::{Direction, Thresholds};
 use crate::kit::header::Header;
 
 pub const DELAY_TEMPLATE: &str = "igrav_delay";
@@ -17,7 +18,7 @@ pub fn header_text(header: &Header, library_name: &str) -> Result<String> {
     if !header.default_max_transition.is_finite() || header.default_max_transition <= 0.0 {
         bail!("{}: default_max_transition {} is not positive", header.library, header.default_max_transition);
     }
-    let ramp_share = ramp_share(header)?;
+    let fractions = Thresholds::from_header(header);
 
     let mut text = String::new();
     let conditions = &header.operating_conditions;
@@ -88,30 +89,27 @@ pub fn header_text(header: &Header, library_name: &str) -> Result<String> {
     writeln!(text, "        driver_waveform_name : \"{WAVEFORM_NAME}\";")?;
     writeln!(text, "        index_1 (\"{}\");", numbers(&slews))?;
     writeln!(text, "        index_2 (\"{}\");", numbers(&voltages))?;
-    let rows: Vec<String> = slews
-        .iter()
-        .map(|slew| {
-            let times: Vec<f64> = voltages.iter().map(|voltage| voltage * slew / ramp_share).collect();
-            format!("\"{}\"", numbers(&times))
-        })
-        .collect();
+    let mut rows = Vec::new();
+    for slew in slews {
+        let ramp = driver_ramp(header, &fractions, slew)?;
+        let times: Vec<f64> = voltages.iter().map(|voltage| voltage * ramp).collect();
+        rows.push(format!("\"{}\"", numbers(&times)));
+    }
     writeln!(text, "        values ({});", rows.join(", \\\n            "))?;
     writeln!(text, "    }}")?;
     Ok(text)
 }
 
-/// Share of the full swing between the slew thresholds (0.6 for 20% and 80%).
-fn ramp_share(header: &Header) -> Result<f64> {
-    let rise = header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise;
-    let fall = header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall;
-    if rise != fall {
+/// Full swing of the bench ramp at one slew. The cells name one waveform for both
+/// edges, so the rising and the falling ramp must agree.
+fn driver_ramp(header: &Header, thresholds: &Thresholds, slew: f64) -> Result<f64> {
+    let rise = thresholds.ramp(slew, Direction::Rise).map_err(|error| anyhow!("{}: {error}", header.library))?;
+    let fall = thresholds.ramp(slew, Direction::Fall).map_err(|error| anyhow!("{}: {error}", header.library))?;
+    if (rise - fall).abs() > 1e-9 * rise {
         bail!(
-            "{}: slew thresholds span {rise}% rising but {fall}% falling, and one ramp cannot serve both",
+            "{}: at slew {slew} the input ramp takes {rise:e} rising but {fall:e} falling, and one driver waveform cannot serve both",
             header.library
         );
     }
-    if !(rise > 0.0 && rise <= 100.0) {
-        bail!("{}: slew thresholds span {rise}%, outside 0 to 100%", header.library);
-    }
-    Ok(rise / 100.0)
+    Ok(rise)
 }
