@@ -90,7 +90,7 @@ mod tests {
             upper_fall: 0.8,
             slew_derate: 1.0,
         };
-        let stimulus = Stimulus { start: 20e-12, ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
+        let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
         let edge = Edge { delay: 30e-12, transition: 40e-12 };
         Setup {
             corner: "tt".to_string(),
