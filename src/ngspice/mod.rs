@@ -110,6 +110,7 @@ pub fn is_error_line(line: &str) -> bool {
         || lower.contains("unknown subckt")
         || lower.contains("unknown parameter")
         || lower.contains("no such vector")
+        || lower.contains("is not available or has zero length")
         || lower.contains("simulation(s) aborted")
         || lower.contains("fatal")
 }
@@ -477,6 +478,13 @@ fn peak_memory_from(status: &str) -> Result<u64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn missing_vector_warning_voids_a_run() {
+        assert!(is_error_line("Warning from checkvalid: vector out is not available or has zero length."));
+        assert!(is_error_line("Error: no such vector v(y)"));
+        assert!(!is_error_line("No. of Data Rows : 1801"));
+    }
 
     #[test]
     fn peak_memory_reads_the_high_water_mark() {
