@@ -17,11 +17,14 @@ $(IGRAV): Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 	cargo build --release
 	@touch $@
 
-# Monte Carlo and Liberty per corner and cell. The binary is an order-only
-# prerequisite, so a change to the writer reruns only the Liberty step;
-# remove build/cells to rerun the simulations.
+# Monte Carlo and Liberty per corner and cell. The samples depend on the
+# bench's own sources and take the binary as an order-only prerequisite, so a
+# change to the Liberty writer alone reruns only the Liberty step.
+BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs \
+	$(wildcard src/cell/*.rs src/ngspice/*.rs src/kit/*.rs)
+
 define cell_rules
-$(BUILD)/cells/$(1)/$(2)/samples.csv: config/igrav.toml templates/cell_bench.sp | $(IGRAV)
+$(BUILD)/cells/$(1)/$(2)/samples.csv: $(BENCH_SOURCES) | $(IGRAV)
 	$(IGRAV) cell --corner $(1) --cell $(2) --jobs $(JOBS)
 
 $(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(IGRAV)

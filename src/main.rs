@@ -10,9 +10,11 @@ use igrav::config::Config;
 #[derive(Parser)]
 #[command(name = "igrav", about = "Device variation and LVF sigma bench for the sky130 lpflow cells")]
 struct Cli {
-    #[arg(long, default_value = "config/igrav.toml")]
+    /// configuration file
+    #[arg(long, global = true, default_value = "config/igrav.toml")]
     config: PathBuf,
-    #[arg(long, default_value = "build")]
+    /// folder of the generated files
+    #[arg(long, global = true, default_value = "build")]
     build: PathBuf,
     #[command(subcommand)]
     command: Step,
@@ -71,13 +73,10 @@ enum Step {
         last: u32,
         #[arg(long)]
         folder: PathBuf,
+        /// digest of what the worker runs, kept in its record
+        #[arg(long)]
+        digest: String,
     },
-}
-
-fn jobs(requested: Option<u32>) -> u32 {
-    requested
-        .or_else(|| std::env::var("IGRAV_JOBS").ok().and_then(|text| text.parse().ok()))
-        .unwrap_or_else(|| std::thread::available_parallelism().map(|count| count.get() as u32).unwrap_or(1))
 }
 
 fn main() -> Result<()> {
@@ -85,7 +84,8 @@ fn main() -> Result<()> {
     let config = Config::read(&cli.config)?;
     match cli.command {
         Step::Cell { corner, cell, jobs: requested } => {
-            igrav::cell::characterise(&config, &cli.config, &cli.build, &corner, &cell, jobs(requested))?;
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            igrav::cell::characterise(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
         }
         Step::Liberty { corner, cell, samples, out } => {
             let samples = samples.unwrap_or_else(|| cli.build.join("cells").join(&corner).join(&cell).join("samples.csv"));
@@ -106,9 +106,34 @@ fn main() -> Result<()> {
                 batch / session
             );
         }
-        Step::CellWorker { setup, first, last, folder } => {
-            igrav::cell::worker(&config, &setup, first, last, &folder)?;
+        Step::CellWorker { setup, first, last, folder, digest } => {
+            igrav::cell::worker(&config, &setup, first, last, &folder, &digest)?;
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn global_options_after_the_step() {
+        let cli = Cli::try_parse_from([
+            "igrav", "liberty", "--corner", "tt", "--cell", "x", "--config", "tests/cases/liberty/igrav.toml", "--build", "b",
+        ])
+        .unwrap();
+        assert_eq!(cli.config, PathBuf::from("tests/cases/liberty/igrav.toml"));
+        assert_eq!(cli.build, PathBuf::from("b"));
+
+        let cli = Cli::try_parse_from(["igrav", "--build", "b", "cell", "--corner", "tt", "--cell", "x"]).unwrap();
+        assert_eq!(cli.config, PathBuf::from("config/igrav.toml"));
+        assert_eq!(cli.build, PathBuf::from("b"));
+        assert!(matches!(cli.command, Step::Cell { jobs: None, .. }));
+    }
+
+    #[test]
+    fn unknown_option_fails() {
+        assert!(Cli::try_parse_from(["igrav", "cell", "--corner", "tt", "--cell", "x", "--configuration", "c"]).is_err());
+    }
 }

@@ -13,7 +13,7 @@ fn write(out: &Path, text: &str) -> Result<()> {
     if let Some(folder) = out.parent() {
         std::fs::create_dir_all(folder)?;
     }
-    std::fs::write(out, text).with_context(|| format!("cannot write {}", out.display()))
+    samples::write_atomic(out, text.as_bytes())
 }
 
 /// Library header of a corner, with the generator named in its first line.
@@ -38,6 +38,13 @@ pub fn write_cell_file(config: &Config, corner: &str, cell: &str, samples_path: 
     let structure = crate::kit::liberty::read_cell(&liberty, cell)?;
     let (width, height) = crate::kit::lef::cell_size(&kit.cell_lef(), cell)?;
     let rows = samples::read(samples_path)?;
+    samples::check_plan(&rows, config.monte_carlo.samples, |sample| config.seed(sample)).with_context(|| {
+        format!(
+            "{} does not hold the {} samples and seeds of the configuration",
+            samples_path.display(),
+            config.monte_carlo.samples
+        )
+    })?;
     let text = super::cell_text(&structure, &rows, &header, width * height).with_context(|| format!("{cell} at {corner}"))?;
     write(out, &text)
 }

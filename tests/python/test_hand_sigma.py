@@ -10,6 +10,7 @@ import lvf
 log = logging.getLogger(__name__)
 
 CASE = lvf.ROOT / "tests/cases/liberty/samples.csv"
+CONFIG = lvf.ROOT / "tests/cases/liberty/igrav.toml"
 CELL = "sky130_fd_sc_hd__lpflow_inputiso0p_1"
 IGRAV = lvf.ROOT / "target/release/igrav"
 
@@ -26,8 +27,8 @@ def test_case_sigma_equals_numpy(tmp_path):
     # Write the case cell under the tt header
     header = tmp_path / "header.lib"
     cell = tmp_path / "cell.lib"
-    run([IGRAV, "header", "--corner", "tt", "--out", header])
-    run([IGRAV, "liberty", "--samples", CASE, "--corner", "tt", "--cell", CELL, "--out", cell])
+    run([IGRAV, "header", "--config", CONFIG, "--corner", "tt", "--out", header])
+    run([IGRAV, "liberty", "--config", CONFIG, "--samples", CASE, "--corner", "tt", "--cell", CELL, "--out", cell])
     merged = tmp_path / "igrav_lpflow_tt.lib"
     merged.write_text(header.read_text() + cell.read_text() + "}\n")
     library = lvf.read_library(merged)

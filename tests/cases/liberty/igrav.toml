@@ -1,0 +1,48 @@
+# IGRAV configuration for the Liberty writer case, config/igrav.toml with the four samples of samples.csv beside it
+
+kit = "sky130A"
+
+[[corner]]
+name = "tt"
+section = "tt"
+liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+[[corner]]
+name = "ss"
+section = "ss"
+liberty = "sky130_fd_sc_hd__ss_100C_1v60.lib"
+
+[[corner]]
+name = "ff"
+section = "ff"
+liberty = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+[cells]
+names = [
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+]
+
+[grid]
+slew_first_ns = 0.01
+slew_last_ns = 1.5
+load_first_ff = 0.5
+start_points = 5
+max_points = 8
+# refinement target: 80% of the direct-run bound of 5% or 2 ps
+refine_percent = 4.0
+refine_ps = 1.6
+
+[monte_carlo]
+samples = 4
+first_seed = 1
+
+[bench]
+# max step is a twentieth of the faster of input ramp and output edge
+step_divisor = 20.0
+step_min_ps = 0.5
+step_max_ps = 20.0
+leakage_gmin = 1e-15
+# input slew and load index of the pin capacitance runs
+capacitance_slew_ns = 0.1
+capacitance_load_ff = 0.5

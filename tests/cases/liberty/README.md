@@ -8,6 +8,8 @@ python3 tests/cases/liberty/make_samples.py
 
 The script uses no random numbers, so it writes the same file every time.
 
+`igrav liberty` accepts only the samples and seeds that its configuration gives. Pass `igrav.toml` from this folder with `--config`: it is `config/igrav.toml` with `samples = 4`, and the seed of sample k is k, as in the table.
+
 ## Contents
 
 The table has the layout of `sky130_fd_sc_hd__lpflow_inputiso0p_1` from the kit (pins A, SLEEP and X, with X = A & !SLEEP), but its numbers are invented and come from no simulation. It holds a grid of 2 slews by 3 loads, the nominal sample 0 and four Monte Carlo samples.
