@@ -404,6 +404,7 @@ fn start(command: &WorkerCommand, worker: &Worker, digest: &str, progress: &Arc<
 /// Names each failed worker with its exit and log tail, the stopped ones, and where the complete ranges lie.
 fn failure_text(workers: &[Worker], label: &str, jobs: u32, elapsed: Duration) -> String {
     let mut lines = vec![format!("Monte Carlo of {label} failed after {:.1} s", elapsed.as_secs_f64())];
+    let mut stopped = Vec::new();
     let mut missing = Vec::new();
     let mut complete = Vec::new();
     for worker in workers {
@@ -414,7 +415,7 @@ fn failure_text(workers: &[Worker], label: &str, jobs: u32, elapsed: Duration) -
                 missing.extend(worker.first..=worker.last);
             }
             State::Stopped | State::Running { .. } => {
-                lines.push(format!("{} was stopped", worker.name()));
+                stopped.push(format!("{} was stopped", worker.name()));
                 missing.extend(worker.first..=worker.last);
             }
             State::Complete { .. } => {
@@ -422,6 +423,8 @@ fn failure_text(workers: &[Worker], label: &str, jobs: u32, elapsed: Duration) -
             }
         }
     }
+    missing.sort_unstable();
+    lines.extend(stopped);
     if complete.is_empty() {
         lines.push("complete: none".to_string());
     } else {
