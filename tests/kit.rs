@@ -421,3 +421,15 @@ fn project_cells_at_every_corner() {
         }
     }
 }
+
+#[test]
+fn model_library_files_cover_its_folder() {
+    let kit = igrav::kit::Kit::open("sky130A").unwrap();
+    let library = kit.model_library();
+    let files = igrav::kit::models::library_files(&library).unwrap();
+    eprintln!("{} files under {}", files.len(), library.parent().unwrap().display());
+    assert!(files.contains(&library));
+    assert!(files.iter().any(|file| file.ends_with("continuous/models_fet.spice")));
+    assert!(files.windows(2).all(|pair| pair[0] < pair[1]));
+    assert!(igrav::kit::models::library_files(std::path::Path::new("/nonexistent/nokit/sky130.lib.spice")).is_err());
+}

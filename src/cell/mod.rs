@@ -15,6 +15,7 @@ use std::time::Instant;
 use anyhow::{Context, Result};
 
 use crate::config::Config;
+use crate::kit::models;
 use crate::samples::{self, Row};
 use bench::{CellFacts, Setup};
 use workers::{Record, WorkerCommand};
@@ -83,7 +84,10 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     let command = WorkerCommand {
         program: std::env::current_exe().context("cannot find the igrav executable")?,
         arguments: arguments.into(),
-        inputs: vec![setup_path, deck_path, config_path.to_path_buf()],
+        inputs: [setup_path, deck_path, config_path.to_path_buf()]
+            .into_iter()
+            .chain(models::library_files(&facts.model_library)?)
+            .collect(),
     };
     let label = format!("{cell} {corner}");
     let outcome = workers::run(&command, &paths.run, config.monte_carlo.samples, jobs, &label)?;

@@ -1,6 +1,6 @@
 // Model library sections
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Result};
 
@@ -13,6 +13,29 @@ pub struct Section {
     pub name: String,
     pub line: usize,
     pub params: Vec<(String, String)>,
+}
+
+/// Every file in the model library's folder, sorted, so that a run can be tied to the models it read.
+pub fn library_files(library: &Path) -> Result<Vec<PathBuf>> {
+    let folder = library.parent().ok_or_else(|| anyhow!("model library {} has no folder", library.display()))?;
+    let mut files = Vec::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(next) = pending.pop() {
+        let entries = std::fs::read_dir(&next).map_err(|error| anyhow!("cannot list {}: {error}", next.display()))?;
+        for entry in entries {
+            let path = entry?.path();
+            if path.is_dir() {
+                pending.push(path);
+            } else if path.is_file() {
+                files.push(path);
+            }
+        }
+    }
+    if !files.contains(&library.to_path_buf()) {
+        bail!("model library {} is not a file of its folder", library.display());
+    }
+    files.sort();
+    Ok(files)
 }
 
 pub fn library_sections(library: &Path) -> Result<Vec<String>> {
