@@ -93,9 +93,9 @@ library ("igrav_lpflow_tt") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0016405887;
-            rise_capacitance : 0.0016405885;
-            fall_capacitance : 0.0016405888;
+            capacitance : 0.0015714131;
+            rise_capacitance : 0.0016344868;
+            fall_capacitance : 0.0015083393;
             clock : "false";
             related_ground_pin : "VGND";
             related_power_pin : "KAPWR";
@@ -311,9 +311,9 @@ library ("igrav_lpflow_tt") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0010595481;
-            rise_capacitance : 0.0010720039;
-            fall_capacitance : 0.0010470922;
+            capacitance : 0.0009926488;
+            rise_capacitance : 0.0010478279;
+            fall_capacitance : 0.0009374698;
             clock : "false";
             isolation_cell_data_pin : "true";
             related_ground_pin : "VGND";
@@ -321,9 +321,9 @@ library ("igrav_lpflow_tt") {
         }
         pin ("SLEEP") {
             direction : "input";
-            capacitance : 0.0010901627;
-            rise_capacitance : 0.0010901740;
-            fall_capacitance : 0.0010901515;
+            capacitance : 0.0010400630;
+            rise_capacitance : 0.0010868484;
+            fall_capacitance : 0.0009932775;
             clock : "false";
             isolation_cell_enable_pin : "true";
             related_ground_pin : "VGND";
@@ -412,7 +412,7 @@ library ("igrav_lpflow_tt") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532800, 0.0084319300, 0.0346263000, 0.1421950000");
-                    values ("0.0034097147, 0.0036430143, 0.0043185818, 0.0067710209, 0.0193605478", \
+                    values ("0.0034097147, 0.0036430143, 0.0043185818, 0.0067710209, 0.0193605479", \
                         "0.0035201455, 0.0037528143, 0.0045119664, 0.0068542498, 0.0190484410", \
                         "0.0040575304, 0.0042166640, 0.0049617635, 0.0071925915, 0.0196063470", \
                         "0.0053744500, 0.0054409341, 0.0059394808, 0.0084538431, 0.0200982974", \
