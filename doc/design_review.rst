@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 and C2 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,13 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - A two-sided paired variance test is run per device metric, and drift is reported when either that test or the score fails.
      - Not built yet (``project:device_variance_test``).
+   * - C1
+     - A session end crashed with SIGSEGV in 2 of about 30 ends (once in the parent, once in a worker), and the whole cell run was lost. The faults were instruction fetches from unmapped memory on a thread stack. libngspice was unloaded when the session dropped, while its background thread, which reports its end just before it returns, was still running.
+     - High
+     - libngspice is opened once a process with RTLD_NODELETE and never closed, and ngSpice_Init runs once. A session close polls ngSpice_running until the background thread has ended, destroys the plots and removes the circuits, so that the next session starts clean. Each plot is also destroyed as soon as its vectors are read, which took a worker's peak memory from about 278 MB to 92 MB.
+     - ``tests/session_cycles.rs``: 40 rounds of open, a short transient and close in the test process, and the same in four child processes at once, each round giving the same crossing time to the bit.
+   * - C2
+     - A worker killed with SIGKILL gave ``Monte Carlo failed: worker 1:`` with no reason, about 60 s later, because the parent waited on the workers in order. The samples of the workers that had finished were thrown away.
+     - High
+     - The parent polls every worker, stops the others at the first failure, and names the exit status or signal with the last lines of the worker's log. A finished worker keeps its samples with a record of its range and a digest of the program, its arguments, the setup, deck, configuration and model library files, and a rerun reuses a range whose record matches.
+     - ``tests/workers.rs`` with a fake worker that is killed or fails, and a SIGKILL of a real worker of clkbufkapwr_1, reported 0.1 s after the kill, with the finished range reused by the rerun.

@@ -15,16 +15,16 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 `igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once.
 
-The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to eight points an axis. Pin capacitance is the input charge over a ramp of 0.1 ns at 0.5 fF, divided by the swing.
+The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to eight points an axis. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
-The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp (full swing in slew / 0.6), and both output edges are measured from the callback vectors. The maximum time step is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps.
+The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. The maximum time step is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps.
 
 `igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. `make lib` merges the cell files under the header that `igrav header` writes.
 
 | file | contents |
 |---|---|
 | `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load |
-| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times |
+| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times, the largest worker's peak memory (`worker_peak_kib`), and the sample ranges reused from an earlier run |
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
 
@@ -39,7 +39,23 @@ make test       # Rust unit tests and the pytest read-back of the written Libert
 
 `make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest and numpy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
-The number of worker processes is taken from `IGRAV_JOBS`, and defaults to the number of cores. Results do not depend on it, because every sample has its own seed.
+The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
+
+You can also run the stages by hand. `--config` and `--build` may stand before or after the command:
+
+```
+igrav [--config config/igrav.toml] [--build build] <COMMAND>
+igrav cell --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--jobs N]
+igrav liberty --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples FILE] [--out FILE]
+igrav header --corner tt [--out FILE]
+igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples 5]
+```
+
+The configuration is checked when it is read: `start_points` must be at least 2, `max_points` at least `start_points`, and `samples` at least 4, so that each side of the mean can hold two samples. `igrav liberty` requires exactly the samples and seeds that the configuration gives (sample 0 nominal, samples 1 to `samples` with seeds from `first_seed`), and names the first mismatch.
+
+`samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts.
+
+When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log. Each worker that finished keeps its samples in its run folder (`build/runs/cell-<corner>-<cell>/w<k>/`) with a record of its range and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. A rerun with the same `--jobs` reuses a range whose record matches and says so. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
 
 ## Tools
 
@@ -62,7 +78,7 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 
 ## Continuous integration
 
-`.ci/run` runs from a fresh clone with an empty `HOME`. It installs the Debian packages it uses when they are missing, checks that the tools above and the kit's model library are present, prints `signoff/pending`, runs `make test` and then `signoff run signoff/igrav.toml` whole. It fails when signoff fails or ends with a verdict other than `SIGNOFF PASS` or `SIGNOFF OPEN`. The time of each step and the total wall time are printed at the end. CI must finish within 60 minutes on 2 cores.
+`.ci/run` runs from a fresh clone with an empty `HOME`. It installs the Debian packages it uses when they are missing, checks that the tools above and the kit's model library are present, prints `signoff/pending`, runs `make test` and then `signoff run signoff/igrav.toml` whole. It fails when signoff fails or ends with a verdict other than `SIGNOFF PASS` or `SIGNOFF OPEN`. The time of each step and the total wall time are printed at the end, and the run fails when the wall time is over 60 minutes, the limit on 2 cores.
 
 ## Repository layout
 
@@ -85,30 +101,31 @@ Everything under `build/` is generated and ignored by git.
 
 ## Measured figures
 
-The figures below come from two runs on this machine (8 cores): the CI run of `.ci/run` on a fresh clone with an empty `HOME`, held to two cores with `taskset -c 0,1` and `IGRAV_JOBS=2`, and one run of `igrav compare-batch`.
+The figures below come from runs on this machine (8 cores, shared with other work during the runs). The CI run is `.ci/run` on a fresh clone of commit "Refresh the Liberty sample with capacitance over the input ramp", with an empty `HOME`, held to two cores with `taskset -c 0,1` and `IGRAV_JOBS=2`.
 
 | figure | value | run |
 |---|---|---|
-| model library parse time per session | 3.5 s | CI run, `bench.json` of both cells |
-| time per transient, nominal phase | 27 ms (clkbufkapwr_1, 281 runs), 48 ms (inputiso0p_1, 488 runs) | CI run, `bench.json` |
-| `igrav cell`, nominal and 50 samples, 2 workers | 67 s (clkbufkapwr_1, 8 x 5 grid), 217 s (inputiso0p_1, 7 x 5 grid) | CI run |
-| `make lib` wall time, two cells, 2 cores | 5.4 minutes, crates fetched and release build (37 s) included | CI run |
-| `make lib` wall time, two cells, 6 workers | 3.5 minutes | `make lib JOBS=6` on 8 cores shared with other work |
-| CI wall time, 2 cores | 398 s (`make test` 361 s, `signoff run` 37 s, of which the two faults 34 s) | CI run |
-| session method against one `ngspice -b` deck per sample | batch 42.3 s, session 18.6 s, ratio 2.27 | `igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, one core each way |
+| model library parse time per session | 5.0 to 7.3 s | CI run, `bench.json` of both cells |
+| time per transient, nominal phase | 45 ms (clkbufkapwr_1, 281 runs), 76 ms (inputiso0p_1, 488 runs) | CI run, `bench.json` |
+| time per transient, nominal phase, no other load | 37 ms (clkbufkapwr_1), 63 ms (inputiso0p_1) | `make sample IGRAV_JOBS=8` |
+| `igrav cell`, nominal and 50 samples, 2 workers | 96 s (clkbufkapwr_1, 8 x 5 grid), 244 s (inputiso0p_1, 7 x 5 grid) | CI run |
+| `igrav cell`, nominal and 50 samples, 8 workers | 46 s (clkbufkapwr_1), 104 s (inputiso0p_1) | `make sample IGRAV_JOBS=8` |
+| peak memory of a worker | 93 MB (clkbufkapwr_1), 95 MB (inputiso0p_1); about 280 MB and 500 MB before each plot was destroyed after reading | CI run, `worker_peak_kib` in `bench.json` |
+| CI wall time, 2 cores | 503 s (`make test` 469 s with the release build, both cells, cargo test and pytest; `signoff run` 34 s, of which the two faults 31 s) | CI run |
+| session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models |
 
-signoff's kit reference check gave a median error of 15.2% at tt against the kit's tables (limit 25% for plain netlists), and every one of its 33 arc, capacitance and leakage items passed.
+In the CI run, signoff's kit reference check gave a median error of 15.2% at tt against the kit's tables (limit 25% for plain netlists), and all 33 of its arc, capacitance and leakage items passed. signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states. In the CI run the leakage states agreed within 0.0001% and the capacitances within 0.01%.
 
 ## Budget
 
-CI must end within 60 minutes on two cores. The plan's budget was an estimate; the rows that have been run are replaced here by the CI run above, in core-minutes (two cores times the wall time).
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate; the rows that have been run are replaced here by the CI run above, in core-minutes (two cores times the wall time).
 
 | item | in CI | core-minutes |
 |---|---|---|
-| build from a clean `HOME` (crates fetched, release build) | yes | 1.2 measured |
-| cells at tt: clkbufkapwr_1 and inputiso0p_1, full grid, 51 samples | yes | 9.5 measured |
-| cells at tt: the other four cells | not built yet | 19 estimated from the two measured cells |
-| cargo test, pytest and the Python set-up | yes | 1.3 measured |
-| `signoff run`, with the two writer faults | yes | 1.2 measured |
+| build from a clean `HOME` (crates fetched, release build) | yes | 2.3 measured |
+| cells at tt: clkbufkapwr_1 and inputiso0p_1, full grid, 51 samples | yes | 11.3 measured |
+| cells at tt: the other four cells | not built yet | 23 estimated from the two measured cells |
+| cargo test, pytest with the hand checks, and the Python set-up | yes | 2.0 measured |
+| `signoff run`, with the two writer faults | yes | 1.1 measured |
 | devices, ss and ff cells, report candidates, sigma reference, paths | not built yet | 33 estimated in the plan (6, 10, 5, 9 and 3) |
 
