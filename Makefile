@@ -1,6 +1,7 @@
 # IGRAV build
 
 CORNERS ?= tt
+DEVICE_CORNERS ?= tt ss ff
 CELLS ?= sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_inputiso0p_1
 BUILD := build
 IGRAV := target/release/igrav
@@ -8,7 +9,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib test signoff sample clean-cells
+.PHONY: all lib devices test signoff sample clean-cells clean-devices
 .DELETE_ON_ERROR:
 
 all: lib
@@ -20,7 +21,7 @@ $(IGRAV): Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 # Monte Carlo and Liberty per corner and cell. The samples depend on the
 # bench's own sources and take the binary as an order-only prerequisite, so a
 # change to the Liberty writer alone reruns only the Liberty step.
-BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs \
+BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs src/workers.rs \
 	$(wildcard src/cell/*.rs src/ngspice/*.rs src/kit/*.rs)
 
 define cell_rules
@@ -46,12 +47,30 @@ $(foreach corner,$(CORNERS),$(eval $(call library_rules,$(corner))))
 
 lib: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib)
 
+# Device metrics of seed set A per corner, then the batch-mode .measure check.
+# The check leaves check.csv for reading either way; the stamp marks a pass.
+DEVICE_SOURCES := config/igrav.toml templates/device_bench.sp src/config.rs src/main.rs src/workers.rs \
+	src/cell/deck.rs $(filter-out src/device/check.rs,$(wildcard src/device/*.rs)) $(wildcard src/ngspice/*.rs src/kit/*.rs)
+
+define device_rules
+$(BUILD)/devices/$(1)/A/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner $(1) --set A --jobs $(JOBS)
+
+$(BUILD)/devices/$(1)/check.passed: $(BUILD)/devices/$(1)/A/samples.csv templates/device_measure.sp src/device/check.rs | $(IGRAV)
+	rm -f $$@
+	$(IGRAV) device-check --corner $(1) --set A
+	touch $$@
+endef
+$(foreach corner,$(DEVICE_CORNERS),$(eval $(call device_rules,$(corner))))
+
+devices: $(foreach corner,$(DEVICE_CORNERS),$(BUILD)/devices/$(corner)/check.passed)
+
 $(VENV)/ready: tests/python/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r tests/python/requirements.txt
 	touch $@
 
-test: lib $(VENV)/ready
+test: lib devices $(VENV)/ready
 	cargo test --release
 	$(VENV)/bin/python -m pytest -v tests/python
 
@@ -65,3 +84,6 @@ sample: lib
 
 clean-cells:
 	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/runs
+
+clean-devices:
+	rm -rf $(BUILD)/devices $(BUILD)/runs/devices-* $(BUILD)/runs/device-check-*

@@ -1,5 +1,6 @@
 // Bench configuration
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
@@ -21,6 +22,7 @@ pub struct Config {
     pub grid: Grid,
     pub monte_carlo: MonteCarlo,
     pub bench: Bench,
+    pub devices: Devices,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -59,6 +61,114 @@ pub struct Bench {
     pub capacitance_load_ff: f64,
 }
 
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Devices {
+    /// prefix of the kit's subcircuit names
+    pub prefix: String,
+    pub length_um: f64,
+    pub gmin: f64,
+    pub step_mv: f64,
+    pub samples: u32,
+    /// Monte Carlo samples compared with the batch-mode check, after the nominal point
+    pub check_samples: u32,
+    /// first seed of each seed set
+    pub seed_sets: BTreeMap<String, u64>,
+    #[serde(rename = "device")]
+    pub devices: Vec<DeviceSizes>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceSizes {
+    pub name: String,
+    pub widths_um: Vec<f64>,
+}
+
+/// Gate voltage of the SS point, a whole number of sweep steps.
+pub const SS_GATE_MV: f64 = 10.0;
+
+impl Devices {
+    fn check(&self) -> Result<()> {
+        if !(self.length_um.is_finite() && self.length_um > 0.0) {
+            bail!("devices.length_um = {}: it must be a positive length", self.length_um);
+        }
+        if !(self.gmin.is_finite() && self.gmin > 0.0) {
+            bail!("devices.gmin = {}: it must be a positive conductance", self.gmin);
+        }
+        let steps = SS_GATE_MV / self.step_mv;
+        if !(self.step_mv.is_finite() && self.step_mv > 0.0) || (steps - steps.round()).abs() > 1e-9 {
+            bail!("devices.step_mv = {}: it must be positive and divide the {SS_GATE_MV} mV of the SS point", self.step_mv);
+        }
+        if self.check_samples < 1 {
+            bail!("devices.check_samples = 0: the check needs at least one Monte Carlo sample");
+        }
+        if self.samples < self.check_samples {
+            bail!("devices.samples = {} is below devices.check_samples = {}", self.samples, self.check_samples);
+        }
+
+        // seed sets must not share a seed
+        if self.seed_sets.is_empty() {
+            bail!("devices.seed_sets is empty");
+        }
+        for (name, first) in &self.seed_sets {
+            if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric()) {
+                bail!("devices.seed_sets: set name {name:?} must be letters and digits, since it names a folder");
+            }
+            if *first < 1 {
+                bail!("devices.seed_sets.{name} = 0: seeds start at 1");
+            }
+        }
+        let sets: Vec<(&String, u64)> = self.seed_sets.iter().map(|(name, first)| (name, *first)).collect();
+        for (index, (name, first)) in sets.iter().enumerate() {
+            for (other, other_first) in &sets[index + 1..] {
+                let last = first + u64::from(self.samples) - 1;
+                let other_last = other_first + u64::from(self.samples) - 1;
+                if *first <= other_last && *other_first <= last {
+                    bail!(
+                        "devices.seed_sets: {name} (seeds {first} to {last}) and {other} (seeds {other_first} to {other_last}) overlap"
+                    );
+                }
+            }
+        }
+
+        // every device once, every width positive and once
+        if self.devices.is_empty() {
+            bail!("devices.device lists no device");
+        }
+        for (index, device) in self.devices.iter().enumerate() {
+            if self.devices[..index].iter().any(|earlier| earlier.name == device.name) {
+                bail!("devices.device {} is listed twice", device.name);
+            }
+            if device.widths_um.is_empty() {
+                bail!("devices.device {} lists no width", device.name);
+            }
+            for (position, width) in device.widths_um.iter().enumerate() {
+                if !(width.is_finite() && *width > 0.0) {
+                    bail!("devices.device {}: width {width} um must be positive", device.name);
+                }
+                if device.widths_um[..position].contains(width) {
+                    bail!("devices.device {}: width {width} um is listed twice", device.name);
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// First seed of a seed set.
+    pub fn first_seed(&self, set: &str) -> Result<u64> {
+        self.seed_sets.get(set).copied().ok_or_else(|| {
+            let names: Vec<&str> = self.seed_sets.keys().map(String::as_str).collect();
+            anyhow!("seed set {set} is not in devices.seed_sets ({})", names.join(", "))
+        })
+    }
+
+    /// Seed of device sample k (1-based) in a set.
+    pub fn seed(&self, set: &str, sample: u32) -> Result<u64> {
+        Ok(self.first_seed(set)? + u64::from(sample) - 1)
+    }
+}
+
 impl Config {
     pub fn read(path: &Path) -> Result<Config> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -84,6 +194,7 @@ impl Config {
                 grid.start_points
             );
         }
+        self.devices.check()?;
         if self.monte_carlo.samples < MIN_SAMPLES {
             bail!(
                 "monte_carlo.samples = {}: the early and late sigma need {MIN_SIDE_SAMPLES} samples on each side of the mean, so at least {MIN_SAMPLES}",
@@ -135,21 +246,29 @@ mod tests {
 
     const SHIPPED: &str = include_str!("../config/igrav.toml");
 
-    /// The shipped configuration with one `key = value` line replaced.
+    /// The shipped configuration with one `key = value` line replaced. A key may name its table, as in
+    /// `devices.samples`.
     fn with(key: &str, value: &str) -> Result<Config> {
-        let mut found = false;
+        let (table, name) = key.rsplit_once('.').map_or((None, key), |(table, name)| (Some(table), name));
+        let mut current = String::new();
+        let mut found = 0;
         let text: Vec<String> = SHIPPED
             .lines()
             .map(|line| {
-                if line.split('=').next().map(str::trim) == Some(key) {
-                    found = true;
-                    format!("{key} = {value}")
+                let trimmed = line.trim();
+                if trimmed.starts_with('[') {
+                    current = trimmed.trim_matches(|character| character == '[' || character == ']').to_string();
+                }
+                let in_table = table.is_none_or(|table| table == current);
+                if in_table && line.split('=').next().map(str::trim) == Some(name) {
+                    found += 1;
+                    format!("{name} = {value}")
                 } else {
                     line.to_string()
                 }
             })
             .collect();
-        assert!(found, "{key} is not in config/igrav.toml");
+        assert_eq!(found, 1, "{key} is not in config/igrav.toml exactly once");
         Config::parse(&text.join("\n"))
     }
 
@@ -179,15 +298,55 @@ mod tests {
 
     #[test]
     fn sample_count_limit() {
-        assert_eq!(with("samples", "4").unwrap().monte_carlo.samples, 4);
-        assert!(error(with("samples", "3")).contains("monte_carlo.samples = 3"));
-        assert!(error(with("samples", "0")).contains("monte_carlo.samples = 0"));
+        assert_eq!(with("monte_carlo.samples", "4").unwrap().monte_carlo.samples, 4);
+        assert!(error(with("monte_carlo.samples", "3")).contains("monte_carlo.samples = 3"));
+        assert!(error(with("monte_carlo.samples", "0")).contains("monte_carlo.samples = 0"));
     }
 
     #[test]
     fn garbled_value_names_the_key() {
-        assert!(error(with("samples", "\"fifty\"")).contains("samples"));
-        assert!(error(with("samples", "-1")).contains("samples"));
+        assert!(error(with("monte_carlo.samples", "\"fifty\"")).contains("samples"));
+        assert!(error(with("monte_carlo.samples", "-1")).contains("samples"));
+    }
+
+    #[test]
+    fn device_limits() {
+        let config = Config::parse(SHIPPED).unwrap();
+        assert_eq!(config.devices.seed("A", 1).unwrap(), 1);
+        assert_eq!(config.devices.seed("B", 50).unwrap(), 1050);
+        assert!(config.devices.seed("C", 1).unwrap_err().to_string().contains("seed set C is not in devices.seed_sets (A, B)"));
+
+        assert!(error(with("devices.length_um", "0")).contains("devices.length_um = 0"));
+        assert!(error(with("devices.gmin", "-1e-18")).contains("devices.gmin"));
+        assert!(error(with("devices.step_mv", "3.0")).contains("devices.step_mv = 3"));
+        assert_eq!(with("devices.step_mv", "2.5").unwrap().devices.step_mv, 2.5);
+        assert!(error(with("devices.check_samples", "0")).contains("devices.check_samples = 0"));
+        assert_eq!(with("devices.samples", "3").unwrap().devices.samples, 3);
+        assert!(error(with("devices.samples", "2")).contains("devices.samples = 2 is below devices.check_samples = 3"));
+    }
+
+    #[test]
+    fn seed_sets_must_not_overlap() {
+        // B from seed 50 shares seed 50 with A, from 51 it does not
+        assert!(error(with("devices.seed_sets", "{ A = 1, B = 50 }")).contains("A (seeds 1 to 50) and B (seeds 50 to 99) overlap"));
+        assert!(with("devices.seed_sets", "{ A = 1, B = 51 }").is_ok());
+        assert!(error(with("devices.seed_sets", "{ B = 1001, A = 952 }")).contains("overlap"));
+        assert!(error(with("devices.seed_sets", "{ A = 0 }")).contains("seeds start at 1"));
+        assert!(error(with("devices.seed_sets", "{ \"A/B\" = 1 }")).contains("letters and digits"));
+        assert!(error(with("devices.seed_sets", "{}")).contains("devices.seed_sets is empty"));
+    }
+
+    #[test]
+    fn device_list_faults_are_named() {
+        let replace = |from: &str, to: &str| {
+            assert!(SHIPPED.contains(from), "{from} is not in config/igrav.toml");
+            error(Config::parse(&SHIPPED.replacen(from, to, 1)))
+        };
+        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = [0.42, 0.42]").contains("devices.device nfet_01v8: width 0.42 um is listed twice"));
+        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = [-0.42]").contains("width -0.42 um must be positive"));
+        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = []").contains("lists no width"));
+        assert!(replace("name = \"nfet_01v8_lvt\"", "name = \"nfet_01v8\"").contains("devices.device nfet_01v8 is listed twice"));
+        assert!(replace("widths_um = [0.36]", "widths_um = [0.36]\nwidth = 1").contains("width"));
     }
 
     #[test]

@@ -1,7 +1,9 @@
 pub mod cell;
 pub mod config;
+pub mod device;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
 pub mod samples;
 pub mod stats;
+pub mod workers;

@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use anyhow::Result;
+use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
 use igrav::config::Config;
@@ -62,6 +62,38 @@ enum Step {
         #[arg(long, default_value_t = 5)]
         samples: u32,
     },
+    /// Measure the device metrics of one corner and seed set into samples.csv
+    Devices {
+        #[arg(long)]
+        corner: String,
+        /// seed set of devices.seed_sets
+        #[arg(long, default_value = "A")]
+        set: String,
+        /// worker processes (default: IGRAV_JOBS or the core count)
+        #[arg(long)]
+        jobs: Option<u32>,
+    },
+    /// Compare the device metrics with an independent ngspice -b deck using .measure
+    DeviceCheck {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "A")]
+        set: String,
+    },
+    /// Run a range of device samples in one session (started by `devices`)
+    #[command(hide = true)]
+    DeviceWorker {
+        #[arg(long)]
+        setup: PathBuf,
+        #[arg(long)]
+        first: u32,
+        #[arg(long)]
+        last: u32,
+        #[arg(long)]
+        folder: PathBuf,
+        #[arg(long)]
+        digest: String,
+    },
     /// Run a range of samples in one session (started by `cell`)
     #[command(hide = true)]
     CellWorker {
@@ -105,6 +137,29 @@ fn main() -> Result<()> {
                 "{cell} {corner}: nominal and {samples} samples, session {session:.1} s, batch {batch:.1} s, ratio {:.2}",
                 batch / session
             );
+        }
+        Step::Devices { corner, set, jobs: requested } => {
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, jobs)?;
+        }
+        Step::DeviceCheck { corner, set } => {
+            let report = igrav::device::check::check(&config, &cli.build, &corner, &set)?;
+            for line in report.lines() {
+                println!("device check {corner}: {line}");
+            }
+            let misses = report.misses().len();
+            if misses > 0 {
+                bail!("device check {corner}: {misses} of {} comparisons miss their bound; see {}", report.comparisons.len(), report.path.display());
+            }
+            println!(
+                "device check {corner}: all {} comparisons within bounds in {:.1} s, written to {}",
+                report.comparisons.len(),
+                report.wall_seconds,
+                report.path.display()
+            );
+        }
+        Step::DeviceWorker { setup, first, last, folder, digest } => {
+            igrav::device::worker(&setup, first, last, &folder, &digest)?;
         }
         Step::CellWorker { setup, first, last, folder, digest } => {
             igrav::cell::worker(&config, &setup, first, last, &folder, &digest)?;

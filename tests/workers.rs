@@ -4,7 +4,8 @@ use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::time::{Duration, Instant};
 
-use igrav::cell::workers::{self, WorkerCommand};
+use igrav::samples::Row;
+use igrav::workers::{self, Outcome, WorkerCommand};
 
 /// A fresh run folder and an input file whose contents go into the digest.
 fn run_folder(name: &str) -> (PathBuf, PathBuf) {
@@ -35,7 +36,7 @@ fn starts(run: &Path, worker: usize) -> usize {
 fn failure(run: &Path, control: &str, input: &Path, count: u32, jobs: u32) -> (String, Duration) {
     eprintln!("stand-in workers \"{control}\", {count} samples, {jobs} jobs");
     let started = Instant::now();
-    let error = match workers::run(&command(control, input), run, count, jobs, "stand-in tt") {
+    let error = match workers::run::<Row>(&command(control, input), run, count, jobs, "stand-in tt") {
         Ok(_) => panic!("the failing worker was not reported"),
         Err(error) => format!("{error:#}"),
     };
@@ -68,7 +69,7 @@ fn killed_worker_is_named_and_complete_samples_are_kept() {
 
     // rerun without the failure: the first range is reused, the others run again
     eprintln!("rerun without failure");
-    let outcome = workers::run(&command("none exit 0", &input), &run, 50, 3, "stand-in tt").unwrap();
+    let outcome: Outcome<Row> = workers::run(&command("none exit 0", &input), &run, 50, 3, "stand-in tt").unwrap();
     let found: Vec<u32> = outcome.rows.iter().map(|row| row.sample).collect();
     assert_eq!(found, (1..=50).collect::<Vec<_>>());
     assert_eq!(outcome.reused, vec![(1, 17)]);
@@ -78,13 +79,13 @@ fn killed_worker_is_named_and_complete_samples_are_kept() {
     // a changed input reruns every range
     eprintln!("rerun with a changed input");
     std::fs::write(&input, "{\"changed\": true}").unwrap();
-    let outcome = workers::run(&command("none exit 0", &input), &run, 50, 3, "stand-in tt").unwrap();
+    let outcome: Outcome<Row> = workers::run(&command("none exit 0", &input), &run, 50, 3, "stand-in tt").unwrap();
     assert!(outcome.reused.is_empty());
     assert_eq!((starts(&run, 0), starts(&run, 1), starts(&run, 2)), (2, 3, 3));
 
     // other jobs give other ranges, so nothing is reused
     eprintln!("rerun with 2 jobs");
-    let outcome = workers::run(&command("none exit 0", &input), &run, 50, 2, "stand-in tt").unwrap();
+    let outcome: Outcome<Row> = workers::run(&command("none exit 0", &input), &run, 50, 2, "stand-in tt").unwrap();
     assert!(outcome.reused.is_empty());
     assert_eq!(outcome.rows.len(), 50);
 }
@@ -116,6 +117,6 @@ fn worker_without_samples_fails() {
 fn missing_program_fails() {
     let (run, input) = run_folder("missing");
     let command = WorkerCommand { program: run.join("no-such-worker"), arguments: Vec::new(), inputs: vec![input] };
-    let error = workers::run(&command, &run, 4, 2, "stand-in tt").unwrap_err();
+    let error = workers::run::<Row>(&command, &run, 4, 2, "stand-in tt").unwrap_err();
     assert!(format!("{error:#}").contains("no-such-worker"), "{error:#}");
 }

@@ -5,7 +5,6 @@ pub mod bench;
 pub mod deck;
 pub mod grid;
 pub mod measure;
-pub mod workers;
 
 use std::collections::HashMap;
 use std::ffi::OsString;
@@ -18,9 +17,7 @@ use crate::config::Config;
 use crate::kit::models;
 use crate::samples::{self, Row};
 use bench::{CellFacts, Setup};
-use workers::{Record, WorkerCommand};
-
-pub use workers::ranges;
+use crate::workers::{self, Record, WorkerCommand};
 
 pub struct Paths {
     pub run: PathBuf,
@@ -90,7 +87,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
             .collect(),
     };
     let label = format!("{cell} {corner}");
-    let outcome = workers::run(&command, &paths.run, config.monte_carlo.samples, jobs, &label)?;
+    let outcome: workers::Outcome<Row> = workers::run(&command, &paths.run, config.monte_carlo.samples, jobs, &label)?;
     let mut all: Vec<Row> = nominal.rows;
     all.extend(outcome.rows);
     samples::write(&table, &all)?;
@@ -130,7 +127,7 @@ pub fn worker(config: &Config, setup: &Path, first: u32, last: u32, folder: &Pat
     // write the record after the samples, so a record always stands beside whole samples
     samples::write(&folder.join(workers::SAMPLES), &rows)?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib }.write(folder)?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
     eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
     Ok(())
 }

@@ -1,5 +1,6 @@
 // Process kit facts
 
+pub mod bins;
 pub mod header;
 pub mod lef;
 pub mod liberty;

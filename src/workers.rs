@@ -18,6 +18,22 @@ use sha2::{Digest, Sha256};
 
 use crate::samples::{self, Row};
 
+/// A worker's sample table, one or more rows per sample.
+pub trait Table: Sized + Clone + Send + 'static {
+    fn read(path: &Path) -> Result<Vec<Self>>;
+    fn sample(&self) -> u32;
+}
+
+impl Table for Row {
+    fn read(path: &Path) -> Result<Vec<Row>> {
+        samples::read(path)
+    }
+
+    fn sample(&self) -> u32 {
+        self.sample
+    }
+}
+
 pub const SAMPLES: &str = "samples.csv";
 pub const RECORD: &str = "record.json";
 pub const LOG: &str = "worker.log";
@@ -82,6 +98,9 @@ pub struct Record {
     pub rows: usize,
     /// peak resident memory of the worker (VmHWM)
     pub peak_kib: u64,
+    /// time to load the worker's deck, where the worker reports it
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub parse_seconds: Option<f64>,
 }
 
 impl Record {
@@ -97,7 +116,7 @@ impl Record {
 }
 
 /// Reads a worker folder whose record shows exactly this range and digest, and checks its samples against the record.
-pub fn finished(folder: &Path, first: u32, last: u32, digest: &str) -> Result<(Record, Vec<Row>)> {
+pub fn finished<R: Table>(folder: &Path, first: u32, last: u32, digest: &str) -> Result<(Record, Vec<R>)> {
     let record = Record::read(folder)?;
     if (record.first, record.last) != (first, last) {
         bail!("its record holds samples {} to {}, not {first} to {last}", record.first, record.last);
@@ -105,11 +124,11 @@ pub fn finished(folder: &Path, first: u32, last: u32, digest: &str) -> Result<(R
     if record.digest != digest {
         bail!("its record comes from another program, setup, deck or configuration");
     }
-    let rows = samples::read(&folder.join(SAMPLES))?;
+    let rows = R::read(&folder.join(SAMPLES))?;
     if rows.len() != record.rows {
         bail!("{SAMPLES} holds {} rows, its record {}", rows.len(), record.rows);
     }
-    let found: BTreeSet<u32> = rows.iter().map(|row| row.sample).collect();
+    let found: BTreeSet<u32> = rows.iter().map(Table::sample).collect();
     if !found.iter().copied().eq(first..=last) {
         let found: Vec<u32> = found.into_iter().collect();
         bail!("{SAMPLES} holds {}, not samples {first} to {last}", samples::spans(&found));
@@ -232,22 +251,22 @@ impl Progress {
     }
 }
 
-enum State {
+enum State<R> {
     Running { child: Child, reader: JoinHandle<()> },
-    Complete { record: Record, rows: Vec<Row>, reused: bool },
+    Complete { record: Record, rows: Vec<R>, reused: bool },
     Failed(String),
     Stopped,
 }
 
-struct Worker {
+struct Worker<R> {
     index: usize,
     first: u32,
     last: u32,
     folder: PathBuf,
-    state: State,
+    state: State<R>,
 }
 
-impl Worker {
+impl<R> Worker<R> {
     fn name(&self) -> String {
         format!("worker {} (samples {} to {})", self.index, self.first, self.last)
     }
@@ -259,16 +278,18 @@ impl Worker {
 
 /// Samples of all workers, in sample order.
 #[derive(Debug)]
-pub struct Outcome {
-    pub rows: Vec<Row>,
+pub struct Outcome<R> {
+    pub rows: Vec<R>,
     pub peak_kib: Option<u64>,
+    /// longest deck load among the workers that report it
+    pub parse_seconds: Option<f64>,
     /// ranges taken from an earlier run
     pub reused: Vec<(u32, u32)>,
 }
 
 /// Runs samples 1..=count in worker processes under `run`/w<k>. A folder that already holds its range, written with the
 /// same digest, is reused. When a worker fails, the others are stopped at once and the complete ranges are kept.
-pub fn run(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &str) -> Result<Outcome> {
+pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &str) -> Result<Outcome<R>> {
     let digest = command.digest()?;
     let mut workers = Vec::new();
 
@@ -347,7 +368,7 @@ pub fn run(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &s
                 worker.state = State::Stopped;
             }
         }
-        if !workers.iter().any(Worker::running) {
+        if !workers.iter().any(|worker| worker.running()) {
             break;
         }
         std::thread::sleep(POLL);
@@ -369,10 +390,11 @@ pub fn run(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &s
             }
         }
     }
-    Ok(Outcome { rows, peak_kib: largest_peak(&records), reused })
+    let parse_seconds = records.iter().filter_map(|record| record.parse_seconds).reduce(f64::max);
+    Ok(Outcome { rows, peak_kib: largest_peak(&records), parse_seconds, reused })
 }
 
-fn start(command: &WorkerCommand, worker: &Worker, digest: &str, progress: &Arc<Progress>) -> Result<State> {
+fn start<R>(command: &WorkerCommand, worker: &Worker<R>, digest: &str, progress: &Arc<Progress>) -> Result<State<R>> {
     let log = worker.folder.join(LOG);
     let mut child = Command::new(&command.program)
         .args(&command.arguments)
@@ -402,7 +424,7 @@ fn start(command: &WorkerCommand, worker: &Worker, digest: &str, progress: &Arc<
 }
 
 /// Names each failed worker with its exit and log tail, the stopped ones, and where the complete ranges lie.
-fn failure_text(workers: &[Worker], label: &str, jobs: u32, elapsed: Duration) -> String {
+fn failure_text<R>(workers: &[Worker<R>], label: &str, jobs: u32, elapsed: Duration) -> String {
     let mut lines = vec![format!("Monte Carlo of {label} failed after {:.1} s", elapsed.as_secs_f64())];
     let mut stopped = Vec::new();
     let mut missing = Vec::new();
@@ -463,7 +485,7 @@ mod tests {
 
     #[test]
     fn largest_peak_in_either_order() {
-        let record = |peak_kib| Record { first: 1, last: 2, digest: String::new(), rows: 4, peak_kib };
+        let record = |peak_kib| Record { first: 1, last: 2, digest: String::new(), rows: 4, peak_kib, parse_seconds: None };
         let (small, large) = (record(1000), record(2500));
         assert_eq!(largest_peak(&[&small, &large]), Some(2500));
         assert_eq!(largest_peak(&[&large, &small]), Some(2500));

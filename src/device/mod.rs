@@ -1,0 +1,412 @@
+// Device metrics bench
+
+pub mod check;
+pub mod deck;
+pub mod metrics;
+pub mod summary;
+pub mod table;
+
+use std::ffi::OsString;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::config::Config;
+use crate::kit::bins::{self, Polarity};
+use crate::kit::header::Header;
+use crate::kit::{models, Kit};
+use crate::ngspice::{Session, Vectors};
+use crate::samples::{remove_stale, write_atomic};
+use crate::workers::{self, Outcome, Record, WorkerCommand};
+use deck::Conditions;
+use table::DeviceRow;
+
+pub const SESSION_TEMPLATE: &str = "templates/device_bench.sp";
+pub const CHECK_TEMPLATE: &str = "templates/device_measure.sp";
+
+/// One device at one size.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Size {
+    /// name in the configuration, e.g. nfet_01v8
+    pub device: String,
+    /// kit subcircuit
+    pub subckt: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub polarity: Polarity,
+}
+
+impl Size {
+    pub fn new(device: &str, subckt: &str, w_um: f64, l_um: f64, polarity: Polarity) -> Size {
+        Size { device: device.to_string(), subckt: subckt.to_string(), w_um, l_um, polarity }
+    }
+
+    pub fn label(&self) -> String {
+        format!("{} W {} um", self.device, self.w_um)
+    }
+
+    pub fn target_current(&self) -> f64 {
+        metrics::target_current(self.w_um, self.l_um)
+    }
+}
+
+/// A configured size that the bench leaves out, and why.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct NotBuilt {
+    pub device: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub reason: String,
+}
+
+/// The sizes of one corner, split by whether the kit has a model bin for them.
+#[derive(Debug, Clone)]
+pub struct Plan {
+    pub built: Vec<Size>,
+    pub not_built: Vec<NotBuilt>,
+}
+
+impl Plan {
+    pub fn read(config: &Config, library: &Path, section: &str) -> Result<Plan> {
+        let devices = &config.devices;
+        let mut plan = Plan { built: Vec::new(), not_built: Vec::new() };
+        let subckts: Vec<String> = devices.devices.iter().map(|device| format!("{}{}", devices.prefix, device.name)).collect();
+        let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
+        let models = bins::read_devices(library, section, &names).context("reading the model bins of devices.device")?;
+        for ((device, subckt), model) in devices.devices.iter().zip(&subckts).zip(&models) {
+            for &w_um in &device.widths_um {
+                if model.bin(w_um, devices.length_um).is_some() {
+                    plan.built.push(Size::new(&device.name, subckt, w_um, devices.length_um, model.polarity));
+                } else {
+                    plan.not_built.push(NotBuilt {
+                        device: device.name.clone(),
+                        w_um,
+                        l_um: devices.length_um,
+                        reason: model.no_bin_reason(w_um, devices.length_um),
+                    });
+                }
+            }
+        }
+        if plan.built.is_empty() {
+            bail!("no configured device size has a model bin in section {section}");
+        }
+        Ok(plan)
+    }
+}
+
+pub fn write_not_built(path: &Path, rows: &[NotBuilt]) -> Result<()> {
+    let mut writer = csv::Writer::from_writer(Vec::new());
+    if rows.is_empty() {
+        writer.write_record(["device", "w_um", "l_um", "reason"])?;
+    }
+    for row in rows {
+        writer.serialize(row)?;
+    }
+    let bytes = writer.into_inner().map_err(|error| anyhow!("cannot format {}: {}", path.display(), error.error()))?;
+    write_atomic(path, &bytes)
+}
+
+/// Kit facts of one corner.
+pub struct CornerFacts {
+    pub header: Header,
+    pub model_library: PathBuf,
+    pub section: String,
+    pub switch: String,
+    pub plan: Plan,
+}
+
+impl CornerFacts {
+    pub fn read(config: &Config, corner: &str) -> Result<CornerFacts> {
+        let kit = Kit::open(&config.kit)?;
+        let entry = config.corner(corner)?;
+        let header = Header::read(&kit.liberty(&entry.liberty))?;
+        let model_library = kit.model_library();
+        let switch = models::mismatch_switch(&model_library, &entry.section)?;
+        let plan = Plan::read(config, &model_library, &entry.section)?;
+        Ok(CornerFacts { header, model_library, section: entry.section.clone(), switch, plan })
+    }
+
+    pub fn conditions<'a>(&'a self, corner: &'a str, config: &Config) -> Conditions<'a> {
+        Conditions {
+            corner,
+            model_library: &self.model_library,
+            section: &self.section,
+            temperature: self.header.nom_temperature,
+            supply: self.header.nom_voltage,
+            gmin: config.devices.gmin,
+        }
+    }
+}
+
+/// Everything a worker needs, written by the parent.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Setup {
+    pub corner: String,
+    pub set: String,
+    pub deck: PathBuf,
+    pub switch: String,
+    pub supply: f64,
+    pub step: f64,
+    pub sizes: Vec<Size>,
+    pub seeds: Vec<(u32, u64)>,
+}
+
+impl Setup {
+    fn seed(&self, sample: u32) -> Result<u64> {
+        self.seeds
+            .iter()
+            .find(|(known, _)| *known == sample)
+            .map(|(_, seed)| *seed)
+            .ok_or_else(|| anyhow!("sample {sample} has no seed in the setup"))
+    }
+}
+
+pub struct Paths {
+    pub run: PathBuf,
+    pub out: PathBuf,
+}
+
+impl Paths {
+    pub fn new(build: &Path, corner: &str, set: &str) -> Paths {
+        Paths { run: build.join("runs").join(format!("devices-{corner}-{set}")), out: build.join("devices").join(corner).join(set) }
+    }
+}
+
+/// Metrics of every size from one sweep. An unusable current names the size, sample and seed.
+pub fn point_rows(vectors: &Vectors, sizes: &[Size], supply: f64, sample: u32, seed: Option<u64>) -> Result<Vec<DeviceRow>> {
+    let seed_text = seed.map_or_else(|| "none (nominal)".to_string(), |seed| seed.to_string());
+    let gate = vectors.get(deck::SWEEP_VECTOR).with_context(|| format!("sample {sample} seed {seed_text}"))?;
+    let mut rows = Vec::new();
+    for (index, size) in sizes.iter().enumerate() {
+        let context = || format!("{} sample {sample} seed {seed_text}", size.label());
+        let current = vectors.get(&deck::current_vector(index)).with_context(context)?;
+        let metrics = metrics::measure(gate, current, supply, size.target_current()).with_context(context)?;
+        rows.push(DeviceRow::new(size, sample, seed, metrics));
+    }
+    Ok(rows)
+}
+
+/// Runs the nominal point (sample 0, no seed) or samples, one sweep each, in one open session.
+fn run_points(session: &Session, setup: &Setup, points: &[(u32, Option<u64>)], mut done: impl FnMut(u32)) -> Result<Vec<DeviceRow>> {
+    let mut rows = Vec::new();
+    for &(sample, seed) in points {
+        for line in crate::cell::deck::sample_commands(&setup.switch, seed) {
+            session.command(&line).with_context(|| format!("sample {sample}"))?;
+        }
+        let vectors = session.analyse(&deck::sweep(setup.supply, setup.step)).with_context(|| format!("sample {sample}"))?;
+        rows.extend(point_rows(&vectors, &setup.sizes, setup.supply, sample, seed)?);
+        done(sample);
+    }
+    Ok(rows)
+}
+
+/// Opens a session on the setup's deck and returns it with the load time.
+fn open(setup: &Setup) -> Result<(Session, f64)> {
+    let session = Session::open()?;
+    let started = Instant::now();
+    session.source(&setup.deck)?;
+    Ok((session, started.elapsed().as_secs_f64()))
+}
+
+/// Run summary kept beside the samples.
+#[derive(Debug, Serialize)]
+struct RunReport<'a> {
+    corner: &'a str,
+    set: &'a str,
+    jobs: u32,
+    wall_seconds: f64,
+    sweeps: u32,
+    sizes: usize,
+    points_per_sweep: usize,
+    nominal_parse_seconds: f64,
+    worker_parse_seconds: Option<f64>,
+    worker_peak_kib: Option<u64>,
+    reused: Vec<(u32, u32)>,
+}
+
+/// The devices stage of one corner and seed set: nominal point in this process, samples in workers.
+pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &str, set: &str, jobs: u32) -> Result<PathBuf> {
+    let started = Instant::now();
+    let first_seed = config.devices.first_seed(set)?;
+    let paths = Paths::new(build, corner, set);
+    std::fs::create_dir_all(&paths.run).with_context(|| format!("cannot create {}", paths.run.display()))?;
+    std::fs::create_dir_all(&paths.out).with_context(|| format!("cannot create {}", paths.out.display()))?;
+    let table_path = paths.out.join("samples.csv");
+    for name in ["samples.csv", "summary.csv", "not_built.csv", "run.json"] {
+        remove_stale(&paths.out.join(name))?;
+    }
+
+    // list the sizes without a model bin
+    let facts = CornerFacts::read(config, corner)?;
+    write_not_built(&paths.out.join("not_built.csv"), &facts.plan.not_built)?;
+    for size in &facts.plan.not_built {
+        eprintln!("devices {corner} {set}: not built: {} W {} um: {}", size.device, size.w_um, size.reason);
+    }
+
+    // write the deck and the worker setup
+    let label = format!("devices {corner} {set}");
+    let deck_path = paths.run.join("deck.sp");
+    let conditions = facts.conditions(corner, config);
+    let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
+    write_atomic(&deck_path, text.as_bytes())?;
+    let count = config.devices.samples;
+    let setup = Setup {
+        corner: corner.to_string(),
+        set: set.to_string(),
+        deck: deck_path.clone(),
+        switch: facts.switch.clone(),
+        supply: facts.header.nom_voltage,
+        step: config.devices.step_mv / 1e3,
+        sizes: facts.plan.built.clone(),
+        seeds: (1..=count).map(|sample| (sample, first_seed + u64::from(sample) - 1)).collect(),
+    };
+    let setup_path = paths.run.join("setup.json");
+    write_atomic(&setup_path, serde_json::to_string_pretty(&setup)?.as_bytes())?;
+    eprintln!(
+        "{label}: {} sizes at {} V and {} C, nominal point and {count} samples from seed {first_seed}, {jobs} jobs",
+        setup.sizes.len(),
+        setup.supply,
+        facts.header.nom_temperature
+    );
+
+    // run the samples in workers while this process takes the nominal point
+    let arguments = [OsString::from("--config"), config_path.into(), "device-worker".into(), "--setup".into(), setup_path.clone().into()];
+    let command = WorkerCommand {
+        program: std::env::current_exe().context("cannot find the igrav executable")?,
+        arguments: arguments.into(),
+        inputs: [setup_path, deck_path, config_path.to_path_buf()].into_iter().chain(models::library_files(&facts.model_library)?).collect(),
+    };
+    let (nominal, outcome) = std::thread::scope(|scope| {
+        let samples = scope.spawn(|| workers::run::<DeviceRow>(&command, &paths.run, count, jobs, &label));
+        let nominal = (|| -> Result<(Vec<DeviceRow>, f64)> {
+            let (session, parse) = open(&setup)?;
+            let rows = run_points(&session, &setup, &[(0, None)], |_| {})?;
+            session.close()?;
+            Ok((rows, parse))
+        })()
+        .context("nominal point");
+        let outcome = samples.join().unwrap_or_else(|_| Err(anyhow!("the worker runner panicked")));
+        (nominal, outcome)
+    });
+    let outcome: Outcome<DeviceRow> = outcome?;
+    let (mut rows, nominal_parse) = nominal?;
+    rows.extend(outcome.rows);
+
+    // check the table before writing it
+    table::check_plan(&rows, &setup.sizes, count, |sample| first_seed + u64::from(sample) - 1)
+        .with_context(|| format!("{label}: the collected samples"))?;
+    table::write(&table_path, &rows)?;
+    let summaries = summary::summarise(&rows, &setup.sizes)?;
+    summary::write(&paths.out.join("summary.csv"), &summaries)?;
+    for line in summary::lines(&summaries) {
+        eprintln!("{label}: {line}");
+    }
+
+    let report = RunReport {
+        corner,
+        set,
+        jobs,
+        wall_seconds: started.elapsed().as_secs_f64(),
+        sweeps: count + 1,
+        sizes: setup.sizes.len(),
+        points_per_sweep: sweep_points(&setup),
+        nominal_parse_seconds: nominal_parse,
+        worker_parse_seconds: outcome.parse_seconds,
+        worker_peak_kib: outcome.peak_kib,
+        reused: outcome.reused,
+    };
+    write_atomic(&paths.out.join("run.json"), serde_json::to_string_pretty(&report)?.as_bytes())?;
+    eprintln!(
+        "{label}: {} rows in {:.1} s, {} sweeps, deck load {:.1} s, worker peak memory {}",
+        rows.len(),
+        report.wall_seconds,
+        report.sweeps,
+        report.worker_parse_seconds.unwrap_or(nominal_parse).max(nominal_parse),
+        report.worker_peak_kib.map_or_else(|| "unknown".to_string(), |peak| format!("{peak} KiB"))
+    );
+    Ok(table_path)
+}
+
+/// Gate points of one sweep.
+fn sweep_points(setup: &Setup) -> usize {
+    (setup.supply / setup.step).round() as usize + 1
+}
+
+/// Worker process body: one session, a range of samples, one table and its record.
+pub fn worker(setup_path: &Path, first: u32, last: u32, folder: &Path, digest: &str) -> Result<()> {
+    let started = Instant::now();
+    let text = std::fs::read_to_string(setup_path).with_context(|| format!("cannot read {}", setup_path.display()))?;
+    let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup_path.display()))?;
+    eprintln!("devices {} {}: samples {first} to {last}", setup.corner, setup.set);
+
+    let (session, parse) = open(&setup)?;
+    eprintln!("deck loaded in {parse:.1} s");
+    let points: Vec<(u32, Option<u64>)> = (first..=last).map(|sample| Ok((sample, Some(setup.seed(sample)?)))).collect::<Result<_>>()?;
+
+    // report each sample to the parent on stdout and to the log
+    let rows = run_points(&session, &setup, &points, |sample| {
+        println!("sample {sample}");
+        eprintln!("sample {sample} done at {:.1} s", started.elapsed().as_secs_f64());
+    })?;
+    session.close()?;
+
+    // write the record after the samples, so a record always stands beside whole samples
+    table::write(&folder.join(workers::SAMPLES), &rows)?;
+    let peak_kib = workers::peak_resident_kib()?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: Some(parse) }.write(folder)?;
+    eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn vectors(current: Vec<f64>) -> Vectors {
+        let gate: Vec<f64> = (0..=1800).map(|step| f64::from(step) * 1e-3).collect();
+        let mut columns = std::collections::HashMap::new();
+        columns.insert(deck::SWEEP_VECTOR.to_string(), gate);
+        columns.insert(deck::current_vector(0), current);
+        Vectors { columns }
+    }
+
+    fn exponential() -> Vec<f64> {
+        (0..=1800).map(|step| 1e-12 * 10f64.powf(f64::from(step) / 80.0).min(1e9)).collect()
+    }
+
+    #[test]
+    fn failed_metrics_name_device_sample_and_seed() {
+        let sizes = [Size::new("pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_hvt", 0.79, 0.15, Polarity::P)];
+        let rows = point_rows(&vectors(exponential()), &sizes, 1.8, 7, Some(1007)).unwrap();
+        assert_eq!((rows[0].sample, rows[0].seed), (7, Some(1007)));
+
+        let mut negative = exponential();
+        negative[0] = -2e-15;
+        let error = format!("{:#}", point_rows(&vectors(negative), &sizes, 1.8, 7, Some(1007)).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("pfet_01v8_hvt W 0.79 um sample 7 seed 1007") && error.contains("not positive"), "{error}");
+
+        let mut missing = vectors(exponential());
+        missing.columns.remove(&deck::current_vector(0));
+        let error = format!("{:#}", point_rows(&missing, &sizes, 1.8, 0, None).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("pfet_01v8_hvt W 0.79 um sample 0 seed none (nominal)") && error.contains("vs1#branch"), "{error}");
+    }
+
+    #[test]
+    fn not_built_table_names_the_reason() {
+        let folder = std::env::temp_dir().join(format!("igrav-not-built-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("not_built.csv");
+        let row = NotBuilt { device: "nfet_01v8".into(), w_um: 0.36, l_um: 0.15, reason: "no model bin, \"could not find a valid modelname\"".into() };
+        write_not_built(&path, std::slice::from_ref(&row)).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        eprintln!("{text}");
+        assert!(text.starts_with("device,w_um,l_um,reason\nnfet_01v8,0.36,0.15,"));
+        write_not_built(&path, &[]).unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "device,w_um,l_um,reason\n");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

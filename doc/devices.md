@@ -1,0 +1,80 @@
+# Device metrics
+
+`igrav devices` measures four metrics of every transistor size that the lpflow cells use, at one corner, for the nominal point and for each Monte Carlo sample of a seed set. All sizes of a corner share one deck, which loads the kit's model library once with the corner's plain section (`.lib <kit>/libs.tech/combined/sky130.lib.spice tt`), and one DC analysis sweeps all of them together. The metrics are computed in Rust from the vectors that ngspice hands over through the shared library's data callback.
+
+## Bench
+
+Each device has its drain at VDD and its gate swept from 0 V to VDD in 1 mV steps. Its source and its body sit on their own nodes, each tied to ground through its own 0 V source, and Id is the current through the source's 0 V source. This is the channel current. The drain current is not used, because at Vg = 0 it is mostly junction leakage and GIDL. On pfet_01v8_hvt at W = 0.42 um and tt it falls from 2.261 pA to 2.152 pA as |Vg| rises to 10 mV, which gives an SS of -466 mV/dec, while the source current rises from 2.36 fA to 3.17 fA (78 mV/dec). The p devices are mirrored: source and body at VDD, drain at 0 V, and the gate at VDD less the swept value. Every source is oriented so that the channel current is positive, so the p currents are magnitudes.
+
+VDD and the temperature are `nom_voltage` and `nom_temperature` of the corner's kit Liberty header. The deck sets `gmin=1e-18`, because the default of 1e-12 S adds 1.80 pA to that drain current (measured with both values in the same deck), and every session runs with `set num_threads=1`.
+
+| corner | kit Liberty header | VDD (V) | temperature (C) |
+|---|---|---|---|
+| tt | sky130_fd_sc_hd__tt_025C_1v80 | 1.80 | 25 |
+| ss | sky130_fd_sc_hd__ss_100C_1v60 | 1.60 | 100 |
+| ff | sky130_fd_sc_hd__ff_n40C_1v95 | 1.95 | -40 |
+
+The sizes are listed under `[devices]` in `config/igrav.toml`, all at L = 0.15 um.
+
+| device | W (um) |
+|---|---|
+| nfet_01v8 | 0.36, 0.42, 0.52, 0.65 |
+| nfet_01v8_lvt | 0.36, 0.42, 0.52, 0.65 |
+| pfet_01v8 | 0.42, 0.55, 0.64, 0.79, 1.00 |
+| pfet_01v8_hvt | 0.42, 0.55, 0.64, 0.79, 1.00 |
+| special_nfet_01v8 | 0.36 |
+
+The nominal point is taken with the mismatch switch off (`alterparam mc_mm_switch=0`, `reset`). Sample k of a seed set is drawn with `setseed <seed>`, `alterparam mc_mm_switch=1` and `reset`, where the seed is the set's first seed plus k - 1. The switch name is read from the model library, as the one parameter that differs between the corner's plain and `_mm` sections. Set A starts at seed 1 and set B at seed 1001, with 50 samples each. The nominal point runs in the parent process while worker processes share the samples, so the results do not depend on the worker count.
+
+## Metrics
+
+| metric | definition | unit |
+|---|---|---|
+| log10 Ioff | log10 of Id at Vg = 0 | log10(A) |
+| Ion | Id at Vg = VDD | uA |
+| Vt | Vg at Id = 100 nA x W/L, interpolated linearly in log10 Id between the two sweep points around it | mV |
+| SS | 10 mV / (log10 Id at Vg = 10 mV - log10 Id at Vg = 0) | mV/dec |
+
+The metrics follow Table 2 of "Machine Learning (ML)-Based Model to Characterize the Line Edge Roughness (LER)-Induced Random Variation in FinFET" (J. Lim and C. Shin, IEEE Access, 2020), in its section II, Device Design and Data Generation. There Vt is Vg at a constant drain current of 535 nA for one fin. By Table 1 of the same section the fin has Lg = 20 nm, a fin height of 50 nm and a fin width of 7 nm, so its effective width is 2 x 50 nm + 7 nm = 107 nm and its W/L is 107 / 20 = 5.35. The paper's criterion is therefore 535 nA / 5.35 = 100 nA per square, and the bench scales it by the drawn W/L. For example pfet_01v8 at W = 0.79 um and L = 0.15 um crosses Vt at 526.7 nA.
+
+A current that is not positive anywhere in the sweep, a sweep whose first point is not 0 V, a Vt target that the current never crosses (or already exceeds at 0 V), or a current that does not rise from 0 V to 10 mV stops the stage with an error that names the device, size, sample and seed. No value is written for it.
+
+## Running it
+
+```
+make devices IGRAV_JOBS=4
+```
+
+This runs `igrav devices --corner C --set A` and then `igrav device-check --corner C` for tt, ss and ff. `make test` depends on it. A rerun repeats a corner only when its sources, template or configuration have changed. To run set B, which the drift threshold needs, you call `igrav devices --corner tt --set B` yourself.
+
+| file | contents |
+|---|---|
+| `build/devices/<corner>/<set>/samples.csv` | device, w_um, l_um, sample, seed, log10_ioff, ion_ua, vt_mv, ss_mv_per_dec; sample 0 is the nominal point and has no seed |
+| `build/devices/<corner>/<set>/summary.csv` | per size and metric: nominal value, mean and sigma (n - 1 divisor) over the samples |
+| `build/devices/<corner>/<set>/not_built.csv` | configured sizes that have no model bin, with the reason |
+| `build/devices/<corner>/<set>/run.json` | wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
+| `build/devices/<corner>/check.csv` | every compared metric: both values, difference, bound and verdict |
+| `build/devices/<corner>/check.json` | wall time and ngspice run times of the check |
+
+## Independent check
+
+`igrav device-check` measures the same four quantities without the shared library, the callback or the mismatch switch. It writes two decks from `templates/device_measure.sp` and runs each with `ngspice -b`. The nominal deck loads the plain section (`tt`). The mismatch deck loads the `_mm` section (`tt_mm`) and draws samples 1 to 3 with `setseed <seed>` and `reset`, with the seeds of set A. Both decks carry the device netlist in the same order as the bench deck, so a seed draws the same mismatch on the same transistors. Ioff, Id at 10 mV and Ion are found with `meas dc ... find ... at=`, and Vt with `meas dc ... when i(...)=target rise=1`, which interpolates linearly in the current. Ion is measured 1 uV short of VDD, because ngspice sums the sweep steps and its last point falls short of VDD by about 1e-13 V, which `at=VDD` refuses. log10 Ioff, log10 Ion, Vt in mV and SS are then formed with `let` in the control block and printed.
+
+Every size at every corner is compared at the nominal point and at samples 1 to 3, against the bounds of the specification.
+
+| metric | bound |
+|---|---|
+| Vt | 1 mV |
+| log10 Ion | 0.01 |
+| log10 Ioff | 0.01 |
+| SS | 0.5 mV/dec |
+
+The check fails when a difference exceeds its bound, when a printed value is missing or is not a number, when ngspice prints an error line, or when `samples.csv` lacks a size or point. Because agreement at the samples only shows equal draws if the draws move the devices, it also fails when a sample moves Vt from the nominal point by no more than the Vt bound on every size. It prints the worst difference of each metric, and exits with a non-zero status on any failure.
+
+## Model warnings
+
+At ss and ff, ngspice writes "Eta0 is negative" for `nshort_model.48` (nfet_01v8 from W = 0.42 um to 0.55 um) into `bsim4v5.out` in the folder it runs in. The warning comes from the kit's model parameters at those corners, not from the bench, and it is not treated as an error. The batch check runs ngspice in its run folder, so you find its copy there.
+
+## Sizes without a model bin
+
+nfet_01v8 and nfet_01v8_lvt have no model bin at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname". The bench reads the bins itself: it follows the `.include` files of the corner's section, finds the device's subcircuit and the `lmin`, `lmax`, `wmin` and `wmax` of its `.model <name>.N` cards (in metres), and applies the library's `.option scale=1.0u` to the drawn sizes. A size is built when a bin holds it by the rule of ngspice 45 (limits closed, with 1 nm of slack). The other sizes stay in the configuration, are left out of the deck, and are written to `not_built.csv` and printed with the reason. `tests/device_bins.rs` shows that ngspice refuses nfet_01v8 at W = 0.36 um with that message while the bin reader finds no bin, and that both accept W = 0.42 um.
