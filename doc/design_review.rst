@@ -21,7 +21,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Id taken at the drain is junction leakage and GIDL at Vg = 0. On pfet_01v8_hvt at W = 0.42 um it gives SS = -467 mV/dec, and on nfet_01v8 the junction floor gives up to 4110 mV/dec, which hides a 100 mV/dec shift from the score.
      - High
      - Id is the channel current at the source terminal, with the body on its own node.
-     - Not built yet (``project:devices``, ``project:device_measure_check``). The batch-deck agreement on every device size and a planted SS shift in a score test will cover it.
+     - The batch-deck agreement on every device size at tt, ss and ff (``make devices``, ``build/devices/<corner>/check.csv``; worst SS difference 4.6e-4 mV/dec at ss). The planted SS shift in a test of the score comes with the drift score (``project:drift_score``).
    * - R3
      - A sigma fault that scales every value by 1000 makes every arc miss. The missed tables are dropped, nothing written is left to fail, and CI passes.
      - High

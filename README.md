@@ -28,16 +28,20 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
 
+## Device metrics
+
+`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. nfet_01v8 and nfet_01v8_lvt at W = 0.36 um have no model bin, so they are listed in `not_built.csv` and in `signoff/pending`.
+
 ## Running it
 
 On a fresh machine you need only two commands, run from the repository root:
 
 ```
 make signoff    # characterise the cells, merge the Liberty and run sign-off
-make test       # Rust unit tests and the pytest read-back of the written Liberty
+make test       # device metrics and their batch check, Rust unit tests and the pytest checks of the written Liberty
 ```
 
-`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest and numpy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
+`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back, and on `make devices`, which runs the device metrics and their batch check at tt, ss and ff. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest and numpy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
 The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
 
@@ -87,6 +91,8 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 | `src/ngspice/` | libngspice binding and session |
 | `src/kit/` | model library sections, mismatch switch, cell netlists, Liberty header and cell structure, LEF sizes |
 | `src/cell/` | cell bench, stimulus, crossings, grid |
+| `src/device/` | device bench, metrics and their batch check |
+| `src/workers.rs` | worker processes, failure reports and reuse of finished ranges |
 | `src/liberty/` | Liberty writer |
 | `src/stats/` | sigma and semi-deviation figures |
 | `templates/` | SPICE deck templates |
@@ -94,7 +100,7 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 | `liberty/` | the committed Liberty sample, with its generator named in its first lines |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | Rust integration tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted test bugs), `python/` (pytest) |
-| `doc/` | design review table |
+| `doc/` | device bench guide (`devices.md`) and design review table |
 | `.ci/run` | CI script |
 
 Everything under `build/` is generated and ignored by git.
