@@ -133,5 +133,6 @@ CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall ti
 | cells at tt: the other four cells | not built yet | 23 estimated from the two measured cells |
 | cargo test, pytest with the hand checks, and the Python set-up | yes | 2.0 measured |
 | `signoff run`, with the two writer faults | yes | 1.1 measured |
-| devices, ss and ff cells, report candidates, sigma reference, paths | not built yet | 33 estimated in the plan (6, 10, 5, 9 and 3) |
+| devices: tt, ss and ff, set A, 17 sizes, 51 sweeps each, and the batch check | yes | 1.7 measured (11 to 12 s a corner and 6 s a check, 2 workers, in the CI run of commit "List the device stage in the README, pending list and review table") |
+| ss and ff cells, report candidates, sigma reference, paths | not built yet | 27 estimated in the plan (10, 5, 9 and 3) |
 
