@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod drift;
 pub mod config;
 pub mod kit;
 pub mod liberty;

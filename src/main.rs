@@ -62,6 +62,44 @@ enum Step {
         #[arg(long, default_value_t = 5)]
         samples: u32,
     },
+    /// Fit set A of the device samples and derive the drift threshold from set B
+    Baseline {
+        #[arg(long)]
+        corner: String,
+        /// default: build/devices/CORNER/A/samples.csv
+        #[arg(long)]
+        fit: Option<PathBuf>,
+        /// default: build/devices/CORNER/B/samples.csv
+        #[arg(long)]
+        threshold: Option<PathBuf>,
+        /// default: baselines/CORNER.json
+        #[arg(long)]
+        out: Option<PathBuf>,
+    },
+    /// Judge candidate device samples against a baseline
+    Drift {
+        baseline: PathBuf,
+        candidate: PathBuf,
+        /// exit non-zero when any device size drifts
+        #[arg(long, conflicts_with = "expect")]
+        fail_on_drift: bool,
+        /// exit non-zero when any device size disagrees
+        #[arg(long, value_enum)]
+        expect: Option<igrav::drift::Expectation>,
+        /// name of the case in the report (default: the candidate's folder)
+        #[arg(long)]
+        case: Option<String>,
+        /// write the verdicts as JSON for the report
+        #[arg(long)]
+        json: Option<PathBuf>,
+    },
+    /// Write the drift report from the JSON verdicts of `drift`
+    DriftReport {
+        #[arg(long, default_value = "reports/drift.md")]
+        out: PathBuf,
+        #[arg(required = true)]
+        cases: Vec<PathBuf>,
+    },
     /// Run a range of samples in one session (started by `cell`)
     #[command(hide = true)]
     CellWorker {
@@ -105,6 +143,58 @@ fn main() -> Result<()> {
                 "{cell} {corner}: nominal and {samples} samples, session {session:.1} s, batch {batch:.1} s, ratio {:.2}",
                 batch / session
             );
+        }
+        Step::Baseline { corner, fit, threshold, out } => {
+            config.corner(&corner)?;
+            let folder = cli.build.join("devices").join(&corner);
+            let fit = fit.unwrap_or_else(|| folder.join("A").join("samples.csv"));
+            let threshold = threshold.unwrap_or_else(|| folder.join("B").join("samples.csv"));
+            let out = out.unwrap_or_else(|| PathBuf::from("baselines").join(format!("{corner}.json")));
+            let set_a = igrav::drift::samples::read(&fit)?;
+            let set_b = igrav::drift::samples::read(&threshold)?;
+            let kit = igrav::kit::Kit::open(&config.kit)?;
+            let provenance = igrav::drift::provenance(&kit.model_library(), Vec::new())?;
+            let generator = format!("igrav baseline --corner {corner}");
+            let baseline = igrav::drift::Baseline::build(&generator, &corner, (&fit, &set_a), (&threshold, &set_b), provenance)?;
+            baseline.write(&out)?;
+            for device in &baseline.devices {
+                let threshold = &device.threshold;
+                eprintln!(
+                    "{}: s_BA {:.4}, se_BA {:.4}, threshold {:.4}",
+                    device.label(),
+                    threshold.s_ba,
+                    threshold.se_ba,
+                    threshold.threshold
+                );
+            }
+            eprintln!("{corner}: wrote {}", out.display());
+        }
+        Step::Drift { baseline, candidate, fail_on_drift, expect, case, json } => {
+            let name = case.unwrap_or_else(|| igrav::drift::case_name(&candidate));
+            let run = igrav::drift::run_description(&candidate);
+            let result = igrav::drift::Case::run(&name, &baseline, &candidate, &run, expect)?;
+            print!("{}", result.table());
+            if let Some(json) = json {
+                result.write(&json)?;
+                eprintln!("{name}: wrote {}", json.display());
+            }
+            let missed = result.disagreements();
+            if !missed.is_empty() {
+                let names: Vec<String> = missed.iter().map(|device| format!("{} W = {} um", device.device, device.w_um)).collect();
+                anyhow::bail!("{name}: {} device sizes disagree with the expectation: {}", missed.len(), names.join(", "));
+            }
+            if fail_on_drift && result.drifted() > 0 {
+                anyhow::bail!("{name}: {} of {} device sizes drifted", result.drifted(), result.devices.len());
+            }
+        }
+        Step::DriftReport { out, cases } => {
+            let cases: Vec<igrav::drift::Case> = cases.iter().map(|path| igrav::drift::Case::read(path)).collect::<Result<_>>()?;
+            let text = igrav::drift::report::write(&cases, "make drift")?;
+            if let Some(folder) = out.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+                std::fs::create_dir_all(folder)?;
+            }
+            igrav::samples::write_atomic(&out, text.as_bytes())?;
+            eprintln!("wrote {}", out.display());
         }
         Step::CellWorker { setup, first, last, folder, digest } => {
             igrav::cell::worker(&config, &setup, first, last, &folder, &digest)?;

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Device sample tables for the drift tests."""
+
+import csv
+import math
+import random
+from pathlib import Path
+
+FOLDER = Path(__file__).resolve().parent
+COLUMNS = ["device", "w_um", "l_um", "sample", "seed", "log10_ioff", "ion_ua", "vt_mv", "ss_mv_per_dec"]
+SAMPLES = 50
+
+
+def nfet(z, noise, shift, spread):
+    """Metrics that follow one vth0 draw, as the kit's mismatch gives them."""
+    vt = 480.0 + shift + spread * 14.0 * z
+    return {
+        "vt_mv": vt + 0.05 * noise[0],
+        "log10_ioff": -11.2 - (vt - 480.0) / 78.0 + 0.0005 * noise[1],
+        "ion_ua": 175.0 - 0.62 * (vt - 480.0) + 0.02 * noise[2],
+        "ss_mv_per_dec": 78.0 + 0.004 * z + 0.002 * noise[3],
+    }
+
+
+def pfet(z, noise, shift, spread):
+    """Metrics that vary independently."""
+    return {
+        "vt_mv": 640.0 + shift + spread * 12.0 * z,
+        "log10_ioff": -12.4 + 0.15 * noise[1],
+        "ion_ua": 58.0 + spread * 2.0 * noise[2],
+        "ss_mv_per_dec": 84.0 + 1.5 * noise[3],
+    }
+
+
+DEVICES = [("sky130_fd_pr__nfet_01v8", "0.42", nfet), ("sky130_fd_pr__pfet_01v8_hvt", "0.42", pfet)]
+
+
+def rows(first_seed, shift, spread):
+    for device, width, metrics in DEVICES:
+        for sample in range(SAMPLES + 1):
+            seed = first_seed + sample - 1 if sample > 0 else 0
+            draw = random.Random(f"{device}/{seed}")
+            z = draw.gauss(0.0, 1.0) if sample > 0 else 0.0
+            noise = [draw.gauss(0.0, 1.0) if sample > 0 else 0.0 for _ in range(4)]
+            values = metrics(z, noise, shift, spread)
+            yield [device, width, "0.15", sample, seed] + [f"{values[name]:.9g}" for name in COLUMNS[5:]]
+
+
+def write(name, first_seed, shift=0.0, spread=1.0):
+    path = FOLDER / name
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        writer.writerows(rows(first_seed, shift, spread))
+    print(f"wrote {path}")
+
+
+def main():
+    write("baseline_a.csv", 1)
+    write("baseline_b.csv", 1001)
+    # Same seeds as set A, Vt moved by 10 mV and its spread doubled
+    write("candidate.csv", 1, shift=10.0, spread=2.0)
+
+
+if __name__ == "__main__":
+    main()
