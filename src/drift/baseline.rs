@@ -119,6 +119,18 @@ impl DeviceBaseline {
         self.samples.iter().map(|sample| sample.metric(index)).collect()
     }
 
+    /// Condition numbers of the fitted covariance and of the floored one (largest over least eigenvalue).
+    pub fn condition_numbers(&self) -> (f64, f64) {
+        let condition = |matrix: Matrix| {
+            let values = matrix.symmetric_eigenvalues();
+            let largest = values.iter().fold(f64::MIN, |a, &b| a.max(b));
+            let least = values.iter().fold(f64::MAX, |a, &b| a.min(b));
+            if least > 0.0 { largest / least } else { f64::INFINITY }
+        };
+        let covariance = to_matrix(&self.covariance);
+        (condition(covariance), condition(covariance + Matrix::from_diagonal(&self.floor_variances())))
+    }
+
     /// The floored fit that candidates are scored under.
     pub fn gaussian(&self) -> Result<Gaussian> {
         let matrix = to_matrix(&self.covariance) + Matrix::from_diagonal(&self.floor_variances());
