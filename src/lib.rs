@@ -1,8 +1,10 @@
 pub mod cell;
 pub mod drift;
 pub mod config;
+pub mod device;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
 pub mod samples;
 pub mod stats;
+pub mod workers;

@@ -2,7 +2,7 @@
 
 use std::path::PathBuf;
 
-use anyhow::Result;
+use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 
 use igrav::config::Config;
@@ -61,6 +61,38 @@ enum Step {
         cell: String,
         #[arg(long, default_value_t = 5)]
         samples: u32,
+    },
+    /// Measure the device metrics of one corner and seed set into samples.csv
+    Devices {
+        #[arg(long)]
+        corner: String,
+        /// seed set of devices.seed_sets
+        #[arg(long, default_value = "A")]
+        set: String,
+        /// worker processes (default: IGRAV_JOBS or the core count)
+        #[arg(long)]
+        jobs: Option<u32>,
+    },
+    /// Compare the device metrics with an independent ngspice -b deck using .measure
+    DeviceCheck {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "A")]
+        set: String,
+    },
+    /// Run a range of device samples in one session (started by `devices`)
+    #[command(hide = true)]
+    DeviceWorker {
+        #[arg(long)]
+        setup: PathBuf,
+        #[arg(long)]
+        first: u32,
+        #[arg(long)]
+        last: u32,
+        #[arg(long)]
+        folder: PathBuf,
+        #[arg(long)]
+        digest: String,
     },
     /// Fit set A of the device samples and derive the drift threshold from set B
     Baseline {
@@ -144,6 +176,29 @@ fn main() -> Result<()> {
                 batch / session
             );
         }
+        Step::Devices { corner, set, jobs: requested } => {
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, jobs)?;
+        }
+        Step::DeviceCheck { corner, set } => {
+            let report = igrav::device::check::check(&config, &cli.build, &corner, &set)?;
+            for line in report.lines() {
+                println!("device check {corner}: {line}");
+            }
+            let misses = report.misses().len();
+            if misses > 0 {
+                bail!("device check {corner}: {misses} of {} comparisons miss their bound; see {}", report.comparisons.len(), report.path.display());
+            }
+            println!(
+                "device check {corner}: all {} comparisons within bounds in {:.1} s, written to {}",
+                report.comparisons.len(),
+                report.wall_seconds,
+                report.path.display()
+            );
+        }
+        Step::DeviceWorker { setup, first, last, folder, digest } => {
+            igrav::device::worker(&setup, first, last, &folder, &digest)?;
+        }
         Step::Baseline { corner, fit, threshold, out } => {
             config.corner(&corner)?;
             let folder = cli.build.join("devices").join(&corner);
@@ -181,10 +236,10 @@ fn main() -> Result<()> {
             let missed = result.disagreements();
             if !missed.is_empty() {
                 let names: Vec<String> = missed.iter().map(|device| format!("{} W = {} um", device.device, device.w_um)).collect();
-                anyhow::bail!("{name}: {} device sizes disagree with the expectation: {}", missed.len(), names.join(", "));
+                bail!("{name}: {} device sizes disagree with the expectation: {}", missed.len(), names.join(", "));
             }
             if fail_on_drift && result.drifted() > 0 {
-                anyhow::bail!("{name}: {} of {} device sizes drifted", result.drifted(), result.devices.len());
+                bail!("{name}: {} of {} device sizes drifted", result.drifted(), result.devices.len());
             }
         }
         Step::DriftReport { out, cases } => {
