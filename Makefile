@@ -9,7 +9,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices test signoff sample clean-cells clean-devices
+.PHONY: all lib devices drift baseline test signoff sample clean-cells clean-devices
 .DELETE_ON_ERROR:
 
 all: lib
@@ -65,12 +65,44 @@ $(foreach corner,$(DEVICE_CORNERS),$(eval $(call device_rules,$(corner))))
 
 devices: $(foreach corner,$(DEVICE_CORNERS),$(BUILD)/devices/$(corner)/check.passed)
 
+# Seed set B of tt for the drift threshold, and tt set A with a tightened reltol
+$(BUILD)/devices/tt/B/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner tt --set B --jobs $(JOBS)
+
+$(BUILD)/devices/tt/reltol_1e-4/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4 --jobs $(JOBS)
+
+# Refresh the committed tt baseline from sets A and B; run by hand after a
+# change that is meant to move the device metrics
+baseline: $(BUILD)/devices/tt/A/samples.csv $(BUILD)/devices/tt/B/samples.csv | $(IGRAV)
+	$(IGRAV) baseline --corner tt
+
+# Drift gates against the committed baseline: case, candidate folder, expected verdict.
+# A case whose verdict disagrees on any device size fails the build.
+DRIFT_CASES := tt_rerun:tt/A:steady tt_reltol_1e-4:tt/reltol_1e-4:steady ss:ss/A:drift ff:ff/A:drift
+drift_name = $(word 1,$(subst :, ,$(1)))
+drift_folder = $(word 2,$(subst :, ,$(1)))
+drift_expect = $(word 3,$(subst :, ,$(1)))
+
+define drift_rules
+$(BUILD)/drift/$(call drift_name,$(1)).json: baselines/tt.json $(BUILD)/devices/$(call drift_folder,$(1))/samples.csv $(IGRAV)
+	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/$(call drift_folder,$(1))/samples.csv \
+		--case $(call drift_name,$(1)) --expect $(call drift_expect,$(1)) --json $$@
+endef
+$(foreach case,$(DRIFT_CASES),$(eval $(call drift_rules,$(case))))
+DRIFT_RESULTS := $(foreach case,$(DRIFT_CASES),$(BUILD)/drift/$(call drift_name,$(case)).json)
+
+reports/drift.md: $(DRIFT_RESULTS) $(IGRAV)
+	$(IGRAV) drift-report --out $@ $(DRIFT_RESULTS)
+
+drift: reports/drift.md
+
 $(VENV)/ready: tests/python/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r tests/python/requirements.txt
 	touch $@
 
-test: lib devices $(VENV)/ready
+test: lib devices drift $(VENV)/ready
 	cargo test --release
 	$(VENV)/bin/python -m pytest -v tests/python
 

@@ -69,6 +69,12 @@ enum Step {
         /// seed set of devices.seed_sets
         #[arg(long, default_value = "A")]
         set: String,
+        /// ngspice option added to the deck's .option line, as KEY=VALUE (repeatable)
+        #[arg(long = "option", value_name = "KEY=VALUE")]
+        options: Vec<String>,
+        /// output folder under build/devices/CORNER (default: the set; needed with --option)
+        #[arg(long)]
+        name: Option<String>,
         /// worker processes (default: IGRAV_JOBS or the core count)
         #[arg(long)]
         jobs: Option<u32>,
@@ -176,9 +182,10 @@ fn main() -> Result<()> {
                 batch / session
             );
         }
-        Step::Devices { corner, set, jobs: requested } => {
+        Step::Devices { corner, set, options, name, jobs: requested } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
-            igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, jobs)?;
+            let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options)?;
+            igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, &variant, jobs)?;
         }
         Step::DeviceCheck { corner, set } => {
             let report = igrav::device::check::check(&config, &cli.build, &corner, &set)?;
@@ -207,8 +214,7 @@ fn main() -> Result<()> {
             let out = out.unwrap_or_else(|| PathBuf::from("baselines").join(format!("{corner}.json")));
             let set_a = igrav::drift::samples::read(&fit)?;
             let set_b = igrav::drift::samples::read(&threshold)?;
-            let kit = igrav::kit::Kit::open(&config.kit)?;
-            let provenance = igrav::drift::provenance(&kit.model_library(), Vec::new())?;
+            let provenance = igrav::drift::baseline_provenance(&corner, &fit, &threshold)?;
             let generator = format!("igrav baseline --corner {corner}");
             let baseline = igrav::drift::Baseline::build(&generator, &corner, (&fit, &set_a), (&threshold, &set_b), provenance)?;
             baseline.write(&out)?;
@@ -226,8 +232,7 @@ fn main() -> Result<()> {
         }
         Step::Drift { baseline, candidate, fail_on_drift, expect, case, json } => {
             let name = case.unwrap_or_else(|| igrav::drift::case_name(&candidate));
-            let run = igrav::drift::run_description(&candidate);
-            let result = igrav::drift::Case::run(&name, &baseline, &candidate, &run, expect)?;
+            let result = igrav::drift::Case::run(&name, &baseline, &candidate, expect)?;
             print!("{}", result.table());
             if let Some(json) = json {
                 result.write(&json)?;

@@ -1,7 +1,7 @@
 * igrav device bench at {{corner}}
 .lib "{{model_library}}" {{section}}
 .temp {{temperature}}
-.option gmin={{gmin}}
+.option gmin={{gmin}}{{options}}
 
 * drain supply and swept gate
 vdd supply 0 {{supply}}

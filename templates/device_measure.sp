@@ -1,7 +1,7 @@
 * igrav device check at {{corner}}, {{point}}, by ngspice -b and .measure
 .lib "{{model_library}}" {{section}}
 .temp {{temperature}}
-.option gmin={{gmin}}
+.option gmin={{gmin}}{{options}}
 
 * supply, swept gate, and the gate of the mirrored p devices
 vdd supply 0 {{supply}}

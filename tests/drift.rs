@@ -27,12 +27,12 @@ fn provenance() -> Provenance {
 }
 
 fn set_a() -> Vec<DeviceSamples> {
-    samples::read(&case("baseline_a.csv")).unwrap()
+    samples::read(&case("A/samples.csv")).unwrap()
 }
 
 fn baseline() -> Baseline {
-    let fit_path = case("baseline_a.csv");
-    let threshold_path = case("baseline_b.csv");
+    let fit_path = case("A/samples.csv");
+    let threshold_path = case("B/samples.csv");
     let set_b = samples::read(&threshold_path).unwrap();
     Baseline::build("cargo test", "tt", (&fit_path, &set_a()), (&threshold_path, &set_b), provenance()).unwrap()
 }
@@ -154,7 +154,7 @@ fn singular_covariance_without_the_floor_fails_by_name() {
 #[test]
 fn candidate_on_other_seeds_is_refused() {
     let baseline = baseline();
-    let set_b = samples::read(&case("baseline_b.csv")).unwrap();
+    let set_b = samples::read(&case("B/samples.csv")).unwrap();
     let error = compare(&baseline, &set_b).unwrap_err();
     assert!(format!("{error}").contains("candidate sample 1 has seed 1001, the baseline's has seed 1"), "{error}");
 }
@@ -240,7 +240,7 @@ fn garbled_baseline_files_fail() {
 
 /// Writes the case's set A with one line edited.
 fn samples_error(name: &str, edit: impl Fn(&str) -> String) -> String {
-    let text = std::fs::read_to_string(case("baseline_a.csv")).unwrap();
+    let text = std::fs::read_to_string(case("A/samples.csv")).unwrap();
     let path = scratch(name);
     std::fs::write(&path, edit(&text)).unwrap();
     let error = format!("{:#}", samples::read(&path).unwrap_err());
@@ -297,4 +297,42 @@ fn floor_follows_the_mean_ion() {
     assert!((floor[ION] - entry.mean[ION] * 10f64.ln() * 0.01).abs() < 1e-12);
     assert_eq!(floor[SS], 0.5);
     assert_eq!(entry.floor, floor);
+}
+
+#[test]
+fn run_records_name_the_run_and_its_changes() {
+    let record = igrav::drift::RunRecord::beside(&case("candidate/samples.csv")).unwrap();
+    assert_eq!(record.describe(), "tt, set A (seeds 1 to 50), .option gmin=1e-18");
+    assert!(igrav::drift::baseline_provenance("tt", &case("A/samples.csv"), &case("B/samples.csv")).is_ok());
+
+    let error = format!("{:#}", igrav::drift::baseline_provenance("ss", &case("A/samples.csv"), &case("B/samples.csv")).unwrap_err());
+    assert!(error.contains("was run at corner tt, not ss"), "{error}");
+
+    // a samples table without its record
+    let lonely = scratch("lonely/samples.csv");
+    std::fs::create_dir_all(lonely.parent().unwrap()).unwrap();
+    std::fs::copy(case("candidate/samples.csv"), &lonely).unwrap();
+    let error = format!("{:#}", igrav::drift::RunRecord::beside(&lonely).unwrap_err());
+    assert!(error.contains("cannot read run record") && error.contains("lonely/run.json"), "{error}");
+
+    // options and model files that differ, in both directions
+    let file = |path: &str, sha256: &str| igrav::drift::baseline::ModelFile { path: path.to_string(), sha256: sha256.to_string() };
+    let baseline = Provenance {
+        model_library: "/kit/sky130.lib.spice".to_string(),
+        model_files: vec![file("/kit/a.spice", "11"), file("/kit/b.spice", "22")],
+        ngspice_options: vec!["gmin=1e-18".to_string()],
+    };
+    assert!(igrav::drift::provenance_changes(&baseline, &baseline).is_empty());
+    let candidate = Provenance {
+        model_files: vec![file("/kit/a.spice", "11"), file("/kit/b.spice", "23")],
+        ngspice_options: vec!["gmin=1e-18".to_string(), "reltol=1e-4".to_string()],
+        ..baseline.clone()
+    };
+    assert_eq!(
+        igrav::drift::provenance_changes(&baseline, &candidate),
+        ["1 of 2 model files differ from the baseline's", "options added: reltol=1e-4"]
+    );
+    assert_eq!(igrav::drift::provenance_changes(&candidate, &baseline)[1], "options dropped: reltol=1e-4");
+    let moved = Provenance { model_library: "/other/sky130.lib.spice".to_string(), ..baseline.clone() };
+    assert_eq!(igrav::drift::provenance_changes(&baseline, &moved), ["model library /other/sky130.lib.spice instead of /kit/sky130.lib.spice"]);
 }

@@ -324,7 +324,7 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
     let mismatch_points: Vec<(u32, Option<u64>)> =
         drawn.iter().map(|&sample| (sample, Some(first_seed + u64::from(sample) - 1))).collect();
     let mismatch_section = format!("{}_mm", facts.section);
-    let plain = facts.conditions(corner, config);
+    let plain = facts.conditions(corner, config, &[]);
     let varied = Conditions { section: &mismatch_section, ..plain.clone() };
     let mut decks = Vec::new();
     for (name, conditions, points) in [("nominal", &plain, &nominal_points[..]), ("mismatch", &varied, &mismatch_points[..])] {

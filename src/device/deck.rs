@@ -21,6 +21,8 @@ pub struct Conditions<'a> {
     pub temperature: f64,
     pub supply: f64,
     pub gmin: f64,
+    /// further `.option` settings, e.g. reltol=1e-4
+    pub options: &'a [String],
 }
 
 /// Source of the channel current of size `index` (0-based).
@@ -69,6 +71,7 @@ pub fn fields<'a>(conditions: &Conditions<'a>, sizes: &[Size]) -> BTreeMap<&'a s
     fields.insert("section", conditions.section.to_string());
     fields.insert("temperature", conditions.temperature.to_string());
     fields.insert("gmin", format!("{:e}", conditions.gmin));
+    fields.insert("options", conditions.options.iter().map(|option| format!(" {option}")).collect());
     fields.insert("supply", conditions.supply.to_string());
     fields.insert("devices", instances(sizes));
     fields.insert("saves", saves(sizes));
@@ -118,6 +121,7 @@ mod tests {
             temperature: 25.0,
             supply: 1.8,
             gmin: 1e-18,
+            options: &[],
         };
         let text = session_deck(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/templates/device_bench.sp")), &conditions, &sizes).unwrap();
         eprintln!("{text}");
@@ -129,5 +133,11 @@ mod tests {
         assert!(!text.to_ascii_lowercase().contains("seed"), "a seed option in the deck would repeat one draw at every reset");
         assert!(text.trim_end().ends_with(".end"));
         assert_eq!(sweep(1.95, 0.001), "dc vg 0 1.95 0.001");
+
+        // added options follow gmin on the same line
+        let options = ["reltol=1e-4".to_string(), "method=gear".to_string()];
+        let conditions = Conditions { options: &options, ..conditions };
+        let text = session_deck(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/templates/device_bench.sp")), &conditions, &sizes).unwrap();
+        assert!(text.contains(".option gmin=1e-18 reltol=1e-4 method=gear\n"));
     }
 }

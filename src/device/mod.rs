@@ -128,7 +128,7 @@ impl CornerFacts {
         Ok(CornerFacts { header, model_library, section: entry.section.clone(), switch, plan })
     }
 
-    pub fn conditions<'a>(&'a self, corner: &'a str, config: &Config) -> Conditions<'a> {
+    pub fn conditions<'a>(&'a self, corner: &'a str, config: &Config, options: &'a [String]) -> Conditions<'a> {
         Conditions {
             corner,
             model_library: &self.model_library,
@@ -136,6 +136,7 @@ impl CornerFacts {
             temperature: self.header.nom_temperature,
             supply: self.header.nom_voltage,
             gmin: config.devices.gmin,
+            options,
         }
     }
 }
@@ -210,11 +211,70 @@ fn open(setup: &Setup) -> Result<(Session, f64)> {
     Ok((session, started.elapsed().as_secs_f64()))
 }
 
+/// A run of a seed set under its own name, with ngspice options added to the deck.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Variant {
+    pub name: String,
+    pub options: Vec<String>,
+}
+
+impl Variant {
+    /// The plain run of a seed set keeps the set's name. A run with options needs a name of its own, so that it never
+    /// stands in the folder of a seed set.
+    pub fn new(config: &Config, set: &str, name: Option<&str>, options: &[String]) -> Result<Variant> {
+        for option in options {
+            check_option(option)?;
+        }
+        let name = match name {
+            Some(name) => name,
+            None if options.is_empty() => set,
+            None => bail!("--option {} needs --name, so that the run does not replace seed set {set}", options.join(" ")),
+        };
+        if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || "._-".contains(character)) {
+            bail!("--name {name:?}: use letters, digits, '.', '_' and '-', since it names a folder");
+        }
+        if name != set && config.devices.seed_sets.contains_key(name) {
+            bail!("--name {name} is seed set {name}'s folder");
+        }
+        if name == set && !options.is_empty() {
+            bail!("--name {name} with --option would replace the plain run of seed set {set}");
+        }
+        Ok(Variant { name: name.to_string(), options: options.to_vec() })
+    }
+}
+
+/// An added option is one KEY=VALUE word. gmin comes from the configuration, and a seed option would repeat one draw at
+/// every reset.
+fn check_option(option: &str) -> Result<()> {
+    let Some((key, value)) = option.split_once('=') else {
+        bail!("--option {option:?} is not KEY=VALUE");
+    };
+    let key_ok = key.chars().next().is_some_and(|first| first.is_ascii_alphabetic())
+        && key.chars().all(|character| character.is_ascii_alphanumeric() || character == '_');
+    if !key_ok || value.is_empty() || value.chars().any(|character| character.is_whitespace() || "{}'\"".contains(character)) {
+        bail!("--option {option:?} is not KEY=VALUE with a plain key and value");
+    }
+    match key.to_ascii_lowercase().as_str() {
+        "gmin" => bail!("--option {option}: gmin is set by devices.gmin in the configuration"),
+        "seed" => bail!("--option {option}: a seed option would give every sample the same draw"),
+        _ => Ok(()),
+    }
+}
+
+/// Every setting of the deck's `.option` line.
+fn deck_options(conditions: &Conditions) -> Vec<String> {
+    std::iter::once(format!("gmin={:e}", conditions.gmin)).chain(conditions.options.iter().cloned()).collect()
+}
+
 /// Run summary kept beside the samples.
 #[derive(Debug, Serialize)]
 struct RunReport<'a> {
     corner: &'a str,
     set: &'a str,
+    name: &'a str,
+    first_seed: u64,
+    samples: u32,
+    provenance: crate::drift::Provenance,
     jobs: u32,
     wall_seconds: f64,
     sweeps: u32,
@@ -227,10 +287,18 @@ struct RunReport<'a> {
 }
 
 /// The devices stage of one corner and seed set: nominal point in this process, samples in workers.
-pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &str, set: &str, jobs: u32) -> Result<PathBuf> {
+pub fn characterise(
+    config: &Config,
+    config_path: &Path,
+    build: &Path,
+    corner: &str,
+    set: &str,
+    variant: &Variant,
+    jobs: u32,
+) -> Result<PathBuf> {
     let started = Instant::now();
     let first_seed = config.devices.first_seed(set)?;
-    let paths = Paths::new(build, corner, set);
+    let paths = Paths::new(build, corner, &variant.name);
     std::fs::create_dir_all(&paths.run).with_context(|| format!("cannot create {}", paths.run.display()))?;
     std::fs::create_dir_all(&paths.out).with_context(|| format!("cannot create {}", paths.out.display()))?;
     let table_path = paths.out.join("samples.csv");
@@ -246,9 +314,12 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     }
 
     // write the deck and the worker setup
-    let label = format!("devices {corner} {set}");
+    let label = match variant.name == set {
+        true => format!("devices {corner} {set}"),
+        false => format!("devices {corner} {} (set {set}, options {})", variant.name, variant.options.join(" ")),
+    };
     let deck_path = paths.run.join("deck.sp");
-    let conditions = facts.conditions(corner, config);
+    let conditions = facts.conditions(corner, config, &variant.options);
     let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
     write_atomic(&deck_path, text.as_bytes())?;
     let count = config.devices.samples;
@@ -307,6 +378,10 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     let report = RunReport {
         corner,
         set,
+        name: &variant.name,
+        first_seed,
+        samples: count,
+        provenance: crate::drift::provenance(&facts.model_library, deck_options(&conditions))?,
         jobs,
         wall_seconds: started.elapsed().as_secs_f64(),
         sweeps: count + 1,
@@ -408,5 +483,28 @@ mod tests {
         write_not_built(&path, &[]).unwrap();
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "device,w_um,l_um,reason\n");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn variant_names_and_options() {
+        let config = Config::parse(include_str!("../../config/igrav.toml")).unwrap();
+        let options = |list: &[&str]| list.iter().map(|option| option.to_string()).collect::<Vec<String>>();
+        let error = |result: Result<Variant>| format!("{:#}", result.unwrap_err());
+
+        // plain runs keep the set's folder, option runs need their own
+        assert_eq!(Variant::new(&config, "B", None, &[]).unwrap().name, "B");
+        let reltol = Variant::new(&config, "A", Some("reltol_1e-4"), &options(&["reltol=1e-4"])).unwrap();
+        assert_eq!((reltol.name.as_str(), reltol.options.as_slice()), ("reltol_1e-4", &options(&["reltol=1e-4"])[..]));
+        assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]))).contains("needs --name"));
+        assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]))).contains("would replace the plain run"));
+        assert!(error(Variant::new(&config, "A", Some("B"), &[])).contains("seed set B's folder"));
+        assert!(error(Variant::new(&config, "A", Some("../x"), &[])).contains("names a folder"));
+
+        // each option is one plain KEY=VALUE word
+        for bad in ["reltol", "reltol=", "=1e-4", "rel tol=1", "reltol=1e-4 abstol=1e-15", "reltol={x}"] {
+            assert!(error(Variant::new(&config, "A", Some("x"), &options(&[bad]))).contains("KEY=VALUE"), "{bad}");
+        }
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["GMIN=1e-12"]))).contains("devices.gmin"));
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]))).contains("same draw"));
     }
 }

@@ -79,7 +79,6 @@ pub struct Baseline {
     pub threshold_samples: String,
     pub fit_seeds: SeedRange,
     pub threshold_seeds: SeedRange,
-    #[serde(flatten)]
     pub provenance: Provenance,
     pub devices: Vec<DeviceBaseline>,
 }

@@ -24,7 +24,6 @@ pub struct MetricTest {
     pub metric: String,
     pub baseline_mean: f64,
     pub candidate_mean: f64,
-    #[serde(flatten)]
     pub test: VarianceTest,
 }
 

@@ -124,12 +124,13 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
 
     // Summary of the cases
     let _ = writeln!(text, "## Results\n");
-    let _ = writeln!(text, "| case | candidate run | samples | drifted sizes | gate |");
-    let _ = writeln!(text, "|---|---|---|---|---|");
+    let _ = writeln!(text, "| case | candidate run | samples | against the baseline's runs | drifted sizes | gate |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
     for case in cases {
+        let changes = if case.changes.is_empty() { "same corner, model files and options".to_string() } else { case.changes.join(", ") };
         let _ = writeln!(
             text,
-            "| {} | {} | `{}` | {} of {} | {} |",
+            "| {} | {} | `{}` | {changes} | {} of {} | {} |",
             case.case,
             case.candidate_run,
             case.candidate,

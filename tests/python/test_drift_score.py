@@ -73,13 +73,13 @@ def test_score_equals_closed_form(tmp_path):
     # Fit set A, threshold from set B, then judge the candidate
     baseline = tmp_path / "baseline.json"
     verdicts = tmp_path / "case.json"
-    run([IGRAV, "baseline", "--corner", "tt", "--fit", CASES / "baseline_a.csv",
-         "--threshold", CASES / "baseline_b.csv", "--out", baseline])
-    run([IGRAV, "drift", baseline, CASES / "candidate.csv", "--json", verdicts])
+    run([IGRAV, "baseline", "--corner", "tt", "--fit", CASES / "A/samples.csv",
+         "--threshold", CASES / "B/samples.csv", "--out", baseline])
+    run([IGRAV, "drift", baseline, CASES / "candidate/samples.csv", "--json", verdicts])
     written = {(device["device"], device["w_um"]): device["score"] for device in json.loads(verdicts.read_text())["devices"]}
 
-    set_a = read_sizes(CASES / "baseline_a.csv")
-    candidate = read_sizes(CASES / "candidate.csv")
+    set_a = read_sizes(CASES / "A/samples.csv")
+    candidate = read_sizes(CASES / "candidate/samples.csv")
     assert set(written) == set(set_a) == set(candidate)
     for key in sorted(set_a):
         expected = cross_entropy(floored_fit(set_a[key]), candidate[key])

@@ -2,7 +2,7 @@
 """Device sample tables for the drift tests."""
 
 import csv
-import math
+import json
 import random
 from pathlib import Path
 
@@ -46,20 +46,31 @@ def rows(first_seed, shift, spread):
             yield [device, width, "0.15", sample, seed] + [f"{values[name]:.9g}" for name in COLUMNS[5:]]
 
 
-def write(name, first_seed, shift=0.0, spread=1.0):
-    path = FOLDER / name
+def write(name, set_name, first_seed, shift=0.0, spread=1.0):
+    folder = FOLDER / name
+    folder.mkdir(exist_ok=True)
+    path = folder / "samples.csv"
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         writer.writerows(rows(first_seed, shift, spread))
-    print(f"wrote {path}")
+    record = {
+        "corner": "tt",
+        "set": set_name,
+        "name": name,
+        "first_seed": first_seed,
+        "samples": SAMPLES,
+        "provenance": {"model_library": "none (invented samples)", "model_files": [], "ngspice_options": ["gmin=1e-18"]},
+    }
+    (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+    print(f"wrote {path} and its run.json")
 
 
 def main():
-    write("baseline_a.csv", 1)
-    write("baseline_b.csv", 1001)
+    write("A", "A", 1)
+    write("B", "B", 1001)
     # Same seeds as set A, Vt moved by 10 mV and its spread doubled
-    write("candidate.csv", 1, shift=10.0, spread=2.0)
+    write("candidate", "A", 1, shift=10.0, spread=2.0)
 
 
 if __name__ == "__main__":

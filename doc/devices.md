@@ -45,14 +45,16 @@ A current that is not positive anywhere in the sweep, a sweep whose first point 
 make devices IGRAV_JOBS=4
 ```
 
-This runs `igrav devices --corner C --set A` and then `igrav device-check --corner C` for tt, ss and ff. `make test` depends on it. A rerun repeats a corner only when its sources, template or configuration have changed. To run set B, which the drift threshold needs, you call `igrav devices --corner tt --set B` yourself.
+This runs `igrav devices --corner C --set A` and then `igrav device-check --corner C` for tt, ss and ff. `make test` depends on it. A rerun repeats a corner only when its sources, template or configuration have changed. Set B of tt, which the drift threshold needs, is built by `make baseline` (see `doc/drift.md`).
+
+To run a seed set with further ngspice options, you add each as `--option KEY=VALUE` and give the run a folder name of its own with `--name`. The options are appended to the deck's `.option` line after `gmin`. For example `igrav devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4` writes `build/devices/tt/reltol_1e-4/` with the seeds of set A. A name that is a seed set's, an option that is not one KEY=VALUE word, and the options `gmin` (set by `devices.gmin`) and `seed` (which would give every sample the same draw) are refused.
 
 | file | contents |
 |---|---|
 | `build/devices/<corner>/<set>/samples.csv` | device, w_um, l_um, sample, seed, log10_ioff, ion_ua, vt_mv, ss_mv_per_dec; sample 0 is the nominal point and has no seed |
 | `build/devices/<corner>/<set>/summary.csv` | per size and metric: nominal value, mean and sigma (n - 1 divisor) over the samples |
 | `build/devices/<corner>/<set>/not_built.csv` | configured sizes that have no model bin, with the reason |
-| `build/devices/<corner>/<set>/run.json` | wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
+| `build/devices/<corner>/<set>/run.json` | corner, seed set, folder name, first seed and sample count; the model library, SHA-256 digests of every file in its folder and the deck's `.option` settings; wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
 | `build/devices/<corner>/check.csv` | every compared metric: both values, difference, bound and verdict |
 | `build/devices/<corner>/check.json` | wall time and ngspice run times of the check |
 
