@@ -6,6 +6,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use super::samples::{size_label, DeviceSamples, Sample, METRIC_COLUMNS};
+pub use crate::kit::provenance::{ModelFile, Provenance};
 use crate::stats::fit::{self, Gaussian, Matrix, Vector, METRICS};
 
 /// Multiple of the standard error of set B's scores that the threshold lies above their mean.
@@ -15,22 +16,6 @@ pub const THRESHOLD_ERRORS: f64 = 3.0;
 pub const FLOOR_VT_MV: f64 = 1.0;
 pub const FLOOR_DECADE: f64 = 0.01;
 pub const FLOOR_SS_MV_PER_DEC: f64 = 0.5;
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct ModelFile {
-    pub path: String,
-    pub sha256: String,
-}
-
-/// What the samples were simulated with.
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Provenance {
-    pub model_library: String,
-    pub model_files: Vec<ModelFile>,
-    pub ngspice_options: Vec<String>,
-}
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]

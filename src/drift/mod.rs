@@ -12,6 +12,7 @@ use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
 pub use baseline::{Baseline, DeviceBaseline, Provenance};
+pub use crate::kit::provenance::provenance;
 pub use compare::{compare, disagreements, score, DeviceVerdict, Expectation};
 pub use samples::DeviceSamples;
 
@@ -196,20 +197,6 @@ impl Case {
         );
         text
     }
-}
-
-/// The model library and SHA-256 digests of every file in its folder.
-pub fn provenance(library: &Path, ngspice_options: Vec<String>) -> Result<Provenance> {
-    use sha2::{Digest, Sha256};
-
-    let mut model_files = Vec::new();
-    for file in crate::kit::models::library_files(library)? {
-        let bytes = std::fs::read(&file).with_context(|| format!("cannot read model file {}", file.display()))?;
-        let digest = Sha256::digest(&bytes);
-        let sha256 = digest.iter().map(|byte| format!("{byte:02x}")).collect();
-        model_files.push(baseline::ModelFile { path: file.display().to_string(), sha256 });
-    }
-    Ok(Provenance { model_library: library.display().to_string(), model_files, ngspice_options })
 }
 
 /// Case name from the candidate's path: build/devices/tt/reltol_1e-4/samples.csv gives tt/reltol_1e-4.

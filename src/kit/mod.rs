@@ -6,6 +6,7 @@ pub mod lef;
 pub mod liberty;
 pub mod models;
 pub mod netlist;
+pub mod provenance;
 
 use std::path::{Path, PathBuf};
 
