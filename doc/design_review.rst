@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 and C2 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C3 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Id taken at the drain is junction leakage and GIDL at Vg = 0. On pfet_01v8_hvt at W = 0.42 um it gives SS = -467 mV/dec, and on nfet_01v8 the junction floor gives up to 4110 mV/dec, which hides a 100 mV/dec shift from the score.
      - High
      - Id is the channel current at the source terminal, with the body on its own node.
-     - The batch-deck agreement on every device size at tt, ss and ff (``make devices``, ``build/devices/<corner>/check.csv``; worst SS difference 4.6e-4 mV/dec at ss). The planted SS shift in a test of the score comes with the drift score (``project:drift_score``).
+     - The batch-deck agreement on every device size at tt, ss and ff (``make devices``, ``build/devices/<corner>/check.csv``; worst SS difference 4.6e-4 mV/dec at ss). ``tests/drift.rs`` plants an SS shift of +10 mV/dec on every sample, which the score flags.
    * - R3
      - A sigma fault that scales every value by 1000 makes every arc miss. The missed tables are dropped, nothing written is left to fail, and CI passes.
      - High
@@ -91,7 +91,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A revision that halves the mismatch and keeps the means lowers the quadratic part of the score from about 0.5 to 0.125, while the log-determinant of the baseline stays. The score improves and no drift is reported. Losing the mismatch entirely scores better still.
      - High
      - A two-sided paired variance test is run per device metric, and drift is reported when either that test or the score fails.
-     - Not built yet (``project:device_variance_test``).
+     - ``tests/drift.rs`` (``halved_spread_is_caught_by_the_variance_test_alone``: halving the spread of all four metrics scores 3.05 against a threshold of 3.92, and the variance test flags it) and ``tests/variance.rs`` (just inside and past the critical value, the larger variance on either side).
    * - C1
      - A session end crashed with SIGSEGV in 2 of about 30 ends (once in the parent, once in a worker), and the whole cell run was lost. The faults were instruction fetches from unmapped memory on a thread stack. libngspice was unloaded when the session dropped, while its background thread, which reports its end just before it returns, was still running.
      - High
@@ -102,3 +102,8 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - The parent polls every worker, stops the others at the first failure, and names the exit status or signal with the last lines of the worker's log. A finished worker keeps its samples with a record of its range and a digest of the program, its arguments, the setup, deck, configuration and model library files, and a rerun reuses a range whose record matches.
      - ``tests/workers.rs`` with a fake worker that is killed or fails, and a SIGKILL of a real worker of clkbufkapwr_1, reported 0.1 s after the kill, with the finished range reused by the rerun.
+   * - C3
+     - The p devices of the device bench had their source at VDD. ngspice then resolved the source current only in steps of 4.3e-19 A, and on pfet_01v8_hvt at ff (Ioff about 3e-17 A) SS spread by 3.1 mV/dec over the samples against 0.06 mV/dec at tt. The batch check agreed within its bound, because both decks take the same instance lines and so the same error.
+     - Medium
+     - The p devices are mirrored below ground, with source and body at 0 V, drain at -VDD and the gate at minus the swept value. The SS spread of pfet_01v8_hvt at W = 0.42 um and ff fell to 0.006 mV/dec.
+     - Unit test of the instance lines in ``src/device/deck.rs`` (source and body of a p device at node 0), and the ff summary of ``make devices``.

@@ -3,10 +3,13 @@
 .temp {{temperature}}
 .option gmin={{gmin}}{{options}}
 
-* supply, swept gate, and the gate of the mirrored p devices
+* supply and swept gate
 vdd supply 0 {{supply}}
 vg gate 0 0
-egp gate_p 0 supply gate 1
+
+* p devices are mirrored below ground, with source and body at 0 V
+edp drain_p 0 supply 0 -1
+egp gate_p 0 gate 0 -1
 
 {{devices}}
 .save {{saves}}

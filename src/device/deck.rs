@@ -50,9 +50,9 @@ pub fn instances(sizes: &[Size]) -> String {
                 text.push_str(&format!("x{number} supply gate s{number} b{number} {} w={} l={}\n", size.subckt, size.w_um, size.l_um));
             }
             Polarity::P => {
-                text.push_str(&format!("{source} supply s{number} 0\n"));
-                text.push_str(&format!("vb{number} supply b{number} 0\n"));
-                text.push_str(&format!("x{number} 0 gate_p s{number} b{number} {} w={} l={}\n", size.subckt, size.w_um, size.l_um));
+                text.push_str(&format!("{source} 0 s{number} 0\n"));
+                text.push_str(&format!("vb{number} 0 b{number} 0\n"));
+                text.push_str(&format!("x{number} drain_p gate_p s{number} b{number} {} w={} l={}\n", size.subckt, size.w_um, size.l_um));
             }
         }
     }
@@ -104,9 +104,9 @@ mod tests {
         assert_eq!(lines[1], "vs1 s1 0 0");
         assert_eq!(lines[2], "vb1 b1 0 0");
         assert_eq!(lines[3], "x1 supply gate s1 b1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15");
-        assert_eq!(lines[5], "vs2 supply s2 0");
-        assert_eq!(lines[6], "vb2 supply b2 0");
-        assert_eq!(lines[7], "x2 0 gate_p s2 b2 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15");
+        assert_eq!(lines[5], "vs2 0 s2 0");
+        assert_eq!(lines[6], "vb2 0 b2 0");
+        assert_eq!(lines[7], "x2 drain_p gate_p s2 b2 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15");
         assert_eq!(saves(&sizes), "i(vs1) i(vs2)");
         assert_eq!(current_vector(1), "vs2#branch");
     }
@@ -128,8 +128,9 @@ mod tests {
         assert!(text.contains(".lib \"/kit/sky130.lib.spice\" tt\n"));
         assert!(text.contains(".temp 25\n"));
         assert!(text.contains(".option gmin=1e-18\n"));
+        assert!(text.contains("edp drain_p 0 supply 0 -1\n"));
+        assert!(text.contains("egp gate_p 0 gate 0 -1\n"));
         assert!(text.contains("vdd supply 0 1.8\n"));
-        assert!(text.contains("egp gate_p 0 supply gate 1\n"));
         assert!(!text.to_ascii_lowercase().contains("seed"), "a seed option in the deck would repeat one draw at every reset");
         assert!(text.trim_end().ends_with(".end"));
         assert_eq!(sweep(1.95, 0.001), "dc vg 0 1.95 0.001");

@@ -32,6 +32,10 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 
 `igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. nfet_01v8 and nfet_01v8_lvt at W = 0.36 um have no model bin, so they are listed in `not_built.csv` and in `signoff/pending`.
 
+## Device drift
+
+`igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and derives a drift threshold from set B (seeds 1001 to 1050). It writes the committed `baselines/tt.json`, which also holds set A's samples and a digest of every model file. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit, and tests each metric's variance on the samples paired by seed, so that a loss of variation is flagged too. `make drift` runs the gates (a rerun and a tightened reltol at tt must be steady, ss and ff must drift on every size) and writes `reports/drift.md`. `doc/drift.md` gives the method.
+
 ## Running it
 
 On a fresh machine you need only two commands, run from the repository root:
@@ -134,5 +138,6 @@ CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall ti
 | cargo test, pytest with the hand checks, and the Python set-up | yes | 2.0 measured |
 | `signoff run`, with the two writer faults | yes | 1.1 measured |
 | devices: tt, ss and ff, set A, 17 sizes, 51 sweeps each, and the batch check | yes | 1.7 measured (11 to 12 s a corner and 6 s a check, 2 workers, in the CI run of commit "List the device stage in the README, pending list and review table") |
+| drift: tt set B and tt at reltol 1e-4 (device runs), baseline check and report | yes | about 0.8 (11 to 13 s a device run, `make drift` with 4 workers) |
 | ss and ff cells, report candidates, sigma reference, paths | not built yet | 27 estimated in the plan (10, 5, 9 and 3) |
 

@@ -4,7 +4,7 @@
 
 ## Bench
 
-Each device has its drain at VDD and its gate swept from 0 V to VDD in 1 mV steps. Its source and its body sit on their own nodes, each tied to ground through its own 0 V source, and Id is the current through the source's 0 V source. This is the channel current. The drain current is not used, because at Vg = 0 it is mostly junction leakage and GIDL. On pfet_01v8_hvt at W = 0.42 um and tt it falls from 2.261 pA to 2.152 pA as |Vg| rises to 10 mV, which gives an SS of -466 mV/dec, while the source current rises from 2.36 fA to 3.17 fA (78 mV/dec). The p devices are mirrored: source and body at VDD, drain at 0 V, and the gate at VDD less the swept value. Every source is oriented so that the channel current is positive, so the p currents are magnitudes.
+Each device has its drain at VDD and its gate swept from 0 V to VDD in 1 mV steps. Its source and its body sit on their own nodes, each tied to ground through its own 0 V source, and Id is the current through the source's 0 V source. This is the channel current. The drain current is not used, because at Vg = 0 it is mostly junction leakage and GIDL. On pfet_01v8_hvt at W = 0.42 um and tt it falls from 2.261 pA to 2.152 pA as |Vg| rises to 10 mV, which gives an SS of -466 mV/dec, while the source current rises from 2.36 fA to 3.17 fA (78 mV/dec). The p devices are mirrored below ground: source and body at 0 V, drain at -VDD, and the gate at minus the swept value. With the source at VDD instead, ngspice resolved the source current only in steps of 4.3e-19 A, and on pfet_01v8_hvt at ff, where Ioff is about 3e-17 A, that step alone moved SS by several mV/dec from sample to sample (measured with `ngspice -b` on one device: 61.20 and 53.67 mV/dec nominal and at seed 3 with the source at VDD, 60.74 and 60.74 mV/dec with it at 0 V). Every source is oriented so that the channel current is positive, so the p currents are magnitudes.
 
 VDD and the temperature are `nom_voltage` and `nom_temperature` of the corner's kit Liberty header. The deck sets `gmin=1e-18`, because the default of 1e-12 S adds 1.80 pA to that drain current (measured with both values in the same deck), and every session runs with `set num_threads=1`.
 

@@ -36,11 +36,11 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | pfet_01v8 | 0.64 | 3.429 | 3.481 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 0.79 | 3.732 | 4.244 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 1 | 3.296 | 3.472 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.639 | 3.044 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.55 | 2.777 | 3.000 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.64 | 2.730 | 3.870 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 3.057 | 3.107 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.185 | 3.338 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.628 | 3.031 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.775 | 2.997 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.724 | 3.864 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 3.050 | 3.100 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.173 | 3.327 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | special_nfet_01v8 | 0.36 | 6.744 | 7.017 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 
 ### tt_reltol_1e-4
@@ -58,11 +58,11 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | pfet_01v8 | 0.64 | 3.429 | 3.481 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 0.79 | 3.732 | 4.244 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 1 | 3.296 | 3.472 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.639 | 3.044 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.55 | 2.777 | 3.000 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.64 | 2.730 | 3.870 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 3.057 | 3.107 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.185 | 3.338 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.628 | 3.031 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.775 | 2.997 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.724 | 3.864 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 3.050 | 3.100 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.173 | 3.327 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | special_nfet_01v8 | 0.36 | 6.745 | 7.017 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 
 ### ss
@@ -75,16 +75,16 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.42 | 3421.437 | 4.099 | 1.010 (floor) | **0.834 (t = 2178.4)** | 0.742 (floor) | 2.665 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.52 | 3635.999 | 4.526 | 1.002 (floor) | **0.820 (t = 3289.3)** | 0.755 (floor) | 2.869 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.65 | 3838.071 | 4.423 | 0.997 (floor) | **0.810 (t = 4385.4)** | 0.765 (floor) | 2.970 (floor) | drift (score) |
-| pfet_01v8 | 0.42 | 831.070 | 4.424 | 0.993 (floor) | **0.799 (t = 1352.2)** | 0.698 (floor) | **1.250 (t = -39.2)** | drift (score) |
+| pfet_01v8 | 0.42 | 831.068 | 4.424 | 0.993 (floor) | **0.799 (t = 1352.1)** | 0.698 (floor) | **1.250 (t = -39.2)** | drift (score) |
 | pfet_01v8 | 0.55 | 590.948 | 6.464 | 0.989 (floor) | **0.790 (t = 527.4)** | 0.727 (floor) | 1.005 (floor) | drift (score) |
-| pfet_01v8 | 0.64 | 544.803 | 3.481 | 0.989 (floor) | **0.807 (t = 244.7)** | 0.734 (floor) | 0.950 (floor) | drift (score) |
+| pfet_01v8 | 0.64 | 544.804 | 3.481 | 0.989 (floor) | **0.807 (t = 244.7)** | 0.734 (floor) | 0.950 (floor) | drift (score) |
 | pfet_01v8 | 0.79 | 445.803 | 4.244 | 0.991 (floor) | **0.833 (t = 128.0)** | 0.759 (floor) | 0.929 (floor) | drift (score) |
 | pfet_01v8 | 1 | 518.904 | 3.472 | 0.993 (floor) | **0.868 (t = 244.4)** | 0.797 (floor) | 0.934 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.42 | 4189.040 | 3.044 | 1.006 (floor) | **0.797 (t = 2810.5)** | 0.699 (floor) | 0.693 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.55 | 3430.138 | 3.000 | 0.999 (floor) | **0.794 (t = 4222.1)** | 0.701 (floor) | 1.673 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.64 | 3570.240 | 3.870 | 0.999 (floor) | **0.795 (t = 4771.4)** | 0.694 (floor) | 1.093 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.79 | 3684.338 | 3.107 | 1.001 (floor) | **0.799 (t = 3748.5)** | 0.732 (floor) | 1.039 (floor) | drift (score) |
-| pfet_01v8_hvt | 1 | 3915.912 | 3.338 | 1.003 (floor) | **0.802 (t = 2997.3)** | 0.757 (floor) | 0.549 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.42 | 4199.717 | 3.031 | 1.006 (floor) | **0.797 (t = 3011.9)** | 0.699 (floor) | 2.503 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.55 | 3432.955 | 2.997 | 0.999 (floor) | **0.794 (t = 4603.9)** | 0.701 (floor) | 3.266 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.64 | 3573.914 | 3.864 | 0.999 (floor) | **0.795 (t = 5724.7)** | 0.694 (floor) | 4.070 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.79 | 3688.298 | 3.100 | 1.001 (floor) | **0.798 (t = 5559.8)** | 0.732 (floor) | 4.594 (floor) | drift (score) |
+| pfet_01v8_hvt | 1 | 3925.389 | 3.327 | 1.003 (floor) | **0.802 (t = 7454.6)** | 0.757 (floor) | 5.545 (floor) | drift (score) |
 | special_nfet_01v8 | 0.36 | 979.129 | 7.017 | **1.061 (t = -8.4)** | **0.758 (t = 200.9)** | 0.678 (floor) | 1.357 (floor) | drift (score) |
 
 ### ff
@@ -97,16 +97,16 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.42 | 5279.069 | 4.099 | 0.999 (floor) | **1.240 (t = -3042.6)** | 1.220 (floor) | 0.217 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.52 | 5289.127 | 4.526 | 1.002 (floor) | **1.253 (t = -4981.4)** | 1.204 (floor) | 0.240 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.65 | 5330.854 | 4.423 | 1.004 (floor) | **1.264 (t = -6829.0)** | 1.190 (floor) | 0.285 (floor) | drift (score) |
-| pfet_01v8 | 0.42 | 1860.339 | 4.424 | 1.007 (floor) | **1.259 (t = -288.5)** | 1.293 (floor) | 1.131 (floor) | drift (score) |
-| pfet_01v8 | 0.55 | 1737.186 | 6.464 | 1.010 (floor) | **1.182 (t = -134.6)** | 1.268 (floor) | **1.256 (t = -74.0)** | drift (score) |
+| pfet_01v8 | 0.42 | 1860.338 | 4.424 | 1.007 (floor) | **1.259 (t = -288.5)** | 1.293 (floor) | 1.131 (floor) | drift (score) |
+| pfet_01v8 | 0.55 | 1737.185 | 6.464 | 1.010 (floor) | **1.182 (t = -134.6)** | 1.268 (floor) | **1.256 (t = -74.0)** | drift (score) |
 | pfet_01v8 | 0.64 | 1373.619 | 3.481 | 1.009 (floor) | **1.101 (t = -88.6)** | 1.227 (floor) | 1.092 (floor) | drift (score) |
 | pfet_01v8 | 0.79 | 1146.774 | 4.244 | 1.008 (floor) | 1.057 (floor) | 1.123 (floor) | 0.957 (floor) | drift (score) |
 | pfet_01v8 | 1 | 1286.455 | 3.472 | 1.008 (floor) | 1.027 (floor) | 0.908 (floor) | **0.675 (t = 32.0)** | drift (score) |
-| pfet_01v8_hvt | 0.42 | 6678.786 | 3.044 | 0.998 (floor) | **1.278 (t = -91.1)** | 1.230 (floor) | **53.436 (t = -187.8)** | drift (score) |
-| pfet_01v8_hvt | 0.55 | 6749.828 | 3.000 | 1.004 (floor) | **1.285 (t = -131.7)** | 1.397 (floor) | **49.503 (t = -171.5)** | drift (score) |
-| pfet_01v8_hvt | 0.64 | 7143.144 | 3.870 | 1.001 (floor) | **1.250 (t = -42.6)** | 1.256 (floor) | **159.817 (t = -562.1)** | drift (score) |
-| pfet_01v8_hvt | 0.79 | 7252.543 | 3.107 | 0.999 (floor) | **1.259 (t = -55.7)** | 1.111 (floor) | **100.651 (t = -352.8)** | drift (score) |
-| pfet_01v8_hvt | 1 | 7293.348 | 3.338 | 0.997 (floor) | **1.226 (t = -35.8)** | 0.930 (floor) | **97.171 (t = -336.7)** | drift (score) |
+| pfet_01v8_hvt | 0.42 | 6682.997 | 3.031 | 0.998 (floor) | **1.283 (t = -3568.0)** | 1.230 (floor) | 0.395 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.55 | 6721.685 | 2.997 | 1.004 (floor) | **1.286 (t = -6417.4)** | 1.397 (floor) | 0.292 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.64 | 7256.799 | 3.864 | 1.001 (floor) | **1.278 (t = -8335.4)** | 1.256 (floor) | 0.221 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.79 | 7262.752 | 3.100 | 0.999 (floor) | **1.273 (t = -8354.9)** | 1.111 (floor) | 0.220 (floor) | drift (score) |
+| pfet_01v8_hvt | 1 | 7395.917 | 3.327 | 0.997 (floor) | **1.268 (t = -8884.1)** | 0.930 (floor) | 0.223 (floor) | drift (score) |
 | special_nfet_01v8 | 0.36 | 335.338 | 7.017 | 0.992 (floor) | **1.195 (t = -49.4)** | 1.236 (floor) | 1.007 (floor) | drift (score) |
 
 ## Threshold derivation
@@ -116,21 +116,21 @@ Set B (50 samples a size) scored under set A's floored fit. Note that a same-see
 | device | W (um) | condition of the fit | condition of S | ln\|S\| | s_BA | se_BA | threshold = s_BA + 3 se_BA |
 |---|---|---|---|---|---|---|---|
 | nfet_01v8 | 0.42 | 1.0e14 | 1.7e7 | 1.448 | 4.8427 | 0.0832 | 4.8427 + 3 x 0.0832 = 5.0923 |
-| nfet_01v8 | 0.52 | 6.9e14 | 7.5e6 | 0.920 | 4.6414 | 0.0862 | 4.6414 + 3 x 0.0862 = 4.8999 |
-| nfet_01v8 | 0.65 | 1.9e15 | 5.3e6 | 1.015 | 4.8232 | 0.1532 | 4.8232 + 3 x 0.1532 = 5.2829 |
+| nfet_01v8 | 0.52 | 7.0e14 | 7.5e6 | 0.920 | 4.6414 | 0.0862 | 4.6414 + 3 x 0.0862 = 4.8999 |
+| nfet_01v8 | 0.65 | 1.8e15 | 5.3e6 | 1.015 | 4.8232 | 0.1532 | 4.8232 + 3 x 0.1532 = 5.2829 |
 | nfet_01v8_lvt | 0.42 | 2.1e15 | 2.1e6 | -0.569 | 3.8717 | 0.0757 | 3.8717 + 3 x 0.0757 = 4.0987 |
 | nfet_01v8_lvt | 0.52 | 2.1e15 | 1.6e6 | -0.362 | 4.1218 | 0.1347 | 4.1218 + 3 x 0.1347 = 4.5259 |
 | nfet_01v8_lvt | 0.65 | 2.2e15 | 1.7e6 | 0.089 | 4.1942 | 0.0761 | 4.1942 + 3 x 0.0761 = 4.4226 |
-| pfet_01v8 | 0.42 | 6.0e12 | 2.0e6 | -2.063 | 3.5703 | 0.2846 | 3.5703 + 3 x 0.2846 = 4.4239 |
+| pfet_01v8 | 0.42 | 6.1e12 | 2.0e6 | -2.063 | 3.5703 | 0.2846 | 3.5703 + 3 x 0.2846 = 4.4239 |
 | pfet_01v8 | 0.55 | 1.6e12 | 1.4e6 | -2.413 | 4.2198 | 0.7482 | 4.2198 + 3 x 0.7482 = 6.4644 |
 | pfet_01v8 | 0.64 | 5.5e11 | 1.6e6 | -1.799 | 3.1974 | 0.0944 | 3.1974 + 3 x 0.0944 = 3.4805 |
 | pfet_01v8 | 0.79 | 3.2e11 | 1.3e6 | -1.318 | 3.7192 | 0.1748 | 3.7192 + 3 x 0.1748 = 4.2437 |
 | pfet_01v8 | 1 | 5.7e12 | 1.3e6 | -1.796 | 3.1846 | 0.0957 | 3.1846 + 3 x 0.0957 = 3.4718 |
-| pfet_01v8_hvt | 0.42 | 2.2e11 | 1.4e6 | -3.083 | 2.7254 | 0.1063 | 2.7254 + 3 x 0.1063 = 3.0444 |
-| pfet_01v8_hvt | 0.55 | 5.4e11 | 1.1e6 | -2.799 | 2.7496 | 0.0835 | 2.7496 + 3 x 0.0835 = 3.0000 |
-| pfet_01v8_hvt | 0.64 | 2.2e11 | 7.4e5 | -2.896 | 3.0821 | 0.2626 | 3.0821 + 3 x 0.2626 = 3.8698 |
-| pfet_01v8_hvt | 0.79 | 1.6e11 | 9.1e5 | -2.243 | 2.8913 | 0.0720 | 2.8913 + 3 x 0.0720 = 3.1072 |
-| pfet_01v8_hvt | 1 | 8.0e10 | 7.6e5 | -1.991 | 3.0782 | 0.0867 | 3.0782 + 3 x 0.0867 = 3.3382 |
+| pfet_01v8_hvt | 0.42 | 1.5e14 | 1.4e6 | -3.094 | 2.7134 | 0.1059 | 2.7134 + 3 x 0.1059 = 3.0311 |
+| pfet_01v8_hvt | 0.55 | 2.9e14 | 1.1e6 | -2.801 | 2.7466 | 0.0834 | 2.7466 + 3 x 0.0834 = 2.9967 |
+| pfet_01v8_hvt | 0.64 | 5.5e14 | 7.4e5 | -2.901 | 3.0764 | 0.2627 | 3.0764 + 3 x 0.2627 = 3.8644 |
+| pfet_01v8_hvt | 0.79 | 7.0e14 | 9.1e5 | -2.250 | 2.8842 | 0.0718 | 2.8842 + 3 x 0.0718 = 3.0996 |
+| pfet_01v8_hvt | 1 | 5.2e14 | 7.6e5 | -2.004 | 3.0661 | 0.0869 | 3.0661 + 3 x 0.0869 = 3.3269 |
 | special_nfet_01v8 | 0.36 | 5.8e5 | 2.6e5 | 3.733 | 6.6179 | 0.1330 | 6.6179 + 3 x 0.1330 = 7.0170 |
 
 ## Normality of set A
@@ -150,9 +150,9 @@ Squared Mahalanobis distances d2 of set A's samples under the floored fit, again
 | pfet_01v8 | 0.64 | 0.38 | 7.20 | 7.20 against 13.28 | 0 |
 | pfet_01v8 | 0.79 | 0.49 | 30.42 | 30.42 against 13.28 | 1 |
 | pfet_01v8 | 1 | 0.54 | 4.90 | 4.90 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.42 | 0.38 | 6.02 | 6.02 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.42 | 0.37 | 6.02 | 6.02 against 13.28 | 0 |
 | pfet_01v8_hvt | 0.55 | 0.58 | 4.80 | 4.80 against 13.28 | 0 |
 | pfet_01v8_hvt | 0.64 | 0.48 | 4.93 | 4.93 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.79 | 0.58 | 5.51 | 5.51 against 13.28 | 0 |
-| pfet_01v8_hvt | 1 | 0.54 | 7.80 | 1.81 against 8.04 | 0 |
+| pfet_01v8_hvt | 0.79 | 0.57 | 5.51 | 5.51 against 13.28 | 0 |
+| pfet_01v8_hvt | 1 | 0.52 | 7.80 | 1.81 against 8.04 | 0 |
 | special_nfet_01v8 | 0.36 | 1.62 | 21.37 | 21.37 against 13.28 | 1 |
