@@ -3,13 +3,14 @@
 CORNERS ?= tt
 DEVICE_CORNERS ?= tt ss ff
 CELLS ?= sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_inputiso0p_1
+SIGMA_CORNERS ?= tt
 BUILD := build
 IGRAV := target/release/igrav
 JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices test signoff sample clean-cells clean-devices
+.PHONY: all lib devices sigma-reference sigma-check rerun-lib test signoff sample clean-cells clean-devices
 .DELETE_ON_ERROR:
 
 all: lib
@@ -33,19 +34,42 @@ $(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(IGRAV)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(corner),$(cell)))))
 
-# merge the cell groups under the corner header
+# merge the cell groups under the corner header, leaving out every cell
+# that signoff/pending lists with a sigma miss
+LEFT_OUT := $(shell sed -n 's/^project:sigma_check:\([^ ]*\).*/\1/p' signoff/pending)
+
 define library_rules
 $(BUILD)/lib/$(1)/header.lib: config/igrav.toml $(IGRAV)
 	$(IGRAV) header --corner $(1)
 
-$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(CELLS),$(BUILD)/lib/$(1)/cells/$(cell).lib)
-	cat $$^ > $$@.tmp
+$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(filter-out $(LEFT_OUT),$(CELLS)),$(BUILD)/lib/$(1)/cells/$(cell).lib) signoff/pending
+	cat $$(filter %.lib,$$^) > $$@.tmp
 	echo "}" >> $$@.tmp
 	mv $$@.tmp $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call library_rules,$(corner))))
 
 lib: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib)
+
+# Independent sigma reference per cell at its unseen points. The check reads every
+# cell's own Liberty, left out of the merged library or not.
+define sigma_rules
+$(BUILD)/check/$(1)/$(2)/sigma_reference.csv: $(BUILD)/cells/$(1)/$(2)/samples.csv templates/sigma_reference.sp config/igrav.toml $(wildcard src/sigma/*.rs) | $(IGRAV)
+	$(IGRAV) sigma-reference --corner $(1) --cell $(2) --jobs $(JOBS)
+endef
+$(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),$(eval $(call sigma_rules,$(corner),$(cell)))))
+
+sigma-reference: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),\
+	$(BUILD)/check/$(corner)/$(cell)/sigma_reference.csv $(BUILD)/lib/$(corner)/cells/$(cell).lib))
+
+sigma-check: lib sigma-reference $(VENV)/ready
+	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner);)
+
+# Rebuild the library with the samples of every cell kept but those of RERUN, as
+# the fault copies do
+rerun-lib:
+	$(if $(filter $(RERUN),$(CELLS)),,$(error RERUN must name one of the cells: $(CELLS)))
+	$(MAKE) $(foreach corner,$(CORNERS),$(foreach cell,$(filter-out $(RERUN),$(CELLS)),-o $(BUILD)/cells/$(corner)/$(cell)/samples.csv)) lib
 
 # Device metrics of seed set A per corner, then the batch-mode .measure check.
 # The check leaves check.csv for reading either way; the stamp marks a pass.
@@ -70,7 +94,7 @@ $(VENV)/ready: tests/python/requirements.txt
 	$(VENV)/bin/pip install --quiet -r tests/python/requirements.txt
 	touch $@
 
-test: lib devices $(VENV)/ready
+test: lib devices sigma-reference $(VENV)/ready
 	cargo test --release
 	$(VENV)/bin/python -m pytest -v tests/python
 
@@ -78,12 +102,13 @@ signoff: lib
 	signoff run signoff/igrav.toml
 
 # refresh the committed Liberty sample from the build
-sample: lib
-	mkdir -p liberty
+sample: lib sigma-check
+	mkdir -p liberty reports
 	$(foreach corner,$(CORNERS),cp $(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib liberty/;)
+	$(foreach corner,$(SIGMA_CORNERS),cp $(BUILD)/check/$(corner)/sigma_check_$(corner).md reports/;)
 
 clean-cells:
-	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/runs
+	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/check $(BUILD)/runs
 
 clean-devices:
 	rm -rf $(BUILD)/devices $(BUILD)/runs/devices-* $(BUILD)/runs/device-check-*

@@ -21,6 +21,7 @@ pub struct Config {
     pub cells: Cells,
     pub grid: Grid,
     pub monte_carlo: MonteCarlo,
+    pub sigma_check: SigmaCheck,
     pub bench: Bench,
     pub devices: Devices,
 }
@@ -46,6 +47,14 @@ pub struct Grid {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct MonteCarlo {
+    pub samples: u32,
+    pub first_seed: u64,
+}
+
+/// The independent reference run of the sigma check.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SigmaCheck {
     pub samples: u32,
     pub first_seed: u64,
 }
@@ -201,6 +210,22 @@ impl Config {
                 self.monte_carlo.samples
             );
         }
+
+        // the reference draws its own mismatch, so its seeds must not meet the bench's
+        let reference = &self.sigma_check;
+        if reference.samples < MIN_SAMPLES {
+            bail!("sigma_check.samples = {}: the reference needs at least {MIN_SAMPLES}", reference.samples);
+        }
+        if reference.first_seed < 1 {
+            bail!("sigma_check.first_seed = 0: seeds start at 1");
+        }
+        let (first, last) = (self.monte_carlo.first_seed, self.seed(self.monte_carlo.samples));
+        let (reference_first, reference_last) = (reference.first_seed, self.reference_seed(reference.samples));
+        if reference_first <= last && first <= reference_last {
+            bail!(
+                "sigma_check seeds {reference_first} to {reference_last} overlap the bench's seeds {first} to {last}"
+            );
+        }
         Ok(())
     }
 
@@ -214,6 +239,11 @@ impl Config {
     /// Seed of Monte Carlo sample k (1-based): results do not depend on the worker count.
     pub fn seed(&self, sample: u32) -> u64 {
         self.monte_carlo.first_seed + u64::from(sample) - 1
+    }
+
+    /// Seed of sample k (1-based) of the sigma reference.
+    pub fn reference_seed(&self, sample: u32) -> u64 {
+        self.sigma_check.first_seed + u64::from(sample) - 1
     }
 }
 
@@ -301,6 +331,31 @@ mod tests {
         assert_eq!(with("monte_carlo.samples", "4").unwrap().monte_carlo.samples, 4);
         assert!(error(with("monte_carlo.samples", "3")).contains("monte_carlo.samples = 3"));
         assert!(error(with("monte_carlo.samples", "0")).contains("monte_carlo.samples = 0"));
+    }
+
+    #[test]
+    fn reference_seeds_stay_clear_of_the_bench() {
+        let config = Config::parse(SHIPPED).unwrap();
+        assert_eq!((config.reference_seed(1), config.reference_seed(200)), (5001, 5200));
+
+        // bench seeds 1 to 50: the reference may start at 51, not at 50
+        assert_eq!(with("sigma_check.first_seed", "51").unwrap().sigma_check.first_seed, 51);
+        let message = error(with("sigma_check.first_seed", "50"));
+        println!("{message}");
+        assert!(message.contains("sigma_check seeds 50 to 249 overlap the bench's seeds 1 to 50"));
+
+        // a reference that ends just below the bench's first seed is clear of it too
+        let below = with("monte_carlo.first_seed", "5201").unwrap();
+        assert_eq!(below.seed(1), 5201);
+        assert!(error(with("monte_carlo.first_seed", "5200")).contains("overlap"));
+        assert!(error(with("sigma_check.first_seed", "0")).contains("sigma_check.first_seed = 0"));
+    }
+
+    #[test]
+    fn reference_sample_count_limit() {
+        assert_eq!(with("sigma_check.samples", "4").unwrap().sigma_check.samples, 4);
+        assert!(error(with("sigma_check.samples", "3")).contains("sigma_check.samples = 3"));
+        assert!(error(with("sigma_check.samples", "\"many\"")).contains("samples"));
     }
 
     #[test]

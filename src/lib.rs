@@ -5,5 +5,6 @@ pub mod kit;
 pub mod liberty;
 pub mod ngspice;
 pub mod samples;
+pub mod sigma;
 pub mod stats;
 pub mod workers;

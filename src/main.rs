@@ -80,6 +80,30 @@ enum Step {
         #[arg(long, default_value = "A")]
         set: String,
     },
+    /// Run the independent sigma reference of one cell at its unseen points
+    SigmaReference {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// worker processes (default: IGRAV_JOBS or the core count)
+        #[arg(long)]
+        jobs: Option<u32>,
+    },
+    /// Run a range of reference samples with ngspice -b (started by `sigma-reference`)
+    #[command(hide = true)]
+    SigmaReferenceWorker {
+        #[arg(long)]
+        plan: PathBuf,
+        #[arg(long)]
+        first: u32,
+        #[arg(long)]
+        last: u32,
+        #[arg(long)]
+        folder: PathBuf,
+        #[arg(long)]
+        digest: String,
+    },
     /// Run a range of device samples in one session (started by `devices`)
     #[command(hide = true)]
     DeviceWorker {
@@ -157,6 +181,13 @@ fn main() -> Result<()> {
                 report.wall_seconds,
                 report.path.display()
             );
+        }
+        Step::SigmaReference { corner, cell, jobs: requested } => {
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            igrav::sigma::reference(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
+        }
+        Step::SigmaReferenceWorker { plan, first, last, folder, digest } => {
+            igrav::sigma::worker(&plan, first, last, &folder, &digest)?;
         }
         Step::DeviceWorker { setup, first, last, folder, digest } => {
             igrav::device::worker(&setup, first, last, &folder, &digest)?;

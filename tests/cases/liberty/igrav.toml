@@ -37,6 +37,11 @@ refine_ps = 1.6
 samples = 4
 first_seed = 1
 
+# independent reference of the sigma check, on seeds of its own
+[sigma_check]
+samples = 200
+first_seed = 5001
+
 [bench]
 # max step is a twentieth of the faster of input ramp and output edge
 step_divisor = 20.0

@@ -1,0 +1,455 @@
+// Sigma reference at unseen points
+
+pub mod deck;
+pub mod output;
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::ffi::OsString;
+use std::io::{BufRead, BufReader, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::Instant;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::cell::bench::{CellFacts, Setup};
+use crate::cell::deck::read_template;
+use crate::cell::measure::Direction;
+use crate::config::Config;
+use crate::kit::{models, Kit};
+use crate::samples::{self, Row};
+use crate::workers::{self, Record, WorkerCommand};
+use deck::Levels;
+
+pub const TEMPLATE: &str = "templates/sigma_reference.sp";
+pub const REFERENCE: &str = "sigma_reference.csv";
+
+/// One arc of the cell and the unseen points it runs.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ArcPlan {
+    pub related_pin: String,
+    pub pin: String,
+    /// side inputs and the levels that let the arc through
+    pub side: Vec<(String, f64)>,
+    /// output edge that follows a rising input
+    pub output_on_rise: Direction,
+    /// (slew, load) in s and F
+    pub points: Vec<(f64, f64)>,
+}
+
+impl ArcPlan {
+    pub fn name(&self) -> String {
+        format!("{} to {}", self.related_pin, self.pin)
+    }
+}
+
+/// Everything a reference worker needs, written once by the parent.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Plan {
+    pub corner: String,
+    pub cell: String,
+    pub model_library: PathBuf,
+    /// the corner's section with mismatch, for example tt_mm
+    pub section: String,
+    pub netlist: PathBuf,
+    pub temperature: f64,
+    pub supply: f64,
+    pub levels: Levels,
+    pub ports: Vec<String>,
+    pub supplies: Vec<(String, f64)>,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub arcs: Vec<ArcPlan>,
+    pub first_seed: u64,
+}
+
+impl Plan {
+    /// Sample numbers and seeds of samples `first..=last`.
+    pub fn seeds(&self, first: u32, last: u32) -> Vec<(u32, u64)> {
+        (first..=last).map(|sample| (sample, self.first_seed + u64::from(sample) - 1)).collect()
+    }
+}
+
+/// Geometric midpoint of an interval.
+fn midpoint(low: f64, high: f64) -> f64 {
+    (low * high).sqrt()
+}
+
+/// Midpoints of the first and the last interval of an axis, once each.
+fn axis_midpoints(axis: &[f64], name: &str) -> Result<Vec<f64>> {
+    if axis.len() < 2 {
+        bail!("the {name} axis has {} points, and an interval needs 2", axis.len());
+    }
+    if axis.iter().any(|value| !(value.is_finite() && *value > 0.0)) || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("the {name} axis {axis:?} is not positive and rising");
+    }
+    let first = midpoint(axis[0], axis[1]);
+    let last = midpoint(axis[axis.len() - 2], axis[axis.len() - 1]);
+    Ok(if axis.len() == 2 { vec![first] } else { vec![first, last] })
+}
+
+/// Points the bench never ran: the midpoints of the first and last slew interval, each with those of the first and
+/// last load interval.
+pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let slews = axis_midpoints(slews, "slew")?;
+    let loads = axis_midpoints(loads, "load")?;
+    Ok(slews.iter().flat_map(|&slew| loads.iter().map(move |&load| (slew, load))).collect())
+}
+
+pub fn run_folder(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("runs").join(format!("sigma-{corner}-{cell}"))
+}
+
+pub fn reference_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
+    build.join("check").join(corner).join(cell).join(REFERENCE)
+}
+
+/// The plan of one cell: kit facts of its own, and the arcs, side states and grid of the bench's setup.
+pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<Plan> {
+    let facts = CellFacts::read(config, corner, cell)?;
+    let setup_path = crate::cell::Paths::new(build, corner, cell).run.join("setup.json");
+    let text = std::fs::read_to_string(&setup_path)
+        .with_context(|| format!("cannot read {}: run igrav cell for {cell} at {corner} first", setup_path.display()))?;
+    let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup_path.display()))?;
+    if setup.cell != cell || setup.corner != corner {
+        bail!("{} belongs to {} at {}, not to {cell} at {corner}", setup_path.display(), setup.cell, setup.corner);
+    }
+
+    // name the mismatch section and check that the kit has it
+    let section = format!("{}_mm", facts.section);
+    if !models::library_sections(&facts.model_library)?.contains(&section) {
+        bail!("model library {} has no section {section}", facts.model_library.display());
+    }
+
+    let inputs = facts.inputs();
+    let outputs = facts.outputs();
+    let [output] = outputs.as_slice() else {
+        bail!("{cell}: the reference drives cells with one output, found {}", outputs.len());
+    };
+    let mut supplies = Vec::new();
+    for port in &facts.subckt.ports {
+        if !inputs.contains(port) && port != output {
+            let volts = facts.header.voltage(port).with_context(|| format!("{cell}: port {port} is neither a pin nor in the voltage_map"))?;
+            supplies.push((port.clone(), volts));
+        }
+    }
+
+    let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
+    let arcs = setup
+        .arcs
+        .iter()
+        .map(|arc| ArcPlan {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            side: arc.side.clone(),
+            output_on_rise: arc.output_on_rise,
+            points: points.clone(),
+        })
+        .collect();
+    let kit = Kit::open(&config.kit)?;
+    Ok(Plan {
+        corner: corner.to_string(),
+        cell: cell.to_string(),
+        model_library: facts.model_library.clone(),
+        section,
+        netlist: kit.cell_spice(),
+        temperature: facts.header.nom_temperature,
+        supply: facts.header.nom_voltage,
+        levels: Levels::from_header(&facts.header)?,
+        ports: facts.subckt.ports.clone(),
+        supplies,
+        inputs,
+        output: output.clone(),
+        arcs,
+        first_seed: config.sigma_check.first_seed,
+    })
+}
+
+/// Runs one arc deck over some samples with ngspice -b in `folder`, and reads its rows.
+/// With `progress`, each finished sample is announced on stdout as the worker runner expects.
+pub fn run_arc(plan: &Plan, arc: usize, samples: &[(u32, u64)], folder: &Path, progress: bool) -> Result<Vec<Row>> {
+    let arc_plan = plan.arcs.get(arc).ok_or_else(|| anyhow!("{} has no arc {arc}", plan.cell))?;
+    let text = deck::text(&read_template(Path::new(TEMPLATE))?, plan, arc_plan, samples)?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let deck_path = folder.join(format!("arc{arc}.sp"));
+    let log_path = folder.join(format!("arc{arc}.log"));
+    samples::write_atomic(&deck_path, text.as_bytes())?;
+
+    // run in the deck's folder, where BSIM4 may write its parameter warnings
+    let mut child = Command::new("ngspice")
+        .arg("-b")
+        .arg(deck_path.file_name().ok_or_else(|| anyhow!("{} names no file", deck_path.display()))?)
+        .current_dir(folder)
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .context("cannot run ngspice -b: is ngspice on PATH?")?;
+
+    // keep stderr apart on a thread, so neither pipe can fill while the other is read
+    let stderr = child.stderr.take().ok_or_else(|| anyhow!("no stderr pipe from ngspice"))?;
+    let errors = std::thread::spawn(move || {
+        let mut text = String::new();
+        let _ = std::io::Read::read_to_string(&mut BufReader::new(stderr), &mut text);
+        text
+    });
+    let last_point = arc_plan.points.len().saturating_sub(1);
+    let mut printed = String::new();
+    let stdout = child.stdout.take().ok_or_else(|| anyhow!("no stdout pipe from ngspice"))?;
+    for line in BufReader::new(stdout).lines() {
+        let line = line.context("cannot read the output of ngspice")?;
+        if progress {
+            if let Some((sample, point)) = line.trim().strip_prefix("igrav sample ").and_then(|rest| rest.split_once(" point ")) {
+                if point.parse::<usize>().ok() == Some(last_point) {
+                    println!("sample {sample}");
+                    std::io::stdout().flush().ok();
+                }
+            }
+        }
+        printed.push_str(&line);
+        printed.push('\n');
+    }
+    let status = child.wait().context("cannot wait for ngspice")?;
+    let errors = errors.join().map_err(|_| anyhow!("the stderr reader of ngspice failed"))?;
+    printed.push_str(&errors);
+    samples::write_atomic(&log_path, printed.as_bytes())?;
+
+    let rows = output::read(&printed, plan, arc_plan, samples).with_context(|| format!("see {}", log_path.display()))?;
+    if !status.success() {
+        bail!("ngspice -b {} ended with {status}; see {}", deck_path.display(), log_path.display());
+    }
+    Ok(rows)
+}
+
+/// Checks that every arc, point, quantity and edge holds samples 1 to `count` exactly once.
+pub fn check_complete(rows: &[Row], plan: &Plan, count: u32) -> Result<()> {
+    let mut found: BTreeMap<(String, String, String, String, u64, u64), BTreeSet<u32>> = BTreeMap::new();
+    for row in rows {
+        let (Some(slew), Some(load)) = (row.slew, row.load) else {
+            bail!("reference row of sample {} has no slew or load", row.sample);
+        };
+        let key = (row.quantity.clone(), row.related_pin.clone(), row.edge.clone(), row.related_edge.clone(), slew.to_bits(), load.to_bits());
+        if !found.entry(key).or_default().insert(row.sample) {
+            bail!("sample {} is given twice for {} of {} from {} at slew {slew:e} s, load {load:e} F", row.sample, row.quantity, row.pin, row.related_pin);
+        }
+    }
+    let expected: usize = plan.arcs.iter().map(|arc| arc.points.len() * 4).sum();
+    if found.len() != expected {
+        bail!("the reference holds {} figures, the plan {expected}", found.len());
+    }
+    for ((quantity, related_pin, edge, _, slew, load), samples) in &found {
+        if !samples.iter().copied().eq(1..=count) {
+            let missing: Vec<u32> = (1..=count).filter(|sample| !samples.contains(sample)).collect();
+            bail!(
+                "{quantity} {edge} from {related_pin} at slew {:e} s, load {:e} F misses {}",
+                f64::from_bits(*slew),
+                f64::from_bits(*load),
+                samples::spans(&missing)
+            );
+        }
+    }
+    Ok(())
+}
+
+/// Runs the reference of one cell in worker processes and writes its table.
+pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str, cell: &str, jobs: u32) -> Result<PathBuf> {
+    let started = Instant::now();
+    let out = reference_path(build, corner, cell);
+    let summary_path = out.with_file_name("sigma_reference.json");
+    samples::remove_stale(&out)?;
+    samples::remove_stale(&summary_path)?;
+    let folder = run_folder(build, corner, cell);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    std::fs::create_dir_all(out.parent().unwrap_or(build)).with_context(|| format!("cannot create the folder of {}", out.display()))?;
+
+    let plan = plan(config, build, corner, cell)?;
+    let plan_path = folder.join("plan.json");
+    samples::write_atomic(&plan_path, serde_json::to_string_pretty(&plan)?.as_bytes())?;
+    let count = config.sigma_check.samples;
+    let points: usize = plan.arcs.iter().map(|arc| arc.points.len()).sum();
+    eprintln!(
+        "{cell} {corner}: sigma reference of {} arcs at {points} unseen points, {count} samples from seed {}, section {}",
+        plan.arcs.len(),
+        plan.first_seed,
+        plan.section
+    );
+
+    // run the samples in workers of this same program
+    let command = WorkerCommand {
+        program: std::env::current_exe().context("cannot find the igrav executable")?,
+        arguments: vec![
+            OsString::from("--config"),
+            config_path.into(),
+            "sigma-reference-worker".into(),
+            "--plan".into(),
+            plan_path.clone().into(),
+        ],
+        inputs: [plan_path, PathBuf::from(TEMPLATE), plan.netlist.clone()]
+            .into_iter()
+            .chain(models::library_files(&plan.model_library)?)
+            .collect(),
+    };
+    let label = format!("{cell} {corner} sigma reference");
+    let outcome: workers::Outcome<Row> = workers::run(&command, &folder, count, jobs, &label)?;
+    check_complete(&outcome.rows, &plan, count).with_context(|| format!("{cell} at {corner}: the reference is incomplete"))?;
+    samples::write(&out, &outcome.rows)?;
+
+    let summary = serde_json::json!({
+        "cell": cell,
+        "corner": corner,
+        "samples": count,
+        "first_seed": plan.first_seed,
+        "points": points,
+        "jobs": jobs,
+        "reused": outcome.reused,
+        "worker_peak_kib": outcome.peak_kib,
+        "wall_seconds": started.elapsed().as_secs_f64(),
+    });
+    samples::write_atomic(&summary_path, serde_json::to_string_pretty(&summary)?.as_bytes())?;
+    eprintln!("{cell} {corner}: wrote {} ({} rows) in {:.1} s", out.display(), outcome.rows.len(), started.elapsed().as_secs_f64());
+    Ok(out)
+}
+
+/// Worker process body: every arc deck over samples `first..=last`, one table and its record.
+pub fn worker(plan_path: &Path, first: u32, last: u32, folder: &Path, digest: &str) -> Result<()> {
+    let started = Instant::now();
+    let text = std::fs::read_to_string(plan_path).with_context(|| format!("cannot read {}", plan_path.display()))?;
+    let plan: Plan = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", plan_path.display()))?;
+    let seeds = plan.seeds(first, last);
+    eprintln!("{} {}: sigma reference samples {first} to {last}", plan.cell, plan.corner);
+
+    // announce progress on the last arc only, so each sample counts once
+    let mut rows = Vec::new();
+    for arc in 0..plan.arcs.len() {
+        let arc_rows = run_arc(&plan, arc, &seeds, folder, arc + 1 == plan.arcs.len())?;
+        eprintln!("{} done at {:.1} s", plan.arcs[arc].name(), started.elapsed().as_secs_f64());
+        rows.extend(arc_rows);
+    }
+    rows.sort_by_key(|row| row.sample);
+
+    // write the record after the samples, so a record always stands beside whole samples
+    samples::write(&folder.join(workers::SAMPLES), &rows)?;
+    let peak_kib = workers::peak_resident_kib()?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
+    eprintln!("{} rows written at {:.1} s", rows.len(), started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unseen_points_lie_off_the_grid_in_both_axes() {
+        let slews = [1e-11, 4e-11, 1e-10, 9e-10];
+        let loads = [5e-16, 2e-15, 8e-14];
+        let points = unseen_points(&slews, &loads).unwrap();
+        println!("{points:?}");
+        let last_load = (2e-15f64 * 8e-14).sqrt();
+        let expected = [(2e-11, 1e-15), (2e-11, last_load), (3e-10, 1e-15), (3e-10, last_load)];
+        assert_eq!(points.len(), 4);
+        for ((slew, load), (want_slew, want_load)) in points.iter().zip(expected) {
+            assert!((slew / want_slew - 1.0).abs() < 1e-12, "slew {slew:e} against {want_slew:e}");
+            assert!((load / want_load - 1.0).abs() < 1e-12, "load {load:e} against {want_load:e}");
+            assert!(!slews.contains(slew) && !loads.contains(load));
+        }
+        // two of the four lie in the last slew interval
+        assert_eq!(points.iter().filter(|(slew, _)| *slew > slews[2] && *slew < slews[3]).count(), 2);
+    }
+
+    #[test]
+    fn a_two_point_axis_gives_one_midpoint() {
+        let points = unseen_points(&[1e-11, 4e-11], &[5e-16, 2e-15, 8e-15]).unwrap();
+        assert_eq!(points.len(), 2);
+    }
+
+    #[test]
+    fn short_or_garbled_axes_fail() {
+        assert!(unseen_points(&[1e-11], &[5e-16, 2e-15]).unwrap_err().to_string().contains("slew axis has 1 points"));
+        assert!(unseen_points(&[1e-11, 2e-11], &[5e-16, 5e-16]).unwrap_err().to_string().contains("load axis"));
+        assert!(unseen_points(&[1e-11, f64::NAN], &[5e-16, 2e-15]).is_err());
+        assert!(unseen_points(&[-1e-11, 2e-11], &[5e-16, 2e-15]).is_err());
+    }
+
+    fn plan_with(points: Vec<(f64, f64)>) -> Plan {
+        let levels = Levels {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            lower_rise: 0.2,
+            upper_rise: 0.8,
+            lower_fall: 0.2,
+            upper_fall: 0.8,
+            derate: 1.0,
+        };
+        Plan {
+            corner: "tt".to_string(),
+            cell: "nokit_buf".to_string(),
+            model_library: PathBuf::from("models.lib"),
+            section: "tt_mm".to_string(),
+            netlist: PathBuf::from("cells.spice"),
+            temperature: 25.0,
+            supply: 1.8,
+            levels,
+            ports: vec!["A".to_string(), "X".to_string()],
+            supplies: Vec::new(),
+            inputs: vec!["A".to_string()],
+            output: "X".to_string(),
+            arcs: vec![ArcPlan { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise, points }],
+            first_seed: 5001,
+        }
+    }
+
+    fn rows(plan: &Plan, count: u32) -> Vec<Row> {
+        let mut rows = Vec::new();
+        for (sample, seed) in plan.seeds(1, count) {
+            for &(slew, load) in &plan.arcs[0].points {
+                for (quantity, edge) in [("delay", "rise"), ("transition", "rise"), ("delay", "fall"), ("transition", "fall")] {
+                    rows.push(Row {
+                        sample,
+                        seed: Some(seed),
+                        quantity: quantity.to_string(),
+                        pin: "X".to_string(),
+                        related_pin: "A".to_string(),
+                        edge: edge.to_string(),
+                        related_edge: edge.to_string(),
+                        when: String::new(),
+                        slew: Some(slew),
+                        load: Some(load),
+                        value: 1e-11,
+                    });
+                }
+            }
+        }
+        rows
+    }
+
+    #[test]
+    fn seeds_count_from_the_first() {
+        let plan = plan_with(vec![(2e-11, 1e-15)]);
+        assert_eq!(plan.seeds(1, 3), vec![(1, 5001), (2, 5002), (3, 5003)]);
+        assert_eq!(plan.seeds(200, 200), vec![(200, 5200)]);
+    }
+
+    #[test]
+    fn complete_reference_passes_and_gaps_are_named() {
+        let plan = plan_with(vec![(2e-11, 1e-15), (3e-10, 1e-15)]);
+        let full = rows(&plan, 5);
+        check_complete(&full, &plan, 5).unwrap();
+
+        let mut gap = full.clone();
+        gap.retain(|row| !(row.sample == 3 && row.quantity == "transition" && row.edge == "fall" && row.slew == Some(3e-10)));
+        let message = check_complete(&gap, &plan, 5).unwrap_err().to_string();
+        println!("{message}");
+        assert!(message.contains("transition fall from A at slew 3e-10 s, load 1e-15 F misses sample 3"));
+
+        let mut twice = full.clone();
+        twice.push(full[0].clone());
+        assert!(check_complete(&twice, &plan, 5).unwrap_err().to_string().contains("sample 1 is given twice"));
+
+        let one_point = plan_with(vec![(2e-11, 1e-15)]);
+        assert!(check_complete(&full, &one_point, 5).unwrap_err().to_string().contains("holds 8 figures, the plan 4"));
+    }
+}

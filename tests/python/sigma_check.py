@@ -1,0 +1,678 @@
+"""Sigma tables against the independent reference at unseen points"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from scipy import stats
+
+import lvf
+from lvf import CheckError, text
+
+FAMILY_LEVEL = 0.99
+FLOOR = 0.5e-12
+ROW_PREFIX = "project:sigma_check:"
+CHECKED_CORNERS = ("tt",)
+TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+REFERENCE_COLUMNS = ["sample", "seed", "quantity", "pin", "related_pin", "edge", "related_edge", "when", "slew", "load", "value"]
+
+# An unseen point of the Liberty matches a reference point within this share, since the
+# Liberty rounds its axes to ten decimals of its units
+POINT_MATCH = 1e-6
+
+# Edges of the histogram of the ratio in units of its bound
+BINS = [-math.inf, -1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0, math.inf]
+
+
+def classes():
+    """Arc classes: delay or transition, rise or fall, early or late."""
+    return [(table, sigma_type) for table in lvf.NOMINAL for sigma_type in lvf.SIGMA_TYPES]
+
+
+def class_name(table, sigma_type):
+    return f"ocv_sigma_{table} {sigma_type}"
+
+
+# Bound
+
+
+def sidak_level(m, family=FAMILY_LEVEL):
+    """Level of each of m comparisons that holds the family at `family`."""
+    if not isinstance(m, int) or m < 1:
+        raise CheckError(f"a family of {m!r} comparisons cannot be split")
+    return family ** (1.0 / m)
+
+
+def ratio_bound(bench_count, reference_count, level):
+    """Two-sided interval of the sigma ratio bench / reference for these side counts, at `level`.
+
+    The variance ratio follows F(bench_count - 1, reference_count - 1)."""
+    for name, count in (("bench", bench_count), ("reference", reference_count)):
+        if count < 2:
+            raise CheckError(f"the {name} side holds {count} samples, and a spread needs 2")
+    if not 0.0 < level < 1.0:
+        raise CheckError(f"level {level} is not a probability")
+    tail = (1.0 - level) / 2.0
+    low = stats.f.ppf(tail, bench_count - 1, reference_count - 1)
+    high = stats.f.ppf(1.0 - tail, bench_count - 1, reference_count - 1)
+    return math.sqrt(low), math.sqrt(high)
+
+
+def is_miss(bench, reference, low, high, floor=FLOOR):
+    """A bench sigma misses when it lies outside the ratio bound by more than the floor."""
+    if not (math.isfinite(bench) and math.isfinite(reference)):
+        return True
+    return bench < low * reference - floor or bench > high * reference + floor
+
+
+def units_of_bound(ratio, low, high):
+    """Ratio in units of its bound: 0 at a ratio of 1, +1 at the upper and -1 at the lower bound."""
+    if math.isnan(ratio):
+        return math.nan
+    if ratio >= 1.0:
+        return math.log(ratio) / math.log(high)
+    if ratio <= 0.0:
+        return -math.inf
+    return -math.log(ratio) / math.log(low)
+
+
+def worst(comparisons):
+    """The comparison farthest out in units of its bound; one that is not a number ranks worst."""
+    def size(comparison):
+        return math.inf if math.isnan(comparison.units) else abs(comparison.units)
+
+    found = None
+    for comparison in comparisons:
+        if found is None or size(comparison) > size(found):
+            found = comparison
+    return found
+
+
+# Points and interpolation
+
+
+def midpoints(axis, name):
+    """Geometric midpoints of the first and the last interval of an axis."""
+    axis = [float(value) for value in axis]
+    if len(axis) < 2:
+        raise CheckError(f"{name} has {len(axis)} points, and an interval needs 2")
+    if any(not (math.isfinite(value) and value > 0) for value in axis) or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise CheckError(f"{name} {axis} is not positive and rising")
+    first = math.sqrt(axis[0] * axis[1])
+    last = math.sqrt(axis[-2] * axis[-1])
+    return [first] if len(axis) == 2 else [first, last]
+
+
+def unseen_points(index_1, index_2):
+    """Midpoints of the first and last slew interval, each with those of the first and last load interval."""
+    return [(x, y) for x in midpoints(index_1, "index_1") for y in midpoints(index_2, "index_2")]
+
+
+def interval(axis, value, name):
+    """Index i of the interval axis[i] <= value <= axis[i + 1]; a value outside the axis fails."""
+    if not axis[0] <= value <= axis[-1]:
+        raise CheckError(f"{value} lies outside {name} [{axis[0]}, {axis[-1]}]")
+    for i in range(len(axis) - 1):
+        if value <= axis[i + 1]:
+            return i
+    return len(axis) - 2
+
+
+def bilinear(index_1, index_2, values, x, y):
+    """Bilinear interpolation of a table at (x, y), linear in the index values."""
+    values = np.asarray(values, dtype=float)
+    i = interval(index_1, x, "index_1")
+    j = interval(index_2, y, "index_2")
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return (
+        (1 - u) * (1 - v) * values[i, j]
+        + u * (1 - v) * values[i + 1, j]
+        + (1 - u) * v * values[i, j + 1]
+        + u * v * values[i + 1, j + 1]
+    )
+
+
+def side_spreads(values):
+    """Lower and upper semi-deviations with their sample counts, each side divided by its own count."""
+    values = np.asarray(values, dtype=float)
+    mean = values.mean()
+
+    def side(kept):
+        return (math.sqrt(np.mean((kept - mean) ** 2)) if len(kept) else 0.0), len(kept)
+
+    return side(values[values < mean]), side(values[values > mean])
+
+
+# Inputs
+
+
+def read_config(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from error
+    try:
+        cells = list(config["cells"]["names"])
+        count = int(config["sigma_check"]["samples"])
+        first_seed = int(config["sigma_check"]["first_seed"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{path}: cells.names or sigma_check is missing or garbled: {error}") from error
+    return cells, count, first_seed
+
+
+def read_reference(path, count, first_seed):
+    """Reference samples by (pin, related_pin, edge, related_edge, quantity, slew, load), in sample order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file; igrav sigma-reference writes it")
+    points = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None:
+            raise CheckError(f"{path} is empty")
+        if header != REFERENCE_COLUMNS:
+            raise CheckError(f"{path}: header {header} is not {REFERENCE_COLUMNS}")
+        for line, fields in enumerate(reader, start=2):
+            if len(fields) != len(REFERENCE_COLUMNS):
+                raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
+            row = dict(zip(REFERENCE_COLUMNS, fields))
+            try:
+                sample, seed = int(row["sample"]), int(row["seed"])
+                slew, load, value = float(row["slew"]), float(row["load"]), float(row["value"])
+            except ValueError as error:
+                raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
+            if not all(math.isfinite(number) for number in (slew, load, value)):
+                raise CheckError(f"{path}: row {line} holds a number that is not finite")
+            if not 1 <= sample <= count or seed != first_seed + sample - 1:
+                raise CheckError(f"{path}: row {line} has sample {sample} and seed {seed}, outside samples 1 to {count} from seed {first_seed}")
+            key = (row["pin"], row["related_pin"], row["edge"], row["related_edge"], row["quantity"], slew, load)
+            samples = points.setdefault(key, {})
+            if sample in samples:
+                raise CheckError(f"{path}: row {line} gives sample {sample} of {key} twice")
+            samples[sample] = value
+    if not points:
+        raise CheckError(f"{path} holds no rows")
+    for key, samples in points.items():
+        if len(samples) != count:
+            missing = sorted(set(range(1, count + 1)) - set(samples))
+            raise CheckError(f"{path}: {key} has {len(samples)} of {count} samples, missing {missing[:5]}")
+    return {key: np.array([samples[k] for k in range(1, count + 1)]) for key, samples in points.items()}
+
+
+def find_point(reference, path, pin, related_pin, edge, quantity, slew, load):
+    """Reference samples of one figure at one unseen point, and its input edge."""
+    found = [
+        (key, values) for key, values in reference.items()
+        if key[0] == pin and key[1] == related_pin and key[2] == edge and key[4] == quantity
+        and abs(key[5] / slew - 1) <= POINT_MATCH and abs(key[6] / load - 1) <= POINT_MATCH
+    ]
+    if len(found) != 1:
+        raise CheckError(
+            f"{path}: {len(found)} entries for {quantity} of {pin} {edge} from {related_pin} "
+            f"at the unseen point slew {slew:.6e} s, load {load:.6e} F, where one is needed"
+        )
+    key, values = found[0]
+    return key, values
+
+
+def read_pending(path):
+    """Listed sigma misses by item, from rows keyed project:sigma_check:ITEM."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#") or not fields[0].startswith(ROW_PREFIX):
+            continue
+        item = fields[0][len(ROW_PREFIX):]
+        if not item or item in listed:
+            raise CheckError(f"{path}: line {number} lists {fields[0]!r} empty or twice")
+        listed[item] = fields[1].strip() if len(fields) > 1 else ""
+    return listed
+
+
+def index_samples(rows):
+    """Monte Carlo values of samples.csv by figure and grid point, the nominal sample left out."""
+    figures = {}
+    for row in rows:
+        if row["sample"] > 0 and row["slew"] is not None and row["load"] is not None:
+            key = (row["quantity"], row["pin"], row["related_pin"], row["edge"])
+            figures.setdefault(key, {}).setdefault((row["slew"], row["load"]), []).append(row["value"])
+    return figures
+
+
+def bench_counts(figures, path, pin, related_pin, edge, quantity, slews, loads):
+    """Least count below and above the mean over the grid points around an unseen point."""
+    grid = figures.get((quantity, pin, related_pin, edge), {})
+    below, above = [], []
+    for slew in slews:
+        for load in loads:
+            found = [
+                values for (x, y), values in grid.items()
+                if abs(x / slew - 1) <= POINT_MATCH and abs(y / load - 1) <= POINT_MATCH
+            ]
+            if len(found) != 1 or len(found[0]) < 2:
+                raise CheckError(
+                    f"{path}: {quantity} of {pin} {edge} from {related_pin} at slew {slew:.6e} s, load {load:.6e} F "
+                    f"is found {len(found)} times, where one with Monte Carlo samples is needed"
+                )
+            (_, low_count), (_, high_count) = side_spreads(found[0])
+            below.append(low_count)
+            above.append(high_count)
+    return min(below), min(above)
+
+
+def template_variables(library):
+    """Variables of every lu_table_template by name."""
+    found = {}
+    for group in library.get_groups("lu_table_template"):
+        name = text(group.args[0]) if group.args else ""
+        found[name] = (text(group.get("variable_1", "")), text(group.get("variable_2", "")))
+    return found
+
+
+def sigma_groups(timing, table, sigma_type):
+    return [
+        group for group in timing.groups
+        if group.group_name == f"ocv_sigma_{table}" and text(group.get("sigma_type", "")) == sigma_type
+    ]
+
+
+def library_cells(library):
+    return [text(cell.args[0]) for cell in library.get_groups("cell") if cell.args]
+
+
+# The check
+
+
+@dataclass
+class Paths:
+    """Where the check reads and writes; the defaults are those of make."""
+    corner: str
+    build: Path = field(default_factory=lambda: Path(os.environ.get("IGRAV_BUILD", lvf.ROOT / "build")))
+    config: Path = lvf.ROOT / "config/igrav.toml"
+    pending: Path = lvf.ROOT / "signoff/pending"
+
+    def header(self):
+        return self.build / "lib" / self.corner / "header.lib"
+
+    def cell_library(self, cell):
+        return self.build / "lib" / self.corner / "cells" / f"{cell}.lib"
+
+    def merged(self):
+        return self.build / "lib" / self.corner / f"igrav_lpflow_{self.corner}.lib"
+
+    def reference(self, cell):
+        return self.build / "check" / self.corner / cell / "sigma_reference.csv"
+
+    def reference_summary(self, cell):
+        return self.build / "check" / self.corner / cell / "sigma_reference.json"
+
+    def samples(self, cell):
+        return self.build / "cells" / self.corner / cell / "samples.csv"
+
+    def report(self):
+        return self.build / "check" / self.corner / f"sigma_check_{self.corner}.md"
+
+
+@dataclass
+class Comparison:
+    cell: str
+    arc: str
+    table: str
+    sigma_type: str
+    point: int
+    slew: float
+    load: float
+    bench: float
+    reference: float
+    bench_count: int
+    reference_count: int
+    m: int = 0
+    level: float = math.nan
+    low: float = math.nan
+    high: float = math.nan
+    ratio: float = math.nan
+    units: float = math.nan
+    miss: bool = False
+    reason: str = ""
+
+    def place(self):
+        return (
+            f"{self.cell} {self.arc} {class_name(self.table, self.sigma_type)} at point {self.point} "
+            f"(slew {self.slew / 1e-9:.5f} ns, load {self.load / 1e-15:.4f} fF)"
+        )
+
+    def describe(self):
+        return (
+            f"{self.place()}: bench {self.bench / 1e-12:.4f} ps ({self.bench_count} samples), "
+            f"reference {self.reference / 1e-12:.4f} ps ({self.reference_count} samples), ratio {self.ratio:.3f}, "
+            f"bound [{self.low:.3f}, {self.high:.3f}]{self.reason}"
+        )
+
+
+@dataclass
+class Result:
+    corner: str
+    comparisons: list
+    listed: dict
+    problems: list
+    lines: list
+
+    def misses(self):
+        return [comparison for comparison in self.comparisons if comparison.miss]
+
+    def missed_cells(self):
+        cells = []
+        for comparison in self.misses():
+            if comparison.cell not in cells:
+                cells.append(comparison.cell)
+        return cells
+
+
+def read_written(paths, cells):
+    """Every configured cell as igrav liberty wrote it, under the corner's header."""
+    parts = [paths.header()] + [paths.cell_library(cell) for cell in cells]
+    for part in parts:
+        if not part.is_file():
+            raise CheckError(f"{part}: no such file; make lib writes it")
+    whole = "".join(part.read_text() for part in parts) + "}\n"
+    try:
+        return parse_liberty(whole)
+    except Exception as error:
+        raise CheckError(f"the header and cell files of {paths.corner} cannot be read: {error}") from error
+
+
+def compare(library, paths, cells, count, first_seed):
+    """One comparison for every arc, arc class and unseen point, with the bounds still open."""
+    seconds = lvf.library_time_scale(library)
+    farads = lvf.capacitance_scale(library)
+    templates = template_variables(library)
+    references, samples, comparisons = {}, {}, []
+    for cell, pin, timing in lvf.delay_timings(library):
+        if cell not in cells:
+            raise CheckError(f"cell {cell} is written but not in {paths.config}")
+        if cell not in references:
+            references[cell] = read_reference(paths.reference(cell), count, first_seed)
+            samples[cell] = index_samples(lvf.read_samples(paths.samples(cell)))
+        related_pin = text(timing.get("related_pin"))
+        arc = f"{related_pin} to {pin}"
+        place = lvf.arc_name(cell, pin, timing)
+        used = set()
+        for table, sigma_type in classes():
+            groups = sigma_groups(timing, table, sigma_type)
+            if len(groups) != 1:
+                raise CheckError(f"{place}: {len(groups)} groups of {class_name(table, sigma_type)}, where one is needed")
+            group = groups[0]
+            template = text(group.args[0]) if group.args else ""
+            if templates.get(template) != TEMPLATE_VARIABLES:
+                raise CheckError(f"{place}: {class_name(table, sigma_type)} uses template {template!r}, whose variables are not {TEMPLATE_VARIABLES}")
+            index_1, index_2, values = lvf.table(group)
+            quantity, edge = lvf.TABLE_QUANTITY[table]
+            path = paths.reference(cell)
+
+            for number, (x, y) in enumerate(unseen_points(index_1, index_2)):
+                slew, load = x * seconds, y * farads
+                key, reference = find_point(references[cell], path, pin, related_pin, edge, quantity, slew, load)
+                used.add(key)
+                (low_sigma, low_count), (high_sigma, high_count) = side_spreads(reference)
+                reference_sigma, reference_count = (low_sigma, low_count) if sigma_type == "early" else (high_sigma, high_count)
+                if reference_count < 2:
+                    raise CheckError(f"{path}: {quantity} of {pin} {edge} at point {number} has {reference_count} samples {'below' if sigma_type == 'early' else 'above'} its mean")
+
+                # bench samples around the point, for its side count
+                i = interval(list(index_1), x, "index_1")
+                j = interval(list(index_2), y, "index_2")
+                grid_slews = [index_1[i] * seconds, index_1[i + 1] * seconds]
+                grid_loads = [index_2[j] * farads, index_2[j + 1] * farads]
+                below, above = bench_counts(samples[cell], paths.samples(cell), pin, related_pin, edge, quantity, grid_slews, grid_loads)
+                comparisons.append(
+                    Comparison(
+                        cell=cell, arc=arc, table=table, sigma_type=sigma_type, point=number, slew=slew, load=load,
+                        bench=bilinear(index_1, index_2, values, x, y) * seconds, reference=reference_sigma,
+                        bench_count=below if sigma_type == "early" else above, reference_count=reference_count,
+                    )
+                )
+
+        # every reference point of the arc must be one the Liberty asks for
+        extra = [key for key in references[cell] if key[0] == pin and key[1] == related_pin and key not in used]
+        if extra:
+            raise CheckError(f"{paths.reference(cell)}: {len(extra)} entries of {arc} lie at no unseen point of the written grid, for example {extra[0]}; run igrav sigma-reference again")
+    missing = [cell for cell in cells if cell not in references]
+    if missing:
+        raise CheckError(f"cells {missing} have no delay arc in the written Liberty")
+    return comparisons
+
+
+def judge(comparisons):
+    """Sets m, the level, the bound and the verdict of each comparison by its arc class."""
+    for table, sigma_type in classes():
+        members = [c for c in comparisons if (c.table, c.sigma_type) == (table, sigma_type)]
+        if not members:
+            raise CheckError(f"no comparison of {class_name(table, sigma_type)}")
+        level = sidak_level(len(members))
+        for comparison in members:
+            comparison.m, comparison.level = len(members), level
+            comparison.ratio = comparison.bench / comparison.reference if comparison.reference > 0 else math.inf
+            if comparison.bench_count < 2:
+                # a bench side without spread cannot be bounded, and is a miss
+                comparison.miss = True
+                comparison.units = math.inf if comparison.ratio >= 1.0 else -math.inf
+                comparison.reason = f"; the bench has {comparison.bench_count} samples on this side"
+                continue
+            comparison.low, comparison.high = ratio_bound(comparison.bench_count, comparison.reference_count, level)
+            comparison.units = units_of_bound(comparison.ratio, comparison.low, comparison.high)
+            comparison.miss = is_miss(comparison.bench, comparison.reference, comparison.low, comparison.high)
+
+
+def histogram(values):
+    counts = [0] * (len(BINS) - 1)
+    for value in values:
+        if math.isnan(value):
+            value = math.inf
+        for k in range(len(BINS) - 1):
+            last = k == len(BINS) - 2
+            if BINS[k] <= value < BINS[k + 1] or (last and value == math.inf):
+                counts[k] += 1
+                break
+    return counts
+
+
+def bin_label(k):
+    low, high = BINS[k], BINS[k + 1]
+    if low == -math.inf:
+        return f"below {high:g}"
+    if high == math.inf:
+        return f"{low:g} and above"
+    return f"{low:g} to {high:g}"
+
+
+def pending_rows(result):
+    """Rows for signoff/pending that list the fresh misses."""
+    rows = []
+    for cell in result.missed_cells():
+        misses = [c for c in result.misses() if c.cell == cell]
+        first = misses[0]
+        rows.append(
+            f"{ROW_PREFIX}{cell}  {len(misses)} sigma misses at {result.corner}, the first {first.arc} {class_name(first.table, first.sigma_type)} "
+            f"at slew {first.slew / 1e-9:.5f} ns, load {first.load / 1e-15:.4f} fF: ratio {first.ratio:.3f} outside [{first.low:.3f}, {first.high:.3f}] "
+            f"(bench {first.bench / 1e-12:.3f} ps, reference {first.reference / 1e-12:.3f} ps)"
+        )
+        rows.append(f"igrav:liberty:{cell}/{result.corner}/present  left out of the {result.corner} library, because it misses the sigma check ({ROW_PREFIX}{cell})")
+    return rows
+
+
+def check(paths):
+    """Runs the whole check of one corner and returns its result; problems fail CI."""
+    cells, count, first_seed = read_config(paths.config)
+    listed = read_pending(paths.pending)
+    library = read_written(paths, cells)
+    comparisons = compare(library, paths, cells, count, first_seed)
+    judge(comparisons)
+    result = Result(paths.corner, comparisons, listed, [], [])
+    lines = result.lines
+
+    # print m, the bound and the worst ratio of every class
+    lines.append(f"sigma check {paths.corner}: {len(comparisons)} comparisons of {len(cells)} cells against {count} reference samples, floor {FLOOR / 1e-12} ps")
+    for table, sigma_type in classes():
+        members = [c for c in comparisons if (c.table, c.sigma_type) == (table, sigma_type)]
+        top = worst(members)
+        misses = sum(c.miss for c in members)
+        lines.append(
+            f"  {class_name(table, sigma_type)}: m {top.m}, level {top.level:.6f} each, worst ratio {top.ratio:.3f} "
+            f"against [{top.low:.3f}, {top.high:.3f}] ({top.units:+.2f} of its bound) at {top.place()}, {misses} misses"
+        )
+    for comparison in result.misses():
+        lines.append(f"  miss: {comparison.describe()}")
+
+    # the fresh misses must be the listed ones, in both directions
+    fresh = result.missed_cells()
+    for cell in fresh:
+        if cell not in listed:
+            result.problems.append(f"fresh sigma miss of {cell} is not listed in {paths.pending}")
+    for item in listed:
+        if item not in fresh:
+            reason = "names no cell of the configuration" if item not in cells else "has no fresh miss"
+            result.problems.append(f"{paths.pending}: {ROW_PREFIX}{item} {reason}, so the row must be removed")
+    if any(cell not in listed for cell in fresh):
+        lines.append(f"  rows for {paths.pending} that list the fresh misses:")
+        lines.extend(f"    {row}" for row in pending_rows(result))
+
+    # the merged library holds exactly the cells without a listed miss
+    if not paths.merged().is_file():
+        result.problems.append(f"{paths.merged()}: no such file; make lib writes it")
+    else:
+        merged = library_cells(lvf.read_library(paths.merged()))
+        wanted = [cell for cell in cells if cell not in listed]
+        if merged != wanted:
+            result.problems.append(f"{paths.merged()} holds {merged}, where the cells without a listed miss are {wanted}")
+    return result
+
+
+def run_name(paths):
+    """The run that made a report: the command, the source tree and the reference runs."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=lvf.ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=lvf.ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        tree = f"commit {commit}" + (" with uncommitted changes" if changed else "")
+    except (OSError, subprocess.CalledProcessError):
+        tree = "a tree outside git"
+    return tree
+
+
+def report_text(result, paths, cells):
+    lines = [
+        f"<!-- Written by tests/python/sigma_check.py --corner {result.corner} (make sigma-check and make test). Do not edit. -->",
+        f"# Sigma check at {result.corner}",
+        "",
+        f"This report was written by `tests/python/sigma_check.py --corner {result.corner}` in a run on {run_name(paths)}.",
+        "It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent",
+        "reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).",
+        "",
+    ]
+
+    # reference runs
+    lines += ["| cell | reference samples | first seed | unseen points | jobs | wall time (s) |", "|---|---|---|---|---|---|"]
+    for cell in cells:
+        summary = paths.reference_summary(cell)
+        try:
+            facts = json.loads(summary.read_text())
+            lines.append(
+                f"| {cell} | {facts['samples']} | {facts['first_seed']} | {facts['points']} | {facts['jobs']} | {facts['wall_seconds']:.0f} |"
+            )
+        except (OSError, ValueError, KeyError) as error:
+            lines.append(f"| {cell} | {summary} cannot be read: {error} | | | | |")
+
+    # classes
+    lines += [
+        "",
+        "## Arc classes",
+        "",
+        f"Each class is held at {FAMILY_LEVEL:.0%} family-wise, split among its m comparisons by the Sidak rule. "
+        f"A point misses when its ratio lies outside the F interval of its side counts by more than {FLOOR / 1e-12} ps.",
+        "",
+        "| arc class | m | level each | worst ratio | its bound | in units of its bound | misses |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for table, sigma_type in classes():
+        members = [c for c in result.comparisons if (c.table, c.sigma_type) == (table, sigma_type)]
+        top = worst(members)
+        lines.append(
+            f"| {class_name(table, sigma_type)} | {top.m} | {top.level:.6f} | {top.ratio:.3f} | [{top.low:.3f}, {top.high:.3f}] "
+            f"| {top.units:+.2f} | {sum(c.miss for c in members)} |"
+        )
+
+    # misses
+    lines += ["", "## Misses", ""]
+    misses = result.misses()
+    if misses:
+        lines += ["| point | bench (ps) | reference (ps) | ratio | bound |", "|---|---|---|---|---|"]
+        for c in misses:
+            lines.append(f"| {c.place()} | {c.bench / 1e-12:.3f} | {c.reference / 1e-12:.3f} | {c.ratio:.3f} | [{c.low:.3f}, {c.high:.3f}] |")
+    else:
+        lines.append("No point misses its bound.")
+
+    # histogram
+    delay = [c.units for c in result.comparisons if c.table.startswith("cell_")]
+    transition = [c.units for c in result.comparisons if not c.table.startswith("cell_")]
+    lines += [
+        "",
+        "## Ratio in units of its bound",
+        "",
+        "Each point counts once per arc class. A ratio of 1 is 0, the upper bound +1 and the lower bound -1.",
+        "",
+        "| bin | delay | transition | all |",
+        "|---|---|---|---|",
+    ]
+    for k, (d, t) in enumerate(zip(histogram(delay), histogram(transition))):
+        lines.append(f"| {bin_label(k)} | {d} | {t} | {d + t} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_report(result, paths, cells):
+    path = paths.report()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(report_text(result, paths, cells))
+    temporary.replace(path)
+    return path
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    options = parser.parse_args(arguments)
+    paths = Paths(options.corner)
+    try:
+        result = check(paths)
+    except CheckError as error:
+        print(f"sigma check {options.corner} cannot run: {error}")
+        return 1
+    for line in result.lines:
+        print(line)
+    cells, _, _ = read_config(paths.config)
+    print(f"sigma check {options.corner}: report written to {write_report(result, paths, cells)}")
+    for problem in result.problems:
+        print(f"sigma check {options.corner} FAILED: {problem}")
+    if result.problems:
+        return 1
+    print(f"sigma check {options.corner}: the fresh misses are the listed ones ({len(result.missed_cells())} cells)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

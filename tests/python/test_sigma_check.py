@@ -1,0 +1,392 @@
+"""The sigma check: its bound, picks, inputs and interpolation, then the written Liberty against the reference"""
+
+import csv
+import logging
+import math
+
+import numpy as np
+import pytest
+
+import lvf
+import sigma_check
+from lvf import CheckError
+
+log = logging.getLogger(__name__)
+
+CELL = "nokit_buf"
+SLEWS_NS = [0.01, 0.1, 1.0]
+LOADS_PF = [0.001, 0.01, 0.1]
+COUNT = 200
+FIRST_SEED = 5001
+BENCH_SAMPLES = 50
+
+
+# Bound
+
+
+@pytest.mark.parametrize(
+    "bench, reference, level, published",
+    [
+        # upper 5% point of F(5, 10) and upper 1% point of F(10, 20), as printed in F tables
+        (6, 11, 0.90, 3.33),
+        (11, 21, 0.98, 3.37),
+    ],
+)
+def test_upper_quantile_against_tables(bench, reference, level, published):
+    low, high = sigma_check.ratio_bound(bench, reference, level)
+    log.info("F(%d, %d) at %.2f: upper %.4f, table %.2f", bench - 1, reference - 1, level, high**2, published)
+    assert high**2 == pytest.approx(published, abs=0.005)
+
+
+def test_lower_quantile_against_tables():
+    # the lower 5% point of F(5, 10) is 1 / F(10, 5) upper 5%, which tables give as 4.74
+    low, _ = sigma_check.ratio_bound(6, 11, 0.90)
+    log.info("F(5, 10) lower 5%%: %.4f, table 1 / 4.74 = %.4f", low**2, 1 / 4.74)
+    assert 1 / low**2 == pytest.approx(4.74, abs=0.005)
+
+
+def test_sidak_split():
+    assert sigma_check.sidak_level(1) == pytest.approx(0.99, abs=1e-15)
+    level = sigma_check.sidak_level(20)
+    log.info("m = 20: each comparison at %.8f", level)
+    assert level == pytest.approx(0.99949760, abs=1e-8)
+    assert level**20 == pytest.approx(0.99, abs=1e-12)
+    for bad in (0, -1, 2.5):
+        with pytest.raises(CheckError):
+            sigma_check.sidak_level(bad)
+
+
+def test_too_few_samples_on_a_side_fail():
+    with pytest.raises(CheckError, match="bench side holds 1 samples"):
+        sigma_check.ratio_bound(1, 100, 0.99)
+    with pytest.raises(CheckError, match="reference side holds 0 samples"):
+        sigma_check.ratio_bound(25, 0, 0.99)
+
+
+def test_ratio_just_inside_and_past_the_bound():
+    low, high = sigma_check.ratio_bound(25, 100, sigma_check.sidak_level(12))
+    log.info("bound for 25 against 100 samples, m = 12: [%.4f, %.4f]", low, high)
+    reference = 10e-12
+    for edge, inside, outside in ((high, 1 - 1e-9, 1 + 1e-9), (low, 1 + 1e-9, 1 - 1e-9)):
+        assert not sigma_check.is_miss(edge * inside * reference, reference, low, high, floor=0.0)
+        assert sigma_check.is_miss(edge * outside * reference, reference, low, high, floor=0.0)
+
+
+@pytest.mark.parametrize("beyond, missed", [(0.49e-12, False), (0.51e-12, True)])
+def test_floor_on_each_side(beyond, missed):
+    low, high = 0.8, 1.25
+    reference = 2e-12
+    above = high * reference + beyond
+    below = low * reference - beyond
+    log.info("%.2f ps beyond the bound: above %.3f ps, below %.3f ps", beyond / 1e-12, above / 1e-12, below / 1e-12)
+    assert sigma_check.is_miss(above, reference, low, high) == missed
+    assert sigma_check.is_miss(below, reference, low, high) == missed
+
+
+def test_not_a_number_is_a_miss():
+    assert sigma_check.is_miss(math.nan, 1e-12, 0.8, 1.25)
+    assert sigma_check.is_miss(1e-12, math.inf, 0.8, 1.25)
+
+
+def test_units_of_bound():
+    assert sigma_check.units_of_bound(1.0, 0.8, 1.25) == 0.0
+    assert sigma_check.units_of_bound(1.25, 0.8, 1.25) == pytest.approx(1.0)
+    assert sigma_check.units_of_bound(0.8, 0.8, 1.25) == pytest.approx(-1.0)
+    assert sigma_check.units_of_bound(0.0, 0.8, 1.25) == -math.inf
+
+
+# Worst pick
+
+
+def comparison(units, cell="a"):
+    return sigma_check.Comparison(cell, "A to X", "cell_rise", "late", 0, 1e-11, 1e-15, 1e-12, 1e-12, 25, 100, units=units)
+
+
+@pytest.mark.parametrize("values", [(0.3, -0.9, 0.5), (0.5, -0.9, 0.3), (-0.9, 0.5, 0.3)])
+def test_worst_in_any_order(values):
+    found = sigma_check.worst([comparison(value) for value in values])
+    assert found.units == -0.9
+
+
+def test_worst_of_two_unequal_in_both_orders():
+    small, large = comparison(0.7, "small"), comparison(1.4, "large")
+    assert sigma_check.worst([small, large]).cell == "large"
+    assert sigma_check.worst([large, small]).cell == "large"
+    assert sigma_check.worst([comparison(2.0), comparison(math.nan, "nan")]).cell == "nan"
+    assert sigma_check.worst([]) is None
+
+
+# Interpolation
+
+
+def test_interpolation_at_unseen_points_by_hand():
+    # corners of the last cell all differ: 1, 2, 4 and 7
+    index_1 = [0.01, 0.1, 1.0]
+    index_2 = [0.001, 0.01, 0.1]
+    values = np.array([[0.5, 0.6, 0.9], [0.3, 1.0, 2.0], [0.2, 4.0, 7.0]])
+    points = sigma_check.unseen_points(index_1, index_2)
+    log.info("unseen points %s", points)
+    assert points[3] == pytest.approx((math.sqrt(0.1), math.sqrt(0.001)))
+
+    # last interval of both axes, off the grid: u = (sqrt(0.1) - 0.1) / 0.9, v = (sqrt(0.001) - 0.01) / 0.09
+    u = (math.sqrt(0.1) - 0.1) / 0.9
+    v = (math.sqrt(0.001) - 0.01) / 0.09
+    hand = 1 * (1 - u) * (1 - v) + 4 * u * (1 - v) + 2 * (1 - u) * v + 7 * u * v
+    x, y = points[3]
+    assert x not in index_1 and y not in index_2
+    value = sigma_check.bilinear(index_1, index_2, values, x, y)
+    log.info("last interval: interpolated %.10f, by hand %.10f", value, hand)
+    assert value == pytest.approx(hand, rel=1e-12)
+
+    # a grid point returns its own value, and a point outside the grid fails
+    assert sigma_check.bilinear(index_1, index_2, values, 0.1, 0.01) == pytest.approx(1.0)
+    with pytest.raises(CheckError, match="outside index_1"):
+        sigma_check.bilinear(index_1, index_2, values, 1.5, 0.01)
+
+
+def test_short_axis_fails():
+    with pytest.raises(CheckError, match="index_1 has 1 points"):
+        sigma_check.unseen_points([0.1], [0.001, 0.01])
+    with pytest.raises(CheckError, match="not positive and rising"):
+        sigma_check.unseen_points([0.1, 0.05], [0.001, 0.01])
+
+
+# A one-cell case: library, reference, bench samples, pending list and merged library
+
+
+def sigma_ps(table, sigma_type, slew_ns, load_pf):
+    """Sigma of the case in ps, linear in both indices so that interpolation is exact. Late is 10% above early."""
+    early = 2.0 + lvf.NOMINAL.index(table) + 2.0 * slew_ns + 40.0 * load_pf
+    return 1.1 * early if sigma_type == "late" else early
+
+
+def spread(count, sigma):
+    """Values about zero with exactly `sigma` as both semi-deviations, half of them on each side."""
+    half = np.linspace(0.2, 2.0, count // 2)
+    half = half / math.sqrt(np.mean(half**2)) * sigma
+    return np.concatenate([-half, half])
+
+
+def reference_values(early, late):
+    """Values about 1e-10 s whose lower and upper semi-deviations are early and late, for late above early.
+
+    The lower half sits at one value, and the upper half at two values about early, so that the mean stays put."""
+    half = COUNT // 2
+    below = np.full(half, -early)
+    above = early + math.sqrt(late**2 - early**2) * np.resize([1.0, -1.0], half)
+    return 1e-10 + np.concatenate([below, above])
+
+
+def table_text(name, values, sigma_type=None):
+    index_1 = ", ".join(f"{value:.10f}" for value in SLEWS_NS)
+    index_2 = ", ".join(f"{value:.10f}" for value in LOADS_PF)
+    rows = ", ".join('"' + ", ".join(f"{value:.10f}" for value in row) + '"' for row in values)
+    kind = f'sigma_type : "{sigma_type}"; ' if sigma_type else ""
+    return f'{name} ("igrav_delay") {{ {kind}index_1 ("{index_1}"); index_2 ("{index_2}"); values ({rows}); }}\n'
+
+
+def cell_text(drop=None, scale=1.0):
+    groups = []
+    for table in lvf.NOMINAL:
+        groups.append(table_text(table, [[0.1 for _ in LOADS_PF] for _ in SLEWS_NS]))
+        for sigma_type in lvf.SIGMA_TYPES:
+            if (table, sigma_type) == drop:
+                continue
+            values = [[scale * sigma_ps(table, sigma_type, x, y) / 1000 for y in LOADS_PF] for x in SLEWS_NS]
+            groups.append(table_text(f"ocv_sigma_{table}", values, sigma_type))
+    return (
+        f'cell ("{CELL}") {{ pin ("X") {{ direction : "output"; timing () {{ related_pin : "A"; '
+        f'timing_sense : "positive_unate"; timing_type : "combinational";\n{"".join(groups)}}} }} }}\n'
+    )
+
+
+HEADER = (
+    'library ("igrav_lpflow_tt") { time_unit : "1ns"; capacitive_load_unit (1.0000000000, "pf");\n'
+    'lu_table_template ("igrav_delay") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }\n'
+)
+
+
+def write_rows(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(sigma_check.REFERENCE_COLUMNS)
+        writer.writerows(rows)
+
+
+def figures():
+    for table, (quantity, edge) in lvf.TABLE_QUANTITY.items():
+        yield table, quantity, edge
+
+
+@pytest.fixture
+def case(tmp_path):
+    """Paths of a one-cell case in which every sigma agrees with the reference."""
+    build = tmp_path / "build"
+    paths = sigma_check.Paths("tt", build=build, config=tmp_path / "igrav.toml", pending=tmp_path / "pending")
+    paths.config.write_text(f'[cells]\nnames = ["{CELL}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n')
+    paths.pending.write_text("# IGRAV open items\nproject:other  not about sigma\n")
+    paths.header().parent.mkdir(parents=True)
+    paths.cell_library(CELL).parent.mkdir(parents=True)
+    paths.header().write_text(HEADER)
+    paths.cell_library(CELL).write_text(cell_text())
+    paths.merged().write_text(HEADER + cell_text() + "}\n")
+
+    # reference with early and late apart
+    rows = []
+    for table, quantity, edge in figures():
+        for x, y in sigma_check.unseen_points(SLEWS_NS, LOADS_PF):
+            values = reference_values(sigma_ps(table, "early", x, y) * 1e-12, sigma_ps(table, "late", x, y) * 1e-12)
+            for sample in range(1, COUNT + 1):
+                rows.append([sample, FIRST_SEED + sample - 1, quantity, "X", "A", edge, edge, "", x * 1e-9, y * 1e-12, values[sample - 1]])
+    paths.reference(CELL).parent.mkdir(parents=True)
+    write_rows(paths.reference(CELL), rows)
+
+    # bench samples: 25 on each side at every grid point
+    rows = []
+    for _, quantity, edge in figures():
+        for x in SLEWS_NS:
+            for y in LOADS_PF:
+                rows.append([0, "", quantity, "X", "A", edge, edge, "", x * 1e-9, y * 1e-12, 1e-10])
+                for sample, value in enumerate(spread(BENCH_SAMPLES, 1e-12), start=1):
+                    rows.append([sample, sample, quantity, "X", "A", edge, edge, "", x * 1e-9, y * 1e-12, 1e-10 + value])
+    paths.samples(CELL).parent.mkdir(parents=True)
+    write_rows(paths.samples(CELL), rows)
+    return paths
+
+
+def run(paths):
+    result = sigma_check.check(paths)
+    for line in result.lines + result.problems:
+        log.info("%s", line)
+    return result
+
+
+def test_agreeing_case_passes(case):
+    result = run(case)
+    assert result.problems == []
+    assert len(result.comparisons) == 8 * 4
+    assert all(c.m == 4 for c in result.comparisons)
+    assert max(abs(c.ratio - 1) for c in result.comparisons) < 1e-6
+    report = sigma_check.report_text(result, case, [CELL])
+    assert report.startswith("<!-- Written by tests/python/sigma_check.py")
+    assert "| ocv_sigma_cell_rise late | 4 |" in report
+
+
+def test_spoiled_tables_cannot_hide(case):
+    # every sigma doubled: all points miss, and the cell is not listed
+    case.cell_library(CELL).write_text(cell_text(scale=2.0))
+    result = run(case)
+    assert len(result.misses()) == len(result.comparisons)
+    assert any(f"fresh sigma miss of {CELL} is not listed" in problem for problem in result.problems)
+
+    # listing the cell without leaving it out of the merged library still fails
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  every sigma doubled\n")
+    result = run(case)
+    assert any("where the cells without a listed miss are []" in problem for problem in result.problems)
+
+    # listed and left out: the misses are the listed ones
+    case.merged().write_text(HEADER + "}\n")
+    assert run(case).problems == []
+
+
+def test_listed_cell_without_a_miss_fails(case):
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  listed earlier\n{sigma_check.ROW_PREFIX}left_out  an old row\n")
+    case.merged().write_text(HEADER + "}\n")
+    problems = run(case).problems
+    assert any(f"{CELL} has no fresh miss" in problem for problem in problems)
+    assert any("left_out names no cell of the configuration" in problem for problem in problems)
+
+
+def test_zero_sigma_is_a_miss(case):
+    case.cell_library(CELL).write_text(cell_text(scale=0.0))
+    result = run(case)
+    assert len(result.misses()) == len(result.comparisons)
+    assert all(c.ratio == 0.0 for c in result.comparisons)
+
+
+def test_missing_sigma_table_is_named(case):
+    case.cell_library(CELL).write_text(cell_text(drop=("fall_transition", "late")))
+    with pytest.raises(CheckError, match="0 groups of ocv_sigma_fall_transition late"):
+        run(case)
+
+
+def test_missing_reference_is_named(case):
+    case.reference(CELL).unlink()
+    with pytest.raises(CheckError, match="sigma_reference.csv: no such file"):
+        run(case)
+
+
+def test_empty_reference_is_named(case):
+    case.reference(CELL).write_text("")
+    with pytest.raises(CheckError, match="sigma_reference.csv is empty"):
+        run(case)
+    case.reference(CELL).write_text(",".join(sigma_check.REFERENCE_COLUMNS) + "\n")
+    with pytest.raises(CheckError, match="holds no rows"):
+        run(case)
+
+
+def test_truncated_reference_is_named(case):
+    text = case.reference(CELL).read_text()
+    cut = text[: len(text) // 2]
+    cut = cut[: cut.rindex(",") + 3]
+    case.reference(CELL).write_text(cut)
+    with pytest.raises(CheckError) as error:
+        run(case)
+    log.info("truncated: %s", error.value)
+    assert "sigma_reference.csv" in str(error.value)
+
+
+def test_truncated_within_a_number_is_named(case):
+    text = case.reference(CELL).read_text().rstrip("\n")
+    case.reference(CELL).write_text(text[: text.rindex("e-")] + "e-")
+    with pytest.raises(CheckError, match="cannot be read"):
+        run(case)
+
+
+def test_reference_without_one_unseen_point_is_named(case):
+    lines = case.reference(CELL).read_text().splitlines()
+    last_slew = f"{math.sqrt(0.1) * 1e-9!r}"
+    kept = [line for line in lines if not (",delay,X,A,fall," in line and last_slew in line)]
+    assert len(kept) == len(lines) - 2 * COUNT
+    case.reference(CELL).write_text("\n".join(kept) + "\n")
+    with pytest.raises(CheckError, match="0 entries for delay of X fall from A at the unseen point slew 3.162278e-10 s"):
+        run(case)
+
+
+def test_reference_of_another_grid_is_named(case):
+    # a reference left from a grid whose first load was other: its points match no unseen point
+    text = case.reference(CELL).read_text()
+    first_load = f"{math.sqrt(0.001 * 0.01) * 1e-12!r}"
+    case.reference(CELL).write_text(text.replace(first_load, f"{math.sqrt(0.002 * 0.01) * 1e-12!r}"))
+    with pytest.raises(CheckError, match="0 entries"):
+        run(case)
+
+
+def test_reference_with_a_wrong_seed_is_named(case):
+    text = case.reference(CELL).read_text()
+    case.reference(CELL).write_text(text.replace(f"\n1,{FIRST_SEED},", "\n1,1,", 1))
+    with pytest.raises(CheckError, match="has sample 1 and seed 1"):
+        run(case)
+
+
+def test_garbled_pending_list_fails(case):
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  one\n{sigma_check.ROW_PREFIX}{CELL}  two\n")
+    with pytest.raises(CheckError, match="twice"):
+        run(case)
+
+
+# The written Liberty against the reference
+
+
+@pytest.mark.parametrize("corner", sigma_check.CHECKED_CORNERS)
+def test_written_sigma_against_reference(corner):
+    paths = sigma_check.Paths(corner)
+    result = sigma_check.check(paths)
+    cells, _, _ = sigma_check.read_config(paths.config)
+    report = sigma_check.write_report(result, paths, cells)
+    for line in result.lines:
+        log.info("%s", line)
+    log.info("report written to %s", report)
+    for problem in result.problems:
+        log.error("%s", problem)
+    assert not result.problems, f"{len(result.problems)} problems: {result.problems}"
