@@ -33,6 +33,15 @@ POINT_MATCH = 1e-6
 BINS = [-math.inf, -1.0, -0.75, -0.5, -0.25, 0.0, 0.25, 0.5, 0.75, 1.0, math.inf]
 
 
+def shown(path):
+    """A path as the reader knows it: from the repository root where it lies below it."""
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(lvf.ROOT))
+    except ValueError:
+        return str(path)
+
+
 def classes():
     """Arc classes: delay or transition, rise or fall, early or late."""
     return [(table, sigma_type) for table in lvf.NOMINAL for sigma_type in lvf.SIGMA_TYPES]
@@ -543,23 +552,23 @@ def check(paths):
     fresh = result.missed_cells()
     for cell in fresh:
         if cell not in listed:
-            result.problems.append(f"fresh sigma miss of {cell} is not listed in {paths.pending}")
+            result.problems.append(f"fresh sigma miss of {cell} is not listed in {shown(paths.pending)}")
     for item in listed:
         if item not in fresh:
             reason = "names no cell of the configuration" if item not in cells else "has no fresh miss"
-            result.problems.append(f"{paths.pending}: {ROW_PREFIX}{item} {reason}, so the row must be removed")
+            result.problems.append(f"{shown(paths.pending)}: {ROW_PREFIX}{item} {reason}, so the row must be removed")
     if any(cell not in listed for cell in fresh):
-        lines.append(f"  rows for {paths.pending} that list the fresh misses:")
+        lines.append(f"  rows for {shown(paths.pending)} that list the fresh misses:")
         lines.extend(f"    {row}" for row in pending_rows(result))
 
     # the merged library holds exactly the cells without a listed miss
     if not paths.merged().is_file():
-        result.problems.append(f"{paths.merged()}: no such file; make lib writes it")
+        result.problems.append(f"{shown(paths.merged())}: no such file; make lib writes it")
     else:
         merged = library_cells(lvf.read_library(paths.merged()))
         wanted = [cell for cell in cells if cell not in listed]
         if merged != wanted:
-            result.problems.append(f"{paths.merged()} holds {merged}, where the cells without a listed miss are {wanted}")
+            result.problems.append(f"{shown(paths.merged())} holds {merged}, where the cells without a listed miss are {wanted}")
     return result
 
 
@@ -665,7 +674,7 @@ def main(arguments=None):
     for line in result.lines:
         print(line)
     cells, _, _ = read_config(paths.config)
-    print(f"sigma check {options.corner}: report written to {write_report(result, paths, cells)}")
+    print(f"sigma check {options.corner}: report written to {shown(write_report(result, paths, cells))}")
     for problem in result.problems:
         print(f"sigma check {options.corner} FAILED: {problem}")
     if result.problems:
