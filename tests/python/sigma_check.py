@@ -635,6 +635,16 @@ def report_text(result, paths, cells):
     else:
         lines.append("No point misses its bound.")
 
+    # miss list
+    lines += ["", "## Miss list", ""]
+    listed = ", ".join(f"`{ROW_PREFIX}{item}`" for item in result.listed) or "no row"
+    fresh = ", ".join(result.missed_cells()) or "no cell"
+    lines.append(f"`signoff/pending` lists {listed}. The fresh misses fall in {fresh}.")
+    if result.problems:
+        lines += ["The check fails, because:", ""] + [f"- {problem}" for problem in result.problems]
+    else:
+        lines.append("They agree, so the check passes.")
+
     # histogram
     delay = [c.units for c in result.comparisons if c.table.startswith("cell_")]
     transition = [c.units for c in result.comparisons if not c.table.startswith("cell_")]
