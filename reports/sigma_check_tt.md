@@ -1,14 +1,14 @@
 <!-- Written by tests/python/sigma_check.py --corner tt (make sigma-check and make test). Do not edit. -->
 # Sigma check at tt
 
-This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit 77c52d1.
+This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit 2dda2c4.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
 | cell | reference samples | first seed | unseen points | jobs | wall time (s) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 5001 | 4 | 2 | 40 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 5001 | 8 | 2 | 112 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 5001 | 4 | 2 | 36 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 5001 | 8 | 2 | 105 |
 
 ## Arc classes
 
