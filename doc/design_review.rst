@@ -26,12 +26,12 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A sigma fault that scales every value by 1000 makes every arc miss. The missed tables are dropped, nothing written is left to fail, and CI passes.
      - High
      - The miss list is committed, and CI fails when the fresh misses differ from it in either direction.
-     - Not built yet (``project:sigma_check``). Until then the sigma unit fault is caught by the hand check of R6.
+     - The sigma check (``tests/python/sigma_check.py``) fails when its fresh misses differ from the rows of ``signoff/pending`` in either direction, or when a listed cell is still in the merged library (``test_spoiled_tables_cannot_hide``). In a copy with every deviation from nominal doubled, 65 of 96 comparisons missed. The fault entry for the dropped mismatch switch is caught the same way.
    * - R4
      - About 320 comparisons a corner at 99% each leave about three false misses on a correct bench, frozen by the fixed seeds. The interval also ignored the noise of the reference run.
      - High
      - The F interval uses both sample counts. Each arc class is held at 99% family-wise, split among its m comparisons by the Sidak rule, and m is printed with the bound.
-     - Not built yet (``project:sigma_check``).
+     - Unit tests of the bound (published F values, the Sidak split for m = 1 and m = 20, ratios just inside and past the bound, 0.49 ps and 0.51 ps beyond it). On the correct bench at tt no comparison of 96 missed, and the worst was +0.77 of its bound (``reports/sigma_check_tt.md``).
    * - R5
      - The kit's mismatch moves only vth0, so late over early is 1.05 to 1.16, while the bound for 25 samples a side spans about 0.64 to 1.38. An exchange of early and late passes the statistical check.
      - High
@@ -46,7 +46,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - alterparam persists across resets, and tt with mc_mm_switch=1 equals tt_mm, so a switch dropped from one of two places is masked by the other. A deck writer that refuses to render stops the build, which is no catch.
      - High
      - The switch is set only in the per-sample commands, and the value check lives in the validation step, outside the build path.
-     - ``deck::sample_commands`` is the only place that sets the switch (unit test). The writer gives identical samples a sigma of zero rather than stopping, so the dropped switch reaches the checks. The value check and the fault are not built yet (``project:fault:mismatch_switch_dropped``, ``project:sigma_check``).
+     - ``deck::sample_commands`` is the only place that sets the switch (unit test). The writer gives identical samples a sigma of zero rather than stopping, so the dropped switch reaches the checks. The fault entry ``mismatch_switch_dropped`` drops the switch there, and the sigma check reports every comparison of clkbufkapwr_1 as a miss. ``tests/sigma_reference.rs`` shows that ``tt`` with the switch and the ``tt_mm`` section of the reference draw the same mismatch for a seed (within 0.069%, where two seeds differ by 6.8%).
    * - R8
      - A closed latch has no defined DC state. With D low, 31 of 40 samples start with Q high, so the SLEEP_B to Q edge is missing and the stage stops.
      - High
@@ -81,7 +81,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - An arc that misses the sigma check loses its sigma tables but keeps its NLDM tables, and OpenSTA in POCV mode then takes its sigma as zero without a warning. The same happens at ss and ff, where CI writes LVF for two cells only. A pytest that reads only the tables present still passes.
      - High
      - The writer refuses to write a cell that lacks the full sigma set, and pytest requires the full set on every written delay arc. A cell whose arc misses the sigma check is left out of the library and listed by name.
-     - pytest on the written Liberty (``test_liberty_readback.py``). The case was shown in OpenSTA 3.1.0 with ``set_pocv_mode normal``: clkbufkapwr_1 A to X at 0.1 ns and 7.5 fF read 141.1 ps with the written sigma tables and 125.5 ps, with no warning, with them removed. Leaving out a cell on a miss is not built yet (``project:sigma_check:left_out``).
+     - pytest on the written Liberty (``test_liberty_readback.py``). The case was shown in OpenSTA 3.1.0 with ``set_pocv_mode normal``: clkbufkapwr_1 A to X at 0.1 ns and 7.5 fF read 141.1 ps with the written sigma tables and 125.5 ps, with no warning, with them removed. A cell listed in ``signoff/pending`` with a sigma miss is left out of the merged library by the Makefile, and the sigma check fails if it is still there.
    * - I2
      - No cell baseline survives a kit update in place. The cell samples lie in ``build/``, so CI rebuilds the baseline from the new files and the revision case compares two installed sets. No arc is listed as moved, and the paired variance test has no old samples to run on.
      - High

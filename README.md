@@ -28,6 +28,12 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
 
+## Sigma check
+
+The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner tt --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval.
+
+`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule, with an absolute floor of 0.5 ps. A point outside its bound is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:CELL` with its error, and the Makefile then leaves it out of the merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells. `make test` runs the reference for every cell and then the check, and `reports/sigma_check_tt.md` holds the last committed result.
+
 ## Device metrics
 
 `igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. nfet_01v8 and nfet_01v8_lvt at W = 0.36 um have no model bin, so they are listed in `not_built.csv` and in `signoff/pending`.
@@ -45,7 +51,7 @@ make signoff    # characterise the cells, merge the Liberty and run sign-off
 make test       # device metrics and their batch check, Rust unit tests and the pytest checks of the written Liberty
 ```
 
-`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back, and on `make devices`, which runs the device metrics and their batch check at tt, ss and ff. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest and numpy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
+`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
 The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
 
@@ -136,8 +142,9 @@ CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall ti
 | cells at tt: clkbufkapwr_1 and inputiso0p_1, full grid, 51 samples | yes | 11.3 measured |
 | cells at tt: the other four cells | not built yet | 23 estimated from the two measured cells |
 | cargo test, pytest with the hand checks, and the Python set-up | yes | 2.0 measured |
-| `signoff run`, with the two writer faults | yes | 1.1 measured |
+| `signoff run`, with the two writer faults, the drift fault and the mismatch-switch fault (which reruns clkbufkapwr_1) | yes | 4.5 measured in a copy (`IGRAV_JOBS=2 taskset -c 2-7 signoff run signoff/igrav.toml`) |
 | devices: tt, ss and ff, set A, 17 sizes, 51 sweeps each, and the batch check | yes | 1.7 measured (11 to 12 s a corner and 6 s a check, 2 workers, in the CI run of commit "List the device stage in the README, pending list and review table") |
 | drift: tt set B and tt at reltol 1e-4 (device runs), baseline check and report | yes | about 0.8 (11 to 13 s a device run, `make drift` with 4 workers) |
-| ss and ff cells, report candidates, sigma reference, paths | not built yet | 27 estimated in the plan (10, 5, 9 and 3) |
+| sigma reference at tt for clkbufkapwr_1 and inputiso0p_1, 200 samples at 4 points an arc, and the check | yes | 4.7 measured (140 s on 2 cores, `taskset -c 2,3 make sigma-reference IGRAV_JOBS=2`) |
+| ss and ff cells, report candidates, paths | not built yet | 18 estimated in the plan (10, 5 and 3) |
 
