@@ -1,7 +1,6 @@
 # IGRAV build
 
 CORNERS ?= tt
-CELLS ?= sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_inputiso0p_1
 BUILD := build
 IGRAV := target/release/igrav
 JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
@@ -17,14 +16,31 @@ $(IGRAV): Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 	cargo build --release
 	@touch $@
 
+# Read the cell list from config/igrav.toml through igrav, which checks the
+# configuration. make builds the included file first and then starts again.
+ifneq ($(MAKECMDGOALS),clean-cells)
+include $(BUILD)/cells.mk
+endif
+
+$(BUILD)/cells.mk: config/igrav.toml | $(IGRAV)
+	@mkdir -p $(@D)
+	names=$$($(IGRAV) cells) && echo "CONFIGURED_CELLS :=" $$names > $@.tmp
+	mv $@.tmp $@
+
+CELLS ?= $(CONFIGURED_CELLS)
+
 # Monte Carlo and Liberty per corner and cell. The samples depend on the
 # bench's own sources and take the binary as an order-only prerequisite, so a
 # change to the Liberty writer alone reruns only the Liberty step.
 BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs \
 	$(wildcard src/cell/*.rs src/ngspice/*.rs src/kit/*.rs)
 
+# A source change reruns the Monte Carlo of the cells in RERUN_CELLS only. The
+# others keep the samples they have, which suits a fault copy that alters one cell.
+RERUN_CELLS ?= $(CELLS)
+
 define cell_rules
-$(BUILD)/cells/$(1)/$(2)/samples.csv: $(BENCH_SOURCES) | $(IGRAV)
+$(BUILD)/cells/$(1)/$(2)/samples.csv: $(if $(filter $(2),$(RERUN_CELLS)),$(BENCH_SOURCES)) | $(IGRAV)
 	$(IGRAV) cell --corner $(1) --cell $(2) --jobs $(JOBS)
 
 $(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(IGRAV)

@@ -84,6 +84,7 @@ impl Config {
                 grid.start_points
             );
         }
+        check_cell_names(&self.cells.names)?;
         if self.monte_carlo.samples < MIN_SAMPLES {
             bail!(
                 "monte_carlo.samples = {}: the early and late sigma need {MIN_SIDE_SAMPLES} samples on each side of the mean, so at least {MIN_SAMPLES}",
@@ -104,6 +105,22 @@ impl Config {
     pub fn seed(&self, sample: u32) -> u64 {
         self.monte_carlo.first_seed + u64::from(sample) - 1
     }
+}
+
+/// The cell list feeds make and file names, so a name must be one plain word and listed once.
+fn check_cell_names(names: &[String]) -> Result<()> {
+    if names.is_empty() {
+        bail!("cells.names is empty: list at least one cell");
+    }
+    for (index, name) in names.iter().enumerate() {
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("cells.names entry \"{name}\" is not a cell name (letters, digits and _ only)");
+        }
+        if names[..index].contains(name) {
+            bail!("cells.names lists {name} twice");
+        }
+    }
+    Ok(())
 }
 
 /// Worker count from --jobs, else IGRAV_JOBS, else the core count. A set IGRAV_JOBS must be a positive whole number even
@@ -153,6 +170,13 @@ mod tests {
         Config::parse(&text.join("\n"))
     }
 
+    /// The shipped configuration with the cell list replaced, since it spans several lines.
+    fn with_names(value: &str) -> Result<Config> {
+        let start = SHIPPED.find("names = [").expect("names in config/igrav.toml");
+        let end = start + SHIPPED[start..].find(']').expect("end of names");
+        Config::parse(&format!("{}names = {value}{}", &SHIPPED[..start], &SHIPPED[end + 1..]))
+    }
+
     fn error(result: Result<Config>) -> String {
         format!("{:#}", result.expect_err("the configuration was accepted"))
     }
@@ -188,6 +212,24 @@ mod tests {
     fn garbled_value_names_the_key() {
         assert!(error(with("samples", "\"fifty\"")).contains("samples"));
         assert!(error(with("samples", "-1")).contains("samples"));
+    }
+
+    #[test]
+    fn cell_names_are_plain_and_listed_once() {
+        let one = with_names("[\"sky130_fd_sc_hd__lpflow_clkinvkapwr_1\"]").unwrap();
+        assert_eq!(one.cells.names, ["sky130_fd_sc_hd__lpflow_clkinvkapwr_1"]);
+        for (value, expected) in [
+            ("[]", "cells.names is empty"),
+            ("[\"a_1\", \"b_1\", \"a_1\"]", "lists a_1 twice"),
+            ("[\"a_1 b_1\"]", "\"a_1 b_1\" is not a cell name"),
+            ("[\"\"]", "\"\" is not a cell name"),
+            ("[\"a_1$(shell)\"]", "is not a cell name"),
+            ("\"a_1\"", "names"),
+        ] {
+            let message = error(with_names(value));
+            println!("names = {value}: {message}");
+            assert!(message.contains(expected), "{value}: {message}");
+        }
     }
 
     #[test]

@@ -53,6 +53,8 @@ enum Step {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// List the configured cells, one a line
+    Cells,
     /// Time the session method against one ngspice -b deck per sample
     CompareBatch {
         #[arg(long)]
@@ -97,6 +99,11 @@ fn main() -> Result<()> {
             let out = out.unwrap_or_else(|| cli.build.join("lib").join(&corner).join("header.lib"));
             igrav::liberty::write_header_file(&config, &corner, &out)?;
             eprintln!("{corner}: wrote {}", out.display());
+        }
+        Step::Cells => {
+            for cell in &config.cells.names {
+                println!("{cell}");
+            }
         }
         Step::CompareBatch { corner, cell, samples } => {
             let run = cli.build.join("runs").join(format!("cell-{corner}-{cell}"));

@@ -21,6 +21,9 @@ use crate::samples::Row;
 const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
 
+/// DC output level by input bits, in the order of the cell's inputs.
+pub type TruthTable = HashMap<Vec<bool>, f64>;
+
 /// One timing arc as the bench drives it.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Arc {
@@ -104,6 +107,17 @@ impl CellFacts {
 
     pub fn outputs(&self) -> Vec<String> {
         self.structure.pins.iter().filter(|pin| pin.direction == "output").map(|pin| pin.name.clone()).collect()
+    }
+
+    /// Subcircuit ports that are no pin, with their voltage_map values.
+    pub fn supplies(&self) -> Result<Vec<(String, f64)>> {
+        let pins: Vec<String> = self.inputs().into_iter().chain(self.outputs()).collect();
+        self.subckt
+            .ports
+            .iter()
+            .filter(|port| !pins.contains(port))
+            .map(|port| Ok((port.clone(), self.header.voltage(port)?)))
+            .collect()
     }
 }
 
@@ -347,7 +361,7 @@ pub fn check_start(pin: &str, level: f64, leaving: Direction, at: f64, supply: f
 pub fn find_arc(
     cell: &str,
     inputs: &[String],
-    table: &HashMap<Vec<bool>, f64>,
+    table: &TruthTable,
     supply: f64,
     related_pin: &str,
     pin: &str,
@@ -441,6 +455,45 @@ pub fn least_load(loads: &[f64]) -> Result<f64> {
         .ok_or_else(|| anyhow!("no arc gave a maximum load"))
 }
 
+/// Output level and supply power at every input vector, as a table by input bits and as level and leakage rows.
+pub fn truth_table(
+    bench: &mut Bench,
+    cell: &str,
+    inputs: &[String],
+    output: &str,
+    supplies: &[(String, f64)],
+) -> Result<(TruthTable, Vec<Row>)> {
+    let mut table = HashMap::new();
+    let mut rows = Vec::new();
+    for vector in vectors_of(inputs) {
+        let levels: Vec<(String, f64)> =
+            vector.iter().map(|(pin, high)| (pin.clone(), if *high { bench.supply } else { 0.0 })).collect();
+        let when = when_string(&vector);
+        let (level, power) = bench.dc(&levels, output, supplies).with_context(|| format!("{cell} DC state {when}"))?;
+        rows.push(Row { when: when.clone(), ..static_row("level", output, level) });
+        rows.push(Row { when, ..static_row("leakage", "", power) });
+        table.insert(vector.iter().map(|(_, high)| *high).collect(), level);
+    }
+    Ok((table, rows))
+}
+
+/// A nominal row with no edge, grid point or state.
+fn static_row(quantity: &str, pin: &str, value: f64) -> Row {
+    Row {
+        sample: 0,
+        seed: None,
+        quantity: quantity.to_string(),
+        pin: pin.to_string(),
+        related_pin: String::new(),
+        edge: String::new(),
+        related_edge: String::new(),
+        when: String::new(),
+        slew: None,
+        load: None,
+        value,
+    }
+}
+
 pub struct Nominal {
     pub setup: Setup,
     pub rows: Vec<Row>,
@@ -461,13 +514,7 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     let supply = facts.header.nom_voltage;
     let inputs = facts.inputs();
     let output = facts.outputs()[0].clone();
-    let supplies: Vec<(String, f64)> = facts
-        .subckt
-        .ports
-        .iter()
-        .filter(|port| !inputs.contains(port) && **port != output)
-        .map(|port| Ok((port.clone(), facts.header.voltage(port)?)))
-        .collect::<Result<_>>()?;
+    let supplies = facts.supplies()?;
     let mut bench = Bench {
         session: &session,
         supply,
@@ -479,31 +526,10 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         step_max: config.bench.step_max_ps * PICO,
     };
     let mut rows = Vec::new();
-    let row = |quantity: &str, pin: &str, value: f64| Row {
-        sample: 0,
-        seed: None,
-        quantity: quantity.to_string(),
-        pin: pin.to_string(),
-        related_pin: String::new(),
-        edge: String::new(),
-        related_edge: String::new(),
-        when: String::new(),
-        slew: None,
-        load: None,
-        value,
-    };
 
     // take the DC truth table and leakage
-    let mut table: HashMap<Vec<bool>, f64> = HashMap::new();
-    for vector in vectors_of(&inputs) {
-        let levels: Vec<(String, f64)> =
-            vector.iter().map(|(pin, high)| (pin.clone(), if *high { supply } else { 0.0 })).collect();
-        let (level, power) = bench.dc(&levels, &output, &supplies).with_context(|| format!("{cell} DC state {}", when_string(&vector)))?;
-        let when = when_string(&vector);
-        rows.push(Row { when: when.clone(), ..row("level", &output, level) });
-        rows.push(Row { when, ..row("leakage", "", power) });
-        table.insert(vector.iter().map(|(_, high)| *high).collect(), level);
-    }
+    let (table, dc_rows) = truth_table(&mut bench, &cell, &inputs, &output, &supplies)?;
+    rows.extend(dc_rows);
 
     // find the side state that lets each kit arc through
     let mut arcs = Vec::new();
@@ -532,7 +558,7 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         arc_loads.push(load);
     }
     let max_load = least_load(&arc_loads)?;
-    rows.push(row("max_load", &output, max_load));
+    rows.push(static_row("max_load", &output, max_load));
 
     // grow the grid where interpolation misses
     let slews = grid::geometric(config.grid.slew_first_ns * 1e-9, slowest_slew, config.grid.start_points)?;
@@ -576,8 +602,8 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
             .find(|arc| arc.related_pin == *input)
             .ok_or_else(|| anyhow!("{cell}: input {input} has no arc to drive its capacitance run"))?;
         let (rise, fall) = bench.capacitance(arc, config.bench.capacitance_slew_ns * 1e-9, config.bench.capacitance_load_ff * FEMTO)?;
-        rows.push(Row { edge: "rise".to_string(), ..row("capacitance", input, rise) });
-        rows.push(Row { edge: "fall".to_string(), ..row("capacitance", input, fall) });
+        rows.push(Row { edge: "rise".to_string(), ..static_row("capacitance", input, rise) });
+        rows.push(Row { edge: "fall".to_string(), ..static_row("capacitance", input, fall) });
     }
 
     let seeds = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
@@ -708,7 +734,7 @@ mod tests {
     }
 
     /// DC table of a logic function, with `high` as the level of a true output.
-    fn truth_table(inputs: &[String], high: f64, logic: impl Fn(&HashMap<String, bool>) -> bool) -> HashMap<Vec<bool>, f64> {
+    fn truth_table(inputs: &[String], high: f64, logic: impl Fn(&HashMap<String, bool>) -> bool) -> TruthTable {
         vectors_of(inputs)
             .into_iter()
             .map(|vector| {
@@ -773,6 +799,34 @@ mod tests {
             assert_eq!(enable.side, vec![("A".to_string(), SUPPLY)]);
             assert_eq!(enable.output_on_rise, Direction::Fall);
         }
+    }
+
+    #[test]
+    fn side_states_of_isobufsrc_and_inputiso1p() {
+        let inputs = names(&["A", "SLEEP"]);
+
+        // isobufsrc_1: X = A & !SLEEP, so A passes with SLEEP low and SLEEP inverts with A high
+        let table = truth_table(&inputs, SUPPLY, and_not);
+        let data = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap();
+        assert_eq!((data.side.clone(), data.output_on_rise), (vec![("SLEEP".to_string(), 0.0)], Direction::Rise));
+        let enable = find_arc("nokit", &inputs, &table, SUPPLY, "SLEEP", "X").unwrap();
+        assert_eq!((enable.side.clone(), enable.output_on_rise), (vec![("A".to_string(), SUPPLY)], Direction::Fall));
+
+        // inputiso1p_1: X = A | SLEEP, so each input passes with the other low
+        let table = truth_table(&inputs, SUPPLY, |levels| levels["A"] || levels["SLEEP"]);
+        let data = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap();
+        assert_eq!((data.side.clone(), data.output_on_rise), (vec![("SLEEP".to_string(), 0.0)], Direction::Rise));
+        let enable = find_arc("nokit", &inputs, &table, SUPPLY, "SLEEP", "X").unwrap();
+        assert_eq!((enable.side.clone(), enable.output_on_rise), (vec![("A".to_string(), 0.0)], Direction::Rise));
+    }
+
+    #[test]
+    fn inverter_side_state_is_empty_and_negative() {
+        let inputs = names(&["A"]);
+        let table = truth_table(&inputs, SUPPLY, |levels| !levels["A"]);
+        let arc = find_arc("nokit", &inputs, &table, SUPPLY, "A", "Y").unwrap();
+        assert!(arc.side.is_empty());
+        assert_eq!(arc.output_on_rise, Direction::Fall);
     }
 
     #[test]

@@ -90,7 +90,9 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
             .collect(),
     };
     let label = format!("{cell} {corner}");
+    let monte_carlo = Instant::now();
     let outcome = workers::run(&command, &paths.run, config.monte_carlo.samples, jobs, &label)?;
+    let monte_carlo_seconds = monte_carlo.elapsed().as_secs_f64();
     let mut all: Vec<Row> = nominal.rows;
     all.extend(outcome.rows);
     samples::write(&table, &all)?;
@@ -104,6 +106,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         "jobs": jobs,
         "reused": outcome.reused,
         "worker_peak_kib": outcome.peak_kib,
+        "monte_carlo_seconds": monte_carlo_seconds,
         "wall_seconds": started.elapsed().as_secs_f64(),
     });
     samples::write_atomic(&report_path, serde_json::to_string_pretty(&report)?.as_bytes())?;

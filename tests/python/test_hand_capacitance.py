@@ -19,7 +19,10 @@ SETTLE = 2e-9
 # Side inputs that let the first arc of each pin through
 SIDES = {
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_1": {"A": {}},
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_1": {"A": {}},
     "sky130_fd_sc_hd__lpflow_inputiso0p_1": {"A": {"SLEEP": False}, "SLEEP": {"A": True}},
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1": {"A": {"SLEEP": False}, "SLEEP": {"A": False}},
+    "sky130_fd_sc_hd__lpflow_isobufsrc_1": {"A": {"SLEEP": False}, "SLEEP": {"A": True}},
 }
 
 
