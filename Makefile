@@ -2,7 +2,6 @@
 
 CORNERS ?= tt
 DEVICE_CORNERS ?= tt ss ff
-CELLS ?= sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_inputiso0p_1
 SIGMA_CORNERS ?= tt
 BUILD := build
 IGRAV := target/release/igrav
@@ -10,7 +9,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline sigma-reference sigma-check rerun-lib test signoff sample clean-cells clean-devices
+.PHONY: all lib devices drift baseline sigma-reference sigma-check test signoff sample clean-cells clean-devices
 .DELETE_ON_ERROR:
 
 all: lib
@@ -19,14 +18,31 @@ $(IGRAV): Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 	cargo build --release
 	@touch $@
 
+# Read the cell list from config/igrav.toml through igrav, which checks the
+# configuration. make builds the included file first and then starts again.
+ifneq ($(MAKECMDGOALS),clean-cells)
+include $(BUILD)/cells.mk
+endif
+
+$(BUILD)/cells.mk: config/igrav.toml | $(IGRAV)
+	@mkdir -p $(@D)
+	names=$$($(IGRAV) cells) && echo "CONFIGURED_CELLS :=" $$names > $@.tmp
+	mv $@.tmp $@
+
+CELLS ?= $(CONFIGURED_CELLS)
+
 # Monte Carlo and Liberty per corner and cell. The samples depend on the
 # bench's own sources and take the binary as an order-only prerequisite, so a
 # change to the Liberty writer alone reruns only the Liberty step.
 BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs src/workers.rs \
 	$(wildcard src/cell/*.rs src/ngspice/*.rs src/kit/*.rs)
 
+# A source change reruns the Monte Carlo of the cells in RERUN_CELLS only. The
+# others keep the samples they have, which suits a fault copy that alters one cell.
+RERUN_CELLS ?= $(CELLS)
+
 define cell_rules
-$(BUILD)/cells/$(1)/$(2)/samples.csv: $(BENCH_SOURCES) | $(IGRAV)
+$(BUILD)/cells/$(1)/$(2)/samples.csv: $(if $(filter $(2),$(RERUN_CELLS)),$(BENCH_SOURCES)) | $(IGRAV)
 	$(IGRAV) cell --corner $(1) --cell $(2) --jobs $(JOBS)
 
 $(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(IGRAV)
@@ -64,12 +80,6 @@ sigma-reference: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),\
 
 sigma-check: lib sigma-reference $(VENV)/ready
 	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner);)
-
-# Rebuild the library with the samples of every cell kept but those of RERUN, as
-# the fault copies do
-rerun-lib:
-	$(if $(filter $(RERUN),$(CELLS)),,$(error RERUN must name one of the cells: $(CELLS)))
-	$(MAKE) $(foreach corner,$(CORNERS),$(foreach cell,$(filter-out $(RERUN),$(CELLS)),-o $(BUILD)/cells/$(corner)/$(cell)/samples.csv)) lib
 
 # Device metrics of seed set A per corner, then the batch-mode .measure check.
 # The check leaves check.csv for reading either way; the stamp marks a pass.
