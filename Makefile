@@ -9,7 +9,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline sigma-reference sigma-check test signoff sample clean-cells clean-devices
+.PHONY: all lib devices drift baseline sigma-reference sigma-check grid-check test signoff sample clean-cells clean-devices
 .DELETE_ON_ERROR:
 
 all: lib
@@ -51,8 +51,8 @@ endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(corner),$(cell)))))
 
 # merge the cell groups under the corner header, leaving out every cell
-# that signoff/pending lists with a sigma miss
-LEFT_OUT := $(shell sed -n 's/^project:sigma_check:\([^ ]*\).*/\1/p' signoff/pending)
+# that signoff/pending lists with a sigma miss or a grid miss
+LEFT_OUT := $(shell sed -n 's/^project:\(sigma_check\|grid\):\([^ ]*\).*/\2/p' signoff/pending)
 
 define library_rules
 $(BUILD)/lib/$(1)/header.lib: config/igrav.toml $(IGRAV)
@@ -80,6 +80,9 @@ sigma-reference: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),\
 
 sigma-check: lib sigma-reference $(VENV)/ready
 	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner);)
+
+grid-check: lib $(VENV)/ready
+	set -e; $(foreach corner,$(CORNERS),$(VENV)/bin/python tests/python/grid_check.py --corner $(corner);)
 
 # Device metrics of seed set A per corner, then the batch-mode .measure check.
 # The check leaves check.csv for reading either way; the stamp marks a pass.

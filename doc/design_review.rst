@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C3 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C4 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The p devices are mirrored below ground, with source and body at 0 V, drain at -VDD and the gate at minus the swept value. The SS spread of pfet_01v8_hvt at W = 0.42 um and ff fell to 0.006 mV/dec.
      - Unit test of the instance lines in ``src/device/deck.rs`` (source and body of a p device at node 0), and the ff summary of ``make devices``.
+   * - C4
+     - With at most eight points an axis, two arcs stayed outside the bound between grid points, where signoff's direct runs did not probe. On clkinvkapwr_1 the last load interval (47.5 to 217 fF) was never split, and the fall transition at 1.097 ns and 101.6 fF read 734.1 ps against 690.6 ps simulated (6.3%). On isobufsrc_1 the SLEEP to X fall delay at 1.097 ns and 0.93 fF read 37.73 ps against 40.86 ps (7.7%, 3.13 ps). That delay falls from 49.2 ps to 6.3 ps as the slew goes from 0.43 ns to 1.5 ns, because X starts to fall before SLEEP reaches 50% at small loads.
+     - Medium
+     - The refinement rule and its 80% target are kept, and each axis may grow to ten points. clkinvkapwr_1 then grows to 9 x 9 and isobufsrc_1 to 10 x 8, with no grid miss (a run with a limit of twelve stopped there too). The Monte Carlo of isobufsrc_1 took 293 s with three workers.
+     - ``tests/python/grid_check.py``, run by pytest, holds every recorded grid miss to 5% or 2 ps and requires a cell with such a miss to be listed and left out (none on the five cells at tt; on the eight-point build it reports the eight points above and fails). Unit tests in ``test_grid_check.py`` take cases just inside and past 5% and 2 ps.

@@ -3,7 +3,7 @@
 use std::path::PathBuf;
 
 use anyhow::{bail, Result};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use igrav::config::Config;
 
@@ -100,32 +100,10 @@ enum Step {
     },
     /// Run a range of reference samples with ngspice -b (started by `sigma-reference`)
     #[command(hide = true)]
-    SigmaReferenceWorker {
-        #[arg(long)]
-        plan: PathBuf,
-        #[arg(long)]
-        first: u32,
-        #[arg(long)]
-        last: u32,
-        #[arg(long)]
-        folder: PathBuf,
-        #[arg(long)]
-        digest: String,
-    },
+    SigmaReferenceWorker(Share),
     /// Run a range of device samples in one session (started by `devices`)
     #[command(hide = true)]
-    DeviceWorker {
-        #[arg(long)]
-        setup: PathBuf,
-        #[arg(long)]
-        first: u32,
-        #[arg(long)]
-        last: u32,
-        #[arg(long)]
-        folder: PathBuf,
-        #[arg(long)]
-        digest: String,
-    },
+    DeviceWorker(Share),
     /// Fit set A of the device samples and derive the drift threshold from set B
     Baseline {
         #[arg(long)]
@@ -166,19 +144,24 @@ enum Step {
     },
     /// Run a range of samples in one session (started by `cell`)
     #[command(hide = true)]
-    CellWorker {
-        #[arg(long)]
-        setup: PathBuf,
-        #[arg(long)]
-        first: u32,
-        #[arg(long)]
-        last: u32,
-        #[arg(long)]
-        folder: PathBuf,
-        /// digest of what the worker runs, kept in its record
-        #[arg(long)]
-        digest: String,
-    },
+    CellWorker(Share),
+}
+
+/// One worker's range of samples, as its parent starts it
+#[derive(Args)]
+struct Share {
+    /// setup or plan written by the parent
+    #[arg(long)]
+    setup: PathBuf,
+    #[arg(long)]
+    first: u32,
+    #[arg(long)]
+    last: u32,
+    #[arg(long)]
+    folder: PathBuf,
+    /// digest of what the worker runs, kept in its record
+    #[arg(long)]
+    digest: String,
 }
 
 fn main() -> Result<()> {
@@ -238,11 +221,11 @@ fn main() -> Result<()> {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
             igrav::sigma::reference(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
         }
-        Step::SigmaReferenceWorker { plan, first, last, folder, digest } => {
-            igrav::sigma::worker(&plan, first, last, &folder, &digest)?;
+        Step::SigmaReferenceWorker(share) => {
+            igrav::sigma::worker(&share.setup, share.first, share.last, &share.folder, &share.digest)?;
         }
-        Step::DeviceWorker { setup, first, last, folder, digest } => {
-            igrav::device::worker(&setup, first, last, &folder, &digest)?;
+        Step::DeviceWorker(share) => {
+            igrav::device::worker(&share.setup, share.first, share.last, &share.folder, &share.digest)?;
         }
         Step::Baseline { corner, fit, threshold, out } => {
             config.corner(&corner)?;
@@ -294,8 +277,8 @@ fn main() -> Result<()> {
             igrav::samples::write_atomic(&out, text.as_bytes())?;
             eprintln!("wrote {}", out.display());
         }
-        Step::CellWorker { setup, first, last, folder, digest } => {
-            igrav::cell::worker(&config, &setup, first, last, &folder, &digest)?;
+        Step::CellWorker(share) => {
+            igrav::cell::worker(&config, &share.setup, share.first, share.last, &share.folder, &share.digest)?;
         }
     }
     Ok(())

@@ -282,7 +282,7 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
             OsString::from("--config"),
             config_path.into(),
             "sigma-reference-worker".into(),
-            "--plan".into(),
+            "--setup".into(),
             plan_path.clone().into(),
         ],
         inputs: [plan_path, PathBuf::from(TEMPLATE), plan.netlist.clone()]

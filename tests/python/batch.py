@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import pytest
+
 import lvf
 from lvf import CheckError, text
 
@@ -240,3 +242,24 @@ def kit_fields(library, cell):
         "supplies": "\n".join(f"v{port.lower()} {port} 0 {volts}" for port, volts in cell.supplies),
         "ports": " ".join(cell.ports),
     }
+
+
+def cell_cases(items):
+    """pytest cases (path, cell, item) for every written cell, where items(inputs) gives the cell's items.
+    A library that cannot be read or holds no cell, and a cell with no input, each give a failing case."""
+    cases = []
+    for path in lvf.library_paths():
+        try:
+            cells = lvf.read_library(path).get_groups("cell")
+        except CheckError:
+            cases.append(pytest.param(path, None, None, id=f"{path}-unreadable"))
+            continue
+        for cell in cells:
+            name = text(cell.args[0]) if cell.args else None
+            inputs = [text(pin.args[0]) for pin in cell.get_groups("pin") if text(pin.get("direction", "")) == "input"]
+            cases.extend(pytest.param(path, name, item, id=f"{name}-{item}") for item in (items(inputs) if inputs else []))
+            if not inputs:
+                cases.append(pytest.param(path, name, None, id=f"{name}-none"))
+        if not cells:
+            cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
+    return cases or [pytest.param(None, None, None, id="no-library")]

@@ -565,8 +565,11 @@ def check(paths):
     if not paths.merged().is_file():
         result.problems.append(f"{shown(paths.merged())}: no such file; make lib writes it")
     else:
+        from grid_check import read_listed as grid_listed
+
+        left_out = set(listed) | set(grid_listed(paths.pending))
         merged = library_cells(lvf.read_library(paths.merged()))
-        wanted = [cell for cell in cells if cell not in listed]
+        wanted = [cell for cell in cells if cell not in left_out]
         if merged != wanted:
             result.problems.append(f"{shown(paths.merged())} holds {merged}, where the cells without a listed miss are {wanted}")
     return result

@@ -26,32 +26,11 @@ SIDES = {
 }
 
 
-def pin_cases():
-    """One case an input pin of every written cell, and a failing case where none can be read."""
-    cases = []
-    for path in lvf.library_paths():
-        try:
-            library = lvf.read_library(path)
-            cells = library.get_groups("cell")
-        except lvf.CheckError:
-            cases.append(pytest.param(path, None, None, id=f"{path}-unreadable"))
-            continue
-        for cell in cells:
-            name = lvf.text(cell.args[0]) if cell.args else None
-            pins = [lvf.text(pin.args[0]) for pin in cell.get_groups("pin") if lvf.text(pin.get("direction", "")) == "input"]
-            cases.extend(pytest.param(path, name, pin, id=f"{name}-{pin}") for pin in pins)
-            if not pins:
-                cases.append(pytest.param(path, name, None, id=f"{name}-none"))
-        if not cells:
-            cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
-    return cases or [pytest.param(None, None, None, id="no-library")]
-
-
 def seconds(value):
     return f"{value:.9e}"
 
 
-@pytest.mark.parametrize("path, cell_name, pin", pin_cases())
+@pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(list))
 def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
     library = lvf.read_library(path)

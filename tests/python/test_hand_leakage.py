@@ -13,27 +13,9 @@ log = logging.getLogger(__name__)
 TOLERANCE = 0.01
 
 
-def leakage_cases():
-    """One case an input state of every written cell, named as a when string."""
-    cases = []
-    for path in lvf.library_paths():
-        try:
-            library = lvf.read_library(path)
-            cells = library.get_groups("cell")
-        except lvf.CheckError:
-            cases.append(pytest.param(path, None, None, id=f"{path}-unreadable"))
-            continue
-        for cell in cells:
-            name = lvf.text(cell.args[0]) if cell.args else None
-            inputs = [lvf.text(pin.args[0]) for pin in cell.get_groups("pin") if lvf.text(pin.get("direction", "")) == "input"]
-            for state in itertools.product((False, True), repeat=len(inputs)):
-                when = "&".join(pin if high else f"!{pin}" for pin, high in zip(inputs, state))
-                cases.append(pytest.param(path, name, when, id=f"{name}-{when}"))
-            if not inputs:
-                cases.append(pytest.param(path, name, None, id=f"{name}-none"))
-        if not cells:
-            cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
-    return cases or [pytest.param(None, None, None, id="no-library")]
+def states(inputs):
+    """Every input state of a cell, as a when string."""
+    return ["&".join(pin if high else f"!{pin}" for pin, high in zip(inputs, state)) for state in itertools.product((False, True), repeat=len(inputs))]
 
 
 def written_leakage(cell, levels):
@@ -48,7 +30,7 @@ def written_leakage(cell, levels):
     return when, batch.number(groups[0], "value", f"cell {cell.name} leakage_power {when}")
 
 
-@pytest.mark.parametrize("path, cell_name, when", leakage_cases())
+@pytest.mark.parametrize("path, cell_name, when", batch.cell_cases(states))
 def test_leakage_state_matches_operating_point(path, cell_name, when, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
     library = lvf.read_library(path)

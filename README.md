@@ -2,12 +2,15 @@
 
 IGRAV is a regression bench for device variation and LVF sigma on the sky130 lpflow isolation and keep-alive cells. It drives ngspice 45 through the libngspice shared library from a Rust program (`igrav`), loads the kit's model library once per session, and runs a mismatch Monte Carlo with fixed seeds. For each cell it measures delay and transition over a grid of input slews and output loads, then writes Liberty with NLDM tables from the nominal sample and LVF sigma tables (`ocv_sigma_*`, early and late) from the spread of the samples. The header, thresholds and structure of the library follow the kit's own Liberty for the corner, and every number in the tables comes from IGRAV's own ngspice runs.
 
-So far IGRAV characterises two cells at the tt corner:
+So far IGRAV characterises five cells at the tt corner. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
 
 | cell | function | arcs | output supply |
 |---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | X = A | A to X, positive unate | KAPWR |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | Y = !A | A to Y, negative unate | KAPWR |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | X = A & !SLEEP | A to X positive unate, SLEEP to X negative unate | VPWR |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | X = A \| SLEEP | A to X positive unate, SLEEP to X positive unate | VPWR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | X = A & !SLEEP | A to X positive unate, SLEEP to X negative unate | VPWR |
 
 Everything the specification asks for beyond this stands in `signoff/pending`, one row an item, with its reason.
 
@@ -15,7 +18,7 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 `igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once.
 
-The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to eight points an axis. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
+The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:CELL` and is then left out of the merged library, and the check fails when the misses and the listed rows differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
 The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. The maximum time step is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps.
 
@@ -24,7 +27,7 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 | file | contents |
 |---|---|
 | `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load |
-| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times, the largest worker's peak memory (`worker_peak_kib`), and the sample ranges reused from an earlier run |
+| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the largest worker's peak memory (`worker_peak_kib`), and the sample ranges reused from an earlier run |
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
 
@@ -62,12 +65,13 @@ igrav [--config config/igrav.toml] [--build build] <COMMAND>
 igrav cell --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--jobs N]
 igrav liberty --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples FILE] [--out FILE]
 igrav header --corner tt [--out FILE]
+igrav cells
 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples 5]
 ```
 
 The configuration is checked when it is read: `start_points` must be at least 2, `max_points` at least `start_points`, and `samples` at least 4, so that each side of the mean can hold two samples. `igrav liberty` requires exactly the samples and seeds that the configuration gives (sample 0 nominal, samples 1 to `samples` with seeds from `first_seed`), and names the first mismatch.
 
-`samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts.
+`config/igrav.toml` holds the one list of cells. `igrav cells` prints it for the Makefile, and a test holds the cell list of `signoff/igrav.toml` to it. `samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. `make lib RERUN_CELLS=NAME` limits that rerun to the cells named, which the fault copies use. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts.
 
 When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log. Each worker that finished keeps its samples in its run folder (`build/runs/cell-<corner>-<cell>/w<k>/`) with a record of its range and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. A rerun with the same `--jobs` reuses a range whose record matches and says so. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
 
