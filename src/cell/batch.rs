@@ -75,21 +75,11 @@ mod tests {
     use super::*;
     use crate::cell::bench::{Arc, Point};
     use crate::cell::deck::Stimulus;
-    use crate::cell::measure::{Direction, Edge, Thresholds};
+    use crate::cell::measure::{Direction, Edge};
     use std::path::PathBuf;
 
     fn setup() -> Setup {
-        let thresholds = Thresholds {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            lower_rise: 0.2,
-            lower_fall: 0.2,
-            upper_rise: 0.8,
-            upper_fall: 0.8,
-            slew_derate: 1.0,
-        };
+        let thresholds = crate::cell::measure::tests::THRESHOLDS;
         let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
         let edge = Edge { delay: 30e-12, transition: 40e-12 };
         Setup {

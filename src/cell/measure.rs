@@ -201,10 +201,10 @@ pub fn edge(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    const THRESHOLDS: Thresholds = Thresholds {
+    pub const THRESHOLDS: Thresholds = Thresholds {
         input_rise: 0.5,
         input_fall: 0.5,
         output_rise: 0.5,

@@ -248,7 +248,7 @@ pub fn text(template: &str, plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) 
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     pub fn levels() -> Levels {

@@ -145,17 +145,7 @@ mod tests {
     use std::path::PathBuf;
 
     fn plan() -> Plan {
-        let levels = Levels {
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            lower_rise: 0.2,
-            upper_rise: 0.8,
-            lower_fall: 0.2,
-            upper_fall: 0.8,
-            derate: 0.5,
-        };
+        let levels = Levels { derate: 0.5, ..crate::sigma::deck::tests::levels() };
         Plan {
             corner: "tt".to_string(),
             cell: "nokit_buf".to_string(),
