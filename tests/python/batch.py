@@ -263,3 +263,17 @@ def cell_cases(items):
         if not cells:
             cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
     return cases or [pytest.param(None, None, None, id="no-library")]
+
+
+def seconds(value):
+    return f"{value:.9e}"
+
+
+def ramp_times(library, slew, start, settle):
+    """Rising ramp from start, falling ramp after settle, and the stop time, in seconds."""
+    times = {"rise_start": start}
+    times["rise_end"] = start + full_ramp(library, slew, "rise")
+    times["fall_start"] = times["rise_end"] + settle
+    times["fall_end"] = times["fall_start"] + full_ramp(library, slew, "fall")
+    times["stop"] = times["fall_end"] + settle
+    return times

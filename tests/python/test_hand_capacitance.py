@@ -26,10 +26,6 @@ SIDES = {
 }
 
 
-def seconds(value):
-    return f"{value:.9e}"
-
-
 @pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(list))
 def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
@@ -48,11 +44,7 @@ def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
 
     # Time the ramps from the header thresholds and derate
     swing = batch.number(library, "nom_voltage", f"library {lvf.library_name(library)}")
-    rise_start = START
-    rise_end = rise_start + batch.full_ramp(library, SLEW, "rise")
-    fall_start = rise_end + SETTLE
-    fall_end = fall_start + batch.full_ramp(library, SLEW, "fall")
-    stop = fall_end + SETTLE
+    times = batch.ramp_times(library, SLEW, START, SETTLE)
 
     fields = batch.kit_fields(library, cell)
     fields.update(
@@ -61,16 +53,12 @@ def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
         load=LOAD,
         swing=swing,
         sides="\n".join(f"v{side.lower()} {side} 0 {swing if high else 0}" for side, high in sides.items()),
-        step=seconds(STEP),
-        rise_start=seconds(rise_start),
-        rise_end=seconds(rise_end),
-        fall_start=seconds(fall_start),
-        fall_end=seconds(fall_end),
-        stop=seconds(stop),
+        step=batch.seconds(STEP),
     )
+    fields.update((name, batch.seconds(value)) for name, value in times.items())
     deck = tmp_path / "capacitance.sp"
     deck.write_text(batch.render("capacitance.sp", fields))
-    log.info("%s %s: running ngspice -b %s, ramps %.4g and %.4g ns", cell.name, pin, deck, (rise_end - rise_start) * 1e9, (fall_end - fall_start) * 1e9)
+    log.info("%s %s: running ngspice -b %s, ramps %.4g and %.4g ns", cell.name, pin, deck, (times["rise_end"] - times["rise_start"]) * 1e9, (times["fall_end"] - times["fall_start"]) * 1e9)
     names = ["charge_rise", "charge_rise_settle", "charge_fall", "charge_fall_settle", "output_before_rise", "output_before_fall", "output_end"]
     values = batch.parse_values(batch.run(deck), names, deck)
 

@@ -16,10 +16,6 @@ START = 0.2e-9
 SETTLE = 2e-9
 
 
-def seconds(value):
-    return f"{value:.9e}"
-
-
 def test_inverter_input_rise_gives_output_fall(tmp_path):
     paths = lvf.library_paths()
     assert paths, "no written Liberty: set IGRAV_LIBS or run make lib"
@@ -48,24 +44,16 @@ def test_inverter_input_rise_gives_output_fall(tmp_path):
         swing = batch.number(library, "nom_voltage", place)
         derate = batch.number(library, "slew_derate_from_library", place)
         settle = SETTLE + 10 * max(written["rise_transition"], written["fall_transition"])
-        rise_start = START
-        rise_end = rise_start + batch.full_ramp(library, slew, "rise")
-        fall_start = rise_end + settle
-        fall_end = fall_start + batch.full_ramp(library, slew, "fall")
-        stop = fall_end + settle
+        times = batch.ramp_times(library, slew, START, settle)
         fields = batch.kit_fields(library, cell)
         fields.update(
             pin=PIN,
             output=cell.output,
             load=f"{load:.9e}",
             swing=swing,
-            step=seconds(STEP),
-            rise_start=seconds(rise_start),
-            rise_end=seconds(rise_end),
-            fall_start=seconds(fall_start),
-            fall_end=seconds(fall_end),
-            stop=seconds(stop),
+            step=batch.seconds(STEP),
         )
+        fields.update((name, batch.seconds(value)) for name, value in times.items())
         for edge in ("rise", "fall"):
             fields[f"input_{edge}"] = batch.number(library, f"input_threshold_pct_{edge}", place) / 100 * swing
             fields[f"output_{edge}"] = batch.number(library, f"output_threshold_pct_{edge}", place) / 100 * swing
