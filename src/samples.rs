@@ -52,6 +52,16 @@ pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
     written
 }
 
+/// Writes a value as pretty JSON with a final newline, creating the folder, under a temporary name.
+pub fn write_json_atomic<T: serde::Serialize>(path: &Path, value: &T) -> Result<()> {
+    if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    let mut text = serde_json::to_string_pretty(value)?;
+    text.push('\n');
+    write_atomic(path, text.as_bytes())
+}
+
 /// Removes a result of an earlier run; a file that is not there is fine.
 pub fn remove_stale(path: &Path) -> Result<()> {
     match std::fs::remove_file(path) {

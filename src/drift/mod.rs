@@ -148,12 +148,7 @@ impl Case {
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
-        if let Some(folder) = path.parent().filter(|folder| !folder.as_os_str().is_empty()) {
-            std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        }
-        let mut text = serde_json::to_string_pretty(self)?;
-        text.push('\n');
-        crate::samples::write_atomic(path, text.as_bytes())
+        crate::samples::write_json_atomic(path, self)
     }
 
     /// Plain table for the terminal.
