@@ -121,34 +121,40 @@ Everything under `build/` is generated and ignored by git.
 
 ## Measured figures
 
-The figures below come from runs on this machine (8 cores, shared with other work during the runs). The CI run is `.ci/run` on a fresh clone of commit "Refresh the Liberty sample with capacitance over the input ramp", with an empty `HOME`, held to two cores with `taskset -c 0,1` and `IGRAV_JOBS=2`.
+The figures below come from runs on this machine (8 cores). The CI run is `.ci/run` on a fresh clone of commit "Let each grid axis grow to ten points, hold grid misses to the direct-run bound, and share the hand checks' case lists and the worker arguments", with an empty `HOME`, held to two cores with `taskset -c 0,1` and `IGRAV_JOBS=2`, while other work ran on the other six cores.
+
+| cell | grid | nominal transients | time a transient | Monte Carlo, 2 workers | `igrav cell` in all | peak memory of a worker |
+|---|---|---|---|---|---|---|
+| clkbufkapwr_1 | 8 x 5 | 281 | 58 ms | 79 s | 101 s | 94 MB |
+| clkinvkapwr_1 | 9 x 9 | 591 | 25 ms | 80 s | 101 s | 95 MB |
+| inputiso0p_1 | 7 x 5 | 488 | 92 ms | 257 s | 308 s | 97 MB |
+| inputiso1p_1 | 8 x 5 | 583 | 63 ms | 182 s | 225 s | 97 MB |
+| isobufsrc_1 | 10 x 8 | 1282 | 47 ms | 301 s | 365 s | 101 MB |
 
 | figure | value | run |
 |---|---|---|
-| model library parse time per session | 5.0 to 7.3 s | CI run, `bench.json` of both cells |
-| time per transient, nominal phase | 45 ms (clkbufkapwr_1, 281 runs), 76 ms (inputiso0p_1, 488 runs) | CI run, `bench.json` |
-| time per transient, nominal phase, no other load | 37 ms (clkbufkapwr_1), 63 ms (inputiso0p_1) | `make sample IGRAV_JOBS=8` |
-| `igrav cell`, nominal and 50 samples, 2 workers | 96 s (clkbufkapwr_1, 8 x 5 grid), 244 s (inputiso0p_1, 7 x 5 grid) | CI run |
-| `igrav cell`, nominal and 50 samples, 8 workers | 46 s (clkbufkapwr_1), 104 s (inputiso0p_1) | `make sample IGRAV_JOBS=8` |
-| peak memory of a worker | 93 MB (clkbufkapwr_1), 95 MB (inputiso0p_1); about 280 MB and 500 MB before each plot was destroyed after reading | CI run, `worker_peak_kib` in `bench.json` |
-| CI wall time, 2 cores | 503 s (`make test` 469 s with the release build, both cells, cargo test and pytest; `signoff run` 34 s, of which the two faults 31 s) | CI run |
+| model library parse time per session | 3.9 to 7.3 s | CI run and `make sample IGRAV_JOBS=8`, `bench.json` |
+| peak memory of a worker before each plot was destroyed after reading | about 280 MB (clkbufkapwr_1) and 500 MB (inputiso0p_1) | `IGRAV_JOBS=2 make lib` at the commit before "Keep libngspice loaded for the process" |
+| sigma reference, 200 samples at 4 points an arc | 42 s (clkbufkapwr_1), 43 s (clkinvkapwr_1), 133 s (inputiso0p_1), 112 s (inputiso1p_1), 96 s (isobufsrc_1) | CI run, `sigma_reference.json` |
+| device stage, set A, and its batch check | 15 s and 5 to 8 s a corner | CI run, `run.json` and `check.json` |
+| CI wall time, 2 cores | 2609 s: `make test` 2004 s (release build 119 s, five cells 1100 s, sigma reference 426 s, devices and drift about 120 s, cargo test and pytest the rest) and `signoff run` 605 s, most of it the fault copies that rerun isobufsrc_1 and clkbufkapwr_1 | CI run |
+| CI wall time, 4 workers on 6 cores | 1763 s (`make test` 1349 s, `signoff run` 414 s) | `.ci/run` on a fresh clone of commit "Write the drift JSON files through one helper", `IGRAV_JOBS=4 taskset -c 2-7` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models |
 
-In the CI run, signoff's kit reference check gave a median error of 15.2% at tt against the kit's tables (limit 25% for plain netlists), and all 33 of its arc, capacitance and leakage items passed. signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states. In the CI run the leakage states agreed within 0.0001% and the capacitances within 0.01%.
+In the run on 6 cores, signoff's kit reference check gave a median error of 12.0% at tt against the kit's tables (limit 25% for plain netlists), all 88 of its arc, capacitance and leakage items passed, and its five fault entries were each caught. The worst direct-run error of a cell, as a share of 5% or 2 ps, was 0.46 (inputiso1p_1, A to X rise slew between grid points, 68.11 ps against 66.57 ps). signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference.
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate; the rows that have been run are replaced here by the CI run above, in core-minutes (two cores times the wall time).
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate; the rows that have been run are replaced here by the CI run on two cores above, in core-minutes (two cores times the wall time).
 
 | item | in CI | core-minutes |
 |---|---|---|
-| build from a clean `HOME` (crates fetched, release build) | yes | 2.3 measured |
-| cells at tt: clkbufkapwr_1 and inputiso0p_1, full grid, 51 samples | yes | 11.3 measured |
-| cells at tt: the other four cells | not built yet | 23 estimated from the two measured cells |
-| cargo test, pytest with the hand checks, and the Python set-up | yes | 2.0 measured |
-| `signoff run`, with the two writer faults, the drift fault and the mismatch-switch fault (which reruns clkbufkapwr_1) | yes | 4.5 measured in a copy (`IGRAV_JOBS=2 taskset -c 2-7 signoff run signoff/igrav.toml`) |
-| devices: tt, ss and ff, set A, 17 sizes, 51 sweeps each, and the batch check | yes | 1.7 measured (11 to 12 s a corner and 6 s a check, 2 workers, in the CI run of commit "List the device stage in the README, pending list and review table") |
-| drift: tt set B and tt at reltol 1e-4 (device runs), baseline check and report | yes | about 0.8 (11 to 13 s a device run, `make drift` with 4 workers) |
-| sigma reference at tt for clkbufkapwr_1 and inputiso0p_1, 200 samples at 4 points an arc, and the check | yes | 4.7 measured (140 s on 2 cores, `taskset -c 2,3 make sigma-reference IGRAV_JOBS=2`) |
-| ss and ff cells, report candidates, paths | not built yet | 18 estimated in the plan (10, 5 and 3) |
+| build from a clean `HOME` (crates fetched, release build) | yes | 4.0 measured |
+| cells at tt: five cells, full grid, 51 samples | yes | 36.7 measured |
+| devices: tt, ss and ff set A with the batch check, tt set B and tt at reltol 1e-4, drift gates and report | yes | about 4 measured |
+| sigma reference at tt for five cells, 200 samples at 4 points an arc, and the check | yes | 14.2 measured |
+| cargo test, pytest with the hand checks, and the Python set-up | yes | about 8 measured |
+| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 20.2 measured |
+| ss and ff cells, the latch, report candidates, paths | not built yet | about 60 estimated from the measured cells and the plan (ss and ff 10 in the plan for two cells' LVF, the latch about 15, candidates 5, paths 3, and their sigma reference and faults) |
 
+The total measured in CI is about 87 core-minutes, 43.5 minutes on two cores. What is not built yet does not fit in the 16 minutes left, so those stages will need a smaller fixed scope in CI (for example nominal tables at ss and ff and LVF on a sample of cells, as the plan proposed) or cheaper fault copies.
