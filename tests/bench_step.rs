@@ -21,16 +21,7 @@ fn step_rule_at_the_slow_small_corner() {
     for line in deck::sample_commands(&facts.switch, None) {
         session.command(&line).unwrap();
     }
-    let mut bench = Bench {
-        session: &session,
-        supply: facts.header.nom_voltage,
-        thresholds: Thresholds::from_header(&facts.header),
-        transients: 0,
-        transient_seconds: 0.0,
-        step_divisor: config.bench.step_divisor,
-        step_min: config.bench.step_min_ps * 1e-12,
-        step_max: config.bench.step_max_ps * 1e-12,
-    };
+    let mut bench = Bench::new(&session, facts.header.nom_voltage, Thresholds::from_header(&facts.header), &config.bench);
     let arc = bench::Arc {
         related_pin: "A".to_string(),
         pin: "X".to_string(),

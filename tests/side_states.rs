@@ -23,16 +23,7 @@ fn cell_case(config: &Config, cell: &str) {
     for line in deck::sample_commands(&facts.switch, None) {
         session.command(&line).unwrap();
     }
-    let mut bench = Bench {
-        session: &session,
-        supply,
-        thresholds: Thresholds::from_header(&facts.header),
-        transients: 0,
-        transient_seconds: 0.0,
-        step_divisor: config.bench.step_divisor,
-        step_min: config.bench.step_min_ps * 1e-12,
-        step_max: config.bench.step_max_ps * 1e-12,
-    };
+    let mut bench = Bench::new(&session, supply, Thresholds::from_header(&facts.header), &config.bench);
 
     // search the side state on the simulated truth table
     let inputs = facts.inputs();

@@ -193,6 +193,20 @@ pub struct Bench<'a> {
 }
 
 impl<'a> Bench<'a> {
+    /// A bench on a loaded deck, with the configured step rule and no transients yet.
+    pub fn new(session: &'a Session, supply: f64, thresholds: Thresholds, settings: &crate::config::Bench) -> Bench<'a> {
+        Bench {
+            session,
+            supply,
+            thresholds,
+            transients: 0,
+            transient_seconds: 0.0,
+            step_divisor: settings.step_divisor,
+            step_min: settings.step_min_ps * PICO,
+            step_max: settings.step_max_ps * PICO,
+        }
+    }
+
     fn commands(&self, lines: &[String]) -> Result<()> {
         for line in lines {
             self.session.command(line)?;
@@ -515,16 +529,7 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     let inputs = facts.inputs();
     let output = facts.outputs()[0].clone();
     let supplies = facts.supplies()?;
-    let mut bench = Bench {
-        session: &session,
-        supply,
-        thresholds: Thresholds::from_header(&facts.header),
-        transients: 0,
-        transient_seconds: 0.0,
-        step_divisor: config.bench.step_divisor,
-        step_min: config.bench.step_min_ps * PICO,
-        step_max: config.bench.step_max_ps * PICO,
-    };
+    let mut bench = Bench::new(&session, supply, Thresholds::from_header(&facts.header), &config.bench);
     let mut rows = Vec::new();
 
     // take the DC truth table and leakage
@@ -666,16 +671,7 @@ where
 pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut progress: impl FnMut(u32)) -> Result<Vec<Row>> {
     let session = Session::open()?;
     session.source(&setup.deck)?;
-    let mut bench = Bench {
-        session: &session,
-        supply: setup.supply,
-        thresholds: setup.thresholds,
-        transients: 0,
-        transient_seconds: 0.0,
-        step_divisor: config.bench.step_divisor,
-        step_min: config.bench.step_min_ps * PICO,
-        step_max: config.bench.step_max_ps * PICO,
-    };
+    let mut bench = Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
 
     // repeat the nominal sample
     for line in deck::sample_commands(&setup.switch, None) {

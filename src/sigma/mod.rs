@@ -337,7 +337,7 @@ pub fn worker(plan_path: &Path, first: u32, last: u32, folder: &Path, digest: &s
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     #[test]
@@ -372,7 +372,7 @@ mod tests {
         assert!(unseen_points(&[-1e-11, 2e-11], &[5e-16, 2e-15]).is_err());
     }
 
-    fn plan_with(points: Vec<(f64, f64)>) -> Plan {
+    pub fn plan_with(points: Vec<(f64, f64)>) -> Plan {
         let levels = crate::sigma::deck::tests::levels();
         Plan {
             corner: "tt".to_string(),

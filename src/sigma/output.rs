@@ -142,31 +142,13 @@ fn point_rows(
 mod tests {
     use super::*;
     use crate::sigma::deck::Levels;
-    use std::path::PathBuf;
 
     fn plan() -> Plan {
-        let levels = Levels { derate: 0.5, ..crate::sigma::deck::tests::levels() };
         Plan {
-            corner: "tt".to_string(),
-            cell: "nokit_buf".to_string(),
-            model_library: PathBuf::from("models.lib"),
-            section: "tt_mm".to_string(),
-            netlist: PathBuf::from("cells.spice"),
-            temperature: 25.0,
-            supply: 1.8,
-            levels,
+            levels: Levels { derate: 0.5, ..crate::sigma::deck::tests::levels() },
             ports: vec!["A".to_string(), "VGND".to_string(), "VPWR".to_string(), "X".to_string()],
             supplies: vec![("VGND".to_string(), 0.0), ("VPWR".to_string(), 1.8)],
-            inputs: vec!["A".to_string()],
-            output: "X".to_string(),
-            arcs: vec![ArcPlan {
-                related_pin: "A".to_string(),
-                pin: "X".to_string(),
-                side: Vec::new(),
-                output_on_rise: Direction::Rise,
-                points: vec![(2e-11, 1e-15), (1e-9, 5e-14)],
-            }],
-            first_seed: 5001,
+            ..crate::sigma::tests::plan_with(vec![(2e-11, 1e-15), (1e-9, 5e-14)])
         }
     }
 
