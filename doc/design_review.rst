@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C4 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C10 are defects of the built bench, found in its runs and probes. Rows D1 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A 20 ps time-step cap at 1.5 ns slew and 0.5 fF on clkbufkapwr_1 gives rise transition 2.4 ps (6.6%) high, beyond 5% or 2 ps.
      - Medium
      - The maximum step is one twentieth of the shorter of the input ramp and the nominal output transition, held between 0.5 ps and 20 ps.
-     - ``tests/bench_step.rs`` reruns clkbufkapwr_1 at 1.5 ns and 0.5 fF with a fixed 0.5 ps step. The rule's step there is 1.77 ps, and delay and transition agree within 0.04 ps. signoff arcs pick their own points.
+     - The rule now sets the step of the nominal runs that build the grid, and the samples take the schedules of row C9. ``tests/bench_step.rs`` holds those schedules to a fixed 0.5 ps step at 1.5 ns and 0.5 fF and at two other points of every arc of clkbufkapwr_1 and isobufsrc_1 (worst difference 0.008 ps at this point). signoff arcs pick their own points.
    * - R11
      - Refinement to half the bound grows isobufsrc_1 to 11 x 11 points. With three full corners and full candidates, CI needs about 465 core-minutes, four times the budget.
      - High
@@ -112,3 +112,18 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The refinement rule and its 80% target are kept, and each axis may grow to ten points. clkinvkapwr_1 then grows to 9 x 9 and isobufsrc_1 to 10 x 8, with no grid miss (a run with a limit of twelve stopped there too). The Monte Carlo of isobufsrc_1 took 293 s with three workers.
      - ``tests/python/grid_check.py``, run by pytest, holds every recorded grid miss to 5% or 2 ps and requires a cell with such a miss to be listed and left out (none on the five cells at tt; on the eight-point build it reports the eight points above and fails). Unit tests in ``test_grid_check.py`` take cases just inside and past 5% and 2 ps.
+   * - C9
+     - ``tran`` held the finest step of a transient over its whole window. On clkbufkapwr_1 at tt the point at 0.01 ns slew and 113 fF ran 28,520 time points at 0.5 ps over 14.2 ns, a quarter of a sample, and a sample took 102,095 time points (isobufsrc_1 340,858). A 20 ps step everywhere is wrong instead: at 1.5 ns and 0.5 fF it made the rise transition 4.2 ps (11%) high.
+     - High
+     - The ngspice sync callback cuts each step to the schedule of its point. An input ramp takes a twentieth of its slew and an output edge a fortieth of the faster output transition, inside a window from the pilots' spread (row D1). Elsewhere the step is 20 ps. A fortieth replaced a twentieth because a twentieth put clkbufkapwr_1 A to X at 0.01 ns and 113 fF 0.53 ps (0.102%) from the fixed step and isobufsrc_1 SLEEP to X at 0.43 ns and 11 fF 0.13 ps (0.106%) from it. A sample now takes 38,682 time points on clkbufkapwr_1 and 151,342 on isobufsrc_1.
+     - ``tests/bench_step.rs``: at three points of every arc of clkbufkapwr_1 and isobufsrc_1 the nominal sample and samples 1 to 5 agree with a fixed 0.5 ps step within 0.1 ps or 0.1%, the larger (worst 0.451 ps on a delay of about 518 ps, clkbufkapwr_1 at 0.01 ns and 113 fF). Unit tests of ``limit_step`` and of the schedule by hand for a buffer and an inverter, with the faster transition in either order.
+   * - C10
+     - With a sync callback registered, ngspice 45 cuts a step that passes the stop time to end 1.1 minimum steps short of it. That is more than the 100 units in the last place within which it takes the run as ended, so the next step fails as too small. clkbufkapwr_1 A to X at 0.01 ns and 1.94 fF stopped with "Timestep too small; time = 4.5962e-10, timestep = 6.25e-25", a plain transient with no schedule.
+     - High
+     - Every transient passes its stop time to the callback, and a step that would reach the last billionth of the run lands 16 units in the last place short of the stop time instead, which ngspice takes as the end. A transient therefore ends those few units short of its stop time, and ``tests/session.rs`` integrates its RC charge to the last time point.
+     - Unit tests of ``land_step`` (far from the stop, onto and past it, just outside the landing zone) and of reading the stop time from a ``tran`` line, garbled lines included. Every transient of the five cells at tt runs through it in ``make lib``.
+   * - D1
+     - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
+     - High
+     - Each window reaches six spreads from the pilots and one output swing to each side of the nominal crossing. A sample whose slew crossings are not inside the window, half a swing clear of its ends, is simulated again with the fine step throughout, and the reruns are counted in ``bench.json``. A crossing still missing voids the sample.
+     - ``tests/bench_step.rs`` at the slowest slew and smallest load (and two other points) of every arc of clkbufkapwr_1 and isobufsrc_1, samples 1 to 5 against a fixed 0.5 ps step, and a window placed ahead of its edge, which must be run again and give the fine-step result. The Monte Carlo of both cells at tt ran with no rerun (``bench.json``). Unit tests of the window test with the slew crossings in either order and just past each end.

@@ -63,8 +63,13 @@ pub struct SigmaCheck {
 #[serde(deny_unknown_fields)]
 pub struct Bench {
     pub step_divisor: f64,
+    pub edge_step_divisor: f64,
     pub step_min_ps: f64,
     pub step_max_ps: f64,
+    pub pilot_samples: u32,
+    pub pilot_first_seed: u64,
+    pub window_sigmas: f64,
+    pub window_transitions: f64,
     pub leakage_gmin: f64,
     pub capacitance_slew_ns: f64,
     pub capacitance_load_ff: f64,
@@ -227,6 +232,47 @@ impl Config {
                 "sigma_check seeds {reference_first} to {reference_last} overlap the bench's seeds {first} to {last}"
             );
         }
+        self.check_bench()
+    }
+
+    /// Checks the time-step settings and keeps the pilot seeds clear of every other seed set.
+    fn check_bench(&self) -> Result<()> {
+        let bench = &self.bench;
+        if !(bench.step_min_ps > 0.0 && bench.step_max_ps >= bench.step_min_ps && bench.step_divisor > 0.0) {
+            bail!(
+                "bench.step_min_ps = {}, step_max_ps = {}, step_divisor = {}: the steps must be positive and min at most max",
+                bench.step_min_ps,
+                bench.step_max_ps,
+                bench.step_divisor
+            );
+        }
+        if !(bench.edge_step_divisor.is_finite() && bench.edge_step_divisor >= 1.0) {
+            bail!("bench.edge_step_divisor = {}: it must be at least 1", bench.edge_step_divisor);
+        }
+        if bench.pilot_samples < 2 {
+            bail!("bench.pilot_samples = {}: the spread of the edges needs at least 2 pilot samples", bench.pilot_samples);
+        }
+        if !(bench.window_sigmas.is_finite() && bench.window_sigmas > 0.0) {
+            bail!("bench.window_sigmas = {}: it must be a positive number", bench.window_sigmas);
+        }
+        if !(bench.window_transitions.is_finite() && bench.window_transitions >= 1.0) {
+            bail!(
+                "bench.window_transitions = {}: it must be at least 1, so that an edge at its nominal time lies inside its window",
+                bench.window_transitions
+            );
+        }
+        if bench.pilot_first_seed < 1 {
+            bail!("bench.pilot_first_seed = 0: seeds start at 1");
+        }
+        let pilots = (bench.pilot_first_seed, self.pilot_seed(bench.pilot_samples));
+        for (name, first, last) in [
+            ("the bench's", self.monte_carlo.first_seed, self.seed(self.monte_carlo.samples)),
+            ("sigma_check", self.sigma_check.first_seed, self.reference_seed(self.sigma_check.samples)),
+        ] {
+            if pilots.0 <= last && first <= pilots.1 {
+                bail!("bench pilot seeds {} to {} overlap {name} seeds {first} to {last}", pilots.0, pilots.1);
+            }
+        }
         Ok(())
     }
 
@@ -240,6 +286,11 @@ impl Config {
     /// Seed of Monte Carlo sample k (1-based): results do not depend on the worker count.
     pub fn seed(&self, sample: u32) -> u64 {
         self.monte_carlo.first_seed + u64::from(sample) - 1
+    }
+
+    /// Seed of pilot sample k (1-based), which sets the bench's step windows.
+    pub fn pilot_seed(&self, sample: u32) -> u64 {
+        self.bench.pilot_first_seed + u64::from(sample) - 1
     }
 
     /// Seed of sample k (1-based) of the sigma reference.
@@ -373,6 +424,36 @@ mod tests {
         assert_eq!(below.seed(1), 5201);
         assert!(error(with("monte_carlo.first_seed", "5200")).contains("overlap"));
         assert!(error(with("sigma_check.first_seed", "0")).contains("sigma_check.first_seed = 0"));
+    }
+
+    #[test]
+    fn pilot_limits() {
+        let config = Config::parse(SHIPPED).unwrap();
+        assert_eq!((config.pilot_seed(1), config.pilot_seed(config.bench.pilot_samples)), (9001, 9008));
+        assert_eq!(with("bench.pilot_samples", "2").unwrap().bench.pilot_samples, 2);
+        assert!(error(with("bench.pilot_samples", "1")).contains("bench.pilot_samples = 1"));
+        assert!(error(with("bench.window_sigmas", "0.0")).contains("bench.window_sigmas = 0"));
+        assert!(with("bench.window_sigmas", "0.01").is_ok());
+        assert!(error(with("bench.edge_step_divisor", "0.99")).contains("bench.edge_step_divisor = 0.99"));
+        assert!(with("bench.edge_step_divisor", "1.0").is_ok());
+        assert!(error(with("bench.window_transitions", "0.99")).contains("bench.window_transitions = 0.99"));
+        assert!(with("bench.window_transitions", "1.0").is_ok());
+        assert!(error(with("bench.step_min_ps", "0.0")).contains("bench.step_min_ps = 0"));
+        assert!(error(with("bench.step_max_ps", "0.4")).contains("step_max_ps = 0.4"));
+        assert!(error(with("bench.pilot_first_seed", "0")).contains("seeds start at 1"));
+    }
+
+    #[test]
+    fn pilot_seeds_stay_clear_of_the_samples_and_the_reference() {
+        // samples 1 to 50: eight pilots may start at 51, not at 50; the reference holds 5001 to 5200
+        assert!(with("bench.pilot_first_seed", "51").is_ok());
+        let message = error(with("bench.pilot_first_seed", "50"));
+        println!("{message}");
+        assert!(message.contains("bench pilot seeds 50 to 57 overlap the bench's seeds 1 to 50"));
+        assert!(with("bench.pilot_first_seed", "4994").is_err());
+        assert!(with("bench.pilot_first_seed", "4993").is_ok());
+        assert!(error(with("bench.pilot_first_seed", "5200")).contains("overlap sigma_check seeds 5001 to 5200"));
+        assert!(with("bench.pilot_first_seed", "5201").is_ok());
     }
 
     #[test]

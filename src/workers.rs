@@ -101,6 +101,9 @@ pub struct Record {
     /// time to load the worker's deck, where the worker reports it
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub parse_seconds: Option<f64>,
+    /// transients, time points and reruns of the samples, where the worker counts them
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub counters: Option<crate::cell::bench::Counters>,
 }
 
 impl Record {
@@ -150,6 +153,21 @@ fn parse_peak(status: &str) -> Result<u64> {
     match line["VmHWM:".len()..].split_whitespace().collect::<Vec<_>>().as_slice() {
         [value, "kB"] => value.parse().with_context(|| format!("\"{line}\" holds no whole number")),
         _ => bail!("\"{line}\" is not a count of kB"),
+    }
+}
+
+trait SumCounters {
+    fn sum_counters(self) -> Option<crate::cell::bench::Counters>;
+}
+
+impl<I: Iterator<Item = Option<crate::cell::bench::Counters>>> SumCounters for I {
+    /// Sum of every worker's counters, or none when a worker gave none.
+    fn sum_counters(self) -> Option<crate::cell::bench::Counters> {
+        let mut total = crate::cell::bench::Counters::default();
+        for counters in self {
+            total.add(&counters?);
+        }
+        Some(total)
     }
 }
 
@@ -285,6 +303,8 @@ pub struct Outcome<R> {
     pub parse_seconds: Option<f64>,
     /// ranges taken from an earlier run
     pub reused: Vec<(u32, u32)>,
+    /// sum of the workers' counters, where every worker reports them
+    pub counters: Option<crate::cell::bench::Counters>,
 }
 
 /// Runs samples 1..=count in worker processes under `run`/w<k>. A folder that already holds its range, written with the
@@ -391,7 +411,8 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
         }
     }
     let parse_seconds = records.iter().filter_map(|record| record.parse_seconds).reduce(f64::max);
-    Ok(Outcome { rows, peak_kib: largest_peak(&records), parse_seconds, reused })
+    let counters = records.iter().map(|record| record.counters).sum_counters();
+    Ok(Outcome { rows, peak_kib: largest_peak(&records), parse_seconds, reused, counters })
 }
 
 fn start<R>(command: &WorkerCommand, worker: &Worker<R>, digest: &str, progress: &Arc<Progress>) -> Result<State<R>> {
@@ -485,7 +506,7 @@ mod tests {
 
     #[test]
     fn largest_peak_in_either_order() {
-        let record = |peak_kib| Record { first: 1, last: 2, digest: String::new(), rows: 4, peak_kib, parse_seconds: None };
+        let record = |peak_kib| Record { first: 1, last: 2, digest: String::new(), rows: 4, peak_kib, parse_seconds: None, counters: None };
         let (small, large) = (record(1000), record(2500));
         assert_eq!(largest_peak(&[&small, &large]), Some(2500));
         assert_eq!(largest_peak(&[&large, &small]), Some(2500));

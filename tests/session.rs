@@ -36,8 +36,11 @@ fn session_against_hand_values() {
     eprintln!("  20-80% {:.2} ps, hand {:.2} ps", (high - low) / 1e-12, hand / 1e-12);
     assert!((high - low - hand).abs() < 0.005 * hand);
     let current = vectors.get("vin#branch").unwrap();
-    let charge = -measure::integral(time, current, 0.0, 10e-9).unwrap();
-    let hand = 1e-12 * 1.8 * (1.0 - (-(10e-9 - start) / 1e-9f64).exp());
+    // the run ends a few units in the last place short of its stop time, so integrate to its last point
+    let end = *time.last().unwrap();
+    assert!(10e-9 - end < 1e-20, "the run ended at {end:e} s");
+    let charge = -measure::integral(time, current, 0.0, end).unwrap();
+    let hand = 1e-12 * 1.8 * (1.0 - (-(end - start) / 1e-9f64).exp());
     eprintln!("  charge {:.4} pC, hand {:.4} pC", charge / 1e-12, hand / 1e-12);
     assert!((charge - hand).abs() < 0.005 * hand);
 

@@ -63,17 +63,30 @@ pub fn compare(config: &Config, setup_path: &Path, count: u32, folder: &Path) ->
     }
     let batch = started.elapsed().as_secs_f64();
 
-    // run the same samples in one session
+    // run the same samples in one session, on the stimulus's step throughout as the batch decks are
     let started = Instant::now();
-    bench::run_samples(&setup, 1, count, config, |sample| eprintln!("session sample {sample} done"))?;
-    let session = started.elapsed().as_secs_f64();
-    Ok((session, batch))
+    let session = crate::ngspice::Session::open()?;
+    session.source(&setup.deck)?;
+    let mut bench = bench::Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
+    for seed in &seeds {
+        for line in deck::sample_commands(&setup.switch, *seed) {
+            session.command(&line)?;
+        }
+        for point in &setup.points {
+            bench.edges(&setup.arcs[point.arc], point.load, &point.stimulus)?;
+        }
+        eprintln!("session sample with seed {seed:?} done");
+    }
+    drop(bench);
+    session.close()?;
+    Ok((started.elapsed().as_secs_f64(), batch))
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::bench::{Arc, Point};
+    use crate::cell::bench::{Arc, EdgeWindow, Point, Schedule};
+    use crate::ngspice::StepWindow;
     use crate::cell::deck::Stimulus;
     use crate::cell::measure::{Direction, Edge};
     use std::path::PathBuf;
@@ -82,6 +95,9 @@ mod tests {
         let thresholds = crate::cell::measure::tests::THRESHOLDS;
         let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
         let edge = Edge { delay: 30e-12, transition: 40e-12 };
+        let window = StepWindow { start: 0.0, end: 1e-9, step: 2e-12 };
+        let edge_window = EdgeWindow { window, clearance: 0.0, from_ramp: true };
+        let schedule = Schedule { coarse: 20e-12, ramps: [window, window], edges: [edge_window, edge_window] };
         Setup {
             corner: "tt".to_string(),
             cell: "cell".to_string(),
@@ -93,7 +109,7 @@ mod tests {
             arcs: vec![Arc { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise }],
             slews: vec![30e-12],
             loads: vec![1e-15],
-            points: vec![Point { arc: 0, slew: 30e-12, load: 1e-15, stimulus, nominal: [edge, edge] }],
+            points: vec![Point { arc: 0, slew: 30e-12, load: 1e-15, stimulus, schedule, nominal: [edge, edge] }],
             seeds: vec![(1, 1)],
         }
     }

@@ -9,13 +9,13 @@ use serde::{Deserialize, Serialize};
 
 use super::deck::{self, Stimulus};
 use super::grid::{self, GridMiss, Rule};
-use super::measure::{self, Direction, Edge, Thresholds};
+use super::measure::{self, Crossings, Direction, Edge, Thresholds};
 use crate::config::Config;
 use crate::kit::header::Header;
 use crate::kit::liberty::CellStructure;
 use crate::kit::netlist::Subckt;
 use crate::kit::{models, Kit};
-use crate::ngspice::{Session, Vectors};
+use crate::ngspice::{Session, StepWindow, Vectors};
 use crate::samples::Row;
 
 const PICO: f64 = 1e-12;
@@ -41,14 +41,170 @@ impl Arc {
     }
 }
 
-/// One arc at one grid point: its stimulus and nominal edges (input rise, input fall).
+/// One arc at one grid point: its stimulus, the step schedule of its samples and the nominal
+/// edges on that schedule (input rise, input fall).
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Point {
     pub arc: usize,
     pub slew: f64,
     pub load: f64,
     pub stimulus: Stimulus,
+    pub schedule: Schedule,
     pub nominal: [Edge; 2],
+}
+
+/// Spread of an output edge's threshold crossing over the pilot samples: a part that grows with
+/// the input ramp (the switching level moves), a part that grows with the delay (the drive
+/// moves) and a floor. Each part is taken as the whole spread at its own corner of the grid, so
+/// their sum bounds the spread between the corners from above.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Spread {
+    pub per_ramp: f64,
+    pub per_delay: f64,
+    pub floor: f64,
+}
+
+impl Spread {
+    /// From the pilots' shifts of the crossing at the slowest slew and least load, the fastest
+    /// slew and largest load, and the fastest slew and least load.
+    pub fn from_pilots(slow_small: &[f64], fast_large: &[f64], fast_small: &[f64], slow_ramp: f64, fast_large_delay: f64) -> Result<Spread> {
+        if !(slow_ramp > 0.0 && fast_large_delay.is_finite() && fast_large_delay != 0.0) {
+            bail!("pilot spread needs a positive ramp and a nonzero delay, got {slow_ramp:e} s and {fast_large_delay:e} s");
+        }
+        Ok(Spread {
+            per_ramp: root_mean_square(slow_small)? / slow_ramp,
+            per_delay: root_mean_square(fast_large)? / fast_large_delay.abs(),
+            floor: root_mean_square(fast_small)?,
+        })
+    }
+
+    pub fn at(&self, ramp: f64, delay: f64) -> f64 {
+        self.per_ramp * ramp + self.per_delay * delay.abs() + self.floor
+    }
+}
+
+/// Root mean square of the shifts from the nominal edge, so a shifted mean widens it too.
+pub fn root_mean_square(shifts: &[f64]) -> Result<f64> {
+    if shifts.is_empty() {
+        bail!("no pilot shift to take a spread from");
+    }
+    if let Some(bad) = shifts.iter().find(|shift| !shift.is_finite()) {
+        bail!("pilot shift {bad:e} s is not a number");
+    }
+    Ok((shifts.iter().map(|shift| shift * shift).sum::<f64>() / shifts.len() as f64).sqrt())
+}
+
+/// Where any sample's output edge is looked for, and the step it is simulated with.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct EdgeWindow {
+    pub window: StepWindow,
+    /// least time between either end of the window and the edge's slew crossings
+    pub clearance: f64,
+    /// the window opens with the input ramp, before which no edge can begin
+    pub from_ramp: bool,
+}
+
+impl EdgeWindow {
+    /// Whether both slew crossings lie inside the window, clear of its ends.
+    pub fn holds(&self, crossings: &Crossings) -> bool {
+        if !(crossings.lower.is_finite() && crossings.upper.is_finite()) {
+            return false;
+        }
+        let (first, last) = crossings.span();
+        let opens_in_time = self.from_ramp || first >= self.window.start + self.clearance;
+        opens_in_time && last <= self.window.end - self.clearance
+    }
+}
+
+/// Step schedule of a sample's transient: fine over each input ramp and each output edge, coarse elsewhere.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Schedule {
+    pub coarse: f64,
+    pub ramps: [StepWindow; 2],
+    pub edges: [EdgeWindow; 2],
+}
+
+impl Schedule {
+    pub fn windows(&self) -> Vec<StepWindow> {
+        vec![self.ramps[0], self.ramps[1], self.edges[0].window, self.edges[1].window]
+    }
+
+    pub fn tran(&self, stop: f64) -> String {
+        format!("tran {:e} {stop:e} 0 {:e}", self.coarse, self.coarse)
+    }
+}
+
+/// Step rule and window widths.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Stepping {
+    pub divisor: f64,
+    pub edge_divisor: f64,
+    pub min: f64,
+    pub max: f64,
+    pub sigmas: f64,
+    pub transitions: f64,
+}
+
+impl Stepping {
+    pub fn from_config(settings: &crate::config::Bench) -> Stepping {
+        Stepping {
+            divisor: settings.step_divisor,
+            edge_divisor: settings.edge_step_divisor,
+            min: settings.step_min_ps * PICO,
+            max: settings.step_max_ps * PICO,
+            sigmas: settings.window_sigmas,
+            transitions: settings.window_transitions,
+        }
+    }
+
+    /// A twentieth of the fastest slew that the step must resolve, within the limits.
+    pub fn step(&self, fastest: f64) -> f64 {
+        (fastest / self.divisor).clamp(self.min, self.max)
+    }
+
+    /// Step inside an output edge's window, from the faster of the point's two output transitions.
+    pub fn edge_step(&self, transition: f64) -> f64 {
+        (transition / self.edge_divisor).clamp(self.min, self.max)
+    }
+}
+
+/// Builds the schedule of one point from its nominal edges and the spread of each output edge.
+/// An edge's window is centred on the nominal threshold crossing and reaches `sigmas` spreads
+/// and `transitions` full output swings to each side; it never opens before its input ramp.
+pub fn schedule(
+    stimulus: &Stimulus,
+    slew: f64,
+    nominal: &[Edge; 2],
+    output_on_rise: Direction,
+    spreads: &[Spread; 2],
+    thresholds: &Thresholds,
+    stepping: &Stepping,
+) -> Result<Schedule> {
+    let ramp_step = stepping.step(slew);
+    let ramps = [
+        StepWindow { start: stimulus.rise_start(), end: stimulus.rise_end(), step: ramp_step },
+        StepWindow { start: stimulus.fall_start(), end: stimulus.fall_end(), step: ramp_step },
+    ];
+    let inputs = [
+        (Direction::Rise, stimulus.rise_start(), stimulus.rise_ramp, thresholds.input_rise),
+        (Direction::Fall, stimulus.fall_start(), stimulus.fall_ramp, 1.0 - thresholds.input_fall),
+    ];
+    let edge_step = stepping.edge_step(nominal[0].transition.min(nominal[1].transition));
+    let mut edges = Vec::new();
+    for (index, (input_direction, ramp_start, ramp, share)) in inputs.into_iter().enumerate() {
+        let output_direction = if input_direction == Direction::Rise { output_on_rise } else { output_on_rise.opposite() };
+        let edge = nominal[index];
+        let swing = thresholds.ramp(edge.transition, output_direction)?;
+        let centre = ramp_start + share * ramp + edge.delay;
+        let reach = stepping.sigmas * spreads[index].at(ramp, edge.delay) + stepping.transitions * swing;
+        if !reach.is_finite() {
+            bail!("window of the {} output edge is not finite", output_direction.name());
+        }
+        let from_ramp = centre - reach <= ramp_start;
+        let window = StepWindow { start: (centre - reach).max(ramp_start), end: centre + reach, step: edge_step };
+        edges.push(EdgeWindow { window, clearance: 0.5 * swing, from_ramp });
+    }
+    Ok(Schedule { coarse: stepping.max, ramps, edges: [edges[0], edges[1]] })
 }
 
 /// Everything a worker needs to run samples, written by the nominal phase.
@@ -74,8 +230,41 @@ pub struct Summary {
     pub parse_seconds: f64,
     pub transients: usize,
     pub transient_seconds: f64,
+    pub time_points: usize,
     pub max_load: f64,
     pub grid_misses: Vec<(String, GridMiss)>,
+    /// seeds of the pilot samples and the spread of each arc's output edges (input rise, input fall)
+    pub pilot_seeds: Vec<u64>,
+    pub spreads: Vec<(String, [Spread; 2])>,
+    /// the nominal sample on the step schedules, as every sample is run
+    pub scheduled: Counters,
+}
+
+/// Transients, time points, reruns and simulation time of one pass.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
+pub struct Counters {
+    pub transients: usize,
+    pub time_points: usize,
+    pub reruns: usize,
+    pub seconds: f64,
+}
+
+impl Counters {
+    pub fn since(&self, before: &Counters) -> Counters {
+        Counters {
+            transients: self.transients - before.transients,
+            time_points: self.time_points - before.time_points,
+            reruns: self.reruns - before.reruns,
+            seconds: self.seconds - before.seconds,
+        }
+    }
+
+    pub fn add(&mut self, other: &Counters) {
+        self.transients += other.transients;
+        self.time_points += other.time_points;
+        self.reruns += other.reruns;
+        self.seconds += other.seconds;
+    }
 }
 
 /// Facts read from the kit for one cell at one corner.
@@ -185,26 +374,14 @@ pub struct Bench<'a> {
     pub session: &'a Session,
     pub supply: f64,
     pub thresholds: Thresholds,
-    pub transients: usize,
-    pub transient_seconds: f64,
-    pub step_divisor: f64,
-    pub step_min: f64,
-    pub step_max: f64,
+    pub stepping: Stepping,
+    pub counters: Counters,
 }
 
 impl<'a> Bench<'a> {
     /// A bench on a loaded deck, with the configured step rule and no transients yet.
     pub fn new(session: &'a Session, supply: f64, thresholds: Thresholds, settings: &crate::config::Bench) -> Bench<'a> {
-        Bench {
-            session,
-            supply,
-            thresholds,
-            transients: 0,
-            transient_seconds: 0.0,
-            step_divisor: settings.step_divisor,
-            step_min: settings.step_min_ps * PICO,
-            step_max: settings.step_max_ps * PICO,
-        }
+        Bench { session, supply, thresholds, stepping: Stepping::from_config(settings), counters: Counters::default() }
     }
 
     fn commands(&self, lines: &[String]) -> Result<()> {
@@ -214,18 +391,22 @@ impl<'a> Bench<'a> {
         Ok(())
     }
 
-    fn transient(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus) -> Result<Vectors> {
+    /// One transient, on the stimulus's own step throughout or on a schedule.
+    fn transient(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus, schedule: Option<&Schedule>) -> Result<Vectors> {
         self.commands(&point_commands(arc, load, stimulus, self.supply))?;
         let started = Instant::now();
-        let vectors = self.session.analyse(&stimulus.tran())?;
-        self.transient_seconds += started.elapsed().as_secs_f64();
-        self.transients += 1;
+        let vectors = match schedule {
+            Some(schedule) => self.session.analyse_windowed(&schedule.tran(stimulus.stop), &schedule.windows())?,
+            None => self.session.analyse(&stimulus.tran())?,
+        };
+        self.counters.seconds += started.elapsed().as_secs_f64();
+        self.counters.transients += 1;
+        self.counters.time_points += vectors.get("time")?.len();
         Ok(vectors)
     }
 
-    /// Both output edges of one transient, checked to start from the right rail.
-    pub fn edges(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus) -> Result<[Edge; 2]> {
-        let vectors = self.transient(arc, load, stimulus)?;
+    /// Crossings of both output edges of one transient, checked to start from the right rail.
+    fn crossings(&self, arc: &Arc, stimulus: &Stimulus, vectors: &Vectors) -> Result<[Crossings; 2]> {
         let time = vectors.get("time")?;
         let input = vectors.get(&arc.related_pin)?;
         let output = vectors.get(&arc.pin)?;
@@ -234,7 +415,7 @@ impl<'a> Bench<'a> {
         for (at, leaving) in [(stimulus.rise_start(), first), (stimulus.fall_start(), second)] {
             check_start(&arc.pin, measure::value_at(time, output, at)?, leaving, at, self.supply)?;
         }
-        let rise = measure::edge(
+        let rise = measure::crossings(
             time,
             input,
             output,
@@ -244,7 +425,7 @@ impl<'a> Bench<'a> {
             &self.thresholds,
             stimulus.rise_start(),
         )?;
-        let fall = measure::edge(
+        let fall = measure::crossings(
             time,
             input,
             output,
@@ -257,8 +438,41 @@ impl<'a> Bench<'a> {
         Ok([rise, fall])
     }
 
+    /// Both output edges of one transient on the stimulus's step throughout.
+    pub fn edges(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus) -> Result<[Edge; 2]> {
+        let vectors = self.transient(arc, load, stimulus, None)?;
+        Ok(self.crossings(arc, stimulus, &vectors)?.map(|crossings| crossings.edge()))
+    }
+
+    /// Both output edges of a sample at one point, on the point's schedule. An edge whose slew
+    /// crossings fall outside its window was partly taken on the coarse step, so the point is
+    /// simulated again with the fine step throughout and counted as a rerun.
+    pub fn sample_edges(&mut self, arc: &Arc, point: &Point) -> Result<[Edge; 2]> {
+        let vectors = self.transient(arc, point.load, &point.stimulus, Some(&point.schedule))?;
+        let crossings = self.crossings(arc, &point.stimulus, &vectors);
+        if let Ok(crossings) = &crossings {
+            if point.schedule.edges.iter().zip(crossings).all(|(window, crossings)| window.holds(crossings)) {
+                return Ok(crossings.map(|crossings| crossings.edge()));
+            }
+        }
+        let reason = match crossings {
+            Ok(_) => "an edge fell outside its window".to_string(),
+            Err(error) => format!("{error:#}"),
+        };
+        eprintln!("{} at slew {:e} s, load {:e} F: {reason}, so it runs again on the fine step", arc.name(), point.slew, point.load);
+        self.counters.reruns += 1;
+        self.edges(arc, point.load, &point.stimulus)
+    }
+
+    /// Threshold crossing times of both output edges on the coarse step, for the pilots.
+    fn coarse_crossings(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus) -> Result<[f64; 2]> {
+        let coarse = Stimulus { max_step: self.stepping.max, ..*stimulus };
+        let vectors = self.transient(arc, load, &coarse, None)?;
+        Ok(self.crossings(arc, &coarse, &vectors)?.map(|crossings| crossings.output))
+    }
+
     fn step(&self, fastest: f64) -> f64 {
-        (fastest / self.step_divisor).clamp(self.step_min, self.step_max)
+        self.stepping.step(fastest)
     }
 
     /// Nominal edges at one point: a probe sets the window, a second run takes the step rule.
@@ -307,7 +521,7 @@ impl<'a> Bench<'a> {
     /// fall would hold the same charge and could not differ.
     pub fn capacitance(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(f64, f64)> {
         let (stimulus, _) = self.nominal_point(arc, slew, load)?;
-        let vectors = self.transient(arc, load, &stimulus)?;
+        let vectors = self.transient(arc, load, &stimulus, None)?;
         let time = vectors.get("time")?;
         let current = vectors.get(&format!("{}#branch", deck::source_name(&arc.related_pin)))?;
         let rise = -measure::integral(time, current, stimulus.rise_start(), stimulus.rise_end())?;
@@ -589,15 +803,74 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         .map(|miss| (arcs[miss.figure / 4].name(), miss.clone()))
         .collect();
 
-    let mut points = Vec::new();
-    for index in 0..arcs.len() {
-        for &slew in &refinement.slews {
-            for &load in &refinement.loads {
-                let (stimulus, nominal) = stimuli[&(slew.to_bits(), load.to_bits())][index];
-                points.push(Point { arc: index, slew, load, stimulus, nominal });
+    // measure the spread of the output edges over the pilot samples
+    let corners = [
+        (*refinement.slews.last().expect("slew axis"), refinement.loads[0]),
+        (refinement.slews[0], *refinement.loads.last().expect("load axis")),
+        (refinement.slews[0], refinement.loads[0]),
+    ];
+    let pilot_seeds: Vec<u64> = (1..=config.bench.pilot_samples).map(|sample| config.pilot_seed(sample)).collect();
+    let mut spreads = Vec::new();
+    let mut at_corners = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        let mut nominal_crossings = Vec::new();
+        for (slew, load) in corners {
+            let (stimulus, _) = stimuli[&(slew.to_bits(), load.to_bits())][index];
+            nominal_crossings.push(bench.coarse_crossings(arc, load, &stimulus)?);
+        }
+        at_corners.push(nominal_crossings);
+    }
+    let mut shifts = vec![vec![vec![[0.0; 2]; pilot_seeds.len()]; corners.len()]; arcs.len()];
+    for (pilot, &seed) in pilot_seeds.iter().enumerate() {
+        for line in deck::sample_commands(&facts.switch, Some(seed)) {
+            session.command(&line)?;
+        }
+        for (index, arc) in arcs.iter().enumerate() {
+            for (corner, &(slew, load)) in corners.iter().enumerate() {
+                let (stimulus, _) = stimuli[&(slew.to_bits(), load.to_bits())][index];
+                let crossings = bench
+                    .coarse_crossings(arc, load, &stimulus)
+                    .with_context(|| format!("{cell} {} pilot at slew {slew:e} s, load {load:e} F, seed {seed}", arc.name()))?;
+                for edge in 0..2 {
+                    shifts[index][corner][pilot][edge] = crossings[edge] - at_corners[index][corner][edge];
+                }
             }
         }
     }
+    for line in deck::sample_commands(&facts.switch, None) {
+        session.command(&line)?;
+    }
+    for (index, arc) in arcs.iter().enumerate() {
+        let (slow, _) = stimuli[&(corners[0].0.to_bits(), corners[0].1.to_bits())][index];
+        let (_, fast_large) = stimuli[&(corners[1].0.to_bits(), corners[1].1.to_bits())][index];
+        let mut pair = Vec::new();
+        for edge in 0..2 {
+            let column = |corner: usize| shifts[index][corner].iter().map(|shift| shift[edge]).collect::<Vec<f64>>();
+            let ramp = if edge == 0 { slow.rise_ramp } else { slow.fall_ramp };
+            let spread = Spread::from_pilots(&column(0), &column(1), &column(2), ramp, fast_large[edge].delay)
+                .with_context(|| format!("{cell} {} pilot spread", arc.name()))?;
+            pair.push(spread);
+        }
+        spreads.push([pair[0], pair[1]]);
+    }
+
+    // schedule every point and take the nominal sample on the schedules
+    let before = bench.counters;
+    let mut points = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        for &slew in &refinement.slews {
+            for &load in &refinement.loads {
+                let (stimulus, fine) = stimuli[&(slew.to_bits(), load.to_bits())][index];
+                let schedule = schedule(&stimulus, slew, &fine, arc.output_on_rise, &spreads[index], &bench.thresholds, &bench.stepping)?;
+                let mut point = Point { arc: index, slew, load, stimulus, schedule, nominal: fine };
+                point.nominal = bench
+                    .sample_edges(arc, &point)
+                    .with_context(|| format!("{cell} {} nominal on its schedule at slew {slew:e} s, load {load:e} F", arc.name()))?;
+                points.push(point);
+            }
+        }
+    }
+    let scheduled = bench.counters.since(&before);
     rows.extend(point_rows(&arcs, &points, 0, None, |point| Ok(point.nominal))?);
 
     // take pin capacitance on the first arc of each input
@@ -614,10 +887,14 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     let seeds = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
     let summary = Summary {
         parse_seconds,
-        transients: bench.transients,
-        transient_seconds: bench.transient_seconds,
+        transients: bench.counters.transients,
+        transient_seconds: bench.counters.seconds,
+        time_points: bench.counters.time_points,
         max_load,
         grid_misses,
+        pilot_seeds,
+        spreads: arcs.iter().map(Arc::name).zip(spreads).collect(),
+        scheduled,
     };
     let setup = Setup {
         corner: corner.to_string(),
@@ -668,7 +945,14 @@ where
 }
 
 /// Runs samples `first..=last` in one session; the nominal sample comes first and must repeat the setup's.
-pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut progress: impl FnMut(u32)) -> Result<Vec<Row>> {
+/// Each sample's rows and counters are handed to `finished` as soon as the sample is complete.
+pub fn run_samples(
+    setup: &Setup,
+    first: u32,
+    last: u32,
+    config: &Config,
+    mut finished: impl FnMut(u32, &[Row], &Counters) -> Result<()>,
+) -> Result<()> {
     let session = Session::open()?;
     session.source(&setup.deck)?;
     let mut bench = Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
@@ -679,7 +963,7 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
     }
     for point in &setup.points {
         let arc = &setup.arcs[point.arc];
-        let edges = bench.edges(arc, point.load, &point.stimulus)?;
+        let edges = bench.sample_edges(arc, point)?;
         for (again, before) in edges.iter().zip(point.nominal.iter()) {
             let tolerance = 1e-6 * before.delay.abs().max(before.transition) + 1e-16;
             if (again.delay - before.delay).abs() > tolerance || (again.transition - before.transition).abs() > tolerance {
@@ -694,14 +978,14 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
         }
     }
 
-    let mut rows = Vec::new();
     for &(sample, seed) in setup.seeds.iter().filter(|(sample, _)| *sample >= first && *sample <= last) {
+        let before = bench.counters;
         for line in deck::sample_commands(&setup.switch, Some(seed)) {
             session.command(&line)?;
         }
-        let sample_rows = point_rows(&setup.arcs, &setup.points, sample, Some(seed), |point| {
+        let rows = point_rows(&setup.arcs, &setup.points, sample, Some(seed), |point| {
             let arc = &setup.arcs[point.arc];
-            bench.edges(arc, point.load, &point.stimulus).with_context(|| {
+            bench.sample_edges(arc, point).with_context(|| {
                 format!(
                     "{} {} at {}, slew {:e} s, load {:e} F, sample {sample}, seed {seed}",
                     setup.cell,
@@ -712,10 +996,9 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
                 )
             })
         })?;
-        rows.extend(sample_rows);
-        progress(sample);
+        finished(sample, &rows, &bench.counters.since(&before))?;
     }
-    Ok(rows)
+    Ok(())
 }
 
 #[cfg(test)]
@@ -947,5 +1230,150 @@ mod tests {
         assert!(result.unwrap_err().to_string().contains("not a positive number"));
         let failed = max_load_search("nokit A to X", TARGET, |_load| Err(anyhow!("no clean edge")));
         assert!(failed.unwrap_err().to_string().contains("no clean edge"));
+    }
+
+    const PS: f64 = 1e-12;
+
+    // rise and fall differ in every threshold, so a swapped edge moves a window
+    const SKEWED: Thresholds = Thresholds {
+        input_rise: 0.3,
+        input_fall: 0.6,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        lower_rise: 0.2,
+        lower_fall: 0.1,
+        upper_rise: 0.8,
+        upper_fall: 0.9,
+        slew_derate: 1.0,
+    };
+
+    const STEPPING: Stepping = Stepping { divisor: 20.0, edge_divisor: 40.0, min: 0.5e-12, max: 20e-12, sigmas: 6.0, transitions: 1.5 };
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
+    }
+
+    fn hand_schedule(output_on_rise: Direction, spreads: [Spread; 2]) -> Schedule {
+        let stimulus = Stimulus::at_slew(&SKEWED, 100.0 * PS, 5.0 * PS).unwrap().window(1000.0 * PS, 500.0 * PS);
+        let nominal = [Edge { delay: 50.0 * PS, transition: 30.0 * PS }, Edge { delay: 80.0 * PS, transition: 40.0 * PS }];
+        schedule(&stimulus, 100.0 * PS, &nominal, output_on_rise, &spreads, &SKEWED, &STEPPING).unwrap()
+    }
+
+    #[test]
+    fn root_mean_square_counts_a_shifted_mean() {
+        assert!(close(root_mean_square(&[3.0 * PS, -4.0 * PS]).unwrap(), 12.5f64.sqrt() * PS));
+        assert!(close(root_mean_square(&[2.0 * PS, 2.0 * PS]).unwrap(), 2.0 * PS));
+        assert!(root_mean_square(&[]).is_err());
+        assert!(root_mean_square(&[1.0 * PS, f64::NAN]).is_err());
+        assert!(root_mean_square(&[f64::INFINITY]).is_err());
+    }
+
+    #[test]
+    fn pilot_spread_by_hand() {
+        let spread = Spread::from_pilots(&[6.0 * PS, -6.0 * PS], &[4.0 * PS], &[-1.0 * PS], 200.0 * PS, -400.0 * PS).unwrap();
+        assert!(close(spread.per_ramp, 0.03) && close(spread.per_delay, 0.01) && close(spread.floor, 1.0 * PS), "{spread:?}");
+        println!("spread at 100 ps ramp and 80 ps delay: {:.3} ps", spread.at(100.0 * PS, 80.0 * PS) / PS);
+        assert!(close(spread.at(100.0 * PS, 80.0 * PS), 4.8 * PS));
+        assert!(close(spread.at(100.0 * PS, -80.0 * PS), 4.8 * PS));
+        assert!(Spread::from_pilots(&[PS], &[PS], &[PS], 0.0, 1e-10).is_err());
+        assert!(Spread::from_pilots(&[PS], &[PS], &[PS], 1e-10, 0.0).is_err());
+        assert!(Spread::from_pilots(&[], &[PS], &[PS], 1e-10, 1e-10).is_err());
+    }
+
+    #[test]
+    fn schedule_by_hand_for_a_buffer() {
+        let spreads = [Spread { per_ramp: 0.01, per_delay: 0.02, floor: 1.0 * PS }, Spread { per_ramp: 0.03, per_delay: 0.01, floor: 2.0 * PS }];
+        let schedule = hand_schedule(Direction::Rise, spreads);
+        assert!(close(schedule.coarse, 20.0 * PS));
+
+        // ramps of 166.67 ps and 125 ps from 20 ps and 1186.67 ps, on a twentieth of the slew
+        let ramps = schedule.ramps;
+        assert!(close(ramps[0].start, 20.0 * PS) && close(ramps[0].end, (20.0 + 500.0 / 3.0) * PS) && close(ramps[0].step, 5.0 * PS));
+        assert!(close(ramps[1].start, (1020.0 + 500.0 / 3.0) * PS) && close(ramps[1].end, (1145.0 + 500.0 / 3.0) * PS));
+
+        // rise: centre 20 + 0.3 x 166.67 + 50 = 120 ps, reach 6 x 3.667 + 1.5 x 50 = 97 ps
+        let rise = schedule.edges[0];
+        println!("rise window {:.3} to {:.3} ps", rise.window.start / PS, rise.window.end / PS);
+        assert!(close(rise.window.start, 23.0 * PS) && close(rise.window.end, 217.0 * PS), "{rise:?}");
+        assert!(close(rise.window.step, 0.75 * PS) && close(rise.clearance, 25.0 * PS) && !rise.from_ramp);
+
+        // fall: centre 1186.67 + 0.4 x 125 + 80 ps, reach 6 x 6.55 + 1.5 x 50 = 114.3 ps
+        let fall = schedule.edges[1];
+        let centre = (1316.0 + 2.0 / 3.0) * PS;
+        println!("fall window {:.3} to {:.3} ps", fall.window.start / PS, fall.window.end / PS);
+        assert!(close(fall.window.start, centre - 114.3 * PS) && close(fall.window.end, centre + 114.3 * PS), "{fall:?}");
+        assert!(close(fall.window.step, 0.75 * PS) && close(fall.clearance, 25.0 * PS) && !fall.from_ramp);
+    }
+
+    #[test]
+    fn schedule_of_an_inverter_takes_the_falling_swing_first() {
+        let spreads = [Spread { per_ramp: 0.01, per_delay: 0.02, floor: 1.0 * PS }, Spread { per_ramp: 0.03, per_delay: 0.01, floor: 2.0 * PS }];
+        let schedule = hand_schedule(Direction::Fall, spreads);
+
+        // the output falls on the rising input: a 37.5 ps swing, reach 22 + 56.25 ps
+        let first = schedule.edges[0];
+        assert!(close(first.window.end, (120.0 + 78.25) * PS), "{first:?}");
+        assert!(close(first.clearance, 18.75 * PS));
+
+        // and rises on the falling input: a 66.67 ps swing
+        let second = schedule.edges[1];
+        let centre = (1316.0 + 2.0 / 3.0) * PS;
+        assert!(close(second.window.end, centre + (39.3 + 100.0) * PS), "{second:?}");
+    }
+
+    #[test]
+    fn wide_spread_opens_the_window_with_its_ramp() {
+        let spreads = [Spread { per_ramp: 0.0, per_delay: 0.0, floor: 20.0 * PS }, Spread { per_ramp: 0.0, per_delay: 0.0, floor: 2.0 * PS }];
+        let schedule = hand_schedule(Direction::Rise, spreads);
+        assert!(schedule.edges[0].from_ramp && close(schedule.edges[0].window.start, 20.0 * PS));
+        assert!(!schedule.edges[1].from_ramp);
+        let infinite = [Spread { per_ramp: f64::INFINITY, per_delay: 0.0, floor: 0.0 }, spreads[1]];
+        let stimulus = Stimulus::at_slew(&SKEWED, 100.0 * PS, 5.0 * PS).unwrap().window(1000.0 * PS, 500.0 * PS);
+        assert!(schedule_fails(&stimulus, infinite));
+    }
+
+    fn schedule_fails(stimulus: &Stimulus, spreads: [Spread; 2]) -> bool {
+        let nominal = [Edge { delay: 50.0 * PS, transition: 30.0 * PS }; 2];
+        schedule(stimulus, 100.0 * PS, &nominal, Direction::Rise, &spreads, &SKEWED, &STEPPING).is_err()
+    }
+
+    #[test]
+    fn edge_step_follows_the_faster_transition_in_either_order() {
+        let stimulus = Stimulus::at_slew(&SKEWED, 100.0 * PS, 5.0 * PS).unwrap().window(1000.0 * PS, 500.0 * PS);
+        let spreads = [Spread { per_ramp: 0.0, per_delay: 0.0, floor: PS }; 2];
+        for transitions in [(30.0 * PS, 400.0 * PS), (400.0 * PS, 30.0 * PS)] {
+            let nominal = [Edge { delay: 50.0 * PS, transition: transitions.0 }, Edge { delay: 80.0 * PS, transition: transitions.1 }];
+            let schedule = schedule(&stimulus, 100.0 * PS, &nominal, Direction::Rise, &spreads, &SKEWED, &STEPPING).unwrap();
+            assert!(schedule.edges.iter().all(|edge| close(edge.window.step, 0.75 * PS)), "{schedule:?}");
+        }
+
+        // held between the step limits
+        assert!(close(STEPPING.edge_step(4000.0 * PS), 20.0 * PS));
+        assert!(close(STEPPING.edge_step(4.0 * PS), 0.5 * PS));
+    }
+
+    fn crossings_at(lower: f64, upper: f64) -> Crossings {
+        Crossings { input: 0.0, output: 0.5 * (lower + upper), lower, upper, derate: 1.0 }
+    }
+
+    #[test]
+    fn edge_window_holds_crossings_clear_of_its_ends() {
+        let window = EdgeWindow { window: StepWindow { start: 100.0 * PS, end: 300.0 * PS, step: PS }, clearance: 10.0 * PS, from_ramp: false };
+        let epsilon = 1e-3 * PS;
+
+        // either order of the slew crossings, as on a rising and a falling edge
+        for (first, second) in [(110.0 * PS + epsilon, 290.0 * PS - epsilon), (290.0 * PS - epsilon, 110.0 * PS + epsilon)] {
+            assert!(window.holds(&crossings_at(first, second)));
+        }
+        assert!(!window.holds(&crossings_at(110.0 * PS - epsilon, 200.0 * PS)));
+        assert!(!window.holds(&crossings_at(200.0 * PS, 110.0 * PS - epsilon)));
+        assert!(!window.holds(&crossings_at(200.0 * PS, 290.0 * PS + epsilon)));
+        assert!(!window.holds(&crossings_at(290.0 * PS + epsilon, 200.0 * PS)));
+        assert!(!window.holds(&crossings_at(f64::NAN, 200.0 * PS)));
+
+        // a window that opens with its ramp holds an early edge, never a late one
+        let from_ramp = EdgeWindow { from_ramp: true, ..window };
+        assert!(from_ramp.holds(&crossings_at(50.0 * PS, 200.0 * PS)));
+        assert!(!from_ramp.holds(&crossings_at(50.0 * PS, 290.0 * PS + epsilon)));
     }
 }

@@ -167,8 +167,29 @@ pub struct Edge {
     pub transition: f64,
 }
 
-/// Measures one output edge caused by the input edge that starts at `start`.
-pub fn edge(
+/// Times of the input threshold crossing and the output's threshold and slew crossings of one edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Crossings {
+    pub input: f64,
+    pub output: f64,
+    pub lower: f64,
+    pub upper: f64,
+    pub derate: f64,
+}
+
+impl Crossings {
+    pub fn edge(&self) -> Edge {
+        Edge { delay: self.output - self.input, transition: (self.upper - self.lower).abs() / self.derate }
+    }
+
+    /// First and last of the output's slew crossings.
+    pub fn span(&self) -> (f64, f64) {
+        (self.lower.min(self.upper), self.lower.max(self.upper))
+    }
+}
+
+/// Crossing times of one output edge caused by the input edge that starts at `start`.
+pub fn crossings(
     time: &[f64],
     input: &[f64],
     output: &[f64],
@@ -177,7 +198,7 @@ pub fn edge(
     supply: f64,
     thresholds: &Thresholds,
     start: f64,
-) -> Result<Edge> {
+) -> Result<Crossings> {
     let input_level = match input_direction {
         Direction::Rise => thresholds.input_rise,
         Direction::Fall => thresholds.input_fall,
@@ -197,7 +218,21 @@ pub fn edge(
     if transition <= 0.0 {
         bail!("output {} edge has a non-positive transition", output_direction.name());
     }
-    Ok(Edge { delay: output_time - input_time, transition: transition / thresholds.slew_derate })
+    Ok(Crossings { input: input_time, output: output_time, lower: lower_time, upper: upper_time, derate: thresholds.slew_derate })
+}
+
+/// Measures one output edge caused by the input edge that starts at `start`.
+pub fn edge(
+    time: &[f64],
+    input: &[f64],
+    output: &[f64],
+    input_direction: Direction,
+    output_direction: Direction,
+    supply: f64,
+    thresholds: &Thresholds,
+    start: f64,
+) -> Result<Edge> {
+    Ok(crossings(time, input, output, input_direction, output_direction, supply, thresholds, start)?.edge())
 }
 
 #[cfg(test)]

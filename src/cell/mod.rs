@@ -94,6 +94,19 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     all.extend(outcome.rows);
     samples::write(&table, &all)?;
 
+    // per-sample and per-transient figures of the Monte Carlo
+    let samples_run = f64::from(config.monte_carlo.samples);
+    let monte_carlo_counters = outcome.counters.map(|counters| {
+        serde_json::json!({
+            "transients": counters.transients,
+            "time_points": counters.time_points,
+            "reruns": counters.reruns,
+            "transient_seconds": counters.seconds,
+            "time_points_per_transient": counters.time_points as f64 / counters.transients.max(1) as f64,
+            "time_points_per_sample": counters.time_points as f64 / samples_run,
+            "milliseconds_per_sample": 1e3 * counters.seconds / samples_run,
+        })
+    });
     let report = serde_json::json!({
         "cell": cell,
         "corner": corner,
@@ -104,6 +117,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         "reused": outcome.reused,
         "worker_peak_kib": outcome.peak_kib,
         "monte_carlo_seconds": monte_carlo_seconds,
+        "monte_carlo": monte_carlo_counters,
         "wall_seconds": started.elapsed().as_secs_f64(),
     });
     samples::write_atomic(&report_path, serde_json::to_string_pretty(&report)?.as_bytes())?;
@@ -121,16 +135,29 @@ pub fn worker(config: &Config, setup: &Path, first: u32, last: u32, folder: &Pat
 
     // report each sample to the parent on stdout and to the log
     let seeds: HashMap<u32, u64> = setup.seeds.iter().copied().collect();
-    let rows = bench::run_samples(&setup, first, last, config, |sample| {
+    let mut rows = Vec::new();
+    let mut counters = bench::Counters::default();
+    bench::run_samples(&setup, first, last, config, |sample, sample_rows, sample_counters| {
         println!("sample {sample}");
         let seed = seeds.get(&sample).map_or_else(|| "none".to_string(), u64::to_string);
-        eprintln!("sample {sample} seed {seed} done at {:.1} s", started.elapsed().as_secs_f64());
+        eprintln!(
+            "sample {sample} seed {seed} done at {:.1} s: {} transients, {} time points, {} reruns, {:.2} s simulated",
+            started.elapsed().as_secs_f64(),
+            sample_counters.transients,
+            sample_counters.time_points,
+            sample_counters.reruns,
+            sample_counters.seconds
+        );
+        rows.extend_from_slice(sample_rows);
+        counters.add(sample_counters);
+        Ok(())
     })?;
 
     // write the record after the samples, so a record always stands beside whole samples
     samples::write(&folder.join(workers::SAMPLES), &rows)?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None, counters: Some(counters) }
+        .write(folder)?;
     eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
     Ok(())
 }

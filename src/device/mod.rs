@@ -430,7 +430,7 @@ pub fn worker(setup_path: &Path, first: u32, last: u32, folder: &Path, digest: &
     // write the record after the samples, so a record always stands beside whole samples
     table::write(&folder.join(workers::SAMPLES), &rows)?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: Some(parse) }.write(folder)?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: Some(parse), counters: None }.write(folder)?;
     eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
     Ok(())
 }

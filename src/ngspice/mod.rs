@@ -50,6 +50,7 @@ type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_
 type SendData = extern "C" fn(*const VecValuesAll, c_int, c_int, *mut c_void) -> c_int;
 type SendInitData = extern "C" fn(*const VecInfoAll, c_int, *mut c_void) -> c_int;
 type BgThreadRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+type GetSyncData = extern "C" fn(f64, *mut f64, f64, c_int, c_int, c_int, *mut c_void) -> c_int;
 
 type InitFn = unsafe extern "C" fn(
     SendChar,
@@ -60,6 +61,7 @@ type InitFn = unsafe extern "C" fn(
     BgThreadRunning,
     *mut c_void,
 ) -> c_int;
+type InitSyncFn = unsafe extern "C" fn(*const c_void, *const c_void, GetSyncData, *const c_int, *mut c_void) -> c_int;
 type CommandFn = unsafe extern "C" fn(*const c_char) -> c_int;
 type RunningFn = unsafe extern "C" fn() -> bool;
 
@@ -98,6 +100,72 @@ static SHARED: Shared = Shared { state: Mutex::new(State::new()), done: Condvar:
 
 fn lock() -> MutexGuard<'static, State> {
     SHARED.state.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+/// A stretch of a transient with its own maximum time step.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct StepWindow {
+    pub start: f64,
+    pub end: f64,
+    pub step: f64,
+}
+
+// Step schedule and stop time of the running transient, read by the sync callback at every time point
+struct Plan {
+    windows: Vec<StepWindow>,
+    stop: Option<f64>,
+}
+
+static PLAN: Mutex<Plan> = Mutex::new(Plan { windows: Vec::new(), stop: None });
+
+fn plan() -> MutexGuard<'static, Plan> {
+    PLAN.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+/// The next step from `time`: the solver's proposal, cut to the finest window that it would enter.
+/// A step that starts before a window ends at the window's start, so the window is entered on its own step.
+pub fn limit_step(windows: &[StepWindow], time: f64, proposed: f64) -> f64 {
+    let mut step = proposed;
+    for window in windows {
+        if time + step <= window.start || time >= window.end {
+            continue;
+        }
+        let limit = if time < window.start { (window.start - time).max(window.step) } else { window.step };
+        step = step.min(limit);
+    }
+    step
+}
+
+/// Units in the last place by which a landing step stops short of the stop time.
+pub const LANDING_ULPS: f64 = 16.0;
+
+/// The step that ends a transient: one that would reach the last billionth of the run lands
+/// `LANDING_ULPS` short of the stop time instead.
+///
+/// With a sync callback, ngspice 45 cuts a step past the stop time to end 1.1 minimum steps short,
+/// which is more than the 100 units in the last place that it takes as the end, and the next step
+/// then fails as too small. A step that lands within a few units is taken as the end.
+pub fn land_step(stop: f64, time: f64, proposed: f64) -> f64 {
+    let margin = LANDING_ULPS * stop.abs() * f64::EPSILON;
+    let target = stop - margin;
+    if time + proposed <= stop - 1e-9 * stop.abs() || target <= time {
+        return proposed;
+    }
+    target - time
+}
+
+/// Stop time of a `tran` analysis, as its second argument.
+pub fn tran_stop(analysis: &str) -> Result<Option<f64>> {
+    let mut words = analysis.split_whitespace();
+    if !words.next().is_some_and(|word| word.eq_ignore_ascii_case("tran")) {
+        return Ok(None);
+    }
+    let stop = words.nth(1).ok_or_else(|| anyhow!("`{analysis}` has no stop time"))?;
+    let value = crate::kit::netlist::spice_number(stop).with_context(|| format!("stop time of `{analysis}`"))?;
+    if !(value.is_finite() && value > 0.0) {
+        bail!("stop time of `{analysis}` is {value}, not a positive time");
+    }
+    Ok(Some(value))
 }
 
 /// Lines that void a run. ngspice reports most failures only as text.
@@ -189,6 +257,32 @@ extern "C" fn on_init_data(info: *const VecInfoAll, _id: c_int, _user: *mut c_vo
     0
 }
 
+// ngspice offers the next time step here before it takes it, and at the end of each step;
+// the schedule may only shorten it
+extern "C" fn on_sync(
+    time: f64,
+    delta: *mut f64,
+    _old_delta: f64,
+    _redo: c_int,
+    _id: c_int,
+    _location: c_int,
+    _user: *mut c_void,
+) -> c_int {
+    if delta.is_null() {
+        return 0;
+    }
+    let plan = plan();
+    let mut step = unsafe { *delta };
+    if !plan.windows.is_empty() {
+        step = limit_step(&plan.windows, time, step);
+    }
+    if let Some(stop) = plan.stop {
+        step = land_step(stop, time, step);
+    }
+    unsafe { *delta = step };
+    0
+}
+
 extern "C" fn on_background(not_running: bool, _id: c_int, _user: *mut c_void) -> c_int {
     let mut state = lock();
     if not_running {
@@ -264,10 +358,18 @@ fn load() -> Result<Api> {
         let init: InitFn = *unsafe { library.get::<InitFn>(b"ngSpice_Init\0") }.with_context(|| symbol("ngSpice_Init"))?;
         let command: CommandFn = *unsafe { library.get::<CommandFn>(b"ngSpice_Command\0") }.with_context(|| symbol("ngSpice_Command"))?;
         let running: RunningFn = *unsafe { library.get::<RunningFn>(b"ngSpice_running\0") }.with_context(|| symbol("ngSpice_running"))?;
+        let init_sync: InitSyncFn =
+            *unsafe { library.get::<InitSyncFn>(b"ngSpice_Init_Sync\0") }.with_context(|| symbol("ngSpice_Init_Sync"))?;
         std::mem::forget(library);
         let status = unsafe { init(on_char, on_status, on_exit, on_data, on_init_data, on_background, std::ptr::null_mut()) };
         if status != 0 {
             bail!("ngSpice_Init of {name} returned {status}");
+        }
+
+        // No external sources are used, so only the step callback is registered
+        let status = unsafe { init_sync(std::ptr::null(), std::ptr::null(), on_sync, std::ptr::null(), std::ptr::null_mut()) };
+        if status != 0 {
+            bail!("ngSpice_Init_Sync of {name} returned {status}");
         }
         return Ok(Api { command, running });
     }
@@ -391,8 +493,17 @@ impl Session {
             .with_context(|| format!("loading {}", deck.display()))
     }
 
+    /// Runs a transient whose step is cut to each window's step inside it.
+    pub fn analyse_windowed(&self, analysis: &str, windows: &[StepWindow]) -> Result<Vectors> {
+        plan().windows = windows.to_vec();
+        let result = self.analyse(analysis);
+        plan().windows.clear();
+        result
+    }
+
     /// Runs an analysis in the background thread, waits for it to end and destroys its plot.
     pub fn analyse(&self, analysis: &str) -> Result<Vectors> {
+        plan().stop = tran_stop(analysis)?;
         {
             let mut state = lock();
             state.errors.clear();
@@ -484,6 +595,93 @@ mod tests {
         assert!(is_error_line("Warning from checkvalid: vector out is not available or has zero length."));
         assert!(is_error_line("Error: no such vector v(y)"));
         assert!(!is_error_line("No. of Data Rows : 1801"));
+    }
+
+    fn window(start: f64, end: f64, step: f64) -> StepWindow {
+        StepWindow { start, end, step }
+    }
+
+    #[test]
+    fn step_outside_every_window_is_kept() {
+        let windows = [window(100.0, 200.0, 1.0)];
+        assert_eq!(limit_step(&windows, 0.0, 20.0), 20.0);
+        assert_eq!(limit_step(&windows, 80.0, 20.0), 20.0);
+        assert_eq!(limit_step(&windows, 200.0, 20.0), 20.0);
+        assert_eq!(limit_step(&[], 150.0, 20.0), 20.0);
+    }
+
+    #[test]
+    fn step_into_a_window_stops_at_its_start() {
+        let windows = [window(100.0, 200.0, 1.0)];
+        assert_eq!(limit_step(&windows, 85.0, 20.0), 15.0);
+        assert_eq!(limit_step(&windows, 80.0 + 1e-9, 20.0), 100.0 - (80.0 + 1e-9));
+
+        // a start closer than the window's step is passed with the window's step
+        assert_eq!(limit_step(&windows, 99.5, 20.0), 1.0);
+    }
+
+    #[test]
+    fn step_inside_a_window_is_its_step_or_less() {
+        let windows = [window(100.0, 200.0, 1.0)];
+        assert_eq!(limit_step(&windows, 100.0, 20.0), 1.0);
+        assert_eq!(limit_step(&windows, 199.9, 20.0), 1.0);
+        assert_eq!(limit_step(&windows, 150.0, 0.25), 0.25);
+    }
+
+    #[test]
+    fn overlapping_windows_take_the_finer_step_in_either_order() {
+        let (coarse, fine) = (window(100.0, 300.0, 2.0), window(150.0, 200.0, 0.5));
+        for windows in [[coarse, fine], [fine, coarse]] {
+            assert_eq!(limit_step(&windows, 120.0, 20.0), 2.0);
+            assert_eq!(limit_step(&windows, 149.0, 20.0), 1.0);
+            assert_eq!(limit_step(&windows, 160.0, 20.0), 0.5);
+            assert_eq!(limit_step(&windows, 250.0, 20.0), 2.0);
+        }
+    }
+
+    #[test]
+    fn step_far_from_the_stop_is_kept() {
+        let stop = 4.5962044962737214e-10;
+        assert_eq!(land_step(stop, 1e-10, 2e-11), 2e-11);
+        assert_eq!(land_step(stop, stop - 3e-11, 2e-11), 2e-11);
+    }
+
+    #[test]
+    fn step_onto_or_past_the_stop_lands_a_few_units_short() {
+        let stop = 4.5962044962737214e-10;
+        let unit = stop * f64::EPSILON;
+        for (time, proposed) in [(stop - 1e-11, 1e-11), (stop - 1e-11, 3e-11), (stop - 1e-11, 1e-11 - 1e-24)] {
+            let landed = time + land_step(stop, time, proposed);
+            assert!(landed < stop, "from {time:e} with {proposed:e}: {landed:e}");
+            assert!(stop - landed <= 20.0 * unit, "from {time:e} with {proposed:e}: {:e} short", stop - landed);
+        }
+    }
+
+    #[test]
+    fn step_just_short_of_the_landing_zone_is_kept() {
+        let stop = 1e-9;
+        let time = 5e-10;
+        let outside = stop - 2e-9 * stop - time;
+        assert_eq!(land_step(stop, time, outside), outside);
+        let inside = stop - 0.5e-9 * stop - time;
+        assert!(land_step(stop, time, inside) > inside);
+    }
+
+    #[test]
+    fn time_already_at_the_stop_keeps_the_proposal() {
+        let stop = 1e-9;
+        assert_eq!(land_step(stop, stop, 1e-12), 1e-12);
+    }
+
+    #[test]
+    fn stop_time_is_read_from_a_tran_line() {
+        assert_eq!(tran_stop("tran 5e-13 4.5962044962737214e-10 0 5e-13").unwrap(), Some(4.5962044962737214e-10));
+        assert_eq!(tran_stop("TRAN 1p 2n").unwrap(), Some(2e-9));
+        assert_eq!(tran_stop("op").unwrap(), None);
+        assert_eq!(tran_stop("dc v1 0 1.8 0.01").unwrap(), None);
+        assert!(tran_stop("tran 1p").is_err());
+        assert!(tran_stop("tran 1p 2x").is_err());
+        assert!(tran_stop("tran 1p -2n").is_err());
     }
 
     #[test]

@@ -331,7 +331,7 @@ pub fn worker(plan_path: &Path, first: u32, last: u32, folder: &Path, digest: &s
     // write the record after the samples, so a record always stands beside whole samples
     samples::write(&folder.join(workers::SAMPLES), &rows)?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
+    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None, counters: None }.write(folder)?;
     eprintln!("{} rows written at {:.1} s", rows.len(), started.elapsed().as_secs_f64());
     Ok(())
 }

@@ -43,10 +43,14 @@ samples = 200
 first_seed = 5001
 
 [bench]
-# max step is a twentieth of the faster of input ramp and output edge
 step_divisor = 20.0
+edge_step_divisor = 40.0
 step_min_ps = 0.5
 step_max_ps = 20.0
+pilot_samples = 8
+pilot_first_seed = 9001
+window_sigmas = 6.0
+window_transitions = 1.0
 leakage_gmin = 1e-15
 # input slew and load index of the pin capacitance runs
 capacitance_slew_ns = 0.1
