@@ -146,8 +146,11 @@ test: lib devices drift sigma-reference $(VENV)/ready
 signoff: lib
 	signoff run signoff/igrav.toml
 
-# refresh the committed Liberty sample from the build
-sample: lib sigma-check
+# refresh the committed Liberty sample and sigma report from the build. The
+# sigma check runs here with --committed, which refuses a tree with
+# uncommitted changes, because the report names the commit it ran on.
+sample: lib sigma-reference $(VENV)/ready
+	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner) --committed;)
 	mkdir -p liberty reports
 	$(foreach corner,$(CORNERS),cp $(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib liberty/;)
 	$(foreach corner,$(SIGMA_CORNERS),cp $(BUILD)/check/$(corner)/sigma_check_$(corner).md reports/;)

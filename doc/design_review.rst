@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C4 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C5 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - About 320 comparisons a corner at 99% each leave about three false misses on a correct bench, frozen by the fixed seeds. The interval also ignored the noise of the reference run.
      - High
      - The F interval uses both sample counts. Each arc class is held at 99% family-wise, split among its m comparisons by the Sidak rule, and m is printed with the bound.
-     - Unit tests of the bound (published F values, the Sidak split for m = 1 and m = 20, ratios just inside and past the bound, 0.49 ps and 0.51 ps beyond it). On the correct bench at tt no comparison of 96 missed, and the worst was +0.77 of its bound (``reports/sigma_check_tt.md``).
+     - Unit tests of the bound (published F values, the Sidak split for m = 1 and m = 20, ratios just inside and past the bound, 0.49 ps and 0.51 ps beyond it, both of which miss since row C5). On the correct bench at tt no comparison of 96 missed, and the worst was +0.77 of its bound (``reports/sigma_check_tt.md``).
    * - R5
      - The kit's mismatch moves only vth0, so late over early is 1.05 to 1.16, while the bound for 25 samples a side spans about 0.64 to 1.38. An exchange of early and late passes the statistical check.
      - High
@@ -112,3 +112,8 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The refinement rule and its 80% target are kept, and each axis may grow to ten points. clkinvkapwr_1 then grows to 9 x 9 and isobufsrc_1 to 10 x 8, with no grid miss (a run with a limit of twelve stopped there too). The Monte Carlo of isobufsrc_1 took 293 s with three workers.
      - ``tests/python/grid_check.py``, run by pytest, holds every recorded grid miss to 5% or 2 ps and requires a cell with such a miss to be listed and left out (none on the five cells at tt; on the eight-point build it reports the eight points above and fails). Unit tests in ``test_grid_check.py`` take cases just inside and past 5% and 2 ps.
+   * - C5
+     - The sigma check added its 0.5 ps floor to the F interval instead of taking the wider of the two. In a run of the check at tt with every written late sigma doubled, inputiso1p_1 A to X cell_rise late at its first unseen point read 4.41 ps against a reference of 2.25 ps. That ratio of 1.965 lies outside [0.52, 1.778], and the point passed, because 1.778 x 2.246 ps + 0.5 ps = 4.49 ps.
+     - High
+     - The floor is a least width. A point passes between min(lower ratio x reference, reference - 0.5 ps) and max(upper ratio x reference, reference + 0.5 ps), and the units of the bound count to those limits. The report gives the least scale of every late cell_rise sigma that the check catches, and it names its commit and any uncommitted changes. ``make sample`` refuses a tree with uncommitted changes.
+     - Unit tests in ``test_sigma_check.py``: just inside and past each limit with the ratio bound and with the floor governing, 0.4 ps past the ratio bound on each side as a miss, the inputiso1p_1 point above as a miss, the caught scale on a hand-made case in both orders and on the one-cell case, and the commit and the refusal of a changed tree.

@@ -76,22 +76,60 @@ def ratio_bound(bench_count, reference_count, level):
     return math.sqrt(low), math.sqrt(high)
 
 
+def allowed(reference, low, high, floor=FLOOR):
+    """Least and greatest bench sigma that pass: the ratio bound times the reference, or the floor either side of it where that is wider."""
+    return min(low * reference, reference - floor), max(high * reference, reference + floor)
+
+
 def is_miss(bench, reference, low, high, floor=FLOOR):
-    """A bench sigma misses when it lies outside the ratio bound by more than the floor."""
+    """A bench sigma misses when it lies outside its allowed range. The floor widens the range and is never added to the ratio bound."""
     if not (math.isfinite(bench) and math.isfinite(reference)):
         return True
-    return bench < low * reference - floor or bench > high * reference + floor
+    least, most = allowed(reference, low, high, floor)
+    return bench < least or bench > most
 
 
 def units_of_bound(ratio, low, high):
-    """Ratio in units of its bound: 0 at a ratio of 1, +1 at the upper and -1 at the lower bound."""
+    """Ratio in units of its bound: 0 at a ratio of 1, +1 at the upper and -1 at the lower limit."""
     if math.isnan(ratio):
         return math.nan
     if ratio >= 1.0:
         return math.log(ratio) / math.log(high)
+
+    # a floor wider than the reference leaves no positive lower limit, so count that side linearly
+    if low <= 0.0:
+        return -(1.0 - ratio) / (1.0 - low)
     if ratio <= 0.0:
         return -math.inf
     return -math.log(ratio) / math.log(low)
+
+
+@dataclass
+class Scale:
+    """Uniform scales of one arc class that the check catches, with the points that set them."""
+    above: float
+    above_point: object
+    below: float
+    below_point: object
+
+
+def caught_scale(comparisons, table="cell_rise", sigma_type="late"):
+    """Least factor above 1 and greatest below 1 of every written sigma of a class that makes one of its points miss.
+
+    The bounds depend on the sample counts and the reference alone, so a scale of the written table moves only the
+    bench value. A point without a bound or a positive bench sigma sets neither figure, and None means no point is left."""
+    members = [
+        c for c in comparisons
+        if (c.table, c.sigma_type) == (table, sigma_type) and c.bench > 0 and math.isfinite(c.least) and math.isfinite(c.most)
+    ]
+    if not members:
+        return None
+    above_point = min(members, key=lambda c: c.most / c.bench)
+    below_point = max(members, key=lambda c: c.least / c.bench)
+    below = below_point.least / below_point.bench
+    if below <= 0.0:
+        below, below_point = math.nan, None
+    return Scale(above_point.most / above_point.bench, above_point, below, below_point)
 
 
 def worst(comparisons):
@@ -355,6 +393,8 @@ class Comparison:
     level: float = math.nan
     low: float = math.nan
     high: float = math.nan
+    least: float = math.nan
+    most: float = math.nan
     ratio: float = math.nan
     units: float = math.nan
     miss: bool = False
@@ -370,8 +410,11 @@ class Comparison:
         return (
             f"{self.place()}: bench {self.bench / 1e-12:.4f} ps ({self.bench_count} samples), "
             f"reference {self.reference / 1e-12:.4f} ps ({self.reference_count} samples), ratio {self.ratio:.3f}, "
-            f"bound [{self.low:.3f}, {self.high:.3f}]{self.reason}"
+            f"F interval [{self.low:.3f}, {self.high:.3f}], allowed {self.allowed_range()} ps{self.reason}"
         )
+
+    def allowed_range(self):
+        return f"{self.least / 1e-12:.3f} to {self.most / 1e-12:.3f}"
 
 
 @dataclass
@@ -381,6 +424,7 @@ class Result:
     listed: dict
     problems: list
     lines: list
+    scale: Scale = None
 
     def misses(self):
         return [comparison for comparison in self.comparisons if comparison.miss]
@@ -484,8 +528,15 @@ def judge(comparisons):
                 comparison.reason = f"; the bench has {comparison.bench_count} samples on this side"
                 continue
             comparison.low, comparison.high = ratio_bound(comparison.bench_count, comparison.reference_count, level)
-            comparison.units = units_of_bound(comparison.ratio, comparison.low, comparison.high)
+            comparison.least, comparison.most = allowed(comparison.reference, comparison.low, comparison.high)
             comparison.miss = is_miss(comparison.bench, comparison.reference, comparison.low, comparison.high)
+
+            # units count to the allowed range, so that beyond 1 is a miss
+            if comparison.reference > 0:
+                limits = comparison.least / comparison.reference, comparison.most / comparison.reference
+            else:
+                limits = comparison.low, comparison.high
+            comparison.units = units_of_bound(comparison.ratio, *limits)
 
 
 def histogram(values):
@@ -518,8 +569,8 @@ def pending_rows(result):
         first = misses[0]
         rows.append(
             f"{ROW_PREFIX}{cell}  {len(misses)} sigma misses at {result.corner}, the first {first.arc} {class_name(first.table, first.sigma_type)} "
-            f"at slew {first.slew / 1e-9:.5f} ns, load {first.load / 1e-15:.4f} fF: ratio {first.ratio:.3f} outside [{first.low:.3f}, {first.high:.3f}] "
-            f"(bench {first.bench / 1e-12:.3f} ps, reference {first.reference / 1e-12:.3f} ps)"
+            f"at slew {first.slew / 1e-9:.5f} ns, load {first.load / 1e-15:.4f} fF: bench {first.bench / 1e-12:.3f} ps outside "
+            f"{first.allowed_range()} ps (reference {first.reference / 1e-12:.3f} ps, ratio {first.ratio:.3f}, F interval [{first.low:.3f}, {first.high:.3f}])"
         )
         rows.append(f"igrav:liberty:{cell}/{result.corner}/present  left out of the {result.corner} library, because it misses the sigma check ({ROW_PREFIX}{cell})")
     return rows
@@ -532,7 +583,7 @@ def check(paths):
     library = read_written(paths, cells)
     comparisons = compare(library, paths, cells, count, first_seed)
     judge(comparisons)
-    result = Result(paths.corner, comparisons, listed, [], [])
+    result = Result(paths.corner, comparisons, listed, [], [], caught_scale(comparisons))
     lines = result.lines
 
     # print m, the bound and the worst ratio of every class
@@ -543,8 +594,10 @@ def check(paths):
         misses = sum(c.miss for c in members)
         lines.append(
             f"  {class_name(table, sigma_type)}: m {top.m}, level {top.level:.6f} each, worst ratio {top.ratio:.3f} "
-            f"against [{top.low:.3f}, {top.high:.3f}] ({top.units:+.2f} of its bound) at {top.place()}, {misses} misses"
+            f"against F interval [{top.low:.3f}, {top.high:.3f}], allowed {top.allowed_range()} ps ({top.units:+.2f} of its bound) "
+            f"at {top.place()}, {misses} misses"
         )
+    lines.append(f"  {scale_text(result.scale)}")
     for comparison in result.misses():
         lines.append(f"  miss: {comparison.describe()}")
 
@@ -575,23 +628,65 @@ def check(paths):
     return result
 
 
-def run_name(paths):
-    """The run that made a report: the command, the source tree and the reference runs."""
+def scale_text(scale):
+    """The caught scales of late cell_rise as sentences."""
+    name = class_name("cell_rise", "late")
+    if scale is None:
+        return f"No {name} point has a positive written sigma and a bound, so no scale of them is caught."
+    above = (
+        f"Every written {name} sigma scaled by a factor above {scale.above:.3f} makes a point miss. "
+        f"The first to miss is {scale.above_point.place()}, written {scale.above_point.bench / 1e-12:.3f} ps "
+        f"and allowed up to {scale.above_point.most / 1e-12:.3f} ps."
+    )
+    if scale.below_point is None:
+        below = "No scale down to zero is caught, because no lower limit of the class lies above zero."
+    else:
+        below = (
+            f"A factor below {scale.below:.3f} makes a point miss. "
+            f"The first to miss is {scale.below_point.place()}, written {scale.below_point.bench / 1e-12:.3f} ps "
+            f"and allowed down to {scale.below_point.least / 1e-12:.3f} ps."
+        )
+    unscaled = " The class already misses unscaled." if scale.above <= 1.0 or scale.below >= 1.0 else ""
+    return f"{above} {below}{unscaled}"
+
+
+def tree_state(root=lvf.ROOT):
+    """Short commit of HEAD and the tracked files that differ from it, or None outside git."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=lvf.ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=lvf.ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        tree = f"commit {commit}" + (" with uncommitted changes" if changed else "")
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
-        tree = "a tree outside git"
-    return tree
+        return None, []
+    return commit, [line[3:] for line in changed.splitlines() if line.strip()]
+
+
+def require_committed(root=lvf.ROOT):
+    """Fails unless the tree is a git commit with no uncommitted change, as a report meant for committing needs."""
+    commit, changed = tree_state(root)
+    if commit is None:
+        raise CheckError(f"{root} is not a git tree, so the report could name no commit")
+    if changed:
+        raise CheckError(f"the tree on commit {commit} has uncommitted changes to {', '.join(changed)}; commit them first")
+    return commit
+
+
+def run_name(root=lvf.ROOT):
+    """The source tree of a run, stated plainly when it had uncommitted changes."""
+    commit, changed = tree_state(root)
+    if commit is None:
+        return "a tree outside git, so it names no commit"
+    if not changed:
+        return f"commit {commit}, with no uncommitted changes"
+    shown_files = ", ".join(f"`{name}`" for name in changed[:5]) + (f" and {len(changed) - 5} more" if len(changed) > 5 else "")
+    return f"commit {commit} with uncommitted changes to {shown_files}, so it does not describe that commit alone"
 
 
 def report_text(result, paths, cells):
     lines = [
-        f"<!-- Written by tests/python/sigma_check.py --corner {result.corner} (make sigma-check and make test). Do not edit. -->",
+        f"<!-- Written by tests/python/sigma_check.py --corner {result.corner} (make sigma-check, make test and make sample). Do not edit. -->",
         f"# Sigma check at {result.corner}",
         "",
-        f"This report was written by `tests/python/sigma_check.py --corner {result.corner}` in a run on {run_name(paths)}.",
+        f"This report was written by `tests/python/sigma_check.py --corner {result.corner}` in a run on {run_name()}.",
         "It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent",
         "reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).",
         "",
@@ -615,26 +710,42 @@ def report_text(result, paths, cells):
         "## Arc classes",
         "",
         f"Each class is held at {FAMILY_LEVEL:.0%} family-wise, split among its m comparisons by the Sidak rule. "
-        f"A point misses when its ratio lies outside the F interval of its side counts by more than {FLOOR / 1e-12} ps.",
+        f"A point passes when its bench sigma lies within its allowed range. That range is the F interval of the side counts "
+        f"times the reference sigma, widened to {FLOOR / 1e-12} ps either side of the reference where the interval is narrower. "
+        f"The floor is a least width and is never added to the F interval. "
+        f"The units of the bound count from a ratio of 1 to the limits of the allowed range.",
         "",
-        "| arc class | m | level each | worst ratio | its bound | in units of its bound | misses |",
-        "|---|---|---|---|---|---|---|",
+        "| arc class | m | level each | worst ratio | its F interval | allowed (ps) | in units of its bound | misses |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for table, sigma_type in classes():
         members = [c for c in result.comparisons if (c.table, c.sigma_type) == (table, sigma_type)]
         top = worst(members)
         lines.append(
             f"| {class_name(table, sigma_type)} | {top.m} | {top.level:.6f} | {top.ratio:.3f} | [{top.low:.3f}, {top.high:.3f}] "
-            f"| {top.units:+.2f} | {sum(c.miss for c in members)} |"
+            f"| {top.allowed_range()} | {top.units:+.2f} | {sum(c.miss for c in members)} |"
         )
+
+    # caught scale
+    lines += [
+        "",
+        "## Caught scale of late cell_rise",
+        "",
+        "A uniform scale of a written sigma table moves only the bench value, because the bounds depend on the sample counts "
+        "and the reference alone.",
+        scale_text(result.scale),
+    ]
 
     # misses
     lines += ["", "## Misses", ""]
     misses = result.misses()
     if misses:
-        lines += ["| point | bench (ps) | reference (ps) | ratio | bound |", "|---|---|---|---|---|"]
+        lines += ["| point | bench (ps) | reference (ps) | ratio | F interval | allowed (ps) |", "|---|---|---|---|---|---|"]
         for c in misses:
-            lines.append(f"| {c.place()} | {c.bench / 1e-12:.3f} | {c.reference / 1e-12:.3f} | {c.ratio:.3f} | [{c.low:.3f}, {c.high:.3f}] |")
+            lines.append(
+                f"| {c.place()} | {c.bench / 1e-12:.3f} | {c.reference / 1e-12:.3f} | {c.ratio:.3f} | [{c.low:.3f}, {c.high:.3f}] "
+                f"| {c.allowed_range()} |"
+            )
     else:
         lines.append("No point misses its bound.")
 
@@ -655,7 +766,7 @@ def report_text(result, paths, cells):
         "",
         "## Ratio in units of its bound",
         "",
-        "Each point counts once per arc class. A ratio of 1 is 0, the upper bound +1 and the lower bound -1.",
+        "Each point counts once per arc class. A ratio of 1 is 0, the upper limit of the allowed range +1 and its lower limit -1.",
         "",
         "| bin | delay | transition | all |",
         "|---|---|---|---|",
@@ -677,9 +788,12 @@ def write_report(result, paths, cells):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--committed", action="store_true", help="refuse a tree with uncommitted changes, for the report that make sample copies")
     options = parser.parse_args(arguments)
     paths = Paths(options.corner)
     try:
+        if options.committed:
+            print(f"sigma check {options.corner}: on commit {require_committed()}")
         result = check(paths)
     except CheckError as error:
         print(f"sigma check {options.corner} cannot run: {error}")

@@ -3,6 +3,7 @@
 import csv
 import logging
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -72,15 +73,68 @@ def test_ratio_just_inside_and_past_the_bound():
         assert sigma_check.is_miss(edge * outside * reference, reference, low, high, floor=0.0)
 
 
-@pytest.mark.parametrize("beyond, missed", [(0.49e-12, False), (0.51e-12, True)])
-def test_floor_on_each_side(beyond, missed):
+@pytest.mark.parametrize("beyond", [0.49e-12, 0.51e-12])
+def test_floor_on_each_side(beyond):
+    # the floor is a least width, so 0.49 ps past the bound misses as well as 0.51 ps
     low, high = 0.8, 1.25
     reference = 2e-12
     above = high * reference + beyond
     below = low * reference - beyond
     log.info("%.2f ps beyond the bound: above %.3f ps, below %.3f ps", beyond / 1e-12, above / 1e-12, below / 1e-12)
-    assert sigma_check.is_miss(above, reference, low, high) == missed
-    assert sigma_check.is_miss(below, reference, low, high) == missed
+    assert sigma_check.is_miss(above, reference, low, high)
+    assert sigma_check.is_miss(below, reference, low, high)
+
+
+# reference, governing form and the limit it sets, for the bound [0.8, 1.25] and a floor of 0.5 ps
+LIMITS = [
+    ("upper", "ratio", 10e-12, 12.5e-12),
+    ("upper", "floor", 1e-12, 1.5e-12),
+    ("lower", "ratio", 10e-12, 8.0e-12),
+    ("lower", "floor", 1e-12, 0.5e-12),
+]
+
+
+@pytest.mark.parametrize("side, form, reference, limit", LIMITS)
+def test_just_inside_and_past_each_limit(side, form, reference, limit):
+    low, high = 0.8, 1.25
+    least, most = sigma_check.allowed(reference, low, high)
+    log.info("%s limit, %s form: reference %.2f ps, allowed %.3f to %.3f ps", side, form, reference / 1e-12, least / 1e-12, most / 1e-12)
+    assert (most if side == "upper" else least) == pytest.approx(limit, rel=1e-12)
+
+    # step a billionth of the limit inward and outward
+    outward = 1.0 + 1e-9 if side == "upper" else 1.0 - 1e-9
+    inward = 2.0 - outward
+    assert not sigma_check.is_miss(limit * inward, reference, low, high)
+    assert sigma_check.is_miss(limit * outward, reference, low, high)
+
+    # the same comparison in units of its bound
+    limits = least / reference, most / reference
+    sign = 1.0 if side == "upper" else -1.0
+    assert abs(sigma_check.units_of_bound(limit * inward / reference, *limits)) < 1.0
+    assert sign * sigma_check.units_of_bound(limit * outward / reference, *limits) > 1.0
+
+
+@pytest.mark.parametrize("side", ["upper", "lower"])
+def test_floor_is_not_added_to_the_ratio_bound(side):
+    # with the ratio form governing, 0.4 ps past its limit lies within the old sum of bound and floor
+    low, high = 0.8, 1.25
+    reference = 10e-12
+    bench = high * reference + 0.4e-12 if side == "upper" else low * reference - 0.4e-12
+    log.info("%s: bench %.2f ps against reference %.2f ps", side, bench / 1e-12, reference / 1e-12)
+    assert sigma_check.is_miss(bench, reference, low, high)
+
+
+@pytest.mark.parametrize("reference", [2.25e-12, 2.246e-12])
+def test_doubled_late_sigma_of_inputiso1p_misses(reference):
+    # inputiso1p_1 A to X cell_rise late, first unseen point, every late sigma doubled
+    bench, low, high = 4.41e-12, 0.52, 1.778
+    least, most = sigma_check.allowed(reference, low, high)
+    log.info(
+        "4.41 ps against %.3f ps: allowed %.3f to %.3f ps, the old sum %.3f ps",
+        reference / 1e-12, least / 1e-12, most / 1e-12, (high * reference + sigma_check.FLOOR) / 1e-12,
+    )
+    assert bench < high * reference + sigma_check.FLOOR
+    assert sigma_check.is_miss(bench, reference, low, high)
 
 
 def test_not_a_number_is_a_miss():
@@ -95,11 +149,54 @@ def test_units_of_bound():
     assert sigma_check.units_of_bound(0.0, 0.8, 1.25) == -math.inf
 
 
+def test_units_below_a_floor_wider_than_the_reference():
+    # reference 0.25 ps: the lower limit is -0.25 ps, a ratio of -1
+    least, most = sigma_check.allowed(0.25e-12, 0.8, 1.25)
+    limits = least / 0.25e-12, most / 0.25e-12
+    log.info("reference 0.25 ps: ratio limits [%.3f, %.3f]", *limits)
+    assert limits == pytest.approx((-1.0, 3.0))
+    assert sigma_check.units_of_bound(0.0, *limits) == pytest.approx(-0.5)
+    assert sigma_check.units_of_bound(-1.0, *limits) == pytest.approx(-1.0)
+    assert sigma_check.units_of_bound(3.0, *limits) == pytest.approx(1.0)
+
+
 # Worst pick
 
 
 def comparison(units, cell="a"):
     return sigma_check.Comparison(cell, "A to X", "cell_rise", "late", 0, 1e-11, 1e-15, 1e-12, 1e-12, 25, 100, units=units)
+
+
+def bounded(cell, bench_ps, least_ps, most_ps, table="cell_rise", sigma_type="late"):
+    found = sigma_check.Comparison(cell, "A to X", table, sigma_type, 0, 1e-11, 1e-15, bench_ps * 1e-12, 2e-12, 25, 100)
+    found.least, found.most = least_ps * 1e-12, most_ps * 1e-12
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_caught_scale_of_unequal_points_in_both_orders(order):
+    # up: a allows 2.5 x, b 1.5 x; down: a 0.5 x, b 0.4 x; early c would set 1.1 x and is another class
+    points = [
+        bounded("a", 2.0, 1.0, 5.0),
+        bounded("b", 4.0, 1.6, 6.0),
+        bounded("c", 4.0, 3.9, 4.4, sigma_type="early"),
+    ][::order]
+    scale = sigma_check.caught_scale(points)
+    log.info("order %+d: above %.3f at %s, below %.3f at %s", order, scale.above, scale.above_point.cell, scale.below, scale.below_point.cell)
+    assert scale.above == pytest.approx(1.5)
+    assert scale.above_point.cell == "b"
+    assert scale.below == pytest.approx(0.5)
+    assert scale.below_point.cell == "a"
+    assert "above 1.500" in sigma_check.scale_text(scale)
+
+
+def test_caught_scale_without_a_lower_limit():
+    scale = sigma_check.caught_scale([bounded("a", 0.3, -0.2, 0.8), bounded("b", 0.2, -0.3, 0.7)])
+    log.info("%s", sigma_check.scale_text(scale))
+    assert scale.above == pytest.approx(0.8 / 0.3)
+    assert scale.below_point is None
+    assert "No scale down to zero is caught" in sigma_check.scale_text(scale)
+    assert sigma_check.caught_scale([bounded("a", 0.0, 1.0, 3.0)]) is None
 
 
 @pytest.mark.parametrize("values", [(0.3, -0.9, 0.5), (0.5, -0.9, 0.3), (-0.9, 0.5, 0.3)])
@@ -185,14 +282,15 @@ def table_text(name, values, sigma_type=None):
     return f'{name} ("igrav_delay") {{ {kind}index_1 ("{index_1}"); index_2 ("{index_2}"); values ({rows}); }}\n'
 
 
-def cell_text(drop=None, scale=1.0):
+def cell_text(drop=None, scale=1.0, scaled=None):
     groups = []
     for table in lvf.NOMINAL:
         groups.append(table_text(table, [[0.1 for _ in LOADS_PF] for _ in SLEWS_NS]))
         for sigma_type in lvf.SIGMA_TYPES:
             if (table, sigma_type) == drop:
                 continue
-            values = [[scale * sigma_ps(table, sigma_type, x, y) / 1000 for y in LOADS_PF] for x in SLEWS_NS]
+            factor = scale * (scaled or {}).get((table, sigma_type), 1.0)
+            values = [[factor * sigma_ps(table, sigma_type, x, y) / 1000 for y in LOADS_PF] for x in SLEWS_NS]
             groups.append(table_text(f"ocv_sigma_{table}", values, sigma_type))
     return (
         f'cell ("{CELL}") {{ pin ("X") {{ direction : "output"; timing () {{ related_pin : "A"; '
@@ -270,6 +368,70 @@ def test_agreeing_case_passes(case):
     report = sigma_check.report_text(result, case, [CELL])
     assert report.startswith("<!-- Written by tests/python/sigma_check.py")
     assert "| ocv_sigma_cell_rise late | 4 |" in report
+    assert "never added to the F interval" in report
+    assert f"sigma scaled by a factor above {result.scale.above:.3f} makes a point miss" in report
+    assert " in a run on commit " in report or " in a run on a tree outside git" in report
+
+
+# Source tree of a run
+
+
+def git(root, *arguments):
+    subprocess.run(["git", "-c", "user.name=igrav", "-c", "user.email=igrav@localhost", *arguments], cwd=root, check=True, capture_output=True)
+
+
+def test_tree_state_names_the_commit_and_its_changes(tmp_path):
+    assert sigma_check.tree_state(tmp_path) == (None, [])
+    assert "outside git" in sigma_check.run_name(tmp_path)
+    with pytest.raises(CheckError, match="not a git tree"):
+        sigma_check.require_committed(tmp_path)
+
+    # a clean commit
+    git(tmp_path, "init", "--quiet")
+    (tmp_path / "bench.txt").write_text("one\n")
+    git(tmp_path, "add", "bench.txt")
+    git(tmp_path, "commit", "--quiet", "-m", "First")
+    commit, changed = sigma_check.tree_state(tmp_path)
+    log.info("clean tree: %s, %s", commit, sigma_check.run_name(tmp_path))
+    assert changed == []
+    assert sigma_check.require_committed(tmp_path) == commit
+    assert sigma_check.run_name(tmp_path) == f"commit {commit}, with no uncommitted changes"
+
+    # a tracked change
+    (tmp_path / "bench.txt").write_text("two\n")
+    log.info("changed tree: %s", sigma_check.run_name(tmp_path))
+    assert sigma_check.tree_state(tmp_path) == (commit, ["bench.txt"])
+    assert "with uncommitted changes to `bench.txt`" in sigma_check.run_name(tmp_path)
+    with pytest.raises(CheckError, match="uncommitted changes to bench.txt"):
+        sigma_check.require_committed(tmp_path)
+
+
+def test_committed_run_refuses_a_changed_tree(monkeypatch, capsys):
+    def changed_tree():
+        raise CheckError("the tree has uncommitted changes")
+
+    monkeypatch.setattr(sigma_check, "require_committed", changed_tree)
+    monkeypatch.setattr(sigma_check, "check", lambda paths: pytest.fail("the check ran on a changed tree"))
+    assert sigma_check.main(["--corner", "tt", "--committed"]) == 1
+    printed = capsys.readouterr().out
+    log.info("%s", printed.strip())
+    assert "cannot run: the tree has uncommitted changes" in printed
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_caught_scale_of_the_case(case, side):
+    # a late cell_rise scale a millionth inside the figure passes, and a millionth past it misses
+    scale = run(case).scale
+    factor = scale.above if side == "above" else scale.below
+    log.info("late cell_rise caught %s %.6f", side, factor)
+    for step, missed in ((1e-6, False), (-1e-6, True)):
+        nudged = factor * (1.0 - step if side == "above" else 1.0 + step)
+        case.cell_library(CELL).write_text(cell_text(scaled={("cell_rise", "late"): nudged}))
+        result = run(case)
+        misses = result.misses()
+        log.info("scaled by %.6f: %d misses", nudged, len(misses))
+        assert bool(misses) == missed
+        assert all((c.table, c.sigma_type) == ("cell_rise", "late") for c in misses)
 
 
 def test_spoiled_tables_cannot_hide(case):

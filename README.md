@@ -35,7 +35,11 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 
 The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner tt --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval.
 
-`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule, with an absolute floor of 0.5 ps. A point outside its bound is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:CELL` with its error, and the Makefile then leaves it out of the merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells. `make test` runs the reference for every cell and then the check, and `reports/sigma_check_tt.md` holds the last committed result.
+`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:CELL` with its error, and the Makefile then leaves it out of the merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
+
+The report also gives the least factor above 1 by which every written late `cell_rise` sigma can be scaled before a point misses, and the greatest factor below 1, each with the point that sets it. Because the bounds depend only on the sample counts and the reference, the factor above 1 is the least ratio, over the late `cell_rise` points, of the upper limit to the written sigma interpolated at the point. The factor below 1 is the greatest ratio of the lower limit to that sigma.
+
+`make test` runs the reference for every cell and then the check. `reports/sigma_check_tt.md` holds the last committed result, and it names the commit it ran on and any uncommitted changes. `make sample` copies it after a run with `--committed`, which refuses a tree with uncommitted changes, so you must commit your changes before you refresh the report.
 
 ## Device metrics
 
