@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C4 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C7 are defects of the built bench, found in its runs and probes. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A session end crashed with SIGSEGV in 2 of about 30 ends (once in the parent, once in a worker), and the whole cell run was lost. The faults were instruction fetches from unmapped memory on a thread stack. libngspice was unloaded when the session dropped, while its background thread, which reports its end just before it returns, was still running.
      - High
      - libngspice is opened once a process with RTLD_NODELETE and never closed, and ngSpice_Init runs once. A session close polls ngSpice_running until the background thread has ended, destroys the plots and removes the circuits, so that the next session starts clean. Each plot is also destroyed as soon as its vectors are read, which took a worker's peak memory from about 278 MB to 92 MB.
-     - ``tests/session_cycles.rs``: 40 rounds of open, a short transient and close in the test process, and the same in four child processes at once, each round giving the same crossing time to the bit.
+     - ``tests/session_cycles.rs``: 40 rounds of open, a short transient and close in the test process, and the same in four child processes at once, each round giving the same crossing time to the bit. Because the crash happened on the kit's model library, three more rounds in the test process and one in a fifth child load that library, take the operating point of one nfet_01v8 at nominal and at seed 3, and must give the same currents to the bit.
    * - C2
      - A worker killed with SIGKILL gave ``Monte Carlo failed: worker 1:`` with no reason, about 60 s later, because the parent waited on the workers in order. The samples of the workers that had finished were thrown away.
      - High
@@ -112,3 +112,18 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The refinement rule and its 80% target are kept, and each axis may grow to ten points. clkinvkapwr_1 then grows to 9 x 9 and isobufsrc_1 to 10 x 8, with no grid miss (a run with a limit of twelve stopped there too). The Monte Carlo of isobufsrc_1 took 293 s with three workers.
      - ``tests/python/grid_check.py``, run by pytest, holds every recorded grid miss to 5% or 2 ps and requires a cell with such a miss to be listed and left out (none on the five cells at tt; on the eight-point build it reports the eight points above and fails). Unit tests in ``test_grid_check.py`` take cases just inside and past 5% and 2 ps.
+   * - C5
+     - A worker killed with SIGKILL lost every sample of its range that it had finished, because the record of the whole range, written at its end, was the only checkpoint. A rerun with another ``--jobs`` also ran every range again, since the ranges no longer matched their records.
+     - Medium
+     - Each sample is kept as soon as it is measured, in the run's ``finished`` folder. Its table and then its record are each written under a temporary name and renamed, so a killed worker leaves whole samples only. A rerun reuses every sample whose record matches the digest, removes the rest and stray temporary files, and shares only the missing samples among its workers. The rows are gathered in sample order. The sigma reference keeps its samples only when every arc deck of a worker's share has run, because each arc deck is one ``ngspice -b`` run over the whole share, so a kill there still loses that share.
+     - ``tests/workers.rs`` with a stand-in worker that kills itself with SIGKILL at sample 25 of its samples 18 to 34. The failure names samples 1 to 24 and 35 to 36 as kept, the rerun runs only the other 24 samples with three or two jobs, and its ``samples.csv`` equals that of a clean run byte for byte. A garbled table, a record with a wrong row count, a table without its record and a stray temporary file each make only that sample run again. A run of clkbufkapwr_1 at tt with 12 samples and two workers, with worker 1 killed by SIGKILL after sample 8, kept samples 1, 2, 7 and 8, and the rerun with three workers gave a ``samples.csv`` with the same SHA-256 as a clean run. A sigma reference of the same cell with 12 sample records removed reran those 12 and wrote the same table.
+   * - C6
+     - ``igrav device-worker`` with its stdout closed, as when the parent has died, panicked with "failed printing to stdout: Broken pipe (os error 32)" and a backtrace after its deck had loaded, ended with status 101 and kept no sample.
+     - Medium
+     - A worker keeps each sample before it reports it on stdout. A closed pipe ends the worker with status 1 and one line in its log that names the last kept sample and the folder that holds it. A sigma reference worker stops reporting and runs its decks to the end, because ngspice runs every sample of a deck anyway.
+     - ``tests/workers.rs`` runs ``igrav device-worker`` on samples 1 to 3 with ``RUST_BACKTRACE=1``, once with its stdout read and once with it closed at the start. The second run keeps sample 1 only and logs the message with no panic or backtrace. A sample past the setup's seeds and a garbled sample list fail before any sample is kept. A unit test hands a closed pipe to the report of a sample. Killing the parent ``igrav cell`` of clkbufkapwr_1 with SIGKILL ended both workers after their next sample with that message, and samples 1, 2, 7 and 8 were kept.
+   * - C7
+     - With ``RUST_BACKTRACE=1`` set, as on the build machines, ``igrav cells`` on a configuration with ``samples = 3`` printed its message and then a stack backtrace of eleven frames.
+     - Low
+     - ``igrav`` prints ``error:`` followed by the message and its causes, and exits with status 1. A panic, which is a bug, keeps its backtrace.
+     - ``tests/user_errors.rs`` runs ``igrav`` with ``RUST_BACKTRACE=1`` on a configuration with too few samples, on the kit ``nokit``, on a garbled file and on a missing one. Each must print its message alone and nothing on stdout.

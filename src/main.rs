@@ -1,11 +1,14 @@
 // igrav command
 
+use std::io::Write;
 use std::path::PathBuf;
+use std::process::ExitCode;
 
 use anyhow::{bail, Result};
 use clap::{Args, Parser, Subcommand};
 
 use igrav::config::Config;
+use igrav::workers;
 
 #[derive(Parser)]
 #[command(name = "igrav", about = "Device variation and LVF sigma bench for the sky130 lpflow cells")]
@@ -147,24 +150,52 @@ enum Step {
     CellWorker(Share),
 }
 
-/// One worker's range of samples, as its parent starts it
+/// One worker's share of the samples, as its parent starts it
 #[derive(Args)]
 struct Share {
     /// setup or plan written by the parent
     #[arg(long)]
     setup: PathBuf,
-    #[arg(long)]
-    first: u32,
-    #[arg(long)]
-    last: u32,
+    /// samples to run, for example 1-17,26
+    #[arg(long, value_parser = parse_samples)]
+    samples: SampleList,
+    /// the worker's own folder
     #[arg(long)]
     folder: PathBuf,
-    /// digest of what the worker runs, kept in its record
+    /// folder of the finished samples, shared by the workers of a run
+    #[arg(long)]
+    finished: PathBuf,
+    /// digest of what the worker runs, kept with each sample
     #[arg(long)]
     digest: String,
 }
 
-fn main() -> Result<()> {
+#[derive(Clone)]
+struct SampleList(Vec<u32>);
+
+fn parse_samples(text: &str) -> Result<SampleList> {
+    igrav::workers::parse_sample_list(text).map(SampleList)
+}
+
+impl Share {
+    fn split(self) -> (PathBuf, workers::Share) {
+        let share = workers::Share { samples: self.samples.0, folder: self.folder, finished: self.finished, digest: self.digest };
+        (self.setup, share)
+    }
+}
+
+// Print a user error with its context chain and no backtrace, which RUST_BACKTRACE would add to a Result from main.
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            let _ = writeln!(std::io::stderr(), "error: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run() -> Result<()> {
     let cli = Cli::parse();
     let config = Config::read(&cli.config)?;
     match cli.command {
@@ -222,10 +253,12 @@ fn main() -> Result<()> {
             igrav::sigma::reference(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
         }
         Step::SigmaReferenceWorker(share) => {
-            igrav::sigma::worker(&share.setup, share.first, share.last, &share.folder, &share.digest)?;
+            let (setup, share) = share.split();
+            igrav::sigma::worker(&setup, &share)?;
         }
         Step::DeviceWorker(share) => {
-            igrav::device::worker(&share.setup, share.first, share.last, &share.folder, &share.digest)?;
+            let (setup, share) = share.split();
+            igrav::device::worker(&setup, &share)?;
         }
         Step::Baseline { corner, fit, threshold, out } => {
             config.corner(&corner)?;
@@ -278,7 +311,8 @@ fn main() -> Result<()> {
             eprintln!("wrote {}", out.display());
         }
         Step::CellWorker(share) => {
-            igrav::cell::worker(&config, &share.setup, share.first, share.last, &share.folder, &share.digest)?;
+            let (setup, share) = share.split();
+            igrav::cell::worker(&config, &setup, &share)?;
         }
     }
     Ok(())

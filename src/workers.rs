@@ -1,8 +1,8 @@
 // Monte Carlo worker processes
 
-use std::collections::BTreeSet;
+use std::collections::BTreeMap;
 use std::ffi::OsString;
-use std::io::{BufRead, BufReader, IsTerminal};
+use std::io::{BufRead, BufReader, IsTerminal, Write};
 use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Child, Command, ExitStatus, Stdio};
@@ -21,6 +21,7 @@ use crate::samples::{self, Row};
 /// A worker's sample table, one or more rows per sample.
 pub trait Table: Sized + Clone + Send + 'static {
     fn read(path: &Path) -> Result<Vec<Self>>;
+    fn write(path: &Path, rows: &[Self]) -> Result<()>;
     fn sample(&self) -> u32;
 }
 
@@ -29,13 +30,17 @@ impl Table for Row {
         samples::read(path)
     }
 
+    fn write(path: &Path, rows: &[Row]) -> Result<()> {
+        samples::write(path, rows)
+    }
+
     fn sample(&self) -> u32 {
         self.sample
     }
 }
 
-pub const SAMPLES: &str = "samples.csv";
-pub const RECORD: &str = "record.json";
+/// Folder of the finished samples under the run folder, shared by every worker
+pub const FINISHED: &str = "finished";
 pub const LOG: &str = "worker.log";
 
 const LOG_LINES: usize = 5;
@@ -57,7 +62,55 @@ pub fn ranges(count: u32, jobs: u32) -> Vec<(u32, u32)> {
     out
 }
 
-/// How a worker is started. Every worker gets `--first`, `--last`, `--folder` and `--digest` after these arguments.
+/// Splits a list of samples into consecutive shares of nearly equal size, one a worker.
+pub fn shares(samples: &[u32], jobs: u32) -> Vec<Vec<u32>> {
+    let count = u32::try_from(samples.len()).unwrap_or(u32::MAX);
+    ranges(count, jobs).into_iter().map(|(first, last)| samples[first as usize - 1..last as usize].to_vec()).collect()
+}
+
+/// Consecutive runs of ascending sample numbers.
+fn runs(samples: &[u32]) -> Vec<(u32, u32)> {
+    let mut out: Vec<(u32, u32)> = Vec::new();
+    for &sample in samples {
+        match out.last_mut() {
+            Some((_, last)) if *last + 1 == sample => *last = sample,
+            _ => out.push((sample, sample)),
+        }
+    }
+    out
+}
+
+/// Writes samples for the command line, for example "3-25,27".
+pub fn sample_list(samples: &[u32]) -> String {
+    let parts: Vec<String> =
+        runs(samples).iter().map(|&(first, last)| if first == last { first.to_string() } else { format!("{first}-{last}") }).collect();
+    parts.join(",")
+}
+
+/// Reads a list written by `sample_list`. Samples start at 1 and must ascend without repeats.
+pub fn parse_sample_list(text: &str) -> Result<Vec<u32>> {
+    let mut samples: Vec<u32> = Vec::new();
+    for part in text.split(',') {
+        let number = |word: &str| -> Result<u32> {
+            let sample: u32 = word.parse().map_err(|_| anyhow!("sample list {text:?}: {part:?} is not a sample or a range A-B"))?;
+            if sample == 0 {
+                bail!("sample list {text:?}: samples start at 1");
+            }
+            Ok(sample)
+        };
+        let (first, last) = match part.split_once('-') {
+            Some((first, last)) => (number(first)?, number(last)?),
+            None => (number(part)?, number(part)?),
+        };
+        if first > last || samples.last().is_some_and(|&previous| previous >= first) {
+            bail!("sample list {text:?}: the samples must ascend without repeats");
+        }
+        samples.extend(first..=last);
+    }
+    Ok(samples)
+}
+
+/// How a worker is started. Every worker gets `--samples`, `--folder`, `--finished` and `--digest` after these arguments.
 pub struct WorkerCommand {
     pub program: PathBuf,
     pub arguments: Vec<OsString>,
@@ -89,14 +142,18 @@ fn add_part(hasher: &mut Sha256, label: &str, bytes: &[u8]) {
     hasher.update(bytes);
 }
 
-/// What a worker writes beside its samples once they are complete.
+/// Table and record of one finished sample.
+pub fn sample_files(finished: &Path, sample: u32) -> (PathBuf, PathBuf) {
+    (finished.join(format!("sample-{sample}.csv")), finished.join(format!("sample-{sample}.json")))
+}
+
+/// What a worker writes beside the rows of a finished sample.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Record {
-    pub first: u32,
-    pub last: u32,
+    pub sample: u32,
     pub digest: String,
     pub rows: usize,
-    /// peak resident memory of the worker (VmHWM)
+    /// peak resident memory of the worker so far (VmHWM)
     pub peak_kib: u64,
     /// time to load the worker's deck, where the worker reports it
     #[serde(default, skip_serializing_if = "Option::is_none")]
@@ -104,36 +161,73 @@ pub struct Record {
 }
 
 impl Record {
-    pub fn write(&self, folder: &Path) -> Result<()> {
-        samples::write_atomic(&folder.join(RECORD), serde_json::to_string_pretty(self)?.as_bytes())
-    }
-
-    pub fn read(folder: &Path) -> Result<Record> {
-        let path = folder.join(RECORD);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    pub fn read(path: &Path) -> Result<Record> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
         serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", path.display()))
     }
 }
 
-/// Reads a worker folder whose record shows exactly this range and digest, and checks its samples against the record.
-pub fn finished<R: Table>(folder: &Path, first: u32, last: u32, digest: &str) -> Result<(Record, Vec<R>)> {
-    let record = Record::read(folder)?;
-    if (record.first, record.last) != (first, last) {
-        bail!("its record holds samples {} to {}, not {first} to {last}", record.first, record.last);
+/// Reads one finished sample. Gives None when it has no record, and fails when its record holds another sample or
+/// digest or its table does not match the record.
+pub fn finished_sample<R: Table>(finished: &Path, sample: u32, digest: &str) -> Result<Option<(Record, Vec<R>)>> {
+    let (table, record_path) = sample_files(finished, sample);
+    if !record_path.exists() {
+        return Ok(None);
+    }
+    let record = Record::read(&record_path)?;
+    if record.sample != sample {
+        bail!("{} holds sample {}", record_path.display(), record.sample);
     }
     if record.digest != digest {
-        bail!("its record comes from another program, setup, deck or configuration");
+        bail!("the record comes from another program, setup, deck or configuration");
     }
-    let rows = R::read(&folder.join(SAMPLES))?;
+    let rows = R::read(&table)?;
     if rows.len() != record.rows {
-        bail!("{SAMPLES} holds {} rows, its record {}", rows.len(), record.rows);
+        bail!("{} holds {} rows, its record {}", table.display(), rows.len(), record.rows);
     }
-    let found: BTreeSet<u32> = rows.iter().map(Table::sample).collect();
-    if !found.iter().copied().eq(first..=last) {
-        let found: Vec<u32> = found.into_iter().collect();
-        bail!("{SAMPLES} holds {}, not samples {first} to {last}", samples::spans(&found));
+    if let Some(row) = rows.iter().find(|row| row.sample() != sample) {
+        bail!("{} holds a row of sample {}", table.display(), row.sample());
     }
-    Ok((record, rows))
+    Ok(Some((record, rows)))
+}
+
+/// One worker's samples and folders, as its parent hands them over.
+#[derive(Debug, Clone)]
+pub struct Share {
+    pub samples: Vec<u32>,
+    /// the worker's own folder
+    pub folder: PathBuf,
+    /// folder of the finished samples, shared by every worker of the run
+    pub finished: PathBuf,
+    pub digest: String,
+}
+
+impl Share {
+    /// Keeps one finished sample, its rows first and then its record, so a record always stands beside whole rows.
+    pub fn keep<R: Table>(&self, sample: u32, rows: &[R], parse_seconds: Option<f64>) -> Result<()> {
+        let (table, record_path) = sample_files(&self.finished, sample);
+        R::write(&table, rows)?;
+        let record =
+            Record { sample, digest: self.digest.clone(), rows: rows.len(), peak_kib: peak_resident_kib()?, parse_seconds };
+        samples::write_atomic(&record_path, serde_json::to_string_pretty(&record)?.as_bytes())
+    }
+
+    /// Keeps one finished sample and then tells the parent.
+    pub fn finish<R: Table>(&self, sample: u32, rows: &[R], parse_seconds: Option<f64>, out: &mut impl Write) -> Result<()> {
+        self.keep(sample, rows, parse_seconds)?;
+        announce(out, sample).map_err(|error| anyhow!("{error:#}, so the worker stops; its finished samples are kept in {}", self.finished.display()))
+    }
+}
+
+/// Tells the parent on stdout that a sample is finished. A closed pipe means that the parent has ended.
+pub fn announce(out: &mut impl Write, sample: u32) -> Result<()> {
+    match writeln!(out, "sample {sample}").and_then(|()| out.flush()) {
+        Ok(()) => Ok(()),
+        Err(error) if error.kind() == std::io::ErrorKind::BrokenPipe => {
+            bail!("the parent has ended (its pipe is closed) after sample {sample}")
+        }
+        Err(error) => bail!("cannot report sample {sample} to the parent: {error}"),
+    }
 }
 
 /// Peak resident memory of this process, in KiB.
@@ -153,7 +247,7 @@ fn parse_peak(status: &str) -> Result<u64> {
     }
 }
 
-/// Largest peak memory among the workers' records.
+/// Largest peak memory among the records.
 pub fn largest_peak(records: &[&Record]) -> Option<u64> {
     records.iter().map(|record| record.peak_kib).max()
 }
@@ -251,24 +345,23 @@ impl Progress {
     }
 }
 
-enum State<R> {
+enum State {
     Running { child: Child, reader: JoinHandle<()> },
-    Complete { record: Record, rows: Vec<R>, reused: bool },
+    Complete,
     Failed(String),
     Stopped,
 }
 
-struct Worker<R> {
+struct Worker {
     index: usize,
-    first: u32,
-    last: u32,
+    samples: Vec<u32>,
     folder: PathBuf,
-    state: State<R>,
+    state: State,
 }
 
-impl<R> Worker<R> {
+impl Worker {
     fn name(&self) -> String {
-        format!("worker {} (samples {} to {})", self.index, self.first, self.last)
+        format!("worker {} ({})", self.index, samples::spans(&self.samples))
     }
 
     fn running(&self) -> bool {
@@ -283,50 +376,63 @@ pub struct Outcome<R> {
     pub peak_kib: Option<u64>,
     /// longest deck load among the workers that report it
     pub parse_seconds: Option<f64>,
-    /// ranges taken from an earlier run
+    /// runs of samples taken from an earlier run
     pub reused: Vec<(u32, u32)>,
 }
 
-/// Runs samples 1..=count in worker processes under `run`/w<k>. A folder that already holds its range, written with the
-/// same digest, is reused. When a worker fails, the others are stopped at once and the complete ranges are kept.
+type Finished<R> = BTreeMap<u32, (Record, Vec<R>)>;
+
+/// Runs samples 1..=count in worker processes. Each finished sample is kept under `run`/finished with the digest of the
+/// worker command, and a rerun with the same digest hands the workers only the samples still missing, whatever the
+/// number of jobs. When a worker fails, the others are stopped at once and every finished sample is kept.
 pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &str) -> Result<Outcome<R>> {
     let digest = command.digest()?;
-    let mut workers = Vec::new();
+    let finished = run.join(FINISHED);
+    std::fs::create_dir_all(&finished).with_context(|| format!("cannot create {}", finished.display()))?;
+    remove_temporaries(&finished)?;
 
-    // reuse complete folders and clear the rest
-    for (index, (first, last)) in ranges(count, jobs).into_iter().enumerate() {
-        let folder = run.join(format!("w{index}"));
-        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-        let state = match finished(&folder, first, last, &digest) {
-            Ok((record, rows)) => {
-                eprintln!(
-                    "{label}: samples {first} to {last} reused from {}, written earlier by the same program, setup, deck and configuration",
-                    folder.display()
-                );
-                State::Complete { record, rows, reused: true }
+    // take the samples finished earlier under the same digest, and clear the rest
+    let mut kept: Finished<R> = BTreeMap::new();
+    let mut cleared: BTreeMap<String, Vec<u32>> = BTreeMap::new();
+    for sample in 1..=count {
+        match finished_sample(&finished, sample, &digest) {
+            Ok(Some(found)) => {
+                kept.insert(sample, found);
+                continue;
             }
-            Err(reason) => {
-                if folder.join(RECORD).exists() {
-                    eprintln!("{label}: {} is run again, because {reason:#}", folder.display());
-                }
-                samples::remove_stale(&folder.join(RECORD))?;
-                samples::remove_stale(&folder.join(SAMPLES))?;
-                State::Stopped
-            }
-        };
-        workers.push(Worker { index, first, last, folder, state });
+            Ok(None) => {}
+            Err(reason) => cleared.entry(format!("{reason:#}")).or_default().push(sample),
+        }
+        let (table, record) = sample_files(&finished, sample);
+        samples::remove_stale(&record)?;
+        samples::remove_stale(&table)?;
+    }
+    for (reason, numbers) in &cleared {
+        eprintln!("{label}: {} run again, because {reason}", samples::spans(numbers));
+    }
+    let reused: Vec<u32> = kept.keys().copied().collect();
+    if !reused.is_empty() {
+        eprintln!(
+            "{label}: {} reused from {}, finished earlier by the same program, setup, deck and configuration",
+            samples::spans(&reused),
+            finished.display()
+        );
     }
 
-    // start the workers that have no complete folder
-    let reused_samples = workers
-        .iter()
-        .filter(|worker| matches!(worker.state, State::Complete { .. }))
-        .map(|worker| worker.last - worker.first + 1)
-        .sum();
-    let progress = Arc::new(Progress::new(label, count, reused_samples));
+    // share the missing samples among the workers
+    let missing: Vec<u32> = (1..=count).filter(|sample| !kept.contains_key(sample)).collect();
+    let mut workers = Vec::new();
+    for (index, share) in shares(&missing, jobs).into_iter().enumerate() {
+        let folder = run.join(format!("w{index}"));
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        workers.push(Worker { index, samples: share, folder, state: State::Stopped });
+    }
+
+    // start every worker
+    let progress = Arc::new(Progress::new(label, count, reused.len() as u32));
     let started = Instant::now();
-    for worker in workers.iter_mut().filter(|worker| matches!(worker.state, State::Stopped)) {
-        worker.state = match start(command, worker, &digest, &progress) {
+    for worker in &mut workers {
+        worker.state = match start(command, worker, &finished, &digest, &progress) {
             Ok(state) => state,
             Err(error) => State::Failed(format!("cannot be started: {error:#}")),
         };
@@ -351,8 +457,11 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
                 if let State::Running { reader, .. } = previous {
                     let _ = reader.join();
                 }
-                match finished(&worker.folder, worker.first, worker.last, &digest) {
-                    Ok((record, rows)) => State::Complete { record, rows, reused: false },
+                match collect::<R>(&finished, &worker.samples, &digest) {
+                    Ok(found) => {
+                        kept.extend(found);
+                        State::Complete
+                    }
                     Err(error) => State::Failed(format!("exited with status 0, but {error:#}")),
                 }
             } else {
@@ -375,35 +484,60 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
     }
     progress.finish();
 
+    // name what failed and what is kept
     if workers.iter().any(|worker| matches!(worker.state, State::Failed(_))) {
-        bail!(failure_text(&workers, label, jobs, started.elapsed()));
-    }
-    let mut rows = Vec::new();
-    let mut records = Vec::new();
-    let mut reused = Vec::new();
-    for worker in &workers {
-        if let State::Complete { record, rows: worker_rows, reused: taken } = &worker.state {
-            rows.extend(worker_rows.iter().cloned());
-            records.push(record);
-            if *taken {
-                reused.push((worker.first, worker.last));
-            }
+        let mut done: Vec<u32> = kept.keys().copied().collect();
+        for worker in workers.iter().filter(|worker| !matches!(worker.state, State::Complete)) {
+            let found = worker.samples.iter().filter(|&&sample| matches!(finished_sample::<R>(&finished, sample, &digest), Ok(Some(_))));
+            done.extend(found);
         }
+        done.sort_unstable();
+        let missing: Vec<u32> = (1..=count).filter(|sample| done.binary_search(sample).is_err()).collect();
+        bail!(failure_text(&workers, label, &finished, &done, &missing, started.elapsed()));
     }
+
+    // gather the rows in sample order
+    let records: Vec<&Record> = kept.values().map(|(record, _)| record).collect();
     let parse_seconds = records.iter().filter_map(|record| record.parse_seconds).reduce(f64::max);
-    Ok(Outcome { rows, peak_kib: largest_peak(&records), parse_seconds, reused })
+    let peak_kib = largest_peak(&records);
+    let rows = kept.values().flat_map(|(_, rows)| rows.iter().cloned()).collect();
+    Ok(Outcome { rows, peak_kib, parse_seconds, reused: runs(&reused) })
 }
 
-fn start<R>(command: &WorkerCommand, worker: &Worker<R>, digest: &str, progress: &Arc<Progress>) -> Result<State<R>> {
+/// Reads every sample of a worker that ended, each of which must be finished under this digest.
+fn collect<R: Table>(finished: &Path, share: &[u32], digest: &str) -> Result<Finished<R>> {
+    let mut found = BTreeMap::new();
+    for &sample in share {
+        let sample_found = finished_sample(finished, sample, digest)
+            .with_context(|| format!("sample {sample} in {}", finished.display()))?
+            .ok_or_else(|| anyhow!("sample {sample} has no record in {}", finished.display()))?;
+        found.insert(sample, sample_found);
+    }
+    Ok(found)
+}
+
+/// Removes the temporary files of workers that were killed while writing.
+fn remove_temporaries(folder: &Path) -> Result<()> {
+    for entry in std::fs::read_dir(folder).with_context(|| format!("cannot read {}", folder.display()))? {
+        let path = entry?.path();
+        let name = path.file_name().unwrap_or_default().to_string_lossy();
+        if name.starts_with('.') && name.ends_with(".tmp") {
+            samples::remove_stale(&path)?;
+        }
+    }
+    Ok(())
+}
+
+fn start(command: &WorkerCommand, worker: &Worker, finished: &Path, digest: &str, progress: &Arc<Progress>) -> Result<State> {
     let log = worker.folder.join(LOG);
     let mut child = Command::new(&command.program)
         .args(&command.arguments)
-        .arg("--first")
-        .arg(worker.first.to_string())
-        .arg("--last")
-        .arg(worker.last.to_string())
+        .arg("--samples")
+        .arg(sample_list(&worker.samples))
         .arg("--folder")
         .arg(&worker.folder)
+        .arg("--finished")
+        .arg(finished)
         .arg("--digest")
         .arg(digest)
         .stdin(Stdio::null())
@@ -423,36 +557,27 @@ fn start<R>(command: &WorkerCommand, worker: &Worker<R>, digest: &str, progress:
     Ok(State::Running { child, reader })
 }
 
-/// Names each failed worker with its exit and log tail, the stopped ones, and where the complete ranges lie.
-fn failure_text<R>(workers: &[Worker<R>], label: &str, jobs: u32, elapsed: Duration) -> String {
+/// Names each failed worker with its exit and log tail, the stopped ones, and the finished and missing samples.
+fn failure_text(workers: &[Worker], label: &str, finished: &Path, done: &[u32], missing: &[u32], elapsed: Duration) -> String {
     let mut lines = vec![format!("Monte Carlo of {label} failed after {:.1} s", elapsed.as_secs_f64())];
     let mut stopped = Vec::new();
-    let mut missing = Vec::new();
-    let mut complete = Vec::new();
     for worker in workers {
         match &worker.state {
             State::Failed(reason) => {
                 lines.push(format!("{} {reason}; last lines of {}:", worker.name(), worker.folder.join(LOG).display()));
                 lines.push(log_tail(&worker.folder.join(LOG)));
-                missing.extend(worker.first..=worker.last);
             }
-            State::Stopped | State::Running { .. } => {
-                stopped.push(format!("{} was stopped", worker.name()));
-                missing.extend(worker.first..=worker.last);
-            }
-            State::Complete { .. } => {
-                complete.push(format!("samples {} to {} in {}", worker.first, worker.last, worker.folder.join(SAMPLES).display()))
-            }
+            State::Stopped | State::Running { .. } => stopped.push(format!("{} was stopped", worker.name())),
+            State::Complete => {}
         }
     }
-    missing.sort_unstable();
     lines.extend(stopped);
-    if complete.is_empty() {
-        lines.push("complete: none".to_string());
+    if done.is_empty() {
+        lines.push("finished: none".to_string());
     } else {
-        lines.push(format!("complete: {}, kept for a rerun with {jobs} jobs", complete.join(", ")));
+        lines.push(format!("finished: {} in {}, kept for a rerun", samples::spans(done), finished.display()));
     }
-    lines.push(format!("missing: {}", samples::spans(&missing)));
+    lines.push(format!("missing: {}", samples::spans(missing)));
     lines.join("\n")
 }
 
@@ -466,6 +591,144 @@ mod tests {
         assert_eq!(ranges(50, 3), vec![(1, 17), (18, 34), (35, 50)]);
         assert_eq!(ranges(3, 8), vec![(1, 1), (2, 2), (3, 3)]);
         assert_eq!(ranges(5, 1), vec![(1, 5)]);
+        assert_eq!(ranges(0, 2), Vec::<(u32, u32)>::new());
+    }
+
+    #[test]
+    fn shares_split_the_missing_samples() {
+        let missing: Vec<u32> = (25..=34).chain(37..=50).collect();
+        let split = shares(&missing, 3);
+        assert_eq!(split.len(), 3);
+        assert_eq!(split[0], (25..=32).collect::<Vec<u32>>());
+        assert_eq!(split[1], [33, 34, 37, 38, 39, 40, 41, 42]);
+        assert_eq!(split[2], (43..=50).collect::<Vec<u32>>());
+        assert_eq!(shares(&[7], 4), vec![vec![7]]);
+        assert!(shares(&[], 4).is_empty());
+    }
+
+    #[test]
+    fn sample_list_round_trip() {
+        let samples = [1, 2, 3, 7, 9, 10];
+        assert_eq!(sample_list(&samples), "1-3,7,9-10");
+        assert_eq!(parse_sample_list("1-3,7,9-10").unwrap(), samples);
+        assert_eq!(parse_sample_list("200").unwrap(), [200]);
+        assert_eq!(parse_sample_list("4294967295").unwrap(), [u32::MAX]);
+    }
+
+    #[test]
+    fn garbled_sample_list_fails() {
+        for (text, reason) in [
+            ("", "is not a sample"),
+            ("1,,3", "is not a sample"),
+            ("1-", "is not a sample"),
+            ("a-3", "is not a sample"),
+            ("4294967296", "is not a sample"),
+            ("0-3", "start at 1"),
+            ("3-1", "ascend"),
+            ("1-3,3", "ascend"),
+            ("5,2", "ascend"),
+        ] {
+            let error = parse_sample_list(text).unwrap_err().to_string();
+            assert!(error.contains(reason), "{text:?}: {error}");
+        }
+    }
+
+    fn row(sample: u32) -> Row {
+        Row {
+            sample,
+            seed: Some(u64::from(sample)),
+            quantity: "delay".to_string(),
+            pin: "X".to_string(),
+            related_pin: "A".to_string(),
+            edge: "rise".to_string(),
+            related_edge: "rise".to_string(),
+            when: String::new(),
+            slew: Some(1e-11),
+            load: Some(5e-16),
+            value: 1.2e-11,
+        }
+    }
+
+    fn share(name: &str) -> Share {
+        let folder = std::env::temp_dir().join(format!("igrav-share-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        Share { samples: vec![3, 4], folder: folder.clone(), finished: folder, digest: "d1".to_string() }
+    }
+
+    #[test]
+    fn kept_sample_is_read_back() {
+        let share = share("kept");
+        share.keep(3, &[row(3), row(3)], Some(4.5)).unwrap();
+        let (record, rows) = finished_sample::<Row>(&share.finished, 3, "d1").unwrap().unwrap();
+        assert_eq!((record.sample, record.rows, record.parse_seconds), (3, 2, Some(4.5)));
+        assert_eq!(rows, [row(3), row(3)]);
+        assert!(finished_sample::<Row>(&share.finished, 4, "d1").unwrap().is_none());
+        let names: Vec<_> = std::fs::read_dir(&share.finished).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+        assert_eq!(names.len(), 2, "a temporary file was left: {names:?}");
+        std::fs::remove_dir_all(&share.folder).unwrap();
+    }
+
+    #[test]
+    fn mismatched_or_garbled_sample_fails() {
+        let share = share("garbled");
+        let (table, record) = sample_files(&share.finished, 3);
+        let error = |digest: &str| format!("{:#}", finished_sample::<Row>(&share.finished, 3, digest).unwrap_err());
+
+        // another digest
+        share.keep(3, &[row(3)], None).unwrap();
+        assert!(error("d2").contains("another program"), "{}", error("d2"));
+
+        // one row more than the record, and a row of another sample
+        share.keep(3, &[row(3)], None).unwrap();
+        samples::write(&table, &[row(3), row(3)]).unwrap();
+        assert!(error("d1").contains("holds 2 rows, its record 1"), "{}", error("d1"));
+        samples::write(&table, &[row(4)]).unwrap();
+        assert!(error("d1").contains("holds a row of sample 4"), "{}", error("d1"));
+
+        // a record of another sample, a garbled record and a missing table
+        share.keep(4, &[row(4)], None).unwrap();
+        std::fs::copy(sample_files(&share.finished, 4).1, &record).unwrap();
+        assert!(error("d1").contains("holds sample 4"), "{}", error("d1"));
+        std::fs::write(&record, "{\"sample\": 3,").unwrap();
+        assert!(error("d1").contains("cannot be parsed"), "{}", error("d1"));
+        share.keep(3, &[row(3)], None).unwrap();
+        std::fs::remove_file(&table).unwrap();
+        assert!(error("d1").contains("cannot read"), "{}", error("d1"));
+        std::fs::remove_dir_all(&share.folder).unwrap();
+    }
+
+    /// A writer whose reader has gone.
+    struct Closed;
+
+    impl Write for Closed {
+        fn write(&mut self, _: &[u8]) -> std::io::Result<usize> {
+            Err(std::io::ErrorKind::BrokenPipe.into())
+        }
+
+        fn flush(&mut self) -> std::io::Result<()> {
+            Ok(())
+        }
+    }
+
+    #[test]
+    fn closed_pipe_keeps_the_sample_and_names_the_parent() {
+        let share = share("closed");
+        let mut out = Vec::new();
+        share.finish(3, &[row(3)], None, &mut out).unwrap();
+        assert_eq!(out, b"sample 3\n");
+
+        let error = format!("{:#}", share.finish(4, &[row(4)], None, &mut Closed).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.starts_with("the parent has ended (its pipe is closed) after sample 4, so the worker stops"), "{error}");
+        assert!(finished_sample::<Row>(&share.finished, 4, "d1").unwrap().is_some());
+
+        // a real pipe with its reader closed gives EPIPE, since Rust ignores SIGPIPE
+        let (reader, mut writer) = std::io::pipe().unwrap();
+        drop(reader);
+        let error = format!("{:#}", announce(&mut writer, 5).unwrap_err());
+        assert!(error.contains("the parent has ended"), "{error}");
+        std::fs::remove_dir_all(&share.folder).unwrap();
     }
 
     #[test]
@@ -485,7 +748,7 @@ mod tests {
 
     #[test]
     fn largest_peak_in_either_order() {
-        let record = |peak_kib| Record { first: 1, last: 2, digest: String::new(), rows: 4, peak_kib, parse_seconds: None };
+        let record = |peak_kib| Record { sample: 1, digest: String::new(), rows: 4, peak_kib, parse_seconds: None };
         let (small, large) = (record(1000), record(2500));
         assert_eq!(largest_peak(&[&small, &large]), Some(2500));
         assert_eq!(largest_peak(&[&large, &small]), Some(2500));

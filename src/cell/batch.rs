@@ -65,7 +65,10 @@ pub fn compare(config: &Config, setup_path: &Path, count: u32, folder: &Path) ->
 
     // run the same samples in one session
     let started = Instant::now();
-    bench::run_samples(&setup, 1, count, config, |sample| eprintln!("session sample {sample} done"))?;
+    bench::run_samples(&setup, 1, count, config, |sample, _| {
+        eprintln!("session sample {sample} done");
+        Ok(())
+    })?;
     let session = started.elapsed().as_secs_f64();
     Ok((session, batch))
 }

@@ -667,8 +667,15 @@ where
     Ok(rows)
 }
 
-/// Runs samples `first..=last` in one session; the nominal sample comes first and must repeat the setup's.
-pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut progress: impl FnMut(u32)) -> Result<Vec<Row>> {
+/// Runs the setup's samples from `first` to `last` in one session and hands each sample's rows to `finished` as soon
+/// as they are measured. The nominal sample comes first and must repeat the setup's.
+pub fn run_samples(
+    setup: &Setup,
+    first: u32,
+    last: u32,
+    config: &Config,
+    mut finished: impl FnMut(u32, &[Row]) -> Result<()>,
+) -> Result<Vec<Row>> {
     let session = Session::open()?;
     session.source(&setup.deck)?;
     let mut bench = Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
@@ -712,8 +719,8 @@ pub fn run_samples(setup: &Setup, first: u32, last: u32, config: &Config, mut pr
                 )
             })
         })?;
+        finished(sample, &sample_rows)?;
         rows.extend(sample_rows);
-        progress(sample);
     }
     Ok(rows)
 }

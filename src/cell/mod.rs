@@ -11,13 +11,13 @@ use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 
 use crate::config::Config;
 use crate::kit::models;
 use crate::samples::{self, Row};
 use bench::{CellFacts, Setup};
-use crate::workers::{self, Record, WorkerCommand};
+use crate::workers::{self, Share, WorkerCommand};
 
 pub struct Paths {
     pub run: PathBuf,
@@ -112,25 +112,32 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     Ok(table)
 }
 
-/// Worker process body: one session, a range of samples, one table and its record.
-pub fn worker(config: &Config, setup: &Path, first: u32, last: u32, folder: &Path, digest: &str) -> Result<()> {
+/// Worker process body: one session, its share of the samples, each kept as it finishes.
+pub fn worker(config: &Config, setup: &Path, share: &Share) -> Result<()> {
     let started = Instant::now();
     let text = std::fs::read_to_string(setup).with_context(|| format!("cannot read {}", setup.display()))?;
-    let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup.display()))?;
-    eprintln!("{} {}: samples {first} to {last}", setup.cell, setup.corner);
+    let mut setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup.display()))?;
+    eprintln!("{} {}: {}", setup.cell, setup.corner, samples::spans(&share.samples));
 
-    // report each sample to the parent on stdout and to the log
+    // Keep only the seeds of this share, because run_samples runs every seed between first and last, and the samples
+    // finished by an earlier run may lie in between.
     let seeds: HashMap<u32, u64> = setup.seeds.iter().copied().collect();
-    let rows = bench::run_samples(&setup, first, last, config, |sample| {
-        println!("sample {sample}");
-        let seed = seeds.get(&sample).map_or_else(|| "none".to_string(), u64::to_string);
-        eprintln!("sample {sample} seed {seed} done at {:.1} s", started.elapsed().as_secs_f64());
-    })?;
+    if let Some(sample) = share.samples.iter().find(|sample| !seeds.contains_key(sample)) {
+        bail!("sample {sample} has no seed in the setup");
+    }
+    setup.seeds.retain(|(sample, _)| share.samples.contains(sample));
+    let (Some(&first), Some(&last)) = (share.samples.first(), share.samples.last()) else {
+        bail!("the worker was given no samples");
+    };
 
-    // write the record after the samples, so a record always stands beside whole samples
-    samples::write(&folder.join(workers::SAMPLES), &rows)?;
+    // keep each sample, then report it to the parent on stdout and to the log
+    let mut out = std::io::stdout().lock();
+    bench::run_samples(&setup, first, last, config, |sample, rows| {
+        share.finish(sample, rows, None, &mut out)?;
+        eprintln!("sample {sample} seed {} done at {:.1} s", seeds[&sample], started.elapsed().as_secs_f64());
+        Ok(())
+    })?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
-    eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
+    eprintln!("{} samples kept at {:.1} s, peak resident memory {peak_kib} KiB", share.samples.len(), started.elapsed().as_secs_f64());
     Ok(())
 }

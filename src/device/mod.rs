@@ -19,7 +19,7 @@ use crate::kit::header::Header;
 use crate::kit::{models, Kit};
 use crate::ngspice::{Session, Vectors};
 use crate::samples::{remove_stale, write_atomic};
-use crate::workers::{self, Outcome, Record, WorkerCommand};
+use crate::workers::{self, Outcome, Share, WorkerCommand};
 use deck::Conditions;
 use table::DeviceRow;
 
@@ -189,16 +189,23 @@ pub fn point_rows(vectors: &Vectors, sizes: &[Size], supply: f64, sample: u32, s
     Ok(rows)
 }
 
-/// Runs the nominal point (sample 0, no seed) or samples, one sweep each, in one open session.
-fn run_points(session: &Session, setup: &Setup, points: &[(u32, Option<u64>)], mut done: impl FnMut(u32)) -> Result<Vec<DeviceRow>> {
+/// Runs the nominal point (sample 0, no seed) or samples, one sweep each, in one open session, and hands each point's
+/// rows to `done` as soon as they are measured.
+fn run_points(
+    session: &Session,
+    setup: &Setup,
+    points: &[(u32, Option<u64>)],
+    mut done: impl FnMut(u32, &[DeviceRow]) -> Result<()>,
+) -> Result<Vec<DeviceRow>> {
     let mut rows = Vec::new();
     for &(sample, seed) in points {
         for line in crate::cell::deck::sample_commands(&setup.switch, seed) {
             session.command(&line).with_context(|| format!("sample {sample}"))?;
         }
         let vectors = session.analyse(&deck::sweep(setup.supply, setup.step)).with_context(|| format!("sample {sample}"))?;
-        rows.extend(point_rows(&vectors, &setup.sizes, setup.supply, sample, seed)?);
-        done(sample);
+        let point = point_rows(&vectors, &setup.sizes, setup.supply, sample, seed)?;
+        done(sample, &point)?;
+        rows.extend(point);
     }
     Ok(rows)
 }
@@ -353,7 +360,7 @@ pub fn characterise(
         let samples = scope.spawn(|| workers::run::<DeviceRow>(&command, &paths.run, count, jobs, &label));
         let nominal = (|| -> Result<(Vec<DeviceRow>, f64)> {
             let (session, parse) = open(&setup)?;
-            let rows = run_points(&session, &setup, &[(0, None)], |_| {})?;
+            let rows = run_points(&session, &setup, &[(0, None)], |_, _| Ok(()))?;
             session.close()?;
             Ok((rows, parse))
         })()
@@ -409,29 +416,27 @@ fn sweep_points(setup: &Setup) -> usize {
     (setup.supply / setup.step).round() as usize + 1
 }
 
-/// Worker process body: one session, a range of samples, one table and its record.
-pub fn worker(setup_path: &Path, first: u32, last: u32, folder: &Path, digest: &str) -> Result<()> {
+/// Worker process body: one session, its share of the samples, each kept as it finishes.
+pub fn worker(setup_path: &Path, share: &Share) -> Result<()> {
     let started = Instant::now();
     let text = std::fs::read_to_string(setup_path).with_context(|| format!("cannot read {}", setup_path.display()))?;
     let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup_path.display()))?;
-    eprintln!("devices {} {}: samples {first} to {last}", setup.corner, setup.set);
+    eprintln!("devices {} {}: {}", setup.corner, setup.set, crate::samples::spans(&share.samples));
+    let points: Vec<(u32, Option<u64>)> = share.samples.iter().map(|&sample| Ok((sample, Some(setup.seed(sample)?)))).collect::<Result<_>>()?;
 
     let (session, parse) = open(&setup)?;
     eprintln!("deck loaded in {parse:.1} s");
-    let points: Vec<(u32, Option<u64>)> = (first..=last).map(|sample| Ok((sample, Some(setup.seed(sample)?)))).collect::<Result<_>>()?;
 
-    // report each sample to the parent on stdout and to the log
-    let rows = run_points(&session, &setup, &points, |sample| {
-        println!("sample {sample}");
+    // keep each sample, then report it to the parent on stdout and to the log
+    let mut out = std::io::stdout().lock();
+    run_points(&session, &setup, &points, |sample, rows| {
+        share.finish(sample, rows, Some(parse), &mut out)?;
         eprintln!("sample {sample} done at {:.1} s", started.elapsed().as_secs_f64());
+        Ok(())
     })?;
     session.close()?;
-
-    // write the record after the samples, so a record always stands beside whole samples
-    table::write(&folder.join(workers::SAMPLES), &rows)?;
     let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: Some(parse) }.write(folder)?;
-    eprintln!("{} rows written at {:.1} s, peak resident memory {peak_kib} KiB", rows.len(), started.elapsed().as_secs_f64());
+    eprintln!("{} samples kept at {:.1} s, peak resident memory {peak_kib} KiB", points.len(), started.elapsed().as_secs_f64());
     Ok(())
 }
 

@@ -55,6 +55,10 @@ impl Table for DeviceRow {
         read(path)
     }
 
+    fn write(path: &Path, rows: &[DeviceRow]) -> Result<()> {
+        write(path, rows)
+    }
+
     fn sample(&self) -> u32 {
         self.sample
     }

@@ -5,7 +5,7 @@ pub mod output;
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::ffi::OsString;
-use std::io::{BufRead, BufReader, Write};
+use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
@@ -19,7 +19,7 @@ use crate::cell::measure::Direction;
 use crate::config::Config;
 use crate::kit::{models, Kit};
 use crate::samples::{self, Row};
-use crate::workers::{self, Record, WorkerCommand};
+use crate::workers::{self, Share, WorkerCommand};
 use deck::Levels;
 
 pub const TEMPLATE: &str = "templates/sigma_reference.sp";
@@ -196,14 +196,20 @@ pub fn run_arc(plan: &Plan, arc: usize, samples: &[(u32, u64)], folder: &Path, p
     });
     let last_point = arc_plan.points.len().saturating_sub(1);
     let mut printed = String::new();
+    let mut announcing = progress;
+    let mut out = std::io::stdout().lock();
     let stdout = child.stdout.take().ok_or_else(|| anyhow!("no stdout pipe from ngspice"))?;
     for line in BufReader::new(stdout).lines() {
         let line = line.context("cannot read the output of ngspice")?;
-        if progress {
+        if announcing {
             if let Some((sample, point)) = line.trim().strip_prefix("igrav sample ").and_then(|rest| rest.split_once(" point ")) {
+                // Finish the deck when the parent has gone, because ngspice runs every sample of it anyway and the
+                // worker keeps them.
                 if point.parse::<usize>().ok() == Some(last_point) {
-                    println!("sample {sample}");
-                    std::io::stdout().flush().ok();
+                    if let Err(error) = sample.parse::<u32>().map_err(anyhow::Error::from).and_then(|sample| workers::announce(&mut out, sample)) {
+                        eprintln!("{error:#}; the deck runs to its end and its samples are kept");
+                        announcing = false;
+                    }
                 }
             }
         }
@@ -311,28 +317,28 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
     Ok(out)
 }
 
-/// Worker process body: every arc deck over samples `first..=last`, one table and its record.
-pub fn worker(plan_path: &Path, first: u32, last: u32, folder: &Path, digest: &str) -> Result<()> {
+/// Worker process body: every arc deck over the share's samples, each sample kept once all arcs have run.
+pub fn worker(plan_path: &Path, share: &Share) -> Result<()> {
     let started = Instant::now();
     let text = std::fs::read_to_string(plan_path).with_context(|| format!("cannot read {}", plan_path.display()))?;
     let plan: Plan = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", plan_path.display()))?;
-    let seeds = plan.seeds(first, last);
-    eprintln!("{} {}: sigma reference samples {first} to {last}", plan.cell, plan.corner);
+    let seeds: Vec<(u32, u64)> = share.samples.iter().flat_map(|&sample| plan.seeds(sample, sample)).collect();
+    eprintln!("{} {}: sigma reference {}", plan.cell, plan.corner, samples::spans(&share.samples));
 
     // announce progress on the last arc only, so each sample counts once
     let mut rows = Vec::new();
     for arc in 0..plan.arcs.len() {
-        let arc_rows = run_arc(&plan, arc, &seeds, folder, arc + 1 == plan.arcs.len())?;
+        let arc_rows = run_arc(&plan, arc, &seeds, &share.folder, arc + 1 == plan.arcs.len())?;
         eprintln!("{} done at {:.1} s", plan.arcs[arc].name(), started.elapsed().as_secs_f64());
         rows.extend(arc_rows);
     }
     rows.sort_by_key(|row| row.sample);
 
-    // write the record after the samples, so a record always stands beside whole samples
-    samples::write(&folder.join(workers::SAMPLES), &rows)?;
-    let peak_kib = workers::peak_resident_kib()?;
-    Record { first, last, digest: digest.to_string(), rows: rows.len(), peak_kib, parse_seconds: None }.write(folder)?;
-    eprintln!("{} rows written at {:.1} s", rows.len(), started.elapsed().as_secs_f64());
+    // keep each sample, since every arc deck runs the whole share
+    for chunk in rows.chunk_by(|one, other| one.sample == other.sample) {
+        share.keep(chunk[0].sample, chunk, None)?;
+    }
+    eprintln!("{} rows of {} samples kept at {:.1} s", rows.len(), share.samples.len(), started.elapsed().as_secs_f64());
     Ok(())
 }
 

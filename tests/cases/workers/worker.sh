@@ -1,19 +1,23 @@
 #!/bin/sh
 # Stand-in for igrav cell-worker, started by tests/workers.rs.
-# Arguments: a control file, then --first, --last, --folder and --digest as the parent adds them.
-# The control file holds "FAILING MODE SLOW". The worker whose range starts at sample FAILING fails after
-# a second, by MODE: kill (SIGKILL to itself), exit (status 3) or nothing (status 0 without samples).
-# A worker other than the first sleeps SLOW seconds instead of writing its samples, so it is still
-# running when another fails. The control file is read, not passed, so it stays out of the digest.
+# Arguments: a control file, then --samples, --folder, --finished and --digest as the parent adds them.
+# The control file holds "FAILING MODE SLOW". Each sample is kept as igrav keeps it (table, then record,
+# each under a temporary name) and then announced. The worker that holds sample FAILING fails there after
+# a second, by MODE: kill (SIGKILL to itself), exit (status 3) or nothing (status 0 without the rest).
+# A worker other than w0 that does not hold FAILING keeps two samples and then sleeps SLOW seconds, so
+# it is still running when another fails. The control file is read, not passed, so it stays out of the
+# digest. Every sample run is added to the file "ran" beside the control file.
 set -eu
 
-read -r failing mode slow < "$1"
+control=$1
+read -r failing mode slow < "$control"
+ran="$(dirname "$control")/ran"
 shift
 while [ $# -gt 0 ]; do
     case $1 in
-        --first) first=$2 ;;
-        --last) last=$2 ;;
+        --samples) list=$2 ;;
         --folder) folder=$2 ;;
+        --finished) finished=$2 ;;
         --digest) digest=$2 ;;
         *) echo "unknown argument $1" >&2; exit 2 ;;
     esac
@@ -21,39 +25,52 @@ while [ $# -gt 0 ]; do
 done
 
 # Log the start where the test can count it
-echo "$first $last" >> "$folder/starts"
+echo "$list" >> "$folder/starts"
 echo $$ > "$folder/pid"
-echo "stand-in worker: samples $first to $last" >&2
+echo "stand-in worker: samples $list" >&2
 
-# Fail as asked
-if [ "$first" = "$failing" ]; then
-    sleep 1
-    echo "sample $first"
-    echo "sample $first: stand-in failure by $mode" >&2
-    case $mode in
-        kill) kill -KILL $$ ;;
-        exit) exit 3 ;;
-        nothing) exit 0 ;;
-    esac
-fi
-
-# Keep running, under the same process id, until stopped
-if [ "$first" != 1 ] && [ "$slow" -gt 0 ]; then
-    exec sleep "$slow"
-fi
-
-# Write the samples and then the record, each under a temporary name
-table="$folder/.samples.csv.tmp"
-echo "sample,seed,quantity,pin,related_pin,edge,related_edge,when,slew,load,value" > "$table"
-sample=$first
-while [ "$sample" -le "$last" ]; do
-    echo "$sample,$sample,delay,X,A,rise,rise,,1e-11,5e-16,1.2e-11" >> "$table"
-    echo "sample $sample"
-    sample=$((sample + 1))
+# Expand the list, for example 3-5,9 to 3 4 5 9
+samples=
+sleeper=yes
+[ "${folder##*/}" != w0 ] && [ "$slow" -gt 0 ] || sleeper=no
+for part in $(echo "$list" | tr , ' '); do
+    sample=${part%-*}
+    while [ "$sample" -le "${part#*-}" ]; do
+        samples="$samples $sample"
+        [ "$sample" != "$failing" ] || sleeper=no
+        sample=$((sample + 1))
+    done
 done
-mv "$table" "$folder/samples.csv"
-rows=$((last - first + 1))
-printf '{"first": %s, "last": %s, "digest": "%s", "rows": %s, "peak_kib": %s}\n' \
-    "$first" "$last" "$digest" "$rows" "$((2000 - first))" > "$folder/.record.json.tmp"
-mv "$folder/.record.json.tmp" "$folder/record.json"
-echo "stand-in worker: $rows rows written" >&2
+
+kept=0
+for sample in $samples; do
+    # Fail as asked
+    if [ "$sample" = "$failing" ]; then
+        sleep 1
+        echo "sample $sample: stand-in failure by $mode" >&2
+        case $mode in
+            kill) kill -KILL $$ ;;
+            exit) exit 3 ;;
+            nothing) exit 0 ;;
+        esac
+    fi
+
+    # Keep the rows and then the record, each under a temporary name
+    table="$finished/.sample-$sample.csv.tmp"
+    echo "sample,seed,quantity,pin,related_pin,edge,related_edge,when,slew,load,value" > "$table"
+    echo "$sample,$sample,delay,X,A,rise,rise,,1e-11,5e-16,1.${sample}e-11" >> "$table"
+    echo "$sample,$sample,delay,X,A,fall,fall,,1e-11,5e-16,2.${sample}e-11" >> "$table"
+    mv "$table" "$finished/sample-$sample.csv"
+    printf '{"sample": %s, "digest": "%s", "rows": 2, "peak_kib": %s}\n' \
+        "$sample" "$digest" "$((2000 - sample))" > "$finished/.sample-$sample.json.tmp"
+    mv "$finished/.sample-$sample.json.tmp" "$finished/sample-$sample.json"
+    echo "$sample" >> "$ran"
+    echo "sample $sample"
+    kept=$((kept + 1))
+
+    # Keep running, under the same process id, until stopped
+    if [ "$sleeper" = yes ] && [ "$kept" = 2 ]; then
+        exec sleep "$slow"
+    fi
+done
+echo "stand-in worker: $kept samples kept" >&2

@@ -27,7 +27,7 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 | file | contents |
 |---|---|
 | `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load |
-| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the largest worker's peak memory (`worker_peak_kib`), and the sample ranges reused from an earlier run |
+| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
 
@@ -73,7 +73,9 @@ The configuration is checked when it is read: `start_points` must be at least 2,
 
 `config/igrav.toml` holds the one list of cells. `igrav cells` prints it for the Makefile, and a test holds the cell list of `signoff/igrav.toml` to it. `samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. `make lib RERUN_CELLS=NAME` limits that rerun to the cells named, which the fault copies use. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts.
 
-When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log. Each worker that finished keeps its samples in its run folder (`build/runs/cell-<corner>-<cell>/w<k>/`) with a record of its range and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. A rerun with the same `--jobs` reuses a range whose record matches and says so. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
+When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log, the finished samples and the missing ones. A worker keeps each sample as soon as it is measured, in `build/runs/cell-<corner>-<cell>/finished/` (`sample-<k>.csv` and `sample-<k>.json`). The record holds the row count and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. The table is renamed into place before its record, so a worker killed at any point leaves either a whole sample or one that is run again. A rerun reuses every sample whose record matches, says so, and shares only the missing samples among its workers, whatever `--jobs` is. The rows are gathered in sample order, so `samples.csv` is byte for byte that of a clean run. The device and sigma reference stages keep their samples the same way, but a sigma reference worker keeps its samples only when every arc deck of its share has run, because each arc deck is one `ngspice -b` run over the whole share. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
+
+A worker whose parent has ended (its stdout pipe is closed) stops after the sample it has just kept, and writes the reason to its log (`w<k>/worker.log`). A sigma reference worker runs its decks to the end instead and keeps their samples. A user or configuration error prints `error:` and its message alone, even with `RUST_BACKTRACE=1`, and `igrav` exits with status 1. A backtrace is printed only for a panic, which is a bug.
 
 ## Tools
 
@@ -106,7 +108,7 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 | `src/kit/` | model library sections, mismatch switch, cell netlists, Liberty header and cell structure, LEF sizes |
 | `src/cell/` | cell bench, stimulus, crossings, grid |
 | `src/device/` | device bench, metrics and their batch check |
-| `src/workers.rs` | worker processes, failure reports and reuse of finished ranges |
+| `src/workers.rs` | worker processes, failure reports and reuse of finished samples |
 | `src/liberty/` | Liberty writer |
 | `src/stats/` | sigma and semi-deviation figures |
 | `templates/` | SPICE deck templates |
