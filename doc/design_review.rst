@@ -61,7 +61,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A 20 ps time-step cap at 1.5 ns slew and 0.5 fF on clkbufkapwr_1 gives rise transition 2.4 ps (6.6%) high, beyond 5% or 2 ps.
      - Medium
      - The maximum step is one twentieth of the shorter of the input ramp and the nominal output transition, held between 0.5 ps and 20 ps.
-     - The rule now sets the step of the nominal runs that build the grid, and the samples take the schedules of row C9. ``tests/bench_step.rs`` holds those schedules to a fixed 0.5 ps step at 1.5 ns and 0.5 fF and at two other points of every arc of clkbufkapwr_1 and isobufsrc_1 (worst difference 0.008 ps at this point). signoff arcs pick their own points.
+     - The rule is now the fine step that a run falls back to when an edge leaves its window, and both the nominal runs that build the grid and the samples take the schedules of row C9. ``tests/bench_step.rs`` holds those schedules to a fixed 0.5 ps step at 1.5 ns and 0.5 fF and at two other points of every arc of clkbufkapwr_1 and isobufsrc_1 (worst difference 0.008 ps at this point). signoff arcs pick their own points.
    * - R11
      - Refinement to half the bound grows isobufsrc_1 to 11 x 11 points. With three full corners and full candidates, CI needs about 465 core-minutes, four times the budget.
      - High
@@ -135,7 +135,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
    * - C9
      - ``tran`` held the finest step of a transient over its whole window. On clkbufkapwr_1 at tt the point at 0.01 ns slew and 113 fF ran 28,520 time points at 0.5 ps over 14.2 ns, a quarter of a sample, and a sample took 102,095 time points (isobufsrc_1 340,858). A 20 ps step everywhere is wrong instead: at 1.5 ns and 0.5 fF it made the rise transition 4.2 ps (11%) high.
      - High
-     - The ngspice sync callback cuts each step to the schedule of its point. An input ramp takes a twentieth of its slew and an output edge a fortieth of the faster output transition, inside a window from the pilots' spread (row D1). Elsewhere the step is 20 ps. A fortieth replaced a twentieth because a twentieth put clkbufkapwr_1 A to X at 0.01 ns and 113 fF 0.53 ps (0.102%) from the fixed step and isobufsrc_1 SLEEP to X at 0.43 ns and 11 fF 0.13 ps (0.106%) from it. A sample now takes 38,682 time points on clkbufkapwr_1 and 151,342 on isobufsrc_1.
+     - The ngspice sync callback cuts each step to the schedule of its point. An input ramp takes a twentieth of its slew and an output edge a fortieth of the faster output transition, inside a window from the pilots' spread (row D1). Elsewhere the step is 20 ps. A fortieth replaced a twentieth because a twentieth put clkbufkapwr_1 A to X at 0.01 ns and 113 fF 0.53 ps (0.102%) from the fixed step and isobufsrc_1 SLEEP to X at 0.43 ns and 11 fF 0.13 ps (0.106%) from it. A sample now takes 38,682 time points on clkbufkapwr_1 and 151,342 on isobufsrc_1. The nominal runs that build the grid probe each point on the 20 ps step and take their edges with windows of one swing and 40 ps around the probed edges, which halved the nominal phase (isobufsrc_1 from 57 s to 28.5 s of transients).
      - ``tests/bench_step.rs``: at three points of every arc of clkbufkapwr_1 and isobufsrc_1 the nominal sample and samples 1 to 5 agree with a fixed 0.5 ps step within 0.1 ps or 0.1%, the larger (worst 0.451 ps on a delay of about 518 ps, clkbufkapwr_1 at 0.01 ns and 113 fF). Unit tests of ``limit_step`` and of the schedule by hand for a buffer and an inverter, with the faster transition in either order.
    * - C10
      - With a sync callback registered, ngspice 45 cuts a step that passes the stop time to end 1.1 minimum steps short of it. That is more than the 100 units in the last place within which it takes the run as ended, so the next step fails as too small. clkbufkapwr_1 A to X at 0.01 ns and 1.94 fF stopped with "Timestep too small; time = 4.5962e-10, timestep = 6.25e-25", a plain transient with no schedule.

@@ -21,6 +21,10 @@ use crate::samples::Row;
 const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
 
+// A probe on the 20 ps step finds an edge within about a picosecond, so a window two coarse steps
+// wider than the swing holds it; an edge outside is run again on the fine step anyway.
+const PROBE_MARGIN_STEPS: f64 = 2.0;
+
 /// DC output level by input bits, in the order of the cell's inputs.
 pub type TruthTable = HashMap<Vec<bool>, f64>;
 
@@ -128,10 +132,6 @@ impl Schedule {
     pub fn windows(&self) -> Vec<StepWindow> {
         vec![self.ramps[0], self.ramps[1], self.edges[0].window, self.edges[1].window]
     }
-
-    pub fn tran(&self, stop: f64) -> String {
-        format!("tran {:e} {stop:e} 0 {:e}", self.coarse, self.coarse)
-    }
 }
 
 /// Step rule and window widths.
@@ -180,6 +180,22 @@ pub fn schedule(
     thresholds: &Thresholds,
     stepping: &Stepping,
 ) -> Result<Schedule> {
+    let inputs = [(stimulus.rise_ramp, nominal[0].delay), (stimulus.fall_ramp, nominal[1].delay)];
+    let margins = [0, 1].map(|index| stepping.sigmas * spreads[index].at(inputs[index].0, inputs[index].1));
+    schedule_with_margins(stimulus, slew, nominal, output_on_rise, margins, thresholds, stepping)
+}
+
+/// Builds a schedule whose edge windows reach `margins` and `transitions` full output swings to
+/// each side of the edges' threshold crossings.
+pub fn schedule_with_margins(
+    stimulus: &Stimulus,
+    slew: f64,
+    nominal: &[Edge; 2],
+    output_on_rise: Direction,
+    margins: [f64; 2],
+    thresholds: &Thresholds,
+    stepping: &Stepping,
+) -> Result<Schedule> {
     let ramp_step = stepping.step(slew);
     let ramps = [
         StepWindow { start: stimulus.rise_start(), end: stimulus.rise_end(), step: ramp_step },
@@ -196,7 +212,7 @@ pub fn schedule(
         let edge = nominal[index];
         let swing = thresholds.ramp(edge.transition, output_direction)?;
         let centre = ramp_start + share * ramp + edge.delay;
-        let reach = stepping.sigmas * spreads[index].at(ramp, edge.delay) + stepping.transitions * swing;
+        let reach = margins[index] + stepping.transitions * swing;
         if !reach.is_finite() {
             bail!("window of the {} output edge is not finite", output_direction.name());
         }
@@ -391,12 +407,15 @@ impl<'a> Bench<'a> {
         Ok(())
     }
 
-    /// One transient, on the stimulus's own step throughout or on a schedule.
-    fn transient(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus, schedule: Option<&Schedule>) -> Result<Vectors> {
+    /// One transient, on the stimulus's own step throughout, or on the coarse step cut to each window's step inside it.
+    fn transient(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus, windows: Option<&[StepWindow]>) -> Result<Vectors> {
         self.commands(&point_commands(arc, load, stimulus, self.supply))?;
         let started = Instant::now();
-        let vectors = match schedule {
-            Some(schedule) => self.session.analyse_windowed(&schedule.tran(stimulus.stop), &schedule.windows())?,
+        let vectors = match windows {
+            Some(windows) => {
+                let coarse = Stimulus { max_step: self.stepping.max, ..*stimulus };
+                self.session.analyse_windowed(&coarse.tran(), windows)?
+            }
             None => self.session.analyse(&stimulus.tran())?,
         };
         self.counters.seconds += started.elapsed().as_secs_f64();
@@ -448,10 +467,14 @@ impl<'a> Bench<'a> {
     /// crossings fall outside its window was partly taken on the coarse step, so the point is
     /// simulated again with the fine step throughout and counted as a rerun.
     pub fn sample_edges(&mut self, arc: &Arc, point: &Point) -> Result<[Edge; 2]> {
-        let vectors = self.transient(arc, point.load, &point.stimulus, Some(&point.schedule))?;
-        let crossings = self.crossings(arc, &point.stimulus, &vectors);
+        self.scheduled_edges(arc, point.slew, point.load, &point.stimulus, &point.schedule)
+    }
+
+    fn scheduled_edges(&mut self, arc: &Arc, slew: f64, load: f64, stimulus: &Stimulus, schedule: &Schedule) -> Result<[Edge; 2]> {
+        let vectors = self.transient(arc, load, stimulus, Some(&schedule.windows()))?;
+        let crossings = self.crossings(arc, stimulus, &vectors);
         if let Ok(crossings) = &crossings {
-            if point.schedule.edges.iter().zip(crossings).all(|(window, crossings)| window.holds(crossings)) {
+            if schedule.edges.iter().zip(crossings).all(|(window, crossings)| window.holds(crossings)) {
                 return Ok(crossings.map(|crossings| crossings.edge()));
             }
         }
@@ -459,9 +482,9 @@ impl<'a> Bench<'a> {
             Ok(_) => "an edge fell outside its window".to_string(),
             Err(error) => format!("{error:#}"),
         };
-        eprintln!("{} at slew {:e} s, load {:e} F: {reason}, so it runs again on the fine step", arc.name(), point.slew, point.load);
+        eprintln!("{} at slew {slew:e} s, load {load:e} F: {reason}, so it runs again on the fine step", arc.name());
         self.counters.reruns += 1;
-        self.edges(arc, point.load, &point.stimulus)
+        self.edges(arc, load, stimulus)
     }
 
     /// Threshold crossing times of both output edges on the coarse step, for the pilots.
@@ -475,14 +498,26 @@ impl<'a> Bench<'a> {
         self.stepping.step(fastest)
     }
 
-    /// Nominal edges at one point: a probe sets the window, a second run takes the step rule.
+    /// Both output edges with the fine step over the input ramps only, to find the edges.
+    fn probe_edges(&mut self, arc: &Arc, slew: f64, load: f64, stimulus: &Stimulus) -> Result<[Edge; 2]> {
+        let step = self.step(slew);
+        let ramps = [
+            StepWindow { start: stimulus.rise_start(), end: stimulus.rise_end(), step },
+            StepWindow { start: stimulus.fall_start(), end: stimulus.fall_end(), step },
+        ];
+        let vectors = self.transient(arc, load, stimulus, Some(&ramps))?;
+        Ok(self.crossings(arc, stimulus, &vectors)?.map(|crossings| crossings.edge()))
+    }
+
+    /// Nominal edges at one point: a probe on the coarse step finds the edges and the window, and
+    /// a second run takes the fine step over the ramps and around the probe's edges.
     pub fn nominal_point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(Stimulus, [Edge; 2])> {
         let ramps = Stimulus::at_slew(&self.thresholds, slew, self.step(slew))?;
         let mut width = 100.0 * PICO + 2.0e4 * load;
         let mut probe = Err(anyhow!("no probe run"));
         for _attempt in 0..4 {
             let stimulus = ramps.window(ramps.rise_ramp + width, width);
-            probe = self.edges(arc, load, &stimulus);
+            probe = self.probe_edges(arc, slew, load, &stimulus);
             if probe.is_ok() {
                 break;
             }
@@ -495,7 +530,10 @@ impl<'a> Bench<'a> {
         let fastest = probe.iter().map(|edge| edge.transition).fold(f64::INFINITY, f64::min);
         let settle = delay + 4.0 * slowest + 20.0 * PICO;
         let stimulus = Stimulus { max_step: self.step(slew.min(fastest)), ..ramps }.window(ramps.rise_ramp.max(settle), settle);
-        let edges = self.edges(arc, load, &stimulus)?;
+        let margin = PROBE_MARGIN_STEPS * self.stepping.max;
+        let schedule =
+            schedule_with_margins(&stimulus, slew, &probe, arc.output_on_rise, [margin; 2], &self.thresholds, &self.stepping)?;
+        let edges = self.scheduled_edges(arc, slew, load, &stimulus, &schedule)?;
         Ok((stimulus, edges))
     }
 

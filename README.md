@@ -20,7 +20,7 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:CELL` and is then left out of the merged library, and the check fails when the misses and the listed rows differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
-The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. The nominal runs that build the grid take a maximum time step of a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps, over the whole transient.
+The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. Each nominal run that builds the grid first probes the point on a 20 ps step, with a twentieth of the slew over the input ramps, to find both output edges. The run that is measured then takes a fortieth of the faster output transition over a window of one output swing and 40 ps to each side of each probed edge. The fine step that both runs fall back to is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps, over the whole transient.
 
 The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and isobufsrc_1 (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
 
