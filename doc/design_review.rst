@@ -31,7 +31,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - About 320 comparisons a corner at 99% each leave about three false misses on a correct bench, frozen by the fixed seeds. The interval also ignored the noise of the reference run.
      - High
      - The F interval uses both sample counts. Each arc class is held at 99% family-wise, split among its m comparisons by the Sidak rule, and m is printed with the bound.
-     - Unit tests of the bound (published F values, the Sidak split for m = 1 and m = 20, ratios just inside and past the bound, 0.49 ps and 0.51 ps beyond it, both of which miss since row C5). On the correct bench at tt no comparison of 96 missed, and the worst was +0.77 of its bound (``reports/sigma_check_tt.md``).
+     - Unit tests of the bound (published F values, the Sidak split for m = 1 and m = 20, ratios just inside and past the bound, 0.49 ps and 0.51 ps beyond it, both of which miss since row C5). On the bench at tt no comparison of 256 missed, and the worst was +0.72 of its bound (``reports/sigma_check_tt.md``, commit "Probe each grid point on the coarse step and take its nominal edges on windows around the probed edges"). A uniform scale of every late cell_rise sigma above 1.162 or below 0.738 makes a point miss.
    * - R5
      - The kit's mismatch moves only vth0, so late over early is 1.05 to 1.16, while the bound for 25 samples a side spans about 0.64 to 1.38. An exchange of early and late passes the statistical check.
      - High
