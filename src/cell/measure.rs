@@ -221,20 +221,6 @@ pub fn crossings(
     Ok(Crossings { input: input_time, output: output_time, lower: lower_time, upper: upper_time, derate: thresholds.slew_derate })
 }
 
-/// Measures one output edge caused by the input edge that starts at `start`.
-pub fn edge(
-    time: &[f64],
-    input: &[f64],
-    output: &[f64],
-    input_direction: Direction,
-    output_direction: Direction,
-    supply: f64,
-    thresholds: &Thresholds,
-    start: f64,
-) -> Result<Edge> {
-    Ok(crossings(time, input, output, input_direction, output_direction, supply, thresholds, start)?.edge())
-}
-
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
@@ -312,10 +298,10 @@ pub(crate) mod tests {
         let time = [0.0, 1e-9, 1.5e-9, 2e-9, 3.5e-9, 5e-9];
         let input = [0.0, 0.0, 0.5, 1.0, 1.0, 1.0];
         let output = [1.0, 1.0, 1.0, 0.75, 0.0, 0.0];
-        let measured = edge(&time, &input, &output, Direction::Rise, Direction::Fall, 1.0, &THRESHOLDS, 0.5e-9).unwrap();
+        let measured = crossings(&time, &input, &output, Direction::Rise, Direction::Fall, 1.0, &THRESHOLDS, 0.5e-9).unwrap().edge();
         assert!((measured.delay - 1.0e-9).abs() < 1e-15, "{measured:?}");
         assert!((measured.transition - 1.2e-9).abs() < 1e-15, "{measured:?}");
-        let swapped = edge(&time, &input, &output, Direction::Rise, Direction::Rise, 1.0, &THRESHOLDS, 0.5e-9);
+        let swapped = crossings(&time, &input, &output, Direction::Rise, Direction::Rise, 1.0, &THRESHOLDS, 0.5e-9);
         assert!(swapped.is_err());
     }
 
@@ -328,13 +314,13 @@ pub(crate) mod tests {
         let output = [2.0, 2.0, 2.0, 1.5, 0.0, 0.0, 0.0, 1.6 / 1.5, 2.0, 2.0];
 
         // input 40% at 1.4 ns, output 55% at 2.4 ns, 70% to 30% over 0.8 ns
-        let fall = edge(&time, &input, &output, Direction::Rise, Direction::Fall, 2.0, &SKEWED, 0.5e-9).unwrap();
+        let fall = crossings(&time, &input, &output, Direction::Rise, Direction::Fall, 2.0, &SKEWED, 0.5e-9).unwrap().edge();
         println!("output fall: {fall:?}");
         assert!((fall.delay - 1.0e-9).abs() < 1e-15, "{fall:?}");
         assert!((fall.transition - 1.6e-9).abs() < 1e-15, "{fall:?}");
 
         // input 60% at 5.4 ns, output 45% at 5.875 ns, 10% to 90% over 1.2 ns
-        let rise = edge(&time, &input, &output, Direction::Fall, Direction::Rise, 2.0, &SKEWED, 4.5e-9).unwrap();
+        let rise = crossings(&time, &input, &output, Direction::Fall, Direction::Rise, 2.0, &SKEWED, 4.5e-9).unwrap().edge();
         println!("output rise: {rise:?}");
         assert!((rise.delay - 0.475e-9).abs() < 1e-15, "{rise:?}");
         assert!((rise.transition - 2.4e-9).abs() < 1e-15, "{rise:?}");
