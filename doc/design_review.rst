@@ -135,7 +135,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
    * - C9
      - ``tran`` held the finest step of a transient over its whole window. On clkbufkapwr_1 at tt the point at 0.01 ns slew and 113 fF ran 28,520 time points at 0.5 ps over 14.2 ns, a quarter of a sample, and a sample took 102,095 time points (isobufsrc_1 340,858). A 20 ps step everywhere is wrong instead: at 1.5 ns and 0.5 fF it made the rise transition 4.2 ps (11%) high.
      - High
-     - The ngspice sync callback cuts each step to the schedule of its point. An input ramp takes a twentieth of its slew and an output edge a fortieth of the faster output transition, inside a window from the pilots' spread (row D1). Elsewhere the step is 20 ps. A fortieth replaced a twentieth because a twentieth put clkbufkapwr_1 A to X at 0.01 ns and 113 fF 0.53 ps (0.102%) from the fixed step and isobufsrc_1 SLEEP to X at 0.43 ns and 11 fF 0.13 ps (0.106%) from it. A sample now takes 38,682 time points on clkbufkapwr_1 and 151,342 on isobufsrc_1. The nominal runs that build the grid probe each point on the 20 ps step and take their edges with windows of one swing and 40 ps around the probed edges, which halved the nominal phase (isobufsrc_1 from 57 s to 28.5 s of transients).
+     - The ngspice sync callback cuts each step to the schedule of its point. An input ramp takes a twentieth of its slew and an output edge a fortieth of the faster output transition, inside a window from the pilots' spread (row D1). Elsewhere the step is 20 ps. A fortieth replaced a twentieth because a twentieth put clkbufkapwr_1 A to X at 0.01 ns and 113 fF 0.53 ps (0.102%) from the fixed step and isobufsrc_1 SLEEP to X at 0.43 ns and 11 fF 0.13 ps (0.106%) from it. A sample now takes 38,618 time points on clkbufkapwr_1 and 151,390 on isobufsrc_1. The nominal runs that build the grid probe each point on the 20 ps step and take their edges with windows of one swing and 40 ps around the probed edges, which halved the nominal phase (isobufsrc_1 from 57 s to 28.5 s of transients).
      - ``tests/bench_step.rs``: at three points of every arc of clkbufkapwr_1 and isobufsrc_1 the nominal sample and samples 1 to 5 agree with a fixed 0.5 ps step within 0.1 ps or 0.1%, the larger (worst 0.451 ps on a delay of about 518 ps, clkbufkapwr_1 at 0.01 ns and 113 fF). Unit tests of ``limit_step`` and of the schedule by hand for a buffer and an inverter, with the faster transition in either order.
    * - C10
      - With a sync callback registered, ngspice 45 cuts a step that passes the stop time to end 1.1 minimum steps short of it. That is more than the 100 units in the last place within which it takes the run as ended, so the next step fails as too small. clkbufkapwr_1 A to X at 0.01 ns and 1.94 fF stopped with "Timestep too small; time = 4.5962e-10, timestep = 6.25e-25", a plain transient with no schedule.
@@ -146,4 +146,9 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
      - Each window reaches six spreads from the pilots and one output swing to each side of the nominal crossing. A sample whose slew crossings are not inside the window, half a swing clear of its ends, is simulated again with the fine step throughout, and the reruns are counted in ``bench.json``. A crossing still missing voids the sample.
-     - ``tests/bench_step.rs`` at the slowest slew and smallest load (and two other points) of every arc of clkbufkapwr_1 and isobufsrc_1, samples 1 to 5 against a fixed 0.5 ps step, and a window placed ahead of its edge, which must be run again and give the fine-step result. The Monte Carlo of both cells at tt ran with no rerun (``bench.json``). Unit tests of the window test with the slew crossings in either order and just past each end.
+     - ``tests/bench_step.rs`` at the slowest slew and smallest load (and two other points) of every arc of clkbufkapwr_1 and isobufsrc_1, samples 1 to 5 against a fixed 0.5 ps step, and a window placed ahead of its edge, which must be run again and give the fine-step result. The Monte Carlo of the five cells at tt ran with no rerun in the CI run of the README (``bench.json``). Unit tests of the window test with the slew crossings in either order and just past each end.
+   * - D4
+     - Recomputed from the measured figures, the CI scope came to about 135 to 160 core-minutes before the windowed step, 67 to 80 minutes on two cores. ss and ff for every cell kind is four to six cell runs, not two, and the sigma reference was left at full cost.
+     - High
+     - The windowed step (row C9) comes before the latch and the corners, and their fixed lists are sized from measurement after it, to under 55 minutes on two cores. What does not fit moves to ``make all`` and is listed in ``signoff/pending``.
+     - CI wall time on two cores in the README: 1634 s (27.2 minutes) on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", against 2212 s on the commit before the change, run alike at the same time. The five cell runs fell from 1001 s to 470 s and the fault entries from 513 s to 335 s, while the sigma reference stayed at 355 s.

@@ -129,40 +129,46 @@ Everything under `build/` is generated and ignored by git.
 
 ## Measured figures
 
-The figures below come from runs on this machine (8 cores). The CI run is `.ci/run` on a fresh clone of commit "Let each grid axis grow to ten points, hold grid misses to the direct-run bound, and share the hand checks' case lists and the worker arguments", with an empty `HOME`, held to two cores with `taskset -c 0,1` and `IGRAV_JOBS=2`, while other work ran on the other six cores.
+The figures below come from runs on this machine (8 cores). The CI run is `.ci/run` on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", with an empty `HOME`, held to two cores with `taskset -c 2,3` and `IGRAV_JOBS=2`. The run before the windowed step is `.ci/run` on a fresh clone of commit "Build the bench through one constructor and share the sigma plan fixture", held to `taskset -c 0,1` with `IGRAV_JOBS=2` at the same time, so both shared the machine alike.
 
-| cell | grid | nominal transients | time a transient | Monte Carlo, 2 workers | `igrav cell` in all | peak memory of a worker |
-|---|---|---|---|---|---|---|
-| clkbufkapwr_1 | 8 x 5 | 281 | 58 ms | 79 s | 101 s | 94 MB |
-| clkinvkapwr_1 | 9 x 9 | 591 | 25 ms | 80 s | 101 s | 95 MB |
-| inputiso0p_1 | 7 x 5 | 488 | 92 ms | 257 s | 308 s | 97 MB |
-| inputiso1p_1 | 8 x 5 | 583 | 63 ms | 182 s | 225 s | 97 MB |
-| isobufsrc_1 | 10 x 8 | 1282 | 47 ms | 301 s | 365 s | 101 MB |
+| cell | grid | nominal transients | time points a sample, before | time points a sample | Monte Carlo, 2 workers, before | Monte Carlo, 2 workers | `igrav cell` in all | peak memory of a worker |
+|---|---|---|---|---|---|---|---|---|
+| clkbufkapwr_1 | 8 x 5 | 348 | 102,095 | 38,618 | 75.0 s | 32.7 s | 42 s | 83 MB |
+| clkinvkapwr_1 | 9 x 9 | 699 | | 43,745 | 67.4 s | 30.5 s | 42 s | 83 MB |
+| inputiso0p_1 | 7 x 5 | 612 | | 74,350 | 236.7 s | 87.7 s | 108 s | 85 MB |
+| inputiso1p_1 | 8 x 5 | 719 | | 75,002 | 161.7 s | 76.7 s | 96 s | 83 MB |
+| isobufsrc_1 | 10 x 8 | 1496 | 340,858 | 151,390 | 282.0 s | 144.7 s | 181 s | 85 MB |
+
+The time points before the change were counted in a copy of the earlier commit that appended each transient's count to a file, in a run of `igrav cell` with two workers on `taskset -c 0,1`; only clkbufkapwr_1 and isobufsrc_1 were counted. The nominal phase now includes the eight pilot samples at three grid corners and the nominal sample on the schedules. No sample of any cell was run again on the fine step (`reruns` in `bench.json`).
 
 | figure | value | run |
 |---|---|---|
-| model library parse time per session | 3.9 to 7.3 s | CI run and `make sample IGRAV_JOBS=8`, `bench.json` |
+| time of a sample (Monte Carlo wall time x 2 workers / 50) | clkbufkapwr_1 3.00 s before, 1.31 s after; isobufsrc_1 11.28 s before, 5.79 s after | the two CI runs above |
+| wall time a time point (the same, over the time points of 52 samples, which include each worker's nominal repeat) | clkbufkapwr_1 28.3 us before, 32.6 us after; isobufsrc_1 31.8 us before, 36.8 us after | the two CI runs above |
+| simulation time a transient, from the workers' counters | 12.2 ms (clkinvkapwr_1) to 45.5 ms (inputiso0p_1), 26.5 ms on clkbufkapwr_1 and 33.1 ms on isobufsrc_1 | CI run, `monte_carlo` in `bench.json` |
+| largest difference of the schedules from a fixed 0.5 ps step | 0.451 ps (clkbufkapwr_1 A to X at 0.01 ns and 113 fF, a delay of about 518 ps); 0.118 ps on isobufsrc_1 (A to X at 0.01 ns and 70 fF); at the slowest slew and smallest load 0.008 ps and 0.041 ps | `cargo test --release --test bench_step -- --nocapture` on commit "Drop the edge helper that only the tests called" |
+| model library parse time per session | 3.9 to 7.3 s | earlier CI runs and `make sample IGRAV_JOBS=8`, `bench.json` |
 | peak memory of a worker before each plot was destroyed after reading | about 280 MB (clkbufkapwr_1) and 500 MB (inputiso0p_1) | `IGRAV_JOBS=2 make lib` at the commit before "Keep libngspice loaded for the process" |
-| sigma reference, 200 samples at 4 points an arc | 42 s (clkbufkapwr_1), 43 s (clkinvkapwr_1), 133 s (inputiso0p_1), 112 s (inputiso1p_1), 96 s (isobufsrc_1) | CI run, `sigma_reference.json` |
-| device stage, set A, and its batch check | 15 s and 5 to 8 s a corner | CI run, `run.json` and `check.json` |
-| CI wall time, 2 cores | 2609 s: `make test` 2004 s (release build 119 s, five cells 1100 s, sigma reference 426 s, devices and drift about 120 s, cargo test and pytest the rest) and `signoff run` 605 s, most of it the fault copies that rerun isobufsrc_1 and clkbufkapwr_1 | CI run |
-| CI wall time, 4 workers on 6 cores | 1763 s (`make test` 1349 s, `signoff run` 414 s) | `.ci/run` on a fresh clone of commit "Write the drift JSON files through one helper", `IGRAV_JOBS=4 taskset -c 2-7` |
-| session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models |
+| sigma reference, 200 samples at 4 points an arc | 37 s (clkbufkapwr_1), 36 s (clkinvkapwr_1), 91 s (inputiso0p_1), 88 s (inputiso1p_1), 103 s (isobufsrc_1) | CI run, `sigma_reference.json` |
+| CI wall time, 2 cores | 1634 s: `make test` 1295 s (five cells 470 s, sigma reference 355 s, the rest the release build, devices and drift, cargo test and pytest) and `signoff run` 339 s, of which 335 s are the fault entries | CI run |
+| CI wall time, 2 cores, before the windowed step | 2212 s: `make test` 1695 s (five cells 1001 s, sigma reference 349 s) and `signoff run` 517 s, of which 513 s are the fault entries | the run before the change |
+| build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
+| session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
 In the run on 6 cores, signoff's kit reference check gave a median error of 12.0% at tt against the kit's tables (limit 25% for plain netlists), all 88 of its arc, capacitance and leakage items passed, and its five fault entries were each caught. The worst direct-run error of a cell, as a share of 5% or 2 ps, was 0.46 (inputiso1p_1, A to X rise slew between grid points, 68.11 ps against 66.57 ps). signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference.
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate; the rows that have been run are replaced here by the CI run on two cores above, in core-minutes (two cores times the wall time).
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate. The rows that have been run are replaced here by the CI run on two cores above, in core-minutes (two cores times the wall time), with the step times read from the files' times in that run.
 
 | item | in CI | core-minutes |
 |---|---|---|
-| build from a clean `HOME` (crates fetched, release build) | yes | 4.0 measured |
-| cells at tt: five cells, full grid, 51 samples | yes | 36.7 measured |
-| devices: tt, ss and ff set A with the batch check, tt set B and tt at reltol 1e-4, drift gates and report | yes | about 4 measured |
-| sigma reference at tt for five cells, 200 samples at 4 points an arc, and the check | yes | 14.2 measured |
-| cargo test, pytest with the hand checks, and the Python set-up | yes | about 8 measured |
-| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 20.2 measured |
-| ss and ff cells, the latch, report candidates, paths | not built yet | about 60 estimated from the measured cells and the plan (ss and ff 10 in the plan for two cells' LVF, the latch about 15, candidates 5, paths 3, and their sigma reference and faults) |
+| build from a clean `HOME` (crates fetched, release build) | yes | 3.0 measured |
+| cells at tt: five cells, full grid, 50 samples and the pilots | yes | 15.7 measured |
+| devices: tt, ss and ff set A with the batch check, tt set B and tt at reltol 1e-4, drift gates and report | yes | 2.3 measured |
+| sigma reference at tt for five cells, 200 samples at 4 points an arc | yes | 11.8 measured |
+| Python set-up, cargo test and pytest with the hand checks and the sigma check | yes | 9.8 measured |
+| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 11.3 measured |
+| ss and ff cells, the latch, report candidates, paths | not built yet | about 55 estimated: four cell runs at ss and ff at about 3 to 6 core-minutes each as measured at tt, their sigma reference about 8, the latch with its constraints about 15, candidates 5, paths 3, and a fault copy for each |
 
-The total measured in CI is about 87 core-minutes, 43.5 minutes on two cores. What is not built yet does not fit in the 16 minutes left, so those stages will need a smaller fixed scope in CI (for example nominal tables at ss and ff and LVF on a sample of cells, as the plan proposed) or cheaper fault copies.
+The total measured in CI is 54.5 core-minutes, 27.2 minutes on two cores, against 73.7 core-minutes (36.9 minutes) in the run before the windowed step. The fixed lists of the later issues are sized to keep CI under 55 minutes on two cores (review row D4). The estimate above leaves little margin, so a cell or corner that does not fit moves to `make all` and is listed in `signoff/pending`.
