@@ -91,6 +91,20 @@ mod tests {
     use crate::cell::measure::{Direction, Edge};
     use std::path::PathBuf;
 
+    #[test]
+    fn samples_without_a_seed_fail_before_a_session_opens() {
+        let config = Config::parse(include_str!("../../config/igrav.toml")).unwrap();
+        let mut called = false;
+        let missing = bench::run_samples(&setup(), &[1, 2], &config, |_, _, _| {
+            called = true;
+            Ok(())
+        });
+        assert!(format!("{:#}", missing.unwrap_err()).contains("sample 2 has no seed in the setup"));
+        let none = bench::run_samples(&setup(), &[], &config, |_, _, _| Ok(()));
+        assert!(format!("{:#}", none.unwrap_err()).contains("no samples to run"));
+        assert!(!called);
+    }
+
     fn setup() -> Setup {
         let thresholds = crate::cell::measure::tests::THRESHOLDS;
         let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };

@@ -848,49 +848,9 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         (refinement.slews[0], refinement.loads[0]),
     ];
     let pilot_seeds: Vec<u64> = (1..=config.bench.pilot_samples).map(|sample| config.pilot_seed(sample)).collect();
-    let mut spreads = Vec::new();
-    let mut at_corners = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        let mut nominal_crossings = Vec::new();
-        for (slew, load) in corners {
-            let (stimulus, _) = stimuli[&(slew.to_bits(), load.to_bits())][index];
-            nominal_crossings.push(bench.coarse_crossings(arc, load, &stimulus)?);
-        }
-        at_corners.push(nominal_crossings);
-    }
-    let mut shifts = vec![vec![vec![[0.0; 2]; pilot_seeds.len()]; corners.len()]; arcs.len()];
-    for (pilot, &seed) in pilot_seeds.iter().enumerate() {
-        for line in deck::sample_commands(&facts.switch, Some(seed)) {
-            session.command(&line)?;
-        }
-        for (index, arc) in arcs.iter().enumerate() {
-            for (corner, &(slew, load)) in corners.iter().enumerate() {
-                let (stimulus, _) = stimuli[&(slew.to_bits(), load.to_bits())][index];
-                let crossings = bench
-                    .coarse_crossings(arc, load, &stimulus)
-                    .with_context(|| format!("{cell} {} pilot at slew {slew:e} s, load {load:e} F, seed {seed}", arc.name()))?;
-                for edge in 0..2 {
-                    shifts[index][corner][pilot][edge] = crossings[edge] - at_corners[index][corner][edge];
-                }
-            }
-        }
-    }
-    for line in deck::sample_commands(&facts.switch, None) {
-        session.command(&line)?;
-    }
-    for (index, arc) in arcs.iter().enumerate() {
-        let (slow, _) = stimuli[&(corners[0].0.to_bits(), corners[0].1.to_bits())][index];
-        let (_, fast_large) = stimuli[&(corners[1].0.to_bits(), corners[1].1.to_bits())][index];
-        let mut pair = Vec::new();
-        for edge in 0..2 {
-            let column = |corner: usize| shifts[index][corner].iter().map(|shift| shift[edge]).collect::<Vec<f64>>();
-            let ramp = if edge == 0 { slow.rise_ramp } else { slow.fall_ramp };
-            let spread = Spread::from_pilots(&column(0), &column(1), &column(2), ramp, fast_large[edge].delay)
-                .with_context(|| format!("{cell} {} pilot spread", arc.name()))?;
-            pair.push(spread);
-        }
-        spreads.push([pair[0], pair[1]]);
-    }
+    let at_corners: Vec<Vec<(Stimulus, [Edge; 2])>> =
+        corners.iter().map(|(slew, load)| stimuli[&(slew.to_bits(), load.to_bits())].clone()).collect();
+    let spreads = pilot_spreads(&mut bench, &cell, &facts.switch, &arcs, &corners, &at_corners, &pilot_seeds)?;
 
     // schedule every point and take the nominal sample on the schedules
     let before = bench.counters;
@@ -951,6 +911,71 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     Ok(Nominal { setup, rows, summary })
 }
 
+/// Spread of each arc's output edges over the pilot samples, from the shift of the coarse-step
+/// threshold crossings at three grid corners: slowest slew with least load, fastest slew with
+/// largest load, and fastest slew with least load. `at_corners` holds each corner's nominal
+/// stimulus and edges by arc.
+fn pilot_spreads(
+    bench: &mut Bench,
+    cell: &str,
+    switch: &str,
+    arcs: &[Arc],
+    corners: &[(f64, f64); 3],
+    at_corners: &[Vec<(Stimulus, [Edge; 2])>],
+    seeds: &[u64],
+) -> Result<Vec<[Spread; 2]>> {
+    let crossings_at = |bench: &mut Bench, seed: Option<u64>| -> Result<Vec<Vec<[f64; 2]>>> {
+        for line in deck::sample_commands(switch, seed) {
+            bench.session.command(&line)?;
+        }
+        arcs.iter()
+            .enumerate()
+            .map(|(index, arc)| {
+                corners
+                    .iter()
+                    .zip(at_corners)
+                    .map(|(&(slew, load), runs)| {
+                        bench.coarse_crossings(arc, load, &runs[index].0).with_context(|| {
+                            format!("{cell} {} pilot at slew {slew:e} s, load {load:e} F, seed {seed:?}", arc.name())
+                        })
+                    })
+                    .collect()
+            })
+            .collect()
+    };
+
+    // shift of every crossing from the nominal one, by arc, corner, pilot and edge
+    let nominal = crossings_at(bench, None)?;
+    let mut shifts = vec![vec![Vec::new(); corners.len()]; arcs.len()];
+    for &seed in seeds {
+        let drawn = crossings_at(bench, Some(seed))?;
+        for (index, by_corner) in drawn.iter().enumerate() {
+            for (corner, crossings) in by_corner.iter().enumerate() {
+                let at = nominal[index][corner];
+                shifts[index][corner].push([crossings[0] - at[0], crossings[1] - at[1]]);
+            }
+        }
+    }
+    for line in deck::sample_commands(switch, None) {
+        bench.session.command(&line)?;
+    }
+
+    arcs.iter()
+        .enumerate()
+        .map(|(index, arc)| {
+            let (slow, _) = at_corners[0][index];
+            let (_, fast_large) = at_corners[1][index];
+            let spread = |edge: usize| {
+                let column = |corner: usize| shifts[index][corner].iter().map(|shift: &[f64; 2]| shift[edge]).collect::<Vec<f64>>();
+                let ramp = if edge == 0 { slow.rise_ramp } else { slow.fall_ramp };
+                Spread::from_pilots(&column(0), &column(1), &column(2), ramp, fast_large[edge].delay)
+                    .with_context(|| format!("{cell} {} pilot spread", arc.name()))
+            };
+            Ok([spread(0)?, spread(1)?])
+        })
+        .collect()
+}
+
 /// Delay and transition rows of every point of one sample.
 pub fn point_rows<F>(arcs: &[Arc], points: &[Point], sample: u32, seed: Option<u64>, mut edges: F) -> Result<Vec<Row>>
 where
@@ -982,15 +1007,24 @@ where
     Ok(rows)
 }
 
-/// Runs samples `first..=last` in one session; the nominal sample comes first and must repeat the setup's.
+/// Runs the given samples in one session, failing before the first when one has no seed; the nominal
+/// sample comes first and must repeat the setup's.
 /// Each sample's rows and counters are handed to `finished` as soon as the sample is complete.
 pub fn run_samples(
     setup: &Setup,
-    first: u32,
-    last: u32,
+    samples: &[u32],
     config: &Config,
     mut finished: impl FnMut(u32, &[Row], &Counters) -> Result<()>,
 ) -> Result<()> {
+    let seeds: HashMap<u32, u64> = setup.seeds.iter().copied().collect();
+    let share = samples
+        .iter()
+        .map(|sample| seeds.get(sample).map(|seed| (*sample, *seed)).ok_or_else(|| anyhow!("sample {sample} has no seed in the setup")))
+        .collect::<Result<Vec<(u32, u64)>>>()?;
+    if share.is_empty() {
+        bail!("no samples to run");
+    }
+
     let session = Session::open()?;
     session.source(&setup.deck)?;
     let mut bench = Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
@@ -1016,7 +1050,7 @@ pub fn run_samples(
         }
     }
 
-    for &(sample, seed) in setup.seeds.iter().filter(|(sample, _)| *sample >= first && *sample <= last) {
+    for (sample, seed) in share {
         let before = bench.counters;
         for line in deck::sample_commands(&setup.switch, Some(seed)) {
             session.command(&line)?;

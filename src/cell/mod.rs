@@ -11,7 +11,7 @@ use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{Context, Result};
 
 use crate::config::Config;
 use crate::kit::models;
@@ -130,23 +130,14 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
 pub fn worker(config: &Config, setup: &Path, share: &Share) -> Result<()> {
     let started = Instant::now();
     let text = std::fs::read_to_string(setup).with_context(|| format!("cannot read {}", setup.display()))?;
-    let mut setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup.display()))?;
+    let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup.display()))?;
     eprintln!("{} {}: {}", setup.cell, setup.corner, samples::spans(&share.samples));
 
-    // Keep only the seeds of this share, because run_samples runs every seed between first and last, and the samples
-    // finished by an earlier run may lie in between.
     let seeds: HashMap<u32, u64> = setup.seeds.iter().copied().collect();
-    if let Some(sample) = share.samples.iter().find(|sample| !seeds.contains_key(sample)) {
-        bail!("sample {sample} has no seed in the setup");
-    }
-    setup.seeds.retain(|(sample, _)| share.samples.contains(sample));
-    let (Some(&first), Some(&last)) = (share.samples.first(), share.samples.last()) else {
-        bail!("the worker was given no samples");
-    };
 
     // keep each sample, then report it to the parent on stdout and to the log
     let mut out = std::io::stdout().lock();
-    bench::run_samples(&setup, first, last, config, |sample, rows, counters| {
+    bench::run_samples(&setup, &share.samples, config, |sample, rows, counters| {
         share.finish(sample, rows, None, Some(*counters), &mut out)?;
         eprintln!(
             "sample {sample} seed {} done at {:.1} s: {} transients, {} time points, {} reruns, {:.2} s simulated",
