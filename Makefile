@@ -102,35 +102,56 @@ $(foreach corner,$(DEVICE_CORNERS),$(eval $(call device_rules,$(corner))))
 
 devices: $(foreach corner,$(DEVICE_CORNERS),$(BUILD)/devices/$(corner)/check.passed)
 
-# Seed set B of tt for the drift threshold, and tt set A with a tightened reltol
-$(BUILD)/devices/tt/B/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
-	$(IGRAV) devices --corner tt --set B --jobs $(JOBS)
+# Seed set B of tt for the drift threshold, set C on other seeds, the fresh
+# sets of the false-drift score, and tt set A with a tightened reltol
+define seed_set_rules
+$(BUILD)/devices/tt/$(1)/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner tt --set $(1) --jobs $(JOBS)
+endef
+$(foreach set,B C fresh,$(eval $(call seed_set_rules,$(set))))
 
 $(BUILD)/devices/tt/reltol_1e-4/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
 	$(IGRAV) devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4 --jobs $(JOBS)
+
+# tt set A on a copy of the model library with vth0 of nshort_model.48 raised
+# by 3 mV, made here and never committed
+REVISION := nshort48_vth0_plus3mV
+$(BUILD)/revisions/$(REVISION)/revision.json: | $(IGRAV)
+	$(IGRAV) model-revision --corner tt --model nshort_model.48 --parameter vth0 --add 0.003 --out $(BUILD)/revisions/$(REVISION)
+
+$(BUILD)/devices/tt/$(REVISION)/samples.csv: $(BUILD)/revisions/$(REVISION)/revision.json $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner tt --set A --model-library $(BUILD)/revisions/$(REVISION)/sky130.lib.spice --name $(REVISION) --jobs $(JOBS)
 
 # Refresh the committed tt baseline from sets A and B; run by hand after a
 # change that is meant to move the device metrics
 baseline: $(BUILD)/devices/tt/A/samples.csv $(BUILD)/devices/tt/B/samples.csv | $(IGRAV)
 	$(IGRAV) baseline --corner tt
 
-# Drift gates against the committed baseline: case, candidate folder, expected verdict.
-# A case whose verdict disagrees on any device size fails the build.
-DRIFT_CASES := tt_rerun:tt/A:steady tt_reltol_1e-4:tt/reltol_1e-4:steady ss:ss/A:drift ff:ff/A:drift
+# Drift gates against the committed baseline: case, candidate folder and what
+# is expected (steady, drift, or drift on exactly the sizes of a model card).
+# A size that disagrees fails the build unless signoff/pending lists it as a
+# miss of that case.
+DRIFT_CASES := tt_rerun:tt/A:steady tt_reltol_1e-4:tt/reltol_1e-4:steady tt_set_c:tt/C:steady \
+	nshort48_vth0_plus3mV:tt/$(REVISION):bin=nshort_model.48 ss:ss/A:drift ff:ff/A:drift
 drift_name = $(word 1,$(subst :, ,$(1)))
 drift_folder = $(word 2,$(subst :, ,$(1)))
 drift_expect = $(word 3,$(subst :, ,$(1)))
+drift_option = $(if $(filter bin=%,$(1)),--expect-bin $(patsubst bin=%,%,$(1)),--expect $(1))
 
 define drift_rules
-$(BUILD)/drift/$(call drift_name,$(1)).json: baselines/tt.json $(BUILD)/devices/$(call drift_folder,$(1))/samples.csv $(IGRAV)
+$(BUILD)/drift/$(call drift_name,$(1)).json: baselines/tt.json $(BUILD)/devices/$(call drift_folder,$(1))/samples.csv signoff/pending $(IGRAV)
 	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/$(call drift_folder,$(1))/samples.csv \
-		--case $(call drift_name,$(1)) --expect $(call drift_expect,$(1)) --json $$@
+		--case $(call drift_name,$(1)) $(call drift_option,$(call drift_expect,$(1))) --misses signoff/pending --json $$@
 endef
 $(foreach case,$(DRIFT_CASES),$(eval $(call drift_rules,$(case))))
 DRIFT_RESULTS := $(foreach case,$(DRIFT_CASES),$(BUILD)/drift/$(call drift_name,$(case)).json)
 
-reports/drift.md: $(DRIFT_RESULTS) $(IGRAV)
-	$(IGRAV) drift-report --out $@ $(DRIFT_RESULTS)
+# False drifts over the fresh sets, a score and never a gate
+$(BUILD)/drift/fresh.json: baselines/tt.json $(BUILD)/devices/tt/fresh/samples.csv $(IGRAV)
+	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/tt/fresh/samples.csv --sets 10 --case fresh --json $@
+
+reports/drift.md: $(DRIFT_RESULTS) $(BUILD)/drift/fresh.json $(IGRAV)
+	$(IGRAV) drift-report --out $@ --fresh $(BUILD)/drift/fresh.json $(DRIFT_RESULTS)
 
 drift: reports/drift.md
 

@@ -126,11 +126,20 @@ enum Step {
         baseline: PathBuf,
         candidate: PathBuf,
         /// exit non-zero when any device size drifts
-        #[arg(long, conflicts_with = "expect")]
+        #[arg(long, conflicts_with_all = ["expect", "expect_bin", "sets"])]
         fail_on_drift: bool,
         /// exit non-zero when any device size disagrees
-        #[arg(long, value_enum)]
+        #[arg(long, value_enum, conflicts_with_all = ["expect_bin", "sets"])]
         expect: Option<igrav::drift::Expectation>,
+        /// exit non-zero unless exactly the sizes that select this model card drift (e.g. nshort_model.48)
+        #[arg(long, value_name = "MODEL", conflicts_with = "sets")]
+        expect_bin: Option<String>,
+        /// read the sizes listed as misses of this case from the pending list (e.g. signoff/pending)
+        #[arg(long, value_name = "FILE", conflicts_with = "sets")]
+        misses: Option<PathBuf>,
+        /// judge the candidate as this many fresh sets of the baseline's sample count, a score and never a gate
+        #[arg(long)]
+        sets: Option<usize>,
         /// name of the case in the report (default: the candidate's folder)
         #[arg(long)]
         case: Option<String>,
@@ -142,6 +151,9 @@ enum Step {
     DriftReport {
         #[arg(long, default_value = "reports/drift.md")]
         out: PathBuf,
+        /// verdicts of `drift --sets`, reported as false drifts
+        #[arg(long)]
+        fresh: Option<PathBuf>,
         #[arg(required = true)]
         cases: Vec<PathBuf>,
     },
@@ -197,8 +209,14 @@ fn main() -> ExitCode {
 
 fn run() -> Result<()> {
     let cli = Cli::parse();
+
+    // The drift steps read no configuration
+    let command = match cli.command {
+        command @ (Step::Drift { .. } | Step::DriftReport { .. }) => return drift(command),
+        command => command,
+    };
     let config = Config::read(&cli.config)?;
-    match cli.command {
+    match command {
         Step::Cell { corner, cell, jobs: requested } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
             igrav::cell::characterise(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
@@ -273,47 +291,90 @@ fn run() -> Result<()> {
             let baseline = igrav::drift::Baseline::build(&generator, &corner, (&fit, &set_a), (&threshold, &set_b), provenance)?;
             baseline.write(&out)?;
             for device in &baseline.devices {
-                let threshold = &device.threshold;
-                eprintln!(
-                    "{}: s_BA {:.4}, se_BA {:.4}, threshold {:.4}",
-                    device.label(),
-                    threshold.s_ba,
-                    threshold.se_ba,
-                    threshold.threshold
-                );
+                let reference = &device.reference;
+                eprintln!("{}: s_BA {:.4}, se_BA {:.4}", device.label(), reference.s_ba, reference.se_ba);
             }
             eprintln!("{corner}: wrote {}", out.display());
         }
-        Step::Drift { baseline, candidate, fail_on_drift, expect, case, json } => {
+        Step::Drift { .. } | Step::DriftReport { .. } => unreachable!("the drift steps run before the configuration is read"),
+        Step::CellWorker(share) => {
+            let (setup, share) = share.split();
+            igrav::cell::worker(&config, &setup, &share)?;
+        }
+    }
+    Ok(())
+}
+
+fn drift(command: Step) -> Result<()> {
+    match command {
+        Step::Drift { baseline, candidate, fail_on_drift, expect, expect_bin, misses, sets, case, json } => {
             let name = case.unwrap_or_else(|| igrav::drift::case_name(&candidate));
-            let result = igrav::drift::Case::run(&name, &baseline, &candidate, expect)?;
+
+            // Judge fresh sets block by block
+            if let Some(sets) = sets {
+                let cases = igrav::drift::Case::run_blocks(&name, &baseline, &candidate, sets)?;
+                for case in &cases {
+                    print!("{}", case.table());
+                }
+                let flagged = cases.iter().filter(|case| case.drifted() > 0).count();
+                println!("{name}: {flagged} of {} fresh sets flagged at least one size", cases.len());
+                if let Some(json) = json {
+                    igrav::samples::write_json_atomic(&json, &cases)?;
+                    eprintln!("{name}: wrote {}", json.display());
+                }
+                return Ok(());
+            }
+
+            let expected = match (expect, expect_bin) {
+                (Some(expect), _) => Some(expect.into()),
+                (None, Some(model)) => {
+                    let record = igrav::drift::RunRecord::beside(&candidate)?;
+                    let read = igrav::drift::Baseline::read(&baseline)?;
+                    let sizes = igrav::drift::bin_sizes(&read, &record, &model)?;
+                    Some(igrav::drift::Expected::Bin { model, sizes })
+                }
+                (None, None) => None,
+            };
+            let mut result = igrav::drift::Case::run(&name, &baseline, &candidate, expected)?;
+            if let Some(pending) = &misses {
+                result.read_listed(pending)?;
+            }
             print!("{}", result.table());
             if let Some(json) = json {
                 result.write(&json)?;
                 eprintln!("{name}: wrote {}", json.display());
             }
-            let missed = result.disagreements();
-            if !missed.is_empty() {
-                let names: Vec<String> = missed.iter().map(|device| format!("{} W = {} um", device.device, device.w_um)).collect();
-                bail!("{name}: {} device sizes disagree with the expectation: {}", missed.len(), names.join(", "));
+            let (unlisted, stale) = result.gate_failures();
+            for device in result.disagreements() {
+                if !unlisted.iter().any(|other| other.label() == device.label()) {
+                    eprintln!("{name}: listed miss {}: score {:.3} against {:.3}", device.label(), device.score.score, device.score.threshold);
+                }
+            }
+            if !unlisted.is_empty() {
+                let names: Vec<String> = unlisted.iter().map(|device| device.label()).collect();
+                bail!("{name}: {} device sizes disagree with the expectation: {}", unlisted.len(), names.join(", "));
+            }
+            if !stale.is_empty() {
+                bail!("{name}: the pending list names misses that now agree with the expectation: {}", stale.join(", "));
             }
             if fail_on_drift && result.drifted() > 0 {
                 bail!("{name}: {} of {} device sizes drifted", result.drifted(), result.devices.len());
             }
         }
-        Step::DriftReport { out, cases } => {
+        Step::DriftReport { out, fresh, cases } => {
             let cases: Vec<igrav::drift::Case> = cases.iter().map(|path| igrav::drift::Case::read(path)).collect::<Result<_>>()?;
-            let text = igrav::drift::report::write(&cases, "make drift")?;
+            let fresh = match &fresh {
+                Some(path) => igrav::drift::Case::read_blocks(path)?,
+                None => Vec::new(),
+            };
+            let text = igrav::drift::report::write(&cases, &fresh, "make drift")?;
             if let Some(folder) = out.parent().filter(|folder| !folder.as_os_str().is_empty()) {
                 std::fs::create_dir_all(folder)?;
             }
             igrav::samples::write_atomic(&out, text.as_bytes())?;
             eprintln!("wrote {}", out.display());
         }
-        Step::CellWorker(share) => {
-            let (setup, share) = share.split();
-            igrav::cell::worker(&config, &setup, &share)?;
-        }
+        _ => unreachable!("only the drift steps come here"),
     }
     Ok(())
 }

@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use igrav::drift::baseline::{Baseline, DeviceBaseline, Provenance};
-use igrav::drift::compare::{compare, compare_device, disagreements, Expectation};
+use igrav::drift::compare::{compare, compare_device, disagreements, DeviceVerdict, Expectation, Family, Pairing};
 use igrav::drift::samples::{self, DeviceSamples};
 use igrav::stats::fit::{self, Gaussian, Vector};
 
@@ -24,6 +24,18 @@ fn scratch(name: &str) -> PathBuf {
 
 fn provenance() -> Provenance {
     Provenance { model_library: "case".to_string(), model_files: Vec::new(), ngspice_options: Vec::new() }
+}
+
+fn sizes(name: &str) -> Vec<DeviceSamples> {
+    samples::read(&case(&format!("{name}/samples.csv"))).unwrap()
+}
+
+fn family() -> Family {
+    baseline().family().unwrap()
+}
+
+fn judge(entry: &DeviceBaseline, device: &DeviceSamples) -> (Pairing, DeviceVerdict) {
+    compare_device(entry, device, &family()).unwrap()
 }
 
 fn set_a() -> Vec<DeviceSamples> {
@@ -60,51 +72,169 @@ fn altered(device: &DeviceSamples, index: usize, shift: f64, spread: f64) -> Dev
 #[test]
 fn set_a_against_its_own_fit_is_steady() {
     let baseline = baseline();
-    let verdicts = compare(&baseline, &set_a()).unwrap();
+    let (pairing, verdicts) = compare(&baseline, &set_a()).unwrap();
+    assert_eq!(pairing, Pairing::Paired);
     for verdict in &verdicts {
-        println!("{} {}: score {:.4}, threshold {:.4}", verdict.device, verdict.w_um, verdict.score, verdict.threshold);
+        println!("{}: score {:.4}, threshold {:.4}", verdict.label(), verdict.score.score, verdict.score.threshold);
         assert!(!verdict.drift);
 
         // identical samples pass on the floor, with no statistic taken
-        assert!(verdict.metrics.iter().all(|metric| metric.test.t.is_none() && !metric.test.changed));
+        assert!(verdict.metrics.iter().all(|metric| metric.variance.statistic.is_none() && !metric.variance.changed));
+        assert!(verdict.metrics.iter().all(|metric| metric.mean.difference == 0.0 && !metric.mean.changed));
     }
     assert!(disagreements(&verdicts, Expectation::Steady).is_empty());
     assert_eq!(disagreements(&verdicts, Expectation::Drift).len(), verdicts.len());
 }
 
 #[test]
+fn family_splits_one_percent_over_five_tests_a_size() {
+    let family = family();
+    println!("{family:?}");
+    assert_eq!((family.sizes, family.tests_per_size, family.tests), (2, 5, 10));
+    assert!((family.test_level - 0.001).abs() < 1e-15);
+    assert!(Family::new(0).is_err());
+}
+
+#[test]
+fn other_seeds_are_judged_unpaired() {
+    let baseline = baseline();
+    let (pairing, verdicts) = compare(&baseline, &sizes("C")).unwrap();
+    assert_eq!(pairing, Pairing::Unpaired);
+    for verdict in &verdicts {
+        println!("{}: score {:.4}, threshold {:.4}, reasons {:?}", verdict.label(), verdict.score.score, verdict.score.threshold, verdict.reasons());
+        assert!(!verdict.drift);
+        assert!(verdict.metrics.iter().all(|metric| metric.mean.freedom.is_some()));
+    }
+
+    // a set that shares only some of set A's seeds is neither
+    let mut mixed = sizes("C");
+    for device in &mut mixed {
+        device.samples[4].seed = 5;
+    }
+    let error = format!("{:#}", compare(&baseline, &mixed).unwrap_err());
+    println!("{error}");
+    assert!(error.contains("shares 1 of its 50 seeds with the baseline's set A (seeds 1 to 50) but not all"), "{error}");
+}
+
+/// Candidate score minus its threshold for a Vt shift of the samples.
+fn score_margin(entry: &DeviceBaseline, device: &DeviceSamples, shift: f64) -> f64 {
+    let verdict = judge(entry, &altered(device, VT, shift, 1.0)).1;
+    verdict.score.score - verdict.score.threshold
+}
+
+#[test]
 fn score_just_past_and_just_inside_the_threshold() {
     let baseline = baseline();
-    let device = &set_a()[0];
-    let entry = &baseline.devices[0];
-    let gaussian = entry.gaussian().unwrap();
+    for (name, pairing) in [("A", Pairing::Paired), ("C", Pairing::Unpaired)] {
+        let entry = &baseline.devices[1];
+        let device = &sizes(name)[1];
 
-    // A shift d along Vt raises the mean score by d^2 q / 2, with q the distance of a unit Vt step
-    let own = igrav::drift::score(entry, device).unwrap().0;
-    let mut step = gaussian.mean;
-    step[VT] += 1.0;
-    let q = gaussian.mahalanobis(&step);
-    let limit = (2.0 * (entry.threshold.threshold - own) / q).sqrt();
-    println!("own score {own:.6}, threshold {:.6}, Vt shift at the threshold {limit:.4} mV", entry.threshold.threshold);
-    assert!(limit > 0.0);
+        // Find the Vt shift at the threshold, whose bound also moves with the candidate's own standard error
+        let (mut low, mut high) = (0.0, 200.0);
+        assert!(score_margin(entry, device, low) < 0.0 && score_margin(entry, device, high) > 0.0);
+        for _ in 0..80 {
+            let middle = 0.5 * (low + high);
+            if score_margin(entry, device, middle) > 0.0 { high = middle } else { low = middle }
+        }
+        println!("{name}: Vt shift at the score threshold {high:.4} mV");
 
-    let inside = compare_device(entry, &altered(device, VT, 0.999 * limit, 1.0)).unwrap();
-    let past = compare_device(entry, &altered(device, VT, 1.001 * limit, 1.0)).unwrap();
-    println!("inside {:.6}, past {:.6}", inside.score, past.score);
-    assert!(inside.score < entry.threshold.threshold && !inside.drift);
-    assert!(past.score > entry.threshold.threshold && past.score_drift && past.drift);
+        // Unpaired Welch on the means sees far less than the score here, and the paired mean test more
+        let (found, inside) = judge(entry, &altered(device, VT, 0.999 * high, 1.0));
+        let (_, past) = judge(entry, &altered(device, VT, 1.001 * high, 1.0));
+        println!("inside {:.6} of {:.6}, past {:.6} of {:.6}", inside.score.score, inside.score.threshold, past.score.score, past.score.threshold);
+        assert_eq!(found, pairing);
+        assert!(!inside.score.drift && past.score.drift && past.drift);
+        assert!(past.metrics.iter().all(|metric| !metric.variance.changed));
+    }
+}
 
-    // a pure shift leaves every spread as it was
-    assert!(past.metrics.iter().all(|metric| !metric.test.changed));
+#[test]
+fn paired_mean_just_inside_and_past_the_floor_in_both_directions() {
+    let baseline = baseline();
+    for (entry, device) in baseline.devices.iter().zip(set_a()) {
+        for sign in [1.0, -1.0] {
+            for (factor, changed) in [(0.999, false), (1.001, true)] {
+                let verdict = judge(entry, &altered(&device, VT, sign * factor * entry.floor[VT], 1.0)).1;
+                let mean = &verdict.metrics[VT].mean;
+                println!("{}: difference {:+.5} mV, bound {:.5} mV, changed {}", device.label(), mean.difference, mean.bound, mean.changed);
+                assert_eq!(mean.bound, entry.floor[VT]);
+                assert_eq!(mean.changed, changed);
+                assert_eq!(verdict.drift, changed);
+            }
+        }
+    }
+}
+
+#[test]
+fn paired_mean_beyond_three_standard_errors() {
+    let baseline = baseline();
+    let (entry, device) = (&baseline.devices[0], &set_a()[0]);
+
+    // Alternate 4 mV of Vt about the shift, so that three standard errors exceed the 1 mV floor
+    let noisy = |shift: f64| {
+        let mut moved = device.clone();
+        for (index, sample) in moved.samples.iter_mut().enumerate() {
+            sample.vt_mv += shift + if index % 2 == 0 { 4.0 } else { -4.0 };
+        }
+        moved
+    };
+    let error = judge(entry, &noisy(0.0)).1.metrics[VT].mean.standard_error;
+    let bound = 3.0 * error;
+    println!("standard error {error:.5} mV, bound {bound:.5} mV");
+    assert!(bound > 1.5 * entry.floor[VT]);
+    for sign in [1.0, -1.0] {
+        for (factor, changed) in [(0.999, false), (1.001, true)] {
+            let mean = judge(entry, &noisy(sign * factor * bound)).1.metrics[VT].mean.clone();
+            println!("difference {:+.5} mV against {:.5} mV: changed {}", mean.difference, mean.bound, mean.changed);
+            assert!((mean.bound - bound).abs() < 1e-9);
+            assert_eq!(mean.changed, changed);
+        }
+    }
+}
+
+#[test]
+fn welch_mean_just_inside_and_past_its_bound_in_both_directions() {
+    let baseline = baseline();
+    let (entry, device) = (&baseline.devices[1], &sizes("C")[1]);
+    let probe = judge(entry, device).1.metrics[VT].mean.clone();
+    let centred = probe.difference;
+    println!("Welch: difference {centred:+.4} mV, bound {:.4} mV, k {:.4} on {:.1} degrees of freedom", probe.bound, probe.multiplier, probe.freedom.unwrap());
+    assert!(probe.bound > entry.floor[VT]);
+    for sign in [1.0, -1.0] {
+        for (factor, changed) in [(0.999, false), (1.001, true)] {
+            let shift = sign * factor * probe.bound - centred;
+            let mean = judge(entry, &altered(device, VT, shift, 1.0)).1.metrics[VT].mean.clone();
+            assert_eq!(mean.changed, changed, "{mean:?}");
+        }
+    }
+}
+
+#[test]
+fn f_interval_just_inside_and_past_both_ends() {
+    let baseline = baseline();
+    let (entry, device) = (&baseline.devices[1], &sizes("C")[1]);
+    let probe = judge(entry, device).1.metrics[VT].variance.clone();
+    let ratio = probe.ratio();
+    println!("F interval [{:.4}, {:.4}], sd ratio {ratio:.4}", probe.lower, probe.upper);
+    for (end, wider) in [(probe.upper, true), (probe.lower, false)] {
+        for (factor, changed) in [(0.999, false), (1.001, true)] {
+            // Scale the spread so that the variance ratio lands just inside or past this end
+            let target = if wider { end * factor } else { end / factor };
+            let spread = target.sqrt() / ratio;
+            let variance = judge(entry, &altered(device, VT, 0.0, spread)).1.metrics[VT].variance.clone();
+            println!("ratio {:.5}: changed {}", variance.statistic.unwrap(), variance.changed);
+            assert_eq!(variance.changed, changed);
+        }
+    }
 }
 
 #[test]
 fn ss_shift_of_ten_millivolts_per_decade_is_flagged() {
     let baseline = baseline();
     for (entry, device) in baseline.devices.iter().zip(set_a()) {
-        let verdict = compare_device(entry, &altered(&device, SS, 10.0, 1.0)).unwrap();
-        println!("{}: score {:.3}, threshold {:.3}", device.label(), verdict.score, verdict.threshold);
-        assert!(verdict.score_drift && verdict.drift, "{}", device.label());
+        let verdict = judge(entry, &altered(&device, SS, 10.0, 1.0)).1;
+        println!("{}: score {:.3}, threshold {:.3}", device.label(), verdict.score.score, verdict.score.threshold);
+        assert!(verdict.score.drift && verdict.metrics[SS].mean.changed && verdict.drift, "{}", device.label());
     }
 }
 
@@ -116,11 +246,12 @@ fn halved_spread_is_caught_by_the_variance_test_alone() {
     // Independent metrics: halve Vt only
     let (entry, device) = (&baseline.devices[1], &sizes[1]);
     let own = igrav::drift::score(entry, device).unwrap().0;
-    let verdict = compare_device(entry, &altered(device, VT, 0.0, 0.5)).unwrap();
-    println!("{}: own score {own:.4}, halved Vt {:.4}", device.label(), verdict.score);
-    assert!(verdict.score < own && !verdict.score_drift);
-    assert!(verdict.metrics[VT].test.changed && verdict.drift);
-    assert!(verdict.metrics[IOFF..].iter().all(|metric| !metric.test.changed));
+    let verdict = judge(entry, &altered(device, VT, 0.0, 0.5)).1;
+    println!("{}: own score {own:.4}, halved Vt {:.4}", device.label(), verdict.score.score);
+    assert!(verdict.score.score < own && !verdict.score.drift);
+    assert!(verdict.metrics[VT].variance.changed && verdict.drift);
+    assert!(verdict.metrics[IOFF..].iter().all(|metric| !metric.variance.changed));
+    assert!(verdict.metrics.iter().all(|metric| !metric.mean.changed));
 
     // One vth0 draw moves all four: halve all of them
     let (entry, device) = (&baseline.devices[0], &sizes[0]);
@@ -128,10 +259,10 @@ fn halved_spread_is_caught_by_the_variance_test_alone() {
     for index in [VT, IOFF, ION, SS] {
         halved = altered(&halved, index, 0.0, 0.5);
     }
-    let verdict = compare_device(entry, &halved).unwrap();
-    println!("{}: halved mismatch, score {:.4}, threshold {:.4}", device.label(), verdict.score, verdict.threshold);
-    assert!(!verdict.score_drift && verdict.drift);
-    assert!(verdict.metrics[VT].test.changed && verdict.metrics[IOFF].test.changed && verdict.metrics[ION].test.changed);
+    let verdict = judge(entry, &halved).1;
+    println!("{}: halved mismatch, score {:.4}, threshold {:.4}", device.label(), verdict.score.score, verdict.score.threshold);
+    assert!(!verdict.score.drift && verdict.drift);
+    assert!([VT, IOFF, ION].iter().all(|&index| verdict.metrics[index].variance.changed));
 }
 
 #[test]
@@ -149,14 +280,6 @@ fn singular_covariance_without_the_floor_fails_by_name() {
     // the floor makes the same samples a usable fit
     let floored = Gaussian::floored(&fitted, &Vector::new(1.0, 1e-4, 1.0, 0.25), &label).unwrap();
     assert!(floored.log_determinant.is_finite());
-}
-
-#[test]
-fn candidate_on_other_seeds_is_refused() {
-    let baseline = baseline();
-    let set_b = samples::read(&case("B/samples.csv")).unwrap();
-    let error = compare(&baseline, &set_b).unwrap_err();
-    assert!(format!("{error}").contains("candidate sample 1 has seed 1001, the baseline's has seed 1"), "{error}");
 }
 
 #[test]
@@ -216,11 +339,29 @@ fn garbled_baseline_files_fail() {
     });
     assert!(error.contains("pfet_01v8_hvt W = 0.42 um L = 0.15 um: covariance entry 0"));
 
-    let error = read_error("threshold.json", |value| {
-        let entry = &mut value["devices"][0]["threshold"]["threshold"];
-        *entry = serde_json::json!(entry.as_f64().unwrap() + 0.01);
+    // s_BA and se_BA are recomputed from set B's stored samples
+    let error = read_error("reference.json", |value| {
+        let entry = &mut value["devices"][0]["reference"]["s_ba"];
+        *entry = serde_json::json!(entry.as_f64().unwrap() + 100.0);
     });
-    assert!(error.contains("threshold entry 0"));
+    assert!(error.contains("reference.s_ba entry 0"));
+    let error = read_error("reference_error.json", |value| {
+        let entry = &mut value["devices"][0]["reference"]["se_ba"];
+        *entry = serde_json::json!(entry.as_f64().unwrap() + 100.0);
+    });
+    assert!(error.contains("reference.se_ba entry 0"));
+    let error = read_error("reference_sample.json", |value| {
+        value["devices"][1]["reference"]["samples"][3]["vt_mv"] = serde_json::json!(700.0);
+    });
+    assert!(error.contains("pfet_01v8_hvt W = 0.42 um L = 0.15 um: reference.s_ba entry 0"), "{error}");
+    let error = read_error("reference_seeds.json", |value| {
+        value["devices"][0]["reference"]["samples"][3]["seed"] = serde_json::json!(7);
+    });
+    assert!(error.contains("the seeds of reference.samples are not threshold_seeds 1001 to 1050"), "{error}");
+    let error = read_error("no_reference.json", |value| {
+        value["devices"][0].as_object_mut().unwrap().remove("reference");
+    });
+    assert!(error.contains("missing field `reference`"));
 
     let error = read_error("sample.json", |value| {
         value["devices"][0]["samples"][7]["vt_mv"] = serde_json::json!(500.0);
@@ -230,7 +371,7 @@ fn garbled_baseline_files_fail() {
     let error = read_error("seeds.json", |value| {
         value["devices"][0]["samples"][7]["seed"] = serde_json::json!(1008);
     });
-    assert!(error.contains("are not fit_seeds 1 to 50"));
+    assert!(error.contains("the seeds of samples are not fit_seeds 1 to 50"), "{error}");
 
     let error = read_error("metrics.json", |value| {
         value["metrics"][3] = serde_json::json!("ss");
@@ -330,9 +471,97 @@ fn run_records_name_the_run_and_its_changes() {
     };
     assert_eq!(
         igrav::drift::provenance_changes(&baseline, &candidate),
-        ["1 of 2 model files differ from the baseline's", "options added: reltol=1e-4"]
+        ["1 of 2 model files differ from the baseline's (/kit/b.spice)", "options added: reltol=1e-4"]
     );
     assert_eq!(igrav::drift::provenance_changes(&candidate, &baseline)[1], "options dropped: reltol=1e-4");
     let moved = Provenance { model_library: "/other/sky130.lib.spice".to_string(), ..baseline.clone() };
     assert_eq!(igrav::drift::provenance_changes(&baseline, &moved), ["model library /other/sky130.lib.spice instead of /kit/sky130.lib.spice"]);
+
+    // a copy of the library with one file changed names the file
+    let copy = Provenance { model_library: "build/revision/sky130.lib.spice".to_string(), ..candidate.clone() };
+    let changes = igrav::drift::provenance_changes(&baseline, &copy);
+    assert_eq!(changes[0], "model library build/revision/sky130.lib.spice instead of /kit/sky130.lib.spice");
+    assert_eq!(changes[1], "1 of 2 model files differ from the baseline's (/kit/b.spice)");
+}
+
+#[test]
+fn fresh_sets_are_judged_block_by_block() {
+    let baseline_path = scratch("fresh_baseline.json");
+    baseline().write(&baseline_path).unwrap();
+    let cases = igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("fresh/samples.csv"), 3).unwrap();
+    let seeds: Vec<(u64, u64)> = cases.iter().map(|case| (case.candidate_seeds.first, case.candidate_seeds.last)).collect();
+    println!("{seeds:?}, drifted {:?}", cases.iter().map(|case| case.drifted()).collect::<Vec<_>>());
+    assert_eq!(seeds, [(3001, 3050), (3051, 3100), (3101, 3150)]);
+    assert!(cases.iter().all(|case| case.pairing == Pairing::Unpaired && case.expected.is_none()));
+    assert_eq!(cases[2].case, "fresh/3");
+
+    // the count must split the run into sets of the baseline's size
+    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("fresh/samples.csv"), 2).unwrap_err());
+    assert!(error.contains("has 150 samples, not 2 sets of 50"), "{error}");
+    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("A/samples.csv"), 1).unwrap_err());
+    assert!(error.contains("block 1 is on the baseline's seeds"), "{error}");
+}
+
+#[test]
+fn expected_sizes_and_listed_misses() {
+    let baseline_path = scratch("listed_baseline.json");
+    baseline().write(&baseline_path).unwrap();
+    let nfet = "sky130_fd_pr__nfet_01v8 W = 0.42 um L = 0.15 um".to_string();
+    let expected = igrav::drift::Expected::Bin { model: "case.1".to_string(), sizes: vec![nfet.clone()] };
+    let mut case_result = igrav::drift::Case::run("moved", &baseline_path, &case("candidate/samples.csv"), Some(expected)).unwrap();
+    assert_eq!(case_result.drifted(), 2);
+    let missed: Vec<String> = case_result.disagreements().iter().map(|device| device.label()).collect();
+    assert_eq!(missed, ["sky130_fd_pr__pfet_01v8_hvt W = 0.42 um L = 0.15 um"]);
+    assert_eq!(case_result.gate_failures().0.len(), 1);
+
+    // a pending row lists the miss, and a row that no longer misses fails
+    let pending = scratch("pending");
+    std::fs::write(&pending, "# drift\nproject:drift:moved/sky130_fd_pr__pfet_01v8_hvt/W0.42  score 10.1 against 4.2\n").unwrap();
+    case_result.read_listed(&pending).unwrap();
+    let (unlisted, stale) = case_result.gate_failures();
+    assert!(unlisted.is_empty() && stale.is_empty());
+    case_result.listed.push(nfet.clone());
+    assert_eq!(case_result.gate_failures().1, [nfet.as_str()]);
+
+    // a garbled or unknown row fails
+    for (text, says) in [
+        ("project:drift:moved/pfet_01v8_hvt  x\n", "is not <device>/W<width in um>"),
+        ("project:drift:moved/sky130_fd_pr__pfet_01v8_hvt/W0.55  x\n", "has no size sky130_fd_pr__pfet_01v8_hvt W = 0.55 um"),
+    ] {
+        std::fs::write(&pending, text).unwrap();
+        let error = format!("{:#}", case_result.read_listed(&pending).unwrap_err());
+        println!("{error}");
+        assert!(error.contains(says), "{error}");
+    }
+    assert!(case_result.read_listed(&scratch("absent_pending")).is_err());
+}
+
+#[test]
+fn sizes_of_a_model_bin_from_the_kit() {
+    // The case's two sizes renamed to kit devices: nfet_01v8 at 0.52 um is in nshort_model.48, at 0.65 um it is not
+    let rename = |sizes: Vec<DeviceSamples>| -> Vec<DeviceSamples> {
+        sizes
+            .into_iter()
+            .zip([("nfet_01v8", 0.52), ("nfet_01v8", 0.65)])
+            .map(|(size, (device, w_um))| DeviceSamples { device: device.to_string(), w_um, ..size })
+            .collect()
+    };
+    let (fit_path, threshold_path) = (case("A/samples.csv"), case("B/samples.csv"));
+    let baseline =
+        Baseline::build("cargo test", "tt", (&fit_path, &rename(set_a())), (&threshold_path, &rename(sizes("B"))), provenance()).unwrap();
+    let mut record = igrav::drift::RunRecord::beside(&case("A/samples.csv")).unwrap();
+    record.provenance.model_library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice".to_string();
+    record.prefix = "sky130_fd_pr__".to_string();
+
+    let sizes = igrav::drift::bin_sizes(&baseline, &record, "nshort_model.48").unwrap();
+    println!("{sizes:?}");
+    assert_eq!(sizes, ["nfet_01v8 W = 0.52 um L = 0.15 um"]);
+
+    // a card of no device, or one that holds none of the sizes, fails
+    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "nshort_model.999").unwrap_err());
+    assert!(error.contains("model card nshort_model.999 belongs to none of the baseline's devices"), "{error}");
+    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "nshort_model.1").unwrap_err());
+    assert!(error.contains("holds none of the baseline's sizes"), "{error}");
+    record.section = "nokit".to_string();
+    assert!(igrav::drift::bin_sizes(&baseline, &record, "nshort_model.48").is_err());
 }

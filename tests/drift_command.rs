@@ -73,3 +73,30 @@ fn missing_inputs_fail() {
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("cannot read device samples"));
 }
+
+#[test]
+fn swapped_arguments_say_which_comes_first() {
+    let baseline = baseline("swapped");
+    let samples = case("A");
+    let output = igrav(&["drift", samples.to_str().unwrap(), &baseline]);
+    assert!(!output.status.success());
+    let error = String::from_utf8_lossy(&output.stderr);
+    assert!(error.contains("is not a baseline") && error.contains("begins with \"device,w_um"), "{error}");
+    assert!(error.contains("takes the baseline first and the candidate's samples.csv second"), "{error}");
+
+    // the candidate given as a JSON file
+    let output = igrav(&["drift", &baseline, &baseline]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("is not a device samples table"));
+}
+
+#[test]
+fn drift_reads_no_configuration() {
+    let baseline = baseline("no_configuration");
+    let output = igrav(&["--config", "tests/cases/drift/absent.toml", "drift", &baseline, case("A").to_str().unwrap()]);
+    assert!(output.status.success());
+
+    // other steps still need it
+    let output = igrav(&["--config", "tests/cases/drift/absent.toml", "cells"]);
+    assert!(!output.status.success());
+}

@@ -9,9 +9,6 @@ use super::samples::{size_label, DeviceSamples, Sample, METRIC_COLUMNS};
 pub use crate::kit::provenance::{ModelFile, Provenance};
 use crate::stats::fit::{self, Gaussian, Matrix, Vector, METRICS};
 
-/// Multiple of the standard error of set B's scores that the threshold lies above their mean.
-pub const THRESHOLD_ERRORS: f64 = 3.0;
-
 /// Floor standard deviations: the tolerances of the batch-deck check (1 mV, 0.01 decade for both currents, 0.5 mV/dec).
 pub const FLOOR_VT_MV: f64 = 1.0;
 pub const FLOOR_DECADE: f64 = 0.01;
@@ -24,15 +21,15 @@ pub struct SeedRange {
     pub last: u64,
 }
 
+/// Set B scored under set A's floored fit, the reference of the score test.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct Threshold {
-    /// mean score of set B under set A's floored fit
+pub struct Reference {
+    /// mean score of set B
     pub s_ba: f64,
     /// standard error of set B's per-sample scores
     pub se_ba: f64,
-    pub samples: usize,
-    pub threshold: f64,
+    pub samples: Vec<Sample>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -49,7 +46,7 @@ pub struct DeviceBaseline {
     /// lower Cholesky factor of the covariance plus the floor
     pub cholesky: [[f64; METRICS]; METRICS],
     pub log_determinant: f64,
-    pub threshold: Threshold,
+    pub reference: Reference,
     pub nominal: Sample,
     pub samples: Vec<Sample>,
 }
@@ -130,6 +127,9 @@ impl DeviceBaseline {
 
         let scores = gaussian.scores(&set_b.vectors(), &format!("{label} set B"))?;
         let (s_ba, se_ba) = fit::mean_and_standard_error(&scores)?;
+        if !(se_ba > 0.0) {
+            bail!("{label}: set B's scores do not vary, so they give no standard error");
+        }
         Ok(DeviceBaseline {
             device: set_a.device.clone(),
             w_um: set_a.w_um,
@@ -139,15 +139,15 @@ impl DeviceBaseline {
             floor,
             cholesky: from_matrix(&gaussian.factor),
             log_determinant: gaussian.log_determinant,
-            threshold: Threshold { s_ba, se_ba, samples: scores.len(), threshold: s_ba + THRESHOLD_ERRORS * se_ba },
+            reference: Reference { s_ba, se_ba, samples: set_b.samples.clone() },
             nominal: set_a.nominal.clone(),
             samples: set_a.samples.clone(),
         })
     }
 
-    /// Checks that the stored fit, floor, factor and threshold follow from the stored samples, so that an edited or
-    /// damaged file is refused rather than scored against.
-    pub fn check(&self, fit_seeds: SeedRange) -> Result<()> {
+    /// Checks that the stored fit, floor, factor and set B's score follow from the stored samples, so that an edited
+    /// or damaged file is refused rather than scored against.
+    pub fn check(&self, fit_seeds: SeedRange, threshold_seeds: SeedRange) -> Result<()> {
         let label = self.label();
         let samples = DeviceSamples {
             device: self.device.clone(),
@@ -157,10 +157,10 @@ impl DeviceBaseline {
             samples: self.samples.clone(),
         };
         samples.check()?;
-        let seeds: Vec<u64> = self.samples.iter().map(|sample| sample.seed).collect();
-        let expected: Vec<u64> = (fit_seeds.first..=fit_seeds.last).collect();
-        if seeds != expected {
-            bail!("{label}: the sample seeds are not fit_seeds {} to {}", fit_seeds.first, fit_seeds.last);
+        check_seeds(&label, "samples", &self.samples, fit_seeds, "fit_seeds")?;
+        check_seeds(&label, "reference.samples", &self.reference.samples, threshold_seeds, "threshold_seeds")?;
+        for sample in &self.reference.samples {
+            sample.check(&format!("{label} set B"))?;
         }
 
         let fitted = fit::fit(&self.vectors(), &label)?;
@@ -174,13 +174,26 @@ impl DeviceBaseline {
         agree(&label, "cholesky", gaussian.factor.transpose().as_slice(), &factor)?;
         agree(&label, "log_determinant", &[gaussian.log_determinant], &[self.log_determinant])?;
 
-        let threshold = &self.threshold;
-        if !(threshold.se_ba.is_finite() && threshold.se_ba >= 0.0) || threshold.samples < 2 {
-            bail!("{label}: threshold.se_ba = {} from {} samples is not a standard error", threshold.se_ba, threshold.samples);
-        }
-        agree(&label, "threshold", &[threshold.s_ba + THRESHOLD_ERRORS * threshold.se_ba], &[threshold.threshold])?;
+        let vectors: Vec<Vector> = self.reference.samples.iter().map(Sample::metrics).collect();
+        let scores = gaussian.scores(&vectors, &format!("{label} set B"))?;
+        let (s_ba, se_ba) = fit::mean_and_standard_error(&scores)?;
+        agree(&label, "reference.s_ba", &[s_ba], &[self.reference.s_ba])?;
+        agree(&label, "reference.se_ba", &[se_ba], &[self.reference.se_ba])?;
         Ok(())
     }
+}
+
+/// Samples numbered 1 to n in order, on the seeds of the range.
+fn check_seeds(label: &str, key: &str, samples: &[Sample], range: SeedRange, range_key: &str) -> Result<()> {
+    let numbers: Vec<u32> = samples.iter().map(|sample| sample.sample).collect();
+    if numbers != (1..=samples.len() as u32).collect::<Vec<u32>>() {
+        bail!("{label}: {key} are not numbered 1 to {} in order", samples.len());
+    }
+    let seeds: Vec<u64> = samples.iter().map(|sample| sample.seed).collect();
+    if seeds != (range.first..=range.last).collect::<Vec<u64>>() {
+        bail!("{label}: the seeds of {key} are not {range_key} {} to {}", range.first, range.last);
+    }
+    Ok(())
 }
 
 fn agree(label: &str, key: &str, computed: &[f64], stored: &[f64]) -> Result<()> {
@@ -262,6 +275,14 @@ impl Baseline {
     pub fn read(path: &Path) -> Result<Baseline> {
         let name = path.display();
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read baseline {name}"))?;
+        if !text.trim_start().starts_with('{') {
+            let first = text.lines().next().unwrap_or_default();
+            let first: String = first.chars().take(60).collect();
+            bail!(
+                "baseline {name} is not a baseline: it should be the JSON file that igrav baseline writes, but it begins \
+                 with {first:?}; igrav drift takes the baseline first and the candidate's samples.csv second"
+            );
+        }
         let baseline: Baseline = serde_json::from_str(&text).with_context(|| format!("baseline {name} is not valid"))?;
         baseline.check().with_context(|| format!("baseline {name} is not valid"))?;
         Ok(baseline)
@@ -275,9 +296,14 @@ impl Baseline {
             bail!("devices is empty");
         }
         for device in &self.devices {
-            device.check(self.fit_seeds)?;
+            device.check(self.fit_seeds, self.threshold_seeds)?;
         }
         Ok(())
+    }
+
+    /// The family of tests over this baseline's sizes.
+    pub fn family(&self) -> Result<super::compare::Family> {
+        super::compare::Family::new(self.devices.len())
     }
 
     pub fn device(&self, device: &str, w_um: f64, l_um: f64) -> Option<&DeviceBaseline> {

@@ -8,12 +8,12 @@ pub mod samples;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-pub use baseline::{Baseline, DeviceBaseline, Provenance};
+pub use baseline::{Baseline, DeviceBaseline, Provenance, SeedRange};
 pub use crate::kit::provenance::provenance;
-pub use compare::{compare, disagreements, score, DeviceVerdict, Expectation};
+pub use compare::{compare, disagreements, score, DeviceVerdict, Expectation, Family, Pairing};
 pub use samples::DeviceSamples;
 
 use samples::METRIC_COLUMNS;
@@ -26,6 +26,9 @@ pub struct RunRecord {
     pub name: String,
     pub first_seed: u64,
     pub samples: u32,
+    /// section of the model library and prefix of the device subcircuits
+    pub section: String,
+    pub prefix: String,
     pub provenance: Provenance,
 }
 
@@ -66,18 +69,19 @@ pub fn provenance_changes(baseline: &Provenance, candidate: &Provenance) -> Vec<
     let mut changes = Vec::new();
     if baseline.model_library != candidate.model_library {
         changes.push(format!("model library {} instead of {}", candidate.model_library, baseline.model_library));
-    } else {
-        let digest = |files: &[baseline::ModelFile], path: &str| files.iter().find(|file| file.path == path).map(|file| file.sha256.clone());
-        let mut paths: Vec<&str> = baseline.model_files.iter().chain(&candidate.model_files).map(|file| file.path.as_str()).collect();
-        paths.sort();
-        paths.dedup();
-        let differing = paths
-            .iter()
-            .filter(|path| digest(&baseline.model_files, path) != digest(&candidate.model_files, path))
-            .count();
-        if differing > 0 {
-            changes.push(format!("{differing} of {} model files differ from the baseline's", paths.len()));
-        }
+    }
+
+    // Compare the files by their path in the library's folder, also across two folders
+    let digest = |files: &[baseline::ModelFile], path: &str| files.iter().find(|file| file.path == path).map(|file| file.sha256.clone());
+    let mut paths: Vec<&str> = baseline.model_files.iter().chain(&candidate.model_files).map(|file| file.path.as_str()).collect();
+    paths.sort();
+    paths.dedup();
+    let differing: Vec<&str> =
+        paths.iter().copied().filter(|path| digest(&baseline.model_files, path) != digest(&candidate.model_files, path)).collect();
+    if !differing.is_empty() {
+        let shown: Vec<&str> = differing.iter().copied().take(3).collect();
+        let more = if differing.len() > shown.len() { ", ..." } else { "" };
+        changes.push(format!("{} of {} model files differ from the baseline's ({}{more})", differing.len(), paths.len(), shown.join(", ")));
     }
     let added: Vec<&str> =
         candidate.ngspice_options.iter().filter(|option| !baseline.ngspice_options.contains(option)).map(String::as_str).collect();
@@ -92,6 +96,67 @@ pub fn provenance_changes(baseline: &Provenance, candidate: &Provenance) -> Vec<
     changes
 }
 
+/// What a gate expects of a case's sizes.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "kind", rename_all = "lowercase")]
+pub enum Expected {
+    Steady,
+    Drift,
+    /// exactly the sizes that select the model card drift, and the others stay steady
+    Bin { model: String, sizes: Vec<String> },
+}
+
+impl Expected {
+    pub fn expects_drift(&self, device: &DeviceVerdict) -> bool {
+        match self {
+            Expected::Steady => false,
+            Expected::Drift => true,
+            Expected::Bin { sizes, .. } => sizes.contains(&device.label()),
+        }
+    }
+
+    pub fn text(&self) -> String {
+        match self {
+            Expected::Steady => "steady".to_string(),
+            Expected::Drift => "drift".to_string(),
+            Expected::Bin { model, sizes } => format!("drift on the {} sizes of {model} only", sizes.len()),
+        }
+    }
+}
+
+impl From<Expectation> for Expected {
+    fn from(expectation: Expectation) -> Expected {
+        match expectation {
+            Expectation::Steady => Expected::Steady,
+            Expectation::Drift => Expected::Drift,
+        }
+    }
+}
+
+/// The baseline sizes that select a model card of the candidate run's library, e.g. nshort_model.48.
+pub fn bin_sizes(baseline: &Baseline, record: &RunRecord, model: &str) -> Result<Vec<String>> {
+    let library = crate::kit::provenance::resolve(&record.provenance.model_library);
+    let subckts: Vec<String> = baseline.devices.iter().map(|device| format!("{}{}", record.prefix, device.device)).collect();
+    let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
+    let models = crate::kit::bins::read_devices(&library, &record.section, &names)
+        .with_context(|| format!("reading the model bins of {}", library.display()))?;
+    let mut sizes = Vec::new();
+    let mut known = false;
+    for (device, entry) in baseline.devices.iter().zip(&models) {
+        known |= entry.bins.iter().any(|bin| bin.model == model);
+        if entry.bin(device.w_um, device.l_um).is_some_and(|bin| bin.model == model) {
+            sizes.push(device.label());
+        }
+    }
+    if !known {
+        bail!("model card {model} belongs to none of the baseline's devices in section {} of {}", record.section, library.display());
+    }
+    if sizes.is_empty() {
+        bail!("model card {model} holds none of the baseline's sizes, so the case would expect no drift at all");
+    }
+    Ok(sizes)
+}
+
 /// One candidate judged against one baseline, as `igrav drift --json` writes it.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -103,31 +168,87 @@ pub struct Case {
     pub candidate_run: String,
     /// corner, model files and options that differ from the baseline's, empty when none do
     pub changes: Vec<String>,
-    pub expected: Option<Expectation>,
+    pub pairing: Pairing,
+    pub candidate_seeds: SeedRange,
+    pub family: Family,
+    pub expected: Option<Expected>,
+    /// sizes that signoff/pending lists as misses of this case
+    pub listed: Vec<String>,
     pub devices: Vec<DeviceVerdict>,
 }
 
+/// Where a case's candidate comes from: its samples, or a block of them.
+pub struct Candidate<'a> {
+    pub path: &'a Path,
+    pub record: &'a RunRecord,
+    pub sizes: &'a [DeviceSamples],
+}
+
 impl Case {
-    pub fn run(name: &str, baseline_path: &Path, candidate_path: &Path, expected: Option<Expectation>) -> Result<Case> {
+    pub fn run(name: &str, baseline_path: &Path, candidate_path: &Path, expected: Option<Expected>) -> Result<Case> {
         let baseline = Baseline::read(baseline_path)?;
-        let candidate = samples::read(candidate_path)?;
+        let sizes = samples::read(candidate_path)?;
         let record = RunRecord::beside(candidate_path)?;
+        let candidate = Candidate { path: candidate_path, record: &record, sizes: &sizes };
+        Case::judge(name, (baseline_path, &baseline), &candidate, expected)
+    }
+
+    /// Judges the candidate's sizes, which the caller has read.
+    pub fn judge(name: &str, (baseline_path, baseline): (&Path, &Baseline), candidate: &Candidate, expected: Option<Expected>) -> Result<Case> {
+        let record = candidate.record;
         let mut changes = provenance_changes(&baseline.provenance, &record.provenance);
         if record.corner != baseline.corner {
             changes.insert(0, format!("corner {} instead of {}", record.corner, baseline.corner));
         }
-        let devices = compare(&baseline, &candidate)
-            .with_context(|| format!("{} against {}", candidate_path.display(), baseline_path.display()))?;
+        let (pairing, devices) = compare(baseline, candidate.sizes)
+            .with_context(|| format!("{} against {}", candidate.path.display(), baseline_path.display()))?;
+        let seeds: Vec<u64> = candidate.sizes[0].samples.iter().map(|sample| sample.seed).collect();
         Ok(Case {
             case: name.to_string(),
             baseline: baseline_path.display().to_string(),
             baseline_corner: baseline.corner.clone(),
-            candidate: candidate_path.display().to_string(),
+            candidate: candidate.path.display().to_string(),
             candidate_run: record.describe(),
             changes,
+            pairing,
+            candidate_seeds: SeedRange { first: seeds[0], last: *seeds.last().unwrap() },
+            family: baseline.family()?,
             expected,
+            listed: Vec::new(),
             devices,
         })
+    }
+
+    /// Judges a run of several candidate sets, block by block of the baseline's sample count, as cases of their own.
+    pub fn run_blocks(name: &str, baseline_path: &Path, candidate_path: &Path, blocks: usize) -> Result<Vec<Case>> {
+        let baseline = Baseline::read(baseline_path)?;
+        let sizes = samples::read(candidate_path)?;
+        let record = RunRecord::beside(candidate_path)?;
+        let length = baseline.devices[0].samples.len();
+        for size in &sizes {
+            if size.samples.len() != blocks * length {
+                bail!(
+                    "{}: {} has {} samples, not {blocks} sets of {length}",
+                    candidate_path.display(),
+                    size.label(),
+                    size.samples.len()
+                );
+            }
+        }
+        let mut cases = Vec::new();
+        for block in 0..blocks {
+            let part: Vec<DeviceSamples> = sizes
+                .iter()
+                .map(|size| DeviceSamples { samples: size.samples[block * length..(block + 1) * length].to_vec(), ..size.clone() })
+                .collect();
+            let candidate = Candidate { path: candidate_path, record: &record, sizes: &part };
+            let case = Case::judge(&format!("{name}/{}", block + 1), (baseline_path, &baseline), &candidate, None)?;
+            if case.pairing != Pairing::Unpaired {
+                bail!("{}: block {} is on the baseline's seeds, so it is no fresh set", candidate_path.display(), block + 1);
+            }
+            cases.push(case);
+        }
+        Ok(cases)
     }
 
     pub fn drifted(&self) -> usize {
@@ -136,15 +257,57 @@ impl Case {
 
     /// Device sizes whose verdict disagrees with the expectation, none when nothing was expected.
     pub fn disagreements(&self) -> Vec<&DeviceVerdict> {
-        match self.expected {
-            Some(expected) => disagreements(&self.devices, expected),
+        match &self.expected {
+            Some(expected) => self.devices.iter().filter(|device| device.drift != expected.expects_drift(device)).collect(),
             None => Vec::new(),
         }
+    }
+
+    /// Disagreements that signoff/pending does not list, and listed sizes that agree again. Either fails the gate.
+    pub fn gate_failures(&self) -> (Vec<&DeviceVerdict>, Vec<&str>) {
+        let missed = self.disagreements();
+        let unlisted = missed.iter().copied().filter(|device| !self.listed.contains(&device.label())).collect();
+        let stale = self
+            .listed
+            .iter()
+            .filter(|label| !missed.iter().any(|device| &&device.label() == label))
+            .map(String::as_str)
+            .collect();
+        (unlisted, stale)
+    }
+
+    /// Reads the sizes that signoff/pending lists for this case, rows `project:drift:<case>/<device>/W<w>`.
+    pub fn read_listed(&mut self, pending: &Path) -> Result<()> {
+        let text = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+        let prefix = format!("project:drift:{}/", self.case);
+        for (number, line) in text.lines().enumerate() {
+            let Some(rest) = line.strip_prefix(&prefix) else { continue };
+            let key = rest.split_whitespace().next().unwrap_or_default();
+            let parsed = key.rsplit_once("/W").and_then(|(device, width)| Some((device, width.parse::<f64>().ok()?)));
+            let Some((device, w_um)) = parsed else {
+                bail!("{} line {}: {key:?} is not <device>/W<width in um>", pending.display(), number + 1);
+            };
+            let Some(verdict) = self.devices.iter().find(|verdict| verdict.device == device && (verdict.w_um - w_um).abs() < 1e-6) else {
+                bail!("{} line {}: case {} has no size {device} W = {w_um} um", pending.display(), number + 1, self.case);
+            };
+            self.listed.push(verdict.label());
+        }
+        Ok(())
     }
 
     pub fn read(path: &Path) -> Result<Case> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read drift case {}", path.display()))?;
         serde_json::from_str(&text).with_context(|| format!("drift case {} is not valid", path.display()))
+    }
+
+    /// Reads the verdicts of `igrav drift --sets`.
+    pub fn read_blocks(path: &Path) -> Result<Vec<Case>> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read fresh sets {}", path.display()))?;
+        let cases: Vec<Case> = serde_json::from_str(&text).with_context(|| format!("fresh sets {} are not valid", path.display()))?;
+        if cases.is_empty() {
+            bail!("fresh sets {} hold no set", path.display());
+        }
+        Ok(cases)
     }
 
     pub fn write(&self, path: &Path) -> Result<()> {
@@ -156,23 +319,24 @@ impl Case {
         let mut text = String::new();
         let _ = writeln!(text, "{}: {} against {}", self.case, self.candidate, self.baseline);
         let _ = writeln!(text, "candidate run: {}", self.candidate_run);
+        let _ = writeln!(text, "tests: {}", report::pairing_text(self));
         for change in &self.changes {
             let _ = writeln!(text, "against the baseline: {change}");
         }
         let _ = writeln!(
             text,
-            "{:<28} {:>6} {:>10} {:>10}  {:>8} {:>10} {:>8} {:>13}  verdict",
+            "{:<28} {:>6} {:>9} {:>9}  {:>17} {:>17} {:>17} {:>17}  verdict",
             "device", "W (um)", "score", "threshold", METRIC_COLUMNS[0], METRIC_COLUMNS[1], METRIC_COLUMNS[2], METRIC_COLUMNS[3]
         );
         for device in &self.devices {
-            let tests: Vec<String> = device.metrics.iter().map(|metric| report::variance_cell(&metric.test)).collect();
+            let tests: Vec<String> = device.metrics.iter().map(report::metric_cell).collect();
             let _ = writeln!(
                 text,
-                "{:<28} {:>6} {:>10.3} {:>10.3}  {:>8} {:>10} {:>8} {:>13}  {}",
+                "{:<28} {:>6} {:>9.3} {:>9.3}  {:>17} {:>17} {:>17} {:>17}  {}",
                 device.device,
                 device.w_um,
-                device.score,
-                device.threshold,
+                device.score.score,
+                device.score.threshold,
                 tests[0],
                 tests[1],
                 tests[2],
@@ -185,8 +349,8 @@ impl Case {
             "{} of {} device sizes drifted{}",
             self.drifted(),
             self.devices.len(),
-            match self.expected {
-                Some(expected) => format!(", expected {}", report::expectation_text(expected)),
+            match &self.expected {
+                Some(expected) => format!(", expected {}", expected.text()),
                 None => String::new(),
             }
         );

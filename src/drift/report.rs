@@ -4,62 +4,64 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use anyhow::{bail, Result};
-use statrs::distribution::{ChiSquared, ContinuousCDF};
+use statrs::distribution::{ChiSquared, ContinuousCDF, FisherSnedecor};
 
-use super::baseline::{Baseline, FLOOR_DECADE, FLOOR_SS_MV_PER_DEC, FLOOR_VT_MV, THRESHOLD_ERRORS};
-use super::compare::{DeviceVerdict, Expectation, VARIANCE_LEVEL};
+use super::baseline::{Baseline, FLOOR_DECADE, FLOOR_SS_MV_PER_DEC, FLOOR_VT_MV};
+use super::compare::{DeviceVerdict, MetricTests, Pairing, PAIRED_MEAN_ERRORS, PAIRED_VARIANCE_LEVEL};
 use super::samples::METRIC_LABELS;
 use super::Case;
 use crate::stats::fit;
-use crate::stats::variance::VarianceTest;
+use crate::stats::means::t_quantile;
 
-pub fn expectation_text(expected: Expectation) -> &'static str {
-    match expected {
-        Expectation::Drift => "drift",
-        Expectation::Steady => "steady",
+pub fn verdict_text(device: &DeviceVerdict) -> String {
+    match device.drift {
+        true => format!("drift ({})", device.reasons().join(", ")),
+        false => "steady".to_string(),
     }
 }
 
-pub fn verdict_text(device: &DeviceVerdict) -> &'static str {
-    match (device.score_drift, device.drift) {
-        (true, _) => "drift (score)",
-        (false, true) => "drift (variance)",
-        (false, false) => "steady",
+pub fn pairing_text(case: &Case) -> String {
+    let seeds = format!("seeds {} to {}", case.candidate_seeds.first, case.candidate_seeds.last);
+    match case.pairing {
+        Pairing::Paired => format!("paired ({seeds}, the baseline's own)"),
+        Pairing::Unpaired => format!("unpaired ({seeds})"),
     }
 }
 
-/// Ratio of the standard deviations, candidate over baseline, with a mark when the test finds a change.
-pub fn variance_cell(test: &VarianceTest) -> String {
-    let ratio = test.candidate_sd / test.baseline_sd;
+/// Mean difference with its bound and the ratio of standard deviations, marked "!" when a test finds a change.
+pub fn metric_cell(metric: &MetricTests) -> String {
+    let mark = |changed: bool| if changed { "!" } else { "" };
+    format!(
+        "{:+.3}{} {:.3}{}",
+        metric.mean.difference,
+        mark(metric.mean.changed),
+        metric.variance.ratio(),
+        mark(metric.variance.changed)
+    )
+}
+
+fn metric_markdown(metric: &MetricTests) -> String {
+    let bold = |text: String, changed: bool| if changed { format!("**{text}**") } else { text };
+    let mean = bold(format!("{:+.3} / {:.3}", metric.mean.difference, metric.mean.bound), metric.mean.changed);
+    let ratio = metric.variance.ratio();
     let ratio = if ratio.is_finite() { format!("{ratio:.3}") } else { "-".to_string() };
-    match (test.t, test.changed) {
-        (None, _) => format!("{ratio} f"),
-        (Some(_), true) => format!("{ratio} !"),
-        (Some(_), false) => ratio,
-    }
-}
-
-fn variance_markdown(test: &VarianceTest) -> String {
-    let ratio = test.candidate_sd / test.baseline_sd;
-    let ratio = if ratio.is_finite() { format!("{ratio:.3}") } else { "-".to_string() };
-    match test.t {
+    let variance = match metric.variance.statistic {
         None => format!("{ratio} (floor)"),
-        Some(t) if test.changed => format!("**{ratio} (t = {t:.1})**"),
-        Some(t) => format!("{ratio} (t = {t:.2})"),
-    }
+        Some(_) => bold(ratio, metric.variance.changed),
+    };
+    format!("{mean}, {variance}")
 }
 
 fn gate_text(case: &Case) -> String {
-    match case.expected {
-        None => "not a gate".to_string(),
-        Some(expected) => {
-            let missed = case.disagreements().len();
-            if missed == 0 {
-                format!("holds ({} expected)", expectation_text(expected))
-            } else {
-                format!("**fails**: {missed} sizes are not {}", expectation_text(expected))
-            }
-        }
+    let Some(expected) = &case.expected else {
+        return "not a gate".to_string();
+    };
+    let (unlisted, stale) = case.gate_failures();
+    let listed = case.disagreements().len() - unlisted.len();
+    match (unlisted.len(), stale.len(), listed) {
+        (0, 0, 0) => format!("holds ({} expected)", expected.text()),
+        (0, 0, listed) => format!("{listed} listed misses in `signoff/pending` ({} expected)", expected.text()),
+        (unlisted, stale, _) => format!("**fails**: {unlisted} sizes disagree with {} and {stale} listed misses hold again", expected.text()),
     }
 }
 
@@ -67,19 +69,23 @@ fn short_device(name: &str) -> &str {
     name.strip_prefix("sky130_fd_pr__").unwrap_or(name)
 }
 
-/// Writes the report on the cases, all against one baseline.
-pub fn write(cases: &[Case], command: &str) -> Result<String> {
+/// Writes the report on the cases, all against one baseline, and on the fresh sets, which are a score.
+pub fn write(cases: &[Case], fresh: &[Case], command: &str) -> Result<String> {
     if cases.is_empty() {
         bail!("the drift report needs at least one case");
     }
     let baseline_path = &cases[0].baseline;
-    if let Some(other) = cases.iter().find(|case| &case.baseline != baseline_path) {
+    if let Some(other) = cases.iter().chain(fresh).find(|case| &case.baseline != baseline_path) {
         bail!("case {} is judged against {}, the others against {baseline_path}", other.case, other.baseline);
     }
+    if let Some(paired) = fresh.iter().find(|case| case.pairing != Pairing::Unpaired) {
+        bail!("fresh set {} is on the baseline's seeds", paired.case);
+    }
     let baseline = Baseline::read(Path::new(baseline_path))?;
+    let family = baseline.family()?;
     let first = &baseline.devices[0];
-    let sample_count = first.samples.len();
-    let critical = cases[0].devices[0].metrics[0].test.critical;
+    let count = first.samples.len();
+    let reference_count = first.reference.samples.len();
 
     let mut text = String::new();
     let _ = writeln!(text, "# Device drift\n");
@@ -96,44 +102,102 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
     );
 
     // Method
-    let _ = writeln!(text, "## Score and threshold\n");
+    let _ = writeln!(text, "## Score and tests\n");
     let _ = writeln!(
         text,
         "For every device size the baseline holds the maximum-likelihood mean m and covariance (divisor n) of \
-         (Vt, log10 Ioff, Ion, SS) over the {sample_count} samples of set A. The kit's mismatch moves only vth0, so that \
+         (Vt, log10 Ioff, Ion, SS) over the {count} samples of set A. The kit's mismatch moves only vth0, so that \
          covariance is close to singular. The score uses S, the covariance plus a diagonal measurement floor, whose \
          standard deviations are {FLOOR_VT_MV} mV for Vt, {FLOOR_DECADE} decade for log10 Ioff, Ion x ln(10) x {FLOOR_DECADE} \
-         for Ion (in uA, at the baseline mean) and {FLOOR_SS_MV_PER_DEC} mV/dec for SS.\n"
+         for Ion (in uA, at the baseline mean) and {FLOOR_SS_MV_PER_DEC} mV/dec for SS. The score of a candidate is its mean \
+         negative log-likelihood per sample, 0.5 (d ln 2pi + ln|S| + (x - m)' S^-1 (x - m)) averaged over its samples, with d = 4.\n"
     );
     let _ = writeln!(
         text,
-        "The score of a candidate is its mean negative log-likelihood per sample, \
-         0.5 (d ln 2pi + ln|S| + (x - m)' S^-1 (x - m)) averaged over its samples, with d = 4. The threshold of a size \
-         is s_BA + {THRESHOLD_ERRORS} se_BA, where s_BA is the mean score of set B under set A's fit and se_BA the \
-         standard error of set B's per-sample scores.\n"
+        "Every metric is also tested for a change of its mean and of its spread. A candidate on the baseline's seeds is \
+         paired with set A sample for sample: the mean difference must stay within the larger of {PAIRED_MEAN_ERRORS} standard \
+         errors of the paired differences and the metric's floor, and the variances are compared by the Pitman-Morgan test \
+         at {:.0}%. A candidate on seeds that set A does not hold is unpaired: Welch's test for the means and the F interval \
+         for the variances, both at the family's level below, with the floor again as the least bound. A candidate that \
+         shares only some of set A's seeds is refused. A difference of the standard deviations below the floor is no change \
+         in either variance test. A size has drifted when any of its tests finds a change.\n",
+        PAIRED_VARIANCE_LEVEL * 100.0
+    );
+
+    // Family-wise level
+    let score_multiplier = t_quantile(1.0 - family.test_level, (count + reference_count - 2) as f64, "family")?;
+    let mean_multiplier = t_quantile(1.0 - family.test_level / 2.0, (2 * count - 2) as f64, "family")?;
+    let law = FisherSnedecor::new((count - 1) as f64, (count - 1) as f64)?;
+    let (lower, upper) = (law.inverse_cdf(family.test_level / 2.0), law.inverse_cdf(1.0 - family.test_level / 2.0));
+    let _ = writeln!(text, "## Threshold derivation\n");
+    let _ = writeln!(
+        text,
+        "All sizes of a corner are judged at once, so the verdict on a candidate is one family of tests whose false-alarm \
+         level must be {:.0}% over the corner. Each size contributes {} tests: the score, and for the means and for the \
+         variances one test each for (Vt, log10 Ioff, Ion), which follow the same vth0 draw, and one for SS. With {} sizes \
+         that is {} tests, so each runs at {:.0}% / {} = {:.3e} (Bonferroni), whatever the correlation between them. The \
+         Vt, log10 Ioff and Ion tests of a size run at that level each, since they test nearly the same variable.\n",
+        family.level * 100.0,
+        family.tests_per_size,
+        family.sizes,
+        family.tests,
+        family.level * 100.0,
+        family.tests,
+        family.test_level
     );
     let _ = writeln!(
         text,
-        "A smaller spread lowers the score, so the score alone cannot see a loss of variation. Every metric is therefore \
-         also tested for equal variance on the samples paired by seed (Pitman-Morgan: the correlation of X + Y with X - Y, \
-         t with n - 2 degrees of freedom), two-sided at {:.0}%, which gives a critical |t| of {critical:.3} for {sample_count} \
-         pairs. A difference of the two standard deviations below the metric's floor is taken as no change. A size has \
-         drifted when its score exceeds the threshold or any of its variance tests finds a change.\n",
-        VARIANCE_LEVEL * 100.0
+        "The score test is one-sided, because a wider or moved distribution raises the score. With s_BA the mean score of \
+         set B under set A's fit, se_BA the standard error of set B's per-sample scores and se the candidate's own, the \
+         threshold is s_BA + k sqrt(se_BA^2 + se^2), where k is Student's quantile at 1 - {:.3e} with the \
+         Welch-Satterthwaite degrees of freedom ({score_multiplier:.3} for two sets of {count} with equal spread). The \
+         per-sample scores are heavy-tailed: the four metrics follow one draw, the floor is far below the spread along that \
+         line, and the curvature of Ioff and Ion in vth0 puts a few samples at squared distances of 20 to 100 or more. \
+         A set that holds such a sample has both a high mean score and a large standard error, while set B may hold none, \
+         so a threshold of s_BA plus a multiple of sqrt(2) se_BA alone is exceeded by far more fresh sets than its level \
+         says. Taking the candidate's own standard error into the bound keeps the test at or below its level for a \
+         right-skewed score.\n",
+        family.test_level
     );
+    let _ = writeln!(
+        text,
+        "Welch's test of the means takes k = {mean_multiplier:.3} for two sets of {count} with equal spread, two-sided at the \
+         same level, and the F interval for {} against {} degrees of freedom is [{lower:.3}, {upper:.3}] for the variance \
+         ratio. The paired tests are not split: on the baseline's own seeds a rerun repeats the same draws, its \
+         differences are zero or of the solver's size, and the floors decide.\n",
+        count - 1,
+        count - 1
+    );
+    let _ = writeln!(text, "| device | W (um) | condition of the fit | condition of S | ln\\|S\\| | s_BA | se_BA | largest d2 of set B |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
+    for device in &baseline.devices {
+        let (fitted, floored) = device.condition_numbers();
+        let gaussian = device.gaussian()?;
+        let largest = device.reference.samples.iter().map(|sample| gaussian.mahalanobis(&sample.metrics())).fold(0.0, f64::max);
+        let _ = writeln!(
+            text,
+            "| {} | {} | {fitted:.1e} | {floored:.1e} | {:.3} | {:.4} | {:.4} | {largest:.1} |",
+            short_device(&device.device),
+            device.w_um,
+            device.log_determinant,
+            device.reference.s_ba,
+            device.reference.se_ba
+        );
+    }
+    let _ = writeln!(text);
 
     // Summary of the cases
     let _ = writeln!(text, "## Results\n");
-    let _ = writeln!(text, "| case | candidate run | samples | against the baseline's runs | drifted sizes | gate |");
+    let _ = writeln!(text, "| case | candidate run | tests | against the baseline's runs | drifted sizes | gate |");
     let _ = writeln!(text, "|---|---|---|---|---|---|");
     for case in cases {
         let changes = if case.changes.is_empty() { "same corner, model files and options".to_string() } else { case.changes.join(", ") };
         let _ = writeln!(
             text,
-            "| {} | {} | `{}` | {changes} | {} of {} | {} |",
+            "| {} | {} | {} | {changes} | {} of {} | {} |",
             case.case,
             case.candidate_run,
-            case.candidate,
+            pairing_text(case),
             case.drifted(),
             case.devices.len(),
             gate_text(case)
@@ -141,11 +205,14 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
     }
     let _ = writeln!(
         text,
-        "\nIn the tables below each variance column gives the ratio of the candidate's standard deviation to the \
-         baseline's and the statistic t. A change is set in bold, and \"floor\" marks a difference below the floor.\n"
+        "\nIn the tables below each metric's column gives the candidate's mean minus the baseline's against its bound, then \
+         the ratio of the candidate's standard deviation to the baseline's. A change is set in bold, and \"floor\" marks \
+         standard deviations that differ by less than the floor, for which no statistic is taken. The threshold is the \
+         score test's for that candidate.\n"
     );
     for case in cases {
         let _ = writeln!(text, "### {}\n", case.case);
+        let _ = writeln!(text, "Candidate `{}`, {}, tests {}.\n", case.candidate, case.candidate_run, pairing_text(case));
         let _ = writeln!(
             text,
             "| device | W (um) | score | threshold | {} | {} | {} | {} | verdict |",
@@ -153,14 +220,14 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
         );
         let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|");
         for device in &case.devices {
-            let tests: Vec<String> = device.metrics.iter().map(|metric| variance_markdown(&metric.test)).collect();
+            let tests: Vec<String> = device.metrics.iter().map(metric_markdown).collect();
             let _ = writeln!(
                 text,
                 "| {} | {} | {} | {:.3} | {} | {} | {} | {} | {} |",
                 short_device(&device.device),
                 device.w_um,
-                score_text(device.score),
-                device.threshold,
+                score_text(device.score.score),
+                device.score.threshold,
                 tests[0],
                 tests[1],
                 tests[2],
@@ -171,39 +238,13 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
         let _ = writeln!(text);
     }
 
-    // Threshold derivation
-    let _ = writeln!(text, "## Threshold derivation\n");
-    let _ = writeln!(
-        text,
-        "Set B ({} samples a size) scored under set A's floored fit. Note that a same-seed run of the baseline scores \
-         below s_BA, because set A is the fitted set.\n",
-        first.threshold.samples
-    );
-    let _ = writeln!(
-        text,
-        "| device | W (um) | condition of the fit | condition of S | ln\\|S\\| | s_BA | se_BA | threshold = s_BA + {THRESHOLD_ERRORS} se_BA |"
-    );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
-    for device in &baseline.devices {
-        let threshold = &device.threshold;
-        let (fitted, floored) = device.condition_numbers();
-        let _ = writeln!(
-            text,
-            "| {} | {} | {fitted:.1e} | {floored:.1e} | {:.3} | {:.4} | {:.4} | {:.4} + {THRESHOLD_ERRORS} x {:.4} = {:.4} |",
-            short_device(&device.device),
-            device.w_um,
-            device.log_determinant,
-            threshold.s_ba,
-            threshold.se_ba,
-            threshold.s_ba,
-            threshold.se_ba,
-            threshold.threshold
-        );
+    // Fresh sets
+    if !fresh.is_empty() {
+        write_fresh(&mut text, fresh);
     }
-    let _ = writeln!(text);
 
     // Normality of set A
-    let top = fit::chi_square_quantile((sample_count as f64 - 0.5) / sample_count as f64)?;
+    let top = fit::chi_square_quantile((count as f64 - 0.5) / count as f64)?;
     let tail = fit::chi_square_quantile(0.99)?;
     let _ = writeln!(text, "## Normality of set A\n");
     let _ = writeln!(
@@ -215,7 +256,7 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
          {:.2}). The last column counts samples beyond the 99% quantile ({tail:.2}), of which {:.1} are expected.\n",
         fit::chi_square_quantile(0.5)?,
         ChiSquared::new(1.0)?.inverse_cdf(0.5),
-        0.01 * sample_count as f64
+        0.01 * count as f64
     );
     let _ = writeln!(text, "| device | W (um) | median d2 | largest d2 | largest deviation from its quantile | beyond 99% |");
     let _ = writeln!(text, "|---|---|---|---|---|---|");
@@ -243,6 +284,50 @@ pub fn write(cases: &[Case], command: &str) -> Result<String> {
         );
     }
     Ok(text)
+}
+
+/// False drifts over the fresh sets, a score and not a gate.
+fn write_fresh(text: &mut String, fresh: &[Case]) {
+    let sets_with_drift = fresh.iter().filter(|case| case.drifted() > 0).count();
+    let verdicts: usize = fresh.iter().map(|case| case.devices.len()).sum();
+    let false_drifts: usize = fresh.iter().map(Case::drifted).sum();
+    let _ = writeln!(text, "## False drifts over fresh sets\n");
+    let _ = writeln!(
+        text,
+        "Nothing differs between these sets and the baseline's runs but the seeds, so every drift below is a false alarm. \
+         This is a score and not a gate: {sets_with_drift} of {} sets flagged at least one size, against about {:.1} \
+         expected at the family's level, and {false_drifts} of {verdicts} size verdicts were drift. The sets come from \
+         `{}` ({}).\n",
+        fresh.len(),
+        fresh.len() as f64 * fresh[0].family.level,
+        fresh[0].candidate,
+        fresh[0].candidate_run
+    );
+    let _ = writeln!(text, "| set | seeds | drifted sizes | largest score over its threshold |");
+    let _ = writeln!(text, "|---|---|---|---|");
+    for case in fresh {
+        let drifted: Vec<String> = case
+            .devices
+            .iter()
+            .filter(|device| device.drift)
+            .map(|device| format!("{} W = {} um ({})", short_device(&device.device), device.w_um, device.reasons().join(", ")))
+            .collect();
+        let closest = case
+            .devices
+            .iter()
+            .max_by(|first, second| (first.score.score - first.score.threshold).total_cmp(&(second.score.score - second.score.threshold)))
+            .map(|device| format!("{:+.3} ({} W = {} um)", device.score.score - device.score.threshold, short_device(&device.device), device.w_um))
+            .unwrap_or_default();
+        let _ = writeln!(
+            text,
+            "| {} | {} to {} | {} | {closest} |",
+            case.case,
+            case.candidate_seeds.first,
+            case.candidate_seeds.last,
+            if drifted.is_empty() { "none".to_string() } else { drifted.join(", ") }
+        );
+    }
+    let _ = writeln!(text);
 }
 
 fn score_text(score: f64) -> String {

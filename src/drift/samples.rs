@@ -42,7 +42,7 @@ impl Sample {
         self.metrics()[index]
     }
 
-    fn check(&self, label: &str) -> Result<()> {
+    pub fn check(&self, label: &str) -> Result<()> {
         for (index, value) in self.metrics().iter().enumerate() {
             if !value.is_finite() {
                 bail!("{label}: sample {} has {} = {value}, which is not finite", self.sample, METRIC_COLUMNS[index]);
@@ -103,6 +103,12 @@ pub fn read(path: &Path) -> Result<Vec<DeviceSamples>> {
         .from_path(path)
         .with_context(|| format!("cannot read device samples {name}"))?;
     let headers = reader.headers().with_context(|| format!("{name}: no header line"))?.clone();
+    if headers.get(0).is_some_and(|first| first.starts_with('{')) {
+        bail!(
+            "{name} is not a device samples table: it begins with '{{', like a JSON file, but should be the samples.csv \
+             that igrav devices writes; igrav drift takes the baseline first and the candidate's samples.csv second"
+        );
+    }
     let column = |key: &str| {
         headers.iter().position(|header| header == key).ok_or_else(|| anyhow!("{name}: column {key} is missing"))
     };

@@ -33,3 +33,11 @@ pub fn provenance(library: &Path, ngspice_options: Vec<String>) -> Result<Proven
     }
     Ok(Provenance { model_library: library.display().to_string(), model_files, ngspice_options })
 }
+
+/// The model library that a stored provenance names.
+pub fn resolve(model_library: &str) -> std::path::PathBuf {
+    match model_library.strip_prefix("$PDK_ROOT/") {
+        Some(rest) => std::path::Path::new(&std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string())).join(rest),
+        None => std::path::PathBuf::from(model_library),
+    }
+}

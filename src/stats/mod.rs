@@ -1,6 +1,7 @@
 // Sample statistics
 
 pub mod fit;
+pub mod means;
 pub mod sigma;
 pub mod variance;
 

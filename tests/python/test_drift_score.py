@@ -76,7 +76,7 @@ def test_score_equals_closed_form(tmp_path):
     run([IGRAV, "baseline", "--corner", "tt", "--fit", CASES / "A/samples.csv",
          "--threshold", CASES / "B/samples.csv", "--out", baseline])
     run([IGRAV, "drift", baseline, CASES / "candidate/samples.csv", "--json", verdicts])
-    written = {(device["device"], device["w_um"]): device["score"] for device in json.loads(verdicts.read_text())["devices"]}
+    written = {(device["device"], device["w_um"]): device["score"]["score"] for device in json.loads(verdicts.read_text())["devices"]}
 
     set_a = read_sizes(CASES / "A/samples.csv")
     candidate = read_sizes(CASES / "candidate/samples.csv")

@@ -35,9 +35,9 @@ def pfet(z, noise, shift, spread):
 DEVICES = [("sky130_fd_pr__nfet_01v8", "0.42", nfet), ("sky130_fd_pr__pfet_01v8_hvt", "0.42", pfet)]
 
 
-def rows(first_seed, shift, spread):
+def rows(first_seed, shift, spread, samples):
     for device, width, metrics in DEVICES:
-        for sample in range(SAMPLES + 1):
+        for sample in range(samples + 1):
             seed = first_seed + sample - 1 if sample > 0 else 0
             draw = random.Random(f"{device}/{seed}")
             z = draw.gauss(0.0, 1.0) if sample > 0 else 0.0
@@ -46,20 +46,22 @@ def rows(first_seed, shift, spread):
             yield [device, width, "0.15", sample, seed] + [f"{values[name]:.9g}" for name in COLUMNS[5:]]
 
 
-def write(name, set_name, first_seed, shift=0.0, spread=1.0):
+def write(name, set_name, first_seed, shift=0.0, spread=1.0, samples=SAMPLES):
     folder = FOLDER / name
     folder.mkdir(exist_ok=True)
     path = folder / "samples.csv"
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
-        writer.writerows(rows(first_seed, shift, spread))
+        writer.writerows(rows(first_seed, shift, spread, samples))
     record = {
         "corner": "tt",
         "set": set_name,
         "name": name,
         "first_seed": first_seed,
-        "samples": SAMPLES,
+        "samples": samples,
+        "section": "tt",
+        "prefix": "",
         "provenance": {"model_library": "none (invented samples)", "model_files": [], "ngspice_options": ["gmin=1e-18"]},
     }
     (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
@@ -71,6 +73,10 @@ def main():
     write("B", "B", 1001)
     # Same seeds as set A, Vt moved by 10 mV and its spread doubled
     write("candidate", "A", 1, shift=10.0, spread=2.0)
+    # Other seeds, nothing changed
+    write("C", "C", 2001)
+    # Three fresh sets in one run
+    write("fresh", "fresh", 3001, samples=3 * SAMPLES)
 
 
 if __name__ == "__main__":
