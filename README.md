@@ -49,7 +49,7 @@ The report also gives the least factor above 1 by which every written late `cell
 
 ## Device drift
 
-`igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and derives a drift threshold from set B (seeds 1001 to 1050). It writes the committed `baselines/tt.json`, which also holds set A's samples and a digest of every model file. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit, and tests each metric's variance on the samples paired by seed, so that a loss of variation is flagged too. `make drift` runs the gates (a rerun and a tightened reltol at tt must be steady, ss and ff must drift on every size) and writes `reports/drift.md`. `doc/drift.md` gives the method.
+`igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly that card's sizes, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
 
 ## Running it
 
