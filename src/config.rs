@@ -80,7 +80,8 @@ pub struct Bench {
 pub struct Devices {
     /// prefix of the kit's subcircuit names
     pub prefix: String,
-    pub length_um: f64,
+    /// device kinds measured at every size of their polarity in the cells, besides the cells' own
+    pub kinds: Vec<String>,
     pub gmin: f64,
     pub step_mv: f64,
     pub samples: u32,
@@ -88,25 +89,25 @@ pub struct Devices {
     pub check_samples: u32,
     /// first seed of each seed set
     pub seed_sets: BTreeMap<String, u64>,
-    #[serde(rename = "device")]
-    pub devices: Vec<DeviceSizes>,
+    pub fresh_sets: FreshSets,
 }
 
+/// Candidate sets on seeds of their own, run as one set of `sets` x `samples` samples.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
-pub struct DeviceSizes {
-    pub name: String,
-    pub widths_um: Vec<f64>,
+pub struct FreshSets {
+    pub first_seed: u64,
+    pub sets: u32,
 }
+
+/// Seed set and folder name of the fresh candidate sets.
+pub const FRESH_SET: &str = "fresh";
 
 /// Gate voltage of the SS point, a whole number of sweep steps.
 pub const SS_GATE_MV: f64 = 10.0;
 
 impl Devices {
     fn check(&self) -> Result<()> {
-        if !(self.length_um.is_finite() && self.length_um > 0.0) {
-            bail!("devices.length_um = {}: it must be a positive length", self.length_um);
-        }
         if !(self.gmin.is_finite() && self.gmin > 0.0) {
             bail!("devices.gmin = {}: it must be a positive conductance", self.gmin);
         }
@@ -121,7 +122,17 @@ impl Devices {
             bail!("devices.samples = {} is below devices.check_samples = {}", self.samples, self.check_samples);
         }
 
-        // seed sets must not share a seed
+        // name every kind once, as a plain word
+        for (index, kind) in self.kinds.iter().enumerate() {
+            if kind.is_empty() || !kind.chars().all(|character| character.is_ascii_alphanumeric() || character == '_') {
+                bail!("devices.kinds entry {kind:?} is not a device name (letters, digits and _ only)");
+            }
+            if self.kinds[..index].contains(kind) {
+                bail!("devices.kinds lists {kind} twice");
+            }
+        }
+
+        // check set names and first seeds
         if self.seed_sets.is_empty() {
             bail!("devices.seed_sets is empty");
         }
@@ -129,52 +140,67 @@ impl Devices {
             if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric()) {
                 bail!("devices.seed_sets: set name {name:?} must be letters and digits, since it names a folder");
             }
+            if name == FRESH_SET {
+                bail!("devices.seed_sets: {FRESH_SET} is the folder of devices.fresh_sets");
+            }
             if *first < 1 {
                 bail!("devices.seed_sets.{name} = 0: seeds start at 1");
             }
         }
-        let sets: Vec<(&String, u64)> = self.seed_sets.iter().map(|(name, first)| (name, *first)).collect();
-        for (index, (name, first)) in sets.iter().enumerate() {
-            for (other, other_first) in &sets[index + 1..] {
-                let last = first + u64::from(self.samples) - 1;
-                let other_last = other_first + u64::from(self.samples) - 1;
-                if *first <= other_last && *other_first <= last {
-                    bail!(
-                        "devices.seed_sets: {name} (seeds {first} to {last}) and {other} (seeds {other_first} to {other_last}) overlap"
-                    );
-                }
-            }
+        if self.fresh_sets.first_seed < 1 {
+            bail!("devices.fresh_sets.first_seed = 0: seeds start at 1");
+        }
+        if self.fresh_sets.sets < 1 {
+            bail!("devices.fresh_sets.sets = 0: it must hold at least one set");
         }
 
-        // every device once, every width positive and once
-        if self.devices.is_empty() {
-            bail!("devices.device lists no device");
-        }
-        for (index, device) in self.devices.iter().enumerate() {
-            if self.devices[..index].iter().any(|earlier| earlier.name == device.name) {
-                bail!("devices.device {} is listed twice", device.name);
-            }
-            if device.widths_um.is_empty() {
-                bail!("devices.device {} lists no width", device.name);
-            }
-            for (position, width) in device.widths_um.iter().enumerate() {
-                if !(width.is_finite() && *width > 0.0) {
-                    bail!("devices.device {}: width {width} um must be positive", device.name);
-                }
-                if device.widths_um[..position].contains(width) {
-                    bail!("devices.device {}: width {width} um is listed twice", device.name);
+        // keep every seed in one set only
+        let ranges: Vec<(&str, u64, u64)> = self
+            .seed_sets
+            .keys()
+            .map(String::as_str)
+            .chain([FRESH_SET])
+            .map(|name| {
+                let first = self.first_seed(name)?;
+                Ok((name, first, first + u64::from(self.set_samples(name)?) - 1))
+            })
+            .collect::<Result<_>>()?;
+        for (index, (name, first, last)) in ranges.iter().enumerate() {
+            for (other, other_first, other_last) in &ranges[index + 1..] {
+                if first <= other_last && other_first <= last {
+                    bail!("devices.seed_sets: {name} (seeds {first} to {last}) and {other} (seeds {other_first} to {other_last}) overlap");
                 }
             }
         }
         Ok(())
     }
 
-    /// First seed of a seed set.
+    /// First seed of a seed set or of the fresh sets.
     pub fn first_seed(&self, set: &str) -> Result<u64> {
+        if set == FRESH_SET {
+            return Ok(self.fresh_sets.first_seed);
+        }
         self.seed_sets.get(set).copied().ok_or_else(|| {
             let names: Vec<&str> = self.seed_sets.keys().map(String::as_str).collect();
-            anyhow!("seed set {set} is not in devices.seed_sets ({})", names.join(", "))
+            anyhow!("seed set {set} is not in devices.seed_sets ({}) and is not {FRESH_SET}", names.join(", "))
         })
+    }
+
+    /// Sample count of a set. The fresh sets run as one set of all their samples.
+    pub fn set_samples(&self, set: &str) -> Result<u32> {
+        self.first_seed(set)?;
+        if set != FRESH_SET {
+            return Ok(self.samples);
+        }
+        self.fresh_sets
+            .sets
+            .checked_mul(self.samples)
+            .ok_or_else(|| anyhow!("devices.fresh_sets.sets = {} x devices.samples = {} is too many samples", self.fresh_sets.sets, self.samples))
+    }
+
+    /// Whether a folder name is that of a seed set or of the fresh sets.
+    pub fn is_set(&self, name: &str) -> bool {
+        name == FRESH_SET || self.seed_sets.contains_key(name)
     }
 
     /// Seed of device sample k (1-based) in a set.
@@ -474,15 +500,31 @@ mod tests {
         let config = Config::parse(SHIPPED).unwrap();
         assert_eq!(config.devices.seed("A", 1).unwrap(), 1);
         assert_eq!(config.devices.seed("B", 50).unwrap(), 1050);
-        assert!(config.devices.seed("C", 1).unwrap_err().to_string().contains("seed set C is not in devices.seed_sets (A, B)"));
+        assert_eq!(config.devices.seed("C", 50).unwrap(), 2050);
+        let message = config.devices.seed("D", 1).unwrap_err().to_string();
+        println!("{message}");
+        assert!(message.contains("seed set D is not in devices.seed_sets (A, B, C) and is not fresh"));
 
-        assert!(error(with("devices.length_um", "0")).contains("devices.length_um = 0"));
         assert!(error(with("devices.gmin", "-1e-18")).contains("devices.gmin"));
         assert!(error(with("devices.step_mv", "3.0")).contains("devices.step_mv = 3"));
         assert_eq!(with("devices.step_mv", "2.5").unwrap().devices.step_mv, 2.5);
         assert!(error(with("devices.check_samples", "0")).contains("devices.check_samples = 0"));
         assert_eq!(with("devices.samples", "3").unwrap().devices.samples, 3);
         assert!(error(with("devices.samples", "2")).contains("devices.samples = 2 is below devices.check_samples = 3"));
+    }
+
+    #[test]
+    fn fresh_sets_run_as_one_set() {
+        let config = Config::parse(SHIPPED).unwrap();
+        let devices = &config.devices;
+        assert_eq!((devices.first_seed(FRESH_SET).unwrap(), devices.set_samples(FRESH_SET).unwrap()), (3001, 500));
+        assert_eq!(devices.seed(FRESH_SET, 500).unwrap(), 3500);
+        assert_eq!(devices.set_samples("A").unwrap(), 50);
+        assert!(devices.is_set("fresh") && devices.is_set("C") && !devices.is_set("reltol_1e-4"));
+        assert!(error(with("devices.fresh_sets", "{ first_seed = 3001, sets = 0 }")).contains("devices.fresh_sets.sets = 0"));
+        assert!(error(with("devices.fresh_sets", "{ first_seed = 0, sets = 10 }")).contains("seeds start at 1"));
+        assert!(error(with("devices.fresh_sets", "{ first_seed = 3001 }")).contains("sets"));
+        assert!(error(with("devices.seed_sets", "{ A = 1, fresh = 1001 }")).contains("fresh is the folder of devices.fresh_sets"));
     }
 
     #[test]
@@ -494,19 +536,36 @@ mod tests {
         assert!(error(with("devices.seed_sets", "{ A = 0 }")).contains("seeds start at 1"));
         assert!(error(with("devices.seed_sets", "{ \"A/B\" = 1 }")).contains("letters and digits"));
         assert!(error(with("devices.seed_sets", "{}")).contains("devices.seed_sets is empty"));
+
+        // the fresh sets hold seeds 3001 to 3500: C may end at 3000 and D start at 3501
+        let message = error(with("devices.seed_sets", "{ A = 1, B = 1001, C = 2952 }"));
+        println!("{message}");
+        assert!(message.contains("C (seeds 2952 to 3001) and fresh (seeds 3001 to 3500) overlap"));
+        assert!(with("devices.seed_sets", "{ A = 1, B = 1001, C = 2951 }").is_ok());
+        assert!(error(with("devices.seed_sets", "{ A = 1, B = 1001, C = 2001, D = 3500 }")).contains("D (seeds 3500 to 3549) and fresh"));
+        assert!(with("devices.seed_sets", "{ A = 1, B = 1001, C = 2001, D = 3501 }").is_ok());
+        assert!(error(with("devices.fresh_sets", "{ first_seed = 2050, sets = 10 }")).contains("C (seeds 2001 to 2050) and fresh (seeds 2050 to 2549) overlap"));
+        assert!(with("devices.fresh_sets", "{ first_seed = 2051, sets = 10 }").is_ok());
+
+        // more samples per set widen every range, the fresh one tenfold
+        assert!(with("devices.samples", "1000").is_ok());
+        assert!(error(with("devices.samples", "1001")).contains("A (seeds 1 to 1001) and B (seeds 1001 to 2001) overlap"));
     }
 
     #[test]
-    fn device_list_faults_are_named() {
-        let replace = |from: &str, to: &str| {
-            assert!(SHIPPED.contains(from), "{from} is not in config/igrav.toml");
-            error(Config::parse(&SHIPPED.replacen(from, to, 1)))
-        };
-        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = [0.42, 0.42]").contains("devices.device nfet_01v8: width 0.42 um is listed twice"));
-        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = [-0.42]").contains("width -0.42 um must be positive"));
-        assert!(replace("widths_um = [0.36, 0.42, 0.52, 0.65]", "widths_um = []").contains("lists no width"));
-        assert!(replace("name = \"nfet_01v8_lvt\"", "name = \"nfet_01v8\"").contains("devices.device nfet_01v8 is listed twice"));
-        assert!(replace("widths_um = [0.36]", "widths_um = [0.36]\nwidth = 1").contains("width"));
+    fn device_kinds_are_plain_and_listed_once() {
+        assert_eq!(with("devices.kinds", "[]").unwrap().devices.kinds.len(), 0);
+        assert!(error(with("devices.kinds", "[\"nfet_01v8\", \"nfet_01v8\"]")).contains("devices.kinds lists nfet_01v8 twice"));
+        assert!(error(with("devices.kinds", "[\"nfet 01v8\"]")).contains("\"nfet 01v8\" is not a device name"));
+        assert!(error(with("devices.kinds", "[\"\"]")).contains("is not a device name"));
+        assert!(error(with("devices.kinds", "\"nfet_01v8\"")).contains("kinds"));
+
+        // the hand-written size list of earlier configurations is refused
+        let prefix = "prefix = \"sky130_fd_pr__\"";
+        let old = SHIPPED.replacen(prefix, &format!("{prefix}\nlength_um = 0.15"), 1);
+        assert!(format!("{:#}", Config::parse(&old).unwrap_err()).contains("length_um"));
+        let old = format!("{SHIPPED}\n[[devices.device]]\nname = \"nfet_01v8\"\nwidths_um = [0.42]\n");
+        assert!(format!("{:#}", Config::parse(&old).unwrap_err()).contains("device"));
     }
 
     #[test]

@@ -16,7 +16,7 @@ use serde::{Deserialize, Serialize};
 use crate::config::Config;
 use crate::kit::bins::{self, Polarity};
 use crate::kit::header::Header;
-use crate::kit::{models, Kit};
+use crate::kit::{models, netlist, Kit};
 use crate::ngspice::{Session, Vectors};
 use crate::samples::{remove_stale, write_atomic};
 use crate::workers::{self, Outcome, Share, WorkerCommand};
@@ -29,7 +29,7 @@ pub const CHECK_TEMPLATE: &str = "templates/device_measure.sp";
 /// One device at one size.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Size {
-    /// name in the configuration, e.g. nfet_01v8
+    /// kind, the kit subcircuit without devices.prefix (e.g. nfet_01v8)
     pub device: String,
     /// kit subcircuit
     pub subckt: String,
@@ -52,7 +52,7 @@ impl Size {
     }
 }
 
-/// A configured size that the bench leaves out, and why.
+/// A size that the bench leaves out, and why.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct NotBuilt {
     pub device: String,
@@ -68,32 +68,116 @@ pub struct Plan {
     pub not_built: Vec<NotBuilt>,
 }
 
+/// One transistor of a configured cell.
+#[derive(Debug, Clone)]
+struct CellTransistor {
+    cell: String,
+    name: String,
+    kind: String,
+    w_um: f64,
+    l_um: f64,
+}
+
+impl CellTransistor {
+    fn label(&self) -> String {
+        format!("cell {} device {}", self.cell, self.name)
+    }
+}
+
 impl Plan {
-    pub fn read(config: &Config, library: &Path, section: &str) -> Result<Plan> {
+    /// Each cell transistor gives its own kind at its own size, and every kind of `devices.kinds` is added at every
+    /// size of its polarity in the cells. The sizes are ordered by device, W and L.
+    pub fn read(config: &Config, cell_spice: &Path, library: &Path, section: &str) -> Result<Plan> {
         let devices = &config.devices;
+
+        // read the transistors of the configured cells
+        let mut transistors = Vec::new();
+        for cell in &config.cells.names {
+            let subckt = netlist::read_subckt(cell_spice, cell).with_context(|| format!("reading the devices of cell {cell}"))?;
+            for device in &subckt.devices {
+                let kind = device.model.strip_prefix(&devices.prefix).filter(|kind| !kind.is_empty()).ok_or_else(|| {
+                    anyhow!(
+                        "cell {cell} device {} in {}: model {} is not a kit device (devices.prefix {})",
+                        device.name,
+                        cell_spice.display(),
+                        device.model,
+                        devices.prefix
+                    )
+                })?;
+                transistors.push(CellTransistor {
+                    cell: cell.clone(),
+                    name: device.name.clone(),
+                    kind: kind.to_string(),
+                    w_um: device.w_um,
+                    l_um: device.l_um,
+                });
+            }
+        }
+        if transistors.is_empty() {
+            bail!("the configured cells hold no transistor in {}", cell_spice.display());
+        }
+
+        // read the model bins of every kind
+        let mut kinds: Vec<&str> = transistors.iter().map(|transistor| transistor.kind.as_str()).chain(devices.kinds.iter().map(String::as_str)).collect();
+        kinds.sort();
+        kinds.dedup();
+        let models = read_models(library, section, &devices.prefix, &kinds, &transistors)?;
+        let model = |kind: &str| &models[kinds.iter().position(|known| *known == kind).expect("every kind has a model")];
+
+        // take the cells' own sizes, then each named kind at the sizes of its polarity
+        let mut sizes: Vec<(&str, f64, f64)> = transistors.iter().map(|transistor| (transistor.kind.as_str(), transistor.w_um, transistor.l_um)).collect();
+        for kind in &devices.kinds {
+            let polarity = model(kind).polarity;
+            let matching: Vec<&CellTransistor> = transistors.iter().filter(|transistor| model(&transistor.kind).polarity == polarity).collect();
+            if matching.is_empty() {
+                bail!("devices.kinds {kind} is a {} device, and no configured cell has a {} transistor to size it by", polarity.name(), polarity.name());
+            }
+            sizes.extend(matching.iter().map(|transistor| (kind.as_str(), transistor.w_um, transistor.l_um)));
+        }
+        sizes.sort_by(|first, second| first.0.cmp(second.0).then(first.1.total_cmp(&second.1)).then(first.2.total_cmp(&second.2)));
+        sizes.dedup_by(|later, earlier| later.0 == earlier.0 && same_um(later.1, earlier.1) && same_um(later.2, earlier.2));
+
+        // split the sizes by model bin
         let mut plan = Plan { built: Vec::new(), not_built: Vec::new() };
-        let subckts: Vec<String> = devices.devices.iter().map(|device| format!("{}{}", devices.prefix, device.name)).collect();
-        let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
-        let models = bins::read_devices(library, section, &names).context("reading the model bins of devices.device")?;
-        for ((device, subckt), model) in devices.devices.iter().zip(&subckts).zip(&models) {
-            for &w_um in &device.widths_um {
-                if model.bin(w_um, devices.length_um).is_some() {
-                    plan.built.push(Size::new(&device.name, subckt, w_um, devices.length_um, model.polarity));
-                } else {
-                    plan.not_built.push(NotBuilt {
-                        device: device.name.clone(),
-                        w_um,
-                        l_um: devices.length_um,
-                        reason: model.no_bin_reason(w_um, devices.length_um),
-                    });
-                }
+        for (kind, w_um, l_um) in sizes {
+            let model = model(kind);
+            if model.bin(w_um, l_um).is_some() {
+                plan.built.push(Size::new(kind, &model.subckt, w_um, l_um, model.polarity));
+            } else {
+                plan.not_built.push(NotBuilt { device: kind.to_string(), w_um, l_um, reason: model.no_bin_reason(w_um, l_um) });
             }
         }
         if plan.built.is_empty() {
-            bail!("no configured device size has a model bin in section {section}");
+            bail!("no device size of the configured cells has a model bin in section {section}");
         }
         Ok(plan)
     }
+}
+
+/// Sizes of the netlist are whole nanometres, so a picometre tells them apart.
+fn same_um(first: f64, second: f64) -> bool {
+    (first - second).abs() < 1e-6
+}
+
+/// Models of every kind in one pass over the section's files. When that fails, each kind is read alone, so that the
+/// error names a cell and device that use the model, or the `devices.kinds` entry.
+fn read_models(library: &Path, section: &str, prefix: &str, kinds: &[&str], transistors: &[CellTransistor]) -> Result<Vec<bins::DeviceModel>> {
+    let subckts: Vec<String> = kinds.iter().map(|kind| format!("{prefix}{kind}")).collect();
+    let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
+    let error = match bins::read_devices(library, section, &names) {
+        Ok(models) => return Ok(models),
+        Err(error) => error,
+    };
+    for (kind, subckt) in kinds.iter().zip(&subckts) {
+        if let Err(failure) = bins::read_device(library, section, subckt) {
+            let user = transistors
+                .iter()
+                .find(|transistor| transistor.kind == *kind)
+                .map_or_else(|| format!("devices.kinds {kind}"), CellTransistor::label);
+            return Err(failure.context(format!("{user}: the model of {subckt} cannot be read")));
+        }
+    }
+    Err(error.context("reading the model bins of the cells' devices"))
 }
 
 pub fn write_not_built(path: &Path, rows: &[NotBuilt]) -> Result<()> {
@@ -124,7 +208,7 @@ impl CornerFacts {
         let header = Header::read(&kit.liberty(&entry.liberty))?;
         let model_library = kit.model_library();
         let switch = models::mismatch_switch(&model_library, &entry.section)?;
-        let plan = Plan::read(config, &model_library, &entry.section)?;
+        let plan = Plan::read(config, &kit.cell_spice(), &model_library, &entry.section)?;
         Ok(CornerFacts { header, model_library, section: entry.section.clone(), switch, plan })
     }
 

@@ -57,32 +57,12 @@ capacitance_slew_ns = 0.1
 capacitance_load_ff = 0.5
 [devices]
 prefix = "sky130_fd_pr__"
-length_um = 0.15
+kinds = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"]
 # 1e-18 S, because the default gmin adds about 1.8 pA at the drain
 gmin = 1e-18
 step_mv = 1.0
 samples = 50
 check_samples = 3
 # set B gives the drift threshold against the fit of set A
-seed_sets = { A = 1, B = 1001 }
-
-# W = 0.36 um of nfet_01v8 and nfet_01v8_lvt has no model bin, and the bench lists it as not built
-[[devices.device]]
-name = "nfet_01v8"
-widths_um = [0.36, 0.42, 0.52, 0.65]
-
-[[devices.device]]
-name = "nfet_01v8_lvt"
-widths_um = [0.36, 0.42, 0.52, 0.65]
-
-[[devices.device]]
-name = "pfet_01v8"
-widths_um = [0.42, 0.55, 0.64, 0.79, 1.00]
-
-[[devices.device]]
-name = "pfet_01v8_hvt"
-widths_um = [0.42, 0.55, 0.64, 0.79, 1.00]
-
-[[devices.device]]
-name = "special_nfet_01v8"
-widths_um = [0.36]
+seed_sets = { A = 1, B = 1001, C = 2001 }
+fresh_sets = { first_seed = 3001, sets = 10 }
