@@ -71,7 +71,7 @@ enum Step {
     Devices {
         #[arg(long)]
         corner: String,
-        /// seed set of devices.seed_sets
+        /// seed set of devices.seed_sets, or fresh for all of devices.fresh_sets in one run
         #[arg(long, default_value = "A")]
         set: String,
         /// ngspice option added to the deck's .option line, as KEY=VALUE (repeatable)

@@ -311,7 +311,7 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
     let first_seed = config.devices.first_seed(set)?;
     let samples_path = out.join(set).join("samples.csv");
     let rows = table::read(&samples_path)?;
-    table::check_plan(&rows, sizes, config.devices.samples, |sample| first_seed + u64::from(sample) - 1)
+    table::check_plan(&rows, sizes, config.devices.set_samples(set)?, |sample| first_seed + u64::from(sample) - 1)
         .with_context(|| format!("{} cannot be compared", samples_path.display()))?;
 
     // write both batch decks

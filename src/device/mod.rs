@@ -324,7 +324,7 @@ impl Variant {
         if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || "._-".contains(character)) {
             bail!("--name {name:?}: use letters, digits, '.', '_' and '-', since it names a folder");
         }
-        if name != set && config.devices.seed_sets.contains_key(name) {
+        if name != set && config.devices.is_set(name) {
             bail!("--name {name} is seed set {name}'s folder");
         }
         if name == set && !options.is_empty() {
@@ -413,7 +413,7 @@ pub fn characterise(
     let conditions = facts.conditions(corner, config, &variant.options);
     let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
     write_atomic(&deck_path, text.as_bytes())?;
-    let count = config.devices.samples;
+    let count = config.devices.set_samples(set)?;
     let setup = Setup {
         corner: corner.to_string(),
         set: set.to_string(),
@@ -587,6 +587,8 @@ mod tests {
         assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]))).contains("needs --name"));
         assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]))).contains("would replace the plain run"));
         assert!(error(Variant::new(&config, "A", Some("B"), &[])).contains("seed set B's folder"));
+        assert!(error(Variant::new(&config, "A", Some("fresh"), &[])).contains("seed set fresh's folder"));
+        assert_eq!(Variant::new(&config, "fresh", None, &[]).unwrap().name, "fresh");
         assert!(error(Variant::new(&config, "A", Some("../x"), &[])).contains("names a folder"));
 
         // each option is one plain KEY=VALUE word
