@@ -361,6 +361,10 @@ fn deck_options(conditions: &Conditions) -> Vec<String> {
 #[derive(Debug, Serialize)]
 struct RunReport<'a> {
     corner: &'a str,
+    /// section of the model library
+    section: &'a str,
+    /// devices.prefix, which names the kit subcircuits
+    prefix: &'a str,
     set: &'a str,
     name: &'a str,
     first_seed: u64,
@@ -468,6 +472,8 @@ pub fn characterise(
 
     let report = RunReport {
         corner,
+        section: &facts.section,
+        prefix: &config.devices.prefix,
         set,
         name: &variant.name,
         first_seed,

@@ -33,8 +33,7 @@ pub struct Corner {
 impl Kit {
     /// Opens a kit under PDK_ROOT. Only sky130A is known.
     pub fn open(name: &str) -> Result<Kit> {
-        let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-        Kit::open_at(name, Path::new(&pdk_root))
+        Kit::open_at(name, &provenance::pdk_root())
     }
 
     pub fn open_at(name: &str, pdk_root: &Path) -> Result<Kit> {
