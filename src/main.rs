@@ -84,6 +84,23 @@ enum Step {
         #[arg(long)]
         jobs: Option<u32>,
     },
+    /// Copy the corner's model library with one parameter of one model card changed
+    ModelRevision {
+        #[arg(long)]
+        corner: String,
+        /// model card, e.g. nshort_model.48
+        #[arg(long)]
+        model: String,
+        /// parameter of the card, e.g. vth0
+        #[arg(long)]
+        parameter: String,
+        /// amount added to the parameter's value
+        #[arg(long, allow_negative_numbers = true)]
+        add: f64,
+        /// folder of the copy, e.g. build/revisions/NAME
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Compare the device metrics with an independent ngspice -b deck using .measure
     DeviceCheck {
         #[arg(long)]
@@ -231,6 +248,23 @@ fn run() -> Result<()> {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
             let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options)?;
             igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, &variant, jobs)?;
+        }
+        Step::ModelRevision { corner, model, parameter, add, out } => {
+            let section = &config.corner(&corner)?.section;
+            let library = igrav::kit::Kit::open(&config.kit)?.model_library();
+            let change = igrav::kit::revision::Change { model: &model, parameter: &parameter, add };
+            let command =
+                format!("igrav model-revision --corner {corner} --model {model} --parameter {parameter} --add {add} --out {}", out.display());
+            eprintln!("{model}: copying the folder of {} to {}", library.display(), out.display());
+            let revision = igrav::kit::revision::build(&library, section, &change, &out, &command)?;
+            eprintln!(
+                "{model}: {parameter} {} -> {} in {} line {}, wrote {}",
+                revision.old_value,
+                revision.new_value,
+                revision.file,
+                revision.line,
+                out.join(igrav::kit::revision::RECORD).display()
+            );
         }
         Step::DeviceCheck { corner, set } => {
             let report = igrav::device::check::check(&config, &cli.build, &corner, &set)?;

@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod models;
 pub mod netlist;
 pub mod provenance;
+pub mod revision;
 
 use std::path::{Path, PathBuf};
 
