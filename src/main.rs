@@ -77,7 +77,10 @@ enum Step {
         /// ngspice option added to the deck's .option line, as KEY=VALUE (repeatable)
         #[arg(long = "option", value_name = "KEY=VALUE")]
         options: Vec<String>,
-        /// output folder under build/devices/CORNER (default: the set; needed with --option)
+        /// model library in place of the kit's, e.g. a model revision's sky130.lib.spice
+        #[arg(long, value_name = "PATH")]
+        model_library: Option<PathBuf>,
+        /// output folder under build/devices/CORNER (default: the set; needed with --option and --model-library)
         #[arg(long)]
         name: Option<String>,
         /// worker processes (default: IGRAV_JOBS or the core count)
@@ -244,9 +247,9 @@ fn run() -> Result<()> {
                 batch / session
             );
         }
-        Step::Devices { corner, set, options, name, jobs: requested } => {
+        Step::Devices { corner, set, options, model_library, name, jobs: requested } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
-            let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options)?;
+            let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options, model_library.as_deref())?;
             igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, &variant, jobs)?;
         }
         Step::ModelRevision { corner, model, parameter, add, out } => {

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use igrav::kit::revision::{self, Change, Revision, RECORD};
 
 fn library() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/revision/case.lib.spice")
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/revision/library/case.lib.spice")
 }
 
 fn out(name: &str) -> PathBuf {
@@ -43,28 +43,38 @@ fn one_value_changes_and_the_rest_is_copied() {
     let out = out("ncase1_vth0");
     let revision = build("tt", "ncase.1", "vth0", 0.003, &out).unwrap();
     println!("{revision:?}");
-    assert_eq!((revision.file.as_str(), revision.line), ("models/case_models.spice", 5));
+    assert_eq!((revision.file.as_str(), revision.line), ("models/case_models.spice", 7));
     assert_eq!((revision.old_value, revision.new_value, revision.added), (0.5, 0.503, 0.003));
     assert_eq!(revision.section, "tt");
 
-    // only that value differs from the source
+    // only that value and the include that leaves the folder differ from the source
     let source = library().parent().unwrap().to_path_buf();
+    let outside = source.parent().unwrap().join("outside/shared.spice");
     let original = std::fs::read_to_string(source.join("models/case_models.spice")).unwrap();
     let copied = std::fs::read_to_string(out.join("models/case_models.spice")).unwrap();
-    assert_eq!(copied, original.replace("+ vth0 = 0.5 lvth0", "+ vth0 = 0.503 lvth0"));
-    for file in ["case.lib.spice", "models/other_models.spice"] {
+    let expected = original
+        .replace("+ vth0 = 0.5 lvth0", "+ vth0 = 0.503 lvth0")
+        .replace("\"../../outside/shared.spice\"", &format!("\"{}\"", outside.display()));
+    assert_eq!(copied, expected);
+    assert_eq!(revision.redirected_includes, 1);
+    for file in ["case.lib.spice", "models/other_models.spice", "models/inside.spice"] {
         assert_eq!(std::fs::read(out.join(file)).unwrap(), std::fs::read(source.join(file)).unwrap(), "{file}");
     }
     let record: Revision = serde_json::from_str(&std::fs::read_to_string(out.join(RECORD)).unwrap()).unwrap();
     assert_eq!(record, revision);
     assert!(partials(&out).is_empty());
+
+    // the copy reaches every file of its section from its own place
+    let files = igrav::kit::bins::section_files(&out.join("case.lib.spice"), "tt").unwrap();
+    println!("{files:?}");
+    assert!(files.contains(&outside) && files.contains(&out.join("models/../models/inside.spice")), "{files:?}");
 }
 
 #[test]
 fn a_card_on_one_line_and_a_negative_step() {
     let out = out("ncase3_vth0");
     let revision = build("tt", "NCASE.3", "VTH0", -0.01, &out).unwrap();
-    assert_eq!((revision.line, revision.new_value), (11, 0.55 - 0.01));
+    assert_eq!((revision.line, revision.new_value), (13, 0.55 - 0.01));
     let copied = std::fs::read_to_string(out.join("models/case_models.spice")).unwrap();
     assert!(copied.contains(&format!(".model ncase.3 nmos (level=54 vth0={} k1=0.4)", 0.55 - 0.01)), "{copied}");
 }
@@ -72,11 +82,12 @@ fn a_card_on_one_line_and_a_negative_step() {
 #[test]
 fn cards_and_parameters_found_zero_or_several_times_fail() {
     let out = out("refused");
-    assert!(refused("tt", "ncase.9", "vth0", 0.003, &out).contains("model card ncase.9 is in none of the 3 files"));
+    assert!(refused("tt", "ncase.9", "vth0", 0.003, &out).contains("model card ncase.9 is in none of the 4 files"));
+    assert!(refused("tt", "nshared.1", "vth0", 0.003, &out).contains("model card nshared.1 is in none of the 4 files"));
     assert!(refused("tt", "ntwice.1", "vth0", 0.003, &out).contains("model card ntwice.1 is defined 2 times"));
     let message = refused("tt", "ncase.1", "u0", 0.003, &out);
     assert!(message.contains("card ncase.1") && message.contains("has no parameter u0"), "{message}");
-    assert!(refused("tt", "ncase.2", "vth0", 0.003, &out).contains("sets vth0 2 times (lines 8, 9)"));
+    assert!(refused("tt", "ncase.2", "vth0", 0.003, &out).contains("sets vth0 2 times (lines 10, 11)"));
     assert!(refused("tt", "ncase.1", "lvth", 0.003, &out).contains("has no parameter lvth"));
     assert!(refused("tt", "pcase.1", "vth0", 0.003, &out).contains("vth0 = {-0.4+delta} in card pcase.1"));
     assert!(refused("tt", "ncase.1", "vth0", f64::NAN, &out).contains("finite"));

@@ -195,7 +195,10 @@ pub fn write_not_built(path: &Path, rows: &[NotBuilt]) -> Result<()> {
 /// Kit facts of one corner.
 pub struct CornerFacts {
     pub header: Header,
+    /// as given, which the run's provenance keeps
     pub model_library: PathBuf,
+    /// absolute, for decks that ngspice reads in other folders
+    pub deck_library: PathBuf,
     pub section: String,
     pub switch: String,
     pub plan: Plan,
@@ -203,19 +206,28 @@ pub struct CornerFacts {
 
 impl CornerFacts {
     pub fn read(config: &Config, corner: &str) -> Result<CornerFacts> {
+        CornerFacts::read_on(config, corner, None)
+    }
+
+    /// The facts of a corner on another model library than the kit's. The cells and the header are still the kit's.
+    pub fn read_on(config: &Config, corner: &str, library: Option<&Path>) -> Result<CornerFacts> {
         let kit = Kit::open(&config.kit)?;
         let entry = config.corner(corner)?;
         let header = Header::read(&kit.liberty(&entry.liberty))?;
-        let model_library = kit.model_library();
+        let model_library = library.map_or_else(|| kit.model_library(), Path::to_path_buf);
+        if !model_library.is_file() {
+            bail!("model library {} is not a file", model_library.display());
+        }
+        let deck_library = std::path::absolute(&model_library).with_context(|| format!("cannot resolve {}", model_library.display()))?;
         let switch = models::mismatch_switch(&model_library, &entry.section)?;
         let plan = Plan::read(config, &kit.cell_spice(), &model_library, &entry.section)?;
-        Ok(CornerFacts { header, model_library, section: entry.section.clone(), switch, plan })
+        Ok(CornerFacts { header, model_library, deck_library, section: entry.section.clone(), switch, plan })
     }
 
     pub fn conditions<'a>(&'a self, corner: &'a str, config: &Config, options: &'a [String]) -> Conditions<'a> {
         Conditions {
             corner,
-            model_library: &self.model_library,
+            model_library: &self.deck_library,
             section: &self.section,
             temperature: self.header.nom_temperature,
             supply: self.header.nom_voltage,
@@ -302,24 +314,33 @@ fn open(setup: &Setup) -> Result<(Session, f64)> {
     Ok((session, started.elapsed().as_secs_f64()))
 }
 
-/// A run of a seed set under its own name, with ngspice options added to the deck.
+/// A run of a seed set under its own name, with ngspice options added to the deck or on another model library.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Variant {
     pub name: String,
     pub options: Vec<String>,
+    /// model library in place of the kit's, e.g. a revision's copy
+    pub model_library: Option<PathBuf>,
 }
 
 impl Variant {
-    /// The plain run of a seed set keeps the set's name. A run with options needs a name of its own, so that it never
-    /// stands in the folder of a seed set.
-    pub fn new(config: &Config, set: &str, name: Option<&str>, options: &[String]) -> Result<Variant> {
+    /// The plain run of a seed set keeps the set's name. A run with options or another model library needs a name of
+    /// its own, so that it never stands in the folder of a seed set.
+    pub fn new(config: &Config, set: &str, name: Option<&str>, options: &[String], model_library: Option<&Path>) -> Result<Variant> {
         for option in options {
             check_option(option)?;
         }
+        let mut changes = Vec::new();
+        if !options.is_empty() {
+            changes.push(format!("--option {}", options.join(" ")));
+        }
+        if let Some(library) = model_library {
+            changes.push(format!("--model-library {}", library.display()));
+        }
         let name = match name {
             Some(name) => name,
-            None if options.is_empty() => set,
-            None => bail!("--option {} needs --name, so that the run does not replace seed set {set}", options.join(" ")),
+            None if changes.is_empty() => set,
+            None => bail!("{} needs --name, so that the run does not replace seed set {set}", changes.join(" ")),
         };
         if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || "._-".contains(character)) {
             bail!("--name {name:?}: use letters, digits, '.', '_' and '-', since it names a folder");
@@ -327,10 +348,10 @@ impl Variant {
         if name != set && config.devices.is_set(name) {
             bail!("--name {name} is seed set {name}'s folder");
         }
-        if name == set && !options.is_empty() {
-            bail!("--name {name} with --option would replace the plain run of seed set {set}");
+        if name == set && !changes.is_empty() {
+            bail!("--name {name} with {} would replace the plain run of seed set {set}", changes.join(" "));
         }
-        Ok(Variant { name: name.to_string(), options: options.to_vec() })
+        Ok(Variant { name: name.to_string(), options: options.to_vec(), model_library: model_library.map(Path::to_path_buf) })
     }
 }
 
@@ -402,17 +423,24 @@ pub fn characterise(
     }
 
     // list the sizes without a model bin
-    let facts = CornerFacts::read(config, corner)?;
+    let facts = CornerFacts::read_on(config, corner, variant.model_library.as_deref())?;
     write_not_built(&paths.out.join("not_built.csv"), &facts.plan.not_built)?;
     for size in &facts.plan.not_built {
         eprintln!("devices {corner} {set}: not built: {} W {} um: {}", size.device, size.w_um, size.reason);
     }
 
     // write the deck and the worker setup
-    let label = match variant.name == set {
-        true => format!("devices {corner} {set}"),
-        false => format!("devices {corner} {} (set {set}, options {})", variant.name, variant.options.join(" ")),
-    };
+    let mut label = format!("devices {corner} {}", variant.name);
+    if variant.name != set {
+        let mut notes = vec![format!("set {set}")];
+        if !variant.options.is_empty() {
+            notes.push(format!("options {}", variant.options.join(" ")));
+        }
+        if let Some(library) = &variant.model_library {
+            notes.push(format!("model library {}", library.display()));
+        }
+        label.push_str(&format!(" ({})", notes.join(", ")));
+    }
     let deck_path = paths.run.join("deck.sp");
     let conditions = facts.conditions(corner, config, &variant.options);
     let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
@@ -587,21 +615,30 @@ mod tests {
         let error = |result: Result<Variant>| format!("{:#}", result.unwrap_err());
 
         // plain runs keep the set's folder, option runs need their own
-        assert_eq!(Variant::new(&config, "B", None, &[]).unwrap().name, "B");
-        let reltol = Variant::new(&config, "A", Some("reltol_1e-4"), &options(&["reltol=1e-4"])).unwrap();
+        assert_eq!(Variant::new(&config, "B", None, &[], None).unwrap().name, "B");
+        let reltol = Variant::new(&config, "A", Some("reltol_1e-4"), &options(&["reltol=1e-4"]), None).unwrap();
         assert_eq!((reltol.name.as_str(), reltol.options.as_slice()), ("reltol_1e-4", &options(&["reltol=1e-4"])[..]));
-        assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]))).contains("needs --name"));
-        assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]))).contains("would replace the plain run"));
-        assert!(error(Variant::new(&config, "A", Some("B"), &[])).contains("seed set B's folder"));
-        assert!(error(Variant::new(&config, "A", Some("fresh"), &[])).contains("seed set fresh's folder"));
-        assert_eq!(Variant::new(&config, "fresh", None, &[]).unwrap().name, "fresh");
-        assert!(error(Variant::new(&config, "A", Some("../x"), &[])).contains("names a folder"));
+        assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]), None)).contains("needs --name"));
+        assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]), None)).contains("would replace the plain run"));
+        assert!(error(Variant::new(&config, "A", Some("B"), &[], None)).contains("seed set B's folder"));
+        assert!(error(Variant::new(&config, "A", Some("fresh"), &[], None)).contains("seed set fresh's folder"));
+        assert_eq!(Variant::new(&config, "fresh", None, &[], None).unwrap().name, "fresh");
+        assert!(error(Variant::new(&config, "A", Some("../x"), &[], None)).contains("names a folder"));
 
         // each option is one plain KEY=VALUE word
         for bad in ["reltol", "reltol=", "=1e-4", "rel tol=1", "reltol=1e-4 abstol=1e-15", "reltol={x}"] {
-            assert!(error(Variant::new(&config, "A", Some("x"), &options(&[bad]))).contains("KEY=VALUE"), "{bad}");
+            assert!(error(Variant::new(&config, "A", Some("x"), &options(&[bad]), None)).contains("KEY=VALUE"), "{bad}");
         }
-        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["GMIN=1e-12"]))).contains("devices.gmin"));
-        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]))).contains("same draw"));
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["GMIN=1e-12"]), None)).contains("devices.gmin"));
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]), None)).contains("same draw"));
+
+        // another model library needs a name of its own too
+        let library = Path::new("build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice");
+        let revision = Variant::new(&config, "A", Some("nshort48_vth0_plus3mV"), &[], Some(library)).unwrap();
+        assert_eq!((revision.name.as_str(), revision.model_library.as_deref()), ("nshort48_vth0_plus3mV", Some(library)));
+        assert!(error(Variant::new(&config, "A", None, &[], Some(library))).contains("--model-library build/revisions"));
+        assert!(error(Variant::new(&config, "A", None, &[], Some(library))).contains("needs --name"));
+        assert!(error(Variant::new(&config, "A", Some("A"), &[], Some(library))).contains("would replace the plain run"));
+        assert!(error(Variant::new(&config, "A", Some("B"), &[], Some(library))).contains("seed set B's folder"));
     }
 }

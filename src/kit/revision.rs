@@ -31,6 +31,8 @@ pub struct Revision {
     pub old_value: f64,
     pub new_value: f64,
     pub added: f64,
+    /// include lines of the copy that now name the source's own files outside its folder
+    pub redirected_includes: usize,
     /// stored form of the library that was copied
     pub source: String,
     pub section: String,
@@ -163,6 +165,75 @@ pub fn find(files: &[PathBuf], model: &str, parameter: &str) -> Result<Found> {
     Ok(Found { file, line: line + 1, start, end, text: text[start..end].to_string() })
 }
 
+/// Drops `.` and folds `..` into the folder before it, without reading the file system.
+fn lexical(path: &Path) -> PathBuf {
+    let mut folded = PathBuf::new();
+    for part in path.components() {
+        match part {
+            std::path::Component::CurDir => {}
+            std::path::Component::ParentDir => {
+                if !folded.pop() {
+                    folded.push(part);
+                }
+            }
+            other => folded.push(other),
+        }
+    }
+    folded
+}
+
+/// Points every include of the copy that leaves the library folder at the source's file. The kit's corner files
+/// include models from libs.ref by relative paths (../../../libs.ref/...), which would miss from the copy's place.
+/// Returns the count of include lines changed.
+fn redirect_includes(source: &Path, copy: &Path) -> Result<usize> {
+    let mut count = 0;
+    let mut pending = vec![copy.to_path_buf()];
+    while let Some(folder) = pending.pop() {
+        for entry in std::fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))? {
+            let path = entry?.path();
+            if path.is_dir() {
+                pending.push(path);
+                continue;
+            }
+            let Ok(text) = String::from_utf8(std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?) else {
+                continue;
+            };
+            let relative = path.strip_prefix(copy).expect("a file of the copy");
+            let source_folder = source.join(relative).parent().map(Path::to_path_buf).unwrap_or_else(|| source.to_path_buf());
+            let mut changed = 0;
+            let lines: Vec<String> = text
+                .split_inclusive('\n')
+                .map(|line| {
+                    let Some(target) = include_target(line) else { return line.to_string() };
+                    let resolved = lexical(&source_folder.join(target));
+                    if resolved.starts_with(source) {
+                        return line.to_string();
+                    }
+                    changed += 1;
+                    let ending = &line[line.trim_end().len()..];
+                    format!("{} \"{}\"{ending}", line.split_whitespace().next().unwrap_or_default(), resolved.display())
+                })
+                .collect();
+            if changed > 0 {
+                write_atomic(&path, lines.concat().as_bytes())?;
+                count += changed;
+            }
+        }
+    }
+    Ok(count)
+}
+
+/// The file named by an `.include` or `.inc` line, without its quotes.
+fn include_target(line: &str) -> Option<&str> {
+    let trimmed = line.trim();
+    let (keyword, rest) = trimmed.split_once(char::is_whitespace)?;
+    if !(keyword.eq_ignore_ascii_case(".include") || keyword.eq_ignore_ascii_case(".inc")) {
+        return None;
+    }
+    let target = rest.trim().trim_matches(|character| character == '"' || character == '\'');
+    (!target.is_empty()).then_some(target)
+}
+
 /// Copies a folder's files and subfolders.
 fn copy_folder(from: &Path, to: &Path) -> Result<()> {
     std::fs::create_dir_all(to).with_context(|| format!("cannot create {}", to.display()))?;
@@ -191,7 +262,7 @@ impl Drop for Partial {
 }
 
 /// Copies the folder of `library` to `out` with one parameter of one model card changed, and writes revision.json
-/// beside it. The copy is built under a temporary name and renamed into place, and an earlier revision at `out` is
+/// beside it. Includes that leave the folder are pointed at the source's files. The copy is built under a temporary name and renamed into place, and an earlier revision at `out` is
 /// removed first, so a failed run leaves no folder at `out`.
 pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command: &str) -> Result<Revision> {
     if !change.add.is_finite() {
@@ -243,6 +314,7 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
     let text = std::fs::read_to_string(&copied).with_context(|| format!("cannot read {} as text", copied.display()))?;
     let revised = format!("{}{new_value}{}", &text[..found.start], &text[found.end..]);
     write_atomic(&copied, revised.as_bytes())?;
+    let redirected_includes = redirect_includes(&lexical(&source), &partial_path)?;
 
     // read the value back from the copy
     let check = find(&models::library_files(&partial_path.join(library.file_name().unwrap_or_default()))?, change.model, change.parameter)?;
@@ -259,6 +331,7 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
         old_value,
         new_value,
         added: change.add,
+        redirected_includes,
         source: provenance::stored_library(library, &provenance::pdk_root()),
         section: section.to_string(),
         command: command.to_string(),
@@ -286,6 +359,16 @@ mod tests {
         assert_eq!(&card[spans[0].0..spans[0].1], "0.5");
         assert!(value_spans("+ vth0x = 1 lvth0 = 2 vth0\n", "vth0").is_empty());
         assert!(value_spans("+ k1 = 1 $ vth0 = 2\n", "vth0").is_empty());
+    }
+
+    #[test]
+    fn include_targets_and_folded_paths() {
+        assert_eq!(include_target(".include \"../../../libs.ref/a.spice\"\n"), Some("../../../libs.ref/a.spice"));
+        assert_eq!(include_target(".INC continuous/models_fet.spice"), Some("continuous/models_fet.spice"));
+        assert_eq!(include_target(".lib tt\n"), None);
+        assert_eq!(include_target("* .include x\n"), None);
+        assert_eq!(lexical(Path::new("/pdk/libs.tech/combined/corners/../../../libs.ref/a.spice")), Path::new("/pdk/libs.ref/a.spice"));
+        assert_eq!(lexical(Path::new("/pdk/combined/corners/sf/./../all.spice")), Path::new("/pdk/combined/corners/all.spice"));
     }
 
     #[test]

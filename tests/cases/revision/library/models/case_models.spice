@@ -1,4 +1,6 @@
 * n and p cards of the model revision tests
+.include "../../outside/shared.spice"
+.include ../models/inside.spice
 .model ncase.1 nmos
 + level = 54 lmin = 1.5e-07 lmax = 1.8e-07 wmin = 4.2e-07 wmax = 5.5e-07
 * a comment inside the card
