@@ -14,10 +14,10 @@ A smaller spread lowers the score, so the score alone cannot see a loss of varia
 
 | case | candidate run | samples | against the baseline's runs | drifted sizes | gate |
 |---|---|---|---|---|---|
-| tt_rerun | tt, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/tt/A/samples.csv` | same corner, model files and options | 0 of 17 | holds (steady expected) |
-| tt_reltol_1e-4 | tt, set A (seeds 1 to 50), .option gmin=1e-18 reltol=1e-4 | `build/devices/tt/reltol_1e-4/samples.csv` | options added: reltol=1e-4 | 0 of 17 | holds (steady expected) |
-| ss | ss, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/ss/A/samples.csv` | corner ss instead of tt | 17 of 17 | holds (drift expected) |
-| ff | ff, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/ff/A/samples.csv` | corner ff instead of tt | 17 of 17 | holds (drift expected) |
+| tt_rerun | tt, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/tt/A/samples.csv` | same corner, model files and options | 0 of 14 | holds (steady expected) |
+| tt_reltol_1e-4 | tt, set A (seeds 1 to 50), .option gmin=1e-18 reltol=1e-4 | `build/devices/tt/reltol_1e-4/samples.csv` | options added: reltol=1e-4 | 0 of 14 | holds (steady expected) |
+| ss | ss, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/ss/A/samples.csv` | corner ss instead of tt | 14 of 14 | holds (drift expected) |
+| ff | ff, set A (seeds 1 to 50), .option gmin=1e-18 | `build/devices/ff/A/samples.csv` | corner ff instead of tt | 14 of 14 | holds (drift expected) |
 
 In the tables below each variance column gives the ratio of the candidate's standard deviation to the baseline's and the statistic t. A change is set in bold, and "floor" marks a difference below the floor.
 
@@ -32,16 +32,13 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.52 | 3.994 | 4.526 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | nfet_01v8_lvt | 0.65 | 4.219 | 4.423 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 0.42 | 3.352 | 4.424 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.55 | 3.072 | 6.464 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.64 | 3.429 | 3.481 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.732 | 4.244 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 1 | 3.296 | 3.472 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.628 | 3.031 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.55 | 2.775 | 2.997 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.64 | 2.724 | 3.864 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 3.050 | 3.100 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.173 | 3.327 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| special_nfet_01v8 | 0.36 | 6.744 | 7.017 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.096 | 4.697 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.318 | 3.354 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 1 | 3.556 | 3.940 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.597 | 2.747 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 2.997 | 3.120 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.959 | 3.074 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.134 | 3.420 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 
 ### tt_reltol_1e-4
 
@@ -54,16 +51,13 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.52 | 3.994 | 4.526 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | nfet_01v8_lvt | 0.65 | 4.219 | 4.423 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 | pfet_01v8 | 0.42 | 3.352 | 4.424 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.55 | 3.072 | 6.464 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.64 | 3.429 | 3.481 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.732 | 4.244 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8 | 1 | 3.296 | 3.472 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.628 | 3.031 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.55 | 2.775 | 2.997 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.64 | 2.724 | 3.864 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 3.050 | 3.100 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.173 | 3.327 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
-| special_nfet_01v8 | 0.36 | 6.745 | 7.017 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.096 | 4.697 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.318 | 3.354 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8 | 1 | 3.556 | 3.940 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.597 | 2.747 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 2.997 | 3.120 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.959 | 3.074 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.134 | 3.420 | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | 1.000 (floor) | steady |
 
 ### ss
 
@@ -76,16 +70,13 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.52 | 3635.999 | 4.526 | 1.002 (floor) | **0.820 (t = 3289.3)** | 0.755 (floor) | 2.869 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.65 | 3838.071 | 4.423 | 0.997 (floor) | **0.810 (t = 4385.4)** | 0.765 (floor) | 2.970 (floor) | drift (score) |
 | pfet_01v8 | 0.42 | 831.068 | 4.424 | 0.993 (floor) | **0.799 (t = 1352.1)** | 0.698 (floor) | **1.250 (t = -39.2)** | drift (score) |
-| pfet_01v8 | 0.55 | 590.948 | 6.464 | 0.989 (floor) | **0.790 (t = 527.4)** | 0.727 (floor) | 1.005 (floor) | drift (score) |
-| pfet_01v8 | 0.64 | 544.804 | 3.481 | 0.989 (floor) | **0.807 (t = 244.7)** | 0.734 (floor) | 0.950 (floor) | drift (score) |
-| pfet_01v8 | 0.79 | 445.803 | 4.244 | 0.991 (floor) | **0.833 (t = 128.0)** | 0.759 (floor) | 0.929 (floor) | drift (score) |
-| pfet_01v8 | 1 | 518.904 | 3.472 | 0.993 (floor) | **0.868 (t = 244.4)** | 0.797 (floor) | 0.934 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.42 | 4199.717 | 3.031 | 1.006 (floor) | **0.797 (t = 3011.9)** | 0.699 (floor) | 2.503 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.55 | 3432.955 | 2.997 | 0.999 (floor) | **0.794 (t = 4603.9)** | 0.701 (floor) | 3.266 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.64 | 3573.914 | 3.864 | 0.999 (floor) | **0.795 (t = 5724.7)** | 0.694 (floor) | 4.070 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.79 | 3688.298 | 3.100 | 1.001 (floor) | **0.798 (t = 5559.8)** | 0.732 (floor) | 4.594 (floor) | drift (score) |
-| pfet_01v8_hvt | 1 | 3925.389 | 3.327 | 1.003 (floor) | **0.802 (t = 7454.6)** | 0.757 (floor) | 5.545 (floor) | drift (score) |
-| special_nfet_01v8 | 0.36 | 979.129 | 7.017 | **1.061 (t = -8.4)** | **0.758 (t = 200.9)** | 0.678 (floor) | 1.357 (floor) | drift (score) |
+| pfet_01v8 | 0.79 | 508.899 | 4.697 | 0.991 (floor) | **0.838 (t = 321.4)** | 0.760 (floor) | 0.927 (floor) | drift (score) |
+| pfet_01v8 | 0.84 | 501.091 | 3.354 | 0.992 (floor) | **0.848 (t = 209.9)** | 0.769 (floor) | 0.932 (floor) | drift (score) |
+| pfet_01v8 | 1 | 441.313 | 3.940 | 0.993 (floor) | **0.862 (t = 116.2)** | 0.796 (floor) | 0.925 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.42 | 4217.117 | 2.747 | 1.006 (floor) | **0.797 (t = 3568.3)** | 0.698 (floor) | 2.546 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.79 | 3758.155 | 3.120 | 1.002 (floor) | **0.799 (t = 5452.4)** | 0.731 (floor) | 4.739 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.84 | 3810.325 | 3.074 | 1.002 (floor) | **0.800 (t = 5413.2)** | 0.739 (floor) | 4.873 (floor) | drift (score) |
+| pfet_01v8_hvt | 1 | 3916.349 | 3.420 | 1.003 (floor) | **0.802 (t = 8336.7)** | 0.759 (floor) | 5.440 (floor) | drift (score) |
 
 ### ff
 
@@ -98,16 +89,13 @@ In the tables below each variance column gives the ratio of the candidate's stan
 | nfet_01v8_lvt | 0.52 | 5289.127 | 4.526 | 1.002 (floor) | **1.253 (t = -4981.4)** | 1.204 (floor) | 0.240 (floor) | drift (score) |
 | nfet_01v8_lvt | 0.65 | 5330.854 | 4.423 | 1.004 (floor) | **1.264 (t = -6829.0)** | 1.190 (floor) | 0.285 (floor) | drift (score) |
 | pfet_01v8 | 0.42 | 1860.338 | 4.424 | 1.007 (floor) | **1.259 (t = -288.5)** | 1.293 (floor) | 1.131 (floor) | drift (score) |
-| pfet_01v8 | 0.55 | 1737.185 | 6.464 | 1.010 (floor) | **1.182 (t = -134.6)** | 1.268 (floor) | **1.256 (t = -74.0)** | drift (score) |
-| pfet_01v8 | 0.64 | 1373.619 | 3.481 | 1.009 (floor) | **1.101 (t = -88.6)** | 1.227 (floor) | 1.092 (floor) | drift (score) |
-| pfet_01v8 | 0.79 | 1146.774 | 4.244 | 1.008 (floor) | 1.057 (floor) | 1.123 (floor) | 0.957 (floor) | drift (score) |
-| pfet_01v8 | 1 | 1286.455 | 3.472 | 1.008 (floor) | 1.027 (floor) | 0.908 (floor) | **0.675 (t = 32.0)** | drift (score) |
-| pfet_01v8_hvt | 0.42 | 6682.997 | 3.031 | 0.998 (floor) | **1.283 (t = -3568.0)** | 1.230 (floor) | 0.395 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.55 | 6721.685 | 2.997 | 1.004 (floor) | **1.286 (t = -6417.4)** | 1.397 (floor) | 0.292 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.64 | 7256.799 | 3.864 | 1.001 (floor) | **1.278 (t = -8335.4)** | 1.256 (floor) | 0.221 (floor) | drift (score) |
-| pfet_01v8_hvt | 0.79 | 7262.752 | 3.100 | 0.999 (floor) | **1.273 (t = -8354.9)** | 1.111 (floor) | 0.220 (floor) | drift (score) |
-| pfet_01v8_hvt | 1 | 7395.917 | 3.327 | 0.997 (floor) | **1.268 (t = -8884.1)** | 0.930 (floor) | 0.223 (floor) | drift (score) |
-| special_nfet_01v8 | 0.36 | 335.338 | 7.017 | 0.992 (floor) | **1.195 (t = -49.4)** | 1.236 (floor) | 1.007 (floor) | drift (score) |
+| pfet_01v8 | 0.79 | 1451.161 | 4.697 | 1.008 (floor) | 1.051 (floor) | 1.121 (floor) | 0.889 (floor) | drift (score) |
+| pfet_01v8 | 0.84 | 1383.172 | 3.354 | 1.008 (floor) | 1.044 (floor) | 1.076 (floor) | **0.799 (t = 16.0)** | drift (score) |
+| pfet_01v8 | 1 | 1098.460 | 3.940 | 1.007 (floor) | 1.024 (floor) | 0.910 (floor) | **0.756 (t = 11.9)** | drift (score) |
+| pfet_01v8_hvt | 0.42 | 6714.527 | 2.747 | 0.998 (floor) | **1.283 (t = -4187.9)** | 1.231 (floor) | 0.384 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.79 | 7402.124 | 3.120 | 0.999 (floor) | **1.273 (t = -7775.7)** | 1.113 (floor) | 0.209 (floor) | drift (score) |
+| pfet_01v8_hvt | 0.84 | 7420.170 | 3.074 | 0.999 (floor) | **1.272 (t = -7732.0)** | 1.066 (floor) | 0.215 (floor) | drift (score) |
+| pfet_01v8_hvt | 1 | 7377.915 | 3.420 | 0.997 (floor) | **1.268 (t = -10561.5)** | 0.928 (floor) | 0.230 (floor) | drift (score) |
 
 ## Threshold derivation
 
@@ -120,18 +108,15 @@ Set B (50 samples a size) scored under set A's floored fit. Note that a same-see
 | nfet_01v8 | 0.65 | 1.8e15 | 5.3e6 | 1.015 | 4.8232 | 0.1532 | 4.8232 + 3 x 0.1532 = 5.2829 |
 | nfet_01v8_lvt | 0.42 | 2.1e15 | 2.1e6 | -0.569 | 3.8717 | 0.0757 | 3.8717 + 3 x 0.0757 = 4.0987 |
 | nfet_01v8_lvt | 0.52 | 2.1e15 | 1.6e6 | -0.362 | 4.1218 | 0.1347 | 4.1218 + 3 x 0.1347 = 4.5259 |
-| nfet_01v8_lvt | 0.65 | 2.2e15 | 1.7e6 | 0.089 | 4.1942 | 0.0761 | 4.1942 + 3 x 0.0761 = 4.4226 |
+| nfet_01v8_lvt | 0.65 | 2.3e15 | 1.7e6 | 0.089 | 4.1942 | 0.0761 | 4.1942 + 3 x 0.0761 = 4.4226 |
 | pfet_01v8 | 0.42 | 6.1e12 | 2.0e6 | -2.063 | 3.5703 | 0.2846 | 3.5703 + 3 x 0.2846 = 4.4239 |
-| pfet_01v8 | 0.55 | 1.6e12 | 1.4e6 | -2.413 | 4.2198 | 0.7482 | 4.2198 + 3 x 0.7482 = 6.4644 |
-| pfet_01v8 | 0.64 | 5.5e11 | 1.6e6 | -1.799 | 3.1974 | 0.0944 | 3.1974 + 3 x 0.0944 = 3.4805 |
-| pfet_01v8 | 0.79 | 3.2e11 | 1.3e6 | -1.318 | 3.7192 | 0.1748 | 3.7192 + 3 x 0.1748 = 4.2437 |
-| pfet_01v8 | 1 | 5.7e12 | 1.3e6 | -1.796 | 3.1846 | 0.0957 | 3.1846 + 3 x 0.0957 = 3.4718 |
-| pfet_01v8_hvt | 0.42 | 1.5e14 | 1.4e6 | -3.094 | 2.7134 | 0.1059 | 2.7134 + 3 x 0.1059 = 3.0311 |
-| pfet_01v8_hvt | 0.55 | 2.9e14 | 1.1e6 | -2.801 | 2.7466 | 0.0834 | 2.7466 + 3 x 0.0834 = 2.9967 |
-| pfet_01v8_hvt | 0.64 | 5.5e14 | 7.4e5 | -2.901 | 3.0764 | 0.2627 | 3.0764 + 3 x 0.2627 = 3.8644 |
-| pfet_01v8_hvt | 0.79 | 7.0e14 | 9.1e5 | -2.250 | 2.8842 | 0.0718 | 2.8842 + 3 x 0.0718 = 3.0996 |
-| pfet_01v8_hvt | 1 | 5.2e14 | 7.6e5 | -2.004 | 3.0661 | 0.0869 | 3.0661 + 3 x 0.0869 = 3.3269 |
-| special_nfet_01v8 | 0.36 | 5.8e5 | 2.6e5 | 3.733 | 6.6179 | 0.1330 | 6.6179 + 3 x 0.1330 = 7.0170 |
+| pfet_01v8 | 0.79 | 5.8e12 | 1.2e6 | -2.209 | 3.6282 | 0.3562 | 3.6282 + 3 x 0.3562 = 4.6969 |
+| pfet_01v8 | 0.84 | 5.4e12 | 1.5e6 | -1.814 | 3.1261 | 0.0759 | 3.1261 + 3 x 0.0759 = 3.3539 |
+| pfet_01v8 | 1 | 4.3e12 | 1.2e6 | -1.460 | 3.5297 | 0.1368 | 3.5297 + 3 x 0.1368 = 3.9400 |
+| pfet_01v8_hvt | 0.42 | 2.7e14 | 1.4e6 | -3.157 | 2.4823 | 0.0884 | 2.4823 + 3 x 0.0884 = 2.7474 |
+| pfet_01v8_hvt | 0.79 | 3.6e14 | 8.4e5 | -2.357 | 2.9029 | 0.0723 | 2.9029 + 3 x 0.0723 = 3.1199 |
+| pfet_01v8_hvt | 0.84 | 3.2e14 | 6.9e5 | -2.431 | 2.8523 | 0.0740 | 2.8523 + 3 x 0.0740 = 3.0743 |
+| pfet_01v8_hvt | 1 | 1.2e15 | 7.0e5 | -2.082 | 3.1451 | 0.0917 | 3.1451 + 3 x 0.0917 = 3.4201 |
 
 ## Normality of set A
 
@@ -146,13 +131,10 @@ Squared Mahalanobis distances d2 of set A's samples under the floored fit, again
 | nfet_01v8_lvt | 0.52 | 0.44 | 6.92 | 6.92 against 13.28 | 0 |
 | nfet_01v8_lvt | 0.65 | 0.44 | 4.43 | 4.43 against 13.28 | 0 |
 | pfet_01v8 | 0.42 | 0.47 | 19.76 | 19.76 against 13.28 | 1 |
-| pfet_01v8 | 0.55 | 0.59 | 4.98 | 4.98 against 13.28 | 0 |
-| pfet_01v8 | 0.64 | 0.38 | 7.20 | 7.20 against 13.28 | 0 |
-| pfet_01v8 | 0.79 | 0.49 | 30.42 | 30.42 against 13.28 | 1 |
-| pfet_01v8 | 1 | 0.54 | 4.90 | 4.90 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.42 | 0.37 | 6.02 | 6.02 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.55 | 0.58 | 4.80 | 4.80 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.64 | 0.48 | 4.93 | 4.93 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.79 | 0.57 | 5.51 | 5.51 against 13.28 | 0 |
-| pfet_01v8_hvt | 1 | 0.52 | 7.80 | 1.81 against 8.04 | 0 |
-| special_nfet_01v8 | 0.36 | 1.62 | 21.37 | 21.37 against 13.28 | 1 |
+| pfet_01v8 | 0.79 | 0.56 | 4.03 | 4.03 against 13.28 | 0 |
+| pfet_01v8 | 0.84 | 0.34 | 5.46 | 5.46 against 13.28 | 0 |
+| pfet_01v8 | 1 | 0.38 | 24.75 | 24.75 against 13.28 | 1 |
+| pfet_01v8_hvt | 0.42 | 0.54 | 4.71 | 4.71 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.79 | 0.47 | 6.36 | 6.36 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.84 | 0.31 | 7.94 | 5.32 against 10.71 | 0 |
+| pfet_01v8_hvt | 1 | 0.55 | 4.76 | 4.76 against 13.28 | 0 |
