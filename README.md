@@ -45,7 +45,7 @@ The report also gives the least factor above 1 by which every written late `cell
 
 ## Device metrics
 
-`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. nfet_01v8 and nfet_01v8_lvt at W = 0.36 um have no model bin, so they are listed in `not_built.csv` and in `signoff/pending`.
+`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. The sizes are read from the netlists of the configured cells. Each cell transistor is measured at its own size, and nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every size of their polarity, which gives 14 sizes with the five cells. Seed sets A, B and C hold 50 samples each, and `--set fresh` runs ten further candidate sets as one run of 500 samples. `igrav model-revision` copies the kit's model library with one parameter of one model card shifted, and `igrav devices --model-library PATH --name NAME` runs a seed set on that copy.
 
 ## Device drift
 

@@ -1,6 +1,6 @@
 # Device metrics
 
-`igrav devices` measures four metrics of every transistor size that the lpflow cells use, at one corner, for the nominal point and for each Monte Carlo sample of a seed set. All sizes of a corner share one deck, which loads the kit's model library once with the corner's plain section (`.lib <kit>/libs.tech/combined/sky130.lib.spice tt`), and one DC analysis sweeps all of them together. The metrics are computed in Rust from the vectors that ngspice hands over through the shared library's data callback.
+`igrav devices` measures four metrics of every transistor size that the configured lpflow cells use, and of the kinds that the specification names at the same sizes, at one corner, for the nominal point and for each Monte Carlo sample of a seed set. All sizes of a corner share one deck, which loads the kit's model library once with the corner's plain section (`.lib <kit>/libs.tech/combined/sky130.lib.spice tt`), and one DC analysis sweeps all of them together. The metrics are computed in Rust from the vectors that ngspice hands over through the shared library's data callback.
 
 ## Bench
 
@@ -14,17 +14,33 @@ VDD and the temperature are `nom_voltage` and `nom_temperature` of the corner's 
 | ss | sky130_fd_sc_hd__ss_100C_1v60 | 1.60 | 100 |
 | ff | sky130_fd_sc_hd__ff_n40C_1v95 | 1.95 | -40 |
 
-The sizes are listed under `[devices]` in `config/igrav.toml`, all at L = 0.15 um.
+## Sizes
 
-| device | W (um) |
-|---|---|
-| nfet_01v8 | 0.36, 0.42, 0.52, 0.65 |
-| nfet_01v8_lvt | 0.36, 0.42, 0.52, 0.65 |
-| pfet_01v8 | 0.42, 0.55, 0.64, 0.79, 1.00 |
-| pfet_01v8_hvt | 0.42, 0.55, 0.64, 0.79, 1.00 |
-| special_nfet_01v8 | 0.36 |
+The sizes are read from the kit's cell netlist (`libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`) for the cells of `[cells] names` in `config/igrav.toml`, so a cell added there brings its devices with it. Every transistor of a cell must name a kit subcircuit that starts with `devices.prefix` (`sky130_fd_pr__`), and the rest of the name is its kind. Each kind is measured at the W and L of its own transistors. The kinds of `devices.kinds` (nfet_01v8, pfet_01v8 and nfet_01v8_lvt, the kinds that the specification names) are measured as well, at every W and L that a cell transistor of the same polarity uses. The polarity comes from the kind's model cards in the corner's section. Each size is measured once, and the sizes are ordered by device, W and L. A transistor whose model lacks the prefix or cannot be read from the corner's section stops the stage with an error that names the cell and the device, and so does a named kind that no cell transistor shares a polarity with.
 
-The nominal point is taken with the mismatch switch off (`alterparam mc_mm_switch=0`, `reset`). Sample k of a seed set is drawn with `setseed <seed>`, `alterparam mc_mm_switch=1` and `reset`, where the seed is the set's first seed plus k - 1. The switch name is read from the model library, as the one parameter that differs between the corner's plain and `_mm` sections. Set A starts at seed 1 and set B at seed 1001, with 50 samples each. The nominal point runs in the parent process while worker processes share the samples, so the results do not depend on the worker count.
+The five configured cells give these 14 sizes, all at L = 0.15 um.
+
+| device | W (um) | taken from |
+|---|---|---|
+| nfet_01v8 | 0.42, 0.52, 0.65 | the cells |
+| nfet_01v8_lvt | 0.42, 0.52, 0.65 | `devices.kinds`, at the n sizes |
+| pfet_01v8 | 0.42, 0.79, 0.84, 1.00 | `devices.kinds`, at the p sizes |
+| pfet_01v8_hvt | 0.42, 0.79, 0.84, 1.00 | the cells (0.84 in clkinvkapwr_1) |
+
+lpflow_inputisolatch_1, once it is configured, adds special_nfet_01v8 at W = 0.36 um and pfet_01v8_hvt at 0.55 um and 0.64 um. nfet_01v8 and nfet_01v8_lvt are then also planned at W = 0.36 um, which has no model bin (see the last section).
+
+## Seed sets
+
+The nominal point is taken with the mismatch switch off (`alterparam mc_mm_switch=0`, `reset`). Sample k of a seed set is drawn with `setseed <seed>`, `alterparam mc_mm_switch=1` and `reset`, where the seed is the set's first seed plus k - 1. The switch name is read from the model library, as the one parameter that differs between the corner's plain and `_mm` sections. The nominal point runs in the parent process while worker processes share the samples, so the results do not depend on the worker count.
+
+| set | seeds | samples | folder |
+|---|---|---|---|
+| A | 1 to 50 | 50 | `build/devices/<corner>/A` |
+| B | 1001 to 1050 | 50 | `build/devices/<corner>/B` |
+| C | 2001 to 2050 | 50 | `build/devices/<corner>/C` |
+| fresh | 3001 to 3500 | 500 | `build/devices/<corner>/fresh` |
+
+The seed sets are `devices.seed_sets`, each with `devices.samples` samples. The fresh sets (`devices.fresh_sets`) are ten candidate sets of 50 samples on seeds of their own. `igrav devices --corner tt --set fresh` runs them as one set of 500 samples, and the drift stage splits that run into its ten sets. The configuration is refused when two of these seed ranges share a seed.
 
 ## Metrics
 
@@ -47,16 +63,18 @@ make devices IGRAV_JOBS=4
 
 This runs `igrav devices --corner C --set A` and then `igrav device-check --corner C` for tt, ss and ff. `make test` depends on it. A rerun repeats a corner only when its sources, template or configuration have changed. Set B of tt, which the drift threshold needs, is built by `make baseline` (see `doc/drift.md`).
 
-To run a seed set with further ngspice options, you add each as `--option KEY=VALUE` and give the run a folder name of its own with `--name`. The options are appended to the deck's `.option` line after `gmin`. For example `igrav devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4` writes `build/devices/tt/reltol_1e-4/` with the seeds of set A. A name that is a seed set's, an option that is not one KEY=VALUE word, and the options `gmin` (set by `devices.gmin`) and `seed` (which would give every sample the same draw) are refused.
+To run a seed set with further ngspice options, you add each as `--option KEY=VALUE` and give the run a folder name of its own with `--name`. The options are appended to the deck's `.option` line after `gmin`. For example `igrav devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4` writes `build/devices/tt/reltol_1e-4/` with the seeds of set A. To run a seed set on another model library, such as a model revision (below), you give `--model-library PATH`, which needs `--name` in the same way. The cells, the Liberty header and the seeds are unchanged, and the model bins and the mismatch switch are read from that library. A name that is a seed set's (or `fresh`), an option that is not one KEY=VALUE word, and the options `gmin` (set by `devices.gmin`) and `seed` (which would give every sample the same draw) are refused.
 
 | file | contents |
 |---|---|
 | `build/devices/<corner>/<set>/samples.csv` | device, w_um, l_um, sample, seed, log10_ioff, ion_ua, vt_mv, ss_mv_per_dec; sample 0 is the nominal point and has no seed |
 | `build/devices/<corner>/<set>/summary.csv` | per size and metric: nominal value, mean and sigma (n - 1 divisor) over the samples |
-| `build/devices/<corner>/<set>/not_built.csv` | configured sizes that have no model bin, with the reason |
-| `build/devices/<corner>/<set>/run.json` | corner, seed set, folder name, first seed and sample count; the model library, SHA-256 digests of every file in its folder and the deck's `.option` settings; wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
+| `build/devices/<corner>/<set>/not_built.csv` | planned sizes that have no model bin, with the reason |
+| `build/devices/<corner>/<set>/run.json` | corner, model library section, `devices.prefix`, seed set, folder name, first seed and sample count; the model library, SHA-256 digests of every file in its folder and the deck's `.option` settings; wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
 | `build/devices/<corner>/check.csv` | every compared metric: both values, difference, bound and verdict |
 | `build/devices/<corner>/check.json` | wall time and ngspice run times of the check |
+
+The model library in `run.json` is kept as `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` when it lies under PDK_ROOT, and as the path given otherwise. Each model file is kept by its path under the library's folder (for example `continuous/models_fet.spice`). A run record therefore still serves on a machine whose kit lies elsewhere. `igrav::kit::provenance::resolve` turns the stored text back into a path, with PDK_ROOT from the environment (default `/opt/pdk`).
 
 ## Independent check
 
@@ -77,6 +95,41 @@ The check fails when a difference exceeds its bound, when a printed value is mis
 
 At ss and ff, ngspice writes "Eta0 is negative" for `nshort_model.48` (nfet_01v8 from W = 0.42 um to 0.55 um) into `bsim4v5.out` in the folder it runs in. The warning comes from the kit's model parameters at those corners, not from the bench, and it is not treated as an error. The batch check runs ngspice in its run folder, so you find its copy there.
 
+## Model revisions
+
+A model revision is a copy of the kit's model library with one parameter of one model card changed, on which a candidate run can be checked for drift.
+
+```
+igrav model-revision --corner tt --model nshort_model.48 --parameter vth0 --add 0.003 \
+    --out build/revisions/nshort48_vth0_plus3mV
+```
+
+This copies the folder of the kit's model library (`libs.tech/combined`, about 3 MB) to `--out`, finds the one `.model nshort_model.48` card in any file of the folder (with its `+` continuation lines), and adds 0.003 to its one `vth0` value. The file must be one that the corner's section includes. A card or a parameter that is found zero or several times, or a value that is not a plain number (an expression in braces, for example), stops the command with an error that names it. Only cards inside the folder can be changed, so the models that the corner files include from `libs.ref` (special_nfet_01v8 among them) cannot be revised this way.
+
+The kit's corner files include those `libs.ref` models by relative paths that leave the folder (`../../../libs.ref/...`), which would not be found from the copy. Every such include line of the copy is therefore rewritten to the absolute path of the kit's file (182 lines at present). No other line differs from the kit.
+
+The copy is built in a temporary folder beside `--out` and renamed into place when it is complete. An earlier revision at `--out` is removed when the command starts, so a failed run leaves no folder there for a later step to take as done. A folder at `--out` that holds no `revision.json` is never removed. `build/` is ignored by git, so the copy is never committed.
+
+| field of `revision.json` | contents |
+|---|---|
+| model, parameter | the card and the parameter changed |
+| file, line | the file under the library folder and the line of the value |
+| old_value, new_value, added | the value before and after, and the amount added |
+| redirected_includes | include lines pointed at the kit's own files |
+| source, section | the model library copied, stored as in `run.json`, and the corner's section |
+| command | the command that built the copy |
+
+You then run a seed set on the copy and compare it with the plain run of the same set:
+
+```
+igrav devices --corner tt --set A --model-library build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice \
+    --name nshort48_vth0_plus3mV
+```
+
+Bin 48 of nshort_model holds W = 0.42 um to 0.55 um at L = 0.15 um to 0.18 um. Against the plain run of set A, the mean of the 50 paired Vt differences was +3.056 mV for nfet_01v8 at W = 0.42 um and +3.041 mV at W = 0.52 um, and every other size gave bit-identical samples (0.000 mV at W = 0.65 um).
+
 ## Sizes without a model bin
 
-nfet_01v8 and nfet_01v8_lvt have no model bin at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname". The bench reads the bins itself: it follows the `.include` files of the corner's section, finds the device's subcircuit and the `lmin`, `lmax`, `wmin` and `wmax` of its `.model <name>.N` cards (in metres), and applies the library's `.option scale=1.0u` to the drawn sizes. A size is built when a bin holds it by the rule of ngspice 45 (limits closed, with 1 nm of slack). The other sizes stay in the configuration, are left out of the deck, and are written to `not_built.csv` and printed with the reason. `tests/device_bins.rs` shows that ngspice refuses nfet_01v8 at W = 0.36 um with that message while the bin reader finds no bin, and that both accept W = 0.42 um.
+nfet_01v8 and nfet_01v8_lvt have no model bin at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname". The bench reads the bins itself: it follows the `.include` files of the corner's section, finds the device's subcircuit and the `lmin`, `lmax`, `wmin` and `wmax` of its `.model <name>.N` cards (in metres), and applies the library's `.option scale=1.0u` to the drawn sizes. A size is built when a bin holds it by the rule of ngspice 45 (limits closed, with 1 nm of slack). The other sizes stay in the plan, are left out of the deck, and are written to `not_built.csv` and printed with the reason. `tests/device_bins.rs` shows that ngspice refuses nfet_01v8 at W = 0.36 um with that message while the bin reader finds no bin, and that both accept W = 0.42 um.
+
+Every size that the tt plan cannot build must stand in `signoff/pending` as a row `project:devices:<subcircuit>/W<width>` with its reason, for example `project:devices:sky130_fd_pr__nfet_01v8/W0.36`. `tests/device_pending.rs` reads the tt plan from the kit and fails when such a size has no row, or when a row names a size that is built or not planned. With the five configured cells every size is built, so the list holds no such row.
