@@ -42,7 +42,7 @@ fn read_rows(pending: &str, source: &str) -> Result<Vec<Row>> {
 fn check_pending(plan: &Plan, prefix: &str, pending: &str, source: &str) -> Result<usize> {
     let rows = read_rows(pending, source)?;
 
-    // every row names a size that is planned and not built
+    // hold every row to a planned size that is not built
     for row in &rows {
         let built = plan.built.iter().any(|size| size.subckt == row.subckt && size.w_um == row.w_um);
         let not_built = plan.not_built.iter().any(|size| format!("{prefix}{}", size.device) == row.subckt && size.w_um == row.w_um);
@@ -54,7 +54,7 @@ fn check_pending(plan: &Plan, prefix: &str, pending: &str, source: &str) -> Resu
         }
     }
 
-    // every size that is not built has its row
+    // require a row for every size that is not built
     for size in &plan.not_built {
         let subckt = format!("{prefix}{}", size.device);
         if !rows.iter().any(|row| row.subckt == subckt && row.w_um == size.w_um) {
