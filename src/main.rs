@@ -71,18 +71,38 @@ enum Step {
     Devices {
         #[arg(long)]
         corner: String,
-        /// seed set of devices.seed_sets
+        /// seed set of devices.seed_sets, or fresh for all of devices.fresh_sets in one run
         #[arg(long, default_value = "A")]
         set: String,
         /// ngspice option added to the deck's .option line, as KEY=VALUE (repeatable)
         #[arg(long = "option", value_name = "KEY=VALUE")]
         options: Vec<String>,
-        /// output folder under build/devices/CORNER (default: the set; needed with --option)
+        /// model library in place of the kit's, e.g. a model revision's sky130.lib.spice
+        #[arg(long, value_name = "PATH")]
+        model_library: Option<PathBuf>,
+        /// output folder under build/devices/CORNER (default: the set; needed with --option and --model-library)
         #[arg(long)]
         name: Option<String>,
         /// worker processes (default: IGRAV_JOBS or the core count)
         #[arg(long)]
         jobs: Option<u32>,
+    },
+    /// Copy the corner's model library with one parameter of one model card changed
+    ModelRevision {
+        #[arg(long)]
+        corner: String,
+        /// model card, e.g. nshort_model.48
+        #[arg(long)]
+        model: String,
+        /// parameter of the card, e.g. vth0
+        #[arg(long)]
+        parameter: String,
+        /// amount added to the parameter's value
+        #[arg(long, allow_negative_numbers = true)]
+        add: f64,
+        /// folder of the copy, e.g. build/revisions/NAME
+        #[arg(long)]
+        out: PathBuf,
     },
     /// Compare the device metrics with an independent ngspice -b deck using .measure
     DeviceCheck {
@@ -245,10 +265,27 @@ fn run() -> Result<()> {
                 batch / session
             );
         }
-        Step::Devices { corner, set, options, name, jobs: requested } => {
+        Step::Devices { corner, set, options, model_library, name, jobs: requested } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
-            let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options)?;
+            let variant = igrav::device::Variant::new(&config, &set, name.as_deref(), &options, model_library.as_deref())?;
             igrav::device::characterise(&config, &cli.config, &cli.build, &corner, &set, &variant, jobs)?;
+        }
+        Step::ModelRevision { corner, model, parameter, add, out } => {
+            let section = &config.corner(&corner)?.section;
+            let library = igrav::kit::Kit::open(&config.kit)?.model_library();
+            let change = igrav::kit::revision::Change { model: &model, parameter: &parameter, add };
+            let command =
+                format!("igrav model-revision --corner {corner} --model {model} --parameter {parameter} --add {add} --out {}", out.display());
+            eprintln!("{model}: copying the folder of {} to {}", library.display(), out.display());
+            let revision = igrav::kit::revision::build(&library, section, &change, &out, &command)?;
+            eprintln!(
+                "{model}: {parameter} {} -> {} in {} line {}, wrote {}",
+                revision.old_value,
+                revision.new_value,
+                revision.file,
+                revision.line,
+                out.join(igrav::kit::revision::RECORD).display()
+            );
         }
         Step::DeviceCheck { corner, set } => {
             let report = igrav::device::check::check(&config, &cli.build, &corner, &set)?;

@@ -16,7 +16,7 @@ use serde::{Deserialize, Serialize};
 use crate::config::Config;
 use crate::kit::bins::{self, Polarity};
 use crate::kit::header::Header;
-use crate::kit::{models, Kit};
+use crate::kit::{models, netlist, Kit};
 use crate::ngspice::{Session, Vectors};
 use crate::samples::{remove_stale, write_atomic};
 use crate::workers::{self, Outcome, Share, WorkerCommand};
@@ -29,7 +29,7 @@ pub const CHECK_TEMPLATE: &str = "templates/device_measure.sp";
 /// One device at one size.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Size {
-    /// name in the configuration, e.g. nfet_01v8
+    /// kind, the kit subcircuit without devices.prefix (e.g. nfet_01v8)
     pub device: String,
     /// kit subcircuit
     pub subckt: String,
@@ -52,7 +52,7 @@ impl Size {
     }
 }
 
-/// A configured size that the bench leaves out, and why.
+/// A size that the bench leaves out, and why.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct NotBuilt {
     pub device: String,
@@ -68,32 +68,116 @@ pub struct Plan {
     pub not_built: Vec<NotBuilt>,
 }
 
+/// One transistor of a configured cell.
+#[derive(Debug, Clone)]
+struct CellTransistor {
+    cell: String,
+    name: String,
+    kind: String,
+    w_um: f64,
+    l_um: f64,
+}
+
+impl CellTransistor {
+    fn label(&self) -> String {
+        format!("cell {} device {}", self.cell, self.name)
+    }
+}
+
 impl Plan {
-    pub fn read(config: &Config, library: &Path, section: &str) -> Result<Plan> {
+    /// Each cell transistor gives its own kind at its own size, and every kind of `devices.kinds` is added at every
+    /// size of its polarity in the cells. The sizes are ordered by device, W and L.
+    pub fn read(config: &Config, cell_spice: &Path, library: &Path, section: &str) -> Result<Plan> {
         let devices = &config.devices;
+
+        // read the transistors of the configured cells
+        let mut transistors = Vec::new();
+        for cell in &config.cells.names {
+            let subckt = netlist::read_subckt(cell_spice, cell).with_context(|| format!("reading the devices of cell {cell}"))?;
+            for device in &subckt.devices {
+                let kind = device.model.strip_prefix(&devices.prefix).filter(|kind| !kind.is_empty()).ok_or_else(|| {
+                    anyhow!(
+                        "cell {cell} device {} in {}: model {} is not a kit device (devices.prefix {})",
+                        device.name,
+                        cell_spice.display(),
+                        device.model,
+                        devices.prefix
+                    )
+                })?;
+                transistors.push(CellTransistor {
+                    cell: cell.clone(),
+                    name: device.name.clone(),
+                    kind: kind.to_string(),
+                    w_um: device.w_um,
+                    l_um: device.l_um,
+                });
+            }
+        }
+        if transistors.is_empty() {
+            bail!("the configured cells hold no transistor in {}", cell_spice.display());
+        }
+
+        // read the model bins of every kind
+        let mut kinds: Vec<&str> = transistors.iter().map(|transistor| transistor.kind.as_str()).chain(devices.kinds.iter().map(String::as_str)).collect();
+        kinds.sort();
+        kinds.dedup();
+        let models = read_models(library, section, &devices.prefix, &kinds, &transistors)?;
+        let model = |kind: &str| &models[kinds.iter().position(|known| *known == kind).expect("every kind has a model")];
+
+        // take the cells' own sizes, then each named kind at the sizes of its polarity
+        let mut sizes: Vec<(&str, f64, f64)> = transistors.iter().map(|transistor| (transistor.kind.as_str(), transistor.w_um, transistor.l_um)).collect();
+        for kind in &devices.kinds {
+            let polarity = model(kind).polarity;
+            let matching: Vec<&CellTransistor> = transistors.iter().filter(|transistor| model(&transistor.kind).polarity == polarity).collect();
+            if matching.is_empty() {
+                bail!("devices.kinds {kind} is a {} device, and no configured cell has a {} transistor to size it by", polarity.name(), polarity.name());
+            }
+            sizes.extend(matching.iter().map(|transistor| (kind.as_str(), transistor.w_um, transistor.l_um)));
+        }
+        sizes.sort_by(|first, second| first.0.cmp(second.0).then(first.1.total_cmp(&second.1)).then(first.2.total_cmp(&second.2)));
+        sizes.dedup_by(|later, earlier| later.0 == earlier.0 && same_um(later.1, earlier.1) && same_um(later.2, earlier.2));
+
+        // split the sizes by model bin
         let mut plan = Plan { built: Vec::new(), not_built: Vec::new() };
-        let subckts: Vec<String> = devices.devices.iter().map(|device| format!("{}{}", devices.prefix, device.name)).collect();
-        let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
-        let models = bins::read_devices(library, section, &names).context("reading the model bins of devices.device")?;
-        for ((device, subckt), model) in devices.devices.iter().zip(&subckts).zip(&models) {
-            for &w_um in &device.widths_um {
-                if model.bin(w_um, devices.length_um).is_some() {
-                    plan.built.push(Size::new(&device.name, subckt, w_um, devices.length_um, model.polarity));
-                } else {
-                    plan.not_built.push(NotBuilt {
-                        device: device.name.clone(),
-                        w_um,
-                        l_um: devices.length_um,
-                        reason: model.no_bin_reason(w_um, devices.length_um),
-                    });
-                }
+        for (kind, w_um, l_um) in sizes {
+            let model = model(kind);
+            if model.bin(w_um, l_um).is_some() {
+                plan.built.push(Size::new(kind, &model.subckt, w_um, l_um, model.polarity));
+            } else {
+                plan.not_built.push(NotBuilt { device: kind.to_string(), w_um, l_um, reason: model.no_bin_reason(w_um, l_um) });
             }
         }
         if plan.built.is_empty() {
-            bail!("no configured device size has a model bin in section {section}");
+            bail!("no device size of the configured cells has a model bin in section {section}");
         }
         Ok(plan)
     }
+}
+
+/// Sizes of the netlist are whole nanometres, so a picometre tells them apart.
+fn same_um(first: f64, second: f64) -> bool {
+    (first - second).abs() < 1e-6
+}
+
+/// Models of every kind in one pass over the section's files. When that fails, each kind is read alone, so that the
+/// error names a cell and device that use the model, or the `devices.kinds` entry.
+fn read_models(library: &Path, section: &str, prefix: &str, kinds: &[&str], transistors: &[CellTransistor]) -> Result<Vec<bins::DeviceModel>> {
+    let subckts: Vec<String> = kinds.iter().map(|kind| format!("{prefix}{kind}")).collect();
+    let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
+    let error = match bins::read_devices(library, section, &names) {
+        Ok(models) => return Ok(models),
+        Err(error) => error,
+    };
+    for (kind, subckt) in kinds.iter().zip(&subckts) {
+        if let Err(failure) = bins::read_device(library, section, subckt) {
+            let user = transistors
+                .iter()
+                .find(|transistor| transistor.kind == *kind)
+                .map_or_else(|| format!("devices.kinds {kind}"), CellTransistor::label);
+            return Err(failure.context(format!("{user}: the model of {subckt} cannot be read")));
+        }
+    }
+    Err(error.context("reading the model bins of the cells' devices"))
 }
 
 pub fn write_not_built(path: &Path, rows: &[NotBuilt]) -> Result<()> {
@@ -111,7 +195,10 @@ pub fn write_not_built(path: &Path, rows: &[NotBuilt]) -> Result<()> {
 /// Kit facts of one corner.
 pub struct CornerFacts {
     pub header: Header,
+    /// as given, which the run's provenance keeps
     pub model_library: PathBuf,
+    /// absolute, for decks that ngspice reads in other folders
+    pub deck_library: PathBuf,
     pub section: String,
     pub switch: String,
     pub plan: Plan,
@@ -119,19 +206,28 @@ pub struct CornerFacts {
 
 impl CornerFacts {
     pub fn read(config: &Config, corner: &str) -> Result<CornerFacts> {
+        CornerFacts::read_on(config, corner, None)
+    }
+
+    /// The facts of a corner on another model library than the kit's. The cells and the header are still the kit's.
+    pub fn read_on(config: &Config, corner: &str, library: Option<&Path>) -> Result<CornerFacts> {
         let kit = Kit::open(&config.kit)?;
         let entry = config.corner(corner)?;
         let header = Header::read(&kit.liberty(&entry.liberty))?;
-        let model_library = kit.model_library();
+        let model_library = library.map_or_else(|| kit.model_library(), Path::to_path_buf);
+        if !model_library.is_file() {
+            bail!("model library {} is not a file", model_library.display());
+        }
+        let deck_library = std::path::absolute(&model_library).with_context(|| format!("cannot resolve {}", model_library.display()))?;
         let switch = models::mismatch_switch(&model_library, &entry.section)?;
-        let plan = Plan::read(config, &model_library, &entry.section)?;
-        Ok(CornerFacts { header, model_library, section: entry.section.clone(), switch, plan })
+        let plan = Plan::read(config, &kit.cell_spice(), &model_library, &entry.section)?;
+        Ok(CornerFacts { header, model_library, deck_library, section: entry.section.clone(), switch, plan })
     }
 
     pub fn conditions<'a>(&'a self, corner: &'a str, config: &Config, options: &'a [String]) -> Conditions<'a> {
         Conditions {
             corner,
-            model_library: &self.model_library,
+            model_library: &self.deck_library,
             section: &self.section,
             temperature: self.header.nom_temperature,
             supply: self.header.nom_voltage,
@@ -218,35 +314,44 @@ fn open(setup: &Setup) -> Result<(Session, f64)> {
     Ok((session, started.elapsed().as_secs_f64()))
 }
 
-/// A run of a seed set under its own name, with ngspice options added to the deck.
+/// A run of a seed set under its own name, with ngspice options added to the deck or on another model library.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Variant {
     pub name: String,
     pub options: Vec<String>,
+    /// model library in place of the kit's, e.g. a revision's copy
+    pub model_library: Option<PathBuf>,
 }
 
 impl Variant {
-    /// The plain run of a seed set keeps the set's name. A run with options needs a name of its own, so that it never
-    /// stands in the folder of a seed set.
-    pub fn new(config: &Config, set: &str, name: Option<&str>, options: &[String]) -> Result<Variant> {
+    /// The plain run of a seed set keeps the set's name. A run with options or another model library needs a name of
+    /// its own, so that it never stands in the folder of a seed set.
+    pub fn new(config: &Config, set: &str, name: Option<&str>, options: &[String], model_library: Option<&Path>) -> Result<Variant> {
         for option in options {
             check_option(option)?;
         }
+        let mut changes = Vec::new();
+        if !options.is_empty() {
+            changes.push(format!("--option {}", options.join(" ")));
+        }
+        if let Some(library) = model_library {
+            changes.push(format!("--model-library {}", library.display()));
+        }
         let name = match name {
             Some(name) => name,
-            None if options.is_empty() => set,
-            None => bail!("--option {} needs --name, so that the run does not replace seed set {set}", options.join(" ")),
+            None if changes.is_empty() => set,
+            None => bail!("{} needs --name, so that the run does not replace seed set {set}", changes.join(" ")),
         };
         if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || "._-".contains(character)) {
             bail!("--name {name:?}: use letters, digits, '.', '_' and '-', since it names a folder");
         }
-        if name != set && config.devices.seed_sets.contains_key(name) {
+        if name != set && config.devices.is_set(name) {
             bail!("--name {name} is seed set {name}'s folder");
         }
-        if name == set && !options.is_empty() {
-            bail!("--name {name} with --option would replace the plain run of seed set {set}");
+        if name == set && !changes.is_empty() {
+            bail!("--name {name} with {} would replace the plain run of seed set {set}", changes.join(" "));
         }
-        Ok(Variant { name: name.to_string(), options: options.to_vec() })
+        Ok(Variant { name: name.to_string(), options: options.to_vec(), model_library: model_library.map(Path::to_path_buf) })
     }
 }
 
@@ -277,6 +382,10 @@ fn deck_options(conditions: &Conditions) -> Vec<String> {
 #[derive(Debug, Serialize)]
 struct RunReport<'a> {
     corner: &'a str,
+    /// section of the model library
+    section: &'a str,
+    /// devices.prefix, which names the kit subcircuits
+    prefix: &'a str,
     set: &'a str,
     name: &'a str,
     first_seed: u64,
@@ -314,22 +423,29 @@ pub fn characterise(
     }
 
     // list the sizes without a model bin
-    let facts = CornerFacts::read(config, corner)?;
+    let facts = CornerFacts::read_on(config, corner, variant.model_library.as_deref())?;
     write_not_built(&paths.out.join("not_built.csv"), &facts.plan.not_built)?;
     for size in &facts.plan.not_built {
         eprintln!("devices {corner} {set}: not built: {} W {} um: {}", size.device, size.w_um, size.reason);
     }
 
     // write the deck and the worker setup
-    let label = match variant.name == set {
-        true => format!("devices {corner} {set}"),
-        false => format!("devices {corner} {} (set {set}, options {})", variant.name, variant.options.join(" ")),
-    };
+    let mut label = format!("devices {corner} {}", variant.name);
+    if variant.name != set {
+        let mut notes = vec![format!("set {set}")];
+        if !variant.options.is_empty() {
+            notes.push(format!("options {}", variant.options.join(" ")));
+        }
+        if let Some(library) = &variant.model_library {
+            notes.push(format!("model library {}", library.display()));
+        }
+        label.push_str(&format!(" ({})", notes.join(", ")));
+    }
     let deck_path = paths.run.join("deck.sp");
     let conditions = facts.conditions(corner, config, &variant.options);
     let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
     write_atomic(&deck_path, text.as_bytes())?;
-    let count = config.devices.samples;
+    let count = config.devices.set_samples(set)?;
     let setup = Setup {
         corner: corner.to_string(),
         set: set.to_string(),
@@ -384,6 +500,8 @@ pub fn characterise(
 
     let report = RunReport {
         corner,
+        section: &facts.section,
+        prefix: &config.devices.prefix,
         set,
         name: &variant.name,
         first_seed,
@@ -497,19 +615,30 @@ mod tests {
         let error = |result: Result<Variant>| format!("{:#}", result.unwrap_err());
 
         // plain runs keep the set's folder, option runs need their own
-        assert_eq!(Variant::new(&config, "B", None, &[]).unwrap().name, "B");
-        let reltol = Variant::new(&config, "A", Some("reltol_1e-4"), &options(&["reltol=1e-4"])).unwrap();
+        assert_eq!(Variant::new(&config, "B", None, &[], None).unwrap().name, "B");
+        let reltol = Variant::new(&config, "A", Some("reltol_1e-4"), &options(&["reltol=1e-4"]), None).unwrap();
         assert_eq!((reltol.name.as_str(), reltol.options.as_slice()), ("reltol_1e-4", &options(&["reltol=1e-4"])[..]));
-        assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]))).contains("needs --name"));
-        assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]))).contains("would replace the plain run"));
-        assert!(error(Variant::new(&config, "A", Some("B"), &[])).contains("seed set B's folder"));
-        assert!(error(Variant::new(&config, "A", Some("../x"), &[])).contains("names a folder"));
+        assert!(error(Variant::new(&config, "A", None, &options(&["reltol=1e-4"]), None)).contains("needs --name"));
+        assert!(error(Variant::new(&config, "A", Some("A"), &options(&["reltol=1e-4"]), None)).contains("would replace the plain run"));
+        assert!(error(Variant::new(&config, "A", Some("B"), &[], None)).contains("seed set B's folder"));
+        assert!(error(Variant::new(&config, "A", Some("fresh"), &[], None)).contains("seed set fresh's folder"));
+        assert_eq!(Variant::new(&config, "fresh", None, &[], None).unwrap().name, "fresh");
+        assert!(error(Variant::new(&config, "A", Some("../x"), &[], None)).contains("names a folder"));
 
         // each option is one plain KEY=VALUE word
         for bad in ["reltol", "reltol=", "=1e-4", "rel tol=1", "reltol=1e-4 abstol=1e-15", "reltol={x}"] {
-            assert!(error(Variant::new(&config, "A", Some("x"), &options(&[bad]))).contains("KEY=VALUE"), "{bad}");
+            assert!(error(Variant::new(&config, "A", Some("x"), &options(&[bad]), None)).contains("KEY=VALUE"), "{bad}");
         }
-        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["GMIN=1e-12"]))).contains("devices.gmin"));
-        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]))).contains("same draw"));
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["GMIN=1e-12"]), None)).contains("devices.gmin"));
+        assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]), None)).contains("same draw"));
+
+        // another model library needs a name of its own too
+        let library = Path::new("build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice");
+        let revision = Variant::new(&config, "A", Some("nshort48_vth0_plus3mV"), &[], Some(library)).unwrap();
+        assert_eq!((revision.name.as_str(), revision.model_library.as_deref()), ("nshort48_vth0_plus3mV", Some(library)));
+        assert!(error(Variant::new(&config, "A", None, &[], Some(library))).contains("--model-library build/revisions"));
+        assert!(error(Variant::new(&config, "A", None, &[], Some(library))).contains("needs --name"));
+        assert!(error(Variant::new(&config, "A", Some("A"), &[], Some(library))).contains("would replace the plain run"));
+        assert!(error(Variant::new(&config, "A", Some("B"), &[], Some(library))).contains("seed set B's folder"));
     }
 }
