@@ -120,7 +120,7 @@ $(BUILD)/revisions/$(REVISION)/revision.json: | $(IGRAV)
 	$(IGRAV) model-revision --corner tt --model nshort_model.48 --parameter vth0 --add 0.003 --out $(BUILD)/revisions/$(REVISION)
 
 $(BUILD)/devices/tt/$(REVISION)/samples.csv: $(BUILD)/revisions/$(REVISION)/revision.json $(DEVICE_SOURCES) | $(IGRAV)
-	$(IGRAV) devices --corner tt --set A --model-library $(BUILD)/revisions/$(REVISION)/sky130.lib.spice --name $(REVISION) --jobs $(JOBS)
+	$(IGRAV) devices --corner tt --set A --model-library $(BUILD)/revisions/$(REVISION)/libs.tech/combined/sky130.lib.spice --name $(REVISION) --jobs $(JOBS)
 
 # Refresh the committed tt baseline from sets A and B; run by hand after a
 # change that is meant to move the device metrics

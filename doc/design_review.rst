@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C10 are defects of the built bench, found in its runs and probes. Rows D1 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C15 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +142,41 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - Every transient passes its stop time to the callback, and a step that would reach the last billionth of the run lands 16 units in the last place short of the stop time instead, which ngspice takes as the end. A transient therefore ends those few units short of its stop time, and ``tests/session.rs`` integrates its RC charge to the last time point.
      - Unit tests of ``land_step`` (far from the stop, onto and past it, just outside the landing zone) and of reading the stop time from a ``tran`` line, garbled lines included. Every transient of the five cells at tt runs through it in ``make lib``.
+   * - C11
+     - ``igrav drift baselines/tt.json build/devices/tt/C/samples.csv`` on seeds 7001 to 7050 stopped with "candidate sample 1 has seed 7001, the baseline's has seed 1". Only reruns on the baseline's own seeds could be judged, although the threshold was derived for a set on other seeds.
+     - High
+     - A candidate on the baseline's seeds gets the paired tests, one on seeds that set A does not hold gets Welch's test and the F interval, and one that shares only some of set A's seeds is refused. The report says which tests ran.
+     - ``tests/drift.rs`` (other seeds unpaired, a shared seed refused, Welch and F bounds just inside and past in both directions) and the gate ``tt_set_c`` (seeds 2001 to 2050, steady) in ``make drift``.
+   * - C12
+     - With vth0 of ``nshort_model.48`` raised by 3 mV in a copy of the model library, every paired Vt moved by 3.03 to 3.08 mV, but the score moved from 4.901 to 4.903 and from 4.636 to 4.639 against thresholds of 5.092 and 4.900, so nothing drifted. +30 mV was still steady on W = 0.42 um.
+     - High
+     - On paired samples each metric's mean difference is held to the larger of three standard errors of the paired differences and the metric's floor.
+     - The gate ``nshort48_vth0_plus3mV`` in ``make drift``, on a copy built by ``igrav model-revision`` under ``build/``, must flag exactly the sizes that select that card (nfet_01v8 at W = 0.42 and 0.52 um, +3.055 and +3.041 mV against the 1 mV floor), and ``tt_reltol_1e-4`` must stay steady. Unit tests in ``tests/means.rs`` and ``tests/drift.rs``.
+   * - C13
+     - Set B's samples were not stored, so a baseline whose s_BA and threshold were both raised by 100 loaded without a word.
+     - Medium
+     - The baseline stores set B's samples, and s_BA and se_BA are recomputed from them on reading. A difference refuses the file.
+     - ``tests/drift.rs`` (s_BA or se_BA raised by 100, one sample of set B edited, a seed of set B changed, set B missing).
+   * - C14
+     - The device sizes were written out in ``config/igrav.toml``. pfet_01v8_hvt at W = 0.84 um, used in clkinvkapwr_1, was missing, while 11 of the 17 sizes were of kinds that no lpflow cell uses.
+     - Medium
+     - The sizes are read from the kit netlists of the configured cells, and the kinds that the specification names are measured at every W and L of the same polarity. A size with no model bin stays on the not-built list and in ``signoff/pending``.
+     - ``tests/device_plan.rs`` (the five cells give 14 sizes with pfet_01v8_hvt at 0.84 um, the latch adds special_nfet_01v8 and two sizes without a bin) and ``tests/device_pending.rs`` (the pending rows equal the tt plan's sizes without a bin).
+   * - C15
+     - ``baselines/tt.json`` named every model file by its absolute path on the machine that wrote it, and missed the ``libs.ref`` files that the corner files include. ``igrav drift`` needed ``config/igrav.toml`` although it read nothing from it, and with its arguments swapped it said only "expected value at line 1 column 1".
+     - Low
+     - The model library is stored as ``$PDK_ROOT/...``, the files of its folder relative to it, and every file that the section includes from outside it as well. ``igrav drift`` reads no configuration and names the file and what it expected.
+     - Unit tests in ``src/kit/provenance.rs`` and ``tests/drift_command.rs`` (swapped arguments, a missing configuration).
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
      - Each window reaches six spreads from the pilots and one output swing to each side of the nominal crossing. A sample whose slew crossings are not inside the window, half a swing clear of its ends, is simulated again with the fine step throughout, and the reruns are counted in ``bench.json``. A crossing still missing voids the sample.
      - ``tests/bench_step.rs`` at the slowest slew and smallest load (and two other points) of every arc of clkbufkapwr_1 and isobufsrc_1, samples 1 to 5 against a fixed 0.5 ps step, and a window placed ahead of its edge, which must be run again and give the fine-step result. The Monte Carlo of the five cells at tt ran with no rerun in the CI run of the README (``bench.json``). Unit tests of the window test with the slew crossings in either order and just past each end.
+   * - D2
+     - With nothing changed and a candidate on other seeds, a threshold of s_BA + 3 se_BA holds for one size, but every size of a corner is judged at once, and Welch and F tests at 99% each would be about 38 independent tests over 19 sizes, a false drift in about 32% of runs, frozen by the seeds. Eight fresh sets showed the spread of the score at about 2.1 se_BA, not sqrt(2) se_BA.
+     - High
+     - The score, mean and variance tests of all sizes of a corner form one family at 1%. Each size counts five tests (the score, and for means and variances one for Vt, log10 Ioff and Ion together and one for SS), and each test runs at 1% over their number. The score test takes the candidate's own standard error into its bound, because the per-sample scores are heavy-tailed and set B may hold no tail sample.
+     - The gate ``tt_set_c`` (set C, seeds 2001 to 2050, steady) in ``make drift``, and the false drifts over ten fresh sets (seeds 3001 to 3500) in ``reports/drift.md``: 0 of 10 sets in the run of the README.
    * - D4
      - Recomputed from the measured figures, the CI scope came to about 135 to 160 core-minutes before the windowed step, 67 to 80 minutes on two cores. ss and ff for every cell kind is four to six cell runs, not two, and the sigma reference was left at full cost.
      - High

@@ -279,11 +279,12 @@ fn run() -> Result<()> {
             eprintln!("{model}: copying the folder of {} to {}", library.display(), out.display());
             let revision = igrav::kit::revision::build(&library, section, &change, &out, &command)?;
             eprintln!(
-                "{model}: {parameter} {} -> {} in {} line {}, wrote {}",
+                "{model}: {parameter} {} -> {} in {} line {}, library {}, wrote {}",
                 revision.old_value,
                 revision.new_value,
                 revision.file,
                 revision.line,
+                revision.library,
                 out.join(igrav::kit::revision::RECORD).display()
             );
         }

@@ -47,27 +47,29 @@ fn one_value_changes_and_the_rest_is_copied() {
     assert_eq!((revision.old_value, revision.new_value, revision.added), (0.5, 0.503, 0.003));
     assert_eq!(revision.section, "tt");
 
-    // only that value and the include that leaves the folder differ from the source
+    // only that value differs from the source, and the outside folder is linked beside the copy
     let source = library().parent().unwrap().to_path_buf();
-    let outside = source.parent().unwrap().join("outside/shared.spice");
+    let copy = out.join("library");
     let original = std::fs::read_to_string(source.join("models/case_models.spice")).unwrap();
-    let copied = std::fs::read_to_string(out.join("models/case_models.spice")).unwrap();
-    let expected = original
-        .replace("+ vth0 = 0.5 lvth0", "+ vth0 = 0.503 lvth0")
-        .replace("\"../../outside/shared.spice\"", &format!("\"{}\"", outside.display()));
-    assert_eq!(copied, expected);
-    assert_eq!(revision.redirected_includes, 1);
+    let copied = std::fs::read_to_string(copy.join("models/case_models.spice")).unwrap();
+    assert_eq!(copied, original.replace("+ vth0 = 0.5 lvth0", "+ vth0 = 0.503 lvth0"));
+    assert_eq!(revision.links, ["outside"]);
+    assert_eq!(revision.library, copy.join("case.lib.spice").display().to_string());
     for file in ["case.lib.spice", "models/other_models.spice", "models/inside.spice"] {
-        assert_eq!(std::fs::read(out.join(file)).unwrap(), std::fs::read(source.join(file)).unwrap(), "{file}");
+        assert_eq!(std::fs::read(copy.join(file)).unwrap(), std::fs::read(source.join(file)).unwrap(), "{file}");
     }
+    let linked = std::fs::read_link(out.join("outside")).unwrap();
+    assert_eq!(linked.canonicalize().unwrap(), source.join("../outside").canonicalize().unwrap());
     let record: Revision = serde_json::from_str(&std::fs::read_to_string(out.join(RECORD)).unwrap()).unwrap();
     assert_eq!(record, revision);
     assert!(partials(&out).is_empty());
 
-    // the copy reaches every file of its section from its own place
-    let files = igrav::kit::bins::section_files(&out.join("case.lib.spice"), "tt").unwrap();
+    // the copy reaches every file of its section from its own place, the outside one through the link
+    let files = igrav::kit::bins::section_files(&copy.join("case.lib.spice"), "tt").unwrap();
     println!("{files:?}");
-    assert!(files.contains(&outside) && files.contains(&out.join("models/../models/inside.spice")), "{files:?}");
+    let shared = files.iter().find(|file| file.ends_with("outside/shared.spice")).expect("the outside file");
+    assert_eq!(shared.canonicalize().unwrap(), source.join("../outside/shared.spice").canonicalize().unwrap());
+    assert!(files.iter().any(|file| file.ends_with("inside.spice") && file.starts_with(&copy)), "{files:?}");
 }
 
 #[test]
@@ -75,7 +77,7 @@ fn a_card_on_one_line_and_a_negative_step() {
     let out = out("ncase3_vth0");
     let revision = build("tt", "NCASE.3", "VTH0", -0.01, &out).unwrap();
     assert_eq!((revision.line, revision.new_value), (13, 0.55 - 0.01));
-    let copied = std::fs::read_to_string(out.join("models/case_models.spice")).unwrap();
+    let copied = std::fs::read_to_string(out.join("library/models/case_models.spice")).unwrap();
     assert!(copied.contains(&format!(".model ncase.3 nmos (level=54 vth0={} k1=0.4)", 0.55 - 0.01)), "{copied}");
 }
 

@@ -506,7 +506,7 @@ pub fn characterise(
         name: &variant.name,
         first_seed,
         samples: count,
-        provenance: crate::kit::provenance::provenance(&facts.model_library, deck_options(&conditions))?,
+        provenance: crate::kit::provenance::provenance(&facts.model_library, &facts.section, deck_options(&conditions))?,
         jobs,
         wall_seconds: started.elapsed().as_secs_f64(),
         sweeps: count + 1,
@@ -633,7 +633,7 @@ mod tests {
         assert!(error(Variant::new(&config, "A", Some("x"), &options(&["seed=3"]), None)).contains("same draw"));
 
         // another model library needs a name of its own too
-        let library = Path::new("build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice");
+        let library = Path::new("build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice");
         let revision = Variant::new(&config, "A", Some("nshort48_vth0_plus3mV"), &[], Some(library)).unwrap();
         assert_eq!((revision.name.as_str(), revision.model_library.as_deref()), ("nshort48_vth0_plus3mV", Some(library)));
         assert!(error(Variant::new(&config, "A", None, &[], Some(library))).contains("--model-library build/revisions"));

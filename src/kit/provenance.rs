@@ -32,18 +32,36 @@ pub fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
 }
 
-/// The model library and SHA-256 digests of every file in its folder.
-pub fn provenance(library: &Path, ngspice_options: Vec<String>) -> Result<Provenance> {
+/// The model library and SHA-256 digests of every file in its folder, named relative to it, and of every file outside
+/// it that the section reads (the kit's libs.ref models), named like a library.
+pub fn provenance(library: &Path, section: &str, ngspice_options: Vec<String>) -> Result<Provenance> {
     let folder = library.parent().ok_or_else(|| anyhow!("model library {} has no folder", library.display()))?;
     let mut model_files = Vec::new();
     for file in super::models::library_files(library)? {
-        let bytes = std::fs::read(&file).with_context(|| format!("cannot read model file {}", file.display()))?;
-        let digest = Sha256::digest(&bytes);
-        let sha256 = digest.iter().map(|byte| format!("{byte:02x}")).collect();
         let path = file.strip_prefix(folder).with_context(|| format!("model file {} is outside {}", file.display(), folder.display()))?;
-        model_files.push(ModelFile { path: path.display().to_string(), sha256 });
+        model_files.push(ModelFile { path: path.display().to_string(), sha256: digest(&file)? });
+    }
+
+    // Add the files that the section includes from outside the folder
+    let inside = std::fs::canonicalize(folder).with_context(|| format!("cannot resolve {}", folder.display()))?;
+    let root = std::fs::canonicalize(pdk_root()).unwrap_or_else(|_| pdk_root());
+    let mut outside = Vec::new();
+    for file in super::bins::section_files(library, section)? {
+        let real = std::fs::canonicalize(&file).with_context(|| format!("cannot resolve model file {}", file.display()))?;
+        if !real.starts_with(&inside) && !outside.contains(&real) {
+            outside.push(real);
+        }
+    }
+    outside.sort();
+    for file in outside {
+        model_files.push(ModelFile { path: stored_library(&file, &root), sha256: digest(&file)? });
     }
     Ok(Provenance { model_library: stored_library(library, &pdk_root()), model_files, ngspice_options })
+}
+
+fn digest(file: &Path) -> Result<String> {
+    let bytes = std::fs::read(file).with_context(|| format!("cannot read model file {}", file.display()))?;
+    Ok(Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect())
 }
 
 /// The text kept for a model library, so that a record written here still serves on a machine with another PDK_ROOT.
@@ -85,7 +103,7 @@ mod tests {
     fn other_libraries_keep_the_path_given() {
         let pdk_root = Path::new("/opt/pdk");
         for given in [
-            "build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice",
+            "build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice",
             "/work/models/sky130.lib.spice",
             "/opt/pdk2/sky130A/libs.tech/combined/sky130.lib.spice",
         ] {
@@ -102,25 +120,40 @@ mod tests {
     fn model_files_are_relative_to_the_library_folder() {
         let folder = std::env::temp_dir().join(format!("igrav-provenance-{}", std::process::id()));
         std::fs::create_dir_all(folder.join("continuous")).unwrap();
-        std::fs::write(folder.join("sky130.lib.spice"), "* library\n").unwrap();
+        std::fs::write(folder.join("sky130.lib.spice"), "* library\n.lib tt\n.include continuous/models_fet.spice\n.endl tt\n").unwrap();
         std::fs::write(folder.join("continuous/models_fet.spice"), "* models\n").unwrap();
-        let record = provenance(&folder.join("sky130.lib.spice"), vec!["gmin=1e-18".to_string()]).unwrap();
+        let record = provenance(&folder.join("sky130.lib.spice"), "tt", vec!["gmin=1e-18".to_string()]).unwrap();
         let paths: Vec<&str> = record.model_files.iter().map(|file| file.path.as_str()).collect();
         eprintln!("{} {paths:?}", record.model_library);
         assert_eq!(paths, ["continuous/models_fet.spice", "sky130.lib.spice"]);
         assert_eq!(record.model_library, folder.join("sky130.lib.spice").display().to_string());
 
-        let missing = format!("{:#}", provenance(&folder.join("nokit.lib.spice"), Vec::new()).unwrap_err());
+        let missing = format!("{:#}", provenance(&folder.join("nokit.lib.spice"), "tt", Vec::new()).unwrap_err());
         eprintln!("{missing}");
         assert!(missing.contains("nokit.lib.spice"));
         std::fs::remove_dir_all(&folder).unwrap();
     }
-}
 
-/// The model library that a stored provenance names.
-pub fn resolve(model_library: &str) -> std::path::PathBuf {
-    match model_library.strip_prefix("$PDK_ROOT/") {
-        Some(rest) => std::path::Path::new(&std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string())).join(rest),
-        None => std::path::PathBuf::from(model_library),
+    #[test]
+    fn files_that_the_section_reads_outside_the_folder_are_kept() {
+        let top = std::env::temp_dir().join(format!("igrav-provenance-outside-{}", std::process::id()));
+        std::fs::create_dir_all(top.join("library")).unwrap();
+        std::fs::create_dir_all(top.join("reference")).unwrap();
+        std::fs::write(top.join("library/sky130.lib.spice"), "* library\n.lib tt\n.include ../reference/special.spice\n.endl tt\n").unwrap();
+        std::fs::write(top.join("reference/special.spice"), "* special\n").unwrap();
+        std::fs::write(top.join("reference/unread.spice"), "* not included\n").unwrap();
+        let record = provenance(&top.join("library/sky130.lib.spice"), "tt", Vec::new()).unwrap();
+        let paths: Vec<&str> = record.model_files.iter().map(|file| file.path.as_str()).collect();
+        eprintln!("{paths:?}");
+        let special = std::fs::canonicalize(top.join("reference/special.spice")).unwrap();
+        assert_eq!(paths, ["sky130.lib.spice", special.to_str().unwrap()]);
+
+        // the digest follows the file's bytes
+        std::fs::write(top.join("reference/special.spice"), "* special, changed\n").unwrap();
+        let changed = provenance(&top.join("library/sky130.lib.spice"), "tt", Vec::new()).unwrap();
+        assert_ne!(changed.model_files[1].sha256, record.model_files[1].sha256);
+        assert_eq!(changed.model_files[0], record.model_files[0]);
+        assert!(provenance(&top.join("library/sky130.lib.spice"), "nokit", Vec::new()).is_err());
+        std::fs::remove_dir_all(&top).unwrap();
     }
 }

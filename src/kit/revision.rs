@@ -31,8 +31,10 @@ pub struct Revision {
     pub old_value: f64,
     pub new_value: f64,
     pub added: f64,
-    /// include lines of the copy that now name the source's own files outside its folder
-    pub redirected_includes: usize,
+    /// the revised library, e.g. build/revisions/NAME/libs.tech/combined/sky130.lib.spice
+    pub library: String,
+    /// folders beside the copied library folder that link to the source's own, for includes that leave it
+    pub links: Vec<String>,
     /// stored form of the library that was copied
     pub source: String,
     pub section: String,
@@ -182,12 +184,10 @@ fn lexical(path: &Path) -> PathBuf {
     folded
 }
 
-/// Points every include of the copy that leaves the library folder at the source's file. The kit's corner files
-/// include models from libs.ref by relative paths (../../../libs.ref/...), which would miss from the copy's place.
-/// Returns the count of include lines changed.
-fn redirect_includes(source: &Path, copy: &Path) -> Result<usize> {
-    let mut count = 0;
-    let mut pending = vec![copy.to_path_buf()];
+/// Every file that an include of the folder names outside the folder, with `..` folded.
+fn outside_targets(source: &Path) -> Result<Vec<PathBuf>> {
+    let mut targets = Vec::new();
+    let mut pending = vec![source.to_path_buf()];
     while let Some(folder) = pending.pop() {
         for entry in std::fs::read_dir(&folder).with_context(|| format!("cannot list {}", folder.display()))? {
             let path = entry?.path();
@@ -198,29 +198,40 @@ fn redirect_includes(source: &Path, copy: &Path) -> Result<usize> {
             let Ok(text) = String::from_utf8(std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?) else {
                 continue;
             };
-            let relative = path.strip_prefix(copy).expect("a file of the copy");
-            let source_folder = source.join(relative).parent().map(Path::to_path_buf).unwrap_or_else(|| source.to_path_buf());
-            let mut changed = 0;
-            let lines: Vec<String> = text
-                .split_inclusive('\n')
-                .map(|line| {
-                    let Some(target) = include_target(line) else { return line.to_string() };
-                    let resolved = lexical(&source_folder.join(target));
-                    if resolved.starts_with(source) {
-                        return line.to_string();
-                    }
-                    changed += 1;
-                    let ending = &line[line.trim_end().len()..];
-                    format!("{} \"{}\"{ending}", line.split_whitespace().next().unwrap_or_default(), resolved.display())
-                })
-                .collect();
-            if changed > 0 {
-                write_atomic(&path, lines.concat().as_bytes())?;
-                count += changed;
+            for line in text.lines() {
+                let Some(target) = include_target(line) else { continue };
+                let resolved = lexical(&folder.join(target));
+                if !resolved.starts_with(source) && !targets.contains(&resolved) {
+                    targets.push(resolved);
+                }
             }
         }
     }
-    Ok(count)
+    targets.sort();
+    Ok(targets)
+}
+
+/// The copy's layout: the library folder under its path from the nearest folder that also holds every outside
+/// include, and one link for each top folder of those includes. The kit's corner files reach libs.ref by relative
+/// paths (../../../libs.ref/...), so the copy keeps them working without editing a byte of them.
+fn layout(source: &Path) -> Result<(PathBuf, PathBuf, Vec<String>)> {
+    let targets = outside_targets(source)?;
+    let mut ancestor = source.to_path_buf();
+    while !targets.iter().all(|target| target.starts_with(&ancestor)) {
+        if !ancestor.pop() {
+            bail!("the includes of {} share no folder with it", source.display());
+        }
+    }
+    let inner = source.strip_prefix(&ancestor).expect("an ancestor").to_path_buf();
+    let first = |path: &Path| path.components().next().map(|part| part.as_os_str().to_string_lossy().to_string());
+    let mut links: Vec<String> =
+        targets.iter().filter_map(|target| first(target.strip_prefix(&ancestor).expect("an ancestor"))).collect();
+    links.sort();
+    links.dedup();
+    if let Some(shared) = links.iter().find(|link| first(&inner).as_deref() == Some(link.as_str())) {
+        bail!("includes of {} reach into {shared}, which also holds the library folder, so the copy cannot link it", source.display());
+    }
+    Ok((ancestor, inner, links))
 }
 
 /// The file named by an `.include` or `.inc` line, without its quotes.
@@ -262,7 +273,7 @@ impl Drop for Partial {
 }
 
 /// Copies the folder of `library` to `out` with one parameter of one model card changed, and writes revision.json
-/// beside it. Includes that leave the folder are pointed at the source's files. The copy is built under a temporary name and renamed into place, and an earlier revision at `out` is
+/// in `out`. The copy is built under a temporary name and renamed into place, and an earlier revision at `out` is
 /// removed first, so a failed run leaves no folder at `out`.
 pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command: &str) -> Result<Revision> {
     if !change.add.is_finite() {
@@ -298,7 +309,8 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
     let new_value = old_value + change.add;
     let relative = found.file.strip_prefix(folder).with_context(|| format!("{} is outside {}", found.file.display(), folder.display()))?;
 
-    // build the copy under a temporary name
+    // build the copy under a temporary name, in the source's layout
+    let (ancestor, inner, links) = layout(&lexical(&source))?;
     let name = out.file_name().ok_or_else(|| anyhow!("--out {} names no folder", out.display()))?.to_string_lossy().to_string();
     let parent = out.parent().filter(|parent| !parent.as_os_str().is_empty()).unwrap_or(Path::new("."));
     std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
@@ -307,17 +319,21 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
         std::fs::remove_dir_all(&partial_path).with_context(|| format!("cannot remove {}", partial_path.display()))?;
     }
     let mut partial = Partial(Some(partial_path.clone()));
-    copy_folder(folder, &partial_path)?;
+    copy_folder(folder, &partial_path.join(&inner))?;
+    for link in &links {
+        std::os::unix::fs::symlink(ancestor.join(link), partial_path.join(link))
+            .with_context(|| format!("cannot link {} in {}", link, partial_path.display()))?;
+    }
 
     // change the value in the copy
-    let copied = partial_path.join(relative);
+    let copied = partial_path.join(&inner).join(relative);
     let text = std::fs::read_to_string(&copied).with_context(|| format!("cannot read {} as text", copied.display()))?;
     let revised = format!("{}{new_value}{}", &text[..found.start], &text[found.end..]);
     write_atomic(&copied, revised.as_bytes())?;
-    let redirected_includes = redirect_includes(&lexical(&source), &partial_path)?;
 
     // read the value back from the copy
-    let check = find(&models::library_files(&partial_path.join(library.file_name().unwrap_or_default()))?, change.model, change.parameter)?;
+    let library_name = library.file_name().unwrap_or_default();
+    let check = find(&models::library_files(&partial_path.join(&inner).join(library_name))?, change.model, change.parameter)?;
     if spice_number(&check.text)? != new_value || check.line != found.line {
         bail!("the copy holds {} = {} on line {}, not {new_value} on line {}", change.parameter, check.text, check.line, found.line);
     }
@@ -331,7 +347,8 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
         old_value,
         new_value,
         added: change.add,
-        redirected_includes,
+        library: out.join(&inner).join(library_name).display().to_string(),
+        links,
         source: provenance::stored_library(library, &provenance::pdk_root()),
         section: section.to_string(),
         command: command.to_string(),

@@ -104,9 +104,9 @@ igrav model-revision --corner tt --model nshort_model.48 --parameter vth0 --add 
     --out build/revisions/nshort48_vth0_plus3mV
 ```
 
-This copies the folder of the kit's model library (`libs.tech/combined`, about 3 MB) to `--out`, finds the one `.model nshort_model.48` card in any file of the folder (with its `+` continuation lines), and adds 0.003 to its one `vth0` value. The file must be one that the corner's section includes. A card or a parameter that is found zero or several times, or a value that is not a plain number (an expression in braces, for example), stops the command with an error that names it. Only cards inside the folder can be changed, so the models that the corner files include from `libs.ref` (special_nfet_01v8 among them) cannot be revised this way.
+This copies the folder of the kit's model library (`libs.tech/combined`, about 3 MB) to `--out/libs.tech/combined`, finds the one `.model nshort_model.48` card in any file of the folder (with its `+` continuation lines), and adds 0.003 to its one `vth0` value. The file must be one that the corner's section includes. A card or a parameter that is found zero or several times, or a value that is not a plain number (an expression in braces, for example), stops the command with an error that names it. Only cards inside the folder can be changed, so the models that the corner files include from `libs.ref` (special_nfet_01v8 among them) cannot be revised this way.
 
-The kit's corner files include those `libs.ref` models by relative paths that leave the folder (`../../../libs.ref/...`), which would not be found from the copy. Every such include line of the copy is therefore rewritten to the absolute path of the kit's file (182 lines at present). No other line differs from the kit.
+The kit's corner files include those `libs.ref` models by relative paths that leave the folder (`../../../libs.ref/...`). The copy therefore keeps the kit's layout, and `--out/libs.ref` is a link to the kit's own `libs.ref`, so those includes reach the kit's files and no line but the changed value differs from the kit. The drift stage then finds exactly one model file that differs from the baseline's (`continuous/models_fet.spice`).
 
 The copy is built in a temporary folder beside `--out` and renamed into place when it is complete. An earlier revision at `--out` is removed when the command starts, so a failed run leaves no folder there for a later step to take as done. A folder at `--out` that holds no `revision.json` is never removed. `build/` is ignored by git, so the copy is never committed.
 
@@ -115,14 +115,15 @@ The copy is built in a temporary folder beside `--out` and renamed into place wh
 | model, parameter | the card and the parameter changed |
 | file, line | the file under the library folder and the line of the value |
 | old_value, new_value, added | the value before and after, and the amount added |
-| redirected_includes | include lines pointed at the kit's own files |
+| library | the revised model library, `--out/libs.tech/combined/sky130.lib.spice` |
+| links | the folders beside the copy that link to the kit's own (`libs.ref`) |
 | source, section | the model library copied, stored as in `run.json`, and the corner's section |
 | command | the command that built the copy |
 
 You then run a seed set on the copy and compare it with the plain run of the same set:
 
 ```
-igrav devices --corner tt --set A --model-library build/revisions/nshort48_vth0_plus3mV/sky130.lib.spice \
+igrav devices --corner tt --set A --model-library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice \
     --name nshort48_vth0_plus3mV
 ```
 
