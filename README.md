@@ -51,6 +51,17 @@ The report also gives the least factor above 1 by which every written late `cell
 
 `igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly that card's sizes, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
 
+The drift gates at tt, from `make drift` on commit "Keep the kit's layout in a model revision with libs.ref linked, digest the files that the section includes from outside the library folder, and refresh the tt baseline and drift report" (14 sizes, so each of the 70 tests of the family runs at 1.43e-4):
+
+| case | tests | drifted sizes | figure for nfet_01v8 at W = 0.42 um |
+|---|---|---|---|
+| tt_rerun | paired | 0 of 14 | every paired difference 0 |
+| tt_reltol_1e-4 | paired | 0 of 14 | every difference below its floor |
+| tt_set_c | unpaired | 0 of 14 | score 4.902 against 4.843 + 3.763 x sqrt(0.0832^2 + 0.0810^2) = 5.280 |
+| nshort48_vth0_plus3mV | paired | 2 of 14, exactly nfet_01v8 at W = 0.42 and 0.52 um | paired Vt +3.055 mV against a bound of 1 mV, log10 Ioff -0.036 decade against 0.01 |
+| ss, ff | paired | 14 of 14 each | every score at least 10 times its threshold, and all 56 metric means beyond their bounds |
+| ten fresh sets (seeds 3001 to 3500) | unpaired | none in any set, a score and not a gate | |
+
 ## Running it
 
 On a fresh machine you need only two commands, run from the repository root:
@@ -150,7 +161,8 @@ The time points before the change were counted in a copy of the earlier commit t
 | model library parse time per session | 3.9 to 7.3 s | earlier CI runs and `make sample IGRAV_JOBS=8`, `bench.json` |
 | peak memory of a worker before each plot was destroyed after reading | about 280 MB (clkbufkapwr_1) and 500 MB (inputiso0p_1) | `IGRAV_JOBS=2 make lib` at the commit before "Keep libngspice loaded for the process" |
 | sigma reference, 200 samples at 4 points an arc | 37 s (clkbufkapwr_1), 36 s (clkinvkapwr_1), 91 s (inputiso0p_1), 88 s (inputiso1p_1), 103 s (isobufsrc_1) | CI run, `sigma_reference.json` |
-| CI wall time, 2 cores | 1634 s: `make test` 1295 s (five cells 470 s, sigma reference 355 s, the rest the release build, devices and drift, cargo test and pytest) and `signoff run` 339 s, of which 335 s are the fault entries | CI run |
+| CI wall time, 2 cores | 1782 s: `make test` 1397 s (five cells 481 s, devices and drift 140 s, sigma reference 373 s, the rest the release build, cargo test and pytest) and `signoff run` 385 s, of which 381 s are the fault entries | CI run of commit "Keep the kit's layout in a model revision with libs.ref linked, digest the files that the section includes from outside the library folder, and refresh the tt baseline and drift report" |
+| CI wall time, 2 cores, before the drift repairs | 1634 s: `make test` 1295 s (five cells 470 s, sigma reference 355 s) and `signoff run` 339 s, of which 335 s are the fault entries | CI run of commit "Refresh the Liberty sample and the sigma check report from the windowed step" |
 | CI wall time, 2 cores, before the windowed step | 2212 s: `make test` 1695 s (five cells 1001 s, sigma reference 349 s) and `signoff run` 517 s, of which 513 s are the fault entries | the run before the change |
 | build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
@@ -164,11 +176,11 @@ CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall ti
 | item | in CI | core-minutes |
 |---|---|---|
 | build from a clean `HOME` (crates fetched, release build) | yes | 3.0 measured |
-| cells at tt: five cells, full grid, 50 samples and the pilots | yes | 15.7 measured |
-| devices: tt, ss and ff set A with the batch check, tt set B and tt at reltol 1e-4, drift gates and report | yes | 2.3 measured |
-| sigma reference at tt for five cells, 200 samples at 4 points an arc | yes | 11.8 measured |
-| Python set-up, cargo test and pytest with the hand checks and the sigma check | yes | 9.8 measured |
-| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 11.3 measured |
+| cells at tt: five cells, full grid, 50 samples and the pilots | yes | 16.0 measured |
+| devices: tt, ss and ff set A with the batch check, tt set C, the ten fresh sets, the model revision and tt at reltol 1e-4, drift gates and report | yes | 4.7 measured |
+| sigma reference at tt for five cells, 200 samples at 4 points an arc | yes | 12.4 measured |
+| Python set-up, cargo test and pytest with the hand checks and the sigma check | yes | 10.5 measured |
+| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 12.8 measured |
 | ss and ff cells, the latch, report candidates, paths | not built yet | about 55 estimated: four cell runs at ss and ff at about 3 to 6 core-minutes each as measured at tt, their sigma reference about 8, the latch with its constraints about 15, candidates 5, paths 3, and a fault copy for each |
 
-The total measured in CI is 54.5 core-minutes, 27.2 minutes on two cores, against 73.7 core-minutes (36.9 minutes) in the run before the windowed step. The fixed lists of the later issues are sized to keep CI under 55 minutes on two cores (review row D4). The estimate above leaves little margin, so a cell or corner that does not fit moves to `make all` and is listed in `signoff/pending`.
+The total measured in CI is 59.4 core-minutes, 29.7 minutes on two cores, against 54.5 core-minutes before the drift repairs and 73.7 core-minutes (36.9 minutes) before the windowed step. The build row is the earlier run's figure, and the Python row is what is left of `make test`. The fixed lists of the later issues are sized to keep CI under 55 minutes on two cores (review row D4). With the estimate above the total comes to about 114 core-minutes, 57 minutes on two cores, which is past that limit, so the fixed lists must be sized from the latch's measured cost, and a cell or corner that does not fit moves to `make all` and is listed in `signoff/pending`.
