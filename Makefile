@@ -148,7 +148,7 @@ DRIFT_RESULTS := $(foreach case,$(DRIFT_CASES),$(BUILD)/drift/$(call drift_name,
 
 # False drifts over the fresh sets, a score and never a gate
 $(BUILD)/drift/fresh.json: baselines/tt.json $(BUILD)/devices/tt/fresh/samples.csv $(IGRAV)
-	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/tt/fresh/samples.csv --sets 10 --case fresh --json $@
+	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/tt/fresh/samples.csv --fresh-sets --case fresh --json $@
 
 reports/drift.md: $(DRIFT_RESULTS) $(BUILD)/drift/fresh.json $(IGRAV)
 	$(IGRAV) drift-report --out $@ --fresh $(BUILD)/drift/fresh.json $(DRIFT_RESULTS)

@@ -146,20 +146,20 @@ enum Step {
         baseline: PathBuf,
         candidate: PathBuf,
         /// exit non-zero when any device size drifts
-        #[arg(long, conflicts_with_all = ["expect", "expect_bin", "sets"])]
+        #[arg(long, conflicts_with_all = ["expect", "expect_bin", "fresh_sets"])]
         fail_on_drift: bool,
         /// exit non-zero when any device size disagrees
-        #[arg(long, value_enum, conflicts_with_all = ["expect_bin", "sets"])]
+        #[arg(long, value_enum, conflicts_with_all = ["expect_bin", "fresh_sets"])]
         expect: Option<igrav::drift::Expectation>,
         /// exit non-zero unless exactly the sizes that select this model card drift (e.g. nshort_model.48)
-        #[arg(long, value_name = "MODEL", conflicts_with = "sets")]
+        #[arg(long, value_name = "MODEL", conflicts_with = "fresh_sets")]
         expect_bin: Option<String>,
         /// read the sizes listed as misses of this case from the pending list (e.g. signoff/pending)
-        #[arg(long, value_name = "FILE", conflicts_with = "sets")]
+        #[arg(long, value_name = "FILE", conflicts_with = "fresh_sets")]
         misses: Option<PathBuf>,
-        /// judge the candidate as this many fresh sets of the baseline's sample count, a score and never a gate
+        /// judge the candidate as fresh sets of the baseline's sample count each, a score and never a gate
         #[arg(long)]
-        sets: Option<usize>,
+        fresh_sets: bool,
         /// name of the case in the report (default: the candidate's folder)
         #[arg(long)]
         case: Option<String>,
@@ -171,7 +171,7 @@ enum Step {
     DriftReport {
         #[arg(long, default_value = "reports/drift.md")]
         out: PathBuf,
-        /// verdicts of `drift --sets`, reported as false drifts
+        /// verdicts of `drift --fresh-sets`, reported as false drifts
         #[arg(long)]
         fresh: Option<PathBuf>,
         #[arg(required = true)]
@@ -345,12 +345,12 @@ fn run() -> Result<()> {
 
 fn drift(command: Step) -> Result<()> {
     match command {
-        Step::Drift { baseline, candidate, fail_on_drift, expect, expect_bin, misses, sets, case, json } => {
+        Step::Drift { baseline, candidate, fail_on_drift, expect, expect_bin, misses, fresh_sets, case, json } => {
             let name = case.unwrap_or_else(|| igrav::drift::case_name(&candidate));
 
             // Judge fresh sets block by block
-            if let Some(sets) = sets {
-                let cases = igrav::drift::Case::run_blocks(&name, &baseline, &candidate, sets)?;
+            if fresh_sets {
+                let cases = igrav::drift::Case::run_blocks(&name, &baseline, &candidate)?;
                 for case in &cases {
                     print!("{}", case.table());
                 }

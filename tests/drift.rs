@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use igrav::drift::baseline::{Baseline, DeviceBaseline, Provenance};
-use igrav::drift::compare::{compare, compare_device, disagreements, DeviceVerdict, Expectation, Family, Pairing};
+use igrav::drift::compare::{compare, compare_device, DeviceVerdict, Family, Pairing};
 use igrav::drift::samples::{self, DeviceSamples};
 use igrav::stats::fit::{self, Gaussian, Vector};
 
@@ -82,8 +82,14 @@ fn set_a_against_its_own_fit_is_steady() {
         assert!(verdict.metrics.iter().all(|metric| metric.variance.statistic.is_none() && !metric.variance.changed));
         assert!(verdict.metrics.iter().all(|metric| metric.mean.difference == 0.0 && !metric.mean.changed));
     }
-    assert!(disagreements(&verdicts, Expectation::Steady).is_empty());
-    assert_eq!(disagreements(&verdicts, Expectation::Drift).len(), verdicts.len());
+
+    // as a case, every size disagrees with an expected drift
+    let baseline_path = scratch("own_fit_baseline.json");
+    baseline.write(&baseline_path).unwrap();
+    for (expected, missed) in [(igrav::drift::Expected::Steady, 0), (igrav::drift::Expected::Drift, verdicts.len())] {
+        let case_result = igrav::drift::Case::run("own", &baseline_path, &case("A/samples.csv"), Some(expected)).unwrap();
+        assert_eq!(case_result.disagreements().len(), missed);
+    }
 }
 
 #[test]
@@ -488,17 +494,23 @@ fn run_records_name_the_run_and_its_changes() {
 fn fresh_sets_are_judged_block_by_block() {
     let baseline_path = scratch("fresh_baseline.json");
     baseline().write(&baseline_path).unwrap();
-    let cases = igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("fresh/samples.csv"), 3).unwrap();
+    let cases = igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("fresh/samples.csv")).unwrap();
     let seeds: Vec<(u64, u64)> = cases.iter().map(|case| (case.candidate_seeds.first, case.candidate_seeds.last)).collect();
     println!("{seeds:?}, drifted {:?}", cases.iter().map(|case| case.drifted()).collect::<Vec<_>>());
     assert_eq!(seeds, [(3001, 3050), (3051, 3100), (3101, 3150)]);
     assert!(cases.iter().all(|case| case.pairing == Pairing::Unpaired && case.expected.is_none()));
     assert_eq!(cases[2].case, "fresh/3");
 
-    // the count must split the run into sets of the baseline's size
-    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("fresh/samples.csv"), 2).unwrap_err());
-    assert!(error.contains("has 150 samples, not 2 sets of 50"), "{error}");
-    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("A/samples.csv"), 1).unwrap_err());
+    // the run must split into whole sets of the baseline's size
+    let short = scratch("fresh_short/samples.csv");
+    std::fs::create_dir_all(short.parent().unwrap()).unwrap();
+    let text = std::fs::read_to_string(case("fresh/samples.csv")).unwrap();
+    let kept: Vec<&str> = text.lines().filter(|line| !line.contains(",150,3150,")).collect();
+    std::fs::write(&short, kept.join("\n") + "\n").unwrap();
+    std::fs::copy(case("fresh/run.json"), short.with_file_name("run.json")).unwrap();
+    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &short).unwrap_err());
+    assert!(error.contains("has 149 samples, which is no whole number of sets of the baseline's 50"), "{error}");
+    let error = format!("{:#}", igrav::drift::Case::run_blocks("fresh", &baseline_path, &case("A/samples.csv")).unwrap_err());
     assert!(error.contains("block 1 is on the baseline's seeds"), "{error}");
 }
 

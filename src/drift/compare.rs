@@ -230,8 +230,3 @@ pub fn compare(baseline: &Baseline, candidate: &[DeviceSamples]) -> Result<(Pair
     }
     Ok((pairing, verdicts))
 }
-
-/// Sizes whose verdict disagrees with the expectation.
-pub fn disagreements(verdicts: &[DeviceVerdict], expected: Expectation) -> Vec<&DeviceVerdict> {
-    verdicts.iter().filter(|verdict| verdict.drift != (expected == Expectation::Drift)).collect()
-}

@@ -13,7 +13,7 @@ use serde::{Deserialize, Serialize};
 
 pub use baseline::{Baseline, DeviceBaseline, Provenance, SeedRange};
 pub use crate::kit::provenance::provenance;
-pub use compare::{compare, disagreements, score, DeviceVerdict, Expectation, Family, Pairing};
+pub use compare::{compare, score, DeviceVerdict, Expectation, Family, Pairing};
 pub use samples::DeviceSamples;
 
 use samples::METRIC_COLUMNS;
@@ -220,15 +220,16 @@ impl Case {
     }
 
     /// Judges a run of several candidate sets, block by block of the baseline's sample count, as cases of their own.
-    pub fn run_blocks(name: &str, baseline_path: &Path, candidate_path: &Path, blocks: usize) -> Result<Vec<Case>> {
+    pub fn run_blocks(name: &str, baseline_path: &Path, candidate_path: &Path) -> Result<Vec<Case>> {
         let baseline = Baseline::read(baseline_path)?;
         let sizes = samples::read(candidate_path)?;
         let record = RunRecord::beside(candidate_path)?;
         let length = baseline.devices[0].samples.len();
+        let blocks = sizes[0].samples.len() / length;
         for size in &sizes {
-            if size.samples.len() != blocks * length {
+            if blocks == 0 || size.samples.len() != blocks * length {
                 bail!(
-                    "{}: {} has {} samples, not {blocks} sets of {length}",
+                    "{}: {} has {} samples, which is no whole number of sets of the baseline's {length}",
                     candidate_path.display(),
                     size.label(),
                     size.samples.len()
@@ -300,7 +301,7 @@ impl Case {
         serde_json::from_str(&text).with_context(|| format!("drift case {} is not valid", path.display()))
     }
 
-    /// Reads the verdicts of `igrav drift --sets`.
+    /// Reads the verdicts of `igrav drift --fresh-sets`.
     pub fn read_blocks(path: &Path) -> Result<Vec<Case>> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read fresh sets {}", path.display()))?;
         let cases: Vec<Case> = serde_json::from_str(&text).with_context(|| format!("fresh sets {} are not valid", path.display()))?;

@@ -71,7 +71,7 @@ You can judge any run yourself:
 igrav drift baselines/tt.json build/devices/tt/reltol_1e-4/samples.csv
 ```
 
-It prints which tests ran and, per device size, the score and its threshold, each metric's mean difference and ratio of standard deviations (marked `!` for a change), and the verdict. The command reads no configuration. It exits with a non-zero status on drift only with `--fail-on-drift`. With `--expect steady`, `--expect drift` or `--expect-bin MODEL` it fails when any device size disagrees, and `--misses signoff/pending` reads the listed misses. `--sets 10` judges a run of ten fresh sets block by block, as `make drift` does for the score. `--json FILE` keeps the verdicts for `igrav drift-report`.
+It prints which tests ran and, per device size, the score and its threshold, each metric's mean difference and ratio of standard deviations (marked `!` for a change), and the verdict. The command reads no configuration. It exits with a non-zero status on drift only with `--fail-on-drift`. With `--expect steady`, `--expect drift` or `--expect-bin MODEL` it fails when any device size disagrees, and `--misses signoff/pending` reads the listed misses. `--fresh-sets` judges a run of several fresh sets (`devices.fresh_sets`) block by block, as `make drift` does for the score. `--json FILE` keeps the verdicts for `igrav drift-report`.
 
 The candidate must hold the same device sizes as the baseline. Its `run.json`, which `igrav devices` writes beside the samples, must be present. The stage lists the corner, model library, model files and options in which the candidate's run differs from the baseline's.
 
