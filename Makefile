@@ -1,6 +1,5 @@
 # IGRAV build
 
-CORNERS ?= tt
 DEVICE_CORNERS ?= tt ss ff
 SIGMA_CORNERS ?= tt
 BUILD := build
@@ -9,46 +8,59 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline sigma-reference sigma-check grid-check test signoff sample clean-cells clean-devices
+.PHONY: all lib devices drift baseline sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
 .DELETE_ON_ERROR:
-
-all: lib
+.DEFAULT_GOAL := lib
 
 $(IGRAV): Cargo.toml $(wildcard Cargo.lock src/*.rs src/*/*.rs)
 	cargo build --release
 	@touch $@
 
-# Read the cell list from config/igrav.toml through igrav, which checks the
-# configuration. make builds the included file first and then starts again.
+# Read the cell lists, the library corners and the source lists from igrav, which
+# checks the configuration and keeps the one copy of each. make builds the
+# included file first and then starts again.
 ifneq ($(MAKECMDGOALS),clean-cells)
 include $(BUILD)/cells.mk
 endif
 
-$(BUILD)/cells.mk: config/igrav.toml | $(IGRAV)
+$(BUILD)/cells.mk: config/igrav.toml $(IGRAV)
 	@mkdir -p $(@D)
-	names=$$($(IGRAV) cells) && echo "CONFIGURED_CELLS :=" $$names > $@.tmp
+	$(IGRAV) cells --makefile > $@.tmp
 	mv $@.tmp $@
 
 CELLS ?= $(CONFIGURED_CELLS)
+CORNERS ?= $(LIBRARY_CORNERS)
 
-# Monte Carlo and Liberty per corner and cell. The samples depend on the
-# bench's own sources and take the binary as an order-only prerequisite, so a
-# change to the Liberty writer alone reruns only the Liberty step.
-BENCH_SOURCES := config/igrav.toml templates/cell_bench.sp src/config.rs src/samples.rs src/main.rs src/workers.rs \
-	$(wildcard src/cell/*.rs src/ngspice/*.rs src/kit/*.rs)
+# make test characterises the fixed list of library.fresh_cells afresh and runs the
+# reference of library.fresh_references again; every other cell file and reference
+# is the committed one. make all sets SCOPE=all and builds every one afresh.
+ifeq ($(SCOPE),all)
+fresh_cells = $(CELLS)
+fresh_references = $(CELLS)
+else
+fresh_cells = $(filter $(CELLS),$(FRESH_CELLS_$(1)))
+fresh_references = $(filter $(CELLS),$(FRESH_REFERENCES_$(1)))
+endif
 
-# A source change reruns the Monte Carlo of the cells in RERUN_CELLS only. The
-# others keep the samples they have, which suits a fault copy that alters one cell.
+# A source change reruns the Monte Carlo and rewrites the Liberty of the cells in
+# RERUN_CELLS only. The others keep what they have, which suits a fault copy that
+# alters one cell. The cells in NOMINAL_ONLY are run without their Monte Carlo and
+# written with nominal tables alone, for a fault copy whose check reads nothing else.
 RERUN_CELLS ?= $(CELLS)
+NOMINAL_ONLY ?=
+nominal_option = $(if $(filter $(1),$(NOMINAL_ONLY)),--nominal-only)
 
 define cell_rules
 $(BUILD)/cells/$(1)/$(2)/samples.csv: $(if $(filter $(2),$(RERUN_CELLS)),$(BENCH_SOURCES)) | $(IGRAV)
-	$(IGRAV) cell --corner $(1) --cell $(2) --jobs $(JOBS)
+	$(IGRAV) cell --corner $(1) --cell $(2) --jobs $(JOBS) $(call nominal_option,$(2))
 
-$(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(IGRAV)
-	$(IGRAV) liberty --corner $(1) --cell $(2)
+$(BUILD)/lib/$(1)/cells/$(2).lib: $(BUILD)/cells/$(1)/$(2)/samples.csv $(if $(filter $(2),$(RERUN_CELLS)),$(IGRAV)) | $(IGRAV)
+	$(IGRAV) liberty --corner $(1) --cell $(2) $(call nominal_option,$(2))
 endef
-$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(foreach cell,$(call fresh_cells,$(corner)),$(eval $(call cell_rules,$(corner),$(cell)))))
+
+# the cell file that a corner's library takes: the fresh one or the committed one
+cell_file = $(if $(filter $(2),$(call fresh_cells,$(1))),$(BUILD)/lib/$(1)/cells/$(2).lib,liberty/$(1)/$(2).lib)
 
 # merge the cell groups under the corner header, leaving out every cell
 # that signoff/pending lists with a sigma miss or a grid miss
@@ -58,7 +70,7 @@ define library_rules
 $(BUILD)/lib/$(1)/header.lib: config/igrav.toml $(IGRAV)
 	$(IGRAV) header --corner $(1)
 
-$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(filter-out $(LEFT_OUT),$(CELLS)),$(BUILD)/lib/$(1)/cells/$(cell).lib) signoff/pending
+$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(filter-out $(LEFT_OUT),$(CELLS)),$(call cell_file,$(1),$(cell))) signoff/pending
 	cat $$(filter %.lib,$$^) > $$@.tmp
 	echo "}" >> $$@.tmp
 	mv $$@.tmp $$@
@@ -67,16 +79,19 @@ $(foreach corner,$(CORNERS),$(eval $(call library_rules,$(corner))))
 
 lib: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib)
 
-# Independent sigma reference per cell at its unseen points. The check reads every
-# cell's own Liberty, left out of the merged library or not.
+# Independent sigma reference at the unseen points, and its figures per point. The
+# check reads the committed figures, which the rebuilt ones must equal.
 define sigma_rules
-$(BUILD)/check/$(1)/$(2)/sigma_reference.csv: $(BUILD)/cells/$(1)/$(2)/samples.csv templates/sigma_reference.sp config/igrav.toml $(wildcard src/sigma/*.rs) | $(IGRAV)
+$(BUILD)/check/$(1)/$(2)/sigma_reference.csv: $(BUILD)/cells/$(1)/$(2)/samples.csv $(REFERENCE_SOURCES) config/igrav.toml | $(IGRAV)
 	$(IGRAV) sigma-reference --corner $(1) --cell $(2) --jobs $(JOBS)
-endef
-$(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),$(eval $(call sigma_rules,$(corner),$(cell)))))
 
-sigma-reference: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(CELLS),\
-	$(BUILD)/check/$(corner)/$(cell)/sigma_reference.csv $(BUILD)/lib/$(corner)/cells/$(cell).lib))
+$(BUILD)/check/$(1)/$(2)/reference_points.csv: $(BUILD)/check/$(1)/$(2)/sigma_reference.csv $(VENV)/ready
+	$(VENV)/bin/python tests/python/reference_points.py --corner $(1) --cell $(2)
+endef
+$(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(call fresh_references,$(corner)),$(eval $(call sigma_rules,$(corner),$(cell)))))
+
+sigma-reference: $(foreach corner,$(SIGMA_CORNERS),$(foreach cell,$(call fresh_references,$(corner)),\
+	$(BUILD)/check/$(corner)/$(cell)/reference_points.csv))
 
 sigma-check: lib sigma-reference $(VENV)/ready
 	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner);)
@@ -167,13 +182,23 @@ test: lib devices drift sigma-reference $(VENV)/ready
 signoff: lib
 	signoff run signoff/igrav.toml
 
-# refresh the committed Liberty sample and sigma report from the build. The
-# sigma check runs here with --committed, which refuses a tree with
-# uncommitted changes, because the report names the commit it ran on.
+# Characterise every cell and run every reference afresh at every library corner,
+# then refresh the committed cell files and reference figures from the build
+all:
+	$(MAKE) SCOPE=all lib sigma-reference
+	$(MAKE) SCOPE=all refresh
+
+refresh:
+	set -e; $(foreach corner,$(CORNERS),mkdir -p liberty/$(corner) references/$(corner); \
+		$(foreach cell,$(call fresh_cells,$(corner)),cp $(BUILD)/lib/$(corner)/cells/$(cell).lib liberty/$(corner)/;) \
+		$(foreach cell,$(call fresh_references,$(corner)),cp $(BUILD)/check/$(corner)/$(cell)/reference_points.csv references/$(corner)/$(cell).csv;))
+
+# Refresh the committed sigma check report. It runs here with --committed, which
+# refuses a tree with uncommitted changes, because the report names the commit it
+# ran on, so commit the files of make all first.
 sample: lib sigma-reference $(VENV)/ready
 	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner) --committed;)
-	mkdir -p liberty reports
-	$(foreach corner,$(CORNERS),cp $(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib liberty/;)
+	mkdir -p reports
 	$(foreach corner,$(SIGMA_CORNERS),cp $(BUILD)/check/$(corner)/sigma_check_$(corner).md reports/;)
 
 clean-cells:

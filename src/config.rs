@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use anyhow::{anyhow, bail, Context, Result};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
 use crate::kit::Corner;
 use crate::liberty::MIN_SIDE_SAMPLES;
@@ -24,6 +24,7 @@ pub struct Config {
     pub sigma_check: SigmaCheck,
     pub bench: Bench,
     pub devices: Devices,
+    pub library: Library,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -32,7 +33,17 @@ pub struct Cells {
     pub names: Vec<String>,
 }
 
+/// Corners whose library is written, and what `make test` builds afresh at each. Every other cell file and
+/// reference is taken from its committed copy, which `make all` refreshes.
 #[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Library {
+    pub corners: Vec<String>,
+    pub fresh_cells: BTreeMap<String, Vec<String>>,
+    pub fresh_references: BTreeMap<String, Vec<String>>,
+}
+
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Grid {
     pub slew_first_ns: f64,
@@ -44,7 +55,7 @@ pub struct Grid {
     pub refine_ps: f64,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct MonteCarlo {
     pub samples: u32,
@@ -52,14 +63,14 @@ pub struct MonteCarlo {
 }
 
 /// The independent reference run of the sigma check.
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct SigmaCheck {
     pub samples: u32,
     pub first_seed: u64,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Bench {
     pub step_divisor: f64,
@@ -236,6 +247,7 @@ impl Config {
         }
         self.devices.check()?;
         check_cell_names(&self.cells.names)?;
+        self.check_library()?;
         if self.monte_carlo.samples < MIN_SAMPLES {
             bail!(
                 "monte_carlo.samples = {}: the early and late sigma need {MIN_SIDE_SAMPLES} samples on each side of the mean, so at least {MIN_SAMPLES}",
@@ -300,6 +312,46 @@ impl Config {
             }
         }
         Ok(())
+    }
+
+    /// Keeps the library's corners and fixed lists to configured corners and cells, each listed once.
+    fn check_library(&self) -> Result<()> {
+        let library = &self.library;
+        if library.corners.is_empty() {
+            bail!("library.corners is empty: list at least one corner");
+        }
+        for (index, corner) in library.corners.iter().enumerate() {
+            self.corner(corner).with_context(|| format!("library.corners lists {corner}"))?;
+            if library.corners[..index].contains(corner) {
+                bail!("library.corners lists {corner} twice");
+            }
+        }
+        for (key, lists) in [("fresh_cells", &library.fresh_cells), ("fresh_references", &library.fresh_references)] {
+            for (corner, cells) in lists {
+                if !library.corners.contains(corner) {
+                    bail!("library.{key} has a list for {corner}, which is not one of library.corners");
+                }
+                for (index, cell) in cells.iter().enumerate() {
+                    if !self.cells.names.contains(cell) {
+                        bail!("library.{key}.{corner} lists {cell}, which is not in cells.names");
+                    }
+                    if cells[..index].contains(cell) {
+                        bail!("library.{key}.{corner} lists {cell} twice");
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Cells that `make test` characterises afresh at a corner.
+    pub fn fresh_cells(&self, corner: &str) -> &[String] {
+        self.library.fresh_cells.get(corner).map_or(&[], Vec::as_slice)
+    }
+
+    /// Cells whose sigma reference `make test` runs again at a corner.
+    pub fn fresh_references(&self, corner: &str) -> &[String] {
+        self.library.fresh_references.get(corner).map_or(&[], Vec::as_slice)
     }
 
     pub fn corner(&self, name: &str) -> Result<&Corner> {
@@ -400,7 +452,8 @@ mod tests {
     fn with_names(value: &str) -> Result<Config> {
         let start = SHIPPED.find("names = [").expect("names in config/igrav.toml");
         let end = start + SHIPPED[start..].find(']').expect("end of names");
-        Config::parse(&format!("{}names = {value}{}", &SHIPPED[..start], &SHIPPED[end + 1..]))
+        let text = format!("{}names = {value}{}", &SHIPPED[..start], &SHIPPED[end + 1..]);
+        Config::parse(&replace_library(&text, "[library]\ncorners = [\"tt\"]\nfresh_cells = {}\nfresh_references = {}"))
     }
 
     fn error(result: Result<Config>) -> String {
@@ -582,6 +635,41 @@ mod tests {
         ] {
             let message = error(with_names(value));
             println!("names = {value}: {message}");
+            assert!(message.contains(expected), "{value}: {message}");
+        }
+    }
+
+    fn replace_library(text: &str, value: &str) -> String {
+        let start = text.find("\n[library]\n").expect("[library] in config/igrav.toml") + 1;
+        let end = start + text[start..].find("\n[grid]\n").expect("[grid] after [library]") + 1;
+        format!("{}{value}\n{}", &text[..start], &text[end..])
+    }
+
+    /// The shipped configuration with the [library] tables replaced.
+    fn with_library(value: &str) -> Result<Config> {
+        Config::parse(&replace_library(SHIPPED, value))
+    }
+
+    #[test]
+    fn library_lists_name_configured_corners_and_cells() {
+        let config = Config::parse(SHIPPED).unwrap();
+        assert!(config.fresh_references("tt").len() <= config.fresh_cells("tt").len());
+        assert!(config.fresh_cells("ss").is_empty());
+        let cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
+        let good = with_library(&format!("[library]\ncorners = [\"tt\", \"ff\"]\nfresh_cells = {{ ff = [\"{cell}\"] }}\nfresh_references = {{}}")).unwrap();
+        assert_eq!(good.fresh_cells("ff"), [cell.to_string()]);
+        assert!(good.fresh_cells("tt").is_empty());
+        for (value, expected) in [
+            ("corners = []\nfresh_cells = {}\nfresh_references = {}".to_string(), "library.corners is empty"),
+            ("corners = [\"nokit\"]\nfresh_cells = {}\nfresh_references = {}".to_string(), "library.corners lists nokit"),
+            ("corners = [\"tt\", \"tt\"]\nfresh_cells = {}\nfresh_references = {}".to_string(), "lists tt twice"),
+            (format!("corners = [\"tt\"]\nfresh_cells = {{ ss = [\"{cell}\"] }}\nfresh_references = {{}}"), "fresh_cells has a list for ss"),
+            ("corners = [\"tt\"]\nfresh_cells = {}\nfresh_references = { tt = [\"nokit_1\"] }".to_string(), "fresh_references.tt lists nokit_1"),
+            (format!("corners = [\"tt\"]\nfresh_cells = {{ tt = [\"{cell}\", \"{cell}\"] }}\nfresh_references = {{}}"), "twice"),
+            ("corners = [\"tt\"]\nfresh_cells = {}".to_string(), "fresh_references"),
+        ] {
+            let message = error(with_library(&format!("[library]\n{value}")));
+            println!("{message}");
             assert!(message.contains(expected), "{value}: {message}");
         }
     }

@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod drift;
+pub mod inputs;
 pub mod config;
 pub mod device;
 pub mod kit;

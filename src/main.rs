@@ -8,6 +8,8 @@ use anyhow::{bail, Result};
 use clap::{Args, Parser, Subcommand};
 
 use igrav::config::Config;
+use igrav::inputs;
+use igrav::liberty::Views;
 use igrav::workers;
 
 #[derive(Parser)]
@@ -34,6 +36,9 @@ enum Step {
         /// worker processes (default: IGRAV_JOBS or the core count)
         #[arg(long)]
         jobs: Option<u32>,
+        /// run the nominal phase alone, for a file of nominal tables with no LVF
+        #[arg(long)]
+        nominal_only: bool,
     },
     /// Write one cell group from its samples.csv
     Liberty {
@@ -41,12 +46,25 @@ enum Step {
         corner: String,
         #[arg(long)]
         cell: String,
-        /// default: build/cells/CORNER/CELL/samples.csv
+        /// default: build/cells/CORNER/CELL/samples.csv, with its bench.json beside it
         #[arg(long)]
         samples: Option<PathBuf>,
         /// default: build/lib/CORNER/cells/CELL.lib
         #[arg(long)]
         out: Option<PathBuf>,
+        /// write the nominal tables alone, from the samples of `cell --nominal-only`
+        #[arg(long)]
+        nominal_only: bool,
+    },
+    /// Print the digest of what a cell's samples, cell file or sigma reference depends on
+    Digest {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        /// bench, library or reference
+        #[arg(long, default_value = "library")]
+        kind: String,
     },
     /// Write the library header of one corner from the kit's header
     Header {
@@ -57,7 +75,11 @@ enum Step {
         out: Option<PathBuf>,
     },
     /// List the configured cells, one a line
-    Cells,
+    Cells {
+        /// print the cell lists, the library corners and the source lists as make variables
+        #[arg(long)]
+        makefile: bool,
+    },
     /// Time the session method against one ngspice -b deck per sample
     CompareBatch {
         #[arg(long)]
@@ -216,6 +238,24 @@ impl Share {
     }
 }
 
+/// The cell lists, library corners and source lists for the Makefile, so that it keeps no second copy.
+fn make_variables(config: &Config) -> Result<String> {
+    let root = std::env::current_dir()?;
+    let files = |patterns: &[&str]| -> Result<String> {
+        Ok(inputs::expand(&root, patterns)?.iter().map(|file| file.display().to_string()).collect::<Vec<_>>().join(" "))
+    };
+    let mut text = format!("CONFIGURED_CELLS := {}\n", config.cells.names.join(" "));
+    text += &format!("LIBRARY_CORNERS := {}\n", config.library.corners.join(" "));
+    for corner in &config.library.corners {
+        text += &format!("FRESH_CELLS_{corner} := {}\n", config.fresh_cells(corner).join(" "));
+        text += &format!("FRESH_REFERENCES_{corner} := {}\n", config.fresh_references(corner).join(" "));
+    }
+    text += &format!("BENCH_SOURCES := {}\n", files(inputs::BENCH_SOURCES)?);
+    text += &format!("WRITER_SOURCES := {}\n", files(inputs::WRITER_SOURCES)?);
+    text += &format!("REFERENCE_SOURCES := {}\n", files(inputs::REFERENCE_SOURCES)?);
+    Ok(text)
+}
+
 // Print a user error with its context chain and no backtrace, which RUST_BACKTRACE would add to a Result from main.
 fn main() -> ExitCode {
     match run() {
@@ -237,26 +277,43 @@ fn run() -> Result<()> {
     };
     let config = Config::read(&cli.config)?;
     match command {
-        Step::Cell { corner, cell, jobs: requested } => {
+        Step::Cell { corner, cell, jobs: requested, nominal_only } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
-            igrav::cell::characterise(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
+            let views = if nominal_only { Views::NominalOnly } else { Views::Sigma };
+            igrav::cell::characterise(&config, &cli.config, &cli.build, &corner, &cell, jobs, views)?;
         }
-        Step::Liberty { corner, cell, samples, out } => {
+        Step::Liberty { corner, cell, samples, out, nominal_only } => {
             let samples = samples.unwrap_or_else(|| cli.build.join("cells").join(&corner).join(&cell).join("samples.csv"));
             let out = out.unwrap_or_else(|| cli.build.join("lib").join(&corner).join("cells").join(format!("{cell}.lib")));
-            igrav::liberty::write_cell_file(&config, &corner, &cell, &samples, &out)?;
+            let views = if nominal_only { Views::NominalOnly } else { Views::Sigma };
+
+            // the samples must come from the inputs there are now
+            let root = std::env::current_dir()?;
+            let ngspice = inputs::ngspice_version()?;
+            let bench = inputs::bench_parts(&config, &root, &corner, &cell, &ngspice)?.digest();
+            inputs::check_recorded(&samples.with_file_name("bench.json"), &bench)?;
+            let library = inputs::library_parts(&bench, &root, &config)?.digest();
+            igrav::liberty::write_cell_file(&config, &corner, &cell, &samples, &out, views, &library)?;
             eprintln!("{cell} {corner}: wrote {}", out.display());
+        }
+        Step::Digest { corner, cell, kind } => {
+            let kind = inputs::Kind::parse(&kind)?;
+            if !config.cells.names.contains(&cell) {
+                bail!("cell {cell} is not in cells.names of {}", cli.config.display());
+            }
+            println!("{}", inputs::digest(&config, &std::env::current_dir()?, kind, &corner, &cell)?);
         }
         Step::Header { corner, out } => {
             let out = out.unwrap_or_else(|| cli.build.join("lib").join(&corner).join("header.lib"));
             igrav::liberty::write_header_file(&config, &corner, &out)?;
             eprintln!("{corner}: wrote {}", out.display());
         }
-        Step::Cells => {
+        Step::Cells { makefile: false } => {
             for cell in &config.cells.names {
                 println!("{cell}");
             }
         }
+        Step::Cells { makefile: true } => print!("{}", make_variables(&config)?),
         Step::CompareBatch { corner, cell, samples } => {
             let run = cli.build.join("runs").join(format!("cell-{corner}-{cell}"));
             let (session, batch) = igrav::cell::batch::compare(&config, &run.join("setup.json"), samples, &run.join("batch"))?;

@@ -128,8 +128,8 @@ fn scheduled_step_matches_a_fixed_half_picosecond() {
     }
     let facts = igrav::cell::bench::CellFacts::read(&config, "tt", cell).unwrap();
     let mut bench = Bench::new(&session, setup.supply, setup.thresholds, &config.bench);
-    let text = std::fs::read_to_string("liberty/igrav_lpflow_tt.lib").unwrap();
-    let group = &text[text.find(&format!("cell (\"{cell}\")")).expect("cell in the Liberty sample")..];
+    let text = std::fs::read_to_string(format!("liberty/tt/{cell}.lib")).unwrap();
+    let group = &text[text.find(&format!("cell (\"{cell}\")")).expect("cell in its committed file")..];
     let line = group.lines().find(|line| line.trim_start().starts_with("max_capacitance")).expect("max_capacitance");
     let written: f64 = line.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim().parse().unwrap();
     let load = written * facts.header.capacitance_scale().unwrap();

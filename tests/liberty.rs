@@ -6,7 +6,7 @@ use std::sync::OnceLock;
 use igrav::kit::header::Header;
 use igrav::kit::liberty::{read_cell, CellStructure, Timing};
 use igrav::kit::Kit;
-use igrav::liberty::{cell_text, header_text};
+use igrav::liberty::{cell_text, header_text, Views};
 use igrav::samples::{self, Row};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
@@ -30,7 +30,7 @@ fn case_rows() -> Vec<Row> {
 }
 
 fn write(structure: &CellStructure, rows: &[Row]) -> anyhow::Result<String> {
-    cell_text(structure, rows, &kit().0, AREA)
+    cell_text(structure, rows, &kit().0, AREA, Views::Sigma)
 }
 
 fn error(structure: &CellStructure, rows: &[Row]) -> String {
@@ -330,8 +330,8 @@ fn inout_pins_are_refused() {
 
 #[test]
 fn bad_area_fails() {
-    assert!(cell_text(&kit().1, &case_rows(), &kit().0, 0.0).is_err());
-    assert!(cell_text(&kit().1, &case_rows(), &kit().0, f64::NAN).is_err());
+    assert!(cell_text(&kit().1, &case_rows(), &kit().0, 0.0, Views::Sigma).is_err());
+    assert!(cell_text(&kit().1, &case_rows(), &kit().0, f64::NAN, Views::Sigma).is_err());
 }
 
 #[test]
@@ -389,4 +389,49 @@ fn driver_waveform_follows_the_derate_and_thresholds() {
     println!("{waveform}");
     assert!(waveform.contains("values (\"0.0000000000, 0.0075000000, 0.0150000000\""));
     assert!(waveform.contains("\"0.0000000000, 0.7500000000, 1.5000000000\");"));
+}
+
+#[test]
+fn nominal_only_file_holds_the_nominal_tables_alone() {
+    let structure = &kit().1;
+    let full = write(structure, &case_rows()).unwrap();
+    let nominal: Vec<Row> = case_rows().into_iter().filter(|row| row.sample == 0).collect();
+    let text = cell_text(structure, &nominal, &kit().0, AREA, Views::NominalOnly).unwrap();
+    println!("nominal-only file of {} lines against {} with sigma", text.lines().count(), full.lines().count());
+    assert!(!text.contains("ocv_sigma"), "a nominal-only file holds a sigma table");
+    assert!(full.contains("ocv_sigma_cell_rise"));
+    for name in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        for related_pin in ["A", "SLEEP"] {
+            assert_eq!(table(&text, related_pin, name, None), table(&full, related_pin, name, None), "{related_pin} {name}");
+        }
+    }
+
+    // the rest of the file is the same once the sigma tables are left out
+    let without_sigma: Vec<&str> = {
+        let mut kept = Vec::new();
+        let mut skipping = false;
+        for line in full.lines() {
+            if line.trim_start().starts_with("ocv_sigma_") {
+                skipping = true;
+            }
+            if !skipping {
+                kept.push(line);
+            }
+            if skipping && line.trim() == "}" {
+                skipping = false;
+            }
+        }
+        kept
+    };
+    assert_eq!(text.lines().collect::<Vec<_>>(), without_sigma);
+}
+
+#[test]
+fn nominal_only_refuses_a_monte_carlo_and_sigma_needs_one() {
+    let structure = &kit().1;
+    let message = format!("{:#}", cell_text(structure, &case_rows(), &kit().0, AREA, Views::NominalOnly).unwrap_err());
+    println!("stopped: {message}");
+    assert!(message.contains("would leave its sigma out"), "{message}");
+    let nominal: Vec<Row> = case_rows().into_iter().filter(|row| row.sample == 0).collect();
+    assert!(error(structure, &nominal).contains("only the nominal sample"));
 }

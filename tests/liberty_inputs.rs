@@ -3,10 +3,11 @@
 use std::path::{Path, PathBuf};
 
 use igrav::config::Config;
-use igrav::liberty::write_cell_file;
+use igrav::liberty::{write_cell_file, Views};
 use igrav::samples::{self, Row};
 
 const CELL: &str = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
+const DIGEST: &str = "0000000000000000000000000000000000000000000000000000000000000000";
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty").join(name)
@@ -25,7 +26,7 @@ fn liberty(name: &str, rows: &[Row]) -> Result<String, String> {
     samples::write(&table, rows).unwrap();
     let _ = std::fs::remove_file(&out);
     eprintln!("{name}: igrav liberty on {} rows", rows.len());
-    match write_cell_file(&config(), "tt", CELL, &table, &out) {
+    match write_cell_file(&config(), "tt", CELL, &table, &out, Views::Sigma, DIGEST) {
         Ok(()) => Ok(std::fs::read_to_string(&out).unwrap()),
         Err(error) => {
             assert!(!out.exists(), "{name}: a Liberty file was written although the step failed");
@@ -49,7 +50,7 @@ fn shipped_configuration_refuses_the_four_case_samples() {
     let config = Config::read(Path::new(env!("CARGO_MANIFEST_DIR")).join("config/igrav.toml").as_path()).unwrap();
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("liberty-inputs-shipped");
     std::fs::create_dir_all(&folder).unwrap();
-    let error = write_cell_file(&config, "tt", CELL, &case("samples.csv"), &folder.join("cell.lib")).unwrap_err();
+    let error = write_cell_file(&config, "tt", CELL, &case("samples.csv"), &folder.join("cell.lib"), Views::Sigma, DIGEST).unwrap_err();
     let message = format!("{error:#}");
     eprintln!("{message}");
     assert!(message.contains("misses samples 5 to 50"), "{message}");

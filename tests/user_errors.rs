@@ -53,7 +53,7 @@ fn configuration_errors_print_their_message_without_a_backtrace() {
 
     // a garbled file and a missing one
     let stderr = fails(&configuration("garbled", "[monte_carlo]", "[monte_carlo"), &["cells"]);
-    assert!(stderr.contains("is not a valid configuration: TOML parse error at line 41"), "{stderr}");
+    assert!(stderr.contains("is not a valid configuration: TOML parse error at line 64"), "{stderr}");
     let missing = Path::new(env!("CARGO_TARGET_TMPDIR")).join("user-errors-missing.toml");
     let stderr = fails(&missing, &["cells"]);
     assert!(stderr.contains(&format!("cannot read {}: No such file or directory", missing.display())), "{stderr}");

@@ -14,6 +14,8 @@ use std::time::Instant;
 use anyhow::{Context, Result};
 
 use crate::config::Config;
+use crate::inputs;
+use crate::liberty::Views;
 use crate::kit::models;
 use crate::samples::{self, Row};
 use bench::{CellFacts, Setup};
@@ -34,7 +36,7 @@ impl Paths {
 }
 
 /// Nominal phase in this process, samples in worker processes, one table out.
-pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &str, cell: &str, jobs: u32) -> Result<PathBuf> {
+pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &str, cell: &str, jobs: u32, views: Views) -> Result<PathBuf> {
     let started = Instant::now();
     let paths = Paths::new(build, corner, cell);
     std::fs::create_dir_all(&paths.run)?;
@@ -45,6 +47,10 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     let report_path = paths.out.join("bench.json");
     samples::remove_stale(&table)?;
     samples::remove_stale(&report_path)?;
+
+    // record what the samples depend on before any of them is run
+    let ngspice = inputs::ngspice_version()?;
+    let inputs_digest = inputs::bench_parts(config, &std::env::current_dir()?, corner, cell, &ngspice)?.digest();
 
     let facts = CellFacts::read(config, corner, cell)?;
     let deck_path = paths.run.join("deck.sp");
@@ -68,6 +74,23 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
             "{cell} {corner}: grid miss on {arc} figure {} at slew {:e} s, load {:e} F: {:e} against {:e}",
             miss.figure, miss.slew, miss.load, miss.value, miss.estimate
         );
+    }
+
+    if views == Views::NominalOnly {
+        samples::write(&table, &nominal.rows)?;
+        let report = serde_json::json!({
+            "cell": cell,
+            "corner": corner,
+            "inputs_sha256": inputs_digest,
+            "nominal_only": true,
+            "slews": nominal.setup.slews,
+            "loads": nominal.setup.loads,
+            "summary": nominal.summary,
+            "wall_seconds": started.elapsed().as_secs_f64(),
+        });
+        samples::write_json_atomic(&report_path, &report)?;
+        eprintln!("{cell} {corner}: nominal sample only, {} rows in {:.1} s", nominal.rows.len(), started.elapsed().as_secs_f64());
+        return Ok(table);
     }
 
     // run the samples in workers of this same program
@@ -110,6 +133,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     let report = serde_json::json!({
         "cell": cell,
         "corner": corner,
+        "inputs_sha256": inputs_digest,
         "slews": nominal.setup.slews,
         "loads": nominal.setup.loads,
         "summary": nominal.summary,
@@ -120,7 +144,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         "monte_carlo": monte_carlo_counters,
         "wall_seconds": started.elapsed().as_secs_f64(),
     });
-    samples::write_atomic(&report_path, serde_json::to_string_pretty(&report)?.as_bytes())?;
+    samples::write_json_atomic(&report_path, &report)?;
     let peak = outcome.peak_kib.map_or_else(|| "unknown".to_string(), |peak| format!("{peak} KiB"));
     eprintln!("{cell} {corner}: {} rows in {:.1} s, worker peak memory {peak}", all.len(), started.elapsed().as_secs_f64());
     Ok(table)

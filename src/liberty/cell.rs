@@ -41,7 +41,17 @@ struct Measurements<'a> {
     slews: Vec<f64>,
     loads: Vec<f64>,
     samples: Vec<u32>,
+    views: Views,
     used: HashSet<Key<'a>>,
+}
+
+/// Which tables a cell file holds.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Views {
+    /// NLDM tables of the nominal sample and LVF sigma tables, early and late, of the Monte Carlo
+    Sigma,
+    /// NLDM tables of the nominal sample alone, from samples that hold nothing else
+    NominalOnly,
 }
 
 /// Values by slew (rows) and load (columns)
@@ -53,7 +63,7 @@ struct TimingTables {
     sigma: Vec<(&'static str, Table, Table)>,
 }
 
-pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_um2: f64) -> Result<String> {
+pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_um2: f64, views: Views) -> Result<String> {
     let cell = structure.name.as_str();
     if !(area_um2.is_finite() && area_um2 > 0.0) {
         bail!("cell {cell}: area {area_um2} um2 is not positive");
@@ -70,7 +80,7 @@ pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_
     let max_loads = max_loads(structure, rows)?;
 
     // Build the timing tables
-    let mut measurements = Measurements::new(cell, rows)?;
+    let mut measurements = Measurements::new(cell, rows, views)?;
     let mut timing_tables = Vec::new();
     for pin in &structure.pins {
         let mut pin_tables = Vec::new();
@@ -414,7 +424,7 @@ fn sorted_unique(mut values: Vec<f64>) -> Vec<f64> {
 }
 
 impl<'a> Measurements<'a> {
-    fn new(cell: &'a str, rows: &'a [Row]) -> Result<Measurements<'a>> {
+    fn new(cell: &'a str, rows: &'a [Row], views: Views) -> Result<Measurements<'a>> {
         let mut points = HashMap::new();
         let mut slews = Vec::new();
         let mut loads = Vec::new();
@@ -451,8 +461,12 @@ impl<'a> Measurements<'a> {
         if !samples.contains(&0) {
             bail!("cell {cell}: the nominal sample 0 has no delay or transition rows");
         }
-        if samples.len() < 2 {
-            bail!("cell {cell}: only the nominal sample has delay and transition rows");
+        match views {
+            Views::Sigma if samples.len() < 2 => bail!("cell {cell}: only the nominal sample has delay and transition rows"),
+            Views::NominalOnly if samples.len() > 1 => {
+                bail!("cell {cell}: the samples hold a Monte Carlo, and a nominal-only file would leave its sigma out")
+            }
+            _ => {}
         }
         Ok(Measurements {
             cell,
@@ -460,6 +474,7 @@ impl<'a> Measurements<'a> {
             slews: sorted_unique(slews),
             loads: sorted_unique(loads),
             samples: samples.into_iter().collect(),
+            views,
             used: HashSet::new(),
         })
     }
@@ -513,7 +528,9 @@ impl<'a> Measurements<'a> {
                     Arc { pin: &pin.name, related_pin: &timing.related_pin, edge: output_edge, related_edge, when };
                 let (nominal, early, late) = self.table(&place, quantity, name, &arc, time_scale)?;
                 tables.nominal.push((name, nominal));
-                tables.sigma.push((sigma_name(name), early, late));
+                if self.views == Views::Sigma {
+                    tables.sigma.push((sigma_name(name), early, late));
+                }
             }
         }
 
@@ -566,6 +583,10 @@ impl<'a> Measurements<'a> {
                 }
 
                 // Take sample 0 as nominal and the rest for sigma
+                nominal_row.push(values[0] / time_scale);
+                if self.views == Views::NominalOnly {
+                    continue;
+                }
                 let spread = &values[1..];
                 let (below, above) = stats::side_counts(spread)?;
                 let identical = spread.iter().all(|&x| x == spread[0]);
@@ -576,7 +597,6 @@ impl<'a> Measurements<'a> {
                     );
                 }
                 let (low, high) = stats::semi_deviations(spread)?;
-                nominal_row.push(values[0] / time_scale);
                 early_row.push(low / time_scale);
                 late_row.push(high / time_scale);
             }

@@ -5,7 +5,7 @@ mod files;
 pub mod function;
 mod library;
 
-pub use cell::{cell_text, MIN_SIDE_SAMPLES};
+pub use cell::{cell_text, Views, MIN_SIDE_SAMPLES};
 pub use files::{write_cell_file, write_header_file};
 pub use library::{header_text, DELAY_TEMPLATE, WAVEFORM_NAME};
 

@@ -269,6 +269,13 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     std::fs::create_dir_all(out.parent().unwrap_or(build)).with_context(|| format!("cannot create the folder of {}", out.display()))?;
 
+    // the grid must be that of the bench's inputs now, since the unseen points come from it
+    let root = std::env::current_dir()?;
+    let ngspice = crate::inputs::ngspice_version()?;
+    let bench = crate::inputs::bench_parts(config, &root, corner, cell, &ngspice)?.digest();
+    crate::inputs::check_recorded(&crate::cell::Paths::new(build, corner, cell).out.join("bench.json"), &bench)?;
+    let inputs_digest = crate::inputs::reference_parts(&bench, &root, config, corner)?.digest();
+
     let plan = plan(config, build, corner, cell)?;
     let plan_path = folder.join("plan.json");
     samples::write_atomic(&plan_path, serde_json::to_string_pretty(&plan)?.as_bytes())?;
@@ -304,6 +311,7 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
     let summary = serde_json::json!({
         "cell": cell,
         "corner": corner,
+        "inputs_sha256": inputs_digest,
         "samples": count,
         "first_seed": plan.first_seed,
         "points": points,
@@ -312,7 +320,7 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
         "worker_peak_kib": outcome.peak_kib,
         "wall_seconds": started.elapsed().as_secs_f64(),
     });
-    samples::write_atomic(&summary_path, serde_json::to_string_pretty(&summary)?.as_bytes())?;
+    samples::write_json_atomic(&summary_path, &summary)?;
     eprintln!("{cell} {corner}: wrote {} ({} rows) in {:.1} s", out.display(), outcome.rows.len(), started.elapsed().as_secs_f64());
     Ok(out)
 }

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import json
 import math
 import os
 import subprocess
@@ -17,13 +16,13 @@ from scipy import stats
 
 import lvf
 from lvf import CheckError, text
+from reference_points import read_points, side_spreads
 
 FAMILY_LEVEL = 0.99
 FLOOR = 0.5e-12
 ROW_PREFIX = "project:sigma_check:"
 CHECKED_CORNERS = ("tt",)
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-REFERENCE_COLUMNS = ["sample", "seed", "quantity", "pin", "related_pin", "edge", "related_edge", "when", "slew", "load", "value"]
 
 # An unseen point of the Liberty matches a reference point within this share, since the
 # Liberty rounds its axes to ten decimals of its units
@@ -189,17 +188,6 @@ def bilinear(index_1, index_2, values, x, y):
     )
 
 
-def side_spreads(values):
-    """Lower and upper semi-deviations with their sample counts, each side divided by its own count."""
-    values = np.asarray(values, dtype=float)
-    mean = values.mean()
-
-    def side(kept):
-        return (math.sqrt(np.mean((kept - mean) ** 2)) if len(kept) else 0.0), len(kept)
-
-    return side(values[values < mean]), side(values[values > mean])
-
-
 # Inputs
 
 
@@ -219,48 +207,8 @@ def read_config(path):
     return cells, count, first_seed
 
 
-def read_reference(path, count, first_seed):
-    """Reference samples by (pin, related_pin, edge, related_edge, quantity, slew, load), in sample order."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file; igrav sigma-reference writes it")
-    points = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None:
-            raise CheckError(f"{path} is empty")
-        if header != REFERENCE_COLUMNS:
-            raise CheckError(f"{path}: header {header} is not {REFERENCE_COLUMNS}")
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(REFERENCE_COLUMNS):
-                raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
-            row = dict(zip(REFERENCE_COLUMNS, fields))
-            try:
-                sample, seed = int(row["sample"]), int(row["seed"])
-                slew, load, value = float(row["slew"]), float(row["load"]), float(row["value"])
-            except ValueError as error:
-                raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
-            if not all(math.isfinite(number) for number in (slew, load, value)):
-                raise CheckError(f"{path}: row {line} holds a number that is not finite")
-            if not 1 <= sample <= count or seed != first_seed + sample - 1:
-                raise CheckError(f"{path}: row {line} has sample {sample} and seed {seed}, outside samples 1 to {count} from seed {first_seed}")
-            key = (row["pin"], row["related_pin"], row["edge"], row["related_edge"], row["quantity"], slew, load)
-            samples = points.setdefault(key, {})
-            if sample in samples:
-                raise CheckError(f"{path}: row {line} gives sample {sample} of {key} twice")
-            samples[sample] = value
-    if not points:
-        raise CheckError(f"{path} holds no rows")
-    for key, samples in points.items():
-        if len(samples) != count:
-            missing = sorted(set(range(1, count + 1)) - set(samples))
-            raise CheckError(f"{path}: {key} has {len(samples)} of {count} samples, missing {missing[:5]}")
-    return {key: np.array([samples[k] for k in range(1, count + 1)]) for key, samples in points.items()}
-
-
 def find_point(reference, path, pin, related_pin, edge, quantity, slew, load):
-    """Reference samples of one figure at one unseen point, and its input edge."""
+    """Reference figures of one unseen point, and its key."""
     found = [
         (key, values) for key, values in reference.items()
         if key[0] == pin and key[1] == related_pin and key[2] == edge and key[4] == quantity
@@ -273,6 +221,17 @@ def find_point(reference, path, pin, related_pin, edge, quantity, slew, load):
         )
     key, values = found[0]
     return key, values
+
+
+def fresh_references(path, corner):
+    """Cells whose reference make test runs again at the corner, from library.fresh_references."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        return list(config["library"]["fresh_references"].get(corner, []))
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{path}: library.fresh_references cannot be read: {error}") from error
 
 
 def read_pending(path):
@@ -353,6 +312,7 @@ class Paths:
     build: Path = field(default_factory=lambda: Path(os.environ.get("IGRAV_BUILD", lvf.ROOT / "build")))
     config: Path = lvf.ROOT / "config/igrav.toml"
     pending: Path = lvf.ROOT / "signoff/pending"
+    committed: Path = lvf.ROOT / "references"
 
     def header(self):
         return self.build / "lib" / self.corner / "header.lib"
@@ -368,6 +328,13 @@ class Paths:
 
     def reference_summary(self, cell):
         return self.build / "check" / self.corner / cell / "sigma_reference.json"
+
+    def reference_points(self, cell):
+        return self.build / "check" / self.corner / cell / "reference_points.csv"
+
+    def committed_points(self, cell):
+        """The committed figures per point, which make all refreshes and the check reads."""
+        return self.committed / self.corner / f"{cell}.csv"
 
     def samples(self, cell):
         return self.build / "cells" / self.corner / cell / "samples.csv"
@@ -460,7 +427,7 @@ def compare(library, paths, cells, count, first_seed):
         if cell not in cells:
             raise CheckError(f"cell {cell} is written but not in {paths.config}")
         if cell not in references:
-            references[cell] = read_reference(paths.reference(cell), count, first_seed)
+            references[cell], _ = read_points(paths.committed_points(cell), count)
             samples[cell] = index_samples(lvf.read_samples(paths.samples(cell)))
         related_pin = text(timing.get("related_pin"))
         arc = f"{related_pin} to {pin}"
@@ -476,14 +443,16 @@ def compare(library, paths, cells, count, first_seed):
                 raise CheckError(f"{place}: {class_name(table, sigma_type)} uses template {template!r}, whose variables are not {TEMPLATE_VARIABLES}")
             index_1, index_2, values = lvf.table(group)
             quantity, edge = lvf.TABLE_QUANTITY[table]
-            path = paths.reference(cell)
+            path = paths.committed_points(cell)
 
             for number, (x, y) in enumerate(unseen_points(index_1, index_2)):
                 slew, load = x * seconds, y * farads
                 key, reference = find_point(references[cell], path, pin, related_pin, edge, quantity, slew, load)
                 used.add(key)
-                (low_sigma, low_count), (high_sigma, high_count) = side_spreads(reference)
-                reference_sigma, reference_count = (low_sigma, low_count) if sigma_type == "early" else (high_sigma, high_count)
+                if sigma_type == "early":
+                    reference_sigma, reference_count = reference.early, reference.early_count
+                else:
+                    reference_sigma, reference_count = reference.late, reference.late_count
                 if reference_count < 2:
                     raise CheckError(f"{path}: {quantity} of {pin} {edge} at point {number} has {reference_count} samples {'below' if sigma_type == 'early' else 'above'} its mean")
 
@@ -504,7 +473,7 @@ def compare(library, paths, cells, count, first_seed):
         # every reference point of the arc must be one the Liberty asks for
         extra = [key for key in references[cell] if key[0] == pin and key[1] == related_pin and key not in used]
         if extra:
-            raise CheckError(f"{paths.reference(cell)}: {len(extra)} entries of {arc} lie at no unseen point of the written grid, for example {extra[0]}; run igrav sigma-reference again")
+            raise CheckError(f"{paths.committed_points(cell)}: {len(extra)} entries of {arc} lie at no unseen point of the written grid, for example {extra[0]}; run make all")
     missing = [cell for cell in cells if cell not in references]
     if missing:
         raise CheckError(f"cells {missing} have no delay arc in the written Liberty")
@@ -692,17 +661,23 @@ def report_text(result, paths, cells):
         "",
     ]
 
-    # reference runs
-    lines += ["| cell | reference samples | first seed | unseen points | jobs | wall time (s) |", "|---|---|---|---|---|---|"]
+    # reference figures
+    lines += [
+        "The reference figures per point are read from the committed files under `references/`, which `make all` refreshes.",
+        "A file whose cell is rebuilt in this run is also written afresh under `build/check/`, and signoff's `[[rebuilt]]`",
+        "holds it to the committed copy. A test holds the digest in each committed file to the one of the inputs now.",
+        "",
+        "| cell | reference samples | unseen figures | inputs digest | written afresh in this run |",
+        "|---|---|---|---|---|",
+    ]
+    _, count, _ = read_config(paths.config)
+    fresh = fresh_references(paths.config, result.corner)
     for cell in cells:
-        summary = paths.reference_summary(cell)
         try:
-            facts = json.loads(summary.read_text())
-            lines.append(
-                f"| {cell} | {facts['samples']} | {facts['first_seed']} | {facts['points']} | {facts['jobs']} | {facts['wall_seconds']:.0f} |"
-            )
-        except (OSError, ValueError, KeyError) as error:
-            lines.append(f"| {cell} | {summary} cannot be read: {error} | | | | |")
+            figures, digest = read_points(paths.committed_points(cell), count)
+            lines.append(f"| {cell} | {count} | {len(figures)} | {digest[:12]} | {'yes' if cell in fresh else 'no'} |")
+        except CheckError as error:
+            lines.append(f"| {cell} | {error} | | | |")
 
     # classes
     lines += [

@@ -1,5 +1,6 @@
 """igrav liberty on the case samples, against numpy"""
 
+import json
 import logging
 import subprocess
 
@@ -28,7 +29,16 @@ def test_case_sigma_equals_numpy(tmp_path):
     header = tmp_path / "header.lib"
     cell = tmp_path / "cell.lib"
     run([IGRAV, "header", "--config", CONFIG, "--corner", "tt", "--out", header])
-    run([IGRAV, "liberty", "--config", CONFIG, "--samples", CASE, "--corner", "tt", "--cell", CELL, "--out", cell])
+    # igrav liberty takes samples only beside a bench.json that records the bench's inputs now, so the case
+    # samples are copied beside one that records them
+    samples = tmp_path / "samples.csv"
+    samples.write_text(CASE.read_text())
+    digest = subprocess.run(
+        [IGRAV, "digest", "--config", CONFIG, "--corner", "tt", "--cell", CELL, "--kind", "bench"],
+        cwd=lvf.ROOT, capture_output=True, text=True, check=True,
+    ).stdout.strip()
+    (tmp_path / "bench.json").write_text(json.dumps({"inputs_sha256": digest}) + "\n")
+    run([IGRAV, "liberty", "--config", CONFIG, "--samples", samples, "--corner", "tt", "--cell", CELL, "--out", cell])
     merged = tmp_path / "igrav_lpflow_tt.lib"
     merged.write_text(header.read_text() + cell.read_text() + "}\n")
     library = lvf.read_library(merged)
@@ -54,3 +64,20 @@ def test_case_sigma_equals_numpy(tmp_path):
         written = tables[("cell_rise", kind)][2][0, 0]
         log.info("ocv_sigma_cell_rise %s: written %.10f, numpy %.10f", kind, written, value / seconds)
         assert abs(written - value / seconds) <= lvf.LAST_PLACE
+
+
+def test_samples_of_other_inputs_are_refused(tmp_path):
+    samples = tmp_path / "samples.csv"
+    samples.write_text(CASE.read_text())
+    cell = tmp_path / "cell.lib"
+    arguments = [IGRAV, "liberty", "--config", CONFIG, "--samples", samples, "--corner", "tt", "--cell", CELL, "--out", cell]
+    for case, record in (("missing", None), ("stale", {"inputs_sha256": "0" * 64}), ("garbled", "{")):
+        if record is None:
+            (tmp_path / "bench.json").unlink(missing_ok=True)
+        else:
+            (tmp_path / "bench.json").write_text(record if isinstance(record, str) else json.dumps(record) + "\n")
+        result = subprocess.run(arguments, cwd=lvf.ROOT, capture_output=True, text=True)
+        log.info("%s bench.json: %s", case, result.stderr.strip())
+        assert result.returncode != 0 and not cell.exists(), case
+        assert "bench.json" in result.stderr, case
+    assert "run igrav cell again" in result.stderr or "cannot be parsed" in result.stderr

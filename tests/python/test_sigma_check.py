@@ -1,6 +1,7 @@
 """The sigma check: its bound, picks, inputs and interpolation, then the written Liberty against the reference"""
 
 import csv
+import json
 import logging
 import math
 import subprocess
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 import lvf
+import reference_points
 import sigma_check
 from lvf import CheckError
 
@@ -20,6 +22,7 @@ LOADS_PF = [0.001, 0.01, 0.1]
 COUNT = 200
 FIRST_SEED = 5001
 BENCH_SAMPLES = 50
+DIGEST = "c0" * 32
 
 
 # Bound
@@ -307,7 +310,7 @@ HEADER = (
 def write_rows(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(sigma_check.REFERENCE_COLUMNS)
+        writer.writerow(reference_points.REFERENCE_COLUMNS)
         writer.writerows(rows)
 
 
@@ -320,8 +323,11 @@ def figures():
 def case(tmp_path):
     """Paths of a one-cell case in which every sigma agrees with the reference."""
     build = tmp_path / "build"
-    paths = sigma_check.Paths("tt", build=build, config=tmp_path / "igrav.toml", pending=tmp_path / "pending")
-    paths.config.write_text(f'[cells]\nnames = ["{CELL}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n')
+    paths = sigma_check.Paths("tt", build=build, config=tmp_path / "igrav.toml", pending=tmp_path / "pending", committed=tmp_path / "references")
+    paths.config.write_text(
+        f'[cells]\nnames = ["{CELL}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n'
+        f'[library]\ncorners = ["tt"]\nfresh_cells = {{ tt = ["{CELL}"] }}\nfresh_references = {{ tt = ["{CELL}"] }}\n'
+    )
     paths.pending.write_text("# IGRAV open items\nproject:other  not about sigma\n")
     paths.header().parent.mkdir(parents=True)
     paths.cell_library(CELL).parent.mkdir(parents=True)
@@ -338,6 +344,10 @@ def case(tmp_path):
                 rows.append([sample, FIRST_SEED + sample - 1, quantity, "X", "A", edge, edge, "", x * 1e-9, y * 1e-12, values[sample - 1]])
     paths.reference(CELL).parent.mkdir(parents=True)
     write_rows(paths.reference(CELL), rows)
+    summary = {"cell": CELL, "corner": "tt", "inputs_sha256": DIGEST, "samples": COUNT, "first_seed": FIRST_SEED}
+    paths.reference_summary(CELL).write_text(json.dumps(summary) + "\n")
+    paths.committed_points(CELL).parent.mkdir(parents=True)
+    summarise(paths)
 
     # bench samples: 25 on each side at every grid point
     rows = []
@@ -350,6 +360,11 @@ def case(tmp_path):
     paths.samples(CELL).parent.mkdir(parents=True)
     write_rows(paths.samples(CELL), rows)
     return paths
+
+
+def summarise(paths):
+    """Writes the figures per point of the case's reference as the committed ones."""
+    return reference_points.write_points(paths.reference(CELL), paths.reference_summary(CELL), paths.committed_points(CELL), COUNT, FIRST_SEED)
 
 
 def run(paths):
@@ -475,34 +490,77 @@ def test_missing_sigma_table_is_named(case):
 def test_missing_reference_is_named(case):
     case.reference(CELL).unlink()
     with pytest.raises(CheckError, match="sigma_reference.csv: no such file"):
+        summarise(case)
+    case.committed_points(CELL).unlink()
+    with pytest.raises(CheckError, match=f"{CELL}.csv: no such file"):
         run(case)
 
 
 def test_empty_reference_is_named(case):
     case.reference(CELL).write_text("")
     with pytest.raises(CheckError, match="sigma_reference.csv is empty"):
-        run(case)
-    case.reference(CELL).write_text(",".join(sigma_check.REFERENCE_COLUMNS) + "\n")
+        summarise(case)
+    case.reference(CELL).write_text(",".join(reference_points.REFERENCE_COLUMNS) + "\n")
     with pytest.raises(CheckError, match="holds no rows"):
-        run(case)
+        summarise(case)
 
 
 def test_truncated_reference_is_named(case):
     text = case.reference(CELL).read_text()
     cut = text[: len(text) // 2]
-    cut = cut[: cut.rindex(",") + 3]
+    cut = cut[: cut.rindex(",") + 3] + "\n"
     case.reference(CELL).write_text(cut)
     with pytest.raises(CheckError) as error:
-        run(case)
+        summarise(case)
     log.info("truncated: %s", error.value)
     assert "sigma_reference.csv" in str(error.value)
 
 
 def test_truncated_within_a_number_is_named(case):
     text = case.reference(CELL).read_text().rstrip("\n")
-    case.reference(CELL).write_text(text[: text.rindex("e-")] + "e-")
+    case.reference(CELL).write_text(text[: text.rindex("e-")] + "e-\n")
     with pytest.raises(CheckError, match="cannot be read"):
+        summarise(case)
+
+
+@pytest.mark.parametrize("which", ["reference", "points"])
+def test_file_cut_inside_its_last_number_is_refused(case, which):
+    path = case.reference(CELL) if which == "reference" else case.committed_points(CELL)
+    text = path.read_text()
+    last = text.rstrip("\n").rsplit("\n", 1)[1]
+    path.write_text(text.rstrip("\n")[: -(len(last) // 3)])
+    with pytest.raises(CheckError, match="has no newline at its end, so the file was cut") as error:
+        summarise(case) if which == "reference" else run(case)
+    log.info("cut %s: %s", which, error.value)
+
+
+def test_points_of_another_count_or_with_a_garbled_digest_are_refused(case):
+    text = case.committed_points(CELL).read_text()
+    case.committed_points(CELL).write_text(text.replace(DIGEST, DIGEST[:-1]))
+    with pytest.raises(CheckError, match="where one SHA-256 is needed"):
         run(case)
+    lines = text.splitlines()
+    fields = lines[3].split(",")
+    fields[7] = str(COUNT + 1)
+    case.committed_points(CELL).write_text("\n".join(lines[:3] + [",".join(fields)] + lines[4:]) + "\n")
+    with pytest.raises(CheckError, match=f"line 4 has {COUNT + 1} samples"):
+        run(case)
+    fields[7], fields[9] = str(COUNT), "-1e-12"
+    case.committed_points(CELL).write_text("\n".join(lines[:3] + [",".join(fields)] + lines[4:]) + "\n")
+    with pytest.raises(CheckError, match="negative spread"):
+        run(case)
+
+
+def test_points_give_the_reference_semi_deviations_by_hand(case):
+    figures, digest = reference_points.read_points(case.committed_points(CELL), COUNT)
+    assert digest == DIGEST
+    key = next(key for key in figures if key[4] == "delay" and key[2] == "rise")
+    x, y = key[5] / 1e-9, key[6] / 1e-12
+    early, late = sigma_ps("cell_rise", "early", x, y) * 1e-12, sigma_ps("cell_rise", "late", x, y) * 1e-12
+    point = figures[key]
+    log.info("cell_rise at %s: early %.6g against %.6g, late %.6g against %.6g", key[5:], point.early, early, point.late, late)
+    assert point.early == pytest.approx(early, rel=1e-9) and point.late == pytest.approx(late, rel=1e-9)
+    assert (point.early_count, point.late_count) == (COUNT // 2, COUNT // 2)
 
 
 def test_reference_without_one_unseen_point_is_named(case):
@@ -511,6 +569,7 @@ def test_reference_without_one_unseen_point_is_named(case):
     kept = [line for line in lines if not (",delay,X,A,fall," in line and last_slew in line)]
     assert len(kept) == len(lines) - 2 * COUNT
     case.reference(CELL).write_text("\n".join(kept) + "\n")
+    summarise(case)
     with pytest.raises(CheckError, match="0 entries for delay of X fall from A at the unseen point slew 3.162278e-10 s"):
         run(case)
 
@@ -520,6 +579,7 @@ def test_reference_of_another_grid_is_named(case):
     text = case.reference(CELL).read_text()
     first_load = f"{math.sqrt(0.001 * 0.01) * 1e-12!r}"
     case.reference(CELL).write_text(text.replace(first_load, f"{math.sqrt(0.002 * 0.01) * 1e-12!r}"))
+    summarise(case)
     with pytest.raises(CheckError, match="0 entries"):
         run(case)
 
@@ -528,7 +588,7 @@ def test_reference_with_a_wrong_seed_is_named(case):
     text = case.reference(CELL).read_text()
     case.reference(CELL).write_text(text.replace(f"\n1,{FIRST_SEED},", "\n1,1,", 1))
     with pytest.raises(CheckError, match="has sample 1 and seed 1"):
-        run(case)
+        summarise(case)
 
 
 def test_garbled_pending_list_fails(case):

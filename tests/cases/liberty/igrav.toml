@@ -66,3 +66,8 @@ check_samples = 3
 # set B gives the drift threshold against the fit of set A
 seed_sets = { A = 1, B = 1001, C = 2001 }
 fresh_sets = { first_seed = 3001, sets = 10 }
+
+[library]
+corners = ["tt"]
+fresh_cells = { tt = ["sky130_fd_sc_hd__lpflow_inputiso0p_1"] }
+fresh_references = {}

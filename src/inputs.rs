@@ -1,0 +1,366 @@
+// Digests of what a result depends on
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::Serialize;
+use sha2::{Digest, Sha256};
+
+use crate::config::Config;
+use crate::kit::{bins, netlist, provenance, Kit};
+
+/// Sources of the cell bench, relative to the repository root. `*` stands for every file of a folder with that ending.
+pub const BENCH_SOURCES: &[&str] = &[
+    "Cargo.lock",
+    "src/lib.rs",
+    "src/main.rs",
+    "src/config.rs",
+    "src/samples.rs",
+    "src/workers.rs",
+    "src/cell/*.rs",
+    "src/ngspice/*.rs",
+    "src/kit/*.rs",
+    "templates/cell_bench.sp",
+];
+
+/// Sources of the Liberty writer
+pub const WRITER_SOURCES: &[&str] = &["src/liberty/*.rs", "src/stats/*.rs"];
+
+/// Sources of the sigma reference and of its figures per point
+pub const REFERENCE_SOURCES: &[&str] = &["src/sigma/*.rs", "templates/sigma_reference.sp", "tests/python/reference_points.py"];
+
+/// Text that introduces the digest in a written file
+pub const DIGEST_MARK: &str = "inputs sha256:";
+
+/// What a digest covers.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    /// the samples of `igrav cell`
+    Bench,
+    /// a cell file of `igrav liberty`
+    Library,
+    /// the figures per point of the sigma reference
+    Reference,
+}
+
+impl Kind {
+    pub fn parse(text: &str) -> Result<Kind> {
+        match text {
+            "bench" => Ok(Kind::Bench),
+            "library" => Ok(Kind::Library),
+            "reference" => Ok(Kind::Reference),
+            _ => bail!("digest kind {text:?} is not bench, library or reference"),
+        }
+    }
+}
+
+/// Labelled parts of a digest, each with its own SHA-256.
+#[derive(Debug, Clone, Default)]
+pub struct Parts {
+    pub parts: Vec<(String, String)>,
+}
+
+impl Parts {
+    fn add(&mut self, label: impl Into<String>, bytes: &[u8]) {
+        self.parts.push((label.into(), hex(&Sha256::digest(bytes))));
+    }
+
+    fn add_file(&mut self, label: &str, path: &Path) -> Result<()> {
+        let bytes = std::fs::read(path).with_context(|| format!("cannot read {} for the digest", path.display()))?;
+        self.add(label, &bytes);
+        Ok(())
+    }
+
+    /// One SHA-256 over every label and part, in order.
+    pub fn digest(&self) -> String {
+        let mut hasher = Sha256::new();
+        for (label, part) in &self.parts {
+            hasher.update(label.as_bytes());
+            hasher.update(b"\0");
+            hasher.update(part.as_bytes());
+            hasher.update(b"\n");
+        }
+        hex(&hasher.finalize())
+    }
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// Files of a source list, each pattern in its order and the files of a folder pattern sorted by name.
+pub fn expand(root: &Path, patterns: &[&str]) -> Result<Vec<PathBuf>> {
+    let mut files = Vec::new();
+    for pattern in patterns {
+        match pattern.split_once('*') {
+            None => {
+                let file = PathBuf::from(pattern);
+                if !root.join(&file).is_file() {
+                    bail!("source {pattern} is missing under {}", root.display());
+                }
+                files.push(file);
+            }
+            Some((folder, ending)) => {
+                if !folder.ends_with('/') || ending.contains(['*', '/']) {
+                    bail!("source pattern {pattern} is not FOLDER/*ENDING");
+                }
+                let entries = std::fs::read_dir(root.join(folder)).with_context(|| format!("cannot list {folder} for {pattern}"))?;
+                let mut found = Vec::new();
+                for entry in entries {
+                    let name = entry?.file_name().to_string_lossy().into_owned();
+                    if name.ends_with(ending) && !name.starts_with('.') {
+                        found.push(PathBuf::from(format!("{folder}{name}")));
+                    }
+                }
+                if found.is_empty() {
+                    bail!("source pattern {pattern} matches no file under {}", root.display());
+                }
+                found.sort();
+                files.extend(found);
+            }
+        }
+    }
+    Ok(files)
+}
+
+fn add_sources(parts: &mut Parts, root: &Path, patterns: &[&str]) -> Result<()> {
+    for file in expand(root, patterns)? {
+        parts.add_file(&format!("source {}", file.display()), &root.join(&file))?;
+    }
+    Ok(())
+}
+
+/// The banner of `ngspice --version`, which names the simulator's release and build.
+pub fn ngspice_version() -> Result<String> {
+    let output = Command::new("ngspice")
+        .arg("--version")
+        .output()
+        .context("cannot run ngspice --version for the digest")?;
+    if !output.status.success() {
+        bail!("ngspice --version ended with {}", output.status);
+    }
+    let text = String::from_utf8_lossy(&output.stdout).into_owned();
+    if !text.contains("ngspice-") {
+        bail!("ngspice --version printed no release line: {text:?}");
+    }
+    Ok(text)
+}
+
+/// Model files of a section under the names they have below PDK_ROOT.
+fn add_models(parts: &mut Parts, library: &Path, section: &str) -> Result<()> {
+    let root = provenance::pdk_root();
+    for file in bins::section_files(library, section)? {
+        let label = format!("model {} {}", section, provenance::stored_library(&file, &root));
+        parts.add_file(&label, &file)?;
+    }
+    Ok(())
+}
+
+fn add_json(parts: &mut Parts, label: &str, value: &impl Serialize) -> Result<()> {
+    parts.add(label, serde_json::to_string(value)?.as_bytes());
+    Ok(())
+}
+
+/// Everything the samples of one cell at one corner depend on: the bench's sources, the configuration that sets them,
+/// the cell's netlist, the corner's kit Liberty, every model file that the corner's section reads, and the ngspice
+/// release.
+pub fn bench_parts(config: &Config, root: &Path, corner: &str, cell: &str, ngspice: &str) -> Result<Parts> {
+    let mut parts = Parts::default();
+    add_sources(&mut parts, root, BENCH_SOURCES)?;
+
+    // configuration of the corner and the bench
+    let entry = config.corner(corner)?;
+    add_json(&mut parts, "config kit", &config.kit)?;
+    add_json(&mut parts, "config corner", entry)?;
+    add_json(&mut parts, "config grid", &config.grid)?;
+    add_json(&mut parts, "config monte_carlo", &config.monte_carlo)?;
+    add_json(&mut parts, "config bench", &config.bench)?;
+
+    // kit files
+    let kit = Kit::open(&config.kit)?;
+    let subckt = netlist::read_subckt(&kit.cell_spice(), cell)?;
+    parts.add(format!("netlist {cell}"), subckt.render().as_bytes());
+    parts.add_file(&format!("kit liberty {}", entry.liberty), &kit.liberty(&entry.liberty))?;
+    add_models(&mut parts, &kit.model_library(), &entry.section)?;
+    parts.add("ngspice", ngspice.as_bytes());
+    Ok(parts)
+}
+
+/// A cell file: the bench's digest, the writer's sources and the kit's LEF, which gives the area.
+pub fn library_parts(bench: &str, root: &Path, config: &Config) -> Result<Parts> {
+    let mut parts = Parts::default();
+    parts.add("bench", bench.as_bytes());
+    add_sources(&mut parts, root, WRITER_SOURCES)?;
+    parts.add_file("kit lef", &Kit::open(&config.kit)?.cell_lef())?;
+    Ok(parts)
+}
+
+/// The reference's figures per point: the bench's digest, which fixes the grid and so the unseen points, the
+/// reference's own sources and seeds, and the model files of the corner's mismatch section.
+pub fn reference_parts(bench: &str, root: &Path, config: &Config, corner: &str) -> Result<Parts> {
+    let mut parts = Parts::default();
+    parts.add("bench", bench.as_bytes());
+    add_sources(&mut parts, root, REFERENCE_SOURCES)?;
+    add_json(&mut parts, "config sigma_check", &config.sigma_check)?;
+    let kit = Kit::open(&config.kit)?;
+    add_models(&mut parts, &kit.model_library(), &format!("{}_mm", config.corner(corner)?.section))?;
+    Ok(parts)
+}
+
+/// The digest of one kind, computed now from the files under `root`.
+pub fn digest(config: &Config, root: &Path, kind: Kind, corner: &str, cell: &str) -> Result<String> {
+    let ngspice = ngspice_version()?;
+    let bench = bench_parts(config, root, corner, cell, &ngspice)?.digest();
+    Ok(match kind {
+        Kind::Bench => bench,
+        Kind::Library => library_parts(&bench, root, config)?.digest(),
+        Kind::Reference => reference_parts(&bench, root, config, corner)?.digest(),
+    })
+}
+
+/// The digest that a written file gives in its first lines, after `inputs sha256:`.
+pub fn written_digest(text: &str, path: &Path) -> Result<String> {
+    let found: Vec<&str> = text.lines().take(5).filter_map(|line| line.split_once(DIGEST_MARK).map(|(_, rest)| rest)).collect();
+    let [rest] = found.as_slice() else {
+        bail!("{}: its first lines give {} digests after \"{DIGEST_MARK}\", where one is needed", path.display(), found.len());
+    };
+    let digest: String = rest.trim_start().chars().take_while(|c| !c.is_whitespace()).collect();
+    if digest.len() != 64 || !digest.chars().all(|c| c.is_ascii_digit() || ('a'..='f').contains(&c)) {
+        bail!("{}: \"{digest}\" after \"{DIGEST_MARK}\" is not a SHA-256 in hex", path.display());
+    }
+    Ok(digest)
+}
+
+/// The bench digest that `igrav cell` recorded in bench.json beside the samples.
+pub fn recorded_bench(bench_json: &Path) -> Result<String> {
+    let text = std::fs::read_to_string(bench_json)
+        .with_context(|| format!("cannot read {}, which records the inputs of the samples", bench_json.display()))?;
+    let value: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", bench_json.display()))?;
+    value
+        .get("inputs_sha256")
+        .and_then(|digest| digest.as_str())
+        .map(str::to_string)
+        .ok_or_else(|| anyhow!("{} records no inputs_sha256", bench_json.display()))
+}
+
+/// Fails unless the samples were simulated with the inputs there are now.
+pub fn check_recorded(bench_json: &Path, now: &str) -> Result<()> {
+    let recorded = recorded_bench(bench_json)?;
+    if recorded != now {
+        bail!(
+            "the samples beside {} were simulated with inputs {recorded}, and the bench's inputs are now {now}; run igrav cell again",
+            bench_json.display()
+        );
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn folder(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("igrav-inputs-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(folder.join("src")).unwrap();
+        folder
+    }
+
+    #[test]
+    fn folder_pattern_is_sorted_and_hidden_files_left_out() {
+        let root = folder("expand");
+        for name in ["b.rs", "a.rs", ".a.rs.1.tmp", "c.txt"] {
+            std::fs::write(root.join("src").join(name), name).unwrap();
+        }
+        std::fs::write(root.join("top.sp"), "x").unwrap();
+        let files = expand(&root, &["top.sp", "src/*.rs"]).unwrap();
+        eprintln!("{files:?}");
+        assert_eq!(files, [PathBuf::from("top.sp"), PathBuf::from("src/a.rs"), PathBuf::from("src/b.rs")]);
+    }
+
+    #[test]
+    fn missing_source_or_empty_pattern_fails() {
+        let root = folder("missing");
+        let error = format!("{:#}", expand(&root, &["top.sp"]).unwrap_err());
+        assert!(error.contains("top.sp is missing"), "{error}");
+        let error = format!("{:#}", expand(&root, &["src/*.rs"]).unwrap_err());
+        assert!(error.contains("matches no file"), "{error}");
+        assert!(expand(&root, &["src*.rs"]).is_err());
+        assert!(expand(&root, &["src/*/x.rs"]).is_err());
+    }
+
+    #[test]
+    fn digest_follows_every_part_and_its_order() {
+        let mut first = Parts::default();
+        first.add("a", b"1");
+        first.add("b", b"2");
+        let mut changed = Parts::default();
+        changed.add("a", b"1");
+        changed.add("b", b"3");
+        let mut swapped = Parts::default();
+        swapped.add("b", b"2");
+        swapped.add("a", b"1");
+        let mut relabelled = Parts::default();
+        relabelled.add("a", b"1");
+        relabelled.add("c", b"2");
+        assert_eq!(first.digest().len(), 64);
+        for other in [&changed, &swapped, &relabelled] {
+            assert_ne!(first.digest(), other.digest());
+        }
+        assert_eq!(first.digest(), first.clone().digest());
+    }
+
+    #[test]
+    fn source_edit_moves_the_digest() {
+        let root = folder("edit");
+        std::fs::write(root.join("src/a.rs"), "fn a() {}\n").unwrap();
+        let mut before = Parts::default();
+        add_sources(&mut before, &root, &["src/*.rs"]).unwrap();
+        std::fs::write(root.join("src/a.rs"), "fn a() { }\n").unwrap();
+        let mut after = Parts::default();
+        add_sources(&mut after, &root, &["src/*.rs"]).unwrap();
+        assert_ne!(before.digest(), after.digest());
+    }
+
+    #[test]
+    fn written_digest_is_read_from_the_first_lines() {
+        let digest = "0123456789abcdef".repeat(4);
+        let text = format!("/* Written by igrav liberty.\n   {DIGEST_MARK}{digest} */\n    cell (\"x\") {{\n");
+        assert_eq!(written_digest(&text, Path::new("x.lib")).unwrap(), digest);
+        let csv = format!("# {DIGEST_MARK} {digest}\nquantity,pin\n");
+        assert_eq!(written_digest(&csv, Path::new("x.csv")).unwrap(), digest);
+    }
+
+    #[test]
+    fn missing_twice_or_garbled_digest_fails() {
+        let digest = "ab".repeat(32);
+        let cases = [
+            "cell (\"x\") {\n".to_string(),
+            format!("{DIGEST_MARK}{digest}\n{DIGEST_MARK}{digest}\n"),
+            format!("{DIGEST_MARK}{}\n", &digest[..63]),
+            format!("{DIGEST_MARK}{}g\n", &digest[..63]),
+            format!("{DIGEST_MARK}{}\n", digest.to_uppercase()),
+            format!("\n\n\n\n\n{DIGEST_MARK}{digest}\n"),
+        ];
+        for text in cases {
+            let error = written_digest(&text, Path::new("x.lib")).unwrap_err();
+            eprintln!("{error:#}");
+        }
+    }
+
+    #[test]
+    fn recorded_bench_must_equal_the_digest_now() {
+        let root = folder("recorded");
+        let path = root.join("bench.json");
+        std::fs::write(&path, "{\"inputs_sha256\": \"aaa\"}\n").unwrap();
+        check_recorded(&path, "aaa").unwrap();
+        let error = format!("{:#}", check_recorded(&path, "bbb").unwrap_err());
+        assert!(error.contains("run igrav cell again"), "{error}");
+        std::fs::write(&path, "{\"cell\": \"x\"}\n").unwrap();
+        assert!(format!("{:#}", check_recorded(&path, "aaa").unwrap_err()).contains("records no inputs_sha256"));
+        std::fs::write(&path, "{\"inputs_sha256\": ").unwrap();
+        assert!(check_recorded(&path, "aaa").is_err());
+        assert!(check_recorded(&root.join("none.json"), "aaa").is_err());
+    }
+}
