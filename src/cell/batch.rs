@@ -85,7 +85,8 @@ pub fn compare(config: &Config, setup_path: &Path, count: u32, folder: &Path) ->
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::bench::{Arc, EdgeWindow, Point, Schedule};
+    use crate::cell::bench::{Arc, Point};
+    use crate::cell::schedule::{EdgeWindow, Schedule};
     use crate::ngspice::StepWindow;
     use crate::cell::deck::Stimulus;
     use crate::cell::measure::{Direction, Edge};

@@ -5,6 +5,7 @@ pub mod bench;
 pub mod deck;
 pub mod grid;
 pub mod measure;
+pub mod schedule;
 
 use std::collections::HashMap;
 use std::ffi::OsString;
