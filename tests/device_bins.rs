@@ -1,8 +1,10 @@
-// Model bins against ngspice
+// Model cards from ngspice
 
 use std::path::{Path, PathBuf};
 
-use igrav::kit::bins;
+use igrav::config::Config;
+use igrav::device::{cards, CornerFacts, Plan, Size, SESSION_TEMPLATE};
+use igrav::kit::bins::{self, Polarity};
 use igrav::ngspice::Session;
 
 fn library() -> PathBuf {
@@ -10,36 +12,77 @@ fn library() -> PathBuf {
     Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice")
 }
 
-fn deck(width: &str) -> PathBuf {
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let text = std::fs::read_to_string("tests/cases/devices/one_nfet.sp").unwrap();
-    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("one_nfet_w{width}.sp"));
-    std::fs::write(&path, text.replace("$PDK_ROOT", &pdk_root).replace("$WIDTH", width)).unwrap();
-    path
+fn size(device: &str, w_um: f64, polarity: Polarity) -> Size {
+    Size::new(device, &format!("sky130_fd_pr__{device}"), w_um, 0.15, polarity)
 }
 
-// ngspice holds global state, so both widths share one test and one session.
+// ngspice holds global state, so every load shares one test and one session.
 #[test]
-fn ngspice_and_the_bin_reader_agree_on_nfet_01v8() {
-    let model = bins::read_device(&library(), "tt", "sky130_fd_pr__nfet_01v8").unwrap();
-    eprintln!("{} cards of {} in {}, scale {}", model.bins.len(), model.model, model.file.display(), model.scale);
-    assert!(model.bin(0.36, 0.15).is_none());
-    assert!(model.bin(0.42, 0.15).is_some());
+fn ngspice_gives_the_card_of_every_size() {
+    let config = Config::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("config/igrav.toml")).unwrap();
+    let facts = CornerFacts::read(&config, "tt").unwrap();
+    let conditions = facts.conditions("tt", &config, &[]);
 
-    // ngspice refuses W = 0.36 um
+    // Sizes on the edge of two cards (W = 0.55 um and 1.0 um), 10 nm to each side of 1.0 um, inside a card, and
+    // without a card (W = 0.36 um)
+    use Polarity::{N, P};
+    let sizes = vec![
+        size("nfet_01v8", 0.36, N),
+        size("nfet_01v8", 0.52, N),
+        size("nfet_01v8", 0.55, N),
+        size("nfet_01v8_lvt", 0.36, N),
+        size("pfet_01v8", 0.55, P),
+        size("pfet_01v8", 0.84, P),
+        size("pfet_01v8", 0.99, P),
+        size("pfet_01v8", 1.0, P),
+        size("pfet_01v8", 1.01, P),
+    ];
+    let plan = Plan { sizes, models: facts.plan.models.clone() };
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("device_bins");
+    std::fs::create_dir_all(&folder).unwrap();
+    let deck = folder.join("deck.sp");
     let session = Session::open().expect("libngspice");
-    eprintln!("W = 0.36 um");
-    let error = format!("{:#}", session.source(&deck("0.36")).expect_err("ngspice accepted W = 0.36 um"));
-    eprintln!("  {error}");
-    assert!(error.contains("could not find a valid modelname"), "{error}");
+    let loaded = cards::load(&session, &deck, Path::new(SESSION_TEMPLATE), &conditions, &plan).unwrap();
+    for card in &loaded.cards {
+        eprintln!("{} W {} um L {} um takes {}", card.device, card.w_um, card.l_um, card.model);
+    }
+    for size in &loaded.not_built {
+        eprintln!("not built: {} W {} um: {}", size.device, size.w_um, size.reason);
+    }
+    eprintln!("{} loads in the session, the last in {:.1} s, and {} ngspice -b runs", loaded.loads, loaded.parse_seconds, loaded.probes);
 
-    // and accepts W = 0.42 um
-    eprintln!("W = 0.42 um");
-    session.source(&deck("0.42")).unwrap();
-    let vectors = session.analyse("op").unwrap();
-    let current = vectors.get("vs#branch").unwrap()[0];
-    eprintln!("  Ioff {current:e} A");
-    assert!(current > 0.0);
+    let taken: Vec<(&str, f64, &str)> = loaded.cards.iter().map(|card| (card.device.as_str(), card.w_um, card.model.as_str())).collect();
+    assert_eq!(
+        taken,
+        [
+            ("nfet_01v8", 0.52, "nshort_model.48"),
+            ("nfet_01v8", 0.55, "nshort_model.48"),
+            ("pfet_01v8", 0.55, "pshort_model.48"),
+            ("pfet_01v8", 0.84, "pshort_model.40"),
+            ("pfet_01v8", 0.99, "pshort_model.40"),
+            ("pfet_01v8", 1.0, "pshort_model.40"),
+            ("pfet_01v8", 1.01, "pshort_model.32"),
+        ]
+    );
+    let built: Vec<(&str, f64)> = loaded.built.iter().map(|size| (size.device.as_str(), size.w_um)).collect();
+    let carded: Vec<(&str, f64)> = loaded.cards.iter().map(|card| (card.device.as_str(), card.w_um)).collect();
+    assert_eq!(built, carded);
+
+    // ngspice refuses W = 0.36 um for nfet_01v8 in the session and for nfet_01v8_lvt in the first ngspice -b run
+    let refused: Vec<(&str, f64)> = loaded.not_built.iter().map(|size| (size.device.as_str(), size.w_um)).collect();
+    assert_eq!(refused, [("nfet_01v8", 0.36), ("nfet_01v8_lvt", 0.36)]);
+    assert!(loaded.not_built.iter().all(|size| size.reason.contains("could not find a valid modelname")));
+    assert!(loaded.not_built[0].reason.contains("cards nshort_model.N in"), "{}", loaded.not_built[0].reason);
+    assert_eq!((loaded.loads, loaded.probes), (2, 2));
+    let text = std::fs::read_to_string(&deck).unwrap();
+    assert!(!text.contains("w=0.36"), "{text}");
+    assert!(std::fs::read_to_string(folder.join("probe.log")).unwrap().contains("ngspice-45 done"));
+    assert_eq!(text.matches(" sky130_fd_pr__").count(), 7);
+
+    // an instance that the deck does not hold fails
+    let error = format!("{:#}", cards::card_of(&session, "m.x99.msky130_fd_pr__pfet_01v8", 99).unwrap_err());
+    eprintln!("{error}");
+    assert!(error.contains("no device line") && error.contains("No matching instances or models"), "{error}");
     session.close().unwrap();
 }
 
@@ -55,15 +98,21 @@ fn every_configured_device_has_its_model_and_polarity() {
     for section in ["tt", "ss", "ff"] {
         let models = bins::read_devices(&library(), section, &names).unwrap();
         for model in &models {
-            eprintln!("{section} {}: {} {:?}, {} cards in {}", model.subckt, model.model, model.polarity, model.bins.len(), model.file.display());
+            eprintln!(
+                "{section} {}: transistor {}, {} {:?}, {} cards in {}",
+                model.subckt,
+                model.transistor,
+                model.model,
+                model.polarity,
+                model.cards,
+                model.file.display()
+            );
         }
-        let polarities: Vec<bins::Polarity> = models.iter().map(|model| model.polarity).collect();
-        use bins::Polarity::{N, P};
+        let polarities: Vec<Polarity> = models.iter().map(|model| model.polarity).collect();
+        use Polarity::{N, P};
         assert_eq!(polarities, [N, N, P, P, N]);
-        assert!(models[4].bin(0.36, 0.15).is_some(), "special_nfet_01v8 W 0.36");
-        assert!(models[1].bin(0.36, 0.15).is_none(), "nfet_01v8_lvt W 0.36");
-        for width in [0.42, 0.55, 0.64, 0.79, 1.0] {
-            assert!(models[3].bin(width, 0.15).is_some(), "pfet_01v8_hvt W {width}");
+        for (model, name) in models.iter().zip(names) {
+            assert_eq!(model.transistor.to_ascii_lowercase(), format!("m{name}"));
         }
     }
     let error = format!("{:#}", bins::read_device(&library(), "tt", "sky130_fd_pr__nokit_fet").unwrap_err());

@@ -5,8 +5,9 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use igrav::config::Config;
-use igrav::device::{CornerFacts, NotBuilt, Plan, Size};
+use igrav::device::{cards, CornerFacts, NotBuilt, Size, SESSION_TEMPLATE};
 use igrav::kit::bins::Polarity;
+use igrav::ngspice::Session;
 
 const KEY: &str = "project:devices:";
 
@@ -38,8 +39,14 @@ fn read_rows(pending: &str, source: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// Fails unless the device rows of a pending list name exactly the sizes of the plan that are not built.
-fn check_pending(plan: &Plan, prefix: &str, pending: &str, source: &str) -> Result<usize> {
+/// The sizes that ngspice built and those it refused.
+struct Split {
+    built: Vec<Size>,
+    not_built: Vec<NotBuilt>,
+}
+
+/// Fails unless the device rows of a pending list name exactly the sizes that are not built.
+fn check_pending(plan: &Split, prefix: &str, pending: &str, source: &str) -> Result<usize> {
     let rows = read_rows(pending, source)?;
 
     // hold every row to a planned size that is not built
@@ -70,10 +77,10 @@ fn read_pending(path: &Path) -> Result<String> {
 
 const PREFIX: &str = "sky130_fd_pr__";
 
-fn case_plan() -> Plan {
+fn case_plan() -> Split {
     let built = Size::new("nfet_01v8", "sky130_fd_pr__nfet_01v8", 0.42, 0.15, Polarity::N);
     let not_built = NotBuilt { device: "nfet_01v8".into(), w_um: 0.36, l_um: 0.15, reason: "no model bin".into() };
-    Plan { built: vec![built], not_built: vec![not_built] }
+    Split { built: vec![built], not_built: vec![not_built] }
 }
 
 fn refused(pending: &str) -> String {
@@ -87,15 +94,23 @@ fn shipped_rows_match_the_tt_plan() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let config = Config::read(&root.join("config/igrav.toml")).unwrap();
     let facts = CornerFacts::read(&config, "tt").unwrap();
-    for size in &facts.plan.built {
-        println!("built: {} W {} um L {} um", size.device, size.w_um, size.l_um);
+
+    // ngspice decides which sizes are built
+    println!("loading the tt deck of {} planned sizes", facts.plan.sizes.len());
+    let session = Session::open().expect("libngspice");
+    let deck = Path::new(env!("CARGO_TARGET_TMPDIR")).join("device_pending_deck.sp");
+    let loaded = cards::load(&session, &deck, Path::new(SESSION_TEMPLATE), &facts.conditions("tt", &config, &[]), &facts.plan).unwrap();
+    session.close().unwrap();
+    for card in &loaded.cards {
+        println!("built: {} W {} um L {} um with {}", card.device, card.w_um, card.l_um, card.model);
     }
-    for size in &facts.plan.not_built {
+    for size in &loaded.not_built {
         println!("not built: {} W {} um L {} um", size.device, size.w_um, size.l_um);
     }
+    let split = Split { built: loaded.built, not_built: loaded.not_built };
     let pending = read_pending(&root.join("signoff/pending")).unwrap();
-    let rows = check_pending(&facts.plan, &config.devices.prefix, &pending, "signoff/pending").unwrap();
-    println!("{rows} device rows in signoff/pending for {} sizes not built", facts.plan.not_built.len());
+    let rows = check_pending(&split, &config.devices.prefix, &pending, "signoff/pending").unwrap();
+    println!("{rows} device rows in signoff/pending for {} sizes not built", split.not_built.len());
 }
 
 #[test]

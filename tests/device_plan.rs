@@ -22,11 +22,9 @@ fn plan(config: &Config, netlist: &Path) -> anyhow::Result<Plan> {
     Plan::read(config, netlist, &kit().model_library(), "tt")
 }
 
-/// Built sizes as (device, W, L) and sizes not built as (device, W).
-fn listed(plan: &Plan) -> (Vec<(String, f64, f64)>, Vec<(String, f64)>) {
-    let built = plan.built.iter().map(|size| (size.device.clone(), size.w_um, size.l_um)).collect();
-    let not_built = plan.not_built.iter().map(|size| (size.device.clone(), size.w_um)).collect();
-    (built, not_built)
+/// Planned sizes as (device, W, L).
+fn listed(plan: &Plan) -> Vec<(String, f64, f64)> {
+    plan.sizes.iter().map(|size| (size.device.clone(), size.w_um, size.l_um)).collect()
 }
 
 fn sizes(rows: &[(&str, f64, f64)]) -> Vec<(String, f64, f64)> {
@@ -43,9 +41,9 @@ fn refused(config: &Config, netlist: &Path) -> String {
 fn configured_cells_give_the_tt_sizes() {
     let config = config();
     let plan = plan(&config, &kit().cell_spice()).unwrap();
-    let (built, not_built) = listed(&plan);
+    let built = listed(&plan);
     for (device, w_um, l_um) in &built {
-        println!("built: {device} W {w_um} um L {l_um} um");
+        println!("planned: {device} W {w_um} um L {l_um} um");
     }
     let mut expected = Vec::new();
     for device in ["nfet_01v8", "nfet_01v8_lvt"] {
@@ -55,30 +53,30 @@ fn configured_cells_give_the_tt_sizes() {
         expected.extend([0.42, 0.79, 0.84, 1.0].map(|w_um| (device, w_um, 0.15)));
     }
     assert_eq!(built, sizes(&expected));
-    assert!(not_built.is_empty(), "{not_built:?}");
-    assert!(plan.built.iter().all(|size| size.subckt == format!("sky130_fd_pr__{}", size.device)));
+    assert!(plan.sizes.iter().all(|size| size.subckt == format!("sky130_fd_pr__{}", size.device)));
 }
 
+// ngspice refuses nfet_01v8 and nfet_01v8_lvt at W = 0.36 um when the deck is loaded (tests/device_bins.rs).
 #[test]
-fn the_latch_brings_its_special_nfet_and_sizes_without_a_bin() {
+fn the_latch_brings_its_special_nfet_and_sizes_without_a_card() {
     let mut config = config();
     config.cells.names.push("sky130_fd_sc_hd__lpflow_inputisolatch_1".to_string());
-    let (built, not_built) = listed(&plan(&config, &kit().cell_spice()).unwrap());
-    println!("built {built:?}");
-    println!("not built {not_built:?}");
-    assert!(built.contains(&("special_nfet_01v8".to_string(), 0.36, 0.15)));
-    assert!(built.contains(&("pfet_01v8".to_string(), 0.55, 0.15)));
-    assert!(built.contains(&("pfet_01v8_hvt".to_string(), 0.64, 0.15)));
-    assert_eq!(built.len(), 6 + 2 * 6 + 1);
-    assert_eq!(not_built, [("nfet_01v8".to_string(), 0.36), ("nfet_01v8_lvt".to_string(), 0.36)]);
+    let planned = listed(&plan(&config, &kit().cell_spice()).unwrap());
+    println!("planned {planned:?}");
+    assert!(planned.contains(&("special_nfet_01v8".to_string(), 0.36, 0.15)));
+    assert!(planned.contains(&("pfet_01v8".to_string(), 0.55, 0.15)));
+    assert!(planned.contains(&("pfet_01v8_hvt".to_string(), 0.64, 0.15)));
+    assert!(planned.contains(&("nfet_01v8".to_string(), 0.36, 0.15)));
+    assert!(planned.contains(&("nfet_01v8_lvt".to_string(), 0.36, 0.15)));
+    assert_eq!(planned.len(), 8 + 2 * 6 + 1);
 }
 
 #[test]
 fn sizes_are_shared_by_polarity_deduplicated_and_ordered() {
     let mut config = config();
     config.cells.names = vec!["case_nand".to_string()];
-    let (built, not_built) = listed(&plan(&config, &case_netlist()).unwrap());
-    println!("built {built:?}");
+    let built = listed(&plan(&config, &case_netlist()).unwrap());
+    println!("planned {built:?}");
     let expected = sizes(&[
         ("nfet_01v8", 0.42, 0.15),
         ("nfet_01v8", 0.55, 0.18),
@@ -88,11 +86,10 @@ fn sizes_are_shared_by_polarity_deduplicated_and_ordered() {
         ("pfet_01v8_hvt", 0.64, 0.15),
     ]);
     assert_eq!(built, expected);
-    assert!(not_built.is_empty());
 
     // without named kinds each cell device keeps its own kind only
     config.devices.kinds.clear();
-    let (built, _) = listed(&plan(&config, &case_netlist()).unwrap());
+    let built = listed(&plan(&config, &case_netlist()).unwrap());
     assert_eq!(built, sizes(&[("nfet_01v8", 0.42, 0.15), ("nfet_01v8", 0.55, 0.18), ("pfet_01v8_hvt", 0.64, 0.15)]));
 }
 
@@ -118,7 +115,7 @@ fn a_named_kind_needs_a_cell_of_its_polarity() {
     config.cells.names = vec!["case_pulldown".to_string()];
     assert!(refused(&config, &case_netlist()).contains("devices.kinds pfet_01v8 is a p device, and no configured cell has a p transistor"));
     config.devices.kinds = vec!["nfet_01v8_lvt".to_string()];
-    let (built, _) = listed(&plan(&config, &case_netlist()).unwrap());
+    let built = listed(&plan(&config, &case_netlist()).unwrap());
     assert_eq!(built, sizes(&[("nfet_01v8", 0.42, 0.15), ("nfet_01v8_lvt", 0.42, 0.15)]));
 }
 

@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 
+use igrav::device::cards::Card;
 use igrav::drift::baseline::{Baseline, DeviceBaseline, Provenance};
 use igrav::drift::compare::{compare, compare_device, DeviceVerdict, Family, Pairing};
 use igrav::drift::samples::{self, DeviceSamples};
@@ -549,12 +550,12 @@ fn expected_sizes_and_listed_misses() {
 }
 
 #[test]
-fn sizes_of_a_model_bin_from_the_kit() {
-    // The case's two sizes renamed to kit devices: nfet_01v8 at 0.52 um is in nshort_model.48, at 0.65 um it is not
+fn sizes_of_a_model_card_from_the_run_record() {
+    // The case's two sizes renamed to kit sizes on either side of the pshort_model.40 and .32 edge at W = 1.0 um
     let rename = |sizes: Vec<DeviceSamples>| -> Vec<DeviceSamples> {
         sizes
             .into_iter()
-            .zip([("nfet_01v8", 0.52), ("nfet_01v8", 0.65)])
+            .zip([("pfet_01v8", 0.84), ("pfet_01v8", 1.0)])
             .map(|(size, (device, w_um))| DeviceSamples { device: device.to_string(), w_um, ..size })
             .collect()
     };
@@ -562,18 +563,41 @@ fn sizes_of_a_model_bin_from_the_kit() {
     let baseline =
         Baseline::build("cargo test", "tt", (&fit_path, &rename(set_a())), (&threshold_path, &rename(sizes("B"))), provenance()).unwrap();
     let mut record = igrav::drift::RunRecord::beside(&case("A/samples.csv")).unwrap();
-    record.provenance.model_library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice".to_string();
-    record.prefix = "sky130_fd_pr__".to_string();
+    let card = |w_um: f64, model: &str| Card { device: "pfet_01v8".to_string(), w_um, l_um: 0.15, model: model.to_string() };
+    record.cards = vec![card(0.84, "pshort_model.40"), card(1.0, "pshort_model.40")];
 
-    let sizes = igrav::drift::bin_sizes(&baseline, &record, "nshort_model.48").unwrap();
+    // both sizes take pshort_model.40 as ngspice recorded it, and the name is matched in any case
+    let sizes = igrav::drift::bin_sizes(&baseline, &record, "pshort_model.40").unwrap();
     println!("{sizes:?}");
-    assert_eq!(sizes, ["nfet_01v8 W = 0.52 um L = 0.15 um"]);
+    assert_eq!(sizes, ["pfet_01v8 W = 0.84 um L = 0.15 um", "pfet_01v8 W = 1 um L = 0.15 um"]);
+    assert_eq!(igrav::drift::bin_sizes(&baseline, &record, "PSHORT_MODEL.40").unwrap().len(), 2);
 
-    // a card of no device, or one that holds none of the sizes, fails
-    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "nshort_model.999").unwrap_err());
-    assert!(error.contains("model card nshort_model.999 belongs to none of the baseline's devices"), "{error}");
-    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "nshort_model.1").unwrap_err());
-    assert!(error.contains("holds none of the baseline's sizes"), "{error}");
-    record.section = "nokit".to_string();
-    assert!(igrav::drift::bin_sizes(&baseline, &record, "nshort_model.48").is_err());
+    // a record that gives W = 1.0 um the other card moves it, in either order of the cards
+    record.cards[1].model = "pshort_model.32".to_string();
+    assert_eq!(igrav::drift::bin_sizes(&baseline, &record, "pshort_model.32").unwrap(), ["pfet_01v8 W = 1 um L = 0.15 um"]);
+    record.cards.reverse();
+    assert_eq!(igrav::drift::bin_sizes(&baseline, &record, "pshort_model.40").unwrap(), ["pfet_01v8 W = 0.84 um L = 0.15 um"]);
+
+    // a card that no size took, and a size without a card, fail
+    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "pshort_model.48").unwrap_err());
+    println!("{error}");
+    assert!(error.contains("ngspice took model card pshort_model.48 for none of the baseline's 2 sizes"), "{error}");
+    assert!(error.contains("the cards taken are pshort_model.32, pshort_model.40"), "{error}");
+    record.cards[0].w_um = 1.01;
+    let error = format!("{:#}", igrav::drift::bin_sizes(&baseline, &record, "pshort_model.40").unwrap_err());
+    println!("{error}");
+    assert!(error.contains("recorded no model card for pfet_01v8 W = 1 um L = 0.15 um"), "{error}");
+    record.cards.clear();
+    assert!(igrav::drift::bin_sizes(&baseline, &record, "pshort_model.40").is_err());
+
+    // a run record without cards is refused
+    let old = scratch("old_record/samples.csv");
+    std::fs::create_dir_all(old.parent().unwrap()).unwrap();
+    let text = std::fs::read_to_string(case("A/run.json")).unwrap();
+    let mut value: serde_json::Value = serde_json::from_str(&text).unwrap();
+    value.as_object_mut().unwrap().remove("cards");
+    std::fs::write(old.with_file_name("run.json"), value.to_string()).unwrap();
+    let error = format!("{:#}", igrav::drift::RunRecord::beside(&old).unwrap_err());
+    println!("{error}");
+    assert!(error.contains("is not valid") && error.contains("missing field `cards`"), "{error}");
 }

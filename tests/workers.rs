@@ -242,7 +242,7 @@ fn device_worker_keeps_its_samples_and_stops_plainly_when_the_parent_has_ended()
     let (run, _) = run_folder("parent-ended");
     let config = Config::read(Path::new("config/igrav.toml")).unwrap();
     let facts = CornerFacts::read(&config, "tt").unwrap();
-    let sizes = facts.plan.built[..1].to_vec();
+    let sizes = facts.plan.sizes[..1].to_vec();
     let deck_path = run.join("deck.sp");
     let text = device::deck::session_deck(Path::new(device::SESSION_TEMPLATE), &facts.conditions("tt", &config, &[]), &sizes).unwrap();
     std::fs::write(&deck_path, text).unwrap();

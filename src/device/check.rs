@@ -10,7 +10,7 @@ use serde::Serialize;
 
 use super::deck::{self, Conditions};
 use super::table::{self, DeviceRow};
-use super::{CornerFacts, Size, CHECK_TEMPLATE};
+use super::{CornerFacts, RunSizes, Size, CHECK_TEMPLATE};
 use crate::cell::deck::{read_template, render};
 use crate::config::{Config, SS_GATE_MV};
 use crate::ngspice::{is_error_line, SETTINGS};
@@ -305,9 +305,11 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
     remove_stale(&path)?;
     remove_stale(&out.join("check.json"))?;
 
-    // read the callback table and hold it to the plan
+    // read the sizes that the run built and its callback table, and hold both to the plan
     let facts = CornerFacts::read(config, corner)?;
-    let sizes = &facts.plan.built;
+    let record_path = out.join(set).join("run.json");
+    let recorded = RunSizes::read(&record_path)?;
+    let sizes = &recorded.built(&facts.plan, &record_path)?;
     let first_seed = config.devices.first_seed(set)?;
     let samples_path = out.join(set).join("samples.csv");
     let rows = table::read(&samples_path)?;
@@ -368,7 +370,7 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
     }
     write_comparisons(&path, &comparisons)?;
 
-    let not_built = facts.plan.not_built.iter().map(|size| format!("{} W {} um ({})", size.device, size.w_um, size.reason)).collect();
+    let not_built = recorded.not_built.iter().map(|size| format!("{} W {} um ({})", size.device, size.w_um, size.reason)).collect();
     let report = CheckReport { comparisons, draw_shifts, not_built, wall_seconds: started.elapsed().as_secs_f64(), path };
     let summary = serde_json::json!({
         "corner": corner,

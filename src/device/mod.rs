@@ -1,5 +1,6 @@
 // Device metrics bench
 
+pub mod cards;
 pub mod check;
 pub mod deck;
 pub mod metrics;
@@ -14,10 +15,11 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::config::Config;
-use crate::kit::bins::{self, Polarity};
+use crate::kit::bins::{self, DeviceModel, Polarity};
 use crate::kit::header::Header;
 use crate::kit::{models, netlist, Kit};
 use crate::ngspice::{Session, Vectors};
+use cards::{Card, Loaded};
 use crate::samples::{remove_stale, write_atomic};
 use crate::workers::{self, Outcome, Share, WorkerCommand};
 use deck::Conditions;
@@ -61,11 +63,12 @@ pub struct NotBuilt {
     pub reason: String,
 }
 
-/// The sizes of one corner, split by whether the kit has a model bin for them.
+/// The sizes that the cells of one corner ask for, with the model of each kind. Which of them ngspice can build, and
+/// with which card, is found when the deck is loaded (`cards::load`).
 #[derive(Debug, Clone)]
 pub struct Plan {
-    pub built: Vec<Size>,
-    pub not_built: Vec<NotBuilt>,
+    pub sizes: Vec<Size>,
+    pub models: Vec<DeviceModel>,
 }
 
 /// One transistor of a configured cell.
@@ -117,7 +120,7 @@ impl Plan {
             bail!("the configured cells hold no transistor in {}", cell_spice.display());
         }
 
-        // read the model bins of every kind
+        // read the model of every kind
         let mut kinds: Vec<&str> = transistors.iter().map(|transistor| transistor.kind.as_str()).chain(devices.kinds.iter().map(String::as_str)).collect();
         kinds.sort();
         kinds.dedup();
@@ -137,31 +140,25 @@ impl Plan {
         sizes.sort_by(|first, second| first.0.cmp(second.0).then(first.1.total_cmp(&second.1)).then(first.2.total_cmp(&second.2)));
         sizes.dedup_by(|later, earlier| later.0 == earlier.0 && same_um(later.1, earlier.1) && same_um(later.2, earlier.2));
 
-        // split the sizes by model bin
-        let mut plan = Plan { built: Vec::new(), not_built: Vec::new() };
-        for (kind, w_um, l_um) in sizes {
-            let model = model(kind);
-            if model.bin(w_um, l_um).is_some() {
-                plan.built.push(Size::new(kind, &model.subckt, w_um, l_um, model.polarity));
-            } else {
-                plan.not_built.push(NotBuilt { device: kind.to_string(), w_um, l_um, reason: model.no_bin_reason(w_um, l_um) });
-            }
-        }
-        if plan.built.is_empty() {
-            bail!("no device size of the configured cells has a model bin in section {section}");
-        }
-        Ok(plan)
+        let sizes: Vec<Size> =
+            sizes.into_iter().map(|(kind, w_um, l_um)| Size::new(kind, &model(kind).subckt, w_um, l_um, model(kind).polarity)).collect();
+        Ok(Plan { sizes, models })
+    }
+
+    /// The model of a planned subcircuit.
+    pub fn model(&self, subckt: &str) -> Result<&DeviceModel> {
+        self.models.iter().find(|model| model.subckt == subckt).ok_or_else(|| anyhow!("the plan holds no model of {subckt}"))
     }
 }
 
 /// Sizes of the netlist are whole nanometres, so a picometre tells them apart.
-fn same_um(first: f64, second: f64) -> bool {
+pub fn same_um(first: f64, second: f64) -> bool {
     (first - second).abs() < 1e-6
 }
 
 /// Models of every kind in one pass over the section's files. When that fails, each kind is read alone, so that the
 /// error names a cell and device that use the model, or the `devices.kinds` entry.
-fn read_models(library: &Path, section: &str, prefix: &str, kinds: &[&str], transistors: &[CellTransistor]) -> Result<Vec<bins::DeviceModel>> {
+fn read_models(library: &Path, section: &str, prefix: &str, kinds: &[&str], transistors: &[CellTransistor]) -> Result<Vec<DeviceModel>> {
     let subckts: Vec<String> = kinds.iter().map(|kind| format!("{prefix}{kind}")).collect();
     let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
     let error = match bins::read_devices(library, section, &names) {
@@ -396,10 +393,54 @@ struct RunReport<'a> {
     sweeps: u32,
     sizes: usize,
     points_per_sweep: usize,
+    /// loads of the deck in this process, 2 when ngspice refused a size
+    deck_loads: usize,
+    /// `ngspice -b` runs that looked for further refused sizes
+    probe_runs: usize,
     nominal_parse_seconds: f64,
     worker_parse_seconds: Option<f64>,
     worker_peak_kib: Option<u64>,
     reused: Vec<(u32, u32)>,
+    /// the card that ngspice took for each built size
+    cards: &'a [Card],
+    not_built: &'a [NotBuilt],
+}
+
+/// The sizes that a devices run recorded in its `run.json`.
+#[derive(Debug, Clone, Deserialize)]
+pub struct RunSizes {
+    pub cards: Vec<Card>,
+    pub not_built: Vec<NotBuilt>,
+}
+
+impl RunSizes {
+    pub fn read(path: &Path) -> Result<RunSizes> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read run record {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("run record {} does not hold the cards and sizes not built", path.display()))
+    }
+
+    /// The planned sizes that the run built, in its order. Every planned size must be built or not built, and every
+    /// recorded size planned, so that the run and the plan cannot drift apart unseen.
+    pub fn built(&self, plan: &Plan, path: &Path) -> Result<Vec<Size>> {
+        let mut sizes = Vec::new();
+        for card in &self.cards {
+            let size = plan
+                .sizes
+                .iter()
+                .find(|size| card.is(&size.device, size.w_um, size.l_um))
+                .ok_or_else(|| anyhow!("{}: {} W {} um L {} um was built, and the plan does not hold it", path.display(), card.device, card.w_um, card.l_um))?;
+            sizes.push(size.clone());
+        }
+        for size in &plan.sizes {
+            let built = self.cards.iter().any(|card| card.is(&size.device, size.w_um, size.l_um));
+            let refused = self.not_built.iter().any(|row| row.device == size.device && same_um(row.w_um, size.w_um) && same_um(row.l_um, size.l_um));
+            if built == refused {
+                let state = if built { "both built and not built" } else { "neither built nor listed as not built" };
+                bail!("{}: planned size {} L {} um is {state}, so the run was made for another plan", path.display(), size.label(), size.l_um);
+            }
+        }
+        Ok(sizes)
+    }
 }
 
 /// The devices stage of one corner and seed set: nominal point in this process, samples in workers.
@@ -422,14 +463,19 @@ pub fn characterise(
         remove_stale(&paths.out.join(name))?;
     }
 
-    // list the sizes without a model bin
+    // load the deck in this process, leaving out the sizes that ngspice finds no card for
     let facts = CornerFacts::read_on(config, corner, variant.model_library.as_deref())?;
-    write_not_built(&paths.out.join("not_built.csv"), &facts.plan.not_built)?;
-    for size in &facts.plan.not_built {
+    let deck_path = paths.run.join("deck.sp");
+    let conditions = facts.conditions(corner, config, &variant.options);
+    let session = Session::open()?;
+    let loaded: Loaded =
+        cards::load(&session, &deck_path, Path::new(SESSION_TEMPLATE), &conditions, &facts.plan).context("loading the device deck")?;
+    write_not_built(&paths.out.join("not_built.csv"), &loaded.not_built)?;
+    for size in &loaded.not_built {
         eprintln!("devices {corner} {set}: not built: {} W {} um: {}", size.device, size.w_um, size.reason);
     }
 
-    // write the deck and the worker setup
+    // write the worker setup
     let mut label = format!("devices {corner} {}", variant.name);
     if variant.name != set {
         let mut notes = vec![format!("set {set}")];
@@ -441,10 +487,6 @@ pub fn characterise(
         }
         label.push_str(&format!(" ({})", notes.join(", ")));
     }
-    let deck_path = paths.run.join("deck.sp");
-    let conditions = facts.conditions(corner, config, &variant.options);
-    let text = deck::session_deck(Path::new(SESSION_TEMPLATE), &conditions, &facts.plan.built)?;
-    write_atomic(&deck_path, text.as_bytes())?;
     let count = config.devices.set_samples(set)?;
     let setup = Setup {
         corner: corner.to_string(),
@@ -453,7 +495,7 @@ pub fn characterise(
         switch: facts.switch.clone(),
         supply: facts.header.nom_voltage,
         step: config.devices.step_mv / 1e3,
-        sizes: facts.plan.built.clone(),
+        sizes: loaded.built.clone(),
         seeds: (1..=count).map(|sample| (sample, first_seed + u64::from(sample) - 1)).collect(),
     };
     let setup_path = paths.run.join("setup.json");
@@ -464,6 +506,9 @@ pub fn characterise(
         setup.supply,
         facts.header.nom_temperature
     );
+    for card in &loaded.cards {
+        eprintln!("{label}: {} W {} um L {} um takes {}", card.device, card.w_um, card.l_um, card.model);
+    }
 
     // run the samples in workers while this process takes the nominal point
     let arguments = [OsString::from("--config"), config_path.into(), "device-worker".into(), "--setup".into(), setup_path.clone().into()];
@@ -474,18 +519,14 @@ pub fn characterise(
     };
     let (nominal, outcome) = std::thread::scope(|scope| {
         let samples = scope.spawn(|| workers::run::<DeviceRow>(&command, &paths.run, count, jobs, &label));
-        let nominal = (|| -> Result<(Vec<DeviceRow>, f64)> {
-            let (session, parse) = open(&setup)?;
-            let rows = run_points(&session, &setup, &[(0, None)], |_, _| Ok(()))?;
-            session.close()?;
-            Ok((rows, parse))
-        })()
-        .context("nominal point");
+        let nominal = run_points(&session, &setup, &[(0, None)], |_, _| Ok(())).context("nominal point");
         let outcome = samples.join().unwrap_or_else(|_| Err(anyhow!("the worker runner panicked")));
         (nominal, outcome)
     });
     let outcome: Outcome<DeviceRow> = outcome?;
-    let (mut rows, nominal_parse) = nominal?;
+    let mut rows = nominal?;
+    session.close()?;
+    let nominal_parse = loaded.parse_seconds;
     rows.extend(outcome.rows);
 
     // check the table before writing it
@@ -512,10 +553,14 @@ pub fn characterise(
         sweeps: count + 1,
         sizes: setup.sizes.len(),
         points_per_sweep: sweep_points(&setup),
+        deck_loads: loaded.loads,
+        probe_runs: loaded.probes,
         nominal_parse_seconds: nominal_parse,
         worker_parse_seconds: outcome.parse_seconds,
         worker_peak_kib: outcome.peak_kib,
         reused: outcome.reused,
+        cards: &loaded.cards,
+        not_built: &loaded.not_built,
     };
     write_atomic(&paths.out.join("run.json"), serde_json::to_string_pretty(&report)?.as_bytes())?;
     eprintln!(
@@ -605,6 +650,65 @@ mod tests {
         assert!(text.starts_with("device,w_um,l_um,reason\nnfet_01v8,0.36,0.15,"));
         write_not_built(&path, &[]).unwrap();
         assert_eq!(std::fs::read_to_string(&path).unwrap(), "device,w_um,l_um,reason\n");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn recorded_plan() -> Plan {
+        let model = |subckt: &str, polarity| DeviceModel {
+            subckt: subckt.into(),
+            transistor: format!("M{subckt}"),
+            model: "case_model".into(),
+            polarity,
+            cards: 2,
+            file: "case.spice".into(),
+        };
+        let sizes = vec![
+            Size::new("nfet_01v8", "sky130_fd_pr__nfet_01v8", 0.36, 0.15, Polarity::N),
+            Size::new("nfet_01v8", "sky130_fd_pr__nfet_01v8", 0.42, 0.15, Polarity::N),
+            Size::new("pfet_01v8", "sky130_fd_pr__pfet_01v8", 1.0, 0.15, Polarity::P),
+        ];
+        Plan { sizes, models: vec![model("sky130_fd_pr__nfet_01v8", Polarity::N), model("sky130_fd_pr__pfet_01v8", Polarity::P)] }
+    }
+
+    fn record() -> RunSizes {
+        let card = |device: &str, w_um, model: &str| Card { device: device.into(), w_um, l_um: 0.15, model: model.into() };
+        RunSizes {
+            cards: vec![card("pfet_01v8", 1.0, "pshort_model.40"), card("nfet_01v8", 0.42, "nshort_model.48")],
+            not_built: vec![NotBuilt { device: "nfet_01v8".into(), w_um: 0.36, l_um: 0.15, reason: "no card".into() }],
+        }
+    }
+
+    #[test]
+    fn recorded_sizes_follow_the_run_and_must_match_the_plan() {
+        let plan = recorded_plan();
+        let path = Path::new("run.json");
+        let built = record().built(&plan, path).unwrap();
+        let labels: Vec<String> = built.iter().map(Size::label).collect();
+        assert_eq!(labels, ["pfet_01v8 W 1 um", "nfet_01v8 W 0.42 um"]);
+
+        let error = |record: RunSizes| format!("{:#}", record.built(&plan, path).unwrap_err());
+        let mut unplanned = record();
+        unplanned.cards[0].w_um = 1.01;
+        assert!(error(unplanned).contains("pfet_01v8 W 1.01 um L 0.15 um was built, and the plan does not hold it"));
+        let mut dropped = record();
+        dropped.not_built.clear();
+        assert!(error(dropped).contains("nfet_01v8 W 0.36 um L 0.15 um is neither built nor listed as not built"));
+        let mut twice = record();
+        twice.not_built.push(NotBuilt { device: "nfet_01v8".into(), w_um: 0.42, l_um: 0.15, reason: "no card".into() });
+        assert!(error(twice).contains("nfet_01v8 W 0.42 um L 0.15 um is both built and not built"));
+    }
+
+    #[test]
+    fn a_run_record_without_cards_fails() {
+        let folder = std::env::temp_dir().join(format!("igrav-run-sizes-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("run.json");
+        std::fs::write(&path, r#"{"corner": "tt", "not_built": []}"#).unwrap();
+        let error = format!("{:#}", RunSizes::read(&path).unwrap_err());
+        eprintln!("{error}");
+        assert!(error.contains("does not hold the cards and sizes not built") && error.contains("missing field `cards`"), "{error}");
+        let error = format!("{:#}", RunSizes::read(&folder.join("nokit.json")).unwrap_err());
+        assert!(error.contains("cannot read run record"), "{error}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
 

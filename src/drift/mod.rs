@@ -16,6 +16,7 @@ pub use crate::kit::provenance::provenance;
 pub use compare::{compare, score, DeviceVerdict, Expectation, Family, Pairing};
 pub use samples::DeviceSamples;
 
+use crate::device::cards::Card;
 use samples::METRIC_COLUMNS;
 
 /// The part of a devices run's `run.json` that the drift stage reads.
@@ -30,6 +31,8 @@ pub struct RunRecord {
     pub section: String,
     pub prefix: String,
     pub provenance: Provenance,
+    /// the card that ngspice took for each size
+    pub cards: Vec<Card>,
 }
 
 impl RunRecord {
@@ -133,26 +136,27 @@ impl From<Expectation> for Expected {
     }
 }
 
-/// The baseline sizes that select a model card of the candidate run's library, e.g. nshort_model.48.
+/// The baseline sizes for which ngspice took a model card (e.g. nshort_model.48), as the candidate run recorded it.
 pub fn bin_sizes(baseline: &Baseline, record: &RunRecord, model: &str) -> Result<Vec<String>> {
-    let library = crate::kit::provenance::resolve(&record.provenance.model_library);
-    let subckts: Vec<String> = baseline.devices.iter().map(|device| format!("{}{}", record.prefix, device.device)).collect();
-    let names: Vec<&str> = subckts.iter().map(String::as_str).collect();
-    let models = crate::kit::bins::read_devices(&library, &record.section, &names)
-        .with_context(|| format!("reading the model bins of {}", library.display()))?;
     let mut sizes = Vec::new();
-    let mut known = false;
-    for (device, entry) in baseline.devices.iter().zip(&models) {
-        known |= entry.bins.iter().any(|bin| bin.model == model);
-        if entry.bin(device.w_um, device.l_um).is_some_and(|bin| bin.model == model) {
+    for device in &baseline.devices {
+        let card = record.cards.iter().find(|card| card.is(&device.device, device.w_um, device.l_um)).ok_or_else(|| {
+            anyhow::anyhow!("the candidate run ({}) recorded no model card for {}", record.describe(), device.label())
+        })?;
+        if card.model.eq_ignore_ascii_case(model) {
             sizes.push(device.label());
         }
     }
-    if !known {
-        bail!("model card {model} belongs to none of the baseline's devices in section {} of {}", record.section, library.display());
-    }
     if sizes.is_empty() {
-        bail!("model card {model} holds none of the baseline's sizes, so the case would expect no drift at all");
+        let mut taken: Vec<&str> = record.cards.iter().map(|card| card.model.as_str()).collect();
+        taken.sort();
+        taken.dedup();
+        bail!(
+            "ngspice took model card {model} for none of the baseline's {} sizes in the candidate run, so the case would \
+             expect no drift at all (the cards taken are {})",
+            baseline.devices.len(),
+            taken.join(", ")
+        );
     }
     Ok(sizes)
 }

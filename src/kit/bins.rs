@@ -1,18 +1,15 @@
-// Model bins of a device
+// Device subcircuits and their model cards
 
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::netlist::{logical_lines, spice_number};
+use super::netlist::logical_lines;
 use super::read_kit_file;
 
 /// Depth of nested .include files followed from a library section.
 const INCLUDE_DEPTH: usize = 8;
-
-/// ngspice 45 takes a bin's limits as closed, each with 1 nm of slack (INPgetModBin).
-const BIN_SLACK_M: f64 = 1e-9;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Polarity {
@@ -29,59 +26,20 @@ impl Polarity {
     }
 }
 
-/// One `.model <name>.<N>` card, limits in metres.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Bin {
-    pub model: String,
-    pub line: usize,
-    pub lmin: f64,
-    pub lmax: f64,
-    pub wmin: f64,
-    pub wmax: f64,
-}
-
-impl Bin {
-    /// Whether a drawn size, already in metres, selects this bin.
-    pub fn holds(&self, w: f64, l: f64) -> bool {
-        in_range(l, self.lmin, self.lmax) && in_range(w, self.wmin, self.wmax)
-    }
-}
-
-fn in_range(value: f64, min: f64, max: f64) -> bool {
-    (value - min).abs() < BIN_SLACK_M || (value - max).abs() < BIN_SLACK_M || (min < value && value < max)
-}
-
-/// The binned model of one device subcircuit.
+/// The model of one device subcircuit. Which of its cards a size takes is left to ngspice (see
+/// `device::cards`), so the cards' W and L limits are not read here.
 #[derive(Debug, Clone)]
 pub struct DeviceModel {
     pub subckt: String,
-    /// model name in the subcircuit's transistor line, without the bin number
+    /// name of the subcircuit's transistor line, which names the instance in ngspice
+    pub transistor: String,
+    /// model name in the transistor line, without the card number
     pub model: String,
     pub polarity: Polarity,
-    pub bins: Vec<Bin>,
+    /// `.model <model>.<N>` cards of the file
+    pub cards: usize,
     /// file that defines the subcircuit
     pub file: PathBuf,
-    /// `.option scale` of the library, applied to instance sizes
-    pub scale: f64,
-}
-
-impl DeviceModel {
-    /// The bin that a W and L in um select, with the library's scale applied.
-    pub fn bin(&self, w_um: f64, l_um: f64) -> Option<&Bin> {
-        let (w, l) = (w_um * self.scale, l_um * self.scale);
-        self.bins.iter().find(|bin| bin.holds(w, l))
-    }
-
-    /// Why a size has no bin, for the list of sizes not built.
-    pub fn no_bin_reason(&self, w_um: f64, l_um: f64) -> String {
-        format!(
-            "no model bin of {} ({} cards {}.N in {}) holds W = {w_um} um and L = {l_um} um, so ngspice stops with \"could not find a valid modelname\"",
-            self.subckt,
-            self.bins.len(),
-            self.model,
-            self.file.display()
-        )
-    }
 }
 
 /// Reads the model of `subckt` from the files that section `section` of the model library includes.
@@ -93,21 +51,9 @@ pub fn read_device(library: &Path, section: &str, subckt: &str) -> Result<Device
 /// Reads the models of several subcircuits in one pass over the section's files, in the order asked.
 pub fn read_devices(library: &Path, section: &str, subckts: &[&str]) -> Result<Vec<DeviceModel>> {
     let files = section_files(library, section)?;
-    let mut scale: Option<(f64, PathBuf)> = None;
-    let mut found: Vec<Vec<(PathBuf, (String, Polarity, Vec<Bin>))>> = vec![Vec::new(); subckts.len()];
+    let mut found: Vec<Vec<(PathBuf, Definition)>> = vec![Vec::new(); subckts.len()];
     for file in &files {
         let text = read_kit_file(file)?;
-        if let Some(value) = option_scale(&text).with_context(|| format!("{}", file.display()))? {
-            match &scale {
-                Some((known, first)) if (known - value).abs() > 1e-12 * known.abs() => bail!(
-                    "the library sets scale {known} in {} and {value} in {}",
-                    first.display(),
-                    file.display()
-                ),
-                Some(_) => {}
-                None => scale = Some((value, file.clone())),
-            }
-        }
         if !subckts.iter().any(|subckt| contains_ignoring_case(&text, subckt)) {
             continue;
         }
@@ -119,11 +65,10 @@ pub fn read_devices(library: &Path, section: &str, subckts: &[&str]) -> Result<V
         }
     }
 
-    let scale = scale.map_or(1.0, |(value, _)| value);
     let mut models = Vec::new();
     for (subckt, definitions) in subckts.iter().zip(found) {
         let mut definitions = definitions.into_iter();
-        let (file, (model, polarity, bins)) = definitions.next().ok_or_else(|| {
+        let (file, definition) = definitions.next().ok_or_else(|| {
             anyhow!(
                 "subcircuit {subckt} is defined in none of the {} files that section {section} of {} includes",
                 files.len(),
@@ -133,7 +78,8 @@ pub fn read_devices(library: &Path, section: &str, subckts: &[&str]) -> Result<V
         if let Some((other, _)) = definitions.next() {
             bail!("subcircuit {subckt} is defined in {} and again in {}", file.display(), other.display());
         }
-        models.push(DeviceModel { subckt: subckt.to_string(), model, polarity, bins, file, scale });
+        let Definition { transistor, model, polarity, cards } = definition;
+        models.push(DeviceModel { subckt: subckt.to_string(), transistor, model, polarity, cards, file });
     }
     Ok(models)
 }
@@ -197,47 +143,21 @@ fn include_target(line: &str) -> Result<String> {
     Ok(target.to_string())
 }
 
-/// The value of `scale` on an `.option` or `.options` line, if the text sets one.
-pub fn option_scale(text: &str) -> Result<Option<f64>> {
-    let mut scale = None;
-    for (number, line) in logical_lines(text) {
-        let keyword = line.split_whitespace().next().unwrap_or_default().to_ascii_lowercase();
-        if keyword != ".option" && keyword != ".options" {
-            continue;
-        }
-        for (name, value) in assignments(&line) {
-            if name == "scale" {
-                let value = spice_number(&value).map_err(|error| anyhow!("line {number}: scale: {error}"))?;
-                if !(value.is_finite() && value > 0.0) {
-                    bail!("line {number}: scale {value} must be positive");
-                }
-                if scale.is_some_and(|known: f64| (known - value).abs() > 1e-12 * known) {
-                    bail!("line {number}: scale {value} differs from the earlier {}", scale.unwrap_or_default());
-                }
-                scale = Some(value);
-            }
-        }
-    }
-    Ok(scale)
+/// A subcircuit's transistor, its model and what the model's cards say.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Definition {
+    pub transistor: String,
+    pub model: String,
+    pub polarity: Polarity,
+    pub cards: usize,
 }
 
-/// `name = value` pairs of a line, lower-cased names, blanks around `=` allowed.
-fn assignments(line: &str) -> Vec<(String, String)> {
-    let joined = line.replace(" =", "=").replace("= ", "=");
-    let joined = joined.replace(" =", "=").replace("= ", "=");
-    joined
-        .split_whitespace()
-        .filter_map(|word| word.split_once('='))
-        .map(|(name, value)| (name.to_ascii_lowercase(), value.to_string()))
-        .collect()
-}
-
-/// Finds the subcircuit in one file and reads its transistor's model name, polarity and bins.
-pub fn parse_device(text: &str, subckt: &str) -> Result<Option<(String, Polarity, Vec<Bin>)>> {
+/// Finds the subcircuit in one file and reads its transistor, the model name and the polarity of its cards.
+pub fn parse_device(text: &str, subckt: &str) -> Result<Option<Definition>> {
     parse_device_lines(&logical_lines(text), subckt)
 }
 
-fn parse_device_lines(lines: &[(usize, String)], subckt: &str) -> Result<Option<(String, Polarity, Vec<Bin>)>> {
+fn parse_device_lines(lines: &[(usize, String)], subckt: &str) -> Result<Option<Definition>> {
     let Some(start) = lines.iter().position(|(_, line)| {
         let mut words = line.split_whitespace();
         words.next().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) && words.next().is_some_and(|word| word.eq_ignore_ascii_case(subckt))
@@ -255,29 +175,30 @@ fn parse_device_lines(lines: &[(usize, String)], subckt: &str) -> Result<Option<
     // take the model of the one transistor line
     let transistors: Vec<&(usize, String)> =
         body.iter().filter(|(_, line)| line.starts_with(['m', 'M'])).collect();
-    let model = match transistors.as_slice() {
-        [(number, line)] => line
-            .split_whitespace()
-            .nth(5)
-            .map(str::to_string)
-            .ok_or_else(|| anyhow!("line {number}: transistor line of {subckt} names no model"))?,
+    let (transistor, model) = match transistors.as_slice() {
+        [(number, line)] => {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let model = words.get(5).ok_or_else(|| anyhow!("line {number}: transistor line of {subckt} names no model"))?;
+            (words[0].to_string(), model.to_string())
+        }
         [] => bail!("line {start_line}: subcircuit {subckt} holds no transistor line"),
         _ => bail!("line {start_line}: subcircuit {subckt} holds {} transistor lines, where one is read", transistors.len()),
     };
 
     // read the .model <model>.<N> cards, inside the subcircuit or else anywhere in the file
     let inside = model_cards(body, &model)?;
-    let (polarity, bins) = if inside.1.is_empty() { model_cards(lines, &model)? } else { inside };
-    if bins.is_empty() {
+    let (polarity, cards) = if inside.1 == 0 { model_cards(lines, &model)? } else { inside };
+    if cards == 0 {
         bail!("line {start_line}: subcircuit {subckt} uses model {model}, and no card {model}.N is in the file");
     }
     let polarity = polarity.ok_or_else(|| anyhow!("model {model} has no polarity"))?;
-    Ok(Some((model, polarity, bins)))
+    Ok(Some(Definition { transistor, model, polarity, cards }))
 }
 
-fn model_cards(lines: &[(usize, String)], model: &str) -> Result<(Option<Polarity>, Vec<Bin>)> {
+/// The polarity and the number of the `.model <model>.<N>` cards.
+fn model_cards(lines: &[(usize, String)], model: &str) -> Result<(Option<Polarity>, usize)> {
     let mut polarity = None;
-    let mut bins = Vec::new();
+    let mut cards = 0;
     for (number, line) in lines {
         let words: Vec<&str> = line.split_whitespace().collect();
         if !words[0].eq_ignore_ascii_case(".model") || words.len() < 3 {
@@ -296,30 +217,9 @@ fn model_cards(lines: &[(usize, String)], model: &str) -> Result<(Option<Polarit
             bail!("line {number}: card {} is {}, where the earlier cards of {model} are not", words[1], words[2]);
         }
         polarity = Some(kind);
-
-        let values = assignments(line);
-        let limit = |name: &str| -> Result<f64> {
-            let text = values
-                .iter()
-                .find(|(key, _)| key == name)
-                .map(|(_, value)| value.as_str())
-                .ok_or_else(|| anyhow!("line {number}: card {} has no {name}", words[1]))?;
-            spice_number(text).map_err(|error| anyhow!("line {number}: card {} {name}: {error}", words[1]))
-        };
-        let bin = Bin {
-            model: words[1].to_string(),
-            line: *number,
-            lmin: limit("lmin")?,
-            lmax: limit("lmax")?,
-            wmin: limit("wmin")?,
-            wmax: limit("wmax")?,
-        };
-        if !(bin.lmin < bin.lmax && bin.wmin < bin.wmax) {
-            bail!("line {number}: card {} has lmin {} lmax {} wmin {} wmax {}, an empty bin", bin.model, bin.lmin, bin.lmax, bin.wmin, bin.wmax);
-        }
-        bins.push(bin);
+        cards += 1;
     }
-    Ok((polarity, bins))
+    Ok((polarity, cards))
 }
 
 #[cfg(test)]
@@ -327,7 +227,7 @@ mod tests {
     use super::*;
 
     const DEVICE: &str = "\
-* two bins at L = 0.15 um
+* two cards at L = 0.15 um
 .subckt sky130_fd_pr__nfet_test d g s b mult=1
 .param l = 1 w = 1
 Msky130_fd_pr__nfet_test d g s b ntest_model l = {l} w = {w}
@@ -340,36 +240,21 @@ Msky130_fd_pr__nfet_test d g s b ntest_model l = {l} w = {w}
 .option scale=1.0u
 ";
 
-    fn model() -> DeviceModel {
-        let (model, polarity, bins) = parse_device(DEVICE, "sky130_fd_pr__nfet_test").unwrap().unwrap();
-        let scale = option_scale(DEVICE).unwrap().unwrap();
-        DeviceModel { subckt: "sky130_fd_pr__nfet_test".into(), model, polarity, bins, file: "models.spice".into(), scale }
+    #[test]
+    fn reads_transistor_model_polarity_and_cards() {
+        let definition = parse_device(DEVICE, "sky130_fd_pr__nfet_test").unwrap().unwrap();
+        eprintln!("{definition:?}");
+        assert_eq!(definition.transistor, "Msky130_fd_pr__nfet_test");
+        assert_eq!(definition.model, "ntest_model");
+        assert_eq!(definition.polarity, Polarity::N);
+        assert_eq!(definition.cards, 2);
     }
 
     #[test]
-    fn reads_cards_polarity_and_scale() {
-        let model = model();
-        eprintln!("{} {:?} bins {:?}", model.model, model.polarity, model.bins);
-        assert_eq!(model.model, "ntest_model");
-        assert_eq!(model.polarity, Polarity::N);
-        assert_eq!(model.bins.len(), 2);
-        assert_eq!(model.bins[0].wmax, 5.5e-7);
-        assert_eq!(model.scale, 1e-6);
-    }
-
-    #[test]
-    fn sizes_in_um_select_bins_in_metres() {
-        let model = model();
-        eprintln!("W 0.42 and 0.55 (shared limit) have a bin, 0.36 and 0.70 past wmax by 1 nm does not");
-        assert_eq!(model.bin(0.42, 0.15).map(|bin| bin.model.as_str()), Some("ntest_model.1"));
-        assert!(model.bin(0.55, 0.15).is_some());
-        assert!(model.bin(0.60, 0.15).is_some());
-        assert!(model.bin(0.36, 0.15).is_none());
-        assert!(model.bin(0.4185, 0.15).is_none());
-        assert!(model.bin(0.4195, 0.15).is_some());
-        assert!(model.bin(0.7015, 0.15).is_none());
-        assert!(model.bin(0.42, 0.30).is_none());
-        assert!(model.no_bin_reason(0.36, 0.15).contains("W = 0.36 um and L = 0.15 um"));
+    fn cards_outside_the_subcircuit_are_read_from_the_file() {
+        let text = DEVICE.replace(".ends sky130_fd_pr__nfet_test\n", "").replace(".model ntest_model.1", ".ends sky130_fd_pr__nfet_test\n.model ntest_model.1");
+        let definition = parse_device(&text, "sky130_fd_pr__nfet_test").unwrap().unwrap();
+        assert_eq!((definition.polarity, definition.cards), (Polarity::N, 2));
     }
 
     #[test]
@@ -380,21 +265,18 @@ Msky130_fd_pr__nfet_test d g s b ntest_model l = {l} w = {w}
     #[test]
     fn garbled_cards_fail() {
         let cases = [
-            (DEVICE.replace("wmax = 5.5E-7", "wmax = big"), "wmax"),
-            (DEVICE.replace("+ wmax = 5.5E-7 version = 4.5\n", ""), "has no wmax"),
             (DEVICE.replace("ntest_model.2 nmos", "ntest_model.2 pmos"), "earlier cards"),
             (DEVICE.replace("ntest_model.1 nmos", "ntest_model.1 npn"), "not nmos or pmos"),
             (DEVICE.replace(".ends sky130_fd_pr__nfet_test\n", ""), "has no .ends"),
             (DEVICE.replace("ntest_model l =", "other_model l ="), "no card other_model.N"),
-            (DEVICE.replace("lmax = 1.8E-7", "lmax = 1.5E-7"), "empty bin"),
+            (DEVICE.replace("d g s b ntest_model l = {l} w = {w}", "d g s b"), "names no model"),
+            (DEVICE.replace("Msky130_fd_pr__nfet_test", "Rsky130_fd_pr__nfet_test"), "holds no transistor line"),
+            (DEVICE.replace(".param l = 1 w = 1", "M2 d g s b ntest_model"), "holds 2 transistor lines"),
         ];
         for (text, expected) in cases {
             let error = format!("{:#}", parse_device(&text, "sky130_fd_pr__nfet_test").unwrap_err());
             eprintln!("{expected}: {error}");
             assert!(error.contains(expected), "{error}");
         }
-        assert!(option_scale(".option scale=1.0u\n.options parser scale=2u\n").is_err());
-        assert!(option_scale(".option scale=-1u\n").is_err());
-        assert_eq!(option_scale(".option gmin=1e-12\n").unwrap(), None);
     }
 }

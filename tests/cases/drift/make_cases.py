@@ -34,6 +34,9 @@ def pfet(z, noise, shift, spread):
 
 DEVICES = [("sky130_fd_pr__nfet_01v8", "0.42", nfet), ("sky130_fd_pr__pfet_01v8_hvt", "0.42", pfet)]
 
+# the cards that ngspice 45 takes for these sizes at tt
+CARDS = {"sky130_fd_pr__nfet_01v8": "nshort_model.48", "sky130_fd_pr__pfet_01v8_hvt": "phighvt_model.48"}
+
 
 def rows(first_seed, shift, spread, samples):
     for device, width, metrics in DEVICES:
@@ -63,6 +66,7 @@ def write(name, set_name, first_seed, shift=0.0, spread=1.0, samples=SAMPLES):
         "section": "tt",
         "prefix": "",
         "provenance": {"model_library": "none (invented samples)", "model_files": [], "ngspice_options": ["gmin=1e-18"]},
+        "cards": [{"device": device, "w_um": float(width), "l_um": 0.15, "model": CARDS[device]} for device, width, _ in DEVICES],
     }
     (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
     print(f"wrote {path} and its run.json")

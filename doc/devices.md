@@ -27,7 +27,7 @@ The five configured cells give these 14 sizes, all at L = 0.15 um.
 | pfet_01v8 | 0.42, 0.79, 0.84, 1.00 | `devices.kinds`, at the p sizes |
 | pfet_01v8_hvt | 0.42, 0.79, 0.84, 1.00 | the cells (0.84 in clkinvkapwr_1) |
 
-lpflow_inputisolatch_1, once it is configured, adds special_nfet_01v8 at W = 0.36 um and pfet_01v8_hvt at 0.55 um and 0.64 um. nfet_01v8 and nfet_01v8_lvt are then also planned at W = 0.36 um, which has no model bin (see the last section).
+lpflow_inputisolatch_1, once it is configured, adds special_nfet_01v8 at W = 0.36 um and pfet_01v8_hvt at 0.55 um and 0.64 um. nfet_01v8 and nfet_01v8_lvt are then also planned at W = 0.36 um, for which the kit has no model card (see the last section).
 
 ## Seed sets
 
@@ -63,14 +63,14 @@ make devices IGRAV_JOBS=4
 
 This runs `igrav devices --corner C --set A` and then `igrav device-check --corner C` for tt, ss and ff. `make test` depends on it. A rerun repeats a corner only when its sources, template or configuration have changed. Set B of tt, which the drift threshold needs, is built by `make baseline` (see `doc/drift.md`).
 
-To run a seed set with further ngspice options, you add each as `--option KEY=VALUE` and give the run a folder name of its own with `--name`. The options are appended to the deck's `.option` line after `gmin`. For example `igrav devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4` writes `build/devices/tt/reltol_1e-4/` with the seeds of set A. To run a seed set on another model library, such as a model revision (below), you give `--model-library PATH`, which needs `--name` in the same way. The cells, the Liberty header and the seeds are unchanged, and the model bins and the mismatch switch are read from that library. A name that is a seed set's (or `fresh`), an option that is not one KEY=VALUE word, and the options `gmin` (set by `devices.gmin`) and `seed` (which would give every sample the same draw) are refused.
+To run a seed set with further ngspice options, you add each as `--option KEY=VALUE` and give the run a folder name of its own with `--name`. The options are appended to the deck's `.option` line after `gmin`. For example `igrav devices --corner tt --set A --option reltol=1e-4 --name reltol_1e-4` writes `build/devices/tt/reltol_1e-4/` with the seeds of set A. To run a seed set on another model library, such as a model revision (below), you give `--model-library PATH`, which needs `--name` in the same way. The cells, the Liberty header and the seeds are unchanged, and the mismatch switch is read from that library, which ngspice also takes the model cards from. A name that is a seed set's (or `fresh`), an option that is not one KEY=VALUE word, and the options `gmin` (set by `devices.gmin`) and `seed` (which would give every sample the same draw) are refused.
 
 | file | contents |
 |---|---|
 | `build/devices/<corner>/<set>/samples.csv` | device, w_um, l_um, sample, seed, log10_ioff, ion_ua, vt_mv, ss_mv_per_dec; sample 0 is the nominal point and has no seed |
 | `build/devices/<corner>/<set>/summary.csv` | per size and metric: nominal value, mean and sigma (n - 1 divisor) over the samples |
-| `build/devices/<corner>/<set>/not_built.csv` | planned sizes that have no model bin, with the reason |
-| `build/devices/<corner>/<set>/run.json` | corner, model library section, `devices.prefix`, seed set, folder name, first seed and sample count; the model library, SHA-256 digests of every file in its folder and the deck's `.option` settings; wall time, sweeps, deck load time of the nominal session and of the slowest worker, worker peak memory |
+| `build/devices/<corner>/<set>/not_built.csv` | planned sizes that ngspice found no model card for, with the reason |
+| `build/devices/<corner>/<set>/run.json` | corner, model library section, `devices.prefix`, seed set, folder name, first seed and sample count; the model library, SHA-256 digests of every file in its folder and the deck's `.option` settings; wall time, sweeps, deck loads and `ngspice -b` runs of the nominal process, deck load time of the nominal session and of the slowest worker, worker peak memory; the model card of every built size (`cards`) and the sizes not built (`not_built`) |
 | `build/devices/<corner>/check.csv` | every compared metric: both values, difference, bound and verdict |
 | `build/devices/<corner>/check.json` | wall time and ngspice run times of the check |
 
@@ -80,7 +80,7 @@ The model library in `run.json` is kept as `$PDK_ROOT/sky130A/libs.tech/combined
 
 `igrav device-check` measures the same four quantities without the shared library, the callback or the mismatch switch. It writes two decks from `templates/device_measure.sp` and runs each with `ngspice -b`. The nominal deck loads the plain section (`tt`). The mismatch deck loads the `_mm` section (`tt_mm`) and draws samples 1 to 3 with `setseed <seed>` and `reset`, with the seeds of set A. Both decks carry the device netlist in the same order as the bench deck, so a seed draws the same mismatch on the same transistors. Ioff, Id at 10 mV and Ion are found with `meas dc ... find ... at=`, and Vt with `meas dc ... when i(...)=target rise=1`, which interpolates linearly in the current. Ion is measured 1 uV short of VDD, because ngspice sums the sweep steps and its last point falls short of VDD by about 1e-13 V, which `at=VDD` refuses. log10 Ioff, log10 Ion, Vt in mV and SS are then formed with `let` in the control block and printed.
 
-Every size at every corner is compared at the nominal point and at samples 1 to 3, against the bounds of the specification.
+Every size that the run of set A built, as its `run.json` records them, is compared at the nominal point and at samples 1 to 3, against the bounds of the specification. The check fails when that record lacks the cards or when its sizes differ from the plan of the corner.
 
 | metric | bound |
 |---|---|
@@ -127,10 +127,16 @@ igrav devices --corner tt --set A --model-library build/revisions/nshort48_vth0_
     --name nshort48_vth0_plus3mV
 ```
 
-Bin 48 of nshort_model holds W = 0.42 um to 0.55 um at L = 0.15 um to 0.18 um. Against the plain run of set A, the mean of the 50 paired Vt differences was +3.056 mV for nfet_01v8 at W = 0.42 um and +3.041 mV at W = 0.52 um, and every other size gave bit-identical samples (0.000 mV at W = 0.65 um).
+Card 48 of nshort_model holds W = 0.42 um to 0.55 um at L = 0.15 um to 0.18 um. Against the plain run of set A, the mean of the 50 paired Vt differences was +3.056 mV for nfet_01v8 at W = 0.42 um and +3.041 mV at W = 0.52 um, and every other size gave bit-identical samples (0.000 mV at W = 0.65 um).
 
-## Sizes without a model bin
+## Model cards
 
-nfet_01v8 and nfet_01v8_lvt have no model bin at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname". The bench reads the bins itself: it follows the `.include` files of the corner's section, finds the device's subcircuit and the `lmin`, `lmax`, `wmin` and `wmax` of its `.model <name>.N` cards (in metres), and applies the library's `.option scale=1.0u` to the drawn sizes. A size is built when a bin holds it by the rule of ngspice 45 (limits closed, with 1 nm of slack). The other sizes stay in the plan, are left out of the deck, and are written to `not_built.csv` and printed with the reason. `tests/device_bins.rs` shows that ngspice refuses nfet_01v8 at W = 0.36 um with that message while the bin reader finds no bin, and that both accept W = 0.42 um.
+The kit models each device with binned cards (`.model pshort_model.40 pmos`, and so on), each for a range of W and L. Which card a size takes is read from ngspice itself. After the nominal session has loaded the deck, it runs `show m.x<n>.<transistor> : model` for every instance. ngspice prints the card with the instance's prefix (`x10:pshort_model.40`), which is taken off. `show` prints a model name in a column of 21 characters and cuts a longer one, so a name that fills the column stops the stage. So does a `show` output without a device line that names the instance, or without one model name after it. The card of every built size is kept in `run.json` and printed, and `igrav drift --expect-bin` reads it from there.
 
-Every size that the tt plan cannot build must stand in `signoff/pending` as a row `project:devices:<subcircuit>/W<width>` with its reason, for example `project:devices:sky130_fd_pr__nfet_01v8/W0.36`. `tests/device_pending.rs` reads the tt plan from the kit and fails when such a size has no row, or when a row names a size that is built or not planned. With the five configured cells every size is built, so the list holds no such row.
+A W that lies on the edge of two cards takes the later card in the file. At tt, pfet_01v8 at W = 1.0 um takes `pshort_model.40`, not `pshort_model.32`, which starts at 1.0 um, and nfet_01v8 and pfet_01v8 at W = 0.55 um take `nshort_model.48` and `pshort_model.48`. pfet_01v8_hvt at W = 1.0 um takes `phighvt_model.40` in the same way. `tests/device_bins.rs` holds the cards of pfet_01v8 at W = 0.84, 0.99, 1.0 and 1.01 um (the last `pshort_model.32`), and of nfet_01v8 at W = 0.52 and 0.55 um, to ngspice.
+
+nfet_01v8 and nfet_01v8_lvt have no card at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname", after a line that names the instance. The bench then leaves that size out. Every further load of a deck in one process takes longer than the one before (4.9, 11.1 and 18.5 s for three loads of a small deck on the tt section), so the other sizes without a card are found with `ngspice -b` runs of the deck (`probe.sp` in the run folder, with its log), one size at a time, and the nominal session then loads the deck of the sizes that are left. The sizes left out are written to `not_built.csv` and `run.json`, and printed with the reason. `tests/device_bins.rs` shows both steps with nfet_01v8 and nfet_01v8_lvt at W = 0.36 um.
+
+The bench reads no W or L limits of the cards. From the kit's files it reads only the subcircuit of each kind, the name of its transistor line (which names the instance in ngspice), its model name, and the polarity of its cards.
+
+Every size that the tt plan cannot build must stand in `signoff/pending` as a row `project:devices:<subcircuit>/W<width>` with its reason, for example `project:devices:sky130_fd_pr__nfet_01v8/W0.36`. `tests/device_pending.rs` loads the tt deck in ngspice and fails when a size that ngspice refuses has no row, or when a row names a size that is built or not planned. With the five configured cells every size is built, so the list holds no such row.

@@ -57,11 +57,11 @@ This runs the gates below against the committed `baselines/tt.json` and writes `
 | tt_rerun | tt, set A, as the baseline | paired | steady |
 | tt_reltol_1e-4 | tt, set A, `.option reltol=1e-4` | paired | steady |
 | tt_set_c | tt, set C (seeds 2001 to 2050) | unpaired | steady |
-| nshort48_vth0_plus3mV | tt, set A, on a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV | paired | drift on exactly the sizes that select `nshort_model.48` |
+| nshort48_vth0_plus3mV | tt, set A, on a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV | paired | drift on exactly the sizes that take `nshort_model.48` |
 | ss | ss, set A | paired | drift |
 | ff | ff, set A | paired | drift |
 
-The copy of the model library is made by `igrav model-revision` under `build/revisions/` when the case runs, and is never committed. The sizes that select the altered card are read from the copy's model bins, not listed by hand.
+The copy of the model library is made by `igrav model-revision` under `build/revisions/` when the case runs, and is never committed. The sizes that take the altered card are read from the candidate run's `run.json`, where the bench keeps the card that ngspice took for each size, so they are not listed by hand.
 
 A size that disagrees with its case's expectation fails the gate, unless `signoff/pending` lists it as a miss of that case in a row `project:drift:<case>/<device>/W<width>` with its figures. A listed miss that agrees again also fails, so the row is removed once the case holds.
 

@@ -6,7 +6,7 @@ The five folders hold device sample tables in the layout of `igrav devices`, eac
 python3 tests/cases/drift/make_cases.py
 ```
 
-The script draws from Python's own generator, seeded by device and seed, so it writes the same files every time. The numbers are invented and come from no simulation, and the records name no model library. Their `section` is tt and their `prefix` is empty, since the device names already carry the kit's prefix.
+The script draws from Python's own generator, seeded by device and seed, so it writes the same files every time. The numbers are invented and come from no simulation, and the records name no model library. Their `section` is tt and their `prefix` is empty, since the device names already carry the kit's prefix. Their `cards` are the model cards that ngspice 45 takes for the two sizes at tt (`nshort_model.48` and `phighvt_model.48`).
 
 | folder | seeds | contents |
 |---|---|---|
