@@ -309,6 +309,31 @@ fn baseline_file_round_trip() {
     assert_eq!(Baseline::read(&path).unwrap(), baseline);
 }
 
+#[test]
+fn committed_baseline_is_read_and_written_back_byte_for_byte() {
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("baselines/tt.json");
+    let baseline = Baseline::read(&committed).unwrap();
+    let path = scratch("committed.json");
+    baseline.write(&path).unwrap();
+    assert!(std::fs::read(&path).unwrap() == std::fs::read(&committed).unwrap(), "the writer changes baselines/tt.json");
+    println!("baselines/tt.json: {} sizes, written back byte for byte", baseline.devices.len());
+}
+
+/// The baseline holds no nominal point, because nothing reads it and it cannot be recomputed from the stored samples. A
+/// file that still carries one, as baselines written before did, is refused, edited or not.
+#[test]
+fn nominal_point_in_a_baseline_is_refused() {
+    let set_a = set_a();
+    for (name, raise_mv) in [("nominal.json", 0.0), ("nominal_vt_plus_100mV.json", 100.0)] {
+        let error = read_error(name, |value| {
+            let mut nominal = serde_json::to_value(&set_a[0].nominal).unwrap();
+            nominal["vt_mv"] = serde_json::json!(set_a[0].nominal.vt_mv + raise_mv);
+            value["devices"][0].as_object_mut().unwrap().insert("nominal".to_string(), nominal);
+        });
+        assert!(error.contains("is not valid: unknown field `nominal`"), "{error}");
+    }
+}
+
 /// Writes the baseline's JSON after an edit and returns the error of reading it back.
 fn read_error(name: &str, edit: impl Fn(&mut serde_json::Value)) -> String {
     let mut value = serde_json::to_value(baseline()).unwrap();

@@ -47,7 +47,6 @@ pub struct DeviceBaseline {
     pub cholesky: [[f64; METRICS]; METRICS],
     pub log_determinant: f64,
     pub reference: Reference,
-    pub nominal: Sample,
     pub samples: Vec<Sample>,
 }
 
@@ -140,7 +139,6 @@ impl DeviceBaseline {
             cholesky: from_matrix(&gaussian.factor),
             log_determinant: gaussian.log_determinant,
             reference: Reference { s_ba, se_ba, samples: set_b.samples.clone() },
-            nominal: set_a.nominal.clone(),
             samples: set_a.samples.clone(),
         })
     }
@@ -149,16 +147,11 @@ impl DeviceBaseline {
     /// or damaged file is refused rather than scored against.
     pub fn check(&self, fit_seeds: SeedRange, threshold_seeds: SeedRange) -> Result<()> {
         let label = self.label();
-        let samples = DeviceSamples {
-            device: self.device.clone(),
-            w_um: self.w_um,
-            l_um: self.l_um,
-            nominal: self.nominal.clone(),
-            samples: self.samples.clone(),
-        };
-        samples.check()?;
         check_seeds(&label, "samples", &self.samples, fit_seeds, "fit_seeds")?;
         check_seeds(&label, "reference.samples", &self.reference.samples, threshold_seeds, "threshold_seeds")?;
+        for sample in &self.samples {
+            sample.check(&label)?;
+        }
         for sample in &self.reference.samples {
             sample.check(&format!("{label} set B"))?;
         }
