@@ -39,6 +39,18 @@ pub fn write(path: &Path, rows: &[Row]) -> Result<()> {
     write_atomic(path, &bytes)
 }
 
+/// The whole text of a file that igrav wrote, `what` naming its kind in messages. Every such file ends with a newline
+/// and is renamed into place whole, so a last line without one means that the file was cut short, perhaps inside its
+/// last number, and it is refused.
+pub fn read_written(path: &Path, what: &str) -> Result<String> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {what} {}", path.display()))?;
+    if !text.is_empty() && !text.ends_with('\n') {
+        let line = text.matches('\n').count() + 1;
+        bail!("{what} {}: line {line} has no newline at its end, so the file was cut short", path.display());
+    }
+    Ok(text)
+}
+
 /// Writes a whole file under a temporary name in the same folder and renames it, so a reader never sees part of it.
 pub fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
     let name = path.file_name().ok_or_else(|| anyhow!("{} names no file", path.display()))?;
@@ -73,7 +85,8 @@ pub fn remove_stale(path: &Path) -> Result<()> {
 }
 
 pub fn read(path: &Path) -> Result<Vec<Row>> {
-    let mut reader = csv::Reader::from_path(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let text = read_written(path, "sample table")?;
+    let mut reader = csv::Reader::from_reader(text.as_bytes());
     let mut rows = Vec::new();
     for (line, record) in reader.deserialize::<Row>().enumerate() {
         let row = record.with_context(|| format!("{}: row {} cannot be parsed", path.display(), line + 2))?;

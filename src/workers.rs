@@ -166,7 +166,7 @@ pub struct Record {
 
 impl Record {
     pub fn read(path: &Path) -> Result<Record> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        let text = samples::read_written(path, "sample record")?;
         serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", path.display()))
     }
 }
@@ -213,7 +213,7 @@ impl Share {
         R::write(&table, rows)?;
         let record =
             Record { sample, digest: self.digest.clone(), rows: rows.len(), peak_kib: peak_resident_kib()?, parse_seconds, counters };
-        samples::write_atomic(&record_path, serde_json::to_string_pretty(&record)?.as_bytes())
+        samples::write_json_atomic(&record_path, &record)
     }
 
     /// Keeps one finished sample and then tells the parent.
@@ -713,8 +713,13 @@ mod tests {
         share.keep(4, &[row(4)], None, None).unwrap();
         std::fs::copy(sample_files(&share.finished, 4).1, &record).unwrap();
         assert!(error("d1").contains("holds sample 4"), "{}", error("d1"));
-        std::fs::write(&record, "{\"sample\": 3,").unwrap();
+        std::fs::write(&record, "{\"sample\": 3,\n").unwrap();
         assert!(error("d1").contains("cannot be parsed"), "{}", error("d1"));
+        share.keep(3, &[row(3)], None, None).unwrap();
+        let text = std::fs::read_to_string(&record).unwrap();
+        std::fs::write(&record, text.trim_end()).unwrap();
+        let lines = text.lines().count();
+        assert!(error("d1").ends_with(&format!("line {lines} has no newline at its end, so the file was cut short")), "{}", error("d1"));
         share.keep(3, &[row(3)], None, None).unwrap();
         std::fs::remove_file(&table).unwrap();
         assert!(error("d1").contains("cannot read"), "{}", error("d1"));

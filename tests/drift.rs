@@ -310,6 +310,19 @@ fn baseline_file_round_trip() {
 }
 
 #[test]
+fn baseline_cut_inside_its_last_number_is_refused() {
+    let path = scratch("cut.json");
+    baseline().write(&path).unwrap();
+    let text = std::fs::read_to_string(&path).unwrap();
+    let last = text.rfind(|character: char| character.is_ascii_digit()).unwrap();
+    std::fs::write(&path, &text[..last]).unwrap();
+    let error = format!("{:#}", Baseline::read(&path).unwrap_err());
+    println!("{error}");
+    let line = text[..last].lines().count();
+    assert_eq!(error, format!("baseline {}: line {line} has no newline at its end, so the file was cut short", path.display()));
+}
+
+#[test]
 fn committed_baseline_is_read_and_written_back_byte_for_byte() {
     let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("baselines/tt.json");
     let baseline = Baseline::read(&committed).unwrap();
@@ -339,7 +352,7 @@ fn read_error(name: &str, edit: impl Fn(&mut serde_json::Value)) -> String {
     let mut value = serde_json::to_value(baseline()).unwrap();
     edit(&mut value);
     let path = scratch(name);
-    std::fs::write(&path, serde_json::to_string_pretty(&value).unwrap()).unwrap();
+    std::fs::write(&path, serde_json::to_string_pretty(&value).unwrap() + "\n").unwrap();
     let error = format!("{:#}", Baseline::read(&path).unwrap_err());
     println!("{name}: {error}");
     error
@@ -353,11 +366,17 @@ fn missing_baseline_file_fails() {
 
 #[test]
 fn garbled_baseline_files_fail() {
+    // cut at the end of a line, and inside one
     let path = scratch("truncated.json");
     let text = serde_json::to_string_pretty(&baseline()).unwrap();
-    std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+    let half = text[..text.len() / 2].rfind('\n').unwrap() + 1;
+    std::fs::write(&path, &text[..half]).unwrap();
     let error = format!("{:#}", Baseline::read(&path).unwrap_err());
     assert!(error.contains("truncated.json is not valid"), "{error}");
+    std::fs::write(&path, &text[..half + 12]).unwrap();
+    let error = format!("{:#}", Baseline::read(&path).unwrap_err());
+    let line = text[..half].lines().count() + 1;
+    assert!(error.ends_with(&format!("truncated.json: line {line} has no newline at its end, so the file was cut short")), "{error}");
 
     let error = read_error("no_cholesky.json", |value| {
         value["devices"][0].as_object_mut().unwrap().remove("cholesky");
@@ -434,7 +453,7 @@ fn garbled_sample_tables_fail() {
             .enumerate()
             .map(|(number, line)| if number == 5 { line.replacen(",0.42,", ",wide,", 1) } else { line.to_string() })
             .collect();
-        lines.join("\n")
+        lines.join("\n") + "\n"
     });
     assert!(error.contains("line 6: w_um = \"wide\" is not a number"), "{error}");
 
@@ -446,13 +465,13 @@ fn garbled_sample_tables_fail() {
 
     let error = samples_error("no_nominal.csv", |text| {
         let lines: Vec<&str> = text.lines().filter(|line| !line.starts_with("sky130_fd_pr__nfet_01v8,0.42,0.15,0,")).collect();
-        lines.join("\n")
+        lines.join("\n") + "\n"
     });
     assert!(error.contains("has no nominal sample 0"));
 
     let error = samples_error("gap.csv", |text| {
         let lines: Vec<&str> = text.lines().filter(|line| !line.starts_with("sky130_fd_pr__nfet_01v8,0.42,0.15,9,")).collect();
-        lines.join("\n")
+        lines.join("\n") + "\n"
     });
     assert!(error.contains("sample 10 stands where sample 9 belongs"));
 

@@ -8,7 +8,7 @@ use serde::{Deserialize, Serialize};
 
 use super::metrics::Metrics;
 use super::Size;
-use crate::samples::write_atomic;
+use crate::samples::{read_written, write_atomic};
 use crate::workers::Table;
 
 /// Metrics of one device size at one point; sample 0 is nominal.
@@ -74,7 +74,8 @@ pub fn write(path: &Path, rows: &[DeviceRow]) -> Result<()> {
 }
 
 pub fn read(path: &Path) -> Result<Vec<DeviceRow>> {
-    let mut reader = csv::Reader::from_path(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let text = read_written(path, "device sample table")?;
+    let mut reader = csv::Reader::from_reader(text.as_bytes());
     let mut rows = Vec::new();
     for (index, record) in reader.deserialize::<DeviceRow>().enumerate() {
         let line = index + 2;
@@ -198,7 +199,7 @@ mod tests {
         assert!(read(&path).unwrap_err().to_string().contains("row 2 (nfet_01v8 sample 0) holds a value that is not finite"));
         std::fs::write(&path, text.replacen("480.0", "4x0", 1)).unwrap();
         assert!(format!("{:#}", read(&path).unwrap_err()).contains("row 2 cannot be parsed"));
-        std::fs::write(&path, text.lines().next().unwrap()).unwrap();
+        std::fs::write(&path, format!("{}\n", text.lines().next().unwrap())).unwrap();
         assert!(read(&path).unwrap_err().to_string().contains("holds no samples"));
         std::fs::remove_dir_all(&folder).unwrap();
     }

@@ -267,7 +267,7 @@ impl Baseline {
 
     pub fn read(path: &Path) -> Result<Baseline> {
         let name = path.display();
-        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read baseline {name}"))?;
+        let text = crate::samples::read_written(path, "baseline")?;
         if !text.trim_start().starts_with('{') {
             let first = text.lines().next().unwrap_or_default();
             let first: String = first.chars().take(60).collect();

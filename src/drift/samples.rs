@@ -98,10 +98,8 @@ fn same_length(first: f64, second: f64) -> bool {
 /// Reads a device samples table into its device sizes, in the order they first appear.
 pub fn read(path: &Path) -> Result<Vec<DeviceSamples>> {
     let name = path.display();
-    let mut reader = csv::ReaderBuilder::new()
-        .trim(csv::Trim::All)
-        .from_path(path)
-        .with_context(|| format!("cannot read device samples {name}"))?;
+    let text = crate::samples::read_written(path, "device samples")?;
+    let mut reader = csv::ReaderBuilder::new().trim(csv::Trim::All).from_reader(text.as_bytes());
     let headers = reader.headers().with_context(|| format!("{name}: no header line"))?.clone();
     if headers.get(0).is_some_and(|first| first.starts_with('{')) {
         bail!(

@@ -2,6 +2,7 @@
 
 import csv
 import glob
+import io
 import math
 import os
 import re
@@ -31,6 +32,19 @@ CAPACITANCE_PREFIX = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
 class CheckError(Exception):
     pass
+
+
+def whole_text(path):
+    """Text of a file that igrav wrote. Each ends with a newline, so a last line without one was cut short."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from error
+    if text and not text.endswith("\n"):
+        raise CheckError(f"{path}: line {text.count(chr(10)) + 1} has no newline at its end, so the file was cut short")
+    return text
 
 
 def text(value):
@@ -193,18 +207,17 @@ def read_samples(path):
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
     rows = []
-    with open(path, newline="") as handle:
-        for line, row in enumerate(csv.DictReader(handle), start=2):
-            try:
-                row["sample"] = int(row["sample"])
-                row["value"] = float(row["value"])
-                row["slew"] = float(row["slew"]) if row["slew"] else None
-                row["load"] = float(row["load"]) if row["load"] else None
-            except (KeyError, TypeError, ValueError) as error:
-                raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
-            if not math.isfinite(row["value"]):
-                raise CheckError(f"{path}: row {line} has a value that is not finite")
-            rows.append(row)
+    for line, row in enumerate(csv.DictReader(io.StringIO(whole_text(path), newline="")), start=2):
+        try:
+            row["sample"] = int(row["sample"])
+            row["value"] = float(row["value"])
+            row["slew"] = float(row["slew"]) if row["slew"] else None
+            row["load"] = float(row["load"]) if row["load"] else None
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
+        if not math.isfinite(row["value"]):
+            raise CheckError(f"{path}: row {line} has a value that is not finite")
+        rows.append(row)
     if not rows:
         raise CheckError(f"{path} holds no rows")
     return rows

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import json
 import math
 import os
@@ -225,31 +226,30 @@ def read_reference(path, count, first_seed):
     if not path.is_file():
         raise CheckError(f"{path}: no such file; igrav sigma-reference writes it")
     points = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None:
-            raise CheckError(f"{path} is empty")
-        if header != REFERENCE_COLUMNS:
-            raise CheckError(f"{path}: header {header} is not {REFERENCE_COLUMNS}")
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(REFERENCE_COLUMNS):
-                raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
-            row = dict(zip(REFERENCE_COLUMNS, fields))
-            try:
-                sample, seed = int(row["sample"]), int(row["seed"])
-                slew, load, value = float(row["slew"]), float(row["load"]), float(row["value"])
-            except ValueError as error:
-                raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
-            if not all(math.isfinite(number) for number in (slew, load, value)):
-                raise CheckError(f"{path}: row {line} holds a number that is not finite")
-            if not 1 <= sample <= count or seed != first_seed + sample - 1:
-                raise CheckError(f"{path}: row {line} has sample {sample} and seed {seed}, outside samples 1 to {count} from seed {first_seed}")
-            key = (row["pin"], row["related_pin"], row["edge"], row["related_edge"], row["quantity"], slew, load)
-            samples = points.setdefault(key, {})
-            if sample in samples:
-                raise CheckError(f"{path}: row {line} gives sample {sample} of {key} twice")
-            samples[sample] = value
+    reader = csv.reader(io.StringIO(lvf.whole_text(path), newline=""))
+    header = next(reader, None)
+    if header is None:
+        raise CheckError(f"{path} is empty")
+    if header != REFERENCE_COLUMNS:
+        raise CheckError(f"{path}: header {header} is not {REFERENCE_COLUMNS}")
+    for line, fields in enumerate(reader, start=2):
+        if len(fields) != len(REFERENCE_COLUMNS):
+            raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
+        row = dict(zip(REFERENCE_COLUMNS, fields))
+        try:
+            sample, seed = int(row["sample"]), int(row["seed"])
+            slew, load, value = float(row["slew"]), float(row["load"]), float(row["value"])
+        except ValueError as error:
+            raise CheckError(f"{path}: row {line} cannot be read: {error}") from error
+        if not all(math.isfinite(number) for number in (slew, load, value)):
+            raise CheckError(f"{path}: row {line} holds a number that is not finite")
+        if not 1 <= sample <= count or seed != first_seed + sample - 1:
+            raise CheckError(f"{path}: row {line} has sample {sample} and seed {seed}, outside samples 1 to {count} from seed {first_seed}")
+        key = (row["pin"], row["related_pin"], row["edge"], row["related_edge"], row["quantity"], slew, load)
+        samples = points.setdefault(key, {})
+        if sample in samples:
+            raise CheckError(f"{path}: row {line} gives sample {sample} of {key} twice")
+        samples[sample] = value
     if not points:
         raise CheckError(f"{path} holds no rows")
     for key, samples in points.items():

@@ -1,6 +1,7 @@
 """igrav drift score against the closed-form Gaussian cross-entropy"""
 
 import csv
+import io
 import json
 import logging
 import math
@@ -8,6 +9,9 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+import pytest
+
+import lvf
 
 log = logging.getLogger(__name__)
 
@@ -38,12 +42,11 @@ def run(arguments):
 def read_sizes(path):
     """Samples 1 to n per device size, as an n x 4 array in the order of METRICS."""
     sizes = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if int(row["sample"]) == 0:
-                continue
-            key = (row["device"], float(row["w_um"]))
-            sizes.setdefault(key, []).append([float(row[name]) for name in METRICS])
+    for row in csv.DictReader(io.StringIO(lvf.whole_text(path), newline="")):
+        if int(row["sample"]) == 0:
+            continue
+        key = (row["device"], float(row["w_um"]))
+        sizes.setdefault(key, []).append([float(row[name]) for name in METRICS])
     return {key: np.array(rows) for key, rows in sizes.items()}
 
 
@@ -91,3 +94,16 @@ def test_score_equals_closed_form(tmp_path):
             f"{key[0]} W = {key[1]} um: score {written[key]:.12f} differs from the closed-form cross-entropy "
             f"{expected:.12f}"
         )
+
+
+def test_device_samples_cut_inside_their_last_number_are_refused(tmp_path):
+    cut = ROOT / "tests/cases/cut/device_samples.csv"
+    with pytest.raises(lvf.CheckError) as error:
+        read_sizes(cut)
+    log.info("cut: %s", error.value)
+    assert str(error.value) == f"{cut}: line 5 has no newline at its end, so the file was cut short"
+
+    # with its newline put back the cut SS of 85.72 reads as 8
+    mended = tmp_path / "samples.csv"
+    mended.write_text(cut.read_text() + "\n")
+    assert read_sizes(mended)[("sky130_fd_pr__nfet_01v8", 0.42)][-1, 3] == 8.0

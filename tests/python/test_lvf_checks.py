@@ -175,6 +175,19 @@ def test_missing_samples_fail(tmp_path):
         lvf.point_check(library, lambda corner, cell: tmp_path / "absent.csv")
 
 
+def test_samples_cut_inside_their_last_number_are_refused(tmp_path):
+    cut = lvf.ROOT / "tests/cases/cut/cell_samples.csv"
+    with pytest.raises(lvf.CheckError) as error:
+        lvf.read_samples(cut)
+    log.info("cut: %s", error.value)
+    assert str(error.value) == f"{cut}: line 4 has no newline at its end, so the file was cut short"
+
+    # with its newline put back the cut number passes, so the newline is the only sign of the damage
+    mended = tmp_path / "samples.csv"
+    mended.write_text(cut.read_text() + "\n")
+    assert lvf.read_samples(mended)[-1]["value"] == 4.8
+
+
 @pytest.mark.parametrize("unit, seconds", [("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("100fs", 1e-13)])
 def test_time_units(unit, seconds):
     assert lvf.time_scale(unit) == pytest.approx(seconds, rel=1e-12)

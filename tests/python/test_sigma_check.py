@@ -501,8 +501,22 @@ def test_truncated_reference_is_named(case):
 def test_truncated_within_a_number_is_named(case):
     text = case.reference(CELL).read_text().rstrip("\n")
     case.reference(CELL).write_text(text[: text.rindex("e-")] + "e-")
-    with pytest.raises(CheckError, match="cannot be read"):
+    with pytest.raises(CheckError, match=f"sigma_reference.csv: line {text.count(chr(10)) + 1} has no newline at its end"):
         run(case)
+
+
+def test_reference_cut_inside_its_last_number_is_refused(tmp_path):
+    cut = lvf.ROOT / "tests/cases/cut/sigma_reference.csv"
+    with pytest.raises(CheckError) as error:
+        sigma_check.read_reference(cut, 2, 5001)
+    log.info("cut: %s", error.value)
+    assert str(error.value) == f"{cut}: line 3 has no newline at its end, so the file was cut short"
+
+    # with its newline put back the cut number passes, so the newline is the only sign of the damage
+    mended = tmp_path / "sigma_reference.csv"
+    mended.write_text(cut.read_text() + "\n")
+    (values,) = sigma_check.read_reference(mended, 2, 5001).values()
+    assert list(values) == [5.1234e-11, 5.2]
 
 
 def test_reference_without_one_unseen_point_is_named(case):

@@ -17,7 +17,7 @@ The floored matrix is factored by Cholesky (nalgebra). A matrix that has no fact
 
 Set B (seeds 1001 to 1050) is scored under set A's floored fit. Its mean score s_BA and the standard error se_BA of its per-sample scores are the reference of the score test.
 
-`baselines/<corner>.json` holds the command that wrote it, the corner, both seed ranges, the deck's `.option` settings, the model library (as `$PDK_ROOT/...` when it lies under `PDK_ROOT`) with a SHA-256 digest of every file in its folder, named relative to that folder, and per size the mean, covariance, floor, Cholesky factor, ln|S|, s_BA and se_BA, set A's samples and set B's samples. On reading, the stage recomputes the fit, floor, factor, s_BA and se_BA from the stored samples and refuses a file where any of them disagrees, so an edited or damaged baseline is never scored against. The nominal point of set A is not stored, because no test uses it and it cannot be recomputed from the samples. A file that holds a field the format does not name, such as the `nominal` of earlier baselines, is refused.
+`baselines/<corner>.json` holds the command that wrote it, the corner, both seed ranges, the deck's `.option` settings, the model library (as `$PDK_ROOT/...` when it lies under `PDK_ROOT`) with a SHA-256 digest of every file in its folder, named relative to that folder, and per size the mean, covariance, floor, Cholesky factor, ln|S|, s_BA and se_BA, set A's samples and set B's samples. On reading, the stage recomputes the fit, floor, factor, s_BA and se_BA from the stored samples and refuses a file where any of them disagrees, so an edited or damaged baseline is never scored against. The nominal point of set A is not stored, because no test uses it and it cannot be recomputed from the samples. A file that holds a field the format does not name, such as the `nominal` of earlier baselines, is refused, and so is a file whose last line has no newline.
 
 ## Score and tests
 
