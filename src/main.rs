@@ -200,6 +200,9 @@ struct Share {
     /// digest of what the worker runs, kept with each sample
     #[arg(long)]
     digest: String,
+    /// SHA-256 of the deck, kept with each sample
+    #[arg(long)]
+    deck_digest: String,
 }
 
 #[derive(Clone)]
@@ -211,7 +214,13 @@ fn parse_samples(text: &str) -> Result<SampleList> {
 
 impl Share {
     fn split(self) -> (PathBuf, workers::Share) {
-        let share = workers::Share { samples: self.samples.0, folder: self.folder, finished: self.finished, digest: self.digest };
+        let share = workers::Share {
+            samples: self.samples.0,
+            folder: self.folder,
+            finished: self.finished,
+            digest: self.digest,
+            deck: self.deck_digest,
+        };
         (self.setup, share)
     }
 }

@@ -31,12 +31,16 @@ pub struct Row {
 pub const QUANTITIES: [&str; 6] = ["delay", "transition", "capacitance", "leakage", "level", "max_load"];
 
 pub fn write(path: &Path, rows: &[Row]) -> Result<()> {
+    write_atomic(path, &format(rows)?)
+}
+
+/// The bytes of a sample table, as `write` puts them in place.
+pub fn format(rows: &[Row]) -> Result<Vec<u8>> {
     let mut writer = csv::Writer::from_writer(Vec::new());
     for row in rows {
         writer.serialize(row)?;
     }
-    let bytes = writer.into_inner().map_err(|error| anyhow!("cannot format {}: {}", path.display(), error.error()))?;
-    write_atomic(path, &bytes)
+    writer.into_inner().map_err(|error| anyhow!("cannot format a sample table: {}", error.error()))
 }
 
 /// The whole text of a file that igrav wrote, `what` naming its kind in messages. Every such file ends with a newline

@@ -22,8 +22,12 @@ use crate::samples::{self, Row};
 /// A worker's sample table, one or more rows per sample.
 pub trait Table: Sized + Clone + Send + 'static {
     fn read(path: &Path) -> Result<Vec<Self>>;
-    fn write(path: &Path, rows: &[Self]) -> Result<()>;
+    /// the bytes of the file that holds the rows
+    fn format(rows: &[Self]) -> Result<Vec<u8>>;
     fn sample(&self) -> u32;
+    fn seed(&self) -> Option<u64>;
+    /// the measured point of the row, everything but its sample, seed and value
+    fn point(&self) -> String;
 }
 
 impl Table for Row {
@@ -31,13 +35,40 @@ impl Table for Row {
         samples::read(path)
     }
 
-    fn write(path: &Path, rows: &[Row]) -> Result<()> {
-        samples::write(path, rows)
+    fn format(rows: &[Row]) -> Result<Vec<u8>> {
+        samples::format(rows)
     }
 
     fn sample(&self) -> u32 {
         self.sample
     }
+
+    fn seed(&self) -> Option<u64> {
+        self.seed
+    }
+
+    fn point(&self) -> String {
+        serde_json::json!([self.quantity, self.pin, self.related_pin, self.edge, self.related_edge, self.when, self.slew, self.load])
+            .to_string()
+    }
+}
+
+/// SHA-256 of the rows' points in order, the point list of a sample.
+pub fn point_digest<R: Table>(rows: &[R]) -> String {
+    let mut hasher = Sha256::new();
+    for row in rows {
+        hasher.update(row.point().as_bytes());
+        hasher.update(b"\n");
+    }
+    hex(&hasher.finalize())
+}
+
+pub fn sha256(bytes: &[u8]) -> String {
+    hex(&Sha256::digest(bytes))
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
 /// Folder of the finished samples under the run folder, shared by every worker
@@ -111,12 +142,19 @@ pub fn parse_sample_list(text: &str) -> Result<Vec<u32>> {
     Ok(samples)
 }
 
-/// How a worker is started. Every worker gets `--samples`, `--folder`, `--finished` and `--digest` after these arguments.
+/// How a worker is started. Every worker gets `--samples`, `--folder`, `--finished`, `--digest` and `--deck-digest`
+/// after these arguments.
 pub struct WorkerCommand {
     pub program: PathBuf,
     pub arguments: Vec<OsString>,
     /// files whose contents decide the samples, besides the program
     pub inputs: Vec<PathBuf>,
+    /// the deck that the samples run on, whose digest each record names apart
+    pub deck: PathBuf,
+    /// seed of every sample
+    pub seeds: BTreeMap<u32, u64>,
+    /// point list of every sample, as `point_digest` gives it
+    pub points: String,
 }
 
 impl WorkerCommand {
@@ -132,8 +170,26 @@ impl WorkerCommand {
             let bytes = std::fs::read(input).with_context(|| format!("cannot read {}", input.display()))?;
             add_part(&mut hasher, "input", &bytes);
         }
-        Ok(hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect())
+        Ok(hex(&hasher.finalize()))
     }
+
+    /// What a finished sample of this command must record to be reused.
+    pub fn basis(&self) -> Result<Basis> {
+        let deck = std::fs::read(&self.deck).with_context(|| format!("cannot read deck {}", self.deck.display()))?;
+        Ok(Basis { digest: self.digest()?, deck: sha256(&deck), seeds: self.seeds.clone(), points: self.points.clone() })
+    }
+}
+
+/// The digests and seeds that a finished sample is checked against before it is reused.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Basis {
+    /// program, arguments and input files
+    pub digest: String,
+    /// SHA-256 of the deck
+    pub deck: String,
+    pub seeds: BTreeMap<u32, u64>,
+    /// SHA-256 of the point list
+    pub points: String,
 }
 
 /// Adds one labelled part; the length keeps the parts from running into each other.
@@ -152,8 +208,15 @@ pub fn sample_files(finished: &Path, sample: u32) -> (PathBuf, PathBuf) {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Record {
     pub sample: u32,
+    /// program, arguments and input files
     pub digest: String,
+    pub deck_sha256: String,
+    pub seed: u64,
+    /// the rows' points in order
+    pub points_sha256: String,
     pub rows: usize,
+    /// the table's own bytes
+    pub table_sha256: String,
     /// peak resident memory of the worker so far (VmHWM)
     pub peak_kib: u64,
     /// time to load the worker's deck, where the worker reports it
@@ -171,9 +234,10 @@ impl Record {
     }
 }
 
-/// Reads one finished sample. Gives None when it has no record, and fails when its record holds another sample or
-/// digest or its table does not match the record.
-pub fn finished_sample<R: Table>(finished: &Path, sample: u32, digest: &str) -> Result<Option<(Record, Vec<R>)>> {
+/// Reads one finished sample. Gives None when it has no record, and fails when its table was changed after it was
+/// kept, when it ran on another deck, seed or point list or under another digest, or when its rows do not match
+/// the record.
+pub fn finished_sample<R: Table>(finished: &Path, sample: u32, basis: &Basis) -> Result<Option<(Record, Vec<R>)>> {
     let (table, record_path) = sample_files(finished, sample);
     if !record_path.exists() {
         return Ok(None);
@@ -182,9 +246,27 @@ pub fn finished_sample<R: Table>(finished: &Path, sample: u32, digest: &str) -> 
     if record.sample != sample {
         bail!("{} holds sample {}", record_path.display(), record.sample);
     }
-    if record.digest != digest {
-        bail!("the record comes from another program, setup, deck or configuration");
+
+    // check the table's bytes, then what the sample depends on
+    let bytes = std::fs::read(&table).with_context(|| format!("cannot read {}", table.display()))?;
+    if sha256(&bytes) != record.table_sha256 {
+        bail!("its table differs from the SHA-256 in its record, so it was changed after the sample was kept");
     }
+    if record.deck_sha256 != basis.deck {
+        bail!("it ran on another deck");
+    }
+    let seed = *basis.seeds.get(&sample).ok_or_else(|| anyhow!("this run gives sample {sample} no seed"))?;
+    if record.seed != seed {
+        bail!("it ran on seed {}, where this run gives seed {seed}", record.seed);
+    }
+    if record.points_sha256 != basis.points {
+        bail!("it measured another point list");
+    }
+    if record.digest != basis.digest {
+        bail!("the record comes from another program, setup, configuration or model library");
+    }
+
+    // check the rows against the record
     let rows = R::read(&table)?;
     if rows.len() != record.rows {
         bail!("{} holds {} rows, its record {}", table.display(), rows.len(), record.rows);
@@ -192,7 +274,17 @@ pub fn finished_sample<R: Table>(finished: &Path, sample: u32, digest: &str) -> 
     if let Some(row) = rows.iter().find(|row| row.sample() != sample) {
         bail!("{} holds a row of sample {}", table.display(), row.sample());
     }
+    if let Some(row) = rows.iter().find(|row| row.seed() != Some(seed)) {
+        bail!("{} holds a row of seed {}, where its record gives {seed}", table.display(), seed_text(row.seed()));
+    }
+    if point_digest(&rows) != record.points_sha256 {
+        bail!("the points of {} differ from those its record names", table.display());
+    }
     Ok(Some((record, rows)))
+}
+
+fn seed_text(seed: Option<u64>) -> String {
+    seed.map_or_else(|| "none".to_string(), |seed| seed.to_string())
 }
 
 /// One worker's samples and folders, as its parent hands them over.
@@ -204,15 +296,34 @@ pub struct Share {
     /// folder of the finished samples, shared by every worker of the run
     pub finished: PathBuf,
     pub digest: String,
+    /// SHA-256 of the deck
+    pub deck: String,
 }
 
 impl Share {
     /// Keeps one finished sample, its rows first and then its record, so a record always stands beside whole rows.
     pub fn keep<R: Table>(&self, sample: u32, rows: &[R], parse_seconds: Option<f64>, counters: Option<Counters>) -> Result<()> {
+        // every row must be of this sample and its one seed
+        let seed = rows.first().and_then(Table::seed).ok_or_else(|| anyhow!("sample {sample} has no rows or no seed to keep"))?;
+        if let Some(row) = rows.iter().find(|row| row.sample() != sample || row.seed() != Some(seed)) {
+            bail!("sample {sample} seed {seed} holds a row of sample {} seed {}", row.sample(), seed_text(row.seed()));
+        }
+
         let (table, record_path) = sample_files(&self.finished, sample);
-        R::write(&table, rows)?;
-        let record =
-            Record { sample, digest: self.digest.clone(), rows: rows.len(), peak_kib: peak_resident_kib()?, parse_seconds, counters };
+        let bytes = R::format(rows)?;
+        samples::write_atomic(&table, &bytes)?;
+        let record = Record {
+            sample,
+            digest: self.digest.clone(),
+            deck_sha256: self.deck.clone(),
+            seed,
+            points_sha256: point_digest(rows),
+            rows: rows.len(),
+            table_sha256: sha256(&bytes),
+            peak_kib: peak_resident_kib()?,
+            parse_seconds,
+            counters,
+        };
         samples::write_json_atomic(&record_path, &record)
     }
 
@@ -400,15 +511,18 @@ pub struct Outcome<R> {
     pub reused: Vec<(u32, u32)>,
     /// sum of the samples' counters, where every sample has them
     pub counters: Option<Counters>,
+    /// finished samples of an earlier run that were run again, with the reason
+    pub run_again: Vec<(Vec<u32>, String)>,
 }
 
 type Finished<R> = BTreeMap<u32, (Record, Vec<R>)>;
 
-/// Runs samples 1..=count in worker processes. Each finished sample is kept under `run`/finished with the digest of the
-/// worker command, and a rerun with the same digest hands the workers only the samples still missing, whatever the
-/// number of jobs. When a worker fails, the others are stopped at once and every finished sample is kept.
+/// Runs samples 1..=count in worker processes. Each finished sample is kept under `run`/finished with the digests of the
+/// worker command and the deck, its seed and point list and the digest of its own table. A rerun reuses every sample
+/// whose record still matches and hands the workers only the rest, whatever the number of jobs. When a worker fails,
+/// the others are stopped at once and every finished sample is kept.
 pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32, label: &str) -> Result<Outcome<R>> {
-    let digest = command.digest()?;
+    let basis = command.basis()?;
     let finished = run.join(FINISHED);
     std::fs::create_dir_all(&finished).with_context(|| format!("cannot create {}", finished.display()))?;
     remove_temporaries(&finished)?;
@@ -417,7 +531,7 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
     let mut kept: Finished<R> = BTreeMap::new();
     let mut cleared: BTreeMap<String, Vec<u32>> = BTreeMap::new();
     for sample in 1..=count {
-        match finished_sample(&finished, sample, &digest) {
+        match finished_sample(&finished, sample, &basis) {
             Ok(Some(found)) => {
                 kept.insert(sample, found);
                 continue;
@@ -430,8 +544,9 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
         samples::remove_stale(&table)?;
     }
     for (reason, numbers) in &cleared {
-        eprintln!("{label}: {} run again, because {reason}", samples::spans(numbers));
+        eprintln!("{label}: {} of {} run again, because {reason}", samples::spans(numbers), finished.display());
     }
+    let run_again: Vec<(Vec<u32>, String)> = cleared.into_iter().map(|(reason, numbers)| (numbers, reason)).collect();
     let reused: Vec<u32> = kept.keys().copied().collect();
     if !reused.is_empty() {
         eprintln!(
@@ -454,7 +569,7 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
     let progress = Arc::new(Progress::new(label, count, reused.len() as u32));
     let started = Instant::now();
     for worker in &mut workers {
-        worker.state = match start(command, worker, &finished, &digest, &progress) {
+        worker.state = match start(command, worker, &finished, &basis, &progress) {
             Ok(state) => state,
             Err(error) => State::Failed(format!("cannot be started: {error:#}")),
         };
@@ -479,7 +594,7 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
                 if let State::Running { reader, .. } = previous {
                     let _ = reader.join();
                 }
-                match collect::<R>(&finished, &worker.samples, &digest) {
+                match collect::<R>(&finished, &worker.samples, &basis) {
                     Ok(found) => {
                         kept.extend(found);
                         State::Complete
@@ -510,7 +625,7 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
     if workers.iter().any(|worker| matches!(worker.state, State::Failed(_))) {
         let mut done: Vec<u32> = kept.keys().copied().collect();
         for worker in workers.iter().filter(|worker| !matches!(worker.state, State::Complete)) {
-            let found = worker.samples.iter().filter(|&&sample| matches!(finished_sample::<R>(&finished, sample, &digest), Ok(Some(_))));
+            let found = worker.samples.iter().filter(|&&sample| matches!(finished_sample::<R>(&finished, sample, &basis), Ok(Some(_))));
             done.extend(found);
         }
         done.sort_unstable();
@@ -524,14 +639,14 @@ pub fn run<R: Table>(command: &WorkerCommand, run: &Path, count: u32, jobs: u32,
     let peak_kib = largest_peak(&records);
     let rows = kept.values().flat_map(|(_, rows)| rows.iter().cloned()).collect();
     let counters = sum_counters(&records);
-    Ok(Outcome { rows, peak_kib, parse_seconds, reused: runs(&reused), counters })
+    Ok(Outcome { rows, peak_kib, parse_seconds, reused: runs(&reused), counters, run_again })
 }
 
-/// Reads every sample of a worker that ended, each of which must be finished under this digest.
-fn collect<R: Table>(finished: &Path, share: &[u32], digest: &str) -> Result<Finished<R>> {
+/// Reads every sample of a worker that ended, each of which must be finished on this basis.
+fn collect<R: Table>(finished: &Path, share: &[u32], basis: &Basis) -> Result<Finished<R>> {
     let mut found = BTreeMap::new();
     for &sample in share {
-        let sample_found = finished_sample(finished, sample, digest)
+        let sample_found = finished_sample(finished, sample, basis)
             .with_context(|| format!("sample {sample} in {}", finished.display()))?
             .ok_or_else(|| anyhow!("sample {sample} has no record in {}", finished.display()))?;
         found.insert(sample, sample_found);
@@ -551,7 +666,7 @@ fn remove_temporaries(folder: &Path) -> Result<()> {
     Ok(())
 }
 
-fn start(command: &WorkerCommand, worker: &Worker, finished: &Path, digest: &str, progress: &Arc<Progress>) -> Result<State> {
+fn start(command: &WorkerCommand, worker: &Worker, finished: &Path, basis: &Basis, progress: &Arc<Progress>) -> Result<State> {
     let log = worker.folder.join(LOG);
     let mut child = Command::new(&command.program)
         .args(&command.arguments)
@@ -562,7 +677,9 @@ fn start(command: &WorkerCommand, worker: &Worker, finished: &Path, digest: &str
         .arg("--finished")
         .arg(finished)
         .arg("--digest")
-        .arg(digest)
+        .arg(&basis.digest)
+        .arg("--deck-digest")
+        .arg(&basis.deck)
         .stdin(Stdio::null())
         .stdout(Stdio::piped())
         .stderr(std::fs::File::create(&log).with_context(|| format!("cannot create {}", log.display()))?)
@@ -656,15 +773,15 @@ mod tests {
         }
     }
 
-    fn row(sample: u32) -> Row {
+    fn row(sample: u32, edge: &str) -> Row {
         Row {
             sample,
-            seed: Some(u64::from(sample)),
+            seed: Some(1000 + u64::from(sample)),
             quantity: "delay".to_string(),
             pin: "X".to_string(),
             related_pin: "A".to_string(),
-            edge: "rise".to_string(),
-            related_edge: "rise".to_string(),
+            edge: edge.to_string(),
+            related_edge: edge.to_string(),
             when: String::new(),
             slew: Some(1e-11),
             load: Some(5e-16),
@@ -672,57 +789,144 @@ mod tests {
         }
     }
 
+    /// Both rows of one sample.
+    fn rows(sample: u32) -> Vec<Row> {
+        vec![row(sample, "rise"), row(sample, "fall")]
+    }
+
     fn share(name: &str) -> Share {
         let folder = std::env::temp_dir().join(format!("igrav-share-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(&folder).unwrap();
-        Share { samples: vec![3, 4], folder: folder.clone(), finished: folder, digest: "d1".to_string() }
+        Share { samples: vec![3, 4], folder: folder.clone(), finished: folder, digest: "d1".to_string(), deck: "deck1".to_string() }
+    }
+
+    /// What the share's samples must match: its digests, seeds 1003 and 1004 and the points of `rows`.
+    fn basis() -> Basis {
+        Basis {
+            digest: "d1".to_string(),
+            deck: "deck1".to_string(),
+            seeds: [(3, 1003), (4, 1004)].into(),
+            points: point_digest(&rows(1)),
+        }
+    }
+
+    fn error(share: &Share, basis: &Basis) -> String {
+        let error = format!("{:#}", finished_sample::<Row>(&share.finished, 3, basis).unwrap_err());
+        eprintln!("{error}");
+        error
+    }
+
+    /// Writes sample 3's table and puts its digest in the record, as a worker whose record and rows disagree would.
+    fn rewrite(share: &Share, rows: &[Row]) {
+        let (table, record_path) = sample_files(&share.finished, 3);
+        samples::write(&table, rows).unwrap();
+        let mut record = Record::read(&record_path).unwrap();
+        record.table_sha256 = sha256(&std::fs::read(&table).unwrap());
+        samples::write_json_atomic(&record_path, &record).unwrap();
     }
 
     #[test]
     fn kept_sample_is_read_back() {
         let share = share("kept");
-        share.keep(3, &[row(3), row(3)], Some(4.5), None).unwrap();
-        let (record, rows) = finished_sample::<Row>(&share.finished, 3, "d1").unwrap().unwrap();
-        assert_eq!((record.sample, record.rows, record.parse_seconds), (3, 2, Some(4.5)));
-        assert_eq!(rows, [row(3), row(3)]);
-        assert!(finished_sample::<Row>(&share.finished, 4, "d1").unwrap().is_none());
+        share.keep(3, &rows(3), Some(4.5), None).unwrap();
+        let (record, read) = finished_sample::<Row>(&share.finished, 3, &basis()).unwrap().unwrap();
+        assert_eq!((record.sample, record.rows, record.parse_seconds, record.seed), (3, 2, Some(4.5), 1003));
+        assert_eq!((record.digest.as_str(), record.deck_sha256.as_str()), ("d1", "deck1"));
+        assert_eq!(record.points_sha256, basis().points);
+        let (table, record_path) = sample_files(&share.finished, 3);
+        assert_eq!(record.table_sha256, sha256(&std::fs::read(&table).unwrap()));
+        assert!(std::fs::read_to_string(&record_path).unwrap().ends_with("}\n"), "the record ends without a newline");
+        assert_eq!(read, rows(3));
+        assert!(finished_sample::<Row>(&share.finished, 4, &basis()).unwrap().is_none());
         let names: Vec<_> = std::fs::read_dir(&share.finished).unwrap().map(|entry| entry.unwrap().file_name()).collect();
         assert_eq!(names.len(), 2, "a temporary file was left: {names:?}");
         std::fs::remove_dir_all(&share.folder).unwrap();
     }
 
     #[test]
-    fn mismatched_or_garbled_sample_fails() {
+    fn edited_table_and_changed_basis_are_named() {
+        let share = share("basis");
+        let (table, _) = sample_files(&share.finished, 3);
+        share.keep(3, &rows(3), None, None).unwrap();
+
+        eprintln!("one value edited in place, the table still well formed");
+        let text = std::fs::read_to_string(&table).unwrap();
+        let edited = text.replacen("1.2e-11", "1.3e-11", 1);
+        assert_ne!(edited, text);
+        std::fs::write(&table, &edited).unwrap();
+        assert!(error(&share, &basis()).contains("its table differs from the SHA-256 in its record"));
+        std::fs::write(&table, &text).unwrap();
+        assert!(finished_sample::<Row>(&share.finished, 3, &basis()).unwrap().is_some());
+
+        eprintln!("another deck, seed, point list and digest");
+        let deck = Basis { deck: "deck2".to_string(), ..basis() };
+        assert!(error(&share, &deck).contains("it ran on another deck"));
+        let mut seed = basis();
+        seed.seeds.insert(3, 2003);
+        assert!(error(&share, &seed).contains("it ran on seed 1003, where this run gives seed 2003"));
+        seed.seeds.remove(&3);
+        assert!(error(&share, &seed).contains("this run gives sample 3 no seed"));
+        let points = Basis { points: point_digest(&[row(1, "rise")]), ..basis() };
+        assert!(error(&share, &points).contains("it measured another point list"));
+        let digest = Basis { digest: "d2".to_string(), ..basis() };
+        assert!(error(&share, &digest).contains("another program"));
+        std::fs::remove_dir_all(&share.folder).unwrap();
+    }
+
+    #[test]
+    fn rows_that_differ_from_their_record_fail() {
+        let share = share("rows");
+        share.keep(3, &rows(3), None, None).unwrap();
+
+        // one row more than the record, a row of another sample, another seed and other points
+        rewrite(&share, &[rows(3), vec![row(3, "rise")]].concat());
+        assert!(error(&share, &basis()).contains("holds 3 rows, its record 2"));
+        rewrite(&share, &[row(3, "rise"), row(4, "fall")]);
+        assert!(error(&share, &basis()).contains("holds a row of sample 4"));
+        let mut reseeded = rows(3);
+        reseeded[1].seed = Some(7);
+        rewrite(&share, &reseeded);
+        assert!(error(&share, &basis()).contains("holds a row of seed 7, where its record gives 1003"));
+        rewrite(&share, &[row(3, "fall"), row(3, "rise")]);
+        assert!(error(&share, &basis()).contains("differ from those its record names"));
+        std::fs::remove_dir_all(&share.folder).unwrap();
+    }
+
+    #[test]
+    fn garbled_record_or_missing_table_fails() {
         let share = share("garbled");
         let (table, record) = sample_files(&share.finished, 3);
-        let error = |digest: &str| format!("{:#}", finished_sample::<Row>(&share.finished, 3, digest).unwrap_err());
 
-        // another digest
-        share.keep(3, &[row(3)], None, None).unwrap();
-        assert!(error("d2").contains("another program"), "{}", error("d2"));
-
-        // one row more than the record, and a row of another sample
-        share.keep(3, &[row(3)], None, None).unwrap();
-        samples::write(&table, &[row(3), row(3)]).unwrap();
-        assert!(error("d1").contains("holds 2 rows, its record 1"), "{}", error("d1"));
-        samples::write(&table, &[row(4)]).unwrap();
-        assert!(error("d1").contains("holds a row of sample 4"), "{}", error("d1"));
-
-        // a record of another sample, a garbled record and a missing table
-        share.keep(4, &[row(4)], None, None).unwrap();
+        // a record of another sample, a garbled record, a record cut short and a missing table
+        share.keep(4, &rows(4), None, None).unwrap();
         std::fs::copy(sample_files(&share.finished, 4).1, &record).unwrap();
-        assert!(error("d1").contains("holds sample 4"), "{}", error("d1"));
+        assert!(error(&share, &basis()).contains("holds sample 4"));
         std::fs::write(&record, "{\"sample\": 3,\n").unwrap();
-        assert!(error("d1").contains("cannot be parsed"), "{}", error("d1"));
-        share.keep(3, &[row(3)], None, None).unwrap();
+        assert!(error(&share, &basis()).contains("cannot be parsed"));
+        share.keep(3, &rows(3), None, None).unwrap();
         let text = std::fs::read_to_string(&record).unwrap();
         std::fs::write(&record, text.trim_end()).unwrap();
         let lines = text.lines().count();
-        assert!(error("d1").ends_with(&format!("line {lines} has no newline at its end, so the file was cut short")), "{}", error("d1"));
-        share.keep(3, &[row(3)], None, None).unwrap();
+        assert!(error(&share, &basis()).ends_with(&format!("line {lines} has no newline at its end, so the file was cut short")));
+        share.keep(3, &rows(3), None, None).unwrap();
         std::fs::remove_file(&table).unwrap();
-        assert!(error("d1").contains("cannot read"), "{}", error("d1"));
+        assert!(error(&share, &basis()).contains("cannot read"));
+        std::fs::remove_dir_all(&share.folder).unwrap();
+    }
+
+    #[test]
+    fn keep_refuses_rows_of_another_sample_or_seed() {
+        let share = share("refused");
+        let keep = |rows: &[Row]| format!("{:#}", share.keep(3, rows, None, None).unwrap_err());
+        assert_eq!(keep(&[row(3, "rise"), row(4, "fall")]), "sample 3 seed 1003 holds a row of sample 4 seed 1004");
+        let mut unseeded = rows(3);
+        unseeded[1].seed = None;
+        assert_eq!(keep(&unseeded), "sample 3 seed 1003 holds a row of sample 3 seed none");
+        unseeded[0].seed = None;
+        assert_eq!(keep(&unseeded), "sample 3 has no rows or no seed to keep");
+        assert_eq!(keep(&[]), "sample 3 has no rows or no seed to keep");
+        assert!(std::fs::read_dir(&share.finished).unwrap().next().is_none(), "a refused sample left a file");
         std::fs::remove_dir_all(&share.folder).unwrap();
     }
 
@@ -743,13 +947,13 @@ mod tests {
     fn closed_pipe_keeps_the_sample_and_names_the_parent() {
         let share = share("closed");
         let mut out = Vec::new();
-        share.finish(3, &[row(3)], None, None, &mut out).unwrap();
+        share.finish(3, &rows(3), None, None, &mut out).unwrap();
         assert_eq!(out, b"sample 3\n");
 
-        let error = format!("{:#}", share.finish(4, &[row(4)], None, None, &mut Closed).unwrap_err());
+        let error = format!("{:#}", share.finish(4, &rows(4), None, None, &mut Closed).unwrap_err());
         eprintln!("{error}");
         assert!(error.starts_with("the parent has ended (its pipe is closed) after sample 4, so the worker stops"), "{error}");
-        assert!(finished_sample::<Row>(&share.finished, 4, "d1").unwrap().is_some());
+        assert!(finished_sample::<Row>(&share.finished, 4, &basis()).unwrap().is_some());
 
         // a real pipe with its reader closed gives EPIPE, since Rust ignores SIGPIPE
         let (reader, mut writer) = std::io::pipe().unwrap();
@@ -774,9 +978,24 @@ mod tests {
         assert!(parse_peak("VmHWM:\n").is_err());
     }
 
+    fn bare_record() -> Record {
+        Record {
+            sample: 1,
+            digest: String::new(),
+            deck_sha256: String::new(),
+            seed: 1,
+            points_sha256: String::new(),
+            rows: 4,
+            table_sha256: String::new(),
+            peak_kib: 1,
+            parse_seconds: None,
+            counters: None,
+        }
+    }
+
     #[test]
     fn largest_peak_in_either_order() {
-        let record = |peak_kib| Record { sample: 1, digest: String::new(), rows: 4, peak_kib, parse_seconds: None, counters: None };
+        let record = |peak_kib| Record { peak_kib, ..bare_record() };
         let (small, large) = (record(1000), record(2500));
         assert_eq!(largest_peak(&[&small, &large]), Some(2500));
         assert_eq!(largest_peak(&[&large, &small]), Some(2500));
@@ -785,14 +1004,8 @@ mod tests {
 
     #[test]
     fn counters_are_summed_only_when_every_sample_has_them() {
-        let counted = |transients, time_points| Record {
-            sample: 1,
-            digest: String::new(),
-            rows: 4,
-            peak_kib: 1,
-            parse_seconds: None,
-            counters: Some(Counters { transients, time_points, reruns: 1, seconds: 0.5 }),
-        };
+        let counted =
+            |transients, time_points| Record { counters: Some(Counters { transients, time_points, reruns: 1, seconds: 0.5 }), ..bare_record() };
         let (first, second) = (counted(40, 1000), counted(40, 3000));
         let total = sum_counters(&[&first, &second]).unwrap();
         assert_eq!((total.transients, total.time_points, total.reruns), (80, 4000, 2));
@@ -823,13 +1036,17 @@ mod tests {
     fn digest_follows_every_part() {
         let folder = std::env::temp_dir().join(format!("igrav-digest-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        let (program, input) = (folder.join("program"), folder.join("setup.json"));
+        let (program, input, deck) = (folder.join("program"), folder.join("setup.json"), folder.join("deck.sp"));
         std::fs::write(&program, "program").unwrap();
         std::fs::write(&input, "setup").unwrap();
+        std::fs::write(&deck, "deck").unwrap();
         let command = |arguments: &[&str]| WorkerCommand {
             program: program.clone(),
             arguments: arguments.iter().map(OsString::from).collect(),
             inputs: vec![input.clone()],
+            deck: deck.clone(),
+            seeds: [(1, 101)].into(),
+            points: "points".to_string(),
         };
         let first = command(&["a"]).digest().unwrap();
         assert_eq!(first.len(), 64);
@@ -840,8 +1057,32 @@ mod tests {
         assert_ne!(second, first);
         std::fs::write(&program, "program changed").unwrap();
         assert_ne!(command(&["a"]).digest().unwrap(), second);
+
+        // the deck's digest is its file's own, apart from the inputs
+        let basis = command(&["a"]).basis().unwrap();
+        assert_eq!(basis.deck, sha256(b"deck"));
+        assert_eq!((basis.seeds, basis.points), ([(1, 101)].into(), "points".to_string()));
+        std::fs::write(&deck, "deck changed").unwrap();
+        let changed = command(&["a"]).basis().unwrap();
+        assert_eq!((changed.deck, changed.digest), (sha256(b"deck changed"), basis.digest));
+        std::fs::remove_file(&deck).unwrap();
+        assert!(format!("{:#}", command(&["a"]).basis().unwrap_err()).contains("cannot read deck"));
+
         std::fs::remove_file(&input).unwrap();
         assert!(command(&["a"]).digest().is_err());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn point_list_follows_points_and_order_but_not_values() {
+        let mut other_values = rows(7);
+        other_values[0].value = 9.9e-11;
+        other_values[1].seed = None;
+        assert_eq!(point_digest(&other_values), point_digest(&rows(3)));
+        assert_ne!(point_digest(&[row(3, "fall"), row(3, "rise")]), point_digest(&rows(3)));
+        let mut moved = rows(3);
+        moved[1].load = Some(5.000000000000001e-16);
+        assert_ne!(point_digest(&moved), point_digest(&rows(3)));
+        assert_eq!(sha256(b""), "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
     }
 }

@@ -55,7 +55,7 @@ fn device_samples_cut_inside_the_last_number_are_refused() {
 
 #[test]
 fn checkpoint_record_cut_inside_the_last_number_is_refused() {
-    assert_eq!(message(Record::read(&case("sample-3.json"))), expected("sample record", "sample-3.json", 5));
+    assert_eq!(message(Record::read(&case("sample-3.json"))), expected("sample record", "sample-3.json", 9));
 }
 
 #[test]

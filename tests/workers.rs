@@ -6,29 +6,56 @@ use std::process::{Command, Stdio};
 use std::time::{Duration, Instant};
 
 use igrav::config::Config;
+use igrav::device::metrics::Metrics;
 use igrav::device::table::DeviceRow;
 use igrav::device::{self, CornerFacts};
 use igrav::samples::{self, Row};
 use igrav::workers::{self, Outcome, WorkerCommand};
 
-/// A fresh run folder and an input file whose contents go into the digest.
+/// A fresh run folder with an input file and a deck, whose contents go into the digest.
 fn run_folder(name: &str) -> (PathBuf, PathBuf) {
     let run = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("workers-{name}"));
     let _ = std::fs::remove_dir_all(&run);
     std::fs::create_dir_all(&run).unwrap();
     let input = run.join("setup.json");
     std::fs::write(&input, "{}").unwrap();
+    std::fs::write(run.join("deck.sp"), "* stand-in deck\n").unwrap();
     (run, input)
+}
+
+/// The two rows that the stand-in keeps for a sample, with its values.
+fn stand_in_rows(sample: u32) -> Vec<Row> {
+    ["rise", "fall"]
+        .iter()
+        .zip([1.0, 2.0])
+        .map(|(edge, first)| Row {
+            sample,
+            seed: Some(u64::from(sample)),
+            quantity: "delay".to_string(),
+            pin: "X".to_string(),
+            related_pin: "A".to_string(),
+            edge: edge.to_string(),
+            related_edge: edge.to_string(),
+            when: String::new(),
+            slew: Some(1e-11),
+            load: Some(5e-16),
+            value: format!("{first}.{sample}e-11").parse().unwrap(),
+        })
+        .collect()
 }
 
 /// The stand-in worker, told by its control file which sample fails, how, and how long the other workers sleep.
 fn command(control: &str, input: &Path) -> WorkerCommand {
     let folder = input.parent().unwrap();
     std::fs::write(folder.join("control"), format!("{control}\n")).unwrap();
+    let points = workers::point_digest(&stand_in_rows(1));
     WorkerCommand {
         program: Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/workers/worker.sh"),
-        arguments: vec![OsString::from(folder.join("control"))],
-        inputs: vec![input.to_path_buf()],
+        arguments: vec![OsString::from(folder.join("control")), OsString::from(&points)],
+        inputs: vec![input.to_path_buf(), folder.join("deck.sp")],
+        deck: folder.join("deck.sp"),
+        seeds: (1..=1000).map(|sample| (sample, u64::from(sample))).collect(),
+        points,
     }
 }
 
@@ -175,6 +202,47 @@ fn garbled_finished_samples_run_again() {
 }
 
 #[test]
+fn edited_value_and_changed_deck_run_again_to_the_clean_table() {
+    let (run, input) = run_folder("edited");
+    let first = succeed(&run, &input, 10, 2);
+    assert_eq!(take_ran(&run), every(1..=10));
+    assert!(first.run_again.is_empty());
+    let clean = table_bytes(&run, "clean.csv", &first.rows);
+
+    // one value edited in a well-formed table, and another table cut inside its last number
+    let finished = run.join(workers::FINISHED);
+    let table = |sample| workers::sample_files(&finished, sample).0;
+    let text = std::fs::read_to_string(table(4)).unwrap();
+    assert!(text.contains(",1.4e-11\n"), "{text}");
+    std::fs::write(table(4), text.replace(",1.4e-11\n", ",1.5e-11\n")).unwrap();
+    let text = std::fs::read_to_string(table(6)).unwrap();
+    assert!(text.ends_with(",2.6e-11\n"), "{text}");
+    std::fs::write(table(6), text.strip_suffix("e-11\n").unwrap()).unwrap();
+
+    // both run again and are named, and the table is that of the clean run
+    let outcome = succeed(&run, &input, 10, 2);
+    assert_eq!(take_ran(&run), [4, 6]);
+    let reason = "its table differs from the SHA-256 in its record, so it was changed after the sample was kept";
+    assert_eq!(outcome.run_again, vec![(vec![4, 6], reason.to_string())]);
+    assert_eq!(outcome.reused, vec![(1, 3), (5, 5), (7, 10)]);
+    assert!(table_bytes(&run, "edited.csv", &outcome.rows) == clean, "the table after the edit differs from the clean run");
+
+    // a changed deck runs every sample again
+    eprintln!("rerun with a changed deck");
+    std::fs::write(run.join("deck.sp"), "* stand-in deck, changed\n").unwrap();
+    let outcome = succeed(&run, &input, 10, 2);
+    assert_eq!(take_ran(&run), every(1..=10));
+    assert_eq!(outcome.run_again, vec![(every(1..=10), "it ran on another deck".to_string())]);
+    assert!(outcome.reused.is_empty());
+    let (clean_run, clean_input) = run_folder("edited-clean");
+    std::fs::write(clean_run.join("deck.sp"), "* stand-in deck, changed\n").unwrap();
+    let whole = succeed(&clean_run, &clean_input, 10, 2);
+    assert!(table_bytes(&run, "deck.csv", &outcome.rows) == table_bytes(&clean_run, "samples.csv", &whole.rows));
+    assert!(table_bytes(&run, "deck.csv", &outcome.rows) == clean);
+    eprintln!("edited, changed-deck and clean tables agree, {} bytes", clean.len());
+}
+
+#[test]
 fn failing_status_is_named() {
     let (run, input) = run_folder("status");
     let (message, elapsed) = failure(&run, "1 exit 60", &input, 10, 2);
@@ -201,7 +269,7 @@ fn worker_without_samples_fails() {
 #[test]
 fn missing_program_fails() {
     let (run, input) = run_folder("missing");
-    let command = WorkerCommand { program: run.join("no-such-worker"), arguments: Vec::new(), inputs: vec![input] };
+    let command = WorkerCommand { program: run.join("no-such-worker"), ..command("none exit 0", &input) };
     let error = workers::run::<Row>(&command, &run, 4, 2, "stand-in tt").unwrap_err();
     assert!(format!("{error:#}").contains("no-such-worker"), "{error:#}");
 }
@@ -220,7 +288,7 @@ fn device_worker(setup: &Path, run: &Path, samples: &str, read: bool) -> (std::p
         .arg(&folder)
         .arg("--finished")
         .arg(&finished)
-        .args(["--digest", "test"])
+        .args(["--digest", "test", "--deck-digest", "deck"])
         .env("RUST_BACKTRACE", "1")
         .current_dir(env!("CARGO_MANIFEST_DIR"))
         .stdin(Stdio::null())
@@ -259,7 +327,15 @@ fn device_worker_keeps_its_samples_and_stops_plainly_when_the_parent_has_ended()
     let setup_path = run.join("setup.json");
     std::fs::write(&setup_path, serde_json::to_string_pretty(&setup).unwrap()).unwrap();
     let finished = run.join(workers::FINISHED);
-    let kept = |sample| workers::finished_sample::<DeviceRow>(&finished, sample, "test").unwrap().map(|(_, rows)| rows.len());
+    let unmeasured = Metrics { log10_ioff: 0.0, ion_ua: 0.0, vt_mv: 0.0, ss_mv_per_dec: 0.0 };
+    let points: Vec<DeviceRow> = setup.sizes.iter().map(|size| DeviceRow::new(size, 1, None, unmeasured)).collect();
+    let basis = workers::Basis {
+        digest: "test".to_string(),
+        deck: "deck".to_string(),
+        seeds: setup.seeds.iter().copied().collect(),
+        points: workers::point_digest(&points),
+    };
+    let kept = |sample| workers::finished_sample::<DeviceRow>(&finished, sample, &basis).unwrap().map(|(_, rows)| rows.len());
 
     // with the parent listening, all three samples are kept and announced
     eprintln!("device worker with its stdout read");
@@ -291,4 +367,79 @@ fn device_worker_keeps_its_samples_and_stops_plainly_when_the_parent_has_ended()
     assert_eq!(status.code(), Some(2), "{log}");
     assert!(log.contains("sample list \"1-x\": \"1-x\" is not a sample or a range A-B"), "{log}");
     assert_eq!(kept(1), None);
+}
+
+/// A copy of the configuration with the devices of clkbufkapwr_1 alone, four samples a set and the given gmin.
+fn device_configuration(name: &str, gmin: &str) -> PathBuf {
+    let mut text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("config/igrav.toml")).unwrap();
+    let mut edits: Vec<(String, String)> = ["clkinvkapwr_1", "inputiso0p_1", "inputiso1p_1", "isobufsrc_1"]
+        .iter()
+        .map(|cell| (format!("    \"sky130_fd_sc_hd__lpflow_{cell}\",\n"), String::new()))
+        .collect();
+    edits.push(("gmin = 1e-18\n".to_string(), format!("gmin = {gmin}\n")));
+    edits.push(("samples = 50\ncheck_samples".to_string(), "samples = 4\ncheck_samples".to_string()));
+    for (line, replacement) in &edits {
+        assert!(text.contains(line.as_str()), "config/igrav.toml has no line {line:?}");
+        text = text.replacen(line.as_str(), replacement, 1);
+    }
+    let path = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("workers-{name}.toml"));
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+/// Runs `igrav devices` on set A at tt with two workers and returns its log and table.
+fn devices_run(config: &Path, build: &Path) -> (String, Vec<u8>) {
+    eprintln!("igrav --config {} --build {} devices --corner tt --set A --jobs 2", config.display(), build.display());
+    let output = Command::new(env!("CARGO_BIN_EXE_igrav"))
+        .arg("--config")
+        .arg(config)
+        .arg("--build")
+        .arg(build)
+        .args(["devices", "--corner", "tt", "--set", "A", "--jobs", "2"])
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    let log = String::from_utf8_lossy(&output.stderr).into_owned();
+    eprintln!("{log}");
+    assert!(output.status.success(), "{log}");
+    (log, std::fs::read(build.join("devices/tt/A/samples.csv")).unwrap())
+}
+
+#[test]
+fn real_device_samples_edited_or_on_a_changed_deck_run_again() {
+    let (build, _) = run_folder("devices-build");
+    let (clean_build, _) = run_folder("devices-clean-build");
+    let plain = device_configuration("devices", "1e-18");
+    let (_, clean) = devices_run(&plain, &build);
+    let finished = build.join("runs/devices-tt-A").join(workers::FINISHED);
+
+    // raise the last digit of one figure of sample 2
+    let table = workers::sample_files(&finished, 2).0;
+    let text = std::fs::read_to_string(&table).unwrap();
+    let mut lines: Vec<String> = text.lines().map(String::from).collect();
+    let digit = lines[1].pop().and_then(|last| last.to_digit(10)).expect("the row ends in a digit");
+    lines[1].push(char::from_digit((digit + 1) % 10, 10).unwrap());
+    std::fs::write(&table, lines.join("\n") + "\n").unwrap();
+
+    // only sample 2 runs again, by name, and the table is the clean run's
+    eprintln!("rerun after an edited value");
+    let (log, edited) = devices_run(&plain, &build);
+    let line = format!(
+        "devices tt A: sample 2 of {} run again, because its table differs from the SHA-256 in its record",
+        finished.display()
+    );
+    assert!(log.contains(&line), "{log}");
+    assert!(log.contains("devices tt A: samples 1 and 3 to 4 reused"), "{log}");
+    assert!(edited == clean, "the table after the edit differs from the clean run");
+
+    // another gmin changes the deck, so every sample runs again and matches a clean run on that deck
+    eprintln!("rerun on a changed deck");
+    let changed = device_configuration("devices-gmin", "2e-18");
+    let (log, rerun) = devices_run(&changed, &build);
+    let line = format!("devices tt A: samples 1 to 4 of {} run again, because it ran on another deck", finished.display());
+    assert!(log.contains(&line), "{log}");
+    assert!(!log.contains("reused"), "{log}");
+    let (_, whole) = devices_run(&changed, &clean_build);
+    assert!(rerun == whole, "the table on the changed deck differs from a clean run on it");
+    assert!(rerun != clean, "the changed gmin left the table as it was");
 }

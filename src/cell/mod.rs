@@ -78,13 +78,17 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         "--setup".into(),
         setup_path.clone().into(),
     ];
+    let points = bench::point_rows(&nominal.setup.arcs, &nominal.setup.points, 1, None, |point| Ok(point.nominal))?;
     let command = WorkerCommand {
         program: std::env::current_exe().context("cannot find the igrav executable")?,
         arguments: arguments.into(),
-        inputs: [setup_path, deck_path, config_path.to_path_buf()]
+        inputs: [setup_path, deck_path.clone(), config_path.to_path_buf()]
             .into_iter()
             .chain(models::library_files(&facts.model_library)?)
             .collect(),
+        deck: deck_path,
+        seeds: nominal.setup.seeds.iter().copied().collect(),
+        points: workers::point_digest(&points),
     };
     let label = format!("{cell} {corner}");
     let monte_carlo = Instant::now();

@@ -467,10 +467,15 @@ pub fn characterise(
 
     // run the samples in workers while this process takes the nominal point
     let arguments = [OsString::from("--config"), config_path.into(), "device-worker".into(), "--setup".into(), setup_path.clone().into()];
+    let unmeasured = metrics::Metrics { log10_ioff: 0.0, ion_ua: 0.0, vt_mv: 0.0, ss_mv_per_dec: 0.0 };
+    let points: Vec<DeviceRow> = setup.sizes.iter().map(|size| DeviceRow::new(size, 1, None, unmeasured)).collect();
     let command = WorkerCommand {
         program: std::env::current_exe().context("cannot find the igrav executable")?,
         arguments: arguments.into(),
-        inputs: [setup_path, deck_path, config_path.to_path_buf()].into_iter().chain(models::library_files(&facts.model_library)?).collect(),
+        inputs: [setup_path, deck_path.clone(), config_path.to_path_buf()].into_iter().chain(models::library_files(&facts.model_library)?).collect(),
+        deck: deck_path,
+        seeds: setup.seeds.iter().copied().collect(),
+        points: workers::point_digest(&points),
     };
     let (nominal, outcome) = std::thread::scope(|scope| {
         let samples = scope.spawn(|| workers::run::<DeviceRow>(&command, &paths.run, count, jobs, &label));

@@ -55,22 +55,34 @@ impl Table for DeviceRow {
         read(path)
     }
 
-    fn write(path: &Path, rows: &[DeviceRow]) -> Result<()> {
-        write(path, rows)
+    fn format(rows: &[DeviceRow]) -> Result<Vec<u8>> {
+        format(rows)
     }
 
     fn sample(&self) -> u32 {
         self.sample
     }
+
+    fn seed(&self) -> Option<u64> {
+        self.seed
+    }
+
+    fn point(&self) -> String {
+        serde_json::json!([self.device, self.w_um, self.l_um]).to_string()
+    }
 }
 
 pub fn write(path: &Path, rows: &[DeviceRow]) -> Result<()> {
+    write_atomic(path, &format(rows)?)
+}
+
+/// The bytes of a device sample table, as `write` puts them in place.
+pub fn format(rows: &[DeviceRow]) -> Result<Vec<u8>> {
     let mut writer = csv::Writer::from_writer(Vec::new());
     for row in rows {
         writer.serialize(row)?;
     }
-    let bytes = writer.into_inner().map_err(|error| anyhow!("cannot format {}: {}", path.display(), error.error()))?;
-    write_atomic(path, &bytes)
+    writer.into_inner().map_err(|error| anyhow!("cannot format a device sample table: {}", error.error()))
 }
 
 pub fn read(path: &Path) -> Result<Vec<DeviceRow>> {

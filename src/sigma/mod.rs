@@ -295,6 +295,9 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
             .into_iter()
             .chain(models::library_files(&plan.model_library)?)
             .collect(),
+        deck: PathBuf::from(TEMPLATE),
+        seeds: plan.seeds(1, count).into_iter().collect(),
+        points: workers::point_digest(&output::point_list(&plan)),
     };
     let label = format!("{cell} {corner} sigma reference");
     let outcome: workers::Outcome<Row> = workers::run(&command, &folder, count, jobs, &label)?;

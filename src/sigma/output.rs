@@ -110,7 +110,6 @@ fn point_rows(
         }
     }
 
-    let (slew, load) = arc.points[point];
     let mut rows = Vec::new();
     for input_edge in [Direction::Rise, Direction::Fall] {
         let name = input_edge.name();
@@ -120,22 +119,42 @@ fn point_rows(
             bail!("transition_input_{name} is {transition:e} s, not positive");
         }
         for (quantity, figure) in [("delay", delay), ("transition", transition)] {
-            rows.push(Row {
-                sample,
-                seed: Some(seed),
-                quantity: quantity.to_string(),
-                pin: arc.pin.clone(),
-                related_pin: arc.related_pin.clone(),
-                edge: deck::output_edge(arc, input_edge).name().to_string(),
-                related_edge: name.to_string(),
-                when: String::new(),
-                slew: Some(slew),
-                load: Some(load),
-                value: figure,
-            });
+            rows.push(figure_row(arc, arc.points[point], input_edge, quantity, sample, seed, figure));
         }
     }
     Ok(rows)
+}
+
+/// One figure of one transient.
+fn figure_row(arc: &ArcPlan, (slew, load): (f64, f64), input_edge: Direction, quantity: &str, sample: u32, seed: u64, value: f64) -> Row {
+    Row {
+        sample,
+        seed: Some(seed),
+        quantity: quantity.to_string(),
+        pin: arc.pin.clone(),
+        related_pin: arc.related_pin.clone(),
+        edge: deck::output_edge(arc, input_edge).name().to_string(),
+        related_edge: input_edge.name().to_string(),
+        when: String::new(),
+        slew: Some(slew),
+        load: Some(load),
+        value,
+    }
+}
+
+/// The rows of one sample in the order that a worker keeps them, each at zero, which give the point list of a sample.
+pub fn point_list(plan: &Plan) -> Vec<Row> {
+    let mut rows = Vec::new();
+    for arc in &plan.arcs {
+        for &point in &arc.points {
+            for input_edge in [Direction::Rise, Direction::Fall] {
+                for quantity in ["delay", "transition"] {
+                    rows.push(figure_row(arc, point, input_edge, quantity, 1, 0, 0.0));
+                }
+            }
+        }
+    }
+    rows
 }
 
 #[cfg(test)]

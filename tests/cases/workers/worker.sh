@@ -1,24 +1,27 @@
 #!/bin/sh
 # Stand-in for igrav cell-worker, started by tests/workers.rs.
-# Arguments: a control file, then --samples, --folder, --finished and --digest as the parent adds them.
+# Arguments: a control file and the digest of the point list, then --samples, --folder, --finished, --digest
+# and --deck-digest as the parent adds them.
 # The control file holds "FAILING MODE SLOW". Each sample is kept as igrav keeps it (table, then record,
 # each under a temporary name) and then announced. The worker that holds sample FAILING fails there after
 # a second, by MODE: kill (SIGKILL to itself), exit (status 3) or nothing (status 0 without the rest).
 # A worker other than w0 that does not hold FAILING keeps two samples and then sleeps SLOW seconds, so
 # it is still running when another fails. The control file is read, not passed, so it stays out of the
-# digest. Every sample run is added to the file "ran" beside the control file.
+# digest. Every sample run is added to the file "ran" beside the control file. Sample k has seed k.
 set -eu
 
 control=$1
+points=$2
 read -r failing mode slow < "$control"
 ran="$(dirname "$control")/ran"
-shift
+shift 2
 while [ $# -gt 0 ]; do
     case $1 in
         --samples) list=$2 ;;
         --folder) folder=$2 ;;
         --finished) finished=$2 ;;
         --digest) digest=$2 ;;
+        --deck-digest) deck=$2 ;;
         *) echo "unknown argument $1" >&2; exit 2 ;;
     esac
     shift 2
@@ -60,9 +63,10 @@ for sample in $samples; do
     echo "sample,seed,quantity,pin,related_pin,edge,related_edge,when,slew,load,value" > "$table"
     echo "$sample,$sample,delay,X,A,rise,rise,,1e-11,5e-16,1.${sample}e-11" >> "$table"
     echo "$sample,$sample,delay,X,A,fall,fall,,1e-11,5e-16,2.${sample}e-11" >> "$table"
+    table_sha256=$(sha256sum "$table" | cut -d ' ' -f 1)
     mv "$table" "$finished/sample-$sample.csv"
-    printf '{"sample": %s, "digest": "%s", "rows": 2, "peak_kib": %s}\n' \
-        "$sample" "$digest" "$((2000 - sample))" > "$finished/.sample-$sample.json.tmp"
+    printf '{"sample": %s, "digest": "%s", "deck_sha256": "%s", "seed": %s, "points_sha256": "%s", "rows": 2, "table_sha256": "%s", "peak_kib": %s}\n' \
+        "$sample" "$digest" "$deck" "$sample" "$points" "$table_sha256" "$((2000 - sample))" > "$finished/.sample-$sample.json.tmp"
     mv "$finished/.sample-$sample.json.tmp" "$finished/sample-$sample.json"
     echo "$sample" >> "$ran"
     echo "sample $sample"
