@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import lvf
 from lvf import CheckError
 
 REFERENCE_COLUMNS = ["sample", "seed", "quantity", "pin", "related_pin", "edge", "related_edge", "when", "slew", "load", "value"]
@@ -40,15 +41,13 @@ def side_spreads(values):
 
 
 def whole_text(path):
-    """Text of a file the project wrote; a last line with no newline means the file was cut."""
+    """Text of a file the project wrote, refused when it is missing, empty or cut."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
-    data = path.read_text()
+    data = lvf.whole_text(path)
     if not data:
         raise CheckError(f"{path} is empty")
-    if not data.endswith("\n"):
-        raise CheckError(f"{path}: line {data.count(chr(10)) + 1} has no newline at its end, so the file was cut")
     return data
 
 

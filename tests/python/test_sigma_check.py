@@ -563,6 +563,20 @@ def test_points_give_the_reference_semi_deviations_by_hand(case):
     assert (point.early_count, point.late_count) == (COUNT // 2, COUNT // 2)
 
 
+def test_reference_cut_inside_its_last_number_is_refused(tmp_path):
+    cut = lvf.ROOT / "tests/cases/cut/sigma_reference.csv"
+    with pytest.raises(CheckError) as error:
+        reference_points.read_reference(cut, 2, 5001)
+    log.info("cut: %s", error.value)
+    assert str(error.value) == f"{cut}: line 3 has no newline at its end, so the file was cut short"
+
+    # with its newline put back the cut number passes, so the newline is the only sign of the damage
+    mended = tmp_path / "sigma_reference.csv"
+    mended.write_text(cut.read_text() + "\n")
+    (values,) = reference_points.read_reference(mended, 2, 5001).values()
+    assert list(values) == [5.1234e-11, 5.2]
+
+
 def test_reference_without_one_unseen_point_is_named(case):
     lines = case.reference(CELL).read_text().splitlines()
     last_slew = f"{math.sqrt(0.1) * 1e-9!r}"
