@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C15 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C21 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
    * - R11
      - Refinement to half the bound grows isobufsrc_1 to 11 x 11 points. With three full corners and full candidates, CI needs about 465 core-minutes, four times the budget.
      - High
-     - The target is 80% of the bound, with at most eight points an axis. CI runs tt in full, ss and ff nominal with LVF on two cells, and candidates at fixed points. ``make all`` builds the rest, which stands in ``signoff/pending``.
+     - The target is 80% of the bound, with at most eight points an axis. CI runs tt in full, ss and ff nominal with LVF on two cells, and candidates at fixed points. ``make all`` builds the rest. That rest is now committed with the digest of its inputs rather than listed in ``signoff/pending`` (row C19).
      - CI wall time on 2 cores, measured and entered in the README.
    * - R12
      - Every fault copy reran a whole Monte Carlo, because one command wrote both the samples and the Liberty.
@@ -167,6 +167,36 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Low
      - The model library is stored as ``$PDK_ROOT/...``, the files of its folder relative to it, and every file that the section includes from outside it as well. ``igrav drift`` reads no configuration and names the file and what it expected.
      - Unit tests in ``src/kit/provenance.rs`` and ``tests/drift_command.rs`` (swapped arguments, a missing configuration).
+   * - C16
+     - A ``samples.csv`` of ``igrav devices`` whose last row was cut inside its final number, with no newline after it, was read without a word. SS 85.72 mV/dec became 8, which changes the drift verdict of that size. Cell samples, the sigma reference and kept samples were read the same way.
+     - Medium
+     - Every file that igrav writes ends with a newline and is renamed into place whole. One reader, ``samples::read_written``, refuses a file whose last line has no newline and names the file and the line. The cell, device, drift, checkpoint and baseline readers use it, and ``lvf.whole_text`` does the same for the pytest readers, the reference figures included.
+     - ``tests/cut_files.rs`` and the pytest cases on the files in ``tests/cases/cut/`` (cell samples, device samples, sigma reference and a checkpoint record, each cut inside its last number). Each CSV with its newline put back reads the cut number, so the newline is the only sign of the damage. A baseline cut inside its last number in ``tests/drift.rs``, a cut record in the unit tests of ``src/workers.rs``, and a cut reference and a cut file of reference figures in ``test_sigma_check.py``.
+   * - C17
+     - A kept ``sample-N.csv`` whose values were edited after it was written was reused on the next run without notice, because only its row count was checked.
+     - Medium
+     - The record holds the SHA-256 of the deck, the seed, a SHA-256 of the point list and a SHA-256 of the table's bytes, beside the digest of the program, its arguments, the setup, the configuration and the model files. On reuse each is checked, and a sample that differs is simulated again, with its number and the reason in the log.
+     - ``tests/workers.rs``: with the stand-in worker an edited value, a table cut inside its last number and then a changed deck run exactly those samples again, and the table equals that of a clean run byte for byte. ``igrav devices`` on the four sizes of clkbufkapwr_1 with four samples, with a value of sample 2 edited and then ``devices.gmin`` changed, runs both again and matches clean runs. A clkbufkapwr_1 cell run and its sigma reference with checkpoints 3 and 2 edited ran only those again and wrote the same tables.
+   * - C18
+     - ``baselines/tt.json`` stored the nominal point of each size, which nothing read or checked, so a file whose nominal Vt was raised by 100 mV was accepted.
+     - Low
+     - The nominal point is no longer stored, because it cannot be recomputed from the stored samples. The 14 entries were removed from ``baselines/tt.json`` and the rest of the file is unchanged byte for byte. A file that still holds ``nominal`` is refused as an unknown field.
+     - ``tests/drift.rs``: ``nominal`` as stored and raised by 100 mV are both refused, and the committed baseline is read and written back byte for byte.
+   * - C19
+     - A cell or corner that CI does not rebuild stood in ``signoff/pending``, which blocks every release, and the sigma reference took 373 s of a CI run on two cores for five cells. The fault copy ``isobufsrc_length_doubled`` reran the whole Monte Carlo of that cell (228 s), while signoff's arcs check, which catches it, reads the nominal tables alone.
+     - High
+     - Every cell file and every reference's figures per point are committed by ``make all`` with the SHA-256 of their inputs (bench and writer sources, deck templates, configuration, netlist, kit Liberty, the section's model files and the ngspice release). ``igrav liberty`` refuses samples whose recorded bench digest differs from the one now. CI rebuilds the fixed lists ``library.fresh_cells`` and ``library.fresh_references``, signoff's ``[[rebuilt]]`` holds each rebuilt file to its committed copy, and the libraries are merged from fresh and committed files. The fault copy builds its cell with ``NOMINAL_ONLY``, which runs the nominal phase alone and writes nominal tables with no LVF.
+     - ``tests/committed_files.rs`` recomputes the digest of every committed file and fails on a stale, missing or stray one. ``tests/cell_lists.rs`` holds the ``[[rebuilt]]`` entries to the fixed lists (an entry missing, extra, repeated or with its paths exchanged fails). Unit tests of the digest parts and of the digest line in ``src/inputs.rs``, of the recorded digest (missing, stale, garbled) in ``test_hand_sigma.py``, and of the nominal-only writer in ``tests/liberty.rs``. The fault entry ``isobufsrc_length_doubled`` is caught by signoff's arcs check on the nominal-only copy.
+   * - C20
+     - A size on the edge of two model cards was read by the bench's own bin rule as the first matching card, while ngspice 45 takes the later one. pfet_01v8 at W = 1.0 um was read as ``pshort_model.32`` and simulated with ``.40``, and W = 0.55 um as ``.40`` and simulated with ``.48``. A revision with vth0 of ``pshort_model.40`` raised by 3 mV drifted pfet_01v8 at W = 0.79, 0.84 and 1.0 um (paired Vt -2.72 mV each), while ``--expect-bin pshort_model.40`` expected W = 0.79 and 0.84 um only.
+     - High
+     - The device bench takes each size's card from ngspice's ``show`` output after the deck is loaded, refuses a cut, garbled or missing answer, and records the cards in ``run.json``, from which ``--expect-bin`` and ``device-check`` read them. A size with no card is found from ngspice's "could not find a valid modelname" message. The project's own bin rule is removed.
+     - ``tests/device_bins.rs`` (the cards at W = 0.52, 0.55, 0.84, 0.99, 1.0 and 1.01 um, W = 0.36 um refused, ``show`` on a missing instance), unit tests in ``src/device/cards.rs`` of garbled ``show`` output and refusals, and ``tests/drift_bins.rs``: the ``pshort_model.40`` revision drifts exactly W = 0.79, 0.84 and 1.0 um, and ``--expect-bin pshort_model.32`` is refused because no size takes that card.
+   * - C21
+     - The cell bench file held the time-step schedule, its windows and the rerun decision beside the transients, 1451 lines in all.
+     - Low
+     - The schedule is in ``src/cell/schedule.rs`` with its unit tests, and the bench is 1141 lines.
+     - The Liberty of clkbufkapwr_1 and isobufsrc_1, their ``samples.csv`` and ``setup.json``, and the output of ``tests/bench_step.rs`` were byte-identical before and after the move.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
@@ -180,5 +210,5 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
    * - D4
      - Recomputed from the measured figures, the CI scope came to about 135 to 160 core-minutes before the windowed step, 67 to 80 minutes on two cores. ss and ff for every cell kind is four to six cell runs, not two, and the sigma reference was left at full cost.
      - High
-     - The windowed step (row C9) comes before the latch and the corners, and their fixed lists are sized from measurement after it, to under 55 minutes on two cores. What does not fit moves to ``make all`` and is listed in ``signoff/pending``.
+     - The windowed step (row C9) comes before the latch and the corners, and their fixed lists are sized from measurement after it, to under 55 minutes on two cores. What CI does not rebuild is characterised by ``make all`` and committed with the digest of its inputs (row C19), and CI merges it and judges it with ``signoff run``. It is not a row of ``signoff/pending``, which would block every release.
      - CI wall time on two cores in the README: 1634 s (27.2 minutes) on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", against 2212 s on the commit before the change, run alike at the same time. The five cell runs fell from 1001 s to 470 s and the fault entries from 513 s to 335 s, while the sigma reference stayed at 355 s. After the drift repairs (set C, ten fresh sets and the model revision added to the device stage) it was 1782 s, with the device stage at 140 s.

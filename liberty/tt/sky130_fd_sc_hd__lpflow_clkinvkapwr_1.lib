@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:5f28310e3a616277c072592fe99973033c08e96b4acfebf68395c9a21737a08e */
+       inputs sha256:2c74f7fa9791043b484abc9a9a6deb6e1520e5b430c0ee8b4e28d9637b64d424 */
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0027074538;

@@ -60,7 +60,7 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     eprintln!("{cell} {corner}: nominal phase");
     let nominal = bench::nominal(config, &facts, corner, &deck_path)?;
     let setup_path = paths.run.join("setup.json");
-    samples::write_atomic(&setup_path, serde_json::to_string_pretty(&nominal.setup)?.as_bytes())?;
+    samples::write_json_atomic(&setup_path, &nominal.setup)?;
     eprintln!(
         "{cell} {corner}: grid {} x {}, max load {:.2} fF, {} nominal transients in {:.1} s, parse {:.1} s",
         nominal.setup.slews.len(),

@@ -380,7 +380,7 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
         "comparisons": report.comparisons.len(),
         "misses": report.misses().len(),
     });
-    write_atomic(&out.join("check.json"), serde_json::to_string_pretty(&summary)?.as_bytes())?;
+    crate::samples::write_json_atomic(&out.join("check.json"), &summary)?;
     Ok(report)
 }
 

@@ -499,7 +499,7 @@ pub fn characterise(
         seeds: (1..=count).map(|sample| (sample, first_seed + u64::from(sample) - 1)).collect(),
     };
     let setup_path = paths.run.join("setup.json");
-    write_atomic(&setup_path, serde_json::to_string_pretty(&setup)?.as_bytes())?;
+    crate::samples::write_json_atomic(&setup_path, &setup)?;
     eprintln!(
         "{label}: {} sizes at {} V and {} C, nominal point and {count} samples from seed {first_seed}, {jobs} jobs",
         setup.sizes.len(),
@@ -567,7 +567,7 @@ pub fn characterise(
         cards: &loaded.cards,
         not_built: &loaded.not_built,
     };
-    write_atomic(&paths.out.join("run.json"), serde_json::to_string_pretty(&report)?.as_bytes())?;
+    crate::samples::write_json_atomic(&paths.out.join("run.json"), &report)?;
     eprintln!(
         "{label}: {} rows in {:.1} s, {} sweeps, deck load {:.1} s, worker peak memory {}",
         rows.len(),

@@ -353,7 +353,7 @@ pub fn build(library: &Path, section: &str, change: &Change, out: &Path, command
         section: section.to_string(),
         command: command.to_string(),
     };
-    write_atomic(&partial_path.join(RECORD), serde_json::to_string_pretty(&revision)?.as_bytes())?;
+    crate::samples::write_json_atomic(&partial_path.join(RECORD), &revision)?;
     std::fs::rename(&partial_path, out).with_context(|| format!("cannot rename {} to {}", partial_path.display(), out.display()))?;
     partial.0 = None;
     Ok(revision)

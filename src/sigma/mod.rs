@@ -278,7 +278,7 @@ pub fn reference(config: &Config, config_path: &Path, build: &Path, corner: &str
 
     let plan = plan(config, build, corner, cell)?;
     let plan_path = folder.join("plan.json");
-    samples::write_atomic(&plan_path, serde_json::to_string_pretty(&plan)?.as_bytes())?;
+    samples::write_json_atomic(&plan_path, &plan)?;
     let count = config.sigma_check.samples;
     let points: usize = plan.arcs.iter().map(|arc| arc.points.len()).sum();
     eprintln!(

@@ -24,14 +24,28 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 
 The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and isobufsrc_1 (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
 
-`igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. `make lib` merges the cell files under the header that `igrav header` writes.
+`igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. The first lines of a cell file name its generator and give the SHA-256 of everything its numbers depend on (`inputs sha256:`). `igrav cell` records the bench's part of that digest in `bench.json`, and `igrav liberty` refuses samples whose recorded digest differs from the one of the inputs now, so a file can never claim inputs that its samples were not simulated with. `make lib` merges the cell files under the header that `igrav header` writes.
+
+## Committed cell files and references
+
+CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
+
+| digest | covers |
+|---|---|
+| bench (`igrav digest --kind bench`) | the bench's sources and `Cargo.lock`, the deck template, the configuration's kit, corner, grid, Monte Carlo and bench settings, the cell's netlist, the corner's kit Liberty, every model file that the corner's section reads, and the output of `ngspice --version` |
+| library (`--kind library`) | the bench digest, the Liberty writer's sources and the kit's LEF |
+| reference (`--kind reference`) | the bench digest, which fixes the grid and so the unseen points, the reference's sources with `tests/python/reference_points.py`, the `sigma_check` settings and every model file of the corner's `_mm` section |
+
+`tests/committed_files.rs` recomputes the library and reference digest of every configured cell at every library corner and fails when a committed file is missing, holds another digest, or belongs to no configured cell. A kit updated in place, a model file changed in one section or a change to the bench or the writer therefore fails CI until you run `make all` and commit its files. The source lists live in `src/inputs.rs`, and `igrav cells --makefile` hands them and the cell lists to the Makefile, which keeps no second copy.
+
+A fault copy builds only what its check reads. `make lib NOMINAL_ONLY=CELL` runs the cell's nominal phase alone (`igrav cell --nominal-only`) and writes its nominal tables with no LVF tables (`igrav liberty --nominal-only`, which says so in the file's first lines). The fault entry `isobufsrc_length_doubled` uses it, because signoff's arcs check reads the nominal tables alone. `igrav liberty` refuses to write such a file from samples that hold a Monte Carlo, and pytest requires the full sigma set on every delay arc of the libraries that CI writes.
 
 | file | contents |
 |---|---|
 | `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load |
 | `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, the pilots' spreads, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the Monte Carlo's transients, time points, reruns and simulation time (`monte_carlo`, also per transient and per sample), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
-| `liberty/igrav_lpflow_tt.lib` | the committed copy (`make sample`), held to the build by signoff's `[[rebuilt]]` |
+| `liberty/<corner>/<cell>.lib` | the committed cell file (`make all`), held to the fresh one by signoff's `[[rebuilt]]` where CI rebuilds the cell |
 
 ## Sigma check
 
@@ -41,15 +55,17 @@ The LVF tables are checked against an independent reference at points the bench 
 
 The report also gives the least factor above 1 by which every written late `cell_rise` sigma can be scaled before a point misses, and the greatest factor below 1, each with the point that sets it. Because the bounds depend only on the sample counts and the reference, the factor above 1 is the least ratio, over the late `cell_rise` points, of the upper limit to the written sigma interpolated at the point. The factor below 1 is the greatest ratio of the lower limit to that sigma.
 
-`make test` runs the reference for every cell and then the check. `reports/sigma_check_tt.md` holds the last committed result, and it names the commit it ran on and any uncommitted changes. `make sample` copies it after a run with `--committed`, which refuses a tree with uncommitted changes, so you must commit your changes before you refresh the report.
+`igrav sigma-reference` writes the 200 samples of every point to `build/check/<corner>/<cell>/sigma_reference.csv`, and `tests/python/reference_points.py` reduces them to the figures per point (mean, and early and late semi-deviation with their counts) in `reference_points.csv`, which `make all` commits as `references/<corner>/<cell>.csv`. The check reads the committed figures. `make test` runs the references of `library.fresh_references` again, and signoff's `[[rebuilt]]` holds each to its committed copy byte for byte. The file of figures names its generator and the reference digest in its first lines.
+
+`make test` runs the check on every cell. `reports/sigma_check_tt.md` holds the last committed result, and it names the commit it ran on and any uncommitted changes. `make sample` copies it after a run with `--committed`, which refuses a tree with uncommitted changes, so you must commit your changes before you refresh the report.
 
 ## Device metrics
 
-`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. The sizes are read from the netlists of the configured cells. Each cell transistor is measured at its own size, and nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every size of their polarity, which gives 14 sizes with the five cells. Seed sets A, B and C hold 50 samples each, and `--set fresh` runs ten further candidate sets as one run of 500 samples. `igrav model-revision` copies the kit's model library with one parameter of one model card shifted, and `igrav devices --model-library PATH --name NAME` runs a seed set on that copy.
+`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. The sizes are read from the netlists of the configured cells. Each cell transistor is measured at its own size, and nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every size of their polarity, which gives 14 sizes with the five cells. The model card that a size takes is read from ngspice itself. After the deck is loaded, `show` is run on every instance, and the card (for example `pshort_model.40` for pfet_01v8 at W = 1.0 um, which lies on the edge of `.40` and `.32`) is kept in `run.json`. A size for which ngspice finds no card is left out and written to `not_built.csv` with ngspice's message. After the first such size the others are found with `ngspice -b` runs, because every further load of a deck in one process takes longer. Seed sets A, B and C hold 50 samples each, and `--set fresh` runs ten further candidate sets as one run of 500 samples. `igrav model-revision` copies the kit's model library with one parameter of one model card shifted, and `igrav devices --model-library PATH --name NAME` runs a seed set on that copy.
 
 ## Device drift
 
-`igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly that card's sizes, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
+`igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. The nominal point of set A is not stored, because nothing reads it and it cannot be recomputed from the samples, and a baseline that still holds a `nominal` entry is refused. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly the sizes that ngspice gives that card, as the candidate run recorded them, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
 
 The drift gates at tt, from `make drift` on commit "Keep the kit's layout in a model revision with libs.ref linked, digest the files that the section includes from outside the library folder, and refresh the tt baseline and drift report" (14 sizes, so each of the 70 tests of the family runs at 1.43e-4):
 
@@ -71,7 +87,7 @@ make signoff    # characterise the cells, merge the Liberty and run sign-off
 make test       # device metrics and their batch check, Rust unit tests and the pytest checks of the written Liberty
 ```
 
-`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them into `build/lib/tt/igrav_lpflow_tt.lib`. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
+`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell of `library.fresh_cells` into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them with the committed files of the other cells into `build/lib/tt/igrav_lpflow_tt.lib`. `make all` characterises every cell and runs every sigma reference afresh, and refreshes the committed files under `liberty/` and `references/`; run it after a change to the bench, the writer, the reference or the kit, and commit what it writes. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
 The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
 
@@ -80,17 +96,19 @@ You can also run the stages by hand. `--config` and `--build` may stand before o
 ```
 igrav [--config config/igrav.toml] [--build build] <COMMAND>
 igrav cell --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--jobs N]
-igrav liberty --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples FILE] [--out FILE]
+igrav cell --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 --nominal-only
+igrav liberty --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples FILE] [--out FILE] [--nominal-only]
+igrav digest --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--kind bench|library|reference]
 igrav header --corner tt [--out FILE]
-igrav cells
+igrav cells [--makefile]
 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples 5]
 ```
 
 The configuration is checked when it is read: `start_points` must be at least 2, `max_points` at least `start_points`, and `samples` at least 4, so that each side of the mean can hold two samples. `igrav liberty` requires exactly the samples and seeds that the configuration gives (sample 0 nominal, samples 1 to `samples` with seeds from `first_seed`), and names the first mismatch.
 
-`config/igrav.toml` holds the one list of cells. `igrav cells` prints it for the Makefile, and a test holds the cell list of `signoff/igrav.toml` to it. `samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. `make lib RERUN_CELLS=NAME` limits that rerun to the cells named, which the fault copies use. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts.
+`config/igrav.toml` holds the one list of cells. `igrav cells` prints it for the Makefile, and a test holds the cell list of `signoff/igrav.toml` to it. `samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. `make lib RERUN_CELLS=NAME` limits that rerun to the cells named, which the fault copies use. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts. Every file that igrav writes ends with a newline, so a file whose last line has no newline was cut short. The readers of cell and device samples, of the sigma reference, of the kept samples and their records and of the baseline refuse such a file and name the file and its last line, and the pytest readers of `samples.csv`, `sigma_reference.csv` and the reference figures do the same.
 
-When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log, the finished samples and the missing ones. A worker keeps each sample as soon as it is measured, in `build/runs/cell-<corner>-<cell>/finished/` (`sample-<k>.csv` and `sample-<k>.json`). The record holds the row count and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. The table is renamed into place before its record, so a worker killed at any point leaves either a whole sample or one that is run again. A rerun reuses every sample whose record matches, says so, and shares only the missing samples among its workers, whatever `--jobs` is. The rows are gathered in sample order, so `samples.csv` is byte for byte that of a clean run. The device and sigma reference stages keep their samples the same way, but a sigma reference worker keeps its samples only when every arc deck of its share has run, because each arc deck is one `ngspice -b` run over the whole share. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
+When a worker fails, `igrav cell` stops the other workers at once and names the failed worker's exit status or signal with the last lines of its log, the finished samples and the missing ones. A worker keeps each sample as soon as it is measured, in `build/runs/cell-<corner>-<cell>/finished/` (`sample-<k>.csv` and `sample-<k>.json`). The record holds the row count and a digest of the program, its arguments, the setup, the deck, the configuration and every file of the model library. It also holds, each under its own name, the SHA-256 of the deck (`deck_sha256`), the sample's seed, a SHA-256 of its point list (`points_sha256`) and a SHA-256 of the table's own bytes (`table_sha256`). For the sigma reference the deck is `templates/sigma_reference.sp`. The table is renamed into place before its record, so a worker killed at any point leaves either a whole sample or one that is run again. A rerun reuses every sample whose record matches the run and whose table still has the recorded digest, says so, and shares only the other samples among its workers, whatever `--jobs` is. A sample that fails either check is simulated again, and the log names it with the reason, for example a table that was changed after it was kept or a sample that ran on another deck. The rows are gathered in sample order, so `samples.csv` is byte for byte that of a clean run. The device and sigma reference stages keep their samples the same way, but a sigma reference worker keeps its samples only when every arc deck of its share has run, because each arc deck is one `ngspice -b` run over the whole share. On a terminal the Monte Carlo shows a progress bar; in a log it prints a line every five samples.
 
 A worker whose parent has ended (its stdout pipe is closed) stops after the sample it has just kept, and writes the reason to its log (`w<k>/worker.log`). A sigma reference worker runs its decks to the end instead and keeps their samples. A user or configuration error prints `error:` and its message alone, even with `RUST_BACKTRACE=1`, and `igrav` exits with status 1. A backtrace is printed only for a panic, which is a bug.
 
@@ -123,14 +141,16 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 |---|---|
 | `src/ngspice/` | libngspice binding and session |
 | `src/kit/` | model library sections, mismatch switch, cell netlists, Liberty header and cell structure, LEF sizes |
-| `src/cell/` | cell bench, stimulus, crossings, grid |
+| `src/cell/` | cell bench, time-step schedule, stimulus, crossings, grid |
+| `src/inputs.rs` | digests of the inputs of samples, cell files and references, and the source lists |
 | `src/device/` | device bench, metrics and their batch check |
 | `src/workers.rs` | worker processes, failure reports and reuse of finished samples |
 | `src/liberty/` | Liberty writer |
 | `src/stats/` | sigma and semi-deviation figures |
 | `templates/` | SPICE deck templates |
 | `config/igrav.toml` | corners, cells, grids and seeds |
-| `liberty/` | the committed Liberty sample, with its generator named in its first lines |
+| `liberty/` | the committed cell files of every library corner, each with its generator and input digest in its first lines |
+| `references/` | the committed figures per point of every cell's sigma reference, with their generator and input digest |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | Rust integration tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted test bugs), `python/` (pytest) |
 | `doc/` | device bench guide (`devices.md`) and design review table |
