@@ -664,10 +664,10 @@ def report_text(result, paths, cells):
     # reference figures
     lines += [
         "The reference figures per point are read from the committed files under `references/`, which `make all` refreshes.",
-        "A file whose cell is rebuilt in this run is also written afresh under `build/check/`, and signoff's `[[rebuilt]]`",
+        "A reference of `library.fresh_references` is also run again by make test under `build/check/`, and signoff's `[[rebuilt]]`",
         "holds it to the committed copy. A test holds the digest in each committed file to the one of the inputs now.",
         "",
-        "| cell | reference samples | unseen figures | inputs digest | written afresh in this run |",
+        "| cell | reference samples | unseen figures | inputs digest | rebuilt by make test |",
         "|---|---|---|---|---|",
     ]
     _, count, _ = read_config(paths.config)
