@@ -1,17 +1,21 @@
 <!-- Written by tests/python/sigma_check.py --corner tt (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at tt
 
-This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit 62bac94, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit 9c82e70, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
-| cell | reference samples | first seed | unseen points | jobs | wall time (s) |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 5001 | 4 | 6 | 19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 5001 | 4 | 6 | 22 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 5001 | 8 | 6 | 45 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 5001 | 8 | 6 | 44 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 5001 | 8 | 6 | 45 |
+The reference figures per point are read from the committed files under `references/`, which `make all` refreshes.
+A reference of `library.fresh_references` is also run again by make test under `build/check/`, and signoff's `[[rebuilt]]`
+holds it to the committed copy. A test holds the digest in each committed file to the one of the inputs now.
+
+| cell | reference samples | unseen figures | inputs digest | rebuilt by make test |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 16 | 0dc1087e4069 | yes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 16 | 213407090948 | no |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 32 | e68bbed12e97 | no |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 32 | 5b463c8439db | no |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 32 | 4670d03845de | yes |
 
 ## Arc classes
 
