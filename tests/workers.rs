@@ -372,12 +372,16 @@ fn device_worker_keeps_its_samples_and_stops_plainly_when_the_parent_has_ended()
 /// A copy of the configuration with the devices of clkbufkapwr_1 alone, four samples a set and the given gmin.
 fn device_configuration(name: &str, gmin: &str) -> PathBuf {
     let mut text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("config/igrav.toml")).unwrap();
-    let mut edits: Vec<(String, String)> = ["clkinvkapwr_1", "inputiso0p_1", "inputiso1p_1", "isobufsrc_1"]
-        .iter()
-        .map(|cell| (format!("    \"sky130_fd_sc_hd__lpflow_{cell}\",\n"), String::new()))
-        .collect();
-    edits.push(("gmin = 1e-18\n".to_string(), format!("gmin = {gmin}\n")));
-    edits.push(("samples = 50\ncheck_samples".to_string(), "samples = 4\ncheck_samples".to_string()));
+    // the cell lists of [cells] and [library] lose the same cells
+    for cell in ["clkinvkapwr_1", "inputiso0p_1", "inputiso1p_1", "isobufsrc_1"] {
+        let line = format!("    \"sky130_fd_sc_hd__lpflow_{cell}\",\n");
+        assert!(text.contains(&line), "config/igrav.toml has no line {line:?}");
+        text = text.replace(&line, "");
+    }
+    let edits = [
+        ("gmin = 1e-18\n".to_string(), format!("gmin = {gmin}\n")),
+        ("samples = 50\ncheck_samples".to_string(), "samples = 4\ncheck_samples".to_string()),
+    ];
     for (line, replacement) in &edits {
         assert!(text.contains(line.as_str()), "config/igrav.toml has no line {line:?}");
         text = text.replacen(line.as_str(), replacement, 1);
