@@ -23,6 +23,7 @@ pub struct Config {
     pub monte_carlo: MonteCarlo,
     pub sigma_check: SigmaCheck,
     pub bench: Bench,
+    pub constraints: Constraints,
     pub devices: Devices,
     pub library: Library,
 }
@@ -84,6 +85,64 @@ pub struct Bench {
     pub leakage_gmin: f64,
     pub capacitance_slew_ns: f64,
     pub capacitance_load_ff: f64,
+}
+
+/// Setup, hold and pulse width of a latch, taken on the nominal sample alone.
+#[derive(Debug, Clone, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Constraints {
+    /// transition axis of the related and of the constrained pin
+    pub slews_ns: Vec<f64>,
+    pub bisection_steps: u32,
+    /// setup fails when the D to Q delay grows by this share of the transparent delay or more
+    pub setup_delay_growth: f64,
+    /// hold fails when Q leaves its stored rail by more than this share of the swing
+    pub hold_glitch: f64,
+}
+
+/// Least point count of the constraint transition axis.
+pub const MIN_CONSTRAINT_SLEWS: usize = 3;
+
+/// Most bisection steps. Thirty steps split a 10 ns bracket to 10 as, far below any time step.
+pub const MAX_BISECTION_STEPS: u32 = 30;
+
+impl Constraints {
+    fn check(&self, grid: &Grid) -> Result<()> {
+        let slews = &self.slews_ns;
+        if slews.len() < MIN_CONSTRAINT_SLEWS {
+            bail!("constraints.slews_ns has {} points: the axis needs at least {MIN_CONSTRAINT_SLEWS}", slews.len());
+        }
+        if let Some(bad) = slews.iter().find(|slew| !(slew.is_finite() && **slew > 0.0)) {
+            bail!("constraints.slews_ns holds {bad}, which is not a positive transition");
+        }
+        if let Some(pair) = slews.windows(2).find(|pair| pair[1] <= pair[0]) {
+            bail!("constraints.slews_ns must rise strictly, but {} follows {}", pair[1], pair[0]);
+        }
+
+        // span the same transitions as the delay tables, so no constraint is extrapolated
+        let (first, last) = (slews[0], slews[slews.len() - 1]);
+        if first != grid.slew_first_ns || last != grid.slew_last_ns {
+            bail!(
+                "constraints.slews_ns runs from {first} to {last} ns, where the grid's slews run from {} to {} ns",
+                grid.slew_first_ns,
+                grid.slew_last_ns
+            );
+        }
+
+        if !(1..=MAX_BISECTION_STEPS).contains(&self.bisection_steps) {
+            bail!("constraints.bisection_steps = {}: it must lie from 1 to {MAX_BISECTION_STEPS}", self.bisection_steps);
+        }
+        if !(self.setup_delay_growth.is_finite() && self.setup_delay_growth > 0.0 && self.setup_delay_growth < 1.0) {
+            bail!("constraints.setup_delay_growth = {}: it must lie between 0 and 1, both excluded", self.setup_delay_growth);
+        }
+        if !(self.hold_glitch.is_finite() && self.hold_glitch > 0.0 && self.hold_glitch < 0.5) {
+            bail!(
+                "constraints.hold_glitch = {}: it must lie between 0 and 0.5 of the swing, both excluded, since a glitch past half the swing is a new value",
+                self.hold_glitch
+            );
+        }
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -246,6 +305,7 @@ impl Config {
             );
         }
         self.devices.check()?;
+        self.constraints.check(grid)?;
         check_cell_names(&self.cells.names)?;
         self.check_library()?;
         if self.monte_carlo.samples < MIN_SAMPLES {
@@ -520,6 +580,65 @@ mod tests {
         assert!(error(with("bench.step_min_ps", "0.0")).contains("bench.step_min_ps = 0"));
         assert!(error(with("bench.step_max_ps", "0.4")).contains("step_max_ps = 0.4"));
         assert!(error(with("bench.pilot_first_seed", "0")).contains("seeds start at 1"));
+    }
+
+    #[test]
+    fn constraint_axis_limits() {
+        let config = Config::parse(SHIPPED).unwrap();
+        assert_eq!(config.constraints.slews_ns, [0.01, 0.5, 1.5]);
+        assert_eq!(with("constraints.slews_ns", "[0.01, 0.1, 0.5, 1.5]").unwrap().constraints.slews_ns.len(), 4);
+        for (value, expected) in [
+            ("[0.01, 1.5]", "constraints.slews_ns has 2 points: the axis needs at least 3"),
+            ("[]", "has 0 points"),
+            ("[0.01, 0.5, 0.5, 1.5]", "must rise strictly, but 0.5 follows 0.5"),
+            ("[0.01, 0.6, 0.5, 1.5]", "must rise strictly, but 0.5 follows 0.6"),
+            ("[0.01, -0.5, 1.5]", "holds -0.5, which is not a positive transition"),
+            ("[0.01, nan, 1.5]", "holds NaN"),
+            ("[0.011, 0.5, 1.5]", "runs from 0.011 to 1.5 ns, where the grid's slews run from 0.01 to 1.5 ns"),
+            ("[0.009, 0.5, 1.5]", "runs from 0.009 to 1.5 ns"),
+            ("[0.01, 0.5, 1.49]", "runs from 0.01 to 1.49 ns"),
+            ("[0.01, 0.5, 1.51]", "runs from 0.01 to 1.51 ns"),
+            ("[0.01, \"half\", 1.5]", "slews_ns"),
+        ] {
+            let message = error(with("constraints.slews_ns", value));
+            println!("slews_ns = {value}: {message}");
+            assert!(message.contains(expected), "{value}: {message}");
+        }
+    }
+
+    #[test]
+    fn constraint_search_limits() {
+        for steps in ["1", "12", "30"] {
+            assert_eq!(with("constraints.bisection_steps", steps).unwrap().constraints.bisection_steps.to_string(), steps);
+        }
+        assert!(error(with("constraints.bisection_steps", "0")).contains("constraints.bisection_steps = 0: it must lie from 1 to 30"));
+        assert!(error(with("constraints.bisection_steps", "31")).contains("constraints.bisection_steps = 31"));
+        assert!(error(with("constraints.bisection_steps", "-1")).contains("bisection_steps"));
+
+        for growth in ["1e-6", "0.999999"] {
+            assert!(with("constraints.setup_delay_growth", growth).is_ok(), "{growth}");
+        }
+        for growth in ["0.0", "1.0", "-0.1", "nan"] {
+            let message = error(with("constraints.setup_delay_growth", growth));
+            println!("setup_delay_growth = {growth}: {message}");
+            assert!(message.contains("constraints.setup_delay_growth = ") && message.contains("between 0 and 1"), "{message}");
+        }
+
+        for glitch in ["1e-6", "0.4999"] {
+            assert!(with("constraints.hold_glitch", glitch).is_ok(), "{glitch}");
+        }
+        for glitch in ["0.0", "0.5", "inf"] {
+            let message = error(with("constraints.hold_glitch", glitch));
+            println!("hold_glitch = {glitch}: {message}");
+            assert!(message.contains("constraints.hold_glitch = ") && message.contains("between 0 and 0.5"), "{message}");
+        }
+
+        // the section is required
+        let start = SHIPPED.find("[constraints]").expect("[constraints] in config/igrav.toml");
+        let end = start + SHIPPED[start..].find("[devices]").expect("[devices] after [constraints]");
+        let message = format!("{:#}", Config::parse(&format!("{}{}", &SHIPPED[..start], &SHIPPED[end..])).unwrap_err());
+        println!("{message}");
+        assert!(message.contains("constraints"), "{message}");
     }
 
     #[test]

@@ -55,6 +55,13 @@ leakage_gmin = 1e-15
 # input slew and load index of the pin capacitance runs
 capacitance_slew_ns = 0.1
 capacitance_load_ff = 0.5
+
+[constraints]
+slews_ns = [0.01, 0.5, 1.5]
+bisection_steps = 12
+setup_delay_growth = 0.1
+hold_glitch = 0.1
+
 [devices]
 prefix = "sky130_fd_pr__"
 kinds = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"]
