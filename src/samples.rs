@@ -13,22 +13,69 @@ pub struct Row {
     pub sample: u32,
     /// empty for the nominal sample
     pub seed: Option<u64>,
-    /// delay, transition, capacitance, leakage, level, max_load
+    /// delay, transition, capacitance, leakage, level, max_load, or a constraint's Liberty timing_type
     pub quantity: String,
     pub pin: String,
     pub related_pin: String,
-    /// output edge for delay and transition, input edge for capacitance
+    /// output edge for delay and transition, input edge for capacitance, constrained pin's edge for a constraint
     pub edge: String,
-    /// input edge for delay and transition
+    /// input edge for delay, transition and constraints
     pub related_edge: String,
     /// input vector for leakage and level, as a Liberty when string
     pub when: String,
+    /// input slew, or the related pin's transition of a constraint
     pub slew: Option<f64>,
     pub load: Option<f64>,
     pub value: f64,
+    /// constrained pin's transition of setup and hold; tables written before the column read as empty
+    #[serde(default)]
+    pub constrained_slew: Option<f64>,
 }
 
-pub const QUANTITIES: [&str; 6] = ["delay", "transition", "capacitance", "leakage", "level", "max_load"];
+pub const QUANTITIES: [&str; 9] = [
+    "delay",
+    "transition",
+    "capacitance",
+    "leakage",
+    "level",
+    "max_load",
+    "setup_falling",
+    "hold_falling",
+    "min_pulse_width",
+];
+
+/// Constraints whose table spans the related and the constrained pin's transition.
+pub const TWO_AXIS_CONSTRAINTS: [&str; 2] = ["setup_falling", "hold_falling"];
+
+/// Constraints whose table spans the related pin's transition alone.
+pub const ONE_AXIS_CONSTRAINTS: [&str; 1] = ["min_pulse_width"];
+
+/// Whether a quantity is a timing constraint, which only the nominal sample carries.
+pub fn is_constraint(quantity: &str) -> bool {
+    TWO_AXIS_CONSTRAINTS.contains(&quantity) || ONE_AXIS_CONSTRAINTS.contains(&quantity)
+}
+
+/// Checks that a row's transitions and load suit its quantity.
+fn check_axes(row: &Row) -> Result<()> {
+    let two_axis = TWO_AXIS_CONSTRAINTS.contains(&row.quantity.as_str());
+    if is_constraint(&row.quantity) {
+        if row.slew.is_none() {
+            bail!("{} has no related pin transition in slew", row.quantity);
+        }
+        if row.load.is_some() {
+            bail!("{} has a load, which a constraint does not take", row.quantity);
+        }
+    }
+    match (two_axis, row.constrained_slew) {
+        (true, None) => bail!("{} has no constrained_slew", row.quantity),
+        (false, Some(_)) => bail!("{} has a constrained_slew, which only setup and hold take", row.quantity),
+        _ => {}
+    }
+    if let Some(bad) = [row.slew, row.load, row.constrained_slew].into_iter().flatten().find(|number| !number.is_finite()) {
+        bail!("{} has an axis value {bad} that is not finite", row.quantity);
+    }
+    Ok(())
+}
 
 pub fn write(path: &Path, rows: &[Row]) -> Result<()> {
     write_atomic(path, &format(rows)?)
@@ -100,6 +147,7 @@ pub fn read(path: &Path) -> Result<Vec<Row>> {
         if !row.value.is_finite() {
             bail!("{}: row {} has a value that is not finite", path.display(), line + 2);
         }
+        check_axes(&row).with_context(|| format!("{}: row {}", path.display(), line + 2))?;
         rows.push(row);
     }
     if rows.is_empty() {
@@ -197,6 +245,7 @@ struct Point {
     when: String,
     slew: Option<u64>,
     load: Option<u64>,
+    constrained_slew: Option<u64>,
 }
 
 impl Point {
@@ -210,6 +259,7 @@ impl Point {
             when: row.when.clone(),
             slew: row.slew.map(f64::to_bits),
             load: row.load.map(f64::to_bits),
+            constrained_slew: row.constrained_slew.map(f64::to_bits),
         }
     }
 
@@ -227,8 +277,13 @@ impl Point {
         if !self.when.is_empty() {
             text += &format!(" when {}", self.when);
         }
-        if let (Some(slew), Some(load)) = (self.slew, self.load) {
-            text += &format!(" at slew {:e} s, load {:e} F", f64::from_bits(slew), f64::from_bits(load));
+        match (self.slew, self.load, self.constrained_slew) {
+            (Some(slew), Some(load), _) => text += &format!(" at slew {:e} s, load {:e} F", f64::from_bits(slew), f64::from_bits(load)),
+            (Some(slew), None, Some(constrained)) => {
+                text += &format!(" at slew {:e} s, constrained slew {:e} s", f64::from_bits(slew), f64::from_bits(constrained))
+            }
+            (Some(slew), None, None) => text += &format!(" at slew {:e} s", f64::from_bits(slew)),
+            _ => {}
         }
         text
     }
@@ -251,6 +306,7 @@ mod tests {
             slew,
             load: slew.map(|_| 5e-16),
             value: 1e-11,
+            constrained_slew: None,
         }
     }
 
@@ -326,6 +382,124 @@ mod tests {
         let mut rows = plan();
         rows.push(row(1, Some(100), "max_load", None));
         assert_eq!(check(&rows), "row 13: sample 1 carries max_load, which only the nominal sample has");
+    }
+
+    fn constraint(quantity: &str, edge: &str, slew: f64, constrained_slew: Option<f64>) -> Row {
+        Row {
+            sample: 0,
+            seed: None,
+            quantity: quantity.to_string(),
+            pin: if constrained_slew.is_some() { "D" } else { "SLEEP_B" }.to_string(),
+            related_pin: "SLEEP_B".to_string(),
+            edge: edge.to_string(),
+            related_edge: if constrained_slew.is_some() { "fall" } else { "rise" }.to_string(),
+            when: String::new(),
+            slew: Some(slew),
+            load: None,
+            value: -6.0e-11,
+            constrained_slew,
+        }
+    }
+
+    /// The plan with setup, hold and pulse width rows on a 3 x 3 transition grid.
+    fn latch_plan() -> Vec<Row> {
+        let slews = [1e-11, 5e-10, 1.5e-9];
+        let mut rows = plan();
+        for quantity in TWO_AXIS_CONSTRAINTS {
+            for related in slews {
+                for constrained in slews {
+                    for edge in ["rise", "fall"] {
+                        rows.push(constraint(quantity, edge, related, Some(constrained)));
+                    }
+                }
+            }
+        }
+        rows.extend(slews.map(|related| constraint("min_pulse_width", "rise", related, None)));
+        rows
+    }
+
+    #[test]
+    fn constraints_belong_to_the_nominal_sample() {
+        assert_eq!(check(&latch_plan()), "ok");
+
+        let mut rows = latch_plan();
+        rows.push(Row { sample: 3, seed: Some(102), ..constraint("hold_falling", "fall", 5e-10, Some(1.5e-9)) });
+        assert_eq!(check(&rows), format!("row {}: sample 3 carries hold_falling, which only the nominal sample has", rows.len() + 1));
+
+        // points differ by their constrained transition alone
+        let mut rows = latch_plan();
+        rows.push(constraint("setup_falling", "rise", 5e-10, Some(1e-11)));
+        let message = check(&rows);
+        println!("{message}");
+        assert_eq!(
+            message,
+            format!("row {}: sample 0 is given twice for setup_falling of D rise from SLEEP_B fall at slew 5e-10 s, constrained slew 1e-11 s", rows.len() + 1)
+        );
+        let mut rows = latch_plan();
+        rows.push(constraint("min_pulse_width", "rise", 1.5e-9, None));
+        assert!(check(&rows).ends_with("is given twice for min_pulse_width of SLEEP_B rise from SLEEP_B rise at slew 1.5e-9 s"), "{}", check(&rows));
+    }
+
+    #[test]
+    fn tables_without_the_constrained_column_still_read() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/samples.csv");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("sample,seed,quantity,pin,related_pin,edge,related_edge,when,slew,load,value\n"));
+        let rows = read(&path).unwrap();
+        println!("{} rows of {} read with the earlier header", rows.len(), path.display());
+        assert!(rows.iter().all(|row| row.constrained_slew.is_none()));
+
+        // the column is added empty, and the earlier fields stay as they were
+        let written = String::from_utf8(format(&rows).unwrap()).unwrap();
+        for (before, after) in text.lines().zip(written.lines()).skip(1) {
+            let number = |line: &str| line.rsplit_once(',').map(|(_, value)| value.parse::<f64>().unwrap()).unwrap();
+            let (fields, value) = before.rsplit_once(',').unwrap();
+            let (fields_after, _) = after.trim_end_matches(',').rsplit_once(',').unwrap();
+            assert_eq!(fields, fields_after);
+            assert_eq!(value.parse::<f64>().unwrap(), number(after.trim_end_matches(',')));
+            assert!(after.ends_with(','), "{after}");
+        }
+        assert!(written.starts_with("sample,seed,quantity,pin,related_pin,edge,related_edge,when,slew,load,value,constrained_slew\n"));
+    }
+
+    #[test]
+    fn constraint_rows_round_trip_and_garbled_axes_fail() {
+        let folder = std::env::temp_dir().join(format!("igrav-constraint-samples-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("samples.csv");
+        write(&path, &latch_plan()).unwrap();
+        assert_eq!(read(&path).unwrap(), latch_plan());
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("\n0,,setup_falling,D,SLEEP_B,rise,fall,,1e-11,,-6e-11,1.5e-9\n"), "{text}");
+        assert!(text.contains("\n0,,min_pulse_width,SLEEP_B,SLEEP_B,rise,rise,,5e-10,,-6e-11,\n"), "{text}");
+
+        let setup = constraint("setup_falling", "rise", 1e-11, Some(5e-10));
+        let pulse = constraint("min_pulse_width", "rise", 1e-11, None);
+        let cases = [
+            (Row { constrained_slew: None, ..setup.clone() }, "setup_falling has no constrained_slew"),
+            (Row { slew: None, ..setup.clone() }, "setup_falling has no related pin transition in slew"),
+            (Row { load: Some(5e-16), ..setup.clone() }, "setup_falling has a load, which a constraint does not take"),
+            (Row { constrained_slew: Some(f64::INFINITY), ..setup.clone() }, "setup_falling has an axis value inf that is not finite"),
+            (Row { slew: Some(f64::NAN), ..row(0, None, "delay", Some(1e-11)) }, "delay has an axis value NaN that is not finite"),
+            (Row { constrained_slew: Some(1e-11), ..pulse }, "min_pulse_width has a constrained_slew, which only setup and hold take"),
+            (Row { constrained_slew: Some(1e-11), ..row(0, None, "delay", Some(1e-11)) }, "delay has a constrained_slew, which only setup and hold take"),
+        ];
+        for (bad, expected) in cases {
+            let mut rows = latch_plan();
+            rows.insert(4, bad);
+            write(&path, &rows).unwrap();
+            let message = format!("{:#}", read(&path).unwrap_err());
+            println!("{message}");
+            assert_eq!(message, format!("{}: row 6: {expected}", path.display()));
+        }
+
+        // a constrained transition that is not a number
+        let garbled = text.replacen(",-6e-11,1.5e-9\n", ",-6e-11,fast\n", 1);
+        std::fs::write(&path, garbled).unwrap();
+        let message = format!("{:#}", read(&path).unwrap_err());
+        println!("{message}");
+        assert!(message.contains("cannot be parsed"), "{message}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

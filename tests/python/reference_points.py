@@ -15,6 +15,8 @@ import lvf
 from lvf import CheckError
 
 REFERENCE_COLUMNS = ["sample", "seed", "quantity", "pin", "related_pin", "edge", "related_edge", "when", "slew", "load", "value"]
+# igrav writes the sample tables with the constrained pin's transition last, empty on every delay and transition row
+WRITTEN_COLUMNS = REFERENCE_COLUMNS + ["constrained_slew"]
 POINT_COLUMNS = ["quantity", "pin", "related_pin", "edge", "related_edge", "slew", "load", "samples", "mean", "early", "early_count", "late", "late_count"]
 DIGEST_MARK = "inputs sha256:"
 
@@ -59,12 +61,14 @@ def read_reference(path, count, first_seed):
     points = {}
     reader = csv.reader(whole_text(path).splitlines())
     header = next(reader, None)
-    if header != REFERENCE_COLUMNS:
-        raise CheckError(f"{path}: header {header} is not {REFERENCE_COLUMNS}")
+    if header not in (REFERENCE_COLUMNS, WRITTEN_COLUMNS):
+        raise CheckError(f"{path}: header {header} is not {WRITTEN_COLUMNS}, nor the earlier {REFERENCE_COLUMNS}")
     for line, fields in enumerate(reader, start=2):
-        if len(fields) != len(REFERENCE_COLUMNS):
-            raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(REFERENCE_COLUMNS)}")
-        row = dict(zip(REFERENCE_COLUMNS, fields))
+        if len(fields) != len(header):
+            raise CheckError(f"{path}: row {line} has {len(fields)} fields, not {len(header)}")
+        row = dict(zip(header, fields))
+        if row.get("constrained_slew"):
+            raise CheckError(f"{path}: row {line} has a constrained_slew, which no delay or transition has")
         try:
             sample, seed = int(row["sample"]), int(row["seed"])
             slew, load, value = float(row["slew"]), float(row["load"]), float(row["value"])

@@ -577,6 +577,27 @@ def test_reference_cut_inside_its_last_number_is_refused(tmp_path):
     assert list(values) == [5.1234e-11, 5.2]
 
 
+def test_reference_with_the_written_header_reads_alike(tmp_path):
+    mended = lvf.ROOT / "tests/cases/cut/sigma_reference.csv"
+    lines = (mended.read_text() + "\n").splitlines()
+    written = tmp_path / "sigma_reference.csv"
+    written.write_text("\n".join([lines[0] + ",constrained_slew"] + [line + "," for line in lines[1:]]) + "\n")
+    (values,) = reference_points.read_reference(written, 2, 5001).values()
+    log.info("with constrained_slew: %s", list(values))
+    assert list(values) == [5.1234e-11, 5.2]
+
+    # a constrained transition on a reference row, and a row without the column
+    written.write_text("\n".join([lines[0] + ",constrained_slew", lines[1] + ",1e-11", lines[2] + ","]) + "\n")
+    with pytest.raises(CheckError, match="row 2 has a constrained_slew"):
+        reference_points.read_reference(written, 2, 5001)
+    written.write_text("\n".join([lines[0] + ",constrained_slew", lines[1], lines[2] + ","]) + "\n")
+    with pytest.raises(CheckError, match="row 2 has 11 fields, not 12"):
+        reference_points.read_reference(written, 2, 5001)
+    written.write_text("\n".join([lines[0] + ",constrained", lines[1] + ",", lines[2] + ","]) + "\n")
+    with pytest.raises(CheckError, match="nor the earlier"):
+        reference_points.read_reference(written, 2, 5001)
+
+
 def test_reference_without_one_unseen_point_is_named(case):
     lines = case.reference(CELL).read_text().splitlines()
     last_slew = f"{math.sqrt(0.1) * 1e-9!r}"
