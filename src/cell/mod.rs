@@ -2,6 +2,7 @@
 
 pub mod batch;
 pub mod bench;
+pub mod constraints;
 pub mod deck;
 pub mod grid;
 pub mod measure;
