@@ -48,7 +48,14 @@ fn constraints_on_the_whole_grid_at_tt() {
             })
             .expect("a hold row for every setup row");
         let window = setup.value + hold.value;
-        eprintln!("D {} at slews {:?} s and {:?} s: setup plus hold {:.2} ps", setup.edge, setup.slew, setup.constrained_slew, window * 1e12);
+        let nanoseconds = |slew: Option<f64>| slew.map_or(f64::NAN, |slew| slew * 1e9);
+        eprintln!(
+            "D {} at slews {:.3} ns and {:.3} ns: setup plus hold {:.2} ps",
+            setup.edge,
+            nanoseconds(setup.slew),
+            nanoseconds(setup.constrained_slew),
+            window * 1e12
+        );
         assert!(window > 0.0, "setup {:e} s and hold {:e} s overlap", setup.value, hold.value);
     }
     let table = folder.join("samples.csv");
