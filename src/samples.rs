@@ -13,7 +13,7 @@ pub struct Row {
     pub sample: u32,
     /// empty for the nominal sample
     pub seed: Option<u64>,
-    /// delay, transition, capacitance, leakage, level, max_load
+    /// delay, transition, capacitance, leakage, level, max_load, or the timing_type of a constraint
     pub quantity: String,
     pub pin: String,
     pub related_pin: String,
@@ -26,9 +26,22 @@ pub struct Row {
     pub slew: Option<f64>,
     pub load: Option<f64>,
     pub value: f64,
+    /// transition of the constrained pin of a setup or hold row
+    #[serde(default)]
+    pub constrained_slew: Option<f64>,
 }
 
-pub const QUANTITIES: [&str; 6] = ["delay", "transition", "capacitance", "leakage", "level", "max_load"];
+pub const QUANTITIES: [&str; 9] = [
+    "delay",
+    "transition",
+    "capacitance",
+    "leakage",
+    "level",
+    "max_load",
+    "setup_falling",
+    "hold_falling",
+    "min_pulse_width",
+];
 
 pub fn write(path: &Path, rows: &[Row]) -> Result<()> {
     write_atomic(path, &format(rows)?)
@@ -197,6 +210,7 @@ struct Point {
     when: String,
     slew: Option<u64>,
     load: Option<u64>,
+    constrained_slew: Option<u64>,
 }
 
 impl Point {
@@ -210,6 +224,7 @@ impl Point {
             when: row.when.clone(),
             slew: row.slew.map(f64::to_bits),
             load: row.load.map(f64::to_bits),
+            constrained_slew: row.constrained_slew.map(f64::to_bits),
         }
     }
 
@@ -229,6 +244,9 @@ impl Point {
         }
         if let (Some(slew), Some(load)) = (self.slew, self.load) {
             text += &format!(" at slew {:e} s, load {:e} F", f64::from_bits(slew), f64::from_bits(load));
+        }
+        if let (Some(slew), Some(constrained)) = (self.slew, self.constrained_slew) {
+            text += &format!(" at slew {:e} s, constrained slew {:e} s", f64::from_bits(slew), f64::from_bits(constrained));
         }
         text
     }
@@ -251,6 +269,7 @@ mod tests {
             slew,
             load: slew.map(|_| 5e-16),
             value: 1e-11,
+            constrained_slew: None,
         }
     }
 

@@ -786,6 +786,7 @@ mod tests {
             slew: Some(1e-11),
             load: Some(5e-16),
             value: 1.2e-11,
+            constrained_slew: None,
         }
     }
 

@@ -40,6 +40,7 @@ fn stand_in_rows(sample: u32) -> Vec<Row> {
             slew: Some(1e-11),
             load: Some(5e-16),
             value: format!("{first}.{sample}e-11").parse().unwrap(),
+            constrained_slew: None,
         })
         .collect()
 }

@@ -592,6 +592,7 @@ fn static_row(quantity: &str, pin: &str, value: f64) -> Row {
         slew: None,
         load: None,
         value,
+        constrained_slew: None,
     }
 }
 
@@ -835,6 +836,7 @@ where
                     slew: Some(point.slew),
                     load: Some(point.load),
                     value,
+                    constrained_slew: None,
                 });
             }
         }

@@ -426,6 +426,7 @@ pub(crate) mod tests {
                         slew: Some(slew),
                         load: Some(load),
                         value: 1e-11,
+                        constrained_slew: None,
                     });
                 }
             }

@@ -139,6 +139,7 @@ fn figure_row(arc: &ArcPlan, (slew, load): (f64, f64), input_edge: Direction, qu
         slew: Some(slew),
         load: Some(load),
         value,
+        constrained_slew: None,
     }
 }
 
