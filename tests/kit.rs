@@ -235,9 +235,11 @@ fn inputisolatch_structure() {
         .unwrap();
     assert_eq!(edge.timing_type, "rising_edge");
     assert_eq!(edge.timing_sense.as_deref(), Some("non_unate"));
+    let pulse = &cell.pin("SLEEP_B").unwrap().timings[0];
+    assert_eq!(pulse.timing_type, "min_pulse_width");
     assert_eq!(
-        cell.pin("SLEEP_B").unwrap().timings[0].timing_type,
-        "min_pulse_width"
+        pulse.attributes,
+        [("related_output_pin".to_string(), "Q".to_string())]
     );
     assert_eq!(cell.leakage_when.len(), 6);
 }
@@ -412,13 +414,18 @@ fn project_cells_at_every_corner() {
     for cell in cells {
         eprintln!("{cell}");
         let typical = read_cell(&kit.liberty(TT), cell).unwrap();
-        for corner in [SS, FF] {
-            assert_eq!(
-                read_cell(&kit.liberty(corner), cell).unwrap(),
-                typical,
-                "{cell} at {corner}"
-            );
-        }
+        assert_eq!(read_cell(&kit.liberty(SS), cell).unwrap(), typical, "{cell} at {SS}");
+
+        // The ff file gives no related_output_pin anywhere, so the latch's pulse group lacks it there
+        let mut without = typical.clone();
+        let carried: usize = without
+            .pins
+            .iter_mut()
+            .flat_map(|pin| pin.timings.iter_mut())
+            .map(|timing| std::mem::take(&mut timing.attributes).len())
+            .sum();
+        assert_eq!(carried, usize::from(cell == LATCH), "{cell}: timing attributes at {TT}");
+        assert_eq!(read_cell(&kit.liberty(FF), cell).unwrap(), without, "{cell} at {FF}");
     }
 }
 

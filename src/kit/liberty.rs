@@ -21,6 +21,9 @@ pub struct Timing {
     pub timing_sense: Option<String>,
     pub timing_type: String,
     pub when: Option<String>,
+    /// carried from the kit, such as related_output_pin
+    #[serde(default)]
+    pub attributes: Vec<(String, String)>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -73,6 +76,7 @@ const PIN_ATTRIBUTES: &[&str] = &[
     "state_function",
     "internal_node",
 ];
+const TIMING_ATTRIBUTES: &[&str] = &["related_output_pin"];
 const LATCH_ATTRIBUTES: &[&str] = &[
     "enable",
     "data_in",
@@ -275,11 +279,13 @@ fn read_timing(group: &Group) -> Result<Timing> {
         None => "combinational".to_string(),
     };
     let when = group.simple("when")?.map(|value| value.text.clone());
+    let attributes = group.whitelisted(TIMING_ATTRIBUTES)?;
     Ok(Timing {
         related_pin,
         timing_sense,
         timing_type,
         when,
+        attributes,
     })
 }
 
