@@ -309,7 +309,7 @@ fn identical_samples_give_zero_sigma() {
 }
 
 #[test]
-fn constraint_timings_are_refused() {
+fn constraint_timings_without_rows_are_refused() {
     let mut structure = kit().1.clone();
     let pin = structure.pins.iter_mut().find(|pin| pin.name == "A").unwrap();
     pin.timings.push(Timing {
@@ -317,8 +317,14 @@ fn constraint_timings_are_refused() {
         timing_sense: None,
         timing_type: "setup_falling".to_string(),
         when: None,
+        attributes: Vec::new(),
     });
-    assert!(error(&structure, &case_rows()).contains("setup_falling"));
+    assert!(error(&structure, &case_rows()).contains("samples hold no setup_falling rows"));
+
+    // a constraint type that no row is measured for
+    let pin = structure.pins.iter_mut().find(|pin| pin.name == "A").unwrap();
+    pin.timings.last_mut().unwrap().timing_type = "recovery_rising".to_string();
+    assert!(error(&structure, &case_rows()).contains("timing_type recovery_rising is not measured"));
 }
 
 #[test]

@@ -5,8 +5,9 @@ use std::fmt::Write;
 
 use anyhow::{anyhow, bail, Result};
 
+use super::constraint::{self, ConstraintTable, Constraints};
 use super::function::{vector, Expression};
-use super::{attribute_value, number, numbers, DELAY_TEMPLATE, WAVEFORM_NAME};
+use super::{attribute_value, number, numbers, DELAY_TEMPLATE, PULSE_TEMPLATE, WAVEFORM_NAME};
 use crate::kit::header::Header;
 use crate::kit::liberty::{CellStructure, Pin, Timing};
 use crate::samples::Row;
@@ -57,10 +58,11 @@ pub enum Views {
 /// Values by slew (rows) and load (columns)
 type Table = Vec<Vec<f64>>;
 
-/// The twelve tables of one timing group, in the header's units.
+/// The twelve tables of a delay group or the constraint tables of a constraint group, in the header's units.
 struct TimingTables {
     nominal: Vec<(&'static str, Table)>,
     sigma: Vec<(&'static str, Table, Table)>,
+    constraints: Vec<ConstraintTable>,
 }
 
 pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_um2: f64, views: Views) -> Result<String> {
@@ -81,15 +83,23 @@ pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_
 
     // Build the timing tables
     let mut measurements = Measurements::new(cell, rows, views)?;
+    let mut constraints = Constraints::new(cell, rows)?;
     let mut timing_tables = Vec::new();
     for pin in &structure.pins {
         let mut pin_tables = Vec::new();
         for timing in &pin.timings {
-            pin_tables.push(measurements.tables(pin, timing, time_scale)?);
+            let tables = if constraint::is_constraint(&timing.timing_type) {
+                let constraints = constraints.tables(structure, pin, timing, time_scale)?;
+                TimingTables { nominal: Vec::new(), sigma: Vec::new(), constraints }
+            } else {
+                measurements.tables(pin, timing, time_scale)?
+            };
+            pin_tables.push(tables);
         }
         timing_tables.push(pin_tables);
     }
     measurements.check_all_used(rows)?;
+    constraints.check_all_used()?;
 
     // Write the cell group
     let mut text = String::new();
@@ -147,7 +157,7 @@ pub fn cell_text(structure: &CellStructure, rows: &[Row], header: &Header, area_
             writeln!(text, "            {name} : {};", attribute_value(value))?;
         }
         for (timing, tables) in pin.timings.iter().zip(pin_tables) {
-            write_timing(&mut text, timing, tables, &measurements, time_scale, capacitance_scale)?;
+            write_timing(&mut text, timing, tables, &measurements, &constraints, time_scale, capacitance_scale)?;
         }
         writeln!(text, "        }}")?;
     }
@@ -164,11 +174,14 @@ fn write_timing(
     timing: &Timing,
     tables: &TimingTables,
     measurements: &Measurements,
+    constraints: &Constraints,
     time_scale: f64,
     capacitance_scale: f64,
 ) -> Result<()> {
     let slews: Vec<f64> = measurements.slews.iter().map(|slew| slew / time_scale).collect();
     let loads: Vec<f64> = measurements.loads.iter().map(|load| load / capacitance_scale).collect();
+    let related_slews: Vec<f64> = constraints.related_slews.iter().map(|slew| slew / time_scale).collect();
+    let constrained_slews: Vec<f64> = constraints.constrained_slews.iter().map(|slew| slew / time_scale).collect();
 
     writeln!(text, "            timing () {{")?;
     writeln!(text, "                related_pin : \"{}\";", timing.related_pin)?;
@@ -179,6 +192,9 @@ fn write_timing(
     if let Some(when) = &timing.when {
         writeln!(text, "                when : \"{when}\";")?;
     }
+    for (name, value) in &timing.attributes {
+        writeln!(text, "                {name} : {};", attribute_value(value))?;
+    }
     for (name, values) in &tables.nominal {
         write_table(text, name, None, &slews, &loads, values)?;
     }
@@ -186,7 +202,27 @@ fn write_timing(
         write_table(text, name, Some("early"), &slews, &loads, early)?;
         write_table(text, name, Some("late"), &slews, &loads, late)?;
     }
+    for table in &tables.constraints {
+        write_constraint_table(text, table, &related_slews, &constrained_slews)?;
+    }
     writeln!(text, "            }}")?;
+    Ok(())
+}
+
+fn write_constraint_table(
+    text: &mut String,
+    table: &ConstraintTable,
+    related_slews: &[f64],
+    constrained_slews: &[f64],
+) -> Result<()> {
+    writeln!(text, "                {} (\"{}\") {{", table.name, table.template)?;
+    writeln!(text, "                    index_1 (\"{}\");", numbers(related_slews))?;
+    if table.template != PULSE_TEMPLATE {
+        writeln!(text, "                    index_2 (\"{}\");", numbers(constrained_slews))?;
+    }
+    let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", numbers(row))).collect();
+    writeln!(text, "                    values ({});", rows.join(", \\\n                        "))?;
+    writeln!(text, "                }}")?;
     Ok(())
 }
 
@@ -223,6 +259,13 @@ fn check_rows(structure: &CellStructure, rows: &[Row]) -> Result<()> {
     for row in rows {
         let place = format!("cell {cell}: {} row of sample {}", row.quantity, row.sample);
         let timed = row.quantity == "delay" || row.quantity == "transition";
+        if constraint::is_constraint(&row.quantity) {
+            constraint::check_row(structure, row)?;
+            continue;
+        }
+        if constraint::constrained_slew(row).is_some() {
+            bail!("{place} for pin {} has a constrained pin transition, which only setup and hold rows have", row.pin);
+        }
 
         // Check pins and edges
         if !row.pin.is_empty() && find_pin(structure, &row.pin).is_none() {
@@ -251,6 +294,7 @@ fn check_levels(structure: &CellStructure, rows: &[Row], header: &Header) -> Res
     let high = 0.9 * header.nom_voltage;
     let low = 0.1 * header.nom_voltage;
     let mut covered: BTreeMap<&str, BTreeSet<Vec<bool>>> = BTreeMap::new();
+    let mut vectors: BTreeMap<&str, Vec<(BTreeMap<String, bool>, &str)>> = BTreeMap::new();
 
     for row in rows.iter().filter(|row| row.quantity == "level") {
         let place = format!("cell {cell} pin {} vector {}", row.pin, row.when);
@@ -261,6 +305,11 @@ fn check_levels(structure: &CellStructure, rows: &[Row], header: &Header) -> Res
 
         // Evaluate the function on the vector
         let mut values = vector(&row.when).map_err(|error| anyhow!("{place}: {error}"))?;
+        let named = vectors.entry(pin.name.as_str()).or_default();
+        if named.iter().any(|(other, _)| *other == values) {
+            bail!("{place}: the vector has two level rows");
+        }
+        named.push((values.clone(), row.when.as_str()));
         let latch_variables = structure.latch.as_ref().map(|latch| latch.variables.clone());
         for name in values.keys() {
             let is_latch = latch_variables.as_ref().is_some_and(|(state, inverse)| name == state || name == inverse);
@@ -297,6 +346,23 @@ fn check_levels(structure: &CellStructure, rows: &[Row], header: &Header) -> Res
         let seen = covered.get(pin.name.as_str()).map_or(0, BTreeSet::len);
         let inputs_only =
             variables.iter().all(|name| find_pin(structure, name).is_some_and(|p| p.direction == "input"));
+
+        // A latch output needs a level at every state of the kit's leakage, each set through the latch
+        if !inputs_only && structure.latch.is_some() && !structure.leakage_when.is_empty() {
+            let named = vectors.get(pin.name.as_str()).map_or(&[][..], Vec::as_slice);
+            let mut states = Vec::new();
+            for when in &structure.leakage_when {
+                let state = vector(when).map_err(|error| anyhow!("cell {cell} kit leakage state: {error}"))?;
+                if !named.iter().any(|(values, _)| *values == state) {
+                    bail!("cell {cell} pin {}: state {when} of the kit's leakage has no level row", pin.name);
+                }
+                states.push(state);
+            }
+            if let Some((_, when)) = named.iter().find(|(values, _)| !states.contains(values)) {
+                bail!("cell {cell} pin {}: level row at {when}, which is not a state of the kit's leakage", pin.name);
+            }
+            continue;
+        }
         let needed = if inputs_only { 1usize << variables.len() } else { 1 };
         if seen < needed {
             bail!("cell {cell} pin {}: {seen} of {needed} input vectors of {text} have a level row", pin.name);
@@ -305,25 +371,51 @@ fn check_levels(structure: &CellStructure, rows: &[Row], header: &Header) -> Res
     Ok(())
 }
 
-/// Sets the latch variables from enable and data_in when the vector opens the latch.
+/// Sets the latch variables from the output that the vector names, or from enable and data_in when the vector opens
+/// the latch. A named state that the open latch would overwrite is an error.
 fn set_latch_state(structure: &CellStructure, values: &mut BTreeMap<String, bool>) -> Result<()> {
     let Some(latch) = &structure.latch else { return Ok(()) };
     let (state, inverse) = &latch.variables;
-    if values.contains_key(state) {
-        values.insert(inverse.clone(), !values[state]);
-        return Ok(());
-    }
     let attribute = |name: &str| latch.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.as_str());
     let (Some(enable), Some(data)) = (attribute("enable"), attribute("data_in")) else {
         bail!("latch {state} has no enable and data_in");
     };
-    if !Expression::parse(enable)?.evaluate(values)? {
-        bail!("the vector keeps the latch closed, so {state} is not set");
+
+    // Take the stored state from the outputs that the vector names
+    if !values.contains_key(state) {
+        if let Some(stored) = state_of_outputs(structure, state, values)? {
+            values.insert(state.clone(), stored);
+        }
     }
-    let stored = Expression::parse(data)?.evaluate(values)?;
+
+    let passed = if Expression::parse(enable)?.evaluate(values)? {
+        Some(Expression::parse(data)?.evaluate(values)?)
+    } else {
+        None
+    };
+    let stored = match (values.get(state).copied(), passed) {
+        (Some(stored), Some(passed)) if stored != passed => bail!(
+            "the open latch passes {data} = {} but the vector holds {state} = {}",
+            u8::from(passed),
+            u8::from(stored)
+        ),
+        (Some(stored), _) | (None, Some(stored)) => stored,
+        (None, None) => bail!("the vector keeps the latch closed and names no output, so {state} is not set"),
+    };
     values.insert(state.clone(), stored);
     values.insert(inverse.clone(), !stored);
     Ok(())
+}
+
+/// The latch state that the vector gives through an output whose function is the state itself.
+fn state_of_outputs(structure: &CellStructure, state: &str, values: &BTreeMap<String, bool>) -> Result<Option<bool>> {
+    for pin in structure.pins.iter().filter(|pin| pin.direction == "output") {
+        let (Some(&level), Some(text)) = (values.get(&pin.name), pin.function.as_deref()) else { continue };
+        if Expression::parse(text)? == Expression::Variable(state.to_string()) {
+            return Ok(Some(level));
+        }
+    }
+    Ok(None)
 }
 
 /// Leakage states in the kit's order, in W.
@@ -417,7 +509,7 @@ fn max_loads<'a>(structure: &'a CellStructure, rows: &[Row]) -> Result<HashMap<&
     Ok(loads)
 }
 
-fn sorted_unique(mut values: Vec<f64>) -> Vec<f64> {
+pub(super) fn sorted_unique(mut values: Vec<f64>) -> Vec<f64> {
     values.sort_by(f64::total_cmp);
     values.dedup();
     values
@@ -481,14 +573,11 @@ impl<'a> Measurements<'a> {
 
     fn tables(&mut self, pin: &'a Pin, timing: &'a Timing, time_scale: f64) -> Result<TimingTables> {
         let place = format!("cell {} pin {} timing from {}", self.cell, pin.name, timing.related_pin);
-        if pin.direction != "output" {
-            bail!(
-                "{place}: {} constraints cannot be written, because samples hold no constraint rows",
-                timing.timing_type
-            );
-        }
         if !["combinational", "rising_edge", "falling_edge"].contains(&timing.timing_type.as_str()) {
             bail!("{place}: timing_type {} is not measured", timing.timing_type);
+        }
+        if pin.direction != "output" {
+            bail!("{place}: a {} arc on an input pin is not written", timing.timing_type);
         }
         let when = timing.when.as_deref().unwrap_or("");
 
@@ -504,7 +593,8 @@ impl<'a> Measurements<'a> {
         }
         check_sense(&place, timing, &edges)?;
 
-        let mut tables = TimingTables { nominal: Vec::new(), sigma: Vec::new() };
+        let mut tables = TimingTables { nominal: Vec::new(), sigma: Vec::new(), constraints: Vec::new() };
+        let mut related_edges = Vec::new();
         for (output_edge, delay, transition) in
             [("rise", "cell_rise", "rise_transition"), ("fall", "cell_fall", "fall_transition")]
         {
@@ -522,6 +612,7 @@ impl<'a> Measurements<'a> {
                     pin.name, timing.related_pin
                 ),
             };
+            related_edges.push(related_edge);
 
             for (quantity, name) in [("delay", delay), ("transition", transition)] {
                 let arc =
@@ -532,6 +623,14 @@ impl<'a> Measurements<'a> {
                     tables.sigma.push((sigma_name(name), early, late));
                 }
             }
+        }
+
+        // A non_unate arc drives both output edges from one input edge
+        if timing.timing_sense.as_deref() == Some("non_unate") && related_edges.windows(2).any(|pair| pair[0] != pair[1]) {
+            bail!(
+                "{place}: the kit says non_unate but {} rise and fall were measured from opposite edges of {}, as for a unate arc",
+                pin.name, timing.related_pin
+            );
         }
 
         // Write the tables in the customary order

@@ -9,6 +9,8 @@ use crate::cell::measure::{Direction, Thresholds};
 use crate::kit::header::Header;
 
 pub const DELAY_TEMPLATE: &str = "igrav_delay";
+pub const CONSTRAINT_TEMPLATE: &str = "igrav_constraint";
+pub const PULSE_TEMPLATE: &str = "igrav_pulse";
 pub const WAVEFORM_NAME: &str = "ramp";
 
 pub fn header_text(header: &Header, library_name: &str) -> Result<String> {
@@ -75,6 +77,13 @@ pub fn header_text(header: &Header, library_name: &str) -> Result<String> {
     writeln!(text, "    lu_table_template (\"{DELAY_TEMPLATE}\") {{")?;
     writeln!(text, "        variable_1 : input_net_transition;")?;
     writeln!(text, "        variable_2 : total_output_net_capacitance;")?;
+    writeln!(text, "    }}")?;
+    writeln!(text, "    lu_table_template (\"{CONSTRAINT_TEMPLATE}\") {{")?;
+    writeln!(text, "        variable_1 : related_pin_transition;")?;
+    writeln!(text, "        variable_2 : constrained_pin_transition;")?;
+    writeln!(text, "    }}")?;
+    writeln!(text, "    lu_table_template (\"{PULSE_TEMPLATE}\") {{")?;
+    writeln!(text, "        variable_1 : related_pin_transition;")?;
     writeln!(text, "    }}")?;
     writeln!(text, "    lu_table_template (\"driver_waveform_template\") {{")?;
     writeln!(text, "        variable_1 : input_net_transition;")?;

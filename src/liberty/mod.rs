@@ -1,13 +1,14 @@
 // Liberty writer
 
 mod cell;
+mod constraint;
 mod files;
 pub mod function;
 mod library;
 
 pub use cell::{cell_text, Views, MIN_SIDE_SAMPLES};
 pub use files::{write_cell_file, write_header_file};
-pub use library::{header_text, DELAY_TEMPLATE, WAVEFORM_NAME};
+pub use library::{header_text, CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, PULSE_TEMPLATE, WAVEFORM_NAME};
 
 /// Decimal places of every written number. Under "1ns" the last place is 1e-7 ps.
 pub const DECIMALS: usize = 10;
