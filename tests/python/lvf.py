@@ -6,6 +6,7 @@ import io
 import math
 import os
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,16 @@ LAST_PLACE = 10.0 ** -DECIMALS
 NOMINAL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGMA_TYPES = ("early", "late")
 DELAY_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+# Template variables of each constraint type: setup and hold take both transitions, a pulse width the related pin's
+CONSTRAINT_VARIABLES = {
+    "setup_rising": ("related_pin_transition", "constrained_pin_transition"),
+    "setup_falling": ("related_pin_transition", "constrained_pin_transition"),
+    "hold_rising": ("related_pin_transition", "constrained_pin_transition"),
+    "hold_falling": ("related_pin_transition", "constrained_pin_transition"),
+    "min_pulse_width": ("related_pin_transition",),
+}
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+SEQUENTIAL_GROUPS = ("latch", "ff", "latch_bank", "ff_bank")
 TABLE_QUANTITY = {
     "cell_rise": ("delay", "rise"),
     "cell_fall": ("delay", "fall"),
@@ -111,24 +122,34 @@ def library_time_scale(library):
     return time_scale(units[0])
 
 
-def delay_timings(library):
-    """Every timing group of every cell as (cell, pin, timing), after checking its type."""
+def typed_timings(library):
+    """Every timing group of every cell as (cell, pin, timing, timing_type), after checking its type."""
     cells = library.get_groups("cell")
     if not cells:
         raise CheckError(f"library {library_name(library)} has no cell")
     found = []
     for cell in cells:
-        count = 0
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 timing_type = text(timing.get("timing_type", "combinational"))
-                if timing_type not in DELAY_TIMING_TYPES:
+                if timing_type not in DELAY_TIMING_TYPES and timing_type not in CONSTRAINT_VARIABLES:
                     raise CheckError(f"cell {text(cell.args[0])} pin {text(pin.args[0])}: timing_type {timing_type} has no read-back rule")
-                found.append((text(cell.args[0]), text(pin.args[0]), timing))
-                count += 1
-        if count == 0:
-            raise CheckError(f"cell {text(cell.args[0])} has no timing group")
+                found.append((text(cell.args[0]), text(pin.args[0]), timing, timing_type))
     return found
+
+
+def delay_timings(library):
+    """Every delay timing group of every cell as (cell, pin, timing). Constraint groups are left to constraint_timings."""
+    found = [(cell, pin, timing) for cell, pin, timing, kind in typed_timings(library) if kind in DELAY_TIMING_TYPES]
+    for cell in library.get_groups("cell"):
+        if not any(name == text(cell.args[0]) for name, _, _ in found):
+            raise CheckError(f"cell {text(cell.args[0])} has no delay timing group")
+    return found
+
+
+def constraint_timings(library):
+    """Every constraint timing group as (cell, pin, timing)."""
+    return [(cell, pin, timing) for cell, pin, timing, kind in typed_timings(library) if kind in CONSTRAINT_VARIABLES]
 
 
 def arc_name(cell, pin, timing):
@@ -198,6 +219,107 @@ def readback_problems(library):
                     problems.append(f"{place}: ocv_sigma_{name} {sigma_type} holds a value that is not finite")
                 elif np.any(sigma[2] < 0):
                     problems.append(f"{place}: ocv_sigma_{name} {sigma_type} holds a negative sigma")
+    return problems
+
+
+def template_variables(library):
+    """Variables of every lu_table_template, by name, in order."""
+    found = {}
+    for group in library.get_groups("lu_table_template"):
+        name = text(group.args[0]) if group.args else ""
+        if name in found:
+            raise CheckError(f"lu_table_template {name} is given twice")
+        found[name] = tuple(text(group.get(key)) for key in ("variable_1", "variable_2", "variable_3") if key in group)
+    return found
+
+
+def constraint_slews(path=ROOT / "config/igrav.toml"):
+    """The configured transition axis of the constraints, in s."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        slews = [float(slew) * 1e-9 for slew in config["constraints"]["slews_ns"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{path}: constraints.slews_ns is missing or garbled: {error!r}") from error
+    if not slews:
+        raise CheckError(f"{path}: constraints.slews_ns is empty")
+    return slews
+
+
+def constraint_problems(library, configured_slews):
+    """Problems of every constraint group: tables, templates, axes against the configured slews, values.
+
+    configured_slews() gives the axis in s and is called only when the library holds a constraint group."""
+    problems = []
+    seconds = library_time_scale(library)
+    templates = template_variables(library)
+    timings = constraint_timings(library)
+    axis = np.asarray(configured_slews()) / seconds if timings else None
+
+    for cell in library.get_groups("cell"):
+        name = text(cell.args[0])
+        sequential = [kind for kind in SEQUENTIAL_GROUPS if cell.get_groups(kind)]
+        if sequential and not any(other == name for other, _, _ in timings):
+            problems.append(f"cell {name} holds a {sequential[0]} group but no constraint group")
+
+    for cell, pin, timing in timings:
+        timing_type = text(timing.get("timing_type"))
+        place = f"{arc_name(cell, pin, timing)} {timing_type}"
+        variables = CONSTRAINT_VARIABLES[timing_type]
+        found = {}
+        for group in timing.groups:
+            if group.group_name not in CONSTRAINT_TABLES:
+                problems.append(f"{place}: {group.group_name} has no place in a constraint group")
+            elif group.group_name in found:
+                problems.append(f"{place}: {group.group_name} is given twice")
+            else:
+                found[group.group_name] = group
+        required = CONSTRAINT_TABLES if len(variables) == 2 else ()
+        problems += [f"{place}: {name} is missing" for name in required if name not in found]
+        if not found:
+            problems.append(f"{place}: no rise_constraint or fall_constraint")
+
+        for table_name, group in found.items():
+            label = f"{place}: {table_name}"
+            template = text(group.args[0]) if group.args else ""
+            if template not in templates:
+                problems.append(f"{label} names template {template!r}, which the library does not define")
+            elif templates[template] != variables:
+                problems.append(f"{label} uses template {template} with variables {templates[template]}, not {variables}")
+            problems += axis_problems(label, group, variables, axis, timing_type)
+    return problems
+
+
+def axis_text(values):
+    return ", ".join(f"{value:.10f}" for value in values)
+
+
+def axis_problems(label, group, variables, axis, timing_type):
+    """Axes and values of one constraint table."""
+    keys = ("index_1", "index_2")[:len(variables)]
+    if len(variables) == 1 and "index_2" in group:
+        return [f"{label} has an index_2, which a table of one variable has not"]
+    problems = []
+    indexes = []
+    for key in keys + ("values",):
+        if key not in group:
+            return [f"{label} has no {key}"]
+    for key in keys:
+        index = group.get_array(key)
+        if index.shape[0] != 1:
+            return [f"{label} has an {key} of more than one row"]
+        indexes.append(index[0])
+        if len(index[0]) != len(axis) or not np.allclose(index[0], axis, rtol=0, atol=LAST_PLACE):
+            problems.append(f"{label} {key} ({axis_text(index[0])}) is not the configured constraint slews ({axis_text(axis)})")
+    values = group.get_array("values")
+    shape = tuple(len(index) for index in indexes) if len(indexes) == 2 else (1, len(indexes[0]))
+    if values.shape != shape:
+        return problems + [f"{label} holds {values.shape} values where its axes give {shape}"]
+    if not np.all(np.isfinite(values)):
+        problems.append(f"{label} holds a value that is not finite")
+    elif timing_type == "min_pulse_width" and np.any(values <= 0):
+        problems.append(f"{label} holds a pulse width that is not positive")
     return problems
 
 

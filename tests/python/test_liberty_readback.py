@@ -1,4 +1,4 @@
-"""Sigma tables of the written Liberty, read back with liberty-parser"""
+"""Sigma and constraint tables of the written Liberty, read back with liberty-parser"""
 
 import logging
 
@@ -24,6 +24,21 @@ def test_sigma_tables_read_back(path):
         log.info("  cell %s: %d delay arcs, 12 tables each", cell, len(arcs))
 
     problems = lvf.readback_problems(library)
+    for problem in problems:
+        log.error("  %s", problem)
+    assert not problems, f"{len(problems)} problems in {path}"
+
+
+@pytest.mark.parametrize("path", PATHS, ids=str)
+def test_constraint_tables_read_back(path):
+    assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
+    library = lvf.read_library(path)
+    timings = lvf.constraint_timings(library)
+    log.info("%s: %d constraint groups", path, len(timings))
+    for cell, pin, timing in timings:
+        log.info("  cell %s pin %s: %s from %s", cell, pin, lvf.text(timing.get("timing_type")), lvf.text(timing.get("related_pin")))
+
+    problems = lvf.constraint_problems(library, lvf.constraint_slews)
     for problem in problems:
         log.error("  %s", problem)
     assert not problems, f"{len(problems)} problems in {path}"

@@ -148,9 +148,158 @@ def test_last_place_limit(case, error, caught):
     assert bool(problems) == caught
 
 
-def test_constraint_groups_have_no_rule(case):
+def test_unknown_timing_types_have_no_rule(case):
     with pytest.raises(lvf.CheckError, match="no read-back rule"):
-        case(library_text(timing_type="setup_falling"))
+        case(library_text(timing_type="recovery_rising"))
+
+
+def test_rising_edge_sigma_axes_must_match(case):
+    text = library_text(timing_type="rising_edge")
+    readback, (checked, problems) = case(text)
+    assert readback == [] and problems == [] and len(checked) == 12
+    marker = 'ocv_sigma_cell_fall ("igrav_delay") { sigma_type : "late"; index_1 ("0.0100000000'
+    assert marker in text
+    readback, _ = case(text.replace(marker, marker[:-1] + "2"))
+    log.info("rising_edge arc with a shifted sigma axis: %s", readback)
+    assert readback == ["cell c pin X timing from A: ocv_sigma_cell_fall late has other axes than cell_fall"]
+
+
+# Constraint groups of a latch, on the configured transition axis
+CONSTRAINT_SLEWS = [1e-11, 5e-10, 1.5e-9]
+AXIS = ", ".join(f"{slew / 1e-9:.10f}" for slew in CONSTRAINT_SLEWS)
+TEMPLATES = (
+    'lu_table_template ("igrav_delay") { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; }\n'
+    'lu_table_template ("igrav_constraint") { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition; }\n'
+    'lu_table_template ("igrav_pulse") { variable_1 : related_pin_transition; }\n'
+)
+
+
+def constraint_text(name, first):
+    rows = ", ".join('"' + ", ".join(f"{first + 0.01 * i + 0.002 * j:.10f}" for j in range(3)) + '"' for i in range(3))
+    return f'{name} ("igrav_constraint") {{ index_1 ("{AXIS}"); index_2 ("{AXIS}"); values ({rows}); }}\n'
+
+
+def latch_library_text():
+    """A latch with a rising_edge arc, setup and hold of D and the least high pulse of SLEEP_B."""
+    delay = library_text(timing_type="rising_edge")
+    start = delay.index("timing () {")
+    end = delay.rindex("} } } }")
+    arc = delay[start:end].replace('related_pin : "A"; timing_sense : "positive_unate"', 'related_pin : "SLEEP_B"; timing_sense : "non_unate"')
+    setup_hold = "".join(
+        f'timing () {{ related_pin : "SLEEP_B"; timing_type : "{kind}";\n'
+        + constraint_text("rise_constraint", first)
+        + constraint_text("fall_constraint", first + 0.005)
+        + "}\n"
+        for kind, first in (("setup_falling", 0.06), ("hold_falling", -0.04))
+    )
+    pulse = (
+        'timing () { related_pin : "SLEEP_B"; timing_type : "min_pulse_width"; related_output_pin : "Q";\n'
+        f'rise_constraint ("igrav_pulse") {{ index_1 ("{AXIS}"); values ("0.1800000000, 0.2200000000, 0.2600000000"); }}\n}}\n'
+    )
+    return (
+        'library ("igrav_lpflow_tt") { time_unit : "1ns"; capacitive_load_unit (1.0000000000, "pf");\n' + TEMPLATES
+        + 'cell ("latch") { latch ("IQ", "IQ_N") { data_in : "D"; enable : "SLEEP_B"; }\n'
+        + f'pin ("D") {{ direction : "input";\n{setup_hold}}}\n'
+        + f'pin ("SLEEP_B") {{ direction : "input"; clock : "true";\n{pulse}}}\n'
+        + f'pin ("Q") {{ direction : "output"; function : "IQ";\n{arc}}}\n}} }} }}\n'
+    )
+
+
+def constraint_check(tmp_path, text, slews=CONSTRAINT_SLEWS):
+    path = tmp_path / "latch.lib"
+    path.write_text(text)
+    library = lvf.read_library(path)
+    problems = lvf.constraint_problems(library, lambda: slews)
+    for problem in problems:
+        log.info("  %s", problem)
+    return library, problems
+
+
+def test_latch_constraints_read_back(tmp_path):
+    library, problems = constraint_check(tmp_path, latch_library_text())
+    timings = lvf.constraint_timings(library)
+    log.info("latch: %d constraint groups, %d delay groups", len(timings), len(lvf.delay_timings(library)))
+    assert problems == []
+    assert [(pin, lvf.text(timing.get("timing_type"))) for _, pin, timing in timings] == [
+        ("D", "setup_falling"), ("D", "hold_falling"), ("SLEEP_B", "min_pulse_width")
+    ]
+    assert [(pin, lvf.text(timing.get("timing_type"))) for _, pin, timing in lvf.delay_timings(library)] == [("Q", "rising_edge")]
+    assert lvf.readback_problems(library) == []
+
+
+def test_latch_rising_edge_sigma_axes_must_match(tmp_path):
+    text = latch_library_text()
+    marker = 'ocv_sigma_fall_transition ("igrav_delay") { sigma_type : "early"; index_1 ("0.0100000000'
+    assert marker in text
+    path = tmp_path / "latch.lib"
+    path.write_text(text.replace(marker, marker[:-1] + "3"))
+    problems = lvf.readback_problems(lvf.read_library(path))
+    assert problems == ["cell latch pin Q timing from SLEEP_B: ocv_sigma_fall_transition early has other axes than fall_transition"]
+
+
+@pytest.mark.parametrize(
+    "old, new, expected",
+    [
+        # template variables exchanged, or a template the library lacks
+        ("variable_1 : related_pin_transition; variable_2 : constrained_pin_transition;",
+         "variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;", "uses template igrav_constraint with variables"),
+        ('lu_table_template ("igrav_pulse") { variable_1 : related_pin_transition; }', "", "does not define"),
+        ('lu_table_template ("igrav_pulse") { variable_1 : related_pin_transition; }',
+         'lu_table_template ("igrav_pulse") { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition; }', "not ('related_pin_transition',)"),
+        # an axis that is not the configured one, in either index
+        (f'index_1 ("{AXIS}"); index_2', 'index_1 ("0.0100000000, 0.5000000000, 1.4000000000"); index_2', "index_1"),
+        (f'index_2 ("{AXIS}")', 'index_2 ("0.0100000000, 0.5000000000")', "index_2"),
+        # a pulse table with two axes, a negative pulse, a missing table and a value that is not a number
+        (f'rise_constraint ("igrav_pulse") {{ index_1 ("{AXIS}");', f'rise_constraint ("igrav_pulse") {{ index_1 ("{AXIS}"); index_2 ("{AXIS}");', "has an index_2"),
+        ("values (\"0.1800000000,", "values (\"-0.1800000000,", "not positive"),
+        ('fall_constraint ("igrav_constraint")', 'fall_constraint_absent ("igrav_constraint")', "fall_constraint is missing"),
+        ('"0.0600000000, ', '"nan, ', "not finite"),
+        ('timing_type : "min_pulse_width"; related_output_pin : "Q";\nrise_constraint', 'timing_type : "min_pulse_width"; related_output_pin : "Q";\ncell_rise', "no rise_constraint or fall_constraint"),
+    ],
+)
+def test_broken_constraint_groups_fail(tmp_path, old, new, expected):
+    text = latch_library_text()
+    assert old in text, old
+    _, problems = constraint_check(tmp_path, text.replace(old, new, 1))
+    assert any(expected in problem for problem in problems), problems
+
+
+def test_constraint_axis_follows_the_configuration(tmp_path):
+    # the same library against a configuration with another middle point
+    _, problems = constraint_check(tmp_path, latch_library_text(), slews=[1e-11, 6e-10, 1.5e-9])
+    assert len(problems) == 9, problems
+
+
+def test_latch_without_constraints_fails(tmp_path):
+    text = latch_library_text()
+    start = text.index('pin ("D")')
+    end = text.index('pin ("Q")')
+    _, problems = constraint_check(tmp_path, text[:start] + text[end:])
+    assert problems == ["cell latch holds a latch group but no constraint group"]
+
+
+def test_configured_slews_are_read_only_for_constraint_groups(tmp_path, case):
+    def absent():
+        raise lvf.CheckError("constraints.slews_ns is missing")
+
+    path = tmp_path / "case.lib"
+    path.write_text(TEMPLATES.join(library_text().split("\n", 1)))
+    assert lvf.constraint_problems(lvf.read_library(path), absent) == []
+    path.write_text(latch_library_text())
+    with pytest.raises(lvf.CheckError, match="missing"):
+        lvf.constraint_problems(lvf.read_library(path), absent)
+
+
+def test_constraint_slews_from_the_configuration(tmp_path):
+    path = tmp_path / "igrav.toml"
+    path.write_text("[constraints]\nslews_ns = [0.01, 0.5, 1.5]\n")
+    assert lvf.constraint_slews(path) == pytest.approx(CONSTRAINT_SLEWS, rel=1e-12)
+    for garbled in ("[constraints]\n", "[constraints]\nslews_ns = [\"fast\"]\n", "[constraints]\nslews_ns = []\n", "slews_ns = ["):
+        path.write_text(garbled)
+        with pytest.raises(lvf.CheckError):
+            lvf.constraint_slews(path)
+    with pytest.raises(lvf.CheckError):
+        lvf.constraint_slews(tmp_path / "absent.toml")
 
 
 def test_corner_comes_from_the_name(case):
