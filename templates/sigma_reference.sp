@@ -9,7 +9,7 @@
 * side inputs that let the arc through
 {{sides}}
 
-* switching input, altered for every point
+* switching inputs, altered for every point
 {{source}}
 
 Xdut {{ports}} {{cell}}

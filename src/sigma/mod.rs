@@ -25,6 +25,16 @@ use deck::Levels;
 pub const TEMPLATE: &str = "templates/sigma_reference.sp";
 pub const REFERENCE: &str = "sigma_reference.csv";
 
+/// How the related pin of an arc is driven, as the bench's setup names it.
+#[derive(Debug, Clone, Default, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Drive {
+    /// side inputs held, the related pin rises and then falls
+    #[default]
+    Pulse,
+    /// a latch enable: each measured edge is a rising enable after the stored state and the data pin were written
+    Enable { data: String },
+}
+
 /// One arc of the cell and the unseen points it runs.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct ArcPlan {
@@ -32,8 +42,10 @@ pub struct ArcPlan {
     pub pin: String,
     /// side inputs and the levels that let the arc through
     pub side: Vec<(String, f64)>,
-    /// output edge that follows a rising input
+    /// output edge that follows a rising input of a pulse arc
     pub output_on_rise: Direction,
+    #[serde(default)]
+    pub drive: Drive,
     /// (slew, load) in s and F
     pub points: Vec<(f64, f64)>,
 }
@@ -105,16 +117,59 @@ pub fn reference_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join("check").join(corner).join(cell).join(REFERENCE)
 }
 
-/// The plan of one cell: kit facts of its own, and the arcs, side states and grid of the bench's setup.
+// The drive of each arc is read from setup.json apart from the bench's own types, and an arc
+// without one is a pulse arc.
+#[derive(Deserialize)]
+struct SetupDrives {
+    arcs: Vec<ArcDrive>,
+}
+
+#[derive(Deserialize)]
+struct ArcDrive {
+    #[serde(default)]
+    drive: Drive,
+}
+
+/// The drive of every arc of a setup.json, in the order of its arcs.
+pub fn read_drives(text: &str, path: &Path) -> Result<Vec<Drive>> {
+    let drives: SetupDrives = serde_json::from_str(text).with_context(|| format!("{}: the drives of its arcs cannot be parsed", path.display()))?;
+    Ok(drives.arcs.into_iter().map(|arc| arc.drive).collect())
+}
+
+/// The plan of one cell: kit facts of its own, and the arcs, drives, side states and grid of the bench's setup.
 pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<Plan> {
-    let facts = CellFacts::read(config, corner, cell)?;
     let setup_path = crate::cell::Paths::new(build, corner, cell).run.join("setup.json");
     let text = std::fs::read_to_string(&setup_path)
         .with_context(|| format!("cannot read {}: run igrav cell for {cell} at {corner} first", setup_path.display()))?;
     let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup_path.display()))?;
+    let drives = read_drives(&text, &setup_path)?;
     if setup.cell != cell || setup.corner != corner {
         bail!("{} belongs to {} at {}, not to {cell} at {corner}", setup_path.display(), setup.cell, setup.corner);
     }
+    if drives.len() != setup.arcs.len() {
+        bail!("{}: {} arcs, but {} drives", setup_path.display(), setup.arcs.len(), drives.len());
+    }
+
+    let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
+    let arcs = setup
+        .arcs
+        .iter()
+        .zip(drives)
+        .map(|(arc, drive)| ArcPlan {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            side: arc.side.clone(),
+            output_on_rise: arc.output_on_rise,
+            drive,
+            points: points.clone(),
+        })
+        .collect();
+    plan_arcs(config, corner, cell, arcs)
+}
+
+/// The plan of one cell for the given arcs and points, with the kit facts of its own.
+pub fn plan_arcs(config: &Config, corner: &str, cell: &str, arcs: Vec<ArcPlan>) -> Result<Plan> {
+    let facts = CellFacts::read(config, corner, cell)?;
 
     // name the mismatch section and check that the kit has it
     let section = format!("{}_mm", facts.section);
@@ -135,18 +190,6 @@ pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<P
         }
     }
 
-    let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
-    let arcs = setup
-        .arcs
-        .iter()
-        .map(|arc| ArcPlan {
-            related_pin: arc.related_pin.clone(),
-            pin: arc.pin.clone(),
-            side: arc.side.clone(),
-            output_on_rise: arc.output_on_rise,
-            points: points.clone(),
-        })
-        .collect();
     let kit = Kit::open(&config.kit)?;
     Ok(Plan {
         corner: corner.to_string(),
@@ -404,8 +447,42 @@ pub(crate) mod tests {
             supplies: Vec::new(),
             inputs: vec!["A".to_string()],
             output: "X".to_string(),
-            arcs: vec![ArcPlan { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise, points }],
+            arcs: vec![ArcPlan {
+                related_pin: "A".to_string(),
+                pin: "X".to_string(),
+                side: Vec::new(),
+                output_on_rise: Direction::Rise,
+                drive: Drive::Pulse,
+                points,
+            }],
             first_seed: 5001,
+        }
+    }
+
+    /// A latch with the data arc D to Q and the enable arc SLEEP_B to Q.
+    pub fn latch_plan(points: Vec<(f64, f64)>) -> Plan {
+        let enable = ArcPlan {
+            related_pin: "SLEEP_B".to_string(),
+            pin: "Q".to_string(),
+            side: Vec::new(),
+            output_on_rise: Direction::Rise,
+            drive: Drive::Enable { data: "D".to_string() },
+            points: points.clone(),
+        };
+        let data = ArcPlan {
+            related_pin: "D".to_string(),
+            side: vec![("SLEEP_B".to_string(), 1.8)],
+            drive: Drive::Pulse,
+            ..enable.clone()
+        };
+        Plan {
+            cell: "nokit_latch".to_string(),
+            ports: ["D", "SLEEP_B", "VGND", "VPWR", "Q"].map(String::from).to_vec(),
+            supplies: vec![("VGND".to_string(), 0.0), ("VPWR".to_string(), 1.8)],
+            inputs: vec!["D".to_string(), "SLEEP_B".to_string()],
+            output: "Q".to_string(),
+            arcs: vec![data, enable],
+            ..plan_with(points)
         }
     }
 
@@ -431,6 +508,22 @@ pub(crate) mod tests {
             }
         }
         rows
+    }
+
+    #[test]
+    fn drives_of_a_setup_default_to_a_pulse() {
+        let path = Path::new("setup.json");
+        let text = r#"{"cell": "nokit_latch", "arcs": [{"related_pin": "D", "side": [["SLEEP_B", 1.8]]},
+            {"related_pin": "SLEEP_B", "side": [], "drive": {"Enable": {"data": "D"}}}, {"related_pin": "D", "drive": "Pulse"}]}"#;
+        let drives = read_drives(text, path).unwrap();
+        assert_eq!(drives, [Drive::Pulse, Drive::Enable { data: "D".to_string() }, Drive::Pulse]);
+
+        // an unknown drive, an enable without its data pin, and arcs that are no list
+        for garbled in [r#"{"arcs": [{"drive": "Toggle"}]}"#, r#"{"arcs": [{"drive": {"Enable": {}}}]}"#, r#"{"arcs": {"drive": "Pulse"}}"#] {
+            let message = format!("{:#}", read_drives(garbled, path).unwrap_err());
+            println!("{message}");
+            assert!(message.starts_with("setup.json: the drives of its arcs cannot be parsed"));
+        }
     }
 
     #[test]

@@ -4,9 +4,8 @@ use std::collections::HashMap;
 
 use anyhow::{anyhow, bail, Result};
 
-use super::deck::{self, Window, MEASURES, SETTLED, START};
+use super::deck::{self, Measured, Timing, SETTLED};
 use super::{ArcPlan, Plan};
-use crate::cell::measure::Direction;
 use crate::samples::Row;
 
 /// Where a transient belongs, for error messages.
@@ -21,26 +20,27 @@ fn place(plan: &Plan, arc: &ArcPlan, point: usize, sample: u32, seed: u64) -> St
 }
 
 /// Reads `name = value` if the line gives one of the measurements.
-fn measure_line(line: &str) -> Option<(&'static str, &str)> {
+fn measure_line<'a>(line: &'a str, names: &[String]) -> Option<(String, &'a str)> {
     let (left, right) = line.split_once('=')?;
     let name = left.trim().to_ascii_lowercase();
-    let known = MEASURES.iter().find(|known| **known == name)?;
-    Some((known, right.split_whitespace().next().unwrap_or("")))
+    let known = names.iter().find(|known| **known == name)?;
+    Some((known.clone(), right.split_whitespace().next().unwrap_or("")))
 }
 
 /// Rows of every sample and point of one arc deck, from its printed output.
 ///
-/// Every transient must be followed by its marker, hold each measurement exactly once as a finite number, start on
-/// the rail its first edge leaves and settle before the next edge. Otherwise the run fails and names the sample.
+/// Every transient must be followed by its marker, hold each measurement exactly once as a finite number, sit on the
+/// rail that each measured edge leaves and settle before the next change of an input. Otherwise the run fails and
+/// names the sample.
 pub fn read(output: &str, plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) -> Result<Vec<Row>> {
-    let windows: Vec<Window> =
-        arc.points.iter().map(|&(slew, load)| Window::new(&plan.levels, slew, load)).collect::<Result<_>>()?;
+    let windows = deck::timings(plan, arc)?;
+    let names = deck::measure_names(arc);
     let expected: Vec<(u32, u64, usize)> =
         samples.iter().flat_map(|&(sample, seed)| (0..arc.points.len()).map(move |point| (sample, seed, point))).collect();
 
     let mut rows = Vec::new();
     let mut next = 0;
-    let mut values: HashMap<&str, Result<f64, String>> = HashMap::new();
+    let mut values: HashMap<String, Result<f64, String>> = HashMap::new();
     for line in output.lines() {
         let current = expected.get(next).copied();
         let here = || match current {
@@ -50,9 +50,9 @@ pub fn read(output: &str, plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) ->
         if crate::ngspice::is_error_line(line) {
             bail!("{}: ngspice says \"{}\"", here(), line.trim());
         }
-        if let Some((name, text)) = measure_line(line) {
+        if let Some((name, text)) = measure_line(line, &names) {
             let value = text.parse::<f64>().ok().filter(|value| value.is_finite()).ok_or_else(|| text.to_string());
-            if values.insert(name, value).is_some() {
+            if values.insert(name.clone(), value).is_some() {
                 bail!("{}: {name} is printed twice", here());
             }
             continue;
@@ -79,11 +79,11 @@ pub fn read(output: &str, plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) ->
 fn point_rows(
     plan: &Plan,
     arc: &ArcPlan,
-    window: &Window,
+    timing: &Timing,
     point: usize,
     sample: u32,
     seed: u64,
-    measured: &HashMap<&str, Result<f64, String>>,
+    measured: &HashMap<String, Result<f64, String>>,
 ) -> Result<Vec<Row>> {
     let value = |name: &str| -> Result<f64> {
         match measured.get(name) {
@@ -93,48 +93,51 @@ fn point_rows(
         }
     };
 
-    // check the starting rail and the settling of both edges
+    // check the rail before the measured edges and the settling of both
     let supply = plan.supply;
-    let first = deck::output_edge(arc, Direction::Rise);
-    let start_rail = if first == Direction::Rise { 0.0 } else { supply };
-    let start = value("output_start")?;
-    if (start - start_rail).abs() > SETTLED * supply {
-        bail!("output {} sits at {start:.4} V at {START:e} s, not within {}% of the {start_rail} V rail", arc.pin, SETTLED * 100.0);
+    for check in deck::start_checks(arc) {
+        let start = value(&check.name)?;
+        let rail = check.rail * supply;
+        if (start - rail).abs() > SETTLED * supply {
+            bail!("output {} sits at {start:.4} V {}, not within {}% of the {rail} V rail", arc.pin, check.when, SETTLED * 100.0);
+        }
     }
-    for (name, before, next_edge) in
-        [("settled_input_rise", window.fall_start, "the falling input"), ("settled_input_fall", window.stop, "the end of the run")]
-    {
-        let settled = value(name)?;
+    let edges = deck::measured_edges(arc);
+    for (edge, (start, before, next_change)) in edges.iter().zip(timing.settling()) {
+        let name = format!("settled_{}", edge.tag);
+        let settled = value(&name)?;
         if settled >= before {
-            bail!("{name} is {settled:e} s, not before {next_edge} at {before:e} s");
+            bail!("{name} is {settled:e} s, not before {next_change} at {before:e} s");
+        }
+        if settled <= start {
+            bail!("{name} is {settled:e} s, not after its input edge starts at {start:e} s");
         }
     }
 
     let mut rows = Vec::new();
-    for input_edge in [Direction::Rise, Direction::Fall] {
-        let name = input_edge.name();
-        let delay = value(&format!("delay_input_{name}"))?;
-        let transition = value(&format!("transition_input_{name}"))? / plan.levels.derate;
+    for edge in &edges {
+        let delay = value(&format!("delay_{}", edge.tag))?;
+        let transition = value(&format!("transition_{}", edge.tag))? / plan.levels.derate;
         if transition <= 0.0 {
-            bail!("transition_input_{name} is {transition:e} s, not positive");
+            bail!("transition_{} is {transition:e} s, not positive", edge.tag);
         }
         for (quantity, figure) in [("delay", delay), ("transition", transition)] {
-            rows.push(figure_row(arc, arc.points[point], input_edge, quantity, sample, seed, figure));
+            rows.push(figure_row(arc, arc.points[point], edge, quantity, sample, seed, figure));
         }
     }
     Ok(rows)
 }
 
 /// One figure of one transient.
-fn figure_row(arc: &ArcPlan, (slew, load): (f64, f64), input_edge: Direction, quantity: &str, sample: u32, seed: u64, value: f64) -> Row {
+fn figure_row(arc: &ArcPlan, (slew, load): (f64, f64), edge: &Measured, quantity: &str, sample: u32, seed: u64, value: f64) -> Row {
     Row {
         sample,
         seed: Some(seed),
         quantity: quantity.to_string(),
         pin: arc.pin.clone(),
         related_pin: arc.related_pin.clone(),
-        edge: deck::output_edge(arc, input_edge).name().to_string(),
-        related_edge: input_edge.name().to_string(),
+        edge: edge.output_edge.name().to_string(),
+        related_edge: edge.input_edge.name().to_string(),
         when: String::new(),
         slew: Some(slew),
         load: Some(load),
@@ -147,9 +150,9 @@ pub fn point_list(plan: &Plan) -> Vec<Row> {
     let mut rows = Vec::new();
     for arc in &plan.arcs {
         for &point in &arc.points {
-            for input_edge in [Direction::Rise, Direction::Fall] {
+            for edge in &deck::measured_edges(arc) {
                 for quantity in ["delay", "transition"] {
-                    rows.push(figure_row(arc, point, input_edge, quantity, 1, 0, 0.0));
+                    rows.push(figure_row(arc, point, edge, quantity, 1, 0, 0.0));
                 }
             }
         }
@@ -160,7 +163,7 @@ pub fn point_list(plan: &Plan) -> Vec<Row> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sigma::deck::Levels;
+    use crate::sigma::deck::{Levels, Window, START};
 
     fn plan() -> Plan {
         Plan {
@@ -171,17 +174,27 @@ mod tests {
         }
     }
 
-    /// Output of one transient, with `change` applied to its lines.
+    /// Output of one transient, with `change` applied to its lines. Each output edge settles halfway through the
+    /// stretch that its input edge starts.
     fn block(sample: u32, point: usize, change: &dyn Fn(&str) -> Option<String>) -> String {
+        let plan = plan();
+        let (slew, load) = plan.arcs[0].points[point];
+        let window = Window::new(&plan.levels, slew, load).unwrap();
+        let settled_rise = format!("settled_input_rise  =  {:e}", (START + window.fall_start) / 2.0);
+        let settled_fall = format!("settled_input_fall  =  {:e}", (window.fall_start + window.stop) / 2.0);
         let lines = [
             "delay_input_rise    =  3.000000e-11 targ=  1.1e-10 trig=  8e-11",
             "transition_input_rise =  2.000000e-11 targ=  1.3e-10 trig=  1.1e-10",
-            "settled_input_rise  =  2.000000e-10",
+            &settled_rise,
             "delay_input_fall    =  4.000000e-11 targ=  9e-10 trig=  8.6e-10",
             "transition_input_fall =  1.000000e-11 targ=  9.1e-10 trig=  9e-10",
-            "settled_input_fall  =  7.000000e-10",
+            &settled_fall,
             "output_start        =  1.000000e-09",
         ];
+        transient(&lines, sample, point, change)
+    }
+
+    fn transient(lines: &[&str], sample: u32, point: usize, change: &dyn Fn(&str) -> Option<String>) -> String {
         let mut text = String::from("  Measurements for Transient Analysis\n\n");
         for line in lines {
             if let Some(line) = change(line) {
@@ -314,5 +327,115 @@ mod tests {
         assert!(message.contains("not before the falling input"));
         assert!(with("settled_input_fall", window.stop).is_err());
         assert!(with("transition_input_fall", 0.0).unwrap_err().to_string().contains("not positive"));
+    }
+
+    // The enable arc of a latch
+
+    fn latch() -> Plan {
+        crate::sigma::tests::latch_plan(vec![(2e-11, 1e-15), (1e-9, 5e-14)])
+    }
+
+    /// Output of one enable transient whose edges settle halfway through their stretches, with `change` applied.
+    fn enable_block(sample: u32, point: usize, change: &dyn Fn(&str) -> Option<String>) -> String {
+        let plan = latch();
+        let (slew, load) = plan.arcs[1].points[point];
+        let window = deck::EnableWindow::new(&plan.levels, slew, load).unwrap();
+        let settled_rise = format!("settled_output_rise =  {:e}", (window.open[0] + window.close[1]) / 2.0);
+        let settled_fall = format!("settled_output_fall =  {:e}", (window.open[1] + window.stop) / 2.0);
+        let lines = [
+            "delay_output_rise   =  1.400000e-10 targ=  8.4e-10 trig=  7e-10",
+            "transition_output_rise =  2.000000e-11 targ=  8.5e-10 trig=  8.3e-10",
+            &settled_rise,
+            "delay_output_fall   =  2.200000e-10 targ=  2.1e-9 trig=  1.9e-9",
+            "transition_output_fall =  3.000000e-11 targ=  2.2e-9 trig=  2.1e-9",
+            &settled_fall,
+            "start_output_rise   =  1.136786e-04",
+            "start_output_fall   =  1.800227e+00",
+        ];
+        transient(&lines, sample, point, change)
+    }
+
+    fn read_enable(change: &dyn Fn(u32, usize, &str) -> Option<String>) -> Result<Vec<Row>> {
+        let plan = latch();
+        let mut text = String::from("Circuit: * igrav sigma reference\n");
+        for sample in [1, 2] {
+            for point in [0, 1] {
+                text.push_str(&enable_block(sample, point, &|line| change(sample, point, line)));
+            }
+        }
+        read(&text, &plan, &plan.arcs[1], &[(1, 5001), (2, 5002)])
+    }
+
+    /// The enable output with one measurement of sample 1 at point 0 replaced.
+    fn enable_with(name: &'static str, value: f64) -> Result<Vec<Row>> {
+        read_enable(&move |sample, point, line| {
+            if (sample, point) == (1, 0) && line.starts_with(&format!("{name} ")) {
+                Some(format!("{name} = {value:e}"))
+            } else {
+                Some(line.to_string())
+            }
+        })
+    }
+
+    fn enable_error(name: &'static str, value: f64) -> String {
+        let message = format!("{:#}", enable_with(name, value).expect_err("the output was accepted"));
+        println!("{message}");
+        assert!(message.contains("nokit_latch SLEEP_B to Q at tt, unseen point 0 (slew 2e-11 s, load 1e-15 F), sample 1 seed 5001"));
+        message
+    }
+
+    #[test]
+    fn both_enable_edges_come_from_a_rising_enable() {
+        let rows = read_enable(&|_, _, line| Some(line.to_string())).unwrap();
+        assert_eq!(rows.len(), 2 * 2 * 4);
+        let edges: Vec<(&str, &str, &str)> = rows[..4].iter().map(|row| (row.quantity.as_str(), row.edge.as_str(), row.related_edge.as_str())).collect();
+        assert_eq!(edges, [("delay", "rise", "rise"), ("transition", "rise", "rise"), ("delay", "fall", "rise"), ("transition", "fall", "rise")]);
+        assert!(rows.iter().all(|row| row.related_pin == "SLEEP_B" && row.pin == "Q" && row.related_edge == "rise"));
+        assert!((rows[2].value - 2.2e-10).abs() < 1e-22);
+        assert_eq!(point_list(&latch()).len(), 2 * 2 * 4);
+    }
+
+    #[test]
+    fn enable_rail_checks_just_past_each_limit() {
+        let supply = latch().supply;
+        let inside = SETTLED * supply * (1.0 - 1e-9);
+        let outside = SETTLED * supply * (1.0 + 1e-9);
+        assert!(enable_with("start_output_rise", inside).is_ok());
+        assert!(enable_with("start_output_rise", -inside).is_ok());
+        let message = enable_error("start_output_rise", outside);
+        assert!(message.contains("output Q sits at 0.0360 V as SLEEP_B starts its measured rise 1, not within 2% of the 0 V rail"));
+        assert!(enable_error("start_output_rise", -outside).contains("of the 0 V rail"));
+
+        // a latch that stored the wrong state opens with Q on the other rail
+        assert!(enable_error("start_output_rise", supply).contains("sits at 1.8000 V"));
+        assert!(enable_with("start_output_fall", supply - inside).is_ok());
+        let message = enable_error("start_output_fall", supply - outside);
+        assert!(message.contains("as SLEEP_B starts its measured rise 2, not within 2% of the 1.8 V rail"));
+        assert!(enable_error("start_output_fall", 0.0).contains("sits at 0.0000 V"));
+    }
+
+    #[test]
+    fn enable_settling_checks_just_past_each_limit() {
+        let plan = latch();
+        let window = deck::EnableWindow::new(&plan.levels, 2e-11, 1e-15).unwrap();
+        assert!(enable_with("settled_output_rise", window.close[1] * (1.0 - 1e-9)).is_ok());
+        assert!(enable_error("settled_output_rise", window.close[1]).contains("not before the second closing of the enable"));
+        assert!(enable_with("settled_output_rise", window.open[0] * (1.0 + 1e-9)).is_ok());
+        assert!(enable_error("settled_output_rise", window.open[0]).contains("not after its input edge starts"));
+        assert!(enable_with("settled_output_fall", window.stop * (1.0 - 1e-9)).is_ok());
+        assert!(enable_error("settled_output_fall", window.stop).contains("not before the end of the run"));
+        assert!(enable_with("settled_output_fall", window.open[1] * (1.0 + 1e-9)).is_ok());
+        assert!(enable_error("settled_output_fall", window.open[1]).contains("settled_output_fall is"));
+    }
+
+    #[test]
+    fn pulse_output_is_not_read_for_the_enable_arc() {
+        let plan = latch();
+        let text = output(&|_, _, line| Some(line.to_string()));
+        let message = format!("{:#}", read(&text, &plan, &plan.arcs[1], &[(1, 5001), (2, 5002)]).unwrap_err());
+        println!("{message}");
+        assert!(message.contains("unseen point 0 (slew 2e-11 s, load 1e-15 F), sample 1 seed 5001: measurement start_output_rise is missing"));
+        let missing = enable_error("start_output_fall", f64::NAN);
+        assert!(missing.contains("start_output_fall gave \"NaN\""));
     }
 }
