@@ -20,6 +20,8 @@ LAST_PLACE = 10.0 ** -DECIMALS
 NOMINAL = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIGMA_TYPES = ("early", "late")
 DELAY_TIMING_TYPES = ("combinational", "rising_edge", "falling_edge")
+# the latch's constraint groups carry no delay tables
+CONSTRAINT_TIMING_TYPES = ("setup_falling", "hold_falling", "min_pulse_width")
 TABLE_QUANTITY = {
     "cell_rise": ("delay", "rise"),
     "cell_fall": ("delay", "fall"),
@@ -112,7 +114,7 @@ def library_time_scale(library):
 
 
 def delay_timings(library):
-    """Every timing group of every cell as (cell, pin, timing), after checking its type."""
+    """Every delay timing group of every cell as (cell, pin, timing), after checking its type. Constraint groups are passed over."""
     cells = library.get_groups("cell")
     if not cells:
         raise CheckError(f"library {library_name(library)} has no cell")
@@ -122,12 +124,14 @@ def delay_timings(library):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 timing_type = text(timing.get("timing_type", "combinational"))
+                if timing_type in CONSTRAINT_TIMING_TYPES:
+                    continue
                 if timing_type not in DELAY_TIMING_TYPES:
                     raise CheckError(f"cell {text(cell.args[0])} pin {text(pin.args[0])}: timing_type {timing_type} has no read-back rule")
                 found.append((text(cell.args[0]), text(pin.args[0]), timing))
                 count += 1
         if count == 0:
-            raise CheckError(f"cell {text(cell.args[0])} has no timing group")
+            raise CheckError(f"cell {text(cell.args[0])} has no delay timing group")
     return found
 
 

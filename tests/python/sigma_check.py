@@ -207,17 +207,32 @@ def read_config(path):
     return cells, count, first_seed
 
 
-def find_point(reference, path, pin, related_pin, edge, quantity, slew, load):
+def related_edge(timing, edge):
+    """Edge of the related pin that an output edge of a delay timing group is measured from."""
+    timing_type = text(timing.get("timing_type", "combinational"))
+    sense = text(timing.get("timing_sense", ""))
+    if timing_type == "rising_edge":
+        return "rise"
+    if timing_type == "falling_edge":
+        return "fall"
+    if timing_type == "combinational" and sense == "positive_unate":
+        return edge
+    if timing_type == "combinational" and sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    raise CheckError(f"timing_type {timing_type} with timing_sense {sense!r} gives no related edge for the output {edge}")
+
+
+def find_point(reference, path, pin, related_pin, edge, related, quantity, slew, load):
     """Reference figures of one unseen point, and its key."""
     found = [
         (key, values) for key, values in reference.items()
-        if key[0] == pin and key[1] == related_pin and key[2] == edge and key[4] == quantity
+        if key[0] == pin and key[1] == related_pin and key[2] == edge and key[3] == related and key[4] == quantity
         and abs(key[5] / slew - 1) <= POINT_MATCH and abs(key[6] / load - 1) <= POINT_MATCH
     ]
     if len(found) != 1:
         raise CheckError(
             f"{path}: {len(found)} entries for {quantity} of {pin} {edge} from {related_pin} "
-            f"at the unseen point slew {slew:.6e} s, load {load:.6e} F, where one is needed"
+            f"at the unseen point slew {slew:.6e} s, load {load:.6e} F on the {related} edge of {related_pin}, where one is needed"
         )
     key, values = found[0]
     return key, values
@@ -256,14 +271,14 @@ def index_samples(rows):
     figures = {}
     for row in rows:
         if row["sample"] > 0 and row["slew"] is not None and row["load"] is not None:
-            key = (row["quantity"], row["pin"], row["related_pin"], row["edge"])
+            key = (row["quantity"], row["pin"], row["related_pin"], row["edge"], row["related_edge"])
             figures.setdefault(key, {}).setdefault((row["slew"], row["load"]), []).append(row["value"])
     return figures
 
 
-def bench_counts(figures, path, pin, related_pin, edge, quantity, slews, loads):
+def bench_counts(figures, path, pin, related_pin, edge, related, quantity, slews, loads):
     """Least count below and above the mean over the grid points around an unseen point."""
-    grid = figures.get((quantity, pin, related_pin, edge), {})
+    grid = figures.get((quantity, pin, related_pin, edge, related), {})
     below, above = [], []
     for slew in slews:
         for load in loads:
@@ -274,7 +289,7 @@ def bench_counts(figures, path, pin, related_pin, edge, quantity, slews, loads):
             if len(found) != 1 or len(found[0]) < 2:
                 raise CheckError(
                     f"{path}: {quantity} of {pin} {edge} from {related_pin} at slew {slew:.6e} s, load {load:.6e} F "
-                    f"is found {len(found)} times, where one with Monte Carlo samples is needed"
+                    f"on the {related} edge of {related_pin} is found {len(found)} times, where one with Monte Carlo samples is needed"
                 )
             (_, low_count), (_, high_count) = side_spreads(found[0])
             below.append(low_count)
@@ -443,11 +458,12 @@ def compare(library, paths, cells, count, first_seed):
                 raise CheckError(f"{place}: {class_name(table, sigma_type)} uses template {template!r}, whose variables are not {TEMPLATE_VARIABLES}")
             index_1, index_2, values = lvf.table(group)
             quantity, edge = lvf.TABLE_QUANTITY[table]
+            related = related_edge(timing, edge)
             path = paths.committed_points(cell)
 
             for number, (x, y) in enumerate(unseen_points(index_1, index_2)):
                 slew, load = x * seconds, y * farads
-                key, reference = find_point(references[cell], path, pin, related_pin, edge, quantity, slew, load)
+                key, reference = find_point(references[cell], path, pin, related_pin, edge, related, quantity, slew, load)
                 used.add(key)
                 if sigma_type == "early":
                     reference_sigma, reference_count = reference.early, reference.early_count
@@ -461,7 +477,7 @@ def compare(library, paths, cells, count, first_seed):
                 j = interval(list(index_2), y, "index_2")
                 grid_slews = [index_1[i] * seconds, index_1[i + 1] * seconds]
                 grid_loads = [index_2[j] * farads, index_2[j + 1] * farads]
-                below, above = bench_counts(samples[cell], paths.samples(cell), pin, related_pin, edge, quantity, grid_slews, grid_loads)
+                below, above = bench_counts(samples[cell], paths.samples(cell), pin, related_pin, edge, related, quantity, grid_slews, grid_loads)
                 comparisons.append(
                     Comparison(
                         cell=cell, arc=arc, table=table, sigma_type=sigma_type, point=number, slew=slew, load=load,

@@ -148,9 +148,15 @@ def test_last_place_limit(case, error, caught):
     assert bool(problems) == caught
 
 
-def test_constraint_groups_have_no_rule(case):
-    with pytest.raises(lvf.CheckError, match="no read-back rule"):
-        case(library_text(timing_type="setup_falling"))
+@pytest.mark.parametrize(
+    "timing_type, message",
+    [("setup_falling", "has no delay timing group"), ("min_pulse_width", "has no delay timing group"), ("recovery_rising", "no read-back rule")],
+)
+def test_constraint_groups_are_passed_over_and_others_have_no_rule(case, timing_type, message):
+    # the one timing group of the cell is a constraint, which leaves no delay arc, or a type without a rule
+    with pytest.raises(lvf.CheckError, match=message) as error:
+        case(library_text(timing_type=timing_type))
+    log.info("%s: %s", timing_type, error.value)
 
 
 def test_corner_comes_from_the_name(case):

@@ -12,7 +12,8 @@ import pytest
 import lvf
 import reference_points
 import sigma_check
-from lvf import CheckError
+from liberty.parser import parse_liberty
+from lvf import CheckError, text
 
 log = logging.getLogger(__name__)
 
@@ -609,6 +610,202 @@ def test_garbled_pending_list_fails(case):
     case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  one\n{sigma_check.ROW_PREFIX}{CELL}  two\n")
     with pytest.raises(CheckError, match="twice"):
         run(case)
+
+
+# A latch case: the data arc D to Q, and the enable arc SLEEP_B to Q whose two output edges both follow a rising SLEEP_B
+
+LATCH = "nokit_latch"
+
+# timing_type, timing_sense and the related edge of each output edge, by related pin
+LATCH_ARCS = {
+    "D": ("combinational", "positive_unate", {"rise": "rise", "fall": "fall"}),
+    "SLEEP_B": ("rising_edge", "non_unate", {"rise": "rise", "fall": "rise"}),
+}
+
+# The enable's fall sigma is 2.5 times its rise sigma, so that one edge's figures cannot pass for the other's
+LATCH_FACTOR = {("D", "rise"): 1.0, ("D", "fall"): 1.3, ("SLEEP_B", "rise"): 1.1, ("SLEEP_B", "fall"): 2.75}
+
+CONSTRAINT_AXIS = "0.0100000000, 0.5000000000, 1.5000000000"
+
+LATCH_HEADER = HEADER + (
+    'lu_table_template ("igrav_constraint") { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition; }\n'
+    'lu_table_template ("igrav_pulse") { variable_1 : related_pin_transition; }\n'
+)
+
+
+def latch_sigma_ps(related_pin, table, sigma_type, slew_ns, load_pf):
+    _, edge = lvf.TABLE_QUANTITY[table]
+    return LATCH_FACTOR[(related_pin, edge)] * sigma_ps(table, sigma_type, slew_ns, load_pf)
+
+
+def constraint_text(timing_type):
+    values = ", ".join(['"0.1000000000, 0.2000000000, 0.3000000000"'] * 3)
+    tables = "".join(
+        f'{name} ("igrav_constraint") {{ index_1 ("{CONSTRAINT_AXIS}"); index_2 ("{CONSTRAINT_AXIS}"); values ({values}); }}\n'
+        for name in ("rise_constraint", "fall_constraint")
+    )
+    return f'timing () {{ related_pin : "SLEEP_B"; timing_type : "{timing_type}";\n{tables}}}\n'
+
+
+def latch_cell_text(exchanged=False):
+    """The latch with its constraint groups; `exchanged` swaps the enable's rise and fall sigma tables."""
+    swap = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+    timings = []
+    for related_pin, (timing_type, sense, _) in LATCH_ARCS.items():
+        groups = []
+        for table in lvf.NOMINAL:
+            groups.append(table_text(table, [[0.1 for _ in LOADS_PF] for _ in SLEWS_NS]))
+            source = swap[table] if exchanged and related_pin == "SLEEP_B" else table
+            for sigma_type in lvf.SIGMA_TYPES:
+                values = [[latch_sigma_ps(related_pin, source, sigma_type, x, y) / 1000 for y in LOADS_PF] for x in SLEWS_NS]
+                groups.append(table_text(f"ocv_sigma_{table}", values, sigma_type))
+        timings.append(
+            f'timing () {{ related_pin : "{related_pin}"; timing_sense : "{sense}"; timing_type : "{timing_type}";\n{"".join(groups)}}}\n'
+        )
+    pulse = (
+        'timing () { related_pin : "SLEEP_B"; related_output_pin : "Q"; timing_type : "min_pulse_width";\n'
+        f'rise_constraint ("igrav_pulse") {{ index_1 ("{CONSTRAINT_AXIS}"); values ("0.3000000000, 0.8000000000, 2.5000000000"); }}\n}}\n'
+    )
+    return (
+        f'cell ("{LATCH}") {{\n'
+        f'pin ("D") {{ direction : "input";\n{constraint_text("setup_falling")}{constraint_text("hold_falling")}}}\n'
+        f'pin ("SLEEP_B") {{ direction : "input"; clock : "true";\n{pulse}}}\n'
+        f'pin ("Q") {{ direction : "output";\n{"".join(timings)}}} }}\n'
+    )
+
+
+def latch_reference_rows(edges=None):
+    """Reference rows of both arcs; edges(related_pin, edge, related) may relabel an output edge and its related edge."""
+    edges = edges or (lambda related_pin, edge, related: (edge, related))
+    rows = []
+    for related_pin, (_, _, related_edges) in LATCH_ARCS.items():
+        for table, quantity, edge in figures():
+            label, related = edges(related_pin, edge, related_edges[edge])
+            for x, y in sigma_check.unseen_points(SLEWS_NS, LOADS_PF):
+                early, late = (latch_sigma_ps(related_pin, table, kind, x, y) * 1e-12 for kind in lvf.SIGMA_TYPES)
+                values = reference_values(early, late)
+                for sample in range(1, COUNT + 1):
+                    rows.append([sample, FIRST_SEED + sample - 1, quantity, "Q", related_pin, label, related, "", x * 1e-9, y * 1e-12, values[sample - 1]])
+    return rows
+
+
+def latch_bench_rows(edges=None):
+    """Bench samples of both arcs, 25 on each side at every grid point, with a leakage and a setup row that the check passes over."""
+    edges = edges or (lambda related_pin, edge, related: (edge, related))
+    rows = [
+        [0, "", "leakage", "", "", "", "", "D&!SLEEP_B&Q", "", "", 1e-12],
+        [0, "", "setup_falling", "D", "SLEEP_B", "rise", "fall", "", 1e-11, "", 1e-10],
+    ]
+    for related_pin, (_, _, related_edges) in LATCH_ARCS.items():
+        for _, quantity, edge in figures():
+            label, related = edges(related_pin, edge, related_edges[edge])
+            for x in SLEWS_NS:
+                for y in LOADS_PF:
+                    rows.append([0, "", quantity, "Q", related_pin, label, related, "", x * 1e-9, y * 1e-12, 1e-10])
+                    for sample, value in enumerate(spread(BENCH_SAMPLES, 1e-12), start=1):
+                        rows.append([sample, sample, quantity, "Q", related_pin, label, related, "", x * 1e-9, y * 1e-12, 1e-10 + value])
+    return rows
+
+
+def summarise_latch(paths):
+    return reference_points.write_points(paths.reference(LATCH), paths.reference_summary(LATCH), paths.committed_points(LATCH), COUNT, FIRST_SEED)
+
+
+@pytest.fixture
+def latch_case(tmp_path):
+    """Paths of a one-cell latch case in which every sigma agrees with the reference."""
+    paths = sigma_check.Paths("tt", build=tmp_path / "build", config=tmp_path / "igrav.toml", pending=tmp_path / "pending", committed=tmp_path / "references")
+    paths.config.write_text(
+        f'[cells]\nnames = ["{LATCH}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n'
+        f'[library]\ncorners = ["tt"]\nfresh_cells = {{ tt = ["{LATCH}"] }}\nfresh_references = {{ tt = [] }}\n'
+    )
+    paths.pending.write_text("# IGRAV open items\n")
+    paths.cell_library(LATCH).parent.mkdir(parents=True)
+    paths.header().write_text(LATCH_HEADER)
+    paths.cell_library(LATCH).write_text(latch_cell_text())
+    paths.merged().write_text(LATCH_HEADER + latch_cell_text() + "}\n")
+    paths.reference(LATCH).parent.mkdir(parents=True)
+    write_rows(paths.reference(LATCH), latch_reference_rows())
+    summary = {"cell": LATCH, "corner": "tt", "inputs_sha256": DIGEST, "samples": COUNT, "first_seed": FIRST_SEED}
+    paths.reference_summary(LATCH).write_text(json.dumps(summary) + "\n")
+    paths.committed_points(LATCH).parent.mkdir(parents=True)
+    summarise_latch(paths)
+    paths.samples(LATCH).parent.mkdir(parents=True)
+    write_rows(paths.samples(LATCH), latch_bench_rows())
+    return paths
+
+
+def test_rising_edge_case_passes(latch_case):
+    library = lvf.read_library(latch_case.merged())
+    timings = [(cell, pin, text(timing.get("related_pin")), text(timing.get("timing_type"))) for cell, pin, timing in lvf.delay_timings(library)]
+    log.info("delay timings: %s", timings)
+    assert timings == [(LATCH, "Q", "D", "combinational"), (LATCH, "Q", "SLEEP_B", "rising_edge")]
+    assert lvf.readback_problems(library) == []
+
+    result = run(latch_case)
+    assert result.problems == []
+    assert len(result.comparisons) == 2 * 8 * 4
+    assert all(c.m == 8 for c in result.comparisons)
+    assert max(abs(c.ratio - 1) for c in result.comparisons) < 1e-6
+    assert sorted({c.arc for c in result.comparisons}) == ["D to Q", "SLEEP_B to Q"]
+
+
+@pytest.mark.parametrize("where", ["reference", "liberty"])
+def test_exchanged_enable_edges_fail(latch_case, where):
+    # the rise and fall figures of SLEEP_B to Q swapped, both still from a rising SLEEP_B
+    if where == "reference":
+        def exchange(related_pin, edge, related):
+            return ("fall" if edge == "rise" else "rise") if related_pin == "SLEEP_B" else edge, related
+
+        write_rows(latch_case.reference(LATCH), latch_reference_rows(exchange))
+        summarise_latch(latch_case)
+    else:
+        latch_case.cell_library(LATCH).write_text(latch_cell_text(exchanged=True))
+    result = run(latch_case)
+    misses = result.misses()
+    log.info("%s exchanged: %d misses of %d comparisons", where, len(misses), len(result.comparisons))
+    assert {c.arc for c in misses} == {"SLEEP_B to Q"}
+    assert len(misses) == 8 * 4
+    assert any(f"fresh sigma miss of {LATCH} is not listed" in problem for problem in result.problems)
+
+
+@pytest.mark.parametrize("where", ["reference", "bench"])
+def test_enable_figures_from_a_falling_enable_are_named(latch_case, where):
+    # the fall of Q labelled as following a falling SLEEP_B, which no rising_edge arc is measured from
+    def falling(related_pin, edge, related):
+        return edge, "fall" if (related_pin, edge) == ("SLEEP_B", "fall") else related
+
+    if where == "reference":
+        write_rows(latch_case.reference(LATCH), latch_reference_rows(falling))
+        summarise_latch(latch_case)
+        expected = "0 entries for delay of Q fall from SLEEP_B at the unseen point .* on the rise edge of SLEEP_B"
+    else:
+        write_rows(latch_case.samples(LATCH), latch_bench_rows(falling))
+        expected = "delay of Q fall from SLEEP_B at slew .* on the rise edge of SLEEP_B is found 0 times"
+    with pytest.raises(CheckError, match=expected) as error:
+        run(latch_case)
+    log.info("%s: %s", where, error.value)
+
+
+@pytest.mark.parametrize(
+    "timing_type, sense, edge, related",
+    [
+        ("rising_edge", "non_unate", "fall", "rise"),
+        ("falling_edge", "non_unate", "rise", "fall"),
+        ("combinational", "positive_unate", "fall", "fall"),
+        ("combinational", "negative_unate", "fall", "rise"),
+        ("combinational", "negative_unate", "rise", "fall"),
+    ],
+)
+def test_related_edge_of_each_timing(timing_type, sense, edge, related):
+    library = parse_liberty(f'library (x) {{ timing () {{ timing_type : "{timing_type}"; timing_sense : "{sense}"; }} }}')
+    assert sigma_check.related_edge(library.get_groups("timing")[0], edge) == related
+
+
+def test_combinational_non_unate_gives_no_related_edge():
+    library = parse_liberty('library (x) { timing () { timing_type : "combinational"; timing_sense : "non_unate"; } }')
+    with pytest.raises(CheckError, match="gives no related edge"):
+        sigma_check.related_edge(library.get_groups("timing")[0], "rise")
 
 
 # The written Liberty against the reference
