@@ -176,6 +176,7 @@ pub fn bench_parts(config: &Config, root: &Path, corner: &str, cell: &str, ngspi
     add_json(&mut parts, "config grid", &config.grid)?;
     add_json(&mut parts, "config monte_carlo", &config.monte_carlo)?;
     add_json(&mut parts, "config bench", &config.bench)?;
+    add_json(&mut parts, "config constraints", &config.constraints)?;
 
     // kit files
     let kit = Kit::open(&config.kit)?;
