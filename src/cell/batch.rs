@@ -28,7 +28,7 @@ pub fn batch_deck(setup: &Setup, deck_text: &str, seed: Option<u64>) -> Result<S
     }
     for point in &setup.points {
         let arc = &setup.arcs[point.arc];
-        for line in bench::point_commands(arc, point.load, &point.stimulus, setup.supply) {
+        for line in bench::point_commands(arc, point.load, &point.stimulus, setup.supply)? {
             text.push_str(&line);
             text.push('\n');
         }
@@ -108,7 +108,7 @@ mod tests {
 
     fn setup() -> Setup {
         let thresholds = crate::cell::measure::tests::THRESHOLDS;
-        let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12 };
+        let stimulus = Stimulus { start: 20e-12, rise_ramp: 50e-12, fall_ramp: 50e-12, width: 400e-12, stop: 1e-9, max_step: 2e-12, preamble: None };
         let edge = Edge { delay: 30e-12, transition: 40e-12 };
         let window = StepWindow { start: 0.0, end: 1e-9, step: 2e-12 };
         let edge_window = EdgeWindow { window, clearance: 0.0, from_ramp: true };
@@ -121,7 +121,7 @@ mod tests {
             supply: 1.8,
             thresholds,
             inputs: vec!["A".to_string()],
-            arcs: vec![Arc { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise }],
+            arcs: vec![Arc { related_pin: "A".to_string(), pin: "X".to_string(), side: Vec::new(), output_on_rise: Direction::Rise, drive: Default::default() }],
             slews: vec![30e-12],
             loads: vec![1e-15],
             points: vec![Point { arc: 0, slew: 30e-12, load: 1e-15, stimulus, schedule, nominal: [edge, edge] }],

@@ -7,13 +7,13 @@ use std::time::Instant;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::deck::{self, Stimulus};
+use super::deck::{self, Preamble, Stimulus};
 use super::grid::{self, GridMiss, Rule};
-use super::measure::{self, Crossings, Direction, Edge, Thresholds};
+use super::measure::{self, Crossings, Direction, Directions, Edge, Thresholds};
 use super::schedule::{schedule, schedule_with_margins, Schedule, Spread, Stepping};
 use crate::config::Config;
 use crate::kit::header::Header;
-use crate::kit::liberty::CellStructure;
+use crate::kit::liberty::{CellStructure, Timing};
 use crate::kit::netlist::Subckt;
 use crate::kit::{models, Kit};
 use crate::ngspice::{Session, StepWindow, Vectors};
@@ -26,8 +26,32 @@ const FEMTO: f64 = 1e-15;
 // wider than the swing holds it; an edge outside is run again on the fine step anyway.
 const PROBE_MARGIN_STEPS: f64 = 2.0;
 
+// The latch closes within about 100 ps of a fast enable fall. The preamble waits 400 ps after the
+// closing and again after the data change, so the stored Q lies within a microvolt of its rail at
+// the measured edge; with 100 ps waits it was still 0.12 mV off.
+const ENABLE_PREAMBLE: Preamble = Preamble { close_ramp: 20e-12, settle: 400e-12, data_ramp: 20e-12 };
+
+// A closed state is read 1 s after its last input edge. The node between the closed input stage
+// and its off pass transistor floats, the data edge kicks it past the rail or leaves it part way,
+// and leakage alone takes it to its level in 0.1 to 0.3 s. The supply power at 1 s lies within
+// 1e-5 of the power at 10 s, while at 10 ms it can still be 0.3% off.
+pub const STATE_HOLD: f64 = 1.0;
+
+// The supply power halfway through the hold and at its end must agree within this share.
+const SETTLED_SHARE: f64 = 1e-3;
+
 /// DC output level by input bits, in the order of the cell's inputs.
 pub type TruthTable = HashMap<Vec<bool>, f64>;
+
+/// How the inputs of one arc are driven.
+#[derive(Debug, Clone, Default, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Drive {
+    /// side inputs held, the related pin rising and then falling
+    #[default]
+    Pulse,
+    /// a latch's enable opening twice on a stored state that `data` has left behind
+    Enable { data: String },
+}
 
 /// One timing arc as the bench drives it.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -36,18 +60,69 @@ pub struct Arc {
     pub pin: String,
     /// side inputs and the levels that let the arc through
     pub side: Vec<(String, f64)>,
-    /// output edge that follows a rising input
+    /// output edge of the first measured input edge, which rises
     pub output_on_rise: Direction,
+    #[serde(default)]
+    pub drive: Drive,
 }
 
 impl Arc {
     pub fn name(&self) -> String {
         format!("{} to {}", self.related_pin, self.pin)
     }
+
+    /// Input and output directions of the two measured edges.
+    pub fn directions(&self) -> Directions {
+        match self.drive {
+            Drive::Pulse => Directions::pulse(self.output_on_rise),
+            Drive::Enable { .. } => {
+                Directions { input: [Direction::Rise; 2], output: [self.output_on_rise, self.output_on_rise.opposite()] }
+            }
+        }
+    }
+}
+
+/// Enable and data pins of a latch whose output follows its data while the enable is high.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct LatchPins {
+    pub enable: String,
+    pub data: String,
+}
+
+impl LatchPins {
+    /// The latch of a cell, or none. A latch is driven only when its enable and data_in are plain
+    /// inputs, they are the cell's only inputs, and the output is the stored state itself.
+    pub fn read(structure: &CellStructure, inputs: &[String], output: &str) -> Result<Option<LatchPins>> {
+        let Some(latch) = &structure.latch else {
+            return Ok(None);
+        };
+        let cell = &structure.name;
+        let attribute = |name: &str| latch.attributes.iter().find(|(key, _)| key == name).map(|(_, value)| value.trim());
+        if let Some((name, _)) = latch.attributes.iter().find(|(key, _)| key != "enable" && key != "data_in") {
+            bail!("{cell}: latch attribute {name} is not driven by the bench yet");
+        }
+        let pin = |name: &str| -> Result<String> {
+            let value = attribute(name).ok_or_else(|| anyhow!("{cell}: the latch has no {name}"))?;
+            if !inputs.iter().any(|input| input == value) {
+                bail!("{cell}: latch {name} \"{value}\" is not an input pin; only a plain active-high pin is driven");
+            }
+            Ok(value.to_string())
+        };
+        let enable = pin("enable")?;
+        let data = pin("data_in")?;
+        if enable == data || inputs.len() != 2 {
+            bail!("{cell}: the bench drives a latch with exactly one enable and one data input, found inputs {inputs:?}");
+        }
+        let function = structure.pin(output)?.function.as_deref().map(str::trim);
+        if function != Some(latch.variables.0.as_str()) {
+            bail!("{cell}: output {output} has function {function:?}, and only the stored state {} itself is driven", latch.variables.0);
+        }
+        Ok(Some(LatchPins { enable, data }))
+    }
 }
 
 /// One arc at one grid point: its stimulus, the step schedule of its samples and the nominal
-/// edges on that schedule (input rise, input fall).
+/// edges on that schedule (first and second measured edge).
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Point {
     pub arc: usize,
@@ -84,7 +159,7 @@ pub struct Summary {
     pub time_points: usize,
     pub max_load: f64,
     pub grid_misses: Vec<(String, GridMiss)>,
-    /// seeds of the pilot samples and the spread of each arc's output edges (input rise, input fall)
+    /// seeds of the pilot samples and the spread of each arc's output edges (first and second measured edge)
     pub pilot_seeds: Vec<u64>,
     pub spreads: Vec<(String, [Spread; 2])>,
     /// the nominal sample on the step schedules, as every sample is run
@@ -244,7 +319,7 @@ impl<'a> Bench<'a> {
 
     /// One transient, on the stimulus's own step throughout, or on the coarse step cut to each window's step inside it.
     fn transient(&mut self, arc: &Arc, load: f64, stimulus: &Stimulus, windows: Option<&[StepWindow]>) -> Result<Vectors> {
-        self.commands(&point_commands(arc, load, stimulus, self.supply))?;
+        self.commands(&point_commands(arc, load, stimulus, self.supply)?)?;
         let started = Instant::now();
         let vectors = match windows {
             Some(windows) => {
@@ -261,35 +336,7 @@ impl<'a> Bench<'a> {
 
     /// Crossings of both output edges of one transient, checked to start from the right rail.
     fn crossings(&self, arc: &Arc, stimulus: &Stimulus, vectors: &Vectors) -> Result<[Crossings; 2]> {
-        let time = vectors.get("time")?;
-        let input = vectors.get(&arc.related_pin)?;
-        let output = vectors.get(&arc.pin)?;
-        let first = arc.output_on_rise;
-        let second = first.opposite();
-        for (at, leaving) in [(stimulus.rise_start(), first), (stimulus.fall_start(), second)] {
-            check_start(&arc.pin, measure::value_at(time, output, at)?, leaving, at, self.supply)?;
-        }
-        let rise = measure::crossings(
-            time,
-            input,
-            output,
-            Direction::Rise,
-            first,
-            self.supply,
-            &self.thresholds,
-            stimulus.rise_start(),
-        )?;
-        let fall = measure::crossings(
-            time,
-            input,
-            output,
-            Direction::Fall,
-            second,
-            self.supply,
-            &self.thresholds,
-            stimulus.fall_start(),
-        )?;
-        Ok([rise, fall])
+        edge_crossings(arc, stimulus, vectors, self.supply, &self.thresholds)
     }
 
     /// Both output edges of one transient on the stimulus's step throughout.
@@ -333,6 +380,14 @@ impl<'a> Bench<'a> {
         self.stepping.step(fastest)
     }
 
+    /// Measured ramps of one slew, in the arc's drive, with no time between or after them yet.
+    fn ramps(&self, arc: &Arc, slew: f64, max_step: f64) -> Result<Stimulus> {
+        match arc.drive {
+            Drive::Pulse => Stimulus::at_slew(&self.thresholds, slew, max_step),
+            Drive::Enable { .. } => Stimulus::enable_at_slew(&self.thresholds, slew, max_step, ENABLE_PREAMBLE),
+        }
+    }
+
     /// Both output edges with the fine step over the input ramps only, to find the edges.
     fn probe_edges(&mut self, arc: &Arc, slew: f64, load: f64, stimulus: &Stimulus) -> Result<[Edge; 2]> {
         let step = self.step(slew);
@@ -347,7 +402,7 @@ impl<'a> Bench<'a> {
     /// Nominal edges at one point: a probe on the coarse step finds the edges and the window, and
     /// a second run takes the fine step over the ramps and around the probe's edges.
     pub fn nominal_point(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(Stimulus, [Edge; 2])> {
-        let ramps = Stimulus::at_slew(&self.thresholds, slew, self.step(slew))?;
+        let ramps = self.ramps(arc, slew, self.step(slew))?;
         let mut width = 100.0 * PICO + 2.0e4 * load;
         let mut probe = Err(anyhow!("no probe run"));
         for _attempt in 0..4 {
@@ -367,7 +422,7 @@ impl<'a> Bench<'a> {
         let stimulus = Stimulus { max_step: self.step(slew.min(fastest)), ..ramps }.window(ramps.rise_ramp.max(settle), settle);
         let margin = PROBE_MARGIN_STEPS * self.stepping.max;
         let schedule =
-            schedule_with_margins(&stimulus, slew, &probe, arc.output_on_rise, [margin; 2], &self.thresholds, &self.stepping)?;
+            schedule_with_margins(&stimulus, slew, &probe, arc.directions(), [margin; 2], &self.thresholds, &self.stepping)?;
         let edges = self.scheduled_edges(arc, slew, load, &stimulus, &schedule)?;
         Ok((stimulus, edges))
     }
@@ -389,16 +444,96 @@ impl<'a> Bench<'a> {
         Ok((level, power))
     }
 
-    /// Input charge over the rising and the falling ramp, divided by the swing.
+    /// Output level and supply power at the settled end of a transient that stores `stored` in
+    /// the open latch, closes it and then sets the data input to `data`. The transient runs on
+    /// Gear integration, because the trapezoidal rule leaves a ringing of about a microampere in
+    /// the source currents once the steps grow long; the trapezoidal rule is restored after it.
+    pub fn closed_state(
+        &mut self,
+        latch: &LatchPins,
+        data: bool,
+        stored: bool,
+        output: &str,
+        supplies: &[(String, f64)],
+        hold: f64,
+    ) -> Result<(f64, f64)> {
+        let level = |high: bool| if high { self.supply } else { 0.0 };
+        let write = ENABLE_PREAMBLE;
+        let closing = 20e-12;
+        let data_at = closing + write.close_ramp + write.settle;
+        let written = data_at + write.data_ramp + write.settle;
+        let stop = written + hold;
+        let (width, period) = (2.0 * stop, 4.0 * stop);
+        let lines = [
+            format!(
+                "alter @{}[pulse] = [ {:e} 0 {closing:e} {:e} {:e} {width:e} {period:e} ]",
+                deck::source_name(&latch.enable),
+                self.supply,
+                write.close_ramp,
+                write.close_ramp
+            ),
+            format!(
+                "alter @{}[pulse] = [ {:e} {:e} {data_at:e} {:e} {:e} {width:e} {period:e} ]",
+                deck::source_name(&latch.data),
+                level(stored),
+                level(data),
+                write.data_ramp,
+                write.data_ramp
+            ),
+        ];
+        self.commands(&lines)?;
+
+        // write on the coarse step, then let the steps grow over the hold
+        let analysis = format!("tran {:e} {stop:e} 0 {:e}", self.stepping.max, hold / 100.0);
+        let writing = [StepWindow { start: 0.0, end: written, step: self.stepping.max }];
+        self.session.command("option method=gear")?;
+        let started = Instant::now();
+        let run = self.session.analyse_windowed(&analysis, &writing);
+        let restored = self.session.command("option method=trap");
+        let vectors = run?;
+        restored?;
+        self.counters.seconds += started.elapsed().as_secs_f64();
+        self.counters.transients += 1;
+        let time = vectors.get("time")?;
+        self.counters.time_points += time.len();
+
+        // read the level and the power at the end, and halfway through the hold
+        let mut power = vec![0.0; time.len()];
+        for (port, volts) in supplies {
+            let current = vectors.get(&format!("v{}#branch", port.to_ascii_lowercase()))?;
+            if current.len() != time.len() {
+                bail!("supply {port} has {} points against {} time points", current.len(), time.len());
+            }
+            for (sum, amperes) in power.iter_mut().zip(current) {
+                *sum -= volts * amperes;
+            }
+        }
+        let end = *power.last().ok_or_else(|| anyhow!("empty transient"))?;
+        let halfway = measure::value_at(time, &power, written + 0.5 * hold)?;
+        check_settled(end, halfway)?;
+        let level = *vectors.get(output)?.last().ok_or_else(|| anyhow!("empty transient"))?;
+        Ok((level, end))
+    }
+
+    /// Input charge over a rising and a falling ramp, divided by the swing. On a pulse drive these
+    /// are the two measured ramps. On an enable drive the rising ramp is the first opening, and
+    /// the falling one is the closing ahead of the second opening, taken at the same slew.
     /// The charge is taken over each ramp alone: up to the next edge, rise and
     /// fall would hold the same charge and could not differ.
     pub fn capacitance(&mut self, arc: &Arc, slew: f64, load: f64) -> Result<(f64, f64)> {
         let (stimulus, _) = self.nominal_point(arc, slew, load)?;
+        let (stimulus, falling) = match arc.drive {
+            Drive::Pulse => (stimulus, (stimulus.fall_start(), stimulus.fall_end())),
+            Drive::Enable { .. } => {
+                let stimulus = stimulus.with_close_ramp(self.thresholds.ramp(slew, Direction::Fall)?)?;
+                (stimulus, stimulus.closings()?[1])
+            }
+        };
         let vectors = self.transient(arc, load, &stimulus, None)?;
         let time = vectors.get("time")?;
         let current = vectors.get(&format!("{}#branch", deck::source_name(&arc.related_pin)))?;
         let rise = -measure::integral(time, current, stimulus.rise_start(), stimulus.rise_end())?;
-        let fall = measure::integral(time, current, stimulus.fall_start(), stimulus.fall_end())?;
+        let fall = measure::integral(time, current, falling.0, falling.1)?;
         if rise <= 0.0 || fall <= 0.0 {
             bail!("pin {} drew no charge on one of its edges (rise {rise:e} C, fall {fall:e} C)", arc.related_pin);
         }
@@ -406,12 +541,39 @@ impl<'a> Bench<'a> {
     }
 }
 
+/// Fails unless the supply power at the end of a hold lies within `SETTLED_SHARE` of the power halfway through it.
+pub fn check_settled(end: f64, halfway: f64) -> Result<()> {
+    if !((end - halfway).abs() <= SETTLED_SHARE * end.abs()) {
+        bail!("supply power {end:e} W at the end of the hold is not settled ({halfway:e} W halfway through)");
+    }
+    Ok(())
+}
+
+/// Crossings of both measured output edges of one transient, each checked to start from the rail it leaves.
+pub fn edge_crossings(arc: &Arc, stimulus: &Stimulus, vectors: &Vectors, supply: f64, thresholds: &Thresholds) -> Result<[Crossings; 2]> {
+    let time = vectors.get("time")?;
+    let input = vectors.get(&arc.related_pin)?;
+    let output = vectors.get(&arc.pin)?;
+    let directions = arc.directions();
+    let starts = [stimulus.rise_start(), stimulus.fall_start()];
+    for (at, leaving) in starts.into_iter().zip(directions.output) {
+        check_start(&arc.pin, measure::value_at(time, output, at)?, leaving, at, supply)?;
+    }
+    let crossing = |index: usize| {
+        measure::crossings(time, input, output, directions.input[index], directions.output[index], supply, thresholds, starts[index])
+    };
+    Ok([crossing(0)?, crossing(1)?])
+}
+
 /// Source and load settings of one arc at one point.
-pub fn point_commands(arc: &Arc, load: f64, stimulus: &Stimulus, supply: f64) -> Vec<String> {
+pub fn point_commands(arc: &Arc, load: f64, stimulus: &Stimulus, supply: f64) -> Result<Vec<String>> {
     let mut lines: Vec<String> = arc.side.iter().map(|(pin, level)| deck::hold(pin, *level)).collect();
-    lines.push(stimulus.pulse(&arc.related_pin, supply));
+    match &arc.drive {
+        Drive::Pulse => lines.push(stimulus.pulse(&arc.related_pin, supply)),
+        Drive::Enable { data } => lines.extend(stimulus.enable_pulses(&arc.related_pin, data, supply)?),
+    }
     lines.push(deck::load(load));
-    lines
+    Ok(lines)
 }
 
 /// Liberty when string of one input vector.
@@ -499,7 +661,7 @@ pub fn find_arc(
             .map(|(index, input)| (input.clone(), if bits[index] { supply } else { 0.0 }))
             .collect();
         let output_on_rise = if high_level { Direction::Rise } else { Direction::Fall };
-        found.push(Arc { related_pin: related_pin.to_string(), pin: pin.to_string(), side, output_on_rise });
+        found.push(Arc { related_pin: related_pin.to_string(), pin: pin.to_string(), side, output_on_rise, drive: Drive::Pulse });
     }
     match found.len() {
         0 => bail!("{cell}: no side state lets {related_pin} through to {pin}"),
@@ -578,6 +740,101 @@ pub fn truth_table(
     Ok((table, rows))
 }
 
+/// Output level and supply power of every reachable state of a latch, as a table of the open
+/// states by input bits and as level and leakage rows whose `when` names the inputs and the
+/// output. An open state is a DC point. A closed state is the settled end of a transient that
+/// writes it, and its output must hold the stored value, or the state fails naming `seed`.
+pub fn latch_states(
+    bench: &mut Bench,
+    cell: &str,
+    inputs: &[String],
+    latch: &LatchPins,
+    output: &str,
+    supplies: &[(String, f64)],
+    seed: Option<u64>,
+) -> Result<(TruthTable, Vec<Row>)> {
+    let sample = seed.map_or_else(|| "nominal sample".to_string(), |seed| format!("seed {seed}"));
+    let mut table = HashMap::new();
+    let mut rows = Vec::new();
+    for vector in vectors_of(inputs) {
+        let high = |pin: &str| vector.iter().any(|(name, bit)| name == pin && *bit);
+        let (open, data) = (high(&latch.enable), high(&latch.data));
+        let stored_values = if open { vec![data] } else { vec![false, true] };
+        for stored in stored_values {
+            let mut state = vector.clone();
+            state.push((output.to_string(), stored));
+            let when = when_string(&state);
+            let (level, power) = if open {
+                let levels: Vec<(String, f64)> =
+                    vector.iter().map(|(pin, high)| (pin.clone(), if *high { bench.supply } else { 0.0 })).collect();
+                bench.dc(&levels, output, supplies)
+            } else {
+                bench.closed_state(latch, data, stored, output, supplies, STATE_HOLD)
+            }
+            .with_context(|| format!("{cell} state {when}, {sample}"))?;
+            check_state(cell, &when, &sample, output, level, stored, bench.supply)?;
+            rows.push(Row { when: when.clone(), ..static_row("level", output, level) });
+            rows.push(Row { when, ..static_row("leakage", "", power) });
+            if open {
+                table.insert(vector.iter().map(|(_, high)| *high).collect(), level);
+            }
+        }
+    }
+    Ok((table, rows))
+}
+
+/// Fails unless the output of a state lies at the rail of its intended value.
+pub fn check_state(cell: &str, when: &str, sample: &str, output: &str, level: f64, intended: bool, supply: f64) -> Result<()> {
+    if rail(level, supply) != Some(intended) {
+        let name = if intended { "high" } else { "low" };
+        bail!("{cell} state {when}, {sample}: output {output} settles at {level:.4} V, not at its {name} rail");
+    }
+    Ok(())
+}
+
+/// The arc of one kit timing of a latch. The data input's arc is found on the open states alone,
+/// with the enable held high, and the enable's arc opens the latch on a stored state.
+pub fn latch_arc(cell: &str, inputs: &[String], table: &TruthTable, supply: f64, latch: &LatchPins, timing: &Timing, pin: &str) -> Result<Arc> {
+    let enable = inputs
+        .iter()
+        .position(|input| *input == latch.enable)
+        .ok_or_else(|| anyhow!("{cell}: latch enable {} is not an input", latch.enable))?;
+    if timing.related_pin == latch.data {
+        let open_inputs: Vec<String> = inputs.iter().filter(|input| **input != latch.enable).cloned().collect();
+        let open_table: TruthTable = table
+            .iter()
+            .filter(|(bits, _)| bits[enable])
+            .map(|(bits, level)| {
+                let rest = bits.iter().enumerate().filter(|(index, _)| *index != enable).map(|(_, bit)| *bit).collect();
+                (rest, *level)
+            })
+            .collect();
+        let mut arc = find_arc(cell, &open_inputs, &open_table, supply, &timing.related_pin, pin)?;
+        arc.side.push((latch.enable.clone(), supply));
+        arc.side.sort_by_key(|(name, _)| inputs.iter().position(|input| input == name));
+        Ok(arc)
+    } else if timing.related_pin == latch.enable {
+        if timing.timing_type != "rising_edge" {
+            bail!("{cell}: the enable arc {} to {pin} has timing_type {}, and only rising_edge is driven", latch.enable, timing.timing_type);
+        }
+        Ok(Arc {
+            related_pin: latch.enable.clone(),
+            pin: pin.to_string(),
+            side: Vec::new(),
+            output_on_rise: Direction::Rise,
+            drive: Drive::Enable { data: latch.data.clone() },
+        })
+    } else {
+        bail!("{cell}: arc {} to {pin} starts at neither the latch's data input nor its enable", timing.related_pin)
+    }
+}
+
+/// Setup, hold and minimum pulse width rows of a latch, nominal sample only, appended to the
+/// nominal rows after the capacitance. This bench measures none of them.
+fn constraint_rows(_bench: &mut Bench, _config: &Config, _cell: &str, _latch: &LatchPins, _arcs: &[Arc]) -> Result<Vec<Row>> {
+    Ok(Vec::new())
+}
+
 /// A nominal row with no edge, grid point or state.
 fn static_row(quantity: &str, pin: &str, value: f64) -> Row {
     Row {
@@ -619,9 +876,13 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
     let mut bench = Bench::new(&session, supply, Thresholds::from_header(&facts.header), &config.bench);
     let mut rows = Vec::new();
 
-    // take the DC truth table and leakage
-    let (table, dc_rows) = truth_table(&mut bench, &cell, &inputs, &output, &supplies)?;
-    rows.extend(dc_rows);
+    // take the DC truth table and leakage, and a latch's closed states from transients
+    let latch = LatchPins::read(&facts.structure, &inputs, &output)?;
+    let (table, state_rows) = match &latch {
+        None => truth_table(&mut bench, &cell, &inputs, &output, &supplies)?,
+        Some(latch) => latch_states(&mut bench, &cell, &inputs, latch, &output, &supplies, None)?,
+    };
+    rows.extend(state_rows);
 
     // find the side state that lets each kit arc through
     let mut arcs = Vec::new();
@@ -630,7 +891,10 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
             if let Some(when) = &timing.when {
                 bail!("{cell}: arc {} to {} has when \"{when}\", which the bench does not drive yet", timing.related_pin, pin.name);
             }
-            arcs.push(find_arc(&cell, &inputs, &table, supply, &timing.related_pin, &pin.name)?);
+            arcs.push(match &latch {
+                None => find_arc(&cell, &inputs, &table, supply, &timing.related_pin, &pin.name)?,
+                Some(latch) => latch_arc(&cell, &inputs, &table, supply, latch, timing, &pin.name)?,
+            });
         }
     }
     if arcs.is_empty() {
@@ -694,7 +958,7 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         for &slew in &refinement.slews {
             for &load in &refinement.loads {
                 let (stimulus, fine) = stimuli[&(slew.to_bits(), load.to_bits())][index];
-                let schedule = schedule(&stimulus, slew, &fine, arc.output_on_rise, &spreads[index], &bench.thresholds, &bench.stepping)?;
+                let schedule = schedule(&stimulus, slew, &fine, arc.directions(), &spreads[index], &bench.thresholds, &bench.stepping)?;
                 let mut point = Point { arc: index, slew, load, stimulus, schedule, nominal: fine };
                 point.nominal = bench
                     .sample_edges(arc, &point)
@@ -715,6 +979,11 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         let (rise, fall) = bench.capacitance(arc, config.bench.capacitance_slew_ns * 1e-9, config.bench.capacitance_load_ff * FEMTO)?;
         rows.push(Row { edge: "rise".to_string(), ..static_row("capacitance", input, rise) });
         rows.push(Row { edge: "fall".to_string(), ..static_row("capacitance", input, fall) });
+    }
+
+    // append the latch's constraint rows
+    if let Some(latch) = &latch {
+        rows.extend(constraint_rows(&mut bench, config, &cell, latch, &arcs)?);
     }
 
     let seeds = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
@@ -820,8 +1089,9 @@ where
     for point in points {
         let arc = &arcs[point.arc];
         let measured = edges(point)?;
-        for (input_edge, edge) in [(Direction::Rise, measured[0]), (Direction::Fall, measured[1])] {
-            let output_edge = if input_edge == Direction::Rise { arc.output_on_rise } else { arc.output_on_rise.opposite() };
+        let directions = arc.directions();
+        for (index, edge) in measured.into_iter().enumerate() {
+            let (input_edge, output_edge) = (directions.input[index], directions.output[index]);
             for (quantity, value) in [("delay", edge.delay), ("transition", edge.transition)] {
                 rows.push(Row {
                     sample,
@@ -1044,6 +1314,270 @@ mod tests {
         let error = find_arc("nokit", &inputs, &table, SUPPLY, "A", "X").unwrap_err();
         println!("{error}");
         assert!(error.to_string().contains("A&!SLEEP"));
+    }
+
+    fn latch_structure(enable: &str, data: &str, function: &str) -> CellStructure {
+        use crate::kit::liberty::{Latch, Pin};
+        let pin = |name: &str, direction: &str, function: Option<&str>| Pin {
+            name: name.to_string(),
+            direction: direction.to_string(),
+            function: function.map(str::to_string),
+            attributes: Vec::new(),
+            timings: Vec::new(),
+        };
+        CellStructure {
+            name: "nokit_latch".to_string(),
+            attributes: Vec::new(),
+            pg_pins: Vec::new(),
+            pins: vec![pin("D", "input", None), pin("Q", "output", Some(function)), pin("SLEEP_B", "input", None)],
+            leakage_when: Vec::new(),
+            latch: Some(Latch {
+                variables: ("IQ".to_string(), "IQ_N".to_string()),
+                attributes: vec![("data_in".to_string(), data.to_string()), ("enable".to_string(), enable.to_string())],
+            }),
+        }
+    }
+
+    fn latch_pins() -> LatchPins {
+        LatchPins { enable: "SLEEP_B".to_string(), data: "D".to_string() }
+    }
+
+    fn timing(related_pin: &str, timing_type: &str) -> Timing {
+        Timing { related_pin: related_pin.to_string(), timing_sense: None, timing_type: timing_type.to_string(), when: None }
+    }
+
+    fn enable_arc() -> Arc {
+        Arc {
+            related_pin: "SLEEP_B".to_string(),
+            pin: "Q".to_string(),
+            side: Vec::new(),
+            output_on_rise: Direction::Rise,
+            drive: Drive::Enable { data: "D".to_string() },
+        }
+    }
+
+    #[test]
+    fn latch_pins_of_the_kit_form() {
+        let inputs = names(&["D", "SLEEP_B"]);
+        let pins = LatchPins::read(&latch_structure("SLEEP_B", "D", "IQ"), &inputs, "Q").unwrap();
+        assert_eq!(pins, Some(latch_pins()));
+        let plain = CellStructure { latch: None, ..latch_structure("SLEEP_B", "D", "IQ") };
+        assert_eq!(LatchPins::read(&plain, &inputs, "Q").unwrap(), None);
+    }
+
+    #[test]
+    fn latch_pins_refuse_what_the_bench_does_not_drive() {
+        let inputs = names(&["D", "SLEEP_B"]);
+        let error = |structure: CellStructure, inputs: &[String]| {
+            let message = LatchPins::read(&structure, inputs, "Q").unwrap_err().to_string();
+            println!("{message}");
+            message
+        };
+        assert!(error(latch_structure("!SLEEP_B", "D", "IQ"), &inputs).contains("latch enable \"!SLEEP_B\" is not an input pin"));
+        assert!(error(latch_structure("SLEEP_B", "E", "IQ"), &inputs).contains("latch data_in \"E\""));
+        assert!(error(latch_structure("SLEEP_B", "SLEEP_B", "IQ"), &inputs).contains("exactly one enable and one data input"));
+        assert!(error(latch_structure("SLEEP_B", "D", "IQ_N"), &inputs).contains("function Some(\"IQ_N\")"));
+        assert!(error(latch_structure("SLEEP_B", "D", "IQ"), &names(&["D", "SLEEP_B", "RESET"])).contains("exactly one enable"));
+        let mut cleared = latch_structure("SLEEP_B", "D", "IQ");
+        cleared.latch.as_mut().unwrap().attributes.push(("clear".to_string(), "RESET".to_string()));
+        assert!(error(cleared, &inputs).contains("latch attribute clear"));
+        let mut missing = latch_structure("SLEEP_B", "D", "IQ");
+        missing.latch.as_mut().unwrap().attributes.remove(0);
+        assert!(error(missing, &inputs).contains("the latch has no data_in"));
+    }
+
+    #[test]
+    fn latch_data_arc_sees_the_open_states_only() {
+        // closed states at mid-rail, and levels that would let D through with the latch closed
+        // too, must not reach the side-state search
+        let inputs = names(&["D", "SLEEP_B"]);
+        let mut table = TruthTable::new();
+        table.insert(vec![false, true], 0.0);
+        table.insert(vec![true, true], SUPPLY);
+        let data = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("D", "combinational"), "Q").unwrap();
+        assert_eq!(data.side, vec![("SLEEP_B".to_string(), SUPPLY)]);
+        assert_eq!((data.output_on_rise, data.drive.clone()), (Direction::Rise, Drive::Pulse));
+        table.insert(vec![false, false], 0.0);
+        table.insert(vec![true, false], SUPPLY);
+        assert!(find_arc("nokit", &inputs, &table, SUPPLY, "D", "Q").unwrap_err().to_string().contains("2 side states"));
+        let again = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("D", "combinational"), "Q").unwrap();
+        assert_eq!(again.side, data.side);
+
+        // an open state missing from the table fails
+        table.remove(&vec![true, true]);
+        let error = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("D", "combinational"), "Q").unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("no level for D"));
+    }
+
+    #[test]
+    fn latch_enable_arc_and_unknown_arcs() {
+        let inputs = names(&["D", "SLEEP_B"]);
+        let table = TruthTable::new();
+        let enable = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("SLEEP_B", "rising_edge"), "Q").unwrap();
+        assert_eq!(enable.drive, Drive::Enable { data: "D".to_string() });
+        assert!(enable.side.is_empty());
+        let falling = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("SLEEP_B", "falling_edge"), "Q").unwrap_err();
+        assert!(falling.to_string().contains("only rising_edge is driven"));
+        let other = latch_arc("nokit", &inputs, &table, SUPPLY, &latch_pins(), &timing("RESET", "clear"), "Q").unwrap_err();
+        assert!(other.to_string().contains("neither the latch's data input nor its enable"));
+    }
+
+    #[test]
+    fn directions_of_each_drive() {
+        let pulse = Arc { drive: Drive::Pulse, output_on_rise: Direction::Fall, ..enable_arc() };
+        assert_eq!(pulse.directions(), Directions { input: [Direction::Rise, Direction::Fall], output: [Direction::Fall, Direction::Rise] });
+        assert_eq!(enable_arc().directions(), Directions { input: [Direction::Rise; 2], output: [Direction::Rise, Direction::Fall] });
+
+        // a setup written before the drive existed reads as a pulse
+        let old = r#"{"related_pin":"A","pin":"X","side":[["SLEEP",0.0]],"output_on_rise":"Rise"}"#;
+        let arc: Arc = serde_json::from_str(old).unwrap();
+        assert_eq!(arc.drive, Drive::Pulse);
+        let text = serde_json::to_string(&enable_arc()).unwrap();
+        let back: Arc = serde_json::from_str(&text).unwrap();
+        assert_eq!(back.drive, enable_arc().drive);
+    }
+
+    /// Enable stimulus of 100 ps ramps on a 220 ps preamble: the first opening from 240 ps and the
+    /// second from 860 ps, with the second closing at 640 ps.
+    fn enable_stimulus() -> Stimulus {
+        let preamble = Preamble { close_ramp: 10e-12, settle: 100e-12, data_ramp: 10e-12 };
+        Stimulus::enable_at_slew(&measure::tests::THRESHOLDS, 60e-12, 1e-12, preamble).unwrap().window(300e-12, 300e-12)
+    }
+
+    /// Vectors of an enable transient on a 1 V supply, Q given as corners (ps, V).
+    fn enable_vectors(q: &[(f64, f64)]) -> Vectors {
+        let sleep = [(0.0, 1.0), (20.0, 1.0), (30.0, 0.0), (240.0, 0.0), (340.0, 1.0), (640.0, 1.0), (650.0, 0.0), (860.0, 0.0), (960.0, 1.0), (1260.0, 1.0)];
+        let mut times: Vec<f64> = sleep.iter().chain(q).map(|(time, _)| *time).collect();
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let sample = |corners: &[(f64, f64)], time: f64| {
+            let x: Vec<f64> = corners.iter().map(|(at, _)| at * PICO).collect();
+            let y: Vec<f64> = corners.iter().map(|(_, level)| *level).collect();
+            measure::value_at(&x, &y, time).unwrap()
+        };
+        let time: Vec<f64> = times.iter().map(|time| time * PICO).collect();
+        let mut vectors = Vectors::default();
+        vectors.columns.insert("sleep_b".to_string(), time.iter().map(|at| sample(&sleep, *at)).collect());
+        vectors.columns.insert("q".to_string(), time.iter().map(|at| sample(q, *at)).collect());
+        vectors.columns.insert("time".to_string(), time);
+        vectors
+    }
+
+    #[test]
+    fn enable_crossings_by_hand() {
+        let stimulus = enable_stimulus();
+        assert!((stimulus.rise_start() - 240e-12).abs() < 1e-21 && (stimulus.fall_start() - 860e-12).abs() < 1e-21, "{stimulus:?}");
+
+        // Q rises over 390 to 490 ps and falls over 1000 to 1100 ps
+        let q = [(0.0, 0.0), (390.0, 0.0), (490.0, 1.0), (1000.0, 1.0), (1100.0, 0.0), (1260.0, 0.0)];
+        let edges = edge_crossings(&enable_arc(), &stimulus, &enable_vectors(&q), 1.0, &measure::tests::THRESHOLDS).unwrap();
+        let [first, second] = edges.map(|crossings| crossings.edge());
+        println!("first {first:?}, second {second:?}");
+        assert!((first.delay - 150e-12).abs() < 1e-18 && (first.transition - 60e-12).abs() < 1e-18);
+        assert!((second.delay - 140e-12).abs() < 1e-18 && (second.transition - 60e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn enable_crossings_fail_on_a_missing_edge_or_a_wrong_start() {
+        let stimulus = enable_stimulus();
+        let measure = |q: &[(f64, f64)]| {
+            let error = edge_crossings(&enable_arc(), &stimulus, &enable_vectors(q), 1.0, &measure::tests::THRESHOLDS).unwrap_err();
+            println!("{error}");
+            error.to_string()
+        };
+
+        // Q stays high after the second opening: its edge is missing
+        let kept = [(0.0, 0.0), (390.0, 0.0), (490.0, 1.0), (1260.0, 1.0)];
+        assert!(measure(&kept).contains("no fall crossing"));
+
+        // Q rises, then drops back before the second opening and never falls after it
+        let dropped = [(0.0, 0.0), (390.0, 0.0), (490.0, 1.0), (700.0, 1.0), (800.0, 0.0), (1260.0, 0.0)];
+        assert!(measure(&dropped).contains("before its fall edge"));
+
+        // a stored high where the preamble should have left a low
+        let stored_high = [(0.0, 1.0), (1000.0, 1.0), (1100.0, 0.0), (1260.0, 0.0)];
+        assert!(measure(&stored_high).contains("output Q sits at 1.000 V before its rise edge"));
+
+        // Q never rises after the first opening, so the second opening starts low
+        let never = [(0.0, 0.0), (860.0, 0.0), (861.0, 1.0), (1260.0, 1.0)];
+        assert!(measure(&never).contains("before its fall edge"));
+        let late = [(0.0, 0.0), (1260.0, 0.0)];
+        assert!(measure(&late).contains("before its fall edge"));
+    }
+
+    #[test]
+    fn enable_rows_name_a_rising_enable_twice() {
+        let stimulus = enable_stimulus();
+        let schedule = schedule_with_margins(
+            &stimulus,
+            60e-12,
+            &[edge(6e-11); 2],
+            enable_arc().directions(),
+            [0.0; 2],
+            &measure::tests::THRESHOLDS,
+            &Stepping { divisor: 20.0, edge_divisor: 40.0, min: 0.5e-12, max: 20e-12, sigmas: 6.0, transitions: 1.0 },
+        )
+        .unwrap();
+        let point = Point { arc: 0, slew: 60e-12, load: 1e-15, stimulus, schedule, nominal: [edge(6e-11), edge(7e-11)] };
+        let rows = point_rows(&[enable_arc()], &[point], 0, None, |point| Ok(point.nominal)).unwrap();
+        let names: Vec<(String, String, String)> =
+            rows.iter().map(|row| (row.quantity.clone(), row.related_edge.clone(), row.edge.clone())).collect();
+        let expected = [("delay", "rise", "rise"), ("transition", "rise", "rise"), ("delay", "rise", "fall"), ("transition", "rise", "fall")];
+        assert_eq!(names, expected.map(|(a, b, c)| (a.to_string(), b.to_string(), c.to_string())));
+        assert!(rows.iter().all(|row| row.related_pin == "SLEEP_B" && row.pin == "Q" && row.when.is_empty()));
+    }
+
+    #[test]
+    fn enable_commands_set_both_inputs() {
+        let stimulus = enable_stimulus();
+        let lines = point_commands(&enable_arc(), 2e-15, &stimulus, 1.8).unwrap();
+        for line in &lines {
+            println!("{line}");
+        }
+        assert_eq!(lines.len(), 3);
+        let fields = |line: &str, source: &str| -> Vec<f64> {
+            let list = line.strip_prefix(&format!("alter @{source}[pulse] = [ ")).and_then(|rest| rest.strip_suffix(" ]")).unwrap();
+            list.split(' ').map(|field| field.parse().unwrap()).collect()
+        };
+        let near = |found: Vec<f64>, expected: &[f64]| found.len() == expected.len() && found.iter().zip(expected).all(|(a, b)| (a - b).abs() < 1e-21);
+
+        // the enable closes at 20 ps, opens over 100 ps at 240 ps and every 620 ps after
+        assert!(near(fields(&lines[0], "vsleep_b"), &[1.8, 0.0, 20e-12, 10e-12, 100e-12, 210e-12, 620e-12]), "{}", lines[0]);
+
+        // the data input rises at 130 ps and falls 620 ps later, once
+        assert!(near(fields(&lines[1], "vd"), &[0.0, 1.8, 130e-12, 10e-12, 10e-12, 610e-12, 2.0 * stimulus.stop]), "{}", lines[1]);
+        assert_eq!(lines[2], "alter cload 2e-15");
+        let pulse = Arc { drive: Drive::Pulse, ..enable_arc() };
+        assert!(point_commands(&pulse, 2e-15, &Stimulus { preamble: None, ..stimulus }, 1.8).unwrap()[0].starts_with("alter @vsleep_b[pulse] = [ 0 1.8e0 2.4e-10 "));
+        assert!(point_commands(&enable_arc(), 2e-15, &Stimulus { preamble: None, ..stimulus }, 1.8).is_err());
+    }
+
+    #[test]
+    fn settled_power_just_past_a_thousandth() {
+        let end = 8e-12;
+        assert!(check_settled(end, end * (1.0 + 0.999e-3)).is_ok());
+        assert!(check_settled(end, end * (1.0 - 0.999e-3)).is_ok());
+        assert!(check_settled(end, end * (1.0 + 1.001e-3)).is_err());
+        assert!(check_settled(end, end * (1.0 - 1.001e-3)).is_err());
+
+        // the ringing that the trapezoidal rule leaves flips sign between points
+        let error = check_settled(8e-7, -8e-7).unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("not settled"));
+        assert!(check_settled(f64::NAN, end).is_err());
+        assert!(check_settled(end, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn state_level_must_sit_at_its_rail() {
+        assert!(check_state("nokit", "D&!SLEEP_B&Q", "seed 3", "Q", 0.9 * SUPPLY + 1e-9, true, SUPPLY).is_ok());
+        assert!(check_state("nokit", "D&!SLEEP_B&!Q", "seed 3", "Q", 0.1 * SUPPLY - 1e-9, false, SUPPLY).is_ok());
+        let error = check_state("nokit", "D&!SLEEP_B&Q", "seed 3", "Q", 0.9 * SUPPLY - 1e-9, true, SUPPLY).unwrap_err();
+        println!("{error}");
+        assert!(error.to_string().contains("nokit state D&!SLEEP_B&Q, seed 3: output Q settles at"));
+        assert!(check_state("nokit", "D&!SLEEP_B&!Q", "nominal sample", "Q", SUPPLY, false, SUPPLY).is_err());
+        assert!(check_state("nokit", "D&!SLEEP_B&!Q", "nominal sample", "Q", f64::NAN, false, SUPPLY).is_err());
     }
 
     #[test]

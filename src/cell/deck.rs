@@ -58,7 +58,25 @@ pub fn hold(pin: &str, level: f64) -> String {
     format!("alter @{}[pulse] = [ {level:e} {level:e} 0 1e-12 1e-12 1 2 ]", source_name(pin))
 }
 
-/// Input edge timing of one transient: a rising ramp at `start`, a falling ramp after `width`.
+/// Closing edge and data change that an enable arc puts ahead of each of its measured edges.
+/// The enable falls over `close_ramp`, the data input changes over `data_ramp` a settling time
+/// later, and the measured edge follows after a second settling time.
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Preamble {
+    pub close_ramp: f64,
+    pub settle: f64,
+    pub data_ramp: f64,
+}
+
+impl Preamble {
+    pub fn length(&self) -> f64 {
+        self.close_ramp + 2.0 * self.settle + self.data_ramp
+    }
+}
+
+/// Input edge timing of one transient: the first measured ramp at `start`, the second after
+/// `width`. On a pulse drive `rise_ramp` rises and `fall_ramp` falls. On an enable drive both
+/// measured ramps rise, and `width` holds the preamble of the second one.
 #[derive(Debug, Clone, Copy, PartialEq, serde::Serialize, serde::Deserialize)]
 pub struct Stimulus {
     pub start: f64,
@@ -67,6 +85,8 @@ pub struct Stimulus {
     pub width: f64,
     pub stop: f64,
     pub max_step: f64,
+    #[serde(default)]
+    pub preamble: Option<Preamble>,
 }
 
 impl Stimulus {
@@ -75,13 +95,49 @@ impl Stimulus {
         let rise_ramp = thresholds.ramp(slew, Direction::Rise)?;
         let fall_ramp = thresholds.ramp(slew, Direction::Fall)?;
         let start = 20e-12;
-        Ok(Stimulus { start, rise_ramp, fall_ramp, width: 0.0, stop: start + rise_ramp + fall_ramp, max_step })
+        Ok(Stimulus { start, rise_ramp, fall_ramp, width: 0.0, stop: start + rise_ramp + fall_ramp, max_step, preamble: None })
     }
 
-    /// The same ramps with `width` between them and `tail` after the falling one.
+    /// Two rising ramps of one library slew on the enable, each after its preamble, the first
+    /// preamble starting at 20 ps.
+    pub fn enable_at_slew(thresholds: &Thresholds, slew: f64, max_step: f64, preamble: Preamble) -> Result<Stimulus> {
+        let ramp = thresholds.ramp(slew, Direction::Rise)?;
+        let lead = preamble.length();
+        if !(preamble.close_ramp > 0.0 && preamble.data_ramp > 0.0 && preamble.settle > 0.0 && lead.is_finite()) {
+            bail!("enable preamble {preamble:?} needs positive ramps and settling time");
+        }
+        let start = 20e-12 + lead;
+        Ok(Stimulus { start, rise_ramp: ramp, fall_ramp: ramp, width: lead, stop: start + ramp + lead + ramp, max_step, preamble: Some(preamble) })
+    }
+
+    /// The same ramps with `width` between them, besides any preamble, and `tail` after the second one.
     pub fn window(&self, width: f64, tail: f64) -> Stimulus {
+        let width = width + self.lead();
         let stop = self.start + self.rise_ramp + width + self.fall_ramp + tail;
         Stimulus { width, stop, ..*self }
+    }
+
+    /// The same edges with the preamble's closing ramp replaced, every gap kept.
+    pub fn with_close_ramp(&self, close_ramp: f64) -> Result<Stimulus> {
+        let Some(preamble) = self.preamble else {
+            bail!("a pulse stimulus has no closing ramp");
+        };
+        if !(close_ramp.is_finite() && close_ramp > 0.0) {
+            bail!("closing ramp {close_ramp:e} s is not a positive time");
+        }
+        let shift = close_ramp - preamble.close_ramp;
+        Ok(Stimulus {
+            start: self.start + shift,
+            width: self.width + shift,
+            stop: self.stop + 2.0 * shift,
+            preamble: Some(Preamble { close_ramp, ..preamble }),
+            ..*self
+        })
+    }
+
+    /// Time that the preamble takes ahead of each measured edge; none on a pulse drive.
+    pub fn lead(&self) -> f64 {
+        self.preamble.map_or(0.0, |preamble| preamble.length())
     }
 
     pub fn rise_start(&self) -> f64 {
@@ -100,6 +156,21 @@ impl Stimulus {
         self.fall_start() + self.fall_ramp
     }
 
+    /// Start and end of the measured input ramps, in time order.
+    pub fn ramps(&self) -> [(f64, f64); 2] {
+        [(self.rise_start(), self.rise_end()), (self.fall_start(), self.fall_end())]
+    }
+
+    /// Start and end of the enable's closing ramp ahead of each measured edge.
+    pub fn closings(&self) -> Result<[(f64, f64); 2]> {
+        let Some(preamble) = self.preamble else {
+            bail!("a pulse stimulus does not close a latch");
+        };
+        let lead = preamble.length();
+        let closing = |start: f64| (start - lead, start - lead + preamble.close_ramp);
+        Ok([closing(self.rise_start()), closing(self.fall_start())])
+    }
+
     /// Rising then falling ramp on the switching input, each a full swing.
     pub fn pulse(&self, pin: &str, high: f64) -> String {
         format!(
@@ -111,6 +182,39 @@ impl Stimulus {
             self.width,
             self.stop * 2.0
         )
+    }
+
+    /// Enable and data sources of an enable drive. The enable is a pulse of two periods that
+    /// closes fast and opens on the measured ramp. The data input rises inside the first
+    /// closed time and falls inside the second, so the first opening raises the output from a
+    /// stored low and the second lowers it from a stored high.
+    pub fn enable_pulses(&self, enable: &str, data: &str, high: f64) -> Result<[String; 2]> {
+        let Some(preamble) = self.preamble else {
+            bail!("an enable drive needs a stimulus with a preamble");
+        };
+        if self.fall_ramp != self.rise_ramp {
+            bail!("both measured ramps of an enable drive rise, so they must be equal, got {:e} s and {:e} s", self.rise_ramp, self.fall_ramp);
+        }
+        let lead = preamble.length();
+        let period = self.rise_ramp + self.width;
+        let closing = self.start - lead;
+        let enable_line = format!(
+            "alter @{}[pulse] = [ {high:e} 0 {closing:e} {:e} {:e} {:e} {period:e} ]",
+            source_name(enable),
+            preamble.close_ramp,
+            self.rise_ramp,
+            lead - preamble.close_ramp
+        );
+        let data_line = format!(
+            "alter @{}[pulse] = [ 0 {high:e} {:e} {:e} {:e} {:e} {:e} ]",
+            source_name(data),
+            closing + preamble.close_ramp + preamble.settle,
+            preamble.data_ramp,
+            preamble.data_ramp,
+            period - preamble.data_ramp,
+            self.stop * 2.0
+        );
+        Ok([enable_line, data_line])
     }
 
     pub fn tran(&self) -> String {
@@ -182,5 +286,41 @@ mod tests {
 
         let garbled = Thresholds { slew_derate: f64::NAN, ..thresholds };
         assert!(Stimulus::at_slew(&garbled, 1.2e-9, 5e-12).is_err());
+    }
+
+    #[test]
+    fn enable_stimulus_keeps_its_preamble_ahead_of_each_opening() {
+        // kit thresholds: a 60 ps slew is a 100 ps ramp
+        let thresholds = crate::cell::measure::tests::THRESHOLDS;
+        let preamble = Preamble { close_ramp: 20e-12, settle: 400e-12, data_ramp: 20e-12 };
+        let stimulus = Stimulus::enable_at_slew(&thresholds, 60e-12, 5e-12, preamble).unwrap().window(300e-12, 200e-12);
+        println!("{stimulus:?}");
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-21;
+        assert!(close(stimulus.lead(), 840e-12));
+        assert!(close(stimulus.rise_ramp, 100e-12) && close(stimulus.fall_ramp, 100e-12));
+        assert!(close(stimulus.rise_start(), 860e-12) && close(stimulus.fall_start(), 2100e-12));
+        assert!(close(stimulus.stop, 2400e-12));
+        let [first, second] = stimulus.closings().unwrap();
+        assert!(close(first.0, 20e-12) && close(first.1, 40e-12) && close(second.0, 1260e-12) && close(second.1, 1280e-12));
+
+        // a slower closing ramp moves both openings and keeps every gap
+        let slower = stimulus.with_close_ramp(120e-12).unwrap();
+        assert!(close(slower.rise_start(), 960e-12) && close(slower.fall_start(), 2300e-12) && close(slower.stop, 2600e-12));
+        let [first, second] = slower.closings().unwrap();
+        assert!(close(first.0, 20e-12) && close(second.0, 1360e-12) && close(second.1, 1480e-12));
+        assert!(stimulus.with_close_ramp(0.0).is_err());
+        assert!(stimulus.with_close_ramp(f64::NAN).is_err());
+
+        // a pulse stimulus keeps its width and has no closing
+        let pulse = Stimulus::at_slew(&thresholds, 60e-12, 5e-12).unwrap();
+        assert_eq!(pulse.window(300e-12, 200e-12).width, 300e-12);
+        assert!(pulse.closings().is_err() && pulse.with_close_ramp(20e-12).is_err());
+        assert!(pulse.enable_pulses("SLEEP_B", "D", 1.8).is_err());
+
+        // unequal ramps or a preamble without time are refused
+        let skewed = Stimulus { fall_ramp: 90e-12, ..stimulus };
+        assert!(skewed.enable_pulses("SLEEP_B", "D", 1.8).unwrap_err().to_string().contains("must be equal"));
+        let instant = Preamble { settle: 0.0, ..preamble };
+        assert!(Stimulus::enable_at_slew(&thresholds, 60e-12, 5e-12, instant).is_err());
     }
 }

@@ -25,6 +25,20 @@ impl Direction {
     }
 }
 
+/// Input and output direction of the two measured edges of one transient, in time order.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Directions {
+    pub input: [Direction; 2],
+    pub output: [Direction; 2],
+}
+
+impl Directions {
+    /// A rising and then a falling input, with `on_rise` the output edge of the rising one.
+    pub fn pulse(on_rise: Direction) -> Directions {
+        Directions { input: [Direction::Rise, Direction::Fall], output: [on_rise, on_rise.opposite()] }
+    }
+}
+
 /// Measurement thresholds as fractions of the supply.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Thresholds {
@@ -51,6 +65,14 @@ impl Thresholds {
             upper_rise: header.slew_upper_threshold_pct_rise / 100.0,
             upper_fall: header.slew_upper_threshold_pct_fall / 100.0,
             slew_derate: header.slew_derate_from_library,
+        }
+    }
+
+    /// Share of a full input ramp that passes before the input crosses its delay threshold.
+    pub fn crossing_share(&self, direction: Direction) -> f64 {
+        match direction {
+            Direction::Rise => self.input_rise,
+            Direction::Fall => 1.0 - self.input_fall,
         }
     }
 
@@ -324,6 +346,18 @@ pub(crate) mod tests {
         println!("output rise: {rise:?}");
         assert!((rise.delay - 0.475e-9).abs() < 1e-15, "{rise:?}");
         assert!((rise.transition - 2.4e-9).abs() < 1e-15, "{rise:?}");
+    }
+
+    #[test]
+    fn crossing_share_of_each_input_edge() {
+        // a falling input crosses 60% after 40% of its ramp
+        assert!((SKEWED.crossing_share(Direction::Rise) - 0.4).abs() < 1e-15);
+        assert!((SKEWED.crossing_share(Direction::Fall) - 0.4).abs() < 1e-15);
+        let thresholds = Thresholds { input_rise: 0.3, input_fall: 0.7, ..SKEWED };
+        assert!((thresholds.crossing_share(Direction::Rise) - 0.3).abs() < 1e-15);
+        assert!((thresholds.crossing_share(Direction::Fall) - 0.3).abs() < 1e-15);
+        let thresholds = Thresholds { input_rise: 0.3, input_fall: 0.6, ..SKEWED };
+        assert!((thresholds.crossing_share(Direction::Fall) - 0.4).abs() < 1e-15);
     }
 
     #[test]

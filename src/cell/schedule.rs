@@ -4,7 +4,7 @@ use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
 use super::deck::Stimulus;
-use super::measure::{Crossings, Direction, Edge, Thresholds};
+use super::measure::{Crossings, Directions, Edge, Thresholds};
 use crate::ngspice::StepWindow;
 
 const PICO: f64 = 1e-12;
@@ -132,14 +132,14 @@ pub fn schedule(
     stimulus: &Stimulus,
     slew: f64,
     nominal: &[Edge; 2],
-    output_on_rise: Direction,
+    directions: Directions,
     spreads: &[Spread; 2],
     thresholds: &Thresholds,
     stepping: &Stepping,
 ) -> Result<Schedule> {
     let inputs = [(stimulus.rise_ramp, nominal[0].delay), (stimulus.fall_ramp, nominal[1].delay)];
     let margins = [0, 1].map(|index| stepping.sigmas * spreads[index].at(inputs[index].0, inputs[index].1));
-    schedule_with_margins(stimulus, slew, nominal, output_on_rise, margins, thresholds, stepping)
+    schedule_with_margins(stimulus, slew, nominal, directions, margins, thresholds, stepping)
 }
 
 /// Builds a schedule whose edge windows reach `margins` and `transitions` full output swings to
@@ -148,7 +148,7 @@ pub fn schedule_with_margins(
     stimulus: &Stimulus,
     slew: f64,
     nominal: &[Edge; 2],
-    output_on_rise: Direction,
+    directions: Directions,
     margins: [f64; 2],
     thresholds: &Thresholds,
     stepping: &Stepping,
@@ -159,13 +159,13 @@ pub fn schedule_with_margins(
         StepWindow { start: stimulus.fall_start(), end: stimulus.fall_end(), step: ramp_step },
     ];
     let inputs = [
-        (Direction::Rise, stimulus.rise_start(), stimulus.rise_ramp, thresholds.input_rise),
-        (Direction::Fall, stimulus.fall_start(), stimulus.fall_ramp, 1.0 - thresholds.input_fall),
+        (stimulus.rise_start(), stimulus.rise_ramp, thresholds.crossing_share(directions.input[0])),
+        (stimulus.fall_start(), stimulus.fall_ramp, thresholds.crossing_share(directions.input[1])),
     ];
     let edge_step = stepping.edge_step(nominal[0].transition.min(nominal[1].transition));
     let mut edges = Vec::new();
-    for (index, (input_direction, ramp_start, ramp, share)) in inputs.into_iter().enumerate() {
-        let output_direction = if input_direction == Direction::Rise { output_on_rise } else { output_on_rise.opposite() };
+    for (index, (ramp_start, ramp, share)) in inputs.into_iter().enumerate() {
+        let output_direction = directions.output[index];
         let edge = nominal[index];
         let swing = thresholds.ramp(edge.transition, output_direction)?;
         let centre = ramp_start + share * ramp + edge.delay;
@@ -183,6 +183,7 @@ pub fn schedule_with_margins(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::measure::Direction;
 
     const PS: f64 = 1e-12;
 
@@ -205,10 +206,10 @@ mod tests {
         (a - b).abs() <= 1e-9 * b.abs().max(1e-12)
     }
 
-    fn hand_schedule(output_on_rise: Direction, spreads: [Spread; 2]) -> Schedule {
+    fn hand_schedule(directions: Directions, spreads: [Spread; 2]) -> Schedule {
         let stimulus = Stimulus::at_slew(&SKEWED, 100.0 * PS, 5.0 * PS).unwrap().window(1000.0 * PS, 500.0 * PS);
         let nominal = [Edge { delay: 50.0 * PS, transition: 30.0 * PS }, Edge { delay: 80.0 * PS, transition: 40.0 * PS }];
-        schedule(&stimulus, 100.0 * PS, &nominal, output_on_rise, &spreads, &SKEWED, &STEPPING).unwrap()
+        schedule(&stimulus, 100.0 * PS, &nominal, directions, &spreads, &SKEWED, &STEPPING).unwrap()
     }
 
     #[test]
@@ -235,7 +236,7 @@ mod tests {
     #[test]
     fn schedule_by_hand_for_a_buffer() {
         let spreads = [Spread { per_ramp: 0.01, per_delay: 0.02, floor: 1.0 * PS }, Spread { per_ramp: 0.03, per_delay: 0.01, floor: 2.0 * PS }];
-        let schedule = hand_schedule(Direction::Rise, spreads);
+        let schedule = hand_schedule(Directions::pulse(Direction::Rise), spreads);
         assert!(close(schedule.coarse, 20.0 * PS));
 
         // ramps of 166.67 ps and 125 ps from 20 ps and 1186.67 ps, on a twentieth of the slew
@@ -260,7 +261,7 @@ mod tests {
     #[test]
     fn schedule_of_an_inverter_takes_the_falling_swing_first() {
         let spreads = [Spread { per_ramp: 0.01, per_delay: 0.02, floor: 1.0 * PS }, Spread { per_ramp: 0.03, per_delay: 0.01, floor: 2.0 * PS }];
-        let schedule = hand_schedule(Direction::Fall, spreads);
+        let schedule = hand_schedule(Directions::pulse(Direction::Fall), spreads);
 
         // the output falls on the rising input: a 37.5 ps swing, reach 22 + 56.25 ps
         let first = schedule.edges[0];
@@ -274,9 +275,25 @@ mod tests {
     }
 
     #[test]
+    fn schedule_of_an_enable_arc_takes_the_rising_share_twice() {
+        let spreads = [Spread { per_ramp: 0.01, per_delay: 0.02, floor: 1.0 * PS }, Spread { per_ramp: 0.03, per_delay: 0.01, floor: 2.0 * PS }];
+        let enable = Directions { input: [Direction::Rise; 2], output: [Direction::Rise, Direction::Fall] };
+        let schedule = hand_schedule(enable, spreads);
+        let pulse = hand_schedule(Directions::pulse(Direction::Rise), spreads);
+        assert_eq!(schedule.edges[0], pulse.edges[0]);
+
+        // second edge: centre 1186.67 + 0.3 x 125 + 80 ps on a rising input, the falling swing of 50 ps
+        let second = schedule.edges[1];
+        let centre = (1304.0 + 1.0 / 6.0) * PS;
+        println!("second window {:.3} to {:.3} ps", second.window.start / PS, second.window.end / PS);
+        assert!(close(second.window.start, centre - 114.3 * PS) && close(second.window.end, centre + 114.3 * PS), "{second:?}");
+        assert!(close(second.clearance, 25.0 * PS));
+    }
+
+    #[test]
     fn wide_spread_opens_the_window_with_its_ramp() {
         let spreads = [Spread { per_ramp: 0.0, per_delay: 0.0, floor: 20.0 * PS }, Spread { per_ramp: 0.0, per_delay: 0.0, floor: 2.0 * PS }];
-        let schedule = hand_schedule(Direction::Rise, spreads);
+        let schedule = hand_schedule(Directions::pulse(Direction::Rise), spreads);
         assert!(schedule.edges[0].from_ramp && close(schedule.edges[0].window.start, 20.0 * PS));
         assert!(!schedule.edges[1].from_ramp);
         let infinite = [Spread { per_ramp: f64::INFINITY, per_delay: 0.0, floor: 0.0 }, spreads[1]];
@@ -286,7 +303,7 @@ mod tests {
 
     fn schedule_fails(stimulus: &Stimulus, spreads: [Spread; 2]) -> bool {
         let nominal = [Edge { delay: 50.0 * PS, transition: 30.0 * PS }; 2];
-        schedule(stimulus, 100.0 * PS, &nominal, Direction::Rise, &spreads, &SKEWED, &STEPPING).is_err()
+        schedule(stimulus, 100.0 * PS, &nominal, Directions::pulse(Direction::Rise), &spreads, &SKEWED, &STEPPING).is_err()
     }
 
     #[test]
@@ -295,7 +312,7 @@ mod tests {
         let spreads = [Spread { per_ramp: 0.0, per_delay: 0.0, floor: PS }; 2];
         for transitions in [(30.0 * PS, 400.0 * PS), (400.0 * PS, 30.0 * PS)] {
             let nominal = [Edge { delay: 50.0 * PS, transition: transitions.0 }, Edge { delay: 80.0 * PS, transition: transitions.1 }];
-            let schedule = schedule(&stimulus, 100.0 * PS, &nominal, Direction::Rise, &spreads, &SKEWED, &STEPPING).unwrap();
+            let schedule = schedule(&stimulus, 100.0 * PS, &nominal, Directions::pulse(Direction::Rise), &spreads, &SKEWED, &STEPPING).unwrap();
             assert!(schedule.edges.iter().all(|edge| close(edge.window.step, 0.75 * PS)), "{schedule:?}");
         }
 
