@@ -33,7 +33,7 @@ fn latch_starts_every_edge_and_state_from_its_intended_output() {
     let supplies = facts.supplies().unwrap();
     let latch = LatchPins::read(&facts.structure, &inputs, &output).unwrap().expect("the kit gives the cell a latch group");
 
-    // nominal states, arcs and stimuli
+    // take the nominal states, arcs and stimuli
     let (table, rows) = bench::latch_states(&mut bench, CELL, &inputs, &latch, &output, &supplies, None).unwrap();
     for row in rows.iter().filter(|row| row.quantity == "leakage") {
         eprintln!("nominal state {}: {:.4} pW", row.when, row.value / PS);
@@ -49,7 +49,7 @@ fn latch_starts_every_edge_and_state_from_its_intended_output() {
     let drives: Vec<&Drive> = runs.iter().map(|(arc, _)| &arc.drive).collect();
     assert_eq!(drives, [&Drive::Pulse, &Drive::Enable { data: "D".to_string() }]);
 
-    // a hold twice as long moves no closed state's power by more than a thousandth
+    // check that a hold twice as long moves no closed state's power by more than a thousandth
     for (data, stored) in [(false, false), (false, true), (true, false), (true, true)] {
         let (_, power) = bench.closed_state(&latch, data, stored, &output, &supplies, STATE_HOLD).unwrap();
         let (_, longer) = bench.closed_state(&latch, data, stored, &output, &supplies, 2.0 * STATE_HOLD).unwrap();
@@ -58,14 +58,14 @@ fn latch_starts_every_edge_and_state_from_its_intended_output() {
         assert!(share <= 1e-3);
     }
 
-    // the enable arc refuses a first edge that leaves the wrong rail
+    // refuse an enable arc whose first edge leaves the wrong rail
     let (enable, stimulus) = &runs[1];
     let wrong = Arc { output_on_rise: Direction::Fall, ..enable.clone() };
     let error = format!("{:#}", bench.edges(&wrong, LOAD, stimulus).unwrap_err());
     eprintln!("wrong first edge refused: {error}");
     assert!(error.contains("output Q sits at"), "{error}");
 
-    // every seed writes the intended output before every edge and in every state
+    // write the intended output before every edge and in every state, on every seed
     for sample in 1..=SAMPLES {
         let seed = config.seed(sample);
         for line in deck::sample_commands(&facts.switch, Some(seed)) {

@@ -29,7 +29,7 @@ const PROBE_MARGIN_STEPS: f64 = 2.0;
 // The latch closes within about 100 ps of a fast enable fall. The preamble waits 400 ps after the
 // closing and again after the data change, so the stored Q lies within a microvolt of its rail at
 // the measured edge; with 100 ps waits it was still 0.12 mV off.
-const ENABLE_PREAMBLE: Preamble = Preamble { close_ramp: 20e-12, settle: 400e-12, data_ramp: 20e-12 };
+pub const ENABLE_PREAMBLE: Preamble = Preamble { close_ramp: 20e-12, settle: 400e-12, data_ramp: 20e-12 };
 
 // A closed state is read 1 s after its last input edge. The node between the closed input stage
 // and its off pass transistor floats, the data edge kicks it past the rail or leaves it part way,
