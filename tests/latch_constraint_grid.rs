@@ -4,7 +4,8 @@ use std::path::Path;
 use std::time::Instant;
 
 use igrav::cell::bench::{self, Bench, CellFacts};
-use igrav::cell::constraints::{constraint_rows, LatchPins};
+use igrav::cell::bench::LatchPins;
+use igrav::cell::constraints::constraint_rows;
 use igrav::cell::deck;
 use igrav::cell::measure::Thresholds;
 use igrav::config::Config;
@@ -32,7 +33,7 @@ fn constraints_on_the_whole_grid_at_tt() {
         session.command(&line).unwrap();
     }
     let mut bench = Bench::new(&session, facts.header.nom_voltage, Thresholds::from_header(&facts.header), &config.bench);
-    let pins = LatchPins::from_structure(&facts.structure).unwrap();
+    let pins = LatchPins::read(&facts.structure, &facts.inputs(), &facts.outputs()[0]).unwrap().expect("the kit gives the cell a latch group");
     let load = config.grid.load_first_ff * 1e-15;
     let rows = constraint_rows(&mut bench, CELL, &pins, &config.constraints, load).unwrap();
 

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use igrav::cell::bench::{self, Bench, CellFacts};
-use igrav::cell::constraints::{ConstraintBench, Found, LatchPins};
+use igrav::cell::bench::LatchPins;
+use igrav::cell::constraints::{ConstraintBench, Found};
 use igrav::cell::deck;
 use igrav::cell::measure::{Direction, Thresholds};
 use igrav::config::Config;
@@ -35,7 +36,7 @@ fn setup_hold_and_pulse_width_at_half_a_nanosecond() {
     let started = Instant::now();
     let config = Config::read(Path::new("config/igrav.toml")).unwrap();
     let (facts, deck_path) = latch_deck(&config);
-    let pins = LatchPins::from_structure(&facts.structure).unwrap();
+    let pins = LatchPins::read(&facts.structure, &facts.inputs(), &facts.outputs()[0]).unwrap().expect("the kit gives the cell a latch group");
     let session = Session::open().unwrap();
     session.source(&deck_path).unwrap();
     for line in deck::sample_commands(&facts.switch, None) {

@@ -87,6 +87,7 @@ impl Arc {
 pub struct LatchPins {
     pub enable: String,
     pub data: String,
+    pub output: String,
 }
 
 impl LatchPins {
@@ -117,7 +118,7 @@ impl LatchPins {
         if function != Some(latch.variables.0.as_str()) {
             bail!("{cell}: output {output} has function {function:?}, and only the stored state {} itself is driven", latch.variables.0);
         }
-        Ok(Some(LatchPins { enable, data }))
+        Ok(Some(LatchPins { enable, data, output: output.to_string() }))
     }
 }
 
@@ -829,10 +830,9 @@ pub fn latch_arc(cell: &str, inputs: &[String], table: &TruthTable, supply: f64,
     }
 }
 
-/// Setup, hold and minimum pulse width rows of a latch, nominal sample only, appended to the
-/// nominal rows after the capacitance. This bench measures none of them.
-fn constraint_rows(_bench: &mut Bench, _config: &Config, _cell: &str, _latch: &LatchPins, _arcs: &[Arc]) -> Result<Vec<Row>> {
-    Ok(Vec::new())
+/// Setup, hold and minimum pulse width rows of a latch, nominal sample only, at the grid's least load.
+fn constraint_rows(bench: &mut Bench, config: &Config, cell: &str, latch: &LatchPins) -> Result<Vec<Row>> {
+    super::constraints::constraint_rows(bench, cell, latch, &config.constraints, config.grid.load_first_ff * FEMTO)
 }
 
 /// A nominal row with no edge, grid point or state.
@@ -984,7 +984,7 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
 
     // append the latch's constraint rows
     if let Some(latch) = &latch {
-        rows.extend(constraint_rows(&mut bench, config, &cell, latch, &arcs)?);
+        rows.extend(constraint_rows(&mut bench, config, &cell, latch)?);
     }
 
     let seeds = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
@@ -1341,11 +1341,11 @@ mod tests {
     }
 
     fn latch_pins() -> LatchPins {
-        LatchPins { enable: "SLEEP_B".to_string(), data: "D".to_string() }
+        LatchPins { enable: "SLEEP_B".to_string(), data: "D".to_string(), output: "Q".to_string() }
     }
 
     fn timing(related_pin: &str, timing_type: &str) -> Timing {
-        Timing { related_pin: related_pin.to_string(), timing_sense: None, timing_type: timing_type.to_string(), when: None }
+        Timing { related_pin: related_pin.to_string(), timing_sense: None, timing_type: timing_type.to_string(), when: None, attributes: Vec::new() }
     }
 
     fn enable_arc() -> Arc {

@@ -4,11 +4,10 @@ use std::time::Instant;
 
 use anyhow::{anyhow, bail, Context, Result};
 
-use super::bench::Bench;
+use super::bench::{Bench, LatchPins};
 use super::deck;
 use super::measure::{self, Direction, Edge, Thresholds};
 use crate::config::Constraints;
-use crate::kit::liberty::CellStructure;
 use crate::ngspice::{StepWindow, Vectors};
 use crate::samples::Row;
 
@@ -23,49 +22,6 @@ const MARGIN: f64 = 100.0 * PICO;
 
 // The transparent run has no measured edge to size its window from, so it waits this long after D.
 const TRANSPARENT_WAIT: f64 = 2.0e-9;
-
-/// Data, enable and output pin of a latch.
-#[derive(Debug, Clone, PartialEq)]
-pub struct LatchPins {
-    pub data: String,
-    pub enable: String,
-    pub output: String,
-}
-
-impl LatchPins {
-    /// The pins named by the kit's latch group and the output whose function is its state variable.
-    pub fn from_structure(structure: &CellStructure) -> Result<LatchPins> {
-        let cell = &structure.name;
-        let latch = structure.latch.as_ref().ok_or_else(|| anyhow!("{cell} has no latch group"))?;
-        let attribute = |name: &str| {
-            latch
-                .attributes
-                .iter()
-                .find(|(key, _)| key == name)
-                .map(|(_, value)| value.clone())
-                .ok_or_else(|| anyhow!("{cell}: the latch group has no {name}"))
-        };
-        let (data, enable) = (attribute("data_in")?, attribute("enable")?);
-        let state = &latch.variables.0;
-        let outputs: Vec<&str> = structure
-            .outputs()
-            .into_iter()
-            .filter(|pin| pin.function.as_deref().map(str::trim) == Some(state.as_str()))
-            .map(|pin| pin.name.as_str())
-            .collect();
-        let output = match outputs.as_slice() {
-            [output] => output.to_string(),
-            _ => bail!("{cell}: {} outputs have the function {state}, where the bench needs exactly one", outputs.len()),
-        };
-        for pin in [&data, &enable] {
-            let input = structure.pin(pin)?;
-            if input.direction != "input" {
-                bail!("{cell}: latch pin {pin} is an {}, not an input", input.direction);
-            }
-        }
-        Ok(LatchPins { data, enable, output })
-    }
-}
 
 /// The two ends of a finished bisection, one resolution apart.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -784,19 +740,4 @@ mod tests {
         assert_eq!(wider(wide, narrow), wide);
     }
 
-    #[test]
-    fn latch_pins_come_from_the_kit_structure() {
-        let kit = crate::kit::Kit::open("sky130A").unwrap();
-        let liberty = kit.liberty("sky130_fd_sc_hd__tt_025C_1v80.lib");
-        let structure = crate::kit::liberty::read_cell(&liberty, "sky130_fd_sc_hd__lpflow_inputisolatch_1").unwrap();
-        let pins = LatchPins::from_structure(&structure).unwrap();
-        println!("{pins:?}");
-        assert_eq!(pins, LatchPins { data: "D".to_string(), enable: "SLEEP_B".to_string(), output: "Q".to_string() });
-
-        let buffer = crate::kit::liberty::read_cell(&liberty, "sky130_fd_sc_hd__lpflow_isobufsrc_1").unwrap();
-        assert!(LatchPins::from_structure(&buffer).unwrap_err().to_string().contains("has no latch group"));
-        let mut swapped = structure.clone();
-        swapped.pins.iter_mut().filter(|pin| pin.name == "Q").for_each(|pin| pin.function = Some("IQ_N".to_string()));
-        assert!(LatchPins::from_structure(&swapped).unwrap_err().to_string().contains("0 outputs have the function IQ"));
-    }
 }

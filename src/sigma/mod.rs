@@ -25,15 +25,7 @@ use deck::Levels;
 pub const TEMPLATE: &str = "templates/sigma_reference.sp";
 pub const REFERENCE: &str = "sigma_reference.csv";
 
-/// How the related pin of an arc is driven, as the bench's setup names it.
-#[derive(Debug, Clone, Default, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Drive {
-    /// side inputs held, the related pin rises and then falls
-    #[default]
-    Pulse,
-    /// a latch enable: each measured edge is a rising enable after the stored state and the data pin were written
-    Enable { data: String },
-}
+pub use crate::cell::bench::Drive;
 
 /// One arc of the cell and the unseen points it runs.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -117,50 +109,26 @@ pub fn reference_path(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join("check").join(corner).join(cell).join(REFERENCE)
 }
 
-// The drive of each arc is read from setup.json apart from the bench's own types, and an arc
-// without one is a pulse arc.
-#[derive(Deserialize)]
-struct SetupDrives {
-    arcs: Vec<ArcDrive>,
-}
-
-#[derive(Deserialize)]
-struct ArcDrive {
-    #[serde(default)]
-    drive: Drive,
-}
-
-/// The drive of every arc of a setup.json, in the order of its arcs.
-pub fn read_drives(text: &str, path: &Path) -> Result<Vec<Drive>> {
-    let drives: SetupDrives = serde_json::from_str(text).with_context(|| format!("{}: the drives of its arcs cannot be parsed", path.display()))?;
-    Ok(drives.arcs.into_iter().map(|arc| arc.drive).collect())
-}
-
 /// The plan of one cell: kit facts of its own, and the arcs, drives, side states and grid of the bench's setup.
 pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<Plan> {
     let setup_path = crate::cell::Paths::new(build, corner, cell).run.join("setup.json");
     let text = std::fs::read_to_string(&setup_path)
         .with_context(|| format!("cannot read {}: run igrav cell for {cell} at {corner} first", setup_path.display()))?;
     let setup: Setup = serde_json::from_str(&text).with_context(|| format!("{} cannot be parsed", setup_path.display()))?;
-    let drives = read_drives(&text, &setup_path)?;
     if setup.cell != cell || setup.corner != corner {
         bail!("{} belongs to {} at {}, not to {cell} at {corner}", setup_path.display(), setup.cell, setup.corner);
-    }
-    if drives.len() != setup.arcs.len() {
-        bail!("{}: {} arcs, but {} drives", setup_path.display(), setup.arcs.len(), drives.len());
     }
 
     let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
     let arcs = setup
         .arcs
         .iter()
-        .zip(drives)
-        .map(|(arc, drive)| ArcPlan {
+        .map(|arc| ArcPlan {
             related_pin: arc.related_pin.clone(),
             pin: arc.pin.clone(),
             side: arc.side.clone(),
             output_on_rise: arc.output_on_rise,
-            drive,
+            drive: arc.drive.clone(),
             points: points.clone(),
         })
         .collect();
@@ -511,21 +479,6 @@ pub(crate) mod tests {
         rows
     }
 
-    #[test]
-    fn drives_of_a_setup_default_to_a_pulse() {
-        let path = Path::new("setup.json");
-        let text = r#"{"cell": "nokit_latch", "arcs": [{"related_pin": "D", "side": [["SLEEP_B", 1.8]]},
-            {"related_pin": "SLEEP_B", "side": [], "drive": {"Enable": {"data": "D"}}}, {"related_pin": "D", "drive": "Pulse"}]}"#;
-        let drives = read_drives(text, path).unwrap();
-        assert_eq!(drives, [Drive::Pulse, Drive::Enable { data: "D".to_string() }, Drive::Pulse]);
-
-        // an unknown drive, an enable without its data pin, and arcs that are no list
-        for garbled in [r#"{"arcs": [{"drive": "Toggle"}]}"#, r#"{"arcs": [{"drive": {"Enable": {}}}]}"#, r#"{"arcs": {"drive": "Pulse"}}"#] {
-            let message = format!("{:#}", read_drives(garbled, path).unwrap_err());
-            println!("{message}");
-            assert!(message.starts_with("setup.json: the drives of its arcs cannot be parsed"));
-        }
-    }
 
     #[test]
     fn seeds_count_from_the_first() {
