@@ -24,7 +24,8 @@ fn ngspice_gives_the_card_of_every_size() {
     let conditions = facts.conditions("tt", &config, &[]);
 
     // Sizes on the edge of two cards (W = 0.55 um and 1.0 um), 10 nm to each side of 1.0 um, inside a card, and
-    // without a card (W = 0.36 um)
+    // without a card (W = 0.36 um). The special_nfet_01v8 cards have names that show cuts, so they are named by their
+    // limits, and W = 0.39 um lies on the edge of its two cards.
     use Polarity::{N, P};
     let sizes = vec![
         size("nfet_01v8", 0.36, N),
@@ -36,6 +37,8 @@ fn ngspice_gives_the_card_of_every_size() {
         size("pfet_01v8", 0.99, P),
         size("pfet_01v8", 1.0, P),
         size("pfet_01v8", 1.01, P),
+        size("special_nfet_01v8", 0.36, N),
+        size("special_nfet_01v8", 0.39, N),
     ];
     let plan = Plan { sizes, models: facts.plan.models.clone() };
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("device_bins");
@@ -62,6 +65,8 @@ fn ngspice_gives_the_card_of_every_size() {
             ("pfet_01v8", 0.99, "pshort_model.40"),
             ("pfet_01v8", 1.0, "pshort_model.40"),
             ("pfet_01v8", 1.01, "pshort_model.32"),
+            ("special_nfet_01v8", 0.36, "sky130_fd_pr__special_nfet_01v8__model.1"),
+            ("special_nfet_01v8", 0.39, "sky130_fd_pr__special_nfet_01v8__model.1"),
         ]
     );
     let built: Vec<(&str, f64)> = loaded.built.iter().map(|size| (size.device.as_str(), size.w_um)).collect();
@@ -75,12 +80,12 @@ fn ngspice_gives_the_card_of_every_size() {
     assert!(loaded.not_built[0].reason.contains("cards nshort_model.N in"), "{}", loaded.not_built[0].reason);
     assert_eq!((loaded.loads, loaded.probes), (2, 2));
     let text = std::fs::read_to_string(&deck).unwrap();
-    assert!(!text.contains("w=0.36"), "{text}");
+    assert!(text.lines().filter(|line| line.contains("w=0.36")).all(|line| line.contains("special_nfet_01v8")), "{text}");
     assert!(std::fs::read_to_string(folder.join("probe.log")).unwrap().contains("ngspice-45 done"));
-    assert_eq!(text.matches(" sky130_fd_pr__").count(), 7);
+    assert_eq!(text.matches(" sky130_fd_pr__").count(), 9);
 
     // an instance that the deck does not hold fails
-    let error = format!("{:#}", cards::card_of(&session, "m.x99.msky130_fd_pr__pfet_01v8", 99).unwrap_err());
+    let error = format!("{:#}", cards::card_of(&session, "m.x99.msky130_fd_pr__pfet_01v8", 99, &conditions).unwrap_err());
     eprintln!("{error}");
     assert!(error.contains("no device line") && error.contains("No matching instances or models"), "{error}");
     session.close().unwrap();

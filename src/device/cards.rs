@@ -101,7 +101,7 @@ pub fn load(session: &Session, deck_path: &Path, template: &Path, conditions: &C
     let mut cards = Vec::new();
     for (index, size) in built.iter().enumerate() {
         let instance = instance_name(plan, size, index + 1)?;
-        let model = card_of(session, &instance, index + 1).with_context(|| format!("the model card of {}", size.label()))?;
+        let model = card_of(session, &instance, index + 1, conditions).with_context(|| format!("the model card of {}", size.label()))?;
         cards.push(Card { device: size.device.clone(), w_um: size.w_um, l_um: size.l_um, model });
     }
     Ok(Loaded { built, cards, not_built, loads, probes, parse_seconds })
@@ -168,19 +168,95 @@ pub fn instance_name(plan: &Plan, size: &Size, number: usize) -> Result<String> 
     Ok(format!("m.x{number}.{}", transistor.to_ascii_lowercase()))
 }
 
-/// The card of one loaded instance, from `show <instance> : model`.
-pub fn card_of(session: &Session, instance: &str, number: usize) -> Result<String> {
+/// The card of one loaded instance, from `show <instance> : model`. A name that fills show's column is cut, so the
+/// card is then named by the limits that ngspice gives for it (`showmod <instance> : lmin lmax wmin wmax`), which
+/// exactly one card of the section's model files must carry under that cut name.
+pub fn card_of(session: &Session, instance: &str, number: usize, conditions: &Conditions) -> Result<String> {
     session.take_log();
     let command = format!("show {instance} : model");
     session.command(&command)?;
     let lines = session.take_log();
-    parse_show(&lines, instance, number).with_context(|| format!("`{command}` printed {:?}", lines.join(" | ")))
+    let shown = shown_name(&lines, instance).with_context(|| format!("`{command}` printed {:?}", lines.join(" | ")))?;
+    if shown.chars().count() < SHOW_WIDTH {
+        return card_name(&shown, number);
+    }
+
+    // name the card by its limits
+    let command = format!("showmod {instance} : {}", LIMITS.join(" "));
+    session.command(&command)?;
+    let lines = session.take_log();
+    let limits = parse_limits(&lines).with_context(|| format!("`{command}` printed {:?}", lines.join(" | ")))?;
+    let prefix = shown.strip_prefix(&format!("x{number}:")).unwrap_or(&shown);
+    let files = crate::kit::bins::section_files(conditions.model_library, conditions.section)?;
+    let cards = cards_with_limits(&files, prefix, &limits)?;
+    match cards.as_slice() {
+        [card] => Ok(card.clone()),
+        _ => bail!(
+            "the cut name {shown} with limits {limits:?} fits {} cards of section {} ({cards:?}), where one is needed",
+            cards.len(),
+            conditions.section
+        ),
+    }
 }
 
-/// Reads the card from the lines of `show <instance> : model`: a `device` line that names the instance and a `model`
-/// line after it. A card inside the subcircuit carries the instance's prefix (`x3:pshort_model.40`), which is taken
-/// off.
-pub fn parse_show(lines: &[String], instance: &str, number: usize) -> Result<String> {
+/// Bin limits that name a card whose name show cuts, in the order of `showmod`.
+const LIMITS: [&str; 4] = ["lmin", "lmax", "wmin", "wmax"];
+
+/// Reads the four limits from the lines of `showmod <instance> : lmin lmax wmin wmax`, each exactly once.
+pub fn parse_limits(lines: &[String]) -> Result<[f64; 4]> {
+    let mut limits = [f64::NAN; 4];
+    for (slot, name) in limits.iter_mut().zip(LIMITS) {
+        let found: Vec<&String> = lines.iter().filter(|line| line.split_whitespace().next() == Some(name)).collect();
+        let [line] = found.as_slice() else {
+            bail!("{} lines give {name}, where one is needed", found.len());
+        };
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value = match words.as_slice() {
+            [_, value] => value.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0),
+            _ => None,
+        };
+        *slot = value.ok_or_else(|| anyhow!("the line {:?} does not give {name} as one positive number", line.trim()))?;
+    }
+    Ok(limits)
+}
+
+/// Names of the `.model` cards in the files whose name starts with `prefix` and whose lmin, lmax, wmin and wmax equal
+/// `limits` within a part in a million.
+pub fn cards_with_limits(files: &[std::path::PathBuf], prefix: &str, limits: &[f64; 4]) -> Result<Vec<String>> {
+    let mut found = Vec::new();
+    for file in files {
+        let text = crate::kit::read_kit_file(file)?;
+        for (_, line) in crate::kit::netlist::logical_lines(&text) {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.len() < 2 || !words[0].eq_ignore_ascii_case(".model") || !words[1].starts_with(prefix) {
+                continue;
+            }
+            let values = card_limits(&line).with_context(|| format!("{}: card {}", file.display(), words[1]))?;
+            if values.iter().zip(limits).all(|(value, limit)| (value - limit).abs() <= 1e-6 * limit.abs()) {
+                found.push(words[1].to_string());
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// lmin, lmax, wmin and wmax of one `.model` line, joined from its continuation lines.
+fn card_limits(line: &str) -> Result<[f64; 4]> {
+    let spaced = line.replace('=', " = ");
+    let words: Vec<&str> = spaced.split_whitespace().collect();
+    let mut limits = [f64::NAN; 4];
+    for (slot, name) in limits.iter_mut().zip(LIMITS) {
+        let at = words
+            .windows(3)
+            .position(|window| window[0].eq_ignore_ascii_case(name) && window[1] == "=")
+            .ok_or_else(|| anyhow!("no {name}"))?;
+        *slot = crate::kit::netlist::spice_number(words[at + 2])?;
+    }
+    Ok(limits)
+}
+
+/// The name in the model line of `show <instance> : model`, as printed.
+fn shown_name(lines: &[String], instance: &str) -> Result<String> {
     let device = lines
         .iter()
         .position(|line| line.split_whitespace().next() == Some("device"))
@@ -198,15 +274,28 @@ pub fn parse_show(lines: &[String], instance: &str, number: usize) -> Result<Str
     let [_, name] = words.as_slice() else {
         bail!("the model line {:?} does not hold one name", line.trim());
     };
-    if name.chars().count() >= SHOW_WIDTH {
-        bail!("model name {name} fills show's column of {SHOW_WIDTH} characters, so it may be cut");
-    }
+    Ok(name.to_string())
+}
+
+/// A card name without the instance's prefix (`x3:pshort_model.40` is `pshort_model.40`).
+fn card_name(name: &str, number: usize) -> Result<String> {
     let card = name.strip_prefix(&format!("x{number}:")).unwrap_or(name);
     let valid = !card.is_empty() && card.chars().all(|character| character.is_ascii_alphanumeric() || "_.".contains(character));
     if !valid {
         bail!("model name {name} is not a card of instance x{number}");
     }
     Ok(card.to_string())
+}
+
+/// Reads the card from the lines of `show <instance> : model`: a `device` line that names the instance and a `model`
+/// line after it. A card inside the subcircuit carries the instance's prefix (`x3:pshort_model.40`), which is taken
+/// off. A name that fills show's column may be cut and is refused here.
+pub fn parse_show(lines: &[String], instance: &str, number: usize) -> Result<String> {
+    let name = shown_name(lines, instance)?;
+    if name.chars().count() >= SHOW_WIDTH {
+        bail!("model name {name} fills show's column of {SHOW_WIDTH} characters, so it may be cut");
+    }
+    card_name(&name, number)
 }
 
 /// The number of the instance `x<number>` that ngspice refused with "could not find a valid modelname". ngspice prints
@@ -278,6 +367,46 @@ mod tests {
     const REFUSED: &str = "Note: No compatibility mode selected!\nCircuit: * bins\nError on line 770 or its substitute:\n\
         m.x12.msky130_fd_pr__nfet_01v8 d g s 0 x12:nshort_model l=    1.500000000000000e-01     w=    3.600000000000000e-01\n\
         could not find a valid modelname\nSimulation interrupted due to error!";
+
+    #[test]
+    fn limits_are_read_from_showmod_once_each() {
+        let text = " BSIM4v5 models (Berkeley Short Channel IGFET Model-4)\n      model x19:sky130_fd_pr__spe\n\n       lmin 1.5e-07\n       lmax 1.8e-07\n       wmin 3.6e-07\n       wmax 3.9e-07\n";
+        assert_eq!(parse_limits(&lines(text)).unwrap(), [1.5e-7, 1.8e-7, 3.6e-7, 3.9e-7]);
+        for garbled in [
+            text.replace("       wmax 3.9e-07\n", ""),
+            text.replace("wmin 3.6e-07", "wmin 3.6e-07 x"),
+            text.replace("lmax 1.8e-07", "lmax ?????"),
+            text.replace("lmin 1.5e-07", "lmin -1.5e-07"),
+            format!("{text}       wmax 3.9e-07\n"),
+        ] {
+            let error = format!("{:#}", parse_limits(&lines(&garbled)).unwrap_err());
+            println!("{error}");
+        }
+    }
+
+    #[test]
+    fn a_cut_name_is_matched_by_its_limits_to_exactly_one_card() {
+        let folder = std::env::temp_dir().join(format!("igrav-cards-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let file = folder.join("nokit.pm3.spice");
+        let card = |index: usize, wmin: &str, wmax: &str| {
+            format!(".model nokit_fet__model.{index} nmos\n+ level = 54\n+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = {wmin} wmax = {wmax}\n+ vth0 = 0.5\n")
+        };
+        std::fs::write(&file, card(0, "3.9e-07", "4.2e-7") + &card(1, "3.6e-07", "3.9e-7")).unwrap();
+        let files = vec![file.clone()];
+        let found = |limits: [f64; 4]| cards_with_limits(&files, "nokit_fet__mod", &limits).unwrap();
+        assert_eq!(found([1.5e-7, 1.8e-7, 3.6e-7, 3.9e-7]), ["nokit_fet__model.1"]);
+        assert_eq!(found([1.5e-7, 1.8e-7, 3.9e-7, 4.2e-7]), ["nokit_fet__model.0"]);
+
+        // just inside and past a part in a million, and another prefix
+        assert_eq!(found([1.5e-7, 1.8e-7, 3.6e-7 * (1.0 + 0.9e-6), 3.9e-7]).len(), 1);
+        assert!(found([1.5e-7, 1.8e-7, 3.6e-7 * (1.0 + 1.1e-6), 3.9e-7]).is_empty());
+        assert!(cards_with_limits(&files, "other", &[1.5e-7, 1.8e-7, 3.6e-7, 3.9e-7]).unwrap().is_empty());
+
+        // a card without its limits fails
+        std::fs::write(&file, ".model nokit_fet__model.0 nmos\n+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.9e-07\n").unwrap();
+        assert!(cards_with_limits(&files, "nokit_fet__mod", &[1.5e-7, 1.8e-7, 3.6e-7, 3.9e-7]).is_err());
+    }
 
     #[test]
     fn the_refused_instance_is_read_from_the_log() {
