@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C21 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C27 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,12 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A closed latch has no defined DC state. With D low, 31 of 40 samples start with Q high, so the SLEEP_B to Q edge is missing and the stage stops.
      - High
      - Every latch transient writes the stored state with the stimulus first and checks Q before each measured edge. The leakage states are set the same way.
-     - Not built yet (``project:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``). A latch bench test over seeds 1 to 40 will cover it.
+     - ``tests/latch_states.rs``: on the seeds of samples 1 to 40, all six states and both arcs at 0.1 ns and 5 fF start from the intended Q, and an enable arc that expects the wrong first rail is refused. Unit tests of the enable crossings on a missing edge and a wrong start, of the data arc found on the open states alone, and of the settled power and the state's rail. The sigma reference checks Q at its rail before each measured edge with its own ``.measure`` (``tests/sigma_latch.rs``).
    * - R9
      - One criterion ("Q takes the new value") for both setup and hold puts hold near minus setup, about 100 ps optimistic at the kit's (0.01, 0.01) point.
      - Medium
      - Hold has its own criterion. It passes when Q keeps the stored value with no glitch above 10% of the swing.
-     - Not built yet (``project:cells:sky130_fd_sc_hd__lpflow_inputisolatch_1``). signoff arcs (works at hold, disturbed 30% short) will cover it.
+     - Unit tests in ``src/cell/constraints.rs``: a hold glitch of 0.1 of the swing plus and minus 1 uV, setup delay growth just inside and past 10%, and the bisection in both orders and on brackets with no boundary. ``tests/latch_constraints.rs`` at (0.5 ns, 0.5 ns): each value passes and fails one resolution toward the violation. On the 3 x 3 grid at tt setup plus hold is positive at every point, 9.4 ps to 88.8 ps, so hold is never minus setup (``tests/latch_constraint_grid.rs``, run with ``--ignored``). signoff's arcs check runs the cell at each setup, hold and pulse width and 30% short of it.
    * - R10
      - A 20 ps time-step cap at 1.5 ns slew and 0.5 fF on clkbufkapwr_1 gives rise transition 2.4 ps (6.6%) high, beyond 5% or 2 ps.
      - Medium
@@ -197,6 +197,36 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Low
      - The schedule is in ``src/cell/schedule.rs`` with its unit tests, and the bench is 1141 lines.
      - The Liberty of clkbufkapwr_1 and isobufsrc_1, their ``samples.csv`` and ``setup.json``, and the output of ``tests/bench_step.rs`` were byte-identical before and after the move.
+   * - C22
+     - At 0.5 ns and 1.5 ns related transition the narrowest SLEEP_B pulse whose ramps run rail to rail (0.833 ns and 2.5 ns) already passes, so a bisection between it and a wide pulse has no boundary and stops the stage.
+     - Medium
+     - The floor is simulated first and written when it passes. The bisection runs only when the floor fails, and a bracket whose ends agree is an error.
+     - ``tests/latch_constraints.rs``: the floor passes at 0.5 ns for both D edges, and the pulse at 0.01 ns is bisected to 56.4 ps and 167.2 ps, failing one resolution narrower.
+   * - C23
+     - The sigma check matched figures by pin, related pin, output edge and quantity only, so a reference or bench figure taken from the wrong related edge (Q fall of SLEEP_B to Q from a falling SLEEP_B) was compared as if it were right. ``lvf.delay_timings`` also refused every constraint group, so neither the read-back nor the check could run on a library that holds the latch.
+     - High
+     - Each output edge is matched with the related edge that its timing type and sense give, and a combinational non_unate group fails. Constraint groups are read by their own rules, and another unknown timing type still fails.
+     - ``test_sigma_check.py`` (a one-cell latch case passes, exchanging the two output edges of SLEEP_B to Q gives 32 misses, a falling-SLEEP_B label is refused by name) and ``test_lvf_checks.py`` (constraint groups read back, an unknown type refused).
+   * - C24
+     - A latch level or leakage state whose Q contradicts the open latch (for example D&SLEEP_B&!Q), and a non_unate arc measured like a unate pulse (rise from rise and fall from fall), were written without a word.
+     - Medium
+     - The latch state is taken from the Q in ``when`` and checked against data_in while enable is high, each of the kit's six states needs exactly one level and one leakage row, and a non_unate arc must take both output edges from one input edge.
+     - ``tests/liberty_latch.rs`` (``levels_follow_the_stored_state``, ``enable_arc_edges_must_agree_with_the_kit`` and the refusals of missing and extra states).
+   * - C25
+     - The closed states of the latch, held static for the leakage, rang at about 0.8 uW in the supply power on the trapezoidal rule once the steps grew long, against about 8 pW of leakage.
+     - High
+     - Those transients alone run on Gear integration, the trapezoidal rule is set back after them, and the power at the end must agree with the power halfway through the 1 s hold within 0.1%.
+     - Unit test ``settled_power_just_past_a_thousandth``; ``tests/latch_states.rs`` (a 2 s hold moves no closed-state power by more than 5e-5); the Monte Carlo's nominal repeat equals the nominal phase, which ran after the Gear transients.
+   * - C26
+     - The card of special_nfet_01v8, the latch's pass device, could not be read: its name (``sky130_fd_pr__special_nfet_01v8__model.1``) fills the 21-character column of ngspice's ``show`` and is cut, so ``igrav devices`` stopped once the latch joined the cells.
+     - High
+     - A cut name is completed from the limits that ngspice gives for the card it took (``showmod <instance> : lmin lmax wmin wmax``). Exactly one card of the section's model files must carry those limits under the cut name, or the run fails.
+     - ``tests/device_bins.rs`` (special_nfet_01v8 at W = 0.36 um and on its cards' shared edge at 0.39 um take ``__model.1``) and unit tests in ``src/device/cards.rs`` (garbled ``showmod`` output, limits just inside and past a part in a million, a card without its limits).
+   * - C27
+     - The sigma reference took the settled level of both output edges at its first crossing from the start of the run. On inputiso0p_1 SLEEP to X at 18.7 ps and 1 fF a glitch of the first edge crossed the second edge's settled level at 84 ps, before the second edge starts at 392 ps, so the proof that the window is long enough proved nothing there. A check that the settled time lies after its input edge, added with the latch, stopped the reference on it.
+     - Medium
+     - The second edge's settled level is taken at its last crossing, after which nothing in the run moves the output, and the settled time must lie after its input edge starts and before the next change.
+     - Unit tests of the measure lines in ``src/sigma/deck.rs`` (first edge ``=1``, second edge ``=last``) and of the settled time just inside and past both ends in ``src/sigma/output.rs``; the references of every cell at tt in ``make all``.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High

@@ -350,7 +350,7 @@ pub fn measures(arc: &ArcPlan, levels: &Levels, supply: f64) -> Vec<String> {
     let input = arc.related_pin.as_str();
     let output = arc.pin.as_str();
     let mut lines = Vec::new();
-    for Measured { tag, input_edge, crossing, output_edge } in measured_edges(arc) {
+    for (index, Measured { tag, input_edge, crossing, output_edge }) in measured_edges(arc).into_iter().enumerate() {
         let word = edge_word(output_edge);
         let (output_level, first, second, settled) = match output_edge {
             Direction::Rise => (levels.output_rise, levels.lower_rise, levels.upper_rise, 1.0 - SETTLED),
@@ -371,7 +371,11 @@ pub fn measures(arc: &ArcPlan, levels: &Levels, supply: f64) -> Vec<String> {
             volts(first * supply),
             volts(second * supply)
         ));
-        lines.push(format!(".measure tran settled_{tag} when v({output})={} {word}=1", volts(settled * supply)));
+        // The second edge settles on the rail that the output left at the first, where a glitch of the
+        // first edge (inputiso0p_1 SLEEP to X at 18.7 ps and 1 fF) can cross the settled level before
+        // the second edge starts, so its last crossing is taken.
+        let count = if index == 0 { "1" } else { "last" };
+        lines.push(format!(".measure tran settled_{tag} when v({output})={} {word}={count}", volts(settled * supply)));
     }
 
     // read the output where the first input edge starts, or where the enable starts each measured rise
@@ -539,12 +543,12 @@ pub(crate) mod tests {
         assert_eq!(negative[1], ".measure tran transition_input_rise trig v(X) val=1.6 fall=1 targ v(X) val=0.4 fall=1");
         assert_eq!(negative[2], ".measure tran settled_input_rise when v(X)=0.04 fall=1");
         assert_eq!(negative[4], ".measure tran transition_input_fall trig v(X) val=0.4 rise=1 targ v(X) val=1.6 rise=1");
-        assert_eq!(negative[5], ".measure tran settled_input_fall when v(X)=1.96 rise=1");
+        assert_eq!(negative[5], ".measure tran settled_input_fall when v(X)=1.96 rise=last");
         assert_eq!(negative[6], ".measure tran output_start find v(X) at=5e-11");
         let positive = measures(&arc(Direction::Rise), &levels(), 2.0);
         assert_eq!(positive[0], ".measure tran delay_input_rise trig v(SLEEP) val=1 rise=1 targ v(X) val=1 rise=1");
         assert_eq!(positive[3], ".measure tran delay_input_fall trig v(SLEEP) val=1 fall=1 targ v(X) val=1 fall=1");
-        assert_eq!(positive[5], ".measure tran settled_input_fall when v(X)=0.04 fall=1");
+        assert_eq!(positive[5], ".measure tran settled_input_fall when v(X)=0.04 fall=last");
     }
 
     #[test]

@@ -2,7 +2,7 @@
 
 IGRAV is a regression bench for device variation and LVF sigma on the sky130 lpflow isolation and keep-alive cells. It drives ngspice 45 through the libngspice shared library from a Rust program (`igrav`), loads the kit's model library once per session, and runs a mismatch Monte Carlo with fixed seeds. For each cell it measures delay and transition over a grid of input slews and output loads, then writes Liberty with NLDM tables from the nominal sample and LVF sigma tables (`ocv_sigma_*`, early and late) from the spread of the samples. The header, thresholds and structure of the library follow the kit's own Liberty for the corner, and every number in the tables comes from IGRAV's own ngspice runs.
 
-So far IGRAV characterises five cells at the tt corner. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
+So far IGRAV characterises six cells at the tt corner. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
 
 | cell | function | arcs | output supply |
 |---|---|---|---|
@@ -11,6 +11,7 @@ So far IGRAV characterises five cells at the tt corner. The inverter clkinvkapwr
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | X = A & !SLEEP | A to X positive unate, SLEEP to X negative unate | VPWR |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | X = A \| SLEEP | A to X positive unate, SLEEP to X positive unate | VPWR |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | X = A & !SLEEP | A to X positive unate, SLEEP to X negative unate | VPWR |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | Q = IQ, latch with data_in D and enable SLEEP_B | D to Q combinational positive unate, SLEEP_B to Q rising_edge non_unate, setup_falling and hold_falling of D, min_pulse_width of SLEEP_B | VPWR |
 
 Everything the specification asks for beyond this stands in `signoff/pending`, one row an item, with its reason.
 
@@ -26,6 +27,31 @@ The samples take that fine step only where an edge can be. Before the Monte Carl
 
 `igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. The first lines of a cell file name its generator and give the SHA-256 of everything its numbers depend on (`inputs sha256:`). `igrav cell` records the bench's part of that digest in `bench.json`, and `igrav liberty` refuses samples whose recorded digest differs from the one of the inputs now, so a file can never claim inputs that its samples were not simulated with. `make lib` merges the cell files under the header that `igrav header` writes.
 
+| file | contents |
+|---|---|
+| `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load, and the latch's setup_falling, hold_falling and min_pulse_width (nominal only), with the constrained pin's transition in the last column, `constrained_slew` |
+| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, the pilots' spreads, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the Monte Carlo's transients, time points, reruns and simulation time (`monte_carlo`, also per transient and per sample), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
+| `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
+| `liberty/<corner>/<cell>.lib` | the committed cell file (`make all`), held to the fresh one by signoff's `[[rebuilt]]` where CI rebuilds the cell |
+
+## The latch
+
+A closed latch has no defined DC state, so the latch is driven through its stored state. The DC truth table covers only the input vectors that open the latch, and the data arc (D to Q) is found on them with SLEEP_B held high. The enable arc (SLEEP_B to Q) drives SLEEP_B with a pulse of two periods. Each period closes the latch with a 20 ps ramp, D changes with a 20 ps ramp 400 ps later while the latch is closed, and SLEEP_B opens 400 ps after that with the measured slew. D rises in the first closed time and falls in the second, so the first opening raises Q from a stored low and the second lowers it from a stored high. Both measured input edges rise, and both rows of the arc carry `related_edge` rise. Q must lie within 10% of the supply of the rail that it leaves at the start of every measured edge, or the point fails and names the arc, the point and the seed. The 400 ps settle was chosen because Q was still 0.12 mV off its rail after 100 ps.
+
+The leakage and level are taken for the six reachable states, and `when` names the inputs and then Q. The two open states are DC points. A closed state is the end of a transient that opens the latch with D at the stored value, closes it, sets D and then holds every input for 1 s. The node between the closed input stage and its off pass transistor floats and reaches its level through leakage alone, in 0.1 to 0.3 s. This transient runs on Gear integration, because the trapezoidal rule leaves a ringing of about a microwatt in the supply power once the steps grow long, against about 8 pW of leakage. The power at the end must agree with the power halfway through the hold within 0.1%, and Q must sit at the rail of the stored value, or the state fails. SLEEP_B's rise capacitance is taken over the first opening, and its fall capacitance over the closing before the second opening, with that ramp at the capacitance slew.
+
+Setup and hold of D against the falling edge of SLEEP_B and the least high pulse of SLEEP_B are taken on the nominal sample alone, on the 3 x 3 axis of `[constraints] slews_ns` for SLEEP_B (the related pin) and for D (the constrained pin), with Q loaded by the grid's least load. Each is found by bisection between two stimuli that bracket it, for `bisection_steps` steps, and the last passing value is written, so it lies at most one resolution (the bracket over 4096, 0.14 ps to about 3 ps) on the safe side of the boundary. A bracket whose ends both pass or both fail stops the stage. Every transient starts with SLEEP_B high, so the latch is open and the operating point holds Q at D's first value.
+
+| constraint | transient | passes when |
+|---|---|---|
+| setup_falling | D changes, and SLEEP_B falls the setup time after D's threshold crossing | Q crosses its threshold toward the new value less than 1.1 times the transparent delay after D, and ends within 10% of the supply of the new rail |
+| hold_falling | SLEEP_B falls, and D changes the hold time after its threshold crossing | Q stays within 10% of the swing of the stored rail to the end of the run |
+| min_pulse_width | SLEEP_B falls with D at the old value, D changes behind the closed latch, then SLEEP_B rises and falls the width apart at their thresholds | Q crosses toward the new value and ends within 10% of the supply of it; the wider pulse of D rising and D falling is written |
+
+The transparent delay is the D to Q delay, threshold to threshold, with SLEEP_B held high through the run at the same D transition and load. A pulse whose ramps run rail to rail at the related transition cannot be narrower than the ramps' time above their thresholds (0.833 ns at 0.5 ns), and when that floor passes it is written. The constraints carry no sigma yet, which `signoff/pending` lists.
+
+The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LVF set, setup_falling and hold_falling groups on D with rise_constraint and fall_constraint on the template `igrav_constraint` (index_1 the related pin's transition, index_2 the constrained pin's), and a min_pulse_width group on SLEEP_B with rise_constraint on `igrav_pulse` and the kit's `related_output_pin`. The writer refuses a constraint group with a missing point, a constraint row of a Monte Carlo sample, an arc whose measured edges contradict the kit's timing_type or timing_sense (a non_unate arc must take both output edges from one input edge), and a leakage or level state other than the kit's six. Each level of Q is checked against its function IQ with the latch state taken from the Q in `when`.
+
 ## Committed cell files and references
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
@@ -40,16 +66,11 @@ CI cannot characterise every cell at every corner within its budget, so the cell
 
 A fault copy builds only what its check reads. `make lib NOMINAL_ONLY=CELL` runs the cell's nominal phase alone (`igrav cell --nominal-only`) and writes its nominal tables with no LVF tables (`igrav liberty --nominal-only`, which says so in the file's first lines). The fault entry `isobufsrc_length_doubled` uses it, because signoff's arcs check reads the nominal tables alone. `igrav liberty` refuses to write such a file from samples that hold a Monte Carlo, and pytest requires the full sigma set on every delay arc of the libraries that CI writes.
 
-| file | contents |
-|---|---|
-| `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load |
-| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, the pilots' spreads, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the Monte Carlo's transients, time points, reruns and simulation time (`monte_carlo`, also per transient and per sample), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
-| `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
-| `liberty/<corner>/<cell>.lib` | the committed cell file (`make all`), held to the fresh one by signoff's `[[rebuilt]]` where CI rebuilds the cell |
-
 ## Sigma check
 
 The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner tt --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval.
+
+The latch's enable arc is driven as the bench's `setup.json` names it (`drive`). The reference's deck starts with SLEEP_B high and D low, so the latch is open and Q is low at the operating point. SLEEP_B then falls, D rises while the latch is closed, and SLEEP_B rises with the measured slew, which makes Q rise. SLEEP_B falls again, D falls, and the second measured rise makes Q fall. The reference's own preamble ramps take 20 ps, each followed by 300 ps, apart from the bench's 400 ps, so the two share no timing. A `.measure` reads Q as SLEEP_B starts each measured rise, and a sample whose Q lies more than 2% of the supply from the rail that its edge leaves fails the run, naming the arc, point, sample and seed. The check matches each output edge to the related edge that its timing group gives: the same edge for positive_unate, the opposite for negative_unate, rise for rising_edge and fall for falling_edge. The latch's reference takes 2.6 s a sample on two workers, three times that of isobufsrc_1, so CI takes it from its committed figures.
 
 `tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:CELL` with its error, and the Makefile then leaves it out of the merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
 

@@ -10,39 +10,44 @@ Every metric is also tested for a change of its mean and of its spread. A candid
 
 ## Threshold derivation
 
-All sizes of a corner are judged at once, so the verdict on a candidate is one family of tests whose false-alarm level must be 1% over the corner. Each size contributes 5 tests: the score, and for the means and for the variances one test each for (Vt, log10 Ioff, Ion), which follow the same vth0 draw, and one for SS. With 14 sizes that is 70 tests, so each runs at 1% / 70 = 1.429e-4 (Bonferroni), whatever the correlation between them. The Vt, log10 Ioff and Ion tests of a size run at that level each, since they test nearly the same variable.
+All sizes of a corner are judged at once, so the verdict on a candidate is one family of tests whose false-alarm level must be 1% over the corner. Each size contributes 5 tests: the score, and for the means and for the variances one test each for (Vt, log10 Ioff, Ion), which follow the same vth0 draw, and one for SS. With 19 sizes that is 95 tests, so each runs at 1% / 95 = 1.053e-4 (Bonferroni), whatever the correlation between them. The Vt, log10 Ioff and Ion tests of a size run at that level each, since they test nearly the same variable.
 
-The score test is one-sided, because a wider or moved distribution raises the score. With s_BA the mean score of set B under set A's fit, se_BA the standard error of set B's per-sample scores and se the candidate's own, the threshold is s_BA + k sqrt(se_BA^2 + se^2), where k is Student's quantile at 1 - 1.429e-4 with the Welch-Satterthwaite degrees of freedom (3.763 for two sets of 50 with equal spread). The per-sample scores are heavy-tailed: the four metrics follow one draw, the floor is far below the spread along that line, and the curvature of Ioff and Ion in vth0 puts a few samples at squared distances of 20 to 100 or more. A set that holds such a sample has both a high mean score and a large standard error, while set B may hold none, so a threshold of s_BA plus a multiple of sqrt(2) se_BA alone is exceeded by far more fresh sets than its level says. Taking the candidate's own standard error into the bound keeps the test at or below its level for a right-skewed score.
+The score test is one-sided, because a wider or moved distribution raises the score. With s_BA the mean score of set B under set A's fit, se_BA the standard error of set B's per-sample scores and se the candidate's own, the threshold is s_BA + k sqrt(se_BA^2 + se^2), where k is Student's quantile at 1 - 1.053e-4 with the Welch-Satterthwaite degrees of freedom (3.850 for two sets of 50 with equal spread). The per-sample scores are heavy-tailed: the four metrics follow one draw, the floor is far below the spread along that line, and the curvature of Ioff and Ion in vth0 puts a few samples at squared distances of 20 to 100 or more. A set that holds such a sample has both a high mean score and a large standard error, while set B may hold none, so a threshold of s_BA plus a multiple of sqrt(2) se_BA alone is exceeded by far more fresh sets than its level says. Taking the candidate's own standard error into the bound keeps the test at or below its level for a right-skewed score.
 
-Welch's test of the means takes k = 3.959 for two sets of 50 with equal spread, two-sided at the same level, and the F interval for 49 against 49 degrees of freedom is [0.326, 3.063] for the variance ratio. The paired tests are not split: on the baseline's own seeds a rerun repeats the same draws, its differences are zero or of the solver's size, and the floors decide.
+Welch's test of the means takes k = 4.043 for two sets of 50 with equal spread, two-sided at the same level, and the F interval for 49 against 49 degrees of freedom is [0.319, 3.135] for the variance ratio. The paired tests are not split: on the baseline's own seeds a rerun repeats the same draws, its differences are zero or of the solver's size, and the floors decide.
 
 | device | W (um) | condition of the fit | condition of S | ln\|S\| | s_BA | se_BA | largest d2 of set B |
 |---|---|---|---|---|---|---|---|
 | nfet_01v8 | 0.42 | 1.0e14 | 1.7e7 | 1.448 | 4.8427 | 0.0832 | 5.1 |
-| nfet_01v8 | 0.52 | 7.0e14 | 7.5e6 | 0.920 | 4.6414 | 0.0862 | 4.7 |
-| nfet_01v8 | 0.65 | 1.8e15 | 5.3e6 | 1.015 | 4.8232 | 0.1532 | 13.2 |
+| nfet_01v8 | 0.52 | 6.9e14 | 7.5e6 | 0.920 | 4.6414 | 0.0862 | 4.7 |
+| nfet_01v8 | 0.65 | 1.9e15 | 5.3e6 | 1.015 | 4.8232 | 0.1532 | 13.2 |
 | nfet_01v8_lvt | 0.42 | 2.1e15 | 2.1e6 | -0.569 | 3.8717 | 0.0757 | 5.3 |
 | nfet_01v8_lvt | 0.52 | 2.1e15 | 1.6e6 | -0.362 | 4.1218 | 0.1347 | 8.2 |
 | nfet_01v8_lvt | 0.65 | 2.3e15 | 1.7e6 | 0.089 | 4.1942 | 0.0761 | 4.0 |
 | pfet_01v8 | 0.42 | 6.1e12 | 2.0e6 | -2.063 | 3.5703 | 0.2846 | 26.1 |
-| pfet_01v8 | 0.79 | 5.8e12 | 1.2e6 | -2.209 | 3.6282 | 0.3562 | 28.3 |
-| pfet_01v8 | 0.84 | 5.4e12 | 1.5e6 | -1.814 | 3.1261 | 0.0759 | 6.0 |
-| pfet_01v8 | 1 | 4.3e12 | 1.2e6 | -1.460 | 3.5297 | 0.1368 | 9.3 |
-| pfet_01v8_hvt | 0.42 | 2.7e14 | 1.4e6 | -3.157 | 2.4823 | 0.0884 | 5.9 |
-| pfet_01v8_hvt | 0.79 | 3.6e14 | 8.4e5 | -2.357 | 2.9029 | 0.0723 | 4.6 |
-| pfet_01v8_hvt | 0.84 | 3.2e14 | 6.9e5 | -2.431 | 2.8523 | 0.0740 | 4.4 |
-| pfet_01v8_hvt | 1 | 1.2e15 | 7.0e5 | -2.082 | 3.1451 | 0.0917 | 5.8 |
+| pfet_01v8 | 0.55 | 1.6e12 | 1.4e6 | -2.413 | 4.2198 | 0.7482 | 58.0 |
+| pfet_01v8 | 0.64 | 5.5e11 | 1.6e6 | -1.799 | 3.1974 | 0.0944 | 8.0 |
+| pfet_01v8 | 0.79 | 3.2e11 | 1.3e6 | -1.318 | 3.7192 | 0.1748 | 12.1 |
+| pfet_01v8 | 0.84 | 4.7e12 | 1.5e6 | -1.873 | 3.1707 | 0.1042 | 7.9 |
+| pfet_01v8 | 1 | 6.0e12 | 1.4e6 | -1.726 | 3.4277 | 0.1139 | 6.9 |
+| pfet_01v8_hvt | 0.42 | 1.1e14 | 1.3e6 | -3.162 | 2.5353 | 0.0737 | 4.2 |
+| pfet_01v8_hvt | 0.55 | 1.2e14 | 1.1e6 | -2.783 | 2.8801 | 0.1561 | 14.8 |
+| pfet_01v8_hvt | 0.64 | 6.2e14 | 6.7e5 | -2.992 | 3.1401 | 0.1773 | 11.7 |
+| pfet_01v8_hvt | 0.79 | 7.2e14 | 5.6e5 | -2.760 | 3.2172 | 0.1924 | 10.8 |
+| pfet_01v8_hvt | 0.84 | 7.9e14 | 6.7e5 | -2.443 | 2.8929 | 0.0584 | 3.2 |
+| pfet_01v8_hvt | 1 | 1.1e15 | 6.7e5 | -2.136 | 3.1948 | 0.1120 | 6.9 |
+| special_nfet_01v8 | 0.36 | 3.4e6 | 4.4e5 | 3.388 | 6.8071 | 0.2096 | 17.3 |
 
 ## Results
 
 | case | candidate run | tests | against the baseline's runs | drifted sizes | gate |
 |---|---|---|---|---|---|
-| tt_rerun | tt, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | same corner, model files and options | 0 of 14 | holds (steady expected) |
-| tt_reltol_1e-4 | tt, set A (seeds 1 to 50), .option gmin=1e-18 reltol=1e-4 | paired (seeds 1 to 50, the baseline's own) | options added: reltol=1e-4 | 0 of 14 | holds (steady expected) |
-| tt_set_c | tt, set C (seeds 2001 to 2050), .option gmin=1e-18 | unpaired (seeds 2001 to 2050) | same corner, model files and options | 0 of 14 | holds (steady expected) |
-| nshort48_vth0_plus3mV | tt, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | model library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice instead of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, 1 of 281 model files differ from the baseline's (continuous/models_fet.spice) | 2 of 14 | holds (drift on the 2 sizes of nshort_model.48 only expected) |
-| ss | ss, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | corner ss instead of tt, 18 of 290 model files differ from the baseline's ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__ss.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__tt.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__rf_nfet_01v8_b__ss.corner.spice, ...) | 14 of 14 | holds (drift expected) |
-| ff | ff, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | corner ff instead of tt, 18 of 290 model files differ from the baseline's ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__ff.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__tt.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__rf_nfet_01v8_b__ff.corner.spice, ...) | 14 of 14 | holds (drift expected) |
+| tt_rerun | tt, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | same corner, model files and options | 0 of 19 | holds (steady expected) |
+| tt_reltol_1e-4 | tt, set A (seeds 1 to 50), .option gmin=1e-18 reltol=1e-4 | paired (seeds 1 to 50, the baseline's own) | options added: reltol=1e-4 | 0 of 19 | holds (steady expected) |
+| tt_set_c | tt, set C (seeds 2001 to 2050), .option gmin=1e-18 | unpaired (seeds 2001 to 2050) | same corner, model files and options | 0 of 19 | holds (steady expected) |
+| nshort48_vth0_plus3mV | tt, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | model library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice instead of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, 1 of 281 model files differ from the baseline's (continuous/models_fet.spice) | 2 of 19 | holds (drift on the 2 sizes of nshort_model.48 only expected) |
+| ss | ss, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | corner ss instead of tt, 18 of 290 model files differ from the baseline's ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__ss.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__tt.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__rf_nfet_01v8_b__ss.corner.spice, ...) | 19 of 19 | holds (drift expected) |
+| ff | ff, set A (seeds 1 to 50), .option gmin=1e-18 | paired (seeds 1 to 50, the baseline's own) | corner ff instead of tt, 18 of 290 model files differ from the baseline's ($PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__ff.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_01v8__tt.corner.spice, $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__rf_nfet_01v8_b__ff.corner.spice, ...) | 19 of 19 | holds (drift expected) |
 
 In the tables below each metric's column gives the candidate's mean minus the baseline's against its bound, then the ratio of the candidate's standard deviation to the baseline's. A change is set in bold, and "floor" marks standard deviations that differ by less than the floor, for which no statistic is taken. The threshold is the score test's for that candidate.
 
@@ -52,20 +57,25 @@ Candidate `build/devices/tt/A/samples.csv`, tt, set A (seeds 1 to 50), .option g
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 4.901 | 5.385 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.300, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8 | 0.52 | 4.636 | 5.184 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 5.269, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8 | 0.65 | 4.683 | 5.507 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.42 | 3.891 | 4.420 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.52 | 3.994 | 4.771 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.65 | 4.219 | 4.634 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.42 | 3.352 | 4.909 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.096 | 5.044 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.400, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.84 | 3.318 | 3.626 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.609, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 1 | 3.556 | 4.610 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.210, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.597 | 2.946 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.272, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 2.997 | 3.366 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.425, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.84 | 2.959 | 3.354 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.580, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.134 | 3.609 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.42 | 4.901 | 5.398 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.300, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.52 | 4.636 | 5.197 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 5.269, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.65 | 4.683 | 5.523 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.42 | 3.891 | 4.433 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.52 | 3.994 | 4.786 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.65 | 4.219 | 4.644 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.42 | 3.352 | 4.940 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.55 | 3.072 | 7.232 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.307, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.64 | 3.429 | 3.825 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.752, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.732 | 5.087 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.402, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.279 | 3.711 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.599, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 1 | 3.337 | 4.024 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.209, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.595 | 3.045 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.271, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.784 | 3.603 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.668, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.679 | 3.906 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.960, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 2.795 | 4.048 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.434, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.953 | 3.299 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.605, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.107 | 3.760 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| special_nfet_01v8 | 0.36 | 6.464 | 7.711 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.222, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
 
 ### tt_reltol_1e-4
 
@@ -73,20 +83,25 @@ Candidate `build/devices/tt/reltol_1e-4/samples.csv`, tt, set A (seeds 1 to 50),
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 4.901 | 5.385 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.300, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8 | 0.52 | 4.636 | 5.184 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 5.269, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8 | 0.65 | 4.683 | 5.507 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.42 | 3.891 | 4.420 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.52 | 3.994 | 4.771 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.65 | 4.219 | 4.634 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.42 | 3.352 | 4.909 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.096 | 5.044 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.400, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.84 | 3.318 | 3.626 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.609, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 1 | 3.556 | 4.611 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.210, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.597 | 2.946 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.272, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 2.997 | 3.366 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.425, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.84 | 2.959 | 3.354 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.580, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.134 | 3.609 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.42 | 4.901 | 5.398 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.300, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.52 | 4.636 | 5.197 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 5.269, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.65 | 4.683 | 5.523 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.42 | 3.891 | 4.433 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.52 | 3.994 | 4.786 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.65 | 4.219 | 4.644 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.42 | 3.352 | 4.941 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.55 | 3.072 | 7.232 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.307, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.64 | 3.429 | 3.825 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.752, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.732 | 5.087 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.402, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.279 | 3.712 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.599, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 1 | 3.337 | 4.024 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.209, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.595 | 3.045 | -0.007 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.271, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.784 | 3.603 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.668, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.679 | 3.906 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.960, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 2.795 | 4.048 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.434, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.953 | 3.299 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.605, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.107 | 3.760 | -0.006 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| special_nfet_01v8 | 0.36 | 6.464 | 7.711 | -0.010 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.222, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
 
 ### tt_set_c
 
@@ -94,20 +109,25 @@ Candidate `build/devices/tt/C/samples.csv`, tt, set C (seeds 2001 to 2050), .opt
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 4.902 | 5.280 | -15.159 / 48.961, 0.971 | +0.178 / 0.574, 0.971 | +3.805 / 12.296, 0.977 (floor) | +0.002 / 0.500, 1.094 (floor) | steady |
-| nfet_01v8 | 0.52 | 4.607 | 5.098 | -10.639 / 30.617, 0.933 | +0.122 / 0.350, 0.933 | +3.259 / 9.393, 0.935 (floor) | +0.001 / 0.500, 0.945 (floor) | steady |
-| nfet_01v8 | 0.65 | 4.516 | 5.456 | -1.985 / 23.474, 0.814 | +0.022 / 0.265, 0.814 | +0.750 / 9.053, 0.814 (floor) | -0.000 / 0.500, 0.774 (floor) | steady |
-| nfet_01v8_lvt | 0.42 | 3.762 | 4.269 | +1.579 / 15.257, 0.858 | -0.017 / 0.165, 0.858 | -0.387 / 4.980, 0.858 (floor) | -0.001 / 0.500, 0.807 (floor) | steady |
-| nfet_01v8_lvt | 0.52 | 4.113 | 4.768 | -0.997 / 15.119, 1.111 | +0.011 / 0.165, 1.111 | +0.303 / 6.296, 1.111 (floor) | +0.001 / 0.500, 1.104 (floor) | steady |
-| nfet_01v8_lvt | 0.65 | 4.253 | 4.670 | -6.293 / 13.926, 0.970 (floor) | +0.069 / 0.153, 0.970 (floor) | +2.386 / 7.956, 0.970 (floor) | +0.004 / 0.500, 1.033 (floor) | steady |
-| pfet_01v8 | 0.42 | 3.114 | 4.710 | +2.013 / 15.734, 0.875 | -0.021 / 0.171, 0.874 | -0.247 / 1.915, 0.876 (floor) | -0.265 / 1.580, 0.883 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.360 | 5.213 | +0.985 / 11.389, 1.168 | -0.009 / 0.096, 1.152 | -0.198 / 3.400, 1.167 (floor) | -0.292 / 3.478, 1.170 | steady |
-| pfet_01v8 | 0.84 | 3.317 | 3.712 | +3.107 / 11.480, 0.952 (floor) | -0.026 / 0.096, 0.966 (floor) | -0.650 / 3.609, 0.953 (floor) | -0.956 / 3.535, 0.944 (floor) | steady |
-| pfet_01v8 | 1 | 3.496 | 4.192 | -2.019 / 10.947, 0.954 (floor) | +0.017 / 0.090, 0.917 (floor) | +0.479 / 4.210, 0.952 (floor) | +0.604 / 3.387, 0.976 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.598 | 3.139 | +3.890 / 15.294, 0.981 (floor) | -0.052 / 0.206, 0.980 (floor) | -0.394 / 1.549, 0.976 (floor) | -0.003 / 0.500, 0.794 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 2.956 | 3.376 | -4.092 / 11.569, 0.919 | +0.055 / 0.157, 0.920 | +0.772 / 2.425, 0.921 (floor) | +0.002 / 0.500, 1.033 (floor) | steady |
-| pfet_01v8_hvt | 0.84 | 3.258 | 3.475 | -4.264 / 12.207, 1.225 | +0.058 / 0.165, 1.225 | +0.860 / 2.580, 1.226 (floor) | +0.003 / 0.500, 1.296 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.062 | 3.630 | +0.383 / 10.479, 0.926 | -0.005 / 0.142, 0.925 | -0.093 / 3.081, 0.925 (floor) | -0.000 / 0.500, 0.865 (floor) | steady |
+| nfet_01v8 | 0.42 | 4.902 | 5.290 | -15.159 / 50.002, 0.971 | +0.178 / 0.586, 0.971 | +3.805 / 12.558, 0.977 (floor) | +0.002 / 0.500, 1.094 (floor) | steady |
+| nfet_01v8 | 0.52 | 4.607 | 5.109 | -10.639 / 31.268, 0.933 | +0.122 / 0.357, 0.933 | +3.259 / 9.593, 0.935 (floor) | +0.001 / 0.500, 0.945 (floor) | steady |
+| nfet_01v8 | 0.65 | 4.516 | 5.472 | -1.985 / 23.974, 0.814 | +0.022 / 0.270, 0.814 | +0.750 / 9.246, 0.814 (floor) | -0.000 / 0.500, 0.774 (floor) | steady |
+| nfet_01v8_lvt | 0.42 | 3.762 | 4.278 | +1.579 / 15.582, 0.858 | -0.017 / 0.169, 0.858 | -0.387 / 4.980, 0.858 (floor) | -0.001 / 0.500, 0.807 (floor) | steady |
+| nfet_01v8_lvt | 0.52 | 4.113 | 4.783 | -0.997 / 15.441, 1.111 | +0.011 / 0.169, 1.111 | +0.303 / 6.296, 1.111 (floor) | +0.001 / 0.500, 1.104 (floor) | steady |
+| nfet_01v8_lvt | 0.65 | 4.253 | 4.681 | -6.293 / 14.222, 0.970 (floor) | +0.069 / 0.156, 0.970 (floor) | +2.386 / 7.956, 0.970 (floor) | +0.004 / 0.500, 1.033 (floor) | steady |
+| pfet_01v8 | 0.42 | 3.114 | 4.738 | +2.013 / 16.069, 0.875 | -0.021 / 0.175, 0.874 | -0.247 / 1.955, 0.876 (floor) | -0.265 / 1.613, 0.883 (floor) | steady |
+| pfet_01v8 | 0.55 | 3.693 | 7.606 | +1.188 / 14.006, 1.167 | -0.012 / 0.134, 1.150 | -0.177 / 2.307, 1.168 (floor) | -0.207 / 3.322, 1.220 | steady |
+| pfet_01v8 | 0.64 | 3.450 | 4.037 | +3.568 / 13.464, 0.952 (floor) | -0.032 / 0.122, 0.967 (floor) | -0.605 / 2.752, 0.952 (floor) | -0.997 / 3.728, 0.925 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.665 | 4.571 | -2.274 / 12.592, 0.954 (floor) | +0.020 / 0.108, 0.913 | +0.454 / 3.402, 0.953 (floor) | +0.656 / 3.775, 1.006 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.426 | 4.285 | +2.909 / 11.675, 0.979 (floor) | -0.024 / 0.099, 1.008 (floor) | -0.608 / 3.599, 0.980 (floor) | -0.879 / 3.551, 0.951 (floor) | steady |
+| pfet_01v8 | 1 | 3.334 | 4.001 | +1.023 / 11.121, 0.999 (floor) | -0.008 / 0.090, 0.998 (floor) | -0.243 / 4.209, 0.999 (floor) | -0.322 / 3.477, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.839 | 3.359 | -1.072 / 17.581, 1.219 | +0.015 / 0.237, 1.219 | +0.111 / 1.784, 1.220 (floor) | +0.002 / 0.500, 1.460 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.786 | 3.572 | +4.182 / 14.273, 0.974 (floor) | -0.057 / 0.193, 0.974 (floor) | -0.538 / 1.834, 0.975 (floor) | -0.004 / 0.500, 0.989 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.672 | 3.930 | -1.388 / 10.996, 0.988 (floor) | +0.019 / 0.149, 0.988 (floor) | +0.210 / 1.960, 0.988 (floor) | +0.001 / 0.500, 1.036 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 3.172 | 4.170 | +0.884 / 11.777, 1.323 | -0.012 / 0.159, 1.323 | -0.165 / 2.434, 1.323 (floor) | +0.000 / 0.500, 1.381 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.943 | 3.286 | +2.251 / 10.825, 0.975 (floor) | -0.030 / 0.147, 0.975 (floor) | -0.453 / 2.605, 0.975 (floor) | -0.001 / 0.500, 0.986 (floor) | steady |
+| pfet_01v8_hvt | 1 | 2.942 | 3.688 | -0.571 / 9.892, 0.817 | +0.008 / 0.134, 0.818 | +0.135 / 3.081, 0.819 (floor) | +0.000 / 0.500, 0.899 (floor) | steady |
+| special_nfet_01v8 | 0.36 | 6.759 | 8.024 | -2.499 / 28.054, 1.246 | +0.030 / 0.363, 1.247 | +0.768 / 4.953, 0.971 (floor) | -0.038 / 0.500, 0.976 (floor) | steady |
 
 ### nshort48_vth0_plus3mV
 
@@ -115,20 +135,25 @@ Candidate `build/devices/tt/nshort48_vth0_plus3mV/samples.csv`, tt, set A (seeds
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 4.903 | 5.390 | **+3.055 / 1.000**, 1.000 (floor) | **-0.036 / 0.010**, 1.000 (floor) | -0.767 / 4.300, 0.999 (floor) | -0.000 / 0.500, 0.961 (floor) | drift (mean vt_mv, mean log10_ioff) |
-| nfet_01v8 | 0.52 | 4.639 | 5.187 | **+3.041 / 1.000**, 1.000 (floor) | **-0.035 / 0.010**, 1.000 (floor) | -0.932 / 5.269, 0.999 (floor) | -0.000 / 0.500, 0.962 (floor) | drift (mean vt_mv, mean log10_ioff) |
-| nfet_01v8 | 0.65 | 4.683 | 5.507 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.42 | 3.891 | 4.420 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.52 | 3.994 | 4.771 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| nfet_01v8_lvt | 0.65 | 4.219 | 4.634 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.42 | 3.352 | 4.909 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.79 | 3.096 | 5.044 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.400, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 0.84 | 3.318 | 3.626 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.609, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8 | 1 | 3.556 | 4.610 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.210, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.42 | 2.597 | 2.946 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.272, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.79 | 2.997 | 3.366 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.425, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 0.84 | 2.959 | 3.354 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.580, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
-| pfet_01v8_hvt | 1 | 3.134 | 3.609 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8 | 0.42 | 4.903 | 5.403 | **+3.055 / 1.000**, 1.000 (floor) | **-0.036 / 0.010**, 1.000 (floor) | -0.767 / 4.300, 0.999 (floor) | -0.000 / 0.500, 0.961 (floor) | drift (mean vt_mv, mean log10_ioff) |
+| nfet_01v8 | 0.52 | 4.639 | 5.200 | **+3.041 / 1.000**, 1.000 (floor) | **-0.035 / 0.010**, 1.000 (floor) | -0.932 / 5.269, 0.999 (floor) | -0.000 / 0.500, 0.962 (floor) | drift (mean vt_mv, mean log10_ioff) |
+| nfet_01v8 | 0.65 | 4.683 | 5.523 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.855, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.42 | 3.891 | 4.433 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.980, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.52 | 3.994 | 4.786 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 6.296, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| nfet_01v8_lvt | 0.65 | 4.219 | 4.644 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 7.956, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.42 | 3.352 | 4.940 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.744, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.55 | 3.072 | 7.232 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.307, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.64 | 3.429 | 3.825 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.752, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.79 | 3.732 | 5.087 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.402, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 0.84 | 3.279 | 3.711 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.599, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8 | 1 | 3.337 | 4.024 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.209, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.42 | 2.595 | 3.045 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.271, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.55 | 2.784 | 3.603 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.668, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.64 | 2.679 | 3.906 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 1.960, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.79 | 2.795 | 4.048 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.434, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 0.84 | 2.953 | 3.299 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 2.605, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| pfet_01v8_hvt | 1 | 3.107 | 3.760 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 3.081, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
+| special_nfet_01v8 | 0.36 | 6.464 | 7.711 | +0.000 / 1.000, 1.000 (floor) | +0.000 / 0.010, 1.000 (floor) | +0.000 / 4.222, 1.000 (floor) | +0.000 / 0.500, 1.000 (floor) | steady |
 
 ### ss
 
@@ -136,20 +161,25 @@ Candidate `build/devices/ss/A/samples.csv`, ss, set A (seeds 1 to 50), .option g
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 1298.785 | 95.880 | **+14.884 / 1.000**, 1.003 (floor) | **+0.493 / 0.026**, **0.916** | **-86.014 / 4.300**, **0.722** | **+7.925 / 0.500**, 2.080 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ion_ua) |
-| nfet_01v8 | 0.52 | 3555.510 | 198.709 | **-5.273 / 1.000**, 1.003 (floor) | **+1.182 / 0.031**, **0.841** | **-98.658 / 5.269**, 0.755 (floor) | **+16.761 / 0.500**, 3.907 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8 | 0.65 | 4189.725 | 193.541 | **-17.098 / 1.000**, 1.003 (floor) | **+1.388 / 0.028**, **0.820** | **-123.524 / 6.855**, 0.776 (floor) | **+19.718 / 0.500**, 5.007 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.42 | 3421.437 | 103.657 | **+21.537 / 1.000**, 1.010 (floor) | **+0.799 / 0.016**, **0.834** | **-96.363 / 4.980**, 0.742 (floor) | **+19.374 / 0.500**, 2.665 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.52 | 3635.999 | 98.108 | **+20.581 / 1.000**, 1.002 (floor) | **+0.842 / 0.015**, **0.820** | **-116.752 / 6.296**, 0.755 (floor) | **+20.364 / 0.500**, 2.869 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.65 | 3838.071 | 101.997 | **+19.394 / 1.000**, 0.997 (floor) | **+0.888 / 0.016**, **0.810** | **-142.275 / 7.956**, 0.765 (floor) | **+21.138 / 0.500**, 2.970 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8 | 0.42 | 831.068 | 23.808 | **-65.333 / 1.000**, 0.993 (floor) | **+1.021 / 0.020**, **0.799** | **-28.029 / 1.744**, 0.698 (floor) | **+23.344 / 0.500**, **1.250** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) |
-| pfet_01v8 | 0.79 | 508.899 | 17.254 | **-59.879 / 1.000**, 0.991 (floor) | **+0.841 / 0.010**, **0.838** | **-49.060 / 3.400**, 0.760 (floor) | **+22.368 / 0.500**, 0.927 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8 | 0.84 | 501.091 | 17.094 | **-58.488 / 1.000**, 0.992 (floor) | **+0.822 / 0.010**, **0.848** | **-51.302 / 3.609**, 0.769 (floor) | **+21.325 / 0.500**, 0.932 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8 | 1 | 441.313 | 14.945 | **-54.954 / 1.000**, 0.993 (floor) | **+0.783 / 0.010**, **0.862** | **-57.045 / 4.210**, 0.796 (floor) | **+18.766 / 0.500**, 0.925 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 0.42 | 4217.117 | 138.141 | **-10.470 / 1.000**, 1.006 (floor) | **+1.465 / 0.023**, **0.797** | **-24.822 / 1.272**, 0.698 (floor) | **+19.598 / 0.500**, 2.546 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 0.79 | 3758.155 | 96.921 | **-49.630 / 1.000**, 1.002 (floor) | **+1.905 / 0.018**, **0.799** | **-39.527 / 2.425**, 0.731 (floor) | **+19.225 / 0.500**, 4.739 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 0.84 | 3810.325 | 87.072 | **-50.287 / 1.000**, 1.002 (floor) | **+1.927 / 0.016**, **0.800** | **-41.654 / 2.580**, 0.739 (floor) | **+19.144 / 0.500**, 4.873 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 1 | 3916.349 | 88.659 | **-52.604 / 1.000**, 1.003 (floor) | **+1.984 / 0.016**, **0.802** | **-48.524 / 3.081**, 0.759 (floor) | **+18.945 / 0.500**, 5.440 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8 | 0.42 | 1298.785 | 98.128 | **+14.884 / 1.000**, 1.003 (floor) | **+0.493 / 0.026**, **0.916** | **-86.014 / 4.300**, **0.722** | **+7.925 / 0.500**, 2.080 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ion_ua) |
+| nfet_01v8 | 0.52 | 3555.510 | 203.500 | **-5.273 / 1.000**, 1.003 (floor) | **+1.182 / 0.031**, **0.841** | **-98.658 / 5.269**, 0.755 (floor) | **+16.761 / 0.500**, 3.907 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8 | 0.65 | 4189.725 | 198.199 | **-17.098 / 1.000**, 1.003 (floor) | **+1.388 / 0.028**, **0.820** | **-123.524 / 6.855**, 0.776 (floor) | **+19.718 / 0.500**, 5.007 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.42 | 3421.437 | 106.120 | **+21.537 / 1.000**, 1.010 (floor) | **+0.799 / 0.016**, **0.834** | **-96.363 / 4.980**, 0.742 (floor) | **+19.374 / 0.500**, 2.665 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.52 | 3635.999 | 100.428 | **+20.581 / 1.000**, 1.002 (floor) | **+0.842 / 0.015**, **0.820** | **-116.752 / 6.296**, 0.755 (floor) | **+20.364 / 0.500**, 2.869 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.65 | 3838.071 | 104.412 | **+19.394 / 1.000**, 0.997 (floor) | **+0.888 / 0.016**, **0.810** | **-142.275 / 7.956**, 0.765 (floor) | **+21.138 / 0.500**, 2.970 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.42 | 831.068 | 24.307 | **-65.333 / 1.000**, 0.993 (floor) | **+1.021 / 0.020**, **0.799** | **-28.029 / 1.744**, 0.698 (floor) | **+23.344 / 0.500**, **1.250** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) |
+| pfet_01v8 | 0.55 | 590.948 | 22.231 | **-69.234 / 1.000**, 0.989 (floor) | **+0.981 / 0.014**, **0.790** | **-34.444 / 2.307**, 0.727 (floor) | **+27.133 / 0.500**, 1.005 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.64 | 544.804 | 24.438 | **-64.834 / 1.000**, 0.989 (floor) | **+0.917 / 0.013**, **0.807** | **-41.411 / 2.752**, 0.734 (floor) | **+26.159 / 0.500**, 0.950 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.79 | 445.803 | 20.387 | **-59.873 / 1.000**, 0.991 (floor) | **+0.840 / 0.010**, **0.833** | **-49.089 / 3.402**, 0.759 (floor) | **+22.351 / 0.500**, 0.929 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.84 | 503.278 | 17.625 | **-58.505 / 1.000**, 0.992 (floor) | **+0.824 / 0.010**, **0.847** | **-51.205 / 3.599**, 0.769 (floor) | **+21.367 / 0.500**, 0.929 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 1 | 517.925 | 14.709 | **-54.956 / 1.000**, 0.993 (floor) | **+0.784 / 0.010**, **0.868** | **-57.035 / 4.209**, 0.797 (floor) | **+18.780 / 0.500**, 0.939 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.42 | 4223.778 | 141.545 | **-10.468 / 1.000**, 1.006 (floor) | **+1.467 / 0.023**, **0.797** | **-24.807 / 1.271**, 0.698 (floor) | **+19.597 / 0.500**, 2.527 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.55 | 3413.369 | 109.929 | **-41.792 / 1.000**, 0.999 (floor) | **+1.712 / 0.021**, **0.794** | **-28.558 / 1.668**, 0.700 (floor) | **+19.677 / 0.500**, 3.258 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.64 | 3536.746 | 84.287 | **-48.394 / 1.000**, 0.999 (floor) | **+1.829 / 0.016**, **0.795** | **-33.349 / 1.960**, 0.694 (floor) | **+19.556 / 0.500**, 4.032 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.79 | 3742.403 | 79.647 | **-49.633 / 1.000**, 1.002 (floor) | **+1.900 / 0.014**, **0.799** | **-39.632 / 2.434**, 0.731 (floor) | **+19.228 / 0.500**, 4.728 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.84 | 3742.855 | 87.818 | **-50.297 / 1.000**, 1.002 (floor) | **+1.912 / 0.016**, **0.800** | **-41.934 / 2.605**, 0.740 (floor) | **+19.154 / 0.500**, 4.893 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 1 | 3922.766 | 89.990 | **-52.604 / 1.000**, 1.003 (floor) | **+1.984 / 0.015**, **0.802** | **-48.525 / 3.081**, 0.757 (floor) | **+18.945 / 0.500**, 5.565 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| special_nfet_01v8 | 0.36 | 892.077 | 37.622 | **+87.345 / 1.000**, **1.044** | **+0.911 / 0.041**, **0.758** | **-100.195 / 4.222**, 0.681 (floor) | **+26.507 / 0.500**, 1.358 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance vt_mv, variance log10_ioff) |
 
 ### ff
 
@@ -157,37 +187,42 @@ Candidate `build/devices/ff/A/samples.csv`, ff, set A (seeds 1 to 50), .option g
 
 | device | W (um) | score | threshold | Vt (mV) | log10 Ioff | Ion (uA) | SS (mV/dec) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.42 | 5107.209 | 495.064 | **-4.754 / 1.000**, 0.996 (floor) | **-1.361 / 0.062**, **1.197** | **+109.828 / 4.300**, 1.225 (floor) | **-14.216 / 0.500**, 0.257 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8 | 0.52 | 9310.331 | 590.693 | **+8.099 / 1.000**, 0.996 (floor) | **-2.018 / 0.053**, **1.273** | **+136.043 / 5.269**, 1.189 (floor) | **-18.985 / 0.500**, 0.151 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8 | 0.65 | 5733.123 | 289.952 | **+6.102 / 1.000**, 0.997 (floor) | **-1.548 / 0.033**, **1.215** | **+161.474 / 6.855**, 1.166 (floor) | **-15.851 / 0.500**, 0.195 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.42 | 5279.069 | 191.879 | **-5.971 / 1.000**, 0.999 (floor) | **-1.301 / 0.023**, **1.240** | **+112.635 / 4.980**, 1.220 (floor) | **-18.025 / 0.500**, 0.217 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.52 | 5289.127 | 177.489 | **-13.476 / 1.000**, 1.002 (floor) | **-1.227 / 0.021**, **1.253** | **+135.874 / 6.296**, 1.204 (floor) | **-18.438 / 0.500**, 0.240 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| nfet_01v8_lvt | 0.65 | 5330.854 | 181.581 | **-19.558 / 1.000**, 1.004 (floor) | **-1.170 / 0.022**, **1.264** | **+165.006 / 7.956**, 1.190 (floor) | **-18.803 / 0.500**, 0.285 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8 | 0.42 | 1860.338 | 118.000 | **+34.979 / 1.000**, 1.007 (floor) | **-1.127 / 0.025**, **1.259** | **+33.697 / 1.744**, 1.293 (floor) | **-19.057 / 0.500**, 1.131 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8 | 0.79 | 1451.161 | 21.429 | **+13.680 / 1.000**, 1.008 (floor) | **-0.778 / 0.010**, 1.051 (floor) | **+46.303 / 3.400**, 1.121 (floor) | **-6.643 / 0.500**, 0.889 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec) |
-| pfet_01v8 | 0.84 | 1383.172 | 23.626 | **+11.607 / 1.000**, 1.008 (floor) | **-0.758 / 0.010**, 1.044 (floor) | **+42.998 / 3.609**, 1.076 (floor) | **-6.097 / 0.500**, **0.799** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) |
-| pfet_01v8 | 1 | 1098.460 | 17.106 | **+4.315 / 1.000**, 1.007 (floor) | **-0.674 / 0.010**, 1.024 (floor) | **+22.186 / 4.210**, 0.910 (floor) | **-4.764 / 0.520**, **0.756** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) |
-| pfet_01v8_hvt | 0.42 | 6714.527 | 267.548 | **+2.998 / 1.000**, 0.998 (floor) | **-1.839 / 0.031**, **1.283** | **+25.935 / 1.272**, 1.231 (floor) | **-16.931 / 0.500**, 0.384 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 0.79 | 7402.124 | 221.588 | **+15.241 / 1.000**, 0.999 (floor) | **-2.136 / 0.024**, **1.273** | **+34.187 / 2.425**, 1.113 (floor) | **-16.525 / 0.500**, 0.209 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 0.84 | 7420.170 | 200.541 | **+13.110 / 1.000**, 0.999 (floor) | **-2.115 / 0.021**, **1.272** | **+32.821 / 2.580**, 1.066 (floor) | **-16.480 / 0.500**, 0.215 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
-| pfet_01v8_hvt | 1 | 7377.915 | 200.350 | **+5.255 / 1.000**, 0.997 (floor) | **-2.016 / 0.021**, **1.268** | **+26.055 / 3.081**, 0.928 (floor) | **-16.365 / 0.500**, 0.230 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8 | 0.42 | 5107.209 | 507.166 | **-4.754 / 1.000**, 0.996 (floor) | **-1.361 / 0.062**, **1.197** | **+109.828 / 4.300**, 1.225 (floor) | **-14.216 / 0.500**, 0.257 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8 | 0.52 | 9310.331 | 605.161 | **+8.099 / 1.000**, 0.996 (floor) | **-2.018 / 0.053**, **1.273** | **+136.043 / 5.269**, 1.189 (floor) | **-18.985 / 0.500**, 0.151 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8 | 0.65 | 5733.123 | 296.991 | **+6.102 / 1.000**, 0.997 (floor) | **-1.548 / 0.033**, **1.215** | **+161.474 / 6.855**, 1.166 (floor) | **-15.851 / 0.500**, 0.195 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.42 | 5279.069 | 196.520 | **-5.971 / 1.000**, 0.999 (floor) | **-1.301 / 0.023**, **1.240** | **+112.635 / 4.980**, 1.220 (floor) | **-18.025 / 0.500**, 0.217 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.52 | 5289.127 | 181.769 | **-13.476 / 1.000**, 1.002 (floor) | **-1.227 / 0.021**, **1.253** | **+135.874 / 6.296**, 1.204 (floor) | **-18.438 / 0.500**, 0.240 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| nfet_01v8_lvt | 0.65 | 5330.854 | 185.960 | **-19.558 / 1.000**, 1.004 (floor) | **-1.170 / 0.022**, **1.264** | **+165.006 / 7.956**, 1.190 (floor) | **-18.803 / 0.500**, 0.285 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.42 | 1860.338 | 120.825 | **+34.979 / 1.000**, 1.007 (floor) | **-1.127 / 0.025**, **1.259** | **+33.697 / 1.744**, 1.293 (floor) | **-19.057 / 0.500**, 1.131 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.55 | 1737.185 | 66.296 | **+28.889 / 1.000**, 1.010 (floor) | **-1.037 / 0.012**, **1.182** | **+43.389 / 2.307**, 1.268 (floor) | **-15.801 / 0.500**, **1.256** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) |
+| pfet_01v8 | 0.64 | 1373.619 | 33.310 | **+20.854 / 1.000**, 1.009 (floor) | **-0.864 / 0.010**, **1.101** | **+48.380 / 2.752**, 1.227 (floor) | **-10.537 / 0.500**, 1.092 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8 | 0.79 | 1146.774 | 23.764 | **+13.673 / 1.000**, 1.008 (floor) | **-0.778 / 0.010**, 1.057 (floor) | **+46.317 / 3.402**, 1.123 (floor) | **-6.751 / 0.500**, 0.957 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec) |
+| pfet_01v8 | 0.84 | 1403.133 | 23.548 | **+11.623 / 1.000**, 1.008 (floor) | **-0.759 / 0.010**, 1.043 (floor) | **+42.967 / 3.599**, 1.077 (floor) | **-5.976 / 0.500**, **0.819** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) |
+| pfet_01v8 | 1 | 1273.299 | 25.224 | **+4.317 / 1.000**, 1.008 (floor) | **-0.674 / 0.010**, 1.029 (floor) | **+22.191 / 4.209**, 0.908 (floor) | **-4.712 / 0.635**, **0.662** | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) |
+| pfet_01v8_hvt | 0.42 | 6726.866 | 274.045 | **+2.997 / 1.000**, 0.998 (floor) | **-1.841 / 0.031**, **1.283** | **+25.923 / 1.271**, 1.231 (floor) | **-16.931 / 0.500**, 0.389 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.55 | 6680.043 | 245.566 | **+20.571 / 1.000**, 1.004 (floor) | **-2.061 / 0.029**, **1.286** | **+37.646 / 1.668**, 1.397 (floor) | **-16.944 / 0.500**, 0.294 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.64 | 7175.038 | 200.350 | **+19.307 / 1.000**, 1.001 (floor) | **-2.139 / 0.022**, **1.279** | **+36.219 / 1.960**, 1.255 (floor) | **-16.704 / 0.500**, 0.224 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.79 | 7356.758 | 186.666 | **+15.244 / 1.000**, 0.999 (floor) | **-2.128 / 0.019**, **1.273** | **+34.232 / 2.434**, 1.112 (floor) | **-16.526 / 0.500**, 0.210 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 0.84 | 7280.490 | 202.515 | **+13.118 / 1.000**, 0.999 (floor) | **-2.095 / 0.021**, **1.272** | **+32.892 / 2.605**, 1.066 (floor) | **-16.482 / 0.500**, 0.214 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| pfet_01v8_hvt | 1 | 7385.132 | 203.223 | **+5.255 / 1.000**, 0.997 (floor) | **-2.016 / 0.021**, **1.268** | **+26.055 / 3.081**, 0.930 (floor) | **-16.365 / 0.500**, 0.221 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
+| special_nfet_01v8 | 0.36 | 279.216 | 19.700 | **-74.481 / 1.000**, 0.991 (floor) | **-0.376 / 0.033**, **1.190** | **+117.412 / 4.222**, 1.252 (floor) | **-14.073 / 0.500**, 1.006 (floor) | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) |
 
 ## False drifts over fresh sets
 
-Nothing differs between these sets and the baseline's runs but the seeds, so every drift below is a false alarm. This is a score and not a gate: 0 of 10 sets flagged at least one size, against about 0.1 expected at the family's level, and 0 of 140 size verdicts were drift. The sets come from `build/devices/tt/fresh/samples.csv` (tt, set fresh (seeds 3001 to 3500), .option gmin=1e-18).
+Nothing differs between these sets and the baseline's runs but the seeds, so every drift below is a false alarm. This is a score and not a gate: 0 of 10 sets flagged at least one size, against about 0.1 expected at the family's level, and 0 of 190 size verdicts were drift. The sets come from `build/devices/tt/fresh/samples.csv` (tt, set fresh (seeds 3001 to 3500), .option gmin=1e-18).
 
 | set | seeds | drifted sizes | largest score over its threshold |
 |---|---|---|---|
-| fresh/1 | 3001 to 3050 | none | -0.318 (pfet_01v8_hvt W = 0.79 um) |
-| fresh/2 | 3051 to 3100 | none | -0.224 (pfet_01v8 W = 0.84 um) |
-| fresh/3 | 3101 to 3150 | none | -0.266 (pfet_01v8 W = 0.84 um) |
-| fresh/4 | 3151 to 3200 | none | -0.272 (pfet_01v8_hvt W = 0.42 um) |
-| fresh/5 | 3201 to 3250 | none | -0.216 (pfet_01v8_hvt W = 0.84 um) |
-| fresh/6 | 3251 to 3300 | none | -0.254 (pfet_01v8_hvt W = 0.79 um) |
-| fresh/7 | 3301 to 3350 | none | -0.246 (pfet_01v8_hvt W = 0.84 um) |
-| fresh/8 | 3351 to 3400 | none | -0.316 (pfet_01v8 W = 0.84 um) |
-| fresh/9 | 3401 to 3450 | none | -0.302 (pfet_01v8 W = 0.84 um) |
-| fresh/10 | 3451 to 3500 | none | -0.283 (pfet_01v8_hvt W = 0.84 um) |
+| fresh/1 | 3001 to 3050 | none | -0.433 (pfet_01v8_hvt W = 0.84 um) |
+| fresh/2 | 3051 to 3100 | none | -0.316 (pfet_01v8 W = 0.64 um) |
+| fresh/3 | 3101 to 3150 | none | -0.349 (pfet_01v8_hvt W = 0.42 um) |
+| fresh/4 | 3151 to 3200 | none | -0.297 (pfet_01v8_hvt W = 0.42 um) |
+| fresh/5 | 3201 to 3250 | none | -0.183 (pfet_01v8_hvt W = 0.84 um) |
+| fresh/6 | 3251 to 3300 | none | -0.320 (pfet_01v8_hvt W = 0.42 um) |
+| fresh/7 | 3301 to 3350 | none | -0.335 (pfet_01v8 W = 0.64 um) |
+| fresh/8 | 3351 to 3400 | none | -0.361 (pfet_01v8_hvt W = 0.42 um) |
+| fresh/9 | 3401 to 3450 | none | -0.321 (nfet_01v8 W = 0.42 um) |
+| fresh/10 | 3451 to 3500 | none | -0.272 (pfet_01v8_hvt W = 0.84 um) |
 
 ## Normality of set A
 
@@ -202,10 +237,15 @@ Squared Mahalanobis distances d2 of set A's samples under the floored fit, again
 | nfet_01v8_lvt | 0.52 | 0.44 | 6.92 | 6.92 against 13.28 | 0 |
 | nfet_01v8_lvt | 0.65 | 0.44 | 4.43 | 4.43 against 13.28 | 0 |
 | pfet_01v8 | 0.42 | 0.47 | 19.76 | 19.76 against 13.28 | 1 |
-| pfet_01v8 | 0.79 | 0.56 | 4.03 | 4.03 against 13.28 | 0 |
-| pfet_01v8 | 0.84 | 0.34 | 5.46 | 5.46 against 13.28 | 0 |
-| pfet_01v8 | 1 | 0.38 | 24.75 | 24.75 against 13.28 | 1 |
-| pfet_01v8_hvt | 0.42 | 0.54 | 4.71 | 4.71 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.79 | 0.47 | 6.36 | 6.36 against 13.28 | 0 |
-| pfet_01v8_hvt | 0.84 | 0.31 | 7.94 | 5.32 against 10.71 | 0 |
-| pfet_01v8_hvt | 1 | 0.55 | 4.76 | 4.76 against 13.28 | 0 |
+| pfet_01v8 | 0.55 | 0.59 | 4.98 | 4.98 against 13.28 | 0 |
+| pfet_01v8 | 0.64 | 0.38 | 7.20 | 7.20 against 13.28 | 0 |
+| pfet_01v8 | 0.79 | 0.49 | 30.42 | 30.42 against 13.28 | 1 |
+| pfet_01v8 | 0.84 | 0.55 | 5.37 | 5.37 against 13.28 | 0 |
+| pfet_01v8 | 1 | 0.38 | 6.32 | 6.32 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.42 | 0.42 | 6.49 | 6.49 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.55 | 0.44 | 7.74 | 3.13 against 9.49 | 0 |
+| pfet_01v8_hvt | 0.64 | 0.62 | 5.16 | 5.16 against 13.28 | 0 |
+| pfet_01v8_hvt | 0.79 | 0.58 | 6.53 | 3.60 against 10.71 | 0 |
+| pfet_01v8_hvt | 0.84 | 0.62 | 6.58 | 6.58 against 13.28 | 0 |
+| pfet_01v8_hvt | 1 | 0.51 | 7.52 | 3.85 against 10.71 | 0 |
+| special_nfet_01v8 | 0.36 | 1.89 | 5.73 | 5.73 against 13.28 | 0 |
