@@ -91,19 +91,47 @@ def voltage_map(library):
     return voltages
 
 
-def subckt_ports(netlist, cell):
-    """Ports of a subcircuit in the kit netlist, continuation lines included."""
-    lines = Path(netlist).read_text().splitlines()
-    for index, line in enumerate(lines):
+def subckt(netlist, cell):
+    """Ports and device lines of a subcircuit in the kit netlist, continuation lines joined."""
+    joined = []
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for index, line in enumerate(joined):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                ports += following[1:].split()
-            return ports
+            body = []
+            for following in joined[index + 1:]:
+                words = following.split()
+                if words and words[0].lower() == ".ends":
+                    return fields[2:], body
+                if words and not words[0].startswith("*"):
+                    body.append(words)
+            raise CheckError(f"{netlist}: subcircuit {cell} has no .ends")
     raise CheckError(f"{netlist}: no subcircuit {cell}")
+
+
+def subckt_ports(netlist, cell):
+    """Ports of a subcircuit in the kit netlist, continuation lines included."""
+    return subckt(netlist, cell)[0]
+
+
+def internal_nodes(netlist, cell):
+    """Nodes of a subcircuit's devices that are not its ports, in order of first use."""
+    ports, body = subckt(netlist, cell)
+    nodes = []
+    for fields in body:
+        names = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0].lower() == "x":
+            terminals = names[:-1]
+        elif fields[0][0].lower() == "m":
+            terminals = names[:4]
+        else:
+            raise CheckError(f"{netlist}: {cell} holds {fields[0]}, which is neither a transistor nor a subcircuit call")
+        nodes += [name for name in terminals if name not in ports and name not in nodes]
+    return nodes
 
 
 def find_cell(library, name):
@@ -245,8 +273,9 @@ def kit_fields(library, cell):
 
 
 def cell_cases(items):
-    """pytest cases (path, cell, item) for every written cell, where items(inputs) gives the cell's items.
-    A library that cannot be read or holds no cell, and a cell with no input, each give a failing case."""
+    """pytest cases (path, cell, item) for every written cell, where items(inputs, cell group) gives the cell's items.
+    A library that cannot be read or holds no cell, and a cell with no input, each give a failing case, and so
+    does a cell whose items cannot be worked out, with the error as its item."""
     cases = []
     for path in lvf.library_paths():
         try:
@@ -257,12 +286,24 @@ def cell_cases(items):
         for cell in cells:
             name = text(cell.args[0]) if cell.args else None
             inputs = [text(pin.args[0]) for pin in cell.get_groups("pin") if text(pin.get("direction", "")) == "input"]
-            cases.extend(pytest.param(path, name, item, id=f"{name}-{item}") for item in (items(inputs) if inputs else []))
             if not inputs:
                 cases.append(pytest.param(path, name, None, id=f"{name}-none"))
+                continue
+            try:
+                found = items(inputs, cell)
+            except CheckError as error:
+                cases.append(pytest.param(path, name, error, id=f"{name}-garbled"))
+                continue
+            cases.extend(pytest.param(path, name, item, id=f"{name}-{item}") for item in found)
         if not cells:
             cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
     return cases or [pytest.param(None, None, None, id="no-library")]
+
+
+def check_item(item):
+    """Raises the error that a garbled cell left as its item."""
+    if isinstance(item, CheckError):
+        raise item
 
 
 def seconds(value):

@@ -79,7 +79,7 @@ def test_garbled_when_fails():
 
 def test_template_fields_must_match():
     fields = {"cell": "x", "model_library": "m", "section": "tt", "netlist": "n", "temperature": 25, "supplies": "",
-              "ports": "", "when": "A", "inputs": "", "currents": ""}
+              "ports": "", "when": "A", "inputs": "", "nodeset": "", "printed": ""}
     batch.render("leakage.sp", fields)
     for broken, case in (({**fields, "extra": 1}, "extra"), ({key: value for key, value in fields.items() if key != "when"}, "missing")):
         with pytest.raises(lvf.CheckError) as error:

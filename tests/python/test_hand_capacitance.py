@@ -5,6 +5,7 @@ import logging
 import pytest
 
 import batch
+import latch
 import lvf
 
 log = logging.getLogger(__name__)
@@ -16,22 +17,29 @@ STEP = 0.5e-12
 START = 0.2e-9
 SETTLE = 2e-9
 
-# Side inputs that let the first arc of each pin through
+# Side inputs that let the first arc of each pin through. WRITTEN marks the latch's data input,
+# which rises while the enable is low, so that the enable's rising ramp opens onto a stored low
+# and its falling ramp closes on a high D, as the bench drives the enable arc.
+WRITTEN = "written"
 SIDES = {
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_1": {"A": {}},
     "sky130_fd_sc_hd__lpflow_clkinvkapwr_1": {"A": {}},
     "sky130_fd_sc_hd__lpflow_inputiso0p_1": {"A": {"SLEEP": False}, "SLEEP": {"A": True}},
     "sky130_fd_sc_hd__lpflow_inputiso1p_1": {"A": {"SLEEP": False}, "SLEEP": {"A": False}},
     "sky130_fd_sc_hd__lpflow_isobufsrc_1": {"A": {"SLEEP": False}, "SLEEP": {"A": True}},
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1": {"D": {"SLEEP_B": True}, "SLEEP_B": {"D": WRITTEN}},
 }
+# Ramp of the latch's data input while the enable is low
+DATA_RAMP = 20e-12
 
 
-@pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(list))
+@pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(lambda inputs, cell: inputs))
 def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
     library = lvf.read_library(path)
     assert cell_name is not None, f"{path} has no cell"
     assert pin is not None, f"cell {cell_name} in {path} has no input pin"
+    batch.check_item(pin)
     cell = batch.cell_facts(library, cell_name)
     sides = SIDES.get(cell.name, {}).get(pin)
     assert sides is not None, f"no side state is listed for pin {pin} of cell {cell.name}"
@@ -44,15 +52,30 @@ def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
 
     # Time the ramps from the header thresholds and derate
     swing = batch.number(library, "nom_voltage", f"library {lvf.library_name(library)}")
-    times = batch.ramp_times(library, SLEW, START, SETTLE)
+    enable = WRITTEN in sides.values()
+    if enable:
+        pins = latch.latch_pins(cell.group, cell.inputs, cell.output)
+        assert pins == (next(side for side, high in sides.items() if high == WRITTEN), pin), f"{cell.name}: {pin} is not the enable of a latch on {sides}"
+
+        # Close the latch over the falling ramp of the slew, and raise D while it is closed
+        close = batch.full_ramp(library, SLEW, "fall")
+        data_start = START + close + SETTLE
+        times = batch.ramp_times(library, SLEW, data_start + DATA_RAMP + SETTLE, SETTLE)
+        preamble = [(0.0, swing), (START, swing), (START + close, 0.0)]
+        sources = [f"v{side.lower()} {side} 0 pwl(0 0 {batch.seconds(data_start)} 0 {batch.seconds(data_start + DATA_RAMP)} {swing})" for side in sides]
+    else:
+        times = batch.ramp_times(library, SLEW, START, SETTLE)
+        preamble = [(0.0, 0.0)]
+        sources = [f"v{side.lower()} {side} 0 {swing if high else 0}" for side, high in sides.items()]
+    corners = preamble + [(times[name], level) for name, level in (("rise_start", 0.0), ("rise_end", swing), ("fall_start", swing), ("fall_end", 0.0), ("stop", 0.0))]
 
     fields = batch.kit_fields(library, cell)
     fields.update(
         pin=pin,
         output=cell.output,
         load=LOAD,
-        swing=swing,
-        sides="\n".join(f"v{side.lower()} {side} 0 {swing if high else 0}" for side, high in sides.items()),
+        sides="\n".join(sources),
+        drive=" ".join(f"{batch.seconds(at)} {level}" for at, level in corners),
         step=batch.seconds(STEP),
     )
     fields.update((name, batch.seconds(value)) for name, value in times.items())
@@ -66,7 +89,10 @@ def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
     levels = [values["output_before_rise"], values["output_before_fall"], values["output_end"]]
     rails = [min((0.0, swing), key=lambda rail: abs(level - rail)) for level in levels]
     assert all(abs(level - rail) <= 0.01 * swing for level, rail in zip(levels, rails)), f"{cell.name} {pin}: output {cell.output} sits off the rails at {levels} V"
-    assert rails[0] != rails[1] and rails[2] == rails[0], f"{cell.name} {pin}: output {cell.output} does not follow the pin ({levels} V)"
+    if enable:
+        assert rails == [0.0, swing, swing], f"{cell.name} {pin}: output {cell.output} does not open onto a stored low and keep the high ({levels} V)"
+    else:
+        assert rails[0] != rails[1] and rails[2] == rails[0], f"{cell.name} {pin}: output {cell.output} does not follow the pin ({levels} V)"
 
     # Divide the ramp charge by the swing, the input source delivering it on the rise
     simulated = {"rise": -values["charge_rise"] / swing, "fall": values["charge_fall"] / swing}

@@ -10,8 +10,8 @@
 * side inputs that let the pin through
 {sides}
 
-* rising ramp, settle, falling ramp, settle
-vdrive {pin} 0 pwl(0 0 {rise_start} 0 {rise_end} {swing} {fall_start} {swing} {fall_end} 0 {stop} 0)
+* any preamble, then rising ramp, settle, falling ramp, settle
+vdrive {pin} 0 pwl({drive})
 
 xdut {ports} {cell}
 cload {output} 0 {load}

@@ -12,10 +12,13 @@
 
 xdut {ports} {cell}
 
+* stored state of a closed latch, from the end of the transient that wrote it
+{nodeset}
+
 .control
 set num_threads=1
 set numdgt=12
 op
-print {currents}
+print {printed}
 .endc
 .end
