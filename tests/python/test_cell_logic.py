@@ -12,6 +12,9 @@ import lvf
 
 log = logging.getLogger(__name__)
 
+# A latch output keeps its stored value at the vectors marked HOLD
+HOLD = None
+
 # Output level of every input vector, inputs in the order given
 TRUTH_TABLES = {
     "sky130_fd_sc_hd__lpflow_clkbufkapwr_1": (("A",), "X", {(0,): 0, (1,): 1}),
@@ -19,6 +22,7 @@ TRUTH_TABLES = {
     "sky130_fd_sc_hd__lpflow_inputiso0p_1": (("A", "SLEEP"), "X", {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 0}),
     "sky130_fd_sc_hd__lpflow_inputiso1p_1": (("A", "SLEEP"), "X", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
     "sky130_fd_sc_hd__lpflow_isobufsrc_1": (("A", "SLEEP"), "X", {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 0}),
+    "sky130_fd_sc_hd__lpflow_inputisolatch_1": (("D", "SLEEP_B"), "Q", {(0, 0): HOLD, (0, 1): 0, (1, 0): HOLD, (1, 1): 1}),
 }
 
 
@@ -86,19 +90,42 @@ def evaluate(function, levels):
     return int(value)
 
 
+def changes(table, low, high):
+    """Senses of the output edges that going from vector `low` to vector `high` can cause. A held
+    output keeps its stored value, and either stored value can meet a vector that sets the output."""
+    if table[high] is HOLD:
+        return set()
+    before = {0, 1} if table[low] is HOLD else {table[low]}
+    return {"positive_unate" if table[high] else "negative_unate" for level in before if level != table[high]}
+
+
 def sense(inputs, table, related_pin):
     """Timing sense that the hand table gives an input, over every side state that lets it through."""
     position = inputs.index(related_pin)
     senses = set()
-    for vector, level in table.items():
-        if vector[position]:
-            continue
-        raised = vector[:position] + (1,) + vector[position + 1:]
-        if table[raised] != level:
-            senses.add("positive_unate" if table[raised] else "negative_unate")
+    for vector in table:
+        if not vector[position]:
+            senses |= changes(table, vector, vector[:position] + (1,) + vector[position + 1:])
     if not senses:
         return None
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def timing_type(inputs, table, related_pin):
+    """Edge of an input that alone separates the held vectors from the others, or combinational."""
+    position = inputs.index(related_pin)
+    opened = {vector[position] for vector, level in table.items() if level is not HOLD}
+    held = {vector[position] for vector, level in table.items() if level is HOLD}
+    if held and len(opened) == 1 and opened.isdisjoint(held):
+        return "rising_edge" if opened == {1} else "falling_edge"
+    return "combinational"
+
+
+def states(table):
+    """Every reachable state as the input vector with, where the output can hold, the output level."""
+    if HOLD not in table.values():
+        return sorted(table)
+    return sorted(vector + (level,) for vector, value in table.items() for level in ((0, 1) if value is HOLD else (value,)))
 
 
 def configured_cells():
@@ -107,9 +134,17 @@ def configured_cells():
 
 
 def cell_cases():
-    return [pytest.param(path, name, id=f"{path.parent.name}-{name}") for path in lvf.library_paths() for name in configured_cells()] or [
-        pytest.param(None, None, id="no-library")
-    ]
+    """Every configured cell and every other written cell of each library."""
+    cases = []
+    for path in lvf.library_paths():
+        try:
+            written = [lvf.text(cell.args[0]) for cell in lvf.read_library(path).get_groups("cell") if cell.args]
+        except lvf.CheckError:
+            written = []
+        names = configured_cells()
+        names += [name for name in written if name not in names]
+        cases += [pytest.param(path, name, id=f"{path.parent.name}-{name}") for name in names]
+    return cases or [pytest.param(None, None, id="no-library")]
 
 
 def test_hand_tables_of_the_evaluator():
@@ -125,11 +160,23 @@ def test_hand_tables_of_the_evaluator():
     assert sense(("A", "SLEEP"), TRUTH_TABLES["sky130_fd_sc_hd__lpflow_inputiso1p_1"][2], "SLEEP") == "positive_unate"
     assert sense(("A", "B"), {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}, "A") == "non_unate"
 
+    # the latch: D passes only while SLEEP_B opens it, and opening can move Q either way
+    inputs, _, table = TRUTH_TABLES["sky130_fd_sc_hd__lpflow_inputisolatch_1"]
+    assert sense(inputs, table, "D") == "positive_unate"
+    assert sense(inputs, table, "SLEEP_B") == "non_unate"
+    assert (timing_type(inputs, table, "SLEEP_B"), timing_type(inputs, table, "D")) == ("rising_edge", "combinational")
+    assert timing_type(("D", "G"), {(0, 0): 0, (0, 1): HOLD, (1, 0): 1, (1, 1): HOLD}, "G") == "falling_edge"
+    assert timing_type(("A", "SLEEP"), TRUTH_TABLES["sky130_fd_sc_hd__lpflow_isobufsrc_1"][2], "SLEEP") == "combinational"
+    assert changes(table, (0, 0), (0, 1)) == {"negative_unate"} and changes(table, (1, 0), (1, 1)) == {"positive_unate"}
+    assert changes(table, (0, 1), (0, 0)) == set() and changes(table, (0, 0), (1, 0)) == set()
+    assert states(table) == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    assert states({(0,): 1, (1,): 0}) == [(0,), (1,)]
+
 
 @pytest.mark.parametrize("path, cell_name", cell_cases())
 def test_written_logic_matches_the_hand_table(path, cell_name):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
-    assert cell_name in TRUTH_TABLES, f"{cell_name} is configured but has no hand truth table here"
+    assert cell_name in TRUTH_TABLES, f"{cell_name} is configured or written but has no hand truth table here"
     inputs, output, table = TRUTH_TABLES[cell_name]
     assert set(table) == set(itertools.product((0, 1), repeat=len(inputs))), f"the hand table of {cell_name} is not whole"
     library = lvf.read_library(path)
@@ -139,14 +186,33 @@ def test_written_logic_matches_the_hand_table(path, cell_name):
     assert written_inputs == sorted(inputs), f"{cell_name}: written inputs {written_inputs}, hand table {inputs}"
     assert output in pins, f"{cell_name}: no pin {output}"
 
-    # Evaluate the written function on every vector
+    # Evaluate the written function on every vector, a latch's through its group
     function = lvf.text(pins[output].get("function", ""))
-    for vector, level in table.items():
-        value = evaluate(function, dict(zip(inputs, vector)))
-        assert value == level, f"{cell_name}: function {function!r} gives {value} at {dict(zip(inputs, vector))}, the hand table {level}"
-    log.info("%s: function %r matches %d vectors", cell_name, function, len(table))
+    latches = cell.get_groups("latch")
+    names = list(inputs)
+    if HOLD in table.values():
+        assert len(latches) == 1 and len(latches[0].args) == 2, f"{cell_name}: {len(latches)} latch groups, the hand table holds its output"
+        state, inverse = (lvf.text(arg) for arg in latches[0].args)
+        enable, data_in = (lvf.text(latches[0].get(key, "")) for key in ("enable", "data_in"))
+        assert function.strip() == state, f"{cell_name}: function {function!r} of {output} is not the latch state {state!r}"
+        names.append(output)
+        for vector, level in table.items():
+            levels = dict(zip(inputs, vector))
+            opened = evaluate(enable, levels)
+            assert opened == (level is not HOLD), f"{cell_name}: enable {enable!r} gives {opened} at {levels}, the hand table {'holds' if level is HOLD else 'passes'}"
+            for stored in (0, 1) if level is HOLD else (evaluate(data_in, levels),):
+                value = evaluate(function, {**levels, state: stored, inverse: 1 - stored})
+                expected = stored if level is HOLD else level
+                assert value == expected, f"{cell_name}: {output} is {value} at {levels} with {state} {stored}, the hand table {expected}"
+        log.info("%s: function %r, latch (%s, %s) with enable %r and data_in %r match %d vectors", cell_name, function, state, inverse, enable, data_in, len(table))
+    else:
+        assert not latches, f"{cell_name}: a latch group, where the hand table has none"
+        for vector, level in table.items():
+            value = evaluate(function, dict(zip(inputs, vector)))
+            assert value == level, f"{cell_name}: function {function!r} gives {value} at {dict(zip(inputs, vector))}, the hand table {level}"
+        log.info("%s: function %r matches %d vectors", cell_name, function, len(table))
 
-    # Hold each arc's sense to the hand table, and any when to a state that lets it through
+    # Hold each arc's sense and type to the hand table, and any when to a state that lets it through
     timings = pins[output].get_groups("timing")
     related = sorted(lvf.text(timing.get("related_pin", "")) for timing in timings)
     expected = sorted(pin for pin in inputs if sense(inputs, table, pin))
@@ -155,18 +221,19 @@ def test_written_logic_matches_the_hand_table(path, cell_name):
         related_pin = lvf.text(timing.get("related_pin"))
         written = lvf.text(timing.get("timing_sense", ""))
         assert written == sense(inputs, table, related_pin), f"{cell_name} {related_pin} to {output}: timing_sense {written!r}"
+        kind = lvf.text(timing.get("timing_type", "combinational"))
+        assert kind == timing_type(inputs, table, related_pin), f"{cell_name} {related_pin} to {output}: timing_type {kind!r}"
         when = timing.get("when")
         if when is not None:
             side = batch.parse_when(when, [pin for pin in inputs if pin != related_pin])
-            low, high = ({**side, related_pin: level} for level in (False, True))
-            vectors = [tuple(int(levels[pin]) for pin in inputs) for levels in (low, high)]
-            assert table[vectors[0]] != table[vectors[1]], f"{cell_name} {related_pin}: when {lvf.text(when)!r} blocks the arc"
-        log.info("%s: %s to %s %s", cell_name, related_pin, output, written)
+            low, high = (tuple(int({**side, related_pin: level}[pin]) for pin in inputs) for level in (False, True))
+            assert changes(table, low, high), f"{cell_name} {related_pin}: when {lvf.text(when)!r} blocks the arc"
+        log.info("%s: %s to %s %s %s", cell_name, related_pin, output, written, kind)
 
-    # Require one leakage state for every vector
-    states = [batch.parse_when(group.get("when", ""), list(inputs)) for group in cell.get_groups("leakage_power")]
-    vectors = sorted(tuple(int(state[pin]) for pin in inputs) for state in states)
-    assert vectors == sorted(table), f"{cell_name}: leakage states {vectors} are not every input vector once"
+    # Require one leakage state for every reachable state
+    found = [batch.parse_when(group.get("when", ""), names) for group in cell.get_groups("leakage_power")]
+    vectors = sorted(tuple(int(state[pin]) for pin in names) for state in found)
+    assert vectors == states(table), f"{cell_name}: leakage states {vectors} are not every reachable state {states(table)} once"
 
     # Hold the bench's DC levels to the hand table
     supply = batch.number(library, "nom_voltage", f"library {lvf.library_name(library)}")
@@ -174,11 +241,12 @@ def test_written_logic_matches_the_hand_table(path, cell_name):
     measured = {}
     for row in rows:
         assert row["pin"] == output, f"{cell_name}: level row of pin {row['pin']}"
-        levels = batch.parse_when(row["when"], list(inputs))
-        vector = tuple(int(levels[pin]) for pin in inputs)
-        assert vector not in measured, f"{cell_name}: vector {row['when']} measured twice"
+        levels = batch.parse_when(row["when"], names)
+        vector = tuple(int(levels[pin]) for pin in names)
+        assert vector not in measured, f"{cell_name}: state {row['when']} measured twice"
         measured[vector] = row["value"]
-    assert sorted(measured) == sorted(table), f"{cell_name}: levels measured at {sorted(measured)}"
+    assert sorted(measured) == states(table), f"{cell_name}: levels measured at {sorted(measured)}"
     for vector, volts in measured.items():
-        assert abs(volts - table[vector] * supply) < 0.1 * supply, f"{cell_name}: output at {dict(zip(inputs, vector))} settles at {volts:.4f} V, the hand table gives {table[vector]}"
-    log.info("%s: %d leakage states and %d DC levels match", cell_name, len(states), len(measured))
+        level = vector[-1] if HOLD in table.values() else table[vector]
+        assert abs(volts - level * supply) < 0.1 * supply, f"{cell_name}: output at {dict(zip(names, vector))} settles at {volts:.4f} V, the hand table gives {level}"
+    log.info("%s: %d leakage states and %d DC levels match", cell_name, len(found), len(measured))
