@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:a503b72b2bbff541978246fc720338a87db6755216e104dc92f745c8c7c2022e */
+       inputs sha256:9a99d82bc775ed9630a1de489b262b4ba4af83d95ecda081ff5023f4c5fc7df0 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0029754164;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_isobufsrc_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:0c887268ff5508c7c0b331ea81052210a8fb066b3621df536d2e88990fe68393 */
+       inputs sha256:0d7c4518e4b17fd1b5ffe6ba152d4b42cddc13c120c87b955d502e78112bb054 */
     cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0035950762;
