@@ -191,7 +191,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A size on the edge of two model cards was read by the bench's own bin rule as the first matching card, while ngspice 45 takes the later one. pfet_01v8 at W = 1.0 um was read as ``pshort_model.32`` and simulated with ``.40``, and W = 0.55 um as ``.40`` and simulated with ``.48``. A revision with vth0 of ``pshort_model.40`` raised by 3 mV drifted pfet_01v8 at W = 0.79, 0.84 and 1.0 um (paired Vt -2.72 mV each), while ``--expect-bin pshort_model.40`` expected W = 0.79 and 0.84 um only.
      - High
      - The device bench takes each size's card from ngspice's ``show`` output after the deck is loaded, refuses a cut, garbled or missing answer, and records the cards in ``run.json``, from which ``--expect-bin`` and ``device-check`` read them. A size with no card is found from ngspice's "could not find a valid modelname" message. The project's own bin rule is removed.
-     - ``tests/device_bins.rs`` (the cards at W = 0.52, 0.55, 0.84, 0.99, 1.0 and 1.01 um, W = 0.36 um refused, ``show`` on a missing instance), unit tests in ``src/device/cards.rs`` of garbled ``show`` output and refusals, and ``tests/drift_bins.rs``: the ``pshort_model.40`` revision drifts exactly W = 0.79, 0.84 and 1.0 um, and ``--expect-bin pshort_model.32`` is refused because no size takes that card.
+     - ``tests/device_bins.rs`` (the cards at W = 0.52, 0.55, 0.84, 0.99, 1.0 and 1.01 um, W = 0.36 um refused, ``show`` on a missing instance), unit tests in ``src/device/cards.rs`` of garbled ``show`` output and refusals, and ``tests/drift_bins.rs``: the ``pshort_model.40`` revision drifts exactly the sizes that take that card (W = 0.79, 0.84 and 1.0 um, and 0.64 um since the latch brings it), and ``--expect-bin pshort_model.32`` is refused because no size takes that card.
    * - C21
      - The cell bench file held the time-step schedule, its windows and the rerun decision beside the transients, 1451 lines in all.
      - Low

@@ -47,11 +47,12 @@ fn configured_cells_give_the_tt_sizes() {
     }
     let mut expected = Vec::new();
     for device in ["nfet_01v8", "nfet_01v8_lvt"] {
-        expected.extend([0.42, 0.52, 0.65].map(|w_um| (device, w_um, 0.15)));
+        expected.extend([0.36, 0.42, 0.52, 0.65].map(|w_um| (device, w_um, 0.15)));
     }
     for device in ["pfet_01v8", "pfet_01v8_hvt"] {
-        expected.extend([0.42, 0.79, 0.84, 1.0].map(|w_um| (device, w_um, 0.15)));
+        expected.extend([0.42, 0.55, 0.64, 0.79, 0.84, 1.0].map(|w_um| (device, w_um, 0.15)));
     }
+    expected.push(("special_nfet_01v8", 0.36, 0.15));
     assert_eq!(built, sizes(&expected));
     assert!(plan.sizes.iter().all(|size| size.subckt == format!("sky130_fd_pr__{}", size.device)));
 }
@@ -59,16 +60,16 @@ fn configured_cells_give_the_tt_sizes() {
 // ngspice refuses nfet_01v8 and nfet_01v8_lvt at W = 0.36 um when the deck is loaded (tests/device_bins.rs).
 #[test]
 fn the_latch_brings_its_special_nfet_and_sizes_without_a_card() {
-    let mut config = config();
-    config.cells.names.push("sky130_fd_sc_hd__lpflow_inputisolatch_1".to_string());
-    let planned = listed(&plan(&config, &kit().cell_spice()).unwrap());
-    println!("planned {planned:?}");
-    assert!(planned.contains(&("special_nfet_01v8".to_string(), 0.36, 0.15)));
-    assert!(planned.contains(&("pfet_01v8".to_string(), 0.55, 0.15)));
-    assert!(planned.contains(&("pfet_01v8_hvt".to_string(), 0.64, 0.15)));
-    assert!(planned.contains(&("nfet_01v8".to_string(), 0.36, 0.15)));
-    assert!(planned.contains(&("nfet_01v8_lvt".to_string(), 0.36, 0.15)));
-    assert_eq!(planned.len(), 8 + 2 * 6 + 1);
+    let mut without = config();
+    without.cells.names.retain(|cell| cell != "sky130_fd_sc_hd__lpflow_inputisolatch_1");
+    let before = listed(&plan(&without, &kit().cell_spice()).unwrap());
+    let after = listed(&plan(&config(), &kit().cell_spice()).unwrap());
+    let brought: Vec<&(String, f64, f64)> = after.iter().filter(|size| !before.contains(size)).collect();
+    println!("the latch brings {brought:?}");
+    for (device, w_um) in [("special_nfet_01v8", 0.36), ("pfet_01v8", 0.55), ("pfet_01v8_hvt", 0.64), ("nfet_01v8", 0.36), ("nfet_01v8_lvt", 0.36)] {
+        assert!(brought.contains(&&(device.to_string(), w_um, 0.15)), "{device} W {w_um} um");
+    }
+    assert_eq!((before.len(), after.len()), (14, 21));
 }
 
 #[test]

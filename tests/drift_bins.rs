@@ -48,12 +48,12 @@ fn a_revised_card_drifts_every_size_that_ngspice_gives_it() {
     assert!(run.status.success());
     let samples = build.join("devices/tt").join(REVISION).join("samples.csv");
 
-    // the case expects exactly the three sizes that took the card, and they drift
+    // the case expects exactly the sizes that took the card (the latch brings W = 0.64 um), and they drift
     let json = folder().join(format!("{REVISION}.json"));
     let judged = igrav(&["drift", "baselines/tt.json", text(&samples), "--case", REVISION, "--expect-bin", "pshort_model.40", "--json", text(&json)]);
     assert!(judged.status.success(), "{}", String::from_utf8_lossy(&judged.stderr));
     let case = Case::read(&json).unwrap();
-    let expected = ["pfet_01v8 W = 0.79 um L = 0.15 um", "pfet_01v8 W = 0.84 um L = 0.15 um", "pfet_01v8 W = 1 um L = 0.15 um"];
+    let expected = ["pfet_01v8 W = 0.64 um L = 0.15 um", "pfet_01v8 W = 0.79 um L = 0.15 um", "pfet_01v8 W = 0.84 um L = 0.15 um", "pfet_01v8 W = 1 um L = 0.15 um"];
     assert_eq!(case.expected, Some(Expected::Bin { model: "pshort_model.40".to_string(), sizes: expected.map(String::from).to_vec() }));
     for device in &case.devices {
         let vt = &device.metrics[0];
@@ -77,11 +77,11 @@ fn a_revised_card_drifts_every_size_that_ngspice_gives_it() {
             assert!(device.metrics.iter().all(|metric| metric.mean.difference == 0.0), "{}", device.label());
         }
     }
-    assert_eq!(case.drifted(), 3);
+    assert_eq!(case.drifted(), expected.len());
 
     // the other card of the edge is taken by none of the sizes, so expecting it fails
     let refused = igrav(&["drift", "baselines/tt.json", text(&samples), "--case", REVISION, "--expect-bin", "pshort_model.32"]);
     let message = String::from_utf8_lossy(&refused.stderr);
     assert_eq!(refused.status.code(), Some(1), "{message}");
-    assert!(message.contains("ngspice took model card pshort_model.32 for none of the baseline's 14 sizes"), "{message}");
+    assert!(message.contains("ngspice took model card pshort_model.32 for none of the baseline's 19 sizes"), "{message}");
 }
