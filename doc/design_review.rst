@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C27 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C28 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The second edge's settled level is taken at its last crossing, after which nothing in the run moves the output, and the settled time must lie after its input edge starts and before the next change.
      - Unit tests of the measure lines in ``src/sigma/deck.rs`` (first edge ``=1``, second edge ``=last``) and of the settled time just inside and past both ends in ``src/sigma/output.rs``; the references of every cell at tt in ``make all``.
+   * - C28
+     - The latch's constraint tables could be doubled, exchanged between rise and fall or between setup and hold, or left out, and still be written, because signoff judges them at one grid point only and the writer holds no value to a criterion.
+     - High
+     - Setup and hold of both D edges at (0.5 ns, 0.5 ns) and the pulse at 0.01 ns are run through an ``ngspice -b`` deck of the project's own at the written value plus and minus four bisection resolutions, with the plan's criteria written again in Python. The pulse at 0.5 ns must be the floor, and the floor must pass.
+     - ``tests/python/test_hand_latch.py`` and ``test_latch_criteria.py`` (the criteria on synthetic waveforms just inside and past each limit). A run of 26 altered copies of the library (each constraint doubled, rise and fall or setup and hold exchanged, a sign flipped, a group deleted, and the leakage and capacitance faults) was caught in every case.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High

@@ -88,15 +88,15 @@ The report also gives the least factor above 1 by which every written late `cell
 
 `igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. The nominal point of set A is not stored, because nothing reads it and it cannot be recomputed from the samples, and a baseline that still holds a `nominal` entry is refused. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly the sizes that ngspice gives that card, as the candidate run recorded them, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
 
-The drift gates at tt, from `make drift` on commit "Keep the kit's layout in a model revision with libs.ref linked, digest the files that the section includes from outside the library folder, and refresh the tt baseline and drift report" (14 sizes, so each of the 70 tests of the family runs at 1.43e-4):
+The drift gates at tt, from `make baseline` and `make drift` on commit "Take the second edge's settled level at its last crossing in the sigma reference, and describe the latch" with the latch configured (19 sizes, so each of the 95 tests of the family runs at 1.053e-4):
 
 | case | tests | drifted sizes | figure for nfet_01v8 at W = 0.42 um |
 |---|---|---|---|
-| tt_rerun | paired | 0 of 14 | every paired difference 0 |
-| tt_reltol_1e-4 | paired | 0 of 14 | every difference below its floor |
-| tt_set_c | unpaired | 0 of 14 | score 4.902 against 4.843 + 3.763 x sqrt(0.0832^2 + 0.0810^2) = 5.280 |
-| nshort48_vth0_plus3mV | paired | 2 of 14, exactly nfet_01v8 at W = 0.42 and 0.52 um | paired Vt +3.055 mV against a bound of 1 mV, log10 Ioff -0.036 decade against 0.01 |
-| ss, ff | paired | 14 of 14 each | every score at least 10 times its threshold, and all 56 metric means beyond their bounds |
+| tt_rerun | paired | 0 of 19 | every paired difference 0 |
+| tt_reltol_1e-4 | paired | 0 of 19 | every difference below its floor |
+| tt_set_c | unpaired | 0 of 19 | score 4.902 against a threshold of 5.290 (s_BA 4.843, se_BA 0.0832) |
+| nshort48_vth0_plus3mV | paired | 2 of 19, exactly nfet_01v8 at W = 0.42 and 0.52 um | paired Vt +3.055 mV against a bound of 1 mV, log10 Ioff -0.036 decade against 0.01 |
+| ss, ff | paired | 19 of 19 each | every score far past its threshold (1298.8 and 5107.2 against 98.1 and 507.2 at this size) |
 | ten fresh sets (seeds 3001 to 3500) | unpaired | none in any set, a score and not a gate | |
 
 ## Running it
@@ -209,6 +209,20 @@ The time points before the change were counted in a copy of the earlier commit t
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
 In the run on 6 cores, signoff's kit reference check gave a median error of 12.0% at tt against the kit's tables (limit 25% for plain netlists), all 88 of its arc, capacitance and leakage items passed, and its five fault entries were each caught. The worst direct-run error of a cell, as a share of 5% or 2 ps, was 0.46 (inputiso1p_1, A to X rise slew between grid points, 68.11 ps against 66.57 ps). signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference.
+
+The latch has hand checks of its own in `tests/python/test_hand_latch.py`. Setup and hold of both D edges at 0.5 ns on SLEEP_B and on D, and the pulse width at 0.01 ns, are run through an `ngspice -b` deck at the written value plus and minus four bisection resolutions, and the plan's criteria, written again in Python, must pass on the wider side and fail on the narrower. At 0.5 ns the written pulse must be the full-swing floor, and the floor must pass. The closed leakage states are operating points started from the end of a transient that writes the stored value.
+
+| latch figure at tt | written | own deck at the value plus the margin | minus the margin |
+|---|---|---|---|
+| setup, D rise (0.5 ns, 0.5 ns) | -62.659 ps | passes (delay 192.04 ps, limit 207.61 ps) | fails (Q never crosses) |
+| setup, D fall | 230.739 ps | passes (389.75 ps, limit 407.23 ps) | fails (Q crosses and falls back) |
+| hold, D rise | 79.567 ps | passes (glitch 0.086 V, limit 0.18 V) | fails (0.323 V) |
+| hold, D fall | -192.283 ps | passes (0.124 V) | fails (0.253 V) |
+| min_pulse_width at 0.01 ns | 167.169 ps | passes for both D edges | fails for D falling |
+| leakage, six states | 7.336 to 8.318 pW | within 0.003% | |
+| capacitance, D and SLEEP_B rise and fall | 1.100 to 1.238 fF | within 0.2% | |
+
+These are the run of the hand checks on the latch library of commit "Refresh the committed cell files and reference figures with the latch". In signoff's run of the same library (`signoff run --only logic,liberty,arcs,reference`), the latch's logic passed through 18 steps, every setup, hold and pulse width item passed (the cell works at each and is disturbed 30% short of it), and the kit reference put the median of the project's constraints 21.7% from the kit's tables, a figure that signoff reports and does not judge, because the kit's criteria are not published. The constraint helper's run of the whole 3 x 3 grid gave medians, ours minus the kit's, of -42.1 ps for setup_falling, +56.5 ps for hold_falling and 0 ps for min_pulse_width: D rising agrees with the kit, while for D falling the project's setup is about 130 ps shorter and its hold about 60 ps longer.
 
 ## Budget
 
