@@ -53,7 +53,9 @@ fn configuration_errors_print_their_message_without_a_backtrace() {
 
     // a garbled file and a missing one
     let stderr = fails(&configuration("garbled", "[monte_carlo]", "[monte_carlo"), &["cells"]);
-    assert!(stderr.contains("is not a valid configuration: TOML parse error at line 64"), "{stderr}");
+    let shipped = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("config/igrav.toml")).unwrap();
+    let line = shipped.lines().position(|line| line == "[monte_carlo]").expect("[monte_carlo] in config/igrav.toml") + 1;
+    assert!(stderr.contains(&format!("is not a valid configuration: TOML parse error at line {line}")), "{stderr}");
     let missing = Path::new(env!("CARGO_TARGET_TMPDIR")).join("user-errors-missing.toml");
     let stderr = fails(&missing, &["cells"]);
     assert!(stderr.contains(&format!("cannot read {}: No such file or directory", missing.display())), "{stderr}");

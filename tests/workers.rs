@@ -311,7 +311,9 @@ fn device_worker_keeps_its_samples_and_stops_plainly_when_the_parent_has_ended()
     let (run, _) = run_folder("parent-ended");
     let config = Config::read(Path::new("config/igrav.toml")).unwrap();
     let facts = CornerFacts::read(&config, "tt").unwrap();
-    let sizes = facts.plan.sizes[..1].to_vec();
+    // nfet_01v8 at W = 0.42 um, since the plan's first size (W = 0.36 um) has no model card
+    let sizes: Vec<_> = facts.plan.sizes.iter().filter(|size| size.device == "nfet_01v8" && size.w_um == 0.42).cloned().collect();
+    assert_eq!(sizes.len(), 1, "the plan holds nfet_01v8 at W = 0.42 um once");
     let deck_path = run.join("deck.sp");
     let text = device::deck::session_deck(Path::new(device::SESSION_TEMPLATE), &facts.conditions("tt", &config, &[]), &sizes).unwrap();
     std::fs::write(&deck_path, text).unwrap();

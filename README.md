@@ -190,6 +190,9 @@ The figures below come from runs on this machine (8 cores). The CI run is `.ci/r
 | inputiso0p_1 | 7 x 5 | 612 | | 74,350 | 236.7 s | 87.7 s | 108 s | 85 MB |
 | inputiso1p_1 | 8 x 5 | 719 | | 75,002 | 161.7 s | 76.7 s | 96 s | 83 MB |
 | isobufsrc_1 | 10 x 8 | 1496 | 340,858 | 151,390 | 282.0 s | 144.7 s | 181 s | 85 MB |
+| inputisolatch_1 | 6 x 5 | 1130 | | 64,147 | | 145.0 s | 311 s | 84 MB |
+
+The latch's row comes from the CI run of commit "Hold the device plan and the pshort_model.40 revision case to the sizes that the latch brings" on two cores. Its nominal phase includes the 544 transients of the constraints (about 160 s on one core) and the 1 s holds of the four closed leakage states. Its grid stopped at 6 x 5 with no grid miss, and its maximum load is 142.2 fF.
 
 The time points before the change were counted in a copy of the earlier commit that appended each transient's count to a file, in a run of `igrav cell` with two workers on `taskset -c 0,1`; only clkbufkapwr_1 and isobufsrc_1 were counted. The nominal phase now includes the eight pilot samples at three grid corners and the nominal sample on the schedules. No sample of any cell was run again on the fine step (`reruns` in `bench.json`).
 
@@ -226,16 +229,24 @@ These are the run of the hand checks on the latch library of commit "Refresh the
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The plan's budget was an estimate. The rows that have been run are replaced here by the CI run on two cores above, in core-minutes (two cores times the wall time), with the step times read from the files' times in that run.
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The whole scope must fit within 50 minutes. CI characterises a fixed list of cells afresh and runs a fixed list of sigma references again (`library.fresh_cells` and `library.fresh_references`), and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The table gives the time of each step on two cores, measured in the CI run of commit "Hold the device plan and the pshort_model.40 revision case to the sizes that the latch brings" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), from the times of the files it wrote. That run stopped in `cargo test` on a test whose line number had moved with the configuration, so the rows after it come from the CI run of commit "Drop the cells from the library lists too in the workers test's configuration copy", which passed with the five cells and shared the machine with four other build jobs.
 
-| item | in CI | core-minutes |
+| step | in CI now | seconds on two cores |
 |---|---|---|
-| build from a clean `HOME` (crates fetched, release build) | yes | 3.0 measured |
-| cells at tt: five cells, full grid, 50 samples and the pilots | yes | 16.0 measured |
-| devices: tt, ss and ff set A with the batch check, tt set C, the ten fresh sets, the model revision and tt at reltol 1e-4, drift gates and report | yes | 4.7 measured |
-| sigma reference at tt for five cells, 200 samples at 4 points an arc | yes | 12.4 measured |
-| Python set-up, cargo test and pytest with the hand checks and the sigma check | yes | 10.5 measured |
-| `signoff run`, with five fault entries (two rerun one cell's Monte Carlo) | yes | 12.8 measured |
-| ss and ff cells, the latch, report candidates, paths | not built yet | about 55 estimated: four cell runs at ss and ff at about 3 to 6 core-minutes each as measured at tt, their sigma reference about 8, the latch with its constraints about 15, candidates 5, paths 3, and a fault copy for each |
+| release build from a clean `HOME` | yes | about 90 |
+| cells at tt: all six, full grid, 50 samples, pilots, and the latch's constraints | yes | 757 (latch 311, isobufsrc_1 165, inputiso0p_1 107, inputiso1p_1 94, clkinvkapwr_1 41, clkbufkapwr_1 39) |
+| devices at tt, ss and ff with the batch check, sets B and C, ten fresh sets, the model revision, reltol 1e-4, drift gates and report (19 sizes) | yes | 265 |
+| Python set-up | yes | 54 |
+| sigma references rebuilt at tt (clkbufkapwr_1, isobufsrc_1); the other four from their committed figures | yes | 90 |
+| `cargo test` and pytest | yes | 495 before the latch, and about 200 more for the latch's own tests (constraints 30, states 19, reference 20, pytest hand checks 81, device cards and revision 58) |
+| `signoff run` with its five fault entries | yes | 259 before the latch |
 
-The total measured in CI is 59.4 core-minutes, 29.7 minutes on two cores, against 54.5 core-minutes before the drift repairs and 73.7 core-minutes (36.9 minutes) before the windowed step. The build row is the earlier run's figure, and the Python row is what is left of `make test`. The fixed lists of the later issues are sized to keep CI under 55 minutes on two cores (review row D4). With the estimate above the total comes to about 114 core-minutes, 57 minutes on two cores, which is past that limit, so the fixed lists must be sized from the latch's measured cost, and a cell or corner that does not fit moves to `make all` and is listed in `signoff/pending`.
+That is about 2210 s, 37 minutes. The rest of the scope is planned with these fixed lists, so that one run of each cell kind (buffer, inverter, isolation gate, latch) falls at ss or ff and the two cells that the fault entries rebuild stay fresh at tt:
+
+| corner | cells characterised afresh | references run again | estimated seconds |
+|---|---|---|---|
+| tt | clkbufkapwr_1, isobufsrc_1 | clkbufkapwr_1 | 204 cells, 37 reference |
+| ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 | about 385 cells (the latch at tt took 311), 40 reference |
+| ff | clkbufkapwr_1, inputiso0p_1 | clkbufkapwr_1 | about 150 cells, 40 reference |
+
+With the build, devices, Python set-up, tests and signoff as above, about 150 s more for the sigma, grid and hand checks at ss and ff, about 60 s more for signoff at three corners, and estimates of 180 s for the regression report's candidates and 240 s for mapping, timed paths, playback and the path Monte Carlo, the whole scope comes to about 2850 s, 47.5 minutes on two cores. The estimates for the report and the paths are the plan's and have not been measured. The latch's sigma reference (2.6 s a sample on two workers, about 260 s) and the four other cells' at each corner are not in any fixed list; they come from the committed figures, which the digest test holds to their inputs.
