@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C28 are defects of the built bench, found in its runs and probes. Rows D1, D2 and D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C29 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - Setup and hold of both D edges at (0.5 ns, 0.5 ns) and the pulse at 0.01 ns are run through an ``ngspice -b`` deck of the project's own at the written value plus and minus four bisection resolutions, with the plan's criteria written again in Python. The pulse at 0.5 ns must be the floor, and the floor must pass.
      - ``tests/python/test_hand_latch.py`` and ``test_latch_criteria.py`` (the criteria on synthetic waveforms just inside and past each limit). A run of 26 altered copies of the library (each constraint doubled, rise and fall or setup and hold exchanged, a sign flipped, a group deleted, and the leakage and capacitance faults) was caught in every case.
+   * - C29
+     - The sigma reference gave the output 250 ps plus 60 ps/fF to settle after each input ramp, a rule made at tt. At ss the A to X fall of inputiso1p_1 takes 233 ps at 0.01 ns and 0.5 fF, and sample 189 (seed 5189) at 18.7 ps and 0.97 fF had not reached 2% of the supply when the run ended, so the reference stopped on its settled measure.
+     - Medium
+     - The settle time is the longer of that rule and twice the bench's largest nominal delay plus transition of the arc, over both output edges, at the four grid points around the point. The settled measure still proves every window.
+     - Unit tests ``settle_takes_the_longer_of_load_rule_and_edges`` and ``edge_times_must_match_the_points`` in ``src/sigma/deck.rs`` and ``edge_time_is_the_longest_around_the_point`` in ``src/sigma/mod.rs`` (unequal corners with the longest on either edge, a point off the grid, a missing or repeated row). The references of every cell at tt, ss and ff in ``make all``.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
@@ -242,6 +247,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - The score, mean and variance tests of all sizes of a corner form one family at 1%. Each size counts five tests (the score, and for means and variances one for Vt, log10 Ioff and Ion together and one for SS), and each test runs at 1% over their number. The score test takes the candidate's own standard error into its bound, because the per-sample scores are heavy-tailed and set B may hold no tail sample.
      - The gate ``tt_set_c`` (set C, seeds 2001 to 2050, steady) in ``make drift``, and the false drifts over ten fresh sets (seeds 3001 to 3500) in ``reports/drift.md``: 0 of 10 sets in the run of the README.
+   * - D3
+     - The kit is updated in place and only the special_nfet_01v8 ss model file changes. Only the latch uses that device, and CI rebuilds it at one corner. A digest of the bench sources does not move, so the committed libraries of the other corners keep the old latch tables. A change to the Liberty writer escapes the same way.
+     - Medium
+     - The digest of a committed cell file covers the bench and writer sources, the deck template, the configuration, the netlist, the corner's kit Liberty, every model file that the corner's section reads and the ngspice version (row C19).
+     - ``tests/committed_files.rs`` recomputes the digest of every committed file at tt, ss and ff. ``tests/kit_update.rs`` links a copy of the kit, edits vth0 of the special_nfet_01v8 model file of ss and then of ff, and requires the committed cell files of that corner alone to go stale.
    * - D4
      - Recomputed from the measured figures, the CI scope came to about 135 to 160 core-minutes before the windowed step, 67 to 80 minutes on two cores. ss and ff for every cell kind is four to six cell runs, not two, and the sigma reference was left at full cost.
      - High

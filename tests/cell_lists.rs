@@ -131,11 +131,13 @@ fn a_rebuilt_entry_missing_extra_or_repeated_fails() {
     let cell = &config.fresh_cells(corner)[0];
     let entry = |committed: &str, built: &str| format!("[[rebuilt]]\ncommitted = \"{committed}\"\nbuilt = \"{built}\"\n");
     let mut all = String::new();
-    for fresh in config.fresh_cells(corner) {
-        all += &entry(&format!("liberty/{corner}/{fresh}.lib"), &format!("build/lib/{corner}/cells/{fresh}.lib"));
-    }
-    for fresh in config.fresh_references(corner) {
-        all += &entry(&format!("references/{corner}/{fresh}.csv"), &format!("build/check/{corner}/{fresh}/reference_points.csv"));
+    for every in &config.library.corners {
+        for fresh in config.fresh_cells(every) {
+            all += &entry(&format!("liberty/{every}/{fresh}.lib"), &format!("build/lib/{every}/cells/{fresh}.lib"));
+        }
+        for fresh in config.fresh_references(every) {
+            all += &entry(&format!("references/{every}/{fresh}.csv"), &format!("build/check/{every}/{fresh}/reference_points.csv"));
+        }
     }
     check_rebuilt(&config, &all, "case").unwrap();
 

@@ -13,10 +13,18 @@ use crate::kit::header::Header;
 /// Input edges start here, after the operating point.
 pub const START: f64 = 50e-12;
 
-// The output gets a fixed time and a time per farad of load to settle after each input ramp.
-// The .measure of the settled level then proves the window long enough at every point.
+// The output gets a fixed time and a time per farad of load to settle after each input ramp, or twice
+// the bench's nominal delay plus transition around the point where that is longer. The slow corner
+// doubles some delays (inputiso1p_1 A to X fall at ss: 233 ps), and a slow sample there did not settle in
+// the fixed time. The .measure of the settled level then proves the window long enough at every point.
 const SETTLE_FIXED: f64 = 250e-12;
 const SETTLE_PER_FARAD: f64 = 60e-12 / 1e-15;
+const SETTLE_EDGES: f64 = 2.0;
+
+/// Time after an input ramp in which the output must settle.
+pub fn settle_time(load: f64, edge_time: f64) -> f64 {
+    (SETTLE_FIXED + SETTLE_PER_FARAD * load).max(SETTLE_EDGES * edge_time)
+}
 
 // The maximum time step follows an estimate of the output edge from the load alone, a
 // twentieth of 10 ps plus 4 ps/fF, and at most 5 ps. ngspice puts its own points on the
@@ -180,13 +188,16 @@ pub struct Window {
 }
 
 impl Window {
-    pub fn new(levels: &Levels, slew: f64, load: f64) -> Result<Window> {
+    pub fn new(levels: &Levels, slew: f64, load: f64, edge_time: f64) -> Result<Window> {
         if !(slew.is_finite() && slew > 0.0 && load.is_finite() && load > 0.0) {
             bail!("slew {slew:e} s and load {load:e} F must both be positive");
         }
+        if !(edge_time.is_finite() && edge_time >= 0.0) {
+            bail!("edge time {edge_time:e} s must be finite and not negative");
+        }
         let rise_ramp = levels.ramp(slew, Direction::Rise);
         let fall_ramp = levels.ramp(slew, Direction::Fall);
-        let settle = SETTLE_FIXED + SETTLE_PER_FARAD * load;
+        let settle = settle_time(load, edge_time);
         let fall_start = START + rise_ramp + settle;
         let stop = fall_start + fall_ramp + settle;
         let max_step = ((EDGE_FIXED + EDGE_PER_FARAD * load) / STEP_DIVISOR).min(STEP_MAX);
@@ -230,10 +241,10 @@ pub struct EnableWindow {
 }
 
 impl EnableWindow {
-    pub fn new(levels: &Levels, slew: f64, load: f64) -> Result<EnableWindow> {
-        let pulse = Window::new(levels, slew, load)?;
+    pub fn new(levels: &Levels, slew: f64, load: f64, edge_time: f64) -> Result<EnableWindow> {
+        let pulse = Window::new(levels, slew, load, edge_time)?;
         let ramp = pulse.rise_ramp;
-        let settle = SETTLE_FIXED + SETTLE_PER_FARAD * load;
+        let settle = settle_time(load, edge_time);
         let preamble = |close: f64| {
             let data = close + PREAMBLE_RAMP + PREAMBLE_SETTLE;
             (data, data + PREAMBLE_RAMP + PREAMBLE_SETTLE)
@@ -294,10 +305,10 @@ pub enum Timing {
 }
 
 impl Timing {
-    pub fn new(arc: &ArcPlan, levels: &Levels, slew: f64, load: f64) -> Result<Timing> {
+    pub fn new(arc: &ArcPlan, levels: &Levels, slew: f64, load: f64, edge_time: f64) -> Result<Timing> {
         Ok(match arc.drive {
-            Drive::Pulse => Timing::Pulse(Window::new(levels, slew, load)?),
-            Drive::Enable { .. } => Timing::Enable(EnableWindow::new(levels, slew, load)?),
+            Drive::Pulse => Timing::Pulse(Window::new(levels, slew, load, edge_time)?),
+            Drive::Enable { .. } => Timing::Enable(EnableWindow::new(levels, slew, load, edge_time)?),
         })
     }
 
@@ -410,7 +421,10 @@ pub fn marker(sample: u32, point: usize) -> String {
 
 /// Times of every point of an arc.
 pub fn timings(plan: &Plan, arc: &ArcPlan) -> Result<Vec<Timing>> {
-    arc.points.iter().map(|&(slew, load)| Timing::new(arc, &plan.levels, slew, load)).collect()
+    if arc.edge_times.len() != arc.points.len() {
+        bail!("{}: {} edge times for {} points", arc.name(), arc.edge_times.len(), arc.points.len());
+    }
+    arc.points.iter().zip(&arc.edge_times).map(|(&(slew, load), &edge_time)| Timing::new(arc, &plan.levels, slew, load, edge_time)).collect()
 }
 
 /// Control block: for each sample a new draw from its seed, then one transient a point.
@@ -499,7 +513,30 @@ pub(crate) mod tests {
             output_on_rise,
             drive: Drive::Pulse,
             points: vec![(1.8708e-11, 9.846e-16), (1.2826e-9, 5.7416e-14)],
+            edge_times: vec![0.0; 2],
         }
+    }
+
+    #[test]
+    fn settle_takes_the_longer_of_load_rule_and_edges() {
+        // 1 fF gives 250 + 60 ps, so edges of 155 ps just pass it
+        let rule = 310e-12;
+        assert!((settle_time(1e-15, 154e-12) - rule).abs() < 1e-24);
+        assert!((settle_time(1e-15, 156e-12) - 312e-12).abs() < 1e-24);
+        let window = Window::new(&levels(), 0.6e-9, 1e-15, 300e-12).unwrap();
+        assert!((window.fall_start - (START + 1e-9 + 600e-12)).abs() < 1e-21);
+        assert!((window.stop - (window.fall_start + 1e-9 + 600e-12)).abs() < 1e-21);
+        assert!(Window::new(&levels(), 0.6e-9, 1e-15, -1e-12).is_err());
+        assert!(Window::new(&levels(), 0.6e-9, 1e-15, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn edge_times_must_match_the_points() {
+        let plan = crate::sigma::tests::plan_with(vec![(2e-11, 1e-15), (1e-9, 5e-14)]);
+        let mut arc = plan.arcs[0].clone();
+        assert_eq!(timings(&plan, &arc).unwrap().len(), 2);
+        arc.edge_times.pop();
+        assert!(format!("{:#}", timings(&plan, &arc).unwrap_err()).contains("1 edge times for 2 points"));
     }
 
     #[test]
@@ -514,18 +551,18 @@ pub(crate) mod tests {
     #[test]
     fn window_holds_ramps_settling_and_step() {
         // 0.6 ns slew and 10 fF: 1 ns ramps, each followed by 0.25 + 0.6 ns, and a step of (10 + 40) ps / 20
-        let window = Window::new(&levels(), 0.6e-9, 10e-15).unwrap();
+        let window = Window::new(&levels(), 0.6e-9, 10e-15, 0.0).unwrap();
         println!("{window:?}");
         assert!((window.fall_start - (START + 1e-9 + 0.85e-9)).abs() < 1e-18);
         assert!((window.stop - (window.fall_start + 1e-9 + 0.85e-9)).abs() < 1e-18);
         assert!((window.max_step - 2.5e-12).abs() < 1e-24);
 
         // 0.52 ps at 0.1 fF, and the 5 ps limit from 22.5 fF up
-        assert!((Window::new(&levels(), 1e-11, 0.1e-15).unwrap().max_step - 0.52e-12).abs() < 1e-24);
-        assert_eq!(Window::new(&levels(), 1e-11, 22.6e-15).unwrap().max_step, STEP_MAX);
-        assert!(Window::new(&levels(), 1e-11, 22.4e-15).unwrap().max_step < STEP_MAX);
-        assert!(Window::new(&levels(), 0.0, 1e-15).is_err());
-        assert!(Window::new(&levels(), 1e-11, f64::NAN).is_err());
+        assert!((Window::new(&levels(), 1e-11, 0.1e-15, 0.0).unwrap().max_step - 0.52e-12).abs() < 1e-24);
+        assert_eq!(Window::new(&levels(), 1e-11, 22.6e-15, 0.0).unwrap().max_step, STEP_MAX);
+        assert!(Window::new(&levels(), 1e-11, 22.4e-15, 0.0).unwrap().max_step < STEP_MAX);
+        assert!(Window::new(&levels(), 0.0, 1e-15, 0.0).is_err());
+        assert!(Window::new(&levels(), 1e-11, f64::NAN, 0.0).is_err());
     }
 
     #[test]
@@ -579,14 +616,14 @@ pub(crate) mod tests {
     #[test]
     fn enable_window_writes_the_state_before_each_measured_edge() {
         // 0.6 ns slew and 10 fF: 1 ns measured ramps, 0.85 ns after each, and 20 ps + 300 ps for each preamble ramp
-        let window = EnableWindow::new(&levels(), 0.6e-9, 10e-15).unwrap();
+        let window = EnableWindow::new(&levels(), 0.6e-9, 10e-15, 0.0).unwrap();
         println!("{window:?}");
         let expected = [(window.close[0], START), (window.data[0], 370e-12), (window.open[0], 690e-12), (window.close[1], 2540e-12)];
         for (found, want) in expected.into_iter().chain([(window.data[1], 2860e-12), (window.open[1], 3180e-12), (window.stop, 5030e-12)]) {
             assert!((found - want).abs() < 1e-18, "{found:e} against {want:e}");
         }
         assert!((window.ramp - 1e-9).abs() < 1e-21);
-        assert_eq!(window.max_step, Window::new(&levels(), 0.6e-9, 10e-15).unwrap().max_step);
+        assert_eq!(window.max_step, Window::new(&levels(), 0.6e-9, 10e-15, 0.0).unwrap().max_step);
 
         // the enable closes and opens twice, and the data pin changes only while it is closed
         let enable = corners(&window.enable_source("SLEEP_B", 2.0));
@@ -608,7 +645,7 @@ pub(crate) mod tests {
         let data = corners(&window.data_source("D", 2.0));
         let expected = [(0.0, 0.0), (370e-12, 0.0), (390e-12, 2.0), (2860e-12, 2.0), (2880e-12, 0.0), (5030e-12, 0.0)];
         assert!(same(&data, &expected), "{data:?}");
-        assert!(EnableWindow::new(&levels(), 0.6e-9, -1e-15).is_err());
+        assert!(EnableWindow::new(&levels(), 0.6e-9, -1e-15, 0.0).is_err());
     }
 
     #[test]
@@ -670,8 +707,8 @@ pub(crate) mod tests {
     #[test]
     fn times_of_another_drive_are_refused() {
         let plan = crate::sigma::tests::latch_plan(vec![(1.8708e-11, 9.846e-16)]);
-        let pulse = Timing::new(&plan.arcs[0], &levels(), 1e-11, 1e-15).unwrap();
-        let enable = Timing::new(&plan.arcs[1], &levels(), 1e-11, 1e-15).unwrap();
+        let pulse = Timing::new(&plan.arcs[0], &levels(), 1e-11, 1e-15, 0.0).unwrap();
+        let enable = Timing::new(&plan.arcs[1], &levels(), 1e-11, 1e-15, 0.0).unwrap();
         assert!(matches!(pulse, Timing::Pulse(_)) && matches!(enable, Timing::Enable(_)));
         assert!(pulse.sources(&plan.arcs[1], 1.8).unwrap_err().to_string().contains("do not belong to its drive"));
         assert!(enable.sources(&plan.arcs[0], 1.8).is_err());

@@ -40,6 +40,8 @@ pub struct ArcPlan {
     pub drive: Drive,
     /// (slew, load) in s and F
     pub points: Vec<(f64, f64)>,
+    /// the bench's longest nominal delay plus transition of the arc at the grid points around each point
+    pub edge_times: Vec<f64>,
 }
 
 impl ArcPlan {
@@ -120,19 +122,62 @@ pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<P
     }
 
     let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
-    let arcs = setup
-        .arcs
-        .iter()
-        .map(|arc| ArcPlan {
+    let samples_path = crate::cell::Paths::new(build, corner, cell).out.join("samples.csv");
+    let nominal: Vec<Row> = samples::read(&samples_path)?.into_iter().filter(|row| row.sample == 0).collect();
+    let mut arcs = Vec::new();
+    for arc in &setup.arcs {
+        let edge_times = points
+            .iter()
+            .map(|&point| edge_time(&nominal, &arc.related_pin, &arc.pin, &setup.slews, &setup.loads, point))
+            .collect::<Result<Vec<f64>>>()
+            .with_context(|| format!("{cell} at {corner}, {} to {}, in {}", arc.related_pin, arc.pin, samples_path.display()))?;
+        arcs.push(ArcPlan {
             related_pin: arc.related_pin.clone(),
             pin: arc.pin.clone(),
             side: arc.side.clone(),
             output_on_rise: arc.output_on_rise,
             drive: arc.drive.clone(),
             points: points.clone(),
-        })
-        .collect();
+            edge_times,
+        });
+    }
     plan_arcs(config, corner, cell, arcs)
+}
+
+/// The grid values on either side of a point of an axis.
+fn neighbours(axis: &[f64], value: f64) -> Result<[f64; 2]> {
+    axis.windows(2)
+        .find(|pair| pair[0] < value && value < pair[1])
+        .map(|pair| [pair[0], pair[1]])
+        .ok_or_else(|| anyhow!("{value:e} lies between no two grid points of {axis:?}"))
+}
+
+/// The longest nominal delay plus transition, over both output edges, at the four grid points around an unseen point.
+pub fn edge_time(nominal: &[Row], related_pin: &str, pin: &str, slews: &[f64], loads: &[f64], point: (f64, f64)) -> Result<f64> {
+    let mut longest: f64 = 0.0;
+    for slew in neighbours(slews, point.0)? {
+        for load in neighbours(loads, point.1)? {
+            for edge in ["rise", "fall"] {
+                let mut sum = 0.0;
+                for quantity in ["delay", "transition"] {
+                    let found: Vec<f64> = nominal
+                        .iter()
+                        .filter(|row| {
+                            row.quantity == quantity && row.pin == pin && row.related_pin == related_pin && row.edge == edge
+                                && row.slew == Some(slew) && row.load == Some(load)
+                        })
+                        .map(|row| row.value)
+                        .collect();
+                    let [value] = found.as_slice() else {
+                        bail!("{} nominal {quantity} rows of {pin} {edge} at slew {slew:e} s, load {load:e} F, where one is needed", found.len());
+                    };
+                    sum += value;
+                }
+                longest = longest.max(sum);
+            }
+        }
+    }
+    Ok(longest)
 }
 
 /// The plan of one cell for the given arcs and points, with the kit facts of its own.
@@ -421,6 +466,7 @@ pub(crate) mod tests {
                 side: Vec::new(),
                 output_on_rise: Direction::Rise,
                 drive: Drive::Pulse,
+                edge_times: vec![0.0; points.len()],
                 points,
             }],
             first_seed: 5001,
@@ -435,6 +481,7 @@ pub(crate) mod tests {
             side: Vec::new(),
             output_on_rise: Direction::Rise,
             drive: Drive::Enable { data: "D".to_string() },
+            edge_times: vec![0.0; points.len()],
             points: points.clone(),
         };
         let data = ArcPlan {
@@ -479,6 +526,58 @@ pub(crate) mod tests {
         rows
     }
 
+
+    /// Nominal rows of A to X on a 2 x 2 grid, where delay plus transition differ at every corner and edge.
+    fn nominal_grid() -> Vec<Row> {
+        let mut rows = Vec::new();
+        let sums = [(1e-11, 5e-16, 10e-12, 20e-12), (1e-11, 2e-15, 30e-12, 25e-12), (1e-10, 5e-16, 40e-12, 35e-12), (1e-10, 2e-15, 50e-12, 70e-12)];
+        for (slew, load, rise, fall) in sums {
+            for (edge, sum) in [("rise", rise), ("fall", fall)] {
+                for (quantity, share) in [("delay", 0.75), ("transition", 0.25)] {
+                    rows.push(Row {
+                        sample: 0,
+                        seed: None,
+                        quantity: quantity.to_string(),
+                        pin: "X".to_string(),
+                        related_pin: "A".to_string(),
+                        edge: edge.to_string(),
+                        related_edge: edge.to_string(),
+                        when: String::new(),
+                        slew: Some(slew),
+                        load: Some(load),
+                        value: sum * share,
+                        constrained_slew: None,
+                    });
+                }
+            }
+        }
+        rows
+    }
+
+    #[test]
+    fn edge_time_is_the_longest_around_the_point() {
+        let (slews, loads) = ([1e-11, 1e-10], [5e-16, 2e-15]);
+        let rows = nominal_grid();
+        let longest = edge_time(&rows, "A", "X", &slews, &loads, (3e-11, 1e-15)).unwrap();
+        assert!((longest - 70e-12).abs() < 1e-24, "{longest:e}");
+
+        // the longest moved to the other edge and another corner
+        let mut moved = rows.clone();
+        for row in moved.iter_mut().filter(|row| row.slew == Some(1e-11) && row.load == Some(2e-15) && row.edge == "rise") {
+            row.value *= 4.0;
+        }
+        let longest = edge_time(&moved, "A", "X", &slews, &loads, (3e-11, 1e-15)).unwrap();
+        assert!((longest - 120e-12).abs() < 1e-24, "{longest:e}");
+
+        // a point outside the grid, a missing row and a repeated row fail
+        assert!(edge_time(&rows, "A", "X", &slews, &loads, (2e-10, 1e-15)).is_err());
+        assert!(edge_time(&rows, "A", "X", &slews, &loads, (1e-11, 1e-15)).is_err());
+        assert!(edge_time(&rows[1..], "A", "X", &slews, &loads, (3e-11, 1e-15)).is_err());
+        let mut twice = rows.clone();
+        twice.push(rows[0].clone());
+        assert!(format!("{:#}", edge_time(&twice, "A", "X", &slews, &loads, (3e-11, 1e-15)).unwrap_err()).contains("2 nominal delay rows"));
+        assert!(edge_time(&rows, "SLEEP", "X", &slews, &loads, (3e-11, 1e-15)).is_err());
+    }
 
     #[test]
     fn seeds_count_from_the_first() {

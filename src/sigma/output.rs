@@ -180,7 +180,7 @@ mod tests {
     fn block(sample: u32, point: usize, change: &dyn Fn(&str) -> Option<String>) -> String {
         let plan = plan();
         let (slew, load) = plan.arcs[0].points[point];
-        let window = Window::new(&plan.levels, slew, load).unwrap();
+        let window = Window::new(&plan.levels, slew, load, 0.0).unwrap();
         let settled_rise = format!("settled_input_rise  =  {:e}", (START + window.fall_start) / 2.0);
         let settled_fall = format!("settled_input_fall  =  {:e}", (window.fall_start + window.stop) / 2.0);
         let lines = [
@@ -304,7 +304,7 @@ mod tests {
     #[test]
     fn window_checks_just_past_each_limit() {
         let plan = plan();
-        let window = Window::new(&plan.levels, 2e-11, 1e-15).unwrap();
+        let window = Window::new(&plan.levels, 2e-11, 1e-15, 0.0).unwrap();
         let supply = plan.supply;
         let with = |name: &'static str, value: f64| {
             let change = move |sample: u32, point: usize, line: &str| {
@@ -340,7 +340,7 @@ mod tests {
     fn enable_block(sample: u32, point: usize, change: &dyn Fn(&str) -> Option<String>) -> String {
         let plan = latch();
         let (slew, load) = plan.arcs[1].points[point];
-        let window = deck::EnableWindow::new(&plan.levels, slew, load).unwrap();
+        let window = deck::EnableWindow::new(&plan.levels, slew, load, 0.0).unwrap();
         let settled_rise = format!("settled_output_rise =  {:e}", (window.open[0] + window.close[1]) / 2.0);
         let settled_fall = format!("settled_output_fall =  {:e}", (window.open[1] + window.stop) / 2.0);
         let lines = [
@@ -418,7 +418,7 @@ mod tests {
     #[test]
     fn enable_settling_checks_just_past_each_limit() {
         let plan = latch();
-        let window = deck::EnableWindow::new(&plan.levels, 2e-11, 1e-15).unwrap();
+        let window = deck::EnableWindow::new(&plan.levels, 2e-11, 1e-15, 0.0).unwrap();
         assert!(enable_with("settled_output_rise", window.close[1] * (1.0 - 1e-9)).is_ok());
         assert!(enable_error("settled_output_rise", window.close[1]).contains("not before the second closing of the enable"));
         assert!(enable_with("settled_output_rise", window.open[0] * (1.0 + 1e-9)).is_ok());

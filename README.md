@@ -2,7 +2,7 @@
 
 IGRAV is a regression bench for device variation and LVF sigma on the sky130 lpflow isolation and keep-alive cells. It drives ngspice 45 through the libngspice shared library from a Rust program (`igrav`), loads the kit's model library once per session, and runs a mismatch Monte Carlo with fixed seeds. For each cell it measures delay and transition over a grid of input slews and output loads, then writes Liberty with NLDM tables from the nominal sample and LVF sigma tables (`ocv_sigma_*`, early and late) from the spread of the samples. The header, thresholds and structure of the library follow the kit's own Liberty for the corner, and every number in the tables comes from IGRAV's own ngspice runs.
 
-So far IGRAV characterises six cells at the tt corner. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
+IGRAV characterises six cells at three corners of the kit's hd library: tt (tt_025C_1v80), ss (ss_100C_1v60) and ff (ff_n40C_1v95). Each corner's deck loads that section of the model library at the temperature and supply of the kit's Liberty for the corner, and each corner gets its own merged library under that file's header. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
 
 | cell | function | arcs | output supply |
 |---|---|---|---|
@@ -56,19 +56,27 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
+The lists are fixed in the configuration and never chosen by the commit. Every cell is fresh at tt, and each cell kind (buffer, inverter, isolation gate, latch) is fresh once at ss or ff.
+
+| corner | `library.fresh_cells` | `library.fresh_references` |
+|---|---|---|
+| tt | all six | clkbufkapwr_1, isobufsrc_1 |
+| ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 |
+| ff | clkbufkapwr_1, inputiso0p_1 | clkbufkapwr_1 |
+
 | digest | covers |
 |---|---|
 | bench (`igrav digest --kind bench`) | the bench's sources and `Cargo.lock`, the deck template, the configuration's kit, corner, grid, Monte Carlo and bench settings, the cell's netlist, the corner's kit Liberty, every model file that the corner's section reads, and the output of `ngspice --version` |
 | library (`--kind library`) | the bench digest, the Liberty writer's sources and the kit's LEF |
 | reference (`--kind reference`) | the bench digest, which fixes the grid and so the unseen points, the reference's sources with `tests/python/reference_points.py`, the `sigma_check` settings and every model file of the corner's `_mm` section |
 
-`tests/committed_files.rs` recomputes the library and reference digest of every configured cell at every library corner and fails when a committed file is missing, holds another digest, or belongs to no configured cell. A kit updated in place, a model file changed in one section or a change to the bench or the writer therefore fails CI until you run `make all` and commit its files. The source lists live in `src/inputs.rs`, and `igrav cells --makefile` hands them and the cell lists to the Makefile, which keeps no second copy.
+`tests/committed_files.rs` recomputes the library and reference digest of every configured cell at every library corner and fails when a committed file is missing, holds another digest, or belongs to no configured cell. `tests/kit_update.rs` links a copy of the kit, edits vth0 in the special_nfet_01v8 model file of ss and then of ff (a device that only the latch uses), and requires every committed cell file of that corner, and of no other, to go stale. A kit updated in place, a model file changed in one section or a change to the bench or the writer therefore fails CI until you run `make all` and commit its files. The source lists live in `src/inputs.rs`, and `igrav cells --makefile` hands them and the cell lists to the Makefile, which keeps no second copy.
 
 A fault copy builds only what its check reads. `make lib NOMINAL_ONLY=CELL` runs the cell's nominal phase alone (`igrav cell --nominal-only`) and writes its nominal tables with no LVF tables (`igrav liberty --nominal-only`, which says so in the file's first lines). The fault entry `isobufsrc_length_doubled` uses it, because signoff's arcs check reads the nominal tables alone. `igrav liberty` refuses to write such a file from samples that hold a Monte Carlo, and pytest requires the full sigma set on every delay arc of the libraries that CI writes.
 
 ## Sigma check
 
-The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner tt --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval.
+The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner CORNER --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval. After each input ramp the output gets 250 ps plus 60 ps/fF to settle, or twice the bench's largest nominal delay plus transition of the arc at the four grid points around the point where that is longer, because some delays at ss are twice those at tt. A `.measure` of the settled level then proves every window.
 
 The latch's enable arc is driven as the bench's `setup.json` names it (`drive`). The reference's deck starts with SLEEP_B high and D low, so the latch is open and Q is low at the operating point. SLEEP_B then falls, D rises while the latch is closed, and SLEEP_B rises with the measured slew, which makes Q rise. SLEEP_B falls again, D falls, and the second measured rise makes Q fall. The reference's own preamble ramps take 20 ps, each followed by 300 ps, apart from the bench's 400 ps, so the two share no timing. A `.measure` reads Q as SLEEP_B starts each measured rise, and a sample whose Q lies more than 2% of the supply from the rail that its edge leaves fails the run, naming the arc, point, sample and seed. The check matches each output edge to the related edge that its timing group gives: the same edge for positive_unate, the opposite for negative_unate, rise for rising_edge and fall for falling_edge. The latch's reference takes 2.6 s a sample on two workers, three times that of isobufsrc_1, so CI takes it from its committed figures.
 
