@@ -1,7 +1,7 @@
 # IGRAV build
 
 DEVICE_CORNERS ?= tt ss ff
-SIGMA_CORNERS ?= tt
+SIGMA_CORNERS ?= $(CORNERS)
 BUILD := build
 IGRAV := target/release/igrav
 JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
