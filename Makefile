@@ -34,12 +34,15 @@ CORNERS ?= $(LIBRARY_CORNERS)
 # make test characterises the fixed list of library.fresh_cells afresh and runs the
 # reference of library.fresh_references again; every other cell file and reference
 # is the committed one. make all sets SCOPE=all and builds every one afresh.
+# The Python checks that read samples take their cells from IGRAV_SCOPE in the same way.
 ifeq ($(SCOPE),all)
 fresh_cells = $(CELLS)
 fresh_references = $(CELLS)
+export IGRAV_SCOPE := all
 else
 fresh_cells = $(filter $(CELLS),$(FRESH_CELLS_$(1)))
 fresh_references = $(filter $(CELLS),$(FRESH_REFERENCES_$(1)))
+export IGRAV_SCOPE := fresh
 endif
 
 # A source change reruns the Monte Carlo and rewrites the Liberty of the cells in
@@ -63,21 +66,24 @@ $(foreach corner,$(CORNERS),$(foreach cell,$(call fresh_cells,$(corner)),$(eval 
 cell_file = $(if $(filter $(2),$(call fresh_cells,$(1))),$(BUILD)/lib/$(1)/cells/$(2).lib,liberty/$(1)/$(2).lib)
 
 # merge the cell groups under the corner header, leaving out every cell
-# that signoff/pending lists with a sigma miss or a grid miss
-LEFT_OUT := $(shell sed -n 's/^project:\(sigma_check\|grid\):\([^ ]*\).*/\2/p' signoff/pending)
+# that signoff/pending lists with a sigma miss or a grid miss at that corner
+left_out = $(shell sed -n 's/^project:\(sigma_check\|grid\):$(1)\/\([^ ]*\).*/\2/p' signoff/pending)
 
 define library_rules
 $(BUILD)/lib/$(1)/header.lib: config/igrav.toml $(IGRAV)
 	$(IGRAV) header --corner $(1)
 
-$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(filter-out $(LEFT_OUT),$(CELLS)),$(call cell_file,$(1),$(cell))) signoff/pending
+$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib: $(BUILD)/lib/$(1)/header.lib $(foreach cell,$(filter-out $(call left_out,$(1)),$(CELLS)),$(call cell_file,$(1),$(cell))) signoff/pending
 	cat $$(filter %.lib,$$^) > $$@.tmp
 	echo "}" >> $$@.tmp
 	mv $$@.tmp $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call library_rules,$(corner))))
 
-lib: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib)
+# Write the file of every fresh cell, also of one that a pending row leaves out,
+# because the sigma and grid checks read it to decide whether the row still stands
+lib: $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/igrav_lpflow_$(corner).lib \
+	$(foreach cell,$(call fresh_cells,$(corner)),$(BUILD)/lib/$(corner)/cells/$(cell).lib))
 
 # Independent sigma reference at the unseen points, and its figures per point. The
 # check reads the committed figures, which the rebuilt ones must equal.
@@ -183,21 +189,24 @@ signoff: lib
 	signoff run signoff/igrav.toml
 
 # Characterise every cell and run every reference afresh at every library corner,
-# then refresh the committed cell files and reference figures from the build
-all:
+# refresh the committed cell files and reference figures from the build, and run
+# the sigma and grid checks on every cell, which make test runs on the fresh cells alone
+all: $(VENV)/ready
 	$(MAKE) SCOPE=all lib sigma-reference
 	$(MAKE) SCOPE=all refresh
+	$(MAKE) SCOPE=all sigma-check grid-check
 
 refresh:
 	set -e; $(foreach corner,$(CORNERS),mkdir -p liberty/$(corner) references/$(corner); \
 		$(foreach cell,$(call fresh_cells,$(corner)),cp $(BUILD)/lib/$(corner)/cells/$(cell).lib liberty/$(corner)/;) \
 		$(foreach cell,$(call fresh_references,$(corner)),cp $(BUILD)/check/$(corner)/$(cell)/reference_points.csv references/$(corner)/$(cell).csv;))
 
-# Refresh the committed sigma check report. It runs here with --committed, which
-# refuses a tree with uncommitted changes, because the report names the commit it
-# ran on, so commit the files of make all first.
-sample: lib sigma-reference $(VENV)/ready
-	set -e; $(foreach corner,$(SIGMA_CORNERS),$(VENV)/bin/python tests/python/sigma_check.py --corner $(corner) --committed;)
+# Refresh the committed sigma check reports over every cell. They run here with
+# --committed, which refuses a tree with uncommitted changes, because a report names
+# the commit it ran on, so commit the files of make all first.
+sample: $(VENV)/ready
+	$(MAKE) SCOPE=all lib sigma-reference
+	set -e; $(foreach corner,$(SIGMA_CORNERS),IGRAV_SCOPE=all $(VENV)/bin/python tests/python/sigma_check.py --corner $(corner) --committed;)
 	mkdir -p reports
 	$(foreach corner,$(SIGMA_CORNERS),cp $(BUILD)/check/$(corner)/sigma_check_$(corner).md reports/;)
 

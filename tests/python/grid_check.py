@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 import lvf
-from sigma_check import CheckError, Paths, library_cells, read_config, shown
+from sigma_check import CheckError, Paths, merged_problems, read_config, scope_lines, shown
 
-ROW_PREFIX = "project:grid:"
+ROW_PREFIX = lvf.GRID_ROWS
 
 # Direct-run bound between grid points: 5% or 2 ps, the larger
 BOUND_FRACTION = 0.05
@@ -46,22 +46,6 @@ def beyond_bound(misses):
     return [miss for units, miss in sorted(found, key=lambda pair: -pair[0]) if units > 1.0]
 
 
-def read_listed(path):
-    """Cells listed with a grid miss, from rows keyed project:grid:CELL."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{shown(path)}: no such file")
-    listed = []
-    for line in path.read_text().splitlines():
-        fields = line.split(None, 1)
-        if fields and fields[0].startswith(ROW_PREFIX):
-            item = fields[0][len(ROW_PREFIX):]
-            if not item or item in listed:
-                raise CheckError(f"{shown(path)}: {fields[0]!r} is empty or listed twice")
-            listed.append(item)
-    return listed
-
-
 def describe(cell, miss):
     arc, figure, slew, load, value, estimate = miss
     error = value - estimate
@@ -71,32 +55,50 @@ def describe(cell, miss):
     )
 
 
+def pending_rows(corner, cell, misses):
+    """Rows for signoff/pending that list a fresh grid miss."""
+    key = f"{ROW_PREFIX}{corner}/{cell}"
+    return [
+        f"{key}  {len(misses)} grid misses at {corner} past 5% or 2 ps, the worst {describe(cell, misses[0])}",
+        f"igrav:liberty:{cell}/{corner}/present  left out of the {corner} library, because it misses the grid check ({key})",
+    ]
+
+
 def check(paths):
-    """Lines to print and problems that fail the check."""
+    """Lines to print and problems that fail the check, over the cells of the corner's scope."""
     cells, _, _ = read_config(paths.config)
-    listed = read_listed(paths.pending)
-    lines, problems = [], []
-    fresh = []
-    for cell in cells:
+    checked = lvf.scope_cells(paths.corner, paths.config)
+    unchecked = [cell for cell in cells if cell not in checked]
+    if not checked:
+        raise CheckError(f"{paths.config}: no cell of {paths.corner} is in the {lvf.scope_name()} scope, so the grid check has nothing to check")
+    listed = lvf.listed_cells(paths.corner, ROW_PREFIX, paths.pending, paths.config)
+    lines = scope_lines("grid check", paths.corner, checked, unchecked)
+    problems = []
+    fresh = {}
+    for cell in checked:
         misses = beyond_bound(read_misses(paths.build / "cells" / paths.corner / cell / "bench.json"))
         lines.append(f"grid check {paths.corner}: {cell}: {len(misses)} points past 5% or 2 ps between grid points")
         lines.extend(f"  miss: {describe(cell, miss)}" for miss in misses)
         if misses:
-            fresh.append(cell)
+            fresh[cell] = misses
 
-    # the fresh misses must be the listed ones, in both directions
-    for cell in fresh:
+    # the fresh misses must be the listed ones of the checked cells, in both directions
+    for cell, misses in fresh.items():
         if cell not in listed:
-            problems.append(f"fresh grid miss of {cell} is not listed in {shown(paths.pending)} as {ROW_PREFIX}{cell}")
+            problems.append(f"fresh grid miss of {cell} is not listed in {shown(paths.pending)} as {ROW_PREFIX}{paths.corner}/{cell}")
+            lines.append(f"grid check {paths.corner}: rows for {shown(paths.pending)} that list the fresh misses of {cell}:")
+            lines.extend(f"  {row}" for row in pending_rows(paths.corner, cell, misses))
     for cell in listed:
-        if cell not in fresh:
-            problems.append(f"{shown(paths.pending)}: {ROW_PREFIX}{cell} has no fresh grid miss, so the row must be removed")
+        key = f"{ROW_PREFIX}{paths.corner}/{cell}"
+        if cell not in cells:
+            problems.append(f"{shown(paths.pending)}: {key} names no cell of the configuration, so the row must be removed")
+        elif cell in checked and cell not in fresh:
+            problems.append(f"{shown(paths.pending)}: {key} has no fresh grid miss, so the row must be removed")
+        elif cell not in checked:
+            lines.append(f"grid check {paths.corner}: {key} is kept, because {cell} is not checked in this run, and {cell} stays out of the merged library")
 
-    # a listed cell is left out of the merged library
-    merged = library_cells(lvf.read_library(paths.merged()))
-    for cell in listed:
-        if cell in merged:
-            problems.append(f"{shown(paths.merged())} still holds {cell}, which is listed with a grid miss")
+    # the merged library holds exactly the cells without a listed miss
+    problems += merged_problems(paths, cells, lvf.left_out(paths.corner, paths.pending, paths.config))
     return lines, problems
 
 

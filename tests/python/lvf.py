@@ -13,6 +13,15 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "config/igrav.toml"
+PENDING = ROOT / "signoff/pending"
+
+# Cells whose samples a check reads: library.fresh_cells of the corner, or every configured cell
+SCOPES = ("fresh", "all")
+
+# Rows of signoff/pending that leave a cell out of one corner's merged library
+SIGMA_ROWS = "project:sigma_check:"
+GRID_ROWS = "project:grid:"
 
 # The writer prints every number with ten decimals, so one unit of the last place is 1e-10
 DECIMALS = 10
@@ -364,8 +373,9 @@ def matching_axis(written, measured, scale, name):
     return measured
 
 
-def point_check(library, samples_path):
-    """Recomputes nominal, early and late at the middle grid point of every arc class.
+def point_check(library, samples_path, cells=None):
+    """Recomputes nominal, early and late at the middle grid point of every arc class, of the named cells only
+    when `cells` is given.
 
     Returns the lines checked and the problems found."""
     seconds = library_time_scale(library)
@@ -375,6 +385,8 @@ def point_check(library, samples_path):
     rows_by_cell = {}
 
     for cell, pin, timing in delay_timings(library):
+        if cells is not None and cell not in cells:
+            continue
         place = arc_name(cell, pin, timing)
         if cell not in rows_by_cell:
             rows_by_cell[cell] = read_samples(samples_path(corner, cell))
@@ -429,6 +441,125 @@ def point_check(library, samples_path):
                 else:
                     checked.append(f"{place}: {label} at ({i}, {j}) = {written:.10f}")
     return checked, problems
+
+
+def configuration(path=CONFIG):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from error
+
+
+def name_list(value, path, key):
+    """A list of distinct names from the configuration."""
+    if not isinstance(value, list) or not all(isinstance(name, str) and name for name in value):
+        raise CheckError(f"{path}: {key} is not a list of names: {value!r}")
+    repeated = sorted({name for name in value if value.count(name) > 1})
+    if repeated:
+        raise CheckError(f"{path}: {key} lists {', '.join(repeated)} twice")
+    return list(value)
+
+
+def entry(config, path, *keys):
+    """One entry of the configuration, named by its keys."""
+    value = config
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise CheckError(f"{path}: {'.'.join(keys)} is missing")
+        value = value[key]
+    return value
+
+
+def configured_cells(path=CONFIG):
+    return name_list(entry(configuration(path), path, "cells", "names"), path, "cells.names")
+
+
+def library_corners(path=CONFIG):
+    return name_list(entry(configuration(path), path, "library", "corners"), path, "library.corners")
+
+
+def scope_name():
+    """IGRAV_SCOPE, fresh when it is unset."""
+    scope = os.environ.get("IGRAV_SCOPE", "fresh")
+    if scope not in SCOPES:
+        raise CheckError(f"IGRAV_SCOPE is {scope!r}, where fresh or all is needed")
+    return scope
+
+
+def scope_cells(corner, path=CONFIG):
+    """Cells whose samples a check reads at a corner, in the order of cells.names: library.fresh_cells of the
+    corner under IGRAV_SCOPE fresh or unset, every configured cell under all."""
+    path = Path(path)
+    try:
+        scope = scope_name()
+    except CheckError as error:
+        raise CheckError(f"{error}, so the cells of {corner} in {path} cannot be chosen") from error
+    config = configuration(path)
+    cells = name_list(entry(config, path, "cells", "names"), path, "cells.names")
+    corners = name_list(entry(config, path, "library", "corners"), path, "library.corners")
+    if corner not in corners:
+        raise CheckError(f"{path}: corner {corner!r} is not one of library.corners {corners}")
+    if scope == "all":
+        return cells
+
+    # A corner without a fresh list characterises no cell afresh, as igrav reads it
+    fresh = entry(config, path, "library").get("fresh_cells", {})
+    if not isinstance(fresh, dict):
+        raise CheckError(f"{path}: library.fresh_cells is not a table")
+    listed = name_list(fresh.get(corner, []), path, f"library.fresh_cells.{corner}")
+    unknown = [name for name in listed if name not in cells]
+    if unknown:
+        raise CheckError(f"{path}: library.fresh_cells.{corner} lists {', '.join(unknown)}, which cells.names does not")
+    return [name for name in cells if name in listed]
+
+
+def corner_rows(path, prefix, corners):
+    """Rows of signoff/pending keyed prefix<corner>/<cell>, as {(corner, cell): reason} in file order. A key of
+    another form, a corner outside `corners`, a row without its reason and a key given twice fail."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} cannot be read: {error}") from error
+    rows = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(prefix):
+            continue
+        key = fields[0]
+        corner, slash, cell = key[len(prefix):].partition("/")
+        if not (slash and corner and cell) or "/" in cell:
+            raise CheckError(f"{path}: line {number}: {key} is not {prefix}<corner>/<cell>")
+        if corner not in corners:
+            raise CheckError(f"{path}: line {number}: {key} names corner {corner}, which is not one of library.corners {corners}")
+        if len(fields) < 2 or not fields[1].strip():
+            raise CheckError(f"{path}: line {number}: {key} gives no reason")
+        if (corner, cell) in rows:
+            raise CheckError(f"{path}: line {number} lists {key} twice")
+        rows[(corner, cell)] = fields[1].strip()
+    return rows
+
+
+def listed_cells(corner, prefix, pending=PENDING, config=CONFIG):
+    """Cells that the rows of one prefix list at a corner, with their reasons."""
+    rows = corner_rows(pending, prefix, library_corners(config))
+    return {cell: reason for (row_corner, cell), reason in rows.items() if row_corner == corner}
+
+
+def left_out(corner, pending=PENDING, config=CONFIG):
+    """Cells that a sigma or grid row of the corner leaves out of its merged library."""
+    found = []
+    for prefix in (SIGMA_ROWS, GRID_ROWS):
+        found += [cell for cell in listed_cells(corner, prefix, pending, config) if cell not in found]
+    return found
+
+
+def absent_cells(library, cells, left_out):
+    """Cells of `cells` that the library does not hold although no pending row leaves them out."""
+    written = [text(cell.args[0]) for cell in library.get_groups("cell") if cell.args]
+    return [cell for cell in cells if cell not in written and cell not in left_out]
 
 
 def build_samples(corner, cell):

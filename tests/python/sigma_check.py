@@ -20,8 +20,7 @@ from reference_points import read_points, side_spreads
 
 FAMILY_LEVEL = 0.99
 FLOOR = 0.5e-12
-ROW_PREFIX = "project:sigma_check:"
-CHECKED_CORNERS = ("tt",)
+ROW_PREFIX = lvf.SIGMA_ROWS
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 # An unseen point of the Liberty matches a reference point within this share, since the
@@ -249,23 +248,6 @@ def fresh_references(path, corner):
         raise CheckError(f"{path}: library.fresh_references cannot be read: {error}") from error
 
 
-def read_pending(path):
-    """Listed sigma misses by item, from rows keyed project:sigma_check:ITEM."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    listed = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split(None, 1)
-        if not fields or fields[0].startswith("#") or not fields[0].startswith(ROW_PREFIX):
-            continue
-        item = fields[0][len(ROW_PREFIX):]
-        if not item or item in listed:
-            raise CheckError(f"{path}: line {number} lists {fields[0]!r} empty or twice")
-        listed[item] = fields[1].strip() if len(fields) > 1 else ""
-    return listed
-
-
 def index_samples(rows):
     """Monte Carlo values of samples.csv by figure and grid point, the nominal sample left out."""
     figures = {}
@@ -315,6 +297,28 @@ def sigma_groups(timing, table, sigma_type):
 
 def library_cells(library):
     return [text(cell.args[0]) for cell in library.get_groups("cell") if cell.args]
+
+
+def merged_problems(paths, cells, left_out):
+    """The merged library must hold exactly the configured cells that no row of its corner leaves out."""
+    if not paths.merged().is_file():
+        return [f"{shown(paths.merged())}: no such file; make lib writes it"]
+    merged = library_cells(lvf.read_library(paths.merged()))
+    wanted = [cell for cell in cells if cell not in left_out]
+    if merged != wanted:
+        return [f"{shown(paths.merged())} holds {merged}, where the cells without a listed miss at {paths.corner} are {wanted}"]
+    return []
+
+
+def scope_lines(name, corner, checked, unchecked):
+    """Which cells of the corner a check reads in this run, and where the others stand."""
+    lines = [f"{name} {corner}: IGRAV_SCOPE {lvf.scope_name()}, checking {', '.join(checked) or 'no cell'}"]
+    if unchecked:
+        lines.append(
+            f"{name} {corner}: {', '.join(unchecked)} come from their committed files under liberty/{corner}/ "
+            f"and were checked by make all, not in this run"
+        )
+    return lines
 
 
 # The check
@@ -407,6 +411,9 @@ class Result:
     problems: list
     lines: list
     scale: Scale = None
+    checked: list = field(default_factory=list)
+    unchecked: list = field(default_factory=list)
+    scope: str = "fresh"
 
     def misses(self):
         return [comparison for comparison in self.comparisons if comparison.miss]
@@ -420,7 +427,7 @@ class Result:
 
 
 def read_written(paths, cells):
-    """Every configured cell as igrav liberty wrote it, under the corner's header."""
+    """The cells checked in this run as igrav liberty wrote them, under the corner's header."""
     parts = [paths.header()] + [paths.cell_library(cell) for cell in cells]
     for part in parts:
         if not part.is_file():
@@ -553,26 +560,31 @@ def pending_rows(result):
         misses = [c for c in result.misses() if c.cell == cell]
         first = misses[0]
         rows.append(
-            f"{ROW_PREFIX}{cell}  {len(misses)} sigma misses at {result.corner}, the first {first.arc} {class_name(first.table, first.sigma_type)} "
+            f"{ROW_PREFIX}{result.corner}/{cell}  {len(misses)} sigma misses at {result.corner}, the first {first.arc} {class_name(first.table, first.sigma_type)} "
             f"at slew {first.slew / 1e-9:.5f} ns, load {first.load / 1e-15:.4f} fF: bench {first.bench / 1e-12:.3f} ps outside "
             f"{first.allowed_range()} ps (reference {first.reference / 1e-12:.3f} ps, ratio {first.ratio:.3f}, F interval [{first.low:.3f}, {first.high:.3f}])"
         )
-        rows.append(f"igrav:liberty:{cell}/{result.corner}/present  left out of the {result.corner} library, because it misses the sigma check ({ROW_PREFIX}{cell})")
+        rows.append(f"igrav:liberty:{cell}/{result.corner}/present  left out of the {result.corner} library, because it misses the sigma check ({ROW_PREFIX}{result.corner}/{cell})")
     return rows
 
 
 def check(paths):
-    """Runs the whole check of one corner and returns its result; problems fail CI."""
+    """Runs the whole check of one corner on the cells of its scope and returns its result; problems fail CI."""
     cells, count, first_seed = read_config(paths.config)
-    listed = read_pending(paths.pending)
-    library = read_written(paths, cells)
-    comparisons = compare(library, paths, cells, count, first_seed)
+    checked = lvf.scope_cells(paths.corner, paths.config)
+    unchecked = [cell for cell in cells if cell not in checked]
+    if not checked:
+        raise CheckError(f"{paths.config}: no cell of {paths.corner} is in the {lvf.scope_name()} scope, so the sigma check has nothing to check")
+    listed = lvf.listed_cells(paths.corner, ROW_PREFIX, paths.pending, paths.config)
+    library = read_written(paths, checked)
+    comparisons = compare(library, paths, checked, count, first_seed)
     judge(comparisons)
-    result = Result(paths.corner, comparisons, listed, [], [], caught_scale(comparisons))
+    result = Result(paths.corner, comparisons, listed, [], [], caught_scale(comparisons), checked, unchecked, lvf.scope_name())
     lines = result.lines
 
-    # print m, the bound and the worst ratio of every class
-    lines.append(f"sigma check {paths.corner}: {len(comparisons)} comparisons of {len(cells)} cells against {count} reference samples, floor {FLOOR / 1e-12} ps")
+    # print the scope, then m, the bound and the worst ratio of every class
+    lines += scope_lines("sigma check", paths.corner, checked, unchecked)
+    lines.append(f"sigma check {paths.corner}: {len(comparisons)} comparisons of {len(checked)} cells against {count} reference samples, floor {FLOOR / 1e-12} ps")
     for table, sigma_type in classes():
         members = [c for c in comparisons if (c.table, c.sigma_type) == (table, sigma_type)]
         top = worst(members)
@@ -586,30 +598,25 @@ def check(paths):
     for comparison in result.misses():
         lines.append(f"  miss: {comparison.describe()}")
 
-    # the fresh misses must be the listed ones, in both directions
+    # the fresh misses must be the listed ones of the checked cells, in both directions
     fresh = result.missed_cells()
     for cell in fresh:
         if cell not in listed:
-            result.problems.append(f"fresh sigma miss of {cell} is not listed in {shown(paths.pending)}")
+            result.problems.append(f"fresh sigma miss of {cell} is not listed in {shown(paths.pending)} as {ROW_PREFIX}{paths.corner}/{cell}")
     for item in listed:
-        if item not in fresh:
-            reason = "names no cell of the configuration" if item not in cells else "has no fresh miss"
-            result.problems.append(f"{shown(paths.pending)}: {ROW_PREFIX}{item} {reason}, so the row must be removed")
+        key = f"{ROW_PREFIX}{paths.corner}/{item}"
+        if item not in cells:
+            result.problems.append(f"{shown(paths.pending)}: {key} names no cell of the configuration, so the row must be removed")
+        elif item in checked and item not in fresh:
+            result.problems.append(f"{shown(paths.pending)}: {key} has no fresh miss, so the row must be removed")
+        elif item not in checked:
+            lines.append(f"  {key} is kept, because {item} is not checked in this run, and {item} stays out of the merged library")
     if any(cell not in listed for cell in fresh):
         lines.append(f"  rows for {shown(paths.pending)} that list the fresh misses:")
         lines.extend(f"    {row}" for row in pending_rows(result))
 
     # the merged library holds exactly the cells without a listed miss
-    if not paths.merged().is_file():
-        result.problems.append(f"{shown(paths.merged())}: no such file; make lib writes it")
-    else:
-        from grid_check import read_listed as grid_listed
-
-        left_out = set(listed) | set(grid_listed(paths.pending))
-        merged = library_cells(lvf.read_library(paths.merged()))
-        wanted = [cell for cell in cells if cell not in left_out]
-        if merged != wanted:
-            result.problems.append(f"{shown(paths.merged())} holds {merged}, where the cells without a listed miss are {wanted}")
+    result.problems += merged_problems(paths, cells, lvf.left_out(paths.corner, paths.pending, paths.config))
     return result
 
 
@@ -666,7 +673,7 @@ def run_name(root=lvf.ROOT):
     return f"commit {commit} with uncommitted changes to {shown_files}, so it does not describe that commit alone"
 
 
-def report_text(result, paths, cells):
+def report_text(result, paths):
     lines = [
         f"<!-- Written by tests/python/sigma_check.py --corner {result.corner} (make sigma-check, make test and make sample). Do not edit. -->",
         f"# Sigma check at {result.corner}",
@@ -676,6 +683,15 @@ def report_text(result, paths, cells):
         "reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).",
         "",
     ]
+
+    # cells of the run
+    lines.append(f"The run checks the cells of `IGRAV_SCOPE={result.scope}` at {result.corner}: {', '.join(result.checked)}.")
+    if result.unchecked:
+        lines.append(
+            f"The other cells of {result.corner} ({', '.join(result.unchecked)}) come from their committed files under "
+            f"`liberty/{result.corner}/` and were checked by `make all`, not in this run."
+        )
+    lines.append("")
 
     # reference figures
     lines += [
@@ -688,7 +704,7 @@ def report_text(result, paths, cells):
     ]
     _, count, _ = read_config(paths.config)
     fresh = fresh_references(paths.config, result.corner)
-    for cell in cells:
+    for cell in result.checked:
         try:
             figures, digest = read_points(paths.committed_points(cell), count)
             lines.append(f"| {cell} | {count} | {len(figures)} | {digest[:12]} | {'yes' if cell in fresh else 'no'} |")
@@ -742,9 +758,12 @@ def report_text(result, paths, cells):
 
     # miss list
     lines += ["", "## Miss list", ""]
-    listed = ", ".join(f"`{ROW_PREFIX}{item}`" for item in result.listed) or "no row"
+    listed = ", ".join(f"`{ROW_PREFIX}{result.corner}/{item}`" for item in result.listed) or "no row"
     fresh = ", ".join(result.missed_cells()) or "no cell"
     lines.append(f"`signoff/pending` lists {listed}. The fresh misses fall in {fresh}.")
+    kept = [item for item in result.listed if item in result.unchecked]
+    if kept:
+        lines.append(f"The rows of {', '.join(kept)} are kept, because this run does not check them, and those cells stay out of the merged library.")
     if result.problems:
         lines += ["The check fails, because:", ""] + [f"- {problem}" for problem in result.problems]
     else:
@@ -767,11 +786,11 @@ def report_text(result, paths, cells):
     return "\n".join(lines) + "\n"
 
 
-def write_report(result, paths, cells):
+def write_report(result, paths):
     path = paths.report()
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(report_text(result, paths, cells))
+    temporary.write_text(report_text(result, paths))
     temporary.replace(path)
     return path
 
@@ -791,8 +810,7 @@ def main(arguments=None):
         return 1
     for line in result.lines:
         print(line)
-    cells, _, _ = read_config(paths.config)
-    print(f"sigma check {options.corner}: report written to {shown(write_report(result, paths, cells))}")
+    print(f"sigma check {options.corner}: report written to {shown(write_report(result, paths))}")
     for problem in result.problems:
         print(f"sigma check {options.corner} FAILED: {problem}")
     if result.problems:

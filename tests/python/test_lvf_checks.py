@@ -3,6 +3,7 @@
 import csv
 import logging
 import math
+import subprocess
 
 import pytest
 
@@ -366,3 +367,146 @@ def test_semi_deviations_by_hand():
     assert early == pytest.approx(6.0) and late == pytest.approx(math.sqrt(14 / 3))
     with pytest.raises(lvf.CheckError):
         lvf.semi_deviations([2.0, 2.0, 2.0])
+
+
+# Cells of a run and the rows that leave cells out
+
+SCOPE_CASE = lvf.ROOT / "tests/cases/scope"
+SCOPE_CONFIG = SCOPE_CASE / "igrav.toml"
+SCOPE_PENDING = SCOPE_CASE / "pending"
+SCOPE_CELLS = ["nokit_buf", "nokit_inv", "nokit_latch"]
+
+
+@pytest.mark.parametrize("scope", [None, "fresh"])
+def test_fresh_scope_gives_the_fresh_list_of_each_corner(monkeypatch, scope):
+    if scope is None:
+        monkeypatch.delenv("IGRAV_SCOPE", raising=False)
+    else:
+        monkeypatch.setenv("IGRAV_SCOPE", scope)
+    found = {corner: lvf.scope_cells(corner, SCOPE_CONFIG) for corner in ("tt", "ss", "ff")}
+    log.info("IGRAV_SCOPE %s: %s", scope, found)
+    assert lvf.scope_name() == "fresh"
+    assert found == {"tt": SCOPE_CELLS, "ss": ["nokit_inv", "nokit_latch"], "ff": []}
+
+
+def test_all_scope_gives_every_configured_cell(monkeypatch):
+    monkeypatch.setenv("IGRAV_SCOPE", "all")
+    for corner in ("tt", "ss", "ff"):
+        assert lvf.scope_cells(corner, SCOPE_CONFIG) == SCOPE_CELLS
+
+
+@pytest.mark.parametrize("scope", ["", "All", "fresh ", "nokit"])
+def test_garbled_scope_fails(monkeypatch, scope):
+    monkeypatch.setenv("IGRAV_SCOPE", scope)
+    with pytest.raises(lvf.CheckError) as error:
+        lvf.scope_cells("tt", SCOPE_CONFIG)
+    log.info("IGRAV_SCOPE %r: %s", scope, error.value)
+    assert f"IGRAV_SCOPE is {scope!r}" in str(error.value) and str(SCOPE_CONFIG) in str(error.value)
+
+
+@pytest.mark.parametrize("scope", ["fresh", "all"])
+def test_corner_outside_the_library_corners_fails(monkeypatch, scope):
+    monkeypatch.setenv("IGRAV_SCOPE", scope)
+    with pytest.raises(lvf.CheckError, match="corner 'nokit' is not one of library.corners") as error:
+        lvf.scope_cells("nokit", SCOPE_CONFIG)
+    assert str(SCOPE_CONFIG) in str(error.value)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ('ss = ["nokit_latch", "nokit_inv"]', 'ss = ["nokit_latch", "nokit_nand"]', "fresh_cells.ss lists nokit_nand, which cells.names does not"),
+        ('ss = ["nokit_latch", "nokit_inv"]', 'ss = ["nokit_inv", "nokit_inv"]', "fresh_cells.ss lists nokit_inv twice"),
+        ('ss = ["nokit_latch", "nokit_inv"]', 'ss = "nokit_inv"', "fresh_cells.ss is not a list of names"),
+        ('corners = ["tt", "ss", "ff"]', "", "library.corners is missing"),
+        ('names = ["nokit_buf", "nokit_inv", "nokit_latch"]', 'names = ["nokit_buf"', "cannot be read"),
+    ],
+)
+def test_garbled_configuration_fails_and_names_the_file(tmp_path, monkeypatch, old, new, message):
+    monkeypatch.setenv("IGRAV_SCOPE", "fresh")
+    text = SCOPE_CONFIG.read_text()
+    assert old in text
+    config = tmp_path / "igrav.toml"
+    config.write_text(text.replace(old, new))
+    with pytest.raises(lvf.CheckError, match=message) as error:
+        lvf.scope_cells("ss", config)
+    log.info("%s", error.value)
+    assert str(config) in str(error.value)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(lvf.CheckError, match="absent.toml cannot be read"):
+        lvf.scope_cells("tt", tmp_path / "absent.toml")
+
+
+def test_rows_of_each_corner_are_read_apart():
+    rows = lvf.corner_rows(SCOPE_PENDING, lvf.SIGMA_ROWS, ["tt", "ss", "ff"])
+    assert rows == {("tt", "nokit_buf"): "a sigma miss at tt", ("ss", "nokit_inv"): "a sigma miss at ss"}
+    assert list(lvf.listed_cells("ss", lvf.GRID_ROWS, SCOPE_PENDING, SCOPE_CONFIG)) == ["nokit_latch", "nokit_inv"]
+    assert lvf.listed_cells("ff", lvf.GRID_ROWS, SCOPE_PENDING, SCOPE_CONFIG) == {}
+    left_out = {corner: lvf.left_out(corner, SCOPE_PENDING, SCOPE_CONFIG) for corner in ("tt", "ss", "ff")}
+    log.info("left out: %s", left_out)
+    assert left_out == {"tt": ["nokit_buf"], "ss": ["nokit_inv", "nokit_latch"], "ff": []}
+
+
+def test_makefile_leaves_out_the_same_cells(tmp_path):
+    # the Makefile's own left_out, with the case's pending list in place of signoff/pending
+    lines = [line for line in (lvf.ROOT / "Makefile").read_text().splitlines() if line.startswith("left_out = ")]
+    assert len(lines) == 1, f"the Makefile defines left_out {len(lines)} times"
+    assert "signoff/pending" in lines[0]
+    makefile = tmp_path / "Makefile"
+    makefile.write_text(
+        lines[0].replace("signoff/pending", str(SCOPE_PENDING)) + "\n"
+        + "".join(f"$(info {corner}: $(strip $(call left_out,{corner})))\n" for corner in ("tt", "ss", "ff"))
+        + "all: ;\n"
+    )
+    printed = subprocess.run(["make", "-s", "-f", str(makefile)], capture_output=True, text=True, check=True).stdout
+    log.info("make: %s", printed.strip())
+    found = {corner: sorted(set(cells.split())) for corner, _, cells in (line.partition(": ") for line in printed.splitlines())}
+    assert found == {corner: sorted(lvf.left_out(corner, SCOPE_PENDING, SCOPE_CONFIG)) for corner in ("tt", "ss", "ff")}
+
+
+@pytest.mark.parametrize(
+    "row, message",
+    [
+        ("project:sigma_check:nokit_buf  an old key without its corner", "line 2: project:sigma_check:nokit_buf is not project:sigma_check:<corner>/<cell>"),
+        ("project:sigma_check:tt/  no cell", "is not project:sigma_check:<corner>/<cell>"),
+        ("project:sigma_check:/nokit_buf  no corner", "is not project:sigma_check:<corner>/<cell>"),
+        ("project:sigma_check:tt/nokit_buf/A  an arc", "is not project:sigma_check:<corner>/<cell>"),
+        ("project:sigma_check:nokit/nokit_buf  a corner of no library", "names corner nokit, which is not one of library.corners"),
+        ("project:sigma_check:ss/nokit_buf", "line 2: project:sigma_check:ss/nokit_buf gives no reason"),
+        ("project:sigma_check:tt/nokit_buf  again", "line 2 lists project:sigma_check:tt/nokit_buf twice"),
+    ],
+)
+def test_garbled_rows_fail_and_name_the_line(tmp_path, row, message):
+    pending = tmp_path / "pending"
+    pending.write_text(f"project:sigma_check:tt/nokit_buf  a miss\n{row}\n")
+    with pytest.raises(lvf.CheckError) as error:
+        lvf.listed_cells("tt", lvf.SIGMA_ROWS, pending, SCOPE_CONFIG)
+    log.info("%s", error.value)
+    assert message in str(error.value) and str(pending) in str(error.value)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(lvf.CheckError, match="absent cannot be read"):
+        lvf.left_out("tt", tmp_path / "absent", SCOPE_CONFIG)
+
+
+def test_point_check_reads_the_named_cells_alone(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(library_text())
+    library = lvf.read_library(path)
+    assert lvf.point_check(library, lambda corner, cell: tmp_path / "absent.csv", ["nokit_buf"]) == ([], [])
+    with pytest.raises(lvf.CheckError, match="no such file"):
+        lvf.point_check(library, lambda corner, cell: tmp_path / "absent.csv", ["c"])
+
+
+def test_absent_cells_of_the_scope(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_text(library_text())
+    library = lvf.read_library(path)
+    assert lvf.absent_cells(library, ["c", "nokit_inv"], []) == ["nokit_inv"]
+    assert lvf.absent_cells(library, ["nokit_inv", "c"], []) == ["nokit_inv"]
+    assert lvf.absent_cells(library, ["c", "nokit_inv"], ["nokit_inv"]) == []
+    assert lvf.absent_cells(library, ["c"], ["c"]) == []
+    assert lvf.absent_cells(library, [], []) == []

@@ -320,15 +320,26 @@ def figures():
         yield table, quantity, edge
 
 
+def names(values):
+    return ", ".join(f'"{value}"' for value in values)
+
+
+def configure(paths, cells=(CELL,), fresh=(CELL,), corners=("tt",)):
+    """Writes the case's configuration: its cells, the fresh cells of tt and the library corners."""
+    paths.config.write_text(
+        f"[cells]\nnames = [{names(cells)}]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n"
+        f"[library]\ncorners = [{names(corners)}]\n"
+        f"fresh_cells = {{ tt = [{names(fresh)}] }}\nfresh_references = {{ tt = [{names([CELL])}] }}\n"
+    )
+
+
 @pytest.fixture
-def case(tmp_path):
+def case(tmp_path, monkeypatch):
     """Paths of a one-cell case in which every sigma agrees with the reference."""
+    monkeypatch.setenv("IGRAV_SCOPE", "fresh")
     build = tmp_path / "build"
     paths = sigma_check.Paths("tt", build=build, config=tmp_path / "igrav.toml", pending=tmp_path / "pending", committed=tmp_path / "references")
-    paths.config.write_text(
-        f'[cells]\nnames = ["{CELL}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n'
-        f'[library]\ncorners = ["tt"]\nfresh_cells = {{ tt = ["{CELL}"] }}\nfresh_references = {{ tt = ["{CELL}"] }}\n'
-    )
+    configure(paths)
     paths.pending.write_text("# IGRAV open items\nproject:other  not about sigma\n")
     paths.header().parent.mkdir(parents=True)
     paths.cell_library(CELL).parent.mkdir(parents=True)
@@ -381,12 +392,14 @@ def test_agreeing_case_passes(case):
     assert len(result.comparisons) == 8 * 4
     assert all(c.m == 4 for c in result.comparisons)
     assert max(abs(c.ratio - 1) for c in result.comparisons) < 1e-6
-    report = sigma_check.report_text(result, case, [CELL])
+    report = sigma_check.report_text(result, case)
     assert report.startswith("<!-- Written by tests/python/sigma_check.py")
     assert "| ocv_sigma_cell_rise late | 4 |" in report
     assert "never added to the F interval" in report
     assert f"sigma scaled by a factor above {result.scale.above:.3f} makes a point miss" in report
     assert " in a run on commit " in report or " in a run on a tree outside git" in report
+    assert f"The run checks the cells of `IGRAV_SCOPE=fresh` at tt: {CELL}." in report
+    assert "The other cells" not in report
 
 
 # Source tree of a run
@@ -457,10 +470,13 @@ def test_spoiled_tables_cannot_hide(case):
     assert len(result.misses()) == len(result.comparisons)
     assert any(f"fresh sigma miss of {CELL} is not listed" in problem for problem in result.problems)
 
+    assert f"    {sigma_check.ROW_PREFIX}tt/{CELL}  32 sigma misses at tt" in "\n".join(result.lines)
+    assert f"    igrav:liberty:{CELL}/tt/present  left out of the tt library" in "\n".join(result.lines)
+
     # listing the cell without leaving it out of the merged library still fails
-    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  every sigma doubled\n")
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}tt/{CELL}  every sigma doubled\n")
     result = run(case)
-    assert any("where the cells without a listed miss are []" in problem for problem in result.problems)
+    assert any("where the cells without a listed miss at tt are []" in problem for problem in result.problems)
 
     # listed and left out: the misses are the listed ones
     case.merged().write_text(HEADER + "}\n")
@@ -468,11 +484,76 @@ def test_spoiled_tables_cannot_hide(case):
 
 
 def test_listed_cell_without_a_miss_fails(case):
-    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  listed earlier\n{sigma_check.ROW_PREFIX}left_out  an old row\n")
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}tt/{CELL}  listed earlier\n{sigma_check.ROW_PREFIX}tt/left_out  an old row\n")
     case.merged().write_text(HEADER + "}\n")
     problems = run(case).problems
-    assert any(f"{CELL} has no fresh miss" in problem for problem in problems)
-    assert any("left_out names no cell of the configuration" in problem for problem in problems)
+    assert any(f"tt/{CELL} has no fresh miss, so the row must be removed" in problem for problem in problems)
+    assert any("tt/left_out names no cell of the configuration" in problem for problem in problems)
+
+
+def test_rows_of_another_corner_are_ignored(case):
+    # a doubled table at tt is not excused by a row of ss, and a row of ss does not leave the cell out at tt
+    configure(case, corners=("tt", "ss"))
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}ss/{CELL}  a miss at ss\n{lvf.GRID_ROWS}ss/{CELL}  a grid miss at ss\n")
+    result = run(case)
+    assert result.listed == {} and result.problems == []
+    case.cell_library(CELL).write_text(cell_text(scale=2.0))
+    problems = run(case).problems
+    assert any(f"is not listed in {case.pending} as {sigma_check.ROW_PREFIX}tt/{CELL}" in problem for problem in problems)
+
+    # a row of a corner that no library has fails
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}ff/{CELL}  a miss at ff\n")
+    with pytest.raises(CheckError, match="line 1: project:sigma_check:ff/nokit_buf names corner ff"):
+        run(case)
+
+
+def test_row_of_an_unchecked_cell_is_kept_and_its_cell_left_out(case):
+    configure(case, cells=(CELL, "nokit_inv"))
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}tt/nokit_inv  a miss that make all found\n")
+    result = run(case)
+    assert result.problems == [] and (result.checked, result.unchecked) == ([CELL], ["nokit_inv"])
+    printed = "\n".join(result.lines)
+    assert f"sigma check tt: IGRAV_SCOPE fresh, checking {CELL}" in printed
+    assert "sigma check tt: nokit_inv come from their committed files under liberty/tt/ and were checked by make all, not in this run" in printed
+    assert f"{sigma_check.ROW_PREFIX}tt/nokit_inv is kept, because nokit_inv is not checked in this run" in printed
+    report = sigma_check.report_text(result, case)
+    assert "The other cells of tt (nokit_inv) come from their committed files under `liberty/tt/` and were checked by `make all`, not in this run." in report
+    assert "The rows of nokit_inv are kept" in report
+
+    # the kept row's cell must stay out of the merged library
+    case.merged().write_text(HEADER + cell_text() + cell_text().replace(CELL, "nokit_inv") + "}\n")
+    problems = run(case).problems
+    assert problems == [f"{case.merged()} holds ['{CELL}', 'nokit_inv'], where the cells without a listed miss at tt are ['{CELL}']"]
+
+    # and without the row the unchecked cell must be in it
+    case.pending.write_text("# IGRAV open items\n")
+    case.merged().write_text(HEADER + cell_text() + "}\n")
+    problems = run(case).problems
+    assert problems == [f"{case.merged()} holds ['{CELL}'], where the cells without a listed miss at tt are ['{CELL}', 'nokit_inv']"]
+
+
+def test_all_scope_reads_every_configured_cell(case, monkeypatch):
+    # the second cell has no written file, so the check cannot run
+    configure(case, cells=(CELL, "nokit_inv"))
+    monkeypatch.setenv("IGRAV_SCOPE", "all")
+    with pytest.raises(CheckError, match="nokit_inv.lib: no such file"):
+        run(case)
+    monkeypatch.setenv("IGRAV_SCOPE", "fresh")
+    case.merged().write_text(HEADER + cell_text() + cell_text().replace(CELL, "nokit_inv") + "}\n")
+    assert run(case).problems == []
+
+
+@pytest.mark.parametrize("scope", ["nokit", ""])
+def test_garbled_scope_stops_the_check(case, monkeypatch, scope):
+    monkeypatch.setenv("IGRAV_SCOPE", scope)
+    with pytest.raises(CheckError, match=f"IGRAV_SCOPE is {scope!r}, where fresh or all is needed, so the cells of tt in .*igrav.toml cannot be chosen"):
+        run(case)
+
+
+def test_empty_scope_stops_the_check(case):
+    configure(case, fresh=())
+    with pytest.raises(CheckError, match="no cell of tt is in the fresh scope, so the sigma check has nothing to check"):
+        run(case)
 
 
 def test_zero_sigma_is_a_miss(case):
@@ -628,8 +709,11 @@ def test_reference_with_a_wrong_seed_is_named(case):
 
 
 def test_garbled_pending_list_fails(case):
-    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  one\n{sigma_check.ROW_PREFIX}{CELL}  two\n")
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}tt/{CELL}  one\n{sigma_check.ROW_PREFIX}tt/{CELL}  two\n")
     with pytest.raises(CheckError, match="twice"):
+        run(case)
+    case.pending.write_text(f"{sigma_check.ROW_PREFIX}{CELL}  a row of the old form\n")
+    with pytest.raises(CheckError, match="is not project:sigma_check:<corner>/<cell>"):
         run(case)
 
 
@@ -733,8 +817,9 @@ def summarise_latch(paths):
 
 
 @pytest.fixture
-def latch_case(tmp_path):
+def latch_case(tmp_path, monkeypatch):
     """Paths of a one-cell latch case in which every sigma agrees with the reference."""
+    monkeypatch.setenv("IGRAV_SCOPE", "fresh")
     paths = sigma_check.Paths("tt", build=tmp_path / "build", config=tmp_path / "igrav.toml", pending=tmp_path / "pending", committed=tmp_path / "references")
     paths.config.write_text(
         f'[cells]\nnames = ["{LATCH}"]\n[sigma_check]\nsamples = {COUNT}\nfirst_seed = {FIRST_SEED}\n'
@@ -832,12 +917,11 @@ def test_combinational_non_unate_gives_no_related_edge():
 # The written Liberty against the reference
 
 
-@pytest.mark.parametrize("corner", sigma_check.CHECKED_CORNERS)
+@pytest.mark.parametrize("corner", lvf.library_corners())
 def test_written_sigma_against_reference(corner):
     paths = sigma_check.Paths(corner)
     result = sigma_check.check(paths)
-    cells, _, _ = sigma_check.read_config(paths.config)
-    report = sigma_check.write_report(result, paths, cells)
+    report = sigma_check.write_report(result, paths)
     for line in result.lines:
         log.info("%s", line)
     log.info("report written to %s", report)
