@@ -190,11 +190,15 @@ signoff: lib
 
 # Characterise every cell and run every reference afresh at every library corner,
 # refresh the committed cell files and reference figures from the build, and run
-# the sigma and grid checks on every cell, which make test runs on the fresh cells alone
+# the checks that read samples or simulate a cell on every cell, which make test
+# runs on the fresh cells alone
+SCOPE_TESTS := test_liberty_handcheck.py test_cell_logic.py test_hand_capacitance.py test_hand_leakage.py test_hand_latch.py
+
 all: $(VENV)/ready
 	$(MAKE) SCOPE=all lib sigma-reference
 	$(MAKE) SCOPE=all refresh
 	$(MAKE) SCOPE=all sigma-check grid-check
+	IGRAV_SCOPE=all $(VENV)/bin/python -m pytest -v $(addprefix tests/python/,$(SCOPE_TESTS))
 
 refresh:
 	set -e; $(foreach corner,$(CORNERS),mkdir -p liberty/$(corner) references/$(corner); \

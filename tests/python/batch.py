@@ -272,32 +272,57 @@ def kit_fields(library, cell):
     }
 
 
-def cell_cases(items):
+def cell_cases(items, scope=None):
     """pytest cases (path, cell, item) for every written cell, where items(inputs, cell group) gives the cell's items.
-    A library that cannot be read or holds no cell, and a cell with no input, each give a failing case, and so
-    does a cell whose items cannot be worked out, with the error as its item."""
+    With scope, a function of the corner such as lvf.scope_cells, only the cells that it gives for the library's
+    corner have cases. A library that cannot be read or holds no cell, a corner whose scope cannot be read, and a
+    cell with no input each give a failing case, and so does a cell whose items cannot be worked out, with the
+    error as its item."""
     cases = []
     for path in lvf.library_paths():
         try:
-            cells = lvf.read_library(path).get_groups("cell")
+            library = lvf.read_library(path)
+            cells = library.get_groups("cell")
         except CheckError:
             cases.append(pytest.param(path, None, None, id=f"{path}-unreadable"))
             continue
+        try:
+            wanted = scope(lvf.library_corner(library)) if scope else None
+        except CheckError as error:
+            cases.append(pytest.param(path, error, error, id=f"{path}-no-scope"))
+            continue
         for cell in cells:
             name = text(cell.args[0]) if cell.args else None
+            if wanted is not None and name not in wanted:
+                continue
             inputs = [text(pin.args[0]) for pin in cell.get_groups("pin") if text(pin.get("direction", "")) == "input"]
+            place = f"{path.parent.name}-{name}"
             if not inputs:
-                cases.append(pytest.param(path, name, None, id=f"{name}-none"))
+                cases.append(pytest.param(path, name, None, id=f"{place}-none"))
                 continue
             try:
                 found = items(inputs, cell)
             except CheckError as error:
-                cases.append(pytest.param(path, name, error, id=f"{name}-garbled"))
+                cases.append(pytest.param(path, name, error, id=f"{place}-garbled"))
                 continue
-            cases.extend(pytest.param(path, name, item, id=f"{name}-{item}") for item in found)
+            cases.extend(pytest.param(path, name, item, id=f"{place}-{item}") for item in found)
         if not cells:
             cases.append(pytest.param(path, None, None, id=f"{path}-no-cell"))
-    return cases or [pytest.param(None, None, None, id="no-library")]
+    if not lvf.library_paths():
+        cases.append(pytest.param(None, None, None, id="no-library"))
+    return cases
+
+
+def log_scope(log, path, check):
+    """Logs the cells of a library's corner that a hand check runs on and those it leaves to make all."""
+    assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
+    corner = lvf.library_corner(lvf.read_library(path))
+    scope = lvf.scope_cells(corner)
+    rest = [cell for cell in lvf.configured_cells() if cell not in scope]
+    log.info("%s: IGRAV_SCOPE %s, the %s at %s run on %s", path, lvf.scope_name(), check, corner, ", ".join(scope) or "no cell")
+    if rest:
+        log.info("%s: the %s of %s are left to make all", path, check, ", ".join(rest))
+    return scope, rest
 
 
 def check_item(item):

@@ -235,9 +235,13 @@ def test_written_logic_matches_the_hand_table(path, cell_name):
     vectors = sorted(tuple(int(state[pin]) for pin in names) for state in found)
     assert vectors == states(table), f"{cell_name}: leakage states {vectors} are not every reachable state {states(table)} once"
 
-    # Hold the bench's DC levels to the hand table
+    # Hold the bench's DC levels to the hand table, for a cell whose samples this run has
+    corner = lvf.library_corner(library)
+    if cell_name not in lvf.scope_cells(corner):
+        log.info("%s: DC levels at %s come from the committed file under liberty/%s/ and were checked by make all, not in this run", cell_name, corner, corner)
+        return
     supply = batch.number(library, "nom_voltage", f"library {lvf.library_name(library)}")
-    rows = [row for row in lvf.read_samples(lvf.build_samples(lvf.library_corner(library), cell_name)) if row["quantity"] == "level"]
+    rows = [row for row in lvf.read_samples(lvf.build_samples(corner, cell_name)) if row["quantity"] == "level"]
     measured = {}
     for row in rows:
         assert row["pin"] == output, f"{cell_name}: level row of pin {row['pin']}"

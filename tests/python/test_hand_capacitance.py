@@ -33,7 +33,12 @@ SIDES = {
 DATA_RAMP = 20e-12
 
 
-@pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(lambda inputs, cell: inputs))
+@pytest.mark.parametrize("path", lvf.library_paths() or [None], ids=str)
+def test_cells_left_to_make_all(path):
+    batch.log_scope(log, path, "capacitance hand checks")
+
+
+@pytest.mark.parametrize("path, cell_name, pin", batch.cell_cases(lambda inputs, cell: inputs, lvf.scope_cells))
 def test_pin_capacitance_matches_ramp_charge(path, cell_name, pin, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
     library = lvf.read_library(path)

@@ -58,8 +58,9 @@ def configuration():
 
 def latch_cases():
     """(path, cell) for every written cell with a latch group or listed in LATCHES, and every
-    configured cell of LATCHES. A library or configuration that cannot be read gives a failing
-    case, and the error stands in for the cell. With no latch anywhere the one case is NO_LATCH."""
+    configured cell of LATCHES, of the cells that lvf.scope_cells gives for the library's corner.
+    A library, configuration or scope that cannot be read gives a failing case, and the error
+    stands in for the cell. With no latch anywhere the one case is NO_LATCH."""
     try:
         configured = [name for name in configuration()[3] if name in LATCHES]
     except CheckError as error:
@@ -67,16 +68,27 @@ def latch_cases():
     cases = []
     for path in lvf.library_paths():
         try:
-            cells = lvf.read_library(path).get_groups("cell")
+            library = lvf.read_library(path)
+            cells = library.get_groups("cell")
         except CheckError:
             cases.append(pytest.param(path, CheckError(f"{path} cannot be read"), id=f"{path}-unreadable"))
             continue
+        try:
+            scope = lvf.scope_cells(lvf.library_corner(library))
+        except CheckError as error:
+            cases.append(pytest.param(path, error, id=f"{path}-no-scope"))
+            continue
         written = [lvf.text(cell.args[0]) for cell in cells if cell.args and (cell.get_groups("latch") or lvf.text(cell.args[0]) in LATCHES)]
-        names = written + [name for name in configured if name not in written]
+        names = [name for name in written + [name for name in configured if name not in written] if name in scope]
         cases.extend(pytest.param(path, name, id=f"{path.parent.name}-{name}") for name in names)
     if not lvf.library_paths():
         cases.append(pytest.param(None, None, id="no-library"))
     return cases or [pytest.param(NO_LATCH, None, id="no-latch")]
+
+
+@pytest.mark.parametrize("path", lvf.library_paths() or [None], ids=str)
+def test_cells_left_to_make_all(path):
+    batch.log_scope(log, path, "latch hand checks")
 
 
 def constraint_table(cell, pin, related_pin, timing_type, table_name):
@@ -255,7 +267,7 @@ def pulse_problem(side, passed):
 @pytest.mark.parametrize("path, cell_name", latch_cases())
 def test_setup_and_hold_bracket_the_written_values(path, cell_name, tmp_path):
     if path == NO_LATCH:
-        log.info("no library holds a latch and no latch is configured")
+        log.info("no library holds a latch in the cells of this run, and no configured latch is among them")
         return
     library, cell, pins, supply, thresholds = latch_facts(path, cell_name)
     load, steps, _, _ = configuration()
@@ -320,7 +332,7 @@ def test_setup_and_hold_bracket_the_written_values(path, cell_name, tmp_path):
 @pytest.mark.parametrize("path, cell_name", latch_cases())
 def test_pulse_width_brackets_the_written_value(path, cell_name, tmp_path):
     if path == NO_LATCH:
-        log.info("no library holds a latch and no latch is configured")
+        log.info("no library holds a latch in the cells of this run, and no configured latch is among them")
         return
     library, cell, pins, supply, thresholds = latch_facts(path, cell_name)
     load, steps, fastest, _ = configuration()

@@ -50,7 +50,12 @@ def written_leakage(cell, names, levels):
     return when, batch.number(groups[0], "value", f"cell {cell.name} leakage_power {when}")
 
 
-@pytest.mark.parametrize("path, cell_name, when", batch.cell_cases(states))
+@pytest.mark.parametrize("path", lvf.library_paths() or [None], ids=str)
+def test_cells_left_to_make_all(path):
+    batch.log_scope(log, path, "leakage state hand checks")
+
+
+@pytest.mark.parametrize("path, cell_name, when", batch.cell_cases(states, lvf.scope_cells))
 def test_leakage_state_matches_operating_point(path, cell_name, when, tmp_path):
     assert path is not None, "no written Liberty: set IGRAV_LIBS or run make lib"
     library = lvf.read_library(path)

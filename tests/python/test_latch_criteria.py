@@ -345,11 +345,28 @@ def test_a_garbled_cell_becomes_a_failing_case(tmp_path, monkeypatch):
         batch.check_item(cases[0].values[2])
 
 
+def test_cell_cases_keep_to_the_scope_of_the_corner(tmp_path, monkeypatch):
+    path = write(tmp_path / "igrav_lpflow_tt.lib", LIBRARY)
+    monkeypatch.setenv("IGRAV_LIBS", str(path))
+    assert len(batch.cell_cases(test_hand_leakage.states)) == 6
+    assert len(batch.cell_cases(test_hand_leakage.states, lambda corner: ["nocell_latch"])) == 6
+    assert batch.cell_cases(test_hand_leakage.states, lambda corner: ["nokit_buf"]) == []
+
+    # a garbled scope is a failing case that names it
+    monkeypatch.setenv("IGRAV_SCOPE", "nokit")
+    (case,) = batch.cell_cases(test_hand_leakage.states, lvf.scope_cells)
+    log.info("garbled scope: %s", case.values[2])
+    assert case.values[0] == path and isinstance(case.values[2], CheckError)
+    with pytest.raises(CheckError, match="IGRAV_SCOPE is 'nokit'"):
+        batch.check_item(case.values[2])
+
+
 def test_latch_cases_come_from_the_library_and_the_configuration(tmp_path, monkeypatch):
     plain = write(tmp_path / "plain.lib", LIBRARY.replace('latch ("IQ", "IQ_N") { data_in : "D"; enable : "SLEEP_B"; }', ""))
     with_latch = write(tmp_path / "latch.lib", LIBRARY)
     configured = []
     monkeypatch.setattr(hand, "configuration", lambda: (0.5e-15, 12, 0.01e-9, configured))
+    monkeypatch.setattr(lvf, "scope_cells", lambda corner: ["nocell_latch", hand.LATCHES[0]])
     monkeypatch.setenv("IGRAV_LIBS", str(plain))
     assert [case.values for case in hand.latch_cases()] == [(hand.NO_LATCH, None)]
     monkeypatch.setenv("IGRAV_LIBS", f"{plain} {with_latch}")
@@ -360,6 +377,35 @@ def test_latch_cases_come_from_the_library_and_the_configuration(tmp_path, monke
     assert [case.values for case in hand.latch_cases()] == [(plain, hand.LATCHES[0]), (with_latch, "nocell_latch"), (with_latch, hand.LATCHES[0])]
     monkeypatch.setenv("IGRAV_LIBS", str(tmp_path / "missing.lib"))
     assert isinstance(hand.latch_cases()[0].values[1], CheckError)
+
+
+def test_latch_cases_keep_to_the_scope_of_the_corner(tmp_path, monkeypatch):
+    with_latch = write(tmp_path / "latch.lib", LIBRARY)
+    monkeypatch.setattr(hand, "configuration", lambda: (0.5e-15, 12, 0.01e-9, [hand.LATCHES[0]]))
+    monkeypatch.setenv("IGRAV_LIBS", str(with_latch))
+    real = lvf.scope_cells
+    asked = []
+
+    def scope(corner):
+        asked.append(corner)
+        return [hand.LATCHES[0]]
+
+    # the written latch is out of scope and the configured one in it, at the library's corner
+    monkeypatch.setattr(lvf, "scope_cells", scope)
+    assert [case.values for case in hand.latch_cases()] == [(with_latch, hand.LATCHES[0])]
+    assert asked == ["tt"]
+
+    # a scope without a latch leaves no case but NO_LATCH
+    monkeypatch.setattr(lvf, "scope_cells", lambda corner: ["nokit_buf"])
+    assert [case.values for case in hand.latch_cases()] == [(hand.NO_LATCH, None)]
+
+    # a garbled scope is a failing case that names it
+    monkeypatch.setattr(lvf, "scope_cells", real)
+    monkeypatch.setenv("IGRAV_SCOPE", "nokit")
+    (case,) = hand.latch_cases()
+    log.info("garbled scope: %s", case.values[1])
+    assert case.values[0] == with_latch and isinstance(case.values[1], CheckError)
+    assert "IGRAV_SCOPE is 'nokit'" in str(case.values[1])
 
 
 def test_internal_nodes_of_a_subcircuit(tmp_path):
