@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C29 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C31 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,16 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The settle time is the longer of that rule and twice the bench's largest nominal delay plus transition of the arc, over both output edges, at the four grid points around the point. The settled measure still proves every window.
      - Unit tests ``settle_takes_the_longer_of_load_rule_and_edges`` and ``edge_times_must_match_the_points`` in ``src/sigma/deck.rs`` and ``edge_time_is_the_longest_around_the_point`` in ``src/sigma/mod.rs`` (unequal corners with the longest on either edge, a point off the grid, a missing or repeated row). The references of every cell at tt, ss and ff in ``make all``.
+   * - C30
+     - With the library written at ss and ff, CI characterises two cells at each of them and takes the other four from their committed files. The sigma and grid checks read every configured cell, so at ss they stopped on the first committed cell (``build/cells/ss/...clkbufkapwr_1/bench.json: no such file``). A row ``project:sigma_check:CELL`` also left its cell out at every corner at once.
+     - High
+     - ``IGRAV_SCOPE`` (``fresh`` by default, ``all`` in ``make all`` and ``make sample``) chooses the cells whose samples a check reads, from ``library.fresh_cells`` of the corner or from ``cells.names``. Rows are keyed ``<corner>/<cell>``, each check reads its own corner's rows, and the Makefile leaves a cell out of that corner's library only. A row of a cell not checked in the run is kept and its cell stays out. ``make all`` runs the sigma, grid, read-back and hand checks on every cell.
+     - ``test_lvf_checks.py`` (each scope, a garbled value, a corner outside ``library.corners``, a garbled or missing configuration, rows read per corner, garbled rows by line, and the Makefile's ``left_out`` against ``lvf.left_out`` on ``tests/cases/scope``), ``test_sigma_check.py`` and ``test_grid_check.py`` (another corner's rows ignored, a kept row with its cell left out, a row of a checked cell without a miss, an unlisted fresh miss). On a build holding only the fresh cells at ss the old checks stopped and the new ones ran (96 comparisons, no miss).
+   * - C31
+     - ``test_hand_edges.py`` ran the inverter's deck at the middle grid point, where a swap of rise and fall must show. At ff that point (0.229 ns, 11.7 fF) has transitions 1.51 ps apart against the 1.92 ps needed, so a swapped pair could have passed and the test stopped.
+     - Low
+     - The test takes the grid point whose weaker pair lies furthest apart in units of its bound, from the written tables.
+     - ``test_clearest_point_takes_the_weaker_pair`` (unequal margins with the tables exchanged) and the deck run on clkinvkapwr_1 at tt, ss and ff.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High

@@ -773,7 +773,7 @@ mod tests {
     fn library_lists_name_configured_corners_and_cells() {
         let config = Config::parse(SHIPPED).unwrap();
         assert!(config.fresh_references("tt").len() <= config.fresh_cells("tt").len());
-        assert!(config.fresh_cells("ss").is_empty());
+        assert!(config.fresh_cells("nokit").is_empty());
         let cell = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
         let good = with_library(&format!("[library]\ncorners = [\"tt\", \"ff\"]\nfresh_cells = {{ ff = [\"{cell}\"] }}\nfresh_references = {{}}")).unwrap();
         assert_eq!(good.fresh_cells("ff"), [cell.to_string()]);

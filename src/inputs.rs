@@ -11,10 +11,10 @@ use crate::config::Config;
 use crate::kit::{bins, netlist, provenance, Kit};
 
 /// Sources of the cell bench, relative to the repository root. `*` stands for every file of a folder with that ending.
+// The command line (src/main.rs) and the module list (src/lib.rs) are left out, because a new command
+// would otherwise stale every committed file without moving a number.
 pub const BENCH_SOURCES: &[&str] = &[
     "Cargo.lock",
-    "src/lib.rs",
-    "src/main.rs",
     "src/config.rs",
     "src/samples.rs",
     "src/workers.rs",

@@ -26,6 +26,7 @@ fn reference_deck_repeats_two_bench_samples() {
     let mut plan = sigma::plan(&config, build, corner, cell).unwrap();
     plan.arcs.truncate(1);
     plan.arcs[0].points = vec![(slew, load)];
+    plan.arcs[0].edge_times.truncate(1);
     let seeds = [(1, config.seed(1)), (2, config.seed(2))];
     eprintln!("{cell} {} at slew {slew:e} s, load {load:e} F, bench seeds {seeds:?}", plan.arcs[0].name());
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("sigma-second-simulation");

@@ -431,6 +431,19 @@ pub fn timings(plan: &Plan, arc: &ArcPlan) -> Result<Vec<Timing>> {
 pub fn control(plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) -> Result<Vec<String>> {
     let windows = timings(plan, arc)?;
     let mut lines: Vec<String> = crate::ngspice::SETTINGS.iter().map(|line| line.to_string()).collect();
+    for option in &plan.options {
+        let plain = |text: &str| !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || "_.+-".contains(c));
+        match option.split_once('=') {
+            Some((key, value)) if plain(key) && plain(value) => lines.push(format!("option {key}={value}")),
+            _ => bail!("simulator option {option:?} is not KEY=VALUE with a plain key and value"),
+        }
+    }
+    for (name, value) in &plan.params {
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || !value.is_finite() {
+            bail!("parameter {name:?} = {value} is not a plain name with a finite value");
+        }
+        lines.push(format!("alterparam {name}={value:e}"));
+    }
     for &(sample, seed) in samples {
         lines.push(format!("setseed {seed}"));
         lines.push("reset".to_string());
@@ -528,6 +541,24 @@ pub(crate) mod tests {
         assert!((window.stop - (window.fall_start + 1e-9 + 600e-12)).abs() < 1e-21);
         assert!(Window::new(&levels(), 0.6e-9, 1e-15, -1e-12).is_err());
         assert!(Window::new(&levels(), 0.6e-9, 1e-15, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn options_and_parameters_come_before_the_first_draw() {
+        let mut plan = crate::sigma::tests::plan_with(vec![(2e-11, 1e-15)]);
+        plan.options = vec!["reltol=1e-4".to_string(), "method=gear".to_string()];
+        plan.params = vec![("mismatch_factor".to_string(), 1.3)];
+        let lines = control(&plan, &plan.arcs[0], &[(1, 5001)]).unwrap();
+        assert_eq!(lines[1..5], ["option reltol=1e-4", "option method=gear", "alterparam mismatch_factor=1.3e0", "setseed 5001"]);
+        for option in ["reltol", "reltol=", "=1e-4", "reltol=1e-4 gmin=1"] {
+            plan.options = vec![option.to_string()];
+            assert!(control(&plan, &plan.arcs[0], &[(1, 5001)]).is_err(), "{option}");
+        }
+        plan.options.clear();
+        for (name, value) in [("mismatch factor", 1.3), ("", 1.3), ("mismatch_factor", f64::NAN)] {
+            plan.params = vec![(name.to_string(), value)];
+            assert!(control(&plan, &plan.arcs[0], &[(1, 5001)]).is_err(), "{name}");
+        }
     }
 
     #[test]

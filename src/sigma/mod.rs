@@ -68,6 +68,12 @@ pub struct Plan {
     pub output: String,
     pub arcs: Vec<ArcPlan>,
     pub first_seed: u64,
+    /// simulator options set before the first sample (KEY=VALUE, for example reltol=1e-4)
+    #[serde(default)]
+    pub options: Vec<String>,
+    /// parameters of the model library altered before the first sample, for example mismatch_factor
+    #[serde(default)]
+    pub params: Vec<(String, f64)>,
 }
 
 impl Plan {
@@ -219,6 +225,8 @@ pub fn plan_arcs(config: &Config, corner: &str, cell: &str, arcs: Vec<ArcPlan>) 
         output: output.clone(),
         arcs,
         first_seed: config.sigma_check.first_seed,
+        options: Vec::new(),
+        params: Vec::new(),
     })
 }
 
@@ -470,6 +478,8 @@ pub(crate) mod tests {
                 points,
             }],
             first_seed: 5001,
+            options: Vec::new(),
+            params: Vec::new(),
         }
     }
 

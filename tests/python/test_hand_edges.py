@@ -16,6 +16,41 @@ START = 0.2e-9
 SETTLE = 2e-9
 
 
+PAIRS = (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition"))
+
+
+def clearest_point(tables):
+    """Grid point whose weaker pair is furthest apart in units of the bound. The middle point of the ff
+    table gives transitions 1.5 ps apart against a needed 1.9 ps, so a swap there would pass."""
+    best, chosen = None, None
+    rows, columns = tables["cell_fall"].shape
+    for i in range(rows):
+        for j in range(columns):
+            margin = min(
+                abs(tables[first][i, j] - tables[second][i, j]) / max(TOLERANCE * abs(tables[first][i, j]), FLOOR)
+                for first, second in PAIRS
+            )
+            if best is None or margin > best:
+                best, chosen = margin, (i, j)
+    return chosen
+
+
+def test_clearest_point_takes_the_weaker_pair():
+    import numpy as np
+
+    delays = np.array([[10e-12, 50e-12], [30e-12, 90e-12]])
+    tables = {
+        "cell_fall": delays,
+        "cell_rise": delays + np.array([[5e-12, 20e-12], [9e-12, 1e-12]]),
+        "fall_transition": delays,
+        "rise_transition": delays + np.array([[6e-12, 3e-12], [9e-12, 30e-12]]),
+    }
+    # the weaker pair is 5, 3, 9 and 1 ps apart (in bounds 10, 6, 18 and 1.1), so (1, 0) is clearest
+    assert clearest_point(tables) == (1, 0)
+    swapped = {"cell_fall": tables["rise_transition"], "cell_rise": tables["fall_transition"], "fall_transition": tables["cell_rise"], "rise_transition": tables["cell_fall"]}
+    assert clearest_point(swapped) == (1, 0)
+
+
 def test_inverter_input_rise_gives_output_fall(tmp_path):
     paths = lvf.library_paths()
     assert paths, "no written Liberty: set IGRAV_LIBS or run make lib"
@@ -28,16 +63,16 @@ def test_inverter_input_rise_gives_output_fall(tmp_path):
         assert len(timings) == 1 and lvf.text(timings[0].get("related_pin")) == PIN, f"{CELL}: expected one arc from {PIN}"
         assert lvf.text(timings[0].get("timing_sense")) == "negative_unate"
 
-        # Read the nominal tables at the middle grid point
+        # Read the nominal tables at the grid point where a swap of either pair shows most
         scale = lvf.library_time_scale(library)
         farads = lvf.capacitance_scale(library)
         tables = lvf.timing_tables(timings[0])
         index_1, index_2, _ = tables[("cell_fall", None)]
-        i, j = len(index_1) // 2, len(index_2) // 2
-        slew, load = index_1[i] * scale, index_2[j] * farads
-        written = {name: tables[(name, None)][2][i, j] * scale for name in lvf.NOMINAL}
         for name in lvf.NOMINAL:
             assert (tables[(name, None)][0] == index_1).all() and (tables[(name, None)][1] == index_2).all(), f"{name} has other axes"
+        i, j = clearest_point({name: tables[(name, None)][2] * scale for name in lvf.NOMINAL})
+        slew, load = index_1[i] * scale, index_2[j] * farads
+        written = {name: tables[(name, None)][2][i, j] * scale for name in lvf.NOMINAL}
 
         # Run one rising and one falling input ramp of that slew into that load
         place = f"library {lvf.library_name(library)}"
@@ -85,7 +120,7 @@ def test_inverter_input_rise_gives_output_fall(tmp_path):
                 problems.append(f"{name} is {written[name] * 1e12:.3f} ps, the deck gives {simulated[name] * 1e12:.3f} ps")
 
         # The two output edges must differ by more than the bound, or a swap of them would pass
-        for first, second in (("cell_fall", "cell_rise"), ("fall_transition", "rise_transition")):
+        for first, second in PAIRS:
             gap = abs(simulated[first] - simulated[second])
             log.info("%s: %s and %s differ by %.3f ps", CELL, first, second, gap * 1e12)
             assert gap > 2 * max(TOLERANCE * abs(simulated[first]), FLOOR), f"{first} and {second} are too close to tell a swap"

@@ -19,7 +19,7 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 `igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once.
 
-The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:CELL` and is then left out of the merged library, and the check fails when the misses and the listed rows differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
+The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
 The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. Each nominal run that builds the grid first probes the point on a 20 ps step, with a twentieth of the slew over the input ramps, to find both output edges. The run that is measured then takes a fortieth of the faster output transition over a window of one output swing and 40 ps to each side of each probed edge. The fine step that both runs fall back to is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps, over the whole transient.
 
@@ -80,13 +80,26 @@ The LVF tables are checked against an independent reference at points the bench 
 
 The latch's enable arc is driven as the bench's `setup.json` names it (`drive`). The reference's deck starts with SLEEP_B high and D low, so the latch is open and Q is low at the operating point. SLEEP_B then falls, D rises while the latch is closed, and SLEEP_B rises with the measured slew, which makes Q rise. SLEEP_B falls again, D falls, and the second measured rise makes Q fall. The reference's own preamble ramps take 20 ps, each followed by 300 ps, apart from the bench's 400 ps, so the two share no timing. A `.measure` reads Q as SLEEP_B starts each measured rise, and a sample whose Q lies more than 2% of the supply from the rail that its edge leaves fails the run, naming the arc, point, sample and seed. The check matches each output edge to the related edge that its timing group gives: the same edge for positive_unate, the opposite for negative_unate, rise for rising_edge and fall for falling_edge. The latch's reference takes 2.6 s a sample on two workers, three times that of isobufsrc_1, so CI takes it from its committed figures.
 
-`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:CELL` with its error, and the Makefile then leaves it out of the merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
+`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:<corner>/<cell>` with its error, and the Makefile then leaves it out of that corner's merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
 
 The report also gives the least factor above 1 by which every written late `cell_rise` sigma can be scaled before a point misses, and the greatest factor below 1, each with the point that sets it. Because the bounds depend only on the sample counts and the reference, the factor above 1 is the least ratio, over the late `cell_rise` points, of the upper limit to the written sigma interpolated at the point. The factor below 1 is the greatest ratio of the lower limit to that sigma.
 
 `igrav sigma-reference` writes the 200 samples of every point to `build/check/<corner>/<cell>/sigma_reference.csv`, and `tests/python/reference_points.py` reduces them to the figures per point (mean, and early and late semi-deviation with their counts) in `reference_points.csv`, which `make all` commits as `references/<corner>/<cell>.csv`. The check reads the committed figures. `make test` runs the references of `library.fresh_references` again, and signoff's `[[rebuilt]]` holds each to its committed copy byte for byte. The file of figures names its generator and the reference digest in its first lines.
 
-`make test` runs the check on every cell. `reports/sigma_check_tt.md` holds the last committed result, and it names the commit it ran on and any uncommitted changes. `make sample` copies it after a run with `--committed`, which refuses a tree with uncommitted changes, so you must commit your changes before you refresh the report.
+`reports/sigma_check_<corner>.md` holds the last committed result of every cell at each library corner, and it names the commit it ran on and any uncommitted changes. `make sample` writes it with `IGRAV_SCOPE=all` after a run with `--committed`, which refuses a tree with uncommitted changes, so you must commit your changes before you refresh the report.
+
+### Cells checked in a run
+
+The checks that read `samples.csv` or `bench.json`, or simulate a cell through a deck of their own, run on the cells whose samples the run has. You choose them with `IGRAV_SCOPE`. With `fresh`, the default and what `make test` sets, they are the corner's `library.fresh_cells`. With `all`, which `make all` and `make sample` set, they are every cell of `cells.names`. Any other value, a corner outside `library.corners`, and a fresh cell that `cells.names` does not hold stop the check with an error that names the configuration file. The other cells of a corner come from their committed files under `liberty/<corner>/`, which `make all` checked before they were committed, and each check prints their names and says that they are not checked in that run.
+
+| check | cells in `make test` | cells in `make all` |
+|---|---|---|
+| `sigma_check.py`, `grid_check.py` | fresh cells of each corner | every cell |
+| `test_liberty_handcheck.py`, DC levels of `test_cell_logic.py` | fresh cells | every cell |
+| `test_hand_capacitance.py`, leakage states of `test_hand_leakage.py`, `test_hand_latch.py` | fresh cells | every cell |
+| logic of `test_cell_logic.py`, `cell_leakage_power`, `test_hand_edges.py` | every written cell | every written cell |
+
+Rows of `signoff/pending` are kept per corner. A row leaves its cell out of that corner's merged library only, and the merged library must hold exactly the configured cells less the rows of its corner. A fresh miss without its row fails the check, and so does a row of a checked cell with no fresh miss, which must be removed. A row of a cell that the run does not check is kept, and its cell stays out. A row without a corner, or of a corner outside `library.corners`, stops the check and names its line. `make lib` writes the cell file of every fresh cell, including one that a row leaves out, because the checks read it to decide whether the row still stands.
 
 ## Device metrics
 
@@ -116,7 +129,7 @@ make signoff    # characterise the cells, merge the Liberty and run sign-off
 make test       # device metrics and their batch check, Rust unit tests and the pytest checks of the written Liberty
 ```
 
-`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell of `library.fresh_cells` into `build/cells/tt/<cell>/samples.csv`, writes one Liberty file per cell and merges them with the committed files of the other cells into `build/lib/tt/igrav_lpflow_tt.lib`. `make all` characterises every cell and runs every sigma reference afresh, and refreshes the committed files under `liberty/` and `references/`; run it after a change to the bench, the writer, the reference or the kit, and commit what it writes. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
+`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell of `library.fresh_cells` at each corner into `build/cells/<corner>/<cell>/samples.csv`, writes one Liberty file per cell and merges them with the committed files of the other cells into `build/lib/<corner>/igrav_lpflow_<corner>.lib`. `make all` characterises every cell and runs every sigma reference afresh at tt, ss and ff, refreshes the committed files under `liberty/` and `references/`, and runs the sigma, grid, read-back and hand checks on every cell; run it after a change to the bench, the writer, the reference or the kit, and commit what it writes. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
 The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
 
@@ -158,7 +171,7 @@ The kit's Liberty is read by a small reader of the project's own. The crate libe
 
 `signoff run signoff/igrav.toml` judges the written Liberty. It reads the file with OpenSTA and Yosys, compares it with the kit's tables and simulates delay and slew again in ngspice. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, and any other verdict fails CI.
 
-In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports, for example `igrav:liberty:ss/present` for a corner with no library yet. Rows keyed `project:` are the project's own open items, which signoff does not read. signoff rejects a row keyed `igrav:` whose check is not one of its own, which is why the project's rows carry another name.
+In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports, for example `igrav:liberty:<cell>/<corner>/present` for a cell left out of a corner's library. Rows keyed `project:` are the project's own open items, which signoff does not read. signoff rejects a row keyed `igrav:` whose check is not one of its own, which is why the project's rows carry another name.
 
 ## Continuous integration
 
