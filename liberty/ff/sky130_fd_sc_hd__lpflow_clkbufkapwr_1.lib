@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:374144897a3f7412aa91b7377cce7f66ef62637355f9157a74791532ef1959e0 */
+       inputs sha256:42fa74f0ca28c70f869a5efce632522caacfbbc1c361c6822dabe7fcba7b16f2 */
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0084519143;

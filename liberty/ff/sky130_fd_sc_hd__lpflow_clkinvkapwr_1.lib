@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:7d6fc17ffabebdc19327e7f3cd97566ca26a448ee8f904c46a0a3fd53d0bd6e6 */
+       inputs sha256:d6cac923d006d41a14048ae70ea7bcf88efbbed6cdcabf98a17cd214d60f06b9 */
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0087917093;

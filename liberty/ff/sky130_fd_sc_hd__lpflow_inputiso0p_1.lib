@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso0p_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:ba5181ab47848bedcb6396ffc7b2b7ebb421a9a6410a143339461fdb75a27bc1 */
+       inputs sha256:a6b330adea09a1d62414915c0c5561059330af8fec2bb0ced74285523e1ab32a */
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000000;
         cell_leakage_power : 0.0167822455;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:dcbea05116fa7a9d622bbd6f857880e3638c86ce92462b5444218735cda34832 */
+       inputs sha256:ecb0bbb01e2fa507661591cb4fc3f9745308c30dc86ee08c6416ce7d694ad733 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0072470278;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:b7e4b14502422708501b3d88f166787fb80cbef4916399491affa69f51c28ae8 */
+       inputs sha256:db01a6a847cd3e6ff6be34198cad90e29d1fe19b8bf2646b655825a7f89522b8 */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
         cell_leakage_power : 0.0196706554;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:53f41614ca5c7714d8c3ba632870184d3287d8977cca72b7339632e925c398d7 */
+       inputs sha256:586ea7039833509d4ed04c4845aaa44ac574a9075b34e01085119b446866a3db */
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0027737201;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:cd1eb351bbe48534d570b4d4d7edf3a19b6c7c1251aec3e69784a380e5138dc2 */
+       inputs sha256:8029e2648111aff78d02fa54ba2d9571c667777d2d26d1decd9c2a29b5b56897 */
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0012643983;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso0p_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:1ac2670ee85d8ae99e36565a42ed7f97a0986b2a04ac4fce3d4d1215bcf2d8e5 */
+       inputs sha256:b38ae82cc48203d4e99090414ed1d30cf2349d142ca7946ec1cd48825c40c4e2 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000000;
         cell_leakage_power : 0.0032447225;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:9b3bb5c800cf84d3b63db2030bf1f138615bf8ba1e666d596e03b5f62c2dab6e */
+       inputs sha256:c9d85de9c12374d1454822e736ddda9540d3175656a3ea3bc4a9ec3c2cb66cdf */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0043338930;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:aefd5bd40cbf54ce525e304895700895491429042ca4b6fe2ec019f5cbae7362 */
+       inputs sha256:43eaa94cf58dd52a7bdb818201797b09c0a5b8de57df18b38da90a09c232d13c */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
         cell_leakage_power : 0.0079614500;

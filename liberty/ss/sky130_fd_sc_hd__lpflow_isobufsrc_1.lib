@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_isobufsrc_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:8ac011dab72dfcf419df7a6ada20d7aa6d2302ccdd10aec60a63d249980b75ce */
+       inputs sha256:dc6f68777f7e7d69f7c64d0a532711cf4cc5002d8d07ddef7a65ee827bce6e51 */
     cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0034938078;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:19ec8854f779d3ba8f84000b722f204a3bc1c4ca90cb39f8468d7e9bdd139d06 */
+       inputs sha256:820b379b3e4702a2c52ab3213425ee1f2dfa7648d2f293321b3f3957833c54a1 */
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0027907988;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:05277ae7aa4d769f367e666c5d62b499954fe5286f8246c7d8e3bd244e7db97f */
+       inputs sha256:ea0cdc32c3c4e43ca01b465dc1ce4c4babfd74411e057e99ccd1a8d97f657c67 */
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0027074538;

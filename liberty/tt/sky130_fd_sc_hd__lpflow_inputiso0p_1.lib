@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso0p_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:94bf2b192a0e0e082e9adf346147416bbd9e23a1bda551d190f552888003b36a */
+       inputs sha256:ecaf07b6f2a090d3050ddc3d3029a127e23282b9ea975f6d9a5d5f67a84ea315 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000000;
         cell_leakage_power : 0.0062682465;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:9a99d82bc775ed9630a1de489b262b4ba4af83d95ecda081ff5023f4c5fc7df0 */
+       inputs sha256:2c3361f539321ad81f7002613ed395a2cb6edb310a93c84833bd92113b86cc3e */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0029754164;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:2770bd1e81c430ea3fa41df8ca8066b06f96c3a5ea9b421ecb3afe8c350d0cc7 */
+       inputs sha256:12e7d09ebc69c67a63582a462ece7d0c08edf50c880db85ed9f8c103550800f3 */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
         cell_leakage_power : 0.0078213902;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_isobufsrc_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:0d7c4518e4b17fd1b5ffe6ba152d4b42cddc13c120c87b955d502e78112bb054 */
+       inputs sha256:cae5dccba616218a84a1614e9e4e62b6b15f419aca03e477c05780ca6cf15d4c */
     cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
         area : 6.2560000000;
         cell_leakage_power : 0.0035950762;
