@@ -232,7 +232,17 @@ The time points before the change were counted in a copy of the earlier commit t
 | build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
-In the run on 6 cores, signoff's kit reference check gave a median error of 12.0% at tt against the kit's tables (limit 25% for plain netlists), all 88 of its arc, capacitance and leakage items passed, and its five fault entries were each caught. The worst direct-run error of a cell, as a share of 5% or 2 ps, was 0.46 (inputiso1p_1, A to X rise slew between grid points, 68.11 ps against 66.57 ps). signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference.
+The three corners, from `make all` on commit "Give the sigma plan simulator options and model parameters, leave the command line out of the bench digest, check the inverter's edges where a swap shows, and key the fixed lists per corner in the configuration copies" (8 cores) and `signoff run --only logic,liberty,arcs,reference` on the libraries it merged. signoff's arcs check passed all 371 items over the three corners. Its worst direct-run error is given as a share of 5% or 2 ps, the larger. The sigma check compared 320 points a corner with no miss, and its worst is given in units of its bound.
+
+| corner | cells characterised, 7 workers | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | worst sigma check |
+|---|---|---|---|---|---|
+| tt | 6 in 439 s (latch 217 s), grids 6 x 5 to 10 x 8 | 12.5% | 21.7% | 0.49, latch D to Q rise slew between points, 46.46 ps against 47.63 ps | +0.71, inputiso0p_1 SLEEP to X late cell_rise |
+| ss | 6 in 392 s (latch 200 s), grids 6 x 5 to 8 x 8 | 24.0% | 40.7% | 0.62, isobufsrc_1 SLEEP to X fall slew between points, 78.12 ps against 80.60 ps | +0.79, isobufsrc_1 SLEEP to X late fall_transition |
+| ff | 6 in 566 s (latch 244 s), grids 7 x 6 to 10 x 10 | 12.4% | 8.2% | 0.61, clkbufkapwr_1 A to X rise delay between points, 7.21 ps against 8.43 ps | +0.91, clkinvkapwr_1 A to Y early rise_transition |
+
+At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 32% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's netlists agree with the written tables at ss, so the gap lies between the models and the kit's characterisation, not in the bench. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
+
+signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference. `make all` ran these checks on every cell at the three corners (136 cases, all passed), and `make test` runs them on the fresh cells of each corner.
 
 The latch has hand checks of its own in `tests/python/test_hand_latch.py`. Setup and hold of both D edges at 0.5 ns on SLEEP_B and on D, and the pulse width at 0.01 ns, are run through an `ngspice -b` deck at the written value plus and minus four bisection resolutions, and the plan's criteria, written again in Python, must pass on the wider side and fail on the narrower. At 0.5 ns the written pulse must be the full-swing floor, and the floor must pass. The closed leakage states are operating points started from the end of a transient that writes the stored value.
 
@@ -250,24 +260,18 @@ These are the run of the hand checks on the latch library of commit "Refresh the
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The whole scope must fit within 50 minutes. CI characterises a fixed list of cells afresh and runs a fixed list of sigma references again (`library.fresh_cells` and `library.fresh_references`), and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The table gives the time of each step on two cores, measured in the CI run of commit "Hold the device plan and the pshort_model.40 revision case to the sizes that the latch brings" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), from the times of the files it wrote. That run stopped in `cargo test` on a test whose line number had moved with the configuration, so the rows after it come from the CI run of commit "Drop the cells from the library lists too in the workers test's configuration copy", which passed with the five cells and shared the machine with four other build jobs.
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The table gives the time of each step on two cores in the CI run of commit "Refresh the sigma check reports of tt, ss and ff" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3072 s, 51.2 minutes, with SIGNOFF PASS. Two other build jobs shared the machine's other cores during the run. The cell and reference times come from `bench.json` and `sigma_reference.json`, and the rest from the log.
 
-| step | in CI now | seconds on two cores |
-|---|---|---|
-| release build from a clean `HOME` | yes | about 90 |
-| cells at tt: all six, full grid, 50 samples, pilots, and the latch's constraints | yes | 757 (latch 311, isobufsrc_1 165, inputiso0p_1 107, inputiso1p_1 94, clkinvkapwr_1 41, clkbufkapwr_1 39) |
-| devices at tt, ss and ff with the batch check, sets B and C, ten fresh sets, the model revision, reltol 1e-4, drift gates and report (19 sizes) | yes | 265 |
-| Python set-up | yes | 54 |
-| sigma references rebuilt at tt (clkbufkapwr_1, isobufsrc_1); the other four from their committed figures | yes | 90 |
-| `cargo test` and pytest | yes | 495 before the latch, and about 200 more for the latch's own tests (constraints 30, states 19, reference 20, pytest hand checks 81, device cards and revision 58) |
-| `signoff run` with its five fault entries | yes | 259 before the latch |
+| step | seconds on two cores |
+|---|---|
+| release build from a clean `HOME` | 75 |
+| cells at tt: all six, full grid, 50 samples, pilots, and the latch's constraints | 738 (latch 304, isobufsrc_1 170, inputiso0p_1 105, inputiso1p_1 85, clkinvkapwr_1 37, clkbufkapwr_1 37) |
+| cells at ss: clkinvkapwr_1 and the latch | 328 (latch 293, clkinvkapwr_1 35) |
+| cells at ff: clkbufkapwr_1 and inputiso0p_1 | 270 (inputiso0p_1 206, clkbufkapwr_1 64) |
+| sigma references rebuilt: tt clkbufkapwr_1 and isobufsrc_1, ss clkinvkapwr_1, ff clkbufkapwr_1 | 234 (38, 110, 43 and 43) |
+| devices at tt, ss and ff with the batch check, sets B and C, ten fresh sets, the model revision, reltol 1e-4, drift gates and report, and the Python set-up | about 300 |
+| `cargo test` (its build included) | about 450 |
+| pytest, with the hand checks on the fresh cells of each corner | 374 |
+| `signoff run` at three corners with its five fault entries | 308 (fault entries 291) |
 
-That is about 2210 s, 37 minutes. The rest of the scope is planned with these fixed lists, so that one run of each cell kind (buffer, inverter, isolation gate, latch) falls at ss or ff and the two cells that the fault entries rebuild stay fresh at tt:
-
-| corner | cells characterised afresh | references run again | estimated seconds |
-|---|---|---|---|
-| tt | clkbufkapwr_1, isobufsrc_1 | clkbufkapwr_1 | 204 cells, 37 reference |
-| ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 | about 385 cells (the latch at tt took 311), 40 reference |
-| ff | clkbufkapwr_1, inputiso0p_1 | clkbufkapwr_1 | about 150 cells, 40 reference |
-
-With the build, devices, Python set-up, tests and signoff as above, about 150 s more for the sigma, grid and hand checks at ss and ff, about 60 s more for signoff at three corners, and estimates of 180 s for the regression report's candidates and 240 s for mapping, timed paths, playback and the path Monte Carlo, the whole scope comes to about 2850 s, 47.5 minutes on two cores. The estimates for the report and the paths are the plan's and have not been measured. The latch's sigma reference (2.6 s a sample on two workers, about 260 s) and the four other cells' at each corner are not in any fixed list; they come from the committed figures, which the digest test holds to their inputs.
+The regression report's candidates and the mapping, timed paths, playback and path Monte Carlo are not built yet. The plan puts them at about 6 and 6 core-minutes, which would take CI to about 57 minutes. Before they join, the fixed lists must shrink or the steps above grow cheaper. The first candidate is the isobufsrc_1 reference at tt (110 s), because no fault entry reads it.
