@@ -431,10 +431,11 @@ pub fn timings(plan: &Plan, arc: &ArcPlan) -> Result<Vec<Timing>> {
 pub fn control(plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) -> Result<Vec<String>> {
     let windows = timings(plan, arc)?;
     let mut lines: Vec<String> = crate::ngspice::SETTINGS.iter().map(|line| line.to_string()).collect();
+    let mut options = Vec::new();
     for option in &plan.options {
         let plain = |text: &str| !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || "_.+-".contains(c));
         match option.split_once('=') {
-            Some((key, value)) if plain(key) && plain(value) => lines.push(format!("option {key}={value}")),
+            Some((key, value)) if plain(key) && plain(value) => options.push(format!("option {key}={value}")),
             _ => bail!("simulator option {option:?} is not KEY=VALUE with a plain key and value"),
         }
     }
@@ -447,6 +448,9 @@ pub fn control(plan: &Plan, arc: &ArcPlan, samples: &[(u32, u64)]) -> Result<Vec
     for &(sample, seed) in samples {
         lines.push(format!("setseed {seed}"));
         lines.push("reset".to_string());
+
+        // set the options again after every reset, which returns them to the deck's own
+        lines.extend(options.iter().cloned());
         for (point, (window, &(_, load))) in windows.iter().zip(&arc.points).enumerate() {
             lines.push(format!("alter cload = {load:e}"));
             lines.extend(window.sources(arc, plan.supply)?);
@@ -544,12 +548,18 @@ pub(crate) mod tests {
     }
 
     #[test]
-    fn options_and_parameters_come_before_the_first_draw() {
+    fn parameters_precede_the_first_draw_and_options_follow_every_reset() {
         let mut plan = crate::sigma::tests::plan_with(vec![(2e-11, 1e-15)]);
         plan.options = vec!["reltol=1e-4".to_string(), "method=gear".to_string()];
         plan.params = vec![("mismatch_factor".to_string(), 1.3)];
-        let lines = control(&plan, &plan.arcs[0], &[(1, 5001)]).unwrap();
-        assert_eq!(lines[1..5], ["option reltol=1e-4", "option method=gear", "alterparam mismatch_factor=1.3e0", "setseed 5001"]);
+        let lines = control(&plan, &plan.arcs[0], &[(1, 5001), (2, 5002)]).unwrap();
+        assert_eq!(lines[1..6], ["alterparam mismatch_factor=1.3e0", "setseed 5001", "reset", "option reltol=1e-4", "option method=gear"]);
+        let resets: Vec<usize> = lines.iter().enumerate().filter(|(_, line)| *line == "reset").map(|(index, _)| index).collect();
+        assert_eq!(resets.len(), 2);
+        assert!(!lines[..resets[0]].iter().any(|line| line.starts_with("option")));
+        for reset in resets {
+            assert_eq!(lines[reset + 1..reset + 3], ["option reltol=1e-4", "option method=gear"]);
+        }
         for option in ["reltol", "reltol=", "=1e-4", "reltol=1e-4 gmin=1"] {
             plan.options = vec![option.to_string()];
             assert!(control(&plan, &plan.arcs[0], &[(1, 5001)]).is_err(), "{option}");

@@ -68,7 +68,7 @@ pub struct Plan {
     pub output: String,
     pub arcs: Vec<ArcPlan>,
     pub first_seed: u64,
-    /// simulator options set before the first sample (KEY=VALUE, for example reltol=1e-4)
+    /// simulator options set after every reset (KEY=VALUE, for example reltol=1e-4)
     #[serde(default)]
     pub options: Vec<String>,
     /// parameters of the model library altered before the first sample, for example mismatch_factor
@@ -511,31 +511,35 @@ pub(crate) mod tests {
         }
     }
 
+    /// A nominal row of A to X.
+    fn arc_row(quantity: &str, edge: &str, slew: f64, load: f64, value: f64) -> Row {
+        Row {
+            sample: 0,
+            seed: None,
+            quantity: quantity.to_string(),
+            pin: "X".to_string(),
+            related_pin: "A".to_string(),
+            edge: edge.to_string(),
+            related_edge: edge.to_string(),
+            when: String::new(),
+            slew: Some(slew),
+            load: Some(load),
+            value,
+            constrained_slew: None,
+        }
+    }
+
     fn rows(plan: &Plan, count: u32) -> Vec<Row> {
         let mut rows = Vec::new();
         for (sample, seed) in plan.seeds(1, count) {
             for &(slew, load) in &plan.arcs[0].points {
                 for (quantity, edge) in [("delay", "rise"), ("transition", "rise"), ("delay", "fall"), ("transition", "fall")] {
-                    rows.push(Row {
-                        sample,
-                        seed: Some(seed),
-                        quantity: quantity.to_string(),
-                        pin: "X".to_string(),
-                        related_pin: "A".to_string(),
-                        edge: edge.to_string(),
-                        related_edge: edge.to_string(),
-                        when: String::new(),
-                        slew: Some(slew),
-                        load: Some(load),
-                        value: 1e-11,
-                        constrained_slew: None,
-                    });
+                    rows.push(Row { sample, seed: Some(seed), ..arc_row(quantity, edge, slew, load, 1e-11) });
                 }
             }
         }
         rows
     }
-
 
     /// Nominal rows of A to X on a 2 x 2 grid, where delay plus transition differ at every corner and edge.
     fn nominal_grid() -> Vec<Row> {
@@ -544,20 +548,7 @@ pub(crate) mod tests {
         for (slew, load, rise, fall) in sums {
             for (edge, sum) in [("rise", rise), ("fall", fall)] {
                 for (quantity, share) in [("delay", 0.75), ("transition", 0.25)] {
-                    rows.push(Row {
-                        sample: 0,
-                        seed: None,
-                        quantity: quantity.to_string(),
-                        pin: "X".to_string(),
-                        related_pin: "A".to_string(),
-                        edge: edge.to_string(),
-                        related_edge: edge.to_string(),
-                        when: String::new(),
-                        slew: Some(slew),
-                        load: Some(load),
-                        value: sum * share,
-                        constrained_slew: None,
-                    });
+                    rows.push(arc_row(quantity, edge, slew, load, sum * share));
                 }
             }
         }
