@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C31 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C32 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Low
      - The test takes the grid point whose weaker pair lies furthest apart in units of its bound, from the written tables.
      - ``test_clearest_point_takes_the_weaker_pair`` (unequal margins with the tables exchanged) and the deck run on clkinvkapwr_1 at tt, ss and ff.
+   * - C32
+     - The sigma plan wrote its simulator options (``option reltol=...``) ahead of the first ``reset``, and ngspice returns the options to the deck's own at every ``reset``, so a candidate under changed options ran with the defaults. A deck of a diode and an RC with ``option reltol=1e-7 method=gear`` before ``reset`` took 68 time points, the same as with no option, and 287 with the option after ``reset`` or as an ``.option`` card. The unit test held the wrong order.
+     - High
+     - The options are written after every ``reset``. ``alterparam`` stays ahead of the first draw, because it persists across resets (row R7).
+     - ``parameters_precede_the_first_draw_and_options_follow_every_reset`` in ``src/sigma/deck.rs`` (two samples, no option before the first reset).
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
