@@ -8,7 +8,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
+.PHONY: all lib devices drift baseline cell-baseline candidates sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := lib
 
@@ -175,6 +175,29 @@ reports/drift.md: $(DRIFT_RESULTS) $(BUILD)/drift/fresh.json $(IGRAV)
 	$(IGRAV) drift-report --out $@ --fresh $(BUILD)/drift/fresh.json $(DRIFT_RESULTS)
 
 drift: reports/drift.md
+
+# Cell baseline: the first arc of every cell at the corners of its tt grid, run
+# by hand after a change that is meant to move the cell figures
+PDK_ROOT ?= /opt/pdk
+cell-baseline: $(foreach cell,$(CELLS),$(BUILD)/cells/tt/$(cell)/samples.csv) | $(IGRAV)
+	$(IGRAV) cell-baseline --corner tt --jobs $(JOBS)
+
+# Cell candidates at the baseline's points, each with its change
+CELL_CASES := tt_rerun reltol_1e-4 gear ngspice_models $(REVISION) mismatch_1.3
+cell_change_tt_rerun :=
+cell_change_reltol_1e-4 := --option reltol=1e-4
+cell_change_gear := --option method=gear
+cell_change_ngspice_models := --model-library $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+cell_change_$(REVISION) := --model-library $(BUILD)/revisions/$(REVISION)/libs.tech/combined/sky130.lib.spice
+cell_change_mismatch_1.3 := --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1
+
+define candidate_rules
+$(BUILD)/candidates/$(1)/run.json: baselines/cells_tt/run.json $(REFERENCE_SOURCES) $(CANDIDATE_SOURCES) $(if $(filter $(1),$(REVISION)),$(BUILD)/revisions/$(REVISION)/revision.json) | $(IGRAV)
+	$(IGRAV) candidate --corner tt --name $(1) --baseline baselines/cells_tt $(cell_change_$(1)) --jobs $(JOBS)
+endef
+$(foreach case,$(CELL_CASES),$(eval $(call candidate_rules,$(case))))
+
+candidates: $(foreach case,$(CELL_CASES),$(BUILD)/candidates/$(case)/run.json)
 
 $(VENV)/ready: tests/python/requirements.txt
 	$(PYTHON) -m venv $(VENV)

@@ -30,6 +30,9 @@ pub const WRITER_SOURCES: &[&str] = &["src/liberty/*.rs", "src/stats/*.rs"];
 /// Sources of the sigma reference and of its figures per point
 pub const REFERENCE_SOURCES: &[&str] = &["src/sigma/*.rs", "templates/sigma_reference.sp", "tests/python/reference_points.py"];
 
+/// Sources of the cell candidates and the cell baseline
+pub const CANDIDATE_SOURCES: &[&str] = &["src/candidate/*.rs"];
+
 /// Text that introduces the digest in a written file
 pub const DIGEST_MARK: &str = "inputs sha256:";
 
@@ -42,6 +45,8 @@ pub enum Kind {
     Library,
     /// the figures per point of the sigma reference
     Reference,
+    /// a cell of the cell baseline
+    Baseline,
 }
 
 impl Kind {
@@ -50,7 +55,8 @@ impl Kind {
             "bench" => Ok(Kind::Bench),
             "library" => Ok(Kind::Library),
             "reference" => Ok(Kind::Reference),
-            _ => bail!("digest kind {text:?} is not bench, library or reference"),
+            "baseline" => Ok(Kind::Baseline),
+            _ => bail!("digest kind {text:?} is not bench, library, reference or baseline"),
         }
     }
 }
@@ -209,6 +215,38 @@ pub fn reference_parts(bench: &str, root: &Path, config: &Config, corner: &str) 
     Ok(parts)
 }
 
+/// A cell of a cell run: the bench's digest, which fixes the grid and so the points, the sources of the reference deck
+/// and of the candidates, the Monte Carlo configuration, and the model files of the corner's plain and mismatch
+/// sections in the given library.
+pub fn baseline_parts(bench: &str, root: &Path, config: &Config, corner: &str, library: &Path) -> Result<Parts> {
+    let mut parts = Parts::default();
+    parts.add("bench", bench.as_bytes());
+    add_sources(&mut parts, root, REFERENCE_SOURCES)?;
+    add_sources(&mut parts, root, CANDIDATE_SOURCES)?;
+    add_json(&mut parts, "config monte_carlo", &config.monte_carlo)?;
+    let section = &config.corner(corner)?.section;
+    add_models(&mut parts, library, section)?;
+    add_models(&mut parts, library, &format!("{section}_mm"))?;
+    Ok(parts)
+}
+
+/// Adds what a candidate changes: each option and parameter, and its seeds and sample count where they differ from
+/// the configuration's.
+pub fn add_changes(parts: &mut Parts, options: &[String], params: &[(String, f64)], config: &Config, first_seed: Option<u64>, samples: Option<u32>) {
+    for option in options {
+        parts.add("option", option.as_bytes());
+    }
+    for (name, value) in params {
+        parts.add(format!("param {name}"), format!("{value:e}").as_bytes());
+    }
+    if let Some(seed) = first_seed.filter(|seed| *seed != config.monte_carlo.first_seed) {
+        parts.add("first_seed", seed.to_string().as_bytes());
+    }
+    if let Some(count) = samples.filter(|count| *count != config.monte_carlo.samples) {
+        parts.add("samples", count.to_string().as_bytes());
+    }
+}
+
 /// The digest of one kind, computed now from the files under `root`.
 pub fn digest(config: &Config, root: &Path, kind: Kind, corner: &str, cell: &str) -> Result<String> {
     let ngspice = ngspice_version()?;
@@ -217,6 +255,7 @@ pub fn digest(config: &Config, root: &Path, kind: Kind, corner: &str, cell: &str
         Kind::Bench => bench,
         Kind::Library => library_parts(&bench, root, config)?.digest(),
         Kind::Reference => reference_parts(&bench, root, config, corner)?.digest(),
+        Kind::Baseline => baseline_parts(&bench, root, config, corner, &Kit::open(&config.kit)?.model_library())?.digest(),
     })
 }
 
@@ -289,6 +328,13 @@ mod tests {
         assert!(error.contains("matches no file"), "{error}");
         assert!(expand(&root, &["src*.rs"]).is_err());
         assert!(expand(&root, &["src/*/x.rs"]).is_err());
+    }
+
+    #[test]
+    fn kinds_are_read_by_name() {
+        assert_eq!(Kind::parse("baseline").unwrap(), Kind::Baseline);
+        assert_eq!(Kind::parse("reference").unwrap(), Kind::Reference);
+        assert!(Kind::parse("candidate").unwrap_err().to_string().contains("bench, library, reference or baseline"));
     }
 
     #[test]

@@ -1,3 +1,4 @@
+pub mod candidate;
 pub mod cell;
 pub mod drift;
 pub mod inputs;

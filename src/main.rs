@@ -4,9 +4,10 @@ use std::io::Write;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use clap::{Args, Parser, Subcommand};
 
+use igrav::candidate;
 use igrav::config::Config;
 use igrav::inputs;
 use igrav::liberty::Views;
@@ -56,13 +57,13 @@ enum Step {
         #[arg(long)]
         nominal_only: bool,
     },
-    /// Print the digest of what a cell's samples, cell file or sigma reference depends on
+    /// Print the digest of what a cell's samples, cell file, sigma reference or cell baseline depends on
     Digest {
         #[arg(long)]
         corner: String,
         #[arg(long)]
         cell: String,
-        /// bench, library or reference
+        /// bench, library, reference or baseline
         #[arg(long, default_value = "library")]
         kind: String,
     },
@@ -139,6 +140,52 @@ enum Step {
         corner: String,
         #[arg(long)]
         cell: String,
+        /// worker processes (default: IGRAV_JOBS or the core count)
+        #[arg(long)]
+        jobs: Option<u32>,
+    },
+    /// Run the first arc of every cell at the corners of its bench grid into the cell baseline
+    CellBaseline {
+        #[arg(long)]
+        corner: String,
+        /// default: baselines/cells_CORNER
+        #[arg(long)]
+        out: Option<PathBuf>,
+        /// worker processes (default: IGRAV_JOBS or the core count)
+        #[arg(long)]
+        jobs: Option<u32>,
+    },
+    /// Run a cell candidate at the points of the cell baseline
+    Candidate {
+        #[arg(long)]
+        corner: String,
+        /// name of the case, which names its folder
+        #[arg(long)]
+        name: String,
+        /// folder of the cell baseline, whose run.json gives the arcs, points and edge times
+        #[arg(long)]
+        baseline: PathBuf,
+        /// simulator option set after every reset, as KEY=VALUE (repeatable)
+        #[arg(long = "option", value_name = "KEY=VALUE")]
+        options: Vec<String>,
+        /// model parameter altered before the first draw, as NAME=VALUE (repeatable)
+        #[arg(long = "param", value_name = "NAME=VALUE")]
+        params: Vec<String>,
+        /// model library in place of the kit's, holding the corner's plain and _mm sections
+        #[arg(long, value_name = "PATH")]
+        model_library: Option<PathBuf>,
+        /// seed of sample 1 (default: monte_carlo.first_seed)
+        #[arg(long)]
+        first_seed: Option<u64>,
+        /// Monte Carlo samples (default: monte_carlo.samples)
+        #[arg(long)]
+        samples: Option<u32>,
+        /// cells of the baseline to run (default: all)
+        #[arg(long, value_delimiter = ',')]
+        cells: Option<Vec<String>>,
+        /// default: build/candidates/NAME
+        #[arg(long)]
+        out: Option<PathBuf>,
         /// worker processes (default: IGRAV_JOBS or the core count)
         #[arg(long)]
         jobs: Option<u32>,
@@ -262,6 +309,7 @@ fn make_variables(config: &Config) -> Result<String> {
     text += &format!("BENCH_SOURCES := {}\n", files(inputs::BENCH_SOURCES)?);
     text += &format!("WRITER_SOURCES := {}\n", files(inputs::WRITER_SOURCES)?);
     text += &format!("REFERENCE_SOURCES := {}\n", files(inputs::REFERENCE_SOURCES)?);
+    text += &format!("CANDIDATE_SOURCES := {}\n", files(inputs::CANDIDATE_SOURCES)?);
     Ok(text)
 }
 
@@ -373,6 +421,29 @@ fn run() -> Result<()> {
         Step::SigmaReference { corner, cell, jobs: requested } => {
             let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
             igrav::sigma::reference(&config, &cli.config, &cli.build, &corner, &cell, jobs)?;
+        }
+        Step::CellBaseline { corner, out, jobs: requested } => {
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            let out = out.unwrap_or_else(|| PathBuf::from("baselines").join(format!("cells_{corner}")));
+            let arcs = candidate::baseline_arcs(&config, &cli.build, &corner)?;
+            let target = candidate::Target { name: candidate::BASELINE.to_string(), out, jobs, command: candidate::command_line() };
+            candidate::run(&config, &cli.config, &cli.build, &corner, arcs, &candidate::Change::default(), &target)?;
+        }
+        Step::Candidate { corner, name, baseline, options, params, model_library, first_seed, samples, cells, out, jobs: requested } => {
+            let jobs = igrav::config::jobs(requested, std::env::var_os("IGRAV_JOBS").as_deref())?;
+            candidate::check_name(&name)?;
+            let change = candidate::Change {
+                options: candidate::changes::check_options(&options)?,
+                params: candidate::changes::parse_params(&params)?,
+                model_library,
+                first_seed,
+                samples,
+            };
+            let record = candidate::RunRecord::read(&baseline).with_context(|| format!("baseline {}", baseline.display()))?;
+            let arcs = candidate::candidate_arcs(&record, &corner, cells.as_deref())?;
+            let out = out.unwrap_or_else(|| cli.build.join("candidates").join(&name));
+            let target = candidate::Target { name, out, jobs, command: candidate::command_line() };
+            candidate::run(&config, &cli.config, &cli.build, &corner, arcs, &change, &target)?;
         }
         Step::SigmaReferenceWorker(share) => {
             let (setup, share) = share.split();
