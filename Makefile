@@ -8,7 +8,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline cell-baseline candidates sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
+.PHONY: all lib devices drift baseline cell-baseline candidates report report-gates sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := lib
 
@@ -199,12 +199,49 @@ $(foreach case,$(CELL_CASES),$(eval $(call candidate_rules,$(case))))
 
 candidates: $(foreach case,$(CELL_CASES),$(BUILD)/candidates/$(case)/run.json)
 
+# tt set A under the gear method, reported by the regression report and never a gate
+$(BUILD)/devices/tt/gear/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
+	$(IGRAV) devices --corner tt --set A --option method=gear --name gear --jobs $(JOBS)
+
+$(BUILD)/drift/tt_gear.json: baselines/tt.json $(BUILD)/devices/tt/gear/samples.csv $(IGRAV)
+	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/tt/gear/samples.csv --case tt_gear --json $@
+
+# Regression report cases as NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]. CI runs the gated
+# cases into build/report; make report runs them all into the committed reports/regression.md.
+cell_case = $(1):cells:$(2):$(CELL_BASELINE):$(BUILD)/candidates/$(1)
+corner_case = tt_$(1):corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib
+CELL_BASELINE := baselines/cells_tt
+REPORT_GATES := tt_reltol_1e-4:devices:steady:$(BUILD)/drift/tt_reltol_1e-4.json \
+	$(REVISION):devices:bin=nshort_model.48:$(BUILD)/drift/$(REVISION).json \
+	ss:devices:flagged:$(BUILD)/drift/ss.json ff:devices:flagged:$(BUILD)/drift/ff.json \
+	$(call corner_case,ss) $(call corner_case,ff) \
+	$(call cell_case,reltol_1e-4,steady) $(call cell_case,mismatch_1.3,sigma-flagged)
+REPORT_CASES := $(REPORT_GATES) tt_gear:devices:reported:$(BUILD)/drift/tt_gear.json \
+	$(call cell_case,tt_rerun,steady) $(call cell_case,gear,reported) $(call cell_case,ngspice_models,reported) \
+	$(call cell_case,$(REVISION),reported):estimate=0.003
+
+# the files that a case list reads: every field after the third, less an estimate
+report_inputs = $(sort $(foreach case,$(1),$(patsubst %,%,$(filter-out estimate=%,$(wordlist 4,9,$(subst :, ,$(case)))))))
+report_files = $(patsubst $(BUILD)/candidates/%,$(BUILD)/candidates/%/run.json,$(filter-out $(CELL_BASELINE),$(call report_inputs,$(1))))
+
+$(BUILD)/report/regression.md: $(call report_files,$(REPORT_GATES)) $(IGRAV)
+	@mkdir -p $(@D)
+	$(IGRAV) report --out $@ --figures $(BUILD)/report/regression --run "make report-gates" $(addprefix --case ,$(REPORT_GATES))
+
+report-gates: $(BUILD)/report/regression.md
+
+# The committed report names the commit it ran on, so commit the sources first
+report: $(call report_files,$(REPORT_CASES)) $(IGRAV)
+	@git diff --quiet HEAD -- src Makefile config baselines liberty || { echo "commit the sources before make report" >&2; exit 1; }
+	$(IGRAV) report --out reports/regression.md --figures reports/regression \
+		--run "make report at commit $$(git rev-parse --short HEAD)" $(addprefix --case ,$(REPORT_CASES))
+
 $(VENV)/ready: tests/python/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r tests/python/requirements.txt
 	touch $@
 
-test: lib devices drift sigma-reference $(VENV)/ready
+test: lib devices drift sigma-reference report-gates $(VENV)/ready
 	cargo test --release
 	$(VENV)/bin/python -m pytest -v tests/python
 

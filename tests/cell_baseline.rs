@@ -87,8 +87,18 @@ fn nominal_at(rows: &[Row], pin: &str, related_pin: &str, (slew, load): (f64, f6
 #[test]
 fn nominal_figures_agree_with_the_bench_at_the_grid_corners() {
     let record = baseline();
+    let config = Config::read(Path::new("config/igrav.toml")).unwrap();
+
+    // take the cells whose tt samples this run holds, as the Python checks do
+    let scope: Vec<String> = match std::env::var("IGRAV_SCOPE").as_deref() {
+        Ok("all") => config.cells.names.clone(),
+        Ok("fresh") | Err(std::env::VarError::NotPresent) => config.fresh_cells("tt").to_vec(),
+        other => panic!("IGRAV_SCOPE is {other:?}, where all or fresh is needed"),
+    };
+    let cells: Vec<_> = record.cells.iter().filter(|cell| scope.contains(&cell.cell)).collect();
+    assert!(!cells.is_empty(), "no cell of the baseline is in the scope {scope:?}");
     let mut compared = 0;
-    for cell in &record.cells {
+    for cell in cells.iter().copied() {
         let bench_path = Path::new("build/cells/tt").join(&cell.cell).join("samples.csv");
         let bench = samples::read(&bench_path).unwrap_or_else(|error| panic!("{error:#}; run make lib first"));
         let ours = samples::read(&RunRecord::table(Path::new(BASELINE), &cell.cell)).unwrap();
@@ -115,7 +125,7 @@ fn nominal_figures_agree_with_the_bench_at_the_grid_corners() {
             }
         }
     }
-    assert_eq!(compared, record.cells.len() * 16);
+    assert_eq!(compared, cells.len() * 16);
 
     // the inverter's two delays at its largest load differ by more than the bound, so swapped edges would fail above
     let inverter = record.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1").unwrap();
