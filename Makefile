@@ -8,7 +8,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
+.PHONY: all lib devices drift report baseline sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := lib
 
@@ -187,6 +187,23 @@ test: lib devices drift sigma-reference $(VENV)/ready
 
 signoff: lib
 	signoff run signoff/igrav.toml
+
+# Regression report over the device drift files and tt's merged library against
+# ss's and ff's, one case NAME:KIND:EXPECT:FILE[:FILE] each. A missed expectation
+# leaves the report for reading and fails the stamp.
+REPORT_CASES := tt_reltol_1e-4:devices:steady:$(BUILD)/drift/tt_reltol_1e-4.json \
+	$(REVISION):devices:bin=nshort_model.48:$(BUILD)/drift/$(REVISION).json \
+	ss_devices:devices:flagged:$(BUILD)/drift/ss.json ff_devices:devices:flagged:$(BUILD)/drift/ff.json \
+	ss_corner:corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/ss/igrav_lpflow_ss.lib \
+	ff_corner:corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/ff/igrav_lpflow_ff.lib
+report_inputs = $(filter-out estimate=%,$(wordlist 4,5,$(subst :, ,$(1))))
+
+$(BUILD)/report.passed: $(sort $(foreach case,$(REPORT_CASES),$(call report_inputs,$(case)))) config/igrav.toml $(IGRAV)
+	rm -f $@
+	$(IGRAV) report --out reports/regression.md --figures reports/regression --run "make report" $(addprefix --case ,$(REPORT_CASES))
+	touch $@
+
+report: $(BUILD)/report.passed
 
 # Characterise every cell and run every reference afresh at every library corner,
 # refresh the committed cell files and reference figures from the build, and run

@@ -6,6 +6,7 @@ pub mod device;
 pub mod kit;
 pub mod liberty;
 pub mod ngspice;
+pub mod report;
 pub mod samples;
 pub mod sigma;
 pub mod stats;

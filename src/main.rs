@@ -199,6 +199,20 @@ enum Step {
         #[arg(required = true)]
         cases: Vec<PathBuf>,
     },
+    /// Write the regression report of device, cell and corner cases, with one histogram a case
+    Report {
+        #[arg(long, default_value = "reports/regression.md")]
+        out: PathBuf,
+        /// folder of the SVG histograms
+        #[arg(long, default_value = "reports/regression")]
+        figures: PathBuf,
+        /// name of the run, given in the first lines
+        #[arg(long)]
+        run: String,
+        /// NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS] (repeatable)
+        #[arg(long = "case", value_name = "CASE", required = true)]
+        cases: Vec<String>,
+    },
     /// Run a range of samples in one session (started by `cell`)
     #[command(hide = true)]
     CellWorker(Share),
@@ -268,7 +282,7 @@ fn make_variables(config: &Config) -> Result<String> {
 // Print a user error with its context chain and no backtrace, which RUST_BACKTRACE would add to a Result from main.
 fn main() -> ExitCode {
     match run() {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(code) => code,
         Err(error) => {
             let _ = writeln!(std::io::stderr(), "error: {error:#}");
             ExitCode::FAILURE
@@ -276,12 +290,13 @@ fn main() -> ExitCode {
     }
 }
 
-fn run() -> Result<()> {
+fn run() -> Result<ExitCode> {
     let cli = Cli::parse();
 
-    // The drift steps read no configuration
+    // The drift steps read no configuration, and the report reads it for a corner case only
     let command = match cli.command {
-        command @ (Step::Drift { .. } | Step::DriftReport { .. }) => return drift(command),
+        command @ (Step::Drift { .. } | Step::DriftReport { .. }) => return drift(command).map(|()| ExitCode::SUCCESS),
+        Step::Report { out, figures, run, cases } => return Ok(report(&cli.config, out, figures, run, &cases)),
         command => command,
     };
     let config = Config::read(&cli.config)?;
@@ -400,13 +415,43 @@ fn run() -> Result<()> {
             }
             eprintln!("{corner}: wrote {}", out.display());
         }
-        Step::Drift { .. } | Step::DriftReport { .. } => unreachable!("the drift steps run before the configuration is read"),
+        Step::Drift { .. } | Step::DriftReport { .. } | Step::Report { .. } => {
+            unreachable!("the drift steps and the report run before the configuration is read")
+        }
         Step::CellWorker(share) => {
             let (setup, share) = share.split();
             igrav::cell::worker(&config, &setup, &share)?;
         }
     }
-    Ok(())
+    Ok(ExitCode::SUCCESS)
+}
+
+/// Exit status 1 when a gated case misses its expectation, 2 when an input is missing or garbled.
+fn report(config: &std::path::Path, out: PathBuf, figures: PathBuf, run: String, cases: &[String]) -> ExitCode {
+    let written = (|| -> Result<Vec<String>> {
+        let cases: Vec<igrav::report::CaseSpec> = cases.iter().map(|case| igrav::report::CaseSpec::parse(case)).collect::<Result<_>>()?;
+
+        // Each side of a semi-deviation holds half of the Monte Carlo samples
+        let samples_per_side = match cases.iter().any(|case| case.kind == igrav::report::Kind::Corner) {
+            true => Some(Config::read(config)?.monte_carlo.samples as usize / 2),
+            false => None,
+        };
+        let command = std::env::args().map(|argument| if argument.contains(' ') { format!("{argument:?}") } else { argument }).collect::<Vec<_>>();
+        let command = format!("igrav {}", command[1..].join(" "));
+        let request = igrav::report::Request { out, figures, run, command, cases, samples_per_side };
+        igrav::report::write(&request)
+    })();
+    match written {
+        Ok(missed) if missed.is_empty() => ExitCode::SUCCESS,
+        Ok(missed) => {
+            let _ = writeln!(std::io::stderr(), "error: {} gated cases missed their expectation: {}", missed.len(), missed.join(", "));
+            ExitCode::from(1)
+        }
+        Err(error) => {
+            let _ = writeln!(std::io::stderr(), "error: {error:#}");
+            ExitCode::from(2)
+        }
+    }
 }
 
 fn drift(command: Step) -> Result<()> {
