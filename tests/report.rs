@@ -77,7 +77,7 @@ fn steady_and_sigma_flagged_cells() {
     // The hand estimate sits beside every nominal delay, 16 of them
     let estimates = markdown.lines().filter(|line| line.contains(" | A to X rise | ") || line.contains(" | A to X fall | ")).count();
     assert_eq!(estimates, 16, "{markdown}");
-    assert!(markdown.contains("+4.167 | +4.167 |"), "the trip-point term of 3 mV on a 2.5 ns ramp at 1.8 V is 4.167 ps");
+    assert!(markdown.contains("| 4.167 | 4.167 |"), "the trip-point term of 3 mV on a 2.5 ns ramp at 1.8 V is 4.167 ps");
 
     // One figure a case
     for name in ["reltol", "mismatch"] {

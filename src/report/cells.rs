@@ -626,20 +626,21 @@ fn body(
             "Each nominal delay is set beside a hand estimate of its change for a threshold shift of {} mV on a first-stage \
              device, at the baseline's supply of {} V. The drive term is {DRIVE_FACTOR} x dV / (supply - {DRIVE_OVERDRIVE_OFFSET} V) \
              x delay, and the trip-point term is dV x full input ramp / supply, with the full ramp of slew x derate over the \
-             share of the swing between the slew thresholds. The estimate is the larger of the two.\n",
+             share of the swing between the slew thresholds. The estimate is the larger of the two and gives the size of the \
+             change, because its sign depends on which edge the shifted device drives.\n",
             super::significant(volts * 1e3),
             baseline.supply
         );
         let _ = writeln!(
             text,
-            "| cell | edge | point (slew, load) | delay (ps) | change (ps) | units | drive term (ps) | trip-point term (ps) | estimate (ps) | estimate (units) |"
+            "| cell | edge | point (slew, load) | delay (ps) | change (ps) | units | drive term (ps) | trip-point term (ps) | estimate (ps) | estimate (units of the bound) |"
         );
         let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|");
         for figure in compared.iter().filter(|figure| figure.estimate.is_some()) {
             let estimate = figure.estimate.expect("filtered");
             let _ = writeln!(
                 text,
-                "| {} | {} {} | {} | {:.3} | {:+.3} | {:+.2} | {:+.3} | {:+.3} | {:+.3} | {:+.2} |",
+                "| {} | {} {} | {} | {:.3} | {:+.3} | {:+.2} | {:.3} | {:.3} | {:.3} | {:.2} |",
                 figure.cell,
                 figure.arc,
                 figure.edge,
@@ -647,10 +648,10 @@ fn body(
                 figure.nominal_values.0 * 1e12,
                 figure.nominal.change * 1e12,
                 figure.nominal.units,
-                estimate.drive * 1e12,
-                estimate.trip * 1e12,
-                estimate.value * 1e12,
-                estimate.value / figure.nominal.allowed
+                estimate.drive.abs() * 1e12,
+                estimate.trip.abs() * 1e12,
+                estimate.value.abs() * 1e12,
+                estimate.value.abs() / figure.nominal.allowed
             );
         }
         let _ = writeln!(text);
