@@ -189,14 +189,16 @@ signoff: lib
 	signoff run signoff/igrav.toml
 
 # Regression report over the device drift files and tt's merged library against
-# ss's and ff's, one case NAME:KIND:EXPECT:FILE[:FILE] each. A missed expectation
-# leaves the report for reading and fails the stamp.
+# ss's and ff's, one case NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS] each, where
+# a cells case names two run folders and depends on their run.json. A missed
+# expectation leaves the report for reading and fails the stamp.
 REPORT_CASES := tt_reltol_1e-4:devices:steady:$(BUILD)/drift/tt_reltol_1e-4.json \
 	$(REVISION):devices:bin=nshort_model.48:$(BUILD)/drift/$(REVISION).json \
 	ss_devices:devices:flagged:$(BUILD)/drift/ss.json ff_devices:devices:flagged:$(BUILD)/drift/ff.json \
 	ss_corner:corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/ss/igrav_lpflow_ss.lib \
 	ff_corner:corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/ff/igrav_lpflow_ff.lib
-report_inputs = $(filter-out estimate=%,$(wordlist 4,5,$(subst :, ,$(1))))
+report_files = $(filter-out estimate=%,$(wordlist 4,5,$(subst :, ,$(1))))
+report_inputs = $(if $(filter cells,$(word 2,$(subst :, ,$(1)))),$(addsuffix /run.json,$(call report_files,$(1))),$(call report_files,$(1)))
 
 $(BUILD)/report.passed: $(sort $(foreach case,$(REPORT_CASES),$(call report_inputs,$(case)))) config/igrav.toml $(IGRAV)
 	rm -f $@
