@@ -208,7 +208,7 @@ $(BUILD)/drift/tt_gear.json: baselines/tt.json $(BUILD)/devices/tt/gear/samples.
 
 # Regression report cases as NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]. CI runs the gated
 # cases into build/report; make report runs them all into the committed reports/regression.md.
-cell_case = $(1):cells:$(2):$(CELL_BASELINE):$(BUILD)/candidates/$(1)
+cell_case = cells_$(1):cells:$(2):$(CELL_BASELINE):$(BUILD)/candidates/$(1)
 corner_case = tt_$(1):corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib
 CELL_BASELINE := baselines/cells_tt
 REPORT_GATES := tt_reltol_1e-4:devices:steady:$(BUILD)/drift/tt_reltol_1e-4.json \
@@ -221,7 +221,7 @@ REPORT_CASES := $(REPORT_GATES) tt_gear:devices:reported:$(BUILD)/drift/tt_gear.
 	$(call cell_case,$(REVISION),reported):estimate=0.003
 
 # the files that a case list reads: every field after the third, less an estimate
-report_inputs = $(sort $(foreach case,$(1),$(patsubst %,%,$(filter-out estimate=%,$(wordlist 4,9,$(subst :, ,$(case)))))))
+report_inputs = $(sort $(foreach case,$(1),$(filter-out estimate=%,$(wordlist 4,9,$(subst :, ,$(case))))))
 report_files = $(patsubst $(BUILD)/candidates/%,$(BUILD)/candidates/%/run.json,$(filter-out $(CELL_BASELINE),$(call report_inputs,$(1))))
 
 $(BUILD)/report/regression.md: $(call report_files,$(REPORT_GATES)) $(IGRAV)
