@@ -8,7 +8,7 @@ JOBS ?= $(or $(IGRAV_JOBS),$(shell nproc))
 PYTHON ?= python3
 VENV := $(BUILD)/venv
 
-.PHONY: all lib devices drift baseline cell-baseline candidates report report-gates sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
+.PHONY: all lib devices drift baseline cell-baseline candidates report report-gates report-cases sigma-reference sigma-check grid-check test signoff sample refresh clean-cells clean-devices
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := lib
 
@@ -229,6 +229,10 @@ $(BUILD)/report/regression.md: $(call report_files,$(REPORT_GATES)) $(IGRAV)
 	$(IGRAV) report --out $@ --figures $(BUILD)/report/regression --run "make report-gates" $(addprefix --case ,$(REPORT_GATES))
 
 report-gates: $(BUILD)/report/regression.md
+
+# the case list of the committed report, one a line, for its staleness test
+report-cases:
+	@printf '%s\n' $(REPORT_CASES)
 
 # The committed report names the commit it ran on, so commit the sources first
 report: $(call report_files,$(REPORT_CASES)) $(IGRAV)

@@ -33,6 +33,20 @@ pub const REFERENCE_SOURCES: &[&str] = &["src/sigma/*.rs", "templates/sigma_refe
 /// Sources of the cell candidates and the cell baseline
 pub const CANDIDATE_SOURCES: &[&str] = &["src/candidate/*.rs"];
 
+/// Sources and committed inputs of the regression report, besides those of the bench, writer, reference and candidate
+pub const REPORT_SOURCES: &[&str] = &[
+    "src/report/*.rs",
+    "src/drift/*.rs",
+    "src/device/*.rs",
+    "templates/device_bench.sp",
+    "baselines/tt.json",
+    "baselines/cells_tt/*.json",
+    "baselines/cells_tt/*.csv",
+    "liberty/tt/*.lib",
+    "liberty/ss/*.lib",
+    "liberty/ff/*.lib",
+];
+
 /// Text that introduces the digest in a written file
 pub const DIGEST_MARK: &str = "inputs sha256:";
 
@@ -245,6 +259,35 @@ pub fn add_changes(parts: &mut Parts, options: &[String], params: &[(String, f64
     if let Some(count) = samples.filter(|count| *count != config.monte_carlo.samples) {
         parts.add("samples", count.to_string().as_bytes());
     }
+}
+
+/// The committed regression report: every source and committed input its cases read, the configuration, the model
+/// files of every corner and of the kit's second model directory at tt, the ngspice release and the case list.
+pub fn report_parts(config: &Config, config_path: &Path, root: &Path, cases: &[String]) -> Result<Parts> {
+    let mut parts = Parts::default();
+    for sources in [BENCH_SOURCES, WRITER_SOURCES, REFERENCE_SOURCES, CANDIDATE_SOURCES, REPORT_SOURCES] {
+        add_sources(&mut parts, root, sources)?;
+    }
+    parts.add_file("configuration", config_path)?;
+
+    // model files of the combined library at every corner, and of libs.tech/ngspice at tt
+    let kit = Kit::open(&config.kit)?;
+    let combined = kit.model_library();
+    for corner in &config.corners {
+        add_models(&mut parts, &combined, &corner.section)?;
+        add_models(&mut parts, &combined, &format!("{}_mm", corner.section))?;
+    }
+    let second = combined
+        .parent()
+        .and_then(Path::parent)
+        .map(|tech| tech.join("ngspice").join("sky130.lib.spice"))
+        .ok_or_else(|| anyhow!("{} has no libs.tech folder above it", combined.display()))?;
+    for section in ["tt", "tt_mm"] {
+        add_models(&mut parts, &second, section)?;
+    }
+    parts.add("ngspice", ngspice_version()?.as_bytes());
+    parts.add("cases", cases.join("\n").as_bytes());
+    Ok(parts)
 }
 
 /// The digest of one kind, computed now from the files under `root`.

@@ -500,16 +500,19 @@ fn run() -> Result<ExitCode> {
 /// Exit status 1 when a gated case misses its expectation, 2 when an input is missing or garbled.
 fn report(config: &std::path::Path, out: PathBuf, figures: PathBuf, run: String, cases: &[String]) -> ExitCode {
     let written = (|| -> Result<Vec<String>> {
+        let texts = cases;
         let cases: Vec<igrav::report::CaseSpec> = cases.iter().map(|case| igrav::report::CaseSpec::parse(case)).collect::<Result<_>>()?;
 
         // Each side of a semi-deviation holds half of the Monte Carlo samples
+        let settings = Config::read(config)?;
         let samples_per_side = match cases.iter().any(|case| case.kind == igrav::report::Kind::Corner) {
-            true => Some(Config::read(config)?.monte_carlo.samples as usize / 2),
+            true => Some(settings.monte_carlo.samples as usize / 2),
             false => None,
         };
+        let digest = inputs::report_parts(&settings, config, &std::env::current_dir()?, texts)?.digest();
         let command = std::env::args().map(|argument| if argument.contains(' ') { format!("{argument:?}") } else { argument }).collect::<Vec<_>>();
         let command = format!("igrav {}", command[1..].join(" "));
-        let request = igrav::report::Request { out, figures, run, command, cases, samples_per_side };
+        let request = igrav::report::Request { out, figures, run, command, digest, cases, samples_per_side };
         igrav::report::write(&request)
     })();
     match written {

@@ -31,7 +31,7 @@ fn largest_text(report: &CaseReport) -> String {
 pub fn write(request: &Request, reports: &[CaseReport], histograms: &[Histogram], links: &[String]) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Regression report: {}\n", request.run);
-    let _ = writeln!(text, "Written by `{}` from the files listed under each case.\n", request.command);
+    let _ = writeln!(text, "Written by `{}` from the files listed under each case, {} {}\n", request.command, crate::inputs::DIGEST_MARK, request.digest);
 
     // Misses first
     let missed: Vec<&CaseReport> = reports.iter().filter(|report| report.verdict.missed()).collect();

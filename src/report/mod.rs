@@ -289,6 +289,8 @@ pub struct Request {
     pub figures: PathBuf,
     pub run: String,
     pub command: String,
+    /// digest of the report's inputs, written in its first lines
+    pub digest: String,
     pub cases: Vec<CaseSpec>,
     /// each side of a semi-deviation of the libraries' LVF tables holds this many samples
     pub samples_per_side: Option<usize>,
