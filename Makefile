@@ -253,7 +253,7 @@ signoff: lib
 	signoff run signoff/igrav.toml
 
 # Characterise every cell and run every reference afresh at every library corner,
-# refresh the committed cell files and reference figures from the build, and run
+# refresh the committed cell files, reference figures and cell baseline from the build, and run
 # the checks that read samples or simulate a cell on every cell, which make test
 # runs on the fresh cells alone
 SCOPE_TESTS := test_liberty_handcheck.py test_cell_logic.py test_hand_capacitance.py test_hand_leakage.py test_hand_latch.py
@@ -261,6 +261,7 @@ SCOPE_TESTS := test_liberty_handcheck.py test_cell_logic.py test_hand_capacitanc
 all: $(VENV)/ready
 	$(MAKE) SCOPE=all lib sigma-reference
 	$(MAKE) SCOPE=all refresh
+	$(MAKE) SCOPE=all cell-baseline
 	$(MAKE) SCOPE=all sigma-check grid-check
 	IGRAV_SCOPE=all $(VENV)/bin/python -m pytest -v $(addprefix tests/python/,$(SCOPE_TESTS))
 

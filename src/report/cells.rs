@@ -594,7 +594,8 @@ fn body(
     let _ = writeln!(text);
 
     // Figures past their bound
-    let moved: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.bound.moved).collect();
+    let (moved, count) = super::listed(comparisons);
+    text.push_str(&super::listed_note(moved.len(), count));
     if moved.is_empty() {
         let _ = writeln!(text, "No figure of any cell is past its bound.\n");
     } else {

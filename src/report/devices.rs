@@ -211,7 +211,8 @@ fn body(case: &Case, comparisons: &[Comparison]) -> String {
     let _ = writeln!(text);
 
     // Tests past their bound
-    let moved: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.bound.moved).collect();
+    let (moved, count) = super::listed(comparisons);
+    text.push_str(&super::listed_note(moved.len(), count));
     if moved.is_empty() {
         let _ = writeln!(text, "No test of any size is past its bound.\n");
     } else {

@@ -217,6 +217,27 @@ pub fn largest(comparisons: &[Comparison]) -> Option<&Comparison> {
     worst
 }
 
+/// Rows of a case's list of figures past their bound, so that the committed report stays short.
+pub const LISTED: usize = 25;
+
+/// The figures past their bound, largest change first and at most `LISTED` of them, with the count of all.
+pub fn listed(comparisons: &[Comparison]) -> (Vec<&Comparison>, usize) {
+    let mut moved: Vec<&Comparison> = comparisons.iter().filter(|comparison| comparison.bound.moved).collect();
+    let count = moved.len();
+    moved.sort_by(|one, other| other.bound.units.abs().total_cmp(&one.bound.units.abs()));
+    moved.truncate(LISTED);
+    (moved, count)
+}
+
+/// The line above a list of moved figures that was cut to its largest.
+pub fn listed_note(shown: usize, count: usize) -> String {
+    if shown < count {
+        format!("The {shown} largest of the {count} figures past their bound are listed, and the histogram counts every one.\n\n")
+    } else {
+        String::new()
+    }
+}
+
 /// Whether a case's expectation held, None for a case that is no gate.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Verdict {
@@ -409,6 +430,30 @@ mod tests {
         let falling = [comparison(0.3), comparison(0.1)];
         assert_eq!(largest(&falling).unwrap().bound.units, 0.3);
         assert!(largest(&[]).is_none());
+    }
+
+    #[test]
+    fn listed_keeps_the_largest_moved_in_either_order() {
+        let mut values: Vec<f64> = (0..LISTED + 1).map(|index| 1.5 + index as f64).collect();
+        values.push(0.5);
+        values.push(-40.0);
+        let forward: Vec<Comparison> = values.iter().map(|&units| comparison(units)).collect();
+        let backward: Vec<Comparison> = values.iter().rev().map(|&units| comparison(units)).collect();
+        for comparisons in [forward, backward] {
+            let (shown, count) = listed(&comparisons);
+            assert_eq!(count, LISTED + 2);
+            assert_eq!(shown.len(), LISTED);
+            assert_eq!(shown[0].bound.units, -40.0);
+            assert_eq!(shown[1].bound.units, 1.5 + LISTED as f64);
+            assert!(shown.iter().all(|comparison| comparison.bound.units != 1.5 && comparison.bound.units != 0.5));
+        }
+
+        // a list of exactly LISTED is shown whole, with no note
+        let whole: Vec<Comparison> = (0..LISTED).map(|index| comparison(2.0 + index as f64)).collect();
+        let (shown, count) = listed(&whole);
+        assert_eq!((shown.len(), count), (LISTED, LISTED));
+        assert!(listed_note(shown.len(), count).is_empty());
+        assert!(listed_note(LISTED, LISTED + 1).contains("25 largest of the 26"));
     }
 
     #[test]

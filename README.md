@@ -120,6 +120,44 @@ The drift gates at tt, from `make baseline` and `make drift` on commit "Take the
 | ss, ff | paired | 19 of 19 each | every score far past its threshold (1298.8 and 5107.2 against 98.1 and 507.2 at this size) |
 | ten fresh sets (seeds 3001 to 3500) | unpaired | none in any set, a score and not a gate | |
 
+## Cell baseline and candidates
+
+The cell baseline in `baselines/cells_tt/` holds Monte Carlo samples of one arc a cell (the first arc of the bench's setup) at the four corners of the cell's tt grid, the first and last slew each with the first and last load. Sample 0 is the nominal run on the plain `tt` section, and samples 1 to 50 are draws of the `tt_mm` section on seeds 1 to 50. Each point is run by the sigma reference's `ngspice -b` deck, so the baseline is a second simulation of the bench's nominal figures at those points, and `tests/cell_baseline.rs` holds the two within 1% or 0.5 ps. The folder holds one `<cell>.csv` a cell in the bench's samples format, and `run.json` with the arcs, points and edge times, every model file with its SHA-256, the ngspice release, options, parameters, seeds and a digest a cell (`igrav digest --kind baseline`). A test fails when a committed digest differs from the one now, so a kit updated in place or a change to the bench, the reference deck or the candidate code cannot leave a stale baseline. You refresh it with `make cell-baseline`, which needs the tt bench samples of every cell (`make all`).
+
+A candidate runs the baseline's arcs and points with one change and writes the same kind of folder under `build/candidates/<name>/`. `make candidates` runs them all, and `make build/candidates/<name>/run.json` one.
+
+| candidate | change |
+|---|---|
+| `tt_rerun` | none |
+| `reltol_1e-4` | `--option reltol=1e-4` |
+| `gear` | `--option method=gear` |
+| `ngspice_models` | `--model-library $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` |
+| `nshort48_vth0_plus3mV` | the model revision copy of `make drift` |
+| `mismatch_1.3` | `--param mismatch_factor=1.3`, on clkinvkapwr_1 alone |
+
+The options may be `reltol`, `abstol`, `vntol`, `chgtol`, `trtol`, `method` and `maxord`, and are set again after every `reset`, because ngspice returns to the deck's options at each one. The one parameter is `mismatch_factor`, which must be a `.param` of both sections. A model library must hold the corner's plain and `_mm` sections. Anything else is refused before a sample runs. A candidate runs on the baseline's seeds unless you give `--first-seed`, so that the report can pair its samples with the baseline's, and a failed run leaves no `run.json`.
+
+## Regression report
+
+`igrav report` compares what a change does to the devices, the cells and the corners. It writes one Markdown file with one SVG histogram a case, of every comparison's change in units of its bound (the signed change over the change allowed on its side, so a figure past its bound lies beyond -1 or +1). Each case is given as `NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]`.
+
+| kind | files | compared |
+|---|---|---|
+| devices | an `igrav drift --json` file | score, mean and spread of every metric of every size |
+| cells | the baseline folder and a candidate folder | nominal delay and transition of both edges and their sigma, at every point of each cell's arc |
+| corner | two merged Liberty files | every NLDM and `ocv_sigma` table of every arc, at the grid points both hold, after each file's `time_unit` |
+
+| figure | allowed change |
+|---|---|
+| device size | the drift stage's verdicts: score, paired mean and variance tests |
+| nominal delay or transition | 1% of the baseline value or 0.5 ps, the larger |
+| sigma on the baseline's seeds | Pitman-Morgan test of equal variances on the paired samples at 99%, at least 0.5 ps |
+| sigma on other seeds, or a Liberty `ocv_sigma` value | the 99% F interval for the two sample counts (half the Monte Carlo samples a side in a library), at least 0.5 ps |
+
+The expectation is `steady` (nothing moved), `flagged` (every cell has a moved figure, or for devices at least one size drifted), `sigma-flagged` (every cell has a sigma past its bound by the paired test, and the unpaired F verdict on the same samples is printed beside it), `bin=MODEL` (exactly the sizes of that model card drifted) or `reported` (no gate). With `estimate=VOLTS` a cells case prints beside every nominal delay a hand estimate of the change for a threshold shift of VOLTS on a first-stage device, the larger of a drive term, 1.3 x VOLTS / (supply - 0.45 V) x delay, and a trip-point term, VOLTS x full input ramp / supply. A candidate whose points or arcs differ from the baseline's is refused, one on other seeds gets the unpaired tests and is named so, and every difference of model files, ngspice release, options and parameters is listed. The command exits with 1 when a gated case misses, with the report written and the miss stated first, and with 2 on a missing or garbled input, when it writes no report.
+
+`make test` runs the gated cases into `build/report/regression.md`: reltol 1e-4 steady for the devices and for the cells, tt against ss and ff flagged for the devices and for the cell arcs of the merged libraries, the 3 mV revision flagged on exactly the device sizes of `nshort_model.48`, and `mismatch_factor` 1.3 flagged by the paired sigma test. `make report` runs those and the reported cases (gear for the devices and cells, the rerun, the two model directories and the revision's cell arcs) into the committed `reports/regression.md` and `reports/regression/`. The committed report gives a digest of every source, committed input, model file and its case list, and `tests/regression_report.rs` fails when it is stale or when its cases differ from the Makefile's, so you run `make report` after such a change and commit what it writes.
+
 ## Running it
 
 On a fresh machine you need only two commands, run from the repository root:
