@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C32 are defects of the built bench, found in its runs and probes. Rows D1 to D4 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C33 are defects of the built bench, found in its runs and probes. Rows D1 to D5 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - The options are written after every ``reset``. ``alterparam`` stays ahead of the first draw, because it persists across resets (row R7).
      - ``parameters_precede_the_first_draw_and_options_follow_every_reset`` in ``src/sigma/deck.rs`` (two samples, no option before the first reset).
+   * - C33
+     - Row D5 estimated the revision's effect on the arcs from the drive term alone. At 1.5 ns input slew and 0.5 fF the copy with vth0 of ``nshort_model.48`` raised by 3 mV moved the input-rise delays of all six cells by +3.0 to +4.1 ps, 1.7 to 6.0 units of the 1% or 0.5 ps bound, because the slow ramp (2.5 ns full swing, 0.72 mV/ps) reaches the shifted switching point of the first stage later. 3 mV over 0.72 mV/ps is 4.17 ps. The paired test also found four sigmas of clkinvkapwr_1 at 217 fF (95 to 134 ps) up by 0.75 to 1.22 ps, past the 0.5 ps floor at under 1.1%.
+     - Medium
+     - The hand estimate of the report is the larger of the drive term, 1.3 x dV / (supply - 0.45 V) x delay, and the trip-point term, dV x full input ramp / supply, and both are printed beside every nominal delay. The revision's cell case stays reported, and only its device sizes are gated.
+     - The case ``cells_nshort48_vth0_plus3mV`` of ``reports/regression.md`` (10 of 192 figures past their bound, the largest +6.01 units on clkinvkapwr_1 A to Y fall at 1.5 ns and 0.5 fF, against a trip-point estimate of 4.17 ps or 8.3 units).
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High
@@ -272,3 +277,8 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - High
      - The windowed step (row C9) comes before the latch and the corners, and their fixed lists are sized from measurement after it, to under 55 minutes on two cores. What CI does not rebuild is characterised by ``make all`` and committed with the digest of its inputs (row C19), and CI merges it and judges it with ``signoff run``. It is not a row of ``signoff/pending``, which would block every release.
      - CI wall time on two cores in the README: 1634 s (27.2 minutes) on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", against 2212 s on the commit before the change, run alike at the same time. The five cell runs fell from 1001 s to 470 s and the fault entries from 513 s to 335 s, while the sigma reference stayed at 355 s. After the drift repairs (set C, ten fresh sets and the model revision added to the device stage) it was 1782 s, with the device stage at 140 s. With the library at tt, ss and ff (six cells fresh at tt, two at ss, two at ff, and four references) it was 3072 s (51.2 minutes) on a fresh clone of commit "Refresh the sigma check reports of tt, ss and ff".
+   * - D5
+     - With vth0 of one bin raised by 3 mV, the drive of a stage changes by about 1.3 x 3 mV / 1.35 V, 0.3%, a third of the 1% bound on nominal delay, so an expectation that the arcs through the bin are flagged can never hold.
+     - Medium
+     - The devices are expected to flag. The arcs are reported in units of their bound beside a hand estimate of the change, and are not expected to flag. The case uses ``nshort_model.48`` (nfet_01v8 at W = 0.42 and 0.52 um).
+     - The revision cases of ``reports/regression.md``: ``nshort48_vth0_plus3mV`` (devices, gated in CI, exactly the two sizes of the card drifted, paired Vt +3.06 mV) and ``cells_nshort48_vth0_plus3mV`` (cells, reported). The drive term holds at fast slews, and row C33 gives the slow-slew case where the arcs moved past their bound.
