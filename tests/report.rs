@@ -180,7 +180,7 @@ fn missing_and_garbled_cell_inputs_fail() {
     // No candidate folder at all
     let (status, error, markdown) = report("absent", &[format!("absent:cells:steady:{}:{}", case("baseline"), case("absent"))]);
     assert_eq!(status, 2);
-    assert!(error.contains("cannot read cell run record"), "{error}");
+    assert!(error.contains("cell run folder") && error.contains("absent does not exist"), "{error}");
     assert!(markdown.is_none());
 
     // A cell's CSV missing

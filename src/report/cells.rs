@@ -5,13 +5,11 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
-use serde::Deserialize;
 
 use super::bounds::{self, Bound, SigmaBound, FLOOR};
 use super::{CaseReport, CaseSpec, Class, Comparison, Expect, Input, Unit, Verdict};
 use crate::cell::measure::Direction;
 use crate::samples;
-use crate::sigma::deck::Levels;
 use crate::sigma::ArcPlan;
 use crate::stats::variance::VarianceMethod;
 
@@ -22,52 +20,18 @@ pub const DRIVE_OVERDRIVE_OFFSET: f64 = 0.45;
 /// Relative tolerance of two slews or loads that name the same point.
 const SAME_POINT: f64 = 1e-9;
 
-#[derive(Debug, Clone, PartialEq, Deserialize)]
-pub struct ModelFile {
-    pub path: String,
-    pub sha256: String,
-}
-
-#[derive(Debug, Clone, PartialEq, Deserialize)]
-pub struct CellPlan {
-    pub cell: String,
-    pub inputs_sha256: String,
-    pub devices: Vec<String>,
-    pub arc: ArcPlan,
-}
-
-/// The `run.json` of a cell run folder.
-#[derive(Debug, Clone, PartialEq, Deserialize)]
-pub struct CellRun {
-    pub name: String,
-    pub corner: String,
-    pub model_library: String,
-    pub section: String,
-    pub nominal_section: String,
-    pub model_files: Vec<ModelFile>,
-    pub ngspice: String,
-    pub options: Vec<String>,
-    pub params: Vec<(String, f64)>,
-    pub samples: u32,
-    pub first_seed: u64,
-    pub supply: f64,
-    pub levels: Levels,
-    pub cells: Vec<CellPlan>,
-    pub command: String,
-    pub jobs: u32,
-    pub wall_seconds: f64,
-}
+/// The run records of the candidate stage, read here under the report's names
+pub use crate::candidate::record::{CellRun as CellPlan, RunRecord as CellRun};
 
 impl CellRun {
-    pub fn read(folder: &Path) -> Result<CellRun> {
-        let path = folder.join("run.json");
-        let text = samples::read_written(&path, "cell run record")?;
-        let run: CellRun = serde_json::from_str(&text).with_context(|| format!("cell run record {} cannot be parsed", path.display()))?;
-        run.check().with_context(|| format!("cell run record {}", path.display()))?;
+    /// Reads a run folder and checks what the report relies on.
+    pub fn read_checked(folder: &Path) -> Result<CellRun> {
+        let run = CellRun::read(folder)?;
+        run.report_check().with_context(|| format!("cell run record {}", folder.join("run.json").display()))?;
         Ok(run)
     }
 
-    fn check(&self) -> Result<()> {
+    fn report_check(&self) -> Result<()> {
         if self.samples < 3 {
             bail!("{} samples, and a sigma test needs at least 3", self.samples);
         }
@@ -212,7 +176,7 @@ pub fn differences(baseline: &CellRun, candidate: &CellRun, pairing: Pairing) ->
         differ("cells", format!("{} cells", baseline.cells.len()), format!("{} cells, not run: {}", candidate.cells.len(), left.join(", ")));
     }
     differ("corner", baseline.corner.clone(), candidate.corner.clone());
-    differ("model library", baseline.model_library.clone(), candidate.model_library.clone());
+    differ("model library", baseline.model_library.display().to_string(), candidate.model_library.display().to_string());
     differ("sections", format!("{} and {}", baseline.nominal_section, baseline.section), format!("{} and {}", candidate.nominal_section, candidate.section));
 
     // Banners that differ only past the version line are shown whole
@@ -227,7 +191,7 @@ pub fn differences(baseline: &CellRun, candidate: &CellRun, pairing: Pairing) ->
 
     // Model files by their place in the kit
     let files = |run: &CellRun| -> BTreeMap<String, String> {
-        run.model_files.iter().map(|file| (model_key(&run.model_library, &file.path), file.sha256.clone())).collect()
+        run.model_files.iter().map(|file| (model_key(&run.model_library.display().to_string(), &file.path), file.sha256.clone())).collect()
     };
     let (ours, theirs) = (files(baseline), files(candidate));
     let mut keys: Vec<&String> = ours.keys().chain(theirs.keys()).collect();
@@ -421,8 +385,8 @@ fn sigma_note(test: &SigmaBound) -> String {
 
 /// The comparisons of every cell of two run folders.
 pub fn compare_runs(baseline_folder: &Path, candidate_folder: &Path, volts: Option<f64>) -> Result<(CellRun, CellRun, Pairing, Vec<PointComparison>)> {
-    let baseline = CellRun::read(baseline_folder)?;
-    let candidate = CellRun::read(candidate_folder)?;
+    let baseline = CellRun::read_checked(baseline_folder)?;
+    let candidate = CellRun::read_checked(candidate_folder)?;
     let pairing = pairing(&baseline, &candidate).with_context(|| format!("{} against {}", candidate_folder.display(), baseline_folder.display()))?;
     let mut compared = Vec::new();
     for plan in baseline.cells.iter().filter(|plan| candidate.cells.iter().any(|other| other.cell == plan.cell)) {
