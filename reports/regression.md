@@ -1,6 +1,6 @@
-# Regression report: make report at commit c0c129c
+# Regression report: make report at commit 5bdfd90
 
-Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit c0c129c" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: b2a826baf7f5b489f61cb1dbba777d0201cb39a35fd3d3c6916b96d64c904018
+Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit 5bdfd90" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: e79c94edc3fe6630feb17460212d4d37b054be7254f0c39ec49e34be83bdca95
 
 Every one of the 9 gated cases held its expectation.
 
