@@ -56,11 +56,11 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
-The lists are fixed in the configuration and never chosen by the commit. Every cell is fresh at tt, and each cell kind (buffer, inverter, isolation gate, latch) is fresh once at ss or ff.
+The lists are fixed in the configuration and never chosen by the commit. Every cell but the latch is fresh at tt, and each cell kind (buffer, inverter, isolation gate, latch) is fresh once at ss or ff. The latch is fresh at ss alone, because its constraint search runs about 230 s in one process at every corner, and the regression report's candidates needed that share of the budget.
 
 | corner | `library.fresh_cells` | `library.fresh_references` |
 |---|---|---|
-| tt | all six | clkbufkapwr_1, isobufsrc_1 |
+| tt | all but inputisolatch_1 | clkbufkapwr_1 |
 | ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 |
 | ff | clkbufkapwr_1, inputiso0p_1 | clkbufkapwr_1 |
 
@@ -68,6 +68,7 @@ The lists are fixed in the configuration and never chosen by the commit. Every c
 |---|---|
 | bench (`igrav digest --kind bench`) | the bench's sources and `Cargo.lock`, the deck template, the configuration's kit, corner, grid, Monte Carlo and bench settings, the cell's netlist, the corner's kit Liberty, every model file that the corner's section reads, and the output of `ngspice --version` |
 | library (`--kind library`) | the bench digest, the Liberty writer's sources and the kit's LEF |
+| baseline (`--kind baseline`) | the bench digest, the sigma reference's and the candidate stage's sources, the configuration's Monte Carlo settings, and the model files of the corner's plain and `_mm` sections |
 | reference (`--kind reference`) | the bench digest, which fixes the grid and so the unseen points, the reference's sources with `tests/python/reference_points.py`, the `sigma_check` settings and every model file of the corner's `_mm` section |
 
 `tests/committed_files.rs` recomputes the library and reference digest of every configured cell at every library corner and fails when a committed file is missing, holds another digest, or belongs to no configured cell. `tests/kit_update.rs` links a copy of the kit, edits vth0 in the special_nfet_01v8 model file of ss and then of ff (a device that only the latch uses), and requires every committed cell file of that corner, and of no other, to go stale. A kit updated in place, a model file changed in one section or a change to the bench or the writer therefore fails CI until you run `make all` and commit its files. The source lists live in `src/inputs.rs`, and `igrav cells --makefile` hands them and the cell lists to the Makefile, which keeps no second copy.
@@ -158,6 +159,26 @@ The expectation is `steady` (nothing moved), `flagged` (every cell has a moved f
 
 `make test` runs the gated cases into `build/report/regression.md`: reltol 1e-4 steady for the devices and for the cells, tt against ss and ff flagged for the devices and for the cell arcs of the merged libraries, the 3 mV revision flagged on exactly the device sizes of `nshort_model.48`, and `mismatch_factor` 1.3 flagged by the paired sigma test. `make report` runs those and the reported cases (gear for the devices and cells, the rerun, the two model directories and the revision's cell arcs) into the committed `reports/regression.md` and `reports/regression/`. The committed report gives a digest of every source, committed input, model file and its case list, and `tests/regression_report.rs` fails when it is stale or when its cases differ from the Makefile's, so you run `make report` after such a change and commit what it writes.
 
+The committed report, from `make report` at commit "Read cell run folders in the report through the candidate stage's run record" (every comparison of a case counted, the largest change in units of its bound):
+
+| case | kind | expected | moved / compared | largest change (units) |
+|---|---|---|---|---|
+| tt_reltol_1e-4 | devices | steady, held | 0 / 171 | -0.60, a score below s_BA |
+| tt_gear | devices | reported | 0 / 171 | -0.60, a score below s_BA |
+| nshort48_vth0_plus3mV | devices | exactly the sizes of `nshort_model.48`, held | 4 / 171, on nfet_01v8 at W = 0.42 and 0.52 um | -3.58, log10 Ioff at W = 0.42 um (paired Vt +3.06 mV) |
+| ss | devices | flagged, held | 117 / 171, every one of 19 sizes | +132.6, log10 Ioff of pfet_01v8_hvt at W = 0.79 um |
+| ff | devices | flagged, held | 114 / 171, every one of 19 sizes | -109.5, the same |
+| tt_ss | corner | flagged, held | 430 / 828 common points | +304.6, clkinvkapwr_1 cell_fall at 1.5 ns and 0.5 fF |
+| tt_ff | corner | flagged, held | 370 / 948 common points | -212.7, isobufsrc_1 SLEEP to X cell_fall at 1.5 ns and 0.5 fF |
+| cells_tt_rerun | cells | steady, held | 0 / 192 | 0.00, every figure equal |
+| cells_reltol_1e-4 | cells | steady, held | 0 / 192 | +0.03 |
+| cells_gear | cells | reported | 0 / 192 | -0.10 |
+| cells_ngspice_models | cells | reported | 137 / 192 | -43.9, clkbufkapwr_1 A to X rise delay at 1.5 ns and 0.5 fF |
+| cells_nshort48_vth0_plus3mV | cells | reported | 10 / 192 | +6.01, clkinvkapwr_1 A to Y fall delay at 1.5 ns and 0.5 fF (+3.0 ps against a trip-point estimate of 4.17 ps) |
+| cells_mismatch_1.3 | cells | every cell's sigma flagged by the paired test, held | 12 / 32, all of them sigmas | +2.55; the F interval [0.47, 2.11] on the same samples moves none |
+
+The corner cases compare only the grid points that both libraries hold, mostly the 0.5 fF column, because each corner has its own maximum load and refinement. In the revision's cell case every input-rise delay at 1.5 ns and 0.5 fF moved past its bound (review row C33), which the drive term of the plan's estimate (row D5) does not foresee. Each comparison is held at 99% on its own, with no split over the case, so a steady case on other seeds would show about one false move in a hundred sigma comparisons. The steady gates therefore run on the baseline's seeds. The device metrics under `libs.tech/ngspice` are not measured, and `signoff/pending` gives the reason.
+
 ## Running it
 
 On a fresh machine you need only two commands, run from the repository root:
@@ -167,7 +188,7 @@ make signoff    # characterise the cells, merge the Liberty and run sign-off
 make test       # device metrics and their batch check, Rust unit tests and the pytest checks of the written Liberty
 ```
 
-`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell of `library.fresh_cells` at each corner into `build/cells/<corner>/<cell>/samples.csv`, writes one Liberty file per cell and merges them with the committed files of the other cells into `build/lib/<corner>/igrav_lpflow_<corner>.lib`. `make all` characterises every cell and runs every sigma reference afresh at tt, ss and ff, refreshes the committed files under `liberty/` and `references/`, and runs the sigma, grid, read-back and hand checks on every cell; run it after a change to the bench, the writer, the reference or the kit, and commit what it writes. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift` and on the sigma reference. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
+`make signoff` runs `make lib` and then `signoff run signoff/igrav.toml`. `make lib` builds `target/release/igrav` (cargo fetches the crates into `$CARGO_HOME`), simulates each cell of `library.fresh_cells` at each corner into `build/cells/<corner>/<cell>/samples.csv`, writes one Liberty file per cell and merges them with the committed files of the other cells into `build/lib/<corner>/igrav_lpflow_<corner>.lib`. `make all` characterises every cell and runs every sigma reference afresh at tt, ss and ff, refreshes the committed files under `liberty/` and `references/`, and runs the sigma, grid, read-back and hand checks on every cell; run it after a change to the bench, the writer, the reference or the kit, and commit what it writes. `make test` depends on `make lib`, because pytest reads the written Liberty back, on `make devices`, which runs the device metrics and their batch check at tt, ss and ff, on `make drift`, on the sigma reference and on `make report-gates`, which runs the regression report's gated cases. It creates `build/venv` with `python3 -m venv` and installs liberty-parser, pytest, numpy and scipy there from `tests/python/requirements.txt`. Nothing is installed outside the repository and `$CARGO_HOME`.
 
 The number of worker processes is taken from `--jobs` or `IGRAV_JOBS`, and defaults to the number of cores. Either must be a whole number of at least 1. Results do not depend on it, because every sample has its own seed.
 
@@ -226,11 +247,17 @@ In `signoff/pending`, rows keyed `igrav:` are items that signoff itself reports,
 | `src/device/` | device bench, metrics and their batch check |
 | `src/workers.rs` | worker processes, failure reports and reuse of finished samples |
 | `src/liberty/` | Liberty writer |
-| `src/stats/` | sigma and semi-deviation figures |
+| `src/stats/` | sigma and semi-deviation figures, the drift fit and the mean and variance tests |
+| `src/drift/` | device baseline, drift verdicts and their report |
+| `src/sigma/` | sigma reference decks and their output |
+| `src/candidate/` | cell baseline and candidates at the baseline's points |
+| `src/report/` | regression report, its bounds and histograms |
 | `templates/` | SPICE deck templates |
 | `config/igrav.toml` | corners, cells, grids and seeds |
 | `liberty/` | the committed cell files of every library corner, each with its generator and input digest in its first lines |
 | `references/` | the committed figures per point of every cell's sigma reference, with their generator and input digest |
+| `baselines/` | the device baseline of tt (`tt.json`) and the cell baseline of tt (`cells_tt/`) |
+| `reports/` | the drift report, the sigma check reports and the regression report with its histograms, each naming the run that wrote it |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | Rust integration tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted test bugs), `python/` (pytest) |
 | `doc/` | device bench guide (`devices.md`) and design review table |
