@@ -276,7 +276,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Recomputed from the measured figures, the CI scope came to about 135 to 160 core-minutes before the windowed step, 67 to 80 minutes on two cores. ss and ff for every cell kind is four to six cell runs, not two, and the sigma reference was left at full cost.
      - High
      - The windowed step (row C9) comes before the latch and the corners, and their fixed lists are sized from measurement after it, to under 55 minutes on two cores. What CI does not rebuild is characterised by ``make all`` and committed with the digest of its inputs (row C19), and CI merges it and judges it with ``signoff run``. It is not a row of ``signoff/pending``, which would block every release.
-     - CI wall time on two cores in the README: 1634 s (27.2 minutes) on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", against 2212 s on the commit before the change, run alike at the same time. The five cell runs fell from 1001 s to 470 s and the fault entries from 513 s to 335 s, while the sigma reference stayed at 355 s. After the drift repairs (set C, ten fresh sets and the model revision added to the device stage) it was 1782 s, with the device stage at 140 s. With the library at tt, ss and ff (six cells fresh at tt, two at ss, two at ff, and four references) it was 3072 s (51.2 minutes) on a fresh clone of commit "Refresh the sigma check reports of tt, ss and ff".
+     - CI wall time on two cores in the README: 1634 s (27.2 minutes) on a fresh clone of commit "Refresh the Liberty sample and the sigma check report from the windowed step", against 2212 s on the commit before the change, run alike at the same time. The five cell runs fell from 1001 s to 470 s and the fault entries from 513 s to 335 s, while the sigma reference stayed at 355 s. After the drift repairs (set C, ten fresh sets and the model revision added to the device stage) it was 1782 s, with the device stage at 140 s. With the library at tt, ss and ff (six cells fresh at tt, two at ss, two at ff, and four references) it was 3072 s (51.2 minutes) on a fresh clone of commit "Refresh the sigma check reports of tt, ss and ff". With the regression report's gates added, the latch fresh at ss alone and the isobufsrc_1 reference at tt left to its committed copy, it was 3125 s (52.1 minutes) on commit "Add review rows D5 and C33 on the revision's effect on the cell arcs".
    * - D5
      - With vth0 of one bin raised by 3 mV, the drive of a stage changes by about 1.3 x 3 mV / 1.35 V, 0.3%, a third of the 1% bound on nominal delay, so an expectation that the arcs through the bin are flagged can never hold.
      - Medium

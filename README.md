@@ -325,18 +325,20 @@ These are the run of the hand checks on the latch library of commit "Refresh the
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The table gives the time of each step on two cores in the CI run of commit "Refresh the sigma check reports of tt, ss and ff" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3072 s, 51.2 minutes, with SIGNOFF PASS. Two other build jobs shared the machine's other cores during the run. The cell and reference times come from `bench.json` and `sigma_reference.json`, and the rest from the log.
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The table gives the time of each step on two cores in the CI run of commit "Add review rows D5 and C33 on the revision's effect on the cell arcs" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3125 s, 52.1 minutes, with SIGNOFF PASS. Other jobs shared the machine's other cores during part of the run. The cell, reference and candidate times come from `bench.json`, `sigma_reference.json` and `run.json`, and the rest from the log and the file times.
 
 | step | seconds on two cores |
 |---|---|
-| release build from a clean `HOME` | 75 |
-| cells at tt: all six, full grid, 50 samples, pilots, and the latch's constraints | 738 (latch 304, isobufsrc_1 170, inputiso0p_1 105, inputiso1p_1 85, clkinvkapwr_1 37, clkbufkapwr_1 37) |
-| cells at ss: clkinvkapwr_1 and the latch | 328 (latch 293, clkinvkapwr_1 35) |
-| cells at ff: clkbufkapwr_1 and inputiso0p_1 | 270 (inputiso0p_1 206, clkbufkapwr_1 64) |
-| sigma references rebuilt: tt clkbufkapwr_1 and isobufsrc_1, ss clkinvkapwr_1, ff clkbufkapwr_1 | 234 (38, 110, 43 and 43) |
-| devices at tt, ss and ff with the batch check, sets B and C, ten fresh sets, the model revision, reltol 1e-4, drift gates and report, and the Python set-up | about 300 |
-| `cargo test` (its build included) | about 450 |
-| pytest, with the hand checks on the fresh cells of each corner | 374 |
-| `signoff run` at three corners with its five fault entries | 308 (fault entries 291) |
+| release build from a clean `HOME` | 97 |
+| cells at tt: five, full grid, 50 samples and pilots | 522 (isobufsrc_1 191, inputiso0p_1 132, inputiso1p_1 99, clkinvkapwr_1 50, clkbufkapwr_1 50) |
+| cells at ss: clkinvkapwr_1 and the latch with its constraints | 376 (latch 340, clkinvkapwr_1 36) |
+| cells at ff: clkbufkapwr_1 and inputiso0p_1 | 271 (inputiso0p_1 211, clkbufkapwr_1 60) |
+| devices at tt, ss and ff with the batch check, sets B and C, ten fresh sets, the model revision, reltol 1e-4, drift gates and report | about 300 |
+| Python set-up | 70 |
+| sigma references rebuilt: clkbufkapwr_1 at tt and ff, clkinvkapwr_1 at ss | 133 (47, 46 and 40) |
+| regression report gates: the reltol 1e-4 candidate on six cells and the mismatch 1.3 candidate on one | 212 (193 and 19), the report itself under a second |
+| `cargo test` (its build included) | about 510 |
+| pytest, with the hand checks on the fresh cells of each corner | 304 |
+| `signoff run` at three corners with its five fault entries | 367 (fault entries 351) |
 
-The regression report's candidates and the mapping, timed paths, playback and path Monte Carlo are not built yet. The plan puts them at about 6 and 6 core-minutes, which would take CI to about 57 minutes. Before they join, the fixed lists must shrink or the steps above grow cheaper. The first candidate is the isobufsrc_1 reference at tt (110 s), because no fault entry reads it.
+The report's other candidates run in `make report` alone, on 7 workers in about 2 minutes each (`ngspice_models` longer, because each deck parses the other model directory for about 15 s). The mapping, timed paths, playback and path Monte Carlo are not built yet, and the plan puts them at about 6 core-minutes, which would take CI to about 55 minutes. The next candidates to leave the fixed lists are the inputiso0p_1 run at ff (211 s), since inputiso0p_1 is fresh at tt, and the reltol candidate's latch (about 30% of its time).
