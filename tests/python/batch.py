@@ -44,6 +44,28 @@ def model_library():
     return kit_file("libs.tech/combined/sky130.lib.spice")
 
 
+# ngspice prints one of these when it reads a deck: the modes it runs in, or that it runs in none
+MODE_NOTE = "Compatibility modes selected"
+NO_MODE_NOTE = "No compatibility mode selected"
+
+
+def kit_mode_line(spinit=None):
+    """The `set ngbehavior=...` line of the kit's spinit for libs.tech/combined, which the kit asks to be
+    used as .spiceinit. A spinit with no such line, or with two, fails."""
+    path = Path(spinit) if spinit else kit_file("libs.tech/combined/spinit")
+    if not path.is_file():
+        raise CheckError(f"{path}: no such kit file")
+    lines = [line.strip() for line in path.read_text().splitlines() if re.match(r"\s*set\s+ngbehavior\s*=", line)]
+    if len(lines) != 1:
+        raise CheckError(f"{path}: {len(lines)} lines set ngbehavior, expected one")
+    return lines[0]
+
+
+def kit_mode(folder, spinit=None):
+    """Writes .spiceinit with the kit's compatibility mode into the folder where ngspice -b runs."""
+    (Path(folder) / ".spiceinit").write_text(kit_mode_line(spinit) + "\n")
+
+
 def cell_netlist():
     return kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 

@@ -1,6 +1,6 @@
 # Hand-check decks
 
-These templates are the second simulation behind the leakage, pin capacitance and inverter edge values of the written Liberty, and behind the setup, hold and pulse width of the latch. The pytest files `test_hand_leakage.py`, `test_hand_capacitance.py`, `test_hand_edges.py` and `test_hand_latch.py` fill them in and run each deck with `ngspice -b`. They share nothing with the bench: no `igrav` binary, no Rust code and no bench template. Only the kit files and the written library are read.
+These templates are the second simulation behind the leakage, pin capacitance and inverter edge values of the written Liberty, and behind the setup, hold and pulse width of the latch. The pytest files `test_hand_leakage.py`, `test_hand_capacitance.py`, `test_hand_edges.py`, `test_hand_latch.py` and `test_kit_mode.py` fill them in and run each deck with `ngspice -b`. They share nothing with the bench: no `igrav` binary, no Rust code and no bench template. Only the kit files and the written library are read. `test_kit_mode.py` writes the `set ngbehavior` line of the kit's spinit for libs.tech/combined into `.spiceinit` beside its deck, so that ngspice runs in the kit's compatibility mode, and fails unless ngspice says so.
 
 | template | analysis | result |
 |---|---|---|
@@ -8,6 +8,7 @@ These templates are the second simulation behind the leakage, pin capacitance an
 | `capacitance.sp` | `tran` with a fixed 0.5 ps step, one rising and one falling ramp on the pin, after the latch's preamble on its enable | charge of the input source over each ramp and over the settling time after it, output levels |
 | `latch.sp` | `tran` with a fixed step, one latch instance a case, each with its own enable, data and load sources | waveforms of D, SLEEP_B and Q of every case (and the cell's internal nodes when a state is written), by `wrdata` |
 | `edges.sp` | `tran` with a fixed 0.5 ps step, one rising and one falling ramp on A of clkinvkapwr_1 | `.measure` of the falling output after the rising input and the rising output after the falling input, delay and slew, and the output levels before each edge |
+| `arc.sp` | `tran` with a fixed 0.5 ps step, one straight ramp on one pin with the side inputs held | `.measure` of the output delay and slew of one edge, and the output levels before the ramp and at the end |
 
 Each deck loads the plain corner section of `libs.tech/combined/sky130.lib.spice` and includes the kit's cell netlist where it lies. The temperature is the library's `nom_temperature`, and the supplies take their `voltage_map` values through the `pg_pin` groups. `gmin` is 1e-15 S, as in the bench.
 
@@ -22,6 +23,7 @@ Each deck loads the plain corner section of `libs.tech/combined/sky130.lib.spice
 | `setup_falling`, `hold_falling` of the latch's D, rise and fall, at 0.5 ns on SLEEP_B and on D | the plan's criterion at the written value plus and minus a margin | passes with the margin added, fails with it taken off |
 | `min_pulse_width` of SLEEP_B at 0.01 ns | both D edges through a pulse of the written width plus and minus a margin | both pass with the margin added, one fails with it taken off |
 | `min_pulse_width` of SLEEP_B at 0.5 ns | both D edges through a pulse of the full-swing floor | the written value is the floor, and both pass |
+| `cell_rise`, `rise_transition` at ff: inputisolatch_1 D to Q at 1.5 ns and 17.98 fF (between grid points), inputiso1p_1 A to X at 1.5 ns and 36.821 fF (a grid point) | the rising output after the rising input, in the kit's compatibility mode, slew divided by `slew_derate_from_library` | between points 5% or 2 ps, whichever is larger; at the grid point 0.5% |
 
 The capacitance ramp is straight, and its 20 to 80% time is 0.1 ns. Its full swing therefore takes 0.1 ns times `slew_derate_from_library` divided by the fraction between the slew thresholds, which the test reads from the header. The output carries 0.5 fF. The side inputs are held where the pin's first arc passes (SLEEP low for A of inputiso0p_1, A high for its SLEEP), as the table in the test lists them for every cell, and each edge follows 2 ns of settling. The test also checks that the output switched and settled on the rails.
 
