@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C33 are defects of the built bench, found in its runs and probes. Rows D1 to D5 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C34 are defects of the built bench, found in its runs and probes. Rows D1 to D5 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - A size on the edge of two model cards was read by the bench's own bin rule as the first matching card, while ngspice 45 takes the later one. pfet_01v8 at W = 1.0 um was read as ``pshort_model.32`` and simulated with ``.40``, and W = 0.55 um as ``.40`` and simulated with ``.48``. A revision with vth0 of ``pshort_model.40`` raised by 3 mV drifted pfet_01v8 at W = 0.79, 0.84 and 1.0 um (paired Vt -2.72 mV each), while ``--expect-bin pshort_model.40`` expected W = 0.79 and 0.84 um only.
      - High
      - The device bench takes each size's card from ngspice's ``show`` output after the deck is loaded, refuses a cut, garbled or missing answer, and records the cards in ``run.json``, from which ``--expect-bin`` and ``device-check`` read them. A size with no card is found from ngspice's "could not find a valid modelname" message. The project's own bin rule is removed.
-     - ``tests/device_bins.rs`` (the cards at W = 0.52, 0.55, 0.84, 0.99, 1.0 and 1.01 um, W = 0.36 um refused, ``show`` on a missing instance), unit tests in ``src/device/cards.rs`` of garbled ``show`` output and refusals, and ``tests/drift_bins.rs``: the ``pshort_model.40`` revision drifts exactly the sizes that take that card (W = 0.79, 0.84 and 1.0 um, and 0.64 um since the latch brings it), and ``--expect-bin pshort_model.32`` is refused because no size takes that card.
+     - ``tests/device_bins.rs`` (the cards at W = 0.52, 0.55, 0.84, 0.99, 1.0 and 1.01 um, W = 0.36 um refused, ``show`` on a missing instance), unit tests in ``src/device/cards.rs`` of garbled ``show`` output and refusals, and ``tests/drift_bins.rs``: the ``pshort_model.40`` revision drifts exactly the sizes that take that card (W = 0.55, 0.64, 0.79 and 0.84 um in the kit's compatibility mode, row C34), and ``--expect-bin pshort_model.39`` is refused because no size takes that card.
    * - C21
      - The cell bench file held the time-step schedule, its windows and the rerun decision beside the transients, 1451 lines in all.
      - Low
@@ -257,6 +257,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - The hand estimate of the report is the larger of the drive term, 1.3 x dV / (supply - 0.45 V) x delay, and the trip-point term, dV x full input ramp / supply, and both are printed beside every nominal delay. The revision's cell case stays reported, and only its device sizes are gated.
      - The case ``cells_nshort48_vth0_plus3mV`` of ``reports/regression.md`` (10 of 192 figures past their bound, the largest +6.01 units on clkinvkapwr_1 A to Y fall at 1.5 ns and 0.5 fF, against a trip-point estimate of 4.17 ps or 8.3 units).
+   * - C34
+     - Decks ran in no compatibility mode, not the kit's ``hsa``, so at ff rising edges through the 1.0 um pfet_01v8_hvt took another card and came out slow.
+     - High
+     - Every ngspice run sets the kit's mode, and fails without it.
+     - ``tests/python/test_kit_mode.py``
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High

@@ -59,14 +59,14 @@ fn ngspice_gives_the_card_of_every_size() {
         taken,
         [
             ("nfet_01v8", 0.52, "nshort_model.48"),
-            ("nfet_01v8", 0.55, "nshort_model.48"),
-            ("pfet_01v8", 0.55, "pshort_model.48"),
+            ("nfet_01v8", 0.55, "nshort_model.40"),
+            ("pfet_01v8", 0.55, "pshort_model.40"),
             ("pfet_01v8", 0.84, "pshort_model.40"),
             ("pfet_01v8", 0.99, "pshort_model.40"),
-            ("pfet_01v8", 1.0, "pshort_model.40"),
+            ("pfet_01v8", 1.0, "pshort_model.32"),
             ("pfet_01v8", 1.01, "pshort_model.32"),
             ("special_nfet_01v8", 0.36, "sky130_fd_pr__special_nfet_01v8__model.1"),
-            ("special_nfet_01v8", 0.39, "sky130_fd_pr__special_nfet_01v8__model.1"),
+            ("special_nfet_01v8", 0.39, "sky130_fd_pr__special_nfet_01v8__model.0"),
         ]
     );
     let built: Vec<(&str, f64)> = loaded.built.iter().map(|size| (size.device.as_str(), size.w_um)).collect();

@@ -30,8 +30,8 @@ fn text(path: &Path) -> &str {
     path.to_str().unwrap()
 }
 
-// pshort_model.40 holds W = 0.55 um to 1.0 um and pshort_model.32 holds 1.0 um to 3.0 um, and ngspice 45 takes the
-// later card, .40, for pfet_01v8 at W = 1.0 um.
+// pshort_model.40 holds W = 0.55 um to 1.0 um and pshort_model.32 holds 1.0 um to 3.0 um. In the kit's compatibility
+// mode ngspice 45 takes the card that starts at an edge: .40 for pfet_01v8 at W = 0.55 um and .32 at W = 1.0 um.
 #[test]
 fn a_revised_card_drifts_every_size_that_ngspice_gives_it() {
     let build = folder().join("build");
@@ -48,12 +48,12 @@ fn a_revised_card_drifts_every_size_that_ngspice_gives_it() {
     assert!(run.status.success());
     let samples = build.join("devices/tt").join(REVISION).join("samples.csv");
 
-    // the case expects exactly the sizes that took the card (the latch brings W = 0.64 um), and they drift
+    // the case expects exactly the sizes that took the card (the latch brings W = 0.55 and 0.64 um), and they drift
     let json = folder().join(format!("{REVISION}.json"));
     let judged = igrav(&["drift", "baselines/tt.json", text(&samples), "--case", REVISION, "--expect-bin", "pshort_model.40", "--json", text(&json)]);
     assert!(judged.status.success(), "{}", String::from_utf8_lossy(&judged.stderr));
     let case = Case::read(&json).unwrap();
-    let expected = ["pfet_01v8 W = 0.64 um L = 0.15 um", "pfet_01v8 W = 0.79 um L = 0.15 um", "pfet_01v8 W = 0.84 um L = 0.15 um", "pfet_01v8 W = 1 um L = 0.15 um"];
+    let expected = ["pfet_01v8 W = 0.55 um L = 0.15 um", "pfet_01v8 W = 0.64 um L = 0.15 um", "pfet_01v8 W = 0.79 um L = 0.15 um", "pfet_01v8 W = 0.84 um L = 0.15 um"];
     assert_eq!(case.expected, Some(Expected::Bin { model: "pshort_model.40".to_string(), sizes: expected.map(String::from).to_vec() }));
     for device in &case.devices {
         let vt = &device.metrics[0];
@@ -79,9 +79,10 @@ fn a_revised_card_drifts_every_size_that_ngspice_gives_it() {
     }
     assert_eq!(case.drifted(), expected.len());
 
-    // the other card of the edge is taken by none of the sizes, so expecting it fails
-    let refused = igrav(&["drift", "baselines/tt.json", text(&samples), "--case", REVISION, "--expect-bin", "pshort_model.32"]);
+    // pshort_model.39 holds the same widths at L = 0.18 um to 0.25 um and is taken by none of the sizes, so
+    // expecting it fails
+    let refused = igrav(&["drift", "baselines/tt.json", text(&samples), "--case", REVISION, "--expect-bin", "pshort_model.39"]);
     let message = String::from_utf8_lossy(&refused.stderr);
     assert_eq!(refused.status.code(), Some(1), "{message}");
-    assert!(message.contains("ngspice took model card pshort_model.32 for none of the baseline's 19 sizes"), "{message}");
+    assert!(message.contains("ngspice took model card pshort_model.39 for none of the baseline's 19 sizes"), "{message}");
 }

@@ -75,3 +75,26 @@ fn session_against_hand_values() {
     eprintln!("close removes the circuits of both decks");
     session.close().unwrap();
 }
+
+// The mode that sessions and ngspice -b runs set is the one of the kit's spinit for libs.tech/combined.
+#[test]
+fn mode_is_the_kits() {
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let path = Path::new(&pdk_root).join("sky130A/libs.tech/combined/spinit");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    let lines: Vec<&str> = text.lines().map(str::trim).filter(|line| line.starts_with("set ngbehavior")).collect();
+    assert_eq!(lines, vec![igrav::ngspice::MODE], "{} sets another mode", path.display());
+}
+
+// A run whose output says it read the deck in no mode, or says nothing of a mode, fails.
+#[test]
+fn mode_check_needs_the_kits_note() {
+    use igrav::ngspice::{check_mode, MODE_NOTE};
+    let good = format!("Circuit: * deck\n{MODE_NOTE}\nDoing analysis at TEMP = 25.000000");
+    assert!(check_mode(good.lines(), "good").is_ok());
+    let none = "Circuit: * deck\nNote: No compatibility mode selected!\n";
+    assert!(check_mode(none.lines(), "none").unwrap_err().to_string().contains("no compatibility mode"));
+    let other = "Note: Compatibility modes selected: ps\n";
+    assert!(check_mode(other.lines(), "other").is_err());
+    assert!(check_mode("".lines(), "empty").is_err());
+}

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkinvkapwr_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:d6cac923d006d41a14048ae70ea7bcf88efbbed6cdcabf98a17cd214d60f06b9 */
+       inputs sha256:df68937bd583a3237f54cd9245658139b7e13c14ba4b3cdcc39d8cab68e8fb50 */
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0087917093;
@@ -63,166 +63,166 @@
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0111624680, 0.0136953732, 0.0190213812, 0.0235822600, 0.0302247642, 0.0542856779, 0.1068110612, 0.2221826671, 0.4759967934, 1.0346222348", \
-                        "0.0187997986, 0.0226119251, 0.0290634849, 0.0335287837, 0.0401180024, 0.0642434214, 0.1169067019, 0.2323826038, 0.4862692834, 1.0449405842", \
-                        "0.0247802717, 0.0299901461, 0.0387054929, 0.0448652869, 0.0526037300, 0.0766932336, 0.1293297962, 0.2448505968, 0.4987761612, 1.0574785414", \
-                        "0.0332383119, 0.0403254596, 0.0523015387, 0.0607396752, 0.0712372699, 0.1003945680, 0.1528410689, 0.2682953614, 0.5222488373, 1.0809576069", \
-                        "0.0458804030, 0.0552162416, 0.0713772785, 0.0829489906, 0.0974000660, 0.1371591654, 0.1974170103, 0.3124725641, 0.5662643832, 1.1249478120", \
-                        "0.0657898318, 0.0778445652, 0.0990387063, 0.1144939562, 0.1340973505, 0.1887609673, 0.2707181176, 0.3959030073, 0.6490484794, 1.2074261017", \
-                        "0.0984437258, 0.1137846243, 0.1411504090, 0.1613161409, 0.1871685283, 0.2610058308, 0.3737483862, 0.5412495304, 0.8050485088, 1.3623895578", \
-                        "0.1225196717, 0.1396500459, 0.1705891974, 0.1935134476, 0.2230040692, 0.3079450739, 0.4396796066, 0.6359985148, 0.9291224134, 1.4852656666", \
-                        "0.1543568970, 0.1732720614, 0.2080494110, 0.2340300223, 0.2675733636, 0.3647962088, 0.5177491260, 0.7481167070, 1.0892425253, 1.6539464457");
+                    values ("0.0111624680, 0.0136953731, 0.0190213784, 0.0235822608, 0.0302247642, 0.0542856779, 0.1068110611, 0.2221826668, 0.4759967935, 1.0346222348", \
+                        "0.0187998810, 0.0226122881, 0.0290634698, 0.0335287780, 0.0401180004, 0.0642434214, 0.1169067018, 0.2323826036, 0.4862692833, 1.0449405842", \
+                        "0.0247800933, 0.0299900566, 0.0387057847, 0.0448652891, 0.0526038952, 0.0766932753, 0.1293297961, 0.2448505967, 0.4987761612, 1.0574785414", \
+                        "0.0332382903, 0.0403254824, 0.0523018491, 0.0607392483, 0.0712370377, 0.1003944417, 0.1528410689, 0.2682953613, 0.5222488373, 1.0809576069", \
+                        "0.0458804405, 0.0552170017, 0.0713774901, 0.0829486366, 0.0974001447, 0.1371584251, 0.1974169622, 0.3124725641, 0.5662646033, 1.1249478120", \
+                        "0.0657898332, 0.0778445669, 0.0990388309, 0.1144944437, 0.1340981174, 0.1887639404, 0.2707182456, 0.3959030647, 0.6490484794, 1.2074261017", \
+                        "0.0984440177, 0.1137863688, 0.1411502700, 0.1613148386, 0.1871673157, 0.2610026059, 0.3737478409, 0.5412449004, 0.8050485088, 1.3623895578", \
+                        "0.1225200669, 0.1396508116, 0.1705898890, 0.1935130543, 0.2230010380, 0.3079450418, 0.4396801907, 0.6360080792, 0.9291224134, 1.4852656666", \
+                        "0.1543572964, 0.1732704603, 0.2080504369, 0.2340315255, 0.2675739542, 0.3647909440, 0.5177548748, 0.7481006205, 1.0892426516, 1.6539464457");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
                     values ("0.0108757365, 0.0134169362, 0.0186629313, 0.0230878251, 0.0294725199, 0.0524054554, 0.1022751735, 0.2117169540, 0.4524550120, 0.9822740786", \
-                        "0.0151538259, 0.0189821215, 0.0256226795, 0.0303489341, 0.0367662751, 0.0599342794, 0.1100506480, 0.2196421953, 0.4604546310, 0.9903150851", \
-                        "0.0169183605, 0.0220970625, 0.0310631356, 0.0375231822, 0.0456602956, 0.0695063047, 0.1196658559, 0.2293582008, 0.4702354293, 1.0001372197", \
-                        "0.0171026537, 0.0241063120, 0.0362667662, 0.0450280644, 0.0560778595, 0.0870125087, 0.1380213065, 0.2476688460, 0.4885922415, 1.0185227602", \
-                        "0.0139250264, 0.0231439123, 0.0393645188, 0.0511833015, 0.0661596342, 0.1082157527, 0.1724100756, 0.2823836175, 0.5231177253, 1.0530070425", \
-                        "0.0040074818, 0.0159968651, 0.0371373098, 0.0526912216, 0.0726306982, 0.1294344318, 0.2167484403, 0.3485171200, 0.5883326105, 1.1177853662", \
-                        "-0.0192446782, -0.0038253595, 0.0235175561, 0.0436701590, 0.0696122798, 0.1447861778, 0.2628052872, 0.4420455175, 0.7122748364, 1.2399273572", \
-                        "-0.0393586472, -0.0220391055, 0.0089547325, 0.0318604387, 0.0613584748, 0.1471325732, 0.2834730766, 0.4922894950, 0.8060969583, 1.3372105302", \
-                        "-0.0679892117, -0.0487413548, -0.0137813157, 0.0122138202, 0.0457406841, 0.1433461966, 0.2999178730, 0.5425979495, 0.9085705218, 1.4713327208");
+                        "0.0151539533, 0.0189827879, 0.0256226259, 0.0303486915, 0.0367667712, 0.0599342794, 0.1100506480, 0.2196421953, 0.4604546310, 0.9903150851", \
+                        "0.0169184167, 0.0220971242, 0.0310632346, 0.0375231678, 0.0456603952, 0.0695067099, 0.1196658559, 0.2293582008, 0.4702354293, 1.0001372197", \
+                        "0.0171022546, 0.0241066111, 0.0362666360, 0.0450269787, 0.0560789592, 0.0870122386, 0.1380213065, 0.2476688460, 0.4885922415, 1.0185227602", \
+                        "0.0139245392, 0.0231431821, 0.0393643825, 0.0511827157, 0.0661589064, 0.1082165821, 0.1724084932, 0.2823836175, 0.5231177253, 1.0530070425", \
+                        "0.0040074820, 0.0159953688, 0.0371368472, 0.0526929592, 0.0726306652, 0.1294347807, 0.2167480231, 0.3485152849, 0.5883326105, 1.1177853662", \
+                        "-0.0192446247, -0.0038260236, 0.0235178257, 0.0436700072, 0.0696129876, 0.1447856742, 0.2628102770, 0.4420461375, 0.7122749120, 1.2399273572", \
+                        "-0.0393570335, -0.0220402338, 0.0089551520, 0.0318602721, 0.0613590161, 0.1471344474, 0.2834743941, 0.4922881428, 0.8060933963, 1.3372105302", \
+                        "-0.0679892369, -0.0487389207, -0.0137809970, 0.0122144844, 0.0457374232, 0.1433405522, 0.2999161757, 0.5426012001, 0.9085689862, 1.4713327208");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0062515311, 0.0094579730, 0.0165164298, 0.0227673240, 0.0320363405, 0.0661713970, 0.1412842018, 0.3066130815, 0.6705191335, 1.4715386647", \
-                        "0.0115716606, 0.0143442458, 0.0191052592, 0.0242313120, 0.0325427694, 0.0661714803, 0.1412894823, 0.3066340849, 0.6705766593, 1.4715638050", \
-                        "0.0161160491, 0.0196621327, 0.0259752957, 0.0303117212, 0.0370888441, 0.0670392487, 0.1412876183, 0.3066256545, 0.6705622638, 1.4715950433", \
-                        "0.0231941041, 0.0280253414, 0.0361563105, 0.0420096166, 0.0495839424, 0.0747420956, 0.1422529207, 0.3066349252, 0.6705662808, 1.4715941833", \
-                        "0.0338593905, 0.0403985702, 0.0516502871, 0.0595643936, 0.0694185966, 0.0975977850, 0.1545786330, 0.3072223253, 0.6705709990, 1.4715894136", \
-                        "0.0511760760, 0.0593874743, 0.0743842102, 0.0853454358, 0.0990394157, 0.1364607659, 0.1950640253, 0.3256770514, 0.6705624900, 1.4715939699", \
-                        "0.0812099176, 0.0908678149, 0.1095357436, 0.1238210406, 0.1423460562, 0.1943479451, 0.2715878952, 0.3947049214, 0.6953755271, 1.4715862594", \
-                        "0.1043634025, 0.1145031446, 0.1348699026, 0.1507978111, 0.1717879310, 0.2324485271, 0.3233388635, 0.4606734640, 0.7364221589, 1.4746891118", \
-                        "0.1358849476, 0.1461997804, 0.1680130851, 0.1855427169, 0.2089750756, 0.2786723765, 0.3859620782, 0.5441428175, 0.8101332011, 1.4999216215");
+                    values ("0.0062515311, 0.0094579730, 0.0165164297, 0.0227673240, 0.0320363405, 0.0661713970, 0.1412842018, 0.3066130815, 0.6705191335, 1.4715386647", \
+                        "0.0115730958, 0.0143432788, 0.0191056773, 0.0242309569, 0.0325418102, 0.0661714803, 0.1412894823, 0.3066340849, 0.6705766593, 1.4715638050", \
+                        "0.0161167861, 0.0196636721, 0.0259735151, 0.0303117217, 0.0370889993, 0.0670378143, 0.1412876183, 0.3066256545, 0.6705622638, 1.4715950433", \
+                        "0.0231955414, 0.0280271879, 0.0361572634, 0.0420069214, 0.0495839346, 0.0747414843, 0.1422529207, 0.3066349252, 0.6705662808, 1.4715941833", \
+                        "0.0338593201, 0.0403954454, 0.0516486342, 0.0595650459, 0.0694139384, 0.0975981162, 0.1545778853, 0.3072223253, 0.6705710000, 1.4715894136", \
+                        "0.0511788209, 0.0593874782, 0.0743842128, 0.0853425621, 0.0990410793, 0.1364630041, 0.1950656046, 0.3256680029, 0.6705624900, 1.4715939699", \
+                        "0.0812186505, 0.0908689464, 0.1095390502, 0.1238226797, 0.1423506616, 0.1943318579, 0.2715934036, 0.3946791510, 0.6953755271, 1.4715862594", \
+                        "0.1043606784, 0.1145012900, 0.1348640006, 0.1507984037, 0.1717890434, 0.2324468282, 0.3233395456, 0.4607079610, 0.7364221589, 1.4746891118", \
+                        "0.1358853954, 0.1462020219, 0.1680088331, 0.1855414981, 0.2089782693, 0.2786699764, 0.3859506509, 0.5441948474, 0.8101330475, 1.4999216215");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
                     values ("0.0051132502, 0.0079010960, 0.0140444060, 0.0194902977, 0.0275730852, 0.0573603564, 0.1229318175, 0.2672642531, 0.5849443965, 1.2842107881", \
-                        "0.0095346247, 0.0122692072, 0.0169514945, 0.0212797113, 0.0283611325, 0.0573653395, 0.1229313503, 0.2672709583, 0.5849895298, 1.2842100967", \
-                        "0.0139417953, 0.0176126170, 0.0238475340, 0.0283542755, 0.0341585837, 0.0590876650, 0.1229290102, 0.2672537266, 0.5849927813, 1.2842248549", \
-                        "0.0203977492, 0.0255332372, 0.0340631495, 0.0400785856, 0.0476500524, 0.0698377300, 0.1256100045, 0.2672723329, 0.5849972984, 1.2842008735", \
-                        "0.0301603130, 0.0370106048, 0.0487702804, 0.0570879319, 0.0674194614, 0.0960841917, 0.1442102610, 0.2703953622, 0.5849611580, 1.2842223170", \
-                        "0.0465350260, 0.0550261798, 0.0702470034, 0.0814560832, 0.0956555104, 0.1349614551, 0.1943113324, 0.3008772705, 0.5874779785, 1.2842042594", \
-                        "0.0754554601, 0.0855097140, 0.1042169621, 0.1183863636, 0.1368740479, 0.1903015281, 0.2715098253, 0.3934561036, 0.6343342042, 1.2848152205", \
-                        "0.0979129241, 0.1085206514, 0.1289771458, 0.1446932639, 0.1653721878, 0.2264944103, 0.3216338159, 0.4635238972, 0.6953612768, 1.3014574570", \
-                        "0.1286702992, 0.1394507876, 0.1614728512, 0.1787560626, 0.2017036558, 0.2706802203, 0.3813505805, 0.5474716021, 0.7971933042, 1.3510451504");
+                        "0.0095343435, 0.0122695288, 0.0169512363, 0.0212806536, 0.0283604737, 0.0573653395, 0.1229313503, 0.2672709583, 0.5849895298, 1.2842100967", \
+                        "0.0139417939, 0.0176120876, 0.0238480045, 0.0283550787, 0.0341605001, 0.0590864212, 0.1229290102, 0.2672537266, 0.5849927813, 1.2842248549", \
+                        "0.0203982429, 0.0255321132, 0.0340635412, 0.0400820665, 0.0476438351, 0.0698379591, 0.1256100045, 0.2672723329, 0.5849972984, 1.2842008735", \
+                        "0.0301611238, 0.0370134165, 0.0487707204, 0.0570882449, 0.0674266602, 0.0960736481, 0.1442170852, 0.2703953622, 0.5849611580, 1.2842223170", \
+                        "0.0465350982, 0.0550304944, 0.0702480259, 0.0814518765, 0.0956555452, 0.1349534993, 0.1943327631, 0.3008809351, 0.5874779785, 1.2842042594", \
+                        "0.0754578126, 0.0855068108, 0.1042155368, 0.1183918550, 0.1368758005, 0.1903114762, 0.2715220438, 0.3934667987, 0.6343464033, 1.2848152205", \
+                        "0.0979163623, 0.1085140637, 0.1289757791, 0.1446878753, 0.1653645449, 0.2264953456, 0.3216294915, 0.4634948873, 0.6953515862, 1.3014574570", \
+                        "0.1286706429, 0.1394631989, 0.1614748447, 0.1787629400, 0.2017134836, 0.2706841938, 0.3813879079, 0.5474711021, 0.7971864585, 1.3510451504");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0001215142, 0.0001642532, 0.0002430716, 0.0003130728, 0.0004178443, 0.0008190661, 0.0016725493, 0.0035435423, 0.0076586398, 0.0167134496", \
-                        "0.0003048825, 0.0003111645, 0.0003416881, 0.0003783078, 0.0004839397, 0.0008679910, 0.0017434136, 0.0036177432, 0.0077336468, 0.0167880068", \
-                        "0.0005930488, 0.0005839412, 0.0005911832, 0.0005984839, 0.0006461776, 0.0009555156, 0.0018332314, 0.0037095157, 0.0078273201, 0.0168860493", \
-                        "0.0013497358, 0.0011742485, 0.0011011602, 0.0011033300, 0.0010863013, 0.0011903788, 0.0020071048, 0.0038838314, 0.0080042807, 0.0170633023", \
-                        "0.0033524062, 0.0028970118, 0.0023419123, 0.0021801310, 0.0020513719, 0.0020498464, 0.0022987104, 0.0042162351, 0.0083357083, 0.0173954483", \
-                        "0.0083461759, 0.0070629517, 0.0057393407, 0.0050454385, 0.0044424665, 0.0038382217, 0.0038766459, 0.0047542892, 0.0089641525, 0.0180223327", \
-                        "0.0185000397, 0.0165805141, 0.0136686057, 0.0120256650, 0.0107524904, 0.0081550962, 0.0071296877, 0.0073526567, 0.0099482802, 0.0192030619", \
-                        "0.0267054284, 0.0248077799, 0.0213734435, 0.0187136751, 0.0163497334, 0.0125390507, 0.0104006031, 0.0098487901, 0.0111597949, 0.0201410173", \
-                        "0.0381807448, 0.0358902026, 0.0315834168, 0.0292241235, 0.0254320392, 0.0195004245, 0.0147541510, 0.0138054807, 0.0140173273, 0.0214418370");
+                    values ("0.0001213222, 0.0001607429, 0.0002453194, 0.0003257014, 0.0004573572, 0.0008444910, 0.0017254703, 0.0036542681, 0.0080651697, 0.0175967197", \
+                        "0.0003354812, 0.0003468814, 0.0003711240, 0.0004114991, 0.0005274562, 0.0009515364, 0.0018345953, 0.0038092220, 0.0081427928, 0.0176759040", \
+                        "0.0006481366, 0.0006090501, 0.0006257346, 0.0006446475, 0.0006949364, 0.0010486864, 0.0019288144, 0.0039058293, 0.0082420120, 0.0177767239", \
+                        "0.0013553732, 0.0012827187, 0.0011802036, 0.0011533086, 0.0011555917, 0.0012834863, 0.0021142532, 0.0040898959, 0.0084281229, 0.0179643222", \
+                        "0.0034317983, 0.0028854077, 0.0025523437, 0.0023905698, 0.0022987203, 0.0021409277, 0.0024312059, 0.0044447650, 0.0087797005, 0.0183158305", \
+                        "0.0083017212, 0.0072017427, 0.0057018842, 0.0051447050, 0.0048415246, 0.0043045079, 0.0040481716, 0.0050290140, 0.0092514918, 0.0189799909", \
+                        "0.0183302713, 0.0164780235, 0.0141924213, 0.0123126000, 0.0106866277, 0.0089053141, 0.0079932427, 0.0076728035, 0.0105188671, 0.0198153315", \
+                        "0.0269922213, 0.0241115051, 0.0212688340, 0.0194324417, 0.0170548080, 0.0128239765, 0.0111993212, 0.0103213207, 0.0115794103, 0.0208030816", \
+                        "0.0385778065, 0.0355519313, 0.0313833329, 0.0290835961, 0.0264164424, 0.0194228530, 0.0161523650, 0.0145163195, 0.0146069985, 0.0221770353");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0001202018, 0.0001527997, 0.0002183156, 0.0002772639, 0.0003665661, 0.0006843639, 0.0013956317, 0.0029578376, 0.0063938977, 0.0139597741", \
-                        "0.0002524475, 0.0002753093, 0.0002900631, 0.0003309877, 0.0004236181, 0.0007569287, 0.0014564599, 0.0030208080, 0.0064590452, 0.0140226596", \
-                        "0.0004838714, 0.0004531047, 0.0004701552, 0.0005031264, 0.0005282031, 0.0008282318, 0.0015298657, 0.0030966146, 0.0065365361, 0.0141031923", \
-                        "0.0013213422, 0.0010948470, 0.0009002579, 0.0008640162, 0.0008949335, 0.0010060387, 0.0016655950, 0.0032371023, 0.0066796311, 0.0142484591", \
-                        "0.0035072535, 0.0028930737, 0.0022361376, 0.0019282489, 0.0017643095, 0.0016930020, 0.0019574794, 0.0034970337, 0.0069468409, 0.0145198577", \
-                        "0.0075900608, 0.0070457630, 0.0057423076, 0.0049777018, 0.0042544780, 0.0033067756, 0.0032132450, 0.0040582536, 0.0074401049, 0.0150243285", \
-                        "0.0158208977, 0.0149447488, 0.0135790878, 0.0125214805, 0.0107427098, 0.0077581292, 0.0061296842, 0.0061200611, 0.0085142203, 0.0159550344", \
-                        "0.0226464946, 0.0212677738, 0.0194017673, 0.0185821344, 0.0170192745, 0.0122854643, 0.0087509887, 0.0081326337, 0.0090980062, 0.0166814291", \
-                        "0.0321515995, 0.0305067098, 0.0283786346, 0.0265212819, 0.0252591190, 0.0194276744, 0.0138731157, 0.0109344972, 0.0117167506, 0.0176749981");
+                    values ("0.0001370272, 0.0001799937, 0.0002581411, 0.0003243355, 0.0004160392, 0.0008271385, 0.0016886607, 0.0035773107, 0.0075849043, 0.0165555958", \
+                        "0.0002891582, 0.0003051023, 0.0003213991, 0.0003732179, 0.0004785785, 0.0008606566, 0.0017255172, 0.0035825053, 0.0076604419, 0.0166315958", \
+                        "0.0005891286, 0.0005648871, 0.0005619647, 0.0005850352, 0.0006113982, 0.0009426252, 0.0018109594, 0.0036713217, 0.0077522416, 0.0167219835", \
+                        "0.0017271722, 0.0013243476, 0.0011088952, 0.0010740992, 0.0010788468, 0.0011659821, 0.0019746376, 0.0038368261, 0.0079190790, 0.0168943155", \
+                        "0.0042934899, 0.0037407981, 0.0026890184, 0.0023307331, 0.0020877971, 0.0020836134, 0.0023355245, 0.0041506302, 0.0082371147, 0.0172160577", \
+                        "0.0093702494, 0.0085762792, 0.0073952858, 0.0063170640, 0.0051068376, 0.0039047695, 0.0039482344, 0.0048420167, 0.0090005866, 0.0178152342", \
+                        "0.0194216087, 0.0184164921, 0.0161590982, 0.0153077998, 0.0138324080, 0.0093165742, 0.0072204237, 0.0075012862, 0.0101510763, 0.0192996925", \
+                        "0.0272275817, 0.0266595316, 0.0239513207, 0.0221112893, 0.0203552695, 0.0156173556, 0.0107529648, 0.0100458694, 0.0110939338, 0.0202041950", \
+                        "0.0386200328, 0.0374189819, 0.0349533599, 0.0327407028, 0.0300637672, 0.0250628016, 0.0166807275, 0.0135985976, 0.0143208514, 0.0214502130");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0005795208, 0.0007392191, 0.0010532802, 0.0013101026, 0.0016752859, 0.0029743831, 0.0057903172, 0.0117435057, 0.0250765662, 0.0544204468", \
-                        "0.0016532139, 0.0017188053, 0.0018080790, 0.0018617061, 0.0021636192, 0.0035060034, 0.0063510349, 0.0125433488, 0.0256489600, 0.0549943859", \
-                        "0.0029466835, 0.0030490001, 0.0031943825, 0.0032805107, 0.0033711045, 0.0041436233, 0.0070247613, 0.0132393262, 0.0263437296, 0.0556950555", \
-                        "0.0051117957, 0.0053592394, 0.0056614607, 0.0058203517, 0.0059844645, 0.0063224476, 0.0082632333, 0.0145277516, 0.0281620218, 0.0570008951", \
-                        "0.0086366758, 0.0091159994, 0.0098181384, 0.0102046181, 0.0105762746, 0.0112554808, 0.0119101755, 0.0168941838, 0.0306007135, 0.0605643908", \
-                        "0.0146558871, 0.0154134928, 0.0166266888, 0.0174152686, 0.0182759630, 0.0199024139, 0.0212290221, 0.0226078863, 0.0350837107, 0.0651586200", \
-                        "0.0252242318, 0.0263948043, 0.0282403472, 0.0294877904, 0.0309784163, 0.0344626699, 0.0376305820, 0.0401097147, 0.0434074194, 0.0736246506", \
-                        "0.0332798425, 0.0347366154, 0.0370023187, 0.0385242214, 0.0403599509, 0.0449614802, 0.0497807338, 0.0535420251, 0.0567426551, 0.0802000821", \
-                        "0.0440675348, 0.0458739687, 0.0486639324, 0.0505193269, 0.0527515726, 0.0585327710, 0.0654491245, 0.0712978740, 0.0758398624, 0.0890514069");
+                    values ("0.0007034847, 0.0008972010, 0.0012524955, 0.0015577775, 0.0019917950, 0.0035354558, 0.0068812124, 0.0142199299, 0.0303619007, 0.0658879049", \
+                        "0.0019707335, 0.0020485803, 0.0021550888, 0.0022238308, 0.0026258549, 0.0042538550, 0.0077040182, 0.0152126163, 0.0316961918, 0.0679575845", \
+                        "0.0035109342, 0.0036336065, 0.0038069407, 0.0039096436, 0.0040178370, 0.0050285330, 0.0085222948, 0.0160583242, 0.0325565845, 0.0688257017", \
+                        "0.0060890280, 0.0063820177, 0.0067439960, 0.0069347746, 0.0071309969, 0.0075352893, 0.0100273223, 0.0176235420, 0.0341564321, 0.0704415807", \
+                        "0.0103026069, 0.0106462922, 0.0116922724, 0.0121518410, 0.0125967485, 0.0134111223, 0.0141934631, 0.0204991910, 0.0371187961, 0.0734525352", \
+                        "0.0175054695, 0.0183988865, 0.0194246298, 0.0203320177, 0.0217658803, 0.0237037862, 0.0252962516, 0.0269767592, 0.0425679009, 0.0790344890", \
+                        "0.0301607186, 0.0315423501, 0.0337194874, 0.0351889412, 0.0361938753, 0.0410416270, 0.0448227663, 0.0477952819, 0.0528634737, 0.0893223040", \
+                        "0.0390078063, 0.0415316599, 0.0442057750, 0.0460010350, 0.0481621866, 0.0535685359, 0.0592834595, 0.0637946967, 0.0676248383, 0.0973122807", \
+                        "0.0516766026, 0.0548732706, 0.0581661233, 0.0603564338, 0.0629884664, 0.0683781763, 0.0779378087, 0.0849304814, 0.0903805481, 0.1080698734");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0007223493, 0.0009259456, 0.0013263075, 0.0016540383, 0.0021206606, 0.0037832137, 0.0073898709, 0.0156319571, 0.0334122379, 0.0725458488", \
-                        "0.0019067315, 0.0019796976, 0.0020723709, 0.0021839446, 0.0026989853, 0.0044119063, 0.0080520497, 0.0159828690, 0.0341158844, 0.0732500265", \
-                        "0.0034042252, 0.0035158989, 0.0036759071, 0.0037693805, 0.0038675584, 0.0051684939, 0.0088494436, 0.0168052069, 0.0349697702, 0.0741119466", \
-                        "0.0059827081, 0.0062341162, 0.0065421822, 0.0067091111, 0.0068834031, 0.0072458285, 0.0103194667, 0.0183303881, 0.0357891742, 0.0757159102", \
-                        "0.0101995898, 0.0107403963, 0.0114757679, 0.0118632831, 0.0122363257, 0.0129387832, 0.0136757031, 0.0211381326, 0.0386739951, 0.0770492644", \
-                        "0.0172743544, 0.0182059532, 0.0196270950, 0.0204914599, 0.0213870195, 0.0230165677, 0.0243833867, 0.0262973340, 0.0439925924, 0.0824845207", \
-                        "0.0295220858, 0.0310085232, 0.0333213728, 0.0348368491, 0.0365709596, 0.0402884694, 0.0434624254, 0.0460255764, 0.0537587439, 0.0925186643", \
-                        "0.0387936389, 0.0406560459, 0.0435384509, 0.0454424293, 0.0476746286, 0.0528540401, 0.0577541081, 0.0615666730, 0.0650736902, 0.1003269068", \
-                        "0.0511607991, 0.0534853665, 0.0570624193, 0.0594228624, 0.0622189152, 0.0690578365, 0.0763559704, 0.0822150210, 0.0869569981, 0.1108520490");
+                    values ("0.0007139489, 0.0009161412, 0.0013399266, 0.0016720163, 0.0021447583, 0.0038283880, 0.0074795721, 0.0154894296, 0.0331077741, 0.0718831100", \
+                        "0.0019076274, 0.0019790777, 0.0020700875, 0.0021974195, 0.0026657146, 0.0043657997, 0.0079793974, 0.0158513756, 0.0331355618, 0.0711612641", \
+                        "0.0034072740, 0.0035166563, 0.0036732604, 0.0037647202, 0.0038612219, 0.0051040131, 0.0087571250, 0.0166538278, 0.0339511907, 0.0719826968", \
+                        "0.0060077388, 0.0062475356, 0.0065441384, 0.0067064387, 0.0068760587, 0.0072313012, 0.0101919265, 0.0181413214, 0.0354692200, 0.0735162437", \
+                        "0.0102842041, 0.0110238925, 0.0115130324, 0.0118830335, 0.0122409467, 0.0129213065, 0.0136432374, 0.0208836993, 0.0382858745, 0.0763736749", \
+                        "0.0174540679, 0.0183783751, 0.0201634882, 0.0210145422, 0.0214622975, 0.0230203771, 0.0243446179, 0.0263639235, 0.0434798486, 0.0816789775", \
+                        "0.0298591696, 0.0313431575, 0.0336474764, 0.0351457374, 0.0375735241, 0.0404169458, 0.0434530919, 0.0459432727, 0.0530565737, 0.0914794298", \
+                        "0.0400275619, 0.0411119126, 0.0439911089, 0.0458870565, 0.0480959586, 0.0531276468, 0.0578094895, 0.0614856950, 0.0649155519, 0.0991083395", \
+                        "0.0528042828, 0.0541034175, 0.0576808841, 0.0600398982, 0.0628247927, 0.0709232895, 0.0765485070, 0.0821651013, 0.0867857756, 0.1093963814");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0000740890, 0.0001321800, 0.0002471982, 0.0003495295, 0.0005012519, 0.0010596119, 0.0022890275, 0.0049954590, 0.0109524757, 0.0240773547", \
-                        "0.0000480464, 0.0000600933, 0.0001297069, 0.0002549740, 0.0004379532, 0.0010592627, 0.0022892318, 0.0049973331, 0.0109569396, 0.0240748347", \
-                        "0.0001804129, 0.0001219867, 0.0001081544, 0.0001094134, 0.0002874862, 0.0009543478, 0.0022883419, 0.0049955715, 0.0109533597, 0.0240774312", \
-                        "0.0005402898, 0.0005147703, 0.0003853372, 0.0002872011, 0.0002390064, 0.0006708543, 0.0021350437, 0.0049992320, 0.0109619504, 0.0240781631", \
-                        "0.0007933536, 0.0010305020, 0.0011315579, 0.0010387536, 0.0008444309, 0.0005146725, 0.0016024756, 0.0048257795, 0.0109625752, 0.0240783576", \
-                        "0.0006546717, 0.0012322019, 0.0019755712, 0.0022214283, 0.0022561417, 0.0016285744, 0.0010085371, 0.0038097085, 0.0108837260, 0.0240767838", \
-                        "0.0004044970, 0.0008858892, 0.0022340052, 0.0031013915, 0.0038585570, 0.0042856866, 0.0028551788, 0.0023394557, 0.0089734998, 0.0240721714", \
-                        "0.0007613001, 0.0006238434, 0.0020138589, 0.0031251624, 0.0044504227, 0.0059878961, 0.0050237546, 0.0028044232, 0.0076182052, 0.0232347868", \
-                        "0.0016899037, 0.0008745330, 0.0015435166, 0.0028364745, 0.0044455492, 0.0076078178, 0.0078719716, 0.0047054072, 0.0059669442, 0.0209117453");
+                    values ("0.0000783591, 0.0001390640, 0.0002600662, 0.0003678043, 0.0005274356, 0.0011155581, 0.0024094117, 0.0052582368, 0.0115272996, 0.0253433485", \
+                        "0.0000570362, 0.0000613280, 0.0001459025, 0.0002647683, 0.0004528000, 0.0011155770, 0.0024100138, 0.0052609709, 0.0115366593, 0.0253390895", \
+                        "0.0002288537, 0.0001451687, 0.0001064285, 0.0001091374, 0.0002975454, 0.0009848215, 0.0024096547, 0.0052594888, 0.0115320531, 0.0253475372", \
+                        "0.0006695188, 0.0006583036, 0.0004886953, 0.0003392939, 0.0002583519, 0.0007180254, 0.0022479311, 0.0052607674, 0.0115351559, 0.0253427682", \
+                        "0.0009039790, 0.0012419331, 0.0014099479, 0.0013403664, 0.0010659648, 0.0005707189, 0.0017516959, 0.0050794196, 0.0115352532, 0.0253378598", \
+                        "0.0007668961, 0.0014367703, 0.0023363117, 0.0028143696, 0.0028113394, 0.0020528670, 0.0010654016, 0.0040825496, 0.0114557788, 0.0253394532", \
+                        "0.0004940718, 0.0010495641, 0.0026144290, 0.0036081366, 0.0045684941, 0.0053518503, 0.0036605934, 0.0023543526, 0.0096286564, 0.0253463135", \
+                        "0.0007465213, 0.0008235067, 0.0023116440, 0.0036563922, 0.0051826400, 0.0075967693, 0.0063318374, 0.0033461945, 0.0081159502, 0.0244489032", \
+                        "0.0014818056, 0.0008966596, 0.0018434575, 0.0032529221, 0.0051959420, 0.0090096529, 0.0098507009, 0.0059612946, 0.0059863258, 0.0224550372");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0000655238, 0.0001104973, 0.0002068689, 0.0002924461, 0.0004191541, 0.0008859230, 0.0019136092, 0.0041763597, 0.0091576571, 0.0201304277", \
-                        "0.0000500969, 0.0000247818, 0.0001309957, 0.0002234928, 0.0003673957, 0.0008858309, 0.0019142245, 0.0041787914, 0.0091623786, 0.0201316545", \
-                        "0.0001422561, 0.0000977961, 0.0001055874, 0.0001084201, 0.0002589532, 0.0008025122, 0.0019135373, 0.0041761369, 0.0091569307, 0.0201298272", \
-                        "0.0005746461, 0.0005007328, 0.0003224083, 0.0002555357, 0.0002352710, 0.0006029147, 0.0017953973, 0.0041806845, 0.0091652617, 0.0201315425", \
-                        "0.0011371248, 0.0013043903, 0.0011678671, 0.0009773383, 0.0007673552, 0.0005108380, 0.0014294207, 0.0040539188, 0.0091662417, 0.0201330743", \
-                        "0.0016033347, 0.0021702595, 0.0025955708, 0.0025958831, 0.0023667183, 0.0015040816, 0.0010096551, 0.0033725386, 0.0091338248, 0.0201311244", \
-                        "0.0012007151, 0.0025737792, 0.0040424096, 0.0046532713, 0.0050721092, 0.0044740595, 0.0027626774, 0.0023348469, 0.0079029913, 0.0201290392", \
-                        "0.0013272716, 0.0021971081, 0.0045312722, 0.0056376498, 0.0063753102, 0.0069122738, 0.0047697768, 0.0029158636, 0.0068288334, 0.0194975088", \
-                        "0.0026431530, 0.0016926298, 0.0046306917, 0.0063360804, 0.0079404992, 0.0098123874, 0.0081037231, 0.0049897495, 0.0055711675, 0.0183456373");
+                    values ("0.0000786357, 0.0001308638, 0.0002452176, 0.0003467970, 0.0004970530, 0.0010511855, 0.0022697465, 0.0049530091, 0.0108615678, 0.0238737926", \
+                        "0.0000548522, 0.0000292182, 0.0001518886, 0.0002736912, 0.0004472327, 0.0010512996, 0.0022699179, 0.0049571343, 0.0108714079, 0.0238790998", \
+                        "0.0001227460, 0.0000933982, 0.0001301185, 0.0001391000, 0.0003161856, 0.0009738499, 0.0022711553, 0.0049530724, 0.0108603873, 0.0238770713", \
+                        "0.0005177059, 0.0004350265, 0.0002839412, 0.0002396836, 0.0002477332, 0.0007029765, 0.0021346107, 0.0049575684, 0.0108706710, 0.0238753040", \
+                        "0.0011570569, 0.0012180169, 0.0010482142, 0.0008563220, 0.0006766608, 0.0005188784, 0.0016341388, 0.0048155149, 0.0108703729, 0.0238756665", \
+                        "0.0016986479, 0.0021874644, 0.0024933354, 0.0023272983, 0.0021346472, 0.0013321895, 0.0010852187, 0.0039271247, 0.0108431961, 0.0238756675", \
+                        "0.0014535713, 0.0028499400, 0.0040949062, 0.0046438497, 0.0048774095, 0.0040348803, 0.0024105833, 0.0027017196, 0.0092097683, 0.0238758678", \
+                        "0.0016510866, 0.0024179323, 0.0049206375, 0.0057080056, 0.0063625343, 0.0061860664, 0.0042586477, 0.0027243783, 0.0079199372, 0.0231639582", \
+                        "0.0033935285, 0.0022652332, 0.0051424663, 0.0068766752, 0.0080266730, 0.0093990201, 0.0072915778, 0.0043423736, 0.0065877739, 0.0213794502");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0002120128, 0.0004248741, 0.0007722230, 0.0010806027, 0.0015374235, 0.0032214001, 0.0069275542, 0.0150855259, 0.0330373176, 0.0725727673", \
-                        "0.0000768003, 0.0001059261, 0.0001878350, 0.0005753791, 0.0011804279, 0.0032205581, 0.0069275673, 0.0150807989, 0.0330348357, 0.0725679627", \
-                        "0.0001396125, 0.0001519914, 0.0001982089, 0.0002376337, 0.0003934499, 0.0025274920, 0.0069258353, 0.0150850629, 0.0330348111, 0.0725689692", \
-                        "0.0003042013, 0.0003737155, 0.0003889038, 0.0003924267, 0.0004324486, 0.0010590574, 0.0057348000, 0.0150822760, 0.0330361046, 0.0725696313", \
-                        "0.0002387304, 0.0005434280, 0.0008263891, 0.0008923160, 0.0008934824, 0.0009184482, 0.0029817037, 0.0132526966, 0.0330395224, 0.0725674722", \
-                        "0.0002880989, 0.0003210080, 0.0010370737, 0.0014266398, 0.0017160970, 0.0018626589, 0.0018664846, 0.0082447539, 0.0306622670, 0.0725696897", \
-                        "0.0014022939, 0.0006420106, 0.0006212370, 0.0012919278, 0.0021762632, 0.0035063754, 0.0036546829, 0.0037645005, 0.0215398788, 0.0704657907", \
-                        "0.0027047307, 0.0014033965, 0.0005877772, 0.0009261227, 0.0019232860, 0.0043521654, 0.0052449352, 0.0049294264, 0.0138760049, 0.0633139837", \
-                        "0.0045973937, 0.0029474331, 0.0011785147, 0.0008395627, 0.0014412686, 0.0046666012, 0.0070749278, 0.0069355531, 0.0077214189, 0.0534463551");
+                    values ("0.0002526165, 0.0005250143, 0.0009348966, 0.0013082343, 0.0018613564, 0.0038999383, 0.0083876487, 0.0182616248, 0.0399928467, 0.0878576749", \
+                        "0.0000964144, 0.0001342045, 0.0002287240, 0.0006699020, 0.0013738149, 0.0038197790, 0.0083855925, 0.0182594976, 0.0399946063, 0.0878583920", \
+                        "0.0001791254, 0.0001984945, 0.0002459941, 0.0003001236, 0.0004766547, 0.0029421639, 0.0083822758, 0.0182666990, 0.0399931363, 0.0878625961", \
+                        "0.0003821912, 0.0004692905, 0.0004959744, 0.0005122646, 0.0005526019, 0.0012591757, 0.0068032049, 0.0182593117, 0.0392148216, 0.0878578826", \
+                        "0.0002886214, 0.0006412464, 0.0010519317, 0.0011239922, 0.0011354135, 0.0011733591, 0.0035359922, 0.0157242216, 0.0399956331, 0.0878582810", \
+                        "0.0002874596, 0.0004048779, 0.0012509928, 0.0017187627, 0.0022268516, 0.0023652605, 0.0023859938, 0.0094336865, 0.0363760694, 0.0878539861", \
+                        "0.0012365478, 0.0006203220, 0.0007866702, 0.0015007824, 0.0026280335, 0.0045585378, 0.0046469484, 0.0045943456, 0.0246174526, 0.0835652204", \
+                        "0.0023881276, 0.0012269990, 0.0007186239, 0.0011441728, 0.0022289908, 0.0052668392, 0.0066242106, 0.0062952773, 0.0164633546, 0.0751096546", \
+                        "0.0041277013, 0.0025702518, 0.0011535950, 0.0010323799, 0.0017302634, 0.0056264792, 0.0090468146, 0.0088374436, 0.0091854373, 0.0622305857");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.0654687000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0011005900, 0.0024225800, 0.0035942300, 0.0053325200, 0.0117378000, 0.0258369000, 0.0568716000, 0.1251840000, 0.2755520000");
-                    values ("0.0003582857, 0.0005688614, 0.0010339040, 0.0014458374, 0.0020570610, 0.0043095794, 0.0092669345, 0.0201817076, 0.0442046185, 0.0970842690", \
-                        "0.0000983302, 0.0001246339, 0.0004070163, 0.0009281559, 0.0016708143, 0.0043092855, 0.0092670044, 0.0201782285, 0.0441940267, 0.0970852003", \
-                        "0.0001465686, 0.0001748676, 0.0002335114, 0.0002635121, 0.0007916001, 0.0035496576, 0.0092656096, 0.0201794717, 0.0441970822, 0.0970839932", \
-                        "0.0003754609, 0.0003923170, 0.0004069149, 0.0004390686, 0.0004779983, 0.0019894229, 0.0079833172, 0.0201789749, 0.0442044331, 0.0970885415", \
-                        "0.0006009419, 0.0007938577, 0.0009420476, 0.0009385731, 0.0009316409, 0.0010062520, 0.0050964642, 0.0183150126, 0.0441992775, 0.0970838688", \
-                        "0.0005036716, 0.0010144928, 0.0016656758, 0.0019464845, 0.0020700207, 0.0019512700, 0.0020519309, 0.0125444927, 0.0420799333, 0.0970865007", \
-                        "0.0018934229, 0.0011052637, 0.0020116680, 0.0028146209, 0.0034776768, 0.0042101621, 0.0038437000, 0.0043825571, 0.0307726688, 0.0956827232", \
-                        "0.0030970359, 0.0021952485, 0.0017105077, 0.0029529027, 0.0041066791, 0.0056108207, 0.0055497057, 0.0053248045, 0.0237353487, 0.0874672089", \
-                        "0.0049528883, 0.0037151308, 0.0020417129, 0.0023537517, 0.0042464549, 0.0072187382, 0.0080474876, 0.0073349242, 0.0127593605, 0.0752112666");
+                    values ("0.0003663905, 0.0005527341, 0.0010247855, 0.0014335792, 0.0020396564, 0.0042728308, 0.0091887589, 0.0200081323, 0.0438220422, 0.0962584680", \
+                        "0.0000924371, 0.0001174363, 0.0004152484, 0.0009768900, 0.0017447043, 0.0043596527, 0.0091882494, 0.0200071680, 0.0438249429, 0.0962632729", \
+                        "0.0001356679, 0.0001602610, 0.0002228089, 0.0002412576, 0.0008297155, 0.0037025964, 0.0091870358, 0.0200092544, 0.0438240715, 0.0962590766", \
+                        "0.0003367954, 0.0003580899, 0.0003755037, 0.0004002205, 0.0004472720, 0.0020623899, 0.0081398854, 0.0200083858, 0.0447278245, 0.0962625779", \
+                        "0.0006008502, 0.0007719361, 0.0008473265, 0.0008595001, 0.0008564305, 0.0009406166, 0.0052515331, 0.0186434381, 0.0438251523, 0.0962615320", \
+                        "0.0006613787, 0.0010677544, 0.0015994691, 0.0018349743, 0.0018289721, 0.0017958128, 0.0019179588, 0.0134810286, 0.0427926666, 0.0962563986", \
+                        "0.0023806598, 0.0013618725, 0.0021226928, 0.0029697784, 0.0033397015, 0.0037196934, 0.0035450661, 0.0042773167, 0.0329148668, 0.0970727165", \
+                        "0.0039439324, 0.0028001421, 0.0019816615, 0.0032114155, 0.0043214082, 0.0052945253, 0.0050981687, 0.0049611773, 0.0244439203, 0.0890393033", \
+                        "0.0062934117, 0.0047654954, 0.0025108177, 0.0027800269, 0.0047479645, 0.0068958386, 0.0072552724, 0.0067866546, 0.0135900533, 0.0784869176");
                 }
             }
         }

@@ -1,28 +1,28 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso0p_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:b38ae82cc48203d4e99090414ed1d30cf2349d142ca7946ec1cd48825c40c4e2 */
+       inputs sha256:0143b61831ab9a2bd249adf56dcb7278b9645b9b1693196fc7f79f3b32f1d447 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000000;
-        cell_leakage_power : 0.0032447225;
+        cell_leakage_power : 0.0032237296;
         cell_footprint : "sky130_fd_sc_hd__inputiso0p";
         is_isolation_cell : "true";
         driver_waveform_rise : "ramp";
         driver_waveform_fall : "ramp";
         leakage_power () {
             when : "!SLEEP&A";
-            value : 0.0068501677;
+            value : 0.0068501690;
         }
         leakage_power () {
             when : "!SLEEP&!A";
-            value : 0.0014788476;
+            value : 0.0014508561;
         }
         leakage_power () {
             when : "SLEEP&A";
-            value : 0.0023829813;
+            value : 0.0023549898;
         }
         leakage_power () {
             when : "SLEEP&!A";
-            value : 0.0022668936;
+            value : 0.0022389035;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -46,9 +46,9 @@
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0009246440;
-            rise_capacitance : 0.0009697109;
-            fall_capacitance : 0.0008795771;
+            capacitance : 0.0009246461;
+            rise_capacitance : 0.0009697130;
+            fall_capacitance : 0.0008795793;
             clock : "false";
             isolation_cell_data_pin : "true";
             related_ground_pin : "VGND";
@@ -56,9 +56,9 @@
         }
         pin ("SLEEP") {
             direction : "input";
-            capacitance : 0.0009730601;
-            rise_capacitance : 0.0010370214;
-            fall_capacitance : 0.0009090988;
+            capacitance : 0.0009730600;
+            rise_capacitance : 0.0010370212;
+            fall_capacitance : 0.0009090987;
             clock : "false";
             isolation_cell_enable_pin : "true";
             related_ground_pin : "VGND";
@@ -67,7 +67,7 @@
         pin ("X") {
             direction : "output";
             function : "(!SLEEP&A)";
-            max_capacitance : 0.1041690000;
+            max_capacitance : 0.1038200000;
             power_down_function : "(!VPWR+VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -77,131 +77,131 @@
                 timing_type : "combinational";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.1025174830, 0.1226735557, 0.1822731786, 0.3894041902, 1.1687861005", \
-                        "0.1121786755, 0.1323459081, 0.1919688914, 0.3991244391, 1.1785274513", \
-                        "0.1403943862, 0.1604922375, 0.2199784937, 0.4272941798, 1.2069060734", \
-                        "0.2208222867, 0.2428502097, 0.3041058789, 0.5121422327, 1.2920437436", \
-                        "0.2877580220, 0.3123605626, 0.3760540361, 0.5848925703, 1.3651584603", \
-                        "0.3697841309, 0.4000557049, 0.4692513197, 0.6789837462, 1.4599547623");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.1026292194, 0.1228075557, 0.1825003162, 0.3897761375, 1.1690520454", \
+                        "0.1122888458, 0.1324985931, 0.1921958884, 0.3994972187, 1.1787816008", \
+                        "0.1405141973, 0.1606415074, 0.2202050062, 0.4276654200, 1.2071675770", \
+                        "0.2209437165, 0.2429994200, 0.3043415986, 0.5125215760, 1.2923106123", \
+                        "0.2879223833, 0.3125441273, 0.3763041170, 0.5852862545, 1.3654476035", \
+                        "0.3700213437, 0.4003002864, 0.4695333085, 0.6793991855, 1.4602608784");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.1404246736, 0.1563018245, 0.1944807266, 0.3004564043, 0.6766880256", \
-                        "0.1518816353, 0.1677397458, 0.2059427592, 0.3119311294, 0.6881446570", \
-                        "0.1952922341, 0.2111044247, 0.2492533652, 0.3552811412, 0.7315131000", \
-                        "0.3502770236, 0.3664851147, 0.4048863077, 0.5113421181, 0.8877485151", \
-                        "0.5060234428, 0.5256607730, 0.5684071666, 0.6780161591, 1.0546961593", \
-                        "0.7345893667, 0.7597019130, 0.8106921743, 0.9262879568, 1.3048528044");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.1404360856, 0.1562991643, 0.1944202288, 0.3001247263, 0.6749920859", \
+                        "0.1518941124, 0.1677397601, 0.2058824522, 0.3115997334, 0.6864482924", \
+                        "0.1953092968, 0.2111075083, 0.2491996480, 0.3549501257, 0.7298171588", \
+                        "0.3502999223, 0.3664925748, 0.4048354718, 0.5110123746, 0.8860394551", \
+                        "0.5060467880, 0.5256677791, 0.5683520238, 0.6776919803, 1.0530094567", \
+                        "0.7346145080, 0.7597071186, 0.8106300062, 0.9259631369, 1.3031704656");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0251332346, 0.0445173693, 0.1171687903, 0.4035909748, 1.4993225151", \
-                        "0.0251310594, 0.0445160101, 0.1171707829, 0.4035908189, 1.4993516000", \
-                        "0.0251829780, 0.0445799120, 0.1172029667, 0.4035896851, 1.4993278571", \
-                        "0.0297487997, 0.0488881016, 0.1197840119, 0.4039656475, 1.4993501565", \
-                        "0.0359082373, 0.0545432566, 0.1230160597, 0.4052292940, 1.4993588796", \
-                        "0.0479898711, 0.0665353572, 0.1302703225, 0.4066689735, 1.5004160031");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0251849546, 0.0446070500, 0.1173686535, 0.4039272266, 1.4992817515", \
+                        "0.0251806391, 0.0446045038, 0.1173637402, 0.4039310989, 1.4993101508", \
+                        "0.0252329696, 0.0446709434, 0.1173965764, 0.4039261146, 1.4993121668", \
+                        "0.0297985621, 0.0489736029, 0.1199739729, 0.4043167680, 1.4992796226", \
+                        "0.0359481410, 0.0546156107, 0.1231989277, 0.4055679664, 1.4993072540", \
+                        "0.0480305917, 0.0665809841, 0.1304340432, 0.4069990634, 1.5003858252");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0230869499, 0.0335202233, 0.0668579919, 0.1914116446, 0.6878382210", \
-                        "0.0230845667, 0.0335226920, 0.0668475120, 0.1914222952, 0.6879000762", \
-                        "0.0230846244, 0.0335378128, 0.0668873368, 0.1914343683, 0.6878529118", \
-                        "0.0252507838, 0.0351983330, 0.0677444109, 0.1916180493, 0.6878963868", \
-                        "0.0340690484, 0.0441708815, 0.0750254907, 0.1949955846, 0.6881310827", \
-                        "0.0480835337, 0.0594734347, 0.0889472081, 0.2027374497, 0.6903708413");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0230861506, 0.0335096328, 0.0667853918, 0.1909719408, 0.6855597517", \
+                        "0.0230854524, 0.0335083203, 0.0667768627, 0.1909910920, 0.6856267459", \
+                        "0.0230837999, 0.0335253130, 0.0668144378, 0.1909974488, 0.6855859965", \
+                        "0.0252478171, 0.0351814992, 0.0676710326, 0.1911835456, 0.6855901819", \
+                        "0.0340745976, 0.0441629400, 0.0749626764, 0.1945695520, 0.6858609329", \
+                        "0.0480917851, 0.0594658009, 0.0888775805, 0.2023109020, 0.6880918252");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0043443674, 0.0043772866, 0.0048516407, 0.0095878991, 0.0322227235", \
-                        "0.0049483736, 0.0054016925, 0.0057146277, 0.0096888591, 0.0320713457", \
-                        "0.0076904712, 0.0078916048, 0.0086936575, 0.0106942101, 0.0304571056", \
-                        "0.0237852073, 0.0238316723, 0.0233362867, 0.0239809507, 0.0341505725", \
-                        "0.0425000033, 0.0425733587, 0.0425820976, 0.0433023346, 0.0474734061", \
-                        "0.0774766041, 0.0776365901, 0.0777519804, 0.0773671000, 0.0839916289");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0058093675, 0.0058675090, 0.0064799558, 0.0097744803, 0.0295920762", \
+                        "0.0066594192, 0.0069478797, 0.0070957154, 0.0101269166, 0.0296204629", \
+                        "0.0100435695, 0.0103032252, 0.0107795647, 0.0121772457, 0.0289984238", \
+                        "0.0265314764, 0.0265917654, 0.0265038092, 0.0272603621, 0.0350384118", \
+                        "0.0476703700, 0.0477243478, 0.0476407193, 0.0469297908, 0.0507087591", \
+                        "0.0862812091, 0.0863579303, 0.0863566881, 0.0853577863, 0.0866246847");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0043005076, 0.0047151858, 0.0052201889, 0.0081219885, 0.0278369240", \
-                        "0.0048442610, 0.0048921532, 0.0054255330, 0.0084494558, 0.0278873803", \
-                        "0.0076674261, 0.0078888899, 0.0077342351, 0.0103955406, 0.0295732454", \
-                        "0.0219266874, 0.0219607908, 0.0223352183, 0.0221564507, 0.0354122183", \
-                        "0.0407757120, 0.0408333457, 0.0407657117, 0.0395946943, 0.0469499034", \
-                        "0.0744971142, 0.0746289453, 0.0746578050, 0.0739089950, 0.0711745275");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0072622567, 0.0079415830, 0.0083380598, 0.0119584438, 0.0369487711", \
+                        "0.0078969893, 0.0082511196, 0.0091618847, 0.0123313430, 0.0368353207", \
+                        "0.0104150740, 0.0107688638, 0.0109910952, 0.0138337685, 0.0384990122", \
+                        "0.0270458031, 0.0271692532, 0.0272702921, 0.0265747932, 0.0432811781", \
+                        "0.0483484864, 0.0484382636, 0.0485275768, 0.0484872175, 0.0559472824", \
+                        "0.0877912506, 0.0878365812, 0.0879464373, 0.0876058889, 0.0881691807");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0066838477, 0.0071262312, 0.0084187014, 0.0118422056, 0.0287272258", \
-                        "0.0067997034, 0.0072397920, 0.0085314061, 0.0119357641, 0.0287846925", \
-                        "0.0073208755, 0.0077606689, 0.0090446559, 0.0125854532, 0.0290379743", \
-                        "0.0111489778, 0.0115270611, 0.0120397106, 0.0156973199, 0.0305894967", \
-                        "0.0195625628, 0.0196102589, 0.0200145701, 0.0229667766, 0.0354879591", \
-                        "0.0366016207, 0.0366240930, 0.0367825180, 0.0363771223, 0.0500414027");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0061355875, 0.0062877097, 0.0075144052, 0.0114060057, 0.0267303246", \
+                        "0.0062762723, 0.0066642476, 0.0076485250, 0.0115151699, 0.0267745265", \
+                        "0.0067859827, 0.0071720501, 0.0078286688, 0.0121228967, 0.0273704155", \
+                        "0.0103189512, 0.0104294996, 0.0112215815, 0.0139160079, 0.0282582010", \
+                        "0.0176606147, 0.0180662427, 0.0183287067, 0.0193446919, 0.0334118515", \
+                        "0.0317578784, 0.0318399974, 0.0320324544, 0.0330541379, 0.0431987483");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0067815888, 0.0072159198, 0.0081115923, 0.0124406568, 0.0316206402", \
-                        "0.0069173908, 0.0073492347, 0.0082407245, 0.0125603464, 0.0317070330", \
-                        "0.0074497234, 0.0078805786, 0.0087421417, 0.0126987755, 0.0319503266", \
-                        "0.0104686740, 0.0104160767, 0.0113509060, 0.0142486004, 0.0332374051", \
-                        "0.0183104295, 0.0183654105, 0.0186972058, 0.0204165451, 0.0373774073", \
-                        "0.0313984988, 0.0314509353, 0.0316035098, 0.0349583819, 0.0447229062");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0071668032, 0.0079799827, 0.0088625552, 0.0132120685, 0.0394978081", \
+                        "0.0072913802, 0.0077630256, 0.0089793548, 0.0132998113, 0.0395564871", \
+                        "0.0078053054, 0.0082754659, 0.0098877159, 0.0133784147, 0.0387793596", \
+                        "0.0107399108, 0.0109347676, 0.0115674236, 0.0155904556, 0.0397912020", \
+                        "0.0190118744, 0.0187066993, 0.0191305914, 0.0226686244, 0.0406337939", \
+                        "0.0329952514, 0.0330748492, 0.0332994688, 0.0350839063, 0.0490276367");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0005262312, 0.0009043747, 0.0028741372, 0.0109254263, 0.0410325419", \
-                        "0.0005267659, 0.0009045546, 0.0028738540, 0.0109252406, 0.0410337609", \
-                        "0.0004703064, 0.0008941633, 0.0028732545, 0.0109254899, 0.0410305414", \
-                        "0.0002922785, 0.0007721224, 0.0028936506, 0.0109323491, 0.0410328013", \
-                        "0.0002727018, 0.0005948827, 0.0026912035, 0.0109177207, 0.0410326989", \
-                        "0.0006357834, 0.0006768406, 0.0023138704, 0.0108311944, 0.0410430503");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0006682572, 0.0009622456, 0.0026230149, 0.0102425416, 0.0385101829", \
+                        "0.0006699785, 0.0009631316, 0.0026232902, 0.0102435255, 0.0385123220", \
+                        "0.0005842387, 0.0009256751, 0.0026220572, 0.0102434152, 0.0385125605", \
+                        "0.0003472747, 0.0007421514, 0.0026680049, 0.0104206500, 0.0385114117", \
+                        "0.0003001050, 0.0005851817, 0.0024593824, 0.0104054164, 0.0385009680", \
+                        "0.0007938869, 0.0007454456, 0.0022935836, 0.0101503351, 0.0385113123");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0005239593, 0.0007999865, 0.0026261501, 0.0099714036, 0.0374652023", \
-                        "0.0005241186, 0.0008001578, 0.0026256403, 0.0099710015, 0.0374703420", \
-                        "0.0005182745, 0.0007868822, 0.0026244997, 0.0099710295, 0.0374635793", \
-                        "0.0002874492, 0.0006462081, 0.0025214705, 0.0099593918, 0.0374673217", \
-                        "0.0002618569, 0.0005638834, 0.0024602265, 0.0099476317, 0.0374562436", \
-                        "0.0006075383, 0.0005488440, 0.0022703571, 0.0098867826, 0.0374605447");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0008946280, 0.0011787357, 0.0035196641, 0.0128453278, 0.0481688938", \
+                        "0.0008963016, 0.0011792190, 0.0035202109, 0.0128458015, 0.0481698146", \
+                        "0.0009135135, 0.0011846011, 0.0035198222, 0.0128464155, 0.0481718492", \
+                        "0.0004820373, 0.0009242735, 0.0032859915, 0.0125554901, 0.0481718848", \
+                        "0.0002898314, 0.0007609814, 0.0032923395, 0.0125393932, 0.0481788909", \
+                        "0.0006152705, 0.0005843041, 0.0027663474, 0.0127526667, 0.0481807150");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0007788153, 0.0010348345, 0.0023982175, 0.0087768058, 0.0340226335", \
-                        "0.0007788995, 0.0010345465, 0.0023991081, 0.0087775571, 0.0340264802", \
-                        "0.0007791147, 0.0010520884, 0.0023962291, 0.0087769070, 0.0340180949", \
-                        "0.0001448825, 0.0003682414, 0.0021364753, 0.0087256414, 0.0340138595", \
-                        "0.0004558302, 0.0001942988, 0.0015686686, 0.0085256188, 0.0339763495", \
-                        "0.0008409753, 0.0007411689, 0.0007138679, 0.0079783056, 0.0338457084");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0007676996, 0.0009558509, 0.0022415028, 0.0083800819, 0.0322029865", \
+                        "0.0007672917, 0.0009554688, 0.0022417500, 0.0083826083, 0.0321948467", \
+                        "0.0007676645, 0.0009517033, 0.0022403575, 0.0083801977, 0.0321986193", \
+                        "0.0001728228, 0.0003778719, 0.0019952992, 0.0083525872, 0.0321980784", \
+                        "0.0005502345, 0.0002477525, 0.0015193489, 0.0080892051, 0.0321647672", \
+                        "0.0009839020, 0.0009560085, 0.0008851439, 0.0074490034, 0.0320795497");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0007980223, 0.0010616336, 0.0026548777, 0.0095336097, 0.0354405554", \
-                        "0.0007979470, 0.0010612889, 0.0026554963, 0.0095321999, 0.0354486226", \
-                        "0.0007986919, 0.0010370989, 0.0026525623, 0.0095323046, 0.0354321831", \
-                        "0.0002694391, 0.0005346334, 0.0024318210, 0.0094880108, 0.0354306447", \
-                        "0.0005579580, 0.0003228580, 0.0019206020, 0.0089621156, 0.0354000159", \
-                        "0.0010639765, 0.0009383005, 0.0010938734, 0.0085102196, 0.0352830893");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0008307066, 0.0011466237, 0.0032056818, 0.0123257785, 0.0469301896", \
+                        "0.0008301812, 0.0011462727, 0.0032048683, 0.0123298101, 0.0469243454", \
+                        "0.0008308609, 0.0011428552, 0.0032035114, 0.0123275075, 0.0469236797", \
+                        "0.0003708038, 0.0006898176, 0.0031684891, 0.0122851441, 0.0469187737", \
+                        "0.0006857324, 0.0004496093, 0.0024854483, 0.0118699162, 0.0468769077", \
+                        "0.0012522584, 0.0010928758, 0.0012039987, 0.0115334244, 0.0467317689");
                 }
             }
             timing () {
@@ -210,131 +210,131 @@
                 timing_type : "combinational";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.1628034277, 0.1831145112, 0.2429492449, 0.4502100566, 1.2298891294", \
-                        "0.1728804358, 0.1936732570, 0.2532479112, 0.4605023532, 1.2400430041", \
-                        "0.2168421772, 0.2369920630, 0.2965711987, 0.5038344406, 1.2836753328", \
-                        "0.3509539659, 0.3711774300, 0.4308364325, 0.6382920877, 1.4180196083", \
-                        "0.4719905377, 0.4923103086, 0.5520205470, 0.7596473796, 1.5394969514", \
-                        "0.6505810497, 0.6711546139, 0.7311393664, 0.9389822698, 1.7189647260");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.1628824778, 0.1835262365, 0.2431757221, 0.4505750849, 1.2301436091", \
+                        "0.1731555599, 0.1938504532, 0.2534743278, 0.4608742113, 1.2403084799", \
+                        "0.2169645313, 0.2371396696, 0.2968022668, 0.5042049557, 1.2839247269", \
+                        "0.3510755651, 0.3713299173, 0.4310661467, 0.6386615725, 1.4182738323", \
+                        "0.4721139898, 0.4924624455, 0.5522486425, 0.7600194307, 1.5397830655", \
+                        "0.6507083774, 0.6713102325, 0.7313687676, 0.9393562104, 1.7192655821");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.1471665258, 0.1628770612, 0.2003692688, 0.3056663543, 0.6816679855", \
-                        "0.1569032917, 0.1726222833, 0.2104218360, 0.3157220520, 0.6914344524", \
-                        "0.1864078841, 0.2020427149, 0.2398215636, 0.3451201404, 0.7207210177", \
-                        "0.2434553352, 0.2591040411, 0.2968827062, 0.4022778161, 0.7780550171", \
-                        "0.2842148190, 0.2998568602, 0.3376378888, 0.4430956548, 0.8189212437", \
-                        "0.3290262190, 0.3447019351, 0.3825526114, 0.4881713761, 0.8640070756");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.1472007188, 0.1629048667, 0.2003090561, 0.3053366279, 0.6799721380", \
+                        "0.1569673320, 0.1726057741, 0.2103606808, 0.3153919821, 0.6897405898", \
+                        "0.1864178983, 0.2020358125, 0.2397513372, 0.3447901263, 0.7190261350", \
+                        "0.2434456096, 0.2590819664, 0.2968174659, 0.4019477872, 0.7763759610", \
+                        "0.2842249079, 0.2998531105, 0.3375775101, 0.4427630384, 0.8172267440", \
+                        "0.3290385568, 0.3447004101, 0.3824922394, 0.4878436562, 0.8623205448");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0252266494, 0.0446053854, 0.1172092719, 0.4035885443, 1.4993518422", \
-                        "0.0252261051, 0.0446006194, 0.1172092822, 0.4035888780, 1.4993158777", \
-                        "0.0252255766, 0.0446076539, 0.1172114564, 0.4035881107, 1.4993547914", \
-                        "0.0255475410, 0.0449571622, 0.1174287794, 0.4035990242, 1.4993280116", \
-                        "0.0260139446, 0.0453590890, 0.1177447895, 0.4037192062, 1.4993240796", \
-                        "0.0270206377, 0.0462427115, 0.1184006455, 0.4038613238, 1.4993865062");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0252750590, 0.0446939704, 0.1174040661, 0.4039325489, 1.4992970424", \
+                        "0.0252765090, 0.0446922951, 0.1174045342, 0.4039322329, 1.4993116775", \
+                        "0.0252738169, 0.0446966083, 0.1174077402, 0.4039351367, 1.4992945776", \
+                        "0.0255976926, 0.0450444887, 0.1176256460, 0.4039438904, 1.4993177570", \
+                        "0.0260636585, 0.0454477934, 0.1179415347, 0.4040691841, 1.4993150817", \
+                        "0.0270672006, 0.0463299502, 0.1185959767, 0.4042036693, 1.4993314733");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0221015779, 0.0325182416, 0.0659342680, 0.1906479045, 0.6872802668", \
-                        "0.0221027837, 0.0325144609, 0.0659339395, 0.1906448092, 0.6872564239", \
-                        "0.0221020823, 0.0325267841, 0.0659272417, 0.1906435385, 0.6872924602", \
-                        "0.0222848722, 0.0327206637, 0.0661189450, 0.1907385971, 0.6872930188", \
-                        "0.0223752497, 0.0328246209, 0.0662384551, 0.1907781479, 0.6872736472", \
-                        "0.0226655525, 0.0331255300, 0.0664927479, 0.1908930763, 0.6873080875");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0221005979, 0.0325068696, 0.0658602845, 0.1902148896, 0.6850113080", \
+                        "0.0221008506, 0.0325036987, 0.0658610390, 0.1902125506, 0.6849793509", \
+                        "0.0221013532, 0.0325142008, 0.0658562115, 0.1902052435, 0.6850204834", \
+                        "0.0222833453, 0.0327080173, 0.0660505959, 0.1903005618, 0.6850220602", \
+                        "0.0223746482, 0.0328170667, 0.0661570605, 0.1903465034, 0.6850196327", \
+                        "0.0226673064, 0.0331101957, 0.0664218359, 0.1904626981, 0.6849666704");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0050991443, 0.0051963367, 0.0053258948, 0.0098771703, 0.0327686962", \
-                        "0.0050346706, 0.0051093562, 0.0054393836, 0.0101102161, 0.0327885524", \
-                        "0.0051762871, 0.0052277110, 0.0056747377, 0.0102642548, 0.0328558857", \
-                        "0.0104047672, 0.0105051833, 0.0110803388, 0.0130424428, 0.0335266575", \
-                        "0.0183813373, 0.0184370206, 0.0187005946, 0.0218968027, 0.0349463002", \
-                        "0.0344457307, 0.0344850467, 0.0353931498, 0.0374919828, 0.0475243893");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0076200933, 0.0076806002, 0.0079719127, 0.0114480324, 0.0288401307", \
+                        "0.0074147436, 0.0076610501, 0.0078698004, 0.0115040409, 0.0288494277", \
+                        "0.0077349308, 0.0078072404, 0.0082907721, 0.0116599683, 0.0288282816", \
+                        "0.0128696657, 0.0133571394, 0.0130295753, 0.0150356462, 0.0310415594", \
+                        "0.0186063914, 0.0187636992, 0.0189042206, 0.0202618973, 0.0354130139", \
+                        "0.0301702782, 0.0302522386, 0.0302313174, 0.0309745544, 0.0412782704");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0061440040, 0.0065737177, 0.0073313067, 0.0098608546, 0.0287003028", \
-                        "0.0061221249, 0.0064423807, 0.0071336413, 0.0096502433, 0.0287129933", \
-                        "0.0065723900, 0.0069462195, 0.0074929491, 0.0099687666, 0.0289461305", \
-                        "0.0114995218, 0.0116480202, 0.0117582628, 0.0152395982, 0.0322875308", \
-                        "0.0204433007, 0.0205423719, 0.0208236582, 0.0214904111, 0.0404180443", \
-                        "0.0382680140, 0.0383242491, 0.0377438185, 0.0383476024, 0.0515094704");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0095975512, 0.0100456092, 0.0104191664, 0.0123288896, 0.0382903865", \
+                        "0.0098612527, 0.0100965439, 0.0107453532, 0.0124078426, 0.0383516737", \
+                        "0.0099987620, 0.0105112486, 0.0106742165, 0.0124865982, 0.0383511323", \
+                        "0.0138366679, 0.0137144731, 0.0143345616, 0.0153924825, 0.0363922632", \
+                        "0.0221307984, 0.0221738086, 0.0220259144, 0.0217536686, 0.0357856099", \
+                        "0.0379930257, 0.0379660454, 0.0376272951, 0.0359372052, 0.0426711516");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0068166348, 0.0074486573, 0.0080946658, 0.0119272964, 0.0309138002", \
-                        "0.0067247540, 0.0071226625, 0.0083107509, 0.0126382690, 0.0309911128", \
-                        "0.0096719241, 0.0098988458, 0.0109395824, 0.0144545953, 0.0316772812", \
-                        "0.0277474858, 0.0272041984, 0.0272215512, 0.0276855286, 0.0406268193", \
-                        "0.0500220570, 0.0499941137, 0.0509473524, 0.0496219281, 0.0563903305", \
-                        "0.0945894593, 0.0945337815, 0.0943294382, 0.0936646322, 0.0900935188");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0054200612, 0.0060010972, 0.0072689718, 0.0109848319, 0.0266093579", \
+                        "0.0057061840, 0.0060587329, 0.0072673472, 0.0118574702, 0.0266411358", \
+                        "0.0099045196, 0.0099395758, 0.0102080192, 0.0138754666, 0.0293919042", \
+                        "0.0293487613, 0.0293750040, 0.0288627497, 0.0292023142, 0.0433299023", \
+                        "0.0531292905, 0.0531029108, 0.0530274294, 0.0520300187, 0.0591159244", \
+                        "0.0963016616, 0.0962493781, 0.0960847163, 0.0956884513, 0.0953701586");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0053070192, 0.0055535474, 0.0068069354, 0.0101929200, 0.0271611571", \
-                        "0.0059111677, 0.0062364699, 0.0069303565, 0.0097970997, 0.0269696270", \
-                        "0.0086986856, 0.0089037566, 0.0090753507, 0.0108574541, 0.0263172336", \
-                        "0.0235701076, 0.0240788128, 0.0241528271, 0.0246290939, 0.0303629434", \
-                        "0.0423067703, 0.0423109738, 0.0414838784, 0.0422331460, 0.0442839934", \
-                        "0.0737841560, 0.0737697888, 0.0736747079, 0.0733362154, 0.0769856815");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0070413658, 0.0072036267, 0.0084429668, 0.0137681685, 0.0410225488", \
+                        "0.0076433579, 0.0081393704, 0.0090282055, 0.0129261491, 0.0408125448", \
+                        "0.0101108042, 0.0105579495, 0.0117605883, 0.0142707905, 0.0364235101", \
+                        "0.0287616770, 0.0287899526, 0.0293797708, 0.0303941759, 0.0372487578", \
+                        "0.0518143693, 0.0518067849, 0.0517177314, 0.0525171798, 0.0551578615", \
+                        "0.0936830447, 0.0936593084, 0.0935101787, 0.0929476429, 0.0951370546");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0005229563, 0.0008971778, 0.0028722352, 0.0109254300, 0.0410324908", \
-                        "0.0005226826, 0.0008976444, 0.0028720665, 0.0109255372, 0.0410316573", \
-                        "0.0005123158, 0.0008975039, 0.0028719071, 0.0109243064, 0.0410318876", \
-                        "0.0005151947, 0.0008900321, 0.0028638214, 0.0109226999, 0.0410326635", \
-                        "0.0004994337, 0.0008750656, 0.0028619679, 0.0109182590, 0.0410321442", \
-                        "0.0004327983, 0.0008100222, 0.0028585833, 0.0109078207, 0.0410312412");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0006519466, 0.0009513707, 0.0026218690, 0.0102427329, 0.0385108753", \
+                        "0.0006519636, 0.0009513097, 0.0026217492, 0.0102431002, 0.0385154580", \
+                        "0.0006528439, 0.0009509471, 0.0026217105, 0.0102424797, 0.0385105395", \
+                        "0.0006323755, 0.0009236734, 0.0026254812, 0.0102433209, 0.0385144184", \
+                        "0.0005989795, 0.0008842733, 0.0026708319, 0.0102408380, 0.0385125252", \
+                        "0.0004943831, 0.0008302067, 0.0026400134, 0.0102386188, 0.0385108743");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0005032547, 0.0007950758, 0.0026268755, 0.0099708622, 0.0374650554", \
-                        "0.0005030022, 0.0007956816, 0.0026268007, 0.0099709273, 0.0374665076", \
-                        "0.0005127658, 0.0007955414, 0.0026266969, 0.0099710809, 0.0374681011", \
-                        "0.0004936008, 0.0007830743, 0.0026164653, 0.0099689736, 0.0374684023", \
-                        "0.0004593774, 0.0007701185, 0.0026231300, 0.0099667311, 0.0374668792", \
-                        "0.0004060098, 0.0007800597, 0.0026363346, 0.0099614115, 0.0374692022");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0008749256, 0.0011649060, 0.0035170867, 0.0128456085, 0.0481691548", \
+                        "0.0008747072, 0.0011653870, 0.0035167905, 0.0128458296, 0.0481730186", \
+                        "0.0008756147, 0.0011648937, 0.0035165262, 0.0128454221, 0.0481693410", \
+                        "0.0008553722, 0.0011760257, 0.0035052895, 0.0128450803, 0.0481727111", \
+                        "0.0008220742, 0.0011711687, 0.0034153715, 0.0128386488, 0.0481694107", \
+                        "0.0007554396, 0.0011371509, 0.0034941258, 0.0128268449, 0.0481701517");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0007959950, 0.0010613264, 0.0025571397, 0.0091008701, 0.0340030666", \
-                        "0.0007956959, 0.0010616282, 0.0025564325, 0.0090995457, 0.0339926536", \
-                        "0.0007951459, 0.0010601195, 0.0025560526, 0.0090990938, 0.0339935927", \
-                        "0.0007969105, 0.0010569604, 0.0025521353, 0.0090932911, 0.0339957720", \
-                        "0.0007883476, 0.0010485577, 0.0025492092, 0.0090900437, 0.0340069497", \
-                        "0.0007506466, 0.0010140317, 0.0025323486, 0.0090806671, 0.0340030905");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0006774646, 0.0009643691, 0.0022981351, 0.0084429120, 0.0322059225", \
+                        "0.0006774308, 0.0009646232, 0.0022983048, 0.0084424355, 0.0322051286", \
+                        "0.0006773688, 0.0009639567, 0.0022980843, 0.0084417482, 0.0322100589", \
+                        "0.0006770706, 0.0009597135, 0.0022936854, 0.0084373631, 0.0322026241", \
+                        "0.0006693558, 0.0009515791, 0.0022904352, 0.0084334864, 0.0322087753", \
+                        "0.0006229498, 0.0009199555, 0.0022759288, 0.0084263561, 0.0322030372");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018996000, 0.0072169600, 0.0274187000, 0.1041690000");
-                    values ("0.0007255230, 0.0010007801, 0.0024112169, 0.0091027748, 0.0354071947", \
-                        "0.0007254355, 0.0010014478, 0.0024115895, 0.0091016519, 0.0353994309", \
-                        "0.0007255768, 0.0010010114, 0.0024103135, 0.0091005791, 0.0354057335", \
-                        "0.0007284424, 0.0009978700, 0.0024071705, 0.0090978330, 0.0354011194", \
-                        "0.0007212504, 0.0009902489, 0.0024047864, 0.0090951650, 0.0354065433", \
-                        "0.0006869293, 0.0009596183, 0.0023923020, 0.0090853126, 0.0354038267");
+                    index_2 ("0.0005000000, 0.0018980100, 0.0072048600, 0.0273497000, 0.1038200000");
+                    values ("0.0008515909, 0.0013146822, 0.0034827989, 0.0124300591, 0.0469438781", \
+                        "0.0008516040, 0.0013145714, 0.0034829359, 0.0124316660, 0.0469315565", \
+                        "0.0008514338, 0.0013139226, 0.0034827410, 0.0124297211, 0.0469445523", \
+                        "0.0008513739, 0.0013088073, 0.0034772803, 0.0124248157, 0.0469402314", \
+                        "0.0008428931, 0.0012995338, 0.0034717739, 0.0124185019, 0.0469423672", \
+                        "0.0008216629, 0.0012607080, 0.0034510966, 0.0124064570, 0.0469322346");
                 }
             }
         }

@@ -1,9 +1,9 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:c9d85de9c12374d1454822e736ddda9540d3175656a3ea3bc4a9ec3c2cb66cdf */
+       inputs sha256:d58d2cf213ca53235bae23c1c40d1b5e52c672e7689a65ba55fde20706e8c707 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
-        cell_leakage_power : 0.0043338930;
+        cell_leakage_power : 0.0043269031;
         cell_footprint : "sky130_fd_sc_hd__inputiso1p";
         is_isolation_cell : "true";
         driver_waveform_rise : "ramp";
@@ -14,15 +14,15 @@
         }
         leakage_power () {
             when : "!A&!SLEEP";
-            value : 0.0014764259;
+            value : 0.0014484677;
         }
         leakage_power () {
             when : "A&SLEEP";
-            value : 0.0055395549;
+            value : 0.0055395522;
         }
         leakage_power () {
             when : "A&!SLEEP";
-            value : 0.0056026100;
+            value : 0.0056026114;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -46,9 +46,9 @@
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.0009051180;
-            rise_capacitance : 0.0009922677;
-            fall_capacitance : 0.0008179683;
+            capacitance : 0.0009051327;
+            rise_capacitance : 0.0009922953;
+            fall_capacitance : 0.0008179701;
             clock : "false";
             isolation_cell_data_pin : "true";
             related_ground_pin : "VGND";
@@ -56,9 +56,9 @@
         }
         pin ("SLEEP") {
             direction : "input";
-            capacitance : 0.0009245538;
-            rise_capacitance : 0.0009629552;
-            fall_capacitance : 0.0008861524;
+            capacitance : 0.0009245664;
+            rise_capacitance : 0.0009629810;
+            fall_capacitance : 0.0008861518;
             clock : "false";
             isolation_cell_enable_pin : "true";
             related_ground_pin : "VGND";
@@ -67,7 +67,7 @@
         pin ("X") {
             direction : "output";
             function : "(A) | (SLEEP)";
-            max_capacitance : 0.1042540000;
+            max_capacitance : 0.1039070000;
             power_down_function : "(!VPWR+VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -77,143 +77,143 @@
                 timing_type : "combinational";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0612940990, 0.0785742861, 0.1351323950, 0.3412225572, 1.1212277661", \
-                        "0.0721864617, 0.0893719266, 0.1459514020, 0.3521760156, 1.1321984844", \
-                        "0.1085253192, 0.1254984489, 0.1819452277, 0.3887914475, 1.1688103586", \
-                        "0.1412269751, 0.1589845618, 0.2158871561, 0.4228326091, 1.2031837000", \
-                        "0.1850869544, 0.2043010212, 0.2617194695, 0.4691041109, 1.2496901249", \
-                        "0.2403083115, 0.2630470982, 0.3222232480, 0.5294935674, 1.3104173881", \
-                        "0.3018983710, 0.3316359071, 0.3966029486, 0.6034213157, 1.3847056025");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0613808210, 0.0786946869, 0.1353414461, 0.3415794316, 1.1214814372", \
+                        "0.0722671046, 0.0894919831, 0.1461580140, 0.3525315277, 1.1324593933", \
+                        "0.1085965342, 0.1256095486, 0.1821529138, 0.3891503528, 1.1690757235", \
+                        "0.1412940004, 0.1590894261, 0.2160985193, 0.4231963663, 1.2034555658", \
+                        "0.1851651956, 0.2044120664, 0.2619378228, 0.4694743332, 1.2499690044", \
+                        "0.2404619057, 0.2632084332, 0.3224557249, 0.5298781324, 1.3107104900", \
+                        "0.3021394062, 0.3318735361, 0.3968666136, 0.6038299041, 1.3850237445");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.2334263738, 0.2565748019, 0.3086399628, 0.4324827376, 0.8152288632", \
-                        "0.2386002754, 0.2616546959, 0.3136846776, 0.4375675589, 0.8203325382", \
-                        "0.2732992987, 0.2962791646, 0.3481704278, 0.4720003442, 0.8547604144", \
-                        "0.3212358562, 0.3441990152, 0.3960118410, 0.5198693167, 0.9026394472", \
-                        "0.4136306033, 0.4365107020, 0.4882057304, 0.6121155900, 0.9950843011", \
-                        "0.5726475393, 0.5981659545, 0.6527606445, 0.7789235858, 1.1622431642", \
-                        "0.8030360066, 0.8347169044, 0.8981973777, 1.0317270057, 1.4204713197");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.2334431708, 0.2565721680, 0.3085632906, 0.4321371097, 0.8135348477", \
+                        "0.2386157412, 0.2616517008, 0.3136203395, 0.4372219564, 0.8186596150", \
+                        "0.2733175016, 0.2962782273, 0.3481045765, 0.4716542950, 0.8530863298", \
+                        "0.3212596056, 0.3442053503, 0.3959530582, 0.5195358541, 0.9009625842", \
+                        "0.4136618260, 0.4365233904, 0.4881517149, 0.6118186552, 0.9934085456", \
+                        "0.5726782466, 0.5981762409, 0.6526949601, 0.7785997276, 1.1605730365", \
+                        "0.8030676590, 0.8347256837, 0.8981250118, 1.0313869818, 1.4188059368");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0192808018, 0.0383734202, 0.1134766479, 0.4020500320, 1.4988266075", \
-                        "0.0192841374, 0.0383892181, 0.1134732953, 0.4020500725, 1.4988561485", \
-                        "0.0200807587, 0.0387591045, 0.1135077722, 0.4020498463, 1.4988656354", \
-                        "0.0223876570, 0.0406395379, 0.1141447818, 0.4020574095, 1.4988655907", \
-                        "0.0269060645, 0.0439446058, 0.1155381690, 0.4025598565, 1.4988369590", \
-                        "0.0356198355, 0.0511979990, 0.1181204516, 0.4036268577, 1.4989595543", \
-                        "0.0498783677, 0.0661570790, 0.1253255266, 0.4045680573, 1.5000012938");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0193292375, 0.0384688984, 0.1136787689, 0.4023990700, 1.4988054222", \
+                        "0.0193318323, 0.0384837679, 0.1136786724, 0.4024048384, 1.4988399523", \
+                        "0.0201261716, 0.0388502153, 0.1137094434, 0.4023987654, 1.4988401238", \
+                        "0.0224271856, 0.0407274581, 0.1143450680, 0.4024023687, 1.4988440874", \
+                        "0.0269404543, 0.0440219086, 0.1157356663, 0.4029119124, 1.4988574927", \
+                        "0.0356420288, 0.0512629942, 0.1183065966, 0.4039733870, 1.4989284032", \
+                        "0.0499053254, 0.0661854881, 0.1254777934, 0.4049202878, 1.5000121383");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0386705452, 0.0521247596, 0.0899159286, 0.2125139542, 0.6956654739", \
-                        "0.0386705776, 0.0521231111, 0.0899197286, 0.2125261968, 0.6956499051", \
-                        "0.0386708468, 0.0521253317, 0.0899448197, 0.2125523360, 0.6956537834", \
-                        "0.0386702189, 0.0521378690, 0.0900126075, 0.2125709214, 0.6956664812", \
-                        "0.0387759131, 0.0523188687, 0.0902232660, 0.2126420697, 0.6956576757", \
-                        "0.0477704470, 0.0603916365, 0.0961765646, 0.2153042603, 0.6959314765", \
-                        "0.0650420257, 0.0791317703, 0.1124128987, 0.2270648408, 0.7008873782");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0386759771, 0.0521102179, 0.0898492340, 0.2121012221, 0.6934327236", \
+                        "0.0386758462, 0.0521108879, 0.0898503001, 0.2121241449, 0.6934075367", \
+                        "0.0386759518, 0.0521117491, 0.0898631321, 0.2121433862, 0.6934134531", \
+                        "0.0386770372, 0.0521259037, 0.0899338912, 0.2121575338, 0.6934331562", \
+                        "0.0387821087, 0.0523065769, 0.0901452566, 0.2122296566, 0.6934205170", \
+                        "0.0477797031, 0.0603815246, 0.0960974653, 0.2148986591, 0.6936988563", \
+                        "0.0650658201, 0.0791322833, 0.1123473639, 0.2266766617, 0.6986693490");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0028266332, 0.0032226645, 0.0041398129, 0.0077990316, 0.0251913663", \
-                        "0.0033681865, 0.0036970370, 0.0045449798, 0.0078892896, 0.0252136506", \
-                        "0.0066620588, 0.0066996192, 0.0071756408, 0.0100799303, 0.0251807754", \
-                        "0.0121502815, 0.0119972620, 0.0121096636, 0.0145995717, 0.0279460987", \
-                        "0.0219808381, 0.0220678475, 0.0217704861, 0.0235533396, 0.0323341539", \
-                        "0.0399464848, 0.0400790442, 0.0394580184, 0.0399219806, 0.0502308342", \
-                        "0.0711091306, 0.0713571615, 0.0716470995, 0.0717484693, 0.0785024879");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0037622838, 0.0039749701, 0.0043705275, 0.0084526467, 0.0277855388", \
+                        "0.0043263498, 0.0046552537, 0.0050280566, 0.0089204029, 0.0278824529", \
+                        "0.0081078077, 0.0085031692, 0.0086390664, 0.0106586220, 0.0298501279", \
+                        "0.0144790506, 0.0145937282, 0.0156369269, 0.0159163330, 0.0310178805", \
+                        "0.0261877623, 0.0263141871, 0.0264841270, 0.0277803993, 0.0370294558", \
+                        "0.0475756153, 0.0477558632, 0.0479744723, 0.0515808088, 0.0535584194", \
+                        "0.0863102986, 0.0866577125, 0.0870823057, 0.0873943950, 0.0925370564");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0042837935, 0.0041023245, 0.0044833456, 0.0087809541, 0.0292532900", \
-                        "0.0048156918, 0.0048331635, 0.0051061136, 0.0092501502, 0.0293485143", \
-                        "0.0077416028, 0.0078612474, 0.0080442286, 0.0106097423, 0.0307226181", \
-                        "0.0135663744, 0.0139662963, 0.0140704026, 0.0149812464, 0.0314578084", \
-                        "0.0245211546, 0.0246386524, 0.0253631407, 0.0251661942, 0.0387258167", \
-                        "0.0446196360, 0.0447710184, 0.0459596199, 0.0465348991, 0.0496863937", \
-                        "0.0829451617, 0.0832118668, 0.0835890050, 0.0839773672, 0.0841802728");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0042213741, 0.0044582877, 0.0054996981, 0.0101798543, 0.0332765987", \
+                        "0.0049524127, 0.0051114238, 0.0059979436, 0.0102744008, 0.0333167758", \
+                        "0.0084049848, 0.0082056843, 0.0087675826, 0.0128901348, 0.0325850228", \
+                        "0.0150009940, 0.0151111754, 0.0143202432, 0.0177897177, 0.0359129428", \
+                        "0.0271419964, 0.0272648724, 0.0274006060, 0.0278726501, 0.0431874976", \
+                        "0.0494003495, 0.0495768290, 0.0497581448, 0.0473692799, 0.0602880238", \
+                        "0.0899386269, 0.0902727417, 0.0906570066, 0.0908014501, 0.0934981474");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0094273742, 0.0099811096, 0.0115027178, 0.0151904928, 0.0316756945", \
-                        "0.0101485789, 0.0105000173, 0.0118367903, 0.0152458446, 0.0316787068", \
-                        "0.0107294714, 0.0113103505, 0.0126614050, 0.0157107157, 0.0319784937", \
-                        "0.0115560474, 0.0118653266, 0.0131671306, 0.0167292779, 0.0330412497", \
-                        "0.0130451117, 0.0135890281, 0.0148166938, 0.0181739316, 0.0340082866", \
-                        "0.0208156662, 0.0209301186, 0.0215746405, 0.0241915637, 0.0384628804", \
-                        "0.0351009281, 0.0352224766, 0.0354371754, 0.0376593332, 0.0482721774");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0091507289, 0.0097154122, 0.0110973527, 0.0148783926, 0.0344780674", \
+                        "0.0092358259, 0.0100172542, 0.0112060424, 0.0150282720, 0.0346933598", \
+                        "0.0095188521, 0.0100809743, 0.0114563071, 0.0152000987, 0.0346861275", \
+                        "0.0099534623, 0.0105077473, 0.0116000976, 0.0157412996, 0.0345921759", \
+                        "0.0112116532, 0.0117577892, 0.0127368677, 0.0160111102, 0.0338677115", \
+                        "0.0157073389, 0.0158562254, 0.0182531783, 0.0196554249, 0.0354201155", \
+                        "0.0265755653, 0.0267011714, 0.0269662755, 0.0291353470, 0.0419970561");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0089962980, 0.0095783576, 0.0108929810, 0.0162732109, 0.0408845063", \
-                        "0.0084628389, 0.0091724449, 0.0106417088, 0.0162399999, 0.0408889208", \
-                        "0.0088155199, 0.0093463435, 0.0107466821, 0.0164669828, 0.0410349217", \
-                        "0.0094095704, 0.0101088423, 0.0114765427, 0.0165423754, 0.0404012673", \
-                        "0.0109263027, 0.0114262155, 0.0126790053, 0.0174724230, 0.0409491665", \
-                        "0.0171566127, 0.0172404848, 0.0178385282, 0.0209779474, 0.0426189007", \
-                        "0.0307627124, 0.0308200371, 0.0309433563, 0.0330420840, 0.0514456439");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0081323658, 0.0086692197, 0.0101225288, 0.0158383248, 0.0405768702", \
+                        "0.0082314881, 0.0086079169, 0.0102364969, 0.0159758697, 0.0407211987", \
+                        "0.0084871312, 0.0090111021, 0.0104234259, 0.0160537485, 0.0407246640", \
+                        "0.0088830713, 0.0093866280, 0.0109284102, 0.0158240093, 0.0406702167", \
+                        "0.0096990286, 0.0101486622, 0.0114922010, 0.0165059962, 0.0415319722", \
+                        "0.0163113362, 0.0163896864, 0.0152375293, 0.0188225521, 0.0414047908", \
+                        "0.0290471620, 0.0290857090, 0.0291804130, 0.0294974052, 0.0433480777");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0004755655, 0.0007630616, 0.0024053425, 0.0085761311, 0.0328096106", \
-                        "0.0004726423, 0.0007614139, 0.0024049633, 0.0085755584, 0.0328132081", \
-                        "0.0002697797, 0.0006619396, 0.0024016056, 0.0085757741, 0.0328111409", \
-                        "0.0002522177, 0.0006388586, 0.0023401506, 0.0085756647, 0.0328115676", \
-                        "0.0002442696, 0.0005918305, 0.0023540228, 0.0087396097, 0.0328097246", \
-                        "0.0003247589, 0.0004370119, 0.0022221743, 0.0087463489, 0.0327946449", \
-                        "0.0005924118, 0.0006956114, 0.0018273610, 0.0085557479, 0.0328025475");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0004927362, 0.0008424084, 0.0025428178, 0.0092055979, 0.0344899474", \
+                        "0.0004898980, 0.0008578866, 0.0025435996, 0.0092051924, 0.0344880411", \
+                        "0.0002830182, 0.0007498690, 0.0025379520, 0.0092064084, 0.0344891767", \
+                        "0.0002655507, 0.0007352609, 0.0025125523, 0.0092056614, 0.0344879440", \
+                        "0.0002336165, 0.0006366469, 0.0024903636, 0.0091917665, 0.0344895860", \
+                        "0.0003376627, 0.0004912135, 0.0023634790, 0.0092055528, 0.0344649205", \
+                        "0.0007050505, 0.0007959371, 0.0020961896, 0.0091860457, 0.0344719055");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0005068947, 0.0008606268, 0.0026685929, 0.0098373245, 0.0361139119", \
-                        "0.0005047761, 0.0008590707, 0.0026683471, 0.0098359469, 0.0361151667", \
-                        "0.0002877007, 0.0008404435, 0.0026636038, 0.0098373369, 0.0361146169", \
-                        "0.0002762079, 0.0007790047, 0.0026829761, 0.0098366201, 0.0361147021", \
-                        "0.0002043036, 0.0006359767, 0.0026148852, 0.0096125132, 0.0361124402", \
-                        "0.0002916556, 0.0005170980, 0.0024878446, 0.0096225088, 0.0360835990", \
-                        "0.0005630653, 0.0006120198, 0.0022633985, 0.0098184453, 0.0360880161");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0005929437, 0.0009784022, 0.0031918922, 0.0115699771, 0.0433466942", \
+                        "0.0005907033, 0.0009572191, 0.0031924925, 0.0115699989, 0.0433454258", \
+                        "0.0003466931, 0.0009262684, 0.0031870744, 0.0115705396, 0.0433491281", \
+                        "0.0002943064, 0.0008542793, 0.0031598498, 0.0115698159, 0.0433434825", \
+                        "0.0002016485, 0.0007323963, 0.0031362729, 0.0115527752, 0.0433468840", \
+                        "0.0002972080, 0.0005418766, 0.0029782165, 0.0115653972, 0.0433219027", \
+                        "0.0006337450, 0.0006354754, 0.0025234529, 0.0115494896, 0.0433253854");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0010928106, 0.0013119221, 0.0025411576, 0.0084432441, 0.0346944546", \
-                        "0.0010929188, 0.0013117155, 0.0025413596, 0.0084453461, 0.0346916950", \
-                        "0.0010928716, 0.0013113137, 0.0025384685, 0.0084446500, 0.0346930619", \
-                        "0.0010925577, 0.0013074299, 0.0025364054, 0.0084439873, 0.0346960339", \
-                        "0.0009276760, 0.0011841897, 0.0024980005, 0.0084338633, 0.0346953202", \
-                        "0.0005622375, 0.0004861384, 0.0015653191, 0.0081024871, 0.0346231352", \
-                        "0.0009812813, 0.0010646953, 0.0009337886, 0.0074356188, 0.0341653008");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0010773559, 0.0012874305, 0.0026855539, 0.0103621221, 0.0427316812", \
+                        "0.0010773039, 0.0012873910, 0.0026843947, 0.0103630509, 0.0427429902", \
+                        "0.0010773541, 0.0012869096, 0.0026837589, 0.0105735821, 0.0427411509", \
+                        "0.0010770898, 0.0012835213, 0.0026826685, 0.0103624211, 0.0427291423", \
+                        "0.0009607408, 0.0012096892, 0.0026589656, 0.0103540300, 0.0427427407", \
+                        "0.0005413043, 0.0004637527, 0.0021037356, 0.0100622985, 0.0426760309", \
+                        "0.0009248964, 0.0010208447, 0.0010029988, 0.0094892840, 0.0423977075");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0009614457, 0.0012964872, 0.0033314417, 0.0117644170, 0.0458284601", \
-                        "0.0009615186, 0.0012964426, 0.0033307255, 0.0117651909, 0.0458171575", \
-                        "0.0009614960, 0.0012963357, 0.0033297326, 0.0117624957, 0.0458189574", \
-                        "0.0009613380, 0.0012936359, 0.0033285219, 0.0117619904, 0.0458296399", \
-                        "0.0009040520, 0.0012585384, 0.0033005101, 0.0117510950, 0.0458166788", \
-                        "0.0005269177, 0.0004761842, 0.0029356173, 0.0109632326, 0.0457435140", \
-                        "0.0008506738, 0.0011861007, 0.0011538243, 0.0107207353, 0.0452433320");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0009081989, 0.0012307751, 0.0035070170, 0.0112560610, 0.0442158837", \
+                        "0.0009081845, 0.0012306290, 0.0035070035, 0.0112606201, 0.0442265941", \
+                        "0.0009081089, 0.0012303255, 0.0035061156, 0.0110371795, 0.0442258285", \
+                        "0.0009080062, 0.0012281313, 0.0035053753, 0.0112561897, 0.0442143733", \
+                        "0.0008680684, 0.0011832148, 0.0034855815, 0.0112498959, 0.0442252071", \
+                        "0.0004997138, 0.0004550635, 0.0028757106, 0.0108928592, 0.0441642219", \
+                        "0.0007729088, 0.0010470351, 0.0013296060, 0.0104458049, 0.0438257063");
                 }
             }
             timing () {
@@ -222,143 +222,143 @@
                 timing_type : "combinational";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0658230621, 0.0831585733, 0.1399632931, 0.3465326877, 1.1269906175", \
-                        "0.0765562291, 0.0938516331, 0.1506320945, 0.3572661385, 1.1376585321", \
-                        "0.1141232334, 0.1311402859, 0.1877373472, 0.3947982555, 1.1751620266", \
-                        "0.1498012305, 0.1674762593, 0.2243936377, 0.4315590045, 1.2122372789", \
-                        "0.1982292949, 0.2171399132, 0.2745728473, 0.4820930218, 1.2630250089", \
-                        "0.2608115113, 0.2826223325, 0.3414171842, 0.5489188599, 1.3301128607", \
-                        "0.3340684029, 0.3619699834, 0.4253010769, 0.6323695247, 1.4139435496");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0659120685, 0.0832805302, 0.1401729617, 0.3468910923, 1.1272458390", \
+                        "0.0766528647, 0.0939741348, 0.1508398768, 0.3576232201, 1.1379154931", \
+                        "0.1142328052, 0.1312799836, 0.1879437714, 0.3951576511, 1.1754220182", \
+                        "0.1499420144, 0.1676464675, 0.2246054987, 0.4319195191, 1.2125009228", \
+                        "0.1984281848, 0.2173530446, 0.2748066645, 0.4824635644, 1.2632870823", \
+                        "0.2610105220, 0.2828264529, 0.3416665223, 0.5493022601, 1.3304012854", \
+                        "0.3343125805, 0.3622086709, 0.4255673308, 0.6327717215, 1.4142557226");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.2469339530, 0.2702177898, 0.3227321712, 0.4473929278, 0.8308568063", \
-                        "0.2555463329, 0.2787565219, 0.3312238528, 0.4558488506, 0.8393644851", \
-                        "0.2917563669, 0.3148888401, 0.3672728294, 0.4920254296, 0.8757641670", \
-                        "0.3357319460, 0.3588301881, 0.4111008602, 0.5359086512, 0.9197377035", \
-                        "0.4176494876, 0.4405670442, 0.4926577222, 0.6174619767, 1.0014555684", \
-                        "0.5560741571, 0.5811176966, 0.6360781112, 0.7633214426, 1.1477581213", \
-                        "0.7693423220, 0.7980726519, 0.8594773469, 0.9949672532, 1.3847399106");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.2469516059, 0.2702147743, 0.3226551841, 0.4470476852, 0.8291941290", \
+                        "0.2555623662, 0.2787528408, 0.3311470961, 0.4555122827, 0.8376863143", \
+                        "0.2917621844, 0.3148693279, 0.3671780290, 0.4916809779, 0.8740873593", \
+                        "0.3357097442, 0.3587913810, 0.4110390874, 0.5355770576, 0.9180608718", \
+                        "0.4176872899, 0.4405944970, 0.4926357611, 0.6171564846, 0.9997791567", \
+                        "0.5561185353, 0.5811399743, 0.6360272198, 0.7629927119, 1.1460857226", \
+                        "0.7693836058, 0.7980891002, 0.8594125135, 0.9946120057, 1.3830697541");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0196758755, 0.0388119254, 0.1138568320, 0.4023551968, 1.4990548795", \
-                        "0.0196677214, 0.0388119249, 0.1138534699, 0.4023540005, 1.4991034724", \
-                        "0.0199981703, 0.0389492826, 0.1138330451, 0.4023397589, 1.4990904396", \
-                        "0.0220501422, 0.0405091830, 0.1142872498, 0.4023500939, 1.4990779842", \
-                        "0.0258965622, 0.0433215180, 0.1155388815, 0.4027680044, 1.4991036981", \
-                        "0.0334132623, 0.0493938576, 0.1176760684, 0.4037483805, 1.4991890540", \
-                        "0.0460047228, 0.0621193955, 0.1234900728, 0.4046551562, 1.5002042730");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0197244140, 0.0389069050, 0.1140558397, 0.4027050829, 1.4990736710", \
+                        "0.0197145949, 0.0389060492, 0.1140567589, 0.4027095249, 1.4990723051", \
+                        "0.0200446214, 0.0390419605, 0.1140399122, 0.4026991993, 1.4990882295", \
+                        "0.0220929684, 0.0405996904, 0.1144823026, 0.4027041553, 1.4990978769", \
+                        "0.0259174657, 0.0434023498, 0.1157364954, 0.4031164639, 1.4990941407", \
+                        "0.0334292359, 0.0494427701, 0.1178649909, 0.4041004651, 1.4991588136", \
+                        "0.0460288458, 0.0621472450, 0.1236562839, 0.4049974911, 1.5001698940");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0386706430, 0.0521226194, 0.0899197798, 0.2125286040, 0.6956559825", \
-                        "0.0386705555, 0.0521237065, 0.0899210911, 0.2125375677, 0.6956308346", \
-                        "0.0386702306, 0.0521257088, 0.0899360691, 0.2125301245, 0.6956072601", \
-                        "0.0386712122, 0.0521341817, 0.0899711344, 0.2125502193, 0.6956646384", \
-                        "0.0388450444, 0.0523319608, 0.0901656790, 0.2126060524, 0.6955945703", \
-                        "0.0448801806, 0.0584686248, 0.0958039810, 0.2154232123, 0.6959449770", \
-                        "0.0551601224, 0.0696751268, 0.1080984096, 0.2271853853, 0.7000129339");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0386760924, 0.0521109036, 0.0898387828, 0.2121110350, 0.6934270523", \
+                        "0.0386760938, 0.0521104246, 0.0898403787, 0.2121242003, 0.6933843648", \
+                        "0.0386762797, 0.0521127097, 0.0898608158, 0.2121266485, 0.6933596091", \
+                        "0.0386767758, 0.0521206419, 0.0899002393, 0.2121358739, 0.6934317864", \
+                        "0.0388489670, 0.0523189393, 0.0900724897, 0.2121934025, 0.6933672104", \
+                        "0.0448885645, 0.0584571921, 0.0957277073, 0.2150151950, 0.6937133808", \
+                        "0.0551760295, 0.0696679718, 0.1080053832, 0.2267834753, 0.6978040707");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0039300366, 0.0040485017, 0.0046245096, 0.0083225559, 0.0256169937", \
-                        "0.0044642347, 0.0045932237, 0.0051290943, 0.0084718011, 0.0256976130", \
-                        "0.0073053138, 0.0074505115, 0.0079680279, 0.0106922261, 0.0261866781", \
-                        "0.0130114763, 0.0131110868, 0.0135069675, 0.0148188373, 0.0281172821", \
-                        "0.0235183339, 0.0236211416, 0.0237983855, 0.0251576460, 0.0351140475", \
-                        "0.0427882042, 0.0429037958, 0.0430906146, 0.0445755455, 0.0497485728", \
-                        "0.0779736743, 0.0781504016, 0.0784177819, 0.0787829561, 0.0839923991");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0046453943, 0.0048948881, 0.0054593433, 0.0089819809, 0.0258022452", \
+                        "0.0052853575, 0.0054631071, 0.0060810442, 0.0090814543, 0.0255028722", \
+                        "0.0090336455, 0.0092195872, 0.0095031787, 0.0117546030, 0.0262874033", \
+                        "0.0160482472, 0.0161848603, 0.0167296165, 0.0175310150, 0.0295378791", \
+                        "0.0289544439, 0.0290985028, 0.0293943415, 0.0299896443, 0.0383640122", \
+                        "0.0525675583, 0.0527339657, 0.0530516494, 0.0551039063, 0.0585923110", \
+                        "0.0954677767, 0.0957301202, 0.0961595475, 0.0969341870, 0.1016901832");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0046583889, 0.0049248000, 0.0053440606, 0.0085940872, 0.0282631244", \
-                        "0.0052352512, 0.0055303729, 0.0059130556, 0.0090492267, 0.0283545019", \
-                        "0.0079696895, 0.0081318077, 0.0081714914, 0.0102547714, 0.0288031812", \
-                        "0.0140846215, 0.0141359858, 0.0137766519, 0.0153099739, 0.0304734680", \
-                        "0.0255119953, 0.0255755661, 0.0255315067, 0.0252541853, 0.0351645996", \
-                        "0.0464684557, 0.0465681078, 0.0465535072, 0.0454330696, 0.0512953649", \
-                        "0.0847957873, 0.0849809594, 0.0851073087, 0.0845940057, 0.0842269401");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0057517941, 0.0060481039, 0.0070460463, 0.0118993896, 0.0379330726", \
+                        "0.0064427156, 0.0069185642, 0.0077357750, 0.0129436868, 0.0392476342", \
+                        "0.0093374077, 0.0096048907, 0.0104041113, 0.0145840430, 0.0405944968", \
+                        "0.0163839817, 0.0165268174, 0.0164435464, 0.0203713824, 0.0429604136", \
+                        "0.0295471370, 0.0296959831, 0.0300018414, 0.0322827185, 0.0502938389", \
+                        "0.0537441569, 0.0539067350, 0.0542167234, 0.0542119759, 0.0687304507", \
+                        "0.0980274764, 0.0982612723, 0.0986558725, 0.0994202283, 0.1059627622");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0093645047, 0.0099265106, 0.0112254032, 0.0151441274, 0.0309976700", \
-                        "0.0091998315, 0.0097554362, 0.0110478267, 0.0149568209, 0.0314193195", \
-                        "0.0093353816, 0.0100855826, 0.0113747077, 0.0146445429, 0.0312186691", \
-                        "0.0095951772, 0.0103093167, 0.0115092240, 0.0148064816, 0.0304641677", \
-                        "0.0111801878, 0.0116034273, 0.0128419008, 0.0150239363, 0.0302605593", \
-                        "0.0179662151, 0.0180837929, 0.0183891648, 0.0194548524, 0.0319329860", \
-                        "0.0317789432, 0.0317693745, 0.0311868217, 0.0321204497, 0.0371225157");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0095915542, 0.0099669208, 0.0113646819, 0.0154363710, 0.0353297118", \
+                        "0.0090487756, 0.0098069265, 0.0112067628, 0.0153070168, 0.0346106724", \
+                        "0.0096036130, 0.0103634429, 0.0117389340, 0.0154482900, 0.0348713979", \
+                        "0.0105315502, 0.0108511377, 0.0118997288, 0.0158932085, 0.0353191793", \
+                        "0.0132853456, 0.0137760558, 0.0143834250, 0.0182898764, 0.0364114510", \
+                        "0.0206918881, 0.0208941901, 0.0210586990, 0.0242113181, 0.0423972880", \
+                        "0.0367983592, 0.0369279233, 0.0365118260, 0.0369132809, 0.0528707727");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0089942618, 0.0095844293, 0.0111367586, 0.0163154563, 0.0418321969", \
-                        "0.0088501309, 0.0094334103, 0.0109782746, 0.0161510249, 0.0407321048", \
-                        "0.0090630969, 0.0094528665, 0.0109490497, 0.0166117850, 0.0407034892", \
-                        "0.0098412345, 0.0102002621, 0.0116775048, 0.0169863576, 0.0417224703", \
-                        "0.0116831890, 0.0121837677, 0.0132546139, 0.0189848143, 0.0421921883", \
-                        "0.0189129613, 0.0191023054, 0.0197815874, 0.0233307581, 0.0437579524", \
-                        "0.0347788222, 0.0348906670, 0.0360892190, 0.0372924758, 0.0564289635");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0081030021, 0.0088071939, 0.0102979910, 0.0157341707, 0.0399150092", \
+                        "0.0084201448, 0.0088034960, 0.0102842777, 0.0156969606, 0.0407025021", \
+                        "0.0089645123, 0.0093261352, 0.0107956832, 0.0164564978, 0.0409532979", \
+                        "0.0099183530, 0.0106706123, 0.0124274390, 0.0175640374, 0.0413740380", \
+                        "0.0117684255, 0.0122380911, 0.0140682603, 0.0185706489, 0.0423215460", \
+                        "0.0193780818, 0.0195797158, 0.0207239154, 0.0234343524, 0.0427752549", \
+                        "0.0332055069, 0.0333377869, 0.0344812024, 0.0383393315, 0.0518991192");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0005012164, 0.0007591497, 0.0023494262, 0.0087402187, 0.0321658917", \
-                        "0.0005031221, 0.0007589579, 0.0023066127, 0.0085715205, 0.0321699818", \
-                        "0.0002994032, 0.0006974820, 0.0023041316, 0.0085712572, 0.0321675454", \
-                        "0.0002601585, 0.0006599098, 0.0022921245, 0.0085707015, 0.0321706718", \
-                        "0.0002267947, 0.0005975148, 0.0023649756, 0.0087386810, 0.0321687648", \
-                        "0.0002953347, 0.0004736503, 0.0022129559, 0.0087490153, 0.0327910817", \
-                        "0.0003895329, 0.0005356286, 0.0019937428, 0.0085628952, 0.0328034239");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0005772424, 0.0008124271, 0.0025350920, 0.0092011245, 0.0344828190", \
+                        "0.0005795848, 0.0008121509, 0.0025356518, 0.0092006863, 0.0344807915", \
+                        "0.0003624917, 0.0007661915, 0.0025345855, 0.0092012176, 0.0344826571", \
+                        "0.0002768207, 0.0006630066, 0.0025164122, 0.0092010134, 0.0344845166", \
+                        "0.0002677626, 0.0006000582, 0.0024947860, 0.0091943258, 0.0344859346", \
+                        "0.0003840203, 0.0005052631, 0.0023053004, 0.0092048008, 0.0344744179", \
+                        "0.0006691203, 0.0007216161, 0.0020145417, 0.0091943751, 0.0344761877");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0005481241, 0.0008577353, 0.0027043880, 0.0096269156, 0.0368499362", \
-                        "0.0005500808, 0.0008576264, 0.0027629251, 0.0098253352, 0.0368445883", \
-                        "0.0003946502, 0.0008344344, 0.0027615770, 0.0098251634, 0.0368471739", \
-                        "0.0002864464, 0.0007614791, 0.0027432107, 0.0098244771, 0.0368493958", \
-                        "0.0002333909, 0.0006622670, 0.0026147863, 0.0096159512, 0.0368468151", \
-                        "0.0002553486, 0.0005056807, 0.0025581809, 0.0096269558, 0.0360906481", \
-                        "0.0004907952, 0.0004899469, 0.0022327001, 0.0098183989, 0.0360919753");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0007162114, 0.0011809515, 0.0032436716, 0.0116114270, 0.0433876075", \
+                        "0.0007191451, 0.0011806298, 0.0032434181, 0.0116117194, 0.0433836848", \
+                        "0.0004986583, 0.0010869609, 0.0032414514, 0.0116110623, 0.0433875796", \
+                        "0.0003974952, 0.0010322734, 0.0031708619, 0.0116100737, 0.0433863933", \
+                        "0.0002901798, 0.0009437731, 0.0031789293, 0.0115571184, 0.0433882480", \
+                        "0.0002683652, 0.0007239666, 0.0032173941, 0.0115655822, 0.0433559303", \
+                        "0.0004282035, 0.0005704472, 0.0029986202, 0.0115892046, 0.0433288033");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0010928724, 0.0013117763, 0.0025409097, 0.0084441137, 0.0346937718", \
-                        "0.0010929213, 0.0013119904, 0.0025417860, 0.0084439700, 0.0346942048", \
-                        "0.0010929032, 0.0013113620, 0.0025410950, 0.0084454792, 0.0346944195", \
-                        "0.0010925102, 0.0013094012, 0.0025395188, 0.0084448834, 0.0346925966", \
-                        "0.0008953624, 0.0012293330, 0.0025122110, 0.0084384180, 0.0346924165", \
-                        "0.0007480562, 0.0009561336, 0.0022524266, 0.0083656122, 0.0346467297", \
-                        "0.0005505123, 0.0005701665, 0.0018302384, 0.0080127373, 0.0350142104");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0010773275, 0.0012870958, 0.0026832170, 0.0103617761, 0.0427309171", \
+                        "0.0010773686, 0.0012869814, 0.0026857513, 0.0103651351, 0.0427456711", \
+                        "0.0010774018, 0.0012870426, 0.0026852862, 0.0103616901, 0.0427438132", \
+                        "0.0010771296, 0.0012845784, 0.0026828705, 0.0103635739, 0.0427367423", \
+                        "0.0008697846, 0.0011832704, 0.0026476150, 0.0103515370, 0.0427387249", \
+                        "0.0005927252, 0.0006816341, 0.0023021714, 0.0099258951, 0.0426556610", \
+                        "0.0005580817, 0.0005003447, 0.0017957308, 0.0094550682, 0.0421577241");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018999900, 0.0072199000, 0.0274354000, 0.1042540000");
-                    values ("0.0009615027, 0.0012966799, 0.0033302773, 0.0117622811, 0.0458278078", \
-                        "0.0009615321, 0.0012965627, 0.0033318184, 0.0117614063, 0.0458174204", \
-                        "0.0009615269, 0.0012962724, 0.0033304087, 0.0117665979, 0.0458194670", \
-                        "0.0009613671, 0.0012946559, 0.0033294990, 0.0117641603, 0.0458253139", \
-                        "0.0009542156, 0.0012318373, 0.0033035660, 0.0117545787, 0.0458301360", \
-                        "0.0007495501, 0.0008481462, 0.0027534971, 0.0111207133, 0.0457583399", \
-                        "0.0006537693, 0.0006490499, 0.0025113281, 0.0106841452, 0.0443801855");
+                    index_2 ("0.0005000000, 0.0018984000, 0.0072078800, 0.0273669000, 0.1039070000");
+                    values ("0.0009080945, 0.0012308329, 0.0035061348, 0.0112548358, 0.0442160690", \
+                        "0.0009081556, 0.0012304020, 0.0035075678, 0.0112571551, 0.0442270605", \
+                        "0.0009081037, 0.0012305273, 0.0035072229, 0.0112589063, 0.0442280703", \
+                        "0.0009080197, 0.0012286666, 0.0035056236, 0.0112591898, 0.0442244742", \
+                        "0.0008812795, 0.0011642262, 0.0034744033, 0.0112491976, 0.0442225385", \
+                        "0.0008294154, 0.0008985885, 0.0027588954, 0.0108562748, 0.0441584017", \
+                        "0.0008087794, 0.0007182756, 0.0026719274, 0.0104359184, 0.0437269094");
                 }
             }
         }

@@ -1,36 +1,36 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:43eaa94cf58dd52a7bdb818201797b09c0a5b8de57df18b38da90a09c232d13c */
+       inputs sha256:f4e498434963d916339fbc5b809040554688a853cab5afa208e25fefbebaefa5 */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
-        cell_leakage_power : 0.0079614500;
+        cell_leakage_power : 0.0079569532;
         cell_footprint : "sky130_fd_sc_hd__inputisolatch";
         is_isolation_cell : "true";
         driver_waveform_rise : "ramp";
         driver_waveform_fall : "ramp";
         leakage_power () {
             when : "D&SLEEP_B&Q";
-            value : 0.0119654203;
+            value : 0.0119888738;
         }
         leakage_power () {
             when : "!D&!SLEEP_B&!Q";
-            value : 0.0041116180;
+            value : 0.0040791995;
         }
         leakage_power () {
             when : "!D&SLEEP_B&!Q";
-            value : 0.0038843498;
+            value : 0.0038519854;
         }
         leakage_power () {
             when : "D&!SLEEP_B&Q";
-            value : 0.0115972676;
+            value : 0.0116206170;
         }
         leakage_power () {
             when : "D&!SLEEP_B&!Q";
-            value : 0.0045776258;
+            value : 0.0045452878;
         }
         leakage_power () {
             when : "!D&!SLEEP_B&Q";
-            value : 0.0116324186;
+            value : 0.0116557555;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -58,9 +58,9 @@
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0011509834;
-            rise_capacitance : 0.0011898023;
-            fall_capacitance : 0.0011121644;
+            capacitance : 0.0011509866;
+            rise_capacitance : 0.0011898091;
+            fall_capacitance : 0.0011121642;
             clock : "false";
             isolation_cell_data_pin : "true";
             related_ground_pin : "VGND";
@@ -71,16 +71,16 @@
                 rise_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.0380429288, 0.1946667410, 0.3968408056", \
-                        "-0.1617607875, -0.0139709597, 0.1824919422", \
-                        "-0.3837118575, -0.2530578326, -0.0648417850");
+                    values ("0.0360952481, 0.1933645983, 0.3952821264", \
+                        "-0.1600197340, -0.0128983562, 0.1845152858", \
+                        "-0.3752969110, -0.2455264628, -0.0592074633");
                 }
                 fall_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2757460452, 0.4539071031, 0.7445595614", \
-                        "0.1614792463, 0.3282665792, 0.6111822795", \
-                        "0.1582926167, 0.2750273267, 0.5008273420");
+                    values ("0.2748492480, 0.4523374408, 0.7428128672", \
+                        "0.1643204820, 0.3306638086, 0.6133643192", \
+                        "0.1643846425, 0.2810547942, 0.5067984187");
                 }
             }
             timing () {
@@ -89,23 +89,23 @@
                 rise_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.0152567996, -0.1696574722, -0.3550680893", \
-                        "0.1802647890, 0.0376141222, -0.1423838231", \
-                        "0.4062831432, 0.2757197281, 0.1043106976");
+                    values ("-0.0130894856, -0.1676727986, -0.3535043407", \
+                        "0.1785294793, 0.0365453425, -0.1444032672", \
+                        "0.3992820520, 0.2681904440, 0.0986791056");
                 }
                 fall_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("-0.2231345663, -0.4006465499, -0.6720490103", \
-                        "-0.1097775578, -0.2817124098, -0.5461628881", \
-                        "-0.0350070210, -0.1826823849, -0.4233183486");
+                    values ("-0.2222317118, -0.3990745084, -0.6720687846", \
+                        "-0.1119079145, -0.2841082543, -0.5483433667", \
+                        "-0.0410961606, -0.1887082190, -0.4322692395");
                 }
             }
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.1041620000;
+            max_capacitance : 0.1038090000;
             power_down_function : "(!VPWR+VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -115,131 +115,131 @@
                 timing_type : "combinational";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.1679109595, 0.1946501094, 0.2651246231, 0.4764492501, 1.2570091118", \
-                        "0.1769743517, 0.2037175942, 0.2742128293, 0.4855487083, 1.2661038572", \
-                        "0.2051101776, 0.2318419522, 0.3023173947, 0.5136530906, 1.2942413687", \
-                        "0.2995274819, 0.3274836907, 0.3989601484, 0.6104561233, 1.3913548822", \
-                        "0.3894226973, 0.4200433973, 0.4952059062, 0.7084432366, 1.4895247305", \
-                        "0.5154004293, 0.5511243214, 0.6328695044, 0.8488055377, 1.6305492994");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.1681095634, 0.1948659570, 0.2654440436, 0.4769047835, 1.2573262165", \
+                        "0.1771699995, 0.2039555285, 0.2745293930, 0.4860010943, 1.2664090980", \
+                        "0.2053081694, 0.2320920867, 0.3026231875, 0.5140878363, 1.2945359883", \
+                        "0.2997931019, 0.3277526739, 0.3992781148, 0.6108755449, 1.3916271788", \
+                        "0.3896538694, 0.4202973992, 0.4955208268, 0.7088720094, 1.4898094115", \
+                        "0.5156693363, 0.5514081770, 0.6332027247, 0.8492495855, 1.6308516872");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.3378826985, 0.3714622323, 0.4416008447, 0.5817177376, 0.9732993772", \
-                        "0.3488585258, 0.3824308423, 0.4525710731, 0.5926890597, 0.9843017631", \
-                        "0.3823375977, 0.4159063001, 0.4860639577, 0.6263093893, 1.0181595777", \
-                        "0.4888879136, 0.5223585691, 0.5923306963, 0.7324900142, 1.1245610353", \
-                        "0.6122035814, 0.6469814478, 0.7182222623, 0.8589348143, 1.2511718763", \
-                        "0.8023175191, 0.8414163680, 0.9200164254, 1.0680982937, 1.4645627467");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.3379086462, 0.3714672517, 0.4415261096, 0.5813471431, 0.9715981604", \
+                        "0.3488829931, 0.3824351157, 0.4524919419, 0.5923251176, 0.9826059169", \
+                        "0.3823638272, 0.4159094922, 0.4859880643, 0.6259444293, 1.0164652167", \
+                        "0.4889242385, 0.5223776383, 0.5922726957, 0.7321128516, 1.1228648936", \
+                        "0.6122306117, 0.6469865097, 0.7181438451, 0.8585679099, 1.2494759341", \
+                        "0.8023414185, 0.8414171743, 0.9199277959, 1.0677250076, 1.4628714997");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0348699088, 0.0577080182, 0.1290470832, 0.4058763913, 1.5001593055", \
-                        "0.0348686895, 0.0577028022, 0.1290456992, 0.4058751894, 1.5001876388", \
-                        "0.0348687827, 0.0577117200, 0.1290737341, 0.4058880065, 1.5001708739", \
-                        "0.0375802686, 0.0603084289, 0.1304612432, 0.4060360245, 1.5001914231", \
-                        "0.0427083945, 0.0660400364, 0.1353382986, 0.4074658352, 1.5002501941", \
-                        "0.0527919188, 0.0768778523, 0.1439408036, 0.4100483308, 1.5009371445");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0349267485, 0.0577964294, 0.1292496744, 0.4062184027, 1.5000915993", \
+                        "0.0349270420, 0.0578045636, 0.1292487598, 0.4062194100, 1.5000667168", \
+                        "0.0349258139, 0.0578069070, 0.1292708092, 0.4062126695, 1.5000892222", \
+                        "0.0376284644, 0.0603929691, 0.1306507189, 0.4063631099, 1.5000811639", \
+                        "0.0427567645, 0.0661370879, 0.1355250975, 0.4078035698, 1.5001400728", \
+                        "0.0528344929, 0.0769410928, 0.1441192059, 0.4103904942, 1.5008427700");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0524634780, 0.0731423271, 0.1115759161, 0.2275749476, 0.6988005810", \
-                        "0.0524677437, 0.0731454054, 0.1115941692, 0.2275681920, 0.6988190433", \
-                        "0.0524788345, 0.0731501495, 0.1116033081, 0.2275728381, 0.6988267241", \
-                        "0.0525210425, 0.0732044372, 0.1117455511, 0.2276126424, 0.6988162187", \
-                        "0.0563039859, 0.0769465315, 0.1141519629, 0.2284818872, 0.6989826569", \
-                        "0.0657518335, 0.0882589223, 0.1261097068, 0.2380040917, 0.7021464248");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0524797310, 0.0731339735, 0.1115181241, 0.2271703292, 0.6965760646", \
+                        "0.0524816776, 0.0731357273, 0.1115033749, 0.2271532488, 0.6965592964", \
+                        "0.0524954550, 0.0731441557, 0.1115294835, 0.2271754772, 0.6965711716", \
+                        "0.0525357697, 0.0731971641, 0.1116740755, 0.2272384902, 0.6965629753", \
+                        "0.0563225127, 0.0769390552, 0.1140808248, 0.2280802949, 0.6967402333", \
+                        "0.0657768490, 0.0882541852, 0.1260607342, 0.2375950498, 0.6999305762");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0066519109, 0.0072534890, 0.0086577148, 0.0126729174, 0.0346726534", \
-                        "0.0078918161, 0.0086952339, 0.0097591949, 0.0133321859, 0.0349272261", \
-                        "0.0119065799, 0.0124996584, 0.0139280174, 0.0170211581, 0.0355107790", \
-                        "0.0288591949, 0.0290243582, 0.0293505421, 0.0312822753, 0.0449711783", \
-                        "0.0520260002, 0.0522026665, 0.0525040070, 0.0531081674, 0.0634310269", \
-                        "0.0942518515, 0.0945009052, 0.0948780499, 0.0934834070, 0.1013971025");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0077037243, 0.0086092843, 0.0098715576, 0.0139911839, 0.0323885015", \
+                        "0.0081148045, 0.0089827187, 0.0106139924, 0.0152669003, 0.0334932267", \
+                        "0.0115425343, 0.0124905885, 0.0139547673, 0.0185363648, 0.0362814639", \
+                        "0.0271470389, 0.0275223986, 0.0284214842, 0.0322980677, 0.0474263141", \
+                        "0.0471641494, 0.0475411961, 0.0484049205, 0.0511919675, 0.0660275365", \
+                        "0.0847057957, 0.0851305025, 0.0860176491, 0.0886052110, 0.1067295711");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0074658348, 0.0080967030, 0.0091252620, 0.0123654616, 0.0303870170", \
-                        "0.0079591178, 0.0084024540, 0.0097263751, 0.0129762583, 0.0305862643", \
-                        "0.0114485761, 0.0120353144, 0.0128903691, 0.0152709291, 0.0323250956", \
-                        "0.0288051744, 0.0289681279, 0.0294442718, 0.0301594359, 0.0404090626", \
-                        "0.0521385147, 0.0523104956, 0.0526640213, 0.0533255076, 0.0579969571", \
-                        "0.0949199439, 0.0951392002, 0.0955541365, 0.0981777162, 0.0979552071");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0075348792, 0.0080328365, 0.0094733126, 0.0134064578, 0.0392439515", \
+                        "0.0089365706, 0.0094356613, 0.0105521989, 0.0138629516, 0.0388990321", \
+                        "0.0128573543, 0.0132692935, 0.0145555054, 0.0172289264, 0.0402494284", \
+                        "0.0299239128, 0.0302122648, 0.0309365604, 0.0325258532, 0.0505499182", \
+                        "0.0545290829, 0.0548336730, 0.0555019738, 0.0571039955, 0.0684372209", \
+                        "0.0986207144, 0.0989712950, 0.0997155374, 0.1011992168, 0.1030786787");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0152476201, 0.0171417543, 0.0180193988, 0.0227215991, 0.0422707093", \
-                        "0.0151942172, 0.0170868144, 0.0179625751, 0.0226579532, 0.0421953215", \
-                        "0.0150748385, 0.0172704064, 0.0181581619, 0.0229395839, 0.0419514863", \
-                        "0.0159281202, 0.0171951323, 0.0183867493, 0.0221683318, 0.0419867615", \
-                        "0.0199429268, 0.0207870715, 0.0214734990, 0.0237109414, 0.0427997257", \
-                        "0.0296338581, 0.0306435806, 0.0303302031, 0.0314495128, 0.0453954520");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0152442516, 0.0163752308, 0.0175924148, 0.0211582692, 0.0393778551", \
+                        "0.0152590765, 0.0163894145, 0.0176060556, 0.0211762425, 0.0394046608", \
+                        "0.0152447456, 0.0166840182, 0.0175888970, 0.0204061327, 0.0393989833", \
+                        "0.0158624519, 0.0169552636, 0.0178591804, 0.0210765054, 0.0399410961", \
+                        "0.0175351763, 0.0185807955, 0.0196991968, 0.0220107339, 0.0394520695", \
+                        "0.0238242638, 0.0255754652, 0.0250497047, 0.0271447654, 0.0406563345");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0196401623, 0.0209485273, 0.0216494540, 0.0253826900, 0.0470841280", \
-                        "0.0195669574, 0.0208769743, 0.0215756944, 0.0253099040, 0.0470251048", \
-                        "0.0194886744, 0.0203428086, 0.0210306956, 0.0247315071, 0.0469647861", \
-                        "0.0180149710, 0.0201152053, 0.0203684553, 0.0250229533, 0.0458164873", \
-                        "0.0187465089, 0.0204046970, 0.0201406180, 0.0251050136, 0.0452308056", \
-                        "0.0251846189, 0.0262946845, 0.0259830094, 0.0294371012, 0.0491620692");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0174702661, 0.0193696743, 0.0196403104, 0.0235584141, 0.0406894130", \
+                        "0.0174771886, 0.0193757436, 0.0196530987, 0.0235763418, 0.0407129151", \
+                        "0.0173911437, 0.0188829548, 0.0196012791, 0.0245804740, 0.0406660954", \
+                        "0.0163569749, 0.0181248212, 0.0188789194, 0.0231392880, 0.0394156739", \
+                        "0.0190511196, 0.0201912751, 0.0196254665, 0.0238295915, 0.0403213446", \
+                        "0.0268613314, 0.0267822643, 0.0272231296, 0.0293293985, 0.0450411685");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0010403253, 0.0015759480, 0.0029699958, 0.0108400417, 0.0410668962", \
-                        "0.0010406320, 0.0015768707, 0.0029697509, 0.0108399112, 0.0410755279", \
-                        "0.0010388834, 0.0015742086, 0.0029674008, 0.0108399158, 0.0410734994", \
-                        "0.0006054548, 0.0011316843, 0.0026866765, 0.0108242474, 0.0410718981", \
-                        "0.0005879871, 0.0011335299, 0.0025404597, 0.0107432947, 0.0410690459", \
-                        "0.0006329996, 0.0010473115, 0.0022774340, 0.0106162976, 0.0410495014");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0010596737, 0.0016562129, 0.0028150281, 0.0103792485, 0.0385847612", \
+                        "0.0010601774, 0.0016553699, 0.0028148180, 0.0103789212, 0.0385786967", \
+                        "0.0010578652, 0.0016537423, 0.0028115584, 0.0103796562, 0.0385827371", \
+                        "0.0006435302, 0.0011044282, 0.0025008152, 0.0103362517, 0.0385782378", \
+                        "0.0006214603, 0.0010460927, 0.0023911277, 0.0100629347, 0.0385668008", \
+                        "0.0006602157, 0.0010199953, 0.0021943595, 0.0101343706, 0.0385257812");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0010893811, 0.0014703701, 0.0026167173, 0.0098960488, 0.0375154518", \
-                        "0.0010900707, 0.0014708816, 0.0026167807, 0.0098960761, 0.0375191865", \
-                        "0.0010882332, 0.0014683598, 0.0026139916, 0.0098967165, 0.0375174530", \
-                        "0.0006672099, 0.0010328669, 0.0024692889, 0.0098853805, 0.0375172788", \
-                        "0.0005889409, 0.0009677764, 0.0023430925, 0.0098248497, 0.0375140602", \
-                        "0.0005276919, 0.0008757397, 0.0021147035, 0.0097116336, 0.0375025000");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0010995593, 0.0015517118, 0.0034660466, 0.0125165934, 0.0482376200", \
+                        "0.0011004887, 0.0015520174, 0.0034650189, 0.0125177351, 0.0482324378", \
+                        "0.0010994923, 0.0015510706, 0.0034629418, 0.0125163936, 0.0482368222", \
+                        "0.0005966514, 0.0010863977, 0.0031349810, 0.0124751848, 0.0482354714", \
+                        "0.0005550071, 0.0010773612, 0.0029466943, 0.0126237421, 0.0482212929", \
+                        "0.0005523242, 0.0009896277, 0.0027285285, 0.0122427610, 0.0481492989");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0024296861, 0.0030997468, 0.0018639275, 0.0089741154, 0.0396061871", \
-                        "0.0024295421, 0.0030989546, 0.0018334941, 0.0089762220, 0.0396018368", \
-                        "0.0024286785, 0.0030964991, 0.0018324279, 0.0089741810, 0.0396014497", \
-                        "0.0024237869, 0.0030135860, 0.0018264967, 0.0089681406, 0.0396013968", \
-                        "0.0021964372, 0.0026554106, 0.0015732580, 0.0087443845, 0.0395651478", \
-                        "0.0023615860, 0.0028560008, 0.0019227735, 0.0081439711, 0.0391667276");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0022142103, 0.0025934664, 0.0021113350, 0.0083966879, 0.0386365354", \
+                        "0.0022139253, 0.0025926671, 0.0021113143, 0.0083975958, 0.0386397977", \
+                        "0.0022131708, 0.0025903327, 0.0021107604, 0.0083983196, 0.0386398661", \
+                        "0.0022077724, 0.0025767483, 0.0021035388, 0.0083909056, 0.0386372662", \
+                        "0.0019888536, 0.0022735788, 0.0018249899, 0.0081589267, 0.0385911952", \
+                        "0.0021734226, 0.0025957850, 0.0023804794, 0.0075569753, 0.0381774949");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0033698266, 0.0024216969, 0.0026075978, 0.0102978015, 0.0424634098", \
-                        "0.0033689133, 0.0024211159, 0.0026726759, 0.0102954066, 0.0424623556", \
-                        "0.0033657181, 0.0024190751, 0.0026720547, 0.0102972690, 0.0424610421", \
-                        "0.0033541516, 0.0024511037, 0.0026588679, 0.0102930711, 0.0424617551", \
-                        "0.0029268846, 0.0018608320, 0.0020708560, 0.0100717978, 0.0424255897", \
-                        "0.0033087833, 0.0017324000, 0.0018243500, 0.0091083766, 0.0420088270");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0031420847, 0.0027514734, 0.0025943825, 0.0084511354, 0.0343310551", \
+                        "0.0031415669, 0.0027507649, 0.0025944929, 0.0084501196, 0.0343337810", \
+                        "0.0031393181, 0.0027489718, 0.0025936348, 0.0084538545, 0.0343344197", \
+                        "0.0031297733, 0.0027366068, 0.0025863617, 0.0084450973, 0.0343345698", \
+                        "0.0027563072, 0.0022454187, 0.0022790047, 0.0082446925, 0.0342917378", \
+                        "0.0030321958, 0.0022163470, 0.0021722041, 0.0074137654, 0.0339379751");
                 }
             }
             timing () {
@@ -248,139 +248,139 @@
                 timing_type : "rising_edge";
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.2403813089, 0.2669509688, 0.3370773334, 0.5482471664, 1.3288759817", \
-                        "0.2505515346, 0.2771169505, 0.3472365071, 0.5584640654, 1.3396881085", \
-                        "0.2848278211, 0.3116654543, 0.3820707595, 0.5933746068, 1.3743853648", \
-                        "0.3601631932, 0.3868917142, 0.4573578326, 0.6687567210, 1.4497518474", \
-                        "0.4173769166, 0.4441168207, 0.5145909349, 0.7259123289, 1.5068026900", \
-                        "0.4866719342, 0.5134056860, 0.5838454225, 0.7951550309, 1.5758734892");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.2410466796, 0.2679780538, 0.3383320169, 0.5497213834, 1.3302170888", \
+                        "0.2514779309, 0.2784292085, 0.3485578937, 0.5599376283, 1.3409891187", \
+                        "0.2860121495, 0.3128011790, 0.3833261023, 0.5947594460, 1.3755842501", \
+                        "0.3611073167, 0.3878928651, 0.4584829052, 0.6699337126, 1.4507116762", \
+                        "0.4182426779, 0.4450107386, 0.5155340258, 0.7269677324, 1.5076635147", \
+                        "0.4874818046, 0.5142447317, 0.5847533882, 0.7961954473, 1.5768096504");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.3415128571, 0.3750274544, 0.4449064056, 0.5836834951, 0.9750174594", \
-                        "0.3515741994, 0.3850797721, 0.4549599978, 0.5940529104, 0.9851644147", \
-                        "0.3850867902, 0.4185621622, 0.4884238269, 0.6278987220, 1.0187341986", \
-                        "0.4620620304, 0.4955146572, 0.5653397634, 0.7049078611, 1.0959390445", \
-                        "0.5223499771, 0.5558827048, 0.6257840229, 0.7653973787, 1.1563931734", \
-                        "0.5999384747, 0.6334713308, 0.7033224151, 0.8429094926, 1.2339246865");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.3415667504, 0.3750599443, 0.4448567134, 0.5833421241, 0.9733454474", \
+                        "0.3516265168, 0.3851099398, 0.4549089335, 0.5937171742, 0.9834934564", \
+                        "0.3851442035, 0.4186014239, 0.4883652688, 0.6275717634, 1.0170778604", \
+                        "0.4621739597, 0.4956149392, 0.5653699570, 0.7046695482, 1.0943303912", \
+                        "0.5226022976, 0.5561114296, 0.6259332407, 0.7652402726, 1.1548815833", \
+                        "0.6004526247, 0.6339632322, 0.7037335540, 0.8430253962, 1.2327127591");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0348720735, 0.0576602302, 0.1290916461, 0.4058971563, 1.5001672277", \
-                        "0.0348806371, 0.0576554932, 0.1290884297, 0.4058899564, 1.5001811576", \
-                        "0.0348761071, 0.0576598640, 0.1290884382, 0.4058898948, 1.5001768355", \
-                        "0.0348738569, 0.0576445168, 0.1291065424, 0.4058882613, 1.5001563830", \
-                        "0.0348753879, 0.0576455935, 0.1290964032, 0.4058900611, 1.5001884435", \
-                        "0.0348868481, 0.0576444997, 0.1290867088, 0.4058781650, 1.5001650938");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0349376739, 0.0577461556, 0.1292932825, 0.4062217845, 1.5000861131", \
+                        "0.0349360964, 0.0577543672, 0.1292939260, 0.4062306399, 1.5000763794", \
+                        "0.0349370755, 0.0577551639, 0.1292971145, 0.4062240206, 1.5000880740", \
+                        "0.0349304613, 0.0577409977, 0.1292925996, 0.4062333487, 1.5000888980", \
+                        "0.0349281088, 0.0577394491, 0.1292938602, 0.4062208742, 1.5000698599", \
+                        "0.0349482025, 0.0577398596, 0.1292878686, 0.4062163538, 1.5000959392");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0528252765, 0.0732434882, 0.1116168098, 0.2275942399, 0.6988178914", \
-                        "0.0528254536, 0.0732416367, 0.1116050472, 0.2275493527, 0.6988035045", \
-                        "0.0528248017, 0.0732413884, 0.1116186702, 0.2275909105, 0.6988163068", \
-                        "0.0528282626, 0.0732487561, 0.1116358644, 0.2275852015, 0.6987960313", \
-                        "0.0529850016, 0.0734199136, 0.1117956791, 0.2277014299, 0.6988253136", \
-                        "0.0530051365, 0.0734364044, 0.1118272916, 0.2277550028, 0.6988358440");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0528404824, 0.0732365141, 0.1115259326, 0.2271782184, 0.6965873149", \
+                        "0.0528410435, 0.0732367495, 0.1115269785, 0.2271607499, 0.6965406370", \
+                        "0.0528411442, 0.0732338238, 0.1115444696, 0.2271831585, 0.6965584849", \
+                        "0.0528441675, 0.0732401481, 0.1115596607, 0.2271865810, 0.6965635373", \
+                        "0.0530019304, 0.0734145104, 0.1117183484, 0.2272981442, 0.6965854966", \
+                        "0.0530217883, 0.0734289854, 0.1117704413, 0.2273565373, 0.6966144895");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0066349504, 0.0070280565, 0.0077534257, 0.0120498108, 0.0335634472", \
-                        "0.0066148941, 0.0071082282, 0.0078126504, 0.0123677792, 0.0335666578", \
-                        "0.0088768431, 0.0089552658, 0.0097223801, 0.0130097883, 0.0344262498", \
-                        "0.0243540504, 0.0243181782, 0.0248240725, 0.0254971231, 0.0392241322", \
-                        "0.0432943260, 0.0423975606, 0.0414794020, 0.0413740083, 0.0550552843", \
-                        "0.0760035052, 0.0759008429, 0.0742489121, 0.0724440616, 0.0777060791");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0082631022, 0.0088896939, 0.0098045058, 0.0147290716, 0.0345024680", \
+                        "0.0086774406, 0.0091123660, 0.0101441401, 0.0150582554, 0.0339566869", \
+                        "0.0114719392, 0.0119240591, 0.0128853889, 0.0173120102, 0.0354869145", \
+                        "0.0284449752, 0.0281776272, 0.0286699963, 0.0316793794, 0.0467158492", \
+                        "0.0502694775, 0.0504237988, 0.0517385910, 0.0532107363, 0.0636792288", \
+                        "0.0901205792, 0.0902521557, 0.0923099170, 0.0917447157, 0.0964890171");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0073901402, 0.0079376434, 0.0096098278, 0.0123325643, 0.0309672736", \
-                        "0.0079857903, 0.0083769494, 0.0097135091, 0.0121808246, 0.0309690308", \
-                        "0.0092566905, 0.0099234484, 0.0107193655, 0.0134306313, 0.0305982338", \
-                        "0.0226820147, 0.0227917209, 0.0226827295, 0.0242326664, 0.0368415440", \
-                        "0.0407744105, 0.0416422729, 0.0426519057, 0.0436557281, 0.0472236246", \
-                        "0.0752395767, 0.0752219712, 0.0768509212, 0.0791701977, 0.0817964637");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0104574512, 0.0110834611, 0.0125453423, 0.0153315429, 0.0393918692", \
+                        "0.0111047093, 0.0115215227, 0.0131184502, 0.0157568913, 0.0403043701", \
+                        "0.0145099975, 0.0150439133, 0.0161706629, 0.0185498460, 0.0419122299", \
+                        "0.0372863433, 0.0385911918, 0.0394360293, 0.0403040225, 0.0563398922", \
+                        "0.0633848566, 0.0636889346, 0.0629727516, 0.0652800384, 0.0794949138", \
+                        "0.1099971539, 0.1102616256, 0.1085370462, 0.1129288489, 0.1288979639");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0155945068, 0.0174334661, 0.0182910574, 0.0221877795, 0.0423365876", \
-                        "0.0156916983, 0.0175240997, 0.0183723215, 0.0226914656, 0.0424134405", \
-                        "0.0175739680, 0.0180358772, 0.0203194537, 0.0233970847, 0.0438818460", \
-                        "0.0283308762, 0.0293458295, 0.0298642429, 0.0332175820, 0.0514633113", \
-                        "0.0453482290, 0.0458866037, 0.0442804108, 0.0474009088, 0.0666698626", \
-                        "0.0790506017, 0.0792613137, 0.0792448993, 0.0805645563, 0.0894670149");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0150036553, 0.0162985145, 0.0170727215, 0.0207297950, 0.0383165236", \
+                        "0.0151922615, 0.0167676980, 0.0172322780, 0.0204837411, 0.0383850626", \
+                        "0.0165914048, 0.0181091468, 0.0187494301, 0.0213609472, 0.0388413016", \
+                        "0.0328396942, 0.0336918648, 0.0337721776, 0.0352908840, 0.0449313428", \
+                        "0.0543759563, 0.0561481347, 0.0548385655, 0.0555142462, 0.0622137545", \
+                        "0.0925388363, 0.0948336211, 0.0945317561, 0.0928216228, 0.0952164762");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0184108018, 0.0196203769, 0.0201702310, 0.0251080411, 0.0466595786", \
-                        "0.0185054445, 0.0196980183, 0.0202298559, 0.0245579397, 0.0467274077", \
-                        "0.0177486288, 0.0204785751, 0.0192385017, 0.0247119391, 0.0458997679", \
-                        "0.0267048313, 0.0275053431, 0.0274314160, 0.0304448856, 0.0490766915", \
-                        "0.0432673773, 0.0437876460, 0.0453451082, 0.0464335375, 0.0574618020", \
-                        "0.0749739639, 0.0752710222, 0.0749562104, 0.0762769686, 0.0884272618");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0211950643, 0.0226465256, 0.0232401459, 0.0265921976, 0.0436703246", \
+                        "0.0216919053, 0.0225901498, 0.0236921529, 0.0276181520, 0.0439221223", \
+                        "0.0241232550, 0.0249012135, 0.0254033036, 0.0296492335, 0.0453174419", \
+                        "0.0391975000, 0.0400793053, 0.0404337040, 0.0428676198, 0.0597806901", \
+                        "0.0636704802, 0.0630638240, 0.0645586531, 0.0663592882, 0.0782842712", \
+                        "0.1118389814, 0.1100951042, 0.1102826782, 0.1139675596, 0.1244863218");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0010396216, 0.0015728616, 0.0029769225, 0.0108401941, 0.0410742359", \
-                        "0.0010401030, 0.0015721472, 0.0029770261, 0.0108393056, 0.0410711590", \
-                        "0.0010400329, 0.0015732431, 0.0029761378, 0.0108402038, 0.0410726219", \
-                        "0.0010401961, 0.0015727954, 0.0029775455, 0.0108385754, 0.0410767118", \
-                        "0.0010388989, 0.0015712714, 0.0029780228, 0.0108383410, 0.0410782269", \
-                        "0.0010354247, 0.0015701911, 0.0029781018, 0.0108397535, 0.0410755961");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0010602259, 0.0016530388, 0.0028226407, 0.0103787801, 0.0385799515", \
+                        "0.0010600136, 0.0016533037, 0.0028232330, 0.0103781647, 0.0385839749", \
+                        "0.0010598359, 0.0016538744, 0.0028223087, 0.0103791936, 0.0385846533", \
+                        "0.0010609852, 0.0016572828, 0.0028241911, 0.0103776159, 0.0385778064", \
+                        "0.0010581034, 0.0016525690, 0.0028233407, 0.0103774226, 0.0385833444", \
+                        "0.0010568567, 0.0016509484, 0.0028236876, 0.0103780019, 0.0385819279");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0010886256, 0.0014675389, 0.0026193340, 0.0098960055, 0.0375207065", \
-                        "0.0010894134, 0.0014664553, 0.0026193172, 0.0098956822, 0.0375142460", \
-                        "0.0010889416, 0.0014677017, 0.0026205189, 0.0098956316, 0.0375153620", \
-                        "0.0010899671, 0.0014674514, 0.0026209564, 0.0098959500, 0.0375214177", \
-                        "0.0010886628, 0.0014670508, 0.0026210859, 0.0098954271, 0.0375209461", \
-                        "0.0010846877, 0.0014639936, 0.0026212052, 0.0098958829, 0.0375191890");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0010997824, 0.0015490891, 0.0034731487, 0.0125171814, 0.0482371099", \
+                        "0.0010995543, 0.0015501673, 0.0034722780, 0.0125161064, 0.0482371616", \
+                        "0.0010989657, 0.0015495780, 0.0034726883, 0.0125185028, 0.0482361303", \
+                        "0.0011010003, 0.0015524623, 0.0034740216, 0.0125148135, 0.0482323257", \
+                        "0.0010985473, 0.0015492720, 0.0034734259, 0.0125155329, 0.0482352532", \
+                        "0.0010964353, 0.0015469009, 0.0034744934, 0.0125157758, 0.0482360748");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0024118850, 0.0029927476, 0.0018612076, 0.0089617028, 0.0396092862", \
-                        "0.0024118714, 0.0029925649, 0.0018312694, 0.0089627307, 0.0396007653", \
-                        "0.0024117776, 0.0029928419, 0.0018614687, 0.0089604474, 0.0396018997", \
-                        "0.0024070346, 0.0029875095, 0.0018603669, 0.0089646786, 0.0396014501", \
-                        "0.0024180730, 0.0030629848, 0.0018278146, 0.0089516254, 0.0395952433", \
-                        "0.0024143257, 0.0030515488, 0.0018231389, 0.0089579626, 0.0395929362");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0021950969, 0.0025042612, 0.0021136680, 0.0083846979, 0.0386311478", \
+                        "0.0021951371, 0.0025043539, 0.0021146356, 0.0083880916, 0.0386508911", \
+                        "0.0021949944, 0.0025040466, 0.0021134805, 0.0083845932, 0.0386452575", \
+                        "0.0021884522, 0.0024995087, 0.0021121713, 0.0083838630, 0.0386312903", \
+                        "0.0021983294, 0.0025021749, 0.0021127970, 0.0083709250, 0.0386306145", \
+                        "0.0021958424, 0.0024505226, 0.0021100056, 0.0083747794, 0.0386399156");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
-                    index_2 ("0.0005000000, 0.0018995700, 0.0072167200, 0.0274173000, 0.1041620000");
-                    values ("0.0032597102, 0.0023464541, 0.0026073963, 0.0102877952, 0.0424641410", \
-                        "0.0032594843, 0.0023467127, 0.0026728735, 0.0102856233, 0.0424597988", \
-                        "0.0032593069, 0.0023468744, 0.0026082928, 0.0102848621, 0.0424678127", \
-                        "0.0032559274, 0.0023445093, 0.0026082763, 0.0102828372, 0.0424590449", \
-                        "0.0032657505, 0.0023053940, 0.0026672751, 0.0102737144, 0.0424530846", \
-                        "0.0032585459, 0.0022962414, 0.0026633317, 0.0102779004, 0.0424579034");
+                    index_2 ("0.0005000000, 0.0018979600, 0.0072044800, 0.0273476000, 0.1038090000");
+                    values ("0.0030588025, 0.0026704418, 0.0025974840, 0.0084420993, 0.0343297816", \
+                        "0.0030589569, 0.0026706771, 0.0025982183, 0.0084426178, 0.0343395176", \
+                        "0.0030586098, 0.0026701708, 0.0025973713, 0.0084376287, 0.0343385203", \
+                        "0.0030528783, 0.0026665688, 0.0025963521, 0.0084395401, 0.0343234053", \
+                        "0.0030587513, 0.0026590075, 0.0025908548, 0.0084248458, 0.0343238715", \
+                        "0.0030554696, 0.0027198350, 0.0025943890, 0.0084337859, 0.0343283277");
                 }
             }
         }
         pin ("SLEEP_B") {
             direction : "input";
-            capacitance : 0.0010923033;
-            rise_capacitance : 0.0011521097;
-            fall_capacitance : 0.0010324969;
+            capacitance : 0.0010928029;
+            rise_capacitance : 0.0011523542;
+            fall_capacitance : 0.0010332516;
             clock : "true";
             isolation_cell_enable_pin : "true";
             related_ground_pin : "VGND";
@@ -391,7 +391,7 @@
                 related_output_pin : "Q";
                 rise_constraint ("igrav_pulse") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.2760890073, 0.8333333333, 2.5000000000");
+                    values ("0.2750940716, 0.8333333333, 2.5000000000");
                 }
             }
         }

@@ -1,9 +1,9 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso1p_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:2c3361f539321ad81f7002613ed395a2cb6edb310a93c84833bd92113b86cc3e */
+       inputs sha256:b851490efd412015bf5fe1cc31fcd71de79e42eb5a082281756c3a5bb83ec2d2 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
         area : 6.2560000000;
-        cell_leakage_power : 0.0029754164;
+        cell_leakage_power : 0.0029754172;
         cell_footprint : "sky130_fd_sc_hd__inputiso1p";
         is_isolation_cell : "true";
         driver_waveform_rise : "ramp";
@@ -22,7 +22,7 @@
         }
         leakage_power () {
             when : "A&!SLEEP";
-            value : 0.0042979963;
+            value : 0.0042979995;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -78,154 +78,154 @@
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0393262890, 0.0527936622, 0.1016340017, 0.2951809985, 1.0880207144", \
-                        "0.0486734418, 0.0619415011, 0.1107550781, 0.3046050888, 1.0969112674", \
-                        "0.0720915654, 0.0855807644, 0.1344074725, 0.3286468211, 1.1211580167", \
-                        "0.0873016134, 0.1014249465, 0.1502538537, 0.3447055431, 1.1374598445", \
-                        "0.1017857769, 0.1176851226, 0.1667367720, 0.3613078140, 1.1542506155", \
-                        "0.1084781207, 0.1280856038, 0.1788280399, 0.3727534719, 1.1660249455", \
-                        "0.1046198072, 0.1268074198, 0.1797576530, 0.3732880201, 1.1666321456", \
-                        "0.0920280821, 0.1172669050, 0.1739136976, 0.3671039767, 1.1603465411");
+                    values ("0.0393262890, 0.0527936622, 0.1016340017, 0.2951809985, 1.0880207140", \
+                        "0.0486720610, 0.0619403130, 0.1107550781, 0.3046050888, 1.0969112674", \
+                        "0.0720756145, 0.0855663396, 0.1344081656, 0.3286468211, 1.1211580167", \
+                        "0.0872648890, 0.1013989186, 0.1502540200, 0.3447055431, 1.1374598444", \
+                        "0.1017400408, 0.1176445094, 0.1667342243, 0.3613078140, 1.1542506155", \
+                        "0.1084657517, 0.1280757801, 0.1788256228, 0.3727532215, 1.1660249455", \
+                        "0.1046145722, 0.1268034941, 0.1797566661, 0.3732882543, 1.1666321456", \
+                        "0.0920268696, 0.1172650070, 0.1739127108, 0.3671067063, 1.1603465411");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.1350484508, 0.1512138830, 0.1895223127, 0.2890956304, 0.6378624131", \
-                        "0.1413108651, 0.1573577506, 0.1955797014, 0.2951453967, 0.6439105186", \
-                        "0.1764289452, 0.1924389101, 0.2305503327, 0.3301300890, 0.6789052359", \
-                        "0.2225441707, 0.2384917266, 0.2765362125, 0.3762017604, 0.7250979595", \
-                        "0.3006161522, 0.3182435188, 0.3582193507, 0.4590936741, 0.8080725457", \
-                        "0.4124542037, 0.4335248739, 0.4787474722, 0.5839124941, 0.9350914861", \
-                        "0.4856630281, 0.5087558723, 0.5581357634, 0.6661647534, 1.0192001372", \
-                        "0.5745541263, 0.5997871992, 0.6539987019, 0.7663770796, 1.1199191703");
+                    values ("0.1350428070, 0.1512080861, 0.1895191078, 0.2890956305, 0.6378528723", \
+                        "0.1413096982, 0.1573562909, 0.1955784504, 0.2951453967, 0.6439084773", \
+                        "0.1764280719, 0.1924384101, 0.2305520477, 0.3301300959, 0.6789054989", \
+                        "0.2225449651, 0.2384928286, 0.2765387245, 0.3762039592, 0.7250979595", \
+                        "0.3006176310, 0.3182450860, 0.3582199434, 0.4591240963, 0.8080762108", \
+                        "0.4124515088, 0.4335222729, 0.4787448845, 0.5839374794, 0.9350916408", \
+                        "0.4856575546, 0.5087499418, 0.5581318000, 0.6661837503, 1.0192019626", \
+                        "0.5745535156, 0.5997860416, 0.6539943494, 0.7663911514, 1.1199166074");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0131514194, 0.0288017742, 0.0953716674, 0.3702379967, 1.4990924413", \
-                        "0.0131752939, 0.0288245184, 0.0953721732, 0.3702426169, 1.4990789928", \
-                        "0.0148700874, 0.0298668789, 0.0955969288, 0.3702425675, 1.4990775745", \
-                        "0.0173591928, 0.0313354236, 0.0961816384, 0.3703239609, 1.4990894239", \
-                        "0.0220385895, 0.0347356284, 0.0968036930, 0.3708312215, 1.4990717030", \
-                        "0.0293120200, 0.0419289031, 0.0988478211, 0.3712683580, 1.4993497708", \
-                        "0.0341367978, 0.0474943302, 0.1011701109, 0.3714339447, 1.4996064373", \
-                        "0.0399128802, 0.0545559654, 0.1051893670, 0.3717653050, 1.4999181731");
+                    values ("0.0131514194, 0.0288017742, 0.0953716674, 0.3702379967, 1.4990924409", \
+                        "0.0131749536, 0.0288258998, 0.0953721732, 0.3702426169, 1.4990789928", \
+                        "0.0148725894, 0.0298673055, 0.0955965478, 0.3702425675, 1.4990775745", \
+                        "0.0173663585, 0.0313376045, 0.0961816299, 0.3703239609, 1.4990894241", \
+                        "0.0220487285, 0.0347483304, 0.0968043097, 0.3708312215, 1.4990717030", \
+                        "0.0293166612, 0.0419308721, 0.0988475618, 0.3712682999, 1.4993497708", \
+                        "0.0341359584, 0.0474986056, 0.1011648830, 0.3714372196, 1.4996064373", \
+                        "0.0399176147, 0.0545587658, 0.1051764604, 0.3717733242, 1.4999181731");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0243210565, 0.0340694863, 0.0627486334, 0.1656836836, 0.6103990308", \
-                        "0.0243217557, 0.0340701774, 0.0627508169, 0.1656833855, 0.6104091543", \
-                        "0.0243213751, 0.0340842865, 0.0628082371, 0.1656738223, 0.6104038946", \
-                        "0.0243976803, 0.0342132834, 0.0629361107, 0.1657277298, 0.6104178011", \
-                        "0.0297511847, 0.0391615997, 0.0664482971, 0.1669294181, 0.6105024589", \
-                        "0.0390583634, 0.0496427042, 0.0753852216, 0.1733923686, 0.6119256574", \
-                        "0.0449328816, 0.0564188103, 0.0825488845, 0.1768097645, 0.6141592289", \
-                        "0.0516275928, 0.0640844607, 0.0916144069, 0.1818670003, 0.6164703411");
+                    values ("0.0243214480, 0.0340702897, 0.0627536014, 0.1656836836, 0.6103991756", \
+                        "0.0243217101, 0.0340700531, 0.0627602255, 0.1656833855, 0.6104091270", \
+                        "0.0243213738, 0.0340842940, 0.0628082375, 0.1656738235, 0.6104038909", \
+                        "0.0243976666, 0.0342142711, 0.0629396259, 0.1657277879, 0.6104178014", \
+                        "0.0297518883, 0.0391597139, 0.0664544276, 0.1669286471, 0.6105024113", \
+                        "0.0390580884, 0.0496434800, 0.0753784947, 0.1733937450, 0.6119248272", \
+                        "0.0449325972, 0.0564191403, 0.0825480494, 0.1768260097, 0.6141585004", \
+                        "0.0516254645, 0.0640886861, 0.0916038362, 0.1818637282, 0.6164692300");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0013728504, 0.0015711165, 0.0022071761, 0.0056265657, 0.0215825212", \
-                        "0.0018969273, 0.0021076406, 0.0027562152, 0.0057884250, 0.0215896016", \
-                        "0.0057749705, 0.0057113437, 0.0060702953, 0.0081417338, 0.0212007887", \
-                        "0.0103839893, 0.0104327264, 0.0103221748, 0.0119289177, 0.0235812410", \
-                        "0.0186950308, 0.0184265926, 0.0184771480, 0.0199026850, 0.0273354890", \
-                        "0.0329252472, 0.0330730871, 0.0331722021, 0.0322395343, 0.0422280089", \
-                        "0.0440703383, 0.0442497552, 0.0444164004, 0.0428989781, 0.0507442041", \
-                        "0.0589702463, 0.0591732210, 0.0594422093, 0.0572042878, 0.0650826015");
+                    values ("0.0018663506, 0.0018973554, 0.0023584811, 0.0063652417, 0.0226568335", \
+                        "0.0024866218, 0.0026631531, 0.0029101960, 0.0064658263, 0.0227223902", \
+                        "0.0068751911, 0.0069521799, 0.0073469821, 0.0087559038, 0.0250056235", \
+                        "0.0123595750, 0.0124448508, 0.0130738991, 0.0133219012, 0.0260860165", \
+                        "0.0222745499, 0.0223969105, 0.0224985607, 0.0235483928, 0.0312284412", \
+                        "0.0407751084, 0.0401946558, 0.0403795627, 0.0432783026, 0.0458172273", \
+                        "0.0545913818, 0.0548669983, 0.0551450539, 0.0553299279, 0.0580482085", \
+                        "0.0730690320, 0.0734145483, 0.0738281784, 0.0723991490, 0.0752356211");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0020268050, 0.0019432114, 0.0024473591, 0.0062971991, 0.0238320009", \
-                        "0.0026128275, 0.0025572078, 0.0027889604, 0.0064899727, 0.0239131143", \
-                        "0.0064604731, 0.0066656612, 0.0065105030, 0.0085004141, 0.0257801888", \
-                        "0.0116100793, 0.0116813030, 0.0120602951, 0.0127493159, 0.0264822253", \
-                        "0.0209492827, 0.0215035759, 0.0216261049, 0.0213647608, 0.0326997367", \
-                        "0.0385188430, 0.0386999240, 0.0388914934, 0.0410981794, 0.0418808563", \
-                        "0.0516062079, 0.0518356516, 0.0521127854, 0.0548226347, 0.0545143349", \
-                        "0.0690886239, 0.0693656732, 0.0697749720, 0.0731799144, 0.0701635107");
+                    values ("0.0019421269, 0.0021468854, 0.0029115144, 0.0068939280, 0.0282954739", \
+                        "0.0026062574, 0.0026907372, 0.0033861435, 0.0072229325, 0.0283169425", \
+                        "0.0071315416, 0.0072069083, 0.0070556498, 0.0100731158, 0.0272043521", \
+                        "0.0128373569, 0.0129197351, 0.0125074094, 0.0148131251, 0.0300774217", \
+                        "0.0231984415, 0.0233198195, 0.0233958489, 0.0236453421, 0.0363791888", \
+                        "0.0409278402, 0.0419962483, 0.0421731448, 0.0400067729, 0.0497444046", \
+                        "0.0548416220, 0.0551380092, 0.0554237001, 0.0555084813, 0.0621316427", \
+                        "0.0734143378, 0.0738088609, 0.0742683049, 0.0757274343, 0.0796684521");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0047879270, 0.0050990151, 0.0057483200, 0.0081072966, 0.0205936480", \
-                        "0.0050014693, 0.0053173125, 0.0058421596, 0.0080226105, 0.0206285419", \
-                        "0.0053598994, 0.0056671661, 0.0064225524, 0.0085511229, 0.0212754740", \
-                        "0.0060695123, 0.0063675933, 0.0070835633, 0.0092744375, 0.0220901006", \
-                        "0.0093843663, 0.0094839498, 0.0098943036, 0.0113982904, 0.0235374544", \
-                        "0.0157954906, 0.0159221774, 0.0160447799, 0.0177489787, 0.0269059790", \
-                        "0.0205289698, 0.0206676961, 0.0206690767, 0.0215313017, 0.0293765889", \
-                        "0.0273629829, 0.0274710816, 0.0278731139, 0.0281238462, 0.0369027761");
+                    values ("0.0045258929, 0.0048400115, 0.0056681408, 0.0082380060, 0.0236090958", \
+                        "0.0045861606, 0.0049005504, 0.0056162093, 0.0084631398, 0.0241413811", \
+                        "0.0047694353, 0.0050779709, 0.0058757816, 0.0083199906, 0.0239600085", \
+                        "0.0052412400, 0.0054271033, 0.0062951305, 0.0087493798, 0.0237437162", \
+                        "0.0072390665, 0.0073465744, 0.0078977502, 0.0100467977, 0.0227179002", \
+                        "0.0119470993, 0.0122338309, 0.0123631445, 0.0134706323, 0.0237626456", \
+                        "0.0160243417, 0.0159974465, 0.0159835207, 0.0171107911, 0.0261906603", \
+                        "0.0228217039, 0.0226431671, 0.0228156906, 0.0218885106, 0.0283902283");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0042748833, 0.0045808811, 0.0055618455, 0.0093345542, 0.0266539113", \
-                        "0.0042313957, 0.0045276767, 0.0055833886, 0.0095539770, 0.0266747775", \
-                        "0.0046512988, 0.0049436058, 0.0057677473, 0.0095616128, 0.0262232039", \
-                        "0.0052224771, 0.0055050869, 0.0062706954, 0.0097381556, 0.0258955868", \
-                        "0.0080390331, 0.0081183067, 0.0085294064, 0.0114109475, 0.0268861832", \
-                        "0.0140386694, 0.0141024792, 0.0141639272, 0.0159016406, 0.0305476277", \
-                        "0.0194898123, 0.0195400921, 0.0194441798, 0.0211034408, 0.0352261848", \
-                        "0.0277215865, 0.0277234480, 0.0269071445, 0.0281060652, 0.0384005554");
+                    values ("0.0040906835, 0.0043885581, 0.0052727297, 0.0092894497, 0.0261706313", \
+                        "0.0041528720, 0.0044498438, 0.0054363515, 0.0091431165, 0.0256886184", \
+                        "0.0042915977, 0.0045763792, 0.0054007093, 0.0093068243, 0.0255924884", \
+                        "0.0045371356, 0.0048880463, 0.0055142634, 0.0089434981, 0.0254957826", \
+                        "0.0072692711, 0.0073346363, 0.0075023174, 0.0095905477, 0.0267611862", \
+                        "0.0134533670, 0.0131561606, 0.0131542095, 0.0141165547, 0.0271212017", \
+                        "0.0194681650, 0.0193619182, 0.0191748525, 0.0186339659, 0.0275616572", \
+                        "0.0284372285, 0.0281590975, 0.0270520827, 0.0279853355, 0.0328729389");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0002306546, 0.0004802596, 0.0018054010, 0.0071403106, 0.0290554344", \
-                        "0.0002180785, 0.0004786758, 0.0018051110, 0.0071410593, 0.0290509030", \
-                        "0.0001577226, 0.0004551436, 0.0018007471, 0.0071400098, 0.0290551286", \
-                        "0.0001489713, 0.0004100908, 0.0018341790, 0.0071352322, 0.0290518337", \
-                        "0.0002039632, 0.0003519611, 0.0017608378, 0.0071403166, 0.0290520587", \
-                        "0.0002897905, 0.0004128377, 0.0016480945, 0.0071492150, 0.0290455235", \
-                        "0.0003723434, 0.0004830318, 0.0015054035, 0.0071436151, 0.0290487670", \
-                        "0.0005531758, 0.0005921938, 0.0013333013, 0.0071342707, 0.0290471692");
+                    values ("0.0002563419, 0.0005411377, 0.0018904809, 0.0074673849, 0.0303706303", \
+                        "0.0002425191, 0.0005393704, 0.0018902470, 0.0074677747, 0.0303750657", \
+                        "0.0001706363, 0.0004984877, 0.0018825434, 0.0074667786, 0.0303733401", \
+                        "0.0001380034, 0.0004765605, 0.0018804810, 0.0074564202, 0.0303736171", \
+                        "0.0002081193, 0.0003936482, 0.0018470231, 0.0074634612, 0.0303726760", \
+                        "0.0003788769, 0.0004432614, 0.0017386620, 0.0074750577, 0.0303651218", \
+                        "0.0005484295, 0.0005883534, 0.0016615180, 0.0074670753, 0.0303654714", \
+                        "0.0007463745, 0.0007591531, 0.0015517828, 0.0074514887, 0.0303661235");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0002740246, 0.0005829292, 0.0019848791, 0.0078276636, 0.0318292256", \
-                        "0.0002723914, 0.0005812848, 0.0019842005, 0.0078279092, 0.0318279917", \
-                        "0.0001744881, 0.0005494870, 0.0019721026, 0.0078268219, 0.0318303564", \
-                        "0.0001324312, 0.0004971499, 0.0019353969, 0.0078140338, 0.0318297973", \
-                        "0.0001800111, 0.0004025739, 0.0019439456, 0.0078201866, 0.0318258602", \
-                        "0.0003839022, 0.0004107867, 0.0018397853, 0.0078362843, 0.0318122146", \
-                        "0.0005452535, 0.0005632822, 0.0017682940, 0.0078277311, 0.0318168729", \
-                        "0.0006880450, 0.0007613454, 0.0016524258, 0.0078122547, 0.0318167503");
+                    values ("0.0002918119, 0.0006402313, 0.0023667941, 0.0093490691, 0.0380270583", \
+                        "0.0002900725, 0.0006384989, 0.0023670294, 0.0093505881, 0.0380276834", \
+                        "0.0001825817, 0.0006230311, 0.0023570977, 0.0093493733, 0.0380287472", \
+                        "0.0001460618, 0.0005263056, 0.0023544707, 0.0093370428, 0.0380295029", \
+                        "0.0001900898, 0.0004333601, 0.0023153141, 0.0093438799, 0.0380261297", \
+                        "0.0003941484, 0.0004589817, 0.0021845103, 0.0093600840, 0.0380133167", \
+                        "0.0005463584, 0.0005764918, 0.0020026576, 0.0093528837, 0.0380155453", \
+                        "0.0008174459, 0.0007838996, 0.0017775663, 0.0093367309, 0.0380201642");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0005376452, 0.0006342899, 0.0014124096, 0.0054482954, 0.0245011622", \
-                        "0.0005375941, 0.0006340705, 0.0013867619, 0.0054458944, 0.0245104689", \
-                        "0.0005373860, 0.0006312082, 0.0013850356, 0.0054474692, 0.0244990697", \
-                        "0.0004412858, 0.0005767510, 0.0013625593, 0.0054423680, 0.0245088545", \
-                        "0.0002825421, 0.0002945403, 0.0009238766, 0.0053412088, 0.0244846142", \
-                        "0.0007275121, 0.0008343997, 0.0007904385, 0.0050632120, 0.0242631536", \
-                        "0.0011676174, 0.0013025337, 0.0011623934, 0.0048239151, 0.0242745863", \
-                        "0.0017055204, 0.0018670741, 0.0020801974, 0.0042645316, 0.0242393816");
+                    values ("0.0005314444, 0.0006524383, 0.0015730563, 0.0068638733, 0.0297290649", \
+                        "0.0005314290, 0.0006523921, 0.0015725988, 0.0068638845, 0.0297250543", \
+                        "0.0005313073, 0.0006498976, 0.0015717140, 0.0068636222, 0.0297317008", \
+                        "0.0004750238, 0.0006052505, 0.0015567368, 0.0068580355, 0.0297241098", \
+                        "0.0003237596, 0.0003189089, 0.0012463784, 0.0065995771, 0.0297082214", \
+                        "0.0007121647, 0.0007808981, 0.0009064370, 0.0064689214, 0.0295934060", \
+                        "0.0011624076, 0.0012670615, 0.0013192606, 0.0061709946, 0.0296399115", \
+                        "0.0018665147, 0.0019375489, 0.0021457017, 0.0058371637, 0.0290607160");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0004703620, 0.0006463291, 0.0018572181, 0.0074754361, 0.0306212463", \
-                        "0.0004702905, 0.0006458313, 0.0018986584, 0.0074712734, 0.0306347786", \
-                        "0.0004701787, 0.0006437673, 0.0018973519, 0.0074705381, 0.0306203611", \
-                        "0.0004421110, 0.0006050278, 0.0018793701, 0.0074664701, 0.0306359867", \
-                        "0.0003500082, 0.0003387190, 0.0015581411, 0.0070885209, 0.0306157969", \
-                        "0.0006220640, 0.0007439947, 0.0008140712, 0.0070905099, 0.0303680861", \
-                        "0.0009535298, 0.0010744829, 0.0011483769, 0.0065919462, 0.0304127295", \
-                        "0.0015525395, 0.0016866423, 0.0018878276, 0.0063940621, 0.0304043226");
+                    values ("0.0004442395, 0.0005888675, 0.0018731967, 0.0070230328, 0.0302240263", \
+                        "0.0004442547, 0.0005887958, 0.0018736209, 0.0070235831, 0.0302237643", \
+                        "0.0004442420, 0.0005868534, 0.0018720267, 0.0070236166, 0.0302241165", \
+                        "0.0004087195, 0.0005586910, 0.0018600850, 0.0070185372, 0.0302246198", \
+                        "0.0002610083, 0.0002770176, 0.0015849215, 0.0070137866, 0.0302067298", \
+                        "0.0005838526, 0.0007116971, 0.0009317335, 0.0069009631, 0.0300465238", \
+                        "0.0009400339, 0.0010587063, 0.0010501872, 0.0066012846, 0.0300979830", \
+                        "0.0014708707, 0.0016699643, 0.0018137779, 0.0062163517, 0.0307119165");
                 }
             }
             timing () {
@@ -236,153 +236,153 @@
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
                     values ("0.0421034113, 0.0555698297, 0.1045066454, 0.2983278951, 1.0912816119", \
-                        "0.0514760854, 0.0648108345, 0.1136590920, 0.3076930824, 1.1002876528", \
-                        "0.0773551732, 0.0908074614, 0.1396300246, 0.3339580051, 1.1266365672", \
-                        "0.0951408572, 0.1091211382, 0.1580025893, 0.3525006896, 1.1454447897", \
-                        "0.1135226613, 0.1289554979, 0.1780032183, 0.3726529860, 1.1657437531", \
-                        "0.1261461994, 0.1447807067, 0.1950175135, 0.3891244562, 1.1825575243", \
-                        "0.1262521101, 0.1471925962, 0.1991066026, 0.3928623219, 1.1863891765", \
-                        "0.1185354884, 0.1422219049, 0.1970609497, 0.3904699273, 1.1839443781");
+                        "0.0514797390, 0.0648137443, 0.1136590920, 0.3076930824, 1.1002876529", \
+                        "0.0773675048, 0.0908277078, 0.1396298864, 0.3339580051, 1.1266365672", \
+                        "0.0951800100, 0.1091626884, 0.1580048296, 0.3525006896, 1.1454447897", \
+                        "0.1136093077, 0.1290364925, 0.1780203243, 0.3726529860, 1.1657437531", \
+                        "0.1261892808, 0.1448156474, 0.1950318477, 0.3891248699, 1.1825575243", \
+                        "0.1262750230, 0.1472129780, 0.1991168333, 0.3928619187, 1.1863891765", \
+                        "0.1185467884, 0.1422325462, 0.1970659981, 0.3904698050, 1.1839443781");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.1445747008, 0.1608009673, 0.1993662982, 0.2993431852, 0.6484934396", \
-                        "0.1528421807, 0.1689616760, 0.2074660339, 0.3074665134, 0.6566533693", \
-                        "0.1849593600, 0.2010520563, 0.2394763555, 0.3395601006, 0.6888665752", \
-                        "0.2240136875, 0.2400346665, 0.2783826112, 0.3785460588, 0.7280102272", \
-                        "0.2885072366, 0.3058196726, 0.3460278796, 0.4476477666, 0.7972502309", \
-                        "0.3875510144, 0.4069981937, 0.4511378568, 0.5575426193, 0.9089736734", \
-                        "0.4549925257, 0.4759964631, 0.5230768932, 0.6327625376, 0.9858338517", \
-                        "0.5384701652, 0.5613401103, 0.6122040946, 0.7262378925, 1.0805831199");
+                    values ("0.1445713089, 0.1607963307, 0.1993606350, 0.2993431909, 0.6485003847", \
+                        "0.1528391753, 0.1689589300, 0.2074644706, 0.3074665151, 0.6566525844", \
+                        "0.1849435982, 0.2010350345, 0.2394660278, 0.3395602853, 0.6888666439", \
+                        "0.2240067689, 0.2400281685, 0.2783924528, 0.3785608441, 0.7280102275", \
+                        "0.2885196922, 0.3058365165, 0.3460488070, 0.4476709950, 0.7972502314", \
+                        "0.3875587821, 0.4070100513, 0.4511589294, 0.5575201840, 0.9089741274", \
+                        "0.4550040810, 0.4760091250, 0.5231007600, 0.6327710322, 0.9858340482", \
+                        "0.5384901023, 0.5613593743, 0.6122250060, 0.7262519803, 1.0805834298");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
                     values ("0.0134088109, 0.0290508200, 0.0955387566, 0.3703530690, 1.4991794388", \
-                        "0.0133939552, 0.0290484474, 0.0955358767, 0.3703580654, 1.4991457386", \
-                        "0.0147212573, 0.0298824437, 0.0956785688, 0.3703533134, 1.4991804547", \
-                        "0.0168385093, 0.0310924501, 0.0962047363, 0.3704176297, 1.4991804590", \
-                        "0.0209235058, 0.0339306601, 0.0967418290, 0.3708945030, 1.4991894741", \
-                        "0.0274042345, 0.0400037342, 0.0983696260, 0.3713318204, 1.4994486042", \
-                        "0.0316863157, 0.0448234060, 0.1001719460, 0.3714955276, 1.4997167748", \
-                        "0.0368072167, 0.0509918607, 0.1032946537, 0.3717939699, 1.4999922203");
+                        "0.0133940955, 0.0290484962, 0.0955358767, 0.3703580654, 1.4991457381", \
+                        "0.0147185227, 0.0298834035, 0.0956785452, 0.3703533134, 1.4991804547", \
+                        "0.0168346518, 0.0310907792, 0.0962047948, 0.3704176297, 1.4991804590", \
+                        "0.0209129791, 0.0339210148, 0.0967416140, 0.3708945030, 1.4991894741", \
+                        "0.0273936565, 0.0399981865, 0.0983683164, 0.3713313319, 1.4994486042", \
+                        "0.0316867481, 0.0448175836, 0.1001763567, 0.3714905241, 1.4997167748", \
+                        "0.0368058577, 0.0509922093, 0.1032929072, 0.3717901731, 1.4999922203");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0243212401, 0.0340696787, 0.0627447210, 0.1656678659, 0.6104422180", \
-                        "0.0243215976, 0.0340694442, 0.0627484864, 0.1656793028, 0.6103771519", \
-                        "0.0243216075, 0.0340803423, 0.0627793707, 0.1656914174, 0.6104445449", \
-                        "0.0244879132, 0.0342467358, 0.0629060586, 0.1657103872, 0.6104406225", \
-                        "0.0280002429, 0.0379505929, 0.0662637412, 0.1670146285, 0.6105045719", \
-                        "0.0337647491, 0.0444039348, 0.0733047444, 0.1730359575, 0.6116934870", \
-                        "0.0381785394, 0.0493218136, 0.0785963953, 0.1770859534, 0.6132263864", \
-                        "0.0436504243, 0.0555023632, 0.0855069645, 0.1824148635, 0.6151228320");
+                    values ("0.0243208877, 0.0340710148, 0.0627397445, 0.1656678663, 0.6104421946", \
+                        "0.0243215023, 0.0340703908, 0.0627473214, 0.1656793030, 0.6103771667", \
+                        "0.0243216033, 0.0340804290, 0.0627795932, 0.1656842332, 0.6104445448", \
+                        "0.0244880245, 0.0342469128, 0.0629061998, 0.1657106068, 0.6104406225", \
+                        "0.0279997121, 0.0379518290, 0.0662613618, 0.1670102796, 0.6105045719", \
+                        "0.0337629013, 0.0444032520, 0.0733029434, 0.1730516091, 0.6116881065", \
+                        "0.0381789947, 0.0493211313, 0.0785949308, 0.1770664243, 0.6132269181", \
+                        "0.0436487719, 0.0555006390, 0.0854983315, 0.1824335156, 0.6151218771");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0018449170, 0.0019723388, 0.0024669417, 0.0056853540, 0.0211088619", \
-                        "0.0024107813, 0.0025275313, 0.0029253408, 0.0058776960, 0.0215464146", \
-                        "0.0062249940, 0.0062846948, 0.0064158328, 0.0083922323, 0.0220400366", \
-                        "0.0111898401, 0.0112528152, 0.0116087436, 0.0121890698, 0.0237361826", \
-                        "0.0202158068, 0.0202877743, 0.0203839928, 0.0210024470, 0.0297582398", \
-                        "0.0364124982, 0.0365298329, 0.0366509017, 0.0377643082, 0.0420289545", \
-                        "0.0487908422, 0.0489445256, 0.0491173317, 0.0503622857, 0.0520897014", \
-                        "0.0653022778, 0.0654913788, 0.0657553580, 0.0658572152, 0.0701162470");
+                    values ("0.0022253587, 0.0023842141, 0.0028477801, 0.0057353106, 0.0217802786", \
+                        "0.0029135946, 0.0031196870, 0.0034313411, 0.0061152002, 0.0214710438", \
+                        "0.0076742880, 0.0077601195, 0.0079506361, 0.0094514838, 0.0219655263", \
+                        "0.0137640495, 0.0138513788, 0.0143282395, 0.0147291910, 0.0248804861", \
+                        "0.0247606914, 0.0248633288, 0.0250432903, 0.0259525128, 0.0324708354", \
+                        "0.0443833554, 0.0445514014, 0.0447742910, 0.0463568872, 0.0493758547", \
+                        "0.0593111217, 0.0595268912, 0.0598111452, 0.0615631617, 0.0628232991", \
+                        "0.0791422857, 0.0794062289, 0.0797996438, 0.0802071176, 0.0843451748");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0022040336, 0.0022201765, 0.0026202856, 0.0062091220, 0.0241186188", \
-                        "0.0027234435, 0.0028123145, 0.0031161899, 0.0063761735, 0.0236579057", \
-                        "0.0067314333, 0.0067592446, 0.0067504827, 0.0083138797, 0.0241525629", \
-                        "0.0121388165, 0.0121730203, 0.0118955811, 0.0131327756, 0.0256409439", \
-                        "0.0219767315, 0.0220319149, 0.0219609563, 0.0220320315, 0.0297798609", \
-                        "0.0396291597, 0.0397531816, 0.0397449739, 0.0386828143, 0.0435284244", \
-                        "0.0531040930, 0.0532829654, 0.0533659506, 0.0518956734, 0.0564862668", \
-                        "0.0710378212, 0.0712794737, 0.0715154341, 0.0709463433, 0.0706269009");
+                    values ("0.0026825574, 0.0027633434, 0.0035393196, 0.0088068131, 0.0302077277", \
+                        "0.0032881424, 0.0033850773, 0.0041498385, 0.0089145368, 0.0312527011", \
+                        "0.0078462863, 0.0079404881, 0.0081885430, 0.0115432324, 0.0338269306", \
+                        "0.0140803753, 0.0141727127, 0.0141013368, 0.0169733197, 0.0360261436", \
+                        "0.0254235714, 0.0255285120, 0.0257125737, 0.0268631465, 0.0424278835", \
+                        "0.0458563750, 0.0460238961, 0.0462478141, 0.0460395411, 0.0581307727", \
+                        "0.0614986508, 0.0617221608, 0.0620125015, 0.0613164991, 0.0725675190", \
+                        "0.0823637014, 0.0826586119, 0.0830717232, 0.0834820323, 0.0888809907");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0044980685, 0.0048008796, 0.0055491656, 0.0080318325, 0.0201417098", \
-                        "0.0045422041, 0.0048468273, 0.0053823276, 0.0079576871, 0.0200623834", \
-                        "0.0045963931, 0.0049729835, 0.0056735387, 0.0081337045, 0.0198715217", \
-                        "0.0054219430, 0.0056592892, 0.0062582506, 0.0082455644, 0.0197084065", \
-                        "0.0082813796, 0.0083703188, 0.0086276071, 0.0093600987, 0.0195691724", \
-                        "0.0139431313, 0.0139583769, 0.0142836188, 0.0145993322, 0.0213308979", \
-                        "0.0191996468, 0.0191935844, 0.0192136844, 0.0198975921, 0.0242081778", \
-                        "0.0268454051, 0.0268051152, 0.0267607370, 0.0274072999, 0.0293371935");
+                    values ("0.0045493145, 0.0048684453, 0.0057022589, 0.0084170370, 0.0240634675", \
+                        "0.0045740700, 0.0048878683, 0.0057156244, 0.0081267433, 0.0240802806", \
+                        "0.0049745425, 0.0052689599, 0.0060407647, 0.0089035980, 0.0243327089", \
+                        "0.0060812700, 0.0063466206, 0.0070720669, 0.0098593054, 0.0247783329", \
+                        "0.0092255261, 0.0093732365, 0.0099932798, 0.0121719257, 0.0262564451", \
+                        "0.0160350805, 0.0161355623, 0.0163749196, 0.0186694461, 0.0310429787", \
+                        "0.0226721780, 0.0222801552, 0.0223608898, 0.0230732402, 0.0346839324", \
+                        "0.0329488809, 0.0329214769, 0.0327707302, 0.0321416691, 0.0417046554");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0044257790, 0.0047476010, 0.0056675922, 0.0093188791, 0.0272086524", \
-                        "0.0043144438, 0.0046266031, 0.0057490933, 0.0092716363, 0.0271363008", \
-                        "0.0048362863, 0.0050456572, 0.0059275699, 0.0092785004, 0.0271516046", \
-                        "0.0055750180, 0.0058442227, 0.0066386440, 0.0099683619, 0.0272967402", \
-                        "0.0089780002, 0.0091144174, 0.0095824788, 0.0127917506, 0.0289711811", \
-                        "0.0163946807, 0.0165099639, 0.0164488612, 0.0185866014, 0.0334889352", \
-                        "0.0216817597, 0.0217951666, 0.0220162757, 0.0229555281, 0.0376417428", \
-                        "0.0292481561, 0.0293432556, 0.0294363154, 0.0298968473, 0.0444608889");
+                    values ("0.0041180423, 0.0044212005, 0.0053171583, 0.0091325644, 0.0256500343", \
+                        "0.0041843254, 0.0044842763, 0.0053738791, 0.0095753871, 0.0256564826", \
+                        "0.0049989777, 0.0052997888, 0.0061893266, 0.0095998803, 0.0258880417", \
+                        "0.0059702651, 0.0062392437, 0.0070398536, 0.0101267719, 0.0262577576", \
+                        "0.0095047012, 0.0096554770, 0.0099646371, 0.0123461389, 0.0274766614", \
+                        "0.0158908206, 0.0160232316, 0.0163936862, 0.0175949919, 0.0303763844", \
+                        "0.0206204261, 0.0211798340, 0.0214806575, 0.0236521520, 0.0345926301", \
+                        "0.0276567832, 0.0277365627, 0.0278539440, 0.0303465031, 0.0406044970");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0002580787, 0.0004971111, 0.0018023328, 0.0071389470, 0.0290527278", \
-                        "0.0002576792, 0.0004963341, 0.0018021130, 0.0070006239, 0.0290503499", \
-                        "0.0001606733, 0.0004854147, 0.0017987224, 0.0070007075, 0.0290528085", \
-                        "0.0001324481, 0.0004338498, 0.0017977144, 0.0071336469, 0.0290509753", \
-                        "0.0001644816, 0.0003663620, 0.0017682611, 0.0071415103, 0.0290509903", \
-                        "0.0002468618, 0.0003817665, 0.0016487883, 0.0070094527, 0.0290470347", \
-                        "0.0003278720, 0.0004686376, 0.0015612004, 0.0071425387, 0.0290501678", \
-                        "0.0004624782, 0.0005595012, 0.0014419450, 0.0071334522, 0.0290530410");
+                    values ("0.0002746613, 0.0004945645, 0.0018876318, 0.0074652499, 0.0303715510", \
+                        "0.0002731940, 0.0004946741, 0.0018872802, 0.0074659164, 0.0303692569", \
+                        "0.0001675623, 0.0004693128, 0.0018827866, 0.0074657916, 0.0303706855", \
+                        "0.0001547069, 0.0004278189, 0.0018807512, 0.0074621062, 0.0303704051", \
+                        "0.0002067948, 0.0003681842, 0.0018527435, 0.0074643281, 0.0303712741", \
+                        "0.0003491196, 0.0004309213, 0.0017331367, 0.0074756551, 0.0303638292", \
+                        "0.0004337119, 0.0005667685, 0.0015902928, 0.0074714644, 0.0303679771", \
+                        "0.0005960343, 0.0007396909, 0.0014541953, 0.0074677194, 0.0303683188");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0002628147, 0.0005468498, 0.0019787481, 0.0078241657, 0.0318243134", \
-                        "0.0002625864, 0.0005467192, 0.0019788336, 0.0079841328, 0.0318239152", \
-                        "0.0001784618, 0.0005111210, 0.0019730089, 0.0079847677, 0.0318235149", \
-                        "0.0001509756, 0.0004796385, 0.0019713991, 0.0078167539, 0.0318226053", \
-                        "0.0001584030, 0.0003989412, 0.0019457793, 0.0078216963, 0.0318224755", \
-                        "0.0003039814, 0.0003592001, 0.0018962802, 0.0079941139, 0.0318146322", \
-                        "0.0004241547, 0.0004604760, 0.0018023753, 0.0078268550, 0.0318183932", \
-                        "0.0005767463, 0.0007042609, 0.0016650862, 0.0078152160, 0.0318212005");
+                    values ("0.0003754609, 0.0007615347, 0.0023825654, 0.0093649940, 0.0380416358", \
+                        "0.0003750632, 0.0007614158, 0.0023821211, 0.0093642072, 0.0380405212", \
+                        "0.0002440200, 0.0006883817, 0.0023571235, 0.0093650753, 0.0380413152", \
+                        "0.0001841301, 0.0006662351, 0.0023568205, 0.0093468194, 0.0380396958", \
+                        "0.0001761654, 0.0005720005, 0.0023464258, 0.0093441781, 0.0380397754", \
+                        "0.0003027446, 0.0004759911, 0.0023120525, 0.0093711888, 0.0380130616", \
+                        "0.0004630988, 0.0005416875, 0.0023320514, 0.0093588790, 0.0380186870", \
+                        "0.0006575680, 0.0007243562, 0.0022603926, 0.0093384061, 0.0380208238");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0005375677, 0.0006343043, 0.0013874430, 0.0054472516, 0.0245004515", \
-                        "0.0005375237, 0.0006341252, 0.0013868418, 0.0054470520, 0.0245069863", \
-                        "0.0005373357, 0.0006323374, 0.0013863117, 0.0054479683, 0.0244996631", \
-                        "0.0004166210, 0.0005763422, 0.0013664345, 0.0054444180, 0.0245022830", \
-                        "0.0003546002, 0.0004097359, 0.0012179378, 0.0053394589, 0.0244946189", \
-                        "0.0003016838, 0.0002651877, 0.0009080773, 0.0052489221, 0.0243939929", \
-                        "0.0006198213, 0.0005783354, 0.0007296367, 0.0049102032, 0.0243372739", \
-                        "0.0011254743, 0.0011724955, 0.0010548444, 0.0044858792, 0.0242483536");
+                    values ("0.0005313286, 0.0006526545, 0.0015730215, 0.0068636278, 0.0297243334", \
+                        "0.0005313783, 0.0006526152, 0.0015734963, 0.0068634615, 0.0297290540", \
+                        "0.0005312087, 0.0006505537, 0.0015725202, 0.0068637974, 0.0297249293", \
+                        "0.0004035253, 0.0005804019, 0.0015462386, 0.0068550301, 0.0297277050", \
+                        "0.0003162898, 0.0003638067, 0.0013236238, 0.0066626619, 0.0297127311", \
+                        "0.0004498604, 0.0004295151, 0.0010195076, 0.0064148313, 0.0295318508", \
+                        "0.0009591783, 0.0009279752, 0.0009506221, 0.0058852602, 0.0294571612", \
+                        "0.0016207894, 0.0016135371, 0.0016337535, 0.0057676625, 0.0293591541");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.2291160000, 0.4286160000, 0.8018250000, 1.0966900000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020535400, 0.0084340400, 0.0346392000, 0.1422660000");
-                    values ("0.0004702093, 0.0006460205, 0.0018988897, 0.0074703311, 0.0306274412", \
-                        "0.0004702181, 0.0006459214, 0.0018990756, 0.0074709886, 0.0306250065", \
-                        "0.0004700698, 0.0006446071, 0.0018985464, 0.0074717845, 0.0306312115", \
-                        "0.0004428810, 0.0005959168, 0.0018761313, 0.0074667607, 0.0306341338", \
-                        "0.0003567505, 0.0004233444, 0.0015486002, 0.0072978462, 0.0306199684", \
-                        "0.0003248749, 0.0003048125, 0.0013724544, 0.0069017054, 0.0304667392", \
-                        "0.0004467961, 0.0004234847, 0.0011020939, 0.0067478541, 0.0304070809", \
-                        "0.0008718184, 0.0008965975, 0.0009860685, 0.0064494426, 0.0302992265");
+                    values ("0.0004442637, 0.0005889676, 0.0018730594, 0.0070233964, 0.0302205686", \
+                        "0.0004442543, 0.0005889934, 0.0018739552, 0.0070226909, 0.0302249058", \
+                        "0.0004441557, 0.0005875591, 0.0018727907, 0.0070223283, 0.0302209210", \
+                        "0.0004100564, 0.0005396590, 0.0018511709, 0.0070160785, 0.0302216709", \
+                        "0.0003629284, 0.0003832127, 0.0015044392, 0.0068508894, 0.0302131356", \
+                        "0.0003752298, 0.0003224950, 0.0013683659, 0.0066389849, 0.0300486060", \
+                        "0.0004975730, 0.0004682805, 0.0012180516, 0.0066380376, 0.0299930522", \
+                        "0.0009229026, 0.0009809433, 0.0011223430, 0.0060367855, 0.0299005730");
                 }
             }
         }

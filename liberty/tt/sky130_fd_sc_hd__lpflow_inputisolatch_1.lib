@@ -1,9 +1,9 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:12e7d09ebc69c67a63582a462ece7d0c08edf50c880db85ed9f8c103550800f3 */
+       inputs sha256:35c8c693778f495eb4b76dc1fa0416566c49322941bffeb1ccc2813ab28dc405 */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
-        cell_leakage_power : 0.0078213902;
+        cell_leakage_power : 0.0078213920;
         cell_footprint : "sky130_fd_sc_hd__inputisolatch";
         is_isolation_cell : "true";
         driver_waveform_rise : "ramp";
@@ -14,11 +14,11 @@
         }
         leakage_power () {
             when : "!D&!SLEEP_B&!Q";
-            value : 0.0082688169;
+            value : 0.0082688184;
         }
         leakage_power () {
             when : "!D&SLEEP_B&!Q";
-            value : 0.0082555025;
+            value : 0.0082555041;
         }
         leakage_power () {
             when : "D&!SLEEP_B&Q";
@@ -26,7 +26,7 @@
         }
         leakage_power () {
             when : "D&!SLEEP_B&!Q";
-            value : 0.0083176918;
+            value : 0.0083176997;
         }
         leakage_power () {
             when : "!D&!SLEEP_B&Q";
@@ -72,8 +72,8 @@
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
                     values ("0.0052840696, 0.1108225783, 0.1724286826", \
-                        "-0.1527401655, -0.0626587501, 0.0000000000", \
-                        "-0.3243886962, -0.2513655730, -0.1951892342");
+                        "-0.1527401654, -0.0626587500, 0.0000000000", \
+                        "-0.3243886961, -0.2513655730, -0.1951892342");
                 }
                 fall_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
@@ -89,7 +89,7 @@
                 rise_constraint ("igrav_constraint") {
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
-                    values ("0.0041716339, -0.0917563283, -0.1388197021", \
+                    values ("0.0041716339, -0.0917563282, -0.1388197021", \
                         "0.1629586976, 0.0795666667, 0.0334804148", \
                         "0.3392565114, 0.2676410418, 0.2246013106");
                 }
@@ -97,7 +97,7 @@
                     index_1 ("0.0100000000, 0.5000000000, 1.5000000000");
                     index_2 ("0.0100000000, 0.5000000000, 1.5000000000");
                     values ("-0.1331252658, -0.2897977634, -0.5108247151", \
-                        "-0.0420294243, -0.1922825832, -0.4052237671", \
+                        "-0.0420294242, -0.1922825832, -0.4052237671", \
                         "0.0501158648, -0.0803275075, -0.2831782898");
                 }
             }
@@ -116,130 +116,130 @@
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0893441771, 0.1072595660, 0.1617208168, 0.3568334096, 1.1493196248", \
-                        "0.0962180995, 0.1141348411, 0.1685960281, 0.3637175990, 1.1561984688", \
-                        "0.1203408407, 0.1382485241, 0.1926134215, 0.3877609193, 1.1803746704", \
-                        "0.1794009887, 0.1997377726, 0.2564054182, 0.4521062370, 1.2450351133", \
-                        "0.2174084872, 0.2411612565, 0.3011647434, 0.4973289367, 1.2905547418", \
-                        "0.2488406986, 0.2786227589, 0.3461407510, 0.5435704615, 1.3369669472");
+                    values ("0.0893378121, 0.1072576425, 0.1617208165, 0.3568334093, 1.1493196244", \
+                        "0.0962086884, 0.1141343493, 0.1685960279, 0.3637175987, 1.1561984685", \
+                        "0.1203592897, 0.1382667807, 0.1926135551, 0.3877609191, 1.1803746701", \
+                        "0.1794634785, 0.1997922162, 0.2564329155, 0.4521061918, 1.2450351130", \
+                        "0.2174281052, 0.2411787919, 0.3011775743, 0.4973291307, 1.2905547415", \
+                        "0.2488459335, 0.2786264310, 0.3461457422, 0.5435712933, 1.3369669468");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.2081096725, 0.2322360253, 0.2844815103, 0.3964420416, 0.7503736199", \
-                        "0.2178630923, 0.2419766934, 0.2942413788, 0.4062409181, 0.7602177805", \
-                        "0.2473951211, 0.2714898289, 0.3237084929, 0.4357380034, 0.7898217578", \
-                        "0.3464213901, 0.3710165326, 0.4234896124, 0.5356570754, 0.8899329993", \
-                        "0.4478085009, 0.4747496126, 0.5314397162, 0.6473220779, 1.0028038490", \
-                        "0.6047601465, 0.6355668338, 0.6994343581, 0.8226239645, 1.1819653544");
+                    values ("0.2081072202, 0.2322373955, 0.2844830622, 0.3964446372, 0.7503763483", \
+                        "0.2178637518, 0.2419791785, 0.2942418104, 0.4062409216, 0.7602145893", \
+                        "0.2473957985, 0.2714914304, 0.3237095800, 0.4357360313, 0.7898217576", \
+                        "0.3464242686, 0.3710176936, 0.4234892729, 0.5356489845, 0.8899342587", \
+                        "0.4478082805, 0.4747492274, 0.5314404123, 0.6473210884, 1.0028038492", \
+                        "0.6047599941, 0.6355667969, 0.6994371142, 0.8226230345, 1.1819663958");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0207061701, 0.0376596555, 0.1007556136, 0.3712077968, 1.4992976714", \
-                        "0.0207064730, 0.0376605792, 0.1007581789, 0.3712061590, 1.4993087469", \
-                        "0.0208703373, 0.0377799084, 0.1008273094, 0.3712152486, 1.4993093628", \
-                        "0.0259077652, 0.0426515419, 0.1035795302, 0.3716402178, 1.4993195772", \
-                        "0.0324334400, 0.0492934931, 0.1073991399, 0.3723491946, 1.4994660295", \
-                        "0.0423919508, 0.0617265804, 0.1157463737, 0.3733655253, 1.4999942014");
+                    values ("0.0207054645, 0.0376600371, 0.1007556136, 0.3712077969, 1.4992976720", \
+                        "0.0207037861, 0.0376605804, 0.1007581789, 0.3712061590, 1.4993087469", \
+                        "0.0208697606, 0.0377794902, 0.1008273091, 0.3712152486, 1.4993093628", \
+                        "0.0258996275, 0.0426485540, 0.1035777871, 0.3716402527, 1.4993195772", \
+                        "0.0324267809, 0.0492873968, 0.1073984938, 0.3723492110, 1.4994660295", \
+                        "0.0423835201, 0.0617217435, 0.1157471469, 0.3733693794, 1.4999942014");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0350244073, 0.0501591614, 0.0789703899, 0.1765789885, 0.6116348202", \
-                        "0.0350285727, 0.0501605274, 0.0789837849, 0.1765615422, 0.6116936494", \
-                        "0.0350396003, 0.0501651673, 0.0790051060, 0.1765784089, 0.6116252035", \
-                        "0.0368167649, 0.0517406289, 0.0798499971, 0.1768222296, 0.6117371420", \
-                        "0.0418149525, 0.0579753589, 0.0862895991, 0.1809763665, 0.6124212482", \
-                        "0.0506302066, 0.0686779639, 0.0975707181, 0.1896642699, 0.6157791430");
+                    values ("0.0350246855, 0.0501577446, 0.0789699025, 0.1765790308, 0.6116348581", \
+                        "0.0350288951, 0.0501604840, 0.0789836261, 0.1765615424, 0.6116957166", \
+                        "0.0350403406, 0.0501651576, 0.0790051117, 0.1765784505, 0.6116252036", \
+                        "0.0368168510, 0.0517390507, 0.0798474914, 0.1768222976, 0.6117363167", \
+                        "0.0418156368, 0.0579734952, 0.0862830966, 0.1809732502, 0.6124212482", \
+                        "0.0506315306, 0.0686781831, 0.0975611025, 0.1896592419, 0.6157856862");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0029456604, 0.0032613198, 0.0039978064, 0.0080300663, 0.0275837027", \
-                        "0.0039462704, 0.0043304401, 0.0051660768, 0.0085459922, 0.0277294263", \
-                        "0.0078311518, 0.0080401860, 0.0085119165, 0.0117279671, 0.0286426709", \
-                        "0.0247677207, 0.0248788542, 0.0250682471, 0.0262849295, 0.0385785749", \
-                        "0.0444027706, 0.0445632263, 0.0448073871, 0.0443405643, 0.0526827505", \
-                        "0.0789047405, 0.0791948021, 0.0796837463, 0.0798695971, 0.0850544059");
+                    values ("0.0029119502, 0.0033265002, 0.0044032308, 0.0079109253, 0.0263088413", \
+                        "0.0038405808, 0.0043734369, 0.0051837545, 0.0083213766, 0.0266798984", \
+                        "0.0073260699, 0.0076332422, 0.0087795494, 0.0117325386, 0.0294021930", \
+                        "0.0222926127, 0.0225255209, 0.0231471361, 0.0265779196, 0.0390440912", \
+                        "0.0396941438, 0.0399713906, 0.0406166520, 0.0428182898, 0.0555715052", \
+                        "0.0700454682, 0.0705303597, 0.0713486966, 0.0733358164, 0.0887203760");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0027982030, 0.0030760702, 0.0038189538, 0.0070958839, 0.0250137418", \
-                        "0.0037729985, 0.0039719665, 0.0045013860, 0.0075778616, 0.0251170052", \
-                        "0.0078562884, 0.0081024705, 0.0086009379, 0.0098230496, 0.0259175360", \
-                        "0.0248781314, 0.0249850969, 0.0252095675, 0.0253758671, 0.0333325471", \
-                        "0.0448841464, 0.0450228789, 0.0452944284, 0.0467411490, 0.0504784027", \
-                        "0.0804542447, 0.0806776911, 0.0811528436, 0.0814774402, 0.0829900338");
+                    values ("0.0031580587, 0.0034278073, 0.0041051132, 0.0087395664, 0.0316073630", \
+                        "0.0042008446, 0.0043603123, 0.0052245034, 0.0098406617, 0.0320804678", \
+                        "0.0083665682, 0.0086776029, 0.0089803168, 0.0123025808, 0.0325730344", \
+                        "0.0257958417, 0.0259898846, 0.0264326495, 0.0268558066, 0.0434094837", \
+                        "0.0463441535, 0.0465905687, 0.0470930548, 0.0483436178, 0.0579637239", \
+                        "0.0825916403, 0.0830477559, 0.0838031971, 0.0848960502, 0.0866491345");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0087989036, 0.0097471809, 0.0102380360, 0.0132337156, 0.0265105473", \
-                        "0.0087548815, 0.0097001916, 0.0101893808, 0.0131774695, 0.0264410239", \
-                        "0.0083531200, 0.0092489387, 0.0098902792, 0.0127704483, 0.0262149062", \
-                        "0.0103010480, 0.0108008622, 0.0110360694, 0.0131090884, 0.0268882874", \
-                        "0.0151419368, 0.0157419912, 0.0154003629, 0.0165262510, 0.0287811756", \
-                        "0.0272288637, 0.0270358365, 0.0261705392, 0.0266299200, 0.0357054417");
+                    values ("0.0082700611, 0.0090882450, 0.0092102092, 0.0115747428, 0.0254251570", \
+                        "0.0084532741, 0.0091069211, 0.0092311226, 0.0113899263, 0.0254409541", \
+                        "0.0084335778, 0.0092582881, 0.0092108369, 0.0115863220, 0.0253980358", \
+                        "0.0091334195, 0.0099445233, 0.0100521095, 0.0123268142, 0.0258575087", \
+                        "0.0119012186, 0.0121870458, 0.0120795944, 0.0137367508, 0.0259020334", \
+                        "0.0175781161, 0.0182580166, 0.0176458262, 0.0184759325, 0.0268793274");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0098872892, 0.0108193175, 0.0107498838, 0.0134583726, 0.0302331977", \
-                        "0.0098424637, 0.0107733850, 0.0107037916, 0.0134129473, 0.0301948959", \
-                        "0.0102173303, 0.0111887830, 0.0108670796, 0.0136256115, 0.0301446880", \
-                        "0.0101798074, 0.0110983939, 0.0108331684, 0.0138813721, 0.0290063936", \
-                        "0.0131639888, 0.0138067293, 0.0134527323, 0.0158358012, 0.0297343173", \
-                        "0.0225543081, 0.0234012708, 0.0225750643, 0.0236609529, 0.0350830937");
+                    values ("0.0093076711, 0.0101538149, 0.0105532712, 0.0131907259, 0.0255368088", \
+                        "0.0091256466, 0.0101602833, 0.0105694670, 0.0135076938, 0.0255537251", \
+                        "0.0090286870, 0.0098586599, 0.0104953227, 0.0131328472, 0.0254759034", \
+                        "0.0098976697, 0.0103340897, 0.0103749874, 0.0127087614, 0.0247941661", \
+                        "0.0124902157, 0.0133956149, 0.0131831186, 0.0148159698, 0.0259395542", \
+                        "0.0201294928, 0.0202356571, 0.0201623024, 0.0208523031, 0.0302529836");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0004836108, 0.0008113560, 0.0021566636, 0.0089335083, 0.0363658953", \
-                        "0.0004830114, 0.0008111386, 0.0021566916, 0.0089327264, 0.0363650259", \
-                        "0.0003784353, 0.0007696694, 0.0021512005, 0.0089323920, 0.0363664246", \
-                        "0.0002630569, 0.0006204807, 0.0020381263, 0.0089141967, 0.0363628381", \
-                        "0.0003367702, 0.0005903001, 0.0018927283, 0.0088953574, 0.0363519733", \
-                        "0.0007117374, 0.0009363081, 0.0016584530, 0.0088184242, 0.0363580652");
+                    values ("0.0004793142, 0.0008068377, 0.0020723654, 0.0083699097, 0.0340525635", \
+                        "0.0004790079, 0.0008069789, 0.0020718343, 0.0083704663, 0.0340529260", \
+                        "0.0003439702, 0.0007231722, 0.0020602533, 0.0083692217, 0.0340547165", \
+                        "0.0002795284, 0.0005990792, 0.0019795885, 0.0083393410, 0.0340536868", \
+                        "0.0004365863, 0.0006113743, 0.0018643745, 0.0083295043, 0.0340278659", \
+                        "0.0009569685, 0.0010009254, 0.0016305546, 0.0082432798, 0.0340329684");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0004695945, 0.0007535390, 0.0019589875, 0.0081319905, 0.0331006667", \
-                        "0.0004688415, 0.0007532621, 0.0019591665, 0.0081315684, 0.0331011207", \
-                        "0.0003964001, 0.0007121998, 0.0019541849, 0.0081313276, 0.0331034266", \
-                        "0.0002422552, 0.0005624466, 0.0018586113, 0.0081181374, 0.0331008341", \
-                        "0.0003351848, 0.0005144066, 0.0017310975, 0.0081008028, 0.0330896579", \
-                        "0.0006758085, 0.0007361800, 0.0014736388, 0.0080349828, 0.0330999776");
+                    values ("0.0004756730, 0.0008721875, 0.0025249707, 0.0104235222, 0.0423601839", \
+                        "0.0004752650, 0.0008719252, 0.0025252947, 0.0104233815, 0.0423651813", \
+                        "0.0004003406, 0.0008457949, 0.0025155462, 0.0104221100, 0.0423647299", \
+                        "0.0002530681, 0.0006721297, 0.0023178339, 0.0103790999, 0.0423641495", \
+                        "0.0003574162, 0.0006151316, 0.0022004765, 0.0103713314, 0.0423286474", \
+                        "0.0007920648, 0.0008740502, 0.0021003393, 0.0102951394, 0.0423303440");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0012848315, 0.0015000138, 0.0009458136, 0.0058065957, 0.0276801207", \
-                        "0.0012842251, 0.0014991654, 0.0009453176, 0.0058109542, 0.0276779654", \
-                        "0.0012826811, 0.0014964032, 0.0009447354, 0.0058113655, 0.0276785261", \
-                        "0.0011355661, 0.0012392862, 0.0009443853, 0.0057380135, 0.0276783610", \
-                        "0.0011366276, 0.0012698888, 0.0010962770, 0.0053531403, 0.0275680275", \
-                        "0.0013262223, 0.0014112662, 0.0021885215, 0.0046293830, 0.0273164625");
+                    values ("0.0011564082, 0.0012475367, 0.0011803736, 0.0056024172, 0.0272126347", \
+                        "0.0011557984, 0.0012469775, 0.0011789398, 0.0056017468, 0.0272073235", \
+                        "0.0011542253, 0.0012449261, 0.0011787419, 0.0056029387, 0.0272081890", \
+                        "0.0010224391, 0.0011316487, 0.0010356233, 0.0055288716, 0.0271982314", \
+                        "0.0010434264, 0.0012176305, 0.0012091201, 0.0052654434, 0.0271002039", \
+                        "0.0013156557, 0.0015239341, 0.0024997012, 0.0046427627, 0.0268943539");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0016576661, 0.0011926208, 0.0012580641, 0.0065094163, 0.0289815225", \
-                        "0.0016561054, 0.0011919582, 0.0012572121, 0.0065144587, 0.0289742545", \
-                        "0.0016521742, 0.0011900787, 0.0012569919, 0.0065131743, 0.0289752568", \
-                        "0.0013947026, 0.0009023875, 0.0010156040, 0.0064482694, 0.0289775803", \
-                        "0.0015496336, 0.0008364058, 0.0010903697, 0.0060482755, 0.0288702585", \
-                        "0.0015224084, 0.0009477452, 0.0019294801, 0.0054563151, 0.0286528240");
+                    values ("0.0016228809, 0.0013855255, 0.0013121652, 0.0053033619, 0.0238072514", \
+                        "0.0016216421, 0.0013849241, 0.0013117347, 0.0053021710, 0.0238025560", \
+                        "0.0016181340, 0.0013828603, 0.0013103732, 0.0053005773, 0.0238094996", \
+                        "0.0013857729, 0.0010433269, 0.0013347967, 0.0052426797, 0.0237910692", \
+                        "0.0015506469, 0.0010485991, 0.0015467094, 0.0048240158, 0.0237148998", \
+                        "0.0016375225, 0.0012779295, 0.0018159685, 0.0045035979, 0.0235506150");
                 }
             }
             timing () {
@@ -249,130 +249,130 @@
                 cell_rise ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.1348264652, 0.1518350874, 0.2068981948, 0.4019631278, 1.1953726711", \
-                        "0.1440590806, 0.1612840833, 0.2157394470, 0.4108436883, 1.2037889537", \
-                        "0.1657691303, 0.1836333537, 0.2380103439, 0.4331334025, 1.2257507548", \
-                        "0.1961431663, 0.2140260835, 0.2685197577, 0.4636571922, 1.2566511323", \
-                        "0.2071376875, 0.2250399899, 0.2794888910, 0.4745910669, 1.2673620613", \
-                        "0.2008995680, 0.2188041395, 0.2732326833, 0.4683348959, 1.2610311922");
+                    values ("0.1338581030, 0.1523481176, 0.2068981948, 0.4019631278, 1.1953726711", \
+                        "0.1432910993, 0.1614332759, 0.2157394470, 0.4108436883, 1.2037889537", \
+                        "0.1656299188, 0.1836005850, 0.2380277605, 0.4331334025, 1.2257507548", \
+                        "0.1961305252, 0.2140663421, 0.2685560682, 0.4636572256, 1.2566511323", \
+                        "0.2071755636, 0.2250700207, 0.2794959432, 0.4745932299, 1.2673620613", \
+                        "0.2009018326, 0.2188060360, 0.2732326536, 0.4683338076, 1.2610311922");
                 }
                 cell_fall ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.2045282084, 0.2286011039, 0.2807231095, 0.3917441202, 0.7458085727", \
-                        "0.2123032107, 0.2363547709, 0.2884706547, 0.3999834220, 0.7535927313", \
-                        "0.2337093395, 0.2577000835, 0.3097476881, 0.4213832262, 0.7749447618", \
-                        "0.2656903835, 0.2897411206, 0.3418476766, 0.4535950955, 0.8073568420", \
-                        "0.2800956495, 0.3041448214, 0.3562214467, 0.4679091709, 0.8216359201", \
-                        "0.2830173751, 0.3070736436, 0.3591224407, 0.4708173867, 0.8245338000");
+                    values ("0.2045282694, 0.2286013005, 0.2807234746, 0.3917441202, 0.7458085726", \
+                        "0.2123033883, 0.2363567115, 0.2884700004, 0.3999834220, 0.7535927312", \
+                        "0.2336464564, 0.2576104097, 0.3097214202, 0.4213894002, 0.7749447618", \
+                        "0.2656881004, 0.2897425799, 0.3418613883, 0.4536146233, 0.8073568420", \
+                        "0.2801267426, 0.3041788111, 0.3562526452, 0.4679129786, 0.8216400755", \
+                        "0.2830203209, 0.3070769862, 0.3591246748, 0.4708170089, 0.8245352133");
                 }
                 rise_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0207225179, 0.0376318024, 0.1008082961, 0.3712081405, 1.4992983707", \
-                        "0.0207276025, 0.0376340513, 0.1008038537, 0.3712123671, 1.4993087918", \
-                        "0.0207274148, 0.0376281567, 0.1008083946, 0.3712073876, 1.4993081231", \
-                        "0.0207311588, 0.0376311238, 0.1008102535, 0.3712026376, 1.4993080768", \
-                        "0.0207417452, 0.0376350441, 0.1008132935, 0.3712006691, 1.4992910880", \
-                        "0.0207797970, 0.0376618390, 0.1008278437, 0.3712016179, 1.4993105000");
+                    values ("0.0207296870, 0.0376323211, 0.1008082961, 0.3712081405, 1.4992983707", \
+                        "0.0207273680, 0.0376304564, 0.1008038537, 0.3712123671, 1.4993087918", \
+                        "0.0207266533, 0.0376271837, 0.1008086028, 0.3712073876, 1.4993081231", \
+                        "0.0207264776, 0.0376315546, 0.1008091015, 0.3712025453, 1.4993080768", \
+                        "0.0207445815, 0.0376317273, 0.1008125103, 0.3712002790, 1.4992910880", \
+                        "0.0207803371, 0.0376617798, 0.1008286608, 0.3712053949, 1.4993105000");
                 }
                 fall_transition ("igrav_delay") {
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0351839486, 0.0501340653, 0.0789585909, 0.1765705939, 0.6116787654", \
-                        "0.0351842206, 0.0501320929, 0.0789676276, 0.1765850154, 0.6116461564", \
-                        "0.0351835373, 0.0501331237, 0.0789696219, 0.1765832646, 0.6116125665", \
-                        "0.0352758098, 0.0502424833, 0.0790830195, 0.1766221684, 0.6116821878", \
-                        "0.0352792637, 0.0502438614, 0.0790937627, 0.1766473113, 0.6116918422", \
-                        "0.0353326594, 0.0503114708, 0.0791886991, 0.1767271532, 0.6116911022");
+                    values ("0.0351844011, 0.0501330607, 0.0789692682, 0.1765705939, 0.6116787654", \
+                        "0.0351843580, 0.0501329573, 0.0789638737, 0.1765850154, 0.6116461564", \
+                        "0.0351839409, 0.0501333594, 0.0789690900, 0.1765832214, 0.6116125665", \
+                        "0.0352765361, 0.0502434377, 0.0790835134, 0.1766226311, 0.6116821878", \
+                        "0.0352792310, 0.0502447225, 0.0791059913, 0.1766382243, 0.6116878001", \
+                        "0.0353327418, 0.0503114293, 0.0791959957, 0.1766990859, 0.6117164674");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0028983314, 0.0029611400, 0.0035945553, 0.0079562867, 0.0273753823", \
-                        "0.0026344152, 0.0030016207, 0.0037106297, 0.0078664558, 0.0274480975", \
-                        "0.0066270988, 0.0065931640, 0.0070654997, 0.0093492057, 0.0288215211", \
-                        "0.0201911350, 0.0197221789, 0.0189403425, 0.0199485140, 0.0324519308", \
-                        "0.0349341551, 0.0348782415, 0.0340663936, 0.0338792628, 0.0406609874", \
-                        "0.0613582260, 0.0612907291, 0.0611043130, 0.0584666571, 0.0628783746");
+                    values ("0.0034539735, 0.0038647279, 0.0046729814, 0.0085713721, 0.0269333276", \
+                        "0.0038351609, 0.0042416022, 0.0051119320, 0.0091008290, 0.0270333647", \
+                        "0.0079015637, 0.0080928145, 0.0088342230, 0.0117274259, 0.0290257188", \
+                        "0.0238208360, 0.0243724274, 0.0241546838, 0.0247887227, 0.0385094661", \
+                        "0.0422924168, 0.0423581766, 0.0434131334, 0.0429312903, 0.0523168887", \
+                        "0.0738112495, 0.0738741565, 0.0740727044, 0.0736240533, 0.0811134165");
                 }
                 ocv_sigma_cell_rise ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0033835477, 0.0035279370, 0.0040455827, 0.0069981898, 0.0249918430", \
-                        "0.0031497714, 0.0035462301, 0.0043666873, 0.0072180446, 0.0250082471", \
-                        "0.0062850074, 0.0063569622, 0.0065104129, 0.0089325790, 0.0244053497", \
-                        "0.0191608320, 0.0195781269, 0.0205891995, 0.0207972443, 0.0307539239", \
-                        "0.0347958921, 0.0348009890, 0.0355930593, 0.0363028192, 0.0434582025", \
-                        "0.0612839007, 0.0612820177, 0.0613023083, 0.0644833482, 0.0669979660");
+                    values ("0.0046775522, 0.0047962061, 0.0051290862, 0.0092067880, 0.0320023449", \
+                        "0.0051547910, 0.0053009426, 0.0057184338, 0.0093895578, 0.0320226467", \
+                        "0.0103135497, 0.0105201469, 0.0106229497, 0.0135972343, 0.0338712384", \
+                        "0.0289457097, 0.0284751557, 0.0294951384, 0.0330057891, 0.0461844640", \
+                        "0.0498675575, 0.0499942198, 0.0493566698, 0.0532348012, 0.0654238290", \
+                        "0.0877872792, 0.0879101927, 0.0882790149, 0.0918006582, 0.1006315851");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0087433299, 0.0096289336, 0.0100988153, 0.0131183864, 0.0270456280", \
-                        "0.0088910859, 0.0097642067, 0.0100282710, 0.0132037856, 0.0271492113", \
-                        "0.0109074017, 0.0119267888, 0.0121497926, 0.0148187020, 0.0286325608", \
-                        "0.0209478612, 0.0212831967, 0.0217166756, 0.0234459139, 0.0354302218", \
-                        "0.0368522374, 0.0369995951, 0.0369113625, 0.0371751066, 0.0473614079", \
-                        "0.0641917036, 0.0642122438, 0.0640499680, 0.0646662689, 0.0682024967");
+                    values ("0.0082771782, 0.0090292538, 0.0091100106, 0.0116337538, 0.0255389846", \
+                        "0.0082179978, 0.0090880439, 0.0093041936, 0.0115235150, 0.0251665555", \
+                        "0.0110185925, 0.0116615472, 0.0117418035, 0.0130600428, 0.0264427301", \
+                        "0.0252630728, 0.0261374793, 0.0259648132, 0.0261017128, 0.0335319916", \
+                        "0.0438101728, 0.0432168172, 0.0429860441, 0.0424165619, 0.0477515148", \
+                        "0.0746198160, 0.0748042754, 0.0745344227, 0.0745308960, 0.0783608733");
                 }
                 ocv_sigma_cell_fall ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0095482787, 0.0104116161, 0.0102932028, 0.0130666749, 0.0293749432", \
-                        "0.0095996306, 0.0104453322, 0.0104999704, 0.0130529359, 0.0294065670", \
-                        "0.0102848752, 0.0107916568, 0.0107171205, 0.0134164822, 0.0292168912", \
-                        "0.0216923411, 0.0220558295, 0.0213641592, 0.0228469349, 0.0344915620", \
-                        "0.0350789457, 0.0353061507, 0.0350498118, 0.0367814075, 0.0446024187", \
-                        "0.0608005282, 0.0609411439, 0.0606687678, 0.0613632242, 0.0706084075");
+                    values ("0.0103523333, 0.0111374795, 0.0115142154, 0.0137894650, 0.0257863589", \
+                        "0.0114438065, 0.0119471919, 0.0120388882, 0.0144894691, 0.0266055860", \
+                        "0.0139805153, 0.0146434462, 0.0147099071, 0.0175439367, 0.0278657442", \
+                        "0.0311793682, 0.0309373963, 0.0309591259, 0.0328693713, 0.0413391490", \
+                        "0.0515459086, 0.0529171860, 0.0529256680, 0.0550682107, 0.0603044005", \
+                        "0.0911869676, 0.0914357091, 0.0914154125, 0.0921826322, 0.0950835378");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0004720046, 0.0008088841, 0.0021583967, 0.0089327538, 0.0363658239", \
-                        "0.0004813180, 0.0008090025, 0.0021576894, 0.0089332678, 0.0363654850", \
-                        "0.0004816567, 0.0008092583, 0.0021578578, 0.0089331718, 0.0363664495", \
-                        "0.0004808875, 0.0008089004, 0.0021580514, 0.0089332295, 0.0363662712", \
-                        "0.0004796592, 0.0008075976, 0.0021575709, 0.0089322210, 0.0363642006", \
-                        "0.0004767303, 0.0008054277, 0.0021565200, 0.0089331198, 0.0363658272");
+                    values ("0.0004581575, 0.0008049112, 0.0020737153, 0.0083702555, 0.0340554876", \
+                        "0.0004588820, 0.0008050665, 0.0020740569, 0.0083692502, 0.0340515381", \
+                        "0.0004586108, 0.0008051955, 0.0020734129, 0.0083707326, 0.0340547967", \
+                        "0.0004582695, 0.0008044937, 0.0020734440, 0.0083701423, 0.0340529598", \
+                        "0.0004664741, 0.0008044928, 0.0020728000, 0.0083692218, 0.0340525522", \
+                        "0.0004745262, 0.0008035738, 0.0020731766, 0.0083705602, 0.0340530606");
                 }
                 ocv_sigma_rise_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0004771013, 0.0007509684, 0.0019595875, 0.0081314391, 0.0331013526", \
-                        "0.0004673546, 0.0007516915, 0.0019593908, 0.0081318921, 0.0331006545", \
-                        "0.0004676412, 0.0007516310, 0.0019600276, 0.0081319993, 0.0331001365", \
-                        "0.0004666373, 0.0007506465, 0.0019597771, 0.0081316869, 0.0331032755", \
-                        "0.0004653602, 0.0007497139, 0.0019598332, 0.0081315238, 0.0331019882", \
-                        "0.0004619362, 0.0007478085, 0.0019585826, 0.0081318393, 0.0331003548");
+                    values ("0.0004923957, 0.0008694928, 0.0025270564, 0.0104238650, 0.0423636517", \
+                        "0.0004929099, 0.0008694271, 0.0025275499, 0.0104228017, 0.0423641909", \
+                        "0.0004933068, 0.0008702649, 0.0025270717, 0.0104239513, 0.0423630117", \
+                        "0.0004924949, 0.0008688507, 0.0025271711, 0.0104243245, 0.0423657381", \
+                        "0.0004810501, 0.0008687176, 0.0025263500, 0.0104225559, 0.0423659567", \
+                        "0.0004698371, 0.0008671647, 0.0025265935, 0.0104238977, 0.0423648411");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "early";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0012531559, 0.0014126025, 0.0009615700, 0.0058056399, 0.0276758590", \
-                        "0.0012531424, 0.0014126863, 0.0009444875, 0.0058076528, 0.0276745552", \
-                        "0.0012532218, 0.0014127785, 0.0009439113, 0.0058074141, 0.0276805668", \
-                        "0.0012566196, 0.0014140484, 0.0009449649, 0.0057968516, 0.0276724841", \
-                        "0.0012553976, 0.0014099390, 0.0009428786, 0.0058012893, 0.0276739554", \
-                        "0.0012547121, 0.0014044047, 0.0009418343, 0.0057971390, 0.0276766977");
+                    values ("0.0011461016, 0.0012259356, 0.0011777483, 0.0055993101, 0.0272051759", \
+                        "0.0011460899, 0.0012258934, 0.0011790793, 0.0055996174, 0.0272142955", \
+                        "0.0011461591, 0.0012259589, 0.0011788355, 0.0055987082, 0.0272122996", \
+                        "0.0011496034, 0.0012275841, 0.0011796525, 0.0055925932, 0.0272013744", \
+                        "0.0011472291, 0.0012020531, 0.0011559078, 0.0055976064, 0.0272023379", \
+                        "0.0011414033, 0.0011956144, 0.0011812778, 0.0055959569, 0.0272041879");
                 }
                 ocv_sigma_fall_transition ("igrav_delay") {
                     sigma_type : "late";
                     index_1 ("0.0100000000, 0.0349964000, 0.1224740000, 0.4286160000, 0.8018250000, 1.5000000000");
                     index_2 ("0.0005000000, 0.0020532900, 0.0084319600, 0.0346265000, 0.1421960000");
-                    values ("0.0015762876, 0.0011827770, 0.0012308475, 0.0065100701, 0.0289751849", \
-                        "0.0015763258, 0.0011830630, 0.0012583027, 0.0065125262, 0.0289779942", \
-                        "0.0015763274, 0.0011830484, 0.0012585474, 0.0065102151, 0.0289814092", \
-                        "0.0015799991, 0.0011841219, 0.0012568470, 0.0065009099, 0.0289726315", \
-                        "0.0015780106, 0.0011809637, 0.0012549848, 0.0065043167, 0.0289794054", \
-                        "0.0015783763, 0.0011820980, 0.0012575969, 0.0065036990, 0.0289761903");
+                    values ("0.0015154981, 0.0013156941, 0.0013101984, 0.0053000924, 0.0238043167", \
+                        "0.0015154282, 0.0013154106, 0.0013107790, 0.0052988822, 0.0238105419", \
+                        "0.0015154273, 0.0013154575, 0.0013104236, 0.0052998021, 0.0238054821", \
+                        "0.0015198207, 0.0013157375, 0.0013086557, 0.0052940332, 0.0238030367", \
+                        "0.0015155396, 0.0013419607, 0.0013387105, 0.0052971239, 0.0238012292", \
+                        "0.0015036029, 0.0013310698, 0.0013166232, 0.0052961582, 0.0238010948");
                 }
             }
         }

@@ -45,20 +45,27 @@ pub fn compare(config: &Config, setup_path: &Path, count: u32, folder: &Path) ->
     let setup: Setup = serde_json::from_str(&text)?;
     let deck_text = std::fs::read_to_string(&setup.deck)?;
     std::fs::create_dir_all(folder)?;
+    crate::ngspice::write_spiceinit(folder)?;
 
-    // run the batch decks, the model library read by each
+    // run the batch decks, the model library read by each, in the kit's mode
     let started = Instant::now();
     let seeds: Vec<Option<u64>> =
         std::iter::once(None).chain(setup.seeds.iter().filter(|(sample, _)| *sample <= count).map(|(_, seed)| Some(*seed))).collect();
     for (index, seed) in seeds.iter().enumerate() {
         let path = folder.join(format!("batch{index}.sp"));
         std::fs::write(&path, batch_deck(&setup, &deck_text, *seed)?)?;
-        let output = Command::new("ngspice").arg("-b").arg(&path).output().context("cannot run ngspice -b")?;
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(format!("batch{index}.sp"))
+            .current_dir(folder)
+            .output()
+            .context("cannot run ngspice -b")?;
         let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
         std::fs::write(folder.join(format!("batch{index}.log")), &log)?;
         if !output.status.success() || log.lines().any(crate::ngspice::is_error_line) {
             bail!("batch deck {} failed; see its log", path.display());
         }
+        crate::ngspice::check_mode(log.lines(), &format!("batch deck {}", path.display()))?;
         eprintln!("batch deck {index} done");
     }
     let batch = started.elapsed().as_secs_f64();

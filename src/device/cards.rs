@@ -151,6 +151,7 @@ fn batch_deck(text: &str) -> Result<String> {
 fn run_batch(deck: &Path) -> Result<(ExitStatus, Vec<String>)> {
     let folder = deck.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
     let name = deck.file_name().ok_or_else(|| anyhow!("{} names no file", deck.display()))?;
+    crate::ngspice::write_spiceinit(folder)?;
     let output = Command::new("ngspice")
         .arg("-b")
         .arg(name)
@@ -159,6 +160,7 @@ fn run_batch(deck: &Path) -> Result<(ExitStatus, Vec<String>)> {
         .with_context(|| format!("cannot run ngspice -b {}", deck.display()))?;
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     write_atomic(&deck.with_extension("log"), text.as_bytes())?;
+    crate::ngspice::check_mode(text.lines(), &format!("ngspice -b {}", deck.display()))?;
     Ok((output.status, text.lines().map(str::to_string).collect()))
 }
 
@@ -321,7 +323,7 @@ mod tests {
 
     const PFET: &str = "m.x7.msky130_fd_pr__pfet_01v8";
 
-    // The lines as libngspice passed them for pfet_01v8 at W = 1.0 um in the tt deck.
+    // The lines as libngspice passed them for pfet_01v8 at W = 1.0 um in the tt deck, read in no compatibility mode.
     const SHOWN: &str = "BSIM4v5: Berkeley Short Channel IGFET Model-4\ndevice m.x7.msky130_fd_pr__p\nmodel    x7:pshort_model.40\nmodel             ?????????";
 
     #[test]

@@ -272,7 +272,7 @@ impl CheckReport {
 fn run_batch(path: &Path, log: &Path) -> Result<(String, f64)> {
     let started = Instant::now();
 
-    // run in the deck's folder, where BSIM4 writes its parameter warnings (bsim4v5.out)
+    // run in the deck's folder, where BSIM4 writes its parameter warnings (bsim4v5.out) and .spiceinit holds the kit's mode
     let deck = path.canonicalize().with_context(|| format!("cannot find {}", path.display()))?;
     let folder = deck.parent().ok_or_else(|| anyhow!("{} has no folder", deck.display()))?;
     let output: Output = Command::new("ngspice")
@@ -293,6 +293,7 @@ fn run_batch(path: &Path, log: &Path) -> Result<(String, f64)> {
             log.display()
         );
     }
+    crate::ngspice::check_mode(text.lines(), &format!("ngspice -b {}", path.display())).with_context(|| format!("see {}", log.display()))?;
     Ok((text, started.elapsed().as_secs_f64()))
 }
 
@@ -319,6 +320,8 @@ pub fn check(config: &Config, build: &Path, corner: &str, set: &str) -> Result<C
     // write both batch decks
     let folder = build.join("runs").join(format!("device-check-{corner}"));
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    // both decks run at once in this folder, and ngspice -b reads the kit's mode from it
+    crate::ngspice::write_spiceinit(&folder)?;
     let template = read_template(Path::new(CHECK_TEMPLATE))?;
     let step = config.devices.step_mv / 1e3;
     let nominal_points = [(0, None)];

@@ -331,6 +331,37 @@ static PROCESS: Mutex<Process> = Mutex::new(Process { api: None, live: false, fa
 /// Commands every session sends before its deck; batch decks of the same bench repeat them.
 pub const SETTINGS: [&str; 1] = ["set num_threads=1"];
 
+/// The compatibility mode that the kit's spinit for libs.tech/combined sets, and that the kit asks to be used as
+/// .spiceinit. ngspice takes the mode when it reads a deck, so a session sets it before its first `source`, and an
+/// `ngspice -b` run reads it from the `.spiceinit` that `write_spiceinit` puts in its folder. tests/session.rs
+/// holds it to the kit's file.
+pub const MODE: &str = "set ngbehavior=hsa";
+
+/// What ngspice prints when it reads a deck in the kit's mode, and when in none.
+pub const MODE_NOTE: &str = "Compatibility modes selected: hs a";
+const NO_MODE_NOTE: &str = "No compatibility mode selected";
+
+/// Writes the kit's mode into `.spiceinit` in the folder where `ngspice -b` runs, which ngspice reads before the deck.
+pub fn write_spiceinit(folder: &Path) -> Result<()> {
+    let path = folder.join(".spiceinit");
+    crate::samples::write_atomic(&path, format!("{MODE}\n").as_bytes())
+}
+
+/// Fails unless ngspice's output says that it read its deck in the kit's mode.
+pub fn check_mode<'a>(lines: impl IntoIterator<Item = &'a str>, place: &str) -> Result<()> {
+    let mut found = false;
+    for line in lines {
+        if line.contains(NO_MODE_NOTE) {
+            bail!("{place}: ngspice read the deck in no compatibility mode, not the kit's (`{MODE}`)");
+        }
+        found |= line.contains(MODE_NOTE);
+    }
+    if !found {
+        bail!("{place}: ngspice did not say \"{MODE_NOTE}\", so the deck was not read in the kit's mode (`{MODE}`)");
+    }
+    Ok(())
+}
+
 /// Polls of ngSpice_running at close, 5 ms apart.
 const THREAD_POLLS: u32 = 2000;
 
@@ -407,7 +438,7 @@ impl Session {
         drop(process);
 
         let session = Session { api, open: true };
-        for line in SETTINGS {
+        for line in SETTINGS.iter().chain([&MODE]) {
             session.command(line)?;
         }
         Ok(session)
@@ -490,7 +521,9 @@ impl Session {
     pub fn source(&self, deck: &Path) -> Result<()> {
         let path = deck.to_str().ok_or_else(|| anyhow!("deck path is not UTF-8"))?;
         self.command(&format!("source {path}"))
-            .with_context(|| format!("loading {}", deck.display()))
+            .with_context(|| format!("loading {}", deck.display()))?;
+        let recent = lock().recent.clone();
+        check_mode(recent.iter().map(String::as_str), &format!("loading {}", deck.display()))
     }
 
     /// Runs a transient whose step is cut to each window's step inside it.

@@ -240,7 +240,8 @@ pub fn run_arc(plan: &Plan, arc: usize, samples: &[(u32, u64)], folder: &Path, p
     let log_path = folder.join(format!("arc{arc}.log"));
     samples::write_atomic(&deck_path, text.as_bytes())?;
 
-    // run in the deck's folder, where BSIM4 may write its parameter warnings
+    // run in the deck's folder, where BSIM4 may write its parameter warnings and ngspice reads the kit's mode
+    crate::ngspice::write_spiceinit(folder)?;
     let mut child = Command::new("ngspice")
         .arg("-b")
         .arg(deck_path.file_name().ok_or_else(|| anyhow!("{} names no file", deck_path.display()))?)
@@ -285,6 +286,8 @@ pub fn run_arc(plan: &Plan, arc: usize, samples: &[(u32, u64)], folder: &Path, p
     printed.push_str(&errors);
     samples::write_atomic(&log_path, printed.as_bytes())?;
 
+    crate::ngspice::check_mode(printed.lines(), &format!("ngspice -b {}", deck_path.display()))
+        .with_context(|| format!("see {}", log_path.display()))?;
     let rows = output::read(&printed, plan, arc_plan, samples).with_context(|| format!("see {}", log_path.display()))?;
     if !status.success() {
         bail!("ngspice -b {} ended with {status}; see {}", deck_path.display(), log_path.display());

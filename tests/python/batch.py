@@ -229,18 +229,22 @@ def render(template, fields):
 
 
 def run(deck):
-    """Runs ngspice -b on a deck and returns its output, failing on any error."""
+    """Runs ngspice -b on a deck in the kit's compatibility mode and returns its output, failing on any error."""
     deck = Path(deck)
     program = shutil.which("ngspice")
     if program is None:
         raise CheckError("ngspice is not on PATH")
+    kit_mode(deck.parent)
     result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
+    printed = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(printed)
 
     # An error line can come with exit status 0, for example a failed meas
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip().lower().startswith("error")]
+    errors = [line.strip() for line in printed.splitlines() if line.strip().lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise CheckError(f"ngspice -b {deck} exited with {result.returncode}: {errors or result.stderr.strip()[-500:]}")
+    if MODE_NOTE not in printed or NO_MODE_NOTE in printed:
+        raise CheckError(f"ngspice -b {deck} did not read the deck in the kit's compatibility mode ({kit_mode_line()})")
     return result.stdout
 
 

@@ -29,16 +29,17 @@ class Point:
     tables: tuple
     tolerance: float
     floor: float
-    on_grid: bool
+    grid: tuple
 
 
 # Both arcs are positive unate, so the output rises after the input rises. The side inputs hold the
 # state that lets the pin through: the latch open, the isolation off.
 POINTS = (
     # between grid points, where the specification allows 5% or 2 ps against direct transistor-level runs
-    Point("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D", (("SLEEP_B", True),), 1.5e-9, 17.98e-15, ("rise_transition",), 0.05, 2e-12, False),
-    # a grid point, where the written figures are the bench's own runs and only rounding may differ
-    Point("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", (("SLEEP", False),), 1.5e-9, 36.821e-15, ("cell_rise", "rise_transition"), 0.005, 0.0, True),
+    Point("sky130_fd_sc_hd__lpflow_inputisolatch_1", "D", (("SLEEP_B", True),), 1.5e-9, 17.98e-15, ("rise_transition",), 0.05, 2e-12, ()),
+    # a grid point, the last slew and the last load but one of the written axes, where the written figures are the
+    # bench's own runs and only rounding may differ (slew and load are taken from the table)
+    Point("sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", (("SLEEP", False),), 0.0, 0.0, ("cell_rise", "rise_transition"), 0.005, 0.0, (-1, -2)),
 )
 
 
@@ -47,18 +48,19 @@ def allowed(simulated, tolerance, floor):
     return max(tolerance * abs(simulated), floor)
 
 
-def grid_index(axis, value, place):
-    """Position of a value on an axis, within one unit of the written place."""
-    found = [i for i, entry in enumerate(axis) if abs(entry - value) <= 1e-4 * abs(value)]
-    if len(found) != 1:
-        raise CheckError(f"{place}: {value!r} is not a point of the axis {list(axis)}")
-    return found[0]
+def grid_point(index_1, index_2, grid, place):
+    """Slew and load of the grid point at positions `grid` of the two axes."""
+    i, j = grid
+    if not (-len(index_1) <= i < len(index_1) and -len(index_2) <= j < len(index_2)):
+        raise CheckError(f"{place}: the axes of {len(index_1)} and {len(index_2)} points hold no point {grid}")
+    return float(index_1[i]), float(index_2[j])
 
 
-def written_value(index_1, index_2, values, slew, load, on_grid, place):
-    """The table at (slew, load) in the library's units: the grid entry, or the bilinear value between points."""
-    if on_grid:
-        return float(np.asarray(values)[grid_index(index_1, slew, place + " index_1"), grid_index(index_2, load, place + " index_2")])
+def written_value(index_1, index_2, values, slew, load, grid, place):
+    """The table in the library's units: its entry at positions `grid`, or the bilinear value at (slew, load)."""
+    if grid:
+        grid_point(index_1, index_2, grid, place)
+        return float(np.asarray(values)[grid])
     return float(bilinear(index_1, index_2, values, slew, load))
 
 
@@ -93,11 +95,15 @@ def test_allowed_takes_the_larger_bound():
 def test_written_value_on_and_off_the_grid():
     index_1, index_2 = np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0])
     values = np.array([[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]])
-    assert written_value(index_1, index_2, values, 2.0, 20.0, True, "t") == 5.0
+    assert written_value(index_1, index_2, values, 0.0, 0.0, (1, -1), "t") == 5.0
+    assert written_value(index_1, index_2, values, 0.0, 0.0, (-1, 0), "t") == 7.0
+    assert grid_point(index_1, index_2, (-1, -2), "t") == (4.0, 10.0)
     # off the grid in both axes, in the last interval: u = 0.5, v = 0.25
-    assert written_value(index_1, index_2, values, 3.0, 12.5, False, "t") == pytest.approx(0.375 * 3 + 0.375 * 7 + 0.125 * 5 + 0.125 * 11)
+    assert written_value(index_1, index_2, values, 3.0, 12.5, (), "t") == pytest.approx(0.375 * 3 + 0.375 * 7 + 0.125 * 5 + 0.125 * 11)
     with pytest.raises(CheckError):
-        written_value(index_1, index_2, values, 3.0, 20.0, True, "t")
+        written_value(index_1, index_2, values, 0.0, 0.0, (3, 0), "t")
+    with pytest.raises(CheckError):
+        grid_point(index_1, index_2, (0, -3), "t")
 
 
 def corner_library():
@@ -106,7 +112,12 @@ def corner_library():
     return paths[0], lvf.read_library(paths[0])
 
 
-@pytest.mark.parametrize("point", POINTS, ids=lambda point: f"{point.cell}-{point.pin}-{point.slew * 1e9:g}ns-{point.load * 1e15:g}fF")
+def point_id(point):
+    where = f"grid{point.grid[0]}{point.grid[1]}" if point.grid else f"{point.slew * 1e9:g}ns-{point.load * 1e15:g}fF"
+    return f"{point.cell}-{point.pin}-{where}"
+
+
+@pytest.mark.parametrize("point", POINTS, ids=point_id)
 def test_written_rise_matches_a_run_in_the_kit_mode(point, tmp_path):
     path, library = corner_library()
     cell = batch.cell_facts(library, point.cell)
@@ -125,16 +136,18 @@ def test_written_rise_matches_a_run_in_the_kit_mode(point, tmp_path):
     scale = lvf.library_time_scale(library)
     farads = lvf.capacitance_scale(library)
     tables = lvf.timing_tables(timings[0])
-    written = {}
+    index_1, index_2, _ = tables[(point.tables[0], None)]
     for name in point.tables:
-        index_1, index_2, values = tables[(name, None)]
-        written[name] = scale * written_value(index_1 * scale, index_2 * farads, values, point.slew, point.load, point.on_grid, f"{cell.name} {name}")
+        assert (tables[(name, None)][0] == index_1).all() and (tables[(name, None)][1] == index_2).all(), f"{name} has other axes"
+    index_1, index_2 = index_1 * scale, index_2 * farads
+    slew, load = grid_point(index_1, index_2, point.grid, cell.name) if point.grid else (point.slew, point.load)
+    written = {name: scale * written_value(index_1, index_2, tables[(name, None)][2], slew, load, point.grid, f"{cell.name} {name}") for name in point.tables}
 
     # One straight rising ramp of the header's shape into an ideal capacitor, in the kit's mode
     place = f"library {lvf.library_name(library)}"
     swing = batch.number(library, "nom_voltage", place)
     derate = batch.number(library, "slew_derate_from_library", place)
-    ramp = batch.full_ramp(library, point.slew, "rise")
+    ramp = batch.full_ramp(library, slew, "rise")
     stop = START + ramp + SETTLE + 10 * max(written.values())
     fields = batch.kit_fields(library, cell)
     fields.update(
@@ -143,7 +156,7 @@ def test_written_rise_matches_a_run_in_the_kit_mode(point, tmp_path):
         input_edge="rise",
         output_edge="rise",
         sides="\n".join(f"v{name.lower()} {name} 0 {swing if high else 0}" for name, high in sides.items()),
-        load=f"{point.load:.9e}",
+        load=f"{load:.9e}",
         step=batch.seconds(STEP),
         ramp_start=batch.seconds(START),
         ramp_end=batch.seconds(START + ramp),
@@ -158,10 +171,7 @@ def test_written_rise_matches_a_run_in_the_kit_mode(point, tmp_path):
     fields["from"] = 0
     deck = tmp_path / "arc.sp"
     deck.write_text(batch.render("arc.sp", fields))
-    batch.kit_mode(tmp_path)
     output = batch.run(deck)
-    log_text = deck.with_suffix(".log").read_text()
-    assert batch.MODE_NOTE in log_text and batch.NO_MODE_NOTE not in log_text, f"{deck}: ngspice did not run in the kit's mode"
     values = batch.parse_values(output, ["output_before", "output_end", "delay", "slew"], deck)
     assert abs(values["output_before"]) < 0.01 * swing, f"{cell.output} is at {values['output_before']} V before {point.pin} rises"
     assert abs(values["output_end"] - swing) < 0.01 * swing, f"{cell.output} ends at {values['output_end']} V"
@@ -173,9 +183,28 @@ def test_written_rise_matches_a_run_in_the_kit_mode(point, tmp_path):
         bound = allowed(simulated[name], point.tolerance, point.floor)
         log.info(
             "%s %s at %.4g ns, %.4g fF: written %.3f ps, kit mode %.3f ps, error %+.2f%% (bound %.3f ps)",
-            cell.name, name, point.slew * 1e9, point.load * 1e15, written[name] * 1e12, simulated[name] * 1e12,
+            cell.name, name, slew * 1e9, load * 1e15, written[name] * 1e12, simulated[name] * 1e12,
             100 * error / simulated[name], bound * 1e12,
         )
         if abs(error) > bound:
             problems.append(f"{name} is written {written[name] * 1e12:.2f} ps, the kit's mode gives {simulated[name] * 1e12:.2f} ps ({100 * error / simulated[name]:+.2f}%)")
-    assert not problems, f"{path} {cell.name} at {point.slew * 1e9:g} ns, {point.load * 1e15:g} fF: " + "; ".join(problems)
+    assert not problems, f"{path} {cell.name} at {slew * 1e9:g} ns, {load * 1e15:g} fF: " + "; ".join(problems)
+
+
+RC_DECK = "* rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 5n\nmeas tran half find v(b) at=2n\n.endc\n.end\n"
+
+
+def test_run_reads_the_deck_in_the_kit_mode(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    output = batch.run(deck)
+    assert (tmp_path / ".spiceinit").read_text() == batch.kit_mode_line() + "\n"
+    assert batch.parse_values(output, ["half"], deck)["half"] > 0
+
+
+def test_run_without_the_kit_mode_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    monkeypatch.setattr(batch, "kit_mode", lambda folder, spinit=None: None)
+    with pytest.raises(CheckError, match="compatibility mode"):
+        batch.run(deck)

@@ -17,7 +17,7 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 ## How a cell is characterised
 
-`igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once.
+`igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once. Every ngspice session and every `ngspice -b` run of the project, the checks' own decks included, runs in the kit's compatibility mode, `set ngbehavior=hsa`, which the kit's spinit for libs.tech/combined sets and asks to be used as `.spiceinit`. ngspice takes the mode when it reads a deck, so a session sets it before it loads its deck, and an `ngspice -b` run reads it from a `.spiceinit` that the project writes into the run's folder. A run whose output does not say that ngspice read the deck in that mode fails. The mode changes which model card a width on the edge of two cards takes (`doc/devices.md`).
 
 The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
@@ -104,13 +104,13 @@ Rows of `signoff/pending` are kept per corner. A row leaves its cell out of that
 
 ## Device metrics
 
-`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. The sizes are read from the netlists of the configured cells. Each cell transistor is measured at its own size, and nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every size of their polarity, which gives 14 sizes with the five cells. The model card that a size takes is read from ngspice itself. After the deck is loaded, `show` is run on every instance, and the card (for example `pshort_model.40` for pfet_01v8 at W = 1.0 um, which lies on the edge of `.40` and `.32`) is kept in `run.json`. A size for which ngspice finds no card is left out and written to `not_built.csv` with ngspice's message. After the first such size the others are found with `ngspice -b` runs, because every further load of a deck in one process takes longer. Seed sets A, B and C hold 50 samples each, and `--set fresh` runs ten further candidate sets as one run of 500 samples. `igrav model-revision` copies the kit's model library with one parameter of one model card shifted, and `igrav devices --model-library PATH --name NAME` runs a seed set on that copy.
+`igrav devices --corner tt` measures log10 Ioff, Ion, Vt and SS of every transistor size that the cells use, for the nominal point and 50 mismatch samples, from one DC sweep a sample with Id taken at the source terminal. Vt is the gate voltage at 100 nA per square (100 nA x W/L), the paper's 535 nA for its fin scaled by the fin's W/L of 5.35. `igrav device-check --corner tt` compares every size at the nominal point and samples 1 to 3 with an independent `ngspice -b` deck that draws the mismatch from the corner's `_mm` section and measures with `.measure`. The bounds are 1 mV on Vt, 0.01 on log10 Ion and log10 Ioff, and 0.5 mV/dec on SS, and a miss fails `make test`. `doc/devices.md` describes the bench, the Vt rule and its derivation, and the files it writes. The sizes are read from the netlists of the configured cells. Each cell transistor is measured at its own size, and nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every size of their polarity, which gives 14 sizes with the five cells. The model card that a size takes is read from ngspice itself. After the deck is loaded, `show` is run on every instance, and the card (for example `pshort_model.32` for pfet_01v8 at W = 1.0 um, which lies on the edge of `.40` and `.32`) is kept in `run.json`. A size for which ngspice finds no card is left out and written to `not_built.csv` with ngspice's message. After the first such size the others are found with `ngspice -b` runs, because every further load of a deck in one process takes longer. Seed sets A, B and C hold 50 samples each, and `--set fresh` runs ten further candidate sets as one run of 500 samples. `igrav model-revision` copies the kit's model library with one parameter of one model card shifted, and `igrav devices --model-library PATH --name NAME` runs a seed set on that copy.
 
 ## Device drift
 
 `igrav baseline --corner tt` fits the maximum-likelihood mean and covariance of (Vt, log10 Ioff, Ion, SS) per device size over seed set A (seeds 1 to 50), adds a diagonal floor of the batch check's tolerances, and scores seed set B (seeds 1001 to 1050) under that fit as the reference of the score test. It writes the committed `baselines/tt.json`, which holds the samples of both sets and a digest of every model file, and every derived number is recomputed from those samples when the file is read. The nominal point of set A is not stored, because nothing reads it and it cannot be recomputed from the samples, and a baseline that still holds a `nominal` entry is refused. `igrav drift BASELINE CANDIDATE` scores a candidate run by its mean negative log-likelihood per sample under the baseline's fit and tests each metric's mean and variance: on the baseline's own seeds with paired tests, on other seeds with Welch's test and the F interval. All tests of all sizes of a corner form one family at a 1% false-alarm level. `make drift` runs the gates (a rerun, a tightened reltol and set C on other seeds at tt must be steady, a copy of the model library with vth0 of `nshort_model.48` raised by 3 mV must drift on exactly the sizes that ngspice gives that card, as the candidate run recorded them, and ss and ff must drift on every size), scores ten fresh sets for false drifts, and writes `reports/drift.md`. `doc/drift.md` gives the method.
 
-The drift gates at tt, from `make baseline` and `make drift` on commit "Take the second edge's settled level at its last crossing in the sigma reference, and describe the latch" with the latch configured (19 sizes, so each of the 95 tests of the family runs at 1.053e-4):
+The drift gates at tt, from `make baseline` and `make drift` for commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" with the latch configured (19 sizes, so each of the 95 tests of the family runs at 1.053e-4):
 
 | case | tests | drifted sizes | figure for nfet_01v8 at W = 0.42 um |
 |---|---|---|---|
@@ -297,15 +297,15 @@ The time points before the change were counted in a copy of the earlier commit t
 | build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
-The three corners, from `make all` on commit "Give the sigma plan simulator options and model parameters, leave the command line out of the bench digest, check the inverter's edges where a swap shows, and key the fixed lists per corner in the configuration copies" (8 cores) and `signoff run --only logic,liberty,arcs,reference` on the libraries it merged. signoff's arcs check passed all 371 items over the three corners. Its worst direct-run error is given as a share of 5% or 2 ps, the larger. The sigma check compared 320 points a corner with no miss, and its worst is given in units of its bound.
+The three corners, from `make all` with `IGRAV_JOBS=6` for commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" (8 cores, shared during the run with the device runs and `signoff`), and `signoff run --only logic,liberty,arcs,reference` on the libraries it merged. signoff's arcs check passed all 371 items over the three corners. Its worst direct-run error is given as a share of 5% or 2 ps, the larger. The sigma check compared 320 points a corner with no miss, and its worst is given in units of its bound.
 
-| corner | cells characterised, 7 workers | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | worst sigma check |
+| corner | cells characterised, 6 workers | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | worst sigma check |
 |---|---|---|---|---|---|
-| tt | 6 in 439 s (latch 217 s), grids 6 x 5 to 10 x 8 | 12.5% | 21.7% | 0.49, latch D to Q rise slew between points, 46.46 ps against 47.63 ps | +0.71, inputiso0p_1 SLEEP to X late cell_rise |
-| ss | 6 in 392 s (latch 200 s), grids 6 x 5 to 8 x 8 | 24.0% | 40.7% | 0.62, isobufsrc_1 SLEEP to X fall slew between points, 78.12 ps against 80.60 ps | +0.79, isobufsrc_1 SLEEP to X late fall_transition |
-| ff | 6 in 566 s (latch 244 s), grids 7 x 6 to 10 x 10 | 12.4% | 8.2% | 0.61, clkbufkapwr_1 A to X rise delay between points, 7.21 ps against 8.43 ps | +0.91, clkinvkapwr_1 A to Y early rise_transition |
+| tt | 6 in 758 s (latch 352 s), grids 6 x 5 to 10 x 8 | 12.5% | 21.7% | 0.49, latch D to Q rise slew between points, 46.45 ps against 47.63 ps | +0.59, isobufsrc_1 A to X late cell_rise |
+| ss | 6 in 731 s (latch 329 s), grids 6 x 5 to 8 x 8 | 24.0% | 39.8% | 0.62, isobufsrc_1 SLEEP to X fall slew between points, 78.06 ps against 80.55 ps | +0.93, isobufsrc_1 SLEEP to X late fall_transition |
+| ff | 6 in 1152 s (latch 507 s), grids 7 x 6 to 10 x 10 | 12.3% | 7.9% | 0.71, inputiso1p_1 A to X rise delay between points, 38.20 ps against 39.62 ps | +0.72, clkinvkapwr_1 A to Y early fall_transition |
 
-At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 32% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's netlists agree with the written tables at ss, so the gap lies between the models and the kit's characterisation, not in the bench. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
+At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 31% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's netlists agree with the written tables at ss, so the gap lies between the models and the kit's characterisation, not in the bench. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
 
 signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference. `make all` ran these checks on every cell at the three corners (136 cases, all passed), and `make test` runs them on the fresh cells of each corner.
 
@@ -321,7 +321,7 @@ The latch has hand checks of its own in `tests/python/test_hand_latch.py`. Setup
 | leakage, six states | 7.336 to 8.318 pW | within 0.003% | |
 | capacitance, D and SLEEP_B rise and fall | 1.100 to 1.238 fF | within 0.2% | |
 
-These are the run of the hand checks on the latch library of commit "Refresh the committed cell files and reference figures with the latch". In signoff's run of the same library (`signoff run --only logic,liberty,arcs,reference`), the latch's logic passed through 18 steps, every setup, hold and pulse width item passed (the cell works at each and is disturbed 30% short of it), and the kit reference put the median of the project's constraints 21.7% from the kit's tables, a figure that signoff reports and does not judge, because the kit's criteria are not published. The constraint helper's run of the whole 3 x 3 grid gave medians, ours minus the kit's, of -42.1 ps for setup_falling, +56.5 ps for hold_falling and 0 ps for min_pulse_width: D rising agrees with the kit, while for D falling the project's setup is about 130 ps shorter and its hold about 60 ps longer.
+These are the run of the hand checks on the latch library of commit "Refresh the committed cell files and reference figures with the latch", and the run with `IGRAV_SCOPE=all` on the tt library of commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" gave the same figures. In signoff's run of the same library (`signoff run --only logic,liberty,arcs,reference`), the latch's logic passed through 18 steps, every setup, hold and pulse width item passed (the cell works at each and is disturbed 30% short of it), and the kit reference put the median of the project's constraints 21.7% from the kit's tables, a figure that signoff reports and does not judge, because the kit's criteria are not published. The constraint helper's run of the whole 3 x 3 grid gave medians, ours minus the kit's, of -42.1 ps for setup_falling, +56.5 ps for hold_falling and 0 ps for min_pulse_width: D rising agrees with the kit, while for D falling the project's setup is about 130 ps shorter and its hold about 60 ps longer.
 
 ## Budget
 

@@ -6,7 +6,7 @@
 
 Each device has its drain at VDD and its gate swept from 0 V to VDD in 1 mV steps. Its source and its body sit on their own nodes, each tied to ground through its own 0 V source, and Id is the current through the source's 0 V source. This is the channel current. The drain current is not used, because at Vg = 0 it is mostly junction leakage and GIDL. On pfet_01v8_hvt at W = 0.42 um and tt it falls from 2.261 pA to 2.152 pA as |Vg| rises to 10 mV, which gives an SS of -466 mV/dec, while the source current rises from 2.36 fA to 3.17 fA (78 mV/dec). The p devices are mirrored below ground: source and body at 0 V, drain at -VDD, and the gate at minus the swept value. With the source at VDD instead, ngspice resolved the source current only in steps of 4.3e-19 A, and on pfet_01v8_hvt at ff, where Ioff is about 3e-17 A, that step alone moved SS by several mV/dec from sample to sample (measured with `ngspice -b` on one device: 61.20 and 53.67 mV/dec nominal and at seed 3 with the source at VDD, 60.74 and 60.74 mV/dec with it at 0 V). Every source is oriented so that the channel current is positive, so the p currents are magnitudes.
 
-VDD and the temperature are `nom_voltage` and `nom_temperature` of the corner's kit Liberty header. The deck sets `gmin=1e-18`, because the default of 1e-12 S adds 1.80 pA to that drain current (measured with both values in the same deck), and every session runs with `set num_threads=1`.
+VDD and the temperature are `nom_voltage` and `nom_temperature` of the corner's kit Liberty header. The deck sets `gmin=1e-18`, because the default of 1e-12 S adds 1.80 pA to that drain current (measured with both values in the same deck), and every session runs with `set num_threads=1` and in the kit's compatibility mode, as the README's section "How a cell is characterised" describes.
 
 | corner | kit Liberty header | VDD (V) | temperature (C) |
 |---|---|---|---|
@@ -127,13 +127,13 @@ igrav devices --corner tt --set A --model-library build/revisions/nshort48_vth0_
     --name nshort48_vth0_plus3mV
 ```
 
-Card 48 of nshort_model holds W = 0.42 um to 0.55 um at L = 0.15 um to 0.18 um. Against the plain run of set A, the mean of the 50 paired Vt differences was +3.056 mV for nfet_01v8 at W = 0.42 um and +3.041 mV at W = 0.52 um, and every other size gave bit-identical samples (0.000 mV at W = 0.65 um).
+Card 48 of nshort_model holds W = 0.42 um to 0.55 um at L = 0.15 um to 0.18 um, and in the kit's compatibility mode W = 0.55 um takes the next card, `nshort_model.40`. Against the plain run of set A, in `make drift` for commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again", the mean of the 50 paired Vt differences was +3.055 mV for nfet_01v8 at W = 0.42 um and +3.040 mV at W = 0.52 um, and every other size gave bit-identical samples (0.000 mV at W = 0.65 um).
 
 ## Model cards
 
 The kit models each device with binned cards (`.model pshort_model.40 pmos`, and so on), each for a range of W and L. Which card a size takes is read from ngspice itself. After the nominal session has loaded the deck, it runs `show m.x<n>.<transistor> : model` for every instance. ngspice prints the card with the instance's prefix (`x10:pshort_model.40`), which is taken off. `show` prints a model name in a column of 21 characters and cuts a longer one, so a name that fills the column stops the stage. So does a `show` output without a device line that names the instance, or without one model name after it. The card of every built size is kept in `run.json` and printed, and `igrav drift --expect-bin` reads it from there.
 
-A W that lies on the edge of two cards takes the later card in the file. At tt, pfet_01v8 at W = 1.0 um takes `pshort_model.40`, not `pshort_model.32`, which starts at 1.0 um, and nfet_01v8 and pfet_01v8 at W = 0.55 um take `nshort_model.48` and `pshort_model.48`. pfet_01v8_hvt at W = 1.0 um takes `phighvt_model.40` in the same way. `tests/device_bins.rs` holds the cards of pfet_01v8 at W = 0.84, 0.99, 1.0 and 1.01 um (the last `pshort_model.32`), and of nfet_01v8 at W = 0.52 and 0.55 um, to ngspice.
+A W that lies on the edge of two cards takes the card that starts at that W, in the kit's compatibility mode (`set ngbehavior=hsa`). At tt, pfet_01v8 at W = 1.0 um takes `pshort_model.32`, which starts at 1.0 um, not `pshort_model.40`, which ends there, and pfet_01v8 and pfet_01v8_hvt at W = 0.55 um take `pshort_model.40` and `phighvt_model.40`. pfet_01v8_hvt at W = 1.0 um takes `phighvt_model.32` in the same way. `tests/device_bins.rs` holds the cards of pfet_01v8 at W = 0.84, 0.99, 1.0 and 1.01 um (the last two `pshort_model.32`), of nfet_01v8 at W = 0.52 and 0.55 um (`nshort_model.48` and `nshort_model.40`), and of special_nfet_01v8 at W = 0.36 and 0.39 um, to ngspice.
 
 nfet_01v8 and nfet_01v8_lvt have no card at W = 0.36 um and L = 0.15 um, and ngspice stops at the first such instance with "could not find a valid modelname", after a line that names the instance. The bench then leaves that size out. Every further load of a deck in one process takes longer than the one before (4.9, 11.1 and 18.5 s for three loads of a small deck on the tt section), so the other sizes without a card are found with `ngspice -b` runs of the deck (`probe.sp` in the run folder, with its log), one size at a time, and the nominal session then loads the deck of the sizes that are left. The sizes left out are written to `not_built.csv` and `run.json`, and printed with the reason. `tests/device_bins.rs` shows both steps with nfet_01v8 and nfet_01v8_lvt at W = 0.36 um.
 

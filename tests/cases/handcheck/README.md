@@ -1,6 +1,6 @@
 # Hand-check decks
 
-These templates are the second simulation behind the leakage, pin capacitance and inverter edge values of the written Liberty, and behind the setup, hold and pulse width of the latch. The pytest files `test_hand_leakage.py`, `test_hand_capacitance.py`, `test_hand_edges.py`, `test_hand_latch.py` and `test_kit_mode.py` fill them in and run each deck with `ngspice -b`. They share nothing with the bench: no `igrav` binary, no Rust code and no bench template. Only the kit files and the written library are read. `test_kit_mode.py` writes the `set ngbehavior` line of the kit's spinit for libs.tech/combined into `.spiceinit` beside its deck, so that ngspice runs in the kit's compatibility mode, and fails unless ngspice says so.
+These templates are the second simulation behind the leakage, pin capacitance and inverter edge values of the written Liberty, and behind the setup, hold and pulse width of the latch. The pytest files `test_hand_leakage.py`, `test_hand_capacitance.py`, `test_hand_edges.py`, `test_hand_latch.py` and `test_kit_mode.py` fill them in and run each deck with `ngspice -b`. They share nothing with the bench: no `igrav` binary, no Rust code and no bench template. Only the kit files and the written library are read. Every deck runs in the kit's compatibility mode: `batch.run` writes the `set ngbehavior` line of the kit's spinit for libs.tech/combined into `.spiceinit` beside the deck, and fails unless ngspice says that it read the deck in that mode.
 
 | template | analysis | result |
 |---|---|---|
@@ -27,7 +27,7 @@ Each deck loads the plain corner section of `libs.tech/combined/sky130.lib.spice
 
 The capacitance ramp is straight, and its 20 to 80% time is 0.1 ns. Its full swing therefore takes 0.1 ns times `slew_derate_from_library` divided by the fraction between the slew thresholds, which the test reads from the header. The output carries 0.5 fF. The side inputs are held where the pin's first arc passes (SLEEP low for A of inputiso0p_1, A high for its SLEEP), as the table in the test lists them for every cell, and each edge follows 2 ns of settling. The test also checks that the output switched and settled on the rails.
 
-The inverter check pairs each table with the output edge of its own direction, so the written `cell_fall` must be the delay from the rising input. It also requires the rise and fall figures at that point to differ by more than twice the bound, so that an exchange of the two edges cannot pass. In the run of this check, the tables agreed with the deck within 0.09 ps, and `cell_rise` and `cell_fall` differed by 10.6 ps.
+The inverter check pairs each table with the output edge of its own direction, so the written `cell_fall` must be the delay from the rising input. It also requires the rise and fall figures at that point to differ by more than twice the bound, so that an exchange of the two edges cannot pass. In the run of this check on the tt library of commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again", at 1.097 ns and 47.54 fF, the tables agreed with the deck within 0.13 ps, and `cell_rise` and `cell_fall` differed by 62.3 ps.
 
 The charge drawn after the ramp is logged next to the ramp charge but is not compared. It keeps growing slowly with the settling time on inputiso0p_1 (0.3, 2 and 5 ns after the falling ramp of A give 0.199, 0.207 and 0.210 fC), whereas the ramp charge does not change in its sixth digit.
 
