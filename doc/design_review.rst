@@ -253,7 +253,7 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - The options are written after every ``reset``. ``alterparam`` stays ahead of the first draw, because it persists across resets (row R7).
      - ``parameters_precede_the_first_draw_and_options_follow_every_reset`` in ``src/sigma/deck.rs`` (two samples, no option before the first reset).
    * - C33
-     - Row D5 estimated the revision's effect on the arcs from the drive term alone. At 1.5 ns input slew and 0.5 fF the copy with vth0 of ``nshort_model.48`` raised by 3 mV moved the input-rise delays of all six cells by +3.0 to +4.1 ps, 1.7 to 6.0 units of the 1% or 0.5 ps bound, because the slow ramp (2.5 ns full swing, 0.72 mV/ps) reaches the shifted switching point of the first stage later. 3 mV over 0.72 mV/ps is 4.17 ps. The paired test also found four sigmas of clkinvkapwr_1 at 217 fF (95 to 134 ps) up by 0.75 to 1.22 ps, past the 0.5 ps floor at under 1.1%.
+     - Row D5 estimated the revision's effect on the arcs from the drive term alone. At 1.5 ns input slew and 0.5 fF the copy with vth0 of ``nshort_model.48`` raised by 3 mV moved the input-rise delays of all six cells by +3.0 to +4.1 ps, 1.7 to 6.0 units of the 1% or 0.5 ps bound, because the slow ramp (2.5 ns full swing, 0.72 mV/ps) reaches the shifted switching point of the first stage later. 3 mV over 0.72 mV/ps is 4.17 ps. The paired test also found four sigmas of clkinvkapwr_1 at 217 fF (103 to 146 ps in the report's run in the kit's compatibility mode) up by 0.82 to 1.34 ps, past the 0.5 ps floor at under 1.2%.
      - Medium
      - The hand estimate of the report is the larger of the drive term, 1.3 x dV / (supply - 0.45 V) x delay, and the trip-point term, dV x full input ramp / supply, and both are printed beside every nominal delay. The revision's cell case stays reported, and only its device sizes are gated.
      - The case ``cells_nshort48_vth0_plus3mV`` of ``reports/regression.md`` (10 of 192 figures past their bound, the largest +6.01 units on clkinvkapwr_1 A to Y fall at 1.5 ns and 0.5 fF, against a trip-point estimate of 4.17 ps or 8.3 units).

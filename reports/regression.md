@@ -1,23 +1,23 @@
-# Regression report: make report at commit 5bdfd90
+# Regression report: make report at commit b3f3a60
 
-Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit 5bdfd90" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: e79c94edc3fe6630feb17460212d4d37b054be7254f0c39ec49e34be83bdca95
+Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit b3f3a60" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: ec73d2ba82679f03b57d69bdf8bb8592c3b2d9c5e9ab50cc235c172f6c96f556
 
 Every one of the 9 gated cases held its expectation.
 
 | case | kind | expectation | result | moved / compared | largest change (units) |
 |---|---|---|---|---|---|
-| [tt_reltol_1e-4](#tt_reltol_1e-4) | devices | steady | held | 0 / 171 | -0.60 (pfet_01v8_hvt W = 0.64 um L = 0.15 um, score) |
+| [tt_reltol_1e-4](#tt_reltol_1e-4) | devices | steady | held | 0 / 171 | -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score) |
 | [nshort48_vth0_plus3mV](#nshort48_vth0_plus3mv) | devices | bin=nshort_model.48 | held | 4 / 171 | -3.58 (nfet_01v8 W = 0.42 um L = 0.15 um, mean log10_ioff) |
-| [ss](#ss) | devices | flagged | held | 117 / 171 | +132.64 (pfet_01v8_hvt W = 0.79 um L = 0.15 um, mean log10_ioff) |
-| [ff](#ff) | devices | flagged | held | 114 / 171 | -109.52 (pfet_01v8_hvt W = 0.79 um L = 0.15 um, mean log10_ioff) |
-| [tt_ss](#tt_ss) | corner | flagged | held | 430 / 828 | +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
-| [tt_ff](#tt_ff) | corner | flagged | held | 370 / 948 | -212.71 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
+| [ss](#ss) | devices | flagged | held | 117 / 171 | +148.63 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff) |
+| [ff](#ff) | devices | flagged | held | 115 / 171 | -118.13 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff) |
+| [tt_ss](#tt_ss) | corner | flagged | held | 435 / 828 | +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
+| [tt_ff](#tt_ff) | corner | flagged | held | 373 / 948 | -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
 | [cells_reltol_1e-4](#cells_reltol_1e-4) | cells | steady | held | 0 / 192 | +0.03 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF) |
 | [cells_mismatch_1.3](#cells_mismatch_13) | cells | sigma-flagged | held | 12 / 32 | +2.55 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y rise delay sigma, 1.500 ns, 217.0 fF) |
-| [tt_gear](#tt_gear) | devices | reported | not gated | 0 / 171 | -0.60 (pfet_01v8_hvt W = 0.64 um L = 0.15 um, score) |
+| [tt_gear](#tt_gear) | devices | reported | not gated | 0 / 171 | -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score) |
 | [cells_tt_rerun](#cells_tt_rerun) | cells | steady | held | 0 / 192 | +0.00 (sky130_fd_sc_hd__lpflow_clkbufkapwr_1, A to X fall delay, 0.01000 ns, 0.5000 fF) |
 | [cells_gear](#cells_gear) | cells | reported | not gated | 0 / 192 | -0.10 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF) |
-| [cells_ngspice_models](#cells_ngspice_models) | cells | reported | not gated | 137 / 192 | -43.88 (sky130_fd_sc_hd__lpflow_clkbufkapwr_1, A to X rise delay, 1.500 ns, 0.5000 fF) |
+| [cells_ngspice_models](#cells_ngspice_models) | cells | reported | not gated | 135 / 192 | -43.88 (sky130_fd_sc_hd__lpflow_clkbufkapwr_1, A to X rise delay, 1.500 ns, 0.5000 fF) |
 | [cells_nshort48_vth0_plus3mV](#cells_nshort48_vth0_plus3mv) | cells | reported | not gated | 10 / 192 | +6.01 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y fall delay, 1.500 ns, 0.5000 fF) |
 
 | case | file | contents |
@@ -30,19 +30,19 @@ Every one of the 9 gated cases held its expectation.
 | tt_ss | `build/lib/ss/igrav_lpflow_ss.lib` | library igrav_lpflow_ss, time_unit 1ns, 6 cells, 13 timing groups |
 | tt_ff | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 6 cells, 13 timing groups |
 | tt_ff | `build/lib/ff/igrav_lpflow_ff.lib` | library igrav_lpflow_ff, time_unit 1ns, 6 cells, 13 timing groups |
-| cells_reltol_1e-4 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --jobs 7` (7 jobs, 131.8 s) |
-| cells_mismatch_1.3 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_mismatch_1.3 | `build/candidates/mismatch_1.3` | cell run mismatch_1.3 at tt: 1 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name mismatch_1.3 --baseline baselines/cells_tt --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 7` (7 jobs, 17.6 s) |
+| cells_reltol_1e-4 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --jobs 2` (2 jobs, 305.3 s) |
+| cells_mismatch_1.3 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_mismatch_1.3 | `build/candidates/mismatch_1.3` | cell run mismatch_1.3 at tt: 1 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name mismatch_1.3 --baseline baselines/cells_tt --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 2` (2 jobs, 39.2 s) |
 | tt_gear | `build/drift/tt_gear.json` | drift case tt_gear: candidate run tt, set A (seeds 1 to 50), .option gmin=1e-18 method=gear, tests paired (seeds 1 to 50, the baseline's own) |
-| cells_tt_rerun | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_tt_rerun | `build/candidates/tt_rerun` | cell run tt_rerun at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name tt_rerun --baseline baselines/cells_tt --jobs 7` (7 jobs, 120.5 s) |
-| cells_gear | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_gear | `build/candidates/gear` | cell run gear at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name gear --baseline baselines/cells_tt --option method=gear --jobs 7` (7 jobs, 114.8 s) |
-| cells_ngspice_models | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_ngspice_models | `build/candidates/ngspice_models` | cell run ngspice_models at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name ngspice_models --baseline baselines/cells_tt --model-library /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice --jobs 7` (7 jobs, 275.5 s) |
-| cells_nshort48_vth0_plus3mV | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 240.2 s) |
-| cells_nshort48_vth0_plus3mV | `build/candidates/nshort48_vth0_plus3mV` | cell run nshort48_vth0_plus3mV at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name nshort48_vth0_plus3mV --baseline baselines/cells_tt --model-library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice --jobs 7` (7 jobs, 120.1 s) |
+| cells_tt_rerun | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_tt_rerun | `build/candidates/tt_rerun` | cell run tt_rerun at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name tt_rerun --baseline baselines/cells_tt --jobs 2` (2 jobs, 327.9 s) |
+| cells_gear | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_gear | `build/candidates/gear` | cell run gear at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name gear --baseline baselines/cells_tt --option method=gear --jobs 2` (2 jobs, 278.7 s) |
+| cells_ngspice_models | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_ngspice_models | `build/candidates/ngspice_models` | cell run ngspice_models at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name ngspice_models --baseline baselines/cells_tt --model-library /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice --jobs 2` (2 jobs, 607.0 s) |
+| cells_nshort48_vth0_plus3mV | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
+| cells_nshort48_vth0_plus3mV | `build/candidates/nshort48_vth0_plus3mV` | cell run nshort48_vth0_plus3mV at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name nshort48_vth0_plus3mV --baseline baselines/cells_tt --model-library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice --jobs 2` (2 jobs, 265.2 s) |
 
 ## Bounds
 
@@ -66,7 +66,7 @@ A devices case, expected steady: held (drifted sizes: none).
 | device sizes | 0 | 19 |
 | comparisons | 0 | 171 |
 
-The largest change in units of its bound is -0.60 (pfet_01v8_hvt W = 0.64 um L = 0.15 um, score).
+The largest change in units of its bound is -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score).
 
 The drift stage judged `build/devices/tt/reltol_1e-4/samples.csv` against `baselines/tt.json` (baseline corner tt), with tests paired (seeds 1 to 50, the baseline's own).
 
@@ -76,25 +76,25 @@ The drift stage judged `build/devices/tt/reltol_1e-4/samples.csv` against `basel
 
 | device size | verdict | score (units) | largest mean change (units) | largest sd change (units) |
 |---|---|---|---|---|
-| nfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.11 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8 W = 0.52 um L = 0.15 um | steady | -0.01 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.20 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.03 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | -0.19 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | +0.06 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.42 um L = 0.15 um | steady | -0.16 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.38 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.37 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.79 um L = 0.15 um | steady | +0.01 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.20 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.15 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | +0.12 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.13 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.60 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.51 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | +0.15 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.16 (score) | -0.01 (mean vt_mv) | +0.00 (sd vt_mv) |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.38 (score) | -0.01 (mean vt_mv) | -0.00 (sd vt_mv) |
+| nfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.11 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| nfet_01v8 W = 0.52 um L = 0.15 um | steady | +0.06 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.06 (score) | -0.00 (mean ion_ua) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | -0.12 (score) | -0.00 (mean ion_ua) | +0.00 (sd ion_ua) |
+| pfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.19 (score) | -0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.12 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.18 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| pfet_01v8 W = 0.79 um L = 0.15 um | steady | -0.18 (score) | -0.00 (mean ion_ua) | +0.00 (sd ion_ua) |
+| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.33 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.56 (score) | +0.00 (mean ion_ua) | +0.00 (sd ion_ua) |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | -0.18 (score) | +0.00 (mean ion_ua) | -0.00 (sd ion_ua) |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd ion_ua) |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.23 (score) | -0.00 (mean ion_ua) | +0.00 (sd ion_ua) |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.35 (score) | +0.00 (mean ion_ua) | +0.00 (sd ion_ua) |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean ion_ua) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.29 (score) | +0.00 (mean vt_mv) | +0.00 (sd ion_ua) |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.42 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
 
 No test of any size is past its bound.
 
@@ -123,31 +123,31 @@ The drift stage judged `build/devices/tt/nshort48_vth0_plus3mV/samples.csv` agai
 | device size | verdict | score (units) | largest mean change (units) | largest sd change (units) |
 |---|---|---|---|---|
 | nfet_01v8 W = 0.42 um L = 0.15 um | drift (mean vt_mv, mean log10_ioff) | +0.11 (score) | -3.58 (mean log10_ioff) | +0.01 (sd vt_mv) |
-| nfet_01v8 W = 0.52 um L = 0.15 um | drift (mean vt_mv, mean log10_ioff) | -0.00 (score) | -3.47 (mean log10_ioff) | +0.01 (sd vt_mv) |
-| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.20 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.03 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | -0.19 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | +0.06 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.42 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.38 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.37 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.79 um L = 0.15 um | steady | +0.01 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.20 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | +0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.13 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.60 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.51 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | +0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.38 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8 W = 0.52 um L = 0.15 um | drift (mean vt_mv, mean log10_ioff) | +0.07 (score) | -3.47 (mean log10_ioff) | +0.01 (sd vt_mv) |
+| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.06 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | -0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.19 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.79 um L = 0.15 um | steady | -0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.33 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.56 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | -0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.23 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.35 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.29 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.42 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
 
 | device size | test | baseline | candidate | change | bound | units | unit | test detail |
 |---|---|---|---|---|---|---|---|---|
 | nfet_01v8 W = 0.42 um L = 0.15 um | mean log10_ioff | -13.46 | -13.50 | -0.03583 | 0.01000 | -3.58 | decade | paired, floor 0.01000 |
-| nfet_01v8 W = 0.52 um L = 0.15 um | mean log10_ioff | -13.22 | -13.26 | -0.03473 | 0.01000 | -3.47 | decade | paired, floor 0.01000 |
-| nfet_01v8 W = 0.42 um L = 0.15 um | mean vt_mv | 602.6 | 605.7 | +3.055 | 1.000 | +3.06 | mV | paired, floor 1.000 |
-| nfet_01v8 W = 0.52 um L = 0.15 um | mean vt_mv | 606.0 | 609.0 | +3.041 | 1.000 | +3.04 | mV | paired, floor 1.000 |
+| nfet_01v8 W = 0.52 um L = 0.15 um | mean log10_ioff | -13.20 | -13.23 | -0.03472 | 0.01000 | -3.47 | decade | paired, floor 0.01000 |
+| nfet_01v8 W = 0.42 um L = 0.15 um | mean vt_mv | 602.6 | 605.6 | +3.055 | 1.000 | +3.06 | mV | paired, floor 1.000 |
+| nfet_01v8 W = 0.52 um L = 0.15 um | mean vt_mv | 603.9 | 606.9 | +3.040 | 1.000 | +3.04 | mV | paired, floor 1.000 |
 
 ![Changes of nshort48_vth0_plus3mV in units of their bound](regression/nshort48_vth0_plus3mV.svg)
 
@@ -162,7 +162,7 @@ A devices case, expected flagged: held (19 of 19 sizes drifted).
 | device sizes | 19 | 19 |
 | comparisons | 117 | 171 |
 
-The largest change in units of its bound is +132.64 (pfet_01v8_hvt W = 0.79 um L = 0.15 um, mean log10_ioff).
+The largest change in units of its bound is +148.63 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff).
 
 The drift stage judged `build/devices/ss/A/samples.csv` against `baselines/tt.json` (baseline corner tt), with tests paired (seeds 1 to 50, the baseline's own).
 
@@ -174,58 +174,58 @@ The drift stage judged `build/devices/ss/A/samples.csv` against `baselines/tt.js
 | device size | verdict | score (units) | largest mean change (units) | largest sd change (units) |
 |---|---|---|---|---|
 | nfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ion_ua) | +13.87 (score) | -20.00 (mean ion_ua) | -2.85 (sd log10_ioff) |
-| nfet_01v8 W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +17.86 (score) | +38.38 (mean log10_ioff) | -2.93 (sd log10_ioff) |
-| nfet_01v8 W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +21.64 (score) | +49.57 (mean log10_ioff) | -2.95 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +33.42 (score) | +50.52 (mean log10_ioff) | -2.94 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +37.71 (score) | +56.03 (mean log10_ioff) | -2.95 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +38.26 (score) | +56.08 (mean log10_ioff) | -2.96 (sd log10_ioff) |
-| pfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) | +39.90 (score) | -65.33 (mean vt_mv) | -2.97 (sd log10_ioff) |
-| pfet_01v8 W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +32.58 (score) | +71.80 (mean log10_ioff) | -2.99 (sd log10_ioff) |
-| pfet_01v8 W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +25.50 (score) | +73.07 (mean log10_ioff) | -2.96 (sd log10_ioff) |
-| pfet_01v8 W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +26.52 (score) | +84.01 (mean log10_ioff) | -2.33 (sd log10_ioff) |
-| pfet_01v8 W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +34.60 (score) | +82.41 (mean log10_ioff) | -1.87 (sd log10_ioff) |
-| pfet_01v8 W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +45.61 (score) | +78.36 (mean log10_ioff) | -1.47 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +30.37 (score) | +65.01 (mean log10_ioff) | -2.98 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +31.86 (score) | +80.97 (mean log10_ioff) | -2.98 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +43.55 (score) | +113.31 (mean log10_ioff) | -2.98 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +48.92 (score) | +132.64 (mean log10_ioff) | -2.98 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +44.04 (score) | +122.52 (mean log10_ioff) | -2.97 (sd log10_ioff) |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +45.16 (score) | +130.59 (mean log10_ioff) | -2.97 (sd log10_ioff) |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance vt_mv, variance log10_ioff) | +28.73 (score) | +87.35 (mean vt_mv) | -3.02 (sd log10_ioff) |
+| nfet_01v8 W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +15.17 (score) | +33.53 (mean ss_mv_per_dec) | -2.93 (sd log10_ioff) |
+| nfet_01v8 W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +20.10 (score) | +46.62 (mean log10_ioff) | -2.95 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +33.30 (score) | +49.67 (mean log10_ioff) | -2.94 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +38.10 (score) | +55.88 (mean log10_ioff) | -2.95 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +40.05 (score) | +57.69 (mean log10_ioff) | -2.96 (sd log10_ioff) |
+| pfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) | +40.41 (score) | -65.28 (mean vt_mv) | -2.98 (sd log10_ioff) |
+| pfet_01v8 W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +28.83 (score) | -68.03 (mean vt_mv) | -2.99 (sd log10_ioff) |
+| pfet_01v8 W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +23.73 (score) | +69.72 (mean log10_ioff) | -2.96 (sd log10_ioff) |
+| pfet_01v8 W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +32.03 (score) | +83.52 (mean log10_ioff) | -2.06 (sd log10_ioff) |
+| pfet_01v8 W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +28.52 (score) | +82.25 (mean log10_ioff) | -2.19 (sd log10_ioff) |
+| pfet_01v8 W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +67.23 (score) | +80.17 (mean log10_ioff) | -1.17 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +32.55 (score) | +69.07 (mean log10_ioff) | -2.98 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +41.48 (score) | +102.93 (mean log10_ioff) | -2.98 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +40.82 (score) | +106.81 (mean log10_ioff) | -2.98 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +38.97 (score) | +107.71 (mean log10_ioff) | -2.98 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +44.35 (score) | +122.23 (mean log10_ioff) | -2.97 (sd log10_ioff) |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +53.20 (score) | +148.63 (mean log10_ioff) | -2.97 (sd log10_ioff) |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance vt_mv, variance log10_ioff) | +32.12 (score) | +87.29 (mean vt_mv) | -3.02 (sd log10_ioff) |
 
 The 25 largest of the 117 figures past their bound are listed, and the histogram counts every one.
 
 | device size | test | baseline | candidate | change | bound | units | unit | test detail |
 |---|---|---|---|---|---|---|---|---|
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | mean log10_ioff | -14.28 | -12.38 | +1.900 | 0.01432 | +132.64 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | mean log10_ioff | -14.34 | -12.35 | +1.984 | 0.01519 | +130.59 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | mean log10_ioff | -14.25 | -12.34 | +1.912 | 0.01561 | +122.52 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | mean log10_ioff | -14.23 | -12.40 | +1.829 | 0.01614 | +113.31 | decade | paired, floor 0.01000 |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean vt_mv | 581.7 | 669.1 | +87.35 | 1.000 | +87.35 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.79 um L = 0.15 um | mean log10_ioff | -9.738 | -8.898 | +0.8401 | 0.01000 | +84.01 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.84 um L = 0.15 um | mean log10_ioff | -9.694 | -8.870 | +0.8241 | 0.01000 | +82.41 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | mean log10_ioff | -14.22 | -12.51 | +1.712 | 0.02114 | +80.97 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 1 um L = 0.15 um | mean log10_ioff | -9.562 | -8.779 | +0.7836 | 0.01000 | +78.36 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.64 um L = 0.15 um | mean log10_ioff | -9.970 | -9.054 | +0.9167 | 0.01255 | +73.07 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.55 um L = 0.15 um | mean log10_ioff | -10.25 | -9.269 | +0.9809 | 0.01366 | +71.80 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.55 um L = 0.15 um | mean vt_mv | 573.8 | 504.5 | -69.23 | 1.000 | -69.23 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.42 um L = 0.15 um | mean vt_mv | 626.1 | 560.8 | -65.33 | 1.000 | -65.33 | mV | paired, floor 1.000 |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | mean log10_ioff | -14.66 | -13.20 | +1.467 | 0.02256 | +65.01 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.64 um L = 0.15 um | mean vt_mv | 549.6 | 484.8 | -64.83 | 1.000 | -64.83 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.79 um L = 0.15 um | mean vt_mv | 531.7 | 471.8 | -59.87 | 1.000 | -59.87 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.84 um L = 0.15 um | mean vt_mv | 529.1 | 470.6 | -58.50 | 1.000 | -58.50 | mV | paired, floor 1.000 |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | mean log10_ioff | -11.83 | -10.94 | +0.8875 | 0.01583 | +56.08 | decade | paired, floor 0.01000 |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | mean log10_ioff | -11.92 | -11.08 | +0.8425 | 0.01504 | +56.03 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 1 um L = 0.15 um | mean vt_mv | 520.7 | 465.8 | -54.96 | 1.000 | -54.96 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.55 um L = 0.15 um | mean ss_mv_per_dec | 108.7 | 135.8 | +27.13 | 0.5000 | +54.27 | mV/dec | paired, floor 0.5000 |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean ss_mv_per_dec | 83.04 | 109.5 | +26.51 | 0.5000 | +53.01 | mV/dec | paired, floor 0.5000 |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | mean vt_mv | 769.1 | 716.5 | -52.60 | 1.000 | -52.60 | mV | paired, floor 1.000 |
-| pfet_01v8 W = 0.64 um L = 0.15 um | mean ss_mv_per_dec | 115.7 | 141.9 | +26.16 | 0.5000 | +52.32 | mV/dec | paired, floor 0.5000 |
-| pfet_01v8 W = 0.42 um L = 0.15 um | mean log10_ioff | -10.96 | -9.938 | +1.021 | 0.01957 | +52.16 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | mean log10_ioff | -14.35 | -12.37 | +1.978 | 0.01331 | +148.63 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | mean log10_ioff | -14.26 | -12.35 | +1.914 | 0.01566 | +122.23 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | mean log10_ioff | -14.23 | -12.34 | +1.890 | 0.01755 | +107.71 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | mean log10_ioff | -14.20 | -12.38 | +1.822 | 0.01706 | +106.81 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | mean log10_ioff | -14.21 | -12.42 | +1.792 | 0.01741 | +102.93 | decade | paired, floor 0.01000 |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean vt_mv | 577.0 | 664.3 | +87.29 | 1.000 | +87.29 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 0.79 um L = 0.15 um | mean log10_ioff | -9.708 | -8.873 | +0.8352 | 0.01000 | +83.52 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.84 um L = 0.15 um | mean log10_ioff | -9.682 | -8.860 | +0.8225 | 0.01000 | +82.25 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 1 um L = 0.15 um | mean log10_ioff | -9.560 | -8.758 | +0.8017 | 0.01000 | +80.17 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.64 um L = 0.15 um | mean log10_ioff | -9.949 | -9.036 | +0.9126 | 0.01309 | +69.72 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | mean log10_ioff | -14.55 | -13.10 | +1.444 | 0.02090 | +69.07 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.55 um L = 0.15 um | mean vt_mv | 565.6 | 497.6 | -68.03 | 1.000 | -68.03 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 1 um L = 0.15 um | score | 3.591 | 524.0 | +520.4 | 7.742 | +67.23 | nat | threshold 11.333, one-sided |
+| pfet_01v8 W = 0.55 um L = 0.15 um | mean log10_ioff | -10.17 | -9.188 | +0.9853 | 0.01474 | +66.86 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.42 um L = 0.15 um | mean vt_mv | 619.6 | 554.4 | -65.28 | 1.000 | -65.28 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 0.64 um L = 0.15 um | mean vt_mv | 547.2 | 482.4 | -64.81 | 1.000 | -64.81 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 0.79 um L = 0.15 um | mean vt_mv | 528.1 | 468.3 | -59.84 | 1.000 | -59.84 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 0.84 um L = 0.15 um | mean vt_mv | 527.6 | 469.1 | -58.49 | 1.000 | -58.49 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 1 um L = 0.15 um | mean vt_mv | 520.6 | 462.9 | -57.70 | 1.000 | -57.70 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 0.55 um L = 0.15 um | mean ss_mv_per_dec | 110.6 | 139.4 | +28.85 | 0.5000 | +57.69 | mV/dec | paired, floor 0.5000 |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | mean log10_ioff | -11.75 | -10.88 | +0.8728 | 0.01513 | +57.69 | decade | paired, floor 0.01000 |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | mean log10_ioff | -11.93 | -11.09 | +0.8449 | 0.01512 | +55.88 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | score | 3.122 | 3942 | +3939 | 74.05 | +53.20 | nat | threshold 77.169, one-sided |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean ss_mv_per_dec | 82.95 | 109.5 | +26.51 | 0.5000 | +53.03 | mV/dec | paired, floor 0.5000 |
+| pfet_01v8 W = 0.64 um L = 0.15 um | mean ss_mv_per_dec | 116.3 | 142.5 | +26.12 | 0.5000 | +52.24 | mV/dec | paired, floor 0.5000 |
 
 ![Changes of ss in units of their bound](regression/ss.svg)
 
-171 comparisons lie in 812 bins from -70 to 133 units, 117 of them past their bound.
+171 comparisons lie in 872 bins from -69 to 149 units, 117 of them past their bound.
 
 ## ff
 
@@ -234,9 +234,9 @@ A devices case, expected flagged: held (19 of 19 sizes drifted).
 | counted | past the bound | compared |
 |---|---|---|
 | device sizes | 19 | 19 |
-| comparisons | 114 | 171 |
+| comparisons | 115 | 171 |
 
-The largest change in units of its bound is -109.52 (pfet_01v8_hvt W = 0.79 um L = 0.15 um, mean log10_ioff).
+The largest change in units of its bound is -118.13 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff).
 
 The drift stage judged `build/devices/ff/A/samples.csv` against `baselines/tt.json` (baseline corner tt), with tests paired (seeds 1 to 50, the baseline's own).
 
@@ -248,58 +248,58 @@ The drift stage judged `build/devices/ff/A/samples.csv` against `baselines/tt.js
 | device size | verdict | score (units) | largest mean change (units) | largest sd change (units) |
 |---|---|---|---|---|
 | nfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +10.16 (score) | -28.43 (mean ss_mv_per_dec) | +2.62 (sd log10_ioff) |
-| nfet_01v8 W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +15.50 (score) | -38.18 (mean log10_ioff) | +2.57 (sd log10_ioff) |
-| nfet_01v8 W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +19.61 (score) | -46.45 (mean log10_ioff) | +2.60 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +27.38 (score) | -56.96 (mean log10_ioff) | +2.59 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +29.75 (score) | -57.89 (mean log10_ioff) | +2.58 (sd log10_ioff) |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +29.31 (score) | -53.24 (mean log10_ioff) | +2.57 (sd log10_ioff) |
-| pfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +15.84 (score) | -44.63 (mean log10_ioff) | +2.58 (sd log10_ioff) |
-| pfet_01v8 W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) | +27.92 (score) | -87.48 (mean log10_ioff) | +2.62 (sd log10_ioff) |
-| pfet_01v8 W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +45.51 (score) | -86.36 (mean log10_ioff) | +1.55 (sd log10_ioff) |
-| pfet_01v8 W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec) | +57.03 (score) | -77.81 (mean log10_ioff) | +0.80 (sd log10_ioff) |
-| pfet_01v8 W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) | +68.70 (score) | -75.87 (mean log10_ioff) | -1.63 (sd ss_mv_per_dec) |
-| pfet_01v8 W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) | +58.26 (score) | -67.44 (mean log10_ioff) | -2.91 (sd ss_mv_per_dec) |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +24.77 (score) | -58.54 (mean log10_ioff) | +2.56 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +27.51 (score) | -70.29 (mean log10_ioff) | +2.56 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +36.37 (score) | -97.68 (mean log10_ioff) | +2.56 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +40.09 (score) | -109.52 (mean log10_ioff) | +2.57 (sd log10_ioff) |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +36.46 (score) | -98.97 (mean log10_ioff) | +2.57 (sd log10_ioff) |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +36.90 (score) | -98.02 (mean log10_ioff) | +2.57 (sd log10_ioff) |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +21.13 (score) | -74.48 (mean vt_mv) | +2.58 (sd log10_ioff) |
+| nfet_01v8 W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +13.16 (score) | -37.97 (mean ss_mv_per_dec) | +2.57 (sd log10_ioff) |
+| nfet_01v8 W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +18.25 (score) | -43.68 (mean log10_ioff) | +2.60 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +27.27 (score) | -56.02 (mean log10_ioff) | +2.59 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +30.07 (score) | -57.74 (mean log10_ioff) | +2.58 (sd log10_ioff) |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +30.48 (score) | -54.72 (mean log10_ioff) | +2.57 (sd log10_ioff) |
+| pfet_01v8 W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +15.50 (score) | -43.79 (mean log10_ioff) | +2.58 (sd log10_ioff) |
+| pfet_01v8 W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff, variance ss_mv_per_dec) | +29.71 (score) | -91.22 (mean log10_ioff) | +2.43 (sd log10_ioff) |
+| pfet_01v8 W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +45.77 (score) | -86.15 (mean log10_ioff) | +1.59 (sd log10_ioff) |
+| pfet_01v8 W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) | +65.31 (score) | -77.63 (mean log10_ioff) | -1.58 (sd ss_mv_per_dec) |
+| pfet_01v8 W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) | +68.52 (score) | -75.82 (mean log10_ioff) | -1.65 (sd ss_mv_per_dec) |
+| pfet_01v8 W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance ss_mv_per_dec) | +70.60 (score) | -70.83 (mean log10_ioff) | -1.84 (sd ss_mv_per_dec) |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +26.30 (score) | -62.08 (mean log10_ioff) | +2.56 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +34.30 (score) | -88.07 (mean log10_ioff) | +2.56 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +34.32 (score) | -92.02 (mean log10_ioff) | +2.56 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +32.86 (score) | -88.85 (mean log10_ioff) | +2.57 (sd log10_ioff) |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +36.66 (score) | -98.77 (mean log10_ioff) | +2.57 (sd log10_ioff) |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +42.20 (score) | -118.13 (mean log10_ioff) | +2.57 (sd log10_ioff) |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | drift (score, mean vt_mv, mean log10_ioff, mean ion_ua, mean ss_mv_per_dec, variance log10_ioff) | +23.48 (score) | -74.51 (mean vt_mv) | +2.58 (sd log10_ioff) |
 
-The 25 largest of the 114 figures past their bound are listed, and the histogram counts every one.
+The 25 largest of the 115 figures past their bound are listed, and the histogram counts every one.
 
 | device size | test | baseline | candidate | change | bound | units | unit | test detail |
 |---|---|---|---|---|---|---|---|---|
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | mean log10_ioff | -14.28 | -16.41 | -2.128 | 0.01943 | -109.52 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | mean log10_ioff | -14.25 | -16.34 | -2.095 | 0.02117 | -98.97 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | mean log10_ioff | -14.34 | -16.35 | -2.016 | 0.02056 | -98.02 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | mean log10_ioff | -14.23 | -16.37 | -2.139 | 0.02190 | -97.68 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.55 um L = 0.15 um | mean log10_ioff | -10.25 | -11.29 | -1.037 | 0.01186 | -87.48 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.64 um L = 0.15 um | mean log10_ioff | -9.970 | -10.83 | -0.8636 | 0.01000 | -86.36 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.79 um L = 0.15 um | mean log10_ioff | -9.738 | -10.52 | -0.7781 | 0.01000 | -77.81 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.84 um L = 0.15 um | mean log10_ioff | -9.694 | -10.45 | -0.7587 | 0.01000 | -75.87 | decade | paired, floor 0.01000 |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean vt_mv | 581.7 | 507.3 | -74.48 | 1.000 | -74.48 | mV | paired, floor 1.000 |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | mean log10_ioff | -14.22 | -16.28 | -2.061 | 0.02932 | -70.29 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.84 um L = 0.15 um | score | 3.171 | 1403 | +1400 | 20.38 | +68.70 | nat | threshold 23.548, one-sided |
-| pfet_01v8 W = 1 um L = 0.15 um | mean log10_ioff | -9.562 | -10.24 | -0.6744 | 0.01000 | -67.44 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | mean log10_ioff | -14.66 | -16.50 | -1.841 | 0.03144 | -58.54 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 1 um L = 0.15 um | score | 3.428 | 1273 | +1270 | 21.80 | +58.26 | nat | threshold 25.224, one-sided |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | mean log10_ioff | -11.92 | -13.14 | -1.227 | 0.02119 | -57.89 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.79 um L = 0.15 um | score | 3.719 | 1147 | +1143 | 20.04 | +57.03 | nat | threshold 23.764, one-sided |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | mean log10_ioff | -12.07 | -13.37 | -1.301 | 0.02285 | -56.96 | decade | paired, floor 0.01000 |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | mean log10_ioff | -11.83 | -13.00 | -1.170 | 0.02197 | -53.24 | decade | paired, floor 0.01000 |
-| nfet_01v8 W = 0.65 um L = 0.15 um | mean log10_ioff | -12.90 | -14.45 | -1.548 | 0.03332 | -46.45 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.64 um L = 0.15 um | score | 3.197 | 1374 | +1370 | 30.11 | +45.51 | nat | threshold 33.310, one-sided |
-| pfet_01v8 W = 0.42 um L = 0.15 um | mean log10_ioff | -10.96 | -12.09 | -1.127 | 0.02525 | -44.63 | decade | paired, floor 0.01000 |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | score | 3.217 | 7357 | +7354 | 183.4 | +40.09 | nat | threshold 186.666, one-sided |
-| nfet_01v8 W = 0.52 um L = 0.15 um | mean log10_ioff | -13.22 | -15.24 | -2.018 | 0.05285 | -38.18 | decade | paired, floor 0.01000 |
-| pfet_01v8 W = 0.42 um L = 0.15 um | mean ss_mv_per_dec | 96.53 | 77.48 | -19.06 | 0.5000 | -38.11 | mV/dec | paired, floor 0.5000 |
-| nfet_01v8 W = 0.52 um L = 0.15 um | mean ss_mv_per_dec | 87.48 | 68.49 | -18.99 | 0.5000 | -37.97 | mV/dec | paired, floor 0.5000 |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | mean log10_ioff | -14.35 | -16.49 | -2.145 | 0.01816 | -118.13 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | mean log10_ioff | -14.26 | -16.36 | -2.098 | 0.02124 | -98.77 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | mean log10_ioff | -14.20 | -16.33 | -2.130 | 0.02315 | -92.02 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.55 um L = 0.15 um | mean log10_ioff | -10.17 | -11.12 | -0.9464 | 0.01038 | -91.22 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | mean log10_ioff | -14.23 | -16.35 | -2.115 | 0.02381 | -88.85 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | mean log10_ioff | -14.21 | -16.29 | -2.077 | 0.02358 | -88.07 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.64 um L = 0.15 um | mean log10_ioff | -9.949 | -10.81 | -0.8615 | 0.01000 | -86.15 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.79 um L = 0.15 um | mean log10_ioff | -9.708 | -10.48 | -0.7763 | 0.01000 | -77.63 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.84 um L = 0.15 um | mean log10_ioff | -9.682 | -10.44 | -0.7582 | 0.01000 | -75.82 | decade | paired, floor 0.01000 |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | mean vt_mv | 577.0 | 502.5 | -74.51 | 1.000 | -74.51 | mV | paired, floor 1.000 |
+| pfet_01v8 W = 1 um L = 0.15 um | mean log10_ioff | -9.560 | -10.27 | -0.7083 | 0.01000 | -70.83 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 1 um L = 0.15 um | score | 3.591 | 1345 | +1341 | 19.00 | +70.60 | nat | threshold 22.589, one-sided |
+| pfet_01v8 W = 0.84 um L = 0.15 um | score | 3.355 | 1252 | +1249 | 18.22 | +68.52 | nat | threshold 21.576, one-sided |
+| pfet_01v8 W = 0.79 um L = 0.15 um | score | 3.481 | 1365 | +1362 | 20.85 | +65.31 | nat | threshold 24.334, one-sided |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | mean log10_ioff | -14.55 | -16.36 | -1.808 | 0.02913 | -62.08 | decade | paired, floor 0.01000 |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | mean log10_ioff | -11.93 | -13.16 | -1.230 | 0.02130 | -57.74 | decade | paired, floor 0.01000 |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | mean log10_ioff | -12.07 | -13.37 | -1.300 | 0.02321 | -56.02 | decade | paired, floor 0.01000 |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | mean log10_ioff | -11.75 | -12.90 | -1.149 | 0.02100 | -54.72 | decade | paired, floor 0.01000 |
+| pfet_01v8 W = 0.64 um L = 0.15 um | score | 3.346 | 1386 | +1382 | 30.20 | +45.77 | nat | threshold 33.544, one-sided |
+| pfet_01v8 W = 0.42 um L = 0.15 um | mean log10_ioff | -10.89 | -12.00 | -1.109 | 0.02534 | -43.79 | decade | paired, floor 0.01000 |
+| nfet_01v8 W = 0.65 um L = 0.15 um | mean log10_ioff | -12.90 | -14.45 | -1.548 | 0.03543 | -43.68 | decade | paired, floor 0.01000 |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | score | 3.122 | 7531 | +7528 | 178.4 | +42.20 | nat | threshold 181.504, one-sided |
+| nfet_01v8 W = 0.52 um L = 0.15 um | mean ss_mv_per_dec | 87.37 | 68.38 | -18.99 | 0.5000 | -37.97 | mV/dec | paired, floor 0.5000 |
+| pfet_01v8 W = 0.42 um L = 0.15 um | mean ss_mv_per_dec | 97.17 | 78.23 | -18.94 | 0.5000 | -37.88 | mV/dec | paired, floor 0.5000 |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | mean ss_mv_per_dec | 91.46 | 72.66 | -18.81 | 0.5000 | -37.61 | mV/dec | paired, floor 0.5000 |
 
 ![Changes of ff in units of their bound](regression/ff.svg)
 
-171 comparisons lie in 716 bins from -110 to 69 units, 114 of them past their bound.
+171 comparisons lie in 760 bins from -119 to 71 units, 115 of them past their bound.
 
 ## tt_ss
 
@@ -308,7 +308,7 @@ A corner case, expected flagged: held (6 of 6 cells past a bound).
 | counted | past the bound | compared |
 |---|---|---|
 | cells | 6 | 6 |
-| comparisons | 430 | 828 |
+| comparisons | 435 | 828 |
 
 The largest change in units of its bound is +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
 
@@ -326,128 +326,128 @@ These timing groups of both libraries hold no delay, transition or sigma table, 
 |---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 44.610 | 65.455 | +20.845 | 0.500 | +41.69 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 63.096 | 223.500 | +160.404 | 0.631 | +254.22 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 33.622 | 41.455 | +7.833 | 0.500 | +15.67 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 0 | 0.01000 ns, 0.5000 fF | 1.058 | 1.816 | +0.758 | 0.764 | +0.99 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.339 | 2.438 | +1.099 | 0.968 | +1.14 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.076 | 2.035 | +0.960 | 0.777 | +1.23 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.367 | 2.663 | +1.296 | 0.987 | +1.31 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.067 | 0.395 | +0.328 | 0.500 | +0.66 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.124 | 0.585 | +0.461 | 0.500 | +0.92 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 1.500 ns, 0.5000 fF | 0.603 | 0.937 | +0.334 | 0.500 | +0.67 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.208 | 0.388 | +0.180 | 0.500 | +0.36 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 36.636 | 44.044 | +7.409 | 0.500 | +14.82 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 81, 64, 8 | 8 | 1.500 ns, 0.5000 fF | 17.326 | 169.612 | +152.286 | 0.500 | +304.57 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 81, 64, 8 | 8 | 0.2291 ns, 0.5000 fF | 59.773 | 79.614 | +19.841 | 0.598 | +33.19 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 81, 64, 8 | 8 | 0.8018 ns, 0.5000 fF | 78.733 | 100.421 | +21.688 | 0.787 | +27.55 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 81, 64, 8 | 1 | 0.01000 ns, 0.5000 fF | 0.970 | 1.964 | +0.994 | 0.701 | +1.42 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 81, 64, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.238 | 2.700 | +1.462 | 0.894 | +1.64 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 81, 64, 8 | 0 | 1.500 ns, 0.5000 fF | 31.181 | 22.931 | -8.250 | 13.078 | -0.63 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 81, 64, 8 | 0 | 0.8018 ns, 0.5000 fF | 13.501 | 9.187 | -4.314 | 5.663 | -0.76 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 81, 64, 8 | 3 | 1.500 ns, 0.5000 fF | 2.212 | 6.516 | +4.304 | 1.598 | +2.69 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 81, 64, 8 | 2 | 0.03500 ns, 0.5000 fF | 0.095 | 1.374 | +1.279 | 0.500 | +2.56 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 81, 64, 8 | 2 | 1.500 ns, 0.5000 fF | 3.757 | 8.435 | +4.678 | 2.714 | +1.72 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 81, 64, 8 | 2 | 0.2291 ns, 0.5000 fF | 0.815 | 0.110 | -0.705 | 0.500 | -1.41 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 81, 64, 8 | 7 | 1.500 ns, 0.5000 fF | 128.446 | 164.541 | +36.095 | 1.284 | +28.10 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 35, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 87.269 | 140.425 | +53.156 | 0.873 | +60.91 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 35, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 138.164 | 369.784 | +231.621 | 1.382 | +167.64 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 35, 30, 6 | 6 | 0.1225 ns, 0.5000 fF | 15.542 | 23.085 | +7.543 | 0.500 | +15.09 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 35, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.411 | 6.684 | +3.273 | 2.464 | +1.33 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 35, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.413 | 6.782 | +3.369 | 2.466 | +1.37 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 1.938 | 4.344 | +2.407 | 1.400 | +1.72 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 1.882 | 4.301 | +2.419 | 1.360 | +1.78 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 35, 30, 6 | 1 | 1.500 ns, 0.5000 fF | 1.630 | 0.841 | -0.789 | 0.684 | -1.15 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 35, 30, 6 | 0 | 0.03500 ns, 0.5000 fF | 0.458 | 0.798 | +0.340 | 0.500 | +0.68 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 35, 30, 6 | 0 | 0.01000 ns, 0.5000 fF | 0.251 | 0.526 | +0.276 | 0.500 | +0.55 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 35, 30, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.193 | 0.518 | +0.325 | 0.500 | +0.65 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 35, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.440 | 25.131 | +8.691 | 0.500 | +17.38 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 35, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 105.075 | 329.026 | +223.952 | 1.051 | +213.14 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 35, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 98.068 | 162.803 | +64.735 | 0.981 | +66.01 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 35, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 14.469 | 22.285 | +7.816 | 0.500 | +15.63 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.297 | 6.817 | +3.520 | 2.382 | +1.48 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.663 | 5.307 | +2.644 | 1.924 | +1.37 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 35, 30, 6 | 2 | 0.03500 ns, 0.5000 fF | 2.298 | 5.035 | +2.736 | 1.660 | +1.65 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 35, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 2.761 | 6.144 | +3.383 | 1.995 | +1.70 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 35, 30, 6 | 0 | 1.500 ns, 0.5000 fF | 0.330 | 0.751 | +0.421 | 0.500 | +0.84 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 35, 30, 6 | 0 | 1.500 ns, 0.5000 fF | 0.315 | 0.687 | +0.372 | 0.500 | +0.74 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 35, 30, 6 | 0 | 0.01000 ns, 0.5000 fF | 0.244 | 0.523 | +0.279 | 0.500 | +0.56 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 35, 30, 6 | 0 | 0.4286 ns, 0.5000 fF | 0.232 | 0.494 | +0.262 | 0.500 | +0.52 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 35, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.535 | 25.226 | +8.691 | 0.500 | +17.38 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 135.048 | 233.426 | +98.378 | 1.350 | +72.85 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 92.028 | 301.898 | +209.870 | 0.920 | +228.05 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 24.321 | 38.671 | +14.349 | 0.500 | +28.70 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 4 | 0.03500 ns, 0.5000 fF | 5.001 | 10.149 | +5.147 | 3.613 | +1.42 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.275 | 8.996 | +4.721 | 3.088 | +1.53 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.373 | 2.827 | +1.454 | 0.992 | +1.47 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.027 | 4.284 | +2.257 | 1.464 | +1.54 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 6 | 0.2291 ns, 0.5000 fF | 0.441 | 1.093 | +0.651 | 0.500 | +1.30 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 3 | 0.4286 ns, 0.5000 fF | 0.350 | 0.904 | +0.554 | 0.500 | +1.11 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.218 | 0.473 | +0.255 | 0.500 | +0.51 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.01000 ns, 0.5000 fF | 0.274 | 0.507 | +0.233 | 0.500 | +0.47 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 39.913 | 49.878 | +9.965 | 0.500 | +19.93 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 144.575 | 246.934 | +102.359 | 1.446 | +70.80 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 118.535 | 334.068 | +215.533 | 1.185 | +181.83 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 24.321 | 38.671 | +14.349 | 0.500 | +28.70 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.498 | 9.365 | +4.866 | 3.250 | +1.50 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 4 | 0.03500 ns, 0.5000 fF | 4.314 | 8.850 | +4.536 | 3.117 | +1.46 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.845 | 3.930 | +2.085 | 1.333 | +1.56 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.204 | 4.658 | +2.454 | 1.592 | +1.54 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 6 | 0.2291 ns, 0.5000 fF | 0.417 | 1.093 | +0.676 | 0.500 | +1.35 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 2 | 0.4286 ns, 0.5000 fF | 0.357 | 0.954 | +0.597 | 0.500 | +1.19 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.258 | 0.503 | +0.245 | 0.500 | +0.49 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.263 | 0.550 | +0.287 | 0.500 | +0.57 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 36.807 | 46.005 | +9.198 | 0.500 | +18.40 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 30, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 208.110 | 337.883 | +129.773 | 2.081 | +62.36 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 248.841 | 515.400 | +266.560 | 2.488 | +107.12 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 30, 30, 6 | 6 | 0.1225 ns, 0.5000 fF | 35.040 | 52.479 | +17.439 | 0.500 | +34.88 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 8.353 | 15.075 | +6.722 | 6.034 | +1.11 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 30, 30, 6 | 4 | 0.03500 ns, 0.5000 fF | 9.842 | 19.567 | +9.724 | 7.110 | +1.37 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.946 | 6.652 | +3.706 | 2.128 | +1.74 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.798 | 7.466 | +4.668 | 2.021 | +2.31 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 30, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 1.136 | 2.424 | +1.288 | 0.820 | +1.57 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 30, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 1.395 | 3.354 | +1.959 | 1.008 | +1.94 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 0.378 | 1.039 | +0.660 | 0.500 | +1.32 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 0.396 | 1.088 | +0.692 | 0.500 | +1.38 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 30, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 20.706 | 34.870 | +14.164 | 0.500 | +28.33 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 283.017 | 599.938 | +316.921 | 2.830 | +111.98 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 200.900 | 486.672 | +285.772 | 2.009 | +142.25 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 30, 30, 6 | 6 | 0.8018 ns, 0.5000 fF | 35.279 | 52.985 | +17.706 | 0.500 | +35.41 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 8.743 | 15.595 | +6.851 | 6.316 | +1.08 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 30, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 9.548 | 18.411 | +8.863 | 6.898 | +1.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 30, 30, 6 | 2 | 0.03500 ns, 0.5000 fF | 2.634 | 6.615 | +3.980 | 1.903 | +2.09 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 30, 30, 6 | 2 | 0.03500 ns, 0.5000 fF | 3.150 | 7.986 | +4.836 | 2.275 | +2.13 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 30, 30, 6 | 6 | 0.8018 ns, 0.5000 fF | 1.255 | 2.418 | +1.163 | 0.907 | +1.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 30, 30, 6 | 6 | 0.8018 ns, 0.5000 fF | 1.578 | 3.266 | +1.688 | 1.140 | +1.48 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 30, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 0.472 | 1.040 | +0.568 | 0.500 | +1.14 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 30, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 0.467 | 1.090 | +0.623 | 0.500 | +1.25 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 30, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 20.728 | 34.881 | +14.153 | 0.500 | +28.31 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 73.609 | 119.251 | +45.643 | 0.736 | +62.01 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 103.093 | 312.560 | +209.467 | 1.031 | +203.18 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 44.256 | 54.910 | +10.654 | 0.500 | +21.31 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 80, 56, 8 | 4 | 0.03500 ns, 0.5000 fF | 2.272 | 4.591 | +2.320 | 1.641 | +1.41 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 80, 56, 8 | 4 | 0.01000 ns, 0.5000 fF | 2.785 | 5.732 | +2.948 | 2.012 | +1.47 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 80, 56, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.349 | 2.773 | +1.424 | 0.975 | +1.46 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 80, 56, 8 | 2 | 0.01000 ns, 0.5000 fF | 1.668 | 3.578 | +1.911 | 1.205 | +1.59 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 80, 56, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.146 | 0.588 | +0.442 | 0.500 | +0.88 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 80, 56, 8 | 2 | 1.500 ns, 0.5000 fF | 1.549 | 0.725 | -0.825 | 0.650 | -1.27 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 80, 56, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.380 | 0.686 | +0.306 | 0.500 | +0.61 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 80, 56, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.379 | 0.611 | +0.231 | 0.500 | +0.46 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 51.578 | 66.739 | +15.161 | 0.516 | +29.40 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 6.311 | 143.757 | +137.447 | 0.500 | +274.89 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 45.839 | 67.053 | +21.214 | 0.500 | +42.43 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 127.073 | 151.771 | +24.698 | 1.271 | +19.44 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 80, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 0.509 | 0.935 | +0.425 | 0.500 | +0.85 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 80, 56, 8 | 1 | 0.01000 ns, 0.5000 fF | 0.614 | 1.141 | +0.528 | 0.500 | +1.06 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 80, 56, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.756 | 1.236 | +0.481 | 0.546 | +0.88 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 80, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 0.578 | 1.014 | +0.437 | 0.500 | +0.87 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 80, 56, 8 | 0 | 1.500 ns, 0.5000 fF | 1.491 | 2.491 | +1.000 | 1.077 | +0.93 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 80, 56, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.061 | 0.433 | +0.372 | 0.500 | +0.74 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 80, 56, 8 | 1 | 0.8018 ns, 0.5000 fF | 1.767 | 0.629 | -1.137 | 0.741 | -1.53 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 80, 56, 8 | 2 | 0.8018 ns, 0.5000 fF | 1.554 | 0.630 | -0.924 | 0.652 | -1.42 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 32.858 | 47.057 | +14.198 | 0.500 | +28.40 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 33.623 | 41.460 | +7.836 | 0.500 | +15.67 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 2 | 0.03500 ns, 0.5000 fF | 1.242 | 2.153 | +0.911 | 0.897 | +1.02 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.518 | 2.744 | +1.227 | 1.096 | +1.12 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.235 | 2.229 | +0.994 | 0.892 | +1.11 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.328 | 2.692 | +1.364 | 0.959 | +1.42 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.075 | 0.487 | +0.412 | 0.500 | +0.82 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.166 | 0.628 | +0.461 | 0.500 | +0.92 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 1.500 ns, 0.5000 fF | 0.632 | 0.918 | +0.286 | 0.500 | +0.57 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.304 | 0.570 | +0.266 | 0.500 | +0.53 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 36.635 | 44.045 | +7.411 | 0.500 | +14.82 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 81, 64, 8 | 8 | 1.500 ns, 0.5000 fF | 17.326 | 169.613 | +152.287 | 0.500 | +304.57 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 81, 64, 8 | 8 | 0.2291 ns, 0.5000 fF | 59.774 | 79.614 | +19.840 | 0.598 | +33.19 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 81, 64, 8 | 8 | 0.8018 ns, 0.5000 fF | 78.731 | 100.420 | +21.689 | 0.787 | +27.55 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 81, 64, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.154 | 2.334 | +1.180 | 0.834 | +1.42 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 81, 64, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.253 | 2.751 | +1.497 | 0.905 | +1.65 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 81, 64, 8 | 0 | 1.500 ns, 0.5000 fF | 31.108 | 23.427 | -7.680 | 13.047 | -0.59 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 81, 64, 8 | 0 | 0.4286 ns, 0.5000 fF | 6.969 | 4.679 | -2.290 | 2.923 | -0.78 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 81, 64, 8 | 4 | 1.500 ns, 0.5000 fF | 2.538 | 8.449 | +5.911 | 1.833 | +3.22 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 81, 64, 8 | 2 | 0.03500 ns, 0.5000 fF | 0.077 | 1.451 | +1.374 | 0.500 | +2.75 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 81, 64, 8 | 2 | 1.500 ns, 0.5000 fF | 4.412 | 10.680 | +6.268 | 3.188 | +1.97 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 81, 64, 8 | 2 | 0.4286 ns, 0.5000 fF | 2.059 | 0.845 | -1.214 | 0.863 | -1.41 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 81, 64, 8 | 7 | 1.500 ns, 0.5000 fF | 128.446 | 164.540 | +36.094 | 1.284 | +28.10 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 35, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 87.268 | 140.436 | +53.168 | 0.873 | +60.92 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 35, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 138.158 | 370.021 | +231.863 | 1.382 | +167.82 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 35, 30, 6 | 6 | 0.1225 ns, 0.5000 fF | 15.542 | 23.084 | +7.542 | 0.500 | +15.08 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 35, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.015 | 6.136 | +3.121 | 2.178 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 35, 30, 6 | 3 | 0.03500 ns, 0.5000 fF | 3.727 | 7.291 | +3.564 | 2.693 | +1.32 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.552 | 5.809 | +3.257 | 1.844 | +1.77 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.196 | 7.262 | +4.066 | 2.309 | +1.76 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 35, 30, 6 | 0 | 1.500 ns, 0.5000 fF | 1.650 | 0.984 | -0.666 | 0.692 | -0.96 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 35, 30, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.831 | +0.291 | 0.500 | +0.58 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 35, 30, 6 | 0 | 0.03500 ns, 0.5000 fF | 0.305 | 0.670 | +0.365 | 0.500 | +0.73 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 35, 30, 6 | 1 | 0.1225 ns, 0.5000 fF | 0.293 | 0.914 | +0.621 | 0.500 | +1.24 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 35, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.440 | 25.181 | +8.740 | 0.500 | +17.48 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 35, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 105.074 | 329.039 | +223.964 | 1.051 | +213.15 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 35, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 97.904 | 162.882 | +64.978 | 0.979 | +66.37 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 35, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 14.471 | 22.283 | +7.813 | 0.500 | +15.63 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.728 | 5.420 | +2.692 | 1.971 | +1.37 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 35, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.526 | 7.041 | +3.515 | 2.547 | +1.38 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 35, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.436 | 7.620 | +4.184 | 2.482 | +1.69 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 35, 30, 6 | 3 | 0.03500 ns, 0.5000 fF | 4.420 | 9.861 | +5.442 | 3.193 | +1.70 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 35, 30, 6 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.623 | +0.348 | 0.500 | +0.70 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 35, 30, 6 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.822 | +0.462 | 0.500 | +0.92 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 35, 30, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.291 | 0.653 | +0.361 | 0.500 | +0.72 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 35, 30, 6 | 0 | 0.8018 ns, 0.5000 fF | 0.332 | 0.822 | +0.490 | 0.500 | +0.98 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 35, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.535 | 25.277 | +8.742 | 0.500 | +17.48 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 135.043 | 233.443 | +98.400 | 1.350 | +72.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 92.027 | 302.139 | +210.113 | 0.920 | +228.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 0.1225 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.526 | 9.151 | +4.625 | 3.270 | +1.41 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.091 | 8.132 | +4.042 | 2.955 | +1.37 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.866 | 3.762 | +1.896 | 1.348 | +1.41 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.942 | 4.221 | +2.279 | 1.403 | +1.62 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 6 | 0.4286 ns, 0.5000 fF | 0.324 | 0.961 | +0.637 | 0.500 | +1.27 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 2 | 0.4286 ns, 0.5000 fF | 0.261 | 0.868 | +0.607 | 0.500 | +1.21 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.243 | 0.490 | +0.247 | 0.500 | +0.49 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.01000 ns, 0.5000 fF | 0.292 | 0.593 | +0.301 | 0.500 | +0.60 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 39.918 | 49.905 | +9.988 | 0.500 | +19.98 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 144.571 | 246.952 | +102.380 | 1.446 | +70.82 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 118.547 | 334.313 | +215.766 | 1.185 | +182.01 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 40, 35, 7 | 7 | 0.01000 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 35, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.549 | 9.592 | +5.042 | 3.287 | +1.53 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 35, 7 | 3 | 0.03500 ns, 0.5000 fF | 4.184 | 8.420 | +4.236 | 3.023 | +1.40 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.225 | 4.645 | +2.420 | 1.608 | +1.51 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 35, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.683 | 5.752 | +3.069 | 1.938 | +1.58 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 35, 7 | 6 | 1.500 ns, 0.5000 fF | 1.621 | 0.558 | -1.063 | 0.680 | -1.56 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 35, 7 | 1 | 0.4286 ns, 0.5000 fF | 0.363 | 0.881 | +0.518 | 0.500 | +1.04 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.273 | 0.580 | +0.306 | 0.500 | +0.61 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 35, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.719 | +0.344 | 0.500 | +0.69 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 40, 35, 7 | 7 | 1.500 ns, 0.5000 fF | 36.806 | 46.029 | +9.223 | 0.500 | +18.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 30, 30, 6 | 6 | 0.01000 ns, 0.5000 fF | 208.107 | 337.909 | +129.801 | 2.081 | +62.37 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 248.846 | 515.669 | +266.823 | 2.488 | +107.22 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 30, 30, 6 | 6 | 0.1225 ns, 0.5000 fF | 35.040 | 52.495 | +17.455 | 0.500 | +34.91 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 30, 30, 6 | 4 | 0.01000 ns, 0.5000 fF | 8.270 | 15.244 | +6.974 | 5.974 | +1.17 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 9.029 | 17.391 | +8.362 | 6.523 | +1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.912 | 7.704 | +4.792 | 2.104 | +2.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.158 | 7.535 | +4.377 | 2.281 | +1.92 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 30, 30, 6 | 5 | 0.4286 ns, 0.5000 fF | 1.022 | 2.208 | +1.185 | 0.739 | +1.60 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 30, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 1.386 | 3.130 | +1.744 | 1.001 | +1.74 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 0.344 | 1.058 | +0.714 | 0.500 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 30, 30, 6 | 3 | 0.1225 ns, 0.5000 fF | 0.400 | 1.099 | +0.699 | 0.500 | +1.40 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 30, 30, 6 | 6 | 0.03500 ns, 0.5000 fF | 20.704 | 34.927 | +14.223 | 0.500 | +28.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 283.020 | 600.453 | +317.432 | 2.830 | +112.16 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 200.902 | 487.482 | +286.580 | 2.009 | +142.65 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 30, 30, 6 | 6 | 0.8018 ns, 0.5000 fF | 35.279 | 53.002 | +17.723 | 0.500 | +35.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 30, 30, 6 | 2 | 0.03500 ns, 0.5000 fF | 8.218 | 15.192 | +6.974 | 5.937 | +1.17 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 30, 30, 6 | 3 | 0.01000 ns, 0.5000 fF | 10.352 | 21.195 | +10.843 | 7.479 | +1.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.454 | 8.263 | +4.809 | 2.495 | +1.93 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 30, 30, 6 | 2 | 0.01000 ns, 0.5000 fF | 4.678 | 10.457 | +5.780 | 3.379 | +1.71 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 1.141 | 2.196 | +1.054 | 0.825 | +1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 1.504 | 3.055 | +1.552 | 1.086 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 30, 30, 6 | 6 | 0.4286 ns, 0.5000 fF | 0.458 | 1.061 | +0.603 | 0.500 | +1.21 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 30, 30, 6 | 6 | 1.500 ns, 0.5000 fF | 0.470 | 1.096 | +0.627 | 0.500 | +1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 30, 30, 6 | 6 | 0.1225 ns, 0.5000 fF | 20.727 | 34.937 | +14.210 | 0.500 | +28.42 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 73.606 | 119.263 | +45.658 | 0.736 | +62.03 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 103.099 | 312.888 | +209.789 | 1.031 | +203.48 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 44.254 | 54.924 | +10.670 | 0.500 | +21.34 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 80, 56, 8 | 4 | 0.01000 ns, 0.5000 fF | 2.952 | 5.748 | +2.795 | 2.133 | +1.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 80, 56, 8 | 4 | 0.01000 ns, 0.5000 fF | 2.733 | 5.564 | +2.831 | 1.974 | +1.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 80, 56, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.730 | 3.568 | +1.837 | 1.250 | +1.47 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 80, 56, 8 | 2 | 0.01000 ns, 0.5000 fF | 1.975 | 4.181 | +2.206 | 1.427 | +1.55 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 80, 56, 8 | 2 | 0.8018 ns, 0.5000 fF | 1.089 | 0.492 | -0.598 | 0.500 | -1.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 80, 56, 8 | 2 | 0.2291 ns, 0.5000 fF | 0.141 | 0.782 | +0.641 | 0.500 | +1.28 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 80, 56, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.343 | 0.589 | +0.246 | 0.500 | +0.49 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 80, 56, 8 | 0 | 0.06547 ns, 0.5000 fF | 0.440 | 0.812 | +0.372 | 0.500 | +0.74 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 51.578 | 66.855 | +15.277 | 0.516 | +29.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 6.303 | 143.612 | +137.309 | 0.500 | +274.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 45.840 | 67.326 | +21.487 | 0.500 | +42.97 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 80, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 127.061 | 151.760 | +24.699 | 1.271 | +19.44 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 80, 56, 8 | 1 | 0.01000 ns, 0.5000 fF | 0.603 | 1.108 | +0.504 | 0.500 | +1.01 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 80, 56, 8 | 1 | 0.01000 ns, 0.5000 fF | 0.691 | 1.289 | +0.598 | 0.500 | +1.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 80, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 0.585 | 0.997 | +0.412 | 0.500 | +0.82 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 80, 56, 8 | 2 | 0.01000 ns, 0.5000 fF | 0.767 | 1.399 | +0.632 | 0.554 | +1.14 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 80, 56, 8 | 0 | 1.500 ns, 0.5000 fF | 1.688 | 2.838 | +1.150 | 1.220 | +0.94 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 80, 56, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.063 | 0.540 | +0.477 | 0.500 | +0.95 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 80, 56, 8 | 1 | 0.8018 ns, 0.5000 fF | 2.051 | 0.805 | -1.246 | 0.860 | -1.45 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 80, 56, 8 | 2 | 0.8018 ns, 0.5000 fF | 1.570 | 0.609 | -0.961 | 0.658 | -1.46 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 80, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 32.858 | 47.250 | +14.392 | 0.500 | +28.78 |
 
 ![Changes of tt_ss in units of their bound](regression/tt_ss.svg)
 
-828 comparisons lie in 1228 bins from -2 to 305 units, 430 of them past their bound.
+828 comparisons lie in 1228 bins from -2 to 305 units, 435 of them past their bound.
 
 ## tt_ff
 
@@ -456,9 +456,9 @@ A corner case, expected flagged: held (6 of 6 cells past a bound).
 | counted | past the bound | compared |
 |---|---|---|
 | cells | 6 | 6 |
-| comparisons | 370 | 948 |
+| comparisons | 373 | 948 |
 
-The largest change in units of its bound is -212.71 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
+The largest change in units of its bound is -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
 
 Every cell_rise, cell_fall, rise_transition and fall_transition value is held to 1% of the baseline's or 0.5 ps, the larger. Every ocv_sigma value, early and late, is held to the 99% F interval for two semi-deviations of 25 samples each, with 0.5 ps as the least width. Values are compared at the grid points that both tables hold, after each library's time_unit (1ns and 1ns) and load unit.
 
@@ -472,130 +472,130 @@ These timing groups of both libraries hold no delay, transition or sigma table, 
 
 | cell | arc | table | points (baseline, candidate, common) | past the bound | largest at (slew, load) | baseline (ps) | candidate (ps) | change (ps) | bound (ps) | units |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 40, 56, 8 | 8 | 0.4286 ns, 0.5000 fF | 172.892 | 133.806 | -39.086 | 1.729 | -22.61 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 40, 56, 8 | 8 | 0.4286 ns, 0.5000 fF | 172.801 | 133.742 | -39.059 | 1.728 | -22.60 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 40, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 63.096 | -43.077 | -106.173 | 0.631 | -168.27 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 33.622 | 30.257 | -3.366 | 0.500 | -6.73 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.058 | 0.717 | -0.341 | 0.500 | -0.68 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 56, 8 | 0 | 0.03500 ns, 0.5000 fF | 1.351 | 0.905 | -0.446 | 0.567 | -0.79 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.076 | 0.648 | -0.428 | 0.500 | -0.86 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.367 | 0.805 | -0.562 | 0.573 | -0.98 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 56, 8 | 0 | 1.500 ns, 0.5000 fF | 1.316 | 0.780 | -0.536 | 0.552 | -0.97 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 56, 8 | 0 | 1.500 ns, 0.5000 fF | 1.151 | 0.789 | -0.362 | 0.500 | -0.72 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 56, 8 | 0 | 0.4286 ns, 0.5000 fF | 0.282 | 0.112 | -0.171 | 0.500 | -0.34 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 56, 8 | 0 | 1.097 ns, 0.5000 fF | 0.552 | 0.355 | -0.197 | 0.500 | -0.39 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 56, 8 | 8 | 1.500 ns, 0.5000 fF | 33.623 | 30.254 | -3.370 | 0.500 | -6.74 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.205 | 0.801 | -0.405 | 0.506 | -0.80 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.518 | 1.042 | -0.475 | 0.637 | -0.75 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.235 | 0.736 | -0.499 | 0.518 | -0.96 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 56, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.328 | 0.801 | -0.527 | 0.557 | -0.95 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 56, 8 | 1 | 1.500 ns, 0.5000 fF | 1.239 | 0.700 | -0.539 | 0.520 | -1.04 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 56, 8 | 0 | 1.500 ns, 0.5000 fF | 1.265 | 0.924 | -0.341 | 0.531 | -0.64 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 56, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.401 | 0.250 | -0.151 | 0.500 | -0.30 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 56, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.403 | 0.223 | -0.181 | 0.500 | -0.36 |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 40, 56, 8 | 8 | 0.01000 ns, 0.5000 fF | 13.582 | 10.877 | -2.705 | 0.500 | -5.41 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 81, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 17.326 | -67.989 | -85.315 | 0.500 | -170.63 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 81, 90, 9 | 9 | 0.2291 ns, 0.5000 fF | 59.773 | 45.880 | -13.893 | 0.598 | -23.24 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 81, 90, 9 | 8 | 0.4286 ns, 0.5000 fF | 52.038 | 46.535 | -5.503 | 0.520 | -10.57 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 81, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 0.970 | 0.580 | -0.391 | 0.500 | -0.78 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 81, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 1.238 | 0.722 | -0.515 | 0.519 | -0.99 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 81, 90, 9 | 0 | 0.4286 ns, 0.5000 fF | 5.579 | 8.346 | +2.767 | 4.031 | +0.69 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 81, 90, 9 | 0 | 0.2291 ns, 0.5000 fF | 2.128 | 3.507 | +1.379 | 1.537 | +0.90 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 81, 90, 9 | 3 | 0.4286 ns, 0.5000 fF | 1.400 | 0.288 | -1.112 | 0.587 | -1.89 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 81, 90, 9 | 1 | 0.4286 ns, 0.5000 fF | 1.798 | 0.504 | -1.294 | 0.754 | -1.72 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 81, 90, 9 | 4 | 0.8018 ns, 0.5000 fF | 2.982 | 0.404 | -2.577 | 1.251 | -2.06 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 81, 90, 9 | 3 | 1.097 ns, 0.5000 fF | 5.667 | 1.327 | -4.339 | 2.377 | -1.83 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 81, 90, 9 | 7 | 0.4286 ns, 0.5000 fF | 56.107 | 51.176 | -4.930 | 0.561 | -8.79 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 87.269 | 61.652 | -25.616 | 0.873 | -29.35 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 138.164 | 5.206 | -132.958 | 1.382 | -96.23 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 42.017 | 35.392 | -6.625 | 0.500 | -13.25 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 3.411 | 2.201 | -1.209 | 1.430 | -0.85 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 35, 56, 7 | 0 | 0.03500 ns, 0.5000 fF | 3.535 | 2.161 | -1.375 | 1.483 | -0.93 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 1.938 | 1.174 | -0.764 | 0.813 | -0.94 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 35, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.882 | 0.959 | -0.923 | 0.789 | -1.17 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 35, 56, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.439 | 0.173 | -0.265 | 0.500 | -0.53 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 35, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 1.058 | 1.503 | +0.446 | 0.764 | +0.58 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 35, 56, 7 | 0 | 0.4286 ns, 0.5000 fF | 0.183 | 0.262 | +0.079 | 0.500 | +0.16 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 35, 56, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.286 | 0.405 | +0.119 | 0.500 | +0.24 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 39.399 | 34.555 | -4.845 | 0.500 | -9.69 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 105.075 | -18.757 | -123.831 | 1.051 | -117.85 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 98.068 | 69.614 | -28.455 | 0.981 | -29.02 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 35, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 14.431 | 10.804 | -3.626 | 0.500 | -7.25 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 3.297 | 1.974 | -1.323 | 1.383 | -0.96 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 2.663 | 1.650 | -1.013 | 1.117 | -0.91 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 35, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 2.344 | 1.331 | -1.013 | 0.983 | -1.03 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 2.761 | 1.611 | -1.150 | 1.158 | -0.99 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 35, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 0.330 | 0.128 | -0.201 | 0.500 | -0.40 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 35, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 0.315 | 0.158 | -0.157 | 0.500 | -0.31 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 35, 56, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.243 | 0.176 | -0.067 | 0.500 | -0.13 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 35, 56, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.257 | 0.162 | -0.096 | 0.500 | -0.19 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 16.538 | 13.392 | -3.146 | 0.500 | -6.29 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 40, 70, 8 | 8 | 0.01000 ns, 0.5000 fF | 135.048 | 90.553 | -44.496 | 1.350 | -32.95 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 92.028 | -39.450 | -131.478 | 0.920 | -142.87 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 51.628 | 42.184 | -9.444 | 0.516 | -18.29 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.788 | 2.787 | -2.001 | 2.008 | -1.00 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.275 | 2.641 | -1.634 | 1.793 | -0.91 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.373 | 0.848 | -0.525 | 0.576 | -0.91 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 70, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.027 | 1.087 | -0.940 | 0.850 | -1.11 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 70, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.728 | 1.245 | +0.518 | 0.526 | +0.99 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 70, 8 | 1 | 0.8018 ns, 0.5000 fF | 0.622 | 1.137 | +0.515 | 0.500 | +1.03 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 70, 8 | 0 | 1.097 ns, 0.5000 fF | 0.372 | 0.485 | +0.113 | 0.500 | +0.23 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 70, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.272 | 0.147 | -0.125 | 0.500 | -0.25 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 39.913 | 35.618 | -4.295 | 0.500 | -8.59 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 40, 70, 8 | 8 | 0.01000 ns, 0.5000 fF | 144.575 | 98.112 | -46.462 | 1.446 | -32.14 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 118.535 | -16.278 | -134.813 | 1.185 | -113.73 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 43.650 | 35.641 | -8.010 | 0.500 | -16.02 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.498 | 2.640 | -1.858 | 1.887 | -0.99 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.426 | 2.669 | -1.757 | 1.856 | -0.95 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.845 | 1.092 | -0.753 | 0.774 | -0.97 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 70, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.204 | 1.227 | -0.977 | 0.924 | -1.06 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 70, 8 | 2 | 1.097 ns, 0.5000 fF | 0.620 | 1.271 | +0.651 | 0.500 | +1.30 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 70, 8 | 2 | 1.097 ns, 0.5000 fF | 0.447 | 1.293 | +0.846 | 0.500 | +1.69 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 70, 8 | 0 | 1.500 ns, 0.5000 fF | 0.462 | 0.603 | +0.141 | 0.500 | +0.28 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 70, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.263 | 0.161 | -0.101 | 0.500 | -0.20 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 36.807 | 33.059 | -3.749 | 0.500 | -7.50 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 30, 42, 6 | 6 | 0.01000 ns, 0.5000 fF | 208.110 | 144.690 | -63.420 | 2.081 | -30.47 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 248.841 | 85.640 | -163.201 | 2.488 | -65.58 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 30, 42, 6 | 6 | 0.1225 ns, 0.5000 fF | 35.040 | 26.217 | -8.822 | 0.500 | -17.64 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 30, 42, 6 | 0 | 0.03500 ns, 0.5000 fF | 8.755 | 5.592 | -3.163 | 3.672 | -0.86 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 30, 42, 6 | 0 | 0.1225 ns, 0.5000 fF | 10.217 | 6.356 | -3.862 | 4.285 | -0.90 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 2.946 | 1.587 | -1.359 | 1.235 | -1.10 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 2.798 | 1.486 | -1.312 | 1.174 | -1.12 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 30, 42, 6 | 5 | 0.4286 ns, 0.5000 fF | 1.136 | 0.576 | -0.560 | 0.500 | -1.12 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 30, 42, 6 | 5 | 0.4286 ns, 0.5000 fF | 1.395 | 0.637 | -0.758 | 0.585 | -1.30 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 30, 42, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.378 | 0.174 | -0.204 | 0.500 | -0.41 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 0.470 | 0.255 | -0.214 | 0.500 | -0.43 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 42.392 | 37.220 | -5.172 | 0.500 | -10.34 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 283.017 | 110.616 | -172.401 | 2.830 | -60.92 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 200.900 | 46.657 | -154.243 | 2.009 | -76.78 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 30, 42, 6 | 6 | 0.4286 ns, 0.5000 fF | 35.276 | 26.294 | -8.982 | 0.500 | -17.96 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 30, 42, 6 | 0 | 0.03500 ns, 0.5000 fF | 8.891 | 5.631 | -3.260 | 3.729 | -0.87 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 9.548 | 6.101 | -3.447 | 4.005 | -0.86 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 2.898 | 1.688 | -1.210 | 1.216 | -1.00 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 3.384 | 1.818 | -1.565 | 1.419 | -1.10 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 1.255 | 0.671 | -0.584 | 0.526 | -1.11 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 30, 42, 6 | 6 | 0.4286 ns, 0.5000 fF | 1.580 | 0.788 | -0.792 | 0.663 | -1.20 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 30, 42, 6 | 0 | 1.500 ns, 0.5000 fF | 0.477 | 0.263 | -0.213 | 0.500 | -0.43 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 0.477 | 0.252 | -0.225 | 0.500 | -0.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 30, 42, 6 | 6 | 0.03500 ns, 0.5000 fF | 20.728 | 15.914 | -4.814 | 0.500 | -9.63 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 80, 100, 10 | 10 | 0.01000 ns, 0.5000 fF | 73.609 | 51.992 | -21.617 | 0.736 | -29.37 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 103.093 | -22.023 | -125.116 | 1.031 | -121.36 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 44.256 | 35.645 | -8.611 | 0.500 | -17.22 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 2.196 | 1.337 | -0.859 | 0.921 | -0.93 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 2.785 | 1.716 | -1.069 | 1.168 | -0.91 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 1.349 | 0.839 | -0.510 | 0.566 | -0.90 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 80, 100, 10 | 1 | 0.01000 ns, 0.5000 fF | 1.668 | 0.926 | -0.742 | 0.699 | -1.06 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 80, 100, 10 | 0 | 0.5862 ns, 0.5000 fF | 0.511 | 0.768 | +0.256 | 0.500 | +0.51 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 80, 100, 10 | 1 | 0.8018 ns, 0.5000 fF | 0.583 | 1.124 | +0.541 | 0.500 | +1.08 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 80, 100, 10 | 0 | 0.1225 ns, 0.5000 fF | 0.443 | 0.334 | -0.109 | 0.500 | -0.22 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 80, 100, 10 | 0 | 1.500 ns, 0.5000 fF | 0.841 | 0.480 | -0.361 | 0.500 | -0.72 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 80, 100, 10 | 10 | 0.03500 ns, 0.5000 fF | 32.715 | 26.963 | -5.752 | 0.500 | -11.50 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 6.311 | -100.045 | -106.355 | 0.500 | -212.71 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 80, 100, 10 | 10 | 0.2291 ns, 0.5000 fF | 114.986 | 93.420 | -21.566 | 1.150 | -18.76 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 80, 100, 10 | 10 | 0.4286 ns, 0.5000 fF | 55.150 | 48.911 | -6.239 | 0.552 | -11.31 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 0.509 | 0.294 | -0.215 | 0.500 | -0.43 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 0.614 | 0.350 | -0.263 | 0.500 | -0.53 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 80, 100, 10 | 0 | 0.4286 ns, 0.5000 fF | 5.292 | 4.332 | -0.961 | 2.220 | -0.43 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 80, 100, 10 | 0 | 0.2291 ns, 0.5000 fF | 2.750 | 2.376 | -0.374 | 1.153 | -0.32 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 80, 100, 10 | 2 | 1.097 ns, 0.5000 fF | 1.181 | 0.618 | -0.563 | 0.500 | -1.13 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 80, 100, 10 | 2 | 1.097 ns, 0.5000 fF | 1.399 | 0.752 | -0.647 | 0.587 | -1.10 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 80, 100, 10 | 3 | 0.4286 ns, 0.5000 fF | 0.322 | 1.276 | +0.955 | 0.500 | +1.91 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 80, 100, 10 | 3 | 0.5862 ns, 0.5000 fF | 0.681 | 1.992 | +1.311 | 0.500 | +2.62 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 80, 100, 10 | 10 | 0.01000 ns, 0.5000 fF | 32.858 | 27.203 | -5.655 | 0.500 | -11.31 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 81, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 17.326 | -67.989 | -85.316 | 0.500 | -170.63 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 81, 90, 9 | 9 | 0.2291 ns, 0.5000 fF | 59.774 | 45.880 | -13.893 | 0.598 | -23.24 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 81, 90, 9 | 8 | 0.4286 ns, 0.5000 fF | 52.039 | 46.535 | -5.504 | 0.520 | -10.58 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 81, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 1.154 | 0.703 | -0.450 | 0.500 | -0.90 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 81, 90, 9 | 1 | 0.01000 ns, 0.5000 fF | 1.253 | 0.714 | -0.539 | 0.526 | -1.03 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 81, 90, 9 | 0 | 0.4286 ns, 0.5000 fF | 5.694 | 8.302 | +2.608 | 4.113 | +0.63 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 81, 90, 9 | 0 | 0.2291 ns, 0.5000 fF | 2.581 | 4.293 | +1.712 | 1.865 | +0.92 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 81, 90, 9 | 3 | 0.4286 ns, 0.5000 fF | 1.692 | 0.287 | -1.405 | 0.710 | -1.98 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 81, 90, 9 | 1 | 0.4286 ns, 0.5000 fF | 1.691 | 0.661 | -1.030 | 0.709 | -1.45 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 81, 90, 9 | 4 | 0.8018 ns, 0.5000 fF | 3.544 | 0.494 | -3.050 | 1.487 | -2.05 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 81, 90, 9 | 3 | 1.097 ns, 0.5000 fF | 5.835 | 1.651 | -4.184 | 2.447 | -1.71 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 81, 90, 9 | 7 | 0.4286 ns, 0.5000 fF | 56.107 | 51.179 | -4.928 | 0.561 | -8.78 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 87.268 | 61.703 | -25.565 | 0.873 | -29.29 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 138.158 | 5.367 | -132.791 | 1.382 | -96.12 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 42.015 | 35.386 | -6.629 | 0.500 | -13.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 35, 56, 7 | 0 | 0.03500 ns, 0.5000 fF | 3.247 | 2.027 | -1.220 | 1.362 | -0.90 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 3.774 | 2.301 | -1.474 | 1.583 | -0.93 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 35, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 2.552 | 1.446 | -1.106 | 1.070 | -1.03 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 35, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.196 | 1.683 | -1.514 | 1.341 | -1.13 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 35, 56, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.878 | 1.141 | +0.263 | 0.635 | +0.41 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 35, 56, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.221 | -0.319 | 0.500 | -0.64 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 35, 56, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.399 | 0.513 | +0.114 | 0.500 | +0.23 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 35, 56, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.426 | 0.236 | -0.191 | 0.500 | -0.38 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 39.396 | 34.150 | -5.246 | 0.500 | -10.49 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 35, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 105.074 | -18.698 | -123.772 | 1.051 | -117.79 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 97.904 | 69.439 | -28.465 | 0.979 | -29.07 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 35, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 14.431 | 10.834 | -3.597 | 0.500 | -7.19 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 2.728 | 1.720 | -1.008 | 1.144 | -0.88 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 35, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 3.526 | 2.118 | -1.409 | 1.479 | -0.95 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 35, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.436 | 1.976 | -1.460 | 1.441 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 35, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 4.431 | 2.500 | -1.931 | 1.859 | -1.04 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 35, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.110 | -0.165 | 0.500 | -0.33 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 35, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.157 | -0.203 | 0.500 | -0.41 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 35, 56, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.295 | 0.198 | -0.097 | 0.500 | -0.19 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 35, 56, 7 | 0 | 0.2291 ns, 0.5000 fF | 0.406 | 0.227 | -0.178 | 0.500 | -0.36 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 35, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 16.539 | 13.138 | -3.400 | 0.500 | -6.80 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 40, 70, 8 | 8 | 0.01000 ns, 0.5000 fF | 135.043 | 90.648 | -44.394 | 1.350 | -32.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 92.027 | -39.268 | -131.295 | 0.920 | -142.67 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 51.625 | 42.199 | -9.427 | 0.516 | -18.26 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 70, 8 | 0 | 0.03500 ns, 0.5000 fF | 4.586 | 2.708 | -1.878 | 1.924 | -0.98 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 70, 8 | 0 | 0.1225 ns, 0.5000 fF | 4.292 | 2.554 | -1.738 | 1.800 | -0.97 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.866 | 1.125 | -0.742 | 0.783 | -0.95 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 70, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.942 | 1.100 | -0.842 | 0.815 | -1.03 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 70, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.712 | 1.112 | +0.400 | 0.514 | +0.78 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 70, 8 | 2 | 0.8018 ns, 0.5000 fF | 0.584 | 1.182 | +0.598 | 0.500 | +1.20 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 70, 8 | 0 | 1.500 ns, 0.5000 fF | 0.746 | 0.864 | +0.117 | 0.539 | +0.22 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 70, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.290 | 0.170 | -0.120 | 0.500 | -0.24 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 39.918 | 35.224 | -4.694 | 0.500 | -9.39 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 40, 70, 8 | 8 | 0.01000 ns, 0.5000 fF | 144.571 | 98.204 | -46.368 | 1.446 | -32.07 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 118.547 | -16.123 | -134.670 | 1.185 | -113.60 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 43.649 | 35.665 | -7.984 | 0.500 | -15.97 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.549 | 2.712 | -1.837 | 1.908 | -0.96 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.118 | 2.521 | -1.597 | 1.727 | -0.92 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 70, 8 | 0 | 0.01000 ns, 0.5000 fF | 2.225 | 1.296 | -0.929 | 0.933 | -1.00 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 70, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.683 | 1.536 | -1.147 | 1.125 | -1.02 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 70, 8 | 1 | 0.8018 ns, 0.5000 fF | 0.450 | 1.194 | +0.744 | 0.500 | +1.49 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 70, 8 | 2 | 1.097 ns, 0.5000 fF | 0.498 | 1.250 | +0.753 | 0.500 | +1.51 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 70, 8 | 0 | 1.500 ns, 0.5000 fF | 0.596 | 0.758 | +0.162 | 0.500 | +0.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 70, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.217 | -0.158 | 0.500 | -0.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 40, 70, 8 | 8 | 1.500 ns, 0.5000 fF | 36.806 | 32.668 | -4.137 | 0.500 | -8.27 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 30, 42, 6 | 6 | 0.01000 ns, 0.5000 fF | 208.107 | 144.851 | -63.256 | 2.081 | -30.40 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 248.846 | 85.793 | -163.053 | 2.488 | -65.52 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 30, 42, 6 | 6 | 0.1225 ns, 0.5000 fF | 35.040 | 26.259 | -8.782 | 0.500 | -17.56 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 8.270 | 5.294 | -2.976 | 3.469 | -0.86 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 30, 42, 6 | 0 | 0.1225 ns, 0.5000 fF | 9.029 | 5.581 | -3.448 | 3.787 | -0.91 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 2.912 | 1.574 | -1.338 | 1.221 | -1.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 3.158 | 1.624 | -1.534 | 1.325 | -1.16 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 30, 42, 6 | 3 | 0.01000 ns, 0.5000 fF | 1.156 | 0.649 | -0.507 | 0.500 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 30, 42, 6 | 5 | 0.8018 ns, 0.5000 fF | 1.551 | 0.719 | -0.832 | 0.650 | -1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 30, 42, 6 | 0 | 0.8018 ns, 0.5000 fF | 0.437 | 0.659 | +0.223 | 0.500 | +0.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 30, 42, 6 | 0 | 0.8018 ns, 0.5000 fF | 0.357 | 0.605 | +0.248 | 0.500 | +0.50 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 42.384 | 36.788 | -5.596 | 0.500 | -11.19 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 283.020 | 110.079 | -172.942 | 2.830 | -61.11 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 200.902 | 45.556 | -155.346 | 2.009 | -77.32 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 30, 42, 6 | 6 | 0.4286 ns, 0.5000 fF | 35.277 | 26.335 | -8.941 | 0.500 | -17.88 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 8.277 | 5.159 | -3.118 | 3.472 | -0.90 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 30, 42, 6 | 0 | 0.03500 ns, 0.5000 fF | 11.444 | 7.250 | -4.194 | 4.800 | -0.87 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 3.454 | 1.989 | -1.465 | 1.449 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 30, 42, 6 | 1 | 0.01000 ns, 0.5000 fF | 4.678 | 2.551 | -2.127 | 1.962 | -1.08 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 30, 42, 6 | 6 | 0.4286 ns, 0.5000 fF | 1.150 | 0.632 | -0.518 | 0.500 | -1.04 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 30, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 1.504 | 0.743 | -0.760 | 0.631 | -1.21 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 30, 42, 6 | 0 | 1.500 ns, 0.5000 fF | 0.475 | 0.283 | -0.192 | 0.500 | -0.38 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 30, 42, 6 | 0 | 0.01000 ns, 0.5000 fF | 0.492 | 0.261 | -0.231 | 0.500 | -0.46 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 30, 42, 6 | 6 | 0.1225 ns, 0.5000 fF | 20.727 | 15.625 | -5.102 | 0.500 | -10.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 80, 100, 10 | 10 | 0.01000 ns, 0.5000 fF | 73.606 | 52.040 | -21.566 | 0.736 | -29.30 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 103.099 | -21.919 | -125.018 | 1.031 | -121.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 44.254 | 35.689 | -8.564 | 0.500 | -17.13 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 2.952 | 1.832 | -1.121 | 1.238 | -0.91 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 2.733 | 1.690 | -1.042 | 1.146 | -0.91 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 1.730 | 1.035 | -0.696 | 0.726 | -0.96 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 1.975 | 1.157 | -0.817 | 0.828 | -0.99 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 80, 100, 10 | 0 | 0.5862 ns, 0.5000 fF | 0.700 | 0.983 | +0.283 | 0.506 | +0.56 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 80, 100, 10 | 1 | 0.8018 ns, 0.5000 fF | 0.601 | 1.137 | +0.536 | 0.500 | +1.07 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 80, 100, 10 | 0 | 1.097 ns, 0.5000 fF | 0.706 | 0.353 | -0.353 | 0.500 | -0.71 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 80, 100, 10 | 0 | 1.500 ns, 0.5000 fF | 0.803 | 0.447 | -0.356 | 0.500 | -0.71 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 80, 100, 10 | 10 | 0.03500 ns, 0.5000 fF | 32.715 | 26.617 | -6.098 | 0.500 | -12.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 80, 100, 10 | 10 | 1.500 ns, 0.5000 fF | 6.303 | -99.413 | -105.716 | 0.500 | -211.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 80, 100, 10 | 10 | 0.2291 ns, 0.5000 fF | 114.991 | 93.145 | -21.846 | 1.150 | -19.00 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 80, 100, 10 | 10 | 0.4286 ns, 0.5000 fF | 55.156 | 48.874 | -6.282 | 0.552 | -11.39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 0.603 | 0.350 | -0.253 | 0.500 | -0.51 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 0.691 | 0.397 | -0.294 | 0.500 | -0.59 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 80, 100, 10 | 0 | 1.097 ns, 0.5000 fF | 10.910 | 14.419 | +3.509 | 7.882 | +0.45 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 80, 100, 10 | 0 | 0.01000 ns, 0.5000 fF | 0.767 | 0.497 | -0.271 | 0.500 | -0.54 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 80, 100, 10 | 3 | 1.097 ns, 0.5000 fF | 1.333 | 0.629 | -0.704 | 0.559 | -1.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 80, 100, 10 | 2 | 0.8018 ns, 0.5000 fF | 1.113 | 0.486 | -0.628 | 0.500 | -1.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 80, 100, 10 | 3 | 0.4286 ns, 0.5000 fF | 0.364 | 1.378 | +1.014 | 0.500 | +2.03 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 80, 100, 10 | 2 | 0.5862 ns, 0.5000 fF | 0.714 | 1.948 | +1.235 | 0.516 | +2.40 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 80, 100, 10 | 10 | 0.01000 ns, 0.5000 fF | 32.858 | 26.844 | -6.014 | 0.500 | -12.03 |
 
 ![Changes of tt_ff in units of their bound](regression/tt_ff.svg)
 
-948 comparisons lie in 876 bins from -213 to 6 units, 370 of them past their bound.
+948 comparisons lie in 872 bins from -212 to 6 units, 373 of them past their bound.
 
 ## cells_reltol_1e-4
 
@@ -616,7 +616,7 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 
 | cell | arc | points | compared | past the bound | nominal | sigma | largest (units) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.00 (A to X fall delay, 0.01000 ns, 0.5000 fF) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X | 4 | 32 | 0 | 0 | 0 | +0.00 (A to X fall delay sigma, 0.01000 ns, 113.1 fF) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y | 4 | 32 | 0 | 0 | 0 | +0.00 (A to Y rise transition, 0.01000 ns, 0.5000 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.00 (A to X fall delay, 0.01000 ns, 0.5000 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 0 | 0 | 0 | +0.00 (A to X rise transition, 0.01000 ns, 0.5000 fF) |
@@ -653,18 +653,18 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 
 | cell | figure | point (slew, load) | baseline (ps) | candidate (ps) | change (ps) | bound (ps) | units | test |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 1.500 ns, 217.0 fF | 21.222 | 27.586 | +6.364 | 2.496 | +2.55 | Pitman-Morgan t = -346.8215, limit 2.6822, changed; F ratio 1.6897 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 0.01000 ns, 217.0 fF | 16.721 | 21.736 | +5.015 | 1.967 | +2.55 | Pitman-Morgan t = -272.2151, limit 2.6822, changed; F ratio 1.6898 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 0.01000 ns, 217.0 fF | 22.333 | 29.031 | +6.698 | 2.627 | +2.55 | Pitman-Morgan t = -262.3851, limit 2.6822, changed; F ratio 1.6898 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 1.500 ns, 217.0 fF | 19.737 | 25.659 | +5.922 | 2.324 | +2.55 | Pitman-Morgan t = -198.2734, limit 2.6822, changed; F ratio 1.6902 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 1.500 ns, 0.5000 fF | 30.007 | 38.761 | +8.754 | 3.443 | +2.54 | Pitman-Morgan t = -68.3979, limit 2.6822, changed; F ratio 1.6686 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 0.5000 fF | 59.300 | 77.555 | +18.254 | 7.179 | +2.54 | Pitman-Morgan t = -141.5208, limit 2.6822, changed; F ratio 1.7104 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 217.0 fF | 133.754 | 175.600 | +41.846 | 16.510 | +2.53 | Pitman-Morgan t = -84.9719, limit 2.6822, changed; F ratio 1.7236 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 0.01000 ns, 217.0 fF | 95.073 | 125.479 | +30.406 | 12.047 | +2.52 | Pitman-Morgan t = -62.8640, limit 2.6822, changed; F ratio 1.7419 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 0.01000 ns, 217.0 fF | 124.639 | 164.606 | +39.967 | 15.842 | +2.52 | Pitman-Morgan t = -61.5306, limit 2.6822, changed; F ratio 1.7441 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 217.0 fF | 108.506 | 144.555 | +36.049 | 14.390 | +2.51 | Pitman-Morgan t = -46.6107, limit 2.6822, changed; F ratio 1.7749 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 1.500 ns, 0.5000 fF | 5.319 | 7.030 | +1.711 | 0.685 | +2.50 | Pitman-Morgan t = -37.0179, limit 2.6822, changed; F ratio 1.7467 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 0.5000 fF | 3.483 | 4.576 | +1.093 | 0.500 | +2.19 | Pitman-Morgan t = -27.8558, limit 2.6822, changed; F ratio 1.7260 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 1.500 ns, 217.0 fF | 23.680 | 30.861 | +7.181 | 2.819 | +2.55 | Pitman-Morgan t = -229.4182, limit 2.6822, changed; F ratio 1.6984 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 0.01000 ns, 217.0 fF | 18.658 | 24.323 | +5.665 | 2.224 | +2.55 | Pitman-Morgan t = -190.5374, limit 2.6822, changed; F ratio 1.6994 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 0.01000 ns, 217.0 fF | 24.918 | 32.484 | +7.566 | 2.971 | +2.55 | Pitman-Morgan t = -185.0937, limit 2.6822, changed; F ratio 1.6995 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 1.500 ns, 217.0 fF | 22.067 | 28.795 | +6.728 | 2.644 | +2.54 | Pitman-Morgan t = -142.7694, limit 2.6822, changed; F ratio 1.7028 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 0.5000 fF | 64.742 | 84.705 | +19.963 | 7.853 | +2.54 | Pitman-Morgan t = -134.7452, limit 2.6822, changed; F ratio 1.7118 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise delay sigma | 1.500 ns, 0.5000 fF | 33.329 | 43.020 | +9.690 | 3.812 | +2.54 | Pitman-Morgan t = -64.5586, limit 2.6822, changed; F ratio 1.6660 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 217.0 fF | 145.423 | 191.167 | +45.744 | 18.061 | +2.53 | Pitman-Morgan t = -80.7927, limit 2.6822, changed; F ratio 1.7281 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 0.01000 ns, 217.0 fF | 103.489 | 136.859 | +33.370 | 13.236 | +2.52 | Pitman-Morgan t = -60.3692, limit 2.6822, changed; F ratio 1.7489 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 0.01000 ns, 217.0 fF | 135.683 | 179.562 | +43.879 | 17.411 | +2.52 | Pitman-Morgan t = -59.2047, limit 2.6822, changed; F ratio 1.7514 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 217.0 fF | 118.356 | 158.188 | +39.832 | 15.924 | +2.50 | Pitman-Morgan t = -45.4168, limit 2.6822, changed; F ratio 1.7864 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition sigma | 1.500 ns, 0.5000 fF | 5.727 | 7.590 | +1.863 | 0.749 | +2.49 | Pitman-Morgan t = -34.0171, limit 2.6822, changed; F ratio 1.7565 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 0.5000 fF | 3.781 | 5.004 | +1.223 | 0.500 | +2.45 | Pitman-Morgan t = -25.8404, limit 2.6822, changed; F ratio 1.7516 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
 
 ![Changes of cells_mismatch_1.3 in units of their bound](regression/cells_mismatch_1.3.svg)
 
@@ -679,7 +679,7 @@ A devices case, expected reported: not gated (0 of 19 sizes drifted).
 | device sizes | 0 | 19 |
 | comparisons | 0 | 171 |
 
-The largest change in units of its bound is -0.60 (pfet_01v8_hvt W = 0.64 um L = 0.15 um, score).
+The largest change in units of its bound is -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score).
 
 The drift stage judged `build/devices/tt/gear/samples.csv` against `baselines/tt.json` (baseline corner tt), with tests paired (seeds 1 to 50, the baseline's own).
 
@@ -690,24 +690,24 @@ The drift stage judged `build/devices/tt/gear/samples.csv` against `baselines/tt
 | device size | verdict | score (units) | largest mean change (units) | largest sd change (units) |
 |---|---|---|---|---|
 | nfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.11 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8 W = 0.52 um L = 0.15 um | steady | -0.01 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.20 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.03 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | -0.19 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | +0.06 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.42 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.38 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.37 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.79 um L = 0.15 um | steady | +0.01 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.20 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | +0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.13 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.60 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.51 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | +0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
-| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.38 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8 W = 0.52 um L = 0.15 um | steady | +0.06 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8 W = 0.65 um L = 0.15 um | steady | -0.06 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.42 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.52 um L = 0.15 um | steady | +0.05 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| nfet_01v8_lvt W = 0.65 um L = 0.15 um | steady | -0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.42 um L = 0.15 um | steady | +0.19 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.55 um L = 0.15 um | steady | -0.12 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.64 um L = 0.15 um | steady | +0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.79 um L = 0.15 um | steady | -0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 0.84 um L = 0.15 um | steady | +0.33 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8 W = 1 um L = 0.15 um | steady | -0.56 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.42 um L = 0.15 um | steady | -0.18 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.55 um L = 0.15 um | steady | -0.15 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.64 um L = 0.15 um | steady | -0.23 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.79 um L = 0.15 um | steady | -0.35 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 0.84 um L = 0.15 um | steady | -0.16 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| pfet_01v8_hvt W = 1 um L = 0.15 um | steady | -0.29 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
+| special_nfet_01v8 W = 0.36 um L = 0.15 um | steady | -0.42 (score) | +0.00 (mean vt_mv) | +0.00 (sd vt_mv) |
 
 No test of any size is past its bound.
 
@@ -767,7 +767,7 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.07 (A to X fall delay, 0.01000 ns, 113.1 fF) |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y | 4 | 32 | 0 | 0 | 0 | -0.07 (A to Y fall delay sigma, 0.01000 ns, 217.0 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.08 (A to X fall delay, 0.01000 ns, 142.2 fF) |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.04 (A to X rise delay, 0.01000 ns, 142.3 fF) |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.04 (A to X fall delay sigma, 0.01000 ns, 142.3 fF) |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q | 4 | 32 | 0 | 0 | 0 | -0.05 (D to Q fall delay, 0.01000 ns, 142.2 fF) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.10 (A to X fall delay, 0.01000 ns, 70.36 fF) |
 
@@ -784,7 +784,7 @@ A cells case, expected reported: not gated (6 of 6 cells past a bound).
 | counted | past the bound | compared |
 |---|---|---|
 | cells | 6 | 6 |
-| comparisons | 137 | 192 |
+| comparisons | 135 | 192 |
 
 The largest change in units of its bound is -43.88 (sky130_fd_sc_hd__lpflow_clkbufkapwr_1, A to X rise delay, 1.500 ns, 0.5000 fF).
 
@@ -797,14 +797,14 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 
 | cell | arc | points | compared | past the bound | nominal | sigma | largest (units) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X | 4 | 32 | 21 | 16 | 5 | -43.88 (A to X rise delay, 1.500 ns, 0.5000 fF) |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y | 4 | 32 | 24 | 15 | 9 | -10.77 (A to Y rise transition, 0.01000 ns, 217.0 fF) |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X | 4 | 32 | 23 | 16 | 7 | -43.88 (A to X rise delay, 1.500 ns, 0.5000 fF) |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y | 4 | 32 | 23 | 15 | 8 | -10.77 (A to Y rise transition, 0.01000 ns, 217.0 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X | 4 | 32 | 22 | 16 | 6 | -12.76 (A to X fall transition, 0.01000 ns, 142.2 fF) |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 25 | 16 | 9 | -12.77 (A to X fall transition, 0.01000 ns, 142.3 fF) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q | 4 | 32 | 21 | 15 | 6 | -12.74 (D to Q fall transition, 0.01000 ns, 142.2 fF) |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X | 4 | 32 | 24 | 16 | 8 | -12.79 (A to X fall transition, 0.01000 ns, 70.36 fF) |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 22 | 16 | 6 | -12.77 (A to X fall transition, 0.01000 ns, 142.3 fF) |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q | 4 | 32 | 20 | 15 | 5 | -12.74 (D to Q fall transition, 0.01000 ns, 142.2 fF) |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X | 4 | 32 | 25 | 16 | 9 | -12.79 (A to X fall transition, 0.01000 ns, 70.36 fF) |
 
-The 25 largest of the 137 figures past their bound are listed, and the histogram counts every one.
+The 25 largest of the 135 figures past their bound are listed, and the histogram counts every one.
 
 | cell | figure | point (slew, load) | baseline (ps) | candidate (ps) | change (ps) | bound (ps) | units | test |
 |---|---|---|---|---|---|---|---|---|
@@ -828,7 +828,7 @@ The 25 largest of the 137 figures past their bound are listed, and the histogram
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q rise transition | 1.500 ns, 142.2 fF | 1499.991 | 1324.003 | -175.988 | 15.000 | -11.73 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X rise delay | 1.500 ns, 113.1 fF | 1125.029 | 996.345 | -128.684 | 11.250 | -11.44 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X fall delay | 0.01000 ns, 142.2 fF | 561.623 | 499.069 | -62.553 | 5.616 | -11.14 | 1% or 0.5 ps |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition | 0.01000 ns, 217.0 fF | 1352.553 | 1206.871 | -145.682 | 13.526 | -10.77 | 1% or 0.5 ps |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y rise transition | 0.01000 ns, 217.0 fF | 1352.553 | 1206.870 | -145.683 | 13.526 | -10.77 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X fall delay | 0.01000 ns, 142.3 fF | 637.488 | 570.029 | -67.459 | 6.375 | -10.58 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X fall delay | 0.01000 ns, 70.36 fF | 312.880 | 279.986 | -32.894 | 3.129 | -10.51 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X rise transition | 0.01000 ns, 70.36 fF | 1484.428 | 1330.336 | -154.092 | 14.844 | -10.38 | 1% or 0.5 ps |
@@ -836,7 +836,7 @@ The 25 largest of the 137 figures past their bound are listed, and the histogram
 
 ![Changes of cells_ngspice_models in units of their bound](regression/cells_ngspice_models.svg)
 
-192 comparisons lie in 192 bins from -44 to 4 units, 137 of them past their bound.
+192 comparisons lie in 192 bins from -44 to 4 units, 135 of them past their bound.
 
 ## cells_nshort48_vth0_plus3mV
 
@@ -872,11 +872,11 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X rise delay | 1.500 ns, 0.5000 fF | 92.029 | 95.981 | +3.953 | 0.920 | +4.29 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X rise delay | 1.500 ns, 0.5000 fF | 103.099 | 106.948 | +3.849 | 1.031 | +3.73 | 1% or 0.5 ps |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X rise delay | 1.500 ns, 0.5000 fF | 137.631 | 141.730 | +4.099 | 1.376 | +2.98 | 1% or 0.5 ps |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 217.0 fF | 108.506 | 109.730 | +1.224 | 0.500 | +2.45 | Pitman-Morgan t = -1210.8832, limit 2.6822, changed; F ratio 1.0227 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 0.01000 ns, 217.0 fF | 124.639 | 125.643 | +1.004 | 0.500 | +2.01 | Pitman-Morgan t = -181.5584, limit 2.6822, changed; F ratio 1.0162 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 1.500 ns, 217.0 fF | 118.356 | 119.693 | +1.336 | 0.500 | +2.67 | Pitman-Morgan t = -1294.8230, limit 2.6822, changed; F ratio 1.0227 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall transition sigma | 0.01000 ns, 217.0 fF | 135.683 | 136.778 | +1.095 | 0.500 | +2.19 | Pitman-Morgan t = -171.9068, limit 2.6822, changed; F ratio 1.0162 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q rise delay | 1.500 ns, 0.5000 fF | 248.498 | 252.627 | +4.129 | 2.485 | +1.66 | 1% or 0.5 ps |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 217.0 fF | 133.754 | 134.508 | +0.754 | 0.500 | +1.51 | Pitman-Morgan t = -118.2082, limit 2.6822, changed; F ratio 1.0113 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 0.01000 ns, 217.0 fF | 95.073 | 95.822 | +0.749 | 0.500 | +1.50 | Pitman-Morgan t = -183.9039, limit 2.6822, changed; F ratio 1.0158 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 1.500 ns, 217.0 fF | 145.423 | 146.246 | +0.822 | 0.500 | +1.64 | Pitman-Morgan t = -110.2206, limit 2.6822, changed; F ratio 1.0113 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y fall delay sigma | 0.01000 ns, 217.0 fF | 103.489 | 104.306 | +0.817 | 0.500 | +1.63 | Pitman-Morgan t = -173.7345, limit 2.6822, changed; F ratio 1.0158 in [0.4733, 2.1130], unchanged by the F interval on the same samples |
 
 Each nominal delay is set beside a hand estimate of its change for a threshold shift of 3.000 mV on a first-stage device, at the baseline's supply of 1.8 V. The drive term is 1.3 x dV / (supply - 0.45 V) x delay, and the trip-point term is dV x full input ramp / supply, with the full ramp of slew x derate over the share of the swing between the slew thresholds. The estimate is the larger of the two and gives the size of the change, because its sign depends on which edge the shifted device drives.
 
