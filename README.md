@@ -2,7 +2,7 @@
 
 IGRAV is a regression bench for device variation and LVF sigma on the sky130 lpflow isolation and keep-alive cells. It drives ngspice 45 through the libngspice shared library from a Rust program (`igrav`), loads the kit's model library once per session, and runs a mismatch Monte Carlo with fixed seeds. For each cell it measures delay and transition over a grid of input slews and output loads, then writes Liberty with NLDM tables from the nominal sample and LVF sigma tables (`ocv_sigma_*`, early and late) from the spread of the samples. The header, thresholds and structure of the library follow the kit's own Liberty for the corner, and every number in the tables comes from IGRAV's own ngspice runs.
 
-IGRAV characterises six cells at three corners of the kit's hd library: tt (tt_025C_1v80), ss (ss_100C_1v60) and ff (ff_n40C_1v95). Each corner's deck loads that section of the model library at the temperature and supply of the kit's Liberty for the corner, and each corner gets its own merged library under that file's header. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter.
+IGRAV characterises six cells at three corners of the kit's hd library: tt (tt_025C_1v80), ss (ss_100C_1v60) and ff (ff_n40C_1v95). Each corner's deck loads that section of the model library at the temperature and supply of the kit's Liberty for the corner, and each corner gets its own merged library under that file's header. The inverter clkinvkapwr_1 is not one of the specification's cells, and it is added because Yosys's ABC cannot map a design onto a library without an inverter. ABC does not map onto the written libraries yet, as `signoff/pending` states.
 
 | cell | function | arcs | output supply |
 |---|---|---|---|
@@ -17,7 +17,7 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 ## How a cell is characterised
 
-`igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once. Every ngspice session and every `ngspice -b` run of the project, the checks' own decks included, runs in the kit's compatibility mode, `set ngbehavior=hsa`, which the kit's spinit for libs.tech/combined sets and asks to be used as `.spiceinit`. ngspice takes the mode when it reads a deck, so a session sets it before it loads its deck, and an `ngspice -b` run reads it from a `.spiceinit` that the project writes into the run's folder. A run whose output does not say that ngspice read the deck in that mode fails. The mode changes which model card a width on the edge of two cards takes (`doc/devices.md`).
+`igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). That netlist carries no layout parasitics, so the kit's laid-out cells are slower, load their drivers more and leak more than the written tables say. It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once. Every ngspice session and every `ngspice -b` run of the project, the checks' own decks included, runs in the kit's compatibility mode, `set ngbehavior=hsa`, which the kit's spinit for libs.tech/combined sets and asks to be used as `.spiceinit`. ngspice takes the mode when it reads a deck, so a session sets it before it loads its deck, and an `ngspice -b` run reads it from a `.spiceinit` that the project writes into the run's folder. A run whose output does not say that ngspice read the deck in that mode fails. The mode changes which model card a width on the edge of two cards takes (`doc/devices.md`).
 
 The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
@@ -40,7 +40,7 @@ A closed latch has no defined DC state, so the latch is driven through its store
 
 The leakage and level are taken for the six reachable states, and `when` names the inputs and then Q. The two open states are DC points. A closed state is the end of a transient that opens the latch with D at the stored value, closes it, sets D and then holds every input for 1 s. The node between the closed input stage and its off pass transistor floats and reaches its level through leakage alone, in 0.1 to 0.3 s. This transient runs on Gear integration, because the trapezoidal rule leaves a ringing of about a microwatt in the supply power once the steps grow long, against about 8 pW of leakage. The power at the end must agree with the power halfway through the hold within 0.1%, and Q must sit at the rail of the stored value, or the state fails. SLEEP_B's rise capacitance is taken over the first opening, and its fall capacitance over the closing before the second opening, with that ramp at the capacitance slew.
 
-Setup and hold of D against the falling edge of SLEEP_B and the least high pulse of SLEEP_B are taken on the nominal sample alone, on the 3 x 3 axis of `[constraints] slews_ns` for SLEEP_B (the related pin) and for D (the constrained pin), with Q loaded by the grid's least load. Each is found by bisection between two stimuli that bracket it, for `bisection_steps` steps, and the last passing value is written, so it lies at most one resolution (the bracket over 4096, 0.14 ps to about 3 ps) on the safe side of the boundary. A bracket whose ends both pass or both fail stops the stage. Every transient starts with SLEEP_B high, so the latch is open and the operating point holds Q at D's first value.
+Setup and hold of D against the falling edge of SLEEP_B and the least high pulse of SLEEP_B are taken on the nominal sample alone, on the 3 x 3 axis of `[constraints] slews_ns` for SLEEP_B (the related pin) and for D (the constrained pin), with Q loaded by the grid's least load. Each is found by bisection between two stimuli that bracket it, for `bisection_steps` steps, and the last passing value is written, so at each point of the 3 x 3 grid it lies at most one resolution (the bracket over 4096, 0.14 ps to about 3 ps) on the safe side of the boundary. Between the grid points the interpolated setup and hold can lie on the unsafe side. A run of these criteria at tt that is not one of the project's checks found hold_falling of D falling with 0.0707 ns on both pins failing, because the hold there is nearly the one at 0.01 ns, which a bilinear table over 0.01 to 0.5 ns does not follow. A bracket whose ends both pass or both fail stops the stage. Every transient starts with SLEEP_B high, so the latch is open and the operating point holds Q at D's first value.
 
 | constraint | transient | passes when |
 |---|---|---|
@@ -305,7 +305,7 @@ The three corners, from `make all` with `IGRAV_JOBS=6` for commit "Run every ngs
 | ss | 6 in 731 s (latch 329 s), grids 6 x 5 to 8 x 8 | 24.0% | 39.8% | 0.62, isobufsrc_1 SLEEP to X fall slew between points, 78.06 ps against 80.55 ps | +0.93, isobufsrc_1 SLEEP to X late fall_transition |
 | ff | 6 in 1152 s (latch 507 s), grids 7 x 6 to 10 x 10 | 12.3% | 7.9% | 0.71, inputiso1p_1 A to X rise delay between points, 38.20 ps against 39.62 ps | +0.72, clkinvkapwr_1 A to Y early fall_transition |
 
-At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 31% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's netlists agree with the written tables at ss, so the gap lies between the models and the kit's characterisation, not in the bench. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
+At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 31% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's plain netlists agree with the written tables at ss. Runs of the kit's laid-out cells, which the project has not made, come much closer to the kit's ss tables, so much of the gap lies in the layout parasitics that the plain netlist lacks. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
 
 signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference. `make all` ran these checks on every cell at the three corners (136 cases, all passed), and `make test` runs them on the fresh cells of each corner.
 
