@@ -182,10 +182,13 @@ PDK_ROOT ?= /opt/pdk
 cell-baseline: $(foreach cell,$(CELLS),$(BUILD)/cells/tt/$(cell)/samples.csv) | $(IGRAV)
 	$(IGRAV) cell-baseline --corner tt --jobs $(JOBS)
 
-# Cell candidates at the baseline's points, each with its change
+# Cell candidates at the baseline's points, each with its change. The reltol candidate leaves out the
+# latch, whose runs took about 30% of its time, to keep CI within its budget.
+comma := ,
+space := $() $()
 CELL_CASES := tt_rerun reltol_1e-4 gear ngspice_models $(REVISION) mismatch_1.3
 cell_change_tt_rerun :=
-cell_change_reltol_1e-4 := --option reltol=1e-4
+cell_change_reltol_1e-4 := --option reltol=1e-4 --cells $(subst $(space),$(comma),$(filter-out sky130_fd_sc_hd__lpflow_inputisolatch_1,$(CELLS)))
 cell_change_gear := --option method=gear
 cell_change_ngspice_models := --model-library $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
 cell_change_$(REVISION) := --model-library $(BUILD)/revisions/$(REVISION)/libs.tech/combined/sky130.lib.spice

@@ -56,13 +56,13 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
-The lists are fixed in the configuration and never chosen by the commit. Every cell but the latch is fresh at tt, and each cell kind (buffer, inverter, isolation gate, latch) is fresh once at ss or ff. The latch is fresh at ss alone, because its constraint search runs about 230 s in one process at every corner, and the regression report's candidates needed that share of the budget.
+The lists are fixed in the configuration and never chosen by the commit. Every cell but the latch is fresh at tt, the buffer, the inverter and the latch are each fresh once at ss or ff, and the isolation gates are fresh at tt alone. The latch is fresh at ss alone, because its constraint search runs about 230 s in one process at every corner, and the regression report's candidates needed that share of the budget. inputiso0p_1 left the ff list, and the latch the reltol candidate, to keep CI within its budget.
 
 | corner | `library.fresh_cells` | `library.fresh_references` |
 |---|---|---|
 | tt | all but inputisolatch_1 | clkbufkapwr_1 |
 | ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 |
-| ff | clkbufkapwr_1, inputiso0p_1 | clkbufkapwr_1 |
+| ff | clkbufkapwr_1 | clkbufkapwr_1 |
 
 | digest | covers |
 |---|---|
@@ -130,7 +130,7 @@ A candidate runs the baseline's arcs and points with one change and writes the s
 | candidate | change |
 |---|---|
 | `tt_rerun` | none |
-| `reltol_1e-4` | `--option reltol=1e-4` |
+| `reltol_1e-4` | `--option reltol=1e-4`, on every cell but the latch |
 | `gear` | `--option method=gear` |
 | `ngspice_models` | `--model-library $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` |
 | `nshort48_vth0_plus3mV` | the model revision copy of `make drift` |
@@ -341,4 +341,4 @@ CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall ti
 | pytest, with the hand checks on the fresh cells of each corner | 304 |
 | `signoff run` at three corners with its five fault entries | 367 (fault entries 351) |
 
-The report's other candidates run in `make report` alone, on 7 workers in about 2 minutes each (`ngspice_models` longer, because each deck parses the other model directory for about 15 s). The mapping, timed paths, playback and path Monte Carlo are not built yet, and the plan puts them at about 6 core-minutes, which would take CI to about 55 minutes. The next candidates to leave the fixed lists are the inputiso0p_1 run at ff (211 s), since inputiso0p_1 is fresh at tt, and the reltol candidate's latch (about 30% of its time).
+The report's other candidates run in `make report` alone, on 7 workers in about 2 minutes each (`ngspice_models` longer, because each deck parses the other model directory for about 15 s). The mapping, timed paths, playback and path Monte Carlo are not built yet, and the plan puts them at about 6 core-minutes, which would take CI to about 55 minutes. Since that run the inputiso0p_1 run at ff (211 s there) and the reltol candidate's latch (about 30% of its time) have left CI.
