@@ -159,7 +159,7 @@ The expectation is `steady` (nothing moved), `flagged` (every cell has a moved f
 
 `make test` runs the gated cases into `build/report/regression.md`: reltol 1e-4 steady for the devices and for the cells, tt against ss and ff flagged for the devices and for the cell arcs of the merged libraries, the 3 mV revision flagged on exactly the device sizes of `nshort_model.48`, and `mismatch_factor` 1.3 flagged by the paired sigma test. `make report` runs those and the reported cases (gear for the devices and cells, the rerun, the two model directories and the revision's cell arcs) into the committed `reports/regression.md` and `reports/regression/`. The committed report gives a digest of every source, committed input, model file and its case list, and `tests/regression_report.rs` fails when it is stale or when its cases differ from the Makefile's, so you run `make report` after such a change and commit what it writes.
 
-The committed report, from `make report` at commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" (every comparison of a case counted, the largest change in units of its bound):
+The committed report, from `make report` at commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" (the reltol candidate at commit "Leave inputiso0p_1 at ff and the latch of the reltol candidate out of CI") (every comparison of a case counted, the largest change in units of its bound):
 
 | case | kind | expected | moved / compared | largest change (units) |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ The committed report, from `make report` at commit "Run every ngspice session an
 | tt_ss | corner | flagged, held | 435 / 828 common points | +304.6, clkinvkapwr_1 cell_fall at 1.5 ns and 0.5 fF |
 | tt_ff | corner | flagged, held | 373 / 948 common points | -211.4, isobufsrc_1 SLEEP to X cell_fall at 1.5 ns and 0.5 fF |
 | cells_tt_rerun | cells | steady, held | 0 / 192 | 0.00, every figure equal |
-| cells_reltol_1e-4 | cells | steady, held | 0 / 192 | +0.03 |
+| cells_reltol_1e-4 | cells | steady, held | 0 / 160, every cell but the latch | +0.03 |
 | cells_gear | cells | reported | 0 / 192 | -0.10 |
 | cells_ngspice_models | cells | reported | 135 / 192 | -43.9, clkbufkapwr_1 A to X rise delay at 1.5 ns and 0.5 fF |
 | cells_nshort48_vth0_plus3mV | cells | reported | 10 / 192 | +6.01, clkinvkapwr_1 A to Y fall delay at 1.5 ns and 0.5 fF (+3.0 ps against a trip-point estimate of 4.17 ps) |

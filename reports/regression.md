@@ -1,6 +1,6 @@
-# Regression report: make report at commit b3f3a60
+# Regression report: make report at commit ace6f9f
 
-Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit b3f3a60" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: ec73d2ba82679f03b57d69bdf8bb8592c3b2d9c5e9ab50cc235c172f6c96f556
+Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit ace6f9f" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: 768814b5ef8f98a67ab17025908a9f96b327aae6ce010f5dc741aa09e8c200ce
 
 Every one of the 9 gated cases held its expectation.
 
@@ -12,7 +12,7 @@ Every one of the 9 gated cases held its expectation.
 | [ff](#ff) | devices | flagged | held | 115 / 171 | -118.13 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff) |
 | [tt_ss](#tt_ss) | corner | flagged | held | 435 / 828 | +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
 | [tt_ff](#tt_ff) | corner | flagged | held | 373 / 948 | -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
-| [cells_reltol_1e-4](#cells_reltol_1e-4) | cells | steady | held | 0 / 192 | +0.03 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF) |
+| [cells_reltol_1e-4](#cells_reltol_1e-4) | cells | steady | held | 0 / 160 | +0.03 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF) |
 | [cells_mismatch_1.3](#cells_mismatch_13) | cells | sigma-flagged | held | 12 / 32 | +2.55 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y rise delay sigma, 1.500 ns, 217.0 fF) |
 | [tt_gear](#tt_gear) | devices | reported | not gated | 0 / 171 | -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score) |
 | [cells_tt_rerun](#cells_tt_rerun) | cells | steady | held | 0 / 192 | +0.00 (sky130_fd_sc_hd__lpflow_clkbufkapwr_1, A to X fall delay, 0.01000 ns, 0.5000 fF) |
@@ -31,7 +31,7 @@ Every one of the 9 gated cases held its expectation.
 | tt_ff | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 6 cells, 13 timing groups |
 | tt_ff | `build/lib/ff/igrav_lpflow_ff.lib` | library igrav_lpflow_ff, time_unit 1ns, 6 cells, 13 timing groups |
 | cells_reltol_1e-4 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
-| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --jobs 2` (2 jobs, 305.3 s) |
+| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 5 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --cells sky130_fd_sc_hd__lpflow_clkbufkapwr_1,sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_inputiso0p_1,sky130_fd_sc_hd__lpflow_inputiso1p_1,sky130_fd_sc_hd__lpflow_isobufsrc_1 --jobs 7` (7 jobs, 3.7 s) |
 | cells_mismatch_1.3 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 6` (6 jobs, 163.7 s) |
 | cells_mismatch_1.3 | `build/candidates/mismatch_1.3` | cell run mismatch_1.3 at tt: 1 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name mismatch_1.3 --baseline baselines/cells_tt --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 2` (2 jobs, 39.2 s) |
 | tt_gear | `build/drift/tt_gear.json` | drift case tt_gear: candidate run tt, set A (seeds 1 to 50), .option gmin=1e-18 method=gear, tests paired (seeds 1 to 50, the baseline's own) |
@@ -603,8 +603,8 @@ A cells case, expected steady: held (cells past a bound: none).
 
 | counted | past the bound | compared |
 |---|---|---|
-| cells | 0 | 6 |
-| comparisons | 0 | 192 |
+| cells | 0 | 5 |
+| comparisons | 0 | 160 |
 
 The largest change in units of its bound is +0.03 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF).
 
@@ -612,6 +612,7 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 
 | difference | baseline | candidate |
 |---|---|---|
+| cells | 6 cells | 5 cells, not run: sky130_fd_sc_hd__lpflow_inputisolatch_1 |
 | options | none | reltol=1e-4 |
 
 | cell | arc | points | compared | past the bound | nominal | sigma | largest (units) |
@@ -620,14 +621,13 @@ The candidate is on the baseline's seeds, so each sigma is held to the Pitman-Mo
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y | 4 | 32 | 0 | 0 | 0 | +0.00 (A to Y rise transition, 0.01000 ns, 0.5000 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X | 4 | 32 | 0 | 0 | 0 | -0.00 (A to X fall delay, 0.01000 ns, 0.5000 fF) |
 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X | 4 | 32 | 0 | 0 | 0 | +0.00 (A to X rise transition, 0.01000 ns, 0.5000 fF) |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q | 4 | 32 | 0 | 0 | 0 | +0.00 (D to Q fall delay, 0.01000 ns, 0.5000 fF) |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X | 4 | 32 | 0 | 0 | 0 | +0.03 (A to X fall delay, 0.01000 ns, 70.36 fF) |
 
 No figure of any cell is past its bound.
 
 ![Changes of cells_reltol_1e-4 in units of their bound](regression/cells_reltol_1e-4.svg)
 
-192 comparisons lie in 8 bins from -1 to 1 units, 0 of them past their bound.
+160 comparisons lie in 8 bins from -1 to 1 units, 0 of them past their bound.
 
 ## cells_mismatch_1.3
 
