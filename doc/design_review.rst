@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C35 are defects of the built bench, found in its runs and probes. Rows D1 to D5 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
+The plan (IGRAV architecture) was reviewed before design work by reviewers who had only the specification and the plan, and who reported only faults they could show with a failing case. Rows R1 to R13 are the findings of that review, each fixed in the plan. Rows I1 to I3 come from a second reading of the plan in which nothing was simulated. Rows C1 to C36 are defects of the built bench, found in its runs and probes. Rows D1 to D5 come from a second review of the plan before the latch and the other corners. A part that is not built yet names its row in ``signoff/pending``. Later work that changes the architecture is reviewed the same way and adds its rows here.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +267,11 @@ The plan (IGRAV architecture) was reviewed before design work by reviewers who h
      - Medium
      - Not mended; the README claims the safe side at grid points only.
      - None yet.
+   * - C36
+     - tt clkinvkapwr_1 A to Y early fall_transition sigma inside an inner interval is written 3.57 ps against 1.99 ps.
+     - High
+     - The grid grows where centre sigma misses its interpolation, and the check adds turn points.
+     - ``test_sigma_between.py``, the sigma check.
    * - D1
      - clkbufkapwr_1 A to X rise at 1.5 ns and 0.5 fF has a nominal delay of 63.1 ps and a late sigma of 58.1 ps. A window ending at the nominal edge plus 1.5 transitions (55 ps) loses about 8 of 50 samples, and voiding them stops the cell on every run with fixed seeds.
      - High

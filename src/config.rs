@@ -54,6 +54,10 @@ pub struct Grid {
     pub max_points: usize,
     pub refine_percent: f64,
     pub refine_ps: f64,
+    /// first Monte Carlo samples run at the cell centres
+    pub sigma_probe_samples: u32,
+    pub refine_sigma_percent: f64,
+    pub refine_sigma_ps: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]
@@ -304,6 +308,16 @@ impl Config {
                 grid.start_points
             );
         }
+        if grid.sigma_probe_samples < MIN_SAMPLES || grid.sigma_probe_samples > self.monte_carlo.samples {
+            bail!(
+                "grid.sigma_probe_samples = {}: the probes take the first samples of the Monte Carlo, so from {MIN_SAMPLES} to monte_carlo.samples = {}",
+                grid.sigma_probe_samples,
+                self.monte_carlo.samples
+            );
+        }
+        if !(grid.refine_sigma_percent > 0.0 && grid.refine_sigma_ps > 0.0) {
+            bail!("grid.refine_sigma_percent and grid.refine_sigma_ps must both be above 0");
+        }
         self.devices.check()?;
         self.constraints.check(grid)?;
         check_cell_names(&self.cells.names)?;
@@ -541,8 +555,19 @@ mod tests {
     }
 
     #[test]
+    fn sigma_probe_limits() {
+        assert_eq!(with("sigma_probe_samples", "4").unwrap().grid.sigma_probe_samples, 4);
+        assert_eq!(with("sigma_probe_samples", "50").unwrap().grid.sigma_probe_samples, 50);
+        assert!(error(with("sigma_probe_samples", "3")).contains("grid.sigma_probe_samples = 3"));
+        assert!(error(with("sigma_probe_samples", "51")).contains("grid.sigma_probe_samples = 51"));
+        assert!(error(with("refine_sigma_ps", "0.0")).contains("refine_sigma_ps"));
+        assert!(error(with("refine_sigma_percent", "-1.0")).contains("refine_sigma_percent"));
+    }
+
+    #[test]
     fn sample_count_limit() {
-        assert_eq!(with("monte_carlo.samples", "4").unwrap().monte_carlo.samples, 4);
+        let four = SHIPPED.replacen("samples = 50", "samples = 4", 1).replace("sigma_probe_samples = 16", "sigma_probe_samples = 4");
+        assert_eq!(Config::parse(&four).unwrap().monte_carlo.samples, 4);
         assert!(error(with("monte_carlo.samples", "3")).contains("monte_carlo.samples = 3"));
         assert!(error(with("monte_carlo.samples", "0")).contains("monte_carlo.samples = 0"));
     }

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 at the tt corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:d139db44f04c5bc48764cb71e65596c26ee49c4a852797427c33e1716f09dc94 */
+       inputs sha256:f1eb5da45cc3ecaa6245888502e6caa10ddd7faa1d51dcf30028333551145563 */
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
         area : 3.7536000000;
         cell_leakage_power : 0.0027907988;

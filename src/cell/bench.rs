@@ -1,6 +1,6 @@
 // Cell bench
 
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -11,6 +11,7 @@ use super::deck::{self, Preamble, Stimulus};
 use super::grid::{self, GridMiss, Rule};
 use super::measure::{self, Crossings, Direction, Directions, Edge, Thresholds};
 use super::schedule::{schedule, schedule_with_margins, Schedule, Spread, Stepping};
+use super::sigma_grid::{self, SigmaMiss, SigmaRule};
 use crate::config::Config;
 use crate::kit::header::Header;
 use crate::kit::liberty::{CellStructure, Timing};
@@ -18,6 +19,7 @@ use crate::kit::netlist::Subckt;
 use crate::kit::{models, Kit};
 use crate::ngspice::{Session, StepWindow, Vectors};
 use crate::samples::Row;
+use crate::workers::Outcome;
 
 const PICO: f64 = 1e-12;
 const FEMTO: f64 = 1e-15;
@@ -165,6 +167,47 @@ pub struct Summary {
     pub spreads: Vec<(String, [Spread; 2])>,
     /// the nominal sample on the step schedules, as every sample is run
     pub scheduled: Counters,
+    /// grid and misses of each round of the sigma refinement
+    pub sigma_rounds: Vec<SigmaRound>,
+    /// cell centres still outside the sigma bound when no axis can grow
+    pub sigma_misses: Vec<SigmaMiss>,
+}
+
+/// One round of the sigma refinement: the grid it compared, and what missed.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct SigmaRound {
+    pub slews: usize,
+    pub loads: usize,
+    pub drawn_points: usize,
+    pub probed_centres: usize,
+    pub misses: usize,
+    pub worst: Option<SigmaMiss>,
+}
+
+/// The Monte Carlo of the grid and of the sigma probes, summed over the rounds.
+#[derive(Debug, Clone, Default, Serialize, Deserialize)]
+pub struct Draws {
+    pub rows: Vec<Row>,
+    pub counters: Option<Counters>,
+    pub probe_counters: Option<Counters>,
+    pub reused: Vec<(String, Vec<(u32, u32)>)>,
+    pub peak_kib: Option<u64>,
+    pub seconds: f64,
+    pub probe_seconds: f64,
+}
+
+/// Runs the samples of a setup in worker processes, in the run folder of the given name.
+pub type DrawRunner<'r> = dyn FnMut(&Setup, &str) -> Result<Outcome<Row>> + 'r;
+
+fn add_counters(total: &mut Option<Counters>, counters: Option<Counters>, first: bool) {
+    *total = match (first, *total, counters) {
+        (true, _, found) => found,
+        (false, Some(mut sum), Some(found)) => {
+            sum.add(&found);
+            Some(sum)
+        }
+        _ => None,
+    };
 }
 
 /// Transients, time points, reruns and simulation time of one pass.
@@ -857,10 +900,74 @@ pub struct Nominal {
     pub setup: Setup,
     pub rows: Vec<Row>,
     pub summary: Summary,
+    /// the Monte Carlo at the grid points, empty for a nominal-only run
+    pub draws: Draws,
+}
+
+/// Every arc scheduled at one point, with its nominal sample on the schedule.
+#[allow(clippy::too_many_arguments)]
+fn scheduled_points(
+    bench: &mut Bench,
+    cell: &str,
+    arcs: &[Arc],
+    spreads: &[[Spread; 2]],
+    stimuli: &mut HashMap<(u64, u64), Vec<(Stimulus, [Edge; 2])>>,
+    slew: f64,
+    load: f64,
+) -> Result<Vec<Point>> {
+    if !stimuli.contains_key(&(slew.to_bits(), load.to_bits())) {
+        let mut per_arc = Vec::new();
+        for arc in arcs {
+            let found = bench
+                .nominal_point(arc, slew, load)
+                .with_context(|| format!("{cell} {} nominal at slew {slew:e} s, load {load:e} F", arc.name()))?;
+            per_arc.push(found);
+        }
+        stimuli.insert((slew.to_bits(), load.to_bits()), per_arc);
+    }
+    let mut points = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        let (stimulus, fine) = stimuli[&(slew.to_bits(), load.to_bits())][index];
+        let schedule = schedule(&stimulus, slew, &fine, arc.directions(), &spreads[index], &bench.thresholds, &bench.stepping)?;
+        let mut point = Point { arc: index, slew, load, stimulus, schedule, nominal: fine };
+        point.nominal = bench
+            .sample_edges(arc, &point)
+            .with_context(|| format!("{cell} {} nominal on its schedule at slew {slew:e} s, load {load:e} F", arc.name()))?;
+        points.push(point);
+    }
+    Ok(points)
+}
+
+/// Rows of the given samples in the order of the points, failing when one is missing.
+fn ordered_rows(rows: Vec<Row>, points: &[Point], arcs: &[Arc], samples: u32) -> Result<Vec<Row>> {
+    let mut by_point: HashMap<(u32, String, String, u64, u64), Vec<Row>> = HashMap::new();
+    for row in rows {
+        let (Some(slew), Some(load)) = (row.slew, row.load) else {
+            bail!("a sample row of {} from {} has no slew or load", row.pin, row.related_pin);
+        };
+        by_point.entry((row.sample, row.related_pin.clone(), row.pin.clone(), slew.to_bits(), load.to_bits())).or_default().push(row);
+    }
+    let mut ordered = Vec::new();
+    for sample in 1..=samples {
+        for point in points {
+            let arc = &arcs[point.arc];
+            let found = by_point
+                .remove(&(sample, arc.related_pin.clone(), arc.pin.clone(), point.slew.to_bits(), point.load.to_bits()))
+                .ok_or_else(|| anyhow!("sample {sample} of {} has no rows at slew {:e} s, load {:e} F", arc.name(), point.slew, point.load))?;
+            if found.len() != 4 {
+                bail!("sample {sample} of {} holds {} rows at slew {:e} s, load {:e} F, not 4", arc.name(), found.len(), point.slew, point.load);
+            }
+            ordered.extend(found);
+        }
+    }
+    if let Some((sample, related_pin, pin, slew, load)) = by_point.keys().next() {
+        bail!("sample {sample} of {related_pin} to {pin} has rows at slew {:e} s, load {:e} F, off the grid", f64::from_bits(*slew), f64::from_bits(*load));
+    }
+    Ok(ordered)
 }
 
 /// Nominal phase: truth table, leakage, arcs, maximum load, grid, capacitance.
-pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Path) -> Result<Nominal> {
+pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Path, mut runner: Option<&mut DrawRunner>) -> Result<Nominal> {
     let cell = facts.structure.name.clone();
     let session = Session::open()?;
     let parse = Instant::now();
@@ -954,19 +1061,131 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
 
     // schedule every point and take the nominal sample on the schedules
     let before = bench.counters;
-    let mut points = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        for &slew in &refinement.slews {
-            for &load in &refinement.loads {
-                let (stimulus, fine) = stimuli[&(slew.to_bits(), load.to_bits())][index];
-                let schedule = schedule(&stimulus, slew, &fine, arc.directions(), &spreads[index], &bench.thresholds, &bench.stepping)?;
-                let mut point = Point { arc: index, slew, load, stimulus, schedule, nominal: fine };
-                point.nominal = bench
-                    .sample_edges(arc, &point)
-                    .with_context(|| format!("{cell} {} nominal on its schedule at slew {slew:e} s, load {load:e} F", arc.name()))?;
-                points.push(point);
+    let (mut slews, mut loads) = (refinement.slews.clone(), refinement.loads.clone());
+    let mut scheduled: HashMap<(u64, u64), Vec<Point>> = HashMap::new();
+    let seeds: Vec<(u32, u64)> = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
+    let mut draws = Draws::default();
+    let mut sigma_rounds = Vec::new();
+    let mut sigma_misses = Vec::new();
+    let thresholds = bench.thresholds;
+    let setup_of = |points: Vec<Point>, seeds: Vec<(u32, u64)>, slews: &[f64], loads: &[f64]| Setup {
+        corner: corner.to_string(),
+        cell: cell.clone(),
+        deck: deck_path.to_path_buf(),
+        switch: facts.switch.clone(),
+        supply,
+        thresholds,
+        inputs: inputs.clone(),
+        arcs: arcs.clone(),
+        slews: slews.to_vec(),
+        loads: loads.to_vec(),
+        points,
+        seeds,
+    };
+    if let Some(runner) = runner.as_mut() {
+        let rule = SigmaRule {
+            percent: config.grid.refine_sigma_percent,
+            floor: config.grid.refine_sigma_ps * PICO,
+            max_points: config.grid.max_points,
+        };
+        let probe_count = config.grid.sigma_probe_samples;
+        let probe_seeds: Vec<(u32, u64)> = seeds.iter().copied().take(probe_count as usize).collect();
+        let mut probe_rows: Vec<Row> = Vec::new();
+        let (mut drawn_at, mut probed_at) = (HashSet::new(), HashSet::new());
+        for round in 0.. {
+            // draw the Monte Carlo at the new grid points
+            let mut points = Vec::new();
+            let mut fresh = Vec::new();
+            for &slew in &slews {
+                for &load in &loads {
+                    if drawn_at.insert(sigma_grid::key(slew, load)) {
+                        fresh.push((slew, load));
+                    }
+                }
+            }
+            for &(slew, load) in &fresh {
+                let found = scheduled_points(&mut bench, &cell, &arcs, &spreads, &mut stimuli, slew, load)?;
+                scheduled.insert(sigma_grid::key(slew, load), found);
+            }
+            for index in 0..arcs.len() {
+                points.extend(fresh.iter().map(|&(slew, load)| scheduled[&sigma_grid::key(slew, load)][index].clone()));
+            }
+            let started = Instant::now();
+            let outcome = runner(&setup_of(points, seeds.clone(), &slews, &loads), &format!("round-{round}"))?;
+            draws.seconds += started.elapsed().as_secs_f64();
+            add_counters(&mut draws.counters, outcome.counters, round == 0);
+            draws.peak_kib = draws.peak_kib.max(outcome.peak_kib);
+            draws.reused.push((format!("round-{round}"), outcome.reused));
+            draws.rows.extend(outcome.rows);
+
+            // probe the new cell centres on the first samples
+            let mut centres = Vec::new();
+            for (slew, load) in sigma_grid::centres(&slews, &loads) {
+                if probed_at.insert(sigma_grid::key(slew, load)) {
+                    centres.extend(scheduled_points(&mut bench, &cell, &arcs, &spreads, &mut stimuli, slew, load)?);
+                }
+            }
+            centres.sort_by_key(|point| point.arc);
+            let probed_centres = centres.len() / arcs.len();
+            let started = Instant::now();
+            let outcome = runner(&setup_of(centres, probe_seeds.clone(), &slews, &loads), &format!("probe-{round}"))?;
+            draws.probe_seconds += started.elapsed().as_secs_f64();
+            add_counters(&mut draws.probe_counters, outcome.counters, round == 0);
+            draws.peak_kib = draws.peak_kib.max(outcome.peak_kib);
+            draws.reused.push((format!("probe-{round}"), outcome.reused));
+            probe_rows.extend(outcome.rows);
+
+            // compare each centre with its corners, and split the intervals that miss
+            let at_grid = sigma_grid::point_figures(&draws.rows, probe_count)?;
+            let at_centres = sigma_grid::point_figures(&probe_rows, probe_count)?;
+            let found = sigma_grid::errors(&slews, &loads, &at_grid, &at_centres, &rule)
+                .with_context(|| format!("{cell} {corner} sigma refinement round {round}"))?;
+            let worst = found
+                .misses
+                .iter()
+                .max_by(|one, other| {
+                    let size = |miss: &SigmaMiss| grid::error_in_bounds(miss.value, miss.estimate, rule.percent, rule.floor);
+                    size(one).total_cmp(&size(other))
+                })
+                .cloned();
+            eprintln!(
+                "{cell} {corner}: sigma round {round} on a {} x {} grid, {} new points, {probed_centres} centres, {} figures past the bound",
+                slews.len(),
+                loads.len(),
+                fresh.len(),
+                found.misses.len()
+            );
+            sigma_rounds.push(SigmaRound {
+                slews: slews.len(),
+                loads: loads.len(),
+                drawn_points: fresh.len(),
+                probed_centres,
+                misses: found.misses.len(),
+                worst,
+            });
+            if found.misses.is_empty() || !sigma_grid::grow(&mut slews, &mut loads, &found, &rule) {
+                sigma_misses = found.misses;
+                break;
             }
         }
+    } else {
+        for &slew in &slews {
+            for &load in &loads {
+                let found = scheduled_points(&mut bench, &cell, &arcs, &spreads, &mut stimuli, slew, load)?;
+                scheduled.insert(sigma_grid::key(slew, load), found);
+            }
+        }
+    }
+    let mut points = Vec::new();
+    for index in 0..arcs.len() {
+        for &slew in &slews {
+            for &load in &loads {
+                points.push(scheduled[&sigma_grid::key(slew, load)][index].clone());
+            }
+        }
+    }
+    if runner.is_some() {
+        draws.rows = ordered_rows(std::mem::take(&mut draws.rows), &points, &arcs, config.monte_carlo.samples)?;
     }
     let scheduled = bench.counters.since(&before);
     rows.extend(point_rows(&arcs, &points, 0, None, |point| Ok(point.nominal))?);
@@ -987,7 +1206,6 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         rows.extend(constraint_rows(&mut bench, config, &cell, latch)?);
     }
 
-    let seeds = (1..=config.monte_carlo.samples).map(|sample| (sample, config.seed(sample))).collect();
     let summary = Summary {
         parse_seconds,
         transients: bench.counters.transients,
@@ -998,6 +1216,8 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         pilot_seeds,
         spreads: arcs.iter().map(Arc::name).zip(spreads).collect(),
         scheduled,
+        sigma_rounds,
+        sigma_misses,
     };
     let setup = Setup {
         corner: corner.to_string(),
@@ -1008,12 +1228,12 @@ pub fn nominal(config: &Config, facts: &CellFacts, corner: &str, deck_path: &Pat
         thresholds: bench.thresholds,
         inputs,
         arcs,
-        slews: refinement.slews,
-        loads: refinement.loads,
+        slews,
+        loads,
         points,
         seeds,
     };
-    Ok(Nominal { setup, rows, summary })
+    Ok(Nominal { setup, rows, summary, draws })
 }
 
 /// Spread of each arc's output edges over the pilot samples, from the shift of the coarse-step

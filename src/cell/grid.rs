@@ -58,6 +58,23 @@ pub fn error_in_bounds(value: f64, estimate: f64, percent: f64, floor: f64) -> f
     (value - estimate).abs() / (percent / 100.0 * value.abs()).max(floor)
 }
 
+/// Adds the geometric midpoint of every interval whose error is above 1, worst first, while the axis
+/// holds fewer than `max_points`. True when a point was added.
+pub fn grow_axis(index: &mut Vec<f64>, errors: &[f64], max_points: usize) -> bool {
+    let mut order: Vec<usize> = (0..errors.len()).filter(|&i| errors[i] > 1.0).collect();
+    order.sort_by(|&a, &b| errors[b].total_cmp(&errors[a]));
+    let mut inserts = Vec::new();
+    for interval in order {
+        if index.len() + inserts.len() >= max_points {
+            break;
+        }
+        inserts.push(midpoint(index[interval], index[interval + 1]));
+    }
+    index.extend(inserts.iter().copied());
+    index.sort_by(f64::total_cmp);
+    !inserts.is_empty()
+}
+
 #[derive(Debug, Clone, Copy)]
 pub struct Rule {
     pub percent: f64,
@@ -202,25 +219,9 @@ where
             break;
         }
 
-        let mut added = false;
-        let mut grow = |index: &mut Vec<f64>, errors: &[f64]| {
-            let mut order: Vec<usize> = (0..errors.len()).filter(|&i| errors[i] > 1.0).collect();
-            order.sort_by(|&a, &b| errors[b].total_cmp(&errors[a]));
-            let mut inserts = Vec::new();
-            for interval in order {
-                if index.len() + inserts.len() >= rule.max_points {
-                    break;
-                }
-                inserts.push(midpoint(index[interval], index[interval + 1]));
-            }
-            if !inserts.is_empty() {
-                added = true;
-            }
-            index.extend(inserts);
-            index.sort_by(f64::total_cmp);
-        };
-        grow(&mut slews, &slew_error);
-        grow(&mut loads, &load_error);
+        let slews_grew = grow_axis(&mut slews, &slew_error, rule.max_points);
+        let loads_grew = grow_axis(&mut loads, &load_error, rule.max_points);
+        let added = slews_grew || loads_grew;
 
         if !added || round == rounds {
             worst.sort_by(|a, b| b.0.total_cmp(&a.0));

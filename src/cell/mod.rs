@@ -7,6 +7,7 @@ pub mod deck;
 pub mod grid;
 pub mod measure;
 pub mod schedule;
+pub mod sigma_grid;
 
 use std::collections::HashMap;
 use std::ffi::OsString;
@@ -58,8 +59,35 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     let deck_path = paths.run.join("deck.sp");
     bench::write_deck(&facts, corner, Path::new("templates/cell_bench.sp"), &deck_path, config.bench.leakage_gmin)?;
 
+    // run the Monte Carlo in workers of this same program, a run folder for each round
+    let model_files = models::library_files(&facts.model_library)?;
+    let mut run_draws = |setup: &Setup, name: &str| -> Result<workers::Outcome<Row>> {
+        let folder = paths.run.join(name);
+        std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        let setup_path = folder.join("setup.json");
+        samples::write_json_atomic(&setup_path, setup)?;
+        let points = bench::point_rows(&setup.arcs, &setup.points, 1, None, |point| Ok(point.nominal))?;
+        let command = WorkerCommand {
+            program: std::env::current_exe().context("cannot find the igrav executable")?,
+            arguments: vec![
+                OsString::from("--config"),
+                config_path.into(),
+                "cell-worker".into(),
+                "--setup".into(),
+                setup_path.clone().into(),
+            ],
+            inputs: [setup_path, deck_path.clone(), config_path.to_path_buf()].into_iter().chain(model_files.iter().cloned()).collect(),
+            deck: deck_path.clone(),
+            seeds: setup.seeds.iter().copied().collect(),
+            points: workers::point_digest(&points),
+        };
+        let count = u32::try_from(setup.seeds.len())?;
+        workers::run(&command, &folder, count, jobs, &format!("{cell} {corner} {name}"))
+    };
+
     eprintln!("{cell} {corner}: nominal phase");
-    let nominal = bench::nominal(config, &facts, corner, &deck_path)?;
+    let runner: Option<&mut bench::DrawRunner> = if views == Views::NominalOnly { None } else { Some(&mut run_draws) };
+    let nominal = bench::nominal(config, &facts, corner, &deck_path, runner)?;
     let setup_path = paths.run.join("setup.json");
     samples::write_json_atomic(&setup_path, &nominal.setup)?;
     eprintln!(
@@ -74,6 +102,12 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
     for (arc, miss) in &nominal.summary.grid_misses {
         eprintln!(
             "{cell} {corner}: grid miss on {arc} figure {} at slew {:e} s, load {:e} F: {:e} against {:e}",
+            miss.figure, miss.slew, miss.load, miss.value, miss.estimate
+        );
+    }
+    for miss in &nominal.summary.sigma_misses {
+        eprintln!(
+            "{cell} {corner}: sigma miss on {} at slew {:e} s, load {:e} F: {:e} against {:e} interpolated",
             miss.figure, miss.slew, miss.load, miss.value, miss.estimate
         );
     }
@@ -95,37 +129,14 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         return Ok(table);
     }
 
-    // run the samples in workers of this same program
-    let arguments = [
-        OsString::from("--config"),
-        config_path.into(),
-        "cell-worker".into(),
-        "--setup".into(),
-        setup_path.clone().into(),
-    ];
-    let points = bench::point_rows(&nominal.setup.arcs, &nominal.setup.points, 1, None, |point| Ok(point.nominal))?;
-    let command = WorkerCommand {
-        program: std::env::current_exe().context("cannot find the igrav executable")?,
-        arguments: arguments.into(),
-        inputs: [setup_path, deck_path.clone(), config_path.to_path_buf()]
-            .into_iter()
-            .chain(models::library_files(&facts.model_library)?)
-            .collect(),
-        deck: deck_path,
-        seeds: nominal.setup.seeds.iter().copied().collect(),
-        points: workers::point_digest(&points),
-    };
-    let label = format!("{cell} {corner}");
-    let monte_carlo = Instant::now();
-    let outcome: workers::Outcome<Row> = workers::run(&command, &paths.run, config.monte_carlo.samples, jobs, &label)?;
-    let monte_carlo_seconds = monte_carlo.elapsed().as_secs_f64();
+    let draws = nominal.draws;
     let mut all: Vec<Row> = nominal.rows;
-    all.extend(outcome.rows);
+    all.extend(draws.rows);
     samples::write(&table, &all)?;
 
     // per-sample and per-transient figures of the Monte Carlo
     let samples_run = f64::from(config.monte_carlo.samples);
-    let monte_carlo_counters = outcome.counters.map(|counters| {
+    let monte_carlo_counters = draws.counters.map(|counters| {
         serde_json::json!({
             "transients": counters.transients,
             "time_points": counters.time_points,
@@ -144,14 +155,16 @@ pub fn characterise(config: &Config, config_path: &Path, build: &Path, corner: &
         "loads": nominal.setup.loads,
         "summary": nominal.summary,
         "jobs": jobs,
-        "reused": outcome.reused,
-        "worker_peak_kib": outcome.peak_kib,
-        "monte_carlo_seconds": monte_carlo_seconds,
+        "reused": draws.reused,
+        "worker_peak_kib": draws.peak_kib,
+        "monte_carlo_seconds": draws.seconds,
         "monte_carlo": monte_carlo_counters,
+        "sigma_probe_seconds": draws.probe_seconds,
+        "sigma_probes": draws.probe_counters,
         "wall_seconds": started.elapsed().as_secs_f64(),
     });
     samples::write_json_atomic(&report_path, &report)?;
-    let peak = outcome.peak_kib.map_or_else(|| "unknown".to_string(), |peak| format!("{peak} KiB"));
+    let peak = draws.peak_kib.map_or_else(|| "unknown".to_string(), |peak| format!("{peak} KiB"));
     eprintln!("{cell} {corner}: {} rows in {:.1} s, worker peak memory {peak}", all.len(), started.elapsed().as_secs_f64());
     Ok(table)
 }

@@ -3,7 +3,7 @@
 pub mod deck;
 pub mod output;
 
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::ffi::OsString;
 use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
@@ -19,6 +19,7 @@ use crate::cell::measure::Direction;
 use crate::config::Config;
 use crate::kit::{models, Kit};
 use crate::samples::{self, Row};
+use crate::stats::sigma::semi_deviations;
 use crate::workers::{self, Share, WorkerCommand};
 use deck::Levels;
 
@@ -109,6 +110,116 @@ pub fn unseen_points(slews: &[f64], loads: &[f64]) -> Result<Vec<(f64, f64)>> {
     Ok(slews.iter().flat_map(|&slew| loads.iter().map(move |&load| (slew, load))).collect())
 }
 
+/// Least sigma that a turn is measured against, the sigma check's floor.
+const TURN_FLOOR: f64 = 0.5e-12;
+
+/// Sigma by slew and then load, in seconds.
+pub type Table = Vec<Vec<f64>>;
+
+/// How far a table turns at an interior grid point: its distance from the bilinear interpolation of the four diagonal
+/// neighbours, relative to its own value or the floor where that is larger.
+fn turn(slews: &[f64], loads: &[f64], table: &Table, a: usize, b: usize) -> f64 {
+    let u = (slews[a] - slews[a - 1]) / (slews[a + 1] - slews[a - 1]);
+    let v = (loads[b] - loads[b - 1]) / (loads[b + 1] - loads[b - 1]);
+    let estimate = (1.0 - u) * (1.0 - v) * table[a - 1][b - 1]
+        + u * (1.0 - v) * table[a + 1][b - 1]
+        + (1.0 - u) * v * table[a - 1][b + 1]
+        + u * v * table[a + 1][b + 1];
+    (table[a][b] - estimate).abs() / table[a][b].max(TURN_FLOOR)
+}
+
+/// Score of the cell of slew interval i and load interval j: the greatest sum, over the tables, of the turns at its
+/// four corners.
+pub fn cell_score(slews: &[f64], loads: &[f64], tables: &[Table], i: usize, j: usize) -> f64 {
+    let corners = [(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)];
+    tables
+        .iter()
+        .map(|table| corners.iter().map(|&(a, b)| turn(slews, loads, table, a, b)).sum::<f64>())
+        .fold(0.0, f64::max)
+}
+
+/// The inner cell whose corners turn most, as (slew interval, load interval). An inner cell has four interior
+/// corners, so an axis of fewer than 4 points gives none. A tie goes to the first cell by slew and then load interval.
+pub fn turn_cell(slews: &[f64], loads: &[f64], tables: &[Table]) -> Result<Option<(usize, usize)>> {
+    for table in tables {
+        if table.len() != slews.len() || table.iter().any(|row| row.len() != loads.len()) {
+            bail!("a sigma table does not span the {} x {} grid", slews.len(), loads.len());
+        }
+        if table.iter().flatten().any(|value| !value.is_finite()) {
+            bail!("a sigma table holds a value that is not finite");
+        }
+    }
+
+    let mut best: Option<((usize, usize), f64)> = None;
+    for i in 1..slews.len().saturating_sub(2) {
+        for j in 1..loads.len().saturating_sub(2) {
+            let score = cell_score(slews, loads, tables, i, j);
+            if best.is_none_or(|(_, top)| score > top) {
+                best = Some(((i, j), score));
+            }
+        }
+    }
+    Ok(best.map(|(cell, _)| cell))
+}
+
+/// Early and late sigma of delay and then transition of one output edge of an arc at every grid point, from samples 1
+/// to `count`.
+pub fn edge_tables(rows: &[Row], related_pin: &str, pin: &str, edge: &str, slews: &[f64], loads: &[f64], count: u32) -> Result<Vec<Table>> {
+    let mut found: HashMap<(&str, u64, u64), Vec<(u32, f64)>> = HashMap::new();
+    for row in rows {
+        let timed = row.quantity == "delay" || row.quantity == "transition";
+        if row.sample == 0 || !timed || row.related_pin != related_pin || row.pin != pin || row.edge != edge {
+            continue;
+        }
+        let (Some(slew), Some(load)) = (row.slew, row.load) else {
+            bail!("sample {} of {} {} {edge} from {related_pin} has no slew or load", row.sample, row.quantity, pin);
+        };
+        found.entry((row.quantity.as_str(), slew.to_bits(), load.to_bits())).or_default().push((row.sample, row.value));
+    }
+
+    let mut tables = Vec::new();
+    for quantity in ["delay", "transition"] {
+        let (mut early, mut late) = (Table::new(), Table::new());
+        for &slew in slews {
+            let (mut early_row, mut late_row) = (Vec::new(), Vec::new());
+            for &load in loads {
+                let place = format!("{quantity} of {pin} {edge} from {related_pin} at slew {slew:e} s, load {load:e} F");
+                let Some(samples) = found.get_mut(&(quantity, slew.to_bits(), load.to_bits())) else {
+                    bail!("no samples of {place}");
+                };
+                samples.sort_by_key(|(sample, _)| *sample);
+                if !samples.iter().map(|(sample, _)| *sample).eq(1..=count) {
+                    bail!("{place} does not hold samples 1 to {count} once each");
+                }
+                let values: Vec<f64> = samples.iter().map(|(_, value)| *value).collect();
+                let (low, high) = semi_deviations(&values).with_context(|| place.clone())?;
+                early_row.push(low);
+                late_row.push(high);
+            }
+            early.push(early_row);
+            late.push(late_row);
+        }
+        tables.push(early);
+        tables.push(late);
+    }
+    Ok(tables)
+}
+
+/// Centres of the inner cells where the sigma of an arc turns most: that of its rise tables, then that of its fall
+/// tables unless both edges pick the same cell.
+pub fn turn_points(rows: &[Row], related_pin: &str, pin: &str, slews: &[f64], loads: &[f64], count: u32) -> Result<Vec<(f64, f64)>> {
+    let mut cells = Vec::new();
+    for edge in ["rise", "fall"] {
+        let tables = edge_tables(rows, related_pin, pin, edge, slews, loads, count)?;
+        if let Some(cell) = turn_cell(slews, loads, &tables)? {
+            if !cells.contains(&cell) {
+                cells.push(cell);
+            }
+        }
+    }
+    Ok(cells.into_iter().map(|(i, j)| (midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]))).collect())
+}
+
 pub fn run_folder(build: &Path, corner: &str, cell: &str) -> PathBuf {
     build.join("runs").join(format!("sigma-{corner}-{cell}"))
 }
@@ -127,11 +238,18 @@ pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<P
         bail!("{} belongs to {} at {}, not to {cell} at {corner}", setup_path.display(), setup.cell, setup.corner);
     }
 
-    let points = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
+    let midpoints = unseen_points(&setup.slews, &setup.loads).with_context(|| format!("{cell} at {corner}"))?;
     let samples_path = crate::cell::Paths::new(build, corner, cell).out.join("samples.csv");
-    let nominal: Vec<Row> = samples::read(&samples_path)?.into_iter().filter(|row| row.sample == 0).collect();
+    let rows = samples::read(&samples_path)?;
+    let nominal: Vec<Row> = rows.iter().filter(|row| row.sample == 0).cloned().collect();
     let mut arcs = Vec::new();
     for arc in &setup.arcs {
+        // add the inner points where the arc's sigma turns
+        let mut points = midpoints.clone();
+        let turns = turn_points(&rows, &arc.related_pin, &arc.pin, &setup.slews, &setup.loads, config.monte_carlo.samples)
+            .with_context(|| format!("{cell} at {corner}, {} to {}, in {}", arc.related_pin, arc.pin, samples_path.display()))?;
+        points.extend(turns);
+
         let edge_times = points
             .iter()
             .map(|&point| edge_time(&nominal, &arc.related_pin, &arc.pin, &setup.slews, &setup.loads, point))
@@ -143,7 +261,7 @@ pub fn plan(config: &Config, build: &Path, corner: &str, cell: &str) -> Result<P
             side: arc.side.clone(),
             output_on_rise: arc.output_on_rise,
             drive: arc.drive.clone(),
-            points: points.clone(),
+            points,
             edge_times,
         });
     }
@@ -581,6 +699,177 @@ pub(crate) mod tests {
         twice.push(rows[0].clone());
         assert!(format!("{:#}", edge_time(&twice, "A", "X", &slews, &loads, (3e-11, 1e-15)).unwrap_err()).contains("2 nominal delay rows"));
         assert!(edge_time(&rows, "SLEEP", "X", &slews, &loads, (3e-11, 1e-15)).is_err());
+    }
+
+    // Axes and sigma on exact binary steps, so that every interpolation weight is exactly 1/2
+    const SLEW_STEP: f64 = 1.0 / (1u64 << 36) as f64;
+    const LOAD_STEP: f64 = 1.0 / (1u64 << 50) as f64;
+    const SIGMA_STEP: f64 = 1.0 / (1u64 << 40) as f64;
+
+    fn even_axis(count: usize, step: f64) -> Vec<f64> {
+        (1..=count).map(|point| point as f64 * step).collect()
+    }
+
+    fn flat_table(slews: usize, loads: usize, value: f64) -> Table {
+        vec![vec![value; loads]; slews]
+    }
+
+    /// A flat sigma of 1 step with two raised points, on 6 slews and 4 loads.
+    fn two_bumps(first: f64, second: f64) -> (Vec<f64>, Vec<f64>, Table) {
+        let mut table = flat_table(6, 4, SIGMA_STEP);
+        table[1][1] += first;
+        table[4][1] += second;
+        (even_axis(6, SLEW_STEP), even_axis(4, LOAD_STEP), table)
+    }
+
+    #[test]
+    fn turns_of_a_cell_whose_corners_all_differ() {
+        let (slews, loads) = (even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP));
+        let steps = [[1.0, 2.0, 3.0, 4.0], [2.0, 6.0, 5.0, 6.0], [3.0, 4.0, 8.0, 7.0], [4.0, 6.0, 7.0, 9.0]];
+        let table: Table = steps.iter().map(|row| row.iter().map(|value| value * SIGMA_STEP).collect()).collect();
+
+        // 2.25 / 6, 0.75 / 5, 0.5 / 4 and 1.25 / 8 at the corners (1, 1), (1, 2), (2, 1) and (2, 2)
+        let score = cell_score(&slews, &loads, std::slice::from_ref(&table), 1, 1);
+        println!("score {score}");
+        assert!((score - 0.80625).abs() < 1e-12, "{score}");
+        assert_eq!(turn_cell(&slews, &loads, &[table]).unwrap(), Some((1, 1)));
+    }
+
+    #[test]
+    fn unequal_scores_pick_the_greater_in_both_orders() {
+        let (slews, loads, table) = two_bumps(2.0 * SIGMA_STEP, SIGMA_STEP);
+        let scores: Vec<f64> = (1..=3).map(|i| cell_score(&slews, &loads, std::slice::from_ref(&table), i, 1)).collect();
+        println!("scores {scores:?}");
+        assert_eq!(turn_cell(&slews, &loads, &[table]).unwrap(), Some((1, 1)));
+
+        let (slews, loads, table) = two_bumps(SIGMA_STEP, 2.0 * SIGMA_STEP);
+        assert_eq!(turn_cell(&slews, &loads, &[table]).unwrap(), Some((3, 1)));
+    }
+
+    #[test]
+    fn a_tie_goes_to_the_first_cell_and_just_past_it_to_the_other() {
+        let (slews, loads, table) = two_bumps(SIGMA_STEP, SIGMA_STEP);
+        let tables = [table];
+        let (first, other) = (cell_score(&slews, &loads, &tables, 1, 1), cell_score(&slews, &loads, &tables, 3, 1));
+        println!("tie: {first} and {other}");
+        assert_eq!(first, other);
+        assert_eq!(turn_cell(&slews, &loads, &tables).unwrap(), Some((1, 1)));
+
+        let (slews, loads, table) = two_bumps(SIGMA_STEP, SIGMA_STEP * (1.0 + 1e-9));
+        assert_eq!(turn_cell(&slews, &loads, &[table]).unwrap(), Some((3, 1)));
+    }
+
+    #[test]
+    fn the_greatest_table_of_a_group_decides() {
+        let (slews, loads, first) = two_bumps(2.0 * SIGMA_STEP, 0.0);
+        let (_, _, second) = two_bumps(0.0, 3.0 * SIGMA_STEP);
+        assert_eq!(turn_cell(&slews, &loads, &[first.clone(), second.clone()]).unwrap(), Some((3, 1)));
+        assert_eq!(turn_cell(&slews, &loads, &[second, first]).unwrap(), Some((3, 1)));
+    }
+
+    #[test]
+    fn axes_of_two_and_three_points_give_no_inner_cell() {
+        for (slew_count, load_count) in [(2, 5), (3, 5), (5, 2), (5, 3), (3, 3)] {
+            let table = flat_table(slew_count, load_count, SIGMA_STEP);
+            let cell = turn_cell(&even_axis(slew_count, SLEW_STEP), &even_axis(load_count, LOAD_STEP), &[table]).unwrap();
+            assert_eq!(cell, None, "{slew_count} x {load_count}");
+        }
+        let table = flat_table(4, 4, SIGMA_STEP);
+        assert_eq!(turn_cell(&even_axis(4, SLEW_STEP), &even_axis(4, LOAD_STEP), &[table]).unwrap(), Some((1, 1)));
+    }
+
+    #[test]
+    fn zero_sigma_is_measured_against_the_floor() {
+        let (slews, loads) = (even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP));
+
+        // a sigma of zero everywhere turns nowhere, and the first cell is kept
+        let zero = flat_table(4, 4, 0.0);
+        assert_eq!(cell_score(&slews, &loads, std::slice::from_ref(&zero), 1, 1), 0.0);
+        assert_eq!(turn_cell(&slews, &loads, &[zero]).unwrap(), Some((1, 1)));
+
+        // 1 ps with a dip to zero at (2, 2): 1 ps / 0.5 ps there, and 0.25 ps / 1 ps at (1, 1)
+        let mut dip = flat_table(4, 4, 1e-12);
+        dip[2][2] = 0.0;
+        let score = cell_score(&slews, &loads, &[dip], 1, 1);
+        println!("score {score}");
+        assert!((score - 2.25).abs() < 1e-9, "{score}");
+    }
+
+    #[test]
+    fn tables_of_another_shape_or_not_finite_fail() {
+        let (slews, loads) = (even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP));
+        assert!(turn_cell(&slews, &loads, &[flat_table(4, 3, SIGMA_STEP)]).unwrap_err().to_string().contains("4 x 4 grid"));
+        let mut table = flat_table(4, 4, SIGMA_STEP);
+        table[0][3] = f64::NAN;
+        assert!(turn_cell(&slews, &loads, &[table]).unwrap_err().to_string().contains("not finite"));
+    }
+
+    /// Samples 1 to `count` of A to X, each figure spread by its sigma of the tables: by edge, then delay and
+    /// transition.
+    fn sample_rows(slews: &[f64], loads: &[f64], sigma: impl Fn(&str, &str, usize, usize) -> f64, count: u32) -> Vec<Row> {
+        let mut rows = Vec::new();
+        for (a, &slew) in slews.iter().enumerate() {
+            for (b, &load) in loads.iter().enumerate() {
+                for edge in ["rise", "fall"] {
+                    for quantity in ["delay", "transition"] {
+                        rows.push(arc_row(quantity, edge, slew, load, 1e-10));
+                        for sample in 1..=count {
+                            let side = if sample % 2 == 0 { 1.0 } else { -1.0 };
+                            let value = 1e-10 + side * sigma(edge, quantity, a, b);
+                            rows.push(Row { sample, seed: Some(u64::from(sample)), ..arc_row(quantity, edge, slew, load, value) });
+                        }
+                    }
+                }
+            }
+        }
+        rows
+    }
+
+    #[test]
+    fn turn_points_from_samples() {
+        let (slews, loads) = (even_axis(6, SLEW_STEP), even_axis(4, LOAD_STEP));
+        let (_, _, rise) = two_bumps(2.0 * SIGMA_STEP, 0.0);
+        let (_, _, fall) = two_bumps(0.0, 2.0 * SIGMA_STEP);
+        let centre = |i: usize, j: usize| (midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]));
+
+        // rise delay turns in the first inner cell, fall transition in the last
+        let apart = sample_rows(&slews, &loads, |edge, quantity, a, b| match (edge, quantity) {
+            ("rise", "delay") => rise[a][b],
+            ("fall", "transition") => fall[a][b],
+            _ => SIGMA_STEP,
+        }, 4);
+        let tables = edge_tables(&apart, "A", "X", "rise", &slews, &loads, 4).unwrap();
+        assert_eq!(tables.len(), 4);
+        assert!((tables[0][1][1] / rise[1][1] - 1.0).abs() < 1e-9 && (tables[1][1][1] / rise[1][1] - 1.0).abs() < 1e-9);
+        let points = turn_points(&apart, "A", "X", &slews, &loads, 4).unwrap();
+        println!("{points:?}");
+        assert_eq!(points, vec![centre(1, 1), centre(3, 1)]);
+
+        // both edges in one cell give one point
+        let together = sample_rows(&slews, &loads, |_, _, a, b| fall[a][b], 4);
+        assert_eq!(turn_points(&together, "A", "X", &slews, &loads, 4).unwrap(), vec![centre(3, 1)]);
+
+        // three slews give none
+        assert_eq!(turn_points(&apart, "A", "X", &slews[..3], &loads, 4).unwrap(), Vec::new());
+    }
+
+    #[test]
+    fn a_grid_point_missing_from_the_samples_fails() {
+        let (slews, loads) = (even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP));
+        let rows = sample_rows(&slews, &loads, |_, _, _, _| SIGMA_STEP, 4);
+        let missing: Vec<Row> =
+            rows.iter().filter(|row| !(row.slew == Some(slews[2]) && row.load == Some(loads[1]) && row.edge == "fall")).cloned().collect();
+        let message = format!("{:#}", turn_points(&missing, "A", "X", &slews, &loads, 4).unwrap_err());
+        println!("{message}");
+        assert!(message.starts_with("no samples of delay of X fall from A at slew"), "{message}");
+
+        // a missing sample and a sample given twice fail too
+        let short: Vec<Row> = rows.iter().filter(|row| !(row.sample == 3 && row.slew == Some(slews[0]) && row.load == Some(loads[0]))).cloned().collect();
+        assert!(format!("{:#}", turn_points(&short, "A", "X", &slews, &loads, 4).unwrap_err()).contains("does not hold samples 1 to 4 once each"));
+        let mut twice = rows.clone();
+        twice.push(rows[1].clone());
+        assert!(turn_points(&twice, "A", "X", &slews, &loads, 4).is_err());
+        assert!(turn_points(&rows, "SLEEP", "X", &slews, &loads, 4).unwrap_err().to_string().starts_with("no samples of delay of X rise from SLEEP"));
     }
 
     #[test]

@@ -32,6 +32,9 @@ max_points = 8
 # refinement target: 80% of the direct-run bound of 5% or 2 ps
 refine_percent = 4.0
 refine_ps = 1.6
+sigma_probe_samples = 4
+refine_sigma_percent = 20.0
+refine_sigma_ps = 0.4
 
 [monte_carlo]
 samples = 4

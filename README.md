@@ -19,9 +19,11 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 `igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). That netlist carries no layout parasitics, so the kit's laid-out cells are slower, load their drivers more and leak more than the written tables say. It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once. Every ngspice session and every `ngspice -b` run of the project, the checks' own decks included, runs in the kit's compatibility mode, `set ngbehavior=hsa`, which the kit's spinit for libs.tech/combined sets and asks to be used as `.spiceinit`. ngspice takes the mode when it reads a deck, so a session sets it before it loads its deck, and an `ngspice -b` run reads it from a `.spiceinit` that the project writes into the run's folder. A run whose output does not say that ngspice read the deck in that mode fails. The mode changes which model card a width on the edge of two cards takes (`doc/devices.md`).
 
-The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to ten points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
+The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to 14 points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
 The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. Each nominal run that builds the grid first probes the point on a 20 ps step, with a twentieth of the slew over the input ramps, to find both output edges. The run that is measured then takes a fortieth of the faster output transition over a window of one output swing and 40 ps to each side of each probed edge. The fine step that both runs fall back to is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps, over the whole transient.
+
+The Monte Carlo also grows the grid where the sigma needs it. After the 50 samples have run at every grid point, the geometric centre of every grid cell runs samples 1 to 16 on the same seeds (`grid.sigma_probe_samples`). For each arc, output edge and quantity, the early and late semi-deviation of those 16 samples at the centre is compared with the bilinear interpolation of the same figure at the cell's four corners. A centre that misses by more than 20% or 0.4 ps, the larger, splits one interval at its geometric midpoint: the interval of the axis along which the four corners differ more, because a kink of the transition sigma runs diagonally through the grid. The worst intervals are split first, up to 14 points an axis. The new grid points then run the 50 samples and the new centres the 16, and the rounds go on until no centre misses or no axis can grow. Each round runs in its own folders (`round-<k>` and `probe-<k>` under `build/runs/cell-<corner>-<cell>/`), and `samples.csv` holds the grid points alone, in the order of a single run. The pairing keeps most of the draw noise out of the comparison, but where the sensitivity changes sign inside a cell, 16 samples can flag a centre that 50 would pass, or pass one that 50 would flag. The centres still outside the target when no axis can grow are printed and kept in `bench.json` (`sigma_misses`). They are not a gate, because the sigma check judges the written tables against an independent reference.
 
 The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and isobufsrc_1 (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
 
@@ -30,7 +32,7 @@ The samples take that fine step only where an edge can be. Before the Monte Carl
 | file | contents |
 |---|---|
 | `build/cells/<corner>/<cell>/samples.csv` | every figure of every sample in SI units: delay, transition, capacitance, leakage, level, max_load, and the latch's setup_falling, hold_falling and min_pulse_width (nominal only), with the constrained pin's transition in the last column, `constrained_slew` |
-| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, the pilots' spreads, parse and transient times, Monte Carlo time (`monte_carlo_seconds`), the Monte Carlo's transients, time points, reruns and simulation time (`monte_carlo`, also per transient and per sample), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
+| `build/cells/<corner>/<cell>/bench.json` | grid, maximum load, grid misses, each round of the sigma refinement (`sigma_rounds`) and the centres still outside its target (`sigma_misses`), the pilots' spreads, parse and transient times, Monte Carlo time of the grid points (`monte_carlo_seconds`) and of the centres (`sigma_probe_seconds`, with their counters in `sigma_probes`), the Monte Carlo's transients, time points, reruns and simulation time (`monte_carlo`, also per transient and per sample), the largest worker's peak memory (`worker_peak_kib`), and the runs of samples reused from an earlier run |
 | `build/lib/<corner>/igrav_lpflow_<corner>.lib` | the merged Liberty |
 | `liberty/<corner>/<cell>.lib` | the committed cell file (`make all`), held to the fresh one by signoff's `[[rebuilt]]` where CI rebuilds the cell |
 
@@ -56,12 +58,12 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
-The lists are fixed in the configuration and never chosen by the commit. Every cell but the latch is fresh at tt, the buffer, the inverter and the latch are each fresh once at ss or ff, and the isolation gates are fresh at tt alone. The latch is fresh at ss alone, because its constraint search runs about 230 s in one process at every corner, and the regression report's candidates needed that share of the budget. inputiso0p_1 left the ff list, and the latch the reltol candidate, to keep CI within its budget.
+The lists are fixed in the configuration and never chosen by the commit. The sigma refinement adds Monte Carlo points and rounds to every cell, so the lists hold the buffer at each corner and the inverter at tt, whose fall_transition sigma turns inside the grid. The isolation gates and the latch come from their committed files in CI. The fault entry `isobufsrc_length_doubled` names isobufsrc_1 as the one fresh cell at tt of its own copy, and `mismatch_switch_dropped` runs clkbufkapwr_1 again at tt.
 
 | corner | `library.fresh_cells` | `library.fresh_references` |
 |---|---|---|
-| tt | all but inputisolatch_1 | clkbufkapwr_1 |
-| ss | clkinvkapwr_1, inputisolatch_1 | clkinvkapwr_1 |
+| tt | clkbufkapwr_1, clkinvkapwr_1 | clkbufkapwr_1 |
+| ss | clkbufkapwr_1 | clkbufkapwr_1 |
 | ff | clkbufkapwr_1 | clkbufkapwr_1 |
 
 | digest | covers |
@@ -77,11 +79,11 @@ A fault copy builds only what its check reads. `make lib NOMINAL_ONLY=CELL` runs
 
 ## Sigma check
 
-The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner CORNER --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval. After each input ramp the output gets 250 ps plus 60 ps/fF to settle, or twice the bench's largest nominal delay plus transition of the arc at the four grid points around the point where that is longer, because some delays at ss are twice those at tt. A `.measure` of the settled level then proves every window.
+The LVF tables are checked against an independent reference at points the bench never sampled. `igrav sigma-reference --corner CORNER --cell NAME` runs 200 samples (seeds 5001 to 5200) with `ngspice -b` on decks of its own from `templates/sigma_reference.sp`. They load the corner's `_mm` section instead of switching the mismatch with `alterparam`, and measure delay and transition with `.measure tran` at the header's thresholds. For each arc the points are the geometric midpoints of the first and the last interval of both axes, so each lies off the grid in both axes and two lie in the last interval. Each arc also gets the geometric centre of the inner cell where its sigma turns most, once for its rise tables (`cell_rise` and `rise_transition`, early and late) and once for its fall tables, or a single point when both pick the same cell. An inner cell has four interior grid points as its corners, so an axis of fewer than 4 points gives no such point. The turn of a table S at an interior grid point is |S - B| / max(S, 0.5 ps), where B is the bilinear interpolation at that point from its four diagonal neighbours. A cell scores the greatest sum, over the tables of the edge, of the turns at its four corners, and a tie goes to the first cell by slew and then load interval. The reference takes the tables from the semi-deviations of the bench's samples 1 to 50. After each input ramp the output gets 250 ps plus 60 ps/fF to settle, or twice the bench's largest nominal delay plus transition of the arc at the four grid points around the point where that is longer, because some delays at ss are twice those at tt. A `.measure` of the settled level then proves every window.
 
 The latch's enable arc is driven as the bench's `setup.json` names it (`drive`). The reference's deck starts with SLEEP_B high and D low, so the latch is open and Q is low at the operating point. SLEEP_B then falls, D rises while the latch is closed, and SLEEP_B rises with the measured slew, which makes Q rise. SLEEP_B falls again, D falls, and the second measured rise makes Q fall. The reference's own preamble ramps take 20 ps, each followed by 300 ps, apart from the bench's 400 ps, so the two share no timing. A `.measure` reads Q as SLEEP_B starts each measured rise, and a sample whose Q lies more than 2% of the supply from the rail that its edge leaves fails the run, naming the arc, point, sample and seed. The check matches each output edge to the related edge that its timing group gives: the same edge for positive_unate, the opposite for negative_unate, rise for rising_edge and fall for falling_edge. The latch's reference takes 2.6 s a sample on two workers, three times that of isobufsrc_1, so CI takes it from its committed figures.
 
-`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser, interpolates each sigma table bilinearly at those points, and compares it with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:<corner>/<cell>` with its error, and the Makefile then leaves it out of that corner's merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
+`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser and picks the turn points again from the written sigma tables. The committed figures of each arc must hold exactly its points, and a missing or an extra point fails the check with the arc and the point named. Every sigma table of the arc is interpolated bilinearly at each of the arc's points and compared with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:<corner>/<cell>` with its error, and the Makefile then leaves it out of that corner's merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
 
 The report also gives the least factor above 1 by which every written late `cell_rise` sigma can be scaled before a point misses, and the greatest factor below 1, each with the point that sets it. Because the bounds depend only on the sample counts and the reference, the factor above 1 is the least ratio, over the late `cell_rise` points, of the upper limit to the written sigma interpolated at the point. The factor below 1 is the greatest ratio of the lower limit to that sigma.
 
@@ -205,7 +207,7 @@ igrav cells [--makefile]
 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 [--samples 5]
 ```
 
-The configuration is checked when it is read: `start_points` must be at least 2, `max_points` at least `start_points`, and `samples` at least 4, so that each side of the mean can hold two samples. `igrav liberty` requires exactly the samples and seeds that the configuration gives (sample 0 nominal, samples 1 to `samples` with seeds from `first_seed`), and names the first mismatch.
+The configuration is checked when it is read: `start_points` must be at least 2, `max_points` at least `start_points`, `samples` at least 4, so that each side of the mean can hold two samples, and `sigma_probe_samples` from 4 to `samples`. `igrav liberty` requires exactly the samples and seeds that the configuration gives (sample 0 nominal, samples 1 to `samples` with seeds from `first_seed`), and names the first mismatch.
 
 `config/igrav.toml` holds the one list of cells. `igrav cells` prints it for the Makefile, and a test holds the cell list of `signoff/igrav.toml` to it. `samples.csv` depends on the bench's sources, the deck template and the configuration, so `make lib` reruns the Monte Carlo after a change to any of them, and only the Liberty step after a change to the writer. `make lib RERUN_CELLS=NAME` limits that rerun to the cells named, which the fault copies use. Every result file is written under a temporary name and renamed when complete, and a run removes the old `samples.csv` and `bench.json` when it starts. Every file that igrav writes ends with a newline, so a file whose last line has no newline was cut short. The readers of cell and device samples, of the sigma reference, of the kept samples and their records and of the baseline refuse such a file and name the file and its last line, and the pytest readers of `samples.csv`, `sigma_reference.csv` and the reference figures do the same.
 
