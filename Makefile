@@ -209,10 +209,10 @@ $(BUILD)/devices/tt/gear/samples.csv: $(DEVICE_SOURCES) | $(IGRAV)
 $(BUILD)/drift/tt_gear.json: baselines/tt.json $(BUILD)/devices/tt/gear/samples.csv $(IGRAV)
 	$(IGRAV) drift baselines/tt.json $(BUILD)/devices/tt/gear/samples.csv --case tt_gear --json $@
 
-# Regression report cases as NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]. CI runs the gated
+# Regression report cases as NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS | :pending=PATH]. CI runs the gated
 # cases into build/report; make report runs them all into the committed reports/regression.md.
 cell_case = cells_$(1):cells:$(2):$(CELL_BASELINE):$(BUILD)/candidates/$(1)
-corner_case = tt_$(1):corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib
+corner_case = tt_$(1):corner:flagged:$(BUILD)/lib/tt/igrav_lpflow_tt.lib:$(BUILD)/lib/$(1)/igrav_lpflow_$(1).lib:pending=signoff/pending
 CELL_BASELINE := baselines/cells_tt
 REPORT_GATES := tt_reltol_1e-4:devices:steady:$(BUILD)/drift/tt_reltol_1e-4.json \
 	$(REVISION):devices:bin=nshort_model.48:$(BUILD)/drift/$(REVISION).json \
@@ -223,11 +223,11 @@ REPORT_CASES := $(REPORT_GATES) tt_gear:devices:reported:$(BUILD)/drift/tt_gear.
 	$(call cell_case,tt_rerun,steady) $(call cell_case,gear,reported) $(call cell_case,ngspice_models,reported) \
 	$(call cell_case,$(REVISION),reported):estimate=0.003
 
-# the files that a case list reads: every field after the third, less an estimate
-report_inputs = $(sort $(foreach case,$(1),$(filter-out estimate=%,$(wordlist 4,9,$(subst :, ,$(case))))))
+# the files that a case list reads: every field after the third, less an estimate and a pending list
+report_inputs = $(sort $(foreach case,$(1),$(filter-out estimate=% pending=%,$(wordlist 4,9,$(subst :, ,$(case))))))
 report_files = $(patsubst $(BUILD)/candidates/%,$(BUILD)/candidates/%/run.json,$(filter-out $(CELL_BASELINE),$(call report_inputs,$(1))))
 
-$(BUILD)/report/regression.md: $(call report_files,$(REPORT_GATES)) $(IGRAV)
+$(BUILD)/report/regression.md: $(call report_files,$(REPORT_GATES)) signoff/pending $(IGRAV)
 	@mkdir -p $(@D)
 	$(IGRAV) report --out $@ --figures $(BUILD)/report/regression --run "make report-gates" $(addprefix --case ,$(REPORT_GATES))
 
@@ -238,8 +238,8 @@ report-cases:
 	@printf '%s\n' $(REPORT_CASES)
 
 # The committed report names the commit it ran on, so commit the sources first
-report: $(call report_files,$(REPORT_CASES)) $(IGRAV)
-	@git diff --quiet HEAD -- src Makefile config baselines liberty || { echo "commit the sources before make report" >&2; exit 1; }
+report: $(call report_files,$(REPORT_CASES)) signoff/pending $(IGRAV)
+	@git diff --quiet HEAD -- src Makefile config baselines liberty signoff/pending || { echo "commit the sources before make report" >&2; exit 1; }
 	$(IGRAV) report --out reports/regression.md --figures reports/regression \
 		--run "make report at commit $$(git rev-parse --short HEAD)" $(addprefix --case ,$(REPORT_CASES))
 

@@ -45,6 +45,7 @@ pub const REPORT_SOURCES: &[&str] = &[
     "liberty/tt/*.lib",
     "liberty/ss/*.lib",
     "liberty/ff/*.lib",
+    "signoff/pending",
 ];
 
 /// Text that introduces the digest in a written file

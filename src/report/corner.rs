@@ -349,10 +349,68 @@ pub fn compare_libraries(baseline: &Library, candidate: &Library, samples_per_si
     Ok((tables, unmatched))
 }
 
+/// Cells that the sigma and grid rows of a pending list leave out of a corner's library.
+pub fn left_out(pending: &str, corner: &str) -> Vec<String> {
+    let mut cells = Vec::new();
+    for line in pending.lines() {
+        let key = line.split_whitespace().next().unwrap_or("");
+        for prefix in ["project:sigma_check:", "project:grid:"] {
+            if let Some((row_corner, cell)) = key.strip_prefix(prefix).and_then(|rest| rest.split_once('/')) {
+                if row_corner == corner && !cell.is_empty() && !cells.iter().any(|found| found == cell) {
+                    cells.push(cell.to_string());
+                }
+            }
+        }
+    }
+    cells
+}
+
+/// The corner of a merged library, from the last part of its name (igrav_lpflow_tt).
+fn library_corner(library: &Library) -> Result<&str> {
+    library
+        .name
+        .rsplit_once('_')
+        .map(|(_, corner)| corner)
+        .filter(|corner| !corner.is_empty())
+        .ok_or_else(|| anyhow!("library {} names no corner after its last underscore", library.name))
+}
+
+/// Splits the cells held by one library only into those that the pending list leaves out of the other library's corner
+/// and the rest. Arcs held by one side are never excused.
+pub fn excuse(unmatched: Unmatched, left_out_of: &[(String, Vec<String>)]) -> (Unmatched, Unmatched) {
+    let (mut excused, mut rest) = (Unmatched::new(), Unmatched::new());
+    for (side, what) in unmatched {
+        // the cell is missing from the library on the other side
+        let missing_from = if side == "baseline" { 1 } else { 0 };
+        let listed = what
+            .strip_prefix("cell ")
+            .is_some_and(|cell| left_out_of.get(missing_from).is_some_and(|(_, cells)| cells.iter().any(|name| name == cell)));
+        if listed {
+            excused.push((side, what));
+        } else {
+            rest.push((side, what));
+        }
+    }
+    (excused, rest)
+}
+
 pub fn compare(spec: &CaseSpec, samples_per_side: usize) -> Result<CaseReport> {
     let baseline = Library::read(&spec.files[0])?;
     let candidate = Library::read(&spec.files[1])?;
     let (tables, unmatched) = compare_libraries(&baseline, &candidate, samples_per_side)?;
+
+    // Set apart the cells that a pending row leaves out of one library
+    let (excused, unmatched) = match &spec.pending {
+        Some(path) => {
+            let text = crate::samples::read_written(path, "pending list")?;
+            let sides = [&baseline, &candidate]
+                .iter()
+                .map(|library| Ok((library.name.clone(), left_out(&text, library_corner(library)?))))
+                .collect::<Result<Vec<_>>>()?;
+            excuse(unmatched, &sides)
+        }
+        None => (Unmatched::new(), unmatched),
+    };
     let comparisons: Vec<Comparison> = tables.iter().flat_map(|table| table.comparisons.iter().cloned()).collect();
 
     // Judge the cells that both libraries hold
@@ -381,7 +439,16 @@ pub fn compare(spec: &CaseSpec, samples_per_side: usize) -> Result<CaseReport> {
         Input { path: spec.files[1].display().to_string(), contents: describe(&candidate) },
     ];
     let counts = vec![("cells".to_string(), flagged.len(), cells.len())];
-    let body = body(&baseline, &candidate, &tables, &unmatched, samples_per_side);
+    let mut body = body(&baseline, &candidate, &tables, &unmatched, samples_per_side);
+    if !excused.is_empty() {
+        let pending = spec.pending.as_ref().map(|path| path.display().to_string()).unwrap_or_default();
+        let mut listed = format!("These cells are held by one library only because `{pending}` leaves them out of the other, and the verdict does not count them:\n\n| held only by | cell |\n|---|---|\n");
+        for (side, what) in &excused {
+            let name = if side == "baseline" { &baseline.name } else { &candidate.name };
+            listed += &format!("| {name} | {what} |\n");
+        }
+        body = format!("{listed}\n{body}");
+    }
     Ok(CaseReport { spec: spec.clone(), inputs, comparisons, counts, verdict, body })
 }
 
@@ -482,5 +549,35 @@ mod tests {
         let first = [0.01, 0.035, 1.5];
         let second = [0.01 * (1.0 + 1e-12), 0.5, 1.5 * (1.0 + 1e-6)];
         assert_eq!(common(&first, &second), vec![(0, 0)]);
+    }
+
+    #[test]
+    fn pending_rows_leave_cells_out_of_their_corner_only() {
+        let pending = "# Cells\nproject:sigma_check:tt/nokit_inv_1  1 sigma misses\nproject:grid:ss/nokit_buf_1  a grid miss\n\
+                       project:sigma_check:tt/nokit_inv_1  again\nproject:latch:constraint_sigma  not measured\nproject:grid:ff/  no cell\n";
+        assert_eq!(left_out(pending, "tt"), vec!["nokit_inv_1".to_string()]);
+        assert_eq!(left_out(pending, "ss"), vec!["nokit_buf_1".to_string()]);
+        assert!(left_out(pending, "ff").is_empty());
+        assert!(left_out("", "tt").is_empty());
+    }
+
+    #[test]
+    fn only_cells_left_out_of_the_other_library_are_excused() {
+        let unmatched: Unmatched = vec![
+            ("candidate".to_string(), "cell nokit_inv_1".to_string()),
+            ("baseline".to_string(), "cell nokit_buf_1".to_string()),
+            ("candidate".to_string(), "nokit_inv_1 arc A to Y".to_string()),
+        ];
+        // the inverter is left out of the baseline (tt), the buffer of nothing
+        let sides = vec![("igrav_lpflow_tt".to_string(), vec!["nokit_inv_1".to_string()]), ("igrav_lpflow_ss".to_string(), Vec::new())];
+        let (excused, rest) = excuse(unmatched.clone(), &sides);
+        assert_eq!(excused, vec![unmatched[0].clone()]);
+        assert_eq!(rest, vec![unmatched[1].clone(), unmatched[2].clone()]);
+
+        // listed at the wrong side's corner, nothing is excused
+        let swapped = vec![sides[1].clone(), sides[0].clone()];
+        let (excused, rest) = excuse(unmatched.clone(), &swapped);
+        assert!(excused.is_empty());
+        assert_eq!(rest.len(), 3);
     }
 }

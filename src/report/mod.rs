@@ -69,7 +69,7 @@ impl Expect {
     }
 }
 
-/// One `--case NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]`.
+/// One `--case NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS | :pending=PATH]`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CaseSpec {
     pub name: String,
@@ -78,11 +78,13 @@ pub struct CaseSpec {
     pub files: Vec<PathBuf>,
     /// threshold shift of the hand estimate, in V
     pub estimate: Option<f64>,
+    /// pending list whose sigma and grid rows leave cells out of a corner case's libraries
+    pub pending: Option<PathBuf>,
 }
 
 impl CaseSpec {
     pub fn parse(text: &str) -> Result<CaseSpec> {
-        let usage = "a case is NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS]";
+        let usage = "a case is NAME:KIND:EXPECT:FILE[:FILE][:estimate=VOLTS | :pending=PATH]";
         let mut parts: Vec<&str> = text.split(':').collect();
         if parts.len() < 4 {
             bail!("case {text:?}: {usage}");
@@ -128,11 +130,23 @@ impl CaseSpec {
             estimate = Some(value);
             parts.pop();
         }
+        // Take the pending list off the end
+        let mut pending = None;
+        if let Some(path) = parts.last().and_then(|last| last.strip_prefix("pending=")) {
+            if kind != Kind::Corner {
+                bail!("case {name}: pending=PATH belongs to a corner case");
+            }
+            if path.is_empty() {
+                bail!("case {name}: pending= names no file");
+            }
+            pending = Some(PathBuf::from(path));
+            parts.pop();
+        }
         let files: Vec<PathBuf> = parts[3..].iter().map(PathBuf::from).collect();
         if files.len() != kind.files() || files.iter().any(|file| file.as_os_str().is_empty()) {
             bail!("case {name}: a {} case takes {} file(s), got {:?}", kind.name(), kind.files(), &parts[3..]);
         }
-        Ok(CaseSpec { name: name.to_string(), kind, expect, files, estimate })
+        Ok(CaseSpec { name: name.to_string(), kind, expect, files, estimate, pending })
     }
 }
 
@@ -466,6 +480,12 @@ mod tests {
 
         let case = CaseSpec::parse("bin:devices:bin=nshort_model.48:build/drift/x.json").unwrap();
         assert_eq!(case.expect, Expect::Bin("nshort_model.48".to_string()));
+
+        let case = CaseSpec::parse("tt_ss:corner:flagged:a.lib:b.lib:pending=signoff/pending").unwrap();
+        assert_eq!((case.files.len(), case.pending), (2, Some(PathBuf::from("signoff/pending"))));
+        for wrong in ["x:cells:steady:a:b:pending=p", "x:corner:flagged:a:b:pending=", "x:corner:flagged:a:pending=p"] {
+            assert!(CaseSpec::parse(wrong).is_err(), "{wrong}");
+        }
 
         for wrong in [
             "x:devices:steady",

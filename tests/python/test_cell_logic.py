@@ -134,14 +134,17 @@ def configured_cells():
 
 
 def cell_cases():
-    """Every configured cell and every other written cell of each library."""
+    """Every configured cell that no pending row leaves out of the library's corner, and every other written cell of
+    each library. A library or row list that cannot be read leaves every configured cell in, so its case fails."""
     cases = []
     for path in lvf.library_paths():
         try:
-            written = [lvf.text(cell.args[0]) for cell in lvf.read_library(path).get_groups("cell") if cell.args]
+            library = lvf.read_library(path)
+            written = [lvf.text(cell.args[0]) for cell in library.get_groups("cell") if cell.args]
+            left_out = lvf.left_out(lvf.library_corner(library))
         except lvf.CheckError:
-            written = []
-        names = configured_cells()
+            written, left_out = [], []
+        names = [name for name in configured_cells() if name not in left_out]
         names += [name for name in written if name not in names]
         cases += [pytest.param(path, name, id=f"{path.parent.name}-{name}") for name in names]
     return cases or [pytest.param(None, None, id="no-library")]

@@ -157,7 +157,7 @@ The options may be `reltol`, `abstol`, `vntol`, `chgtol`, `trtol`, `method` and 
 | sigma on the baseline's seeds | Pitman-Morgan test of equal variances on the paired samples at 99%, at least 0.5 ps |
 | sigma on other seeds, or a Liberty `ocv_sigma` value | the 99% F interval for the two sample counts (half the Monte Carlo samples a side in a library), at least 0.5 ps |
 
-The expectation is `steady` (nothing moved), `flagged` (every cell has a moved figure, or for devices at least one size drifted), `sigma-flagged` (every cell has a sigma past its bound by the paired test, and the unpaired F verdict on the same samples is printed beside it), `bin=MODEL` (exactly the sizes of that model card drifted) or `reported` (no gate). With `estimate=VOLTS` a cells case prints beside every nominal delay a hand estimate of the change for a threshold shift of VOLTS on a first-stage device, the larger of a drive term, 1.3 x VOLTS / (supply - 0.45 V) x delay, and a trip-point term, VOLTS x full input ramp / supply. A candidate whose points or arcs differ from the baseline's is refused, one on other seeds gets the unpaired tests and is named so, and every difference of model files, ngspice release, options and parameters is listed. The command exits with 1 when a gated case misses, with the report written and the miss stated first, and with 2 on a missing or garbled input, when it writes no report.
+The expectation is `steady` (nothing moved), `flagged` (every cell has a moved figure, or for devices at least one size drifted), `sigma-flagged` (every cell has a sigma past its bound by the paired test, and the unpaired F verdict on the same samples is printed beside it), `bin=MODEL` (exactly the sizes of that model card drifted) or `reported` (no gate). With `estimate=VOLTS` a cells case prints beside every nominal delay a hand estimate of the change for a threshold shift of VOLTS on a first-stage device, the larger of a drive term, 1.3 x VOLTS / (supply - 0.45 V) x delay, and a trip-point term, VOLTS x full input ramp / supply. A corner case can end with `pending=PATH`. A cell that a sigma or grid row of that list leaves out of one library's corner is then listed apart and not counted in the verdict, while any other cell or arc that one library holds alone still fails a gated case, and the Makefile's two corner cases name `signoff/pending`. A candidate whose points or arcs differ from the baseline's is refused, one on other seeds gets the unpaired tests and is named so, and every difference of model files, ngspice release, options and parameters is listed. The command exits with 1 when a gated case misses, with the report written and the miss stated first, and with 2 on a missing or garbled input, when it writes no report.
 
 `make test` runs the gated cases into `build/report/regression.md`: reltol 1e-4 steady for the devices and for the cells, tt against ss and ff flagged for the devices and for the cell arcs of the merged libraries, the 3 mV revision flagged on exactly the device sizes of `nshort_model.48`, and `mismatch_factor` 1.3 flagged by the paired sigma test. `make report` runs those and the reported cases (gear for the devices and cells, the rerun, the two model directories and the revision's cell arcs) into the committed `reports/regression.md` and `reports/regression/`. The committed report gives a digest of every source, committed input, model file and its case list, and `tests/regression_report.rs` fails when it is stale or when its cases differ from the Makefile's, so you run `make report` after such a change and commit what it writes.
 
@@ -299,15 +299,17 @@ The time points before the change were counted in a copy of the earlier commit t
 | build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
-The three corners, from `make all` with `IGRAV_JOBS=6` for commit "Run every ngspice session and batch deck in the kit's compatibility mode, and characterise again" (8 cores, shared during the run with the device runs and `signoff`), and `signoff run --only logic,liberty,arcs,reference` on the libraries it merged. signoff's arcs check passed all 371 items over the three corners. Its worst direct-run error is given as a share of 5% or 2 ps, the larger. The sigma check compared 320 points a corner with no miss, and its worst is given in units of its bound.
+The three corners come from the cells, references and checks of `make all` for commit "Grow the grid where the sigma between points needs it, and check the sigma where it turns", run as `make lib` with `SCOPE=all`, `-j3` and three workers a cell, the references four at a time, and then the sigma, grid and hand checks with `IGRAV_SCOPE=all`, on 8 cores. The kit medians and direct-run errors come from `signoff run --only logic,liberty,arcs,reference` on the libraries it merged, where the arcs check passed all 335 items (clkinvkapwr_1 is left out at tt). Its worst direct-run error is given as a share of 5% or 2 ps, the larger, and the worst of the sigma check in units of its bound.
 
-| corner | cells characterised, 6 workers | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | worst sigma check |
-|---|---|---|---|---|---|
-| tt | 6 in 758 s (latch 352 s), grids 6 x 5 to 10 x 8 | 12.5% | 21.7% | 0.49, latch D to Q rise slew between points, 46.45 ps against 47.63 ps | +0.59, isobufsrc_1 A to X late cell_rise |
-| ss | 6 in 731 s (latch 329 s), grids 6 x 5 to 8 x 8 | 24.0% | 39.8% | 0.62, isobufsrc_1 SLEEP to X fall slew between points, 78.06 ps against 80.55 ps | +0.93, isobufsrc_1 SLEEP to X late fall_transition |
-| ff | 6 in 1152 s (latch 507 s), grids 7 x 6 to 10 x 10 | 12.3% | 7.9% | 0.71, inputiso1p_1 A to X rise delay between points, 38.20 ps against 39.62 ps | +0.72, clkinvkapwr_1 A to Y early fall_transition |
+| corner | grids after the sigma refinement | centres past the sigma target when no axis could grow | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | sigma check |
+|---|---|---|---|---|---|---|
+| tt | 8 x 5 (clkbufkapwr_1) to 14 x 14 (clkinvkapwr_1) | 9, all clkinvkapwr_1 | 12.0% | 21.7% | 0.40, clkbufkapwr_1 A to X rise delay between points, 90.9 ps against 92.75 ps | 464 comparisons, one miss: clkinvkapwr_1 A to Y late fall_transition at 0.08954 ns and 3.3356 fF, 1.041 ps against 0.434 ps, allowed up to 0.934 ps |
+| ss | 6 x 7 (inputiso0p_1) to 14 x 14 (isobufsrc_1) | 15, 14 of them clkinvkapwr_1 | 19.9% | 39.8% | 0.28, inputiso1p_1 SLEEP to X fall delay between points, 482.4 ps against 489.2 ps | 448 comparisons, no miss, worst +0.97 (clkinvkapwr_1 late fall_transition at its turn point) |
+| ff | 7 x 8 (the latch) to 13 x 14 (clkinvkapwr_1) | 16, all clkinvkapwr_1 | 12.1% | 7.9% | 0.61, clkbufkapwr_1 A to X rise delay between points, 7.213 ps against 8.432 ps | 480 comparisons, no miss, worst +0.99 (the same table) |
 
-At ss every cell is faster than the kit's tables, by a median of 15% (clkinvkapwr_1) to 31% (the latch), against 5% to 17% at tt, so the ss median sits 1 point under its limit. signoff's own runs of the kit's plain netlists agree with the written tables at ss. Runs of the kit's laid-out cells, which the project has not made, come much closer to the kit's ss tables, so much of the gap lies in the layout parasitics that the plain netlist lacks. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
+The inverter's transition sigma falls to a narrow valley where the output stops following the input ramp, and that valley runs diagonally through the slew and load axes. At 14 points an axis the grid still leaves centres past the refinement target there, and at tt the sigma check finds one of them past its own bound, so clkinvkapwr_1 stands in `signoff/pending` and is left out of the tt library. At the point of the original fault (0.3134 ns and 15.22 fF at tt) `tests/python/test_sigma_between.py` now reads 2.035 ps early and 3.381 ps late against 1.988 ps and 3.117 ps in 200 samples on seeds 7001 to 7200.
+
+At ss every cell is faster than the kit's tables, more so than at tt. signoff's own runs of the kit's plain netlists agree with the written tables at ss. Runs of the kit's laid-out cells, which the project has not made, come much closer to the kit's ss tables, so much of the gap lies in the layout parasitics that the plain netlist lacks. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
 
 signoff compares capacitance and leakage only roughly (within a factor of 1.35) and does not simulate the `ocv_sigma_*` tables. The project's own checks cover them: pytest holds every leakage state and every input's rise and fall capacitance to 1% against its own `ngspice -b` decks in `tests/cases/handcheck/`, and `cell_leakage_power` to the mean of the states, and the sigma check holds the sigma tables to the reference. `make all` ran these checks on every cell at the three corners (136 cases, all passed), and `make test` runs them on the fresh cells of each corner.
 
