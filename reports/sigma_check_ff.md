@@ -1,7 +1,7 @@
 <!-- Written by tests/python/sigma_check.py --corner ff (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at ff
 
-This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit b3f3a60, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit ecc5713, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
@@ -13,12 +13,12 @@ holds it to the committed copy. A test holds the digest in each committed file t
 
 | cell | reference samples | unseen figures | inputs digest | rebuilt by make test |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 16 | 64c42bfec579 | yes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 16 | 6543a62f8e51 | no |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 32 | fdd8d67a35e7 | no |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 32 | 2739859f7bc6 | no |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 200 | 32 | a794d04ddee9 | no |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 32 | 69207a6d0a00 | no |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 24 | 542114433562 | yes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 24 | e36708d65746 | no |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 48 | fea9341e34d9 | no |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 48 | f924fb28fb2e | no |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 200 | 48 | 58c1af0d5d14 | no |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 48 | 516754288870 | no |
 
 ## Arc classes
 
@@ -26,19 +26,19 @@ Each class is held at 99% family-wise, split among its m comparisons by the Sida
 
 | arc class | m | level each | worst ratio | its F interval | allowed (ps) | in units of its bound | misses |
 |---|---|---|---|---|---|---|---|
-| ocv_sigma_cell_rise early | 40 | 0.999749 | 1.258 | [0.489, 1.702] | 12.121 to 42.143 | +0.43 | 0 |
-| ocv_sigma_cell_rise late | 40 | 0.999749 | 1.394 | [0.460, 1.755] | 0.934 to 3.565 | +0.59 | 0 |
-| ocv_sigma_cell_fall early | 40 | 0.999749 | 1.269 | [0.489, 1.703] | 33.862 to 117.868 | +0.45 | 0 |
-| ocv_sigma_cell_fall late | 40 | 0.999749 | 1.251 | [0.504, 1.690] | 0.453 to 1.611 | +0.43 | 0 |
-| ocv_sigma_rise_transition early | 40 | 0.999749 | 1.492 | [0.550, 1.592] | 0.166 to 1.166 | +0.71 | 0 |
-| ocv_sigma_rise_transition late | 40 | 0.999749 | 1.329 | [0.461, 1.739] | 6.401 to 24.129 | +0.51 | 0 |
-| ocv_sigma_fall_transition early | 40 | 0.999749 | 6.037 | [0.474, 1.702] | -0.454 to 0.546 | +0.72 | 0 |
-| ocv_sigma_fall_transition late | 40 | 0.999749 | 2.922 | [0.455, 1.810] | -0.389 to 0.611 | +0.63 | 0 |
+| ocv_sigma_cell_rise early | 60 | 0.999833 | 1.255 | [0.478, 1.727] | 13.019 to 47.041 | +0.41 | 0 |
+| ocv_sigma_cell_rise late | 60 | 0.999833 | 1.394 | [0.448, 1.781] | 0.910 to 3.618 | +0.58 | 0 |
+| ocv_sigma_cell_fall early | 60 | 0.999833 | 1.243 | [0.478, 1.726] | 22.007 to 79.429 | +0.40 | 0 |
+| ocv_sigma_cell_fall late | 60 | 0.999833 | 1.285 | [0.449, 1.774] | 3.090 to 12.219 | +0.44 | 0 |
+| ocv_sigma_rise_transition early | 60 | 0.999833 | 1.327 | [0.545, 1.605] | 0.314 to 1.314 | +0.59 | 0 |
+| ocv_sigma_rise_transition late | 60 | 0.999833 | 1.332 | [0.450, 1.764] | 7.536 to 29.569 | +0.50 | 0 |
+| ocv_sigma_fall_transition early | 60 | 0.999833 | 2.014 | [0.450, 1.758] | -0.122 to 0.878 | +0.83 | 0 |
+| ocv_sigma_fall_transition late | 60 | 0.999833 | 1.951 | [0.436, 1.811] | 0.016 to 1.016 | +0.99 | 0 |
 
 ## Caught scale of late cell_rise
 
 A uniform scale of a written sigma table moves only the bench value, because the bounds depend on the sample counts and the reference alone.
-Every written ocv_sigma_cell_rise late sigma scaled by a factor above 1.259 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B to Q ocv_sigma_cell_rise late at point 0 (slew 0.01871 ns, load 1.0272 fF), written 2.831 ps and allowed up to 3.565 ps. A factor below 0.558 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_cell_rise late at point 1 (slew 0.01871 ns, load 185.7275 fF), written 11.223 ps and allowed down to 6.263 ps.
+Every written ocv_sigma_cell_rise late sigma scaled by a factor above 1.278 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B to Q ocv_sigma_cell_rise late at point 0 (slew 0.01871 ns, load 1.0272 fF), written 2.831 ps and allowed up to 3.618 ps. A factor below 0.546 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_cell_rise late at point 1 (slew 0.01871 ns, load 185.7275 fF), written 11.223 ps and allowed down to 6.129 ps.
 
 ## Misses
 
@@ -58,10 +58,10 @@ Each point counts once per arc class. A ratio of 1 is 0, the upper limit of the 
 | below -1 | 0 | 0 | 0 |
 | -1 to -0.75 | 0 | 0 | 0 |
 | -0.75 to -0.5 | 0 | 0 | 0 |
-| -0.5 to -0.25 | 0 | 5 | 5 |
-| -0.25 to 0 | 36 | 47 | 83 |
-| 0 to 0.25 | 71 | 61 | 132 |
-| 0.25 to 0.5 | 50 | 41 | 91 |
-| 0.5 to 0.75 | 3 | 6 | 9 |
-| 0.75 to 1 | 0 | 0 | 0 |
+| -0.5 to -0.25 | 0 | 4 | 4 |
+| -0.25 to 0 | 62 | 62 | 124 |
+| 0 to 0.25 | 111 | 93 | 204 |
+| 0.25 to 0.5 | 64 | 72 | 136 |
+| 0.5 to 0.75 | 3 | 7 | 10 |
+| 0.75 to 1 | 0 | 2 | 2 |
 | 1 and above | 0 | 0 | 0 |
