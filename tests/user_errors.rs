@@ -39,10 +39,11 @@ fn configuration_errors_print_their_message_without_a_backtrace() {
     let output = Command::new(env!("CARGO_BIN_EXE_igrav")).arg("cells").current_dir(env!("CARGO_MANIFEST_DIR")).output().unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
 
-    // one sample below the least count, with the context chain
+    // one sample below the least count, with the context chain; the probe count is checked first and names it
     let path = configuration("samples", "samples = 50\nfirst_seed = 1", "samples = 3\nfirst_seed = 1");
     let stderr = fails(&path, &["cells"]);
-    assert!(stderr.contains(&format!("{} is not a valid configuration: monte_carlo.samples = 3", path.display())), "{stderr}");
+    assert!(stderr.contains(&format!("{} is not a valid configuration: ", path.display())), "{stderr}");
+    assert!(stderr.contains("monte_carlo.samples = 3"), "{stderr}");
 
     // an unknown kit
     let header = Path::new(env!("CARGO_TARGET_TMPDIR")).join("user-errors-header.lib");

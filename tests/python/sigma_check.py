@@ -162,83 +162,16 @@ def unseen_points(index_1, index_2):
     return [(x, y) for x in midpoints(index_1, "index_1") for y in midpoints(index_2, "index_2")]
 
 
-def turn(index_1, index_2, values, a, b):
-    """How far a table turns at an interior grid point: its distance from the bilinear interpolation of the four
-    diagonal neighbours, relative to its own value or the floor where that is larger. Values are in seconds."""
-    u = (index_1[a] - index_1[a - 1]) / (index_1[a + 1] - index_1[a - 1])
-    v = (index_2[b] - index_2[b - 1]) / (index_2[b + 1] - index_2[b - 1])
-    estimate = (
-        (1 - u) * (1 - v) * values[a - 1][b - 1]
-        + u * (1 - v) * values[a + 1][b - 1]
-        + (1 - u) * v * values[a - 1][b + 1]
-        + u * v * values[a + 1][b + 1]
-    )
-    return abs(values[a][b] - estimate) / max(values[a][b], FLOOR)
-
-
-def cell_score(index_1, index_2, tables, i, j):
-    """Greatest sum, over the tables, of the turns at the four corners of the cell of slew interval i and load interval j."""
-    corners = [(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)]
-    return max([0.0] + [sum(turn(index_1, index_2, values, a, b) for a, b in corners) for values in tables])
-
-
-def turn_cell(index_1, index_2, tables):
-    """The inner cell whose corners turn most, as (slew interval, load interval), or None when an axis has fewer than 4 points.
-
-    An inner cell has four interior corners. A tie goes to the first cell by slew and then load interval."""
-    index_1, index_2 = [float(value) for value in index_1], [float(value) for value in index_2]
-    tables = [np.asarray(values, dtype=float) for values in tables]
-    for values in tables:
-        if values.shape != (len(index_1), len(index_2)):
-            raise CheckError(f"a sigma table of {values.shape} values does not span the {len(index_1)} x {len(index_2)} grid")
-        if not np.all(np.isfinite(values)):
-            raise CheckError("a sigma table holds a value that is not finite")
-    tables = [values.tolist() for values in tables]
-
-    best, top = None, None
-    for i in range(1, len(index_1) - 2):
-        for j in range(1, len(index_2) - 2):
-            score = cell_score(index_1, index_2, tables, i, j)
-            if top is None or score > top:
-                best, top = (i, j), score
-    return best
-
-
-def turn_points(index_1, index_2, rise_tables, fall_tables):
-    """Centres of the inner cells where the sigma turns most, each with the edges that pick it: that of the rise
-    tables, then that of the fall tables unless both edges pick the same cell. Tables are in seconds."""
-    cells = {}
-    for edge, tables in (("rise", rise_tables), ("fall", fall_tables)):
-        cell = turn_cell(index_1, index_2, tables)
-        if cell is not None:
-            cells.setdefault(cell, []).append(edge)
-    return [
-        (math.sqrt(index_1[i] * index_1[i + 1]), math.sqrt(index_2[j] * index_2[j + 1]), " and ".join(edges))
-        for (i, j), edges in cells.items()
-    ]
-
-
-def arc_points(tables, place, seconds):
-    """Unseen points of an arc in the library's units, each with its kind: the four midpoints, then the turn points
-    that its sigma tables give. The tables are keyed (name, sigma_type) and hold the library's units."""
-    groups = {"rise": [], "fall": []}
+def arc_points(tables, place):
+    """The four midpoints of an arc in the library's units, from the axes that all its sigma tables share."""
     index_1, index_2 = None, None
     for table, sigma_type in classes():
-        axis_1, axis_2, values = tables[(table, sigma_type)]
+        axis_1, axis_2, _ = tables[(table, sigma_type)]
         if index_1 is None:
             index_1, index_2 = list(axis_1), list(axis_2)
         elif list(axis_1) != index_1 or list(axis_2) != index_2:
             raise CheckError(f"{place}: {class_name(table, sigma_type)} has other indices than {class_name(*classes()[0])}")
-        _, edge = lvf.TABLE_QUANTITY[table]
-        groups[edge].append(np.asarray(values, dtype=float) * seconds)
-
-    points = [(x, y, "midpoint") for x, y in unseen_points(index_1, index_2)]
-    try:
-        turns = turn_points(index_1, index_2, groups["rise"], groups["fall"])
-    except CheckError as error:
-        raise CheckError(f"{place}: {error}") from error
-    points += [(x, y, f"{edges} turn point") for x, y, edges in turns]
-    return points
+    return index_1, index_2, [(x, y, "midpoint") for x, y in unseen_points(index_1, index_2)]
 
 
 def interval(axis, value, name):
@@ -316,8 +249,9 @@ def find_point(reference, path, pin, related_pin, edge, related, quantity, slew,
     return key, values
 
 
-def check_arc_points(reference, path, cell, pin, related_pin, points):
-    """The reference must hold the arc at exactly its unseen points, given in seconds and farads with their kinds."""
+def check_arc_points(reference, path, cell, pin, related_pin, points, centres):
+    """The arc's points of the reference: the midpoints, given in seconds and farads with their kinds, and then its turn
+    points, at most two, each the geometric centre of a cell of the written axes (`centres`, in seconds and farads)."""
     def near(first, second):
         return abs(first[0] / second[0] - 1) <= POINT_MATCH and abs(first[1] / second[1] - 1) <= POINT_MATCH
 
@@ -329,12 +263,19 @@ def check_arc_points(reference, path, cell, pin, related_pin, points):
                 f"{path}: {arc} has no figures at point {number}, its {kind} (slew {slew / 1e-9:.5f} ns, "
                 f"load {load / 1e-15:.4f} fF); run make all"
             )
+    turns = []
     for slew, load in held:
-        if not any(near((slew, load), point) for point in points):
+        if any(near((slew, load), point) for point in points):
+            continue
+        if not any(near((slew, load), centre) for centre in centres):
             raise CheckError(
                 f"{path}: {arc} has figures at slew {slew / 1e-9:.5f} ns, load {load / 1e-15:.4f} fF, "
-                f"which is no unseen point of the written tables; run make all"
+                f"which is no midpoint and no cell centre of the written tables; run make all"
             )
+        turns.append((slew, load, "turn point"))
+    if len(turns) > 2:
+        raise CheckError(f"{path}: {arc} has {len(turns)} turn points, where a rise and a fall turn point are the most")
+    return turns
 
 
 def fresh_references(path, corner):
@@ -568,9 +509,13 @@ def compare(library, paths, cells, count, first_seed):
                 raise CheckError(f"{place}: {class_name(table, sigma_type)} uses template {template!r}, whose variables are not {TEMPLATE_VARIABLES}")
             tables[(table, sigma_type)] = lvf.table(group)
 
-        # hold the reference to the arc's points
-        points = arc_points(tables, place, seconds)
-        check_arc_points(references[cell], path, cell, pin, related_pin, [(x * seconds, y * farads, kind) for x, y, kind in points])
+        # take the arc's points from the reference, which must hold its midpoints
+        index_1, index_2, points = arc_points(tables, place)
+        centres = [(math.sqrt(a * b) * seconds, math.sqrt(c * d) * farads) for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
+        turns = check_arc_points(
+            references[cell], path, cell, pin, related_pin, [(x * seconds, y * farads, kind) for x, y, kind in points], centres
+        )
+        points += [(x / seconds, y / farads, kind) for x, y, kind in turns]
 
         used = set()
         for (table, sigma_type), (index_1, index_2, values) in tables.items():

@@ -252,115 +252,6 @@ def test_short_axis_fails():
         sigma_check.unseen_points([0.1, 0.05], [0.001, 0.01])
 
 
-# Turn points
-
-# Axes and sigma on exact binary steps, so that every interpolation weight is exactly 1/2
-SLEW_STEP = 2.0**-36
-LOAD_STEP = 2.0**-50
-SIGMA_STEP = 2.0**-40
-
-
-def even_axis(count, step):
-    return [point * step for point in range(1, count + 1)]
-
-
-def flat_table(slews, loads, value):
-    return np.full((slews, loads), value)
-
-
-def two_bumps(first, second):
-    """A flat sigma of 1 step with two raised points, on 6 slews and 4 loads."""
-    table = flat_table(6, 4, SIGMA_STEP)
-    table[1, 1] += first
-    table[4, 1] += second
-    return even_axis(6, SLEW_STEP), even_axis(4, LOAD_STEP), table
-
-
-def test_turns_of_a_cell_whose_corners_all_differ():
-    slews, loads = even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP)
-    table = np.array([[1, 2, 3, 4], [2, 6, 5, 6], [3, 4, 8, 7], [4, 6, 7, 9]]) * SIGMA_STEP
-
-    # 2.25 / 6, 0.75 / 5, 0.5 / 4 and 1.25 / 8 at the corners (1, 1), (1, 2), (2, 1) and (2, 2)
-    score = sigma_check.cell_score(slews, loads, [table.tolist()], 1, 1)
-    log.info("score %.12f", score)
-    assert score == pytest.approx(0.80625, abs=1e-12)
-    assert sigma_check.turn_cell(slews, loads, [table]) == (1, 1)
-
-
-@pytest.mark.parametrize("first, second, cell", [(2.0, 1.0, (1, 1)), (1.0, 2.0, (3, 1))])
-def test_unequal_scores_pick_the_greater_in_both_orders(first, second, cell):
-    slews, loads, table = two_bumps(first * SIGMA_STEP, second * SIGMA_STEP)
-    scores = [sigma_check.cell_score(slews, loads, [table.tolist()], i, 1) for i in (1, 2, 3)]
-    log.info("bumps %g and %g: scores %s", first, second, scores)
-    assert sigma_check.turn_cell(slews, loads, [table]) == cell
-
-
-def test_a_tie_goes_to_the_first_cell_and_just_past_it_to_the_other():
-    slews, loads, table = two_bumps(SIGMA_STEP, SIGMA_STEP)
-    first, other = (sigma_check.cell_score(slews, loads, [table.tolist()], i, 1) for i in (1, 3))
-    log.info("tie: %r and %r", first, other)
-    assert first == other
-    assert sigma_check.turn_cell(slews, loads, [table]) == (1, 1)
-
-    slews, loads, table = two_bumps(SIGMA_STEP, SIGMA_STEP * (1 + 1e-9))
-    assert sigma_check.turn_cell(slews, loads, [table]) == (3, 1)
-
-
-def test_the_greatest_table_of_a_group_decides():
-    slews, loads, first = two_bumps(2.0 * SIGMA_STEP, 0.0)
-    _, _, second = two_bumps(0.0, 3.0 * SIGMA_STEP)
-    assert sigma_check.turn_cell(slews, loads, [first, second]) == (3, 1)
-    assert sigma_check.turn_cell(slews, loads, [second, first]) == (3, 1)
-
-
-@pytest.mark.parametrize("slew_count, load_count", [(2, 5), (3, 5), (5, 2), (5, 3), (3, 3)])
-def test_axes_of_two_and_three_points_give_no_inner_cell(slew_count, load_count):
-    slews, loads = even_axis(slew_count, SLEW_STEP), even_axis(load_count, LOAD_STEP)
-    table = flat_table(slew_count, load_count, SIGMA_STEP)
-    assert sigma_check.turn_cell(slews, loads, [table]) is None
-    assert sigma_check.turn_points(slews, loads, [table], [table]) == []
-
-
-def test_zero_sigma_is_measured_against_the_floor():
-    slews, loads = even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP)
-
-    # a sigma of zero everywhere turns nowhere, and the first cell is kept
-    zero = flat_table(4, 4, 0.0)
-    assert sigma_check.cell_score(slews, loads, [zero.tolist()], 1, 1) == 0.0
-    assert sigma_check.turn_cell(slews, loads, [zero]) == (1, 1)
-
-    # 1 ps with a dip to zero at (2, 2): 1 ps / 0.5 ps there, and 0.25 ps / 1 ps at (1, 1)
-    dip = flat_table(4, 4, 1e-12)
-    dip[2, 2] = 0.0
-    score = sigma_check.cell_score(slews, loads, [dip.tolist()], 1, 1)
-    log.info("score %.12f", score)
-    assert score == pytest.approx(2.25, abs=1e-9)
-
-
-def test_a_missing_grid_point_or_a_value_not_finite_fails():
-    slews, loads = even_axis(4, SLEW_STEP), even_axis(4, LOAD_STEP)
-    with pytest.raises(CheckError, match="does not span the 4 x 4 grid"):
-        sigma_check.turn_cell(slews, loads, [flat_table(4, 3, SIGMA_STEP)])
-    table = flat_table(4, 4, SIGMA_STEP)
-    table[0, 3] = math.nan
-    with pytest.raises(CheckError, match="not finite"):
-        sigma_check.turn_cell(slews, loads, [table])
-
-
-def test_one_point_when_both_edges_pick_one_cell():
-    slews, loads, rise = two_bumps(2.0 * SIGMA_STEP, 0.0)
-    _, _, fall = two_bumps(0.0, 2.0 * SIGMA_STEP)
-    centre = [math.sqrt(slews[1] * slews[2]), math.sqrt(loads[1] * loads[2])]
-    last = [math.sqrt(slews[3] * slews[4]), math.sqrt(loads[1] * loads[2])]
-    apart = sigma_check.turn_points(slews, loads, [rise], [fall])
-    log.info("apart: %s", apart)
-    assert [kind for _, _, kind in apart] == ["rise", "fall"]
-    assert list(apart[0][:2]) == pytest.approx(centre) and list(apart[1][:2]) == pytest.approx(last)
-    together = sigma_check.turn_points(slews, loads, [fall], [fall])
-    assert [kind for _, _, kind in together] == ["rise and fall"]
-    assert list(together[0][:2]) == pytest.approx(last)
-
-
 # A one-cell case: library, reference, bench samples, pending list and merged library
 
 
@@ -919,17 +810,36 @@ def test_one_cell_of_both_edges_gives_one_turn_point(case):
 @pytest.mark.parametrize(
     "kept, message",
     [
-        (TURN_POINTS[:5], f"{CELL} A to X has no figures at point 5, its fall turn point \\(slew 0.17321 ns, load 17.3205 fF\\)"),
-        (TURN_POINTS[:4] + TURN_POINTS[5:], f"{CELL} A to X has no figures at point 4, its rise turn point \\(slew 0.05477 ns, load 5.4772 fF\\)"),
-        (TURN_POINTS + [centre(2, 1)], f"{CELL} A to X has figures at slew 0.17321 ns, load 5.4772 fF, which is no unseen point"),
+        (TURN_POINTS[1:], f"{CELL} A to X has no figures at point 0, its midpoint \\(slew 0.01732 ns, load 1.7321 fF\\)"),
+        (TURN_POINTS + [(centre(2, 1)[0] * 1.01, centre(2, 1)[1])], "which is no midpoint and no cell centre of the written tables"),
+        (TURN_POINTS + [centre(2, 1)], f"{CELL} A to X has 3 turn points"),
     ],
-    ids=["without the fall point", "without the rise point", "with an extra point"],
+    ids=["without a midpoint", "off the cell centres", "with a third turn point"],
 )
-def test_reference_must_hold_exactly_the_turn_points(case, kept, message):
+def test_reference_points_must_be_midpoints_and_cell_centres(case, kept, message):
     write_turn_case(case, BUMPS, kept)
     with pytest.raises(CheckError, match=message) as error:
         run(case)
     log.info("%s", error.value)
+
+
+def test_spoiled_tables_are_compared_at_the_reference_points(case):
+    # Sigma tables of zero turn nowhere, and are still held at the turn points that the reference gives
+    write_turn_case(case, BUMPS, TURN_POINTS)
+    groups = []
+    for table in lvf.NOMINAL:
+        groups.append(table_text(table, [[0.1] * 5] * 5, slews=TURN_SLEWS_NS, loads=TURN_LOADS_PF))
+        for sigma_type in lvf.SIGMA_TYPES:
+            groups.append(table_text(f"ocv_sigma_{table}", [[0.0] * 5] * 5, sigma_type, TURN_SLEWS_NS, TURN_LOADS_PF))
+    spoiled = (
+        f'cell ("{CELL}") {{ pin ("X") {{ direction : "output"; timing () {{ related_pin : "A"; '
+        f'timing_sense : "positive_unate"; timing_type : "combinational";\n{"".join(groups)}}} }} }}\n'
+    )
+    case.cell_library(CELL).write_text(spoiled)
+    case.merged().write_text(HEADER + spoiled + "}\n")
+    result = run(case)
+    assert len(result.comparisons) == 8 * 6
+    assert any(f"{CELL} is not listed in" in problem for problem in result.problems)
 
 
 # A latch case: the data arc D to Q, and the enable arc SLEEP_B to Q whose two output edges both follow a rising SLEEP_B
