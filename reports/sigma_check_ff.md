@@ -1,7 +1,7 @@
 <!-- Written by tests/python/sigma_check.py --corner ff (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at ff
 
-This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit ecc5713, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit 9700dfc, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 

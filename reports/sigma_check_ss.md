@@ -1,7 +1,7 @@
 <!-- Written by tests/python/sigma_check.py --corner ss (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at ss
 
-This report was written by `tests/python/sigma_check.py --corner ss` in a run on commit ecc5713, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner ss` in a run on commit 9700dfc, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
@@ -38,7 +38,7 @@ Each class is held at 99% family-wise, split among its m comparisons by the Sida
 ## Caught scale of late cell_rise
 
 A uniform scale of a written sigma table moves only the bench value, because the bounds depend on the sample counts and the reference alone.
-Every written ocv_sigma_cell_rise late sigma scaled by a factor above 1.234 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP to X ocv_sigma_cell_rise late at point 0 (slew 0.01871 ns, load 0.8872 fF), written 1.654 ps and allowed up to 2.041 ps. A factor below 0.562 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_cell_rise late at point 5 (slew 0.14323 ns, load 2.3881 fF), written 1.481 ps and allowed down to 0.832 ps.
+Every written ocv_sigma_cell_rise late sigma scaled by a factor above 1.234 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP to X ocv_sigma_cell_rise late at point 0 (slew 0.01871 ns, load 0.8872 fF), written 1.654 ps and allowed up to 2.041 ps. A factor below 0.562 makes a point miss. The first to miss is sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_cell_rise late at point 4 (slew 0.14323 ns, load 2.3881 fF), written 1.481 ps and allowed down to 0.832 ps.
 
 ## Misses
 

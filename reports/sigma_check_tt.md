@@ -1,7 +1,7 @@
 <!-- Written by tests/python/sigma_check.py --corner tt (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at tt
 
-This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit ecc5713, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner tt` in a run on commit 9700dfc, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
@@ -44,7 +44,7 @@ Every written ocv_sigma_cell_rise late sigma scaled by a factor above 1.288 make
 
 | point | bench (ps) | reference (ps) | ratio | F interval | allowed (ps) |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_fall_transition late at point 5 (slew 0.08954 ns, load 3.3356 fF) | 1.041 | 0.434 | 2.398 | [0.439, 1.787] | -0.066 to 0.934 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 A to Y ocv_sigma_fall_transition late at point 4 (slew 0.08954 ns, load 3.3356 fF) | 1.041 | 0.434 | 2.398 | [0.439, 1.787] | -0.066 to 0.934 |
 
 ## Miss list
 
