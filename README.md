@@ -25,7 +25,7 @@ The Monte Carlo runs in worker processes, each with its own session and run fold
 
 The Monte Carlo also grows the grid where the sigma needs it. After the 50 samples have run at every grid point, the geometric centre of every grid cell runs samples 1 to 16 on the same seeds (`grid.sigma_probe_samples`). For each arc, output edge and quantity, the early and late semi-deviation of those 16 samples at the centre is compared with the bilinear interpolation of the same figure at the cell's four corners. A centre that misses by more than 20% or 0.4 ps, the larger, splits one interval at its geometric midpoint: the interval of the axis along which the four corners differ more, because a kink of the transition sigma runs diagonally through the grid. The worst intervals are split first, up to 14 points an axis. The new grid points then run the 50 samples and the new centres the 16, and the rounds go on until no centre misses or no axis can grow. Each round runs in its own folders (`round-<k>` and `probe-<k>` under `build/runs/cell-<corner>-<cell>/`), and `samples.csv` holds the grid points alone, in the order of a single run. The pairing keeps most of the draw noise out of the comparison, but where the sensitivity changes sign inside a cell, 16 samples can flag a centre that 50 would pass, or pass one that 50 would flag. The centres still outside the target when no axis can grow are printed and kept in `bench.json` (`sigma_misses`). They are not a gate, because the sigma check judges the written tables against an independent reference.
 
-The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and isobufsrc_1 (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
+The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and clkinvkapwr_1, the cells that CI characterises at tt (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
 
 `igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. The first lines of a cell file name its generator and give the SHA-256 of everything its numbers depend on (`inputs sha256:`). `igrav cell` records the bench's part of that digest in `bench.json`, and `igrav liberty` refuses samples whose recorded digest differs from the one of the inputs now, so a file can never claim inputs that its samples were not simulated with. `make lib` merges the cell files under the header that `igrav header` writes.
 
