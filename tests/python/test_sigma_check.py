@@ -739,8 +739,12 @@ def turn_tables(bumps):
 
 
 def turn_cell_text(bumps):
+    return cell_text_of(turn_tables(bumps))
+
+
+def cell_text_of(tables):
+    """The case cell on the turn axes with the given sigma tables in ns, keyed (name, sigma_type)."""
     groups = []
-    tables = turn_tables(bumps)
     for table in lvf.NOMINAL:
         groups.append(table_text(table, [[0.1] * 5] * 5, slews=TURN_SLEWS_NS, loads=TURN_LOADS_PF))
         for sigma_type in lvf.SIGMA_TYPES:
@@ -826,15 +830,7 @@ def test_reference_points_must_be_midpoints_and_cell_centres(case, kept, message
 def test_spoiled_tables_are_compared_at_the_reference_points(case):
     # Sigma tables of zero turn nowhere, and are still held at the turn points that the reference gives
     write_turn_case(case, BUMPS, TURN_POINTS)
-    groups = []
-    for table in lvf.NOMINAL:
-        groups.append(table_text(table, [[0.1] * 5] * 5, slews=TURN_SLEWS_NS, loads=TURN_LOADS_PF))
-        for sigma_type in lvf.SIGMA_TYPES:
-            groups.append(table_text(f"ocv_sigma_{table}", [[0.0] * 5] * 5, sigma_type, TURN_SLEWS_NS, TURN_LOADS_PF))
-    spoiled = (
-        f'cell ("{CELL}") {{ pin ("X") {{ direction : "output"; timing () {{ related_pin : "A"; '
-        f'timing_sense : "positive_unate"; timing_type : "combinational";\n{"".join(groups)}}} }} }}\n'
-    )
+    spoiled = cell_text_of({key: [[0.0] * 5] * 5 for key in sigma_check.classes()})
     case.cell_library(CELL).write_text(spoiled)
     case.merged().write_text(HEADER + spoiled + "}\n")
     result = run(case)
