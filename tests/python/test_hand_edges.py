@@ -54,8 +54,14 @@ def test_clearest_point_takes_the_weaker_pair():
 def test_inverter_input_rise_gives_output_fall(tmp_path):
     paths = lvf.library_paths()
     assert paths, "no written Liberty: set IGRAV_LIBS or run make lib"
+    checked = 0
     for path in paths:
         library = lvf.read_library(path)
+        corner = lvf.library_corner(library)
+        if CELL in lvf.left_out(corner):
+            log.info("%s: a row of signoff/pending leaves it out of the %s library", CELL, corner)
+            continue
+        checked += 1
         cell = batch.cell_facts(library, CELL)
         assert cell.inputs == [PIN], f"{CELL} has inputs {cell.inputs}"
         pin = [group for group in cell.group.get_groups("pin") if lvf.text(group.args[0]) == cell.output][0]
@@ -125,3 +131,4 @@ def test_inverter_input_rise_gives_output_fall(tmp_path):
             log.info("%s: %s and %s differ by %.3f ps", CELL, first, second, gap * 1e12)
             assert gap > 2 * max(TOLERANCE * abs(simulated[first]), FLOOR), f"{first} and {second} are too close to tell a swap"
         assert not problems, f"{CELL} at slew {slew:.4g} s, load {load:.4g} F: " + "; ".join(problems)
+    assert checked, f"every written library leaves {CELL} out"
