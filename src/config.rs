@@ -566,7 +566,7 @@ mod tests {
 
     #[test]
     fn sample_count_limit() {
-        let four = SHIPPED.replacen("samples = 50", "samples = 4", 1).replace("sigma_probe_samples = 16", "sigma_probe_samples = 4");
+        let four = SHIPPED.replacen("\nsamples = 50", "\nsamples = 4", 1).replacen("sigma_probe_samples = 50", "sigma_probe_samples = 4", 1);
         assert_eq!(Config::parse(&four).unwrap().monte_carlo.samples, 4);
         assert!(error(with("monte_carlo.samples", "3")).contains("monte_carlo.samples = 3"));
         assert!(error(with("monte_carlo.samples", "0")).contains("monte_carlo.samples = 0"));

@@ -10,7 +10,7 @@ use igrav::ngspice::{Session, StepWindow};
 
 const PS: f64 = 1e-12;
 const FIXED_STEP: f64 = 0.5e-12;
-const CELLS: [&str; 2] = ["sky130_fd_sc_hd__lpflow_clkbufkapwr_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"];
+const CELLS: [&str; 1] = ["sky130_fd_sc_hd__lpflow_clkbufkapwr_1"];
 
 /// Allowed difference from the fixed step: 0.1 ps or 0.1%, the larger.
 fn allowed(fixed: f64) -> f64 {

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputiso0p_1 at the ff corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:877507cf8dbee934f6bf75ac43ef6c6912d33344b80812858e36c6f9a2c9d2c5 */
+       inputs sha256:df9b7f11e9adcdb4d143141a7db6dc8028d16025cc92bc2f52f59e308132cf37 */
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000000;
         cell_leakage_power : 0.0164577666;

@@ -1,6 +1,6 @@
     /* Written by igrav liberty (make lib) from its own ngspice runs of sky130_fd_sc_hd__lpflow_inputisolatch_1 at the ss corner.
        Its NLDM tables hold the nominal sample and its LVF tables the spread of the Monte Carlo.
-       inputs sha256:a4246d5fba2f801494e257f709b91d793d28554b7c43743d0f55633591151be8 */
+       inputs sha256:ba9245ff59e881ab51fb4a475a3b192da6764e770450a64a9b887b547dd16fdc */
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632000000;
         cell_leakage_power : 0.0079569532;

@@ -19,13 +19,13 @@ Everything the specification asks for beyond this stands in `signoff/pending`, o
 
 `igrav cell` characterises one cell at one corner. It reads the cell's netlist from the kit's SPICE file, the corner's Liberty header (units, thresholds, slew derate, operating conditions, `voltage_map`) and the cell's structure from the kit's Liberty, and the mismatch switch from the kit's model library (the one parameter that differs between the `tt` and `tt_mm` sections, today `mc_mm_switch`). That netlist carries no layout parasitics, so the kit's laid-out cells are slower, load their drivers more and leak more than the written tables say. It writes a session deck from `templates/cell_bench.sp`, which loads the model library with the corner's plain section once. Every ngspice session and every `ngspice -b` run of the project, the checks' own decks included, runs in the kit's compatibility mode, `set ngbehavior=hsa`, which the kit's spinit for libs.tech/combined sets and asks to be used as `.spiceinit`. ngspice takes the mode when it reads a deck, so a session sets it before it loads its deck, and an `ngspice -b` run reads it from a `.spiceinit` that the project writes into the run's folder. A run whose output does not say that ngspice read the deck in that mode fails. The mode changes which model card a width on the edge of two cards takes (`doc/devices.md`).
 
-The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to 14 points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
+The nominal phase runs in the parent process with the switch off. It takes the DC truth table and the leakage of every input state (gmin 1e-15), finds the side state that lets each arc through, finds the cell's maximum load (the load at which the slower output edge reaches `default_max_transition` at 1.5 ns input slew), and builds the grid. The grid starts at five geometric points from 0.01 ns to 1.5 ns and from 0.5 fF to the maximum load. A geometric midpoint joins an axis where bilinear interpolation from its neighbours misses the simulated delay or transition by more than 4% or 1.6 ps, up to 24 points an axis. An axis that is full with a midpoint still outside that target is printed as a grid miss. `tests/python/grid_check.py` holds every grid miss to the direct-run bound of 5% or 2 ps: a cell with a miss past it must stand in `signoff/pending` as `project:grid:<corner>/<cell>` and is then left out of that corner's merged library, and the check fails when the misses and the listed rows of the corner differ. Pin capacitance is the charge drawn from the input source over the input ramp alone, rising and falling edges separately, divided by the swing. The ramp has a slew of 0.1 ns, the load is 0.5 fF, and the side inputs hold the state that lets the pin's first arc through.
 
 The Monte Carlo runs in worker processes, each with its own session and run folder under `build/runs/`. Sample k is drawn by `setseed k`, `alterparam mc_mm_switch=1` and `reset`, so it depends on its seed only and not on the worker count. Each worker first repeats the nominal sample and stops if it differs from the nominal phase. Every arc at every grid point is one transient with a rising and a falling input ramp, and both output edges are measured from the callback vectors. Each ramp is straight, and its full swing takes the slew times `slew_derate_from_library`, divided by the share of the swing between the edge's slew thresholds (slew / 0.6 at the kit's headers). The written `normalized_driver_waveform` is computed by the same function. Each nominal run that builds the grid first probes the point on a 20 ps step, with a twentieth of the slew over the input ramps, to find both output edges. The run that is measured then takes a fortieth of the faster output transition over a window of one output swing and 40 ps to each side of each probed edge. The fine step that both runs fall back to is a twentieth of the faster of the input slew and the nominal output transition, held between 0.5 ps and 20 ps, over the whole transient.
 
-The Monte Carlo also grows the grid where the sigma needs it. After the 50 samples have run at every grid point, the geometric centre of every grid cell runs samples 1 to 16 on the same seeds (`grid.sigma_probe_samples`). For each arc, output edge and quantity, the early and late semi-deviation of those 16 samples at the centre is compared with the bilinear interpolation of the same figure at the cell's four corners. A centre that misses by more than 20% or 0.4 ps, the larger, splits one interval at its geometric midpoint: the interval of the axis along which the four corners differ more, because a kink of the transition sigma runs diagonally through the grid. The worst intervals are split first, up to 14 points an axis. The new grid points then run the 50 samples and the new centres the 16, and the rounds go on until no centre misses or no axis can grow. Each round runs in its own folders (`round-<k>` and `probe-<k>` under `build/runs/cell-<corner>-<cell>/`), and `samples.csv` holds the grid points alone, in the order of a single run. The pairing keeps most of the draw noise out of the comparison, but where the sensitivity changes sign inside a cell, 16 samples can flag a centre that 50 would pass, or pass one that 50 would flag. The centres still outside the target when no axis can grow are printed and kept in `bench.json` (`sigma_misses`). They are not a gate, because the sigma check judges the written tables against an independent reference.
+The Monte Carlo also grows the grid where the sigma needs it. After the 50 samples have run at every grid point, the geometric centre of every grid cell runs the same 50 samples on the same seeds (`grid.sigma_probe_samples`). For each arc, output edge and quantity, the early and late semi-deviation at the centre is compared with the bilinear interpolation of the same figure at the cell's four corners. A centre that misses by more than 20% or 0.25 ps, the larger, splits one interval at its geometric midpoint: the interval of the axis along which the four corners differ more, because a valley of the transition sigma runs diagonally through the grid. The 0.25 ps is half the sigma check's floor; the other half is left to the draw of the written samples and of the reference. The worst intervals are split first, up to 24 points an axis. The new grid points and the new centres then run the 50 samples, and the rounds go on until no centre misses or no axis can grow. Each round runs in its own folders (`round-<k>` and `probe-<k>` under `build/runs/cell-<corner>-<cell>/`), and `samples.csv` holds the grid points alone, in the order of a single run. The centres still outside the target when no axis can grow are printed and kept in `bench.json` (`sigma_misses`). They are not a gate, because the sigma check judges the written tables against an independent reference.
 
-The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1 and clkinvkapwr_1, the cells that CI characterises at tt (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
+The samples take that fine step only where an edge can be. Before the Monte Carlo, eight pilot samples (seeds 9001 to 9008) run at three corners of the grid on the 20 ps step, and the shift of each output edge's threshold crossing from the nominal gives its spread: a part proportional to the input ramp (slowest slew, least load), a part proportional to the delay (fastest slew, largest load) and a floor (fastest slew, least load). Each point's transient is then split into stretches by the ngspice sync callback. Each input ramp takes a twentieth of its slew, and each output edge takes a fortieth of the faster output transition over a window around its nominal crossing that reaches six spreads and one full output swing to each side. The 20 ps step applies elsewhere. The nominal sample of the tables is taken on these schedules, as every sample is. When a sample's slew crossings do not lie inside their window, half a swing clear of its ends, the point is simulated again with the fine step throughout and counted as a rerun in `bench.json`. A crossing that is still missing voids the sample. `tests/bench_step.rs` holds the schedules to a fixed 0.5 ps step at three points an arc of clkbufkapwr_1, the cell that CI characterises at tt (fastest slew with largest load, slowest slew with smallest load, and the middle of both axes), for the nominal sample and samples 1 to 5, within 0.1 ps or 0.1%, the larger.
 
 `igrav liberty` then writes the cell group from `samples.csv` alone. The NLDM tables hold the nominal sample. Each `ocv_sigma_*` table is written twice: `sigma_type : "late"` is the upper semi-deviation (over the samples above the mean, divided by their count) and `"early"` the lower one. Identical samples give a sigma of zero. A cell whose arcs cannot all get their four sigma tables is not written. The first lines of a cell file name its generator and give the SHA-256 of everything its numbers depend on (`inputs sha256:`). `igrav cell` records the bench's part of that digest in `bench.json`, and `igrav liberty` refuses samples whose recorded digest differs from the one of the inputs now, so a file can never claim inputs that its samples were not simulated with. `make lib` merges the cell files under the header that `igrav header` writes.
 
@@ -58,11 +58,11 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
-The lists are fixed in the configuration and never chosen by the commit. The sigma refinement adds Monte Carlo points and rounds to every cell, so the lists hold the buffer at each corner and the inverter at tt, whose fall_transition sigma turns inside the grid. The isolation gates and the latch come from their committed files in CI. The fault entry `isobufsrc_length_doubled` names isobufsrc_1 as the one fresh cell at tt of its own copy, and `mismatch_switch_dropped` runs clkbufkapwr_1 again at tt.
+The lists are fixed in the configuration and never chosen by the commit. The sigma refinement adds Monte Carlo points and rounds to every cell, so the lists hold the buffer alone, at each corner. The inverter's transition sigma needs a grid of up to 21 x 24 points, whose Monte Carlo and probes would take CI about 20 minutes on two cores at one corner, so the inverter, the isolation gates and the latch come from their committed files in CI. The fault entry `isobufsrc_length_doubled` names isobufsrc_1 as the one fresh cell at tt of its own copy, and `mismatch_switch_dropped` runs clkbufkapwr_1 again at tt.
 
 | corner | `library.fresh_cells` | `library.fresh_references` |
 |---|---|---|
-| tt | clkbufkapwr_1, clkinvkapwr_1 | clkbufkapwr_1 |
+| tt | clkbufkapwr_1 | clkbufkapwr_1 |
 | ss | clkbufkapwr_1 | clkbufkapwr_1 |
 | ff | clkbufkapwr_1 | clkbufkapwr_1 |
 
@@ -329,7 +329,7 @@ These are the run of the hand checks on the latch library of commit "Refresh the
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The sigma refinement costs each fresh cell about two to three times its earlier Monte Carlo, so the fixed lists now hold four cell runs where they held eight. The table is of the lists before that change, and gives the time of each step on two cores in the CI run of commit "Add review rows D5 and C33 on the revision's effect on the cell arcs" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3125 s, 52.1 minutes, with SIGNOFF PASS. Other jobs shared the machine's other cores during part of the run. The cell, reference and candidate times come from `bench.json`, `sigma_reference.json` and `run.json`, and the rest from the log and the file times.
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The sigma refinement costs each fresh cell about two to three times its earlier Monte Carlo, so the fixed lists now hold three cell runs where they held eight. The table is of the lists before that change, and gives the time of each step on two cores in the CI run of commit "Add review rows D5 and C33 on the revision's effect on the cell arcs" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3125 s, 52.1 minutes, with SIGNOFF PASS. Other jobs shared the machine's other cores during part of the run. The cell, reference and candidate times come from `bench.json`, `sigma_reference.json` and `run.json`, and the rest from the log and the file times.
 
 | step | seconds on two cores |
 |---|---|
