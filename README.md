@@ -58,7 +58,7 @@ The written latch has the D to Q and SLEEP_B to Q arcs with the full NLDM and LV
 
 CI cannot characterise every cell at every corner within its budget, so the cell files and the reference figures are committed, and CI rebuilds a fixed list of them. `make all` characterises every configured cell and runs every sigma reference afresh at every corner of `library.corners`, and copies the cell files to `liberty/<corner>/<cell>.lib` and the reference figures to `references/<corner>/<cell>.csv`. `make test` characterises only the cells of `library.fresh_cells` and runs only the references of `library.fresh_references` (both in `config/igrav.toml`). Each corner's library is merged from the fresh cell files and the committed files of the others, and `signoff run` judges it whole. signoff's `[[rebuilt]]` holds every fresh cell file and reference to its committed copy, and `tests/cell_lists.rs` holds those entries to the two lists.
 
-The lists are fixed in the configuration and never chosen by the commit. The sigma refinement adds Monte Carlo points and rounds to every cell, so the lists hold the buffer alone, at each corner. The inverter's transition sigma needs a grid of up to 21 x 24 points, whose Monte Carlo and probes would take CI about 20 minutes on two cores at one corner, so the inverter, the isolation gates and the latch come from their committed files in CI. The fault entry `isobufsrc_length_doubled` names isobufsrc_1 as the one fresh cell at tt of its own copy, and `mismatch_switch_dropped` runs clkbufkapwr_1 again at tt.
+The lists are fixed in the configuration and never chosen by the commit. The sigma refinement adds Monte Carlo points and rounds to every cell, so the lists hold the buffer alone, at each corner. The inverter's transition sigma takes its grid to 18 x 24 points at tt, where its Monte Carlo and probes run 52,700 transients against the buffer's 4,500, too many for CI's budget on two cores, so the inverter, the isolation gates and the latch come from their committed files in CI. The fault entry `isobufsrc_length_doubled` names isobufsrc_1 as the one fresh cell at tt of its own copy, and `mismatch_switch_dropped` runs clkbufkapwr_1 again at tt.
 
 | corner | `library.fresh_cells` | `library.fresh_references` |
 |---|---|---|
@@ -299,15 +299,15 @@ The time points before the change were counted in a copy of the earlier commit t
 | build of the two fault copies that rerun a Monte Carlo | isobufsrc_length_doubled 421 s before, 228 s after; mismatch_switch_dropped 158 s before, 91 s after | the two CI runs, file times in `build/signoff/igrav/faults/` |
 | session method against one `ngspice -b` deck per sample | batch 34.9 s, session 17.8 s, ratio 1.96 | `taskset -c 3 igrav compare-batch --corner tt --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1`: nominal and samples 1 to 5, 40 transients each, both methods on the same core with `set num_threads=1` and the same deck and models, before the windowed step |
 
-The three corners come from the cells, references and checks of `make all` for commit "Grow the grid where the sigma between points needs it, and check the sigma where it turns", run as `make lib` with `SCOPE=all`, `-j3` and three workers a cell, the references four at a time, and then the sigma, grid and hand checks with `IGRAV_SCOPE=all`, on 8 cores. The kit medians and direct-run errors come from `signoff run --only logic,liberty,arcs,reference` on the libraries it merged, where the arcs check passed all 335 items (clkinvkapwr_1 is left out at tt). Its worst direct-run error is given as a share of 5% or 2 ps, the larger, and the worst of the sigma check in units of its bound.
+The three corners come from the cells, references and checks of `make all` for commit "Probe the grid cell centres on all 50 samples to 0.25 ps, up to 24 points an axis, and characterise every cell again", run as `make lib` with `SCOPE=all`, `-j3` and three workers a cell, the references two at a time, and then the sigma, grid and hand checks with `IGRAV_SCOPE=all` (139 hand cases, all passed), on 8 cores. The kit medians and direct-run errors come from `signoff run --only logic,liberty,arcs,reference` on the libraries it merged, where the arcs check passed all 347 items. Its worst direct-run error is given as a share of 5% or 2 ps, the larger, and the worst of the sigma check in units of its bound.
 
 | corner | grids after the sigma refinement | centres past the sigma target when no axis could grow | kit median, delay and slew (limit 25%) | constraints from the kit (not judged) | worst direct-run error | sigma check |
 |---|---|---|---|---|---|---|
-| tt | 8 x 5 (clkbufkapwr_1) to 14 x 14 (clkinvkapwr_1) | 9, all clkinvkapwr_1 | 12.0% | 21.7% | 0.40, clkbufkapwr_1 A to X rise delay between points, 90.9 ps against 92.75 ps | 464 comparisons, one miss: clkinvkapwr_1 A to Y late fall_transition at 0.08954 ns and 3.3356 fF, 1.041 ps against 0.434 ps, allowed up to 0.934 ps |
-| ss | 6 x 7 (inputiso0p_1) to 14 x 14 (isobufsrc_1) | 15, 14 of them clkinvkapwr_1 | 19.9% | 39.8% | 0.28, inputiso1p_1 SLEEP to X fall delay between points, 482.4 ps against 489.2 ps | 448 comparisons, no miss, worst +0.97 (clkinvkapwr_1 late fall_transition at its turn point) |
-| ff | 7 x 8 (the latch) to 13 x 14 (clkinvkapwr_1) | 16, all clkinvkapwr_1 | 12.1% | 7.9% | 0.61, clkbufkapwr_1 A to X rise delay between points, 7.213 ps against 8.432 ps | 480 comparisons, no miss, worst +0.99 (the same table) |
+| tt | 7 x 8 (the latch) to 18 x 24 (clkinvkapwr_1) | 3, all clkinvkapwr_1 | 10.7% | 21.7% | 0.74, isobufsrc_1 SLEEP to X rise transition at 0.2291 ns and 0.5 fF, 53.67 ps against 51.75 ps | 480 comparisons, no miss, worst +0.71 (clkinvkapwr_1 late fall_transition at 0.3665 ns and 16.74 fF) |
+| ss | 7 x 7 (inputiso0p_1) to 21 x 24 (clkinvkapwr_1) | 2, both clkinvkapwr_1 | 18.6% | 39.8% | 0.26, the latch's D to Q fall delay between points, 497.1 ps against 503.8 ps | 472 comparisons, no miss, worst +0.64 (isobufsrc_1 SLEEP to X late cell_rise at 0.01871 ns and 0.8872 fF) |
+| ff | 8 x 8 (the latch) to 18 x 24 (clkinvkapwr_1) | 10, all clkinvkapwr_1 | 11.8% | 7.9% | 0.71, inputiso1p_1 A to X rise delay between points, 38.20 ps against 39.62 ps | 480 comparisons, no miss, worst +0.72 (clkinvkapwr_1 early fall_transition at 0.01871 ns and 0.7418 fF) |
 
-The inverter's transition sigma falls to a narrow valley where the output stops following the input ramp, and that valley runs diagonally through the slew and load axes. At 14 points an axis the grid still leaves centres past the refinement target there, and at tt the sigma check finds one of them past its own bound, so clkinvkapwr_1 stands in `signoff/pending` and is left out of the tt library. At the point of the original fault (0.3134 ns and 15.22 fF at tt) `tests/python/test_sigma_between.py` now reads 2.035 ps early and 3.381 ps late against 1.988 ps and 3.117 ps in 200 samples on seeds 7001 to 7200.
+The inverter's transition sigma falls to a narrow valley where the output stops following the input ramp, and that valley runs diagonally through the slew and load axes, so the inverter takes the largest grids. At the point of the original fault (0.3134 ns and 15.22 fF at tt, a grid point of the written table) `tests/python/test_sigma_between.py` reads 2.035 ps early and 3.380 ps late against 1.988 ps and 3.117 ps in 200 samples on seeds 7001 to 7200.
 
 At ss every cell is faster than the kit's tables, more so than at tt. signoff's own runs of the kit's plain netlists agree with the written tables at ss. Runs of the kit's laid-out cells, which the project has not made, come much closer to the kit's ss tables, so much of the gap lies in the layout parasitics that the plain netlist lacks. The kit's ss tables put inputiso1p_1 A to X fall at 401 ps at 0.01 ns and 0.5 fF, against 233 ps here.
 

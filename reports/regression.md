@@ -1,6 +1,6 @@
-# Regression report: make report at commit 4e80dea
+# Regression report: make report at commit 5c0a2c1
 
-Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit 4e80dea" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib:pending=signoff/pending --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib:pending=signoff/pending --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: 678fd21fd36ffe7123c5f0b62c0a642efb60bb35b4b84c5d9bd94a58d2a74990
+Written by `igrav report --out reports/regression.md --figures reports/regression --run "make report at commit 5c0a2c1" --case tt_reltol_1e-4:devices:steady:build/drift/tt_reltol_1e-4.json --case nshort48_vth0_plus3mV:devices:bin=nshort_model.48:build/drift/nshort48_vth0_plus3mV.json --case ss:devices:flagged:build/drift/ss.json --case ff:devices:flagged:build/drift/ff.json --case tt_ss:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ss/igrav_lpflow_ss.lib:pending=signoff/pending --case tt_ff:corner:flagged:build/lib/tt/igrav_lpflow_tt.lib:build/lib/ff/igrav_lpflow_ff.lib:pending=signoff/pending --case cells_reltol_1e-4:cells:steady:baselines/cells_tt:build/candidates/reltol_1e-4 --case cells_mismatch_1.3:cells:sigma-flagged:baselines/cells_tt:build/candidates/mismatch_1.3 --case tt_gear:devices:reported:build/drift/tt_gear.json --case cells_tt_rerun:cells:steady:baselines/cells_tt:build/candidates/tt_rerun --case cells_gear:cells:reported:baselines/cells_tt:build/candidates/gear --case cells_ngspice_models:cells:reported:baselines/cells_tt:build/candidates/ngspice_models --case cells_nshort48_vth0_plus3mV:cells:reported:baselines/cells_tt:build/candidates/nshort48_vth0_plus3mV:estimate=0.003` from the files listed under each case, inputs sha256: 9f2a327f1ec0ec893af3b8c7213f1f8231a44fa3a66e558353eb4380ce133e96
 
 Every one of the 9 gated cases held its expectation.
 
@@ -10,8 +10,8 @@ Every one of the 9 gated cases held its expectation.
 | [nshort48_vth0_plus3mV](#nshort48_vth0_plus3mv) | devices | bin=nshort_model.48 | held | 4 / 171 | -3.58 (nfet_01v8 W = 0.42 um L = 0.15 um, mean log10_ioff) |
 | [ss](#ss) | devices | flagged | held | 117 / 171 | +148.63 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff) |
 | [ff](#ff) | devices | flagged | held | 115 / 171 | -118.13 (pfet_01v8_hvt W = 1 um L = 0.15 um, mean log10_ioff) |
-| [tt_ss](#tt_ss) | corner | flagged | held | 454 / 876 | +274.62 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
-| [tt_ff](#tt_ff) | corner | flagged | held | 364 / 936 | -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
+| [tt_ss](#tt_ss) | corner | flagged | held | 593 / 1224 | +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
+| [tt_ff](#tt_ff) | corner | flagged | held | 485 / 1212 | -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF) |
 | [cells_reltol_1e-4](#cells_reltol_1e-4) | cells | steady | held | 0 / 160 | +0.03 (sky130_fd_sc_hd__lpflow_isobufsrc_1, A to X fall delay, 0.01000 ns, 70.36 fF) |
 | [cells_mismatch_1.3](#cells_mismatch_13) | cells | sigma-flagged | held | 12 / 32 | +2.55 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y rise delay sigma, 1.500 ns, 217.0 fF) |
 | [tt_gear](#tt_gear) | devices | reported | not gated | 0 / 171 | -0.56 (pfet_01v8 W = 1 um L = 0.15 um, score) |
@@ -26,23 +26,23 @@ Every one of the 9 gated cases held its expectation.
 | nshort48_vth0_plus3mV | `build/drift/nshort48_vth0_plus3mV.json` | drift case nshort48_vth0_plus3mV: candidate run tt, set A (seeds 1 to 50), .option gmin=1e-18, tests paired (seeds 1 to 50, the baseline's own) |
 | ss | `build/drift/ss.json` | drift case ss: candidate run ss, set A (seeds 1 to 50), .option gmin=1e-18, tests paired (seeds 1 to 50, the baseline's own) |
 | ff | `build/drift/ff.json` | drift case ff: candidate run ff, set A (seeds 1 to 50), .option gmin=1e-18, tests paired (seeds 1 to 50, the baseline's own) |
-| tt_ss | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 5 cells, 12 timing groups |
+| tt_ss | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 6 cells, 13 timing groups |
 | tt_ss | `build/lib/ss/igrav_lpflow_ss.lib` | library igrav_lpflow_ss, time_unit 1ns, 6 cells, 13 timing groups |
-| tt_ff | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 5 cells, 12 timing groups |
+| tt_ff | `build/lib/tt/igrav_lpflow_tt.lib` | library igrav_lpflow_tt, time_unit 1ns, 6 cells, 13 timing groups |
 | tt_ff | `build/lib/ff/igrav_lpflow_ff.lib` | library igrav_lpflow_ff, time_unit 1ns, 6 cells, 13 timing groups |
-| cells_reltol_1e-4 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 5 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --cells sky130_fd_sc_hd__lpflow_clkbufkapwr_1,sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_inputiso0p_1,sky130_fd_sc_hd__lpflow_inputiso1p_1,sky130_fd_sc_hd__lpflow_isobufsrc_1 --jobs 4` (4 jobs, 160.8 s) |
-| cells_mismatch_1.3 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_mismatch_1.3 | `build/candidates/mismatch_1.3` | cell run mismatch_1.3 at tt: 1 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name mismatch_1.3 --baseline baselines/cells_tt --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 4` (4 jobs, 29.2 s) |
+| cells_reltol_1e-4 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_reltol_1e-4 | `build/candidates/reltol_1e-4` | cell run reltol_1e-4 at tt: 5 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name reltol_1e-4 --baseline baselines/cells_tt --option reltol=1e-4 --cells sky130_fd_sc_hd__lpflow_clkbufkapwr_1,sky130_fd_sc_hd__lpflow_clkinvkapwr_1,sky130_fd_sc_hd__lpflow_inputiso0p_1,sky130_fd_sc_hd__lpflow_inputiso1p_1,sky130_fd_sc_hd__lpflow_isobufsrc_1 --jobs 4` (4 jobs, 158.6 s) |
+| cells_mismatch_1.3 | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_mismatch_1.3 | `build/candidates/mismatch_1.3` | cell run mismatch_1.3 at tt: 1 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name mismatch_1.3 --baseline baselines/cells_tt --param mismatch_factor=1.3 --cells sky130_fd_sc_hd__lpflow_clkinvkapwr_1 --jobs 4` (4 jobs, 23.9 s) |
 | tt_gear | `build/drift/tt_gear.json` | drift case tt_gear: candidate run tt, set A (seeds 1 to 50), .option gmin=1e-18 method=gear, tests paired (seeds 1 to 50, the baseline's own) |
-| cells_tt_rerun | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_tt_rerun | `build/candidates/tt_rerun` | cell run tt_rerun at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name tt_rerun --baseline baselines/cells_tt --jobs 4` (4 jobs, 211.5 s) |
-| cells_gear | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_gear | `build/candidates/gear` | cell run gear at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name gear --baseline baselines/cells_tt --option method=gear --jobs 4` (4 jobs, 245.7 s) |
-| cells_ngspice_models | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_ngspice_models | `build/candidates/ngspice_models` | cell run ngspice_models at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name ngspice_models --baseline baselines/cells_tt --model-library /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice --jobs 4` (4 jobs, 590.1 s) |
-| cells_nshort48_vth0_plus3mV | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 3` (3 jobs, 248.2 s) |
-| cells_nshort48_vth0_plus3mV | `build/candidates/nshort48_vth0_plus3mV` | cell run nshort48_vth0_plus3mV at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name nshort48_vth0_plus3mV --baseline baselines/cells_tt --model-library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice --jobs 4` (4 jobs, 225.3 s) |
+| cells_tt_rerun | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_tt_rerun | `build/candidates/tt_rerun` | cell run tt_rerun at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name tt_rerun --baseline baselines/cells_tt --jobs 4` (4 jobs, 190.9 s) |
+| cells_gear | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_gear | `build/candidates/gear` | cell run gear at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name gear --baseline baselines/cells_tt --option method=gear --jobs 4` (4 jobs, 262.3 s) |
+| cells_ngspice_models | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_ngspice_models | `build/candidates/ngspice_models` | cell run ngspice_models at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name ngspice_models --baseline baselines/cells_tt --model-library /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice --jobs 4` (4 jobs, 444.1 s) |
+| cells_nshort48_vth0_plus3mV | `baselines/cells_tt` | cell run baseline at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav cell-baseline --corner tt --jobs 2` (2 jobs, 361.9 s) |
+| cells_nshort48_vth0_plus3mV | `build/candidates/nshort48_vth0_plus3mV` | cell run nshort48_vth0_plus3mV at tt: 6 cells, 50 samples on seeds 1 to 50, ngspice-45 : Circuit level simulation program, run by `igrav candidate --corner tt --name nshort48_vth0_plus3mV --baseline baselines/cells_tt --model-library build/revisions/nshort48_vth0_plus3mV/libs.tech/combined/sky130.lib.spice --jobs 4` (4 jobs, 196.1 s) |
 
 ## Bounds
 
@@ -303,20 +303,14 @@ The 25 largest of the 115 figures past their bound are listed, and the histogram
 
 ## tt_ss
 
-A corner case, expected flagged: held (5 of 5 cells past a bound).
+A corner case, expected flagged: held (6 of 6 cells past a bound).
 
 | counted | past the bound | compared |
 |---|---|---|
-| cells | 5 | 5 |
-| comparisons | 454 | 876 |
+| cells | 6 | 6 |
+| comparisons | 593 | 1224 |
 
-The largest change in units of its bound is +274.62 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
-
-These cells are held by one library only because `signoff/pending` leaves them out of the other, and the verdict does not count them:
-
-| held only by | cell |
-|---|---|
-| igrav_lpflow_ss | cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 |
+The largest change in units of its bound is +304.57 (sky130_fd_sc_hd__lpflow_clkinvkapwr_1, A to Y combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
 
 Every cell_rise, cell_fall, rise_transition and fall_transition value is held to 1% of the baseline's or 0.5 ps, the larger. Every ocv_sigma value, early and late, is held to the 99% F interval for two semi-deviations of 25 samples each, with 0.5 ps as the least width. Values are compared at the grid points that both tables hold, after each library's time_unit (1ns and 1ns) and load unit.
 
@@ -330,135 +324,141 @@ These timing groups of both libraries hold no delay, transition or sigma table, 
 
 | cell | arc | table | points (baseline, candidate, common) | past the bound | largest at (slew, load) | baseline (ps) | candidate (ps) | change (ps) | bound (ps) | units |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 40, 42, 7 | 7 | 0.01000 ns, 0.5000 fF | 44.610 | 65.455 | +20.845 | 0.500 | +41.69 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 40, 42, 7 | 7 | 1.500 ns, 0.5000 fF | 63.096 | 223.500 | +160.404 | 0.631 | +254.22 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 42, 7 | 7 | 1.500 ns, 0.5000 fF | 33.623 | 41.460 | +7.836 | 0.500 | +15.67 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 42, 7 | 2 | 0.03500 ns, 0.5000 fF | 1.242 | 2.153 | +0.911 | 0.897 | +1.02 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 42, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.518 | 2.744 | +1.227 | 1.096 | +1.12 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 42, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.235 | 2.229 | +0.994 | 0.892 | +1.11 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 42, 7 | 1 | 0.01000 ns, 0.5000 fF | 1.328 | 2.692 | +1.364 | 0.959 | +1.42 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 42, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.075 | 0.487 | +0.412 | 0.500 | +0.82 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 42, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.166 | 0.628 | +0.461 | 0.500 | +0.92 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 42, 7 | 0 | 1.500 ns, 0.5000 fF | 0.632 | 0.918 | +0.286 | 0.500 | +0.57 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 42, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.304 | 0.570 | +0.266 | 0.500 | +0.53 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 40, 42, 7 | 7 | 1.500 ns, 0.5000 fF | 36.635 | 44.045 | +7.411 | 0.500 | +14.82 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 72, 42, 6 | 6 | 0.01000 ns, 0.5000 fF | 87.268 | 140.436 | +53.168 | 0.873 | +60.92 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 72, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 138.158 | 370.021 | +231.863 | 1.382 | +167.82 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 72, 42, 6 | 6 | 0.1225 ns, 0.5000 fF | 15.542 | 23.084 | +7.542 | 0.500 | +15.08 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 72, 42, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.015 | 6.136 | +3.121 | 2.178 | +1.43 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 72, 42, 6 | 3 | 0.03500 ns, 0.5000 fF | 3.727 | 7.291 | +3.564 | 2.693 | +1.32 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 72, 42, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.552 | 5.809 | +3.257 | 1.844 | +1.77 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 72, 42, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.196 | 7.262 | +4.066 | 2.309 | +1.76 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 72, 42, 6 | 0 | 1.500 ns, 0.5000 fF | 1.650 | 0.984 | -0.666 | 0.692 | -0.96 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 72, 42, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.831 | +0.291 | 0.500 | +0.58 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 72, 42, 6 | 0 | 0.03500 ns, 0.5000 fF | 0.305 | 0.670 | +0.365 | 0.500 | +0.73 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 72, 42, 6 | 1 | 0.1225 ns, 0.5000 fF | 0.293 | 0.914 | +0.621 | 0.500 | +1.24 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 72, 42, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.440 | 25.181 | +8.740 | 0.500 | +17.48 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 72, 42, 6 | 6 | 1.500 ns, 0.5000 fF | 105.074 | 329.039 | +223.964 | 1.051 | +213.15 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 72, 42, 6 | 6 | 0.01000 ns, 0.5000 fF | 97.904 | 162.882 | +64.978 | 0.979 | +66.37 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 72, 42, 6 | 6 | 0.4286 ns, 0.5000 fF | 14.471 | 22.283 | +7.813 | 0.500 | +15.63 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 72, 42, 6 | 2 | 0.01000 ns, 0.5000 fF | 2.728 | 5.420 | +2.692 | 1.971 | +1.37 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 72, 42, 6 | 2 | 0.01000 ns, 0.5000 fF | 3.526 | 7.041 | +3.515 | 2.547 | +1.38 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 72, 42, 6 | 3 | 0.01000 ns, 0.5000 fF | 3.436 | 7.620 | +4.184 | 2.482 | +1.69 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 72, 42, 6 | 3 | 0.03500 ns, 0.5000 fF | 4.420 | 9.861 | +5.442 | 3.193 | +1.70 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 72, 42, 6 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.623 | +0.348 | 0.500 | +0.70 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 72, 42, 6 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.822 | +0.462 | 0.500 | +0.92 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 72, 42, 6 | 0 | 0.1225 ns, 0.5000 fF | 0.291 | 0.653 | +0.361 | 0.500 | +0.72 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 72, 42, 6 | 0 | 0.8018 ns, 0.5000 fF | 0.332 | 0.822 | +0.490 | 0.500 | +0.98 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 72, 42, 6 | 6 | 0.03500 ns, 0.5000 fF | 16.535 | 25.277 | +8.742 | 0.500 | +17.48 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 63, 64, 7 | 7 | 0.01000 ns, 0.5000 fF | 135.043 | 233.443 | +98.400 | 1.350 | +72.87 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 63, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 92.027 | 302.139 | +210.113 | 0.920 | +228.32 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 63, 64, 7 | 7 | 0.1225 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 63, 64, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.526 | 9.151 | +4.625 | 3.270 | +1.41 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 63, 64, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.091 | 8.132 | +4.042 | 2.955 | +1.37 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 63, 64, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.866 | 3.762 | +1.896 | 1.348 | +1.41 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 63, 64, 7 | 2 | 0.01000 ns, 0.5000 fF | 1.942 | 4.221 | +2.279 | 1.403 | +1.62 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 63, 64, 7 | 6 | 0.4286 ns, 0.5000 fF | 0.324 | 0.961 | +0.637 | 0.500 | +1.27 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 63, 64, 7 | 2 | 0.4286 ns, 0.5000 fF | 0.261 | 0.868 | +0.607 | 0.500 | +1.21 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 63, 64, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.243 | 0.490 | +0.247 | 0.500 | +0.49 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 63, 64, 7 | 0 | 0.01000 ns, 0.5000 fF | 0.292 | 0.593 | +0.301 | 0.500 | +0.60 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 63, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 39.918 | 49.905 | +9.988 | 0.500 | +19.98 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 63, 64, 7 | 7 | 0.01000 ns, 0.5000 fF | 144.571 | 246.952 | +102.380 | 1.446 | +70.82 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 63, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 118.547 | 334.313 | +215.766 | 1.185 | +182.01 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 63, 64, 7 | 7 | 0.01000 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 63, 64, 7 | 4 | 0.01000 ns, 0.5000 fF | 4.549 | 9.592 | +5.042 | 3.287 | +1.53 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 63, 64, 7 | 3 | 0.03500 ns, 0.5000 fF | 4.184 | 8.420 | +4.236 | 3.023 | +1.40 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 63, 64, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.225 | 4.645 | +2.420 | 1.608 | +1.51 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 63, 64, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.683 | 5.752 | +3.069 | 1.938 | +1.58 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 63, 64, 7 | 6 | 1.500 ns, 0.5000 fF | 1.621 | 0.558 | -1.063 | 0.680 | -1.56 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 63, 64, 7 | 1 | 0.4286 ns, 0.5000 fF | 0.363 | 0.881 | +0.518 | 0.500 | +1.04 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 63, 64, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.273 | 0.580 | +0.306 | 0.500 | +0.61 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 63, 64, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.719 | +0.344 | 0.500 | +0.69 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 63, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 36.806 | 46.029 | +9.223 | 0.500 | +18.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 63, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 208.107 | 337.909 | +129.801 | 2.081 | +62.37 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 248.846 | 515.669 | +266.823 | 2.488 | +107.22 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 63, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 35.040 | 52.495 | +17.455 | 0.500 | +34.91 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 63, 56, 7 | 4 | 0.01000 ns, 0.5000 fF | 8.270 | 15.244 | +6.974 | 5.974 | +1.17 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 63, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 9.029 | 17.391 | +8.362 | 6.523 | +1.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 63, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.912 | 7.704 | +4.792 | 2.104 | +2.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 63, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.158 | 7.535 | +4.377 | 2.281 | +1.92 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 63, 56, 7 | 6 | 0.4286 ns, 0.5000 fF | 1.022 | 2.208 | +1.185 | 0.739 | +1.60 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 63, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 1.386 | 3.130 | +1.744 | 1.001 | +1.74 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 63, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 0.344 | 1.058 | +0.714 | 0.500 | +1.43 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 63, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 0.400 | 1.099 | +0.699 | 0.500 | +1.40 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 63, 56, 7 | 7 | 0.03500 ns, 0.5000 fF | 20.704 | 34.927 | +14.223 | 0.500 | +28.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 283.020 | 600.453 | +317.432 | 2.830 | +112.16 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 200.902 | 487.482 | +286.580 | 2.009 | +142.65 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 63, 56, 7 | 7 | 0.8018 ns, 0.5000 fF | 35.279 | 53.002 | +17.723 | 0.500 | +35.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 63, 56, 7 | 2 | 0.03500 ns, 0.5000 fF | 8.218 | 15.192 | +6.974 | 5.937 | +1.17 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 63, 56, 7 | 3 | 0.01000 ns, 0.5000 fF | 10.352 | 21.195 | +10.843 | 7.479 | +1.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 63, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.454 | 8.263 | +4.809 | 2.495 | +1.93 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 63, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 4.678 | 10.457 | +5.780 | 3.379 | +1.71 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 1.141 | 2.196 | +1.054 | 0.825 | +1.28 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 1.504 | 3.055 | +1.552 | 1.086 | +1.43 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 63, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 0.458 | 1.061 | +0.603 | 0.500 | +1.21 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 0.470 | 1.096 | +0.627 | 0.500 | +1.25 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 63, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 20.727 | 34.937 | +14.210 | 0.500 | +28.42 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 168, 196, 13 | 13 | 0.01000 ns, 0.5000 fF | 73.606 | 119.263 | +45.658 | 0.736 | +62.03 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 168, 196, 13 | 13 | 1.500 ns, 0.5000 fF | 103.099 | 312.888 | +209.789 | 1.031 | +203.48 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 168, 196, 13 | 13 | 1.500 ns, 0.5000 fF | 44.254 | 54.924 | +10.670 | 0.500 | +21.34 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 168, 196, 13 | 4 | 0.01000 ns, 0.5000 fF | 2.952 | 5.748 | +2.795 | 2.133 | +1.31 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 168, 196, 13 | 4 | 0.01000 ns, 0.5000 fF | 2.733 | 5.564 | +2.831 | 1.974 | +1.43 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 168, 196, 13 | 1 | 0.01000 ns, 0.5000 fF | 1.730 | 3.568 | +1.837 | 1.250 | +1.47 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 168, 196, 13 | 2 | 0.01000 ns, 0.5000 fF | 1.975 | 4.181 | +2.206 | 1.427 | +1.55 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 168, 196, 13 | 4 | 0.8018 ns, 0.5000 fF | 1.089 | 0.492 | -0.598 | 0.500 | -1.20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 168, 196, 13 | 2 | 0.2291 ns, 0.5000 fF | 0.141 | 0.782 | +0.641 | 0.500 | +1.28 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 168, 196, 13 | 0 | 0.2291 ns, 0.5000 fF | 0.343 | 0.589 | +0.246 | 0.500 | +0.49 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 168, 196, 13 | 0 | 0.06547 ns, 0.5000 fF | 0.440 | 0.812 | +0.372 | 0.500 | +0.74 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 168, 196, 13 | 13 | 1.500 ns, 0.5000 fF | 51.578 | 66.855 | +15.277 | 0.516 | +29.62 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 168, 196, 13 | 13 | 1.500 ns, 0.5000 fF | 6.303 | 143.612 | +137.309 | 0.500 | +274.62 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 168, 196, 13 | 13 | 0.01000 ns, 0.5000 fF | 45.840 | 67.326 | +21.487 | 0.500 | +42.97 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 168, 196, 13 | 13 | 1.500 ns, 0.5000 fF | 127.061 | 151.760 | +24.699 | 1.271 | +19.44 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 168, 196, 13 | 1 | 0.01000 ns, 0.5000 fF | 0.603 | 1.108 | +0.504 | 0.500 | +1.01 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 168, 196, 13 | 1 | 0.01000 ns, 0.5000 fF | 0.691 | 1.289 | +0.598 | 0.500 | +1.20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 168, 196, 13 | 0 | 0.01000 ns, 0.5000 fF | 0.585 | 0.997 | +0.412 | 0.500 | +0.82 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 168, 196, 13 | 2 | 0.01000 ns, 0.5000 fF | 0.767 | 1.399 | +0.632 | 0.554 | +1.14 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 168, 196, 13 | 0 | 1.500 ns, 0.5000 fF | 1.688 | 2.838 | +1.150 | 1.220 | +0.94 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 168, 196, 13 | 0 | 0.03500 ns, 0.5000 fF | 0.063 | 0.540 | +0.477 | 0.500 | +0.95 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 168, 196, 13 | 4 | 0.9377 ns, 0.5000 fF | 2.769 | 1.013 | -1.755 | 1.161 | -1.51 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 168, 196, 13 | 5 | 0.9377 ns, 0.5000 fF | 2.252 | 0.809 | -1.443 | 0.945 | -1.53 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 168, 196, 13 | 13 | 0.01000 ns, 0.5000 fF | 32.858 | 47.250 | +14.392 | 0.500 | +28.78 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 48, 96, 8 | 8 | 0.01000 ns, 0.5000 fF | 44.610 | 65.455 | +20.845 | 0.500 | +41.69 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 48, 96, 8 | 8 | 1.500 ns, 0.5000 fF | 63.096 | 223.500 | +160.404 | 0.631 | +254.22 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 48, 96, 8 | 8 | 1.500 ns, 0.5000 fF | 33.623 | 41.460 | +7.836 | 0.500 | +15.67 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 48, 96, 8 | 2 | 0.03500 ns, 0.5000 fF | 1.242 | 2.153 | +0.911 | 0.897 | +1.02 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 48, 96, 8 | 2 | 0.01000 ns, 0.5000 fF | 1.518 | 2.744 | +1.227 | 1.096 | +1.12 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 48, 96, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.235 | 2.229 | +0.994 | 0.892 | +1.11 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 48, 96, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.328 | 2.692 | +1.364 | 0.959 | +1.42 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 48, 96, 8 | 0 | 0.1225 ns, 0.5000 fF | 0.075 | 0.487 | +0.412 | 0.500 | +0.82 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 48, 96, 8 | 0 | 0.1225 ns, 0.5000 fF | 0.166 | 0.628 | +0.461 | 0.500 | +0.92 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 48, 96, 8 | 0 | 1.500 ns, 0.5000 fF | 0.632 | 0.918 | +0.286 | 0.500 | +0.57 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 48, 96, 8 | 0 | 0.1225 ns, 0.5000 fF | 0.304 | 0.570 | +0.266 | 0.500 | +0.53 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 48, 96, 8 | 8 | 1.500 ns, 0.5000 fF | 36.635 | 44.045 | +7.411 | 0.500 | +14.82 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 432, 504, 18 | 18 | 1.500 ns, 0.5000 fF | 17.326 | 169.613 | +152.287 | 0.500 | +304.57 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 432, 504, 18 | 18 | 0.2680 ns, 0.5000 fF | 64.756 | 86.261 | +21.504 | 0.648 | +33.21 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 432, 504, 18 | 18 | 1.097 ns, 0.5000 fF | 97.566 | 124.808 | +27.242 | 0.976 | +27.92 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 432, 504, 18 | 1 | 0.01000 ns, 0.5000 fF | 1.154 | 2.334 | +1.180 | 0.834 | +1.42 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 432, 504, 18 | 1 | 0.01000 ns, 0.5000 fF | 1.253 | 2.751 | +1.497 | 0.905 | +1.65 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 432, 504, 18 | 0 | 1.283 ns, 0.5000 fF | 25.535 | 18.995 | -6.540 | 10.710 | -0.61 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 432, 504, 18 | 0 | 0.5862 ns, 0.5000 fF | 10.825 | 7.087 | -3.737 | 4.540 | -0.82 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 432, 504, 18 | 7 | 1.500 ns, 0.5000 fF | 2.538 | 8.449 | +5.911 | 1.833 | +3.22 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 432, 504, 18 | 2 | 0.03500 ns, 0.5000 fF | 0.077 | 1.451 | +1.374 | 0.500 | +2.75 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 432, 504, 18 | 7 | 1.500 ns, 0.5000 fF | 4.412 | 10.680 | +6.268 | 3.188 | +1.97 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 432, 504, 18 | 4 | 0.3134 ns, 0.5000 fF | 1.289 | 0.309 | -0.980 | 0.541 | -1.81 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 432, 504, 18 | 17 | 1.283 ns, 0.5000 fF | 115.235 | 147.754 | +32.520 | 1.152 | +28.22 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 99, 49, 7 | 7 | 0.01000 ns, 0.5000 fF | 87.268 | 140.436 | +53.168 | 0.873 | +60.92 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 99, 49, 7 | 7 | 1.500 ns, 0.5000 fF | 138.158 | 370.021 | +231.863 | 1.382 | +167.82 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 99, 49, 7 | 7 | 0.1225 ns, 0.5000 fF | 15.542 | 23.084 | +7.542 | 0.500 | +15.08 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 99, 49, 7 | 3 | 0.01000 ns, 0.5000 fF | 3.015 | 6.136 | +3.121 | 2.178 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 99, 49, 7 | 3 | 0.03500 ns, 0.5000 fF | 3.727 | 7.291 | +3.564 | 2.693 | +1.32 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 99, 49, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.552 | 5.809 | +3.257 | 1.844 | +1.77 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 99, 49, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.196 | 7.262 | +4.066 | 2.309 | +1.76 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 99, 49, 7 | 0 | 1.500 ns, 0.5000 fF | 1.650 | 0.984 | -0.666 | 0.692 | -0.96 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 99, 49, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.831 | +0.291 | 0.500 | +0.58 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 99, 49, 7 | 0 | 0.03500 ns, 0.5000 fF | 0.305 | 0.670 | +0.365 | 0.500 | +0.73 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 99, 49, 7 | 1 | 0.1225 ns, 0.5000 fF | 0.293 | 0.914 | +0.621 | 0.500 | +1.24 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 99, 49, 7 | 7 | 0.03500 ns, 0.5000 fF | 16.440 | 25.181 | +8.740 | 0.500 | +17.48 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 99, 49, 7 | 7 | 1.500 ns, 0.5000 fF | 105.074 | 329.039 | +223.964 | 1.051 | +213.15 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 99, 49, 7 | 7 | 0.01000 ns, 0.5000 fF | 97.904 | 162.882 | +64.978 | 0.979 | +66.37 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 99, 49, 7 | 7 | 0.4286 ns, 0.5000 fF | 14.471 | 22.283 | +7.813 | 0.500 | +15.63 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 99, 49, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.728 | 5.420 | +2.692 | 1.971 | +1.37 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 99, 49, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.526 | 7.041 | +3.515 | 2.547 | +1.38 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 99, 49, 7 | 3 | 0.01000 ns, 0.5000 fF | 3.436 | 7.620 | +4.184 | 2.482 | +1.69 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 99, 49, 7 | 3 | 0.03500 ns, 0.5000 fF | 4.420 | 9.861 | +5.442 | 3.193 | +1.70 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 99, 49, 7 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.623 | +0.348 | 0.500 | +0.70 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 99, 49, 7 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.822 | +0.462 | 0.500 | +0.92 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 99, 49, 7 | 0 | 0.1225 ns, 0.5000 fF | 0.291 | 0.653 | +0.361 | 0.500 | +0.72 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 99, 49, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.332 | 0.822 | +0.490 | 0.500 | +0.98 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 99, 49, 7 | 7 | 0.03500 ns, 0.5000 fF | 16.535 | 25.277 | +8.742 | 0.500 | +17.48 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 64, 90, 8 | 8 | 0.01000 ns, 0.5000 fF | 135.043 | 233.443 | +98.400 | 1.350 | +72.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 64, 90, 8 | 8 | 1.500 ns, 0.5000 fF | 92.027 | 302.139 | +210.113 | 0.920 | +228.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 64, 90, 8 | 8 | 0.1225 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 64, 90, 8 | 4 | 0.01000 ns, 0.5000 fF | 4.526 | 9.151 | +4.625 | 3.270 | +1.41 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 64, 90, 8 | 4 | 0.01000 ns, 0.5000 fF | 4.091 | 8.132 | +4.042 | 2.955 | +1.37 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 64, 90, 8 | 2 | 0.01000 ns, 0.5000 fF | 1.866 | 3.762 | +1.896 | 1.348 | +1.41 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 64, 90, 8 | 2 | 0.01000 ns, 0.5000 fF | 1.942 | 4.221 | +2.279 | 1.403 | +1.62 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 64, 90, 8 | 6 | 0.4286 ns, 0.5000 fF | 0.324 | 0.961 | +0.637 | 0.500 | +1.27 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 64, 90, 8 | 2 | 0.4286 ns, 0.5000 fF | 0.261 | 0.868 | +0.607 | 0.500 | +1.21 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 64, 90, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.243 | 0.490 | +0.247 | 0.500 | +0.49 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 64, 90, 8 | 0 | 0.01000 ns, 0.5000 fF | 0.292 | 0.593 | +0.301 | 0.500 | +0.60 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 64, 90, 8 | 8 | 1.500 ns, 0.5000 fF | 39.918 | 49.905 | +9.988 | 0.500 | +19.98 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 64, 90, 8 | 8 | 0.01000 ns, 0.5000 fF | 144.571 | 246.952 | +102.380 | 1.446 | +70.82 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 64, 90, 8 | 8 | 1.500 ns, 0.5000 fF | 118.547 | 334.313 | +215.766 | 1.185 | +182.01 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 64, 90, 8 | 8 | 0.01000 ns, 0.5000 fF | 24.321 | 38.676 | +14.355 | 0.500 | +28.71 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 64, 90, 8 | 4 | 0.01000 ns, 0.5000 fF | 4.549 | 9.592 | +5.042 | 3.287 | +1.53 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 64, 90, 8 | 3 | 0.03500 ns, 0.5000 fF | 4.184 | 8.420 | +4.236 | 3.023 | +1.40 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 64, 90, 8 | 2 | 0.01000 ns, 0.5000 fF | 2.225 | 4.645 | +2.420 | 1.608 | +1.51 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 64, 90, 8 | 2 | 0.01000 ns, 0.5000 fF | 2.683 | 5.752 | +3.069 | 1.938 | +1.58 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 64, 90, 8 | 6 | 1.500 ns, 0.5000 fF | 1.621 | 0.558 | -1.063 | 0.680 | -1.56 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 64, 90, 8 | 1 | 0.4286 ns, 0.5000 fF | 0.363 | 0.881 | +0.518 | 0.500 | +1.04 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 64, 90, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.273 | 0.580 | +0.306 | 0.500 | +0.61 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 64, 90, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.719 | +0.344 | 0.500 | +0.69 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 64, 90, 8 | 8 | 1.500 ns, 0.5000 fF | 36.806 | 46.029 | +9.223 | 0.500 | +18.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 56, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 208.107 | 337.909 | +129.801 | 2.081 | +62.37 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 248.846 | 515.669 | +266.823 | 2.488 | +107.22 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 56, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 35.040 | 52.495 | +17.455 | 0.500 | +34.91 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 56, 56, 7 | 4 | 0.01000 ns, 0.5000 fF | 8.270 | 15.244 | +6.974 | 5.974 | +1.17 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 56, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 9.029 | 17.391 | +8.362 | 6.523 | +1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 56, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 2.912 | 7.704 | +4.792 | 2.104 | +2.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 56, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.158 | 7.535 | +4.377 | 2.281 | +1.92 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 56, 56, 7 | 6 | 0.4286 ns, 0.5000 fF | 1.022 | 2.208 | +1.185 | 0.739 | +1.60 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 56, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 1.386 | 3.130 | +1.744 | 1.001 | +1.74 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 56, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 0.344 | 1.058 | +0.714 | 0.500 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 56, 56, 7 | 3 | 0.1225 ns, 0.5000 fF | 0.400 | 1.099 | +0.699 | 0.500 | +1.40 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 56, 56, 7 | 7 | 0.03500 ns, 0.5000 fF | 20.704 | 34.927 | +14.223 | 0.500 | +28.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 283.020 | 600.453 | +317.432 | 2.830 | +112.16 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 200.902 | 487.482 | +286.580 | 2.009 | +142.65 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 56, 56, 7 | 7 | 0.8018 ns, 0.5000 fF | 35.279 | 53.002 | +17.723 | 0.500 | +35.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 56, 56, 7 | 2 | 0.03500 ns, 0.5000 fF | 8.218 | 15.192 | +6.974 | 5.937 | +1.17 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 56, 56, 7 | 3 | 0.01000 ns, 0.5000 fF | 10.352 | 21.195 | +10.843 | 7.479 | +1.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 56, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 3.454 | 8.263 | +4.809 | 2.495 | +1.93 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 56, 56, 7 | 2 | 0.01000 ns, 0.5000 fF | 4.678 | 10.457 | +5.780 | 3.379 | +1.71 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 1.141 | 2.196 | +1.054 | 0.825 | +1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 1.504 | 3.055 | +1.552 | 1.086 | +1.43 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 56, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 0.458 | 1.061 | +0.603 | 0.500 | +1.21 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 56, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 0.470 | 1.096 | +0.627 | 0.500 | +1.25 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 56, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 20.727 | 34.937 | +14.210 | 0.500 | +28.42 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 304, 378, 16 | 16 | 0.01000 ns, 0.5000 fF | 73.606 | 119.263 | +45.658 | 0.736 | +62.03 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 304, 378, 16 | 16 | 1.500 ns, 0.5000 fF | 103.099 | 312.888 | +209.789 | 1.031 | +203.48 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 304, 378, 16 | 16 | 1.500 ns, 0.5000 fF | 44.254 | 54.924 | +10.670 | 0.500 | +21.34 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 304, 378, 16 | 4 | 0.01000 ns, 0.5000 fF | 2.952 | 5.748 | +2.795 | 2.133 | +1.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 304, 378, 16 | 4 | 0.01000 ns, 0.5000 fF | 2.733 | 5.564 | +2.831 | 1.974 | +1.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 304, 378, 16 | 1 | 0.01000 ns, 0.5000 fF | 1.730 | 3.568 | +1.837 | 1.250 | +1.47 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 304, 378, 16 | 2 | 0.01000 ns, 0.5000 fF | 1.975 | 4.181 | +2.206 | 1.427 | +1.55 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 304, 378, 16 | 5 | 0.1675 ns, 0.5000 fF | 0.100 | 0.756 | +0.657 | 0.500 | +1.31 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 304, 378, 16 | 3 | 0.1675 ns, 0.5000 fF | 0.123 | 0.816 | +0.693 | 0.500 | +1.39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 304, 378, 16 | 0 | 0.1675 ns, 0.5000 fF | 0.359 | 0.625 | +0.266 | 0.500 | +0.53 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 304, 378, 16 | 0 | 0.06547 ns, 0.5000 fF | 0.440 | 0.812 | +0.372 | 0.500 | +0.74 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 304, 378, 16 | 16 | 1.500 ns, 0.5000 fF | 51.578 | 66.855 | +15.277 | 0.516 | +29.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 304, 378, 16 | 16 | 1.500 ns, 0.5000 fF | 6.303 | 143.612 | +137.309 | 0.500 | +274.62 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 304, 378, 16 | 16 | 0.01000 ns, 0.5000 fF | 45.840 | 67.326 | +21.487 | 0.500 | +42.97 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 304, 378, 16 | 16 | 1.500 ns, 0.5000 fF | 127.061 | 151.760 | +24.699 | 1.271 | +19.44 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 304, 378, 16 | 1 | 0.01000 ns, 0.5000 fF | 0.603 | 1.108 | +0.504 | 0.500 | +1.01 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 304, 378, 16 | 1 | 0.01000 ns, 0.5000 fF | 0.691 | 1.289 | +0.598 | 0.500 | +1.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 304, 378, 16 | 0 | 0.01000 ns, 0.5000 fF | 0.585 | 0.997 | +0.412 | 0.500 | +0.82 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 304, 378, 16 | 2 | 0.01000 ns, 0.5000 fF | 0.767 | 1.399 | +0.632 | 0.554 | +1.14 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 304, 378, 16 | 0 | 1.500 ns, 0.5000 fF | 1.688 | 2.838 | +1.150 | 1.220 | +0.94 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 304, 378, 16 | 0 | 0.03500 ns, 0.5000 fF | 0.063 | 0.540 | +0.477 | 0.500 | +0.95 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 304, 378, 16 | 4 | 0.9377 ns, 0.5000 fF | 2.769 | 1.013 | -1.755 | 1.161 | -1.51 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 304, 378, 16 | 5 | 0.9377 ns, 0.5000 fF | 2.252 | 0.809 | -1.443 | 0.945 | -1.53 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 304, 378, 16 | 16 | 0.01000 ns, 0.5000 fF | 32.858 | 47.250 | +14.392 | 0.500 | +28.78 |
 
 ![Changes of tt_ss in units of their bound](regression/tt_ss.svg)
 
-876 comparisons lie in 1108 bins from -2 to 275 units, 454 of them past their bound.
+1224 comparisons lie in 1228 bins from -2 to 305 units, 593 of them past their bound.
 
 ## tt_ff
 
-A corner case, expected flagged: held (5 of 5 cells past a bound).
+A corner case, expected flagged: held (6 of 6 cells past a bound).
 
 | counted | past the bound | compared |
 |---|---|---|
-| cells | 5 | 5 |
-| comparisons | 364 | 936 |
+| cells | 6 | 6 |
+| comparisons | 485 | 1212 |
 
 The largest change in units of its bound is -211.43 (sky130_fd_sc_hd__lpflow_isobufsrc_1, SLEEP to X combinational negative_unate cell_fall, 1.500 ns, 0.5000 fF).
-
-These cells are held by one library only because `signoff/pending` leaves them out of the other, and the verdict does not count them:
-
-| held only by | cell |
-|---|---|
-| igrav_lpflow_ff | cell sky130_fd_sc_hd__lpflow_clkinvkapwr_1 |
 
 Every cell_rise, cell_fall, rise_transition and fall_transition value is held to 1% of the baseline's or 0.5 ps, the larger. Every ocv_sigma value, early and late, is held to the 99% F interval for two semi-deviations of 25 samples each, with 0.5 ps as the least width. Values are compared at the grid points that both tables hold, after each library's time_unit (1ns and 1ns) and load unit.
 
@@ -472,118 +472,130 @@ These timing groups of both libraries hold no delay, transition or sigma table, 
 
 | cell | arc | table | points (baseline, candidate, common) | past the bound | largest at (slew, load) | baseline (ps) | candidate (ps) | change (ps) | bound (ps) | units |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 40, 64, 8 | 8 | 0.4286 ns, 0.5000 fF | 172.801 | 133.742 | -39.059 | 1.728 | -22.60 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 40, 64, 8 | 8 | 1.500 ns, 0.5000 fF | 63.096 | -43.077 | -106.173 | 0.631 | -168.27 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 40, 64, 8 | 8 | 1.500 ns, 0.5000 fF | 33.623 | 30.254 | -3.370 | 0.500 | -6.74 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 40, 64, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.205 | 0.801 | -0.405 | 0.506 | -0.80 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 40, 64, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.518 | 1.042 | -0.475 | 0.637 | -0.75 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 40, 64, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.235 | 0.736 | -0.499 | 0.518 | -0.96 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 40, 64, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.328 | 0.801 | -0.527 | 0.557 | -0.95 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 40, 64, 8 | 1 | 1.500 ns, 0.5000 fF | 1.239 | 0.700 | -0.539 | 0.520 | -1.04 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 40, 64, 8 | 0 | 1.500 ns, 0.5000 fF | 1.265 | 0.924 | -0.341 | 0.531 | -0.64 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 40, 64, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.401 | 0.250 | -0.151 | 0.500 | -0.30 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 40, 64, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.403 | 0.223 | -0.181 | 0.500 | -0.36 |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 40, 64, 8 | 8 | 0.01000 ns, 0.5000 fF | 13.582 | 10.877 | -2.705 | 0.500 | -5.41 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 72, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 87.268 | 61.703 | -25.565 | 0.873 | -29.29 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 72, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 138.158 | 5.367 | -132.791 | 1.382 | -96.12 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 72, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 42.015 | 35.386 | -6.629 | 0.500 | -13.26 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 72, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 3.247 | 2.027 | -1.220 | 1.362 | -0.90 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 72, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 3.774 | 2.301 | -1.474 | 1.583 | -0.93 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 72, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.552 | 1.446 | -1.106 | 1.070 | -1.03 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 72, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 3.196 | 1.683 | -1.514 | 1.341 | -1.13 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 72, 80, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.878 | 1.141 | +0.263 | 0.635 | +0.41 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 72, 80, 8 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.221 | -0.319 | 0.500 | -0.64 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 72, 80, 8 | 0 | 1.097 ns, 0.5000 fF | 0.542 | 0.705 | +0.162 | 0.500 | +0.32 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 72, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.426 | 0.236 | -0.191 | 0.500 | -0.38 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 72, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 39.396 | 34.150 | -5.246 | 0.500 | -10.49 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 72, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 105.074 | -18.698 | -123.772 | 1.051 | -117.79 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 72, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 97.904 | 69.439 | -28.465 | 0.979 | -29.07 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 72, 80, 8 | 8 | 0.1225 ns, 0.5000 fF | 14.431 | 10.834 | -3.597 | 0.500 | -7.19 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 72, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 2.728 | 1.720 | -1.008 | 1.144 | -0.88 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 72, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 3.526 | 2.118 | -1.409 | 1.479 | -0.95 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 72, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 3.436 | 1.976 | -1.460 | 1.441 | -1.01 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 72, 80, 8 | 2 | 0.01000 ns, 0.5000 fF | 4.431 | 2.500 | -1.931 | 1.859 | -1.04 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 72, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.110 | -0.165 | 0.500 | -0.33 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 72, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.157 | -0.203 | 0.500 | -0.41 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 72, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.295 | 0.198 | -0.097 | 0.500 | -0.19 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 72, 80, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.406 | 0.227 | -0.178 | 0.500 | -0.36 |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 72, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 16.539 | 13.138 | -3.400 | 0.500 | -6.80 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 63, 90, 9 | 9 | 0.01000 ns, 0.5000 fF | 135.043 | 90.648 | -44.394 | 1.350 | -32.87 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 92.027 | -39.268 | -131.295 | 0.920 | -142.67 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 51.625 | 42.199 | -9.427 | 0.516 | -18.26 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 63, 90, 9 | 0 | 0.03500 ns, 0.5000 fF | 4.586 | 2.708 | -1.878 | 1.924 | -0.98 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 63, 90, 9 | 0 | 0.1225 ns, 0.5000 fF | 4.292 | 2.554 | -1.738 | 1.800 | -0.97 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 63, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 1.866 | 1.125 | -0.742 | 0.783 | -0.95 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 63, 90, 9 | 1 | 0.01000 ns, 0.5000 fF | 1.942 | 1.100 | -0.842 | 0.815 | -1.03 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 63, 90, 9 | 0 | 0.8018 ns, 0.5000 fF | 0.712 | 1.112 | +0.400 | 0.514 | +0.78 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 63, 90, 9 | 2 | 0.8018 ns, 0.5000 fF | 0.584 | 1.182 | +0.598 | 0.500 | +1.20 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 63, 90, 9 | 0 | 1.500 ns, 0.5000 fF | 0.746 | 0.864 | +0.117 | 0.539 | +0.22 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 63, 90, 9 | 0 | 0.03500 ns, 0.5000 fF | 0.290 | 0.170 | -0.120 | 0.500 | -0.24 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 39.918 | 35.224 | -4.694 | 0.500 | -9.39 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 63, 90, 9 | 9 | 0.01000 ns, 0.5000 fF | 144.571 | 98.204 | -46.368 | 1.446 | -32.07 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 118.547 | -16.123 | -134.670 | 1.185 | -113.60 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 43.649 | 35.665 | -7.984 | 0.500 | -15.97 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 63, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 4.549 | 2.712 | -1.837 | 1.908 | -0.96 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 63, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 4.118 | 2.521 | -1.597 | 1.727 | -0.92 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 63, 90, 9 | 0 | 0.01000 ns, 0.5000 fF | 2.225 | 1.296 | -0.929 | 0.933 | -1.00 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 63, 90, 9 | 1 | 0.01000 ns, 0.5000 fF | 2.683 | 1.536 | -1.147 | 1.125 | -1.02 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 63, 90, 9 | 1 | 0.8018 ns, 0.5000 fF | 0.450 | 1.194 | +0.744 | 0.500 | +1.49 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 63, 90, 9 | 2 | 1.097 ns, 0.5000 fF | 0.498 | 1.250 | +0.753 | 0.500 | +1.51 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 63, 90, 9 | 0 | 1.500 ns, 0.5000 fF | 0.596 | 0.758 | +0.162 | 0.500 | +0.32 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 63, 90, 9 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.217 | -0.158 | 0.500 | -0.32 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 63, 90, 9 | 9 | 1.500 ns, 0.5000 fF | 36.806 | 32.668 | -4.137 | 0.500 | -8.27 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 63, 56, 7 | 7 | 0.01000 ns, 0.5000 fF | 208.107 | 144.851 | -63.256 | 2.081 | -30.40 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 248.846 | 85.793 | -163.053 | 2.488 | -65.52 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 63, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 35.040 | 26.259 | -8.782 | 0.500 | -17.56 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 63, 56, 7 | 0 | 0.2291 ns, 0.5000 fF | 8.638 | 5.449 | -3.188 | 3.623 | -0.88 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 63, 56, 7 | 0 | 0.1225 ns, 0.5000 fF | 9.029 | 5.581 | -3.448 | 3.787 | -0.91 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 63, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 2.912 | 1.574 | -1.338 | 1.221 | -1.10 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 63, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.158 | 1.624 | -1.534 | 1.325 | -1.16 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 63, 56, 7 | 4 | 0.2291 ns, 0.5000 fF | 1.153 | 0.546 | -0.607 | 0.500 | -1.21 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 63, 56, 7 | 6 | 0.2291 ns, 0.5000 fF | 1.615 | 0.697 | -0.918 | 0.677 | -1.36 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 63, 56, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.437 | 0.659 | +0.223 | 0.500 | +0.45 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 63, 56, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.357 | 0.605 | +0.248 | 0.500 | +0.50 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 42.384 | 36.788 | -5.596 | 0.500 | -11.19 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 283.020 | 110.079 | -172.942 | 2.830 | -61.11 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 200.902 | 45.556 | -155.346 | 2.009 | -77.32 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 63, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 35.277 | 26.335 | -8.941 | 0.500 | -17.88 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 63, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 8.277 | 5.159 | -3.118 | 3.472 | -0.90 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 63, 56, 7 | 0 | 0.03500 ns, 0.5000 fF | 11.444 | 7.250 | -4.194 | 4.800 | -0.87 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 63, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.454 | 1.989 | -1.465 | 1.449 | -1.01 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 63, 56, 7 | 1 | 0.01000 ns, 0.5000 fF | 4.678 | 2.551 | -2.127 | 1.962 | -1.08 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 63, 56, 7 | 7 | 0.4286 ns, 0.5000 fF | 1.150 | 0.632 | -0.518 | 0.500 | -1.04 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 63, 56, 7 | 7 | 1.500 ns, 0.5000 fF | 1.504 | 0.743 | -0.760 | 0.631 | -1.21 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 63, 56, 7 | 0 | 1.500 ns, 0.5000 fF | 0.475 | 0.283 | -0.192 | 0.500 | -0.38 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 63, 56, 7 | 0 | 0.01000 ns, 0.5000 fF | 0.492 | 0.261 | -0.231 | 0.500 | -0.46 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 63, 56, 7 | 7 | 0.1225 ns, 0.5000 fF | 20.727 | 15.625 | -5.102 | 0.500 | -10.20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 168, 132, 11 | 11 | 0.01000 ns, 0.5000 fF | 73.606 | 52.040 | -21.566 | 0.736 | -29.30 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 168, 132, 11 | 11 | 1.500 ns, 0.5000 fF | 103.099 | -21.919 | -125.018 | 1.031 | -121.26 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 168, 132, 11 | 11 | 1.500 ns, 0.5000 fF | 44.254 | 35.689 | -8.564 | 0.500 | -17.13 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 2.952 | 1.832 | -1.121 | 1.238 | -0.91 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 2.733 | 1.690 | -1.042 | 1.146 | -0.91 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 1.730 | 1.035 | -0.696 | 0.726 | -0.96 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 1.975 | 1.157 | -0.817 | 0.828 | -0.99 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 168, 132, 11 | 0 | 0.5862 ns, 0.5000 fF | 0.700 | 0.983 | +0.283 | 0.506 | +0.56 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 168, 132, 11 | 1 | 0.8018 ns, 0.5000 fF | 0.601 | 1.137 | +0.536 | 0.500 | +1.07 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 168, 132, 11 | 0 | 1.097 ns, 0.5000 fF | 0.706 | 0.353 | -0.353 | 0.500 | -0.71 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 168, 132, 11 | 0 | 1.500 ns, 0.5000 fF | 0.803 | 0.447 | -0.356 | 0.500 | -0.71 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 168, 132, 11 | 11 | 0.03500 ns, 0.5000 fF | 32.715 | 26.617 | -6.098 | 0.500 | -12.20 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 168, 132, 11 | 11 | 1.500 ns, 0.5000 fF | 6.303 | -99.413 | -105.716 | 0.500 | -211.43 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 168, 132, 11 | 11 | 0.3134 ns, 0.5000 fF | 133.806 | 108.014 | -25.792 | 1.338 | -19.28 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 168, 132, 11 | 11 | 0.4286 ns, 0.5000 fF | 55.156 | 48.874 | -6.282 | 0.552 | -11.39 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 0.603 | 0.350 | -0.253 | 0.500 | -0.51 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 0.691 | 0.397 | -0.294 | 0.500 | -0.59 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 168, 132, 11 | 0 | 1.097 ns, 0.5000 fF | 10.910 | 14.419 | +3.509 | 7.882 | +0.45 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 168, 132, 11 | 0 | 0.01000 ns, 0.5000 fF | 0.767 | 0.497 | -0.271 | 0.500 | -0.54 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 168, 132, 11 | 3 | 1.097 ns, 0.5000 fF | 1.333 | 0.629 | -0.704 | 0.559 | -1.26 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 168, 132, 11 | 2 | 0.8018 ns, 0.5000 fF | 1.113 | 0.486 | -0.628 | 0.500 | -1.26 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 168, 132, 11 | 3 | 0.4286 ns, 0.5000 fF | 0.364 | 1.378 | +1.014 | 0.500 | +2.03 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 168, 132, 11 | 2 | 0.5862 ns, 0.5000 fF | 0.714 | 1.948 | +1.235 | 0.516 | +2.40 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 168, 132, 11 | 11 | 0.01000 ns, 0.5000 fF | 32.858 | 26.844 | -6.014 | 0.500 | -12.03 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_fall | 48, 72, 8 | 8 | 0.4286 ns, 0.5000 fF | 172.801 | 133.742 | -39.059 | 1.728 | -22.60 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | cell_rise | 48, 72, 8 | 8 | 1.500 ns, 0.5000 fF | 63.096 | -43.077 | -106.173 | 0.631 | -168.27 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | fall_transition | 48, 72, 8 | 8 | 1.500 ns, 0.5000 fF | 33.623 | 30.254 | -3.370 | 0.500 | -6.74 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 48, 72, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.205 | 0.801 | -0.405 | 0.506 | -0.80 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 48, 72, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.518 | 1.042 | -0.475 | 0.637 | -0.75 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 48, 72, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.235 | 0.736 | -0.499 | 0.518 | -0.96 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 48, 72, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.328 | 0.801 | -0.527 | 0.557 | -0.95 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 48, 72, 8 | 1 | 1.500 ns, 0.5000 fF | 1.239 | 0.700 | -0.539 | 0.520 | -1.04 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 48, 72, 8 | 0 | 1.500 ns, 0.5000 fF | 1.265 | 0.924 | -0.341 | 0.531 | -0.64 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 48, 72, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.401 | 0.250 | -0.151 | 0.500 | -0.30 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 48, 72, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.403 | 0.223 | -0.181 | 0.500 | -0.36 |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | A to X combinational positive_unate | rise_transition | 48, 72, 8 | 8 | 0.01000 ns, 0.5000 fF | 13.582 | 10.877 | -2.705 | 0.500 | -5.41 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_fall | 432, 432, 17 | 17 | 1.500 ns, 0.5000 fF | 17.326 | -67.989 | -85.316 | 0.500 | -170.63 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | cell_rise | 432, 432, 17 | 17 | 0.1675 ns, 0.5000 fF | 50.996 | 38.881 | -12.115 | 0.510 | -23.76 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | fall_transition | 432, 432, 17 | 16 | 0.3134 ns, 0.5000 fF | 42.526 | 37.231 | -5.295 | 0.500 | -10.59 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall early | 432, 432, 17 | 0 | 0.01000 ns, 0.5000 fF | 1.154 | 0.703 | -0.450 | 0.500 | -0.90 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_fall late | 432, 432, 17 | 1 | 0.01000 ns, 0.5000 fF | 1.253 | 0.714 | -0.539 | 0.526 | -1.03 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise early | 432, 432, 17 | 0 | 0.4286 ns, 0.5000 fF | 5.694 | 8.302 | +2.608 | 4.113 | +0.63 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_cell_rise late | 432, 432, 17 | 0 | 0.1675 ns, 0.5000 fF | 1.678 | 2.794 | +1.116 | 1.212 | +0.92 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition early | 432, 432, 17 | 7 | 0.3134 ns, 0.5000 fF | 1.378 | 0.220 | -1.157 | 0.578 | -2.00 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_fall_transition late | 432, 432, 17 | 3 | 0.4286 ns, 0.5000 fF | 1.691 | 0.661 | -1.030 | 0.709 | -1.45 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition early | 432, 432, 17 | 9 | 0.8018 ns, 0.5000 fF | 3.544 | 0.494 | -3.050 | 1.487 | -2.05 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | ocv_sigma_rise_transition late | 432, 432, 17 | 8 | 1.097 ns, 0.5000 fF | 5.835 | 1.651 | -4.184 | 2.447 | -1.71 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A to Y combinational negative_unate | rise_transition | 432, 432, 17 | 15 | 0.3134 ns, 0.5000 fF | 45.935 | 41.395 | -4.540 | 0.500 | -9.08 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_fall | 99, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 87.268 | 61.703 | -25.565 | 0.873 | -29.29 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | cell_rise | 99, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 138.158 | 5.367 | -132.791 | 1.382 | -96.12 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | fall_transition | 99, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 42.015 | 35.386 | -6.629 | 0.500 | -13.26 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 99, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 3.247 | 2.027 | -1.220 | 1.362 | -0.90 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 99, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 3.774 | 2.301 | -1.474 | 1.583 | -0.93 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 99, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.552 | 1.446 | -1.106 | 1.070 | -1.03 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 99, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 3.196 | 1.683 | -1.514 | 1.341 | -1.13 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 99, 80, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.878 | 1.141 | +0.263 | 0.635 | +0.41 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 99, 80, 8 | 0 | 0.1225 ns, 0.5000 fF | 0.540 | 0.221 | -0.319 | 0.500 | -0.64 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 99, 80, 8 | 0 | 1.097 ns, 0.5000 fF | 0.542 | 0.705 | +0.162 | 0.500 | +0.32 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 99, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.426 | 0.236 | -0.191 | 0.500 | -0.38 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | A to X combinational positive_unate | rise_transition | 99, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 39.396 | 34.150 | -5.246 | 0.500 | -10.49 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_fall | 99, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 105.074 | -18.698 | -123.772 | 1.051 | -117.79 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | cell_rise | 99, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 97.904 | 69.439 | -28.465 | 0.979 | -29.07 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | fall_transition | 99, 80, 8 | 8 | 0.1225 ns, 0.5000 fF | 14.431 | 10.834 | -3.597 | 0.500 | -7.19 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 99, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 2.728 | 1.720 | -1.008 | 1.144 | -0.88 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 99, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 3.526 | 2.118 | -1.409 | 1.479 | -0.95 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 99, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 3.436 | 1.976 | -1.460 | 1.441 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 99, 80, 8 | 2 | 0.01000 ns, 0.5000 fF | 4.431 | 2.500 | -1.931 | 1.859 | -1.04 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 99, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.275 | 0.110 | -0.165 | 0.500 | -0.33 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 99, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.360 | 0.157 | -0.203 | 0.500 | -0.41 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 99, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.295 | 0.198 | -0.097 | 0.500 | -0.19 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 99, 80, 8 | 0 | 0.2291 ns, 0.5000 fF | 0.406 | 0.227 | -0.178 | 0.500 | -0.36 |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP to X combinational negative_unate | rise_transition | 99, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 16.539 | 13.138 | -3.400 | 0.500 | -6.80 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_fall | 64, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 135.043 | 90.648 | -44.394 | 1.350 | -32.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | cell_rise | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 92.027 | -39.268 | -131.295 | 0.920 | -142.67 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | fall_transition | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 51.625 | 42.199 | -9.427 | 0.516 | -18.26 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 64, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 4.586 | 2.708 | -1.878 | 1.924 | -0.98 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 64, 80, 8 | 0 | 0.1225 ns, 0.5000 fF | 4.292 | 2.554 | -1.738 | 1.800 | -0.97 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 64, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 1.866 | 1.125 | -0.742 | 0.783 | -0.95 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 64, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 1.942 | 1.100 | -0.842 | 0.815 | -1.03 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 64, 80, 8 | 0 | 0.8018 ns, 0.5000 fF | 0.712 | 1.112 | +0.400 | 0.514 | +0.78 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 64, 80, 8 | 2 | 0.8018 ns, 0.5000 fF | 0.584 | 1.182 | +0.598 | 0.500 | +1.20 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 64, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.746 | 0.864 | +0.117 | 0.539 | +0.22 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 64, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.290 | 0.170 | -0.120 | 0.500 | -0.24 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | A to X combinational positive_unate | rise_transition | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 39.918 | 35.224 | -4.694 | 0.500 | -9.39 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_fall | 64, 80, 8 | 8 | 0.01000 ns, 0.5000 fF | 144.571 | 98.204 | -46.368 | 1.446 | -32.07 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | cell_rise | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 118.547 | -16.123 | -134.670 | 1.185 | -113.60 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | fall_transition | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 43.649 | 35.665 | -7.984 | 0.500 | -15.97 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall early | 64, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.549 | 2.712 | -1.837 | 1.908 | -0.96 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_fall late | 64, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 4.118 | 2.521 | -1.597 | 1.727 | -0.92 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise early | 64, 80, 8 | 0 | 0.01000 ns, 0.5000 fF | 2.225 | 1.296 | -0.929 | 0.933 | -1.00 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_cell_rise late | 64, 80, 8 | 1 | 0.01000 ns, 0.5000 fF | 2.683 | 1.536 | -1.147 | 1.125 | -1.02 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition early | 64, 80, 8 | 1 | 0.8018 ns, 0.5000 fF | 0.450 | 1.194 | +0.744 | 0.500 | +1.49 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_fall_transition late | 64, 80, 8 | 2 | 1.097 ns, 0.5000 fF | 0.498 | 1.250 | +0.753 | 0.500 | +1.51 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition early | 64, 80, 8 | 0 | 1.500 ns, 0.5000 fF | 0.596 | 0.758 | +0.162 | 0.500 | +0.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | ocv_sigma_rise_transition late | 64, 80, 8 | 0 | 0.03500 ns, 0.5000 fF | 0.375 | 0.217 | -0.158 | 0.500 | -0.32 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | SLEEP to X combinational positive_unate | rise_transition | 64, 80, 8 | 8 | 1.500 ns, 0.5000 fF | 36.806 | 32.668 | -4.137 | 0.500 | -8.27 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_fall | 56, 64, 7 | 7 | 0.01000 ns, 0.5000 fF | 208.107 | 144.851 | -63.256 | 2.081 | -30.40 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | cell_rise | 56, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 248.846 | 85.793 | -163.053 | 2.488 | -65.52 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | fall_transition | 56, 64, 7 | 7 | 0.1225 ns, 0.5000 fF | 35.040 | 26.259 | -8.782 | 0.500 | -17.56 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall early | 56, 64, 7 | 0 | 0.01000 ns, 0.5000 fF | 8.270 | 5.294 | -2.976 | 3.469 | -0.86 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_fall late | 56, 64, 7 | 0 | 0.1225 ns, 0.5000 fF | 9.029 | 5.581 | -3.448 | 3.787 | -0.91 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise early | 56, 64, 7 | 1 | 0.01000 ns, 0.5000 fF | 2.912 | 1.574 | -1.338 | 1.221 | -1.10 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_cell_rise late | 56, 64, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.158 | 1.624 | -1.534 | 1.325 | -1.16 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition early | 56, 64, 7 | 3 | 0.01000 ns, 0.5000 fF | 1.156 | 0.649 | -0.507 | 0.500 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_fall_transition late | 56, 64, 7 | 5 | 0.8018 ns, 0.5000 fF | 1.551 | 0.719 | -0.832 | 0.650 | -1.28 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition early | 56, 64, 7 | 0 | 0.8018 ns, 0.5000 fF | 0.437 | 0.659 | +0.223 | 0.500 | +0.45 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | ocv_sigma_rise_transition late | 56, 64, 7 | 0 | 1.097 ns, 0.5000 fF | 0.518 | 0.766 | +0.249 | 0.500 | +0.50 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D to Q combinational positive_unate | rise_transition | 56, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 42.384 | 36.788 | -5.596 | 0.500 | -11.19 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_fall | 56, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 283.020 | 110.079 | -172.942 | 2.830 | -61.11 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | cell_rise | 56, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 200.902 | 45.556 | -155.346 | 2.009 | -77.32 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | fall_transition | 56, 64, 7 | 7 | 0.4286 ns, 0.5000 fF | 35.277 | 26.335 | -8.941 | 0.500 | -17.88 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall early | 56, 64, 7 | 0 | 0.01000 ns, 0.5000 fF | 8.277 | 5.159 | -3.118 | 3.472 | -0.90 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_fall late | 56, 64, 7 | 0 | 0.03500 ns, 0.5000 fF | 11.444 | 7.250 | -4.194 | 4.800 | -0.87 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise early | 56, 64, 7 | 1 | 0.01000 ns, 0.5000 fF | 3.454 | 1.989 | -1.465 | 1.449 | -1.01 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_cell_rise late | 56, 64, 7 | 1 | 0.01000 ns, 0.5000 fF | 4.678 | 2.551 | -2.127 | 1.962 | -1.08 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition early | 56, 64, 7 | 7 | 1.097 ns, 0.5000 fF | 1.145 | 0.624 | -0.521 | 0.500 | -1.04 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_fall_transition late | 56, 64, 7 | 7 | 1.500 ns, 0.5000 fF | 1.504 | 0.743 | -0.760 | 0.631 | -1.21 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition early | 56, 64, 7 | 0 | 1.500 ns, 0.5000 fF | 0.475 | 0.283 | -0.192 | 0.500 | -0.38 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | ocv_sigma_rise_transition late | 56, 64, 7 | 0 | 0.01000 ns, 0.5000 fF | 0.492 | 0.261 | -0.231 | 0.500 | -0.46 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B to Q rising_edge non_unate | rise_transition | 56, 64, 7 | 7 | 0.1225 ns, 0.5000 fF | 20.727 | 15.625 | -5.102 | 0.500 | -10.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_fall | 304, 240, 15 | 15 | 0.01000 ns, 0.5000 fF | 73.606 | 52.040 | -21.566 | 0.736 | -29.30 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | cell_rise | 304, 240, 15 | 15 | 1.500 ns, 0.5000 fF | 103.099 | -21.919 | -125.018 | 1.031 | -121.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | fall_transition | 304, 240, 15 | 15 | 1.500 ns, 0.5000 fF | 44.254 | 35.689 | -8.564 | 0.500 | -17.13 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall early | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 2.952 | 1.832 | -1.121 | 1.238 | -0.91 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_fall late | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 2.733 | 1.690 | -1.042 | 1.146 | -0.91 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise early | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 1.730 | 1.035 | -0.696 | 0.726 | -0.96 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_cell_rise late | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 1.975 | 1.157 | -0.817 | 0.828 | -0.99 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition early | 304, 240, 15 | 0 | 0.5862 ns, 0.5000 fF | 0.700 | 0.983 | +0.283 | 0.506 | +0.56 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_fall_transition late | 304, 240, 15 | 1 | 0.8018 ns, 0.5000 fF | 0.601 | 1.137 | +0.536 | 0.500 | +1.07 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition early | 304, 240, 15 | 0 | 1.097 ns, 0.5000 fF | 0.706 | 0.353 | -0.353 | 0.500 | -0.71 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | ocv_sigma_rise_transition late | 304, 240, 15 | 0 | 1.500 ns, 0.5000 fF | 0.803 | 0.447 | -0.356 | 0.500 | -0.71 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | A to X combinational positive_unate | rise_transition | 304, 240, 15 | 15 | 0.03500 ns, 0.5000 fF | 32.715 | 26.617 | -6.098 | 0.500 | -12.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_fall | 304, 240, 15 | 15 | 1.500 ns, 0.5000 fF | 6.303 | -99.413 | -105.716 | 0.500 | -211.43 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | cell_rise | 304, 240, 15 | 15 | 0.3134 ns, 0.5000 fF | 133.806 | 108.014 | -25.792 | 1.338 | -19.28 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | fall_transition | 304, 240, 15 | 15 | 0.4286 ns, 0.5000 fF | 55.156 | 48.874 | -6.282 | 0.552 | -11.39 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall early | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 0.603 | 0.350 | -0.253 | 0.500 | -0.51 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_fall late | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 0.691 | 0.397 | -0.294 | 0.500 | -0.59 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise early | 304, 240, 15 | 0 | 1.097 ns, 0.5000 fF | 10.910 | 14.419 | +3.509 | 7.882 | +0.45 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_cell_rise late | 304, 240, 15 | 0 | 0.01000 ns, 0.5000 fF | 0.767 | 0.497 | -0.271 | 0.500 | -0.54 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition early | 304, 240, 15 | 3 | 1.097 ns, 0.5000 fF | 1.333 | 0.629 | -0.704 | 0.559 | -1.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_fall_transition late | 304, 240, 15 | 3 | 0.8018 ns, 0.5000 fF | 1.113 | 0.486 | -0.628 | 0.500 | -1.26 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition early | 304, 240, 15 | 5 | 0.5013 ns, 0.5000 fF | 0.583 | 1.756 | +1.173 | 0.500 | +2.35 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | ocv_sigma_rise_transition late | 304, 240, 15 | 5 | 0.5862 ns, 0.5000 fF | 0.714 | 1.948 | +1.235 | 0.516 | +2.40 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP to X combinational negative_unate | rise_transition | 304, 240, 15 | 15 | 0.01000 ns, 0.5000 fF | 32.858 | 26.844 | -6.014 | 0.500 | -12.03 |
 
 ![Changes of tt_ff in units of their bound](regression/tt_ff.svg)
 
-936 comparisons lie in 860 bins from -212 to 3 units, 364 of them past their bound.
+1212 comparisons lie in 872 bins from -212 to 6 units, 485 of them past their bound.
 
 ## cells_reltol_1e-4
 
