@@ -1,7 +1,7 @@
 <!-- Written by tests/python/sigma_check.py --corner ff (make sigma-check, make test and make sample). Do not edit. -->
 # Sigma check at ff
 
-This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit 9700dfc, with no uncommitted changes.
+This report was written by `tests/python/sigma_check.py --corner ff` in a run on commit 67f37cf, with no uncommitted changes.
 It compares every LVF sigma table of the written Liberty, interpolated at the unseen points, with the independent
 reference of `igrav sigma-reference` (ngspice -b, the `_mm` section, `.measure tran`, its own seeds).
 
@@ -13,12 +13,12 @@ holds it to the committed copy. A test holds the digest in each committed file t
 
 | cell | reference samples | unseen figures | inputs digest | rebuilt by make test |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 24 | 542114433562 | yes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 24 | e36708d65746 | no |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 48 | fea9341e34d9 | no |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 48 | f924fb28fb2e | no |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 200 | 48 | 58c1af0d5d14 | no |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 48 | 516754288870 | no |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | 200 | 24 | 3e7f716543a7 | yes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | 200 | 24 | ab0e20b97c08 | no |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 200 | 48 | 3e79658baecd | no |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | 200 | 48 | c1c57a27c989 | no |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 200 | 48 | 97ebd3c06858 | no |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 200 | 48 | b15abcb761d6 | no |
 
 ## Arc classes
 
@@ -31,9 +31,9 @@ Each class is held at 99% family-wise, split among its m comparisons by the Sida
 | ocv_sigma_cell_fall early | 60 | 0.999833 | 1.243 | [0.478, 1.726] | 22.007 to 79.429 | +0.40 | 0 |
 | ocv_sigma_cell_fall late | 60 | 0.999833 | 1.285 | [0.449, 1.774] | 3.090 to 12.219 | +0.44 | 0 |
 | ocv_sigma_rise_transition early | 60 | 0.999833 | 1.327 | [0.545, 1.605] | 0.314 to 1.314 | +0.59 | 0 |
-| ocv_sigma_rise_transition late | 60 | 0.999833 | 1.332 | [0.450, 1.764] | 7.536 to 29.569 | +0.50 | 0 |
-| ocv_sigma_fall_transition early | 60 | 0.999833 | 2.014 | [0.450, 1.758] | -0.122 to 0.878 | +0.83 | 0 |
-| ocv_sigma_fall_transition late | 60 | 0.999833 | 1.951 | [0.436, 1.811] | 0.016 to 1.016 | +0.99 | 0 |
+| ocv_sigma_rise_transition late | 60 | 0.999833 | 1.365 | [0.437, 1.799] | 0.437 to 1.798 | +0.53 | 0 |
+| ocv_sigma_fall_transition early | 60 | 0.999833 | 6.037 | [0.462, 1.725] | -0.454 to 0.546 | +0.72 | 0 |
+| ocv_sigma_fall_transition late | 60 | 0.999833 | 2.922 | [0.443, 1.839] | -0.389 to 0.611 | +0.63 | 0 |
 
 ## Caught scale of late cell_rise
 
@@ -58,10 +58,10 @@ Each point counts once per arc class. A ratio of 1 is 0, the upper limit of the 
 | below -1 | 0 | 0 | 0 |
 | -1 to -0.75 | 0 | 0 | 0 |
 | -0.75 to -0.5 | 0 | 0 | 0 |
-| -0.5 to -0.25 | 0 | 4 | 4 |
-| -0.25 to 0 | 62 | 62 | 124 |
-| 0 to 0.25 | 111 | 93 | 204 |
-| 0.25 to 0.5 | 64 | 72 | 136 |
+| -0.5 to -0.25 | 2 | 4 | 6 |
+| -0.25 to 0 | 60 | 65 | 125 |
+| 0 to 0.25 | 113 | 93 | 206 |
+| 0.25 to 0.5 | 62 | 71 | 133 |
 | 0.5 to 0.75 | 3 | 7 | 10 |
-| 0.75 to 1 | 0 | 2 | 2 |
+| 0.75 to 1 | 0 | 0 | 0 |
 | 1 and above | 0 | 0 | 0 |
