@@ -329,7 +329,7 @@ These are the run of the hand checks on the latch library of commit "Refresh the
 
 ## Budget
 
-CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The sigma refinement costs each fresh cell about two to three times its earlier Monte Carlo, so the fixed lists now hold three cell runs where they held eight. The table is of the lists before that change, and gives the time of each step on two cores in the CI run of commit "Add review rows D5 and C33 on the revision's effect on the cell arcs" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3125 s, 52.1 minutes, with SIGNOFF PASS. Other jobs shared the machine's other cores during part of the run. The cell, reference and candidate times come from `bench.json`, `sigma_reference.json` and `run.json`, and the rest from the log and the file times.
+CI must end within 60 minutes on two cores, and `.ci/run` fails when its wall time is over. The fixed lists are sized so that CI stays under 55 minutes. CI characterises the cells of `library.fresh_cells` afresh and runs the references of `library.fresh_references` again, and everything else comes from the committed files of `make all`, which signoff judges whole all the same. The sigma refinement adds grid points and runs the 50 samples at every cell centre as well, so the buffer's Monte Carlo at tt now takes 4,500 transients (2,400 at its 8 x 6 grid points and 2,100 at the centres), and the fixed lists hold three cell runs where they held eight. The table is of the lists before that change, and gives the time of each step on two cores in the CI run of commit "Add review rows D5 and C33 on the revision's effect on the cell arcs" (`.ci/run` on a fresh clone with an empty `HOME`, `taskset -c 0,1`, `IGRAV_JOBS=2`), which passed in 3125 s, 52.1 minutes, with SIGNOFF PASS. Other jobs shared the machine's other cores during part of the run. The cell, reference and candidate times come from `bench.json`, `sigma_reference.json` and `run.json`, and the rest from the log and the file times.
 
 | step | seconds on two cores |
 |---|---|
