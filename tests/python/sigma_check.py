@@ -249,9 +249,11 @@ def find_point(reference, path, pin, related_pin, edge, related, quantity, slew,
     return key, values
 
 
-def check_arc_points(reference, path, cell, pin, related_pin, points, centres):
+def check_arc_points(reference, path, cell, pin, related_pin, points, centres, problems):
     """The arc's points of the reference: the midpoints, given in seconds and farads with their kinds, and then its turn
-    points, at most two, each the geometric centre of a cell of the written axes (`centres`, in seconds and farads)."""
+    points, at most two, each the geometric centre of a cell of the written axes (`centres`, in seconds and farads).
+    A turn point off those centres is still compared, so that tables built on another grid show their misses, and it
+    goes to `problems`, which fail the check."""
     def near(first, second):
         return abs(first[0] / second[0] - 1) <= POINT_MATCH and abs(first[1] / second[1] - 1) <= POINT_MATCH
 
@@ -268,7 +270,7 @@ def check_arc_points(reference, path, cell, pin, related_pin, points, centres):
         if any(near((slew, load), point) for point in points):
             continue
         if not any(near((slew, load), centre) for centre in centres):
-            raise CheckError(
+            problems.append(
                 f"{path}: {arc} has figures at slew {slew / 1e-9:.5f} ns, load {load / 1e-15:.4f} fF, "
                 f"which is no midpoint and no cell centre of the written tables; run make all"
             )
@@ -480,8 +482,9 @@ def read_written(paths, cells):
         raise CheckError(f"the header and cell files of {paths.corner} cannot be read: {error}") from error
 
 
-def compare(library, paths, cells, count, first_seed):
-    """One comparison for every arc, arc class and unseen point, with the bounds still open."""
+def compare(library, paths, cells, count, first_seed, problems):
+    """One comparison for every arc, arc class and unseen point, with the bounds still open. Reference points off the
+    written grid's cell centres go to `problems`."""
     seconds = lvf.library_time_scale(library)
     farads = lvf.capacitance_scale(library)
     templates = template_variables(library)
@@ -513,7 +516,7 @@ def compare(library, paths, cells, count, first_seed):
         index_1, index_2, points = arc_points(tables, place)
         centres = [(math.sqrt(a * b) * seconds, math.sqrt(c * d) * farads) for a, b in zip(index_1, index_1[1:]) for c, d in zip(index_2, index_2[1:])]
         turns = check_arc_points(
-            references[cell], path, cell, pin, related_pin, [(x * seconds, y * farads, kind) for x, y, kind in points], centres
+            references[cell], path, cell, pin, related_pin, [(x * seconds, y * farads, kind) for x, y, kind in points], centres, problems
         )
         points += [(x / seconds, y / farads, kind) for x, y, kind in turns]
 
@@ -631,9 +634,10 @@ def check(paths):
         raise CheckError(f"{paths.config}: no cell of {paths.corner} is in the {lvf.scope_name()} scope, so the sigma check has nothing to check")
     listed = lvf.listed_cells(paths.corner, ROW_PREFIX, paths.pending, paths.config)
     library = read_written(paths, checked)
-    comparisons = compare(library, paths, checked, count, first_seed)
+    grid_problems = []
+    comparisons = compare(library, paths, checked, count, first_seed, grid_problems)
     judge(comparisons)
-    result = Result(paths.corner, comparisons, listed, [], [], caught_scale(comparisons), checked, unchecked, lvf.scope_name())
+    result = Result(paths.corner, comparisons, listed, grid_problems, [], caught_scale(comparisons), checked, unchecked, lvf.scope_name())
     lines = result.lines
 
     # print the scope, then m, the bound and the worst ratio of every class

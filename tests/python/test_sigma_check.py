@@ -815,16 +815,37 @@ def test_one_cell_of_both_edges_gives_one_turn_point(case):
     "kept, message",
     [
         (TURN_POINTS[1:], f"{CELL} A to X has no figures at point 0, its midpoint \\(slew 0.01732 ns, load 1.7321 fF\\)"),
-        (TURN_POINTS + [(centre(2, 1)[0] * 1.01, centre(2, 1)[1])], "which is no midpoint and no cell centre of the written tables"),
         (TURN_POINTS + [centre(2, 1)], f"{CELL} A to X has 3 turn points"),
     ],
-    ids=["without a midpoint", "off the cell centres", "with a third turn point"],
+    ids=["without a midpoint", "with a third turn point"],
 )
 def test_reference_points_must_be_midpoints_and_cell_centres(case, kept, message):
     write_turn_case(case, BUMPS, kept)
     with pytest.raises(CheckError, match=message) as error:
         run(case)
     log.info("%s", error.value)
+
+
+def test_turn_point_off_the_cell_centres_fails_and_is_still_compared(case):
+    # one turn point 1% off its cell centre: the run fails on it, and its figures are still compared
+    moved = (centre(2, 2)[0] * 1.01, centre(2, 2)[1])
+    write_turn_case(case, BUMPS, TURN_POINTS[:5] + [moved])
+    result = run(case)
+    assert [problem for problem in result.problems if "which is no midpoint and no cell centre of the written tables" in problem]
+    assert len(result.problems) == 1
+    assert {(c.slew, c.load) for c in result.comparisons if c.point == 5} == {(moved[0] * 1e-9, moved[1] * 1e-12)}
+
+
+def test_spoiled_tables_on_another_grid_still_show_their_misses(case):
+    # zero tables whose reference turn point is no centre of theirs: both the misses and the point fail the run
+    moved = (centre(2, 2)[0] * 1.01, centre(2, 2)[1])
+    write_turn_case(case, BUMPS, TURN_POINTS[:5] + [moved])
+    spoiled = cell_text_of({key: [[0.0] * 5] * 5 for key in sigma_check.classes()})
+    case.cell_library(CELL).write_text(spoiled)
+    case.merged().write_text(HEADER + spoiled + "}\n")
+    result = run(case)
+    assert any(f"{CELL} is not listed in" in problem for problem in result.problems)
+    assert any("no cell centre of the written tables" in problem for problem in result.problems)
 
 
 def test_spoiled_tables_are_compared_at_the_reference_points(case):
