@@ -83,7 +83,7 @@ The LVF tables are checked against an independent reference at points the bench 
 
 The latch's enable arc is driven as the bench's `setup.json` names it (`drive`). The reference's deck starts with SLEEP_B high and D low, so the latch is open and Q is low at the operating point. SLEEP_B then falls, D rises while the latch is closed, and SLEEP_B rises with the measured slew, which makes Q rise. SLEEP_B falls again, D falls, and the second measured rise makes Q fall. The reference's own preamble ramps take 20 ps, each followed by 300 ps, apart from the bench's 400 ps, so the two share no timing. A `.measure` reads Q as SLEEP_B starts each measured rise, and a sample whose Q lies more than 2% of the supply from the rail that its edge leaves fails the run, naming the arc, point, sample and seed. The check matches each output edge to the related edge that its timing group gives: the same edge for positive_unate, the opposite for negative_unate, rise for rising_edge and fall for falling_edge. The latch's reference takes 2.6 s a sample on two workers, three times that of isobufsrc_1, so CI takes it from its committed figures.
 
-`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser and takes each arc's points from the committed figures. They must hold the four midpoints of the written axes, and any other point must be the geometric centre of a cell of those axes, two at most, or the check fails with the arc and the point named. The turn points are not picked again from the written tables, because a fault that spoils the tables would move them and hide behind a missing point. Every sigma table of the arc is interpolated bilinearly at each of the arc's points and compared with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:<corner>/<cell>` with its error, and the Makefile then leaves it out of that corner's merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
+`tests/python/sigma_check.py` reads the written Liberty back with liberty-parser and takes each arc's points from the committed figures. They must hold the four midpoints of the written axes, and any other point must be the geometric centre of a cell of those axes, two at most, or the check fails with the arc and the point named. A point off those centres is still compared before the check fails on it, so tables written on another grid, as in the fault copy that drops the mismatch switch and keeps the buffer's starting grid, still show their misses. The turn points are not picked again from the written tables, because a fault that spoils the tables would move them and hide behind a missing point. Every sigma table of the arc is interpolated bilinearly at each of the arc's points and compared with the reference's semi-deviation on the same side. The ratio bound is the F interval for the two sides' sample counts, at 99% for each arc class (delay or transition, rise or fall, early or late), split among its m comparisons by the Sidak rule. The floor of 0.5 ps is a least width, so the allowed range of a point runs from min(lower ratio x reference, reference - 0.5 ps) to max(upper ratio x reference, reference + 0.5 ps). The floor is never added to the ratio bound. A point outside its allowed range is a miss. A cell with a miss must be listed in `signoff/pending` as `project:sigma_check:<corner>/<cell>` with its error, and the Makefile then leaves it out of that corner's merged library. The check fails when the fresh misses differ from the listed ones in either direction, so a fault that spoils every table cannot pass by dropping the cells.
 
 The report also gives the least factor above 1 by which every written late `cell_rise` sigma can be scaled before a point misses, and the greatest factor below 1, each with the point that sets it. Because the bounds depend only on the sample counts and the reference, the factor above 1 is the least ratio, over the late `cell_rise` points, of the upper limit to the written sigma interpolated at the point. The factor below 1 is the greatest ratio of the lower limit to that sigma.
 
